@@ -1,0 +1,301 @@
+#include <algorithm>
+#include <chrono>
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <string>
+#include <vector>
+
+#include "netlist.hpp"
+#include "numerics.hpp"
+#include "options.hpp"
+#include "spice.hpp"
+#include "wrdata.hpp"
+
+namespace fs = std::filesystem;
+using namespace velring::tables;
+
+namespace {
+
+const std::vector<std::string> cell_ports = {"inp",  "inn", "auxp", "auxn", "outp",
+                                             "outn", "vbn", "vbp",  "vdd",  "vss"};
+const double low_fraction = 0.625;
+const double vbp_step = 0.005;
+const double steps_per_period = 60.0;
+const double periods_per_run = 12.5;
+const int attempts = 6;
+
+// differential hysteresis for edge detection, as a fraction of vdd; a ring that has stopped sits
+// at outp = outn, where solver noise would otherwise look like a very fast oscillation
+const double edge_hysteresis = 0.05;
+
+struct Bench {
+    std::string header;
+    std::string cell;
+    std::vector<std::string> diode;
+    double vdd;
+    double current_ua;
+};
+
+struct RingPoint {
+    double frequency;
+    double low;
+    double high;
+};
+
+std::vector<std::string> diode_lines(const Options& options, const std::string& cell) {
+    if (options.has("tail-w") || options.has("tail-l")) {
+        if (!options.has("tail-w") || !options.has("tail-l"))
+            throw std::invalid_argument("--tail-w and --tail-l go together");
+        return {"xdiode vbn vbn 0 0 sg13_lv_nmos " +
+                mos_parameters(options.number("tail-w", 0.0), options.number("tail-l", 0.0))};
+    }
+
+    const Subcircuit circuit = read_subcircuit(cell, "vco_cell");
+    if (circuit.ports != cell_ports)
+        throw NetlistError(cell +
+                           ": vco_cell ports are not inp inn auxp auxn outp outn vbn vbp vdd vss");
+
+    // copy every tail finger so the diode matches the tail however it is split
+    const std::vector<Instance> tails = devices_on_gate(circuit, "sg13_lv_nmos", "vbn");
+    if (tails.empty()) throw NetlistError(cell + ": no sg13_lv_nmos with its gate on vbn");
+
+    std::vector<std::string> lines;
+    for (std::size_t i = 0; i < tails.size(); ++i) {
+        std::string line = "xdiode" + std::to_string(i + 1) + " vbn vbn 0 0 sg13_lv_nmos";
+        for (const std::string& parameter : tails[i].parameters) line += " " + parameter;
+        lines.push_back(line);
+    }
+    return lines;
+}
+
+std::string bench_top(const std::string& title, const Bench& bench, double vbp) {
+    std::string deck = title + "\n" + bench.header;
+    deck += ".include " + bench.cell + "\n";
+    deck += "vsupply vdd 0 " + format_number(bench.vdd) + "\n";
+    deck += "vvbp vbp 0 " + format_number(vbp) + "\n";
+    deck += "itail vdd vbn " + format_number(bench.current_ua) + "u\n";
+    for (const std::string& line : bench.diode) deck += line + "\n";
+    return deck;
+}
+
+const std::string control_start =
+    ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n";
+
+double find_vbp(const Simulator& simulator, const fs::path& folder, const Bench& bench,
+                double v_low) {
+    const std::string stem = "vbp_i" + format_number(bench.current_ua) + "u";
+    std::string deck = bench_top("vbp sweep " + stem, bench, 0.0);
+    deck += "x1 vdd 0 vdd 0 outp outn vbn vbp vdd 0 vco_cell\n";
+    deck += control_start;
+    deck += "dc vvbp 0 " + format_number(bench.vdd) + " " + format_number(vbp_step) + "\n";
+    deck += "wrdata " + stem + ".data v(outp) v(outn)\n";
+    deck += ".endc\n.end\n";
+
+    run_ngspice(simulator, folder, stem, deck, {stem + ".data"});
+    const Table table = read_wrdata((folder / (stem + ".data")).string());
+
+    const std::size_t expected = static_cast<std::size_t>(std::lround(bench.vdd / vbp_step)) + 1;
+    if (table.rows() != expected)
+        throw RunError(stem + ": dc sweep has " + std::to_string(table.rows()) +
+                       " points, expected " + std::to_string(expected));
+    const std::vector<double>& outp = table.column("v(outp)");
+    try {
+        return first_crossing(table.column("v-sweep"), outp, v_low, Edge::falling);
+    } catch (const NumericError&) {
+        const auto [low, high] = std::minmax_element(outp.begin(), outp.end());
+        throw NumericError(stem + ": no vbp up to vdd brings outp down to " + format_number(v_low) +
+                           " V (outp spans " + format_number(*low) + " to " +
+                           format_number(*high) + " V)");
+    }
+}
+
+std::string ring_deck(const std::string& title, const Bench& bench, double vbp, double load_ff,
+                      double v_low, double max_step, double stop, const std::string& data) {
+    std::string deck = bench_top(title, bench, vbp);
+    deck += "x1 o3p o3n o2n o2p o1p o1n vbn vbp vdd 0 vco_cell\n";
+    deck += "x2 o1p o1n o3n o3p o2p o2n vbn vbp vdd 0 vco_cell\n";
+    deck += "x3 o2p o2n o1n o1p o3p o3n vbn vbp vdd 0 vco_cell\n";
+    if (load_ff > 0.0)
+        for (const char* net : {"o1p", "o1n", "o2p", "o2n", "o3p", "o3n"})
+            deck += std::string("cload_") + net + " " + net + " 0 " + format_number(load_ff) +
+                    "f\n";
+    deck += ".ic v(o1p)=" + format_number(bench.vdd) + " v(o1n)=" + format_number(v_low) + "\n";
+    deck += ".options method=trap\n";
+    deck += control_start;
+    deck += "tran " + format_number(max_step) + " " + format_number(stop) + " 0 " +
+            format_number(max_step) + "\n";
+    deck += "wrdata " + data + " v(o1p) v(o1n)\n";
+    deck += ".endc\n.end\n";
+    return deck;
+}
+
+RingPoint run_ring(const Simulator& simulator, const fs::path& folder, const Bench& bench,
+                   double vbp, double load_ff, double v_low, int cycles, double& period_guess) {
+    const std::string stem =
+        "ring_i" + format_number(bench.current_ua) + "u_c" + format_number(load_ff) + "f";
+
+    for (int attempt = 0; attempt < attempts; ++attempt) {
+        const double max_step = period_guess / steps_per_period;
+        const double stop = periods_per_run * period_guess;
+        run_ngspice(simulator, folder, stem,
+                    ring_deck("ring " + stem, bench, vbp, load_ff, v_low, max_step, stop,
+                              stem + ".data"),
+                    {stem + ".data"});
+
+        const Table table = read_wrdata((folder / (stem + ".data")).string());
+        const std::vector<double>& time = table.column("time");
+        const std::vector<double>& positive = table.column("v(o1p)");
+        const std::vector<double>& negative = table.column("v(o1n)");
+        if (time.back() < 0.999 * stop)
+            throw RunError(stem + ": transient stopped at " + format_number(time.back()) + " s");
+
+        std::vector<double> difference(time.size());
+        for (std::size_t k = 0; k < time.size(); ++k) difference[k] = positive[k] - negative[k];
+        const double hysteresis = edge_hysteresis * bench.vdd;
+        const std::vector<double> edges =
+            crossings(time, difference, 0.0, Edge::rising, hysteresis);
+
+        const std::size_t half = time.size() / 2;
+        const auto [low, high] = std::minmax_element(difference.begin() + half, difference.end());
+        if (std::max(std::fabs(*low), std::fabs(*high)) < hysteresis)
+            throw NumericError(stem + ": ring settles at outp = outn and does not oscillate");
+
+        // too few edges means the guess was far too short, so widen it and simulate again
+        if (edges.size() < static_cast<std::size_t>(cycles) + 1) {
+            period_guess = edges.size() >= 2
+                               ? (edges.back() - edges.front()) / (edges.size() - 1)
+                               : 3.0 * period_guess;
+            continue;
+        }
+
+        const double frequency =
+            velring::tables::frequency(time, difference, 0.0, cycles, hysteresis);
+        const double period = 1.0 / frequency;
+        if (stop - edges.back() > 2.0 * period)
+            throw NumericError(stem + ": oscillation dies out after " +
+                               format_number(edges.back()) + " s");
+        const double simulated = stop / period;
+        period_guess = period;
+        if (max_step > period / 50.0 || simulated < 10.0 || simulated > 15.0) continue;
+
+        const Range swing = extremes(time, positive, edges[edges.size() - 1 - cycles]);
+        return {frequency, swing.low, swing.high};
+    }
+    throw NumericError(stem + ": no steady oscillation after " + std::to_string(attempts) +
+                       " transient runs");
+}
+
+void usage() {
+    std::cout << "usage: delay_table [--out DIR] [--work DIR] [--ngspice PROGRAM]\n"
+                 "                   [--cell spice/vco_cell.sp] [--tail-w UM --tail-l UM]\n"
+                 "                   [--currents 100,200,300,400,600] [--loads 0,10,20]\n"
+                 "                   [--corners tt,ss_hot,ff_cold] [--cycles 6]\n";
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    try {
+        const Options options(argc, argv,
+                              {"out", "work", "ngspice", "cell", "tail-w", "tail-l", "currents",
+                               "loads", "corners", "cycles"});
+        if (options.help()) {
+            usage();
+            return 0;
+        }
+
+        const fs::path out = options.text("out", "build/tables");
+        const fs::path work = options.text("work", (out / "run").string());
+        const std::vector<double> currents = options.numbers("currents", "100,200,300,400,600");
+        const std::vector<double> loads = options.numbers("loads", "0,10,20");
+        const std::vector<std::string> corner_names = options.words("corners", "tt,ss_hot,ff_cold");
+        const int cycles = static_cast<int>(options.number("cycles", 6));
+        for (const std::string& name : corner_names) find_corner(name);
+        for (double current : currents)
+            if (!(current > 0.0)) throw std::invalid_argument("tail currents must be positive");
+        for (double load : loads)
+            if (load < 0.0) throw std::invalid_argument("loads must not be negative");
+        if (cycles < 2 || cycles > 8) throw std::invalid_argument("--cycles must be 2 to 8");
+
+        const fs::path cell = fs::absolute(options.text("cell", "spice/vco_cell.sp"));
+        if (!fs::exists(cell)) throw NetlistError(cell.string() + " does not exist");
+        const std::vector<std::string> diode = diode_lines(options, cell.string());
+
+        Simulator simulator;
+        simulator.program = options.text("ngspice", "ngspice");
+        simulator.pdk_root = pdk_root_from_environment();
+        fs::create_directories(out);
+        int stopped = 0;
+
+        for (const std::string& name : corner_names) {
+            const Corner& corner = find_corner(name);
+            const fs::path folder = work / ("delay_" + corner.name);
+            const fs::path csv = out / ("delay_" + corner.name + ".csv");
+            const double v_low = low_fraction * corner.vdd;
+            double period_guess = 1e-9;
+
+            std::ofstream table(csv);
+            table << "i_tail_ua,load_ff,vbp_v,freq_mhz,stage_delay_ps,v_low_v,v_high_v,swing_v\n";
+
+            for (double current : currents) {
+                const Bench bench = {model_header(corner, simulator.pdk_root), cell.string(), diode,
+                                     corner.vdd, current};
+                // a point where no vbp reaches v_low or the ring stops is a result, so it is
+                // recorded as nan and the sweep carries on
+                double vbp = std::nan("");
+                std::string problem;
+                try {
+                    vbp = find_vbp(simulator, folder, bench, v_low);
+                } catch (const NumericError& error) {
+                    problem = error.what();
+                }
+
+                for (double load : loads) {
+                    const auto start = std::chrono::steady_clock::now();
+                    table << format_number(current) << ',' << format_number(load) << ','
+                          << format_number(vbp) << ',';
+                    const double last_period = period_guess;
+
+                    try {
+                        if (!problem.empty()) throw NumericError(problem);
+                        const RingPoint point = run_ring(simulator, folder, bench, vbp, load,
+                                                         v_low, cycles, period_guess);
+                        const double delay = 1.0 / (6.0 * point.frequency);
+                        table << format_number(point.frequency * 1e-6) << ','
+                              << format_number(delay * 1e12) << ',' << format_number(point.low)
+                              << ',' << format_number(point.high) << ','
+                              << format_number(point.high - point.low) << std::endl;
+                        std::cout << corner.name << " i=" << format_number(current)
+                                  << "u load=" << format_number(load) << "f: vbp "
+                                  << format_number(vbp) << " V, "
+                                  << format_number(point.frequency * 1e-6) << " MHz";
+                    } catch (const NumericError& error) {
+                        table << "nan,nan,nan,nan,nan" << std::endl;
+                        std::cout << corner.name << " i=" << format_number(current)
+                                  << "u load=" << format_number(load) << "f: " << error.what();
+                        period_guess = last_period;
+                        ++stopped;
+                    }
+                    if (!table) throw RunError("cannot write " + csv.string());
+
+                    const std::chrono::duration<double> elapsed =
+                        std::chrono::steady_clock::now() - start;
+                    std::cout << ", " << format_number(elapsed.count()) << " s" << std::endl;
+                }
+            }
+            std::cout << csv.string() << std::endl;
+        }
+
+        if (stopped > 0) {
+            std::cerr << "delay_table: " << stopped << " points without a steady oscillation, "
+                      << "written as nan" << std::endl;
+            return 2;
+        }
+        return 0;
+    } catch (const std::exception& error) {
+        std::cerr << "delay_table: " << error.what() << std::endl;
+        return 1;
+    }
+}
