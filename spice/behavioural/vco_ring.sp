@@ -50,9 +50,11 @@ cw_o3p o3p vss 5f $ wire
 cw_o3n o3n vss 5f $ wire
 
 * bias taps
+* hold vbp only through 1 meg. replica_bias drives it in the full macro, and the weak tie just keeps
+* the node defined when the ring runs on its own.
 bvbp vbp_source vss v=0.35*v(vdd,vss)
 bvbn vbn_source vss v=0.5*v(vdd,vss)
-rvbp vbp_source vbp 10k
+rvbp vbp_source vbp 1meg
 rvbn vbn_source vbn 10k
 cw_vbp vbp vss 5f $ wire
 cw_vbn vbn vss 5f $ wire
