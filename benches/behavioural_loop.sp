@@ -8,6 +8,7 @@ velring behavioural loop, N = 16 at 800 MHz
 .include spice/behavioural/replica_bias.sp
 .include spice/behavioural/vco_ring.sp
 .include spice/behavioural/out_buffer.sp
+.include spice/behavioural/out_buffer_dummy.sp
 .include spice/behavioural/tspc_div2.sp
 .include spice/behavioural/prog_div.sp
 .include spice/behavioural/pfd.sp

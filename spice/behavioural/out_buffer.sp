@@ -14,10 +14,3 @@ bout out_source vss v=v(out_level)*v(vdd,vss)
 rout out_source out {r_drive}
 cw_out out vss 10f $ wire
 .ends out_buffer
-
-.subckt out_buffer_dummy inp inn vdd vss
-+ params: c_in=3f
-
-cin_inp inp vss {c_in}
-cin_inn inn vss {c_in}
-.ends out_buffer_dummy

@@ -13,6 +13,7 @@
 #include "decks.hpp"
 #include "meas.hpp"
 #include "spice.hpp"
+#include "tuning.hpp"
 
 namespace fs = std::filesystem;
 namespace meas = velring::meas;
@@ -101,17 +102,6 @@ struct Operating {
     std::vector<double> mhz;
 };
 
-double interpolate_vctrl(const std::vector<double>& vctrl, const std::vector<double>& mhz,
-                         double target) {
-    for (std::size_t k = 1; k < vctrl.size(); ++k) {
-        const double low = std::min(mhz[k - 1], mhz[k]);
-        const double high = std::max(mhz[k - 1], mhz[k]);
-        if (target >= low && target <= high && high > low)
-            return vctrl[k - 1] + (target - mhz[k - 1]) * (vctrl[k] - vctrl[k - 1]) / (mhz[k] - mhz[k - 1]);
-    }
-    throw std::runtime_error("target frequency outside the band's window");
-}
-
 // two coarse points give the band step, five points across the window the local gain
 Operating find_band(Context& context) {
     const std::vector<double> middle = {0.65};
@@ -138,22 +128,16 @@ Operating find_band(Context& context) {
             ++band;
             continue;
         }
-        Operating operating{band, interpolate_vctrl(window, mhz, target_mhz), window, mhz};
+        Operating operating{band, velring::loopbench::control_for_frequency(window, mhz, target_mhz), window, mhz};
         return operating;
     }
     throw std::runtime_error("no band reaches 800 MHz inside the control window");
 }
 
 void print_gain(const Operating& operating) {
-    double lowest = 1e30, highest = -1e30;
-    for (std::size_t k = 1; k < operating.mhz.size(); ++k) {
-        const double slope = (operating.mhz[k] - operating.mhz[k - 1]) /
-                             (operating.vctrl_points[k] - operating.vctrl_points[k - 1]);
-        lowest = std::min(lowest, slope);
-        highest = std::max(highest, slope);
-    }
+    const auto gain = velring::loopbench::local_gain(operating.vctrl_points, operating.mhz);
     std::printf("oscillator gain of band %d from %.1f to %.1f MHz/V across the window\n",
-                operating.band, lowest, highest);
+                operating.band, gain.lowest, gain.highest);
 }
 
 // divider flip-flops at the state that gives the first feedback edge a few cycles in

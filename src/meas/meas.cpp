@@ -110,29 +110,24 @@ std::size_t Table::rows() const {
     return columns.empty() ? 0 : columns.front().size();
 }
 
-Table read_wrdata(const std::string& path) {
-    std::ifstream file(path);
-    if (!file) {
-        fail("cannot open " + path);
-    }
-
+Table parse_wrdata(std::istream& in, const std::string& source, const std::string& scale) {
     Table table;
     std::string line;
     std::size_t line_number = 0;
     bool empty = true;
-    while (std::getline(file, line)) {
+    while (std::getline(in, line)) {
         ++line_number;
         const auto fields = split(line);
         if (fields.empty()) {
             continue;
         }
         empty = false;
-        const std::string where = path + ":" + std::to_string(line_number);
+        const std::string where = source + ":" + std::to_string(line_number);
 
         // header
         if (table.names.empty()) {
-            if (fields.front() != "time") {
-                fail(where + ": missing header, expected names starting with time");
+            if (fields.front() != scale) {
+                fail(where + ": missing header, expected names starting with " + scale);
             }
             auto sorted = fields;
             std::sort(sorted.begin(), sorted.end());
@@ -157,19 +152,32 @@ Table read_wrdata(const std::string& path) {
             }
             table.columns[i].push_back(number);
         }
-        const auto& time = table.columns.front();
-        if (time.size() > 1 && !(time[time.size() - 1] > time[time.size() - 2])) {
-            fail(where + ": time does not increase");
+        const auto& axis = table.columns.front();
+        const std::size_t last = axis.size() - 1;
+        if (last > 0) {
+            const bool rising = scale == "time" || axis[1] > axis[0];
+            const double step = axis[last] - axis[last - 1];
+            if (!(rising ? step > 0.0 : step < 0.0)) {
+                fail(where + ": " + scale + " does not " + (rising ? "increase" : "decrease"));
+            }
         }
     }
 
     if (empty) {
-        fail(path + ": empty file");
+        fail(source + ": empty file");
     }
     if (table.rows() == 0) {
-        fail(path + ": header without data");
+        fail(source + ": header without data");
     }
     return table;
+}
+
+Table read_wrdata(const std::string& path, const std::string& scale) {
+    std::ifstream file(path);
+    if (!file) {
+        fail("cannot open " + path);
+    }
+    return parse_wrdata(file, path, scale);
 }
 
 std::vector<double> crossings(const std::vector<double>& time, const std::vector<double>& value,

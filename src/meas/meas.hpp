@@ -1,5 +1,6 @@
 #pragma once
 
+#include <istream>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -19,7 +20,11 @@ struct Table {
     std::size_t rows() const;
 };
 
-Table read_wrdata(const std::string& path);
+// the first column is the scale, time for a transient or v-sweep for a dc sweep; time must rise,
+// while a sweep may run either way as long as it never turns back
+Table parse_wrdata(std::istream& in, const std::string& source,
+                   const std::string& scale = "time");
+Table read_wrdata(const std::string& path, const std::string& scale = "time");
 
 enum class Edge { rising, falling };
 

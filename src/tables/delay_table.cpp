@@ -7,19 +7,25 @@
 #include <string>
 #include <vector>
 
+#include "meas.hpp"
 #include "netlist.hpp"
 #include "numerics.hpp"
 #include "options.hpp"
 #include "spice.hpp"
-#include "wrdata.hpp"
 
 namespace fs = std::filesystem;
+namespace meas = velring::meas;
 using namespace velring::tables;
 
 namespace {
 
 const std::vector<std::string> cell_ports = {"inp",  "inn", "auxp", "auxn", "outp",
                                              "outn", "vbn", "vbp",  "vdd",  "vss"};
+const std::vector<std::string> buffer_ports = {"inp", "inn", "out", "vdd", "vss"};
+const std::vector<std::string> dummy_ports = {"inp", "inn", "vdd", "vss"};
+const std::vector<std::string> ring_outputs = {"o1p", "o1n", "o2p", "o2n", "o3p", "o3n"};
+const double output_wire_ff = 5.0;
+const double clock_wire_ff = 10.0;
 const double low_fraction = 0.625;
 const double vbp_step = 0.005;
 const double steps_per_period = 60.0;
@@ -33,6 +39,8 @@ const double edge_hysteresis = 0.05;
 struct Bench {
     std::string header;
     std::string cell;
+    std::string buffer;
+    std::string dummy;
     std::vector<std::string> diode;
     double vdd;
     double current_ua;
@@ -44,6 +52,17 @@ struct RingPoint {
     double high;
 };
 
+Subcircuit read_block(const std::string& path, const std::string& name,
+                      const std::vector<std::string>& ports) {
+    Subcircuit circuit = read_subcircuit(path, name);
+    if (circuit.ports != ports) {
+        std::string expected;
+        for (const std::string& port : ports) expected += " " + port;
+        throw NetlistError(path + ": " + name + " ports are not" + expected);
+    }
+    return circuit;
+}
+
 std::vector<std::string> diode_lines(const Options& options, const std::string& cell) {
     if (options.has("tail-w") || options.has("tail-l")) {
         if (!options.has("tail-w") || !options.has("tail-l"))
@@ -52,10 +71,7 @@ std::vector<std::string> diode_lines(const Options& options, const std::string& 
                 mos_parameters(options.number("tail-w", 0.0), options.number("tail-l", 0.0))};
     }
 
-    const Subcircuit circuit = read_subcircuit(cell, "vco_cell");
-    if (circuit.ports != cell_ports)
-        throw NetlistError(cell +
-                           ": vco_cell ports are not inp inn auxp auxn outp outn vbn vbp vdd vss");
+    const Subcircuit circuit = read_block(cell, "vco_cell", cell_ports);
 
     // copy every tail finger so the diode matches the tail however it is split
     const std::vector<Instance> tails = devices_on_gate(circuit, "sg13_lv_nmos", "vbn");
@@ -83,32 +99,36 @@ std::string bench_top(const std::string& title, const Bench& bench, double vbp) 
 const std::string control_start =
     ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n";
 
+// one stage biased as in replica_bias, with all four inputs at v_low and both outputs on one node;
+// vbp is where that node comes down to v_low
 double find_vbp(const Simulator& simulator, const fs::path& folder, const Bench& bench,
                 double v_low) {
     const std::string stem = "vbp_i" + format_number(bench.current_ua) + "u";
     std::string deck = bench_top("vbp sweep " + stem, bench, 0.0);
-    deck += "x1 vdd 0 vdd 0 outp outn vbn vbp vdd 0 vco_cell\n";
+    deck += "vv_low v_low 0 " + format_number(v_low) + "\n";
+    deck += "x1 v_low v_low v_low v_low replica replica vbn vbp vdd 0 vco_cell\n";
     deck += control_start;
     deck += "dc vvbp 0 " + format_number(bench.vdd) + " " + format_number(vbp_step) + "\n";
-    deck += "wrdata " + stem + ".data v(outp) v(outn)\n";
+    deck += "wrdata " + stem + ".data v(replica)\n";
     deck += ".endc\n.end\n";
 
     run_ngspice(simulator, folder, stem, deck, {stem + ".data"});
-    const Table table = read_wrdata((folder / (stem + ".data")).string());
+    const meas::Table table = meas::read_wrdata((folder / (stem + ".data")).string(), "v-sweep");
 
     const std::size_t expected = static_cast<std::size_t>(std::lround(bench.vdd / vbp_step)) + 1;
     if (table.rows() != expected)
         throw RunError(stem + ": dc sweep has " + std::to_string(table.rows()) +
                        " points, expected " + std::to_string(expected));
-    const std::vector<double>& outp = table.column("v(outp)");
-    try {
-        return first_crossing(table.column("v-sweep"), outp, v_low, Edge::falling);
-    } catch (const NumericError&) {
-        const auto [low, high] = std::minmax_element(outp.begin(), outp.end());
-        throw NumericError(stem + ": no vbp up to vdd brings outp down to " + format_number(v_low) +
-                           " V (outp spans " + format_number(*low) + " to " +
+    const std::vector<double>& replica = table.column("v(replica)");
+    const std::vector<double> found =
+        meas::crossings(table.column("v-sweep"), replica, v_low, Edge::falling);
+    if (found.empty()) {
+        const auto [low, high] = std::minmax_element(replica.begin(), replica.end());
+        throw NumericError(stem + ": no vbp up to vdd brings the replica down to " +
+                           format_number(v_low) + " V (it spans " + format_number(*low) + " to " +
                            format_number(*high) + " V)");
     }
+    return found.front();
 }
 
 std::string ring_deck(const std::string& title, const Bench& bench, double vbp, double load_ff,
@@ -117,10 +137,18 @@ std::string ring_deck(const std::string& title, const Bench& bench, double vbp, 
     deck += "x1 o3p o3n o2n o2p o1p o1n vbn vbp vdd 0 vco_cell\n";
     deck += "x2 o1p o1n o3n o3p o2p o2n vbn vbp vdd 0 vco_cell\n";
     deck += "x3 o2p o2n o1n o1p o3p o3n vbn vbp vdd 0 vco_cell\n";
-    if (load_ff > 0.0)
-        for (const char* net : {"o1p", "o1n", "o2p", "o2n", "o3p", "o3n"})
-            deck += std::string("cload_") + net + " " + net + " 0 " + format_number(load_ff) +
-                    "f\n";
+
+    // output loads as in clockgen_analog
+    deck += ".include " + bench.buffer + "\n.include " + bench.dummy + "\n";
+    deck += "xbuffer o1p o1n clk_out vdd 0 out_buffer\n";
+    deck += "xdummy2 o2p o2n vdd 0 out_buffer_dummy\n";
+    deck += "xdummy3 o3p o3n vdd 0 out_buffer_dummy\n";
+    deck += "cw_clk_out clk_out 0 " + format_number(clock_wire_ff) + "f\n";
+    for (const std::string& net : ring_outputs) {
+        deck += "cw_" + net + " " + net + " 0 " + format_number(output_wire_ff) + "f\n";
+        if (load_ff > 0.0)
+            deck += "cload_" + net + " " + net + " 0 " + format_number(load_ff) + "f\n";
+    }
     deck += ".ic v(o1p)=" + format_number(bench.vdd) + " v(o1n)=" + format_number(v_low) + "\n";
     deck += ".options method=trap\n";
     deck += control_start;
@@ -144,7 +172,7 @@ RingPoint run_ring(const Simulator& simulator, const fs::path& folder, const Ben
                               stem + ".data"),
                     {stem + ".data"});
 
-        const Table table = read_wrdata((folder / (stem + ".data")).string());
+        const meas::Table table = meas::read_wrdata((folder / (stem + ".data")).string());
         const std::vector<double>& time = table.column("time");
         const std::vector<double>& positive = table.column("v(o1p)");
         const std::vector<double>& negative = table.column("v(o1n)");
@@ -155,7 +183,7 @@ RingPoint run_ring(const Simulator& simulator, const fs::path& folder, const Ben
         for (std::size_t k = 0; k < time.size(); ++k) difference[k] = positive[k] - negative[k];
         const double hysteresis = edge_hysteresis * bench.vdd;
         const std::vector<double> edges =
-            crossings(time, difference, 0.0, Edge::rising, hysteresis);
+            hysteresis_crossings(time, difference, 0.0, Edge::rising, hysteresis);
 
         const std::size_t half = time.size() / 2;
         const auto [low, high] = std::minmax_element(difference.begin() + half, difference.end());
@@ -190,7 +218,9 @@ RingPoint run_ring(const Simulator& simulator, const fs::path& folder, const Ben
 void usage() {
     std::cout << "usage: delay_table [--out DIR] [--work DIR] [--ngspice PROGRAM]\n"
                  "                   [--cell spice/vco_cell.sp] [--tail-w UM --tail-l UM]\n"
-                 "                   [--currents 100,200,300,400,600] [--loads 0,10,20]\n"
+                 "                   [--buffer spice/out_buffer.sp]\n"
+                 "                   [--buffer-dummy spice/out_buffer_dummy.sp]\n"
+                 "                   [--currents 150,250,400,600,750] [--loads 0,10,20]\n"
                  "                   [--corners tt,ss_hot,ff_cold] [--cycles 6]\n";
 }
 
@@ -199,8 +229,8 @@ void usage() {
 int main(int argc, char** argv) {
     try {
         const Options options(argc, argv,
-                              {"out", "work", "ngspice", "cell", "tail-w", "tail-l", "currents",
-                               "loads", "corners", "cycles"});
+                              {"out", "work", "ngspice", "cell", "buffer", "buffer-dummy",
+                               "tail-w", "tail-l", "currents", "loads", "corners", "cycles"});
         if (options.help()) {
             usage();
             return 0;
@@ -208,7 +238,7 @@ int main(int argc, char** argv) {
 
         const fs::path out = options.text("out", "build/tables");
         const fs::path work = options.text("work", (out / "run").string());
-        const std::vector<double> currents = options.numbers("currents", "100,200,300,400,600");
+        const std::vector<double> currents = options.numbers("currents", "150,250,400,600,750");
         const std::vector<double> loads = options.numbers("loads", "0,10,20");
         const std::vector<std::string> corner_names = options.words("corners", "tt,ss_hot,ff_cold");
         const int cycles = static_cast<int>(options.number("cycles", 6));
@@ -222,6 +252,11 @@ int main(int argc, char** argv) {
         const fs::path cell = fs::absolute(options.text("cell", "spice/vco_cell.sp"));
         if (!fs::exists(cell)) throw NetlistError(cell.string() + " does not exist");
         const std::vector<std::string> diode = diode_lines(options, cell.string());
+        const fs::path buffer = fs::absolute(options.text("buffer", "spice/out_buffer.sp"));
+        const fs::path dummy =
+            fs::absolute(options.text("buffer-dummy", "spice/out_buffer_dummy.sp"));
+        read_block(buffer.string(), "out_buffer", buffer_ports);
+        read_block(dummy.string(), "out_buffer_dummy", dummy_ports);
 
         Simulator simulator;
         simulator.program = options.text("ngspice", "ngspice");
@@ -237,11 +272,12 @@ int main(int argc, char** argv) {
             double period_guess = 1e-9;
 
             std::ofstream table(csv);
-            table << "i_tail_ua,load_ff,vbp_v,freq_mhz,stage_delay_ps,v_low_v,v_high_v,swing_v\n";
+            table << "i_tail_ua,extra_load_ff_per_output,vbp_v,freq_mhz,stage_delay_ps,v_low_v,"
+                     "v_high_v,swing_v\n";
 
             for (double current : currents) {
-                const Bench bench = {model_header(corner, simulator.pdk_root), cell.string(), diode,
-                                     corner.vdd, current};
+                const Bench bench = {model_header(corner, simulator.pdk_root), cell.string(),
+                                     buffer.string(), dummy.string(), diode, corner.vdd, current};
                 // a point where no vbp reaches v_low or the ring stops is a result, so it is
                 // recorded as nan and the sweep carries on
                 double vbp = std::nan("");

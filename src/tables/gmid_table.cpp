@@ -6,12 +6,13 @@
 #include <string>
 #include <vector>
 
+#include "meas.hpp"
 #include "numerics.hpp"
 #include "options.hpp"
 #include "spice.hpp"
-#include "wrdata.hpp"
 
 namespace fs = std::filesystem;
+namespace meas = velring::meas;
 using namespace velring::tables;
 
 namespace {
@@ -74,7 +75,7 @@ std::string deck_text(const std::string& title, const std::string& header, const
     return deck;
 }
 
-void write_table(const Table& table, const std::string& model, const Sweep& sweep,
+void write_table(const meas::Table& table, const std::string& model, const Sweep& sweep,
                  const fs::path& path) {
     const double sign = polarity_of(model);
     const std::vector<double>& gate = table.column("v-sweep");
@@ -171,7 +172,8 @@ int main(int argc, char** argv) {
                     run_ngspice(simulator, folder, stem,
                                 deck_text(title, header, model, length, sweep, stem + ".data"),
                                 {stem + ".data"});
-                    const Table table = read_wrdata((folder / (stem + ".data")).string());
+                    const meas::Table table =
+                        meas::read_wrdata((folder / (stem + ".data")).string(), "v-sweep");
                     const fs::path csv = out / ("gmid_" + stem + "_" + corner.name + ".csv");
                     write_table(table, model, sweep, csv);
 

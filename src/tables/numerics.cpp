@@ -65,13 +65,13 @@ std::vector<double> derivative(const std::vector<double>& x, const std::vector<d
     return slope;
 }
 
-std::vector<double> crossings(const std::vector<double>& x, const std::vector<double>& y,
-                              double level, Edge edge, double hysteresis) {
-    check_samples(x, y, 2, "crossings");
-    direction(x, "crossings");
-    if (!std::isfinite(level)) throw NumericError("crossings: non-finite level");
-    if (!(hysteresis >= 0.0) || !std::isfinite(hysteresis))
-        throw NumericError("crossings: hysteresis must be finite and not negative");
+std::vector<double> hysteresis_crossings(const std::vector<double>& x, const std::vector<double>& y,
+                                         double level, Edge edge, double hysteresis) {
+    check_samples(x, y, 2, "hysteresis_crossings");
+    direction(x, "hysteresis_crossings");
+    if (!std::isfinite(level)) throw NumericError("hysteresis_crossings: non-finite level");
+    if (!(hysteresis > 0.0) || !std::isfinite(hysteresis))
+        throw NumericError("hysteresis_crossings: hysteresis must be positive and finite");
 
     const double sign = edge == Edge::rising ? 1.0 : -1.0;
     std::vector<double> found;
@@ -88,30 +88,19 @@ std::vector<double> crossings(const std::vector<double>& x, const std::vector<do
     return found;
 }
 
-double first_crossing(const std::vector<double>& x, const std::vector<double>& y, double level,
-                      Edge edge) {
-    const std::vector<double> found = crossings(x, y, level, edge);
-    if (found.empty())
-        throw NumericError(std::string("no ") + (edge == Edge::rising ? "rising" : "falling") +
-                           " crossing of " + std::to_string(level));
-    return found.front();
-}
-
 double frequency(const std::vector<double>& time, const std::vector<double>& value, double level,
                  int cycles, double hysteresis) {
     if (cycles < 1) throw NumericError("frequency: cycle count must be positive");
     check_samples(time, value, 2, "frequency");
     if (direction(time, "frequency") < 0) throw NumericError("frequency: time runs backwards");
 
-    const std::vector<double> edges = crossings(time, value, level, Edge::rising, hysteresis);
+    const std::vector<double> edges =
+        hysteresis_crossings(time, value, level, Edge::rising, hysteresis);
     const std::size_t needed = static_cast<std::size_t>(cycles) + 1;
     if (edges.size() < needed)
         throw NumericError("frequency: " + std::to_string(edges.size()) +
                            " rising crossings, needs " + std::to_string(needed));
-
-    const double first = edges[edges.size() - needed];
-    const double last = edges.back();
-    return cycles / (last - first);
+    return meas::mean_frequency(edges, edges[edges.size() - needed], edges.back());
 }
 
 Range extremes(const std::vector<double>& time, const std::vector<double>& value, double from) {

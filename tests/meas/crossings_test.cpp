@@ -64,6 +64,37 @@ void ramp_interpolation() {
     CHECK_NEAR(falling.at(0), 2.75, 1e-15);
 }
 
+void rising_line() {
+    std::vector<double> time;
+    std::vector<double> value;
+    for (int k = 0; k <= 10; ++k) {
+        time.push_back(0.1 * k);
+        value.push_back(2.0 * time.back() - 0.5);
+    }
+    const auto on_sample = crossings(time, value, 0.3, Edge::rising);
+    CHECK(on_sample.size() == 1);
+    CHECK_NEAR(on_sample.at(0), 0.4, 1e-12);
+    const auto between = crossings(time, value, 0.37, Edge::rising);
+    CHECK(between.size() == 1);
+    CHECK_NEAR(between.at(0), 0.435, 1e-12);
+    CHECK(crossings(time, value, 0.37, Edge::falling).empty());
+    CHECK(crossings(time, value, 2.0, Edge::rising).empty());
+}
+
+void falling_line() {
+    std::vector<double> time;
+    std::vector<double> value;
+    for (int k = 0; k <= 240; ++k) {
+        time.push_back(0.005 * k);
+        value.push_back(1.2 - 1.5 * time.back());
+    }
+    const auto at_low = crossings(time, value, 0.75, Edge::falling);
+    CHECK(at_low.size() == 1);
+    CHECK_NEAR(at_low.at(0), 0.3, 1e-12);
+    CHECK_NEAR(crossings(time, value, 0.7, Edge::falling).at(0), 1.0 / 3.0, 1e-12);
+    CHECK(crossings(time, value, 0.75, Edge::rising).empty());
+}
+
 void sample_on_level() {
     const std::vector<double> time{0.0, 1.0, 2.0, 3.0, 4.0};
     const std::vector<double> value{0.0, 0.5, 1.0, 0.5, 0.0};
@@ -92,6 +123,7 @@ void touching_level() {
     CHECK(crossings(time, below, 0.5, Edge::falling).empty());
     CHECK(crossings(time, above, 0.5, Edge::rising).empty());
     CHECK(crossings(time, above, 0.5, Edge::falling).empty());
+    CHECK(crossings(time, above, 0.2, Edge::falling).empty());
 }
 
 void bad_waveforms() {
@@ -102,6 +134,8 @@ void bad_waveforms() {
     CHECK_THROWS(crossings({0.0, 1.0, 1.0}, {0.0, 1.0, 0.0}, 0.5, Edge::rising));
     CHECK_THROWS(crossings({0.0, 2.0, 1.0}, {0.0, 1.0, 0.0}, 0.5, Edge::rising));
     CHECK_THROWS(crossings(time, {0.0, std::nan(""), 1.0}, 0.5, Edge::rising));
+    CHECK_THROWS(crossings(time, {0.0, 1.0, 2.0}, HUGE_VAL, Edge::rising));
+    CHECK_THROWS(crossings(time, {0.0, 1.0, 2.0}, std::nan(""), Edge::falling));
 }
 
 void frequency_window() {
@@ -128,6 +162,8 @@ int main() {
                                             {"sine_falling", sine_falling},
                                             {"sine_frequency", sine_frequency},
                                             {"ramp_interpolation", ramp_interpolation},
+                                            {"rising_line", rising_line},
+                                            {"falling_line", falling_line},
                                             {"sample_on_level", sample_on_level},
                                             {"resting_on_level", resting_on_level},
                                             {"touching_level", touching_level},

@@ -92,6 +92,57 @@ void error_names_line() {
     }
 }
 
+void sweep_stream() {
+    std::istringstream in(" v-sweep         i(vd)           @n.xm1.nsg13_lv_nmos[cgg] \n"
+                          " 0.00000000e+00 -1.55279211e-11  9.88845032e-17 \n"
+                          " 1.00000000e-01 -2.32775569e-10  9.27454661e-17 \n"
+                          " 2.00000000e-01 -3.61250871e-09  8.78692749e-17 \n"
+                          "\n");
+    const Table table = parse_wrdata(in, "sweep", "v-sweep");
+    CHECK(table.names.size() == 3);
+    CHECK(table.names[0] == "v-sweep");
+    CHECK(table.rows() == 3);
+    CHECK_NEAR(table.column("v-sweep")[2], 0.2, 1e-15);
+    CHECK_NEAR(table.column("i(vd)")[1], -2.32775569e-10, 1e-20);
+    CHECK_NEAR(table.column("@n.xm1.nsg13_lv_nmos[cgg]")[0], 9.88845032e-17, 1e-26);
+    CHECK_THROWS(table.column("i(vg)"));
+}
+
+void descending_sweep() {
+    std::istringstream in(" v-sweep i(vd)\n 0 0\n -0.005 1e-12\n -0.01 3e-12\n");
+    const Table table = parse_wrdata(in, "pmos", "v-sweep");
+    CHECK(table.rows() == 3);
+    CHECK(table.column("v-sweep").back() == -0.01);
+
+    std::istringstream turning(" v-sweep i(vd)\n 0 0\n -0.005 1e-12\n 0 3e-12\n");
+    CHECK_THROWS(parse_wrdata(turning, "turning", "v-sweep"));
+    std::istringstream flat(" v-sweep i(vd)\n 0 0\n 0 1e-12\n");
+    CHECK_THROWS(parse_wrdata(flat, "flat", "v-sweep"));
+    std::istringstream backwards(" time v(a)\n 1e-12 0\n 0 1\n");
+    CHECK_THROWS(parse_wrdata(backwards, "backwards"));
+}
+
+void garbled_streams() {
+    for (const char* text : {
+             " v-sweep i(vd)\n 0.0 -1.55279211e-11\n 1.0e-01 -2.3277x569e-10\n",
+             " v-sweep i(vd)\n 0.0 -1.55279211e-11\n 1.0e-01\n",
+             " 0.0 -1.55279211e-11\n 1.0e-01 -2.32775569e-10\n",
+             "",
+             " v-sweep i(vd)\n",
+             " v-sweep i(vd)\n 0.0 nan\n",
+             " v-sweep i(vd)\n 0 1.2\n 1e-12",
+             " v-sweep v-sweep\n 0 1\n",
+             " time i(vd)\n 0 1\n",
+         }) {
+        std::istringstream in(text);
+        CHECK_THROWS(parse_wrdata(in, "garbled", "v-sweep"));
+    }
+
+    // a last row without its newline is whole and kept
+    std::istringstream unterminated(" time v(o1p)\n 0 1.2\n 1e-12 1.1");
+    CHECK(parse_wrdata(unterminated, "unterminated").rows() == 2);
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -109,5 +160,8 @@ int main(int argc, char** argv) {
                                          {"missing_file", missing_file},
                                          {"garbled_files", garbled_files},
                                          {"error_names_line", error_names_line},
+                                         {"sweep_stream", sweep_stream},
+                                         {"descending_sweep", descending_sweep},
+                                         {"garbled_streams", garbled_streams},
                                      });
 }

@@ -5,7 +5,6 @@
 #include "check.hpp"
 #include "netlist.hpp"
 #include "spice.hpp"
-#include "wrdata.hpp"
 
 using namespace velring::tables;
 
@@ -17,30 +16,6 @@ std::string contents(const std::string& path) {
     std::ostringstream text;
     text << in.rdbuf();
     return text.str();
-}
-
-void wrdata_good(const std::string& cases) {
-    const Table table = read_wrdata(cases + "/good.data");
-    CHECK(table.names.size() == 3);
-    CHECK(table.names[0] == "v-sweep");
-    CHECK(table.rows() == 3);
-    check_close(table.column("v-sweep")[2], 0.2, 1e-15, "scale");
-    check_close(table.column("i(vd)")[1], -2.32775569e-10, 1e-20, "current");
-    check_close(table.column("@n.xm1.nsg13_lv_nmos[cgg]")[0], 9.88845032e-17, 1e-26, "cgg");
-    check_throws<FormatError>([&] { table.column("i(vg)"); }, "missing column");
-}
-
-void wrdata_rejects(const std::string& cases) {
-    for (const char* name : {"garbled_number", "short_row", "no_names", "empty", "names_only",
-                             "nan", "does_not_exist"})
-        check_throws<FormatError>([&] { read_wrdata(cases + "/" + name + ".data"); }, name);
-
-    std::istringstream truncated(" time v(o1p)\n 0 1.2\n 1e-12 1.1");
-    CHECK(parse_wrdata(truncated, "truncated").rows() == 2);
-    std::istringstream cut(" time v(o1p)\n 0 1.2\n 1e-12");
-    check_throws<FormatError>([&] { parse_wrdata(cut, "cut"); }, "row cut short");
-    std::istringstream duplicate(" time time\n 0 1.2\n");
-    check_throws<FormatError>([&] { parse_wrdata(duplicate, "duplicate"); }, "duplicate name");
 }
 
 void corner_headers(const std::string& cases) {
@@ -69,8 +44,8 @@ void cell_tail(const std::string& cases) {
     CHECK(tails.size() == 2);
     CHECK(tails[0].name == "xm9a");
     CHECK(tails[1].name == "xm9b");
-    const std::vector<std::string> expected = {"w=5u",    "l=0.5u",  "ng=1",     "as=1.7p",
-                                               "ad=1.7p", "ps=10.68u", "pd=10.68u"};
+    const std::vector<std::string> expected = {"w=12u",    "l=0.5u",    "ng=2",     "as=3.06p",
+                                               "ad=3.06p", "ps=19.02u", "pd=19.02u"};
     CHECK(tails[0].parameters == expected);
     CHECK(tails[1].parameters == expected);
     CHECK(devices_on_gate(cell, "sg13_lv_pmos", "vbp").size() == 2);
@@ -87,21 +62,27 @@ void cell_rejects(const std::string& cases) {
                                "missing file");
 }
 
-void gmid_csv(const std::string& path) {
+std::vector<std::vector<double>> read_csv(const std::string& path, const std::string& header) {
     std::ifstream in(path);
     if (!in) throw CheckFailure("cannot open " + path);
     std::string line;
     std::getline(in, line);
-    CHECK(line == "vgs_v,id_ua,id_w_ua_um,gm_us,gm_id_per_v,gds_us,gm_gds,cgg_ff,ft_ghz");
+    CHECK(line == header);
 
     std::vector<std::vector<double>> rows;
     while (std::getline(in, line)) {
         std::istringstream fields(line);
         std::vector<double> row;
         for (std::string field; std::getline(fields, field, ',');) row.push_back(std::stod(field));
-        CHECK(row.size() == 9);
         rows.push_back(row);
     }
+    return rows;
+}
+
+void gmid_csv(const std::string& path) {
+    const std::vector<std::vector<double>> rows =
+        read_csv(path, "vgs_v,id_ua,id_w_ua_um,gm_us,gm_id_per_v,gds_us,gm_gds,cgg_ff,ft_ghz");
+    for (const std::vector<double>& row : rows) CHECK(row.size() == 9);
     CHECK(rows.size() == 241);
 
     // weak inversion near 1/(n*UT), strong inversion well below it
@@ -120,17 +101,37 @@ void gmid_csv(const std::string& path) {
     CHECK(rows.back()[7] > 1.2 && rows.back()[7] < 3.0);
 }
 
+// expected vbp from an operating point of the same stage and diode, with an ideal amplifier of gain
+// 1e4 holding the tied outputs at v_low in place of the sweep
+void delay_csv(const std::string& path) {
+    const std::vector<std::vector<double>> rows =
+        read_csv(path,
+                 "i_tail_ua,extra_load_ff_per_output,vbp_v,freq_mhz,stage_delay_ps,v_low_v,"
+                 "v_high_v,swing_v");
+    CHECK(rows.size() == 2);
+    for (const std::vector<double>& row : rows) {
+        CHECK(row.size() == 8);
+        check_close(row[1], 10.0, 0.0, "extra load");
+        check_close(row[4] * 1e-12 * 6.0 * row[3] * 1e6, 1.0, 1e-4, "six stage delays a period");
+        CHECK(row[7] > 0.5 && row[6] < 1.25);
+    }
+    check_close(rows[0][0], 150.0, 0.0, "first current");
+    check_close(rows[0][2], 0.55704, 0.002, "vbp at 150 ua");
+    check_close(rows[1][0], 600.0, 0.0, "second current");
+    check_close(rows[1][2], 0.30882, 0.002, "vbp at 600 ua");
+    CHECK(rows[0][3] > 100.0 && rows[1][3] > 2.0 * rows[0][3]);
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
     return run_case(argc, argv,
                     {
-                        {"wrdata_good", wrdata_good},
-                        {"wrdata_rejects", wrdata_rejects},
                         {"corner_headers", corner_headers},
                         {"mos_geometry", mos_geometry},
                         {"cell_tail", cell_tail},
                         {"cell_rejects", cell_rejects},
                         {"gmid_csv", gmid_csv},
+                        {"delay_csv", delay_csv},
                     });
 }

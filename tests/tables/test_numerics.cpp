@@ -6,6 +6,7 @@
 #include "numerics.hpp"
 
 using namespace velring::tables;
+namespace meas = velring::meas;
 
 namespace {
 
@@ -74,48 +75,61 @@ void derivative_rejects(const std::string&) {
     check_throws<NumericError>([] { derivative({0, 2, 1, 3}, {0, 1, 2, 3}); }, "unsorted abscissa");
 }
 
-void crossing_rising_line(const std::string&) {
+void hysteresis_rising_line(const std::string&) {
     const std::vector<double> x = range(0.0, 0.1, 11);
     std::vector<double> y;
     for (double v : x) y.push_back(2.0 * v - 0.5);
-    check_close(first_crossing(x, y, 0.3, Edge::rising), 0.4, 1e-12, "on a sample");
-    check_close(first_crossing(x, y, 0.37, Edge::rising), 0.435, 1e-12, "between samples");
-    CHECK(crossings(x, y, 0.37, Edge::rising).size() == 1);
-    CHECK(crossings(x, y, 0.37, Edge::falling).empty());
-    check_throws<NumericError>([&] { first_crossing(x, y, 0.37, Edge::falling); }, "wrong edge");
-    check_throws<NumericError>([&] { first_crossing(x, y, 2.0, Edge::rising); }, "level above");
+    const std::vector<double> on_sample = hysteresis_crossings(x, y, 0.3, Edge::rising, 0.1);
+    CHECK(on_sample.size() == 1);
+    check_close(on_sample[0], 0.4, 1e-12, "on a sample");
+    const std::vector<double> between = hysteresis_crossings(x, y, 0.37, Edge::rising, 0.1);
+    CHECK(between.size() == 1);
+    check_close(between[0], 0.435, 1e-12, "between samples");
+    CHECK(hysteresis_crossings(x, y, 0.37, Edge::falling, 0.1).empty());
+    CHECK(hysteresis_crossings(x, y, 2.0, Edge::rising, 0.1).empty());
+
+    // the line starts only 0.2 below this level, so it never arms
+    CHECK(hysteresis_crossings(x, y, -0.3, Edge::rising, 0.25).empty());
 }
 
-void crossing_falling_line(const std::string&) {
+void hysteresis_falling_line(const std::string&) {
     const std::vector<double> x = range(0.0, 0.005, 241);
     std::vector<double> y;
     for (double v : x) y.push_back(1.2 - 1.5 * v);
-    check_close(first_crossing(x, y, 0.75, Edge::falling), 0.3, 1e-12, "falling at 0.75");
-    check_close(first_crossing(x, y, 0.7, Edge::falling), 1.0 / 3.0, 1e-12, "falling at 0.7");
-    check_throws<NumericError>([&] { first_crossing(x, y, 0.75, Edge::rising); }, "wrong edge");
+    check_close(hysteresis_crossings(x, y, 0.75, Edge::falling, 0.05).at(0), 0.3, 1e-12,
+                "falling at 0.75");
+    check_close(hysteresis_crossings(x, y, 0.7, Edge::falling, 0.05).at(0), 1.0 / 3.0, 1e-12,
+                "falling at 0.7");
+    CHECK(hysteresis_crossings(x, y, 0.75, Edge::rising, 0.05).empty());
 }
 
-void crossing_descending_sweep(const std::string&) {
+void hysteresis_descending_sweep(const std::string&) {
     const std::vector<double> x = range(1.2, -0.005, 241);
     std::vector<double> y;
     for (double v : x) y.push_back(1.2 - 1.5 * v);
-    check_close(first_crossing(x, y, 0.75, Edge::rising), 0.3, 1e-12, "rising on descending x");
-    check_throws<NumericError>([&] { first_crossing(x, y, 0.75, Edge::falling); }, "wrong edge");
+    const std::vector<double> found = hysteresis_crossings(x, y, 0.75, Edge::rising, 0.05);
+    CHECK(found.size() == 1);
+    check_close(found[0], 0.3, 1e-12, "rising on descending x");
+    CHECK(hysteresis_crossings(x, y, 0.75, Edge::falling, 0.05).empty());
 }
 
-void crossing_rejects(const std::string&) {
+void hysteresis_rejects(const std::string&) {
     const double nan = std::numeric_limits<double>::quiet_NaN();
     const double inf = std::numeric_limits<double>::infinity();
-    check_throws<NumericError>([] { crossings({0, 1, 2}, {0, 1}, 0.5, Edge::rising); }, "mismatch");
-    check_throws<NumericError>([] { crossings({0}, {0}, 0.5, Edge::rising); }, "one sample");
-    check_throws<NumericError>([&] { crossings({0, 1, 2}, {0, nan, 2}, 0.5, Edge::rising); },
-                               "nan");
-    check_throws<NumericError>([] { crossings({0, 2, 1}, {0, 1, 2}, 0.5, Edge::rising); },
-                               "unsorted");
-    check_throws<NumericError>([&] { crossings({0, 1, 2}, {0, 1, 2}, inf, Edge::rising); },
-                               "infinite level");
-    check_throws<NumericError>([] { first_crossing({0, 1, 2}, {1, 1, 1}, 0.5, Edge::falling); },
-                               "flat");
+    const auto crossings = [](const std::vector<double>& x, const std::vector<double>& y,
+                              double level, double hysteresis) {
+        return hysteresis_crossings(x, y, level, Edge::rising, hysteresis);
+    };
+    check_throws<NumericError>([&] { crossings({0, 1, 2}, {0, 1}, 0.5, 0.1); }, "mismatch");
+    check_throws<NumericError>([&] { crossings({0}, {0}, 0.5, 0.1); }, "one sample");
+    check_throws<NumericError>([&] { crossings({0, 1, 2}, {0, nan, 2}, 0.5, 0.1); }, "nan");
+    check_throws<NumericError>([&] { crossings({0, 2, 1}, {0, 1, 2}, 0.5, 0.1); }, "unsorted");
+    check_throws<NumericError>([&] { crossings({0, 1, 1}, {0, 1, 2}, 0.5, 0.1); }, "repeated");
+    check_throws<NumericError>([&] { crossings({0, 1, 2}, {0, 1, 2}, inf, 0.1); }, "inf level");
+    check_throws<NumericError>([&] { crossings({0, 1, 2}, {0, 1, 2}, 0.5, 0.0); }, "no hysteresis");
+    check_throws<NumericError>([&] { crossings({0, 1, 2}, {0, 1, 2}, 0.5, -0.1); }, "negative");
+    check_throws<NumericError>([&] { crossings({0, 1, 2}, {0, 1, 2}, 0.5, nan); }, "nan band");
+    CHECK(crossings({0, 1, 2}, {1, 1, 1}, 0.5, 0.1).empty());
 }
 
 struct Sine {
@@ -140,11 +154,12 @@ void frequency_sine(const std::string&) {
     const double expected = 713e6;
     const Sine sine = sampled_sine(expected, 0.1, 0.45, 12.0, 37);
     for (int cycles : {1, 6, 10})
-        check_close(frequency(sine.time, sine.value, 0.1, cycles) / expected, 1.0, 2e-4,
+        check_close(frequency(sine.time, sine.value, 0.1, cycles, 0.05) / expected, 1.0, 2e-4,
                     "sine frequency");
 
     const Sine slow = sampled_sine(expected / 2.0, 0.1, 0.45, 12.0, 37);
-    check_close(frequency(slow.time, slow.value, 0.1, 6) / expected, 0.5, 1e-4, "half frequency");
+    check_close(frequency(slow.time, slow.value, 0.1, 6, 0.05) / expected, 0.5, 1e-4,
+                "half frequency");
 }
 
 void frequency_hysteresis(const std::string&) {
@@ -152,38 +167,40 @@ void frequency_hysteresis(const std::string&) {
     Sine sine = sampled_sine(expected, 0.0, 0.4, 12.0, 400);
     for (std::size_t k = 0; k < sine.time.size(); ++k)
         sine.value[k] += 0.03 * std::sin(2.0 * pi * 23.0 * expected * sine.time[k]);
-    CHECK(crossings(sine.time, sine.value, 0.0, Edge::rising).size() > 14);
-    CHECK(crossings(sine.time, sine.value, 0.0, Edge::rising, 0.1).size() == 12);
-    CHECK(crossings(sine.time, sine.value, 0.0, Edge::falling, 0.1).size() == 12);
+    CHECK(meas::crossings(sine.time, sine.value, 0.0, Edge::rising).size() > 14);
+    CHECK(hysteresis_crossings(sine.time, sine.value, 0.0, Edge::rising, 0.1).size() == 12);
+    CHECK(hysteresis_crossings(sine.time, sine.value, 0.0, Edge::falling, 0.1).size() == 12);
     check_close(frequency(sine.time, sine.value, 0.0, 8, 0.1) / expected, 1.0, 1e-3,
                 "frequency through ripple");
 
     std::vector<double> settled(sine.time.size());
     for (std::size_t k = 0; k < settled.size(); ++k) settled[k] = 1e-6 * std::sin(1.3 * k);
-    CHECK(crossings(sine.time, settled, 0.0, Edge::rising).size() > 100);
+    CHECK(meas::crossings(sine.time, settled, 0.0, Edge::rising).size() > 100);
     check_throws<NumericError>([&] { frequency(sine.time, settled, 0.0, 6, 0.06); },
                                "solver noise on a stopped ring");
-    check_throws<NumericError>([&] { crossings(sine.time, settled, 0.0, Edge::rising, -0.1); },
-                               "negative hysteresis");
 }
 
 void frequency_rejects(const std::string&) {
     const Sine sine = sampled_sine(1e9, 0.0, 1.0, 3.0, 40);
-    check_throws<NumericError>([&] { frequency(sine.time, sine.value, 0.0, 6); }, "too few cycles");
-    check_throws<NumericError>([&] { frequency(sine.time, sine.value, 2.0, 1); }, "level outside");
-    check_throws<NumericError>([&] { frequency(sine.time, sine.value, 0.0, 0); }, "zero cycles");
+    const auto measure = [](const std::vector<double>& time, const std::vector<double>& value,
+                            double level, int cycles) {
+        return frequency(time, value, level, cycles, 0.1);
+    };
+    check_throws<NumericError>([&] { measure(sine.time, sine.value, 0.0, 6); }, "too few cycles");
+    check_throws<NumericError>([&] { measure(sine.time, sine.value, 2.0, 1); }, "level outside");
+    check_throws<NumericError>([&] { measure(sine.time, sine.value, 0.0, 0); }, "zero cycles");
 
     std::vector<double> backwards(sine.time.rbegin(), sine.time.rend());
-    check_throws<NumericError>([&] { frequency(backwards, sine.value, 0.0, 1); }, "time backwards");
+    check_throws<NumericError>([&] { measure(backwards, sine.value, 0.0, 1); }, "time backwards");
 
     std::vector<double> garbled = sine.value;
     garbled[20] = std::numeric_limits<double>::quiet_NaN();
-    check_throws<NumericError>([&] { frequency(sine.time, garbled, 0.0, 1); }, "nan sample");
+    check_throws<NumericError>([&] { measure(sine.time, garbled, 0.0, 1); }, "nan sample");
 
     std::vector<double> shorter = sine.value;
     shorter.pop_back();
-    check_throws<NumericError>([&] { frequency(sine.time, shorter, 0.0, 1); }, "mismatch");
-    check_throws<NumericError>([] { frequency({}, {}, 0.0, 1); }, "empty");
+    check_throws<NumericError>([&] { measure(sine.time, shorter, 0.0, 1); }, "mismatch");
+    check_throws<NumericError>([&] { measure({}, {}, 0.0, 1); }, "empty");
 }
 
 void extremes_sine(const std::string&) {
@@ -219,10 +236,10 @@ int main(int argc, char** argv) {
                         {"derivative_exponential", derivative_exponential},
                         {"derivative_sign", derivative_sign},
                         {"derivative_rejects", derivative_rejects},
-                        {"crossing_rising_line", crossing_rising_line},
-                        {"crossing_falling_line", crossing_falling_line},
-                        {"crossing_descending_sweep", crossing_descending_sweep},
-                        {"crossing_rejects", crossing_rejects},
+                        {"hysteresis_rising_line", hysteresis_rising_line},
+                        {"hysteresis_falling_line", hysteresis_falling_line},
+                        {"hysteresis_descending_sweep", hysteresis_descending_sweep},
+                        {"hysteresis_rejects", hysteresis_rejects},
                         {"frequency_sine", frequency_sine},
                         {"frequency_hysteresis", frequency_hysteresis},
                         {"frequency_rejects", frequency_rejects},

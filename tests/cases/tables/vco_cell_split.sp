@@ -8,9 +8,9 @@ xm6 outp outn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u 
 xm7 outn vbp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xm8 outp vbp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xm9a t VBN vss vss sg13_lv_nmos
-+ w = 5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ tail, first half
-xm9b t vbn vss vss sg13_lv_nmos w=5u l=0.5u ng=1 ; tail, second half
-+ as=1.7p ad=1.7p ps=10.68u pd=10.68u
++ w = 12u l=0.5u ng=2 as=3.06p ad=3.06p ps=19.02u pd=19.02u $ tail, first half
+xm9b t vbn vss vss sg13_lv_nmos w=12u l=0.5u ng=2 ; tail, second half
++ as=3.06p ad=3.06p ps=19.02u pd=19.02u
 cw_outp outp vss 5f $ wire
 cw_outn outn vss 5f $ wire
 cw_t t vss 5f $ wire
