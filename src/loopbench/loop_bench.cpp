@@ -112,26 +112,31 @@ Operating find_band(Context& context) {
     std::printf("band step %.2f MHz (band 16 %.1f MHz, band 48 %.1f MHz at 0.65 V)\n", step,
                 low_band_mhz, high_band_mhz);
 
+    // aim for 800 mhz near the middle of the window, where the pump has most headroom
     int band = static_cast<int>(std::lround(16.0 + (target_mhz - low_band_mhz) / step));
     const std::vector<double> window = {0.45, 0.55, 0.65, 0.75, 0.85};
+    std::vector<Operating> reaching;
+    std::vector<int> tried;
     for (int attempt = 0; attempt < 4; ++attempt) {
         band = std::clamp(band, 0, 63);
+        tried.push_back(band);
         const std::vector<double> mhz = oscillator_mhz(context, band, window);
         std::printf("band %d:", band);
         for (std::size_t k = 0; k < window.size(); ++k)
             std::printf(" %.1f MHz at %.2f V%s", mhz[k], window[k], k + 1 < window.size() ? "," : "\n");
-        if (target_mhz < mhz.front()) {
-            --band;
-            continue;
-        }
-        if (target_mhz > mhz.back()) {
-            ++band;
-            continue;
-        }
-        Operating operating{band, velring::loopbench::control_for_frequency(window, mhz, target_mhz), window, mhz};
-        return operating;
+        if (target_mhz >= mhz.front() && target_mhz <= mhz.back())
+            reaching.push_back({band, velring::loopbench::control_for_frequency(window, mhz, target_mhz),
+                                window, mhz});
+
+        const int shift = static_cast<int>(std::lround((mhz[2] - target_mhz) / step));
+        const int next = std::clamp(band - shift, 0, 63);
+        if (shift == 0 || std::find(tried.begin(), tried.end(), next) != tried.end()) break;
+        band = next;
     }
-    throw std::runtime_error("no band reaches 800 MHz inside the control window");
+    if (reaching.empty()) throw std::runtime_error("no band reaches 800 MHz inside the control window");
+    return *std::min_element(reaching.begin(), reaching.end(), [](const Operating& a, const Operating& b) {
+        return std::fabs(a.vctrl - 0.65) < std::fabs(b.vctrl - 0.65);
+    });
 }
 
 void print_gain(const Operating& operating) {
