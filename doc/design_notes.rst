@@ -44,3 +44,25 @@ Lowest band at low tail current
 Band 0 with ``vctrl`` at 0.45 V (about 165 µA a tail) did not start at tt in a 40 ns run, while it
 ran at 0.85 V. The stage gain falls with current because the load moves toward saturation. This
 limits the low end of the range and belongs to the ``vco`` bench, which is not built yet.
+
+Loop filter from the measured gain
+----------------------------------
+
+The filter is sized from what the benches measure, not from the plan's nominal 100 MHz/V. The
+``loop`` bench at tt (run ``signoff sim signoff/velring.toml loop --corner tt``) found band 34 for
+800 MHz at 0.61 V, with a local oscillator gain of 93.7 to 100.4 MHz/V across the window and
+about 97 MHz/V at the lock point. The pump gives PUMP_CURRENT µA a side at M = 8 (``pump_charge``
+bench at tt). With N = 16, the zero at 375 kHz and the pole at 6.0 MHz (16 apart), the open-loop
+gain
+
+    G(s) = Icp·Kvco·(1 + s/ωz) / (N·s²·Ct·(1 + s/ωp))
+
+has unit magnitude at 1.2 MHz for a total capacitance Ct = 21.0 pF. Then C2 = Ct·ωz/ωp = 1.31 pF,
+C1 = 19.7 pF and R = 1/(ωz·C1) = 21.5 kΩ. The phase margin is
+atan(1.2/0.375) − atan(1.2/6.0) = 72.6° − 11.3° = 61.3°, less 4.3° for the detector's half-period
+delay at 50 MHz, so 57°. Over the measured gain range of the preset band (0.97 to 1.04 of the
+value used) the crossover moves by under 5% and the margin by under 1°.
+
+The rppd resistor is 81.7 µm long at 1 µm width. C1 is four cap_cmim squares of 57.3 µm. C2 is a
+28.8 µm cap_cmim of 1.25 pF, because the gates, drains and wiring on ``vctrl`` add about 60 fF.
+A run of the filter alone gives 21.0 pF at 10 kHz at tt, 23.1 pF at ss_hot and 18.9 pF at ff_cold.

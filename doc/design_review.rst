@@ -83,3 +83,39 @@ yet, the part is named and the finding stays open in the pending list.
      - minor
      - Corrected loop gain, 2 µs closed-loop run, short oscillator runs from initial conditions.
      - CPU time of each bench in a whole run, recorded in the README's results.
+   * - R1
+     - The plan gave two readings of ``m[2:0]`` (M itself and M − 4), so a logic driving M − 4 into
+       a divider decoding M would lock N = 8 at 800 MHz with every row still passing.
+     - critical
+     - One encoding: ``m[2:0]`` = M − 4. Code 000 divides the ÷2 clock by 4 and turns on 4 pump
+       units, code 100 divides by 8 with 8 units, codes 101 to 111 are not used.
+     - The divider, the pump and the transistor benches use M − 4 (the ``loop`` bench drives 100
+       for N = 16, the ``divider`` bench runs every code). The logic and the model must use the
+       same table when they are written.
+   * - R2
+     - The jitter estimate left out the noise of ``i_ref``, which is common to every stage and
+       reaches frequency through the replica loop. At 50 µA and gm/ID of 10 it alone gives about
+       10 ps rms against the 12 ps limit.
+     - major
+     - The reference mirror node carries a 2 pF filter capacitor. The noise of ``i_ref``, the
+       swing reference and the replica op-amp must enter the jitter sum with simulated frequency
+       sensitivities, under a budget line of their own.
+     - Comes with the loop model's noise estimate (row ``jitter``).
+   * - R3
+     - With ``up`` and ``dn`` sampled only 1.25 ns after the feedback edge, a reference lead of 2 ns
+       and one of 18 ns look the same. A loop 0.1% slow with ``vctrl`` at the top of the window
+       keeps ``lock`` for about 18 µs while the phase slides, and the false lock pre-empts the
+       ACQUIRE timeout.
+     - major
+     - The lock detector must also sample ``up`` at the ÷2 falling edge just before each
+       ``fb_clk`` edge and count a high there as an unlocked strobe.
+     - Comes with the logic and its bench.
+   * - R4
+     - Two control points per band give only the mean slope. A band with 100 MHz/V on average and
+       40 MHz/V at 0.45 V crosses over near 0.56 MHz with about 48° of margin, while the model
+       reads 55°.
+     - major
+     - The phase margin must use the lowest and highest local gain of each band from at least five
+       control points across the window.
+     - The ``loop`` bench measures five control points of the preset band and prints the lowest and
+       highest local gain. The ``vco`` bench over every band and the model's margin come later.

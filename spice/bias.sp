@@ -25,4 +25,4 @@ cw_pg pg vss 5f $ wire
 cw_rs rs vss 5f $ wire
 cw_start start vss 5f $ wire
 
-.ends
+.ends bias

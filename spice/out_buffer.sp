@@ -17,4 +17,4 @@ cw_amp amp vss 5f $ wire
 cw_mid mid vss 5f $ wire
 cw_out out vss 10f $ wire
 
-.ends
+.ends out_buffer

@@ -33,4 +33,4 @@ cw_stateb stateb vss 5f $ wire
 cw_q q vss 5f $ wire
 cw_qb qb vss 5f $ wire
 
-.ends
+.ends tspc_div2

@@ -16,7 +16,7 @@ std::string includes(const Setup& setup) {
     std::string text;
     text += ".include " + setup.header + "\n";
     text += ".include " + setup.netlist + "\n";
-    for (const char* block : {"vco_ring", "replica_bias", "swing_ref", "clockgen_analog"})
+    for (const char* block : {"vco_ring", "replica_bias", "swing_ref", "prog_div", "clockgen_analog"})
         text += ".include " + setup.root + "/spice/" + block + ".sp\n";
     text += ".include " + setup.pdk_root +
             "/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice\n";

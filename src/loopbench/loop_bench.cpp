@@ -145,10 +145,22 @@ void print_gain(const Operating& operating) {
                 operating.band, gain.lowest, gain.highest);
 }
 
-// divider flip-flops at the state that gives the first feedback edge a few cycles in
+// divider flip-flops cleared, fb_clk and fb_strobe low, so the first feedback edge comes a few
+// cycles in at a place that the placement run measures
 std::string divider_state(double vdd) {
-    (void)vdd;
-    return "";
+    const std::string high = std::to_string(vdd);
+    std::string text = ".ic v(xtop.xdiv2.state)=0\n";
+    auto flop = [&](const std::string& name, bool q) {
+        const std::string path = "xtop.xdivm." + name + ".";
+        text += ".ic v(" + path + "m)=" + (q ? high : "0") + " v(" + path + "mb)=" + (q ? "0" : high) +
+                " v(" + path + "sb)=" + (q ? "0" : high) + " v(" + path + "s)=" + (q ? high : "0") + "\n";
+    };
+    flop("xq0", false);
+    flop("xq1", false);
+    flop("xq2", false);
+    flop("xfb", true);
+    flop("xst", false);
+    return text;
 }
 
 struct Options {

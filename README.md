@@ -59,7 +59,7 @@ the two-run method. `benches/behavioural_loop.sp` closes the loop on them.
 | 011 | 7 | 14 | 700 | 7 | 52.5 |
 | 100 | 8 | 16 | 800 | 8 | 60.0 |
 
-Codes 101 to 111 are read as 100.
+Codes 101 to 111 are not used.
 
 ## Use
 
