@@ -1,7 +1,7 @@
 BUILD := build/cmake
 CORNER ?= tt
 
-.PHONY: all tools test loop loop-shifted signoff plots clean
+.PHONY: all tools test loop loop-shifted behavioural signoff plots clean
 
 all: tools
 
@@ -17,6 +17,15 @@ test: tools
 # transistor loop at one corner, through the sign-off tool's corner set-up
 loop: tools
 	signoff sim signoff/velring.toml loop --corner $(CORNER)
+
+# the first loop closed on the behavioural blocks, a development aid
+KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
+behavioural:
+	mkdir -p build/behavioural
+	printf '%s\n' '.lib $(KIT)/models/cornerMOSlv.lib mos_tt' '.lib $(KIT)/models/cornerRES.lib res_typ' \
+	  '.lib $(KIT)/models/cornerCAP.lib cap_typ' '.temp 27' '.param vdd=1.2' > build/behavioural/header_tt.spice
+	printf '%s\n' "osdi '$(KIT)/osdi/psp103.osdi'" "osdi '$(KIT)/osdi/r3_cmc.osdi'" > build/behavioural/.spiceinit
+	cd build/behavioural && ngspice -b ../../benches/behavioural_loop.sp
 
 signoff: tools
 	signoff run signoff/velring.toml

@@ -1,19 +1,18 @@
 velring behavioural loop, N = 16 at 800 MHz
 
-* run from the repository root. header.spice (model corner, .temp and .param vdd) is not kept in
-* the repository and is written there by the make target or copied by hand from a corner header.
-.include header.spice
-.include spice/behavioural/bias.sp
-.include spice/behavioural/swing_ref.sp
-.include spice/behavioural/replica_bias.sp
-.include spice/behavioural/vco_ring.sp
-.include spice/behavioural/out_buffer.sp
-.include spice/behavioural/out_buffer_dummy.sp
-.include spice/behavioural/tspc_div2.sp
-.include spice/behavioural/prog_div.sp
-.include spice/behavioural/pfd.sp
-.include spice/behavioural/charge_pump.sp
-.include spice/loop_filter.sp
+* make behavioural runs this in a folder of its own with the tt model header and the osdi set-up
+.include header_tt.spice
+.include ../spice/behavioural/bias.sp
+.include ../spice/behavioural/swing_ref.sp
+.include ../spice/behavioural/replica_bias.sp
+.include ../spice/behavioural/vco_ring.sp
+.include ../spice/behavioural/out_buffer.sp
+.include ../spice/behavioural/out_buffer_dummy.sp
+.include ../spice/behavioural/tspc_div2.sp
+.include ../spice/behavioural/prog_div.sp
+.include ../spice/behavioural/pfd.sp
+.include ../spice/behavioural/charge_pump.sp
+.include ../spice/loop_filter.sp
 
 vsupply vdd 0 {vdd}
 

@@ -1,6 +1,7 @@
 feedback divider count and strobe placement, N = 8 to 16 from an 880 MHz output buffer
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/spice/prog_div.sp
 
 vsupply vdd 0 {vdd}
 
