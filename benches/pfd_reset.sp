@@ -1,5 +1,5 @@
 pfd reset width, lead, lag and zero offset at 50 MHz
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 vsupply vdd 0 {vdd}
 vsense vdd pfd_vdd 0

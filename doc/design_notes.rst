@@ -5,6 +5,16 @@ Each entry records a design failure met while the first closed loop was built, w
 its fix. Figures are from schematic simulations with junction areas and estimated wire loads at the
 typical corner unless a corner is named.
 
+Bring-up order
+--------------
+
+The loop was first closed at tt on the behavioural blocks in ``spice/behavioural/`` (``make
+behavioural``), which locked at 800 MHz with a worst error of 9 ps over the last 20 cycles. The
+blocks were then replaced by transistors with the loop closed after each step: the ring, replica
+and swing reference, then the output buffer and the dividers, then the filter, then the detector
+and the pump. With everything but the detector and the pump on transistors the ``loop`` bench at tt
+locked in 0.76 µs with a static error of 4.7 ps.
+
 Ring stage would not start with the planned replica
 ---------------------------------------------------
 
