@@ -1,6 +1,7 @@
 velring charge pump, charge per locked cycle and held currents at M = 8
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/spice/swing_ref.sp
 
 vsupply vdd 0 {vdd}
 
