@@ -76,3 +76,29 @@ value used) the crossover moves by under 5% and the margin by under 1°.
 The rppd resistor is 81.7 µm long at 1 µm width. C1 is four cap_cmim squares of 57.3 µm. C2 is a
 28.8 µm cap_cmim of 1.25 pF, because the gates, drains and wiring on ``vctrl`` add about 60 fF.
 A run of the filter alone gives 21.0 pF at 10 kHz at tt, 23.1 pF at ss_hot and 18.9 pF at ff_cold.
+
+Detector reset width
+--------------------
+
+The first detector held ``up`` and ``dn`` together for 770 ps at tt, and the width at ss_hot was
+1.9 times that at ff_cold, so no single delay fitted the 250 to 500 ps window. Gate delays with
+5 fF of wire on every net made up most of the reset loop. The output drivers were taken off the
+loop, the NAND and inverter were replaced by a NOR of the active-low states, and an rhigh resistor
+into a small cap_cmim now sets most of the delay. With rppd the RC delay still moved too much over
+corners, and rhigh, whose negative temperature coefficient offsets its slow corner, brought the
+ss_hot to ff_cold ratio of the RC part from 1.45 to 1.24. The ``detector`` bench gives 369 ps at
+tt, 443 ps at ss_hot and 293 ps at ff_cold.
+
+Detector complement skew
+------------------------
+
+Taking ``upb`` through a pass gate while ``up`` went through an inverter left 48 ps between the
+two, enough to turn a pump unit's switch and its clamp on together. A weak cross-coupled pair
+between the two drive nodes and resized pre-drivers bring the skew under 10 ps at every corner.
+
+Detector start-up state in its bench
+------------------------------------
+
+The detector can power up with ``dn`` set. With both inputs at the same frequency it then reads a
+2 ns lag as an 18 ns lead for the whole run. The ``detector`` bench gives the reference one edge
+of its own before the feedback starts.
