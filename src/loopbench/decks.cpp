@@ -56,8 +56,8 @@ std::string loads() {
 }
 
 std::string supplies(const Setup& setup) {
-    return "vdd vdd 0 " + number(setup.vdd) + "\n" + "vbench vdd_bench 0 " + number(setup.vdd) +
-           "\n";
+    return "vdd vdd 0 " + number(setup.vdd) + "\n" + "vbench vdd_bench_source 0 " +
+           number(setup.vdd) + "\nrbench vdd_bench_source vdd_bench 1\ncbench vdd_bench 0 10p\n";
 }
 
 std::string ring_kick(const Setup& setup) {
@@ -109,7 +109,7 @@ std::string loop_deck(const Setup& setup, const LoopRun& run) {
     deck += ring_kick(setup);
     deck += ".ic v(vctrl)=" + number(run.vctrl_start) + " v(xtop.xfilter.zero)=" +
             number(run.vctrl_start) + "\n";
-    deck += run.divider_ic;
+    deck += run.start_ic;
     deck += ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n";
     deck += "tran " + number(run.max_step) + " " + number(run.stop) + " 0 " +
             number(run.max_step) + "\n";

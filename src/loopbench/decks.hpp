@@ -30,7 +30,7 @@ struct LoopRun {
     double reference_delay = 100e-9;   // first reference edge at the source
     double stop = 2e-6;
     double max_step = 20e-12;
-    std::string divider_ic;            // .ic lines that set the divider state
+    std::string start_ic;              // .ic lines that set the divider and detector state
     std::string output = "loop.txt";
 };
 

@@ -146,8 +146,9 @@ void print_gain(const Operating& operating) {
 }
 
 // divider flip-flops cleared, fb_clk and fb_strobe low, so the first feedback edge comes a few
-// cycles in at a place that the placement run measures
-std::string divider_state(double vdd) {
+// cycles in at a place that the placement run measures. the detector starts cleared and armed,
+// because from the operating point it can hold up or dn on and pump vctrl before the first edge.
+std::string start_state(double vdd) {
     const std::string high = std::to_string(vdd);
     std::string text = ".ic v(xtop.xdiv2.state)=0\n";
     auto flop = [&](const std::string& name, bool q) {
@@ -160,6 +161,15 @@ std::string divider_state(double vdd) {
     flop("xq2", false);
     flop("xfb", true);
     flop("xst", false);
+    for (const std::string side : {"up", "dn"}) {
+        const std::string path = "xtop.xpfd." + side;
+        text += ".ic v(" + path + "_state)=0 v(" + path + "_stateb)=" + high + "\n";
+    }
+    for (const std::string input : {"ref", "fb"}) {
+        const std::string path = "xtop.xpfd." + input;
+        text += ".ic v(" + path + "_armed)=" + high + " v(" + path + "_armedb)=0\n";
+    }
+    text += ".ic v(xtop.xpfd.reset_ramp)=0 v(xtop.xpfd.resetb)=" + high + " v(xtop.xpfd.reset)=0\n";
     return text;
 }
 
@@ -210,7 +220,7 @@ int main(int argc, char** argv) {
         LoopRun run;
         run.codes.band = operating.band;
         run.vctrl_start = operating.vctrl;
-        run.divider_ic = divider_state(context.setup.vdd);
+        run.start_ic = start_state(context.setup.vdd);
         run.reference_delay = 1e-6;
         run.stop = 40e-9;
         run.output = "placement.txt";
