@@ -60,6 +60,12 @@ std::string supplies(const Setup& setup) {
            number(setup.vdd) + "\nrbench vdd_bench_source vdd_bench 1\ncbench vdd_bench 0 10p\n";
 }
 
+// wrdata at full precision, because after a hard edge the steps can be shorter than its default
+// eight digits resolve, and the reader rejects a time that does not increase
+std::string control_start() {
+    return ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nset numdgt=15\n";
+}
+
 std::string ring_kick(const Setup& setup) {
     return ".ic v(xtop.o1p)=" + number(setup.vdd) + " v(xtop.o1n)=" + number(0.5 * setup.vdd) +
            "\n";
@@ -82,7 +88,7 @@ std::string oscillator_deck(const Setup& setup, int band, const std::vector<doub
     deck += top_instance();
     deck += loads();
     deck += ring_kick(setup);
-    deck += ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n";
+    deck += control_start();
     for (std::size_t k = 0; k < vctrl.size(); ++k) {
         deck += "alter vcontrol dc = " + number(vctrl[k]) + "\n";
         deck += "tran 15p " + number(stop) + " 0 15p\n";
@@ -110,7 +116,7 @@ std::string loop_deck(const Setup& setup, const LoopRun& run) {
     deck += ".ic v(vctrl)=" + number(run.vctrl_start) + " v(xtop.xfilter.zero)=" +
             number(run.vctrl_start) + "\n";
     deck += run.start_ic;
-    deck += ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n";
+    deck += control_start();
     deck += "tran " + number(run.max_step) + " " + number(run.stop) + " 0 " +
             number(run.max_step) + "\n";
     deck += "wrdata " + run.output + " v(ref_clk) v(fb_clk) v(vctrl) i(vdd)\n";

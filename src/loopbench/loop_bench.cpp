@@ -175,7 +175,7 @@ std::string start_state(double vdd) {
 
 struct Options {
     double first_error = 2e-9;     // reference lead at the first detector edge
-    double stop = 2e-6;
+    double stop = 3e-6;
 };
 
 Options parse(int argc, char** argv) {
