@@ -109,8 +109,9 @@ op
 let current = 1e6 * i(vctrl)
 set up_high = $&current
 
-* charge into vctrl over the fourth cycle. every run has its own figure name, so a meas that fails
-* leaves its figure undefined instead of keeping an older value.
+* charge into vctrl over the fourth cycle, and at 0.65 v over the third as well to show that it has
+* settled. every run has its own figure name, so a meas that fails leaves its figure undefined
+* instead of keeping an older value.
 alter vdrive_up dc = 0
 alter vdrive_upb dc = $supply
 alter vdrive_dn dc = 0
@@ -119,7 +120,9 @@ save i(vctrl)
 
 alter vctrl dc = 0.65
 tran 2p 81n
+meas tran charge_mid_previous integ i(vctrl) from=41n to=61n
 meas tran charge_mid integ i(vctrl) from=61n to=81n
+set charge_mid_previous = $&charge_mid_previous
 set charge_mid = $&charge_mid
 
 alter vctrl dc = 0.45
@@ -148,12 +151,14 @@ let leak_window[2] = $leak_high
 let mismatch_pct = vecmax(200 * abs(up_window - dn_window) / (up_window + dn_window))
 let leak_na = vecmax(abs(leak_window))
 let net_charge_fc = 1e15 * $charge_mid
+let net_charge_previous_fc = 1e15 * $charge_mid_previous
 let net_charge_low_fc = 1e15 * $charge_low
 let net_charge_high_fc = 1e15 * $charge_high
 * 60 ua is 0.06 fc per ps
 let offset_ps = net_charge_fc / 0.06
 
 echo "net_charge_fc = $&net_charge_fc"
+echo "net_charge_previous_fc = $&net_charge_previous_fc"
 echo "net_charge_low_fc = $&net_charge_low_fc"
 echo "net_charge_high_fc = $&net_charge_high_fc"
 echo "offset_ps = $&offset_ps"

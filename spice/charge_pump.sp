@@ -13,7 +13,7 @@ xinvn_vctrl_hold holdb vctrl_hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.
 xinvp_vctrl_hold holdb vctrl_hold vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the nmos
 
 * enable, nmos gates from vbn_ref or to vss
-xen_n vbn_ref pump_en vbn_on vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ passes about 0.5 v, no dc current
+xen_n vbn_ref pump_en vbn_on vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ passes vbn_ref, no dc current
 xen_p vbn_ref pump_enb vbn_on vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ pair of xen_n
 xen_pull vbn_on pump_enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds the units hard off
 xen_top vbp pump_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ parks the pmos mirror at vdd
@@ -38,104 +38,105 @@ xgp2_n vbp m2 vbp_m2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.6
 xgp2_p vbp m2b vbp_m2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ pair of the nmos pass
 xgp2_pull vbp_m2 m2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static pull, small
 
-* pmos mirror, fed by two nmos units through copies of the switches
-xfeed0 vbp vbn_on feed_s0 vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same unit as dn
-xfeed0_sw feed_s0 vdd vss vss sg13_lv_nmos w=0.22u l=0.13u ng=1 as=0.0748p ad=0.0748p ps=1.12u pd=1.12u $ copy of the dn switch drop
-xdiode0 vbp vbp diode_s0 vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ same unit as up
-xdiode0_sw diode_s0 vss vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ copy of the up switch drop
-xfeed1 vbp vbn_on feed_s1 vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same unit as dn
-xfeed1_sw feed_s1 vdd vss vss sg13_lv_nmos w=0.22u l=0.13u ng=1 as=0.0748p ad=0.0748p ps=1.12u pd=1.12u $ copy of the dn switch drop
-xdiode1 vbp vbp diode_s1 vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ same unit as up
-xdiode1_sw diode_s1 vss vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ copy of the up switch drop
+* cascode gates
+xbias_n_feed vcp vbn_on vss vss sg13_lv_nmos w=1.24u l=1u ng=1 as=0.4216p ad=0.4216p ps=3.16u pd=3.16u $ unit current into the pmos diode
+xbias_p_diode vcp vcp vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ puts the up cascode sources near 1 v
+xbias_p_feed vcn vbp vdd vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ unit current into the nmos diode
+xbias_n_diode vcn vcn vss vss sg13_lv_nmos w=0.5u l=1.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ puts the dn cascode sources near 0.2 v
+
+* pmos mirror, fed by two nmos units through copies of the output stacks
+xfeed_sw feed_s vdd vss vss sg13_lv_nmos w=1.375u l=0.13u ng=1 as=0.4675p ad=0.4675p ps=3.43u pd=3.43u $ two eighths of the dn switch
+xfeed0 feed_c vbn_on feed_s vss sg13_lv_nmos w=1.24u l=1u ng=1 as=0.4216p ad=0.4216p ps=3.16u pd=3.16u $ same unit as dn
+xfeed0_cas vbp vcn feed_c vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same cascode as dn
+xfeed1 feed_c vbn_on feed_s vss sg13_lv_nmos w=1.24u l=1u ng=1 as=0.4216p ad=0.4216p ps=3.16u pd=3.16u $ same unit as dn
+xfeed1_cas vbp vcn feed_c vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same cascode as dn
+xdiode_sw diode_s vss vdd vdd sg13_lv_pmos w=3.85u l=0.13u ng=1 as=1.309p ad=1.309p ps=8.38u pd=8.38u $ two eighths of the up switch
+xdiode0 diode_c vbp diode_s vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ same unit as up
+xdiode0_cas vbp vcp diode_c vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same cascode as up, diode taken at its drain
+xdiode1 diode_c vbp diode_s vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ same unit as up
+xdiode1_cas vbp vcp diode_c vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same cascode as up, diode taken at its drain
+
+* source switches and rail clamps
+xdn_sw dn_s dn vss vss sg13_lv_nmos w=5.5u l=0.13u ng=11 as=1.105p ad=1.105p ps=15.42u pd=15.42u $ 0.5u a unit, about 10 mv drop
+xdn_clamp dn_s dn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ wide, ends the dn pulse with the up pulse
+xup_sw up_s upb vdd vdd sg13_lv_pmos w=15.4u l=0.13u ng=11 as=3.094p ad=3.094p ps=35.22u pd=35.22u $ 1.4u a unit, sets up turn-on against dn
+xup_clamp up_s upb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ source to vss while off
 
 * fixed units
-xdn0 vctrl vbn_on dn_s0 vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches the swing reference
-xdn0_sw dn_s0 dn vss vss sg13_lv_nmos w=0.22u l=0.13u ng=1 as=0.0748p ad=0.0748p ps=1.12u pd=1.12u $ narrow, sets dn turn-on against up
-xdn0_clamp dn_s0 dn vdd vdd sg13_lv_pmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u $ source to vdd while off
-xup0 vctrl vbp up_s0 vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ w/l 4, saturated at 0.85 v
-xup0_sw up_s0 upb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ widest the upb load allows
-xup0_clamp up_s0 upb vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u $ source to vss while off
-xdn1 vctrl vbn_on dn_s1 vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches the swing reference
-xdn1_sw dn_s1 dn vss vss sg13_lv_nmos w=0.22u l=0.13u ng=1 as=0.0748p ad=0.0748p ps=1.12u pd=1.12u $ narrow, sets dn turn-on against up
-xdn1_clamp dn_s1 dn vdd vdd sg13_lv_pmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u $ source to vdd while off
-xup1 vctrl vbp up_s1 vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ w/l 4, saturated at 0.85 v
-xup1_sw up_s1 upb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ widest the upb load allows
-xup1_clamp up_s1 upb vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u $ source to vss while off
-xdn2 vctrl vbn_on dn_s2 vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches the swing reference
-xdn2_sw dn_s2 dn vss vss sg13_lv_nmos w=0.22u l=0.13u ng=1 as=0.0748p ad=0.0748p ps=1.12u pd=1.12u $ narrow, sets dn turn-on against up
-xdn2_clamp dn_s2 dn vdd vdd sg13_lv_pmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u $ source to vdd while off
-xup2 vctrl vbp up_s2 vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ w/l 4, saturated at 0.85 v
-xup2_sw up_s2 upb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ widest the upb load allows
-xup2_clamp up_s2 upb vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u $ source to vss while off
-xdn3 vctrl vbn_on dn_s3 vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches the swing reference
-xdn3_sw dn_s3 dn vss vss sg13_lv_nmos w=0.22u l=0.13u ng=1 as=0.0748p ad=0.0748p ps=1.12u pd=1.12u $ narrow, sets dn turn-on against up
-xdn3_clamp dn_s3 dn vdd vdd sg13_lv_pmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u $ source to vdd while off
-xup3 vctrl vbp up_s3 vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ w/l 4, saturated at 0.85 v
-xup3_sw up_s3 upb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ widest the upb load allows
-xup3_clamp up_s3 upb vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u $ source to vss while off
+* the cascode sources are left to the cascodes while a unit is off. a clamp there would take its
+* charge from the bias and shorten every pulse, while the cascode returns it to vctrl.
+xdn0 dn_cf vbn_on dn_s vss sg13_lv_nmos w=1.24u l=1u ng=1 as=0.4216p ad=0.4216p ps=3.16u pd=3.16u $ 1.24u gives 7.5 ua at a 0.2 v drain
+xdn0_cas vctrl vcn dn_cf vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ cascode, flat current over vctrl
+xup0 up_cf vbp up_s vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ w/l 12, low vsg keeps the reversed unit off
+xup0_cas vctrl vcp up_cf vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ w/l 8 for headroom at 0.85 v
+xdn1 dn_cf vbn_on dn_s vss sg13_lv_nmos w=1.24u l=1u ng=1 as=0.4216p ad=0.4216p ps=3.16u pd=3.16u $ 1.24u gives 7.5 ua at a 0.2 v drain
+xdn1_cas vctrl vcn dn_cf vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ cascode, flat current over vctrl
+xup1 up_cf vbp up_s vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ w/l 12, low vsg keeps the reversed unit off
+xup1_cas vctrl vcp up_cf vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ w/l 8 for headroom at 0.85 v
+xdn2 dn_cf vbn_on dn_s vss sg13_lv_nmos w=1.24u l=1u ng=1 as=0.4216p ad=0.4216p ps=3.16u pd=3.16u $ 1.24u gives 7.5 ua at a 0.2 v drain
+xdn2_cas vctrl vcn dn_cf vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ cascode, flat current over vctrl
+xup2 up_cf vbp up_s vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ w/l 12, low vsg keeps the reversed unit off
+xup2_cas vctrl vcp up_cf vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ w/l 8 for headroom at 0.85 v
+xdn3 dn_cf vbn_on dn_s vss sg13_lv_nmos w=1.24u l=1u ng=1 as=0.4216p ad=0.4216p ps=3.16u pd=3.16u $ 1.24u gives 7.5 ua at a 0.2 v drain
+xdn3_cas vctrl vcn dn_cf vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ cascode, flat current over vctrl
+xup3 up_cf vbp up_s vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ w/l 12, low vsg keeps the reversed unit off
+xup3_cas vctrl vcp up_cf vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ w/l 8 for headroom at 0.85 v
 
 * units of m0
-xdn4 vctrl vbn_m0 dn_s4 vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches the swing reference
-xdn4_sw dn_s4 dn vss vss sg13_lv_nmos w=0.22u l=0.13u ng=1 as=0.0748p ad=0.0748p ps=1.12u pd=1.12u $ narrow, sets dn turn-on against up
-xdn4_clamp dn_s4 dn vdd vdd sg13_lv_pmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u $ source to vdd while off
-xup4 vctrl vbp_m0 up_s4 vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ w/l 4, saturated at 0.85 v
-xup4_sw up_s4 upb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ widest the upb load allows
-xup4_clamp up_s4 upb vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u $ source to vss while off
+xdn4 dn_c0 vbn_m0 dn_s vss sg13_lv_nmos w=1.24u l=1u ng=1 as=0.4216p ad=0.4216p ps=3.16u pd=3.16u $ 1.24u gives 7.5 ua at a 0.2 v drain
+xdn4_cas vctrl vcn dn_c0 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ cascode, flat current over vctrl
+xup4 up_c0 vbp_m0 up_s vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ w/l 12, low vsg keeps the reversed unit off
+xup4_cas vctrl vcp up_c0 vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ w/l 8 for headroom at 0.85 v
 
 * units of m1
-xdn5 vctrl vbn_m1 dn_s5 vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches the swing reference
-xdn5_sw dn_s5 dn vss vss sg13_lv_nmos w=0.22u l=0.13u ng=1 as=0.0748p ad=0.0748p ps=1.12u pd=1.12u $ narrow, sets dn turn-on against up
-xdn5_clamp dn_s5 dn vdd vdd sg13_lv_pmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u $ source to vdd while off
-xup5 vctrl vbp_m1 up_s5 vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ w/l 4, saturated at 0.85 v
-xup5_sw up_s5 upb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ widest the upb load allows
-xup5_clamp up_s5 upb vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u $ source to vss while off
-xdn6 vctrl vbn_m1 dn_s6 vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches the swing reference
-xdn6_sw dn_s6 dn vss vss sg13_lv_nmos w=0.22u l=0.13u ng=1 as=0.0748p ad=0.0748p ps=1.12u pd=1.12u $ narrow, sets dn turn-on against up
-xdn6_clamp dn_s6 dn vdd vdd sg13_lv_pmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u $ source to vdd while off
-xup6 vctrl vbp_m1 up_s6 vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ w/l 4, saturated at 0.85 v
-xup6_sw up_s6 upb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ widest the upb load allows
-xup6_clamp up_s6 upb vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u $ source to vss while off
+xdn5 dn_c1 vbn_m1 dn_s vss sg13_lv_nmos w=1.24u l=1u ng=1 as=0.4216p ad=0.4216p ps=3.16u pd=3.16u $ 1.24u gives 7.5 ua at a 0.2 v drain
+xdn5_cas vctrl vcn dn_c1 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ cascode, flat current over vctrl
+xup5 up_c1 vbp_m1 up_s vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ w/l 12, low vsg keeps the reversed unit off
+xup5_cas vctrl vcp up_c1 vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ w/l 8 for headroom at 0.85 v
+xdn6 dn_c1 vbn_m1 dn_s vss sg13_lv_nmos w=1.24u l=1u ng=1 as=0.4216p ad=0.4216p ps=3.16u pd=3.16u $ 1.24u gives 7.5 ua at a 0.2 v drain
+xdn6_cas vctrl vcn dn_c1 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ cascode, flat current over vctrl
+xup6 up_c1 vbp_m1 up_s vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ w/l 12, low vsg keeps the reversed unit off
+xup6_cas vctrl vcp up_c1 vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ w/l 8 for headroom at 0.85 v
 
 * units of m2
-xdn7 vctrl vbn_m2 dn_s7 vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches the swing reference
-xdn7_sw dn_s7 dn vss vss sg13_lv_nmos w=0.22u l=0.13u ng=1 as=0.0748p ad=0.0748p ps=1.12u pd=1.12u $ narrow, sets dn turn-on against up
-xdn7_clamp dn_s7 dn vdd vdd sg13_lv_pmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u $ source to vdd while off
-xup7 vctrl vbp_m2 up_s7 vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ w/l 4, saturated at 0.85 v
-xup7_sw up_s7 upb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ widest the upb load allows
-xup7_clamp up_s7 upb vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u $ source to vss while off
-xdn8 vctrl vbn_m2 dn_s8 vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches the swing reference
-xdn8_sw dn_s8 dn vss vss sg13_lv_nmos w=0.22u l=0.13u ng=1 as=0.0748p ad=0.0748p ps=1.12u pd=1.12u $ narrow, sets dn turn-on against up
-xdn8_clamp dn_s8 dn vdd vdd sg13_lv_pmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u $ source to vdd while off
-xup8 vctrl vbp_m2 up_s8 vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ w/l 4, saturated at 0.85 v
-xup8_sw up_s8 upb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ widest the upb load allows
-xup8_clamp up_s8 upb vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u $ source to vss while off
-xdn9 vctrl vbn_m2 dn_s9 vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches the swing reference
-xdn9_sw dn_s9 dn vss vss sg13_lv_nmos w=0.22u l=0.13u ng=1 as=0.0748p ad=0.0748p ps=1.12u pd=1.12u $ narrow, sets dn turn-on against up
-xdn9_clamp dn_s9 dn vdd vdd sg13_lv_pmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u $ source to vdd while off
-xup9 vctrl vbp_m2 up_s9 vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ w/l 4, saturated at 0.85 v
-xup9_sw up_s9 upb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ widest the upb load allows
-xup9_clamp up_s9 upb vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u $ source to vss while off
-xdn10 vctrl vbn_m2 dn_s10 vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches the swing reference
-xdn10_sw dn_s10 dn vss vss sg13_lv_nmos w=0.22u l=0.13u ng=1 as=0.0748p ad=0.0748p ps=1.12u pd=1.12u $ narrow, sets dn turn-on against up
-xdn10_clamp dn_s10 dn vdd vdd sg13_lv_pmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u $ source to vdd while off
-xup10 vctrl vbp_m2 up_s10 vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ w/l 4, saturated at 0.85 v
-xup10_sw up_s10 upb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ widest the upb load allows
-xup10_clamp up_s10 upb vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u $ source to vss while off
+xdn7 dn_c2 vbn_m2 dn_s vss sg13_lv_nmos w=1.24u l=1u ng=1 as=0.4216p ad=0.4216p ps=3.16u pd=3.16u $ 1.24u gives 7.5 ua at a 0.2 v drain
+xdn7_cas vctrl vcn dn_c2 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ cascode, flat current over vctrl
+xup7 up_c2 vbp_m2 up_s vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ w/l 12, low vsg keeps the reversed unit off
+xup7_cas vctrl vcp up_c2 vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ w/l 8 for headroom at 0.85 v
+xdn8 dn_c2 vbn_m2 dn_s vss sg13_lv_nmos w=1.24u l=1u ng=1 as=0.4216p ad=0.4216p ps=3.16u pd=3.16u $ 1.24u gives 7.5 ua at a 0.2 v drain
+xdn8_cas vctrl vcn dn_c2 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ cascode, flat current over vctrl
+xup8 up_c2 vbp_m2 up_s vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ w/l 12, low vsg keeps the reversed unit off
+xup8_cas vctrl vcp up_c2 vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ w/l 8 for headroom at 0.85 v
+xdn9 dn_c2 vbn_m2 dn_s vss sg13_lv_nmos w=1.24u l=1u ng=1 as=0.4216p ad=0.4216p ps=3.16u pd=3.16u $ 1.24u gives 7.5 ua at a 0.2 v drain
+xdn9_cas vctrl vcn dn_c2 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ cascode, flat current over vctrl
+xup9 up_c2 vbp_m2 up_s vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ w/l 12, low vsg keeps the reversed unit off
+xup9_cas vctrl vcp up_c2 vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ w/l 8 for headroom at 0.85 v
+xdn10 dn_c2 vbn_m2 dn_s vss sg13_lv_nmos w=1.24u l=1u ng=1 as=0.4216p ad=0.4216p ps=3.16u pd=3.16u $ 1.24u gives 7.5 ua at a 0.2 v drain
+xdn10_cas vctrl vcn dn_c2 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ cascode, flat current over vctrl
+xup10 up_c2 vbp_m2 up_s vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ w/l 12, low vsg keeps the reversed unit off
+xup10_cas vctrl vcp up_c2 vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ w/l 8 for headroom at 0.85 v
 
 * hold to v_mid
 xhold_n vctrl vctrl_hold v_mid vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long for low leakage
 xhold_p vctrl holdb v_mid vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long for low leakage
 
-* dummy gates give up and dnb the load of upb and dn, which keeps the detector's complementary
-* edges aligned.
-xdummy_up_p vdd up vdd vdd sg13_lv_pmos w=16.5u l=0.13u ng=11 as=3.32p ad=3.32p ps=37.4u pd=37.4u $ 1.5x the up switches, for their miller load
-xdummy_up_n vss up vss vss sg13_lv_nmos w=3.3u l=0.13u ng=11 as=0.663p ad=0.663p ps=11u pd=11u $ 1.5x the up clamps
-xdummy_dnb_n vss dnb vss vss sg13_lv_nmos w=3.63u l=0.13u ng=11 as=0.729p ad=0.729p ps=11.7u pd=11.7u $ 1.5x the dn switches, for their miller load
-xdummy_dnb_p vdd dnb vdd vdd sg13_lv_pmos w=3.3u l=0.13u ng=11 as=0.663p ad=0.663p ps=11u pd=11u $ 1.5x the dn clamps
+* dummy gates give up and dnb the load of upb and dn
+xdummy_up_p vdd up vdd vdd sg13_lv_pmos w=15.4u l=0.13u ng=11 as=3.094p ad=3.094p ps=35.22u pd=35.22u $ same gate as the up switch
+xdummy_up_n vss up vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same gate as the up clamp
+xdummy_dnb_n vss dnb vss vss sg13_lv_nmos w=5.5u l=0.13u ng=11 as=1.105p ad=1.105p ps=15.42u pd=15.42u $ same gate as the dn switch
+xdummy_dnb_p vdd dnb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same gate as the dn clamp
 
 * decoupling
 xc_vbn vbn_on vss cap_cmim w=40u l=40u $ 2.4 pf against the source kick of the units
-xc_vbp vbp vdd cap_cmim w=20u l=20u $ 0.6 pf, referred to vdd like the pmos gates
+xc_vbp vbp vdd cap_cmim w=30u l=30u $ 1.35 pf, referred to vdd like the pmos gates
+xc_vbn_m0 vbn_m0 vss cap_cmim w=20u l=20u $ scaled with the group
+xc_vbp_m0 vbp_m0 vdd cap_cmim w=15u l=15u $ scaled with the group
+xc_vbn_m1 vbn_m1 vss cap_cmim w=28.3u l=28.3u $ scaled with the group
+xc_vbp_m1 vbp_m1 vdd cap_cmim w=21.2u l=21.2u $ scaled with the group
+xc_vbn_m2 vbn_m2 vss cap_cmim w=40u l=40u $ scaled with the group
+xc_vbp_m2 vbp_m2 vdd cap_cmim w=30u l=30u $ scaled with the group
+xc_vcn vcn vss cap_cmim w=16u l=16u $ 0.4 pf holds the cascode gate through the edges
+xc_vcp vcp vdd cap_cmim w=16u l=16u $ 0.4 pf holds the cascode gate through the edges
 
 cw_pump_enb pump_enb vss 5f $ wire
 cw_m0b m0b vss 5f $ wire
@@ -144,37 +145,27 @@ cw_m2b m2b vss 5f $ wire
 cw_holdb holdb vss 5f $ wire
 cw_vbn_on vbn_on vss 5f $ wire
 cw_vbp vbp vss 5f $ wire
+cw_vcn vcn vss 5f $ wire
+cw_vcp vcp vss 5f $ wire
 cw_vbn_m0 vbn_m0 vss 5f $ wire
 cw_vbn_m1 vbn_m1 vss 5f $ wire
 cw_vbn_m2 vbn_m2 vss 5f $ wire
 cw_vbp_m0 vbp_m0 vss 5f $ wire
 cw_vbp_m1 vbp_m1 vss 5f $ wire
 cw_vbp_m2 vbp_m2 vss 5f $ wire
-cw_feed_s0 feed_s0 vss 5f $ wire
-cw_feed_s1 feed_s1 vss 5f $ wire
-cw_diode_s0 diode_s0 vss 5f $ wire
-cw_diode_s1 diode_s1 vss 5f $ wire
-cw_dn_s0 dn_s0 vss 5f $ wire
-cw_dn_s1 dn_s1 vss 5f $ wire
-cw_dn_s2 dn_s2 vss 5f $ wire
-cw_dn_s3 dn_s3 vss 5f $ wire
-cw_dn_s4 dn_s4 vss 5f $ wire
-cw_dn_s5 dn_s5 vss 5f $ wire
-cw_dn_s6 dn_s6 vss 5f $ wire
-cw_dn_s7 dn_s7 vss 5f $ wire
-cw_dn_s8 dn_s8 vss 5f $ wire
-cw_dn_s9 dn_s9 vss 5f $ wire
-cw_dn_s10 dn_s10 vss 5f $ wire
-cw_up_s0 up_s0 vss 5f $ wire
-cw_up_s1 up_s1 vss 5f $ wire
-cw_up_s2 up_s2 vss 5f $ wire
-cw_up_s3 up_s3 vss 5f $ wire
-cw_up_s4 up_s4 vss 5f $ wire
-cw_up_s5 up_s5 vss 5f $ wire
-cw_up_s6 up_s6 vss 5f $ wire
-cw_up_s7 up_s7 vss 5f $ wire
-cw_up_s8 up_s8 vss 5f $ wire
-cw_up_s9 up_s9 vss 5f $ wire
-cw_up_s10 up_s10 vss 5f $ wire
+cw_feed_s feed_s vss 5f $ wire
+cw_feed_c feed_c vss 5f $ wire
+cw_diode_s diode_s vss 5f $ wire
+cw_diode_c diode_c vss 5f $ wire
+cw_dn_s dn_s vss 5f $ wire
+cw_up_s up_s vss 5f $ wire
+cw_dn_cf dn_cf vss 5f $ wire
+cw_up_cf up_cf vss 5f $ wire
+cw_dn_c0 dn_c0 vss 5f $ wire
+cw_up_c0 up_c0 vss 5f $ wire
+cw_dn_c1 dn_c1 vss 5f $ wire
+cw_up_c1 up_c1 vss 5f $ wire
+cw_dn_c2 dn_c2 vss 5f $ wire
+cw_up_c2 up_c2 vss 5f $ wire
 cw_vctrl vctrl vss 10f $ wire
 .ends charge_pump
