@@ -1,7 +1,7 @@
 BUILD := build/cmake
 CORNER ?= tt
 
-.PHONY: all tools test loop loop-shifted behavioural signoff plots clean
+.PHONY: all tools test loop behavioural blocks signoff plots clean
 
 all: tools
 
@@ -17,6 +17,14 @@ test: tools
 # transistor loop at one corner, through the sign-off tool's corner set-up
 loop: tools
 	signoff sim signoff/velring.toml loop --corner $(CORNER)
+
+# detector and pump benches at every corner; no row reads them, so signoff run leaves them out
+blocks:
+	for corner in tt ss_hot ff_cold; do \
+	  for bench in detector charge; do \
+	    signoff sim signoff/velring.toml $$bench --corner $$corner || exit 1; \
+	  done; \
+	done
 
 # the first loop closed on the behavioural blocks, a development aid
 KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice

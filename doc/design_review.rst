@@ -22,7 +22,7 @@ yet, the part is named and the finding stays open in the pending list.
      - Filter sized from the oscillator gain and pump current measured at the preset band, with
        crossover near 1.2 MHz and the zero and pole 16 apart (hand calculation in the design notes).
      - Hand calculation in the design notes from the ``loop`` bench's measured gain and the
-       ``pump_charge`` bench's current. The model's known-answer test of crossover and margin, and
+       ``charge`` bench's current. The model's known-answer test of crossover and margin, and
        row ``phase_margin``, come with the loop model.
    * - 2
      - Band search kept the band below the target, which the fine range could not reach.
@@ -76,7 +76,7 @@ yet, the part is named and the finding stays open in the pending list.
      - major
      - Source nodes driven to the opposite rail by an inverter when a unit is off, so the cut-off
        charge comes from the supply.
-     - ``pump_charge`` bench at every corner: both switches pulsed for the reset width every 20 ns,
+     - ``charge`` bench at every corner: both switches pulsed for the reset width every 20 ns,
        net charge a cycle and the static phase error it implies.
    * - 11
      - CPU time of the longest runs.
