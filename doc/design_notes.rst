@@ -61,8 +61,8 @@ Loop filter from the measured gain
 The filter is sized from what the benches measure, not from the plan's nominal 100 MHz/V. The
 ``loop`` bench at tt (run ``signoff sim signoff/velring.toml loop --corner tt``) found band 34 for
 800 MHz at 0.61 V, with a local oscillator gain of 93.7 to 100.4 MHz/V across the window and
-about 97 MHz/V at the lock point. The pump gives PUMP_CURRENT µA a side at M = 8 (``pump_charge``
-bench at tt). With N = 16, the zero at 375 kHz and the pole at 6.0 MHz (16 apart), the open-loop
+about 97 MHz/V at the lock point. The pump gives 60.8 µA up and 60.1 µA down at M = 8 with
+``vctrl`` at 0.65 V (``charge`` bench at tt), so Icp = 60 µA is used. With N = 16, the zero at 375 kHz and the pole at 6.0 MHz (16 apart), the open-loop
 gain
 
     G(s) = Icp·Kvco·(1 + s/ωz) / (N·s²·Ct·(1 + s/ωp))
@@ -102,3 +102,61 @@ Detector start-up state in its bench
 The detector can power up with ``dn`` set. With both inputs at the same frequency it then reads a
 2 ns lag as an 18 ns lead for the whole run. The ``detector`` bench gives the reference one edge
 of its own before the feedback starts.
+
+Pump unit current and matching
+------------------------------
+
+The first pump used 1u/1u NMOS units with their drains on ``vctrl`` and PMOS units on a local
+mirror, each unit with its own source switch and clamp. Its ``charge`` bench gave 50.4 µA instead of
+60 µA at tt, because the narrow DN switch and a unit drain at 0.65 V against the reference's 0.75 V
+both cut the unit current. UP and DN differed by 7.6% at tt and 9.8% at ss_hot across 0.45 to
+0.85 V, since the DN unit current rose about 10% over the window and the PMOS unit fell 3 to 5%.
+A stacked DN unit improved the match but its unclamped middle node drifted from cycle to cycle.
+
+Each unit now has a cascode biased from the pump's own diodes, and each side has one shared source
+node with one switch and one clamp to the opposite rail, which cuts the switched capacitance. The
+NMOS unit is 1.24u/1u so that it carries 7.5 µA at its lower drain voltage. The ``charge`` bench
+gives 60.1 µA down and 60.8 µA up at tt and a worst mismatch of 2.4% at any corner.
+
+Pump charge at ss_hot
+---------------------
+
+At 125 °C an off UP unit conducts in reverse from ``vctrl`` through its cascode, and an off DN unit
+leaks at the bottom of the window. At ss_hot the net charge a cycle is 1.12 fC at 0.45 V and
+−2.11 fC at 0.85 V, against 1 fC. A wider PMOS unit halved the leakage, and a still wider one with
+a larger cascode added middle-node charge and cycle-to-cycle drift, so it was taken back. The miss
+stays open.
+
+Detector state at the start of the loop bench
+---------------------------------------------
+
+The first transistor loop run drove ``vctrl`` from 0.61 V to 1.02 V before the first reference
+edge. The detector came out of the operating point with ``up`` set, and the pump ran for the
+whole 17 ns before the first edge. The loop bench now starts the detector cleared and armed by
+initial conditions, as it does the divider.
+
+Phase step of the loop bench
+----------------------------
+
+With the detector cleared at the start, the tt run (``signoff sim signoff/velring.toml loop
+--corner tt``) measured a first detector error of 1.900 ns. A run of the same bench with
+``--first-error-ns 1``, which places the reference 1 ns later, measured 0.900 ns. Both runs used
+the first pump and a 2 µs closed-loop run, and both locked.
+
+Transient failure at ss_hot
+---------------------------
+
+One ss_hot loop run stopped at 1.017 µs with a time step too small at the branch of the bench's
+logic supply, 0.4 µs after a reference edge. The cause was not found. The bench supply of the tie
+cells and load buffers now has 1 Ω of series resistance and 10 pF of decoupling, and the rerun at
+ss_hot went through. That rerun wrote several points whose times were equal to the eight digits of
+``wrdata``'s default, and the loop bench's reader stops on a time that does not increase, so the
+decks now write 15 digits.
+
+Slow settling at ss_hot
+-----------------------
+
+At ss_hot the preset band (52) has a local gain of only 28.5 to 56.6 MHz/V, and the first pump gave
+41 µA there, so the loop gain was about a third of its value at tt. The error crossed zero at
+0.6 µs, undershot to −474 ps and was still at −74 ps after 2 µs. The closed-loop run is now 3 µs.
+The fine device's gain at the slow corner belongs to the ``vco`` bench.

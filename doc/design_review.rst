@@ -74,8 +74,9 @@ yet, the part is named and the finding stays open in the pending list.
    * - 10
      - Charge sharing in the source-switched pump left about 2 fC a cycle.
      - major
-     - Source nodes driven to the opposite rail by an inverter when a unit is off, so the cut-off
-       charge comes from the supply.
+     - Cascoded units on one shared source node a side, with one switch and one clamp that holds
+       the node at the opposite rail while the side is off, so the cut-off charge comes from the
+       supply.
      - ``charge`` bench at every corner: both switches pulsed for the reset width every 20 ns,
        net charge a cycle and the static phase error it implies.
    * - 11
