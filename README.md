@@ -63,18 +63,20 @@ Codes 101 to 111 are not used.
 
 ## Use
 
-Two commands set up and use a fresh machine (Debian with the tools of this workplace: ngspice, the
-IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`):
+The machine needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`) and the
+`signoff` command. `scripts/setup.sh` installs cmake, g++, make and python3 from the distribution
+where they are missing and checks the rest. Two commands set up and use a fresh machine:
 
 ```
-make loop     # builds the tools and runs the transistor loop at tt: prints lock, power and phase error
-make test     # builds the tools and runs the unit tests that CI runs
+scripts/setup.sh && make loop    # the transistor loop at tt: prints lock, power and phase error
+scripts/setup.sh && make test    # the unit tests that CI runs
 ```
 
-`make loop CORNER=ss_hot` runs another corner. `make signoff` runs the whole sign-off, `make tables`
-builds the gm/ID and delay tables into `build/tables`, and `make plots` draws the tuning curve and
-the lock transient of the last tt loop run into `doc/plots` (it needs matplotlib,
-`pip install matplotlib`).
+`make loop CORNER=ss_hot` runs another corner. `make signoff` runs the whole sign-off, `make blocks`
+runs the detector and pump benches at every corner, `make behavioural` closes the loop on the
+behavioural blocks, `make tables` builds the gm/ID and delay tables into `build/tables`, and
+`make plots` draws the tuning curve and the lock transient of the last tt loop run into
+`doc/plots` (it needs matplotlib, `pip install matplotlib`).
 
 ## Sign-off
 
