@@ -58,12 +58,13 @@ limits the low end of the range and belongs to the ``vco`` bench, which is not b
 Loop filter from the measured gain
 ----------------------------------
 
-The filter is sized from what the benches measure, not from the plan's nominal 100 MHz/V. The
-``loop`` bench at tt (run ``signoff sim signoff/velring.toml loop --corner tt``) found band 34 for
-800 MHz at 0.61 V, with a local oscillator gain of 93.7 to 100.4 MHz/V across the window and
-about 97 MHz/V at the lock point. The pump gives 60.8 µA up and 60.1 µA down at M = 8 with
-``vctrl`` at 0.65 V (``charge`` bench at tt), so Icp = 60 µA is used. With N = 16, the zero at 375 kHz and the pole at 6.0 MHz (16 apart), the open-loop
-gain
+The filter is sized from the measured oscillator gain, not from the plan's nominal 100 MHz/V. The
+``loop`` bench at tt finds band 34 for 800 MHz at 0.61 V, with a local gain of 93.5 to
+100.0 MHz/V across the window and about 97 MHz/V at the lock point. The filter is sized for
+Icp = 60 µA, and the ``charge`` bench of the finished pump measures 60.8 µA up and 60.1 µA down at
+M = 8 with ``vctrl`` at 0.65 V. Both figures are from the ``.ci/run`` of the README's results.
+With N = 16, the zero at 375 kHz
+and the pole at 6.0 MHz (16 apart), the open-loop gain
 
     G(s) = Icp·Kvco·(1 + s/ωz) / (N·s²·Ct·(1 + s/ωp))
 
@@ -74,7 +75,8 @@ delay at 50 MHz, so 57°. Over the measured gain range of the preset band (0.97 
 value used) the crossover moves by under 5% and the margin by under 1°.
 
 The rppd resistor is 81.7 µm long at 1 µm width. C1 is four cap_cmim squares of 57.3 µm. C2 is a
-28.8 µm cap_cmim of 1.25 pF, because the gates, drains and wiring on ``vctrl`` add about 60 fF.
+28.8 µm cap_cmim of 1.25 pF, because the gates, drains and wiring on ``vctrl`` add an estimated
+60 fF.
 A run of the filter alone gives 21.0 pF at 10 kHz at tt, 23.1 pF at ss_hot and 18.9 pF at ff_cold.
 
 Detector reset width
@@ -159,4 +161,5 @@ Slow settling at ss_hot
 At ss_hot the preset band (52) has a local gain of only 28.5 to 56.6 MHz/V, and the first pump gave
 41 µA there, so the loop gain was about a third of its value at tt. The error crossed zero at
 0.6 µs, undershot to −474 ps and was still at −74 ps after 2 µs. The closed-loop run is now 3 µs.
-The fine device's gain at the slow corner belongs to the ``vco`` bench.
+With the cascoded pump (53 µA at ss_hot) the loop settles inside 200 ps at 1.42 µs there. The fine
+device's gain at the slow corner belongs to the ``vco`` bench.

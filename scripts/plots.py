@@ -1,4 +1,5 @@
 import csv
+import re
 import sys
 from pathlib import Path
 
@@ -20,21 +21,35 @@ def read_wrdata(path):
     return {name: [row[index] for row in rows] for index, name in enumerate(names)}
 
 
+def preset_band(run):
+    for line in (run / "command.log").read_text().splitlines():
+        match = re.match(r"preset band (\d+),", line)
+        if match:
+            return int(match.group(1))
+    raise SystemExit(f"no preset band in {run / 'command.log'}")
+
+
 def tuning_plot(run, output):
     points = read_csv(run / "tuning.csv")
     bands = {}
     for point in points:
         bands.setdefault(int(point["band"]), []).append(
             (float(point["vctrl_v"]), float(point["frequency_mhz"])))
-    preset = max(bands, key=lambda band: len(bands[band]))
-    vctrl, mhz = zip(*sorted(bands[preset]))
+    preset = preset_band(run)
 
     figure, axis = plt.subplots(figsize=(4.5, 3.2), dpi=110)
-    axis.plot(vctrl, mhz, "o-")
+    for band in sorted(bands):
+        if len(bands[band]) < 3:
+            continue
+        vctrl, mhz = zip(*sorted(bands[band]))
+        style = "o-" if band == preset else "o--"
+        label = f"band {band}" + (" (preset)" if band == preset else "")
+        axis.plot(vctrl, mhz, style, label=label, linewidth=1.5 if band == preset else 0.8)
     axis.axhline(800, color="grey", linewidth=0.8, linestyle="--")
     axis.set_xlabel("vctrl (V)")
     axis.set_ylabel("clk_out (MHz)")
-    axis.set_title(f"band {preset}, {run.name}, schematic")
+    axis.set_title(f"tuning near 800 MHz, {run.name}, schematic")
+    axis.legend(fontsize=8)
     axis.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(output)

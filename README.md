@@ -19,7 +19,54 @@ ref_clk ──► PFD ──up/dn──► pump ──► filter ──vctrl─�
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (kit devices with junction areas and estimated wire
+loads, nothing extracted, no model). All come from one run of `.ci/run` on a clean clone of
+commit 89d146f on 2026-12-22, which ran `signoff run signoff/velring.toml` (loop, divider) and
+`make blocks` (detector, charge). The run ended SIGNOFF OPEN, with every open item in
+`signoff/pending`.
+
+### Closed loop at N = 16, 800 MHz (`loop` bench)
+
+| figure | tt | ss_hot | ff_cold | limit or aim |
+|---|---|---|---|---|
+| `locked` | 1 | 1 | 1 | 1 (rows `lock_typical`, `lock_corners`) |
+| `power_mw` | 3.50 | 3.24 | 3.98 | at most 14 at tt (row `power`) |
+| `phase_error_ps` (static) | 27.3 | 49.7 | 16.9 | at most 150 (stretch row `static_phase_error`) |
+| first detector error (ns) | 1.900 | 1.874 | 1.916 | 2 ± 1 |
+| settled inside 200 ps (µs) | 0.82 | 1.42 | 0.62 | |
+| preset band, `vctrl` at 800 MHz | 34, 0.608 V | 52, 0.628 V | 22, 0.699 V | |
+| local gain of the preset band over 0.45 to 0.85 V (MHz/V) | 93.5 to 100.0 | 28.5 to 56.6 | 117.2 to 125.9 | |
+| band step at 0.65 V (MHz) | 11.29 | 8.47 | 14.08 | |
+| CPU time of the bench (s) | 2793 | 2691 | 2985 | |
+
+The `spec` group of the sign-off ran the three corners in parallel and took 2986 s of wall time.
+The `divider` bench took 314, 289 and 328 s of wall time on one thread. `make blocks` ran the `detector` and `charge`
+benches one after another at the three corners in about 25 minutes, and the whole `.ci/run` took
+76 minutes on 8 cores.
+Figures `settle_error_pct` and `peak_error_pct` need the loop model and are not printed yet.
+
+### Blocks
+
+| bench | figure | tt | ss_hot | ff_cold | limit or aim |
+|---|---|---|---|---|---|
+| `divider` | `miscounts` at N = 8 to 16 from 880 MHz | 0 | 0 | 0 | 0 (row `divider_count`) |
+| `divider` | `strobe_delay_ns` at N = 16 | 1.138 | 1.132 | 1.144 | next ÷2 falling edge |
+| `detector` | `reset_ps` (up and dn together) | 369.4 | 442.6 | 292.6 | 250 to 500 |
+| `detector` | `skew_ps` (true against complement) | 8.8 | 9.8 | 5.5 | |
+| `charge` | `up_ua`, `dn_ua` at 0.65 V | 60.8, 60.1 | 52.9, 52.3 | 71.8, 70.8 | 8 units of 7.5 µA at tt |
+| `charge` | `mismatch_pct` over 0.45 to 0.85 V | 2.20 | 2.33 | 2.37 | at most 5 |
+| `charge` | `net_charge_fc` at 0.45, 0.65, 0.85 V | −0.03, −0.26, −0.54 | 1.12, 0.30, −2.11 | −0.58, −0.78, −0.91 | at most 1 in magnitude |
+| `charge` | `offset_ps` (static error implied at 0.65 V) | −4.3 | 5.0 | −13.0 | |
+| `charge` | `leak_na` with `pump_en` low | 0.017 | 4.8 | 0.032 | |
+
+The pump figures are at M = 8 with both switches pulsed for 300 ps every 20 ns. The static phase
+error of the closed loop at tt (27.3 ps) is larger than the 4.3 ps that the pump's net charge
+implies, and its other sources (timing between the detector's UP and DN paths and the pump's
+switches) have not been separated yet.
+
+![tuning](doc/plots/tuning_tt.png) ![lock](doc/plots/lock_tt.png)
+
+The plots are drawn by `scripts/plots.py` from the tt loop run of the same CI run.
 
 ## Blocks
 
@@ -38,9 +85,9 @@ net carries an estimated wire load of 0.1 fF per µm of planned route, at least 
 | bias | `spice/bias.sp` | beta multiplier with start-up |
 | output buffer | `spice/out_buffer.sp`, `spice/out_buffer_dummy.sp` | pseudo-NMOS differential-to-single-ended stage and two inverters; input-only dummy for the other stages |
 | ÷2 | `spice/tspc_div2.sp` | TSPC toggle flip-flop |
-| ÷M | `spice/prog_div.sp` | loadable 3-bit counter, M = 4 to 8, `fb_clk` and `fb_strobe` |
-| detector | `spice/pfd.sp` | two resettable flip-flops, NAND reset through a delay |
-| pump | `spice/charge_pump.sp` | source-switched units of 7.5 µA, `pump_en`, `vctrl_hold` to `v_mid` |
+| ÷M | `spice/prog_div.sp`, `spice/prog_div_flop.sp` | loadable 3-bit counter of transmission-gate flip-flops, M = 4 to 8, `fb_clk` and `fb_strobe` |
+| detector | `spice/pfd.sp` | two resettable flip-flops, reset gate through an rhigh/cap_cmim delay, matched true and complement outputs |
+| pump | `spice/charge_pump.sp` | cascoded units of 7.5 µA mirrored from `vbn_ref`, one source switch and one rail clamp a side, `pump_en`, `vctrl_hold` to `v_mid` |
 | filter | `spice/loop_filter.sp` | rppd R in series with cap_cmim C1, cap_cmim C2 across |
 | analog top | `spice/clockgen_analog.sp` | all of the above |
 
