@@ -10,10 +10,10 @@ Bring-up order
 
 The loop was first closed at tt on the behavioural blocks in ``spice/behavioural/`` (``make
 behavioural``), which locked at 800 MHz with a worst error of 9 ps over the last 20 cycles. The
-blocks were then replaced by transistors with the loop closed after each step: the ring, replica
-and swing reference, then the output buffer and the dividers, then the filter, then the detector
-and the pump. With everything but the detector and the pump on transistors the ``loop`` bench at tt
-locked in 0.76 µs with a static error of 4.7 ps.
+``loop`` bench at tt then locked in three further steps. With the ring, its references, the
+buffer and the dividers on transistors, the behavioural detector and pump and a filter of ideal
+elements, it locked with a static error of 7.7 ps. With the transistor filter added it locked in
+0.76 µs with 4.7 ps. With the transistor detector and pump it locked as in the README's results.
 
 Ring stage would not start with the planned replica
 ---------------------------------------------------
