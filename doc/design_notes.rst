@@ -140,10 +140,11 @@ initial conditions, as it does the divider.
 Phase step of the loop bench
 ----------------------------
 
-With the detector cleared at the start, the tt run (``signoff sim signoff/velring.toml loop
---corner tt``) measured a first detector error of 1.900 ns. A run of the same bench with
-``--first-error-ns 1``, which places the reference 1 ns later, measured 0.900 ns. Both runs used
-the first pump and a 2 µs closed-loop run, and both locked.
+With the detector cleared at the start, the tt loop run of the README's results measured a first
+detector error of 1.900 ns. The same bench on the same netlist with ``--first-error-ns 1
+--stop-us 1.2``, which places the reference 1 ns later and stops early, measured 0.900 ns, so the
+error moved by exactly the 1 ns shift. That run also locked (inside 200 ps from 0.22 µs, 1196 s of
+CPU). An earlier pair of runs with the first pump gave 1.900 and 0.900 ns as well.
 
 Transient failure at ss_hot
 ---------------------------
