@@ -5,7 +5,7 @@ Each entry records a design failure met while the first closed loop was built, w
 its fix. Figures are from schematic simulations with junction areas and estimated wire loads at the
 typical corner unless a corner is named, and none is from the model or an extracted layout. Each
 entry names the bench that gave its figures. The ring, auxiliary-pair, buffer and lowest-band
-entries come from development sweeps of the cell and the ring whose decks are not kept in the
+entries and the filter's capacitance check come from development runs whose decks are not kept in the
 repository, so those figures cannot be rerun as they stand.
 
 Bring-up order
