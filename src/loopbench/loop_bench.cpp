@@ -1,5 +1,3 @@
-#include <sys/resource.h>
-
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
@@ -12,12 +10,12 @@
 
 #include "decks.hpp"
 #include "meas.hpp"
-#include "spice.hpp"
+#include "spicerun.hpp"
 #include "tuning.hpp"
 
 namespace fs = std::filesystem;
 namespace meas = velring::meas;
-namespace tables = velring::tables;
+namespace spicerun = velring::spicerun;
 using velring::loopbench::LoopRun;
 using velring::loopbench::Setup;
 
@@ -35,25 +33,6 @@ std::string environment(const char* name) {
     return value;
 }
 
-double child_cpu_seconds() {
-    rusage usage{};
-    getrusage(RUSAGE_CHILDREN, &usage);
-    return usage.ru_utime.tv_sec + usage.ru_stime.tv_sec +
-           1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
-}
-
-// refuses a run whose log shows an ngspice error, even when the output file appeared
-void check_log(const fs::path& log) {
-    std::ifstream in(log);
-    if (!in) throw std::runtime_error("no log " + log.string());
-    std::string line;
-    while (std::getline(in, line)) {
-        if (line.find("Error") != std::string::npos || line.find("error:") != std::string::npos ||
-            line.find("Timestep too small") != std::string::npos)
-            throw std::runtime_error("ngspice reported '" + line + "' in " + log.string());
-    }
-}
-
 struct TuningPoint {
     int band;
     double vctrl;
@@ -62,15 +41,14 @@ struct TuningPoint {
 
 struct Context {
     Setup setup;
-    tables::Simulator simulator;
+    spicerun::Simulator simulator;
     fs::path folder;
     std::vector<TuningPoint> tuning;
 };
 
 void simulate(const Context& context, const std::string& stem, const std::string& deck,
               const std::vector<std::string>& outputs) {
-    tables::run_ngspice(context.simulator, context.folder, stem, deck, outputs);
-    check_log(context.folder / (stem + ".log"));
+    spicerun::run_ngspice(context.simulator, context.folder, stem, deck, outputs);
 }
 
 // clk_out frequency over the second half of each run, one value for each control voltage
@@ -86,7 +64,7 @@ std::vector<double> oscillator_mhz(Context& context, int band,
 
     std::vector<double> result;
     for (const std::string& output : outputs) {
-        const meas::Table table = meas::read_wrdata((context.folder / output).string());
+        const spicerun::Table table = spicerun::read_wrdata((context.folder / output).string());
         const auto edges = meas::crossings(table.column("time"), table.column("v(clk_out)"),
                                            0.5 * context.setup.vdd, meas::Edge::rising);
         result.push_back(1e-6 * meas::mean_frequency(edges, 0.5 * stop, stop));
@@ -226,7 +204,7 @@ int main(int argc, char** argv) {
         run.output = "placement.txt";
         simulate(context, "placement", velring::loopbench::loop_deck(context.setup, run),
                  {run.output});
-        const meas::Table placement = meas::read_wrdata((context.folder / run.output).string());
+        const spicerun::Table placement = spicerun::read_wrdata((context.folder / run.output).string());
         const auto first_feedback = meas::crossings(placement.column("time"),
                                                     placement.column("v(fb_clk)"),
                                                     0.5 * context.setup.vdd, meas::Edge::rising);
@@ -240,7 +218,7 @@ int main(int argc, char** argv) {
         run.output = "loop.txt";
         simulate(context, "loop", velring::loopbench::loop_deck(context.setup, run), {run.output});
 
-        const meas::Table loop = meas::read_wrdata((context.folder / run.output).string());
+        const spicerun::Table loop = spicerun::read_wrdata((context.folder / run.output).string());
         const auto& time = loop.column("time");
         const double half = 0.5 * context.setup.vdd;
         const auto reference = meas::crossings(time, loop.column("v(ref_clk)"), half, meas::Edge::rising);
@@ -265,7 +243,7 @@ int main(int argc, char** argv) {
                         lock.held_cycles);
         else
             std::printf("not settled, last detector error %.1f ps\n", 1e12 * samples.back().error);
-        std::printf("cpu seconds %.1f\n", child_cpu_seconds());
+        std::printf("cpu seconds %.1f\n", spicerun::child_cpu_seconds());
         std::printf("locked = %d\n", lock.locked ? 1 : 0);
         std::printf("power_mw = %.4f\n", 1e3 * power);
         if (lock.locked) std::printf("phase_error_ps = %.2f\n", std::fabs(1e12 * lock.static_error));

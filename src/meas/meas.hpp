@@ -1,6 +1,5 @@
 #pragma once
 
-#include <istream>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -10,21 +9,6 @@ namespace velring::meas {
 struct MeasureError : std::runtime_error {
     using std::runtime_error::runtime_error;
 };
-
-// columns of an ngspice `wrdata` file written with wr_singlescale and wr_vecnames
-struct Table {
-    std::vector<std::string> names;
-    std::vector<std::vector<double>> columns;
-
-    const std::vector<double>& column(const std::string& name) const;
-    std::size_t rows() const;
-};
-
-// the first column is the scale, time for a transient or v-sweep for a dc sweep; time must rise,
-// while a sweep may run either way as long as it never turns back
-Table parse_wrdata(std::istream& in, const std::string& source,
-                   const std::string& scale = "time");
-Table read_wrdata(const std::string& path, const std::string& scale = "time");
 
 enum class Edge { rising, falling };
 

@@ -12,8 +12,10 @@
 #include "numerics.hpp"
 #include "options.hpp"
 #include "spice.hpp"
+#include "spicerun.hpp"
 
 namespace fs = std::filesystem;
+namespace spicerun = velring::spicerun;
 namespace meas = velring::meas;
 using namespace velring::tables;
 
@@ -101,7 +103,7 @@ const std::string control_start =
 
 // one stage biased as in replica_bias, with all four inputs at v_low and both outputs on one node;
 // vbp is where that node comes down to v_low
-double find_vbp(const Simulator& simulator, const fs::path& folder, const Bench& bench,
+double find_vbp(const spicerun::Simulator& simulator, const fs::path& folder, const Bench& bench,
                 double v_low) {
     const std::string stem = "vbp_i" + format_number(bench.current_ua) + "u";
     std::string deck = bench_top("vbp sweep " + stem, bench, 0.0);
@@ -112,8 +114,8 @@ double find_vbp(const Simulator& simulator, const fs::path& folder, const Bench&
     deck += "wrdata " + stem + ".data v(replica)\n";
     deck += ".endc\n.end\n";
 
-    run_ngspice(simulator, folder, stem, deck, {stem + ".data"});
-    const meas::Table table = meas::read_wrdata((folder / (stem + ".data")).string(), "v-sweep");
+    spicerun::run_ngspice(simulator, folder, stem, deck, {stem + ".data"});
+    const spicerun::Table table = spicerun::read_wrdata((folder / (stem + ".data")).string(), "v-sweep");
 
     const std::size_t expected = static_cast<std::size_t>(std::lround(bench.vdd / vbp_step)) + 1;
     if (table.rows() != expected)
@@ -159,7 +161,7 @@ std::string ring_deck(const std::string& title, const Bench& bench, double vbp, 
     return deck;
 }
 
-RingPoint run_ring(const Simulator& simulator, const fs::path& folder, const Bench& bench,
+RingPoint run_ring(const spicerun::Simulator& simulator, const fs::path& folder, const Bench& bench,
                    double vbp, double load_ff, double v_low, int cycles, double& period_guess) {
     const std::string stem =
         "ring_i" + format_number(bench.current_ua) + "u_c" + format_number(load_ff) + "f";
@@ -167,12 +169,12 @@ RingPoint run_ring(const Simulator& simulator, const fs::path& folder, const Ben
     for (int attempt = 0; attempt < attempts; ++attempt) {
         const double max_step = period_guess / steps_per_period;
         const double stop = periods_per_run * period_guess;
-        run_ngspice(simulator, folder, stem,
+        spicerun::run_ngspice(simulator, folder, stem,
                     ring_deck("ring " + stem, bench, vbp, load_ff, v_low, max_step, stop,
                               stem + ".data"),
                     {stem + ".data"});
 
-        const meas::Table table = meas::read_wrdata((folder / (stem + ".data")).string());
+        const spicerun::Table table = spicerun::read_wrdata((folder / (stem + ".data")).string());
         const std::vector<double>& time = table.column("time");
         const std::vector<double>& positive = table.column("v(o1p)");
         const std::vector<double>& negative = table.column("v(o1n)");
@@ -258,7 +260,7 @@ int main(int argc, char** argv) {
         read_block(buffer.string(), "out_buffer", buffer_ports);
         read_block(dummy.string(), "out_buffer_dummy", dummy_ports);
 
-        Simulator simulator;
+        spicerun::Simulator simulator;
         simulator.program = options.text("ngspice", "ngspice");
         simulator.pdk_root = pdk_root_from_environment();
         fs::create_directories(out);

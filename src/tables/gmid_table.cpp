@@ -10,8 +10,10 @@
 #include "numerics.hpp"
 #include "options.hpp"
 #include "spice.hpp"
+#include "spicerun.hpp"
 
 namespace fs = std::filesystem;
+namespace spicerun = velring::spicerun;
 namespace meas = velring::meas;
 using namespace velring::tables;
 
@@ -75,7 +77,7 @@ std::string deck_text(const std::string& title, const std::string& header, const
     return deck;
 }
 
-void write_table(const meas::Table& table, const std::string& model, const Sweep& sweep,
+void write_table(const spicerun::Table& table, const std::string& model, const Sweep& sweep,
                  const fs::path& path) {
     const double sign = polarity_of(model);
     const std::vector<double>& gate = table.column("v-sweep");
@@ -151,7 +153,7 @@ int main(int argc, char** argv) {
         for (const std::string& model : models) polarity_of(model);
         for (const std::string& name : corner_names) find_corner(name);
 
-        Simulator simulator;
+        spicerun::Simulator simulator;
         simulator.program = options.text("ngspice", "ngspice");
         simulator.pdk_root = pdk_root_from_environment();
         fs::create_directories(out);
@@ -169,11 +171,11 @@ int main(int argc, char** argv) {
                         "gmid " + model + " l=" + format_number(length) + "u " + corner.name;
                     const fs::path folder = work / ("gmid_" + corner.name);
 
-                    run_ngspice(simulator, folder, stem,
+                    spicerun::run_ngspice(simulator, folder, stem,
                                 deck_text(title, header, model, length, sweep, stem + ".data"),
                                 {stem + ".data"});
-                    const meas::Table table =
-                        meas::read_wrdata((folder / (stem + ".data")).string(), "v-sweep");
+                    const spicerun::Table table =
+                        spicerun::read_wrdata((folder / (stem + ".data")).string(), "v-sweep");
                     const fs::path csv = out / ("gmid_" + stem + "_" + corner.name + ".csv");
                     write_table(table, model, sweep, csv);
 

@@ -6,7 +6,6 @@
 
 namespace velring::tables {
 
-namespace fs = std::filesystem;
 
 namespace {
 
@@ -17,23 +16,6 @@ const std::vector<Corner>& corners() {
         {"ff_cold", "mos_ff", "res_bcs", "cap_bcs", "hbt_bcs", "dio_ff", -40.0, 1.26},
     };
     return table;
-}
-
-std::string quoted(const std::string& text) {
-    std::string result = "'";
-    for (char c : text) {
-        if (c == '\'')
-            result += "'\\''";
-        else
-            result += c;
-    }
-    return result + "'";
-}
-
-void write_file(const fs::path& path, const std::string& text) {
-    std::ofstream out(path);
-    out << text;
-    if (!out) throw RunError("cannot write " + path.string());
 }
 
 }  // namespace
@@ -71,45 +53,12 @@ std::string model_header(const Corner& corner, const std::string& pdk_root) {
     return text;
 }
 
-std::string spiceinit_text(const std::string& pdk_root) {
-    const std::string osdi = pdk_root + "/ihp-sg13g2/libs.tech/ngspice/osdi/";
-    std::string text;
-    for (const char* model : {"psp103", "psp103_nqs", "r3_cmc", "mosvar"})
-        text += "osdi '" + osdi + model + ".osdi'\n";
-    return text;
-}
-
 std::string mos_parameters(double width_um, double length_um) {
     const double junction = 0.34;
     const std::string area = format_number(width_um * junction) + "p";
     const std::string perimeter = format_number(2.0 * (width_um + junction)) + "u";
     return "w=" + format_number(width_um) + "u l=" + format_number(length_um) +
            "u ng=1 as=" + area + " ad=" + area + " ps=" + perimeter + " pd=" + perimeter;
-}
-
-void run_ngspice(const Simulator& simulator, const fs::path& folder, const std::string& stem,
-                 const std::string& deck, const std::vector<std::string>& outputs) {
-    fs::create_directories(folder);
-    write_file(folder / ".spiceinit", spiceinit_text(simulator.pdk_root));
-    write_file(folder / (stem + ".sp"), deck);
-
-    // stale results from an earlier run would otherwise pass for this one
-    for (const std::string& output : outputs) fs::remove(folder / output);
-
-    const std::string log = (folder / (stem + ".log")).string();
-    const std::string command = "cd " + quoted(folder.string()) + " && " +
-                                quoted(simulator.program) + " -b " + quoted(stem + ".sp") + " > " +
-                                quoted(log) + " 2>&1";
-    const int status = std::system(command.c_str());
-    if (status != 0)
-        throw RunError("ngspice failed on " + (folder / (stem + ".sp")).string() + " (status " +
-                       std::to_string(status) + "), see " + log);
-
-    for (const std::string& output : outputs) {
-        const fs::path path = folder / output;
-        if (!fs::exists(path) || fs::file_size(path) == 0)
-            throw RunError("ngspice wrote no " + path.string() + ", see " + log);
-    }
 }
 
 }  // namespace velring::tables

@@ -1,6 +1,5 @@
 #pragma once
 
-#include <filesystem>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -28,19 +27,7 @@ std::string format_number(double value);
 
 std::string pdk_root_from_environment();
 std::string model_header(const Corner& corner, const std::string& pdk_root);
-std::string spiceinit_text(const std::string& pdk_root);
-
 // w=... l=... ng=1 with drain and source junctions for one finger
 std::string mos_parameters(double width_um, double length_um);
-
-struct Simulator {
-    std::string program = "ngspice";
-    std::string pdk_root;
-};
-
-// writes deck and .spiceinit into folder, runs ngspice there and checks that every output appeared
-void run_ngspice(const Simulator& simulator, const std::filesystem::path& folder,
-                 const std::string& stem, const std::string& deck,
-                 const std::vector<std::string>& outputs);
 
 }  // namespace velring::tables

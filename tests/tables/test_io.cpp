@@ -5,6 +5,7 @@
 #include "check.hpp"
 #include "netlist.hpp"
 #include "spice.hpp"
+#include "spicerun.hpp"
 
 using namespace velring::tables;
 
@@ -26,7 +27,7 @@ void corner_headers(const std::string& cases) {
     check_close(find_corner("ss_hot").vdd, 1.14, 0.0, "ss_hot supply");
     check_close(find_corner("ff_cold").temp, -40.0, 0.0, "ff_cold temperature");
     check_throws<std::invalid_argument>([] { find_corner("sf"); }, "unknown corner");
-    CHECK(spiceinit_text("/opt/pdk") == contents(cases + "/spiceinit.txt"));
+    CHECK(velring::spicerun::spiceinit_text("/opt/pdk") == contents(cases + "/spiceinit.txt"));
 }
 
 void mos_geometry(const std::string&) {

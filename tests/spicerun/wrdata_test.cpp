@@ -1,6 +1,7 @@
 #include "check.hpp"
 
 using namespace velring::meas;
+using namespace velring::spicerun;
 
 namespace {
 
@@ -72,7 +73,7 @@ void garbled_files() {
         bool thrown = false;
         try {
             read_wrdata(path(name));
-        } catch (const MeasureError&) {
+        } catch (const RunError&) {
             thrown = true;
         }
         if (!thrown) {
@@ -86,7 +87,7 @@ void error_names_line() {
     try {
         read_wrdata(path("short_row.txt"));
         check::report(__FILE__, __LINE__, "short_row.txt was accepted");
-    } catch (const MeasureError& error) {
+    } catch (const RunError& error) {
         const std::string message = error.what();
         CHECK(message.find("short_row.txt:4") != std::string::npos);
     }
@@ -147,12 +148,12 @@ void garbled_streams() {
 
 int main(int argc, char** argv) {
     if (argc != 2) {
-        std::cerr << "usage: meas_wrdata_test <cases folder>\n";
+        std::cerr << "usage: spicerun_wrdata_test <cases folder>\n";
         return 2;
     }
     cases = argv[1];
 
-    return check::run("meas_wrdata", {
+    return check::run("spicerun_wrdata", {
                                          {"ngspice_output", ngspice_output},
                                          {"ngspice_pulse_answers", ngspice_pulse_answers},
                                          {"small_file", small_file},

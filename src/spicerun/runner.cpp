@@ -1,0 +1,142 @@
+#include <sys/resource.h>
+
+#include <cstdlib>
+#include <fstream>
+#include <sstream>
+
+#include "spicerun.hpp"
+
+namespace velring::spicerun {
+
+namespace fs = std::filesystem;
+
+namespace {
+
+std::string quoted(const std::string& text) {
+    std::string result = "'";
+    for (char c : text) {
+        if (c == '\'')
+            result += "'\\''";
+        else
+            result += c;
+    }
+    return result + "'";
+}
+
+void write_file(const fs::path& path, const std::string& text) {
+    std::ofstream out(path);
+    out << text;
+    if (!out) throw RunError("cannot write " + path.string());
+}
+
+std::string required(const char* name) {
+    const char* value = std::getenv(name);
+    if (value == nullptr || *value == '\0') throw RunError(std::string(name) + " is not set");
+    return value;
+}
+
+double number(const char* name) {
+    const std::string text = required(name);
+    std::size_t used = 0;
+    double value = 0.0;
+    try {
+        value = std::stod(text, &used);
+    } catch (const std::exception&) {
+        used = 0;
+    }
+    if (used != text.size()) throw RunError(std::string(name) + " is not a number: " + text);
+    return value;
+}
+
+}  // namespace
+
+Environment from_environment() {
+    Environment environment;
+    environment.header = required("SIGNOFF_HEADER");
+    environment.netlist = required("SIGNOFF_NETLIST");
+    environment.folder = required("SIGNOFF_DIR");
+    environment.corner = required("SIGNOFF_CORNER");
+    environment.vdd = number("SIGNOFF_VDD");
+    environment.temp = number("SIGNOFF_TEMP");
+    environment.pdk_root = required("PDK_ROOT");
+    environment.root = fs::current_path().string();
+
+    const char* seed = std::getenv("SIGNOFF_SEED");
+    if (seed != nullptr && *seed != '\0') environment.seed = static_cast<int>(number("SIGNOFF_SEED"));
+    return environment;
+}
+
+std::string includes(const Environment& environment, const std::vector<std::string>& parents) {
+    std::string text = ".include " + environment.header + "\n";
+    text += ".include " + environment.netlist + "\n";
+    for (const std::string& parent : parents)
+        text += ".include " + environment.root + "/spice/" + parent + ".sp\n";
+    text += ".include " + environment.pdk_root +
+            "/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice\n";
+    return text;
+}
+
+std::string fill_bench(const fs::path& path, const std::string& lines) {
+    std::ifstream in(path);
+    if (!in) throw RunError("no bench deck " + path.string());
+    std::string title;
+    if (!std::getline(in, title) || title.empty())
+        throw RunError(path.string() + " has no title line");
+    std::ostringstream rest;
+    rest << in.rdbuf();
+    return title + "\n" + lines + rest.str();
+}
+
+std::string spiceinit_text(const std::string& pdk_root) {
+    const std::string osdi = pdk_root + "/ihp-sg13g2/libs.tech/ngspice/osdi/";
+    std::string text;
+    for (const char* model : {"psp103", "psp103_nqs", "r3_cmc", "mosvar"})
+        text += "osdi '" + osdi + model + ".osdi'\n";
+    return text;
+}
+
+void check_log(const fs::path& log) {
+    std::ifstream in(log);
+    if (!in) throw RunError("no log " + log.string());
+    std::string line;
+    while (std::getline(in, line)) {
+        if (line.find("Error") != std::string::npos || line.find("error:") != std::string::npos ||
+            line.find("Timestep too small") != std::string::npos)
+            throw RunError("ngspice reported '" + line + "' in " + log.string());
+    }
+}
+
+void run_ngspice(const Simulator& simulator, const fs::path& folder, const std::string& stem,
+                 const std::string& deck, const std::vector<std::string>& outputs) {
+    fs::create_directories(folder);
+    write_file(folder / ".spiceinit", spiceinit_text(simulator.pdk_root));
+    write_file(folder / (stem + ".sp"), deck);
+
+    // stale results from an earlier run would otherwise pass for this one
+    for (const std::string& output : outputs) fs::remove(folder / output);
+
+    const std::string log = (folder / (stem + ".log")).string();
+    const std::string command = "cd " + quoted(folder.string()) + " && " +
+                                quoted(simulator.program) + " -b " + quoted(stem + ".sp") + " > " +
+                                quoted(log) + " 2>&1";
+    const int status = std::system(command.c_str());
+    if (status != 0)
+        throw RunError("ngspice failed on " + (folder / (stem + ".sp")).string() + " (status " +
+                       std::to_string(status) + "), see " + log);
+
+    for (const std::string& output : outputs) {
+        const fs::path path = folder / output;
+        if (!fs::exists(path) || fs::file_size(path) == 0)
+            throw RunError("ngspice wrote no " + path.string() + ", see " + log);
+    }
+    check_log(log);
+}
+
+double child_cpu_seconds() {
+    rusage usage{};
+    getrusage(RUSAGE_CHILDREN, &usage);
+    return usage.ru_utime.tv_sec + usage.ru_stime.tv_sec +
+           1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
+}
+
+}  // namespace velring::spicerun
