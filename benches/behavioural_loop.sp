@@ -34,7 +34,7 @@ xdummy3 o3p o3n vdd 0 out_buffer_dummy
 
 * feedback divider, M = 8
 xdiv2 clk_out half_clk half_clkb vdd 0 tspc_div2
-xdivm half_clk vdd 0 0 fb fb_strobe vdd 0 prog_div
+xdivm half_clk vdd 0 0 fb fb_strobe fb_early vdd 0 prog_div
 
 * detector, pump and filter, 8 pump units
 xpfd ref fb up upb dn dnb vdd 0 pfd

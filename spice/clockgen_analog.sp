@@ -1,5 +1,5 @@
 .subckt clockgen_analog ref_clk band5 band4 band3 band2 band1 band0 m2 m1 m0 pump_en vctrl_hold
-+ clk_out fb_clk fb_strobe up dn vctrl vdd vss
++ clk_out fb_clk fb_strobe fb_early up dn vctrl vdd vss
 
 * bias and references
 xbias nbias vdd vss bias
@@ -16,7 +16,7 @@ xdummy3 o3p o3n vdd vss out_buffer_dummy
 
 * feedback divider
 xdiv2 clk_out div2 div2b vdd vss tspc_div2
-xdivm div2 m2 m1 m0 fb_clk fb_strobe vdd vss prog_div
+xdivm div2 m2 m1 m0 fb_clk fb_strobe fb_early vdd vss prog_div
 
 * detector, pump and filter
 xpfd ref_clk fb_clk up upb dn dnb vdd vss pfd
@@ -41,6 +41,7 @@ cw_div2 div2 vss 5f
 cw_div2b div2b vss 5f
 cw_fb_clk fb_clk vss 10f
 cw_fb_strobe fb_strobe vss 5f
+cw_fb_early fb_early vss 5f
 cw_up up vss 5f
 cw_upb upb vss 5f
 cw_dn dn vss 5f

@@ -1,12 +1,12 @@
-.subckt prog_div clk m2 m1 m0 fb_clk fb_strobe vdd vss
+.subckt prog_div clk m2 m1 m0 fb_clk fb_strobe fb_early vdd vss
 
 * clock phases
 xp1 ckn clk vdd vdd sg13_lv_pmos w=1.1u l=0.13u as=0.374p ad=0.374p ps=2.88u pd=2.88u $ light load on the tspc output
 xn1 ckn clk vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.2516p ad=0.2516p ps=2.16u pd=2.16u $ light load on the tspc output
-xp2 ckp ckn vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ drives twenty transmission gates
-xn2 ckp ckn vss vss sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives twenty transmission gates
-xp47 ckd ckp vdd vdd sg13_lv_pmos w=0.64u l=0.13u as=0.2176p ad=0.2176p ps=1.96u pd=1.96u $ one flop, sized for the same delay as ckp
-xn47 ckd ckp vss vss sg13_lv_nmos w=0.42u l=0.13u as=0.1428p ad=0.1428p ps=1.52u pd=1.52u $ one flop, sized for the same delay as ckp
+xp2 ckp ckn vdd vdd sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u $ drives twenty-four transmission gates
+xn2 ckp ckn vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ drives twenty-four transmission gates
+xp47 ckd ckp vdd vdd sg13_lv_pmos w=1.28u l=0.13u as=0.4352p ad=0.4352p ps=3.24u pd=3.24u $ two flops, sized for the same delay as ckp
+xn47 ckd ckp vss vss sg13_lv_nmos w=0.84u l=0.13u as=0.2856p ad=0.2856p ps=2.36u pd=2.36u $ two flops, sized for the same delay as ckp
 
 * load value from the code
 xp3 m0b m0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static, minimum
@@ -37,9 +37,9 @@ xn14 l2 m1 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=
 xn15 l2 m0 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ static, minimum
 
 * terminal count
-xp16 tcb q0 vdd vdd sg13_lv_pmos w=0.42u l=0.13u as=0.1428p ad=0.1428p ps=1.52u pd=1.52u $ single pull-up, tcb only feeds the fb flop
-xp17 tcb q1 vdd vdd sg13_lv_pmos w=0.42u l=0.13u as=0.1428p ad=0.1428p ps=1.52u pd=1.52u $ single pull-up, tcb only feeds the fb flop
-xp18 tcb q2 vdd vdd sg13_lv_pmos w=0.42u l=0.13u as=0.1428p ad=0.1428p ps=1.52u pd=1.52u $ single pull-up, tcb only feeds the fb flop
+xp16 tcb q0 vdd vdd sg13_lv_pmos w=0.42u l=0.13u as=0.1428p ad=0.1428p ps=1.52u pd=1.52u $ single pull-up, tcb only feeds the fb and early flops
+xp17 tcb q1 vdd vdd sg13_lv_pmos w=0.42u l=0.13u as=0.1428p ad=0.1428p ps=1.52u pd=1.52u $ single pull-up, tcb only feeds the fb and early flops
+xp18 tcb q2 vdd vdd sg13_lv_pmos w=0.42u l=0.13u as=0.1428p ad=0.1428p ps=1.52u pd=1.52u $ single pull-up, tcb only feeds the fb and early flops
 xn16 tcb q0 tca vss sg13_lv_nmos w=0.55u l=0.13u as=0.187p ad=0.187p ps=1.78u pd=1.78u $ three in series
 xn17 tca q1 tcc vss sg13_lv_nmos w=0.55u l=0.13u as=0.187p ad=0.187p ps=1.78u pd=1.78u $ three in series
 xn18 tcc q2 vss vss sg13_lv_nmos w=0.55u l=0.13u as=0.187p ad=0.187p ps=1.78u pd=1.78u $ three in series
@@ -113,6 +113,10 @@ xq2 d2 ckp ckn q2 q2b vdd vss prog_div_flop
 xfb tcb ckp ckn fbb fb_clk vdd vss prog_div_flop
 xst fb_clk ckd ckp fb_strobe stb vdd vss prog_div_flop
 
+* the terminal count taken on the falling edge, half a clk period before fb_clk rises.
+* tcb settles one counter delay after the rising edge, well inside that half period.
+xea tcb ckd ckp eab fb_early vdd vss prog_div_flop
+
 cw_ckn ckn vss 6f $ wire
 cw_ckp ckp vss 6f $ wire
 cw_ckd ckd vss 5f $ wire
@@ -168,7 +172,9 @@ cw_q2 q2 vss 5f $ wire
 cw_q2b q2b vss 5f $ wire
 cw_fbb fbb vss 5f $ wire
 cw_stb stb vss 5f $ wire
+cw_eab eab vss 5f $ wire
 cw_fb_clk fb_clk vss 10f $ wire
 cw_fb_strobe fb_strobe vss 10f $ wire
+cw_fb_early fb_early vss 10f $ wire
 
 .ends prog_div

@@ -1,4 +1,4 @@
-.subckt prog_div clk m2 m1 m0 fb_clk fb_strobe vdd vss
+.subckt prog_div clk m2 m1 m0 fb_clk fb_strobe fb_early vdd vss
 + params: t_clk_q=150p t_gate=10p t_edge=40p r_drive=500 c_in=5f
 
 * input sensing at half supply
@@ -33,10 +33,12 @@ acount0 next0 clk_logic NULL NULL count0 NULL count_flop
 acount1 next1 clk_logic NULL NULL count1 NULL count_flop
 acount2 next2 clk_logic NULL NULL count2 NULL count_flop
 
-* fb_clk for one clk period after the terminal count, fb_strobe half a period later
+* fb_clk for one clk period after the terminal count, fb_strobe half a period later,
+* fb_early half a period earlier
 aretime terminal clk_logic NULL NULL fb_logic NULL out_flop
 aclk_bar clk_logic clk_bar_logic inverter
 astrobe fb_logic clk_bar_logic NULL NULL strobe_logic NULL strobe_flop
+aearly terminal clk_bar_logic NULL NULL early_logic NULL strobe_flop
 
 .model sense adc_bridge(in_low=0 in_high=0 rise_delay=1p fall_delay=1p)
 .model or_gate d_or(rise_delay={t_gate} fall_delay={t_gate} input_load=1f)
@@ -54,12 +56,15 @@ astrobe fb_logic clk_bar_logic NULL NULL strobe_logic NULL strobe_flop
 + data_load=1f clk_load=1f set_load=1f reset_load=1f rise_delay=1p fall_delay=1p)
 
 * output drivers
-aout [fb_logic strobe_logic] [fb_level strobe_level] drive
+aout [fb_logic strobe_logic early_logic] [fb_level strobe_level early_level] drive
 .model drive dac_bridge(out_low=0 out_high=1 out_undef=0.5 input_load=1f t_rise={t_edge} t_fall={t_edge})
 bfb fb_source vss v=v(fb_level)*v(vdd,vss)
 bstrobe strobe_source vss v=v(strobe_level)*v(vdd,vss)
 rfb fb_source fb_clk {r_drive}
+bearly early_source vss v=v(early_level)*v(vdd,vss)
 rstrobe strobe_source fb_strobe {r_drive}
+rearly early_source fb_early {r_drive}
 cw_fb_clk fb_clk vss 5f $ wire
 cw_fb_strobe fb_strobe vss 5f $ wire
+cw_fb_early fb_early vss 5f $ wire
 .ends prog_div
