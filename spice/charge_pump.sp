@@ -3,57 +3,53 @@
 * control inverters
 xinvn_pump_en pump_enb pump_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static control, minimum size
 xinvp_pump_en pump_enb pump_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the nmos
-xinvn_m0 m0b m0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static control, minimum size
-xinvp_m0 m0b m0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the nmos
-xinvn_m1 m1b m1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static control, minimum size
-xinvp_m1 m1b m1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the nmos
-xinvn_m2 m2b m2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static control, minimum size
-xinvp_m2 m2b m2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the nmos
 xinvn_vctrl_hold holdb vctrl_hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static control, minimum size
 xinvp_vctrl_hold holdb vctrl_hold vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the nmos
 
-* enable, nmos gates from vbn_ref or to vss
-xen_n vbn_ref pump_en vbn_on vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ passes vbn_ref, no dc current
-xen_p vbn_ref pump_enb vbn_on vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ pair of xen_n
-xen_pull vbn_on pump_enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds the units hard off
-xen_top vbp pump_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ parks the pmos mirror at vdd
+* group enables, m_k and pump_en
+xnand0_na en0b pump_en nand0_mid vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static, stacked pair at twice minimum
+xnand0_nb nand0_mid m0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnand0_pa en0b pump_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static, minimum pull-up
+xnand0_pb en0b m0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xinvn_en0 en0 en0b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static, minimum size
+xinvp_en0 en0 en0b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the nmos
+xnand1_na en1b pump_en nand1_mid vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static, stacked pair at twice minimum
+xnand1_nb nand1_mid m1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnand1_pa en1b pump_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static, minimum pull-up
+xnand1_pb en1b m1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xinvn_en1 en1 en1b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static, minimum size
+xinvp_en1 en1 en1b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the nmos
+xnand2_na en2b pump_en nand2_mid vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static, stacked pair at twice minimum
+xnand2_nb nand2_mid m2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnand2_pa en2b pump_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static, minimum pull-up
+xnand2_pb en2b m2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xinvn_en2 en2 en2b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static, minimum size
+xinvp_en2 en2 en2b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the nmos
 
-* switched groups
-xgn0_n vbn_on m0 vbn_m0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ low r against the unit kick
-xgn0_p vbn_on m0b vbn_m0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ pair of the nmos pass
-xgn0_pull vbn_m0 m0b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static pull, small
-xgp0_n vbp m0 vbp_m0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ low r against the unit kick
-xgp0_p vbp m0b vbp_m0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ pair of the nmos pass
-xgp0_pull vbp_m0 m0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static pull, small
-xgn1_n vbn_on m1 vbn_m1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ low r against the unit kick
-xgn1_p vbn_on m1b vbn_m1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ pair of the nmos pass
-xgn1_pull vbn_m1 m1b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static pull, small
-xgp1_n vbp m1 vbp_m1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ low r against the unit kick
-xgp1_p vbp m1b vbp_m1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ pair of the nmos pass
-xgp1_pull vbp_m1 m1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static pull, small
-xgn2_n vbn_on m2 vbn_m2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ low r against the unit kick
-xgn2_p vbn_on m2b vbn_m2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ pair of the nmos pass
-xgn2_pull vbn_m2 m2b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static pull, small
-xgp2_n vbp m2 vbp_m2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ low r against the unit kick
-xgp2_p vbp m2b vbp_m2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ pair of the nmos pass
-xgp2_pull vbp_m2 m2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static pull, small
+* unit gate bias
+* the unit gates stay on vbn_ref through a fixed rc at all times. pump_en and m[2:0] switch only the
+* sources, because a gate node switched to ground shares its charge with vbn_ref when it is released.
+xr_vbn vbn_ref vbn_unit vss rppd w=0.5u l=38u $ about 20k, keeps the unit source kicks off vbn_ref
+xc_vbn vbn_unit vss cap_cmim w=40u l=40u $ 2.4 pf, 48 ns with the resistor
 
 * cascode gates
-xbias_n_feed vcp vbn_on vss vss sg13_lv_nmos w=1.24u l=1u ng=1 as=0.4216p ad=0.4216p ps=3.16u pd=3.16u $ unit current into the pmos diode
+xbias_n_feed vcp vbn_unit vss vss sg13_lv_nmos w=1.24u l=1u ng=1 as=0.4216p ad=0.4216p ps=3.16u pd=3.16u $ unit current into the pmos diode
 xbias_p_diode vcp vcp vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ puts the up cascode sources near 1 v
 xbias_p_feed vcn vbp vdd vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ unit current into the nmos diode
 xbias_n_diode vcn vcn vss vss sg13_lv_nmos w=0.5u l=1.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ puts the dn cascode sources near 0.2 v
 
 * pmos mirror, fed by two nmos units through copies of the output stacks
 xfeed_sw feed_s vdd vss vss sg13_lv_nmos w=1.375u l=0.13u ng=1 as=0.4675p ad=0.4675p ps=3.43u pd=3.43u $ two eighths of the dn switch
-xfeed0 feed_c vbn_on feed_s vss sg13_lv_nmos w=1.24u l=1u ng=1 as=0.4216p ad=0.4216p ps=3.16u pd=3.16u $ same unit as dn
+xfeed_en feed_e vdd feed_s vss sg13_lv_nmos w=4u l=0.13u ng=4 as=1.02p ad=0.68p ps=8.04u pd=5.36u $ two units of the dn group enables
+xfeed0 feed_c vbn_unit feed_e vss sg13_lv_nmos w=1.24u l=1u ng=1 as=0.4216p ad=0.4216p ps=3.16u pd=3.16u $ same unit as dn
 xfeed0_cas vbp vcn feed_c vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same cascode as dn
-xfeed1 feed_c vbn_on feed_s vss sg13_lv_nmos w=1.24u l=1u ng=1 as=0.4216p ad=0.4216p ps=3.16u pd=3.16u $ same unit as dn
+xfeed1 feed_c vbn_unit feed_e vss sg13_lv_nmos w=1.24u l=1u ng=1 as=0.4216p ad=0.4216p ps=3.16u pd=3.16u $ same unit as dn
 xfeed1_cas vbp vcn feed_c vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same cascode as dn
 xdiode_sw diode_s vss vdd vdd sg13_lv_pmos w=3.85u l=0.13u ng=1 as=1.309p ad=1.309p ps=8.38u pd=8.38u $ two eighths of the up switch
-xdiode0 diode_c vbp diode_s vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ same unit as up
+xdiode_en diode_e vss diode_s vdd sg13_lv_pmos w=11.2u l=0.13u ng=4 as=2.856p ad=1.904p ps=18.84u pd=12.56u $ two units of the up group enables
+xdiode0 diode_c vbp diode_e vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ same unit as up
 xdiode0_cas vbp vcp diode_c vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same cascode as up, diode taken at its drain
-xdiode1 diode_c vbp diode_s vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ same unit as up
+xdiode1 diode_c vbp diode_e vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ same unit as up
 xdiode1_cas vbp vcp diode_c vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same cascode as up, diode taken at its drain
 
 * source switches and rail clamps
@@ -62,59 +58,69 @@ xdn_clamp dn_s dn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.
 xup_sw up_s upb vdd vdd sg13_lv_pmos w=15.4u l=0.13u ng=11 as=3.094p ad=3.094p ps=35.22u pd=35.22u $ 1.4u a unit, sets up turn-on against dn
 xup_clamp up_s upb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ source to vss while off
 
+* group enables
+* a disabled group's sources float. its units pinch off by themselves, and they leak less into vctrl
+* at 125 c than with the sources held at a rail or at the gate bias.
+xdn_enf dn_gf pump_en dn_s vss sg13_lv_nmos w=8u l=0.13u ng=8 as=1.7p ad=1.36p ps=13.4u pd=10.72u $ 2u a unit, static, under 3 mv
+xup_enf up_gf pump_enb up_s vdd sg13_lv_pmos w=22.4u l=0.13u ng=8 as=4.76p ad=3.808p ps=31.4u pd=25.12u $ 5.6u a unit, static, under 3 mv
+xdn_en0 dn_g0 en0 dn_s vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.34p ps=5.36u pd=2.68u
+xup_en0 up_g0 en0b up_s vdd sg13_lv_pmos w=5.6u l=0.13u ng=2 as=1.904p ad=0.952p ps=12.56u pd=6.28u
+xdn_en1 dn_g1 en1 dn_s vss sg13_lv_nmos w=4u l=0.13u ng=4 as=1.02p ad=0.68p ps=8.04u pd=5.36u
+xup_en1 up_g1 en1b up_s vdd sg13_lv_pmos w=11.2u l=0.13u ng=4 as=2.856p ad=1.904p ps=18.84u pd=12.56u
+xdn_en2 dn_g2 en2 dn_s vss sg13_lv_nmos w=8u l=0.13u ng=8 as=1.7p ad=1.36p ps=13.4u pd=10.72u
+xup_en2 up_g2 en2b up_s vdd sg13_lv_pmos w=22.4u l=0.13u ng=8 as=4.76p ad=3.808p ps=31.4u pd=25.12u
+
 * fixed units
-* the cascode sources are left to the cascodes while a unit is off. a clamp there would take its
-* charge from the bias and shorten every pulse, while the cascode returns it to vctrl.
-xdn0 dn_cf vbn_on dn_s vss sg13_lv_nmos w=1.24u l=1u ng=1 as=0.4216p ad=0.4216p ps=3.16u pd=3.16u $ 1.24u gives 7.5 ua at a 0.2 v drain
+xdn0 dn_cf vbn_unit dn_gf vss sg13_lv_nmos w=1.24u l=1u ng=1 as=0.4216p ad=0.4216p ps=3.16u pd=3.16u $ 1.24u gives 7.5 ua at a 0.2 v drain
 xdn0_cas vctrl vcn dn_cf vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ cascode, flat current over vctrl
-xup0 up_cf vbp up_s vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ w/l 12, low vsg keeps the reversed unit off
+xup0 up_cf vbp up_gf vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ w/l 12, low vsg keeps the reversed unit off
 xup0_cas vctrl vcp up_cf vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ w/l 8 for headroom at 0.85 v
-xdn1 dn_cf vbn_on dn_s vss sg13_lv_nmos w=1.24u l=1u ng=1 as=0.4216p ad=0.4216p ps=3.16u pd=3.16u $ 1.24u gives 7.5 ua at a 0.2 v drain
-xdn1_cas vctrl vcn dn_cf vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ cascode, flat current over vctrl
-xup1 up_cf vbp up_s vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ w/l 12, low vsg keeps the reversed unit off
-xup1_cas vctrl vcp up_cf vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ w/l 8 for headroom at 0.85 v
-xdn2 dn_cf vbn_on dn_s vss sg13_lv_nmos w=1.24u l=1u ng=1 as=0.4216p ad=0.4216p ps=3.16u pd=3.16u $ 1.24u gives 7.5 ua at a 0.2 v drain
-xdn2_cas vctrl vcn dn_cf vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ cascode, flat current over vctrl
-xup2 up_cf vbp up_s vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ w/l 12, low vsg keeps the reversed unit off
-xup2_cas vctrl vcp up_cf vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ w/l 8 for headroom at 0.85 v
-xdn3 dn_cf vbn_on dn_s vss sg13_lv_nmos w=1.24u l=1u ng=1 as=0.4216p ad=0.4216p ps=3.16u pd=3.16u $ 1.24u gives 7.5 ua at a 0.2 v drain
-xdn3_cas vctrl vcn dn_cf vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ cascode, flat current over vctrl
-xup3 up_cf vbp up_s vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ w/l 12, low vsg keeps the reversed unit off
-xup3_cas vctrl vcp up_cf vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ w/l 8 for headroom at 0.85 v
+xdn1 dn_cf vbn_unit dn_gf vss sg13_lv_nmos w=1.24u l=1u ng=1 as=0.4216p ad=0.4216p ps=3.16u pd=3.16u
+xdn1_cas vctrl vcn dn_cf vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xup1 up_cf vbp up_gf vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xup1_cas vctrl vcp up_cf vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdn2 dn_cf vbn_unit dn_gf vss sg13_lv_nmos w=1.24u l=1u ng=1 as=0.4216p ad=0.4216p ps=3.16u pd=3.16u
+xdn2_cas vctrl vcn dn_cf vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xup2 up_cf vbp up_gf vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xup2_cas vctrl vcp up_cf vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdn3 dn_cf vbn_unit dn_gf vss sg13_lv_nmos w=1.24u l=1u ng=1 as=0.4216p ad=0.4216p ps=3.16u pd=3.16u
+xdn3_cas vctrl vcn dn_cf vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xup3 up_cf vbp up_gf vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xup3_cas vctrl vcp up_cf vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * units of m0
-xdn4 dn_c0 vbn_m0 dn_s vss sg13_lv_nmos w=1.24u l=1u ng=1 as=0.4216p ad=0.4216p ps=3.16u pd=3.16u $ 1.24u gives 7.5 ua at a 0.2 v drain
-xdn4_cas vctrl vcn dn_c0 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ cascode, flat current over vctrl
-xup4 up_c0 vbp_m0 up_s vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ w/l 12, low vsg keeps the reversed unit off
-xup4_cas vctrl vcp up_c0 vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ w/l 8 for headroom at 0.85 v
+xdn4 dn_c0 vbn_unit dn_g0 vss sg13_lv_nmos w=1.24u l=1u ng=1 as=0.4216p ad=0.4216p ps=3.16u pd=3.16u
+xdn4_cas vctrl vcn dn_c0 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xup4 up_c0 vbp up_g0 vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xup4_cas vctrl vcp up_c0 vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * units of m1
-xdn5 dn_c1 vbn_m1 dn_s vss sg13_lv_nmos w=1.24u l=1u ng=1 as=0.4216p ad=0.4216p ps=3.16u pd=3.16u $ 1.24u gives 7.5 ua at a 0.2 v drain
-xdn5_cas vctrl vcn dn_c1 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ cascode, flat current over vctrl
-xup5 up_c1 vbp_m1 up_s vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ w/l 12, low vsg keeps the reversed unit off
-xup5_cas vctrl vcp up_c1 vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ w/l 8 for headroom at 0.85 v
-xdn6 dn_c1 vbn_m1 dn_s vss sg13_lv_nmos w=1.24u l=1u ng=1 as=0.4216p ad=0.4216p ps=3.16u pd=3.16u $ 1.24u gives 7.5 ua at a 0.2 v drain
-xdn6_cas vctrl vcn dn_c1 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ cascode, flat current over vctrl
-xup6 up_c1 vbp_m1 up_s vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ w/l 12, low vsg keeps the reversed unit off
-xup6_cas vctrl vcp up_c1 vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ w/l 8 for headroom at 0.85 v
+xdn5 dn_c1 vbn_unit dn_g1 vss sg13_lv_nmos w=1.24u l=1u ng=1 as=0.4216p ad=0.4216p ps=3.16u pd=3.16u
+xdn5_cas vctrl vcn dn_c1 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xup5 up_c1 vbp up_g1 vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xup5_cas vctrl vcp up_c1 vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdn6 dn_c1 vbn_unit dn_g1 vss sg13_lv_nmos w=1.24u l=1u ng=1 as=0.4216p ad=0.4216p ps=3.16u pd=3.16u
+xdn6_cas vctrl vcn dn_c1 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xup6 up_c1 vbp up_g1 vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xup6_cas vctrl vcp up_c1 vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * units of m2
-xdn7 dn_c2 vbn_m2 dn_s vss sg13_lv_nmos w=1.24u l=1u ng=1 as=0.4216p ad=0.4216p ps=3.16u pd=3.16u $ 1.24u gives 7.5 ua at a 0.2 v drain
-xdn7_cas vctrl vcn dn_c2 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ cascode, flat current over vctrl
-xup7 up_c2 vbp_m2 up_s vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ w/l 12, low vsg keeps the reversed unit off
-xup7_cas vctrl vcp up_c2 vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ w/l 8 for headroom at 0.85 v
-xdn8 dn_c2 vbn_m2 dn_s vss sg13_lv_nmos w=1.24u l=1u ng=1 as=0.4216p ad=0.4216p ps=3.16u pd=3.16u $ 1.24u gives 7.5 ua at a 0.2 v drain
-xdn8_cas vctrl vcn dn_c2 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ cascode, flat current over vctrl
-xup8 up_c2 vbp_m2 up_s vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ w/l 12, low vsg keeps the reversed unit off
-xup8_cas vctrl vcp up_c2 vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ w/l 8 for headroom at 0.85 v
-xdn9 dn_c2 vbn_m2 dn_s vss sg13_lv_nmos w=1.24u l=1u ng=1 as=0.4216p ad=0.4216p ps=3.16u pd=3.16u $ 1.24u gives 7.5 ua at a 0.2 v drain
-xdn9_cas vctrl vcn dn_c2 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ cascode, flat current over vctrl
-xup9 up_c2 vbp_m2 up_s vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ w/l 12, low vsg keeps the reversed unit off
-xup9_cas vctrl vcp up_c2 vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ w/l 8 for headroom at 0.85 v
-xdn10 dn_c2 vbn_m2 dn_s vss sg13_lv_nmos w=1.24u l=1u ng=1 as=0.4216p ad=0.4216p ps=3.16u pd=3.16u $ 1.24u gives 7.5 ua at a 0.2 v drain
-xdn10_cas vctrl vcn dn_c2 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ cascode, flat current over vctrl
-xup10 up_c2 vbp_m2 up_s vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ w/l 12, low vsg keeps the reversed unit off
-xup10_cas vctrl vcp up_c2 vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ w/l 8 for headroom at 0.85 v
+xdn7 dn_c2 vbn_unit dn_g2 vss sg13_lv_nmos w=1.24u l=1u ng=1 as=0.4216p ad=0.4216p ps=3.16u pd=3.16u
+xdn7_cas vctrl vcn dn_c2 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xup7 up_c2 vbp up_g2 vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xup7_cas vctrl vcp up_c2 vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdn8 dn_c2 vbn_unit dn_g2 vss sg13_lv_nmos w=1.24u l=1u ng=1 as=0.4216p ad=0.4216p ps=3.16u pd=3.16u
+xdn8_cas vctrl vcn dn_c2 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xup8 up_c2 vbp up_g2 vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xup8_cas vctrl vcp up_c2 vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdn9 dn_c2 vbn_unit dn_g2 vss sg13_lv_nmos w=1.24u l=1u ng=1 as=0.4216p ad=0.4216p ps=3.16u pd=3.16u
+xdn9_cas vctrl vcn dn_c2 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xup9 up_c2 vbp up_g2 vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xup9_cas vctrl vcp up_c2 vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdn10 dn_c2 vbn_unit dn_g2 vss sg13_lv_nmos w=1.24u l=1u ng=1 as=0.4216p ad=0.4216p ps=3.16u pd=3.16u
+xdn10_cas vctrl vcn dn_c2 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xup10 up_c2 vbp up_g2 vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xup10_cas vctrl vcp up_c2 vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * hold to v_mid
 xhold_n vctrl vctrl_hold v_mid vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long for low leakage
@@ -127,44 +133,47 @@ xdummy_dnb_n vss dnb vss vss sg13_lv_nmos w=5.5u l=0.13u ng=11 as=1.105p ad=1.10
 xdummy_dnb_p vdd dnb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same gate as the dn clamp
 
 * decoupling
-xc_vbn vbn_on vss cap_cmim w=40u l=40u $ 2.4 pf against the source kick of the units
 xc_vbp vbp vdd cap_cmim w=30u l=30u $ 1.35 pf, referred to vdd like the pmos gates
-xc_vbn_m0 vbn_m0 vss cap_cmim w=20u l=20u $ scaled with the group
-xc_vbp_m0 vbp_m0 vdd cap_cmim w=15u l=15u $ scaled with the group
-xc_vbn_m1 vbn_m1 vss cap_cmim w=28.3u l=28.3u $ scaled with the group
-xc_vbp_m1 vbp_m1 vdd cap_cmim w=21.2u l=21.2u $ scaled with the group
-xc_vbn_m2 vbn_m2 vss cap_cmim w=40u l=40u $ scaled with the group
-xc_vbp_m2 vbp_m2 vdd cap_cmim w=30u l=30u $ scaled with the group
 xc_vcn vcn vss cap_cmim w=16u l=16u $ 0.4 pf holds the cascode gate through the edges
 xc_vcp vcp vdd cap_cmim w=16u l=16u $ 0.4 pf holds the cascode gate through the edges
 
 cw_pump_enb pump_enb vss 5f $ wire
-cw_m0b m0b vss 5f $ wire
-cw_m1b m1b vss 5f $ wire
-cw_m2b m2b vss 5f $ wire
 cw_holdb holdb vss 5f $ wire
-cw_vbn_on vbn_on vss 5f $ wire
+cw_en0b en0b vss 5f $ wire
+cw_en1b en1b vss 5f $ wire
+cw_en2b en2b vss 5f $ wire
+cw_en0 en0 vss 5f $ wire
+cw_en1 en1 vss 5f $ wire
+cw_en2 en2 vss 5f $ wire
+cw_nand0_mid nand0_mid vss 5f $ wire
+cw_nand1_mid nand1_mid vss 5f $ wire
+cw_nand2_mid nand2_mid vss 5f $ wire
+cw_vbn_unit vbn_unit vss 5f $ wire
 cw_vbp vbp vss 5f $ wire
 cw_vcn vcn vss 5f $ wire
 cw_vcp vcp vss 5f $ wire
-cw_vbn_m0 vbn_m0 vss 5f $ wire
-cw_vbn_m1 vbn_m1 vss 5f $ wire
-cw_vbn_m2 vbn_m2 vss 5f $ wire
-cw_vbp_m0 vbp_m0 vss 5f $ wire
-cw_vbp_m1 vbp_m1 vss 5f $ wire
-cw_vbp_m2 vbp_m2 vss 5f $ wire
 cw_feed_s feed_s vss 5f $ wire
+cw_feed_e feed_e vss 5f $ wire
 cw_feed_c feed_c vss 5f $ wire
 cw_diode_s diode_s vss 5f $ wire
+cw_diode_e diode_e vss 5f $ wire
 cw_diode_c diode_c vss 5f $ wire
 cw_dn_s dn_s vss 5f $ wire
 cw_up_s up_s vss 5f $ wire
+cw_dn_gf dn_gf vss 5f $ wire
+cw_up_gf up_gf vss 5f $ wire
 cw_dn_cf dn_cf vss 5f $ wire
 cw_up_cf up_cf vss 5f $ wire
+cw_dn_g0 dn_g0 vss 5f $ wire
+cw_up_g0 up_g0 vss 5f $ wire
 cw_dn_c0 dn_c0 vss 5f $ wire
 cw_up_c0 up_c0 vss 5f $ wire
+cw_dn_g1 dn_g1 vss 5f $ wire
+cw_up_g1 up_g1 vss 5f $ wire
 cw_dn_c1 dn_c1 vss 5f $ wire
 cw_up_c1 up_c1 vss 5f $ wire
+cw_dn_g2 dn_g2 vss 5f $ wire
+cw_up_g2 up_g2 vss 5f $ wire
 cw_dn_c2 dn_c2 vss 5f $ wire
 cw_up_c2 up_c2 vss 5f $ wire
 cw_vctrl vctrl vss 10f $ wire
