@@ -1,0 +1,23 @@
+module velring_sync #(
+  parameter int          Width      = 1,
+  parameter logic [Width-1:0] ResetValue = '0
+) (
+  input  logic             clk_i,
+  input  logic             rst_ni,
+  input  logic [Width-1:0] d_i,
+  output logic [Width-1:0] q_o
+);
+
+  logic [Width-1:0] meta_q;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      meta_q <= ResetValue;
+      q_o    <= ResetValue;
+    end else begin
+      meta_q <= d_i;
+      q_o    <= meta_q;
+    end
+  end
+
+endmodule
