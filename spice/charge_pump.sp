@@ -30,23 +30,26 @@ xinvp_en2 en2 en2b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2
 * the unit gates stay on vbn_ref through a fixed rc at all times. pump_en and m[2:0] switch only the
 * sources, because a gate node switched to ground shares its charge with vbn_ref when it is released.
 xr_vbn vbn_ref vbn_unit vss rppd w=0.5u l=38u $ about 20k, keeps the unit source kicks off vbn_ref
-xc_vbn vbn_unit vss cap_cmim w=40u l=40u $ 2.4 pf, 48 ns with the resistor
+xc_vbn vbn_unit vss cap_cmim w=40u l=40u $ 2.4 pf against the source kick of the units
+xc_vbn_b vbn_unit vss cap_cmim w=40u l=40u
+xc_vbn_c vbn_unit vss cap_cmim w=28.3u l=28.3u
+xc_vbn_d vbn_unit vss cap_cmim w=20u l=20u
 
 * cascode gates
-xbias_n_feed vcp vbn_unit vss vss sg13_lv_nmos w=1.24u l=1u ng=1 as=0.4216p ad=0.4216p ps=3.16u pd=3.16u $ unit current into the pmos diode
+xbias_n_feed vcp vbn_unit vss vss sg13_lv_nmos w=1.35u l=1u ng=1 as=0.459p ad=0.459p ps=3.38u pd=3.38u $ unit current into the pmos diode
 xbias_p_diode vcp vcp vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ puts the up cascode sources near 1 v
 xbias_p_feed vcn vbp vdd vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ unit current into the nmos diode
 xbias_n_diode vcn vcn vss vss sg13_lv_nmos w=0.5u l=1.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ puts the dn cascode sources near 0.2 v
 
 * pmos mirror, fed by two nmos units through copies of the output stacks
 xfeed_sw feed_s vdd vss vss sg13_lv_nmos w=1.375u l=0.13u ng=1 as=0.4675p ad=0.4675p ps=3.43u pd=3.43u $ two eighths of the dn switch
-xfeed_en feed_e vdd feed_s vss sg13_lv_nmos w=4u l=0.13u ng=4 as=1.02p ad=0.68p ps=8.04u pd=5.36u $ two units of the dn group enables
-xfeed0 feed_c vbn_unit feed_e vss sg13_lv_nmos w=1.24u l=1u ng=1 as=0.4216p ad=0.4216p ps=3.16u pd=3.16u $ same unit as dn
+xfeed_en feed_e vdd feed_s vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ two units of the dn group enables
+xfeed0 feed_c vbn_unit feed_e vss sg13_lv_nmos w=1.35u l=1u ng=1 as=0.459p ad=0.459p ps=3.38u pd=3.38u $ same unit as dn
 xfeed0_cas vbp vcn feed_c vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same cascode as dn
-xfeed1 feed_c vbn_unit feed_e vss sg13_lv_nmos w=1.24u l=1u ng=1 as=0.4216p ad=0.4216p ps=3.16u pd=3.16u $ same unit as dn
+xfeed1 feed_c vbn_unit feed_e vss sg13_lv_nmos w=1.35u l=1u ng=1 as=0.459p ad=0.459p ps=3.38u pd=3.38u $ same unit as dn
 xfeed1_cas vbp vcn feed_c vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same cascode as dn
 xdiode_sw diode_s vss vdd vdd sg13_lv_pmos w=3.85u l=0.13u ng=1 as=1.309p ad=1.309p ps=8.38u pd=8.38u $ two eighths of the up switch
-xdiode_en diode_e vss diode_s vdd sg13_lv_pmos w=11.2u l=0.13u ng=4 as=2.856p ad=1.904p ps=18.84u pd=12.56u $ two units of the up group enables
+xdiode_en diode_e vss diode_s vdd sg13_lv_pmos w=2.8u l=0.13u ng=1 as=0.952p ad=0.952p ps=6.28u pd=6.28u $ two units of the up group enables
 xdiode0 diode_c vbp diode_e vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ same unit as up
 xdiode0_cas vbp vcp diode_c vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same cascode as up, diode taken at its drain
 xdiode1 diode_c vbp diode_e vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ same unit as up
@@ -61,63 +64,63 @@ xup_clamp up_s upb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2
 * group enables
 * a disabled group's sources float. its units pinch off by themselves, and they leak less into vctrl
 * at 125 c than with the sources held at a rail or at the gate bias.
-xdn_enf dn_gf pump_en dn_s vss sg13_lv_nmos w=8u l=0.13u ng=8 as=1.7p ad=1.36p ps=13.4u pd=10.72u $ 2u a unit, static, under 3 mv
-xup_enf up_gf pump_enb up_s vdd sg13_lv_pmos w=22.4u l=0.13u ng=8 as=4.76p ad=3.808p ps=31.4u pd=25.12u $ 5.6u a unit, static, under 3 mv
-xdn_en0 dn_g0 en0 dn_s vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.34p ps=5.36u pd=2.68u
-xup_en0 up_g0 en0b up_s vdd sg13_lv_pmos w=5.6u l=0.13u ng=2 as=1.904p ad=0.952p ps=12.56u pd=6.28u
-xdn_en1 dn_g1 en1 dn_s vss sg13_lv_nmos w=4u l=0.13u ng=4 as=1.02p ad=0.68p ps=8.04u pd=5.36u
-xup_en1 up_g1 en1b up_s vdd sg13_lv_pmos w=11.2u l=0.13u ng=4 as=2.856p ad=1.904p ps=18.84u pd=12.56u
-xdn_en2 dn_g2 en2 dn_s vss sg13_lv_nmos w=8u l=0.13u ng=8 as=1.7p ad=1.36p ps=13.4u pd=10.72u
-xup_en2 up_g2 en2b up_s vdd sg13_lv_pmos w=22.4u l=0.13u ng=8 as=4.76p ad=3.808p ps=31.4u pd=25.12u
+xdn_enf dn_gf pump_en dn_s vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 0.5u a unit, static, as the dn switch
+xup_enf up_gf pump_enb up_s vdd sg13_lv_pmos w=5.6u l=0.13u ng=1 as=1.904p ad=1.904p ps=11.88u pd=11.88u $ 1.4u a unit, static, as the up switch
+xdn_en0 dn_g0 en0 dn_s vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xup_en0 up_g0 en0b up_s vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
+xdn_en1 dn_g1 en1 dn_s vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xup_en1 up_g1 en1b up_s vdd sg13_lv_pmos w=2.8u l=0.13u ng=1 as=0.952p ad=0.952p ps=6.28u pd=6.28u
+xdn_en2 dn_g2 en2 dn_s vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xup_en2 up_g2 en2b up_s vdd sg13_lv_pmos w=5.6u l=0.13u ng=1 as=1.904p ad=1.904p ps=11.88u pd=11.88u
 
 * fixed units
-xdn0 dn_cf vbn_unit dn_gf vss sg13_lv_nmos w=1.24u l=1u ng=1 as=0.4216p ad=0.4216p ps=3.16u pd=3.16u $ 1.24u gives 7.5 ua at a 0.2 v drain
+xdn0 dn_cf vbn_unit dn_gf vss sg13_lv_nmos w=1.35u l=1u ng=1 as=0.459p ad=0.459p ps=3.38u pd=3.38u $ 1.35u gives 7.5 ua behind the source switch and group enable
 xdn0_cas vctrl vcn dn_cf vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ cascode, flat current over vctrl
 xup0 up_cf vbp up_gf vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ w/l 12, low vsg keeps the reversed unit off
 xup0_cas vctrl vcp up_cf vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ w/l 8 for headroom at 0.85 v
-xdn1 dn_cf vbn_unit dn_gf vss sg13_lv_nmos w=1.24u l=1u ng=1 as=0.4216p ad=0.4216p ps=3.16u pd=3.16u
+xdn1 dn_cf vbn_unit dn_gf vss sg13_lv_nmos w=1.35u l=1u ng=1 as=0.459p ad=0.459p ps=3.38u pd=3.38u
 xdn1_cas vctrl vcn dn_cf vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xup1 up_cf vbp up_gf vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xup1_cas vctrl vcp up_cf vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xdn2 dn_cf vbn_unit dn_gf vss sg13_lv_nmos w=1.24u l=1u ng=1 as=0.4216p ad=0.4216p ps=3.16u pd=3.16u
+xdn2 dn_cf vbn_unit dn_gf vss sg13_lv_nmos w=1.35u l=1u ng=1 as=0.459p ad=0.459p ps=3.38u pd=3.38u
 xdn2_cas vctrl vcn dn_cf vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xup2 up_cf vbp up_gf vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xup2_cas vctrl vcp up_cf vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xdn3 dn_cf vbn_unit dn_gf vss sg13_lv_nmos w=1.24u l=1u ng=1 as=0.4216p ad=0.4216p ps=3.16u pd=3.16u
+xdn3 dn_cf vbn_unit dn_gf vss sg13_lv_nmos w=1.35u l=1u ng=1 as=0.459p ad=0.459p ps=3.38u pd=3.38u
 xdn3_cas vctrl vcn dn_cf vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xup3 up_cf vbp up_gf vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xup3_cas vctrl vcp up_cf vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * units of m0
-xdn4 dn_c0 vbn_unit dn_g0 vss sg13_lv_nmos w=1.24u l=1u ng=1 as=0.4216p ad=0.4216p ps=3.16u pd=3.16u
+xdn4 dn_c0 vbn_unit dn_g0 vss sg13_lv_nmos w=1.35u l=1u ng=1 as=0.459p ad=0.459p ps=3.38u pd=3.38u
 xdn4_cas vctrl vcn dn_c0 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xup4 up_c0 vbp up_g0 vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xup4_cas vctrl vcp up_c0 vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * units of m1
-xdn5 dn_c1 vbn_unit dn_g1 vss sg13_lv_nmos w=1.24u l=1u ng=1 as=0.4216p ad=0.4216p ps=3.16u pd=3.16u
+xdn5 dn_c1 vbn_unit dn_g1 vss sg13_lv_nmos w=1.35u l=1u ng=1 as=0.459p ad=0.459p ps=3.38u pd=3.38u
 xdn5_cas vctrl vcn dn_c1 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xup5 up_c1 vbp up_g1 vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xup5_cas vctrl vcp up_c1 vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xdn6 dn_c1 vbn_unit dn_g1 vss sg13_lv_nmos w=1.24u l=1u ng=1 as=0.4216p ad=0.4216p ps=3.16u pd=3.16u
+xdn6 dn_c1 vbn_unit dn_g1 vss sg13_lv_nmos w=1.35u l=1u ng=1 as=0.459p ad=0.459p ps=3.38u pd=3.38u
 xdn6_cas vctrl vcn dn_c1 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xup6 up_c1 vbp up_g1 vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xup6_cas vctrl vcp up_c1 vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * units of m2
-xdn7 dn_c2 vbn_unit dn_g2 vss sg13_lv_nmos w=1.24u l=1u ng=1 as=0.4216p ad=0.4216p ps=3.16u pd=3.16u
+xdn7 dn_c2 vbn_unit dn_g2 vss sg13_lv_nmos w=1.35u l=1u ng=1 as=0.459p ad=0.459p ps=3.38u pd=3.38u
 xdn7_cas vctrl vcn dn_c2 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xup7 up_c2 vbp up_g2 vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xup7_cas vctrl vcp up_c2 vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xdn8 dn_c2 vbn_unit dn_g2 vss sg13_lv_nmos w=1.24u l=1u ng=1 as=0.4216p ad=0.4216p ps=3.16u pd=3.16u
+xdn8 dn_c2 vbn_unit dn_g2 vss sg13_lv_nmos w=1.35u l=1u ng=1 as=0.459p ad=0.459p ps=3.38u pd=3.38u
 xdn8_cas vctrl vcn dn_c2 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xup8 up_c2 vbp up_g2 vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xup8_cas vctrl vcp up_c2 vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xdn9 dn_c2 vbn_unit dn_g2 vss sg13_lv_nmos w=1.24u l=1u ng=1 as=0.4216p ad=0.4216p ps=3.16u pd=3.16u
+xdn9 dn_c2 vbn_unit dn_g2 vss sg13_lv_nmos w=1.35u l=1u ng=1 as=0.459p ad=0.459p ps=3.38u pd=3.38u
 xdn9_cas vctrl vcn dn_c2 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xup9 up_c2 vbp up_g2 vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xup9_cas vctrl vcp up_c2 vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xdn10 dn_c2 vbn_unit dn_g2 vss sg13_lv_nmos w=1.24u l=1u ng=1 as=0.4216p ad=0.4216p ps=3.16u pd=3.16u
+xdn10 dn_c2 vbn_unit dn_g2 vss sg13_lv_nmos w=1.35u l=1u ng=1 as=0.459p ad=0.459p ps=3.38u pd=3.38u
 xdn10_cas vctrl vcn dn_c2 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xup10 up_c2 vbp up_g2 vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xup10_cas vctrl vcp up_c2 vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -134,6 +137,9 @@ xdummy_dnb_p vdd dnb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps
 
 * decoupling
 xc_vbp vbp vdd cap_cmim w=30u l=30u $ 1.35 pf, referred to vdd like the pmos gates
+xc_vbp_b vbp vdd cap_cmim w=30u l=30u
+xc_vbp_c vbp vdd cap_cmim w=21.2u l=21.2u
+xc_vbp_d vbp vdd cap_cmim w=15u l=15u
 xc_vcn vcn vss cap_cmim w=16u l=16u $ 0.4 pf holds the cascode gate through the edges
 xc_vcp vcp vdd cap_cmim w=16u l=16u $ 0.4 pf holds the cascode gate through the edges
 
