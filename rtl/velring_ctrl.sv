@@ -139,7 +139,7 @@ module velring_ctrl (
   // settings into the strobe domain
   velring_sync #(
     .Width      (4),
-    .ResetValue (4'b0100)
+    .ResetValue (4'b0010)
   ) u_sync_strobe (
     .clk_i  (fb_strobe_i),
     .rst_ni (rst_ni),

@@ -33,10 +33,10 @@ module velring_fb_detect #(
   logic [RunWidth-1:0]   good_count_q;
   logic [BadWidth-1:0]   bad_count_q;
   logic                  bad_toggle_q;
+  logic [1:0]            ref_early_q;
   logic [1:0]            ref_prev_q;
-  logic [1:0]            ref_step;
   logic                  empty;
-  logic                  one_q;
+  logic                  early_edge_q;
   logic [EmptyWidth-1:0] empty_run_q;
   logic                  detect;
   logic                  lost_q;
@@ -44,9 +44,11 @@ module velring_fb_detect #(
   // up and dn are asynchronous pulses, sampled after the feedback edge and up once more before it
   always_ff @(posedge early_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      up_early_q <= 1'b0;
+      up_early_q  <= 1'b0;
+      ref_early_q <= 2'b00;
     end else begin
-      up_early_q <= up_i;
+      up_early_q  <= up_i;
+      ref_early_q <= ref_gray_i;
     end
   end
 
@@ -94,18 +96,18 @@ module velring_fb_detect #(
   assign bad_toggle_o = bad_toggle_q;
 
   // reference edges since the last strobe
-  // ref_gray_i is sampled here without a synchroniser on purpose: the flag must act at this
-  // strobe, and a gray count caught while it moves reads as either neighbour
-  assign ref_step = {ref_gray_i[1], ^ref_gray_i} - {ref_prev_q[1], ^ref_prev_q};
-  assign empty    = ref_gray_i == ref_prev_q;
+  // ref_gray_i is sampled here and at fb_early without a synchroniser on purpose: the flag must
+  // act at this strobe, and a gray count caught while it moves reads as either neighbour
+  assign empty = ref_gray_i == ref_prev_q;
 
-  // one empty sample after an interval whose single edge came before fb_early cannot be a fast
-  // feedback, so it flags at once and keeps the flag within two reference periods
+  // a feedback less than one fb_early-to-strobe gap fast can only miss an edge that came after
+  // fb_early, so an empty sample after an interval whose last edge came before fb_early flags
+  // at once, which keeps the flag within two reference periods with the feedback slow
   always_comb begin
     detect = 1'b0;
     unique case (mode_i)
       LorLocked:  detect = empty;
-      LorAcquire: detect = empty && (empty_run_q != '0 || (one_q && lead_q));
+      LorAcquire: detect = empty && (empty_run_q != '0 || early_edge_q);
       LorSearch:  detect = empty && empty_run_q >= EmptyWidth'(SearchEmpties - 1);
       LorOff:     detect = 1'b0;
       default:    detect = 1'b0;
@@ -114,18 +116,18 @@ module velring_fb_detect #(
 
   always_ff @(posedge strobe_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      ref_prev_q  <= 2'b00;
-      one_q       <= 1'b0;
-      empty_run_q <= '0;
-      lost_q      <= 1'b0;
+      ref_prev_q   <= 2'b00;
+      early_edge_q <= 1'b0;
+      empty_run_q  <= '0;
+      lost_q       <= 1'b0;
     end else begin
       ref_prev_q <= ref_gray_i;
       if (clear_i) begin
-        one_q       <= 1'b0;
-        empty_run_q <= '0;
-        lost_q      <= 1'b0;
+        early_edge_q <= 1'b0;
+        empty_run_q  <= '0;
+        lost_q       <= 1'b0;
       end else begin
-        one_q <= ref_step == 2'd1;
+        early_edge_q <= ref_early_q != ref_prev_q && ref_early_q == ref_gray_i;
         if (!empty) begin
           empty_run_q <= '0;
         end else if (empty_run_q != EmptyWidth'(SearchEmpties)) begin

@@ -103,6 +103,7 @@ module velring_seq #(
   logic [DecideDelay-1:0] done_q;
   logic                  done;
   logic [2:0]            bit_index;
+  logic [11:0]           window_start;
 
   // feedback count from gray
   always_comb begin
@@ -149,6 +150,10 @@ module velring_seq #(
   assign bad_event = bad_toggle_i != bad_prev_q;
   assign bit_index = 3'd5 - step_q;
 
+  // band and divider code change only MApply cycles into a new sequence, once the strobe domain
+  // has taken the new loss-of-reference setting, so step 0 waits that much longer
+  assign window_start = step_q == 3'd0 ? 12'(MApply + StepWait - 1) : 12'(StepWait - 1);
+
   // sequencer
   always_comb begin
     state_d      = state_q;
@@ -169,6 +174,9 @@ module velring_seq #(
 
     unique case (state_q)
       StReset: begin
+        if (timer_q == 12'(MApply - 1)) begin
+          band_d = BandMid;
+        end
         if (enable_i) begin
           state_d = StSettle;
           timer_d = '0;
@@ -188,13 +196,15 @@ module velring_seq #(
           end else begin
             state_d = StSearch;
             step_d  = '0;
-            band_d  = BandMid;
           end
         end
       end
 
       StSearch: begin
-        if (timer_q == 12'(StepWait - 1)) begin
+        if (step_q == 3'd0 && timer_q == 12'(MApply - 1)) begin
+          band_d = BandMid;
+        end
+        if (timer_q == window_start) begin
           if (band_force_i && step_q == 3'd0) begin
             state_d      = StAcquire;
             timer_d      = '0;
@@ -280,7 +290,6 @@ module velring_seq #(
           state_d      = StSearch;
           timer_d      = '0;
           step_d       = '0;
-          band_d       = BandMid;
           calibrated_d = 1'b0;
           neighbour_d  = 1'b0;
           cal_done_d   = 1'b0;
@@ -305,7 +314,6 @@ module velring_seq #(
             win_start = 1'b1;
           end else begin
             state_d = StSettle;
-            band_d  = BandMid;
           end
         end
       end
@@ -336,7 +344,7 @@ module velring_seq #(
       state_d      = StSearch;
       timer_d      = '0;
       step_d       = '0;
-      band_d       = BandMid;
+      band_d       = band_q;
       calibrated_d = 1'b0;
       neighbour_d  = 1'b0;
       cal_done_d   = 1'b0;
@@ -349,7 +357,7 @@ module velring_seq #(
     if (restart_i && state_q != StReset) begin
       state_d      = StSettle;
       timer_d      = '0;
-      band_d       = BandMid;
+      band_d       = band_q;
       calibrated_d = 1'b0;
       neighbour_d  = 1'b0;
       cal_done_d   = 1'b0;
@@ -361,8 +369,8 @@ module velring_seq #(
 
     if (!enable_i) begin
       state_d      = StReset;
-      timer_d      = '0;
-      band_d       = BandMid;
+      timer_d      = state_q == StReset ? timer_d : '0;
+      band_d       = state_q == StReset ? band_d : band_q;
       calibrated_d = 1'b0;
       neighbour_d  = 1'b0;
       cal_done_d   = 1'b0;
@@ -373,8 +381,9 @@ module velring_seq #(
     end
 
     // the divider code moves only once the loss-of-reference detector has left its locked setting
-    if (!(state_q == StAcquire || state_q == StLocked || state_q == StHold ||
-          (state_q == StSearch && timer_q < 12'(MApply)))) begin
+    if (state_q == StCheck || state_q == StFail ||
+        ((state_q == StReset || state_q == StSettle || state_q == StSearch) &&
+         timer_q >= 12'(MApply))) begin
       m_d = n_code_i;
     end
 

@@ -1,0 +1,577 @@
+#include "cases.hpp"
+
+#include "loop.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <memory>
+#include <sstream>
+#include <string>
+#include <vector>
+
+namespace velring::logicbench {
+
+namespace {
+
+constexpr double kRefFrequency = 50e6;
+constexpr double kRefPeriod = 1.0 / kRefFrequency;
+constexpr double kWindow = 256.0;
+constexpr double kWindowLow = 0.45;
+constexpr double kWindowHigh = 0.85;
+
+// status bits
+constexpr int kLockBit = 1 << 0;
+constexpr int kCalDoneBit = 1 << 1;
+constexpr int kCalFailBit = 1 << 2;
+constexpr int kRefLostBit = 1 << 3;
+
+// cold start through the search takes about 45 us, the acquisition at most 2 x 40 us
+constexpr double kStartLimit = 160e-6;
+
+int ratio(int n_code) { return 2 * (n_code + 4); }
+
+double target(int n_code) { return ratio(n_code) * kRefFrequency; }
+
+std::string format(const char* pattern, double value)
+{
+    char text[64];
+    std::snprintf(text, sizeof text, pattern, value);
+    return text;
+}
+
+// the band whose frequency at v_mid is nearest the target, and its neighbour on the other
+// side when the two lie within two counts of each other
+std::vector<int> expected_bands(const OscillatorSetup& setup, int n_code)
+{
+    const double goal = target(n_code);
+    const double count_hz = ratio(n_code) * kRefFrequency / kWindow;
+    int best = 0;
+    for (int band = 1; band < 64; ++band) {
+        const double f = setup.factor * (setup.band0 + setup.step * band);
+        const double f_best = setup.factor * (setup.band0 + setup.step * best);
+        if (std::fabs(f - goal) < std::fabs(f_best - goal)) {
+            best = band;
+        }
+    }
+    std::vector<int> bands{best};
+    const double d_best = std::fabs(setup.factor * (setup.band0 + setup.step * best) - goal);
+    for (int other : {best - 1, best + 1}) {
+        if (other < 0 || other > 63) {
+            continue;
+        }
+        const double d = std::fabs(setup.factor * (setup.band0 + setup.step * other) - goal);
+        if (d - d_best < 2.0 * count_hz) {
+            bands.push_back(other);
+        }
+    }
+    return bands;
+}
+
+bool contains(const std::vector<int>& bands, int band)
+{
+    for (int b : bands) {
+        if (b == band) {
+            return true;
+        }
+    }
+    return false;
+}
+
+std::string band_list(const std::vector<int>& bands)
+{
+    std::string text;
+    for (int b : bands) {
+        text += (text.empty() ? "" : " or ") + std::to_string(b);
+    }
+    return text;
+}
+
+struct Bench {
+    std::unique_ptr<Analog> analog;
+    std::unique_ptr<Loop> loop;
+
+    Bench(const AnalogFactory& factory, const OscillatorSetup& setup, const Timing& timing = {})
+        : analog(factory(setup)), loop(std::make_unique<Loop>(*analog, timing))
+    {
+        loop->run(200e-9);
+    }
+
+    void start(int n_code, bool force = false, int forced = 0)
+    {
+        if (force) {
+            loop->write(kBand, forced);
+        }
+        loop->write(kCtrl, 1 | (n_code << 1) | (force ? 1 << 4 : 0));
+    }
+
+    bool run_to_lock(double limit)
+    {
+        return loop->run_until([](const Loop& l) { return l.lock(); }, loop->time() + limit);
+    }
+
+    bool run_to_state(int state, double limit)
+    {
+        return loop->run_until([state](const Loop& l) { return l.state() == state; },
+                               loop->time() + limit);
+    }
+};
+
+class Report {
+public:
+    Report(const std::string& filter, std::ostream& out) : filter_(filter), out_(out) {}
+
+    bool wanted(const std::string& name) const
+    {
+        return filter_.empty() || name.find(filter_) != std::string::npos;
+    }
+
+    void result(const std::string& name, bool pass, const std::string& detail)
+    {
+        out_ << (pass ? "PASS " : "FAIL ") << name << ": " << detail << std::endl;
+        if (!pass) {
+            ++failures_;
+        }
+        ++cases_;
+    }
+
+    int failures() const { return failures_; }
+    int cases() const { return cases_; }
+
+private:
+    std::string filter_;
+    std::ostream& out_;
+    int failures_ = 0;
+    int cases_ = 0;
+};
+
+// lock on an acceptable band with vctrl inside the window, held for 20 us, and no flag from
+// `quiet` on (from the start when negative)
+void check_lock(Report& report, const std::string& name, Bench& bench, int n_code,
+                const OscillatorSetup& setup, double limit, double quiet = -1.0)
+{
+    Loop& loop = *bench.loop;
+    const double start = loop.time();
+    const std::vector<int> bands = expected_bands(setup, n_code);
+    if (!bench.run_to_lock(limit)) {
+        const int status = loop.read(kStatus);
+        report.result(name, false,
+                      "no lock within " + format("%.0f us", limit * 1e6) + ", band " +
+                          std::to_string(loop.band()) + ", status " + std::to_string(status));
+        return;
+    }
+    const double locked_at = loop.time();
+    loop.run(locked_at + 20e-6);
+    if (quiet < 0.0) {
+        quiet = start;
+    }
+
+    std::ostringstream detail;
+    detail << "locked at " << format("%.1f us", (locked_at - start) * 1e6) << " on band "
+           << loop.band() << " (expected " << band_list(bands) << "), vctrl "
+           << format("%.3f V", loop.vctrl());
+    const int status = loop.read(kStatus);
+    bool pass = contains(bands, loop.band());
+    if (loop.lock_trace().first_fall(locked_at) >= 0.0) {
+        detail << ", lock fell at " << format("%.2f us", loop.lock_trace().first_fall(locked_at) * 1e6);
+        pass = false;
+    }
+    if (loop.ref_lost_trace().ever_high(quiet, loop.time())) {
+        detail << ", ref_lost raised at "
+               << format("%.3f us", (loop.ref_lost_trace().first_rise(quiet) - quiet) * 1e6);
+        pass = false;
+    }
+    if ((status & (kLockBit | kCalDoneBit | kCalFailBit)) != (kLockBit | kCalDoneBit)) {
+        detail << ", status " << status;
+        pass = false;
+    }
+    if (loop.vctrl() < kWindowLow || loop.vctrl() > kWindowHigh) {
+        detail << ", vctrl outside the window";
+        pass = false;
+    }
+    if (loop.m_code() != n_code) {
+        detail << ", m " << loop.m_code();
+        pass = false;
+    }
+    report.result(name, pass, detail.str());
+}
+
+// the plan's band table at typical: band 0 at 300 MHz, 17 MHz a band
+OscillatorSetup plain()
+{
+    return OscillatorSetup{};
+}
+
+// band `band` exactly on the target at v_mid
+OscillatorSetup centred(int n_code, int band)
+{
+    OscillatorSetup setup;
+    setup.band0 = target(n_code) - setup.step * band;
+    return setup;
+}
+
+void cold_starts(Report& report, const AnalogFactory& factory)
+{
+    for (int n_code = 0; n_code <= 4; ++n_code) {
+        const std::string name = "cold_start_n" + std::to_string(ratio(n_code));
+        if (!report.wanted(name)) {
+            continue;
+        }
+        Bench bench(factory, plain());
+        bench.start(n_code);
+        check_lock(report, name, bench, n_code, plain(), kStartLimit);
+    }
+}
+
+void forced_band(Report& report, const AnalogFactory& factory)
+{
+    const std::string name = "forced_band_n16";
+    if (!report.wanted(name)) {
+        return;
+    }
+    const OscillatorSetup setup = centred(4, 29);
+    Bench bench(factory, setup);
+    bench.start(4, true, 29);
+    check_lock(report, name, bench, 4, setup, 60e-6);
+}
+
+// no band reaches the target: cal_fail with the pump off and no lock
+void impossible(Report& report, const AnalogFactory& factory)
+{
+    struct Variant {
+        const char* name;
+        int n_code;
+        double band0;
+        double step;
+    };
+    const Variant variants[] = {
+        {"cal_fail_range_below_n16", 4, 300e6, 5e6},
+        {"cal_fail_range_above_n8", 0, 600e6, 17e6},
+    };
+    for (const auto& variant : variants) {
+        if (!report.wanted(variant.name)) {
+            continue;
+        }
+        OscillatorSetup setup;
+        setup.band0 = variant.band0;
+        setup.step = variant.step;
+        Bench bench(factory, setup);
+        bench.start(variant.n_code);
+        Loop& loop = *bench.loop;
+        const double start = loop.time();
+        loop.run_until([](const Loop& l) { return l.state() == kStFail; }, start + kStartLimit);
+        loop.run(loop.time() + 10e-6);
+
+        const int status = loop.read(kStatus);
+        std::ostringstream detail;
+        detail << "band " << loop.band() << ", status " << status << ", pump_en "
+               << loop.pump_en() << ", vctrl_hold " << loop.vctrl_hold();
+        const bool pass = (status & kCalFailBit) && !(status & kLockBit) && !loop.pump_en() &&
+                          loop.vctrl_hold() && !loop.lock_trace().ever_high(start, loop.time());
+        report.result(variant.name, pass, detail.str());
+    }
+}
+
+// target 0.8 of a step above band 29 (N = 16) or band 6 (N = 8): the band above is nearer
+void nearer_band(Report& report, const AnalogFactory& factory)
+{
+    for (int n_code : {4, 0}) {
+        const std::string name = "nearer_band_0.8_step_n" + std::to_string(ratio(n_code));
+        if (!report.wanted(name)) {
+            continue;
+        }
+        const int below = n_code == 4 ? 29 : 6;
+        OscillatorSetup setup;
+        setup.band0 = target(n_code) - setup.step * (below + 0.8);
+        Bench bench(factory, setup);
+        bench.start(n_code);
+        check_lock(report, name, bench, n_code, setup, kStartLimit);
+    }
+}
+
+// N = 8 with the band table shifted in tenths of a step across one step: CHECK must pass
+void check_sweep(Report& report, const AnalogFactory& factory)
+{
+    for (int tenth = 0; tenth < 10; ++tenth) {
+        const std::string name = "check_n8_shift_0." + std::to_string(tenth);
+        if (!report.wanted(name)) {
+            continue;
+        }
+        OscillatorSetup setup;
+        setup.band0 = target(0) - setup.step * (6 + 0.1 * tenth);
+        Bench bench(factory, setup);
+        bench.start(0);
+        check_lock(report, name, bench, 0, setup, kStartLimit);
+    }
+}
+
+// vctrl pinned with the oscillator off target: lock must stay low or fall
+void slipping(Report& report, const AnalogFactory& factory)
+{
+    for (double offset : {0.001, -0.001, 0.003, -0.003, 0.01, -0.01}) {
+        const std::string name = std::string("slip_") + (offset > 0 ? "fast_" : "slow_") +
+                                 format("%.1f", std::fabs(offset) * 100.0) + "pct_n16";
+        if (!report.wanted(name)) {
+            continue;
+        }
+        OscillatorSetup setup = centred(4, 29);
+        setup.pinned = 0.65;
+        setup.factor = 1.0 + offset;
+        Bench bench(factory, setup);
+        bench.start(4, true, 29);
+        Loop& loop = *bench.loop;
+        const double start = loop.time();
+        loop.run(start + 100e-6);
+        loop.run_until([](const Loop& l) { return !l.lock(); }, loop.time() + 5e-6);
+
+        const double longest = loop.lock_trace().longest_high(start, loop.time());
+        const int rises = loop.lock_trace().rises(start, loop.time());
+        std::ostringstream detail;
+        detail << "lock rose " << rises << " times, longest " << format("%.2f us", longest * 1e6)
+               << ", lock at end " << loop.lock();
+        // a 1 ns phase window crossed at the slowest slip (20 ps a cycle) lasts about 1 us
+        const bool pass = !loop.lock() && longest < 2e-6;
+        report.result(name, pass, detail.str());
+    }
+}
+
+// measured detector reset widths and buffer delays; fb_strobe 1.138 ns after fb_clk at N = 16
+// in the divider bench (112 ps before the next clk_out edge), then a buffer
+void buffer_delays(Report& report, const AnalogFactory& factory)
+{
+    for (int n_code : {4, 0}) {
+        for (double width : {293e-12, 443e-12}) {
+            const std::string name = "delays_reset_" + format("%.0f", width * 1e12) + "ps_n" +
+                                     std::to_string(ratio(n_code));
+            if (!report.wanted(name)) {
+                continue;
+            }
+            Timing timing;
+            timing.reset_width = width;
+            timing.up_delay = 140e-12;
+            timing.down_delay = 90e-12;
+            timing.early_delay = 110e-12;
+            timing.strobe_delay = -112e-12 + 120e-12;
+            Bench bench(factory, plain(), timing);
+            bench.start(n_code);
+            check_lock(report, name, bench, n_code, plain(), kStartLimit);
+        }
+    }
+}
+
+// a new N while locked: relock at the new ratio with ref_lost low
+void ratio_change(Report& report, const AnalogFactory& factory)
+{
+    const int pairs[][2] = {{4, 2}, {4, 0}, {0, 4}};
+    for (const auto& pair : pairs) {
+        const std::string name = "n_change_" + std::to_string(ratio(pair[0])) + "_to_" +
+                                 std::to_string(ratio(pair[1]));
+        if (!report.wanted(name)) {
+            continue;
+        }
+        Bench bench(factory, plain());
+        bench.start(pair[0]);
+        if (!bench.run_to_lock(kStartLimit)) {
+            report.result(name, false, "no first lock");
+            continue;
+        }
+        Loop& loop = *bench.loop;
+        loop.run(loop.time() + 5e-6);
+        const double written = loop.time();
+        loop.write(kCtrl, 1 | (pair[1] << 1));
+        if (!loop.run_until([](const Loop& l) { return !l.lock(); }, written + 1e-6)) {
+            report.result(name, false, "lock stayed high after the write");
+            continue;
+        }
+        check_lock(report, name, bench, pair[1], plain(), kStartLimit, written);
+    }
+}
+
+// reference stopped about 1 us into ACQUIRE with the feedback held 1% fast or slow; each later
+// stop by ten periods moves the feedback phase at the loss by a tenth of a period
+void stop_in_acquire(Report& report, const AnalogFactory& factory)
+{
+    for (int n_code : {0, 4}) {
+        for (double offset : {0.01, -0.01}) {
+            for (int k = 0; k < 10; ++k) {
+                const double shift = k * 10 * kRefPeriod;
+                const std::string name = std::string("ref_stop_acquire_n") +
+                                         std::to_string(ratio(n_code)) +
+                                         (offset > 0 ? "_fast_" : "_slow_") + "phase_" +
+                                         std::to_string(k);
+                if (!report.wanted(name)) {
+                    continue;
+                }
+                const int band = n_code == 4 ? 29 : 6;
+                OscillatorSetup setup = centred(n_code, band);
+                setup.pinned = 0.65;
+                setup.factor = 1.0 + offset;
+                Bench bench(factory, setup);
+                bench.start(n_code, true, band);
+                Loop& loop = *bench.loop;
+                if (!bench.run_to_state(kStAcquire, 10e-6)) {
+                    report.result(name, false, "never reached ACQUIRE");
+                    continue;
+                }
+                const double stop = loop.time() + 1e-6 + shift;
+                loop.stop_reference(stop, -1.0);
+                loop.run(stop + 10 * kRefPeriod);
+
+                const double missing = loop.missing_edge();
+                const double flag = loop.ref_lost_trace().first_rise(stop - kRefPeriod);
+                const double pump_off = loop.pump_en_trace().first_fall(stop - kRefPeriod);
+                std::ostringstream detail;
+                if (missing < 0.0 || flag < 0.0) {
+                    detail << "no flag";
+                    report.result(name, false, detail.str());
+                    continue;
+                }
+                const double delay = (flag - missing) / kRefPeriod;
+                detail << "flag " << format("%.2f", delay) << " periods after the first missing edge";
+                bool pass = delay > 0.0 && delay <= 2.0;
+                if (pump_off < 0.0 || pump_off > flag) {
+                    detail << ", pump_en did not fall with it";
+                    pass = false;
+                }
+                report.result(name, pass, detail.str());
+            }
+        }
+    }
+}
+
+// reference stopped while locked: flag, hold, and lock again once it returns
+void stop_in_lock(Report& report, const AnalogFactory& factory)
+{
+    const std::string name = "ref_stop_locked_n16";
+    if (!report.wanted(name)) {
+        return;
+    }
+    Bench bench(factory, plain());
+    bench.start(4);
+    Loop& loop = *bench.loop;
+    if (!bench.run_to_lock(kStartLimit)) {
+        report.result(name, false, "no first lock");
+        return;
+    }
+    const int band = loop.band();
+    const double stop = loop.time() + 5e-6;
+    loop.stop_reference(stop, stop + 2e-6);
+    loop.run(stop + 2e-6);
+    const double missing = loop.missing_edge();
+    const double flag = loop.ref_lost_trace().first_rise(stop - kRefPeriod);
+    std::ostringstream detail;
+    if (missing < 0.0 || flag < 0.0) {
+        report.result(name, false, "no flag");
+        return;
+    }
+    const double delay = (flag - missing) / kRefPeriod;
+    detail << "flag " << format("%.2f", delay) << " periods after the first missing edge, band "
+           << band << " held " << (loop.band() == band ? "yes" : "no");
+    const bool relocked = bench.run_to_lock(60e-6);
+    detail << ", relocked " << (relocked ? "yes" : "no") << " on band " << loop.band();
+    const bool pass = delay > 0.0 && delay <= 2.0 && relocked && loop.band() == band &&
+                      !loop.ref_lost();
+    report.result(name, pass, detail.str());
+}
+
+// a 2 us gap in the middle of a count of the search: flag, start over, lock on the right band
+void gaps_in_search(Report& report, const AnalogFactory& factory)
+{
+    struct Point {
+        const char* label;
+        int step;
+    };
+    const Point points[] = {{"step1", 0}, {"step2", 1}, {"step6", 5}, {"count_b", 6},
+                            {"count_b1", 7}};
+    for (int n_code : {0, 4}) {
+        for (const auto& point : points) {
+            const std::string name = std::string("ref_gap_") + point.label + "_n" +
+                                     std::to_string(ratio(n_code));
+            if (!report.wanted(name)) {
+                continue;
+            }
+            Bench bench(factory, plain());
+            bench.start(n_code);
+            Loop& loop = *bench.loop;
+            const int step = point.step;
+            const bool reached = loop.run_until(
+                [step](const Loop& l) {
+                    return l.state() == kStSearch && l.step() == step && l.timer() == 8 + 128;
+                },
+                loop.time() + 60e-6);
+            if (!reached) {
+                report.result(name, false, "search never reached the point");
+                continue;
+            }
+            const double stop = loop.time() + 1e-9;
+            loop.stop_reference(stop, stop + 2e-6);
+            loop.run(stop + 2e-6);
+            const bool flagged = loop.ref_lost_trace().ever_high(stop, loop.time());
+            if (!flagged) {
+                report.result(name, false, "ref_lost not raised in the gap");
+                continue;
+            }
+            const double back = loop.time();
+            if (!loop.run_until([](const Loop& l) { return !l.ref_lost(); }, back + 10e-6)) {
+                report.result(name, false, "ref_lost still high 10 us after the gap");
+                continue;
+            }
+            check_lock(report, name, bench, n_code, plain(), kStartLimit, loop.time());
+        }
+    }
+}
+
+// reset in the middle of the search, then a normal start
+void reset_in_search(Report& report, const AnalogFactory& factory)
+{
+    const std::string name = "reset_mid_search_n16";
+    if (!report.wanted(name)) {
+        return;
+    }
+    Bench bench(factory, plain());
+    bench.start(4);
+    Loop& loop = *bench.loop;
+    const bool reached = loop.run_until(
+        [](const Loop& l) { return l.state() == kStSearch && l.step() == 2 && l.timer() == 100; },
+        loop.time() + 60e-6);
+    if (!reached) {
+        report.result(name, false, "search never reached the point");
+        return;
+    }
+    loop.reset_pulse(loop.time() + 1e-9, 200e-9);
+    loop.run(loop.time() + 100e-9);
+    std::ostringstream detail;
+    detail << "in reset: band " << loop.band() << " pump_en " << loop.pump_en() << " vctrl_hold "
+           << loop.vctrl_hold() << " lock " << loop.lock();
+    const bool clean = loop.band() == 32 && !loop.pump_en() && loop.vctrl_hold() && !loop.lock() &&
+                       loop.state() == kStReset;
+    loop.run(loop.time() + 300e-9);
+    if (!clean) {
+        report.result(name, false, detail.str());
+        return;
+    }
+    bench.start(4);
+    check_lock(report, name, bench, 4, plain(), kStartLimit);
+}
+
+}  // namespace
+
+int run_cases(const AnalogFactory& factory, const std::string& filter, std::ostream& out)
+{
+    Report report(filter, out);
+    cold_starts(report, factory);
+    forced_band(report, factory);
+    impossible(report, factory);
+    nearer_band(report, factory);
+    check_sweep(report, factory);
+    slipping(report, factory);
+    buffer_delays(report, factory);
+    ratio_change(report, factory);
+    stop_in_acquire(report, factory);
+    stop_in_lock(report, factory);
+    gaps_in_search(report, factory);
+    reset_in_search(report, factory);
+    out << "cases = " << report.cases() << std::endl;
+    return report.cases() == 0 ? -1 : report.failures();
+}
+
+}  // namespace velring::logicbench

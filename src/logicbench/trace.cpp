@@ -1,0 +1,99 @@
+#include "trace.hpp"
+
+#include <algorithm>
+#include <cmath>
+
+namespace velring::logicbench {
+
+void Trace::record(double time, bool value)
+{
+    if (!std::isfinite(time)) {
+        throw TraceError("trace: time is not a number");
+    }
+    if (!changes_.empty() && time < changes_.back().time) {
+        throw TraceError("trace: time runs backwards");
+    }
+    if (value_at(time) == value) {
+        return;
+    }
+    changes_.push_back({time, value});
+}
+
+bool Trace::value_at(double time) const
+{
+    bool value = initial_;
+    for (const auto& change : changes_) {
+        if (change.time > time) {
+            break;
+        }
+        value = change.value;
+    }
+    return value;
+}
+
+double Trace::first_rise(double after) const
+{
+    for (const auto& change : changes_) {
+        if (change.time >= after && change.value) {
+            return change.time;
+        }
+    }
+    return -1.0;
+}
+
+double Trace::first_fall(double after) const
+{
+    for (const auto& change : changes_) {
+        if (change.time >= after && !change.value) {
+            return change.time;
+        }
+    }
+    return -1.0;
+}
+
+double Trace::longest_high(double start, double end) const
+{
+    if (!(end >= start)) {
+        throw TraceError("trace: interval ends before it starts");
+    }
+    double longest = 0.0;
+    bool high = value_at(start);
+    double since = start;
+    for (const auto& change : changes_) {
+        if (change.time <= start) {
+            continue;
+        }
+        if (change.time >= end) {
+            break;
+        }
+        if (high && !change.value) {
+            longest = std::max(longest, change.time - since);
+        }
+        if (!high && change.value) {
+            since = change.time;
+        }
+        high = change.value;
+    }
+    if (high) {
+        longest = std::max(longest, end - since);
+    }
+    return longest;
+}
+
+bool Trace::ever_high(double start, double end) const
+{
+    return longest_high(start, end) > 0.0 || value_at(start);
+}
+
+int Trace::rises(double start, double end) const
+{
+    int count = 0;
+    for (const auto& change : changes_) {
+        if (change.time >= start && change.time <= end && change.value) {
+            ++count;
+        }
+    }
+    return count;
+}
+
+}  // namespace velring::logicbench

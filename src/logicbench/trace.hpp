@@ -1,0 +1,42 @@
+#pragma once
+
+#include <stdexcept>
+#include <vector>
+
+namespace velring::logicbench {
+
+struct TraceError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+// the changes of one logic output over a run
+class Trace {
+public:
+    explicit Trace(bool initial = false) : initial_(initial) {}
+
+    // keeps changes only; throws TraceError when time runs backwards
+    void record(double time, bool value);
+
+    bool value_at(double time) const;
+
+    // first rising (falling) change at or after the time, negative when there is none
+    double first_rise(double after) const;
+    double first_fall(double after) const;
+
+    // longest stretch spent high inside [start, end]; throws TraceError when end < start
+    double longest_high(double start, double end) const;
+
+    bool ever_high(double start, double end) const;
+    int rises(double start, double end) const;
+
+private:
+    struct Change {
+        double time;
+        bool value;
+    };
+
+    bool initial_;
+    std::vector<Change> changes_;
+};
+
+}  // namespace velring::logicbench

@@ -1,0 +1,91 @@
+#include "trace.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <limits>
+#include <string>
+
+using velring::logicbench::Trace;
+using velring::logicbench::TraceError;
+
+namespace {
+
+bool near(double value, double expected)
+{
+    return std::fabs(value - expected) <= 1e-15 + 1e-9 * std::fabs(expected);
+}
+
+int expect(bool condition, const char* what)
+{
+    if (!condition) {
+        std::printf("failed: %s\n", what);
+        return 1;
+    }
+    return 0;
+}
+
+template <typename F>
+int expect_throw(F f, const char* what)
+{
+    try {
+        f();
+    } catch (const TraceError&) {
+        return 0;
+    }
+    std::printf("no error: %s\n", what);
+    return 1;
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    const std::string name = argc > 1 ? argv[1] : "";
+    int failures = 0;
+
+    if (name == "pulse") {
+        // one pulse from 3 to 5 ns; a swapped edge would read 2 ns low instead
+        Trace trace;
+        trace.record(1e-9, false);
+        trace.record(3e-9, true);
+        trace.record(5e-9, false);
+        failures += expect(near(trace.longest_high(0.0, 10e-9), 2e-9), "pulse width 2 ns");
+        failures += expect(near(trace.first_rise(0.0), 3e-9), "rise at 3 ns");
+        failures += expect(near(trace.first_fall(0.0), 5e-9), "fall at 5 ns");
+        failures += expect(trace.first_rise(4e-9) < 0.0, "no rise after 4 ns");
+        failures += expect(trace.value_at(4e-9) && !trace.value_at(6e-9), "levels");
+        failures += expect(trace.rises(0.0, 10e-9) == 1, "one rise");
+        failures += expect(!trace.ever_high(6e-9, 10e-9), "low after the pulse");
+    } else if (name == "two_pulses_longer_first" || name == "two_pulses_longer_last") {
+        const bool first = name == "two_pulses_longer_first";
+        Trace trace;
+        trace.record(1e-9, true);
+        trace.record(first ? 5e-9 : 2e-9, false);
+        trace.record(6e-9, true);
+        trace.record(first ? 7e-9 : 10e-9, false);
+        failures += expect(near(trace.longest_high(0.0, 20e-9), 4e-9), "longest pulse 4 ns");
+        failures += expect(trace.rises(0.0, 20e-9) == 2, "two rises");
+    } else if (name == "high_at_end") {
+        // a pulse still high at the end of the interval counts up to the end
+        Trace trace;
+        trace.record(2e-9, true);
+        failures += expect(near(trace.longest_high(0.0, 7e-9), 5e-9), "open pulse 5 ns");
+        failures += expect(near(trace.longest_high(3e-9, 7e-9), 4e-9), "clipped at the start");
+    } else if (name == "backwards") {
+        Trace trace;
+        trace.record(5e-9, true);
+        failures += expect_throw([&] { trace.record(4e-9, false); }, "time backwards");
+    } else if (name == "not_a_number") {
+        Trace trace;
+        failures += expect_throw(
+            [&] { trace.record(std::numeric_limits<double>::quiet_NaN(), true); }, "nan time");
+    } else if (name == "reversed_interval") {
+        Trace trace;
+        trace.record(1e-9, true);
+        failures += expect_throw([&] { trace.longest_high(5e-9, 1e-9); }, "end before start");
+    } else {
+        std::printf("unknown test '%s'\n", name.c_str());
+        return 2;
+    }
+    return failures == 0 ? 0 : 1;
+}
