@@ -1,0 +1,238 @@
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+
+#include "meas.hpp"
+#include "oscillator.hpp"
+
+namespace velring::vcobench {
+
+namespace fs = std::filesystem;
+
+namespace {
+
+const std::vector<std::string> parents = {"vco_ring", "replica_bias", "swing_ref"};
+const std::vector<double> bias_vctrl = {0.45, 0.55, 0.65, 0.75, 0.85};
+constexpr int codes = 64;
+constexpr double edge = 10e-12;
+
+std::string number(double value) {
+    char text[40];
+    std::snprintf(text, sizeof text, "%.9g", value);
+    return text;
+}
+
+void write_file(const fs::path& path, const std::string& text) {
+    std::ofstream out(path);
+    out << text;
+    if (!out) throw spicerun::RunError("cannot write " + path.string());
+}
+
+fs::path bench(const spicerun::Environment& environment, const std::string& name) {
+    return fs::path(environment.root) / "benches" / name;
+}
+
+spicerun::Simulator simulator(const spicerun::Environment& environment) {
+    spicerun::Simulator result;
+    result.pdk_root = environment.pdk_root;
+    return result;
+}
+
+// a pwl that holds each value for its slot and moves in one short edge
+std::string hold_pwl(const std::string& name, const std::string& node,
+                     const std::vector<double>& times, const std::vector<double>& values) {
+    std::string text = name + " " + node + " 0 pwl(0 " + number(values.front());
+    for (std::size_t k = 1; k < values.size(); ++k) {
+        text += "\n+ " + number(times[k]) + " " + number(values[k - 1]) + " " +
+                number(times[k] + edge) + " " + number(values[k]);
+    }
+    return text + ")\n";
+}
+
+BiasTable read_bias(const fs::path& folder, const std::vector<std::string>& files,
+                    const std::vector<double>& vctrl) {
+    BiasTable table;
+    table.vctrl = vctrl;
+    table.vbn.assign(codes, std::vector<double>(vctrl.size(), 0.0));
+    for (std::size_t k = 0; k < files.size(); ++k) {
+        const spicerun::Table sweep = spicerun::read_wrdata((folder / files[k]).string(), "v-sweep");
+        const auto& code = sweep.column("v-sweep");
+        const auto& vbn = sweep.column("v(vbn)");
+        if (sweep.rows() != static_cast<std::size_t>(codes))
+            throw MeasureError(files[k] + ": " + std::to_string(sweep.rows()) + " codes, expected 64");
+        for (int c = 0; c < codes; ++c) {
+            if (std::fabs(code[c] - c) > 1e-6)
+                throw MeasureError(files[k] + ": row " + std::to_string(c) + " is code " +
+                                   number(code[c]));
+            table.vbn[c][k] = vbn[c];
+        }
+    }
+    return table;
+}
+
+std::string dc_lines(const spicerun::Environment& environment) {
+    return spicerun::includes(environment, parents);
+}
+
+}  // namespace
+
+std::vector<Condition> drift_conditions(const Condition& corner) {
+    const double supply_high = std::min(1.26, corner.supply * 1.05);
+    const double supply_low = std::max(1.14, corner.supply * 0.95);
+    const double temp_high = std::min(125.0, corner.temp + 60.0);
+    const double temp_low = std::max(-40.0, corner.temp - 60.0);
+    return {{supply_high, temp_high}, {supply_high, temp_low}, {supply_low, temp_high},
+            {supply_low, temp_low}};
+}
+
+namespace {
+
+struct SlotRun {
+    spicerun::Table table;
+    std::vector<double> starts;
+    std::vector<Window> windows;
+};
+
+// slot k is held for settle[k] and then counted for count[k]
+SlotRun simulate_slots(const spicerun::Environment& environment, const std::vector<Slot>& slots,
+                       const std::vector<double>& settle, const std::vector<double>& count,
+                       const Condition& condition, double max_step, const std::string& stem) {
+    if (slots.empty()) throw MeasureError(stem + ": no slots");
+    SlotRun run{};
+    std::vector<double> code_values;
+    std::vector<double> controls;
+    double time = 0.0;
+    for (std::size_t k = 0; k < slots.size(); ++k) {
+        if (slots[k].band < 0 || slots[k].band >= codes)
+            throw MeasureError(stem + ": band " + std::to_string(slots[k].band) + " out of range");
+        if (!(slots[k].vctrl > 0.0 && slots[k].vctrl < condition.supply))
+            throw MeasureError(stem + ": control voltage " + number(slots[k].vctrl) + " out of range");
+        run.starts.push_back(time);
+        code_values.push_back(slots[k].band);
+        controls.push_back(slots[k].vctrl);
+        time += settle[k];
+        run.windows.push_back({time, time + count[k]});
+        time += count[k];
+    }
+
+    const fs::path folder = environment.folder / stem;
+    fs::create_directories(folder);
+    write_file(folder / "stimulus.sp", hold_pwl("vcode", "code", run.starts, code_values) +
+                                           hold_pwl("vcontrol", "vctrl", run.starts, controls));
+    std::string lines = spicerun::includes(environment, parents);
+    lines += ".include " + (folder / "stimulus.sp").string() + "\n";
+    lines += ".param run_supply=" + number(condition.supply) + " run_temp=" +
+             number(condition.temp) + " max_step=" + number(max_step) + " stop=" + number(time) +
+             "\n";
+    const std::string deck = spicerun::fill_bench(bench(environment, "vco_tran.sp"), lines);
+    spicerun::run_ngspice(simulator(environment), folder, "vco_tran", deck, {"tran.txt"});
+
+    run.table = spicerun::read_wrdata((folder / "tran.txt").string());
+    if (run.table.column("time").back() < time - 1e-12)
+        throw MeasureError(stem + ": transient stopped at " + number(run.table.column("time").back()));
+    return run;
+}
+
+}  // namespace
+
+std::vector<SlotResult> run_slots(const spicerun::Environment& environment,
+                                  const std::vector<Slot>& slots, const Condition& condition,
+                                  double max_step, const std::string& stem,
+                                  const SlotTiming& timing) {
+    std::vector<double> settle(slots.size(), timing.settle);
+    std::vector<double> count(slots.size(), timing.count);
+    if (!settle.empty()) settle.front() += timing.start;
+    const SlotRun run = simulate_slots(environment, slots, settle, count, condition, max_step, stem);
+    const auto measured =
+        window_frequencies(run.table, "v(clk_out)", 0.5 * condition.supply, run.windows);
+
+    std::vector<SlotResult> results;
+    for (std::size_t k = 0; k < slots.size(); ++k)
+        results.push_back({slots[k], 1e-6 * measured[k].hz, measured[k].trend_pct});
+    return results;
+}
+
+TuningTable measure_tuning(const spicerun::Environment& environment, const std::vector<int>& bands,
+                           const std::vector<double>& vctrl, const std::string& stem) {
+    if (bands.empty() || vctrl.empty()) throw MeasureError("measure_tuning: nothing to measure");
+
+    // alternate the control direction from band to band, so each slot moves a little
+    std::vector<Slot> slots;
+    for (std::size_t b = 0; b < bands.size(); ++b) {
+        for (std::size_t k = 0; k < vctrl.size(); ++k) {
+            const std::size_t index = b % 2 == 0 ? k : vctrl.size() - 1 - k;
+            slots.push_back({bands[b], vctrl[index]});
+        }
+    }
+    const Condition corner{environment.vdd, environment.temp};
+    const auto results = run_slots(environment, slots, corner, 20e-12, stem);
+
+    TuningTable table;
+    table.bands = bands;
+    table.vctrl = vctrl;
+    table.mhz.assign(bands.size(), std::vector<double>(vctrl.size(), 0.0));
+    std::size_t next = 0;
+    for (std::size_t b = 0; b < bands.size(); ++b) {
+        for (std::size_t k = 0; k < vctrl.size(); ++k) {
+            const std::size_t index = b % 2 == 0 ? k : vctrl.size() - 1 - k;
+            table.mhz[b][index] = results[next++].mhz;
+        }
+    }
+    return table;
+}
+
+double replica_time_constant(const spicerun::Environment& environment, int band, double vctrl,
+                             const std::string& stem) {
+    const SlotTiming timing;
+    const std::vector<Slot> slots = {{band, vctrl}, {band, vctrl + 0.01}};
+    const Condition corner{environment.vdd, environment.temp};
+    const SlotRun run = simulate_slots(environment, slots,
+                                       {timing.start + timing.settle, 0.0},
+                                       {timing.count, timing.lag_record}, corner, 20e-12, stem);
+    const auto edges = meas::crossings(run.table.column("time"), run.table.column("v(clk_out)"),
+                                       0.5 * environment.vdd, meas::Edge::rising);
+
+    // edges from the settled count window on, so the fit sees the step alone
+    std::vector<double> used;
+    for (double time : edges)
+        if (time >= run.windows.front().from) used.push_back(time);
+    return fit_lag(used, run.starts.back() + 0.5 * edge).tau;
+}
+
+BiasTable tail_bias(const spicerun::Environment& environment, const std::string& stem) {
+    const fs::path folder = environment.folder / stem;
+    const std::vector<std::string> files = {"dc_0.txt", "dc_1.txt", "dc_2.txt", "dc_3.txt",
+                                            "dc_4.txt"};
+    const std::string deck =
+        spicerun::fill_bench(bench(environment, "vco_dc.sp"), dc_lines(environment));
+    spicerun::run_ngspice(simulator(environment), folder, "vco_dc", deck, files);
+    return read_bias(folder, files, bias_vctrl);
+}
+
+std::vector<BiasTable> drift_tail_bias(const spicerun::Environment& environment,
+                                       const std::vector<Condition>& conditions,
+                                       const std::string& stem) {
+    if (conditions.size() != 4) throw MeasureError("drift_tail_bias: four conditions expected");
+    const fs::path folder = environment.folder / stem;
+    std::vector<std::string> files;
+    for (int k = 0; k < 4; ++k) {
+        files.push_back("drift_" + std::to_string(k) + "_low.txt");
+        files.push_back("drift_" + std::to_string(k) + "_high.txt");
+    }
+    std::string lines = dc_lines(environment);
+    lines += ".param supply_high=" + number(conditions[0].supply) +
+             " supply_low=" + number(conditions[3].supply) +
+             " temp_high=" + number(conditions[0].temp) + " temp_low=" + number(conditions[3].temp) +
+             "\n";
+    const std::string deck = spicerun::fill_bench(bench(environment, "vco_drift_dc.sp"), lines);
+    spicerun::run_ngspice(simulator(environment), folder, "vco_drift_dc", deck, files);
+
+    std::vector<BiasTable> tables;
+    for (int k = 0; k < 4; ++k)
+        tables.push_back(read_bias(folder, {files[2 * k], files[2 * k + 1]},
+                                   {window_low, window_high}));
+    return tables;
+}
+
+}  // namespace velring::vcobench

@@ -1,0 +1,198 @@
+#pragma once
+
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "spicerun.hpp"
+
+namespace velring::vcobench {
+
+struct MeasureError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+constexpr double window_low = 0.45;
+constexpr double window_high = 0.85;
+constexpr double window_mid = 0.65;
+
+// clk_out frequency, mhz[band index][vctrl index]
+struct TuningTable {
+    std::vector<int> bands;
+    std::vector<double> vctrl;
+    std::vector<std::vector<double>> mhz;
+};
+
+// one transient on the core with a settling slot for each band and control voltage
+TuningTable measure_tuning(const spicerun::Environment& environment, const std::vector<int>& bands,
+                           const std::vector<double>& vctrl, const std::string& stem);
+
+// first-order lag of the frequency after a 10 mV step of vctrl, in seconds
+double replica_time_constant(const spicerun::Environment& environment, int band, double vctrl,
+                             const std::string& stem);
+
+// supply and temperature of one run; the corner's own unless a drift run changes them
+struct Condition {
+    double supply;
+    double temp;
+};
+
+// one point of a transient run, held for settle + count seconds
+struct Slot {
+    int band;
+    double vctrl;
+};
+
+struct SlotTiming {
+    double start = 10e-9;    // extra time in the first slot for the ring to start
+    double settle = 20e-9;
+    double count = 10e-9;
+    double lag_record = 40e-9;
+};
+
+struct SlotResult {
+    Slot slot;
+    double mhz;
+    double trend_pct;        // second half of the count window against the first
+};
+
+std::vector<SlotResult> run_slots(const spicerun::Environment& environment,
+                                  const std::vector<Slot>& slots, const Condition& condition,
+                                  double max_step, const std::string& stem,
+                                  const SlotTiming& timing = SlotTiming{});
+
+// tail bias v(vbn) of every band code from dc sweeps, vbn[code][vctrl index]
+struct BiasTable {
+    std::vector<double> vctrl;
+    std::vector<std::vector<double>> vbn;
+};
+BiasTable tail_bias(const spicerun::Environment& environment, const std::string& stem);
+
+// the same at the two window ends in each of four drift conditions, in the order of
+// drift_conditions()
+std::vector<BiasTable> drift_tail_bias(const spicerun::Environment& environment,
+                                       const std::vector<Condition>& conditions,
+                                       const std::string& stem);
+
+// +-5% supply and +-60 C from the corner, clipped to 1.14..1.26 V and -40..125 C, in the order
+// (high, high), (high, low), (low, high), (low, low) of supply and temperature
+std::vector<Condition> drift_conditions(const Condition& corner);
+
+// measurement, no simulation
+
+// mean frequency of the rising crossings of column `clock` inside each window [from, to]
+struct Window {
+    double from;
+    double to;
+};
+struct WindowFrequency {
+    double hz;
+    double trend_pct;
+};
+std::vector<WindowFrequency> window_frequencies(const spicerun::Table& table,
+                                                const std::string& clock, double threshold,
+                                                const std::vector<Window>& windows,
+                                                int least_edges = 3);
+
+// lowest band's lowest and highest band's highest frequency
+double low_mhz(const TuningTable& table);
+double high_mhz(const TuningTable& table);
+
+// smallest overlap of adjacent band codes between the window ends, as a share of the narrower
+// band. A gap gives a negative share, and a band whose range does not lie above its
+// neighbour's counts as -100% less its reversal, so that it always reads worse than a gap.
+struct Overlap {
+    double pct;
+    int band;                // lower band of the worst pair
+};
+Overlap overlap(const TuningTable& table);
+
+// slopes between neighbouring control points of the given bands, MHz/V
+struct GainRange {
+    double lowest;
+    int lowest_band;
+    double highest;
+    int highest_band;
+};
+GainRange local_gains(const TuningTable& table, const std::vector<int>& bands);
+
+// frequency step between neighbouring codes at one control voltage
+struct BandStep {
+    double mean_mhz;
+    double smallest_mhz;
+    double largest_mhz;
+    double spread_pct;       // standard deviation over the mean
+};
+BandStep band_step(const TuningTable& table, double vctrl);
+
+// the band whose control voltage for target lies nearest mid-window, and that voltage
+struct Calibration {
+    int band;
+    double vctrl;
+};
+Calibration calibrate(const TuningTable& table, double target_mhz);
+
+// control voltage at which one band's curve reaches target, by linear interpolation
+double control_for(const std::vector<double>& vctrl, const std::vector<double>& mhz,
+                   double target_mhz);
+
+// smallest fine range left on either side of each target, as % of the target, after each
+// drift; every table holds the calibrated bands at the window ends
+struct DriftMargin {
+    double pct;
+    double target_mhz;
+    int band;
+    int condition;
+};
+DriftMargin drift_margin(const std::vector<double>& targets_mhz, const TuningTable& nominal,
+                         const std::vector<TuningTable>& drifted);
+
+// pushing in %/% and temperature coefficient in %/C from the four drift conditions
+struct Sensitivity {
+    double pushing;
+    double tempco_pct;
+};
+Sensitivity sensitivity(const Condition& corner, double nominal_mhz,
+                        const std::vector<Condition>& conditions,
+                        const std::vector<double>& mhz);
+
+// frequency against v(vbn) through transient anchors, monotone cubic between them and linear
+// for at most 5% of the span beyond the end anchors
+class FrequencyMap {
+public:
+    FrequencyMap(std::vector<double> vbn, std::vector<double> mhz);
+    double operator()(double vbn) const;
+    double lowest_vbn() const { return vbn_.front(); }
+    double highest_vbn() const { return vbn_.back(); }
+
+private:
+    std::vector<double> vbn_;
+    std::vector<double> mhz_;
+    std::vector<double> slope_;
+};
+
+// anchors spread evenly in v(vbn) from the lowest to the highest entry of the bias table,
+// always holding both ends
+std::vector<Slot> spread_anchors(const BiasTable& bias, int count);
+
+// the tuning table that the map gives for every code of the bias table
+TuningTable mapped_tuning(const BiasTable& bias, const FrequencyMap& map);
+
+// tuning of the given bands at the window ends in a drift condition: the nominal map scaled by
+// the ratio that the drift anchors measured against it, linear in v(vbn) between anchors and
+// beyond the end ones
+TuningTable drifted_tuning(const BiasTable& drift_bias, const FrequencyMap& nominal,
+                           const std::vector<Slot>& anchors, const std::vector<double>& anchor_mhz,
+                           const std::vector<int>& bands);
+
+// fitted first-order lag from the clock's rising edges around a frequency step at step_time:
+// the phase stays continuous and the frequency moves from its value before the step to a
+// fitted final value with time constant tau
+struct Lag {
+    double tau;
+    double before_hz;
+    double after_hz;
+};
+Lag fit_lag(const std::vector<double>& edges, double step_time);
+
+}  // namespace velring::vcobench

@@ -1,0 +1,191 @@
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <set>
+#include <string>
+#include <vector>
+
+#include "oscillator.hpp"
+#include "spicerun.hpp"
+
+namespace spicerun = velring::spicerun;
+using namespace velring::vcobench;
+
+namespace {
+
+constexpr int corner_anchors = 8;
+constexpr int sample_anchors = 8;
+constexpr double default_step = 20e-12;
+const std::vector<double> targets = {400.0, 500.0, 600.0, 700.0, 800.0};
+
+// 50 time steps in the period of the fastest slot, with 10% in hand
+double step_for(double highest_mhz) {
+    return std::min(default_step, 1.0 / (55.0 * 1e6 * highest_mhz));
+}
+
+std::vector<double> anchor_vbn(const BiasTable& bias, const std::vector<Slot>& anchors) {
+    std::vector<double> vbn;
+    for (const Slot& slot : anchors) {
+        const auto found = std::find_if(bias.vctrl.begin(), bias.vctrl.end(),
+                                        [&](double v) { return std::fabs(v - slot.vctrl) < 1e-9; });
+        vbn.push_back(bias.vbn.at(slot.band).at(static_cast<std::size_t>(found - bias.vctrl.begin())));
+    }
+    return vbn;
+}
+
+void write_table(const std::filesystem::path& path, const TuningTable& table) {
+    std::ofstream out(path);
+    out << "band";
+    for (double v : table.vctrl) out << ",mhz_at_" << v;
+    out << "\n";
+    for (std::size_t b = 0; b < table.bands.size(); ++b) {
+        out << table.bands[b];
+        for (double f : table.mhz[b]) out << "," << f;
+        out << "\n";
+    }
+}
+
+// transient anchors spread over the tail bias; an anchor too fast for the step runs again finer
+std::vector<SlotResult> measure_anchors(const spicerun::Environment& environment,
+                                        const std::vector<Slot>& anchors) {
+    const Condition corner{environment.vdd, environment.temp};
+    std::vector<SlotResult> results = run_slots(environment, anchors, corner, default_step, "anchors");
+    std::vector<Slot> fast;
+    double fastest = 0.0;
+    for (const SlotResult& result : results) {
+        if (result.mhz > 1e-6 / (50.0 * default_step)) fast.push_back(result.slot);
+        fastest = std::max(fastest, result.mhz);
+    }
+    if (!fast.empty()) {
+        const auto again = run_slots(environment, fast, corner, step_for(fastest), "anchors_fast");
+        for (const SlotResult& result : again)
+            for (SlotResult& old : results)
+                if (old.slot.band == result.slot.band && old.slot.vctrl == result.slot.vctrl) old = result;
+    }
+    return results;
+}
+
+void print_anchors(const std::vector<SlotResult>& results, const std::vector<double>& vbn) {
+    double worst = 0.0;
+    for (std::size_t k = 0; k < results.size(); ++k) {
+        std::printf("anchor band %d at %.2f V: %.2f MHz, v(vbn) %.4f V, trend %.3f%%\n",
+                    results[k].slot.band, results[k].slot.vctrl, results[k].mhz, vbn[k],
+                    results[k].trend_pct);
+        worst = std::max(worst, std::fabs(results[k].trend_pct));
+    }
+    std::printf("largest trend inside a count window %.3f%%\n", worst);
+}
+
+}  // namespace
+
+int main() {
+    std::setvbuf(stdout, nullptr, _IOLBF, 0);
+    try {
+        const spicerun::Environment environment = spicerun::from_environment();
+        const bool sample = environment.seed.has_value();
+        const Condition corner{environment.vdd, environment.temp};
+        std::printf("corner %s, %.3f V, %.1f C%s\n", environment.corner.c_str(), environment.vdd,
+                    environment.temp,
+                    sample ? (", mismatch seed " + std::to_string(*environment.seed)).c_str() : "");
+
+        // every code from dc, frequency through transient anchors
+        const BiasTable bias = tail_bias(environment, "dc");
+        const std::vector<Slot> anchors = spread_anchors(bias, sample ? sample_anchors : corner_anchors);
+        const std::vector<double> vbn = anchor_vbn(bias, anchors);
+        const std::vector<SlotResult> measured = measure_anchors(environment, anchors);
+        print_anchors(measured, vbn);
+        std::vector<double> anchor_mhz;
+        for (const SlotResult& result : measured) anchor_mhz.push_back(result.mhz);
+        const FrequencyMap map(vbn, anchor_mhz);
+        const TuningTable table = mapped_tuning(bias, map);
+        write_table(environment.folder / "tuning.csv", table);
+
+        const Overlap worst = overlap(table);
+        const BandStep step = band_step(table, window_mid);
+        std::printf("band step at %.2f V: mean %.2f MHz, %.2f to %.2f MHz, spread %.2f%%\n",
+                    window_mid, step.mean_mhz, step.smallest_mhz, step.largest_mhz, step.spread_pct);
+        std::printf("smallest overlap between bands %d and %d\n", worst.band, worst.band + 1);
+        std::printf("low_mhz = %.2f\n", low_mhz(table));
+        std::printf("high_mhz = %.2f\n", high_mhz(table));
+        std::printf("overlap_pct = %.2f\n", worst.pct);
+        if (sample) {
+            std::printf("cpu_seconds = %.1f\n", spicerun::child_cpu_seconds());
+            return 0;
+        }
+
+        // gains of five bands over the codes and of the band for 800 mhz
+        std::vector<Calibration> calibrations;
+        for (double target : targets) {
+            calibrations.push_back(calibrate(table, target));
+            std::printf("%.0f MHz: band %d at %.3f V\n", target, calibrations.back().band,
+                        calibrations.back().vctrl);
+        }
+        const int top = calibrations.back().band;
+        std::vector<int> gain_bands = {0, 16, 32, 48, 63};
+        if (std::find(gain_bands.begin(), gain_bands.end(), top) == gain_bands.end())
+            gain_bands.push_back(top);
+        for (int band : gain_bands) {
+            const GainRange gain = local_gains(table, {band});
+            std::printf("band %d local gain %.1f to %.1f MHz/V (map)\n", band, gain.lowest, gain.highest);
+        }
+        const GainRange gains = local_gains(table, gain_bands);
+        std::printf("local gain over bands 0, 16, 32, 48, 63 and %d: lowest %.1f MHz/V (band %d), "
+                    "highest %.1f MHz/V (band %d)\n",
+                    top, gains.lowest, gains.lowest_band, gains.highest, gains.highest_band);
+
+        const std::vector<double> five = {0.45, 0.55, 0.65, 0.75, 0.85};
+        const TuningTable direct = measure_tuning(environment, {top}, five, "band_" + std::to_string(top));
+        const GainRange direct_gain = local_gains(direct, {top});
+        std::printf("band %d transient:", top);
+        for (std::size_t k = 0; k < five.size(); ++k)
+            std::printf(" %.2f MHz at %.2f V%s", direct.mhz[0][k], five[k], k + 1 < five.size() ? "," : "\n");
+        std::printf("band %d local gain %.1f to %.1f MHz/V (transient)\n", top, direct_gain.lowest,
+                    direct_gain.highest);
+
+        // replica lag at the calibrated point
+        const double tau = replica_time_constant(environment, top, calibrations.back().vctrl, "lag");
+        std::printf("tau_ns = %.3f\n", 1e9 * tau);
+
+        // drift after calibration: anchors at the ends of the bands for 400 and 800 mhz
+        const std::vector<Condition> conditions = drift_conditions(corner);
+        const std::vector<BiasTable> drift_bias = drift_tail_bias(environment, conditions, "drift_dc");
+        const int bottom = calibrations.front().band;
+        const std::vector<Slot> drift_anchors = {{bottom, window_low}, {top, window_low}, {top, window_high}};
+        std::set<int> used;
+        for (const Calibration& calibration : calibrations) used.insert(calibration.band);
+        const std::vector<int> used_bands(used.begin(), used.end());
+
+        std::vector<TuningTable> drifted;
+        std::vector<double> top_low;
+        std::vector<double> top_high;
+        for (std::size_t c = 0; c < conditions.size(); ++c) {
+            const double fastest = 1.1 * direct.mhz[0].back();
+            const auto results = run_slots(environment, drift_anchors, conditions[c], step_for(fastest),
+                                           "drift_" + std::to_string(c));
+            std::vector<double> mhz;
+            for (const SlotResult& result : results) mhz.push_back(result.mhz);
+            std::printf("drift %.3f V, %.0f C: band %d %.2f MHz at 0.45 V, band %d %.2f to %.2f MHz\n",
+                        conditions[c].supply, conditions[c].temp, bottom, mhz[0], top, mhz[1], mhz[2]);
+            top_low.push_back(mhz[1]);
+            top_high.push_back(mhz[2]);
+            drifted.push_back(drifted_tuning(drift_bias[c], map, drift_anchors, mhz, used_bands));
+        }
+        const Sensitivity at_low = sensitivity(corner, direct.mhz[0].front(), conditions, top_low);
+        const Sensitivity at_high = sensitivity(corner, direct.mhz[0].back(), conditions, top_high);
+        std::printf("band %d pushing %.3f %%/%% at 0.45 V, %.3f %%/%% at 0.85 V\n", top, at_low.pushing,
+                    at_high.pushing);
+        std::printf("band %d temperature coefficient %.4f %%/C at 0.45 V, %.4f %%/C at 0.85 V\n", top,
+                    at_low.tempco_pct, at_high.tempco_pct);
+
+        const DriftMargin margin = drift_margin(targets, table, drifted);
+        std::printf("smallest drift margin at %.0f MHz, band %d, %.3f V and %.0f C\n", margin.target_mhz,
+                    margin.band, conditions[margin.condition].supply, conditions[margin.condition].temp);
+        std::printf("drift_margin_pct = %.2f\n", margin.pct);
+        std::printf("cpu_seconds = %.1f\n", spicerun::child_cpu_seconds());
+        return 0;
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "vco_bench: %s\n", error.what());
+        return 1;
+    }
+}

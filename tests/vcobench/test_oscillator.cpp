@@ -1,0 +1,434 @@
+#include <cmath>
+#include <limits>
+#include <vector>
+
+#include "check.hpp"
+#include "oscillator.hpp"
+
+using namespace velring::vcobench;
+namespace spicerun = velring::spicerun;
+
+namespace {
+
+const double nan = std::numeric_limits<double>::quiet_NaN();
+const std::vector<double> ends = {window_low, window_high};
+const std::vector<double> five = {0.45, 0.55, 0.65, 0.75, 0.85};
+
+// bands of equal width stepping by `step` with the given fine range over the window
+TuningTable ladder(int count, double first, double step, double fine) {
+    TuningTable table;
+    table.vctrl = ends;
+    for (int band = 0; band < count; ++band) {
+        table.bands.push_back(band);
+        const double low = first + step * band;
+        table.mhz.push_back({low, low + fine});
+    }
+    return table;
+}
+
+void window_frequency(const std::string& cases) {
+    const auto table = spicerun::read_wrdata(cases + "/two_rates.txt");
+    const auto result = window_frequencies(table, "v(clk_out)", 0.6,
+                                           {{1e-9, 39.5e-9}, {40.5e-9, 79.5e-9}, {10e-9, 60e-9}});
+    check_close(result[0].hz, 250e6, 1e-3, "slow window");
+    check_close(result[1].hz, 500e6, 1e-3, "fast window");
+    check_close(result[0].trend_pct, 0.0, 1e-9, "slow trend");
+
+    // edges at 12..40 ns every 4 ns, then every 2 ns to 60 ns: 7 + 10 periods in 48 ns
+    check_close(result[2].hz, 17.0 / 48e-9, 1e-3, "window across the change");
+    CHECK(result[2].trend_pct > 20.0);
+
+    check_throws<MeasureError>(
+        [&] { window_frequencies(table, "v(clk_out)", 0.6, {{1e-9, 7e-9}}); }, "one period only");
+    check_throws<MeasureError>(
+        [&] { window_frequencies(table, "v(clk_out)", 1.3, {{1e-9, 39e-9}}); }, "threshold above the swing");
+}
+
+void window_garbled(const std::string& cases) {
+    check_throws<spicerun::RunError>([&] { spicerun::read_wrdata(cases + "/garbled.txt"); }, "nan sample");
+    check_throws<spicerun::RunError>([&] { spicerun::read_wrdata(cases + "/missing.txt"); }, "missing file");
+}
+
+void window_missing(const std::string& cases) {
+    const auto table = spicerun::read_wrdata(cases + "/no_clock.txt");
+    check_throws<spicerun::RunError>(
+        [&] { window_frequencies(table, "v(clk_out)", 0.6, {{1e-9, 10e-9}}); }, "no clock column");
+}
+
+void low_high(const std::string&) {
+    TuningTable table = ladder(4, 300.0, 20.0, 50.0);
+    check_close(low_mhz(table), 300.0, 1e-12, "low");
+    check_close(high_mhz(table), 410.0, 1e-12, "high");
+
+    // a falling band still gives its lowest and highest point
+    table.mhz.front() = {330.0, 310.0};
+    table.mhz.back() = {420.0, 400.0};
+    check_close(low_mhz(table), 310.0, 1e-12, "low of a falling band");
+    check_close(high_mhz(table), 420.0, 1e-12, "high of a falling band");
+
+    table.mhz[1] = {nan, 350.0};
+    check_throws<MeasureError>([&] { low_mhz(table); }, "nan point");
+    TuningTable empty;
+    check_throws<MeasureError>([&] { high_mhz(empty); }, "empty table");
+}
+
+void overlap_ordered(const std::string&) {
+    // step 20, fine 50: overlap 30 of 50
+    TuningTable table = ladder(6, 300.0, 20.0, 50.0);
+    Overlap result = overlap(table);
+    check_close(result.pct, 60.0, 1e-9, "even ladder");
+
+    // one narrow band sets the share, the smaller of the two widths
+    table.mhz[3] = {360.0, 395.0};
+    result = overlap(table);
+    check_close(result.pct, 100.0 * 15.0 / 35.0, 1e-9, "narrow band 3 against band 4");
+    CHECK(result.band == 3);
+
+    // worst pair found in either place
+    TuningTable early = ladder(6, 300.0, 20.0, 50.0);
+    early.mhz[1] = {335.0, 385.0};
+    check_close(overlap(early).pct, 30.0, 1e-9, "early pair");
+    CHECK(overlap(early).band == 0);
+    TuningTable late = ladder(6, 300.0, 20.0, 50.0);
+    late.mhz[5] = {415.0, 465.0};
+    check_close(overlap(late).pct, 30.0, 1e-9, "late pair");
+    CHECK(overlap(late).band == 4);
+}
+
+void overlap_gap(const std::string&) {
+    TuningTable table = ladder(4, 300.0, 20.0, 50.0);
+    table.mhz[2] = {375.0, 425.0};
+    table.mhz[3] = {395.0, 445.0};
+    const Overlap result = overlap(table);
+    check_close(result.pct, -10.0, 1e-9, "5 MHz gap over 50 MHz bands");
+    CHECK(result.band == 1);
+
+    TuningTable bands = ladder(4, 300.0, 20.0, 50.0);
+    bands.bands = {0, 1, 3, 4};
+    check_throws<MeasureError>([&] { overlap(bands); }, "codes not neighbours");
+    TuningTable flat = ladder(4, 300.0, 20.0, 50.0);
+    flat.mhz[2] = {340.0, 340.0};
+    check_throws<MeasureError>([&] { overlap(flat); }, "band that does not tune");
+    TuningTable one = ladder(1, 300.0, 20.0, 50.0);
+    check_throws<MeasureError>([&] { overlap(one); }, "one band");
+    TuningTable middle = ladder(3, 300.0, 20.0, 50.0);
+    middle.vctrl = {0.45, 0.65};
+    check_throws<MeasureError>([&] { overlap(middle); }, "no 0.85 V column");
+}
+
+void overlap_reversed(const std::string&) {
+    // band 2 lies below band 1 although the ranges overlap heavily
+    TuningTable table = ladder(4, 300.0, 20.0, 50.0);
+    table.mhz[2] = {315.0, 365.0};
+    const Overlap result = overlap(table);
+    check_close(result.pct, -110.0, 1e-9, "band 2 5 MHz below band 1");
+    CHECK(result.band == 1);
+
+    // equal bands count as out of order as well
+    TuningTable same = ladder(3, 300.0, 20.0, 50.0);
+    same.mhz[2] = same.mhz[1];
+    check_close(overlap(same).pct, -100.0, 1e-9, "two equal bands");
+}
+
+void gains(const std::string&) {
+    TuningTable table;
+    table.vctrl = five;
+    table.bands = {0, 1, 2};
+    table.mhz = {{300, 310, 320, 330, 340},      // 100 MHz/V
+                 {400, 430, 450, 460, 465},      // 300 down to 50
+                 {500, 508, 520, 540, 580}};     // 80 up to 400
+    GainRange range = local_gains(table, {0, 1, 2});
+    check_close(range.lowest, 50.0, 1e-9, "lowest");
+    CHECK(range.lowest_band == 1);
+    check_close(range.highest, 400.0, 1e-9, "highest");
+    CHECK(range.highest_band == 2);
+
+    range = local_gains(table, {2, 0});
+    check_close(range.lowest, 80.0, 1e-9, "lowest without band 1");
+    CHECK(range.lowest_band == 2);
+    check_close(range.highest, 400.0, 1e-9, "highest without band 1");
+
+    // a falling band gives a negative gain
+    table.mhz[0] = {340, 330, 320, 310, 300};
+    range = local_gains(table, {0, 2});
+    check_close(range.lowest, -100.0, 1e-9, "falling band");
+    CHECK(range.lowest_band == 0);
+
+    check_throws<MeasureError>([&] { local_gains(table, {7}); }, "band not in table");
+    table.vctrl = {0.45, 0.55, 0.55, 0.75, 0.85};
+    check_throws<MeasureError>([&] { local_gains(table, {0}); }, "repeated control voltage");
+}
+
+void steps(const std::string&) {
+    TuningTable table;
+    table.vctrl = five;
+    for (int band = 0; band < 5; ++band) {
+        table.bands.push_back(band);
+        const double mid = 400.0 + 10.0 * band + (band == 3 ? 4.0 : 0.0);
+        table.mhz.push_back({mid - 20, mid - 10, mid, mid + 10, mid + 20});
+    }
+    const BandStep step = velring::vcobench::band_step(table, 0.65);
+    check_close(step.mean_mhz, 10.0, 1e-9, "mean step");
+    check_close(step.smallest_mhz, 6.0, 1e-9, "smallest step");
+    check_close(step.largest_mhz, 14.0, 1e-9, "largest step");
+    check_close(step.spread_pct, 100.0 * std::sqrt(8.0) / 10.0, 1e-9, "spread");
+    check_throws<MeasureError>([&] { velring::vcobench::band_step(table, 0.6); }, "no column at 0.6 V");
+}
+
+void calibration(const std::string&) {
+    // bands 0..5 from 300 MHz in 20 MHz steps, 50 MHz over the window
+    const TuningTable table = ladder(6, 300.0, 20.0, 50.0);
+
+    // 360 MHz is reached by band 1 at 0.77 V, band 2 at 0.61 V and band 3 at 0.45 V
+    Calibration result = calibrate(table, 360.0);
+    CHECK(result.band == 2);
+    check_close(result.vctrl, 0.61, 1e-9, "vctrl for 360 MHz in band 2");
+
+    result = calibrate(table, 385.0);
+    CHECK(result.band == 3);
+    check_close(result.vctrl, 0.65, 1e-9, "mid-window in band 3");
+
+    check_throws<MeasureError>([&] { calibrate(table, 299.0); }, "below every band");
+    check_throws<MeasureError>([&] { calibrate(table, 451.0); }, "above every band");
+    check_close(control_for(five, {400, 410, 430, 440, 460}, 420.0), 0.6, 1e-12, "interpolation");
+    check_throws<MeasureError>([&] { control_for(five, {400, 410, 405, 440, 460}, 420.0); },
+                               "frequency falling");
+}
+
+void drift(const std::string&) {
+    // targets 360 (band 3, 0 MHz left below) and 385 (band 3 at mid-window)
+    const TuningTable nominal = ladder(6, 300.0, 20.0, 50.0);
+    TuningTable up = ladder(6, 300.0, 20.0, 50.0);
+    TuningTable down = ladder(6, 300.0, 20.0, 50.0);
+    for (auto& row : up.mhz)
+        for (double& value : row) value *= 1.02;
+    for (auto& row : down.mhz)
+        for (double& value : row) value *= 0.97;
+
+    // band 3 drifts to 367.2..418.2 and 349.2..397.7 MHz
+    DriftMargin margin = drift_margin({385.0}, nominal, {up, down});
+    check_close(margin.pct, 100.0 * (397.7 - 385.0) / 385.0, 1e-9, "falling drift limits the top");
+    CHECK(margin.condition == 1);
+    CHECK(margin.band == 3);
+    margin = drift_margin({385.0}, nominal, {down, up});
+    CHECK(margin.condition == 0);
+
+    // with the drifts swapped in size the bottom limits instead
+    for (auto& row : up.mhz)
+        for (double& value : row) value *= 1.04 / 1.02;
+    margin = drift_margin({385.0, 300.0}, nominal, {up, down});
+    check_close(margin.pct, 100.0 * (300.0 - 312.0) / 300.0, 1e-9, "300 MHz leaves band 0 when it rises");
+    CHECK(margin.target_mhz == 300.0);
+    CHECK(margin.band == 0);
+
+    TuningTable partial = up;
+    partial.bands.resize(2);
+    partial.mhz.resize(2);
+    check_throws<MeasureError>([&] { drift_margin({385.0}, nominal, {partial}); }, "band missing after drift");
+    check_throws<MeasureError>([&] { drift_margin({385.0}, nominal, {}); }, "no drift");
+}
+
+void sensitivities(const std::string&) {
+    const Condition corner{1.2, 27.0};
+    const auto conditions = drift_conditions(corner);
+    check_close(conditions[0].supply, 1.26, 1e-12, "supply high");
+    check_close(conditions[3].supply, 1.14, 1e-12, "supply low");
+    check_close(conditions[0].temp, 87.0, 1e-12, "temp high");
+    check_close(conditions[3].temp, -33.0, 1e-12, "temp low");
+
+    // f = 800 (1 + 0.8 dV/V + 0.001 dT)
+    std::vector<double> mhz;
+    for (const Condition& condition : conditions)
+        mhz.push_back(800.0 * (1.0 + 0.8 * (condition.supply - 1.2) / 1.2 +
+                               0.001 * (condition.temp - 27.0)));
+    Sensitivity result = velring::vcobench::sensitivity(corner, 800.0, conditions, mhz);
+    check_close(result.pushing, 0.8, 1e-9, "pushing");
+    check_close(result.tempco_pct, 0.1, 1e-9, "tempco");
+
+    // a falling temperature slope and a negative pushing keep their signs
+    mhz.clear();
+    for (const Condition& condition : conditions)
+        mhz.push_back(800.0 * (1.0 - 0.3 * (condition.supply - 1.2) / 1.2 -
+                               0.0005 * (condition.temp - 27.0)));
+    result = velring::vcobench::sensitivity(corner, 800.0, conditions, mhz);
+    check_close(result.pushing, -0.3, 1e-9, "negative pushing");
+    check_close(result.tempco_pct, -0.05, 1e-9, "negative tempco");
+
+    // clipped at the slow and the fast corner
+    const auto hot = drift_conditions({1.14, 125.0});
+    check_close(hot[2].supply, 1.14, 1e-12, "ss_hot supply stays at 1.14");
+    check_close(hot[0].supply, 1.197, 1e-12, "ss_hot supply up 5%");
+    check_close(hot[0].temp, 125.0, 1e-12, "ss_hot temperature stays at 125");
+    check_close(hot[1].temp, 65.0, 1e-12, "ss_hot temperature down 60");
+    const auto cold = drift_conditions({1.26, -40.0});
+    check_close(cold[0].supply, 1.26, 1e-12, "ff_cold supply stays at 1.26");
+    check_close(cold[3].temp, -40.0, 1e-12, "ff_cold temperature stays at -40");
+    check_close(cold[0].temp, 20.0, 1e-12, "ff_cold temperature up 60");
+
+    check_throws<MeasureError>(
+        [&] { velring::vcobench::sensitivity(corner, 800.0, conditions, {800.0, 801.0, nan, 799.0}); },
+        "nan frequency");
+    check_throws<MeasureError>(
+        [&] { velring::vcobench::sensitivity(corner, 800.0, {conditions[3], conditions[2], conditions[1], conditions[0]}, mhz); },
+        "conditions reversed");
+}
+
+void frequency_map(const std::string&) {
+    // f = 4000 (vbn - 0.3)^2 from 0.4 to 0.6 V
+    const auto f = [](double v) { return 4000.0 * (v - 0.3) * (v - 0.3); };
+    std::vector<double> vbn;
+    std::vector<double> mhz;
+    for (int k = 0; k <= 8; ++k) {
+        vbn.push_back(0.6 - 0.025 * k);
+        mhz.push_back(f(vbn.back()));
+    }
+    const FrequencyMap map(vbn, mhz);
+    for (double v = 0.4; v <= 0.6; v += 0.003) check_close(map(v), f(v), 1e-6, "parabola between anchors");
+    check_close(map(0.4), 40.0, 1e-9, "end anchor");
+    check_close(map(0.605), f(0.6) + 8000.0 * 0.3 * 0.005, 1e-6, "linear beyond the end");
+
+    // a kinked curve stays monotone between its anchors
+    const FrequencyMap kinked({0.40, 0.45, 0.50, 0.55}, {300.0, 301.0, 302.0, 600.0});
+    double previous = 0.0;
+    for (double v = 0.40; v <= 0.55; v += 0.001) {
+        CHECK(kinked(v) >= previous);
+        previous = kinked(v);
+    }
+    check_throws<MeasureError>([&] { map(0.62); }, "far beyond the anchors");
+
+    mhz[3] = mhz[5];
+    check_throws<MeasureError>([&] { FrequencyMap(vbn, mhz); }, "frequency falling");
+    check_throws<MeasureError>([&] { FrequencyMap({0.4, 0.4}, {100.0, 200.0}); }, "repeated anchor");
+    check_throws<MeasureError>([&] { FrequencyMap({0.4}, {100.0}); }, "one anchor");
+    check_throws<MeasureError>([&] { FrequencyMap({0.4, nan}, {100.0, 200.0}); }, "nan anchor");
+}
+
+void anchors(const std::string&) {
+    BiasTable bias;
+    bias.vctrl = ends;
+    for (int code = 0; code < 64; ++code)
+        bias.vbn.push_back({0.40 + 0.0025 * code, 0.42 + 0.0025 * code});
+    const auto slots = spread_anchors(bias, 5);
+    CHECK(slots.size() == 5);
+    CHECK(slots.front().band == 0 && slots.front().vctrl == window_low);
+    CHECK(slots.back().band == 63 && slots.back().vctrl == window_high);
+
+    // the middle aim is 0.48875 V, which no entry holds exactly
+    const double middle = slots[2].vctrl == window_low ? bias.vbn[slots[2].band][0] : bias.vbn[slots[2].band][1];
+    check_close(middle, 0.48875, 0.00126, "middle anchor");
+    for (std::size_t k = 1; k < slots.size(); ++k) {
+        const double previous = slots[k - 1].vctrl == window_low ? bias.vbn[slots[k - 1].band][0]
+                                                                 : bias.vbn[slots[k - 1].band][1];
+        const double here = slots[k].vctrl == window_low ? bias.vbn[slots[k].band][0]
+                                                         : bias.vbn[slots[k].band][1];
+        CHECK(here > previous);
+    }
+
+    const auto table = mapped_tuning(bias, FrequencyMap({0.40, 0.5775}, {300.0, 1000.0}));
+    check_close(table.mhz[0][0], 300.0, 1e-9, "band 0 low");
+    check_close(table.mhz[63][1], 1000.0, 1e-9, "band 63 high");
+    check_close(table.mhz[10][1], 300.0 + 700.0 * 0.045 / 0.1775, 1e-9, "band 10 high");
+
+    BiasTable flat = bias;
+    for (auto& row : flat.vbn) row = {0.5, 0.5};
+    check_throws<MeasureError>([&] { spread_anchors(flat, 5); }, "bias does not move");
+    check_throws<MeasureError>([&] { spread_anchors(bias, 1); }, "one anchor");
+}
+
+void drifted(const std::string&) {
+    BiasTable bias;
+    bias.vctrl = ends;
+    for (int code = 0; code < 64; ++code)
+        bias.vbn.push_back({0.40 + 0.0025 * code, 0.42 + 0.0025 * code});
+    const FrequencyMap nominal({0.39, 0.60}, {300.0, 1000.0});
+
+    // anchors 3% and 5% up at the ends, so the ratio is linear in between and beyond
+    const std::vector<Slot> anchors = {{4, window_low}, {40, window_high}};
+    const double vbn_low = 0.41;
+    const double vbn_high = 0.52;
+    const std::vector<double> mhz = {1.03 * nominal(vbn_low), 1.05 * nominal(vbn_high)};
+    const TuningTable table = drifted_tuning(bias, nominal, anchors, mhz, {4, 20, 40});
+    const auto ratio = [&](double v) { return 1.03 + 0.02 * (v - vbn_low) / (vbn_high - vbn_low); };
+    check_close(table.mhz[0][0], 1.03 * nominal(0.41), 1e-9, "anchor itself");
+    check_close(table.mhz[1][1], ratio(0.47) * nominal(0.47), 1e-9, "between the anchors");
+    check_close(table.mhz[2][1], 1.05 * nominal(0.52), 1e-9, "upper anchor");
+    check_close(table.mhz[0][1], ratio(0.43) * nominal(0.43), 1e-9, "band 4 at the top");
+
+    check_throws<MeasureError>([&] { drifted_tuning(bias, nominal, anchors, {mhz[0]}, {4}); }, "count mismatch");
+    check_throws<MeasureError>(
+        [&] { drifted_tuning(bias, nominal, {{4, 0.65}, {40, window_high}}, mhz, {4}); }, "no bias at 0.65 V");
+}
+
+// edges of a clock whose frequency moves from f0 to f1 at ts with a first-order lag tau
+std::vector<double> lag_edges(double f0, double f1, double tau, double ts, double stop) {
+    std::vector<double> edges;
+    const auto phase = [&](double t) {
+        if (t <= ts) return f0 * t;
+        const double s = t - ts;
+        return f0 * ts + f1 * s - (f1 - f0) * tau * (1.0 - std::exp(-s / tau));
+    };
+    for (int k = 1;; ++k) {
+        double low = 0.0;
+        double high = stop;
+        if (phase(high) < k) break;
+        for (int iteration = 0; iteration < 200; ++iteration) {
+            const double mid = 0.5 * (low + high);
+            (phase(mid) < k ? low : high) = mid;
+        }
+        edges.push_back(0.5 * (low + high));
+    }
+    return edges;
+}
+
+void lag(const std::string&) {
+    Lag result = fit_lag(lag_edges(800e6, 801e6, 3e-9, 20.3e-9, 60e-9), 20.3e-9);
+    check_close(result.tau, 3e-9, 0.03e-9, "upward step, 3 ns");
+    check_close(result.before_hz, 800e6, 1e3, "frequency before");
+    check_close(result.after_hz, 801e6, 1e3, "frequency after");
+
+    result = fit_lag(lag_edges(800e6, 799e6, 6e-9, 20.3e-9, 60e-9), 20.3e-9);
+    check_close(result.tau, 6e-9, 0.06e-9, "downward step, 6 ns");
+    check_close(result.after_hz, 799e6, 1e3, "frequency after a downward step");
+
+    result = fit_lag(lag_edges(400e6, 402e6, 1.5e-9, 20.3e-9, 60e-9), 20.3e-9);
+    check_close(result.tau, 1.5e-9, 0.03e-9, "1.5 ns at 400 MHz");
+}
+
+void lag_garbled(const std::string&) {
+    const auto edges = lag_edges(800e6, 801e6, 3e-9, 20.3e-9, 60e-9);
+    check_throws<MeasureError>([&] { fit_lag(lag_edges(800e6, 800e6, 3e-9, 20.3e-9, 60e-9), 20.3e-9); },
+                               "no step");
+    check_throws<MeasureError>([&] { fit_lag(edges, 1e-9); }, "no edges before the step");
+    check_throws<MeasureError>([&] { fit_lag(edges, 58e-9); }, "too few edges after the step");
+    std::vector<double> swapped = edges;
+    std::swap(swapped[10], swapped[11]);
+    check_throws<MeasureError>([&] { fit_lag(swapped, 20.3e-9); }, "edges out of order");
+    std::vector<double> broken = edges;
+    broken[20] = nan;
+    check_throws<MeasureError>([&] { fit_lag(broken, 20.3e-9); }, "nan edge");
+    check_throws<MeasureError>(
+        [&] { fit_lag(lag_edges(800e6, 801e6, 200e-9, 20.3e-9, 60e-9), 20.3e-9); }, "lag longer than the record");
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    return run_case(argc, argv,
+                    {{"window_frequency", window_frequency},
+                     {"window_garbled", window_garbled},
+                     {"window_missing", window_missing},
+                     {"low_high", low_high},
+                     {"overlap_ordered", overlap_ordered},
+                     {"overlap_gap", overlap_gap},
+                     {"overlap_reversed", overlap_reversed},
+                     {"gains", gains},
+                     {"band_step", steps},
+                     {"calibration", calibration},
+                     {"drift", drift},
+                     {"sensitivity", sensitivities},
+                     {"frequency_map", frequency_map},
+                     {"anchors", anchors},
+                     {"drifted", drifted},
+                     {"lag", lag},
+                     {"lag_garbled", lag_garbled}});
+}
