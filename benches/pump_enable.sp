@@ -65,9 +65,10 @@ xtie_high high vdd_bench 0 sg13g2_tiehi
 xpump low high low high m2 low low pump_en low v_mid vbn_ref vctrl vdd 0 charge_pump
 xfilter vctrl 0 loop_filter
 
-* pump_en 0 -> 1 at 30 ns and back at 120 ns, m 100 -> 000 at 60 ns and back at 90 ns
-vstep_en step_en 0 pwl(0 0 30n 0 30.05n {vdd} 120n {vdd} 120.05n 0)
-vstep_m2 step_m2 0 pwl(0 {vdd} 60n {vdd} 60.05n 0 90n 0 90.05n {vdd})
+* pump_en 0 -> 1 at 20 ns and back at 50 ns, m 100 -> 000 at 30 ns and back at 40 ns. the ring's
+* frequency settles within about 18 ns of the start.
+vstep_en step_en 0 pwl(0 0 20n 0 20.05n {vdd} 50n {vdd} 50.05n 0)
+vstep_m2 step_m2 0 pwl(0 {vdd} 30n {vdd} 30.05n 0 40n 0 40.05n {vdd})
 xbuf_en pump_en step_en vdd_bench 0 sg13g2_buf_1
 xbuf_m2 m2 step_m2 vdd_bench 0 sg13g2_buf_1
 
@@ -100,7 +101,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-tran 20p 150n 0 20p
+tran 25p 60n 0 25p
 wrdata pump_enable.txt v(clk_out) v(vbn_ref) v(vctrl) v(pump_en) v(m2)
 .endc
 

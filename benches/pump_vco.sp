@@ -89,7 +89,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-tran 25p 14n 0 25p
+tran 25p 22n 0 25p
 wrdata pump_vco.txt v(clk_out)
 .endc
 

@@ -1,0 +1,270 @@
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <string>
+#include <vector>
+
+#include "pump_measure.hpp"
+#include "spicerun.hpp"
+
+namespace fs = std::filesystem;
+namespace run = velring::spicerun;
+using namespace velring::pumpbench;
+
+namespace {
+
+constexpr double reference_hz = 50e6;
+constexpr double reference_period = 20e-9;
+constexpr double target_mhz = 800.0;
+const std::vector<double> window = {0.45, 0.55, 0.65, 0.75, 0.85};
+
+struct Bench {
+    run::Environment environment;
+    run::Simulator simulator;
+};
+
+std::string number(double value) {
+    char text[40];
+    std::snprintf(text, sizeof text, "%.9g", value);
+    return text;
+}
+
+// 0.45 -> "045"
+std::string point_name(double vctrl) {
+    char text[8];
+    std::snprintf(text, sizeof text, "%03d", static_cast<int>(std::lround(100.0 * vctrl)));
+    return text;
+}
+
+// every run has its own folder, so the decks can keep fixed output names
+std::vector<run::Table> simulate(const Bench& bench, const std::string& deck,
+                                 const std::string& params,
+                                 const std::vector<std::string>& outputs,
+                                 const std::string& stem) {
+    const std::vector<std::string> parents = {"swing_ref", "vco_ring", "replica_bias"};
+    const std::string lines = run::includes(bench.environment, parents) + params;
+    const std::string text = run::fill_bench(bench.environment.root + "/benches/" + deck, lines);
+    const fs::path folder = bench.environment.folder / stem;
+    run::run_ngspice(bench.simulator, folder, stem, text, outputs);
+    std::vector<run::Table> tables;
+    for (const std::string& output : outputs)
+        tables.push_back(run::read_wrdata((folder / output).string()));
+    return tables;
+}
+
+// held currents at m = 100 and 000, leakage with pump_en low
+struct Currents {
+    std::vector<double> up8, dn8;
+};
+
+Currents held_currents(const Bench& bench) {
+    const run::Table table = simulate(bench, "pump_dc.sp", "", {"pump_dc.txt"}, "dc").front();
+    const auto& sweep = table.column("v-sweep");
+    Currents currents;
+    double mismatch = 0.0;
+    double leak = 0.0;
+    for (double vctrl : window) {
+        auto at = [&](const char* name) { return sweep_value(sweep, table.column(name), vctrl, 1e-3); };
+        // the ammeters run from the forcing source into the pump, so up flows back through them
+        const double up8 = -1e6 * at("i(vm_up8)");
+        const double dn8 = 1e6 * at("i(vm_dn8)");
+        const double up4 = -1e6 * at("i(vm_up4)");
+        const double dn4 = 1e6 * at("i(vm_dn4)");
+        const double idle = -1e9 * at("i(vm_idle)");
+        const double held = -1e9 * at("i(vm_held)");
+        if (!(up8 > 0.0 && dn8 > 0.0 && up4 > 0.0 && dn4 > 0.0))
+            throw MeasureError("a held pump current is not positive at " + number(vctrl) + " V");
+        currents.up8.push_back(up8);
+        currents.dn8.push_back(dn8);
+        const std::string point = point_name(vctrl);
+        std::printf("up_m8_%s_ua = %.3f\n", point.c_str(), up8);
+        std::printf("dn_m8_%s_ua = %.3f\n", point.c_str(), dn8);
+        std::printf("up_m4_%s_ua = %.3f\n", point.c_str(), up4);
+        std::printf("dn_m4_%s_ua = %.3f\n", point.c_str(), dn4);
+        std::printf("leak_idle_%s_na = %.4f\n", point.c_str(), idle);
+        std::printf("leak_dn_held_%s_na = %.4f\n", point.c_str(), held);
+        mismatch = std::max({mismatch, 200.0 * std::fabs(up8 - dn8) / (up8 + dn8),
+                             200.0 * std::fabs(up4 - dn4) / (up4 + dn4)});
+        leak = std::max({leak, std::fabs(idle), std::fabs(held)});
+    }
+    std::printf("mismatch_pct = %.3f\n", mismatch);
+    std::printf("leak_na = %.4f\n", leak);
+    return currents;
+}
+
+double oscillator_mhz(const Bench& bench, int band, double vctrl) {
+    const std::string stem = "vco_b" + std::to_string(band) + "_" + point_name(vctrl);
+    const run::Table table =
+        simulate(bench, "pump_vco.sp",
+                 ".param band=" + std::to_string(band) + " vpoint=" + number(vctrl) + "\n",
+                 {"pump_vco.txt"}, stem)
+            .front();
+    const auto edges = crossings(table.column("time"), table.column("v(clk_out)"),
+                                 0.5 * bench.environment.vdd, Edge::rising);
+    // the replica loop settles within about 16 ns of the kick
+    const double mhz = 1e-6 * mean_frequency(edges, 16e-9, table.column("time").back());
+    std::printf("band %d at %.3f V: %.2f MHz\n", band, vctrl, mhz);
+    return mhz;
+}
+
+struct Tuning {
+    int band = 0;
+    double vctrl = 0.0;        // for 800 mhz
+    double gain = 0.0;         // highest local gain near it, Hz/V
+};
+
+// two bands at mid-window give the step; the band nearest 800 mhz at 0.65 v is then taken, and
+// three points around 0.65 v give the control voltage for 800 mhz and the local gain
+Tuning find_tuning(const Bench& bench) {
+    const double low = oscillator_mhz(bench, 16, 0.65);
+    const double high = oscillator_mhz(bench, 48, 0.65);
+    const double step = (high - low) / 32.0;
+    if (!(step > 0.0)) throw MeasureError("band frequencies do not rise with the code");
+
+    int band = std::clamp(static_cast<int>(std::lround(16.0 + (target_mhz - low) / step)), 0, 63);
+    double middle = oscillator_mhz(bench, band, 0.65);
+    for (int attempt = 0; attempt < 2; ++attempt) {
+        const int shift = static_cast<int>(std::lround((middle - target_mhz) / step));
+        const int next = std::clamp(band - shift, 0, 63);
+        if (shift == 0 || next == band) break;
+        band = next;
+        middle = oscillator_mhz(bench, band, 0.65);
+    }
+
+    const std::vector<double> control = {0.55, 0.65, 0.75};
+    const std::vector<double> mhz = {oscillator_mhz(bench, band, 0.55), middle,
+                                     oscillator_mhz(bench, band, 0.75)};
+    Tuning tuning;
+    tuning.band = band;
+    tuning.vctrl = control_for_frequency(control, mhz, target_mhz);
+    tuning.gain = 1e6 * highest_local_gain(control, mhz);
+    std::printf("band_800 = %d\n", band);
+    std::printf("vctrl_800_v = %.4f\n", tuning.vctrl);
+    std::printf("kvco_mhz_per_v = %.2f\n", 1e-6 * tuning.gain);
+    return tuning;
+}
+
+double interpolate_window(const std::vector<double>& values, double vctrl) {
+    for (std::size_t k = 1; k < window.size(); ++k)
+        if (vctrl <= window[k] + 1e-12)
+            return values[k - 1] + (vctrl - window[k - 1]) * (values[k] - values[k - 1]) /
+                                       (window[k] - window[k - 1]);
+    throw MeasureError("control voltage above the window");
+}
+
+// net charge a cycle with the edges aligned, reset width and complement skew; returns the feedback
+// delay that makes the net charge zero at the lock voltage
+double locked_charge(const Bench& bench, const Currents& currents, double lock_vctrl) {
+    const std::vector<double> points = {0.45, 0.65, 0.85, lock_vctrl};
+    std::string params = ".param offset=0";
+    for (std::size_t k = 0; k < points.size(); ++k)
+        params += " v" + std::to_string(k + 1) + "=" + number(points[k]);
+    const auto tables = simulate(bench, "pump_charge.sp", params + "\n",
+                                 {"pump_charge1.txt", "pump_charge2.txt", "pump_charge3.txt",
+                                  "pump_charge4.txt"},
+                                 "charge");
+    const double half = 0.5 * bench.environment.vdd;
+
+    // the second cycle, 25 to 45 ns; the first carries the start-up of the pump's inner nodes
+    std::vector<double> charge;
+    for (const run::Table& table : tables)
+        charge.push_back(integral(table.column("time"), table.column("i(vforce)"), 24e-9, 44e-9));
+    for (std::size_t k = 0; k < 3; ++k)
+        std::printf("net_charge_%s_fc = %.3f\n", point_name(points[k]).c_str(), 1e15 * charge[k]);
+    std::printf("net_charge_lock_fc = %.3f\n", 1e15 * charge[3]);
+
+    const run::Table& lock = tables[3];
+    const auto& time = lock.column("time");
+    const double reset = overlap(time, lock.column("v(up)"), lock.column("v(dn)"), half, 24e-9);
+    double skew = 0.0;
+    for (const auto& [name, complement] :
+         {std::pair<const char*, const char*>{"v(up)", "v(upb)"}, {"v(dn)", "v(dnb)"}}) {
+        const double rise = first_crossing(time, lock.column(name), half, Edge::rising, 24e-9);
+        const double fall = first_crossing(time, lock.column(name), half, Edge::falling, rise);
+        const double complement_fall =
+            first_crossing(time, lock.column(complement), half, Edge::falling, 24e-9);
+        const double complement_rise =
+            first_crossing(time, lock.column(complement), half, Edge::rising, complement_fall);
+        skew = std::max({skew, std::fabs(complement_fall - rise), std::fabs(complement_rise - fall)});
+    }
+    std::printf("reset_ps = %.1f\n", 1e12 * reset);
+    std::printf("skew_ps = %.1f\n", 1e12 * skew);
+
+    // the charge moves by the mean pump current for each second of feedback delay
+    const double current = 0.5e-6 * (interpolate_window(currents.up8, lock_vctrl) +
+                                     interpolate_window(currents.dn8, lock_vctrl));
+    const double offset = -charge[3] / current;
+    std::printf("offset_ps = %.2f\n", 1e12 * offset);
+    return offset;
+}
+
+// ripple in lock and the step when the reference stops
+void spur(const Bench& bench, const Tuning& tuning, double offset) {
+    const std::string params =
+        ".param offset=" + number(offset) + " v800=" + number(tuning.vctrl) + "\n";
+    const run::Table table = simulate(bench, "pump_spur.sp", params, {"pump_spur.txt"}, "spur").front();
+    const auto& time = table.column("time");
+    const auto& vctrl = table.column("v(vctrl)");
+
+    // three locked cycles, after the filter has taken up its ripple
+    const double ripple = tone_amplitude(time, vctrl, reference_hz, 45e-9, 105e-9);
+    const double drift = (mean_value(time, vctrl, 85e-9, 105e-9) - mean_value(time, vctrl, 45e-9, 65e-9)) /
+                         (2.0 * reference_period);
+    std::printf("ripple_uv = %.3f\n", 1e6 * ripple);
+    std::printf("residual_drift_mv_per_us = %.3f\n", 1e-3 * drift);
+    std::printf("spur_dbc = %.2f\n", spur_dbc(tuning.gain, ripple, reference_hz));
+
+    // the reference edge at 125 ns is missing; dn rises on the feedback edge and holds
+    const double half = 0.5 * bench.environment.vdd;
+    const double dn_rise = first_crossing(time, table.column("v(dn)"), half, Edge::rising, 115e-9);
+    const double enable_fall =
+        first_crossing(time, table.column("v(pump_en)"), half, Edge::falling, 115e-9);
+    const double before = value_at(time, vctrl, dn_rise - 0.5e-9);
+    const double lowest = minimum(time, vctrl, dn_rise, time.back());
+    const double after = value_at(time, vctrl, enable_fall + 20e-9);
+    std::printf("lor_dn_ns = %.3f\n", 1e9 * (enable_fall - dn_rise));
+    std::printf("lor_vctrl_peak_mv = %.2f\n", 1e3 * (lowest - before));
+    std::printf("lor_vctrl_20ns_mv = %.2f\n", 1e3 * (after - before));
+}
+
+// pump_en 0 -> 1 -> 0 and m 100 -> 000 -> 100 with the core running at the 800 mhz band
+void enable_steps(const Bench& bench, const Tuning& tuning) {
+    const std::string params = ".param band=" + std::to_string(tuning.band) +
+                               " v800=" + number(tuning.vctrl) + "\n";
+    const run::Table table =
+        simulate(bench, "pump_enable.sp", params, {"pump_enable.txt"}, "enable").front();
+    const auto& time = table.column("time");
+    const auto& reference = table.column("v(vbn_ref)");
+    const std::vector<double> steps = {20e-9, 30e-9, 40e-9, 50e-9};
+
+    const double baseline = mean_value(time, reference, 15e-9, 20e-9);
+    const double dip = baseline - minimum(time, reference, 20e-9, time.back());
+    const auto edges = crossings(time, table.column("v(clk_out)"), 0.5 * bench.environment.vdd,
+                                 Edge::rising);
+    std::printf("vbn_ref_v = %.4f\n", baseline);
+    std::printf("vbn_ref_dip_mv = %.3f\n", 1e3 * dip);
+    std::printf("period_change_pct = %.3f\n", period_change_pct(edges, steps, time.back(), 4));
+}
+
+}  // namespace
+
+int main() {
+    std::setvbuf(stdout, nullptr, _IOLBF, 0);
+    try {
+        Bench bench;
+        bench.environment = run::from_environment();
+        bench.simulator.pdk_root = bench.environment.pdk_root;
+
+        const Currents currents = held_currents(bench);
+        const Tuning tuning = find_tuning(bench);
+        const double offset = locked_charge(bench, currents, tuning.vctrl);
+        spur(bench, tuning, offset);
+        enable_steps(bench, tuning);
+        std::printf("cpu_s = %.1f\n", run::child_cpu_seconds());
+        return 0;
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "pump bench: %s\n", error.what());
+        return 1;
+    }
+}
