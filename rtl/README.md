@@ -1,0 +1,148 @@
+# Control logic
+
+`velring_ctrl` calibrates the oscillator band at start-up, closes the loop, reports lock and
+watches the reference. It runs on the 50 MHz reference and on three clocks from the divider
+(`fb_clk`, `fb_strobe` and `fb_early`). The band is found by a binary search with the pump off
+and `vctrl` parked at `v_mid`, by counting feedback edges over 256 reference cycles. The loop is
+then closed, and lock is declared on phase and on frequency together.
+
+| file | module |
+|---|---|
+| `velring_ctrl.sv` | top: reference gray count, crossings, output gating |
+| `velring_seq.sv` | sequencer, band search, counting window, lock and loss-of-lock decisions |
+| `velring_fb_detect.sv` | `up` and `dn` samples, lock runs, loss-of-reference detector (strobe domain) |
+| `velring_fb_counter.sv` | feedback edge counter in gray (`fb_clk` domain) |
+| `velring_regs.sv` | register block |
+| `velring_sync.sv` | two-flop synchroniser, also used for reset release |
+
+## Ports
+
+| port | direction | width | function |
+|---|---|---|---|
+| `ref_clk_i` | in | 1 | 50 MHz reference, clocks the registers and the sequencer |
+| `rst_ni` | in | 1 | asynchronous reset, active low |
+| `psel_i`, `penable_i`, `pwrite_i` | in | 1 | register write on a rising `ref_clk_i` edge with all three high |
+| `paddr_i` | in | 4 | register address |
+| `pwdata_i` | in | 8 | write data |
+| `prdata_o` | out | 8 | read data, combinational from `paddr_i` |
+| `fb_clk_i` | in | 1 | feedback clock from the ÷M |
+| `fb_strobe_i` | in | 1 | the ÷2 falling edge after each `fb_clk_i` edge |
+| `fb_early_i` | in | 1 | the ÷2 falling edge before each `fb_clk_i` edge |
+| `up_i`, `dn_i` | in | 1 | detector outputs, asynchronous pulses |
+| `band_o` | out | 6 | oscillator band |
+| `m_o` | out | 3 | divider and pump code, M − 4 |
+| `pump_en_o` | out | 1 | pump enable |
+| `vctrl_hold_o` | out | 1 | parks `vctrl` at `v_mid` |
+| `lock_o` | out | 1 | loop locked |
+| `ref_lost_o` | out | 1 | loss of reference |
+
+## Registers
+
+| address | register | bits | field | access | reset |
+|---|---|---|---|---|---|
+| 0x0 | `CTRL` | 0 | `enable` | rw | 0 |
+| | | 3:1 | `n_code` (M − 4) | rw | 100 (N = 16) |
+| | | 4 | `band_force` | rw | 0 |
+| | | 5 | `restart` | w, reads 0 | 0 |
+| 0x1 | `BAND` | 5:0 | forced band on write, band in use on read | rw | 100000 |
+| 0x2 | `STATUS` | 0 | `lock` | r | 0 |
+| | | 1 | `cal_done` | r | 0 |
+| | | 2 | `cal_fail` | r | 0 |
+| | | 3 | `ref_lost` | r | 0 |
+| | | 4 | `lock_lost`, sticky | r, write 1 to clear | 0 |
+
+A write of `n_code` codes 101 to 111 leaves `n_code` unchanged, because the divider has no setting
+for them. A write that changes `n_code` while the sequence runs restarts it at `SEARCH`. Writing
+`restart` restarts it at `SETTLE`, and clearing `enable` returns it to `RESET`. Other addresses
+read 0.
+
+## Sequence
+
+| state | outputs | leaves when |
+|---|---|---|
+| `RESET` | band 100000, pump off, `vctrl_hold` on | `enable` set |
+| `SETTLE` | pump off, `vctrl_hold` on | 64 reference cycles, then `SEARCH`, or `ACQUIRE` on the forced band with `band_force` set |
+| `SEARCH` | pump off, `vctrl_hold` on, band under test | six steps from the MSB and the counts of bands B and B+1 |
+| `CHECK` | as `SEARCH` | kept band within the limit, else `FAIL` with `cal_fail` |
+| `ACQUIRE` | pump on, `vctrl_hold` off | lock, or after 2000 cycles the neighbouring band once, then `FAIL` |
+| `LOCKED` | `lock` high | four bad strobes or a count that misses, then `SEARCH` with `lock_lost` |
+| `HOLD` | pump off, band frozen, `ref_lost` high, `vctrl_hold` on only if calibration had not finished | 16 reference edges with the detector clear, then `ACQUIRE`, or `SETTLE` if calibration had not finished |
+| `FAIL` | pump off, `vctrl_hold` on, `cal_fail` high | `restart`, a new `n_code` or `enable` cleared |
+
+Each search step sets its bit, waits 8 cycles, counts feedback edges over a 256-cycle window and
+keeps the bit if the count is below 256, the count of a feedback clock exactly on the reference.
+Bands B and B+1 are then counted again and the one whose count is nearer 256 is kept (B alone if
+B is 63). The result of a window is used three cycles after it closes, so that a loss of
+reference that stalled the window reaches the sequencer first and the count is discarded. The
+neighbouring band tried in `ACQUIRE` lies towards the last count (the band above if that count was
+below 256).
+
+A new sequence changes `band_o` and `m_o` only four cycles after it starts, once the strobe domain
+has taken the loss-of-reference setting of the new state. Step 0 of the search waits four cycles
+longer for it. Without this wait a change of `n_code` in `LOCKED` moved the band to mid-scale while
+the detector still flagged on one empty strobe, and `ref_lost` rose.
+
+## Chosen numbers
+
+| figure | value | basis |
+|---|---|---|
+| settling time | 64 cycles (1.28 µs) | bias and replica start |
+| count window | 256 cycles, target 256 | 3.1 MHz of `clk_out` a count at N = 16 |
+| `CHECK` limit, counts from 256 | 10, 8, 7, 6, 5 at N = 8, 10, 12, 14, 16 | half the guaranteed fine range |
+| `ACQUIRE` time-out | 2000 cycles (40 µs) a band | |
+| lock | 64 good strobes in a row and a count within 1 of 256 | |
+| loss of lock | 4 bad strobes in a row or a count 2 or more from 256 | |
+| loss of reference, `LOCKED` | one strobe without a reference edge | |
+| loss of reference, `ACQUIRE` and `HOLD` | two empty strobes in a row, or one after an interval whose last edge came before `fb_early` | |
+| loss of reference, `SETTLE`, `SEARCH`, `CHECK` | six empty strobes in a row | feedback up to 300 MHz |
+| return from `HOLD` | 16 reference edges | |
+
+The `CHECK` limit is 17 MHz of `clk_out` expressed in counts (a count is N × 50 MHz / 256), from
+a band step of about 17 MHz and a fine range of at least two steps, so that the kept band lies
+within the half of the fine range that the control window guarantees on each side. These are the
+plan's figures, not measured ones. The first cut's oscillator has a band step of 11.3 MHz and a
+fine range of 3.5 steps at tt but only 8.5 MHz and 2.0 steps at ss_hot, where half the fine range
+is 8.5 MHz, so the table must be set again from the `vco` bench (function `check_limit` in
+`velring_seq.sv`).
+
+A good strobe finds `up` and `dn` low at `fb_strobe` and `up` low at `fb_early`. The
+`fb_early` sample is what tells a reference lead of 2 ns from one of 18 ns, because by the strobe
+`up` has been reset in both cases.
+
+In `ACQUIRE` and `HOLD` a feedback clock faster than the reference legitimately gives an empty
+strobe now and then, always just after an edge that came late in the interval before, between
+`fb_early` and `fb_strobe`. One empty strobe therefore flags only when the last edge came before
+`fb_early`, and two empty strobes flag in any case. This holds for a feedback clock up to 12.5%
+fast at N = 16 (the 2.5 ns from `fb_early` to `fb_strobe` over 20 ns) and 25% fast at N = 8, and
+keeps the flag within 1.3 reference periods of the first missing edge with the feedback 1% fast
+or slow. In the search the feedback can run at four times the reference, so six empty strobes are
+needed there.
+
+## Clock domains
+
+| from | to | signals | method |
+|---|---|---|---|
+| `fb_clk_i` | `ref_clk_i` | 12-bit feedback count | gray register, `velring_sync` |
+| `fb_strobe_i` | `ref_clk_i` | loss flag, lock run, bad-run toggle | `velring_sync` |
+| `ref_clk_i` | `fb_strobe_i` | loss-of-reference setting, detector clear, lock arm | `velring_sync` (setting gray ordered) |
+| `rst_ni` | `fb_clk_i`, `fb_strobe_i` | reset release | `velring_sync` on a constant 1 |
+| `ref_clk_i` | `fb_strobe_i`, `fb_early_i` | 2-bit reference gray count | sampled directly |
+| `up_i`, `dn_i` | `fb_strobe_i`, `fb_early_i` | detector pulses | sampled directly |
+| `fb_early_i` | `fb_strobe_i` | `up` and reference count samples | timed, one ÷2 period apart |
+
+The reference count and the detector pulses are sampled directly because the decision must be
+made at that strobe. Each synchroniser would cost a strobe period, and each nanosecond of held DN
+after a missing edge moves the output by about 0.6%. A gray count caught while it moves reads as
+either neighbour, and in lock no reference edge lies near the strobe. The loss flag clears
+`pump_en_o` and `lock_o` through a gate without waiting for a reference edge.
+
+The 12-bit feedback count runs at up to about 200 MHz during the search, so its gray bits must
+reach the first synchroniser flops with less skew than one feedback period (5 ns).
+
+## Checks
+
+| check | command | result |
+|---|---|---|
+| lint | `tests/rtl/lint.sh` | Verilator `-Wall` clean, Yosys `synth` with `check -assert`, no latch |
+| reset | `tests/rtl/reset_test.sh` | Icarus, prints `reset_unknowns` |
+| closed loop | `src/logicbench/logic.sh` | reset test and the logic bench, prints `reset_unknowns` and `failures` |
