@@ -1,5 +1,6 @@
 #pragma once
 
+#include <stdexcept>
 #include <string>
 #include <vector>
 
@@ -40,10 +41,23 @@ struct Parameters {
     double c1 = 0.0;                 // F
     double c2 = 0.0;                 // F
     double v_mid = 0.65;             // V, vctrl while parked
+    double park_time_constant = 0.0; // s, filter settling onto v_mid while vctrl_hold is on
 
-    // divider edges relative to the feedback edge, in output cycles and seconds
-    double strobe_delay = 0.0;       // s after fb_clk, fb_strobe
-    double early_lead = 0.0;         // s before fb_clk, fb_early
+    // divider edges relative to the feedback edge: fb_strobe one output cycle after fb_clk and
+    // strobe_delay later still, fb_early one output cycle before fb_clk and early_lead earlier
+    // still; both signed
+    double strobe_delay = 0.0;       // s
+    double early_lead = 0.0;         // s
 };
+
+struct ParameterError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+// throws ParameterError on a set the model cannot use
+void validate(const Parameters& parameters);
+
+// the plan's typical figures, for development and tests
+Parameters nominal_parameters();
 
 }  // namespace velring::model

@@ -1,0 +1,173 @@
+#include <cstdio>
+#include <ctime>
+#include <exception>
+#include <iostream>
+#include <string>
+#include <vector>
+
+#include "open_loop.hpp"
+#include "parameters.hpp"
+#include "runs.hpp"
+#include "spicerun.hpp"
+#include "worst.hpp"
+
+#ifdef VELRING_CHARACTERISE
+#include "characterise.hpp"
+#endif
+
+using namespace velring::model;
+
+namespace {
+
+constexpr double reference_frequency = 50e6;
+const std::vector<int> ratios = {8, 10, 12, 14, 16};
+const std::vector<int> cold_start_ratios = {8, 16};
+
+// loss of reference swept over one period in this many steps
+constexpr int loss_steps = 8;
+
+double cpu_seconds() {
+    return static_cast<double>(std::clock()) / CLOCKS_PER_SEC + velring::spicerun::child_cpu_seconds();
+}
+
+Parameters load(bool nominal) {
+    if (nominal) {
+        std::cout << "parameters: the plan's typical figures, not characterised\n";
+        return nominal_parameters();
+    }
+#ifdef VELRING_CHARACTERISE
+    const auto environment = velring::spicerun::from_environment();
+    Parameters parameters = characterise(environment);
+    std::cout << "parameters: characterised from the block benches at corner " << environment.corner << "\n";
+    return parameters;
+#else
+    throw std::runtime_error("the block characterisation is not built into this model_bench");
+#endif
+}
+
+bool phase_margins(const Parameters& parameters) {
+    std::vector<BandMargin> every;
+    bool complete = true;
+    for (int ratio : ratios) {
+        const auto margins = band_margins(parameters, ratio, reference_frequency, {window_low, window_high});
+        if (margins.empty()) {
+            std::printf("N %d: no band reaches %.0f MHz inside the control window\n", ratio,
+                        ratio * reference_frequency / 1e6);
+            complete = false;
+            continue;
+        }
+        const auto gain = [](const BandMargin& entry) { return entry.gain.oscillator_gain; };
+        const BandMargin& low = smallest(margins, gain, "lowest gain");
+        const BandMargin& high = largest(margins, gain, "highest gain");
+        const BandMargin& worst =
+            smallest(margins, [](const BandMargin& entry) { return entry.margin.degrees; }, "margin");
+        std::printf("N %d: bands %d to %d, lowest gain %.1f MHz/V (band %d): crossover %.3f MHz, margin %.1f deg\n",
+                    ratio, margins.front().band, margins.back().band, low.gain.oscillator_gain / 1e6, low.band,
+                    low.margin.crossover / 1e6, low.margin.degrees);
+        std::printf("N %d: highest gain %.1f MHz/V (band %d): crossover %.3f MHz, margin %.1f deg\n", ratio,
+                    high.gain.oscillator_gain / 1e6, high.band, high.margin.crossover / 1e6, high.margin.degrees);
+        std::printf("N %d: smallest margin %.1f deg in band %d\n", ratio, worst.margin.degrees, worst.band);
+        every.insert(every.end(), margins.begin(), margins.end());
+    }
+    const BandMargin& worst =
+        smallest(every, [](const BandMargin& entry) { return entry.margin.degrees; }, "phase margin");
+    std::printf("phase_margin_deg = %.2f\n", worst.margin.degrees);
+    return complete;
+}
+
+bool cold_starts(const Parameters& parameters) {
+    bool decided = true;
+    for (int ratio : cold_start_ratios) {
+        const ColdStart start = cold_start(parameters, ratio);
+        if (start.lock_time > 0.0) {
+            std::printf("cold start N %d: lock at %.2f us, band %d, vctrl %.3f V, %.2f MHz, %s\n", ratio,
+                        start.lock_time * 1e6, start.band, start.vctrl, start.frequency / 1e6,
+                        start.locked ? "held" : "not held");
+        } else {
+            std::printf("cold start N %d: no lock, band %d, vctrl %.3f V, %.2f MHz, cal_fail %d\n", ratio, start.band,
+                        start.vctrl, start.frequency / 1e6, start.cal_fail ? 1 : 0);
+        }
+        std::printf("lock_n%d = %d\n", ratio, start.locked ? 1 : 0);
+    }
+    return decided;
+}
+
+bool reference_losses(const Parameters& parameters) {
+    std::vector<LossResult> results;
+    bool decided = true;
+    for (int ratio : cold_start_ratios) {
+        for (bool in_lock : {true, false}) {
+            for (double drift : {1.01, 0.99}) {
+                for (int step = 0; step < loss_steps; ++step) {
+                    const LossResult result =
+                        reference_loss(parameters, {ratio, in_lock, drift, static_cast<double>(step) / loss_steps});
+                    if (!result.reached) {
+                        std::printf("loss of reference N %d %s: the loop never got there\n", ratio,
+                                    in_lock ? "in lock" : "in ACQUIRE");
+                        decided = false;
+                        break;
+                    }
+                    results.push_back(result);
+                }
+            }
+        }
+    }
+    if (results.empty()) {
+        return false;
+    }
+
+    const auto describe = [](const char* what, const LossResult& result) {
+        std::printf("loss of reference, %s: N %d %s, feedback %+.0f%%, stop %.3f periods after the base point: "
+                    "%s after %.3f periods, drift %.3f%%\n",
+                    what, result.setting.ratio, result.setting.in_lock ? "in lock" : "1 us into ACQUIRE",
+                    100.0 * (result.setting.drift - 1.0), result.setting.offset,
+                    result.flagged ? "flag" : "no flag", result.flag_periods, result.drift_pct);
+    };
+    const LossResult& slowest =
+        largest(results, [](const LossResult& result) { return result.flag_periods; }, "flag periods");
+    const LossResult& farthest =
+        largest(results, [](const LossResult& result) { return result.drift_pct; }, "drift");
+    describe("latest flag", slowest);
+    describe("largest drift", farthest);
+    if (!slowest.flagged) {
+        std::printf("loss of reference: no flag in %.1f periods\n", slowest.flag_periods);
+    }
+    if (decided) {
+        std::printf("lor_flag_periods = %.3f\n", slowest.flag_periods);
+        std::printf("lor_drift_pct = %.3f\n", farthest.drift_pct);
+    }
+    return decided;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    const bool nominal = argc > 1 && std::string(argv[1]) == "--nominal";
+    if (argc > 2 || (argc == 2 && !nominal)) {
+        std::cerr << "usage: model_bench [--nominal]\n";
+        return 2;
+    }
+    try {
+        const Parameters parameters = load(nominal);
+        validate(parameters);
+        std::cout << "figures from the loop model around the Verilated velring_ctrl\n";
+
+        bool complete = phase_margins(parameters);
+        complete = cold_starts(parameters) && complete;
+        complete = reference_losses(parameters) && complete;
+
+        // jitter_ps is printed by the noise estimate, which this build does not contain
+        std::cout << "jitter: no noise estimate in this build, jitter_ps not printed\n";
+
+        std::printf("cpu_seconds = %.1f\n", cpu_seconds());
+        if (!complete) {
+            std::cerr << "model_bench: some figures could not be decided\n";
+            return 1;
+        }
+        return 0;
+    } catch (const std::exception& error) {
+        std::cerr << "model_bench: " << error.what() << "\n";
+        std::printf("cpu_seconds = %.1f\n", cpu_seconds());
+        return 1;
+    }
+}
