@@ -1,5 +1,8 @@
 vco core, tail bias v(vbn) of every band code over the control window
-* the command inserts here the corner header, the cells and the kit standard cells
+* the command inserts here the corner header, the cells, the kit standard cells and .param
+* full_sweep, which adds 0.55, 0.65 and 0.75 V to the window ends
+
+.csparam full_sweep = {full_sweep}
 
 vcode code 0 0
 vcontrol vctrl 0 0.45
@@ -56,17 +59,19 @@ set wr_vecnames
 set numdgt=15
 dc vcode 0 63 1
 wrdata dc_0.txt v(vbn)
-alter vcontrol dc = 0.55
-dc vcode 0 63 1
-wrdata dc_1.txt v(vbn)
-alter vcontrol dc = 0.65
-dc vcode 0 63 1
-wrdata dc_2.txt v(vbn)
-alter vcontrol dc = 0.75
-dc vcode 0 63 1
-wrdata dc_3.txt v(vbn)
 alter vcontrol dc = 0.85
 dc vcode 0 63 1
 wrdata dc_4.txt v(vbn)
+if full_sweep > 0
+  alter vcontrol dc = 0.55
+  dc vcode 0 63 1
+  wrdata dc_1.txt v(vbn)
+  alter vcontrol dc = 0.65
+  dc vcode 0 63 1
+  wrdata dc_2.txt v(vbn)
+  alter vcontrol dc = 0.75
+  dc vcode 0 63 1
+  wrdata dc_3.txt v(vbn)
+end
 .endc
 .end

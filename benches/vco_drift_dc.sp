@@ -1,11 +1,13 @@
-vco core, tail bias v(vbn) at the window ends in four drift conditions
+vco core, tail bias v(vbn) of a range of band codes in four drift conditions
 * the command inserts here the corner header, the cells, the kit standard cells and .param lines
-* for the drift conditions
+* for the drift conditions and the code range
 
 .csparam supply_high = {supply_high}
 .csparam supply_low = {supply_low}
 .csparam temp_high = {temp_high}
 .csparam temp_low = {temp_low}
+.csparam code_low = {code_low}
+.csparam code_high = {code_high}
 
 vcode code 0 0
 vcontrol vctrl 0 0.45
@@ -63,29 +65,47 @@ set wr_vecnames
 set numdgt=15
 alter vsupply dc = $&supply_high
 option temp = $&temp_high
-dc vcode 0 63 1
-wrdata drift_0_low.txt v(vbn)
-alter vcontrol dc = 0.85
-dc vcode 0 63 1
-wrdata drift_0_high.txt v(vbn)
-option temp = $&temp_low
-dc vcode 0 63 1
-wrdata drift_1_high.txt v(vbn)
 alter vcontrol dc = 0.45
-dc vcode 0 63 1
+dc vcode $&code_low $&code_high 1
+wrdata drift_0_low.txt v(vbn)
+alter vcontrol dc = 0.65
+dc vcode $&code_low $&code_high 1
+wrdata drift_0_mid.txt v(vbn)
+alter vcontrol dc = 0.85
+dc vcode $&code_low $&code_high 1
+wrdata drift_0_high.txt v(vbn)
+alter vsupply dc = $&supply_high
+option temp = $&temp_low
+alter vcontrol dc = 0.85
+dc vcode $&code_low $&code_high 1
+wrdata drift_1_high.txt v(vbn)
+alter vcontrol dc = 0.65
+dc vcode $&code_low $&code_high 1
+wrdata drift_1_mid.txt v(vbn)
+alter vcontrol dc = 0.45
+dc vcode $&code_low $&code_high 1
 wrdata drift_1_low.txt v(vbn)
 alter vsupply dc = $&supply_low
 option temp = $&temp_high
-dc vcode 0 63 1
-wrdata drift_2_low.txt v(vbn)
-alter vcontrol dc = 0.85
-dc vcode 0 63 1
-wrdata drift_2_high.txt v(vbn)
-option temp = $&temp_low
-dc vcode 0 63 1
-wrdata drift_3_high.txt v(vbn)
 alter vcontrol dc = 0.45
-dc vcode 0 63 1
+dc vcode $&code_low $&code_high 1
+wrdata drift_2_low.txt v(vbn)
+alter vcontrol dc = 0.65
+dc vcode $&code_low $&code_high 1
+wrdata drift_2_mid.txt v(vbn)
+alter vcontrol dc = 0.85
+dc vcode $&code_low $&code_high 1
+wrdata drift_2_high.txt v(vbn)
+alter vsupply dc = $&supply_low
+option temp = $&temp_low
+alter vcontrol dc = 0.85
+dc vcode $&code_low $&code_high 1
+wrdata drift_3_high.txt v(vbn)
+alter vcontrol dc = 0.65
+dc vcode $&code_low $&code_high 1
+wrdata drift_3_mid.txt v(vbn)
+alter vcontrol dc = 0.45
+dc vcode $&code_low $&code_high 1
 wrdata drift_3_low.txt v(vbn)
 .endc
 .end

@@ -365,7 +365,11 @@ double bias_at(const BiasTable& bias, const Slot& slot, const std::string& what)
     for (std::size_t k = 0; k < bias.vctrl.size(); ++k)
         if (std::fabs(bias.vctrl[k] - slot.vctrl) < 1e-9) {
             if (bias.vbn[slot.band].size() != bias.vctrl.size()) fail(what + ": ragged bias table");
-            return bias.vbn[slot.band][k];
+            const double vbn = bias.vbn[slot.band][k];
+            if (!std::isfinite(vbn))
+                fail(what + ": no bias for band " + std::to_string(slot.band) + " at " +
+                     text(slot.vctrl) + " V");
+            return vbn;
         }
     fail(what + ": no bias at " + text(slot.vctrl) + " V");
 }
@@ -375,8 +379,8 @@ double bias_at(const BiasTable& bias, const Slot& slot, const std::string& what)
 TuningTable drifted_tuning(const BiasTable& drift_bias, const FrequencyMap& nominal,
                            const std::vector<Slot>& anchors, const std::vector<double>& anchor_mhz,
                            const std::vector<int>& bands) {
-    if (anchors.size() != anchor_mhz.size() || anchors.size() < 2)
-        fail("drifted_tuning: needs matching anchors, at least two");
+    if (anchors.size() != anchor_mhz.size() || anchors.empty())
+        fail("drifted_tuning: needs matching anchors, at least one");
     std::vector<std::pair<double, double>> ratio;
     for (std::size_t k = 0; k < anchors.size(); ++k) {
         const double vbn = bias_at(drift_bias, anchors[k], "drifted_tuning");
@@ -390,6 +394,7 @@ TuningTable drifted_tuning(const BiasTable& drift_bias, const FrequencyMap& nomi
             fail("drifted_tuning: two anchors at the same v(vbn)");
 
     const auto scale = [&](double vbn) {
+        if (ratio.size() == 1) return ratio.front().second;
         std::size_t k = 1;
         while (k + 1 < ratio.size() && vbn > ratio[k].first) ++k;
         const auto& a = ratio[k - 1];

@@ -51,21 +51,24 @@ std::string hold_pwl(const std::string& name, const std::string& node,
 }
 
 BiasTable read_bias(const fs::path& folder, const std::vector<std::string>& files,
-                    const std::vector<double>& vctrl) {
+                    const std::vector<double>& vctrl, int first_code, int last_code) {
     BiasTable table;
     table.vctrl = vctrl;
-    table.vbn.assign(codes, std::vector<double>(vctrl.size(), 0.0));
+    table.vbn.assign(codes, std::vector<double>(vctrl.size(), std::nan("")));
+    const int expected = last_code - first_code + 1;
     for (std::size_t k = 0; k < files.size(); ++k) {
         const spicerun::Table sweep = spicerun::read_wrdata((folder / files[k]).string(), "v-sweep");
         const auto& code = sweep.column("v-sweep");
         const auto& vbn = sweep.column("v(vbn)");
-        if (sweep.rows() != static_cast<std::size_t>(codes))
-            throw MeasureError(files[k] + ": " + std::to_string(sweep.rows()) + " codes, expected 64");
-        for (int c = 0; c < codes; ++c) {
-            if (std::fabs(code[c] - c) > 1e-6)
-                throw MeasureError(files[k] + ": row " + std::to_string(c) + " is code " +
-                                   number(code[c]));
-            table.vbn[c][k] = vbn[c];
+        if (sweep.rows() != static_cast<std::size_t>(expected))
+            throw MeasureError(files[k] + ": " + std::to_string(sweep.rows()) + " codes, expected " +
+                               std::to_string(expected));
+        for (int row = 0; row < expected; ++row) {
+            const int c = first_code + row;
+            if (std::fabs(code[row] - c) > 1e-6)
+                throw MeasureError(files[k] + ": row " + std::to_string(row) + " is code " +
+                                   number(code[row]));
+            table.vbn[c][k] = vbn[row];
         }
     }
     return table;
@@ -200,38 +203,45 @@ double replica_time_constant(const spicerun::Environment& environment, int band,
     return fit_lag(used, run.starts.back() + 0.5 * edge).tau;
 }
 
-BiasTable tail_bias(const spicerun::Environment& environment, const std::string& stem) {
+BiasTable tail_bias(const spicerun::Environment& environment, const std::string& stem,
+                    bool full_sweep) {
     const fs::path folder = environment.folder / stem;
-    const std::vector<std::string> files = {"dc_0.txt", "dc_1.txt", "dc_2.txt", "dc_3.txt",
-                                            "dc_4.txt"};
-    const std::string deck =
-        spicerun::fill_bench(bench(environment, "vco_dc.sp"), dc_lines(environment));
+    const std::vector<std::string> files =
+        full_sweep ? std::vector<std::string>{"dc_0.txt", "dc_1.txt", "dc_2.txt", "dc_3.txt", "dc_4.txt"}
+                   : std::vector<std::string>{"dc_0.txt", "dc_4.txt"};
+    const std::string lines = dc_lines(environment) +
+                              ".param full_sweep=" + std::string(full_sweep ? "1" : "0") + "\n";
+    const std::string deck = spicerun::fill_bench(bench(environment, "vco_dc.sp"), lines);
     spicerun::run_ngspice(simulator(environment), folder, "vco_dc", deck, files);
-    return read_bias(folder, files, bias_vctrl);
+    return read_bias(folder, files,
+                     full_sweep ? bias_vctrl : std::vector<double>{window_low, window_high}, 0,
+                     codes - 1);
 }
 
 std::vector<BiasTable> drift_tail_bias(const spicerun::Environment& environment,
-                                       const std::vector<Condition>& conditions,
-                                       const std::string& stem) {
+                                       const std::vector<Condition>& conditions, int first_code,
+                                       int last_code, const std::string& stem) {
     if (conditions.size() != 4) throw MeasureError("drift_tail_bias: four conditions expected");
+    if (first_code < 0 || last_code >= codes || first_code >= last_code)
+        throw MeasureError("drift_tail_bias: bad code range");
     const fs::path folder = environment.folder / stem;
     std::vector<std::string> files;
-    for (int k = 0; k < 4; ++k) {
-        files.push_back("drift_" + std::to_string(k) + "_low.txt");
-        files.push_back("drift_" + std::to_string(k) + "_high.txt");
-    }
+    for (int k = 0; k < 4; ++k)
+        for (const char* end : {"low", "mid", "high"})
+            files.push_back("drift_" + std::to_string(k) + "_" + end + ".txt");
     std::string lines = dc_lines(environment);
     lines += ".param supply_high=" + number(conditions[0].supply) +
              " supply_low=" + number(conditions[3].supply) +
              " temp_high=" + number(conditions[0].temp) + " temp_low=" + number(conditions[3].temp) +
+             " code_low=" + std::to_string(first_code) + " code_high=" + std::to_string(last_code) +
              "\n";
     const std::string deck = spicerun::fill_bench(bench(environment, "vco_drift_dc.sp"), lines);
     spicerun::run_ngspice(simulator(environment), folder, "vco_drift_dc", deck, files);
 
     std::vector<BiasTable> tables;
     for (int k = 0; k < 4; ++k)
-        tables.push_back(read_bias(folder, {files[2 * k], files[2 * k + 1]},
-                                   {window_low, window_high}));
+        tables.push_back(read_bias(folder, {files[3 * k], files[3 * k + 1], files[3 * k + 2]},
+                                   {window_low, window_mid, window_high}, first_code, last_code));
     return tables;
 }
 

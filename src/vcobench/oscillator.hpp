@@ -45,8 +45,8 @@ struct Slot {
 
 struct SlotTiming {
     double start = 10e-9;    // extra time in the first slot for the ring to start
-    double settle = 20e-9;
-    double count = 10e-9;
+    double settle = 25e-9;
+    double count = 14e-9;
     double lag_record = 40e-9;
 };
 
@@ -61,18 +61,21 @@ std::vector<SlotResult> run_slots(const spicerun::Environment& environment,
                                   double max_step, const std::string& stem,
                                   const SlotTiming& timing = SlotTiming{});
 
-// tail bias v(vbn) of every band code from dc sweeps, vbn[code][vctrl index]
+// tail bias v(vbn) from dc sweeps, vbn[code][vctrl index], nan for a code not swept
 struct BiasTable {
     std::vector<double> vctrl;
     std::vector<std::vector<double>> vbn;
 };
-BiasTable tail_bias(const spicerun::Environment& environment, const std::string& stem);
 
-// the same at the two window ends in each of four drift conditions, in the order of
-// drift_conditions()
+// every code at 0.45, 0.55, 0.65, 0.75 and 0.85 V, or at the window ends alone
+BiasTable tail_bias(const spicerun::Environment& environment, const std::string& stem,
+                    bool full_sweep = true);
+
+// codes first_code..last_code at 0.45, 0.65 and 0.85 V in each of the four conditions of
+// drift_conditions(), in its order
 std::vector<BiasTable> drift_tail_bias(const spicerun::Environment& environment,
-                                       const std::vector<Condition>& conditions,
-                                       const std::string& stem);
+                                       const std::vector<Condition>& conditions, int first_code,
+                                       int last_code, const std::string& stem);
 
 // +-5% supply and +-60 C from the corner, clipped to 1.14..1.26 V and -40..125 C, in the order
 // (high, high), (high, low), (low, high), (low, low) of supply and temperature
@@ -179,8 +182,8 @@ std::vector<Slot> spread_anchors(const BiasTable& bias, int count);
 TuningTable mapped_tuning(const BiasTable& bias, const FrequencyMap& map);
 
 // tuning of the given bands at the window ends in a drift condition: the nominal map scaled by
-// the ratio that the drift anchors measured against it, linear in v(vbn) between anchors and
-// beyond the end ones
+// the ratio that the drift anchors measured against it, constant for one anchor, otherwise
+// linear in v(vbn) between anchors and beyond the end ones
 TuningTable drifted_tuning(const BiasTable& drift_bias, const FrequencyMap& nominal,
                            const std::vector<Slot>& anchors, const std::vector<double>& anchor_mhz,
                            const std::vector<int>& bands);

@@ -15,7 +15,7 @@ using namespace velring::vcobench;
 namespace {
 
 constexpr int corner_anchors = 8;
-constexpr int sample_anchors = 8;
+constexpr int sample_anchors = 6;
 constexpr double default_step = 20e-12;
 const std::vector<double> targets = {400.0, 500.0, 600.0, 700.0, 800.0};
 
@@ -90,7 +90,7 @@ int main() {
                     sample ? (", mismatch seed " + std::to_string(*environment.seed)).c_str() : "");
 
         // every code from dc, frequency through transient anchors
-        const BiasTable bias = tail_bias(environment, "dc");
+        const BiasTable bias = tail_bias(environment, "dc", !sample);
         const std::vector<Slot> anchors = spread_anchors(bias, sample ? sample_anchors : corner_anchors);
         const std::vector<double> vbn = anchor_vbn(bias, anchors);
         const std::vector<SlotResult> measured = measure_anchors(environment, anchors);
@@ -147,36 +147,34 @@ int main() {
         const double tau = replica_time_constant(environment, top, calibrations.back().vctrl, "lag");
         std::printf("tau_ns = %.3f\n", 1e9 * tau);
 
-        // drift after calibration: anchors at the ends of the bands for 400 and 800 mhz
+        // drift after calibration: every band the targets use from dc, and the ring's own drift
+        // from one anchor in the middle of the band for 800 mhz
         const std::vector<Condition> conditions = drift_conditions(corner);
-        const std::vector<BiasTable> drift_bias = drift_tail_bias(environment, conditions, "drift_dc");
-        const int bottom = calibrations.front().band;
-        const std::vector<Slot> drift_anchors = {{bottom, window_low}, {top, window_low}, {top, window_high}};
         std::set<int> used;
         for (const Calibration& calibration : calibrations) used.insert(calibration.band);
         const std::vector<int> used_bands(used.begin(), used.end());
+        const int first = std::min(used_bands.front(), 62);
+        const int last = std::max(used_bands.back(), first + 1);
+        const std::vector<BiasTable> drift_bias =
+            drift_tail_bias(environment, conditions, first, last, "drift_dc");
+        const std::vector<Slot> drift_anchor = {{top, window_mid}};
+        const double top_mid = direct.mhz[0][2];
 
         std::vector<TuningTable> drifted;
-        std::vector<double> top_low;
-        std::vector<double> top_high;
+        std::vector<double> top_drifted;
         for (std::size_t c = 0; c < conditions.size(); ++c) {
-            const double fastest = 1.1 * direct.mhz[0].back();
-            const auto results = run_slots(environment, drift_anchors, conditions[c], step_for(fastest),
-                                           "drift_" + std::to_string(c));
-            std::vector<double> mhz;
-            for (const SlotResult& result : results) mhz.push_back(result.mhz);
-            std::printf("drift %.3f V, %.0f C: band %d %.2f MHz at 0.45 V, band %d %.2f to %.2f MHz\n",
-                        conditions[c].supply, conditions[c].temp, bottom, mhz[0], top, mhz[1], mhz[2]);
-            top_low.push_back(mhz[1]);
-            top_high.push_back(mhz[2]);
-            drifted.push_back(drifted_tuning(drift_bias[c], map, drift_anchors, mhz, used_bands));
+            const auto results = run_slots(environment, drift_anchor, conditions[c],
+                                           step_for(1.2 * top_mid), "drift_" + std::to_string(c));
+            top_drifted.push_back(results.front().mhz);
+            std::printf("drift %.3f V, %.0f C: band %d %.2f MHz at 0.65 V, trend %.3f%%\n",
+                        conditions[c].supply, conditions[c].temp, top, results.front().mhz,
+                        results.front().trend_pct);
+            drifted.push_back(drifted_tuning(drift_bias[c], map, drift_anchor, {results.front().mhz},
+                                             used_bands));
         }
-        const Sensitivity at_low = sensitivity(corner, direct.mhz[0].front(), conditions, top_low);
-        const Sensitivity at_high = sensitivity(corner, direct.mhz[0].back(), conditions, top_high);
-        std::printf("band %d pushing %.3f %%/%% at 0.45 V, %.3f %%/%% at 0.85 V\n", top, at_low.pushing,
-                    at_high.pushing);
-        std::printf("band %d temperature coefficient %.4f %%/C at 0.45 V, %.4f %%/C at 0.85 V\n", top,
-                    at_low.tempco_pct, at_high.tempco_pct);
+        const Sensitivity drift = sensitivity(corner, top_mid, conditions, top_drifted);
+        std::printf("band %d at 0.65 V: pushing %.3f %%/%%, temperature coefficient %.4f %%/C\n", top,
+                    drift.pushing, drift.tempco_pct);
 
         const DriftMargin margin = drift_margin(targets, table, drifted);
         std::printf("smallest drift margin at %.0f MHz, band %d, %.3f V and %.0f C\n", margin.target_mhz,

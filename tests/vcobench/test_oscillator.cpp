@@ -354,6 +354,15 @@ void drifted(const std::string&) {
     check_close(table.mhz[2][1], 1.05 * nominal(0.52), 1e-9, "upper anchor");
     check_close(table.mhz[0][1], ratio(0.43) * nominal(0.43), 1e-9, "band 4 at the top");
 
+    // one anchor scales every band alike
+    const TuningTable single = drifted_tuning(bias, nominal, {anchors[1]}, {mhz[1]}, {4, 40});
+    check_close(single.mhz[0][0], 1.05 * nominal(0.41), 1e-9, "one anchor, band 4");
+    check_close(single.mhz[1][1], 1.05 * nominal(0.52), 1e-9, "one anchor, band 40");
+
+    BiasTable partial = bias;
+    partial.vbn[20] = {nan, nan};
+    check_throws<MeasureError>([&] { drifted_tuning(partial, nominal, anchors, mhz, {4, 20}); },
+                               "band 20 not swept");
     check_throws<MeasureError>([&] { drifted_tuning(bias, nominal, anchors, {mhz[0]}, {4}); }, "count mismatch");
     check_throws<MeasureError>(
         [&] { drifted_tuning(bias, nominal, {{4, 0.65}, {40, window_high}}, mhz, {4}); }, "no bias at 0.65 V");
