@@ -76,12 +76,34 @@ def lock_plot(run, output):
     figure.savefig(output)
 
 
+def agreement_plot(run, output):
+    transistor = read_csv(run / "detector_error.csv")
+    model = read_csv(run / "model_error.csv")
+    start = float(transistor[0]["time_s"])
+
+    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=110)
+    for rows, style, label in ((transistor, ".-", "transistors"), (model, "-", "model")):
+        axis.plot([(float(row["time_s"]) - start) * 1e6 for row in rows],
+                  [float(row["error_s"]) * 1e9 for row in rows], style, markersize=3,
+                  linewidth=1.0, label=label)
+    axis.axhspan(-0.2, 0.2, color="green", alpha=0.15)
+    axis.set_xlabel("time after the step (us)")
+    axis.set_ylabel("detector error (ns)")
+    axis.set_title(f"phase step at N = 16, {run.name}, schematic and model")
+    axis.legend(fontsize=8)
+    axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
 def main():
     run = Path(sys.argv[1])
     folder = Path(sys.argv[2]) if len(sys.argv) > 2 else Path("doc/plots")
     folder.mkdir(parents=True, exist_ok=True)
     tuning_plot(run, folder / f"tuning_{run.name}.png")
     lock_plot(run, folder / f"lock_{run.name}.png")
+    if (run / "model_error.csv").exists():
+        agreement_plot(run, folder / f"agreement_{run.name}.png")
 
 
 if __name__ == "__main__":

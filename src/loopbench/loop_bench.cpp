@@ -1,37 +1,35 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
-#include <cstdlib>
 #include <filesystem>
 #include <fstream>
-#include <iostream>
+#include <map>
+#include <sstream>
 #include <string>
 #include <vector>
 
+#include "agreement.hpp"
 #include "decks.hpp"
 #include "meas.hpp"
 #include "spicerun.hpp"
+#include "start_state.hpp"
 #include "tuning.hpp"
 
 namespace fs = std::filesystem;
 namespace meas = velring::meas;
 namespace spicerun = velring::spicerun;
-using velring::loopbench::LoopRun;
-using velring::loopbench::Setup;
+namespace loopbench = velring::loopbench;
 
 namespace {
 
 constexpr double target_mhz = 800.0;
 constexpr double reference_period = 20e-9;
-constexpr double window_low = 0.45;
-constexpr double window_high = 0.85;
+constexpr double oscillator_stop = 30e-9;
+const std::vector<double> window = {0.45, 0.55, 0.65, 0.75, 0.85};
 
-std::string environment(const char* name) {
-    const char* value = std::getenv(name);
-    if (value == nullptr || *value == '\0')
-        throw std::runtime_error(std::string(name) + " is not set");
-    return value;
-}
+const std::vector<std::string> oscillator_parents = {"vco_ring", "replica_bias", "swing_ref"};
+const std::vector<std::string> loop_parents = {"vco_ring", "replica_bias", "swing_ref", "prog_div",
+                                               "clockgen_analog"};
 
 struct TuningPoint {
     int band;
@@ -40,35 +38,55 @@ struct TuningPoint {
 };
 
 struct Context {
-    Setup setup;
+    spicerun::Environment environment;
     spicerun::Simulator simulator;
-    fs::path folder;
     std::vector<TuningPoint> tuning;
 };
 
-void simulate(const Context& context, const std::string& stem, const std::string& deck,
-              const std::vector<std::string>& outputs) {
-    spicerun::run_ngspice(context.simulator, context.folder, stem, deck, outputs);
+std::string read_text(const fs::path& path) {
+    std::ifstream in(path);
+    if (!in) throw std::runtime_error("cannot read " + path.string());
+    std::ostringstream text;
+    text << in.rdbuf();
+    return text.str();
 }
 
-// clk_out frequency over the second half of each run, one value for each control voltage
-std::vector<double> oscillator_mhz(Context& context, int band,
-                                   const std::vector<double>& vctrl) {
-    const double stop = 30e-9;
-    const std::string stem = "osc_b" + std::to_string(band) + "_";
+// fill a bench deck, run it in its own folder and check that its start state took
+void run_bench(const Context& context, const std::string& bench, const std::string& parameters,
+               const std::vector<std::string>& parents, const fs::path& folder,
+               const std::string& stem, const std::vector<std::string>& outputs) {
+    const std::string deck = spicerun::fill_bench(
+        fs::path(context.environment.root) / "benches" / bench,
+        spicerun::includes(context.environment, parents) + parameters);
+    spicerun::run_ngspice(context.simulator, folder, stem, deck, outputs);
+    loopbench::check_start_state(deck, read_text(folder / (stem + ".log")));
+}
+
+// clk_out frequency over the second half of each run
+std::vector<double> oscillator_mhz(Context& context, int band, double first, double step,
+                                   int points) {
+    loopbench::OscillatorRun run;
+    run.band = band;
+    run.first_vctrl = first;
+    run.vctrl_step = step;
+    run.points = points;
+    run.stop = oscillator_stop;
+
     std::vector<std::string> outputs;
-    for (std::size_t k = 0; k < vctrl.size(); ++k)
-        outputs.push_back(stem + std::to_string(k) + ".txt");
-    simulate(context, "osc_b" + std::to_string(band),
-             velring::loopbench::oscillator_deck(context.setup, band, vctrl, stop, stem), outputs);
+    for (int k = 0; k < points; ++k) outputs.push_back("osc_" + std::to_string(k) + ".txt");
+    const fs::path folder = context.environment.folder / "oscillator";
+    run_bench(context, "loop_oscillator.sp", loopbench::oscillator_parameters(run),
+              oscillator_parents, folder,
+              "band" + std::to_string(band) + "_" + std::to_string(std::lround(1e3 * first)) + "mv",
+              outputs);
 
     std::vector<double> result;
-    for (const std::string& output : outputs) {
-        const spicerun::Table table = spicerun::read_wrdata((context.folder / output).string());
+    for (int k = 0; k < points; ++k) {
+        const spicerun::Table table = spicerun::read_wrdata((folder / outputs[k]).string());
         const auto edges = meas::crossings(table.column("time"), table.column("v(clk_out)"),
-                                           0.5 * context.setup.vdd, meas::Edge::rising);
-        result.push_back(1e-6 * meas::mean_frequency(edges, 0.5 * stop, stop));
-        context.tuning.push_back({band, vctrl[result.size() - 1], result.back()});
+                                           0.5 * context.environment.vdd, meas::Edge::rising);
+        result.push_back(1e-6 * meas::mean_frequency(edges, 0.5 * run.stop, run.stop));
+        context.tuning.push_back({band, first + k * step, result.back()});
     }
     return result;
 }
@@ -76,94 +94,89 @@ std::vector<double> oscillator_mhz(Context& context, int band,
 struct Operating {
     int band = 0;
     double vctrl = 0.0;
-    std::vector<double> vctrl_points;
     std::vector<double> mhz;
 };
 
-// two coarse points give the band step, five points across the window the local gain
+// band step from two bands at mid-window, then the band nearest 800 mhz there, then its curve
 Operating find_band(Context& context) {
-    const std::vector<double> middle = {0.65};
-    const double low_band_mhz = oscillator_mhz(context, 16, middle).front();
-    const double high_band_mhz = oscillator_mhz(context, 48, middle).front();
+    const double low_band_mhz = oscillator_mhz(context, 16, 0.65, 0.0, 1).front();
+    const double high_band_mhz = oscillator_mhz(context, 48, 0.65, 0.0, 1).front();
     const double step = (high_band_mhz - low_band_mhz) / 32.0;
     if (!(step > 0.0)) throw std::runtime_error("band frequencies do not rise with the code");
     std::printf("band step %.2f MHz (band 16 %.1f MHz, band 48 %.1f MHz at 0.65 V)\n", step,
                 low_band_mhz, high_band_mhz);
 
-    // aim for 800 mhz near the middle of the window, where the pump has most headroom
-    int band = static_cast<int>(std::lround(16.0 + (target_mhz - low_band_mhz) / step));
-    const std::vector<double> window = {0.45, 0.55, 0.65, 0.75, 0.85};
-    std::vector<Operating> reaching;
+    int band = std::clamp(static_cast<int>(std::lround(16.0 + (target_mhz - low_band_mhz) / step)), 0, 63);
+    int best = band;
+    double best_miss = 1e9;
     std::vector<int> tried;
+    std::map<int, double> middle;
     for (int attempt = 0; attempt < 4; ++attempt) {
-        band = std::clamp(band, 0, 63);
         tried.push_back(band);
-        const std::vector<double> mhz = oscillator_mhz(context, band, window);
-        std::printf("band %d:", band);
-        for (std::size_t k = 0; k < window.size(); ++k)
-            std::printf(" %.1f MHz at %.2f V%s", mhz[k], window[k], k + 1 < window.size() ? "," : "\n");
-        if (target_mhz >= mhz.front() && target_mhz <= mhz.back())
-            reaching.push_back({band, velring::loopbench::control_for_frequency(window, mhz, target_mhz),
-                                window, mhz});
-
-        const int shift = static_cast<int>(std::lround((mhz[2] - target_mhz) / step));
+        const double mhz = oscillator_mhz(context, band, 0.65, 0.0, 1).front();
+        middle[band] = mhz;
+        std::printf("band %d: %.1f MHz at 0.65 V\n", band, mhz);
+        if (std::fabs(mhz - target_mhz) < best_miss) {
+            best = band;
+            best_miss = std::fabs(mhz - target_mhz);
+        }
+        const int shift = static_cast<int>(std::lround((mhz - target_mhz) / step));
         const int next = std::clamp(band - shift, 0, 63);
         if (shift == 0 || std::find(tried.begin(), tried.end(), next) != tried.end()) break;
         band = next;
     }
-    if (reaching.empty()) throw std::runtime_error("no band reaches 800 MHz inside the control window");
-    return *std::min_element(reaching.begin(), reaching.end(), [](const Operating& a, const Operating& b) {
-        return std::fabs(a.vctrl - 0.65) < std::fabs(b.vctrl - 0.65);
-    });
+
+    // the rest of the chosen band's curve, its mid-window point already measured
+    Operating operating;
+    operating.band = best;
+    const double spacing = window[1] - window[0];
+    operating.mhz = oscillator_mhz(context, best, window[0], spacing, 2);
+    operating.mhz.push_back(middle.at(best));
+    for (double mhz : oscillator_mhz(context, best, window[3], spacing, 2)) operating.mhz.push_back(mhz);
+    std::printf("band %d:", best);
+    for (std::size_t k = 0; k < window.size(); ++k)
+        std::printf(" %.1f MHz at %.2f V%s", operating.mhz[k], window[k], k + 1 < window.size() ? "," : "\n");
+    operating.vctrl = loopbench::control_for_frequency(window, operating.mhz, target_mhz);
+    return operating;
 }
 
-void print_gain(const Operating& operating) {
-    const auto gain = velring::loopbench::local_gain(operating.vctrl_points, operating.mhz);
-    std::printf("oscillator gain of band %d from %.1f to %.1f MHz/V across the window\n",
-                operating.band, gain.lowest, gain.highest);
-}
-
-// divider flip-flops cleared, fb_clk and fb_strobe low, so the first feedback edge comes a few
-// cycles in at a place that the placement run measures. the detector starts cleared and armed,
-// because from the operating point it can hold up or dn on and pump vctrl before the first edge.
-std::string start_state(double vdd) {
-    const std::string high = std::to_string(vdd);
-    std::string text = ".ic v(xtop.xdiv2.state)=0\n";
-    auto flop = [&](const std::string& name, bool q) {
-        const std::string path = "xtop.xdivm." + name + ".";
-        text += ".ic v(" + path + "m)=" + (q ? high : "0") + " v(" + path + "mb)=" + (q ? "0" : high) +
-                " v(" + path + "sb)=" + (q ? "0" : high) + " v(" + path + "s)=" + (q ? high : "0") + "\n";
-    };
-    flop("xq0", false);
-    flop("xq1", false);
-    flop("xq2", false);
-    flop("xfb", true);
-    flop("xst", false);
-    for (const std::string side : {"up", "dn"}) {
-        const std::string path = "xtop.xpfd." + side;
-        text += ".ic v(" + path + "_state)=0 v(" + path + "_stateb)=" + high + "\n";
-    }
-    for (const std::string input : {"ref", "fb"}) {
-        const std::string path = "xtop.xpfd." + input;
-        text += ".ic v(" + path + "_armed)=" + high + " v(" + path + "_armedb)=0\n";
-    }
-    text += ".ic v(xtop.xpfd.reset_ramp)=0 v(xtop.xpfd.resetb)=" + high + " v(xtop.xpfd.reset)=0\n";
-    return text;
+double value_at(const std::vector<double>& time, const std::vector<double>& value, double at) {
+    const auto upper = std::lower_bound(time.begin(), time.end(), at);
+    if (upper == time.begin() || upper == time.end())
+        throw std::runtime_error("no sample around the first detector edge");
+    const std::size_t k = upper - time.begin();
+    return value[k - 1] + (value[k] - value[k - 1]) * (at - time[k - 1]) / (time[k] - time[k - 1]);
 }
 
 struct Options {
     double first_error = 2e-9;     // reference lead at the first detector edge
-    double stop = 3e-6;
+    double min_stop = 0.6e-6;
+    double stop = 1.6e-6;
+    double max_step = 25e-12;
 };
+
+double number_argument(int argc, char** argv, int& k) {
+    if (k + 1 >= argc) throw std::runtime_error(std::string(argv[k]) + " needs a value");
+    std::size_t used = 0;
+    const std::string text = argv[++k];
+    const double value = std::stod(text, &used);
+    if (used != text.size() || !std::isfinite(value))
+        throw std::runtime_error(std::string(argv[k - 1]) + " is not a number: " + text);
+    return value;
+}
 
 Options parse(int argc, char** argv) {
     Options options;
     for (int k = 1; k < argc; ++k) {
         const std::string argument = argv[k];
-        if (argument == "--first-error-ns" && k + 1 < argc)
-            options.first_error = 1e-9 * std::stod(argv[++k]);
-        else if (argument == "--stop-us" && k + 1 < argc)
-            options.stop = 1e-6 * std::stod(argv[++k]);
+        if (argument == "--first-error-ns")
+            options.first_error = 1e-9 * number_argument(argc, argv, k);
+        else if (argument == "--min-stop-us")
+            options.min_stop = 1e-6 * number_argument(argc, argv, k);
+        else if (argument == "--stop-us")
+            options.stop = 1e-6 * number_argument(argc, argv, k);
+        else if (argument == "--max-step-ps")
+            options.max_step = 1e-12 * number_argument(argc, argv, k);
         else
             throw std::runtime_error("unknown argument " + argument);
     }
@@ -177,56 +190,56 @@ int main(int argc, char** argv) {
     try {
         const Options options = parse(argc, argv);
         Context context;
-        context.setup.header = environment("SIGNOFF_HEADER");
-        context.setup.netlist = environment("SIGNOFF_NETLIST");
-        context.setup.vdd = std::stod(environment("SIGNOFF_VDD"));
-        context.setup.root = fs::current_path().string();
-        context.setup.pdk_root = environment("PDK_ROOT");
-        context.simulator.pdk_root = context.setup.pdk_root;
-        context.folder = environment("SIGNOFF_DIR");
+        context.environment = spicerun::from_environment();
+        context.simulator.pdk_root = context.environment.pdk_root;
+        const fs::path folder = context.environment.folder;
+        const double vdd = context.environment.vdd;
 
-        // band and control voltage for 800 mhz
+        // band and control voltage for 800 mhz, core alone
         const Operating operating = find_band(context);
-        print_gain(operating);
-        std::ofstream tuning(context.folder / "tuning.csv");
+        const auto gain = loopbench::local_gain(window, operating.mhz);
+        std::printf("local gain of band %d from %.1f to %.1f MHz/V over 0.45 to 0.85 V\n",
+                    operating.band, gain.lowest, gain.highest);
+        std::ofstream tuning(folder / "tuning.csv");
         tuning << "band,vctrl_v,frequency_mhz\n";
         for (const TuningPoint& point : context.tuning)
             tuning << point.band << "," << point.vctrl << "," << point.mhz << "\n";
         std::printf("preset band %d, vctrl %.4f V\n", operating.band, operating.vctrl);
+        std::printf("cpu seconds after the oscillator runs %.1f\n", spicerun::child_cpu_seconds());
 
         // first feedback edge with the reference held off
-        LoopRun run;
-        run.codes.band = operating.band;
+        loopbench::LoopRun run;
+        run.band = operating.band;
         run.vctrl_start = operating.vctrl;
-        run.start_ic = start_state(context.setup.vdd);
         run.reference_delay = 1e-6;
+        run.min_stop = 40e-9;
         run.stop = 40e-9;
-        run.output = "placement.txt";
-        simulate(context, "placement", velring::loopbench::loop_deck(context.setup, run),
-                 {run.output});
-        const spicerun::Table placement = spicerun::read_wrdata((context.folder / run.output).string());
-        const auto first_feedback = meas::crossings(placement.column("time"),
-                                                    placement.column("v(fb_clk)"),
-                                                    0.5 * context.setup.vdd, meas::Edge::rising);
+        run.max_step = options.max_step;
+        const fs::path placement_folder = folder / "placement";
+        run_bench(context, "loop.sp", loopbench::loop_parameters(run), loop_parents,
+                  placement_folder, "placement", {"loop.txt"});
+        const spicerun::Table placement = spicerun::read_wrdata((placement_folder / "loop.txt").string());
+        const auto first_feedback = meas::crossings(placement.column("time"), placement.column("v(fb_clk)"),
+                                                    0.5 * vdd, meas::Edge::rising);
         if (first_feedback.empty()) throw std::runtime_error("no feedback edge in 40 ns");
 
-        // closed loop from a phase step
+        // closed loop from a phase step, ended by the deck once it has held lock
         run.reference_delay = first_feedback.front() - options.first_error;
         if (run.reference_delay < 1e-9)
             throw std::runtime_error("first feedback edge too early to place the reference");
+        run.min_stop = options.min_stop;
         run.stop = options.stop;
-        run.output = "loop.txt";
-        simulate(context, "loop", velring::loopbench::loop_deck(context.setup, run), {run.output});
+        run_bench(context, "loop.sp", loopbench::loop_parameters(run), loop_parents, folder, "loop",
+                  {"loop.txt"});
 
-        const spicerun::Table loop = spicerun::read_wrdata((context.folder / run.output).string());
+        const spicerun::Table loop = spicerun::read_wrdata((folder / "loop.txt").string());
         const auto& time = loop.column("time");
-        const double half = 0.5 * context.setup.vdd;
-        const auto reference = meas::crossings(time, loop.column("v(ref_clk)"), half, meas::Edge::rising);
-        const auto feedback = meas::crossings(time, loop.column("v(fb_clk)"), half, meas::Edge::rising);
+        const auto reference = meas::crossings(time, loop.column("v(ref_clk)"), 0.5 * vdd, meas::Edge::rising);
+        const auto feedback = meas::crossings(time, loop.column("v(fb_clk)"), 0.5 * vdd, meas::Edge::rising);
         const auto samples = meas::detector_errors(reference, feedback, reference_period);
         if (samples.empty()) throw std::runtime_error("no detector samples");
 
-        std::ofstream errors(context.folder / "detector_error.csv");
+        std::ofstream errors(folder / "detector_error.csv");
         errors << "time_s,error_s\n";
         for (const auto& sample : samples) errors << sample.time << "," << sample.error << "\n";
 
@@ -234,15 +247,22 @@ int main(int argc, char** argv) {
         const double from = time.back() - 20 * reference_period;
         std::vector<double> current = loop.column("i(vdd)");
         for (double& value : current) value = -value;
-        const double power = context.setup.vdd * meas::mean_value(time, current, from, time.back());
+        const double power = vdd * meas::mean_value(time, current, from, time.back());
 
-        std::printf("first detector error %.3f ns at %.1f ns\n", 1e9 * samples.front().error,
-                    1e9 * samples.front().time);
-        if (lock.locked)
+        const auto& first = samples.front();
+        std::printf("first detector error %.3f ns at %.1f ns, vctrl %.4f V, zero %.4f V\n",
+                    1e9 * first.error, 1e9 * first.time, value_at(time, loop.column("v(vctrl)"), first.time),
+                    value_at(time, loop.column("v(xtop.xfilter.zero)"), first.time));
+        std::printf("run ended at %.3f us\n", 1e6 * time.back());
+        if (lock.locked) {
             std::printf("settled inside 200 ps at %.3f us, held %d cycles\n", 1e6 * lock.settle_time,
                         lock.held_cycles);
-        else
+            const double settle = meas::settling_time(samples, first.error, 0.05, 20) - first.time;
+            std::printf("settled inside 5%% of the step %.3f us after the step, output peak %.3f ns\n",
+                        1e6 * settle, 1e9 * loopbench::output_peak(samples));
+        } else {
             std::printf("not settled, last detector error %.1f ps\n", 1e12 * samples.back().error);
+        }
         std::printf("cpu seconds %.1f\n", spicerun::child_cpu_seconds());
         std::printf("locked = %d\n", lock.locked ? 1 : 0);
         std::printf("power_mw = %.4f\n", 1e3 * power);
