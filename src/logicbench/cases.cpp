@@ -1,6 +1,6 @@
 #include "cases.hpp"
 
-#include "loop.hpp"
+#include "plant.hpp"
 
 #include <cmath>
 #include <cstdio>
@@ -14,7 +14,7 @@ namespace velring::logicbench {
 namespace {
 
 constexpr double kRefFrequency = 50e6;
-constexpr double kRefPeriod = 1.0 / kRefFrequency;
+constexpr double kRefPeriod = Plant::kRefPeriod;
 constexpr double kWindow = 256.0;
 constexpr double kWindowLow = 0.45;
 constexpr double kWindowHigh = 0.85;
@@ -87,11 +87,10 @@ std::string band_list(const std::vector<int>& bands)
 }
 
 struct Bench {
-    std::unique_ptr<Analog> analog;
-    std::unique_ptr<Loop> loop;
+    std::unique_ptr<Plant> loop;
 
-    Bench(const AnalogFactory& factory, const OscillatorSetup& setup, const Timing& timing = {})
-        : analog(factory(setup)), loop(std::make_unique<Loop>(*analog, timing))
+    Bench(const PlantFactory& factory, const OscillatorSetup& setup, const Timing& timing = {})
+        : loop(factory(setup, timing))
     {
         loop->run(200e-9);
     }
@@ -106,13 +105,7 @@ struct Bench {
 
     bool run_to_lock(double limit)
     {
-        return loop->run_until([](const Loop& l) { return l.lock(); }, loop->time() + limit);
-    }
-
-    bool run_to_state(int state, double limit)
-    {
-        return loop->run_until([state](const Loop& l) { return l.state() == state; },
-                               loop->time() + limit);
+        return loop->run_until([](const Plant& l) { return l.lock(); }, loop->time() + limit);
     }
 };
 
@@ -149,7 +142,7 @@ private:
 void check_lock(Report& report, const std::string& name, Bench& bench, int n_code,
                 const OscillatorSetup& setup, double limit, double quiet = -1.0)
 {
-    Loop& loop = *bench.loop;
+    Plant& loop = *bench.loop;
     const double start = loop.time();
     const std::vector<int> bands = expected_bands(setup, n_code);
     if (!bench.run_to_lock(limit)) {
@@ -209,7 +202,7 @@ OscillatorSetup centred(int n_code, int band)
     return setup;
 }
 
-void cold_starts(Report& report, const AnalogFactory& factory)
+void cold_starts(Report& report, const PlantFactory& factory)
 {
     for (int n_code = 0; n_code <= 4; ++n_code) {
         const std::string name = "cold_start_n" + std::to_string(ratio(n_code));
@@ -222,7 +215,7 @@ void cold_starts(Report& report, const AnalogFactory& factory)
     }
 }
 
-void forced_band(Report& report, const AnalogFactory& factory)
+void forced_band(Report& report, const PlantFactory& factory)
 {
     const std::string name = "forced_band_n16";
     if (!report.wanted(name)) {
@@ -235,7 +228,7 @@ void forced_band(Report& report, const AnalogFactory& factory)
 }
 
 // no band reaches the target: cal_fail with the pump off and no lock
-void impossible(Report& report, const AnalogFactory& factory)
+void impossible(Report& report, const PlantFactory& factory)
 {
     struct Variant {
         const char* name;
@@ -256,10 +249,9 @@ void impossible(Report& report, const AnalogFactory& factory)
         setup.step = variant.step;
         Bench bench(factory, setup);
         bench.start(variant.n_code);
-        Loop& loop = *bench.loop;
+        Plant& loop = *bench.loop;
         const double start = loop.time();
-        loop.run_until([](const Loop& l) { return l.state() == kStFail; }, start + kStartLimit);
-        loop.run(loop.time() + 10e-6);
+        loop.run(start + kStartLimit);
 
         const int status = loop.read(kStatus);
         std::ostringstream detail;
@@ -272,7 +264,7 @@ void impossible(Report& report, const AnalogFactory& factory)
 }
 
 // target 0.8 of a step above band 29 (N = 16) or band 6 (N = 8): the band above is nearer
-void nearer_band(Report& report, const AnalogFactory& factory)
+void nearer_band(Report& report, const PlantFactory& factory)
 {
     for (int n_code : {4, 0}) {
         const std::string name = "nearer_band_0.8_step_n" + std::to_string(ratio(n_code));
@@ -289,7 +281,7 @@ void nearer_band(Report& report, const AnalogFactory& factory)
 }
 
 // N = 8 with the band table shifted in tenths of a step across one step: CHECK must pass
-void check_sweep(Report& report, const AnalogFactory& factory)
+void check_sweep(Report& report, const PlantFactory& factory)
 {
     for (int tenth = 0; tenth < 10; ++tenth) {
         const std::string name = "check_n8_shift_0." + std::to_string(tenth);
@@ -305,7 +297,7 @@ void check_sweep(Report& report, const AnalogFactory& factory)
 }
 
 // vctrl pinned with the oscillator off target: lock must stay low or fall
-void slipping(Report& report, const AnalogFactory& factory)
+void slipping(Report& report, const PlantFactory& factory)
 {
     for (double offset : {0.001, -0.001, 0.003, -0.003, 0.01, -0.01}) {
         const std::string name = std::string("slip_") + (offset > 0 ? "fast_" : "slow_") +
@@ -318,10 +310,10 @@ void slipping(Report& report, const AnalogFactory& factory)
         setup.factor = 1.0 + offset;
         Bench bench(factory, setup);
         bench.start(4, true, 29);
-        Loop& loop = *bench.loop;
+        Plant& loop = *bench.loop;
         const double start = loop.time();
         loop.run(start + 100e-6);
-        loop.run_until([](const Loop& l) { return !l.lock(); }, loop.time() + 5e-6);
+        loop.run_until([](const Plant& l) { return !l.lock(); }, loop.time() + 5e-6);
 
         const double longest = loop.lock_trace().longest_high(start, loop.time());
         const int rises = loop.lock_trace().rises(start, loop.time());
@@ -336,7 +328,7 @@ void slipping(Report& report, const AnalogFactory& factory)
 
 // measured detector reset widths and buffer delays; fb_strobe 1.138 ns after fb_clk at N = 16
 // in the divider bench (112 ps before the next clk_out edge), then a buffer
-void buffer_delays(Report& report, const AnalogFactory& factory)
+void buffer_delays(Report& report, const PlantFactory& factory)
 {
     for (int n_code : {4, 0}) {
         for (double width : {293e-12, 443e-12}) {
@@ -350,7 +342,8 @@ void buffer_delays(Report& report, const AnalogFactory& factory)
             timing.up_delay = 140e-12;
             timing.down_delay = 90e-12;
             timing.early_delay = 110e-12;
-            timing.strobe_delay = -112e-12 + 120e-12;
+            timing.divider_strobe = -112e-12;
+            timing.strobe_delay = 120e-12;
             Bench bench(factory, plain(), timing);
             bench.start(n_code);
             check_lock(report, name, bench, n_code, plain(), kStartLimit);
@@ -359,7 +352,7 @@ void buffer_delays(Report& report, const AnalogFactory& factory)
 }
 
 // a new N while locked: relock at the new ratio with ref_lost low
-void ratio_change(Report& report, const AnalogFactory& factory)
+void ratio_change(Report& report, const PlantFactory& factory)
 {
     const int pairs[][2] = {{4, 2}, {4, 0}, {0, 4}};
     for (const auto& pair : pairs) {
@@ -374,11 +367,11 @@ void ratio_change(Report& report, const AnalogFactory& factory)
             report.result(name, false, "no first lock");
             continue;
         }
-        Loop& loop = *bench.loop;
+        Plant& loop = *bench.loop;
         loop.run(loop.time() + 5e-6);
         const double written = loop.time();
         loop.write(kCtrl, 1 | (pair[1] << 1));
-        if (!loop.run_until([](const Loop& l) { return !l.lock(); }, written + 1e-6)) {
+        if (!loop.run_until([](const Plant& l) { return !l.lock(); }, written + 1e-6)) {
             report.result(name, false, "lock stayed high after the write");
             continue;
         }
@@ -388,7 +381,7 @@ void ratio_change(Report& report, const AnalogFactory& factory)
 
 // reference stopped about 1 us into ACQUIRE with the feedback held 1% fast or slow; each later
 // stop by ten periods moves the feedback phase at the loss by a tenth of a period
-void stop_in_acquire(Report& report, const AnalogFactory& factory)
+void stop_in_acquire(Report& report, const PlantFactory& factory)
 {
     for (int n_code : {0, 4}) {
         for (double offset : {0.01, -0.01}) {
@@ -407,12 +400,12 @@ void stop_in_acquire(Report& report, const AnalogFactory& factory)
                 setup.factor = 1.0 + offset;
                 Bench bench(factory, setup);
                 bench.start(n_code, true, band);
-                Loop& loop = *bench.loop;
-                if (!bench.run_to_state(kStAcquire, 10e-6)) {
+                Plant& loop = *bench.loop;
+                if (!loop.run_until([](const Plant& l) { return l.pump_en(); }, loop.time() + 10e-6)) {
                     report.result(name, false, "never reached ACQUIRE");
                     continue;
                 }
-                const double stop = loop.time() + 1e-6 + shift;
+                const double stop = loop.time() + 1e-6 + shift + 0.5 * kRefPeriod;
                 loop.stop_reference(stop, -1.0);
                 loop.run(stop + 10 * kRefPeriod);
 
@@ -439,7 +432,7 @@ void stop_in_acquire(Report& report, const AnalogFactory& factory)
 }
 
 // reference stopped while locked: flag, hold, and lock again once it returns
-void stop_in_lock(Report& report, const AnalogFactory& factory)
+void stop_in_lock(Report& report, const PlantFactory& factory)
 {
     const std::string name = "ref_stop_locked_n16";
     if (!report.wanted(name)) {
@@ -447,13 +440,13 @@ void stop_in_lock(Report& report, const AnalogFactory& factory)
     }
     Bench bench(factory, plain());
     bench.start(4);
-    Loop& loop = *bench.loop;
+    Plant& loop = *bench.loop;
     if (!bench.run_to_lock(kStartLimit)) {
         report.result(name, false, "no first lock");
         return;
     }
     const int band = loop.band();
-    const double stop = loop.time() + 5e-6;
+    const double stop = loop.time() + 5e-6 + 0.5 * kRefPeriod;
     loop.stop_reference(stop, stop + 2e-6);
     loop.run(stop + 2e-6);
     const double missing = loop.missing_edge();
@@ -473,36 +466,56 @@ void stop_in_lock(Report& report, const AnalogFactory& factory)
     report.result(name, pass, detail.str());
 }
 
-// a 2 us gap in the middle of a count of the search: flag, start over, lock on the right band
-void gaps_in_search(Report& report, const AnalogFactory& factory)
+// time at which each search step ends, from the band changes of an undisturbed start; the first
+// step ends when bit 4 is first set
+std::vector<double> step_ends(const PlantFactory& factory, int n_code)
+{
+    Bench bench(factory, plain());
+    bench.start(n_code);
+    Plant& loop = *bench.loop;
+    std::vector<double> ends;
+    int band = loop.band();
+    loop.run_until(
+        [&](const Plant& l) {
+            if (l.band() != band) {
+                band = l.band();
+                ends.push_back(l.time());
+            }
+            return ends.size() >= 5;
+        },
+        loop.time() + 60e-6);
+    return ends;
+}
+
+// a 2 us gap in the middle of a count of the search: flag, start over, lock on the right band;
+// a step lasts 267 cycles (8 to wait, 256 to count, 3 to decide) and the first four more
+void gaps_in_search(Report& report, const PlantFactory& factory)
 {
     struct Point {
         const char* label;
-        int step;
+        double cycles;   // middle of the count, from the end of the first step
     };
-    const Point points[] = {{"step1", 0}, {"step2", 1}, {"step6", 5}, {"count_b", 6},
-                            {"count_b1", 7}};
+    const Point points[] = {{"step1", -271.0 + 12 + 128}, {"step2", 8 + 128},
+                            {"step6", 4 * 267 + 8 + 128}, {"count_b", 5 * 267 + 8 + 128},
+                            {"count_b1", 6 * 267 + 8 + 128}};
     for (int n_code : {0, 4}) {
+        const std::vector<double> ends = step_ends(factory, n_code);
         for (const auto& point : points) {
             const std::string name = std::string("ref_gap_") + point.label + "_n" +
                                      std::to_string(ratio(n_code));
             if (!report.wanted(name)) {
                 continue;
             }
-            Bench bench(factory, plain());
-            bench.start(n_code);
-            Loop& loop = *bench.loop;
-            const int step = point.step;
-            const bool reached = loop.run_until(
-                [step](const Loop& l) {
-                    return l.state() == kStSearch && l.step() == step && l.timer() == 8 + 128;
-                },
-                loop.time() + 60e-6);
-            if (!reached) {
-                report.result(name, false, "search never reached the point");
+            if (ends.size() < 5) {
+                report.result(name, false, "the undisturbed search changed band only " +
+                                               std::to_string(ends.size()) + " times");
                 continue;
             }
-            const double stop = loop.time() + 1e-9;
+            Bench bench(factory, plain());
+            bench.start(n_code);
+            Plant& loop = *bench.loop;
+            const double stop = ends[0] + (point.cycles + 0.5) * kRefPeriod;
+            loop.run(stop);
             loop.stop_reference(stop, stop + 2e-6);
             loop.run(stop + 2e-6);
             const bool flagged = loop.ref_lost_trace().ever_high(stop, loop.time());
@@ -511,7 +524,7 @@ void gaps_in_search(Report& report, const AnalogFactory& factory)
                 continue;
             }
             const double back = loop.time();
-            if (!loop.run_until([](const Loop& l) { return !l.ref_lost(); }, back + 10e-6)) {
+            if (!loop.run_until([](const Plant& l) { return !l.ref_lost(); }, back + 10e-6)) {
                 report.result(name, false, "ref_lost still high 10 us after the gap");
                 continue;
             }
@@ -521,7 +534,7 @@ void gaps_in_search(Report& report, const AnalogFactory& factory)
 }
 
 // reset in the middle of the search, then a normal start
-void reset_in_search(Report& report, const AnalogFactory& factory)
+void reset_in_search(Report& report, const PlantFactory& factory)
 {
     const std::string name = "reset_mid_search_n16";
     if (!report.wanted(name)) {
@@ -529,21 +542,31 @@ void reset_in_search(Report& report, const AnalogFactory& factory)
     }
     Bench bench(factory, plain());
     bench.start(4);
-    Loop& loop = *bench.loop;
+    Plant& loop = *bench.loop;
+    int changes = 0;
+    int band = loop.band();
     const bool reached = loop.run_until(
-        [](const Loop& l) { return l.state() == kStSearch && l.step() == 2 && l.timer() == 100; },
+        [&](const Plant& l) {
+            if (l.band() != band) {
+                band = l.band();
+                ++changes;
+            }
+            return changes == 2;
+        },
         loop.time() + 60e-6);
     if (!reached) {
-        report.result(name, false, "search never reached the point");
+        report.result(name, false, "search never reached its third step");
         return;
     }
-    loop.reset_pulse(loop.time() + 1e-9, 200e-9);
+    loop.run(loop.time() + 100 * kRefPeriod);
+    loop.set_reset(true);
     loop.run(loop.time() + 100e-9);
     std::ostringstream detail;
     detail << "in reset: band " << loop.band() << " pump_en " << loop.pump_en() << " vctrl_hold "
-           << loop.vctrl_hold() << " lock " << loop.lock();
+           << loop.vctrl_hold() << " lock " << loop.lock() << " ref_lost " << loop.ref_lost();
     const bool clean = loop.band() == 32 && !loop.pump_en() && loop.vctrl_hold() && !loop.lock() &&
-                       loop.state() == kStReset;
+                       !loop.ref_lost();
+    loop.set_reset(false);
     loop.run(loop.time() + 300e-9);
     if (!clean) {
         report.result(name, false, detail.str());
@@ -555,7 +578,7 @@ void reset_in_search(Report& report, const AnalogFactory& factory)
 
 }  // namespace
 
-int run_cases(const AnalogFactory& factory, const std::string& filter, std::ostream& out)
+int run_cases(const PlantFactory& factory, const std::string& filter, std::ostream& out)
 {
     Report report(filter, out);
     cold_starts(report, factory);

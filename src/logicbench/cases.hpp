@@ -1,6 +1,6 @@
 #pragma once
 
-#include "analog.hpp"
+#include "plant.hpp"
 
 #include <ostream>
 #include <string>
@@ -9,6 +9,6 @@ namespace velring::logicbench {
 
 // runs every case whose name contains the filter, prints PASS or FAIL for each, and returns the
 // number that failed
-int run_cases(const AnalogFactory& factory, const std::string& filter, std::ostream& out);
+int run_cases(const PlantFactory& factory, const std::string& filter, std::ostream& out);
 
 }  // namespace velring::logicbench

@@ -1,5 +1,5 @@
 #include "cases.hpp"
-#include "ideal_analog.hpp"
+#include "model_plant.hpp"
 
 #include <exception>
 #include <iostream>
@@ -10,7 +10,7 @@ int main(int argc, char** argv)
     using namespace velring::logicbench;
     const std::string filter = argc > 1 ? argv[1] : "";
     try {
-        const int failures = run_cases(make_ideal_analog, filter, std::cout);
+        const int failures = run_cases(make_model_plant, filter, std::cout);
         if (failures < 0) {
             std::cerr << "logic_bench: no case matches '" << filter << "'\n";
             return 1;

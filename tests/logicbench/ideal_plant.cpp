@@ -1,7 +1,6 @@
-#include "loop.hpp"
+#include "ideal_plant.hpp"
 
 #include "Vvelring_ctrl.h"
-#include "Vvelring_ctrl___024root.h"
 #include "verilated.h"
 
 #include <algorithm>
@@ -15,20 +14,32 @@ namespace {
 constexpr double kNever = std::numeric_limits<double>::infinity();
 constexpr double kResetRelease = 100e-9;
 
+constexpr double kUnitCurrent = 7.5e-6;
+constexpr double kResistance = 20.9e3;
+constexpr double kC1 = 20.3e-12;
+constexpr double kC2 = 1.36e-12;
+constexpr double kMid = 0.65;
+constexpr double kParkTime = 100e-9;
+constexpr double kRail = 1.2;
+
 // analog steps: short while a pump switch conducts, longer otherwise
 constexpr double kPumpStep = 5e-12;
 constexpr double kQuietStep = 200e-12;
 
 }  // namespace
 
-Loop::Loop(Analog& analog, const Timing& timing)
-    : analog_(analog),
+IdealPlant::IdealPlant(const OscillatorSetup& setup, const Timing& timing)
+    : setup_(setup),
       timing_(timing),
       context_(std::make_unique<VerilatedContext>()),
       top_(std::make_unique<Vvelring_ctrl>(context_.get()))
 {
+    if (setup_.pinned >= 0.0) {
+        vctrl_ = setup_.pinned;
+        v1_ = setup_.pinned;
+    }
     top_->ref_clk_i = 0;
-    top_->rst_ni = 1;
+    top_->rst_ni = 0;
     top_->psel_i = 0;
     top_->penable_i = 0;
     top_->pwrite_i = 0;
@@ -39,51 +50,43 @@ Loop::Loop(Analog& analog, const Timing& timing)
     top_->fb_early_i = 0;
     top_->up_i = 0;
     top_->dn_i = 0;
-    eval();
-    top_->rst_ni = 0;
-    eval();
+    top_->eval();
     push(Kind::kReset, true, kResetRelease);
 
-    ref_next_ = timing_.ref_period;
+    ref_next_ = kRefPeriod;
     ratio_ = 2 * (m_code() + 4);
     count_ = ratio_ - 1;
 }
 
-Loop::~Loop()
+IdealPlant::~IdealPlant()
 {
     top_->final();
 }
 
-void Loop::push(Kind kind, bool value, double time)
+void IdealPlant::push(Kind kind, bool value, double time)
 {
     events_.push({time, order_++, kind, value});
 }
 
-void Loop::eval()
+int IdealPlant::band() const { return top_->band_o; }
+int IdealPlant::m_code() const { return top_->m_o; }
+bool IdealPlant::pump_en() const { return top_->pump_en_o; }
+bool IdealPlant::vctrl_hold() const { return top_->vctrl_hold_o; }
+bool IdealPlant::lock() const { return top_->lock_o; }
+bool IdealPlant::ref_lost() const { return top_->ref_lost_o; }
+
+double IdealPlant::frequency() const
 {
-    top_->eval();
-    lock_trace_.record(time_, top_->lock_o);
-    ref_lost_trace_.record(time_, top_->ref_lost_o);
-    pump_en_trace_.record(time_, top_->pump_en_o);
+    const double f = setup_.band0 + setup_.step * band() + setup_.gain * (vctrl_ - kMid);
+    return std::max(0.0, setup_.factor * f);
 }
 
-int Loop::band() const { return top_->band_o; }
-int Loop::m_code() const { return top_->m_o; }
-bool Loop::pump_en() const { return top_->pump_en_o; }
-bool Loop::vctrl_hold() const { return top_->vctrl_hold_o; }
-bool Loop::lock() const { return top_->lock_o; }
-bool Loop::ref_lost() const { return top_->ref_lost_o; }
-
-int Loop::state() const { return top_->rootp->velring_ctrl__DOT__u_seq__DOT__state_q; }
-int Loop::step() const { return top_->rootp->velring_ctrl__DOT__u_seq__DOT__step_q; }
-int Loop::timer() const { return top_->rootp->velring_ctrl__DOT__u_seq__DOT__timer_q; }
-
-void Loop::write(int address, int data)
+void IdealPlant::write(int address, int data)
 {
     writes_.push_back({address, data});
 }
 
-int Loop::read(int address)
+int IdealPlant::read(int address)
 {
     const int saved = top_->paddr_i;
     top_->paddr_i = address;
@@ -94,30 +97,26 @@ int Loop::read(int address)
     return data;
 }
 
-void Loop::stop_reference(double at, double resume)
+void IdealPlant::set_reset(bool asserted)
 {
-    stop_at_ = at;
-    resume_at_ = resume;
-    missing_edge_ = -1.0;
+    top_->rst_ni = !asserted;
+    top_->eval();
+}
+
+void IdealPlant::gap(double from, double until)
+{
+    stop_at_ = from;
+    resume_at_ = until;
     if (!ref_level_) {
-        next_reference_rise(ref_last_rise_ + timing_.ref_period);
+        next_reference_rise(ref_last_rise_ + kRefPeriod);
     }
 }
 
-void Loop::reset_pulse(double at, double width)
-{
-    push(Kind::kReset, false, at);
-    push(Kind::kReset, true, at + width);
-}
-
-void Loop::next_reference_rise(double candidate)
+void IdealPlant::next_reference_rise(double candidate)
 {
     if (stop_at_ >= 0.0 && candidate >= stop_at_) {
-        if (missing_edge_ < 0.0) {
-            missing_edge_ = candidate;
-        }
         if (resume_at_ >= 0.0) {
-            candidate = std::max(candidate, resume_at_);
+            candidate = std::max(candidate, std::ceil(resume_at_ / kRefPeriod - 1e-9) * kRefPeriod);
             stop_at_ = -1.0;
         } else {
             candidate = kNever;
@@ -126,14 +125,14 @@ void Loop::next_reference_rise(double candidate)
     ref_next_ = candidate;
 }
 
-void Loop::reference_edge()
+void IdealPlant::reference_edge()
 {
     ref_level_ = !ref_level_;
     top_->ref_clk_i = ref_level_;
-    eval();
+    top_->eval();
     if (ref_level_) {
         ref_last_rise_ = time_;
-        ref_next_ = time_ + 0.5 * timing_.ref_period;
+        ref_next_ = time_ + 0.5 * kRefPeriod;
         detector_reference();
         return;
     }
@@ -153,11 +152,11 @@ void Loop::reference_edge()
         writes_.pop_front();
         apb_active_ = true;
     }
-    eval();
-    next_reference_rise(ref_last_rise_ + timing_.ref_period);
+    top_->eval();
+    next_reference_rise(ref_last_rise_ + kRefPeriod);
 }
 
-void Loop::detector_reference()
+void IdealPlant::detector_reference()
 {
     if (resetting_ || up_) {
         return;
@@ -167,7 +166,7 @@ void Loop::detector_reference()
     detector_check();
 }
 
-void Loop::detector_feedback()
+void IdealPlant::detector_feedback()
 {
     if (resetting_ || down_) {
         return;
@@ -177,7 +176,7 @@ void Loop::detector_feedback()
     detector_check();
 }
 
-void Loop::detector_check()
+void IdealPlant::detector_check()
 {
     if (up_ && down_ && !resetting_) {
         resetting_ = true;
@@ -187,30 +186,31 @@ void Loop::detector_check()
 
 // clk_out edge into the /2 and /M: fb_clk on count 0, fb_strobe on the /2 falling edge after
 // it, fb_early on the one before
-void Loop::oscillator_edge()
+void IdealPlant::oscillator_edge()
 {
     count_ = count_ + 1 == ratio_ ? 0 : count_ + 1;
     if (count_ == 0) {
+        // the divider's offset may be negative, so the strobe is placed from the feedback edge
+        const double period = 1.0 / frequency();
+        const double strobe = time_ + period + timing_.divider_strobe + timing_.strobe_delay;
         ratio_ = 2 * (m_code() + 4);
         detector_feedback();
         push(Kind::kFeedback, true, time_);
+        push(Kind::kStrobe, true, strobe);
+        push(Kind::kStrobe, false, strobe + 2.0 * period);
     }
     if (count_ == ratio_ / 2) {
         push(Kind::kFeedback, false, time_);
     }
     if (count_ == 1) {
-        push(Kind::kStrobe, true, time_ + timing_.strobe_delay);
         push(Kind::kEarly, false, time_ + timing_.early_delay);
-    }
-    if (count_ == 3) {
-        push(Kind::kStrobe, false, time_ + timing_.strobe_delay);
     }
     if (count_ == ratio_ - 1) {
         push(Kind::kEarly, true, time_ + timing_.early_delay);
     }
 }
 
-void Loop::handle(const Event& event)
+void IdealPlant::handle(const Event& event)
 {
     switch (event.kind) {
     case Kind::kUp:
@@ -239,57 +239,70 @@ void Loop::handle(const Event& event)
         push(Kind::kDown, false, time_ + timing_.down_delay);
         return;
     }
-    eval();
+    top_->eval();
 }
 
-// analog part up to `until` or the next clk_out edge, whichever comes first
-void Loop::advance(double until)
+void IdealPlant::filter(double dt)
+{
+    if (setup_.pinned >= 0.0) {
+        return;
+    }
+    if (top_->vctrl_hold_o) {
+        const double pull = 1.0 - std::exp(-dt / kParkTime);
+        vctrl_ += (kMid - vctrl_) * pull;
+        v1_ += (kMid - v1_) * pull;
+        return;
+    }
+    double current = 0.0;
+    if (top_->pump_en_o) {
+        const double unit = kUnitCurrent * (top_->m_o + 4);
+        current = (up_ ? unit : 0.0) - (down_ ? unit : 0.0);
+    }
+    const double resistor = (vctrl_ - v1_) / kResistance;
+    vctrl_ = std::clamp(vctrl_ + dt * (current - resistor) / kC2, 0.0, kRail);
+    v1_ += dt * resistor / kC1;
+}
+
+// the analog part up to `until` or the next clk_out edge, whichever comes first
+void IdealPlant::step_analog(double until)
 {
     while (time_ < until) {
-        Switches switches;
-        switches.up = up_;
-        switches.down = down_;
-        switches.pump_en = top_->pump_en_o;
-        switches.vctrl_hold = top_->vctrl_hold_o;
-        switches.m_code = top_->m_o;
-
-        const bool pumping = switches.pump_en && (up_ || down_);
+        const bool pumping = top_->pump_en_o && (up_ || down_);
         double step = std::min(until - time_, pumping ? kPumpStep : kQuietStep);
-        const double frequency = analog_.frequency(top_->band_o);
+        const double f = frequency();
         bool edge = false;
-        if (frequency > 0.0) {
-            const double to_edge = std::max(0.0, (1.0 - phase_) / frequency);
+        if (f > 0.0) {
+            const double to_edge = std::max(0.0, (1.0 - phase_) / f);
             if (to_edge <= step) {
                 step = to_edge;
                 edge = true;
             }
         }
 
-        analog_.advance(step, switches);
+        filter(step);
         if (edge) {
             phase_ = 0.0;
             time_ += step;
             oscillator_edge();
             return;
         }
-        phase_ += frequency * step;
+        phase_ += f * step;
         time_ = step == until - time_ ? until : time_ + step;
     }
 }
 
-bool Loop::run_until(const std::function<bool(const Loop&)>& condition, double limit)
+bool IdealPlant::advance(const std::function<bool()>& after_event, double limit)
 {
     while (time_ < limit) {
         const double next_event = events_.empty() ? kNever : events_.top().time;
         const double next = std::min({limit, ref_next_, next_event});
         if (next > time_) {
-            advance(next);
+            step_analog(next);
         }
 
         // everything due now, the queue before the reference at a tie
         while (true) {
-            const bool queue_due = !events_.empty() && events_.top().time <= time_;
-            if (queue_due) {
+            if (!events_.empty() && events_.top().time <= time_) {
                 const Event event = events_.top();
                 events_.pop();
                 handle(event);
@@ -300,16 +313,16 @@ bool Loop::run_until(const std::function<bool(const Loop&)>& condition, double l
             }
         }
 
-        if (condition && condition(*this)) {
+        if (after_event()) {
             return true;
         }
     }
-    return condition && condition(*this);
+    return false;
 }
 
-void Loop::run(double until)
+std::unique_ptr<Plant> make_ideal_plant(const OscillatorSetup& setup, const Timing& timing)
 {
-    run_until(nullptr, until);
+    return std::make_unique<IdealPlant>(setup, timing);
 }
 
 }  // namespace velring::logicbench
