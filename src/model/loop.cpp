@@ -23,6 +23,7 @@ Loop::Loop(const Parameters& parameters, double reference_frequency)
       detector_(parameters.reset_width),
       logic_(std::make_unique<Logic>()) {
     validate(parameters);
+    reference_origin_ = period_;
     reference_rise_ = period_;
     oscillator_.reset(0.0, 0.0);
     apply_logic();
@@ -40,6 +41,8 @@ Loop::Loop(const Parameters& parameters, const Controls& controls, double refere
       divider_(reference_frequency, parameters.early_lead, parameters.strobe_delay),
       detector_(parameters.reset_width) {
     validate(parameters);
+    reference_origin_ = period_;
+    reference_origin_ = period_;
     reference_rise_ = period_;
     oscillator_.reset(0.0, 0.0);
     set_controls(controls);
@@ -63,7 +66,8 @@ void Loop::set_output_phase(double cycles) {
 }
 
 void Loop::set_first_reference_edge(double time) {
-    reference_rise_ = next_reference_rise(time);
+    reference_origin_ = time;
+    reference_rise_ = upcoming_reference();
 }
 
 void Loop::set_controls(const Controls& controls) {
@@ -125,7 +129,24 @@ bool Loop::cal_fail() {
 
 void Loop::stop_reference(double from, double until) {
     gaps_.emplace_back(from, until);
-    reference_rise_ = next_reference_rise(std::max(reference_rise_, time_));
+    reference_rise_ = upcoming_reference();
+}
+
+void Loop::add_reference_edge(double time) {
+    if (time < time_) {
+        throw std::invalid_argument("loop: a reference edge cannot be added in the past");
+    }
+    extra_edges_.push_back(time);
+    std::sort(extra_edges_.begin(), extra_edges_.end());
+    reference_rise_ = upcoming_reference();
+}
+
+void Loop::set_observation_interval(double interval) {
+    if (interval < 0.0) {
+        throw std::invalid_argument("loop: observation interval must not be negative");
+    }
+    observation_interval_ = interval;
+    next_observation_ = interval > 0.0 ? time_ + interval : never;
 }
 
 void Loop::set_tuning(double scale, double shift) {
@@ -161,10 +182,26 @@ bool Loop::reference_running(double time) const {
     return true;
 }
 
-// reference edges sit on the grid of the first one; a gap removes the edges inside it
+// reference edges sit on the grid of the first one; a gap removes the edges inside it, and an
+// added edge comes whatever the gaps say
 double Loop::next_reference_rise(double after) const {
-    double time = after;
+    double next = grid_reference_rise(after);
+    for (double edge : extra_edges_) {
+        if (edge >= after && edge < next) {
+            next = edge;
+        }
+    }
+    return next;
+}
+
+double Loop::upcoming_reference() const {
+    return next_reference_rise(std::max(time_, last_reference_ + 1e-3 * period_));
+}
+
+double Loop::grid_reference_rise(double after) const {
+    double index = std::max(0.0, std::ceil((after - reference_origin_) / period_ - 1e-6));
     for (int guard = 0; guard < 1000000; ++guard) {
+        const double time = reference_origin_ + index * period_;
         if (reference_running(time)) {
             return time;
         }
@@ -177,8 +214,7 @@ double Loop::next_reference_rise(double after) const {
         if (std::isinf(resume)) {
             return never;
         }
-        const double cycles = std::ceil((resume - time) / period_ - 1e-9);
-        time += cycles * period_;
+        index = std::max(index + 1.0, std::ceil((resume - reference_origin_) / period_ - 1e-6));
     }
     return never;
 }
@@ -273,7 +309,11 @@ void Loop::reference_rise() {
         apply_logic();
     }
     reference_fall_ = time_ + 0.5 * period_;
-    reference_rise_ = next_reference_rise(time_ + period_);
+    extra_edges_.erase(std::remove_if(extra_edges_.begin(), extra_edges_.end(),
+                                      [&](double edge) { return edge <= time_; }),
+                       extra_edges_.end());
+    last_reference_ = time_;
+    reference_rise_ = upcoming_reference();
 }
 
 void Loop::run_until(double time) {
@@ -281,7 +321,7 @@ void Loop::run_until(double time) {
 }
 
 bool Loop::run_until(double end, const std::function<bool(const Loop&)>& stop) {
-    enum class Event { end, rise, fall, reset, pending, crossing };
+    enum class Event { end, rise, fall, reset, pending, crossing, observation };
     while (true) {
         double next = end;
         Event event = Event::end;
@@ -300,6 +340,10 @@ bool Loop::run_until(double end, const std::function<bool(const Loop&)>& stop) {
         if (!pending_.empty() && pending_.front().time < next) {
             next = pending_.front().time;
             event = Event::pending;
+        }
+        if (next_observation_ < next) {
+            next = next_observation_;
+            event = Event::observation;
         }
 
         const Divider::Crossing crossing = divider_.next();
@@ -330,6 +374,9 @@ bool Loop::run_until(double end, const std::function<bool(const Loop&)>& stop) {
             break;
         case Event::reset:
             detector_.reset(time_);
+            break;
+        case Event::observation:
+            next_observation_ += observation_interval_;
             break;
         case Event::pending: {
             const Tap tap = pending_.front().tap;

@@ -69,11 +69,16 @@ public:
     void write_register(int address, int data);
     int read_register(int address);
     void stop_reference(double from, double until = never);
+    void add_reference_edge(double time);
     void set_tuning(double scale, double shift);
     void pin_vctrl(double vctrl);
     void release_vctrl();
     void set_delays(const Delays& delays);
     void set_controls(const Controls& controls);
+
+    // extra events every `interval` that change nothing, so that a stop predicate can watch the
+    // continuous state between edges; zero turns them off
+    void set_observation_interval(double interval);
 
     // run to a time, or until `stop` holds after an event; true when it stopped early
     void run_until(double time);
@@ -122,6 +127,8 @@ private:
     void reference_rise();
     void step_bus();
     double next_reference_rise(double after) const;
+    double grid_reference_rise(double after) const;
+    double upcoming_reference() const;
     bool reference_running(double time) const;
 
     Parameters parameters_;
@@ -145,9 +152,14 @@ private:
     bool pump_enabled_ = false;
     bool vctrl_hold_ = true;
 
+    double reference_origin_ = 0.0;
+    double last_reference_ = -never;
     double reference_rise_ = 0.0;
     double reference_fall_ = never;
     std::vector<std::pair<double, double>> gaps_;
+    std::vector<double> extra_edges_;
+    double observation_interval_ = 0.0;
+    double next_observation_ = never;
     Delays delays_;
     std::deque<Pending> pending_;
     std::deque<Write> writes_;

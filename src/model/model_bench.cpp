@@ -23,8 +23,11 @@ constexpr double reference_frequency = 50e6;
 const std::vector<int> ratios = {8, 10, 12, 14, 16};
 const std::vector<int> cold_start_ratios = {8, 16};
 
-// loss of reference swept over one period in this many steps
-constexpr int loss_steps = 8;
+// stops in lock at this many successive edges; in ACQUIRE at slips of 4 periods, 4% of a period
+// of alignment each, over one whole period
+constexpr int lock_stops = 4;
+constexpr int acquire_slip_step = 4;
+constexpr int acquire_stops = 25;
 
 double cpu_seconds() {
     return static_cast<double>(std::clock()) / CLOCKS_PER_SEC + velring::spicerun::child_cpu_seconds();
@@ -98,9 +101,10 @@ bool reference_losses(const Parameters& parameters) {
     for (int ratio : cold_start_ratios) {
         for (bool in_lock : {true, false}) {
             for (double drift : {1.01, 0.99}) {
-                for (int step = 0; step < loss_steps; ++step) {
-                    const LossResult result =
-                        reference_loss(parameters, {ratio, in_lock, drift, static_cast<double>(step) / loss_steps});
+                const int stops = in_lock ? lock_stops : acquire_stops;
+                for (int stop = 0; stop < stops; ++stop) {
+                    const int slip = in_lock ? stop : stop * acquire_slip_step;
+                    const LossResult result = reference_loss(parameters, {ratio, in_lock, drift, slip});
                     if (!result.reached) {
                         std::printf("loss of reference N %d %s: the loop never got there\n", ratio,
                                     in_lock ? "in lock" : "in ACQUIRE");
@@ -117,10 +121,10 @@ bool reference_losses(const Parameters& parameters) {
     }
 
     const auto describe = [](const char* what, const LossResult& result) {
-        std::printf("loss of reference, %s: N %d %s, feedback %+.0f%%, stop %.3f periods after the base point: "
+        std::printf("loss of reference, %s: N %d %s, feedback %+.0f%%, stop %d periods after the base point: "
                     "%s after %.3f periods, drift %.3f%%\n",
                     what, result.setting.ratio, result.setting.in_lock ? "in lock" : "1 us into ACQUIRE",
-                    100.0 * (result.setting.drift - 1.0), result.setting.offset,
+                    100.0 * (result.setting.drift - 1.0), result.setting.slip,
                     result.flagged ? "flag" : "no flag", result.flag_periods, result.drift_pct);
     };
     const LossResult& slowest =

@@ -11,6 +11,12 @@ constexpr int ctrl_address = 0;
 constexpr double reset_time = 100e-9;
 constexpr double drift_time = 10e-6;
 
+// the output is watched finely while the filter and the replica lag move fastest
+constexpr double fine_step = 0.2e-9;
+constexpr double fine_time = 1e-6;
+constexpr double coarse_step = 2e-9;
+constexpr double flag_bound = 50.0;
+
 }  // namespace
 
 void start_from_reset(Loop& loop, int ratio) {
@@ -62,12 +68,11 @@ LossResult reference_loss(const Parameters& parameters, const LossCase& setting,
     start_from_reset(loop, setting.ratio);
 
     // base point
-    double base = 0.0;
     if (setting.in_lock) {
         if (!loop.run_until(limit, [](const Loop& running) { return running.lock(); })) {
             return result;
         }
-        base = loop.time() + 2e-6;
+        loop.run_until(loop.time() + 2e-6);
     } else {
         const bool acquiring = loop.run_until(limit, [](const Loop& running) {
             return !running.vctrl_hold() && running.pump_enabled();
@@ -75,21 +80,23 @@ LossResult reference_loss(const Parameters& parameters, const LossCase& setting,
         if (!acquiring) {
             return result;
         }
-        base = loop.time() + 1e-6;
+        loop.run_until(loop.time() + 1e-6);
+        loop.pin_vctrl(loop.vctrl());
     }
     result.reached = true;
-
-    // stop the reference; the last edge is the one before the stop
-    const double period = loop.reference_period();
-    const double stop = base + setting.offset * period;
-    loop.run_until(stop);
-    loop.stop_reference(stop);
     loop.set_tuning(setting.drift, 0.0);
+
+    // stop at a reference edge, which is then the first missing one
+    const double period = loop.reference_period();
+    const double first_missing = (std::floor(loop.time() / period + 1e-6) + 1.0 + setting.slip) * period;
+    loop.run_until(first_missing - 0.25 * period);
+    loop.stop_reference(first_missing);
+    loop.release_vctrl();
     const double start_frequency = loop.frequency();
-    const double first_missing = std::ceil(stop / period - 1e-9) * period;
 
     double flag_time = 0.0;
     double worst = 0.0;
+    loop.set_observation_interval(fine_step);
     auto watch = [&](const Loop& running) {
         if (running.time() >= first_missing) {
             worst = std::max(worst, std::abs(running.frequency() / start_frequency - 1.0));
@@ -97,12 +104,16 @@ LossResult reference_loss(const Parameters& parameters, const LossCase& setting,
         if (flag_time == 0.0 && running.reference_lost()) {
             flag_time = running.time();
         }
-        return flag_time > 0.0 && running.time() >= flag_time + drift_time;
+        return flag_time > 0.0 && running.time() >= flag_time + fine_time;
     };
-    loop.run_until(first_missing + 20 * period + drift_time, watch);
+    loop.run_until(first_missing + flag_bound * period, watch);
+    if (flag_time > 0.0) {
+        loop.set_observation_interval(coarse_step);
+        loop.run_until(flag_time + drift_time, watch);
+    }
 
     result.flagged = flag_time > 0.0;
-    result.flag_periods = result.flagged ? (flag_time - first_missing) / period : (loop.time() - first_missing) / period;
+    result.flag_periods = (result.flagged ? flag_time - first_missing : loop.time() - first_missing) / period;
     result.drift_pct = 100.0 * worst;
     return result;
 }

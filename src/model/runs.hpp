@@ -26,13 +26,15 @@ void start_from_reset(Loop& loop, int ratio);
 
 ColdStart cold_start(const Parameters& parameters, int ratio, double limit = 400e-6, double hold = 20e-6);
 
-// reference stopped at `offset` periods after a base point, with the oscillator scaled by
-// `drift` at that moment
+// the reference stops at the first edge after a base point and `slip` periods, and the oscillator
+// is scaled by `drift` from the base point (in lock) or from the base point with vctrl pinned
+// until the stop (in ACQUIRE, so that the feedback slips 1% of a period each period and the
+// last reference edge meets the strobe at every alignment)
 struct LossCase {
     int ratio = 16;
     bool in_lock = true;          // base point 2 us after lock, else 1 us into ACQUIRE
     double drift = 1.0;
-    double offset = 0.0;          // in reference periods
+    int slip = 0;                 // reference periods from the base point to the stop
 };
 
 struct LossResult {
@@ -40,7 +42,8 @@ struct LossResult {
     bool reached = false;         // the base point came before the bound
     bool flagged = false;
     double flag_periods = 0.0;    // from the first missing edge to ref_lost
-    double drift_pct = 0.0;       // largest output deviation from its value at the stop, to 10 us after the flag
+    double drift_pct = 0.0;       // largest output deviation from its value at the stop, from the
+                                  // first missing edge to 10 us after the flag
 };
 
 LossResult reference_loss(const Parameters& parameters, const LossCase& setting, double limit = 400e-6);

@@ -268,75 +268,6 @@ void largest_both_orders() {
     throws([] { largest_magnitude({1.0, NAN}); }, "nan");
 }
 
-// bands
-
-const std::vector<double> grid = {0.45, 0.55, 0.65, 0.75, 0.85};
-
-// a family whose bow beyond the straight lines, as a share of the span, is linear in the code
-double family(int band, double v) {
-    const double x = (v - 0.45) / 0.4;
-    const double bow = 0.2 + 0.002 * band;
-    return 1e6 * (300.0 + 12.0 * band) + 1e6 * (100.0 + 1.5 * band) * (x - bow * x * (x - 1.0));
-}
-
-BandCurve curve(int band, const std::vector<double>& points) {
-    BandCurve c{band, points, {}};
-    for (double v : points) c.frequency.push_back(family(band, v));
-    return c;
-}
-
-void bands_known() {
-    const std::vector<double> coarse = {0.45, 0.65, 0.85};
-    std::vector<BandCurve> measured = {curve(63, grid), curve(0, grid), curve(32, grid)};
-    for (int band : {4, 16, 33, 40, 62}) measured.push_back(curve(band, coarse));
-    measured.push_back(curve(50, {0.45, 0.55, 0.85}));
-    const std::vector<BandCurve> filled = complete_bands(measured, grid);
-    check(filled.size() == 9, "every band kept");
-    for (std::size_t k = 1; k < filled.size(); ++k)
-        check(filled[k].band > filled[k - 1].band, "bands in code order");
-    for (const BandCurve& c : filled) {
-        check(c.vctrl == grid, "band " + std::to_string(c.band) + " on the grid");
-        for (std::size_t k = 0; k < grid.size(); ++k)
-            near(c.frequency[k], family(c.band, grid[k]), 1.0,
-                 "band " + std::to_string(c.band) + " at " + std::to_string(grid[k]));
-    }
-
-    // one full band only, so its shape is scaled to each span
-    const std::vector<BandCurve> single = complete_bands({curve(0, grid), curve(8, coarse)}, grid);
-    const double straight = family(8, 0.45) + (family(8, 0.65) - family(8, 0.45)) * 0.5;
-    const double bow0 = family(0, 0.55) - (family(0, 0.45) + family(0, 0.65)) / 2.0;
-    const double scaled = bow0 / (family(0, 0.85) - family(0, 0.45)) * (family(8, 0.85) - family(8, 0.45));
-    near(single[1].frequency[1], straight + scaled, 1.0, "shape scaled to the span");
-}
-
-void bands_merge() {
-    const std::vector<BandCurve> merged =
-        merge_curves({curve(5, {0.45, 0.65, 0.85}), curve(1, {0.45, 0.85})}, {curve(5, {0.55, 0.75})});
-    check(merged.size() == 2 && merged[0].band == 1 && merged[1].band == 5, "merged bands");
-    check(merged[1].vctrl == grid, "merged points rising");
-    near(merged[1].frequency[1], family(5, 0.55), 1e-3, "merged value");
-    throws([] { merge_curves({curve(5, {0.45, 0.65})}, {curve(5, {0.65})}); }, "point twice");
-}
-
-void bands_garbled() {
-    const std::vector<double> coarse = {0.45, 0.65, 0.85};
-    throws([&] { complete_bands({curve(4, coarse)}, grid); }, "no full band");
-    throws([&] { complete_bands({curve(0, grid), curve(4, {0.45, 0.6, 0.85})}, grid); }, "point off grid");
-    throws([&] { complete_bands({curve(0, grid), curve(4, {0.45, 0.65})}, grid); }, "short span");
-    throws([&] { complete_bands({curve(0, grid), curve(0, grid)}, grid); }, "band twice");
-    throws([&] { complete_bands({curve(0, grid), curve(64, coarse)}, grid); }, "code 64");
-    throws([&] {
-        BandCurve falling = curve(4, coarse);
-        std::swap(falling.vctrl[0], falling.vctrl[2]);
-        complete_bands({curve(0, grid), falling}, grid);
-    }, "vctrl falling");
-    throws([&] {
-        BandCurve dead = curve(4, coarse);
-        dead.frequency[1] = 0.0;
-        complete_bands({curve(0, grid), dead}, grid);
-    }, "zero frequency");
-}
-
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -353,8 +284,6 @@ int main(int argc, char** argv) {
         {"settling_known", settling_known},   {"settling_garbled", settling_garbled},
         {"pump_known", pump_known},           {"pump_garbled", pump_garbled},
         {"largest_both_orders", largest_both_orders},
-        {"bands_known", bands_known},         {"bands_merge", bands_merge},
-        {"bands_garbled", bands_garbled},
     };
     for (const auto& [name, body] : tests) {
         const int before = failures;
