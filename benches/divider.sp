@@ -1,136 +1,201 @@
-feedback divider count and strobe placement, N = 8 to 16 from an 880 MHz output buffer
+feedback divider count, strobe and early edge placement, N = 8 to 16 from a ring stage through the output buffer
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/spice/swing_ref.sp
+.include $ROOT/spice/replica_bias.sp
 .include $ROOT/spice/prog_div.sp
+
+* run 0 is 880 MHz, run 1 the highest band's top frequency, set from .control
+.param run=0
+.param f_in=880meg
+.param t_in={1/f_in}
+
+* first fb_clk edge, on the second input edge because the divide-by-2 starts high
+.param t_first=3n
+
+* code changes fall half a feedback period before the load they must reach
+.param t_m0_up={t_first + 12*t_in}
+.param t_m01={t_first + 16*t_in + 15*t_in}
+.param t_m0_up2={t_first + 36*t_in + 18*t_in}
+.param t_m210={t_first + 60*t_in + 21*t_in}
+.param t_m2_down={t_first + 24*t_in}
+.param t_edge=100p
 
 vsupply vdd 0 {vdd}
 
-* ring swing at 880 MHz, both phases
-vinp inp 0 sin(0.725 0.425 880meg 0 0 0)
-vinn inn 0 sin(0.725 0.425 880meg 0 0 180)
+* ring phases
+* each sine is one single-ended ring output (0.3 to 1.15 V at 1.2 V). The stage that feeds the
+* buffer takes its auxiliary inputs 60 degrees ahead of its main inputs, as in the ring.
+vphase0 phase0 0 sin({0.604*vdd} {0.354*vdd} {f_in} 0 0 0)
+vphase60 phase60 0 sin({0.604*vdd} {0.354*vdd} {f_in} 0 0 60)
+vphase180 phase180 0 sin({0.604*vdd} {0.354*vdd} {f_in} 0 0 180)
+vphase240 phase240 0 sin({0.604*vdd} {0.354*vdd} {f_in} 0 0 240)
 
-* code levels
-xhigh hi vdd 0 sg13g2_tiehi
-xlow lo vdd 0 sg13g2_tielo
+* ring bias
+vband_select band_select 0 {run*vdd}
+xband_buffer band_top band_select vdd 0 sg13g2_buf_1
+xbias nbias vdd 0 bias
+xswing v_low v_mid vbn_ref nbias vdd 0 swing_ref
+xreplica vbn v_low vbp nbias vdd 0 replica_bias
 
-* n = 8, m[2:0] = 000
-xbuffer_8 inp inn clk_8 vdd 0 out_buffer
-xclock_load_8 clk_load_8 clk_8 vdd 0 sg13g2_buf_8
-cclock_8 clk_8 0 100f
-xdiv2_8 clk_8 half_8 halfb_8 vdd 0 tspc_div2
-xdivm_8 half_8 lo lo lo fb_8 strobe_8 vdd 0 prog_div
-xfb_load_8 fb_load_8 fb_8 vdd 0 sg13g2_buf_1
-xstrobe_load_8 strobe_load_8 strobe_8 vdd 0 sg13g2_buf_1
+* tail current as in vco_ring, with vctrl parked at v_mid
+* the band DAC is lumped into its unit devices on vbn_ref, 29 units for band 40 in run 0 (near
+* 880 MHz at tt in the first cut) and 11.5 more for band 63 in run 1. Its own 47 devices would
+* cost more CPU time than the whole ring copy.
+xband isum vbn_ref 0 0 sg13_lv_nmos w=29u l=1u ng=29 as=5.1p ad=5.1p ps=40.2u pd=40.2u $ base and bits 5 and 3, 29 unit fingers
+xtop_switch isum band_top top 0 sg13_lv_nmos w=6u l=0.13u ng=3 as=1.36p ad=1.36p ps=9.36u pd=9.36u $ drop under 10 mv at 86 ua
+xtop top vbn_ref 0 0 sg13_lv_nmos w=11.5u l=1u ng=23 as=2.04p ad=2.04p ps=20.16u pd=20.16u $ bits 4, 2, 1 and 0, half-unit fingers
+xmf isum v_mid fine 0 sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as vco_ring
+xrs fine 0 0 rppd w=0.5u l=42u $ as vco_ring
+xpd isum isum vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4 as=5.1p ad=5.1p ps=31.7u pd=31.7u $ as vco_ring
+xpm vbn isum vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4 as=5.1p ad=5.1p ps=31.7u pd=31.7u $ as vco_ring
+xnd vbn vbn 0 0 sg13_lv_nmos w=10u l=0.5u ng=2 as=2.55p ad=2.55p ps=16.02u pd=16.02u $ as vco_ring
 
-* n = 10, m[2:0] = 001
-xbuffer_10 inp inn clk_10 vdd 0 out_buffer
-xclock_load_10 clk_load_10 clk_10 vdd 0 sg13g2_buf_8
-cclock_10 clk_10 0 100f
-xdiv2_10 clk_10 half_10 halfb_10 vdd 0 tspc_div2
-xdivm_10 half_10 lo lo hi fb_10 strobe_10 vdd 0 prog_div
-xfb_load_10 fb_load_10 fb_10 vdd 0 sg13g2_buf_1
-xstrobe_load_10 strobe_load_10 strobe_10 vdd 0 sg13g2_buf_1
+* ring stage driving the buffer, and the two stages that its outputs drive
+xstage phase0 phase180 phase60 phase240 o1p o1n vbn vbp vdd 0 vco_cell
+xnext o1p o1n phase180 phase0 o2p o2n vbn vbp vdd 0 vco_cell
+xafter phase240 phase60 o1n o1p o3p o3n vbn vbp vdd 0 vco_cell
 
-* n = 12, m[2:0] = 010
-xbuffer_12 inp inn clk_12 vdd 0 out_buffer
-xclock_load_12 clk_load_12 clk_12 vdd 0 sg13g2_buf_8
-cclock_12 clk_12 0 100f
-xdiv2_12 clk_12 half_12 halfb_12 vdd 0 tspc_div2
-xdivm_12 half_12 lo hi lo fb_12 strobe_12 vdd 0 prog_div
-xfb_load_12 fb_load_12 fb_12 vdd 0 sg13g2_buf_1
-xstrobe_load_12 strobe_load_12 strobe_12 vdd 0 sg13g2_buf_1
+* output buffer and dummies as in the top
+xbuffer o1p o1n clk_out vdd 0 out_buffer
+xdummy2 o2p o2n vdd 0 out_buffer_dummy
+xdummy3 o3p o3n vdd 0 out_buffer_dummy
+xclock_load clock_load clk_out vdd 0 sg13g2_buf_8
+cclock clk_out 0 100f
 
-* n = 14, m[2:0] = 011
-xbuffer_14 inp inn clk_14 vdd 0 out_buffer
-xclock_load_14 clk_load_14 clk_14 vdd 0 sg13g2_buf_8
-cclock_14 clk_14 0 100f
-xdiv2_14 clk_14 half_14 halfb_14 vdd 0 tspc_div2
-xdivm_14 half_14 lo hi hi fb_14 strobe_14 vdd 0 prog_div
-xfb_load_14 fb_load_14 fb_14 vdd 0 sg13g2_buf_1
-xstrobe_load_14 strobe_load_14 strobe_14 vdd 0 sg13g2_buf_1
+* divider
+xdiv2 clk_out div2 div2b vdd 0 tspc_div2
+xdivm div2 m2 m1 m0 fb_clk fb_strobe fb_early vdd 0 prog_div
 
-* n = 16, m[2:0] = 100
-xbuffer_16 inp inn clk_16 vdd 0 out_buffer
-xclock_load_16 clk_load_16 clk_16 vdd 0 sg13g2_buf_8
-cclock_16 clk_16 0 100f
-xdiv2_16 clk_16 half_16 halfb_16 vdd 0 tspc_div2
-xdivm_16 half_16 hi lo lo fb_16 strobe_16 vdd 0 prog_div
-xfb_load_16 fb_load_16 fb_16 vdd 0 sg13g2_buf_1
-xstrobe_load_16 strobe_load_16 strobe_16 vdd 0 sg13g2_buf_1
+* the logic's buffers, and a second buf_1 for the detector's fb input (about 3 um of gate)
+xfb_load fb_load fb_clk vdd 0 sg13g2_buf_1
+xfb_detector fb_detector fb_clk vdd 0 sg13g2_buf_1
+xstrobe_load strobe_load fb_strobe vdd 0 sg13g2_buf_1
+xearly_load early_load fb_early vdd 0 sg13g2_buf_1
+
+* divider code through kit buffers
+* run 0 steps m[2:0] through 000, 001, 010, 011 and 100, two feedback periods each. Run 1 holds
+* 100 for two periods and then 000 for two.
+vm0 m0_source 0 pwl(0 0 {t_m0_up} 0 {t_m0_up+t_edge} {(1-run)*vdd} {t_m01} {(1-run)*vdd}
++ {t_m01+t_edge} 0 {t_m0_up2} 0 {t_m0_up2+t_edge} {(1-run)*vdd} {t_m210} {(1-run)*vdd}
++ {t_m210+t_edge} 0)
+vm1 m1_source 0 pwl(0 0 {t_m01} 0 {t_m01+t_edge} {(1-run)*vdd} {t_m210} {(1-run)*vdd}
++ {t_m210+t_edge} 0)
+vm2 m2_source 0 pwl(0 {run*vdd} {run == 0 ? t_m210 : t_m2_down} {run*vdd}
++ {(run == 0 ? t_m210 : t_m2_down) + t_edge} {(1-run)*vdd})
+xm0 m0 m0_source vdd 0 sg13g2_buf_1
+xm1 m1 m1_source vdd 0 sg13g2_buf_1
+xm2 m2 m2_source vdd 0 sg13g2_buf_1
+
+* corner temperature, read by .control to pick the top frequency
+btemperature temperature 0 v=temper
+
+* wires, 0.1 fF/um of planned route
+cw_band_top band_top 0 5f
+cw_top top 0 5f
+cw_isum isum 0 5f
+cw_fine fine 0 5f
+cw_vbn vbn 0 10f
+cw_vbp vbp 0 10f
+cw_v_low v_low 0 10f
+cw_v_mid v_mid 0 20f
+cw_vbn_ref vbn_ref 0 20f
+cw_nbias nbias 0 10f
+cw_o1p o1p 0 5f
+cw_o1n o1n 0 5f
+cw_o2p o2p 0 5f
+cw_o2n o2n 0 5f
+cw_o3p o3p 0 5f
+cw_o3n o3n 0 5f
+cw_clk_out clk_out 0 10f
+cw_div2 div2 0 5f
+cw_div2b div2b 0 5f
+cw_fb_clk fb_clk 0 10f
+cw_fb_strobe fb_strobe 0 5f
+cw_fb_early fb_early 0 5f
+cw_m0 m0 0 5f
+cw_m1 m1 0 5f
+cw_m2 m2 0 5f
 
 * start state
-* the counter starts at 111, so the first fb_clk edge comes on the first divide-by-2 edge and
-* the run stays short. fb_clk and fb_strobe start low.
-.ic v(xdivm_8.xq0.m)={vdd} v(xdivm_8.xq0.mb)=0 v(xdivm_8.xq0.s)={vdd} v(xdivm_8.xq0.sb)=0
-+ v(xdivm_8.xq1.m)={vdd} v(xdivm_8.xq1.mb)=0 v(xdivm_8.xq1.s)={vdd} v(xdivm_8.xq1.sb)=0
-+ v(xdivm_8.xq2.m)={vdd} v(xdivm_8.xq2.mb)=0 v(xdivm_8.xq2.s)={vdd} v(xdivm_8.xq2.sb)=0
-+ v(xdivm_8.xst.m)=0 v(xdivm_8.xst.mb)={vdd} v(xdivm_8.xst.s)=0 v(xdivm_8.xst.sb)={vdd}
-+ v(xdivm_8.xfb.m)={vdd} v(xdivm_8.xfb.mb)=0 v(xdivm_8.xfb.s)={vdd} v(xdivm_8.xfb.sb)=0
-+ v(xdiv2_8.state)=0
-.ic v(xdivm_10.xq0.m)={vdd} v(xdivm_10.xq0.mb)=0 v(xdivm_10.xq0.s)={vdd} v(xdivm_10.xq0.sb)=0
-+ v(xdivm_10.xq1.m)={vdd} v(xdivm_10.xq1.mb)=0 v(xdivm_10.xq1.s)={vdd} v(xdivm_10.xq1.sb)=0
-+ v(xdivm_10.xq2.m)={vdd} v(xdivm_10.xq2.mb)=0 v(xdivm_10.xq2.s)={vdd} v(xdivm_10.xq2.sb)=0
-+ v(xdivm_10.xst.m)=0 v(xdivm_10.xst.mb)={vdd} v(xdivm_10.xst.s)=0 v(xdivm_10.xst.sb)={vdd}
-+ v(xdivm_10.xfb.m)={vdd} v(xdivm_10.xfb.mb)=0 v(xdivm_10.xfb.s)={vdd} v(xdivm_10.xfb.sb)=0
-+ v(xdiv2_10.state)=0
-.ic v(xdivm_12.xq0.m)={vdd} v(xdivm_12.xq0.mb)=0 v(xdivm_12.xq0.s)={vdd} v(xdivm_12.xq0.sb)=0
-+ v(xdivm_12.xq1.m)={vdd} v(xdivm_12.xq1.mb)=0 v(xdivm_12.xq1.s)={vdd} v(xdivm_12.xq1.sb)=0
-+ v(xdivm_12.xq2.m)={vdd} v(xdivm_12.xq2.mb)=0 v(xdivm_12.xq2.s)={vdd} v(xdivm_12.xq2.sb)=0
-+ v(xdivm_12.xst.m)=0 v(xdivm_12.xst.mb)={vdd} v(xdivm_12.xst.s)=0 v(xdivm_12.xst.sb)={vdd}
-+ v(xdivm_12.xfb.m)={vdd} v(xdivm_12.xfb.mb)=0 v(xdivm_12.xfb.s)={vdd} v(xdivm_12.xfb.sb)=0
-+ v(xdiv2_12.state)=0
-.ic v(xdivm_14.xq0.m)={vdd} v(xdivm_14.xq0.mb)=0 v(xdivm_14.xq0.s)={vdd} v(xdivm_14.xq0.sb)=0
-+ v(xdivm_14.xq1.m)={vdd} v(xdivm_14.xq1.mb)=0 v(xdivm_14.xq1.s)={vdd} v(xdivm_14.xq1.sb)=0
-+ v(xdivm_14.xq2.m)={vdd} v(xdivm_14.xq2.mb)=0 v(xdivm_14.xq2.s)={vdd} v(xdivm_14.xq2.sb)=0
-+ v(xdivm_14.xst.m)=0 v(xdivm_14.xst.mb)={vdd} v(xdivm_14.xst.s)=0 v(xdivm_14.xst.sb)={vdd}
-+ v(xdivm_14.xfb.m)={vdd} v(xdivm_14.xfb.mb)=0 v(xdivm_14.xfb.s)={vdd} v(xdivm_14.xfb.sb)=0
-+ v(xdiv2_14.state)=0
-.ic v(xdivm_16.xq0.m)={vdd} v(xdivm_16.xq0.mb)=0 v(xdivm_16.xq0.s)={vdd} v(xdivm_16.xq0.sb)=0
-+ v(xdivm_16.xq1.m)={vdd} v(xdivm_16.xq1.mb)=0 v(xdivm_16.xq1.s)={vdd} v(xdivm_16.xq1.sb)=0
-+ v(xdivm_16.xq2.m)={vdd} v(xdivm_16.xq2.mb)=0 v(xdivm_16.xq2.s)={vdd} v(xdivm_16.xq2.sb)=0
-+ v(xdivm_16.xst.m)=0 v(xdivm_16.xst.mb)={vdd} v(xdivm_16.xst.s)=0 v(xdivm_16.xst.sb)={vdd}
-+ v(xdivm_16.xfb.m)={vdd} v(xdivm_16.xfb.mb)=0 v(xdivm_16.xfb.s)={vdd} v(xdivm_16.xfb.sb)=0
-+ v(xdiv2_16.state)=0
+* the counter starts at 111, so the first fb_clk edge comes on the first divide-by-2 edge.
+* fb_clk, fb_strobe and fb_early start low.
+.ic v(xdivm.xq0.m)={vdd} v(xdivm.xq0.mb)=0 v(xdivm.xq0.s)={vdd} v(xdivm.xq0.sb)=0
++ v(xdivm.xq1.m)={vdd} v(xdivm.xq1.mb)=0 v(xdivm.xq1.s)={vdd} v(xdivm.xq1.sb)=0
++ v(xdivm.xq2.m)={vdd} v(xdivm.xq2.mb)=0 v(xdivm.xq2.s)={vdd} v(xdivm.xq2.sb)=0
++ v(xdivm.xst.m)=0 v(xdivm.xst.mb)={vdd} v(xdivm.xst.s)=0 v(xdivm.xst.sb)={vdd}
++ v(xdivm.xfb.m)={vdd} v(xdivm.xfb.mb)=0 v(xdivm.xfb.s)={vdd} v(xdivm.xfb.sb)=0
++ v(xdivm.xea.m)={vdd} v(xdivm.xea.mb)=0 v(xdivm.xea.s)={vdd} v(xdivm.xea.sb)=0
++ v(xdiv2.state)=0
 
 .options method=trap
-.tran 20p 150n 0 20p
 
 .control
 set num_threads=1
-save v(vdd) v(fb_8) v(strobe_8) v(fb_10) v(strobe_10) v(fb_12) v(strobe_12) v(fb_14) v(strobe_14) v(fb_16) v(strobe_16)
-run
 
-let t_in = 1/880e6
-let half = v(vdd)[0]/2
-let last = length(time) - 1
-let t0 = time[0,last-1]
-let t1 = time[1,last]
-let miscounts = 0
+foreach run 0 1
+  let run_index = $run
 
-* a run that stops early counts against the divider
-let end_time = 0
-let end_time = time[last]
-if end_time lt 149.9e-9
-  let miscounts = 1
-end
-
-let delay_sum = 0
-let delay_count = 0
-
-foreach n 8 10 12 14 16
-  let divide = $n
-
-  * n = 16 has room for only seven periods after edge 2 in 150 ns
-  let edges = 8
-  if divide eq 16
-    let edges = 7
+  * the top frequency of the highest band at 0.85 V, from the vco bench.
+  * signoff passes no process to a deck, so the corner is told apart by its temperature and
+  * supply, which the three corners of the specification pair with their process.
+  if run_index eq 1
+    let corner_temperature = v(temperature)[0]
+    let corner_vdd = v(vdd)[0]
+    let f_top = 1.45e9
+    if (corner_temperature gt 75) and (corner_vdd lt 1.17)
+      let f_top = 1.25e9
+    end
+    if (corner_temperature lt -10) and (corner_vdd gt 1.23)
+      let f_top = 1.8e9
+    end
+    alterparam run=1
+    alterparam f_in=$&f_top
+    reset
+    let t_in = 1/f_top
+    let periods = 4
+    let expected = vector(periods)
+    let expected[0] = 16
+    let expected[1] = 16
+    let expected[2] = 8
+    let expected[3] = 8
+  else
+    let t_in = 1/880e6
+    let periods = 10
+    let expected = vector(periods)
+    let k = 0
+    while k lt 5
+      let expected[2*k] = 8 + 2*k
+      let expected[2*k + 1] = 8 + 2*k
+      let k = k + 1
+    end
   end
-  let count = edges + 2
+
+  * run to the strobe after the last fb_clk edge.
+  * 25 steps an input period are enough because every edge is located by interpolation. Against
+  * 50 steps the printed leads and delays moved by under 2 ps at tt, at 30% less CPU time.
+  let stop_time = 3.5e-9 + (mean(expected) * periods + 2) * t_in
+  let step = t_in/25
+  save v(vdd) v(fb_clk) v(fb_strobe) v(fb_early) v(temperature)
+  tran $&step $&stop_time 0 $&step
+
+  let half = v(vdd)[0]/2
+  let last = length(time) - 1
+  let t0 = time[0,last-1]
+  let t1 = time[1,last]
+  let errors = 0
+
+  * a run that stops early counts against the divider
+  let end_time = time[last]
+  if end_time lt 0.999*stop_time
+    let errors = errors + 1
+  end
 
   * rising crossings, interpolated between time points
   * a missing edge is stored as 1 s, so it fails every check below.
+  let count = periods + 1
   let pass = 0
-  foreach node fb_$n strobe_$n
+  foreach node fb_clk fb_strobe fb_early
     let x = v($node)
     let x0 = x[0,last-1]
     let x1 = x[1,last]
@@ -147,52 +212,63 @@ foreach n 8 10 12 14 16
     end
     if pass eq 0
       let fb_times = found
-    else
+    end
+    if pass eq 1
       let strobe_times = found
+    end
+    if pass eq 2
+      let early_times = found
     end
     let pass = pass + 1
   end
 
-  * count from fb_clk edge 2 to edge 2 + edges
-  let first = fb_times[1]
-  let final = fb_times[count - 1]
-  let missing = (first gt 0.5) + (final gt 0.5)
-  if missing gt 0
-    let error = missing
-  else
-    let error = floor((final - first) / t_in + 0.5) - edges * divide
-  end
-  let miscounts = miscounts + abs(error)
-
-  * one strobe per fb_clk period, half a divide-by-2 period late
-  let misplaced = 0
+  * input periods between fb_clk edges
+  let count_errors = 0
   let k = 0
-  while k lt count
-    let delay = strobe_times[k] - fb_times[k]
-    let wrong = (delay lt 0.5 * t_in) + (delay gt 1.5 * t_in)
-    let misplaced = misplaced + wrong
-    if (divide eq 16) and (wrong eq 0)
-      let delay_sum = delay_sum + delay
-      let delay_count = delay_count + 1
-    end
+  while k lt periods
+    let cycles = floor((fb_times[k+1] - fb_times[k]) / t_in + 0.5)
+    let count_errors = count_errors + abs(cycles - expected[k])
     let k = k + 1
   end
-  let miscounts = miscounts + misplaced
 
-  let cycles = floor((final - first) / t_in + 0.5)
-  if missing gt 0
-    let cycles = 0
+  * one early edge an input period ahead of each fb_clk edge, one strobe an input period after it.
+  * the divide-by-2 starts high, so its first falling edge already gives an early edge for the first
+  * fb_clk edge.
+  let lead = fb_times - early_times
+  let delay = strobe_times - fb_times
+  let early_misplaced = mean((lead lt 0.5*t_in) + (lead gt 1.5*t_in)) * count
+  let strobe_misplaced = mean((delay lt 0.5*t_in) + (delay gt 1.5*t_in)) * count
+
+  let errors = errors + count_errors + early_misplaced + strobe_misplaced
+  let f_in_mhz = 1e-6/t_in
+  echo "run $run at $&f_in_mhz MHz: count errors $&count_errors, early edges misplaced $&early_misplaced, strobes misplaced $&strobe_misplaced"
+
+  if run_index eq 0
+    let early_lead_ns_n8 = (lead[1] + lead[2])/2 * 1e9
+    let early_lead_ns_n10 = (lead[3] + lead[4])/2 * 1e9
+    let early_lead_ns_n12 = (lead[5] + lead[6])/2 * 1e9
+    let early_lead_ns_n14 = (lead[7] + lead[8])/2 * 1e9
+    let early_lead_ns_n16 = (lead[9] + lead[10])/2 * 1e9
+    let strobe_delay_ns = (delay[8] + delay[9] + delay[10])/3 * 1e9
+    echo "miscounts = $&errors"
+    echo "strobe_delay_ns = $&strobe_delay_ns"
+    echo "early_lead_ns_n8 = $&early_lead_ns_n8"
+    echo "early_lead_ns_n10 = $&early_lead_ns_n10"
+    echo "early_lead_ns_n12 = $&early_lead_ns_n12"
+    echo "early_lead_ns_n14 = $&early_lead_ns_n14"
+    echo "early_lead_ns_n16 = $&early_lead_ns_n16"
+  else
+    let top_mhz = 1e-6/t_in
+    let top_early_lead_ns_n16 = (lead[1] + lead[2])/2 * 1e9
+    let top_early_lead_ns_n8 = (lead[3] + lead[4])/2 * 1e9
+    let top_strobe_delay_ns = (delay[1] + delay[2])/2 * 1e9
+    echo "top_mhz = $&top_mhz"
+    echo "top_miscounts = $&errors"
+    echo "top_strobe_delay_ns = $&top_strobe_delay_ns"
+    echo "top_early_lead_ns_n16 = $&top_early_lead_ns_n16"
+    echo "top_early_lead_ns_n8 = $&top_early_lead_ns_n8"
   end
-  echo "chain n $n, $&cycles input cycles over $&edges feedback periods, count error $&error, strobes misplaced $&misplaced"
 end
-
-if delay_count gt 0
-  let strobe_delay_ns = delay_sum / delay_count * 1e9
-else
-  let strobe_delay_ns = -1
-end
-echo "miscounts = $&miscounts"
-echo "strobe_delay_ns = $&strobe_delay_ns"
 .endc
 
 .end
