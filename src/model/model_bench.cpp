@@ -1,8 +1,10 @@
+#include <cmath>
 #include <cstdio>
 #include <ctime>
 #include <exception>
 #include <iostream>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "open_loop.hpp"
@@ -78,21 +80,72 @@ bool phase_margins(const Parameters& parameters) {
     return complete;
 }
 
+// every cold start of the table shifted in tenths of a band step must lock
 bool cold_starts(const Parameters& parameters) {
-    bool decided = true;
     for (int ratio : cold_start_ratios) {
-        const ColdStart start = cold_start(parameters, ratio);
-        if (start.lock_time > 0.0) {
-            std::printf("cold start N %d: lock at %.2f us, band %d, vctrl %.3f V, %.2f MHz, %s\n", ratio,
-                        start.lock_time * 1e6, start.band, start.vctrl, start.frequency / 1e6,
-                        start.locked ? "held" : "not held");
-        } else {
-            std::printf("cold start N %d: no lock, band %d, vctrl %.3f V, %.2f MHz, cal_fail %d\n", ratio, start.band,
-                        start.vctrl, start.frequency / 1e6, start.cal_fail ? 1 : 0);
+        bool every = true;
+        for (int tenth = 0; tenth < 10; ++tenth) {
+            ColdStartOptions options;
+            options.shift = 0.1 * tenth;
+            const ColdStart start = cold_start(parameters, ratio, options);
+            if (start.lock_time > 0.0) {
+                std::printf("cold start N %d, table shifted %.1f band: lock at %.2f us, band %d, vctrl %.3f V, "
+                            "%.3f MHz, %s\n",
+                            ratio, options.shift, start.lock_time * 1e6, start.band, start.vctrl,
+                            start.frequency / 1e6, start.locked ? "held" : "not held");
+            } else {
+                std::printf("cold start N %d, table shifted %.1f band: no lock, band %d, vctrl %.3f V, %.3f MHz, "
+                            "cal_fail %d\n",
+                            ratio, options.shift, start.band, start.vctrl, start.frequency / 1e6,
+                            start.cal_fail ? 1 : 0);
+            }
+            every = every && start.locked;
         }
-        std::printf("lock_n%d = %d\n", ratio, start.locked ? 1 : 0);
+        std::printf("lock_n%d = %d\n", ratio, every ? 1 : 0);
     }
-    return decided;
+    return true;
+}
+
+// runs that the design review asks of the model; they print and gate nothing
+void review_cases(const Parameters& parameters) {
+    int failed = 0;
+    int total = 0;
+    auto verdict = [&](bool passed) {
+        ++total;
+        failed += passed ? 0 : 1;
+        return passed ? "pass" : "FAIL";
+    };
+
+    for (const auto& [from, to] : std::vector<std::pair<int, int>>{{16, 12}, {16, 8}, {8, 16}}) {
+        const RatioChange change = ratio_change(parameters, from, to);
+        const bool passed = change.relocked && !change.reference_lost;
+        std::printf("review, N written from %d to %d in lock: %s, relock %s after %.2f us at %.3f MHz, ref_lost %s\n",
+                    from, to, verdict(passed), change.relocked ? "yes" : "no", change.relock_time * 1e6,
+                    change.frequency / 1e6, change.reference_lost ? "raised" : "low");
+    }
+
+    const char* names[] = {"step 1", "step 2", "step 3", "step 4", "step 5", "step 6", "count of B", "count of B+1"};
+    for (int ratio : cold_start_ratios) {
+        const ColdStart clean = cold_start(parameters, ratio);
+        for (int window : {0, 1, 5, 6, 7}) {
+            const SearchGap gap = search_gap(parameters, ratio, window);
+            const bool passed = gap.flagged && gap.locked && std::abs(gap.band - clean.band) <= 1;
+            std::printf("review, N %d, reference gone 2 us in %s: %s, flag %s, %s on band %d (band %d without the gap)\n",
+                        ratio, names[window], verdict(passed), gap.flagged ? "raised" : "missing",
+                        gap.locked ? "locked" : "not locked", gap.band, clean.band);
+        }
+    }
+
+    for (double offset : {0.001, 0.003, 0.01}) {
+        const OffTarget moved = off_target(parameters, 16, offset);
+        const bool passed = moved.was_locked && moved.fell;
+        std::printf("review, N 16, vctrl pinned and the oscillator %.1f%% off: %s, lock %s\n", 100.0 * offset,
+                    verdict(passed), moved.fell ? "fell" : "stayed high");
+        if (moved.fell) {
+            std::printf("  lock fell %.2f us after the move\n", moved.fall_time * 1e6);
+        }
+    }
+    std::printf("review cases: %d of %d failed\n", failed, total);
 }
 
 bool reference_losses(const Parameters& parameters) {
@@ -159,6 +212,7 @@ int main(int argc, char** argv) {
         bool complete = phase_margins(parameters);
         complete = cold_starts(parameters) && complete;
         complete = reference_losses(parameters) && complete;
+        review_cases(parameters);
 
         // jitter_ps is printed by the noise estimate, which this build does not contain
         std::cout << "jitter: no noise estimate in this build, jitter_ps not printed\n";

@@ -27,14 +27,15 @@ void start_from_reset(Loop& loop, int ratio) {
     loop.write_register(ctrl_address, 1 | (n_code << 1));
 }
 
-ColdStart cold_start(const Parameters& parameters, int ratio, double limit, double hold) {
+ColdStart cold_start(const Parameters& parameters, int ratio, const ColdStartOptions& options) {
     ColdStart result;
     result.ratio = ratio;
     Loop loop(parameters);
     loop.keep_recording(false);
+    loop.set_tuning(options.scale, options.shift);
     start_from_reset(loop, ratio);
 
-    if (!loop.run_until(limit, [](const Loop& running) { return running.lock(); })) {
+    if (!loop.run_until(options.limit, [](const Loop& running) { return running.lock(); })) {
         result.band = loop.band();
         result.vctrl = loop.vctrl();
         result.frequency = loop.frequency();
@@ -45,7 +46,7 @@ ColdStart cold_start(const Parameters& parameters, int ratio, double limit, doub
 
     // lock must hold, with vctrl inside the window, for the hold time
     bool held = true;
-    loop.run_until(loop.time() + hold, [&](const Loop& running) {
+    loop.run_until(loop.time() + options.hold, [&](const Loop& running) {
         if (!running.lock() || running.vctrl() < window_low || running.vctrl() > window_high) {
             held = false;
             return true;
@@ -115,6 +116,84 @@ LossResult reference_loss(const Parameters& parameters, const LossCase& setting,
     result.flagged = flag_time > 0.0;
     result.flag_periods = (result.flagged ? flag_time - first_missing : loop.time() - first_missing) / period;
     result.drift_pct = 100.0 * worst;
+    return result;
+}
+
+RatioChange ratio_change(const Parameters& parameters, int from, int to, double limit) {
+    RatioChange result;
+    result.from = from;
+    result.to = to;
+    Loop loop(parameters);
+    loop.keep_recording(false);
+    start_from_reset(loop, from);
+    if (!loop.run_until(limit, [](const Loop& running) { return running.lock(); })) {
+        return result;
+    }
+    loop.run_until(loop.time() + 2e-6);
+
+    const double written = loop.time();
+    loop.write_register(ctrl_address, 1 | ((to / 2 - 4) << 1));
+    loop.run_until(written + 200e-9);
+    result.relocked = loop.run_until(written + limit, [&](const Loop& running) {
+        result.reference_lost = result.reference_lost || running.reference_lost();
+        return running.lock() && running.ratio() == to;
+    });
+    result.relock_time = loop.time() - written;
+    result.frequency = loop.frequency();
+    return result;
+}
+
+SearchGap search_gap(const Parameters& parameters, int ratio, int window, double gap, double limit) {
+    SearchGap result;
+    result.ratio = ratio;
+    result.window = window;
+    Loop loop(parameters);
+    loop.keep_recording(false);
+    start_from_reset(loop, ratio);
+    loop.run_until(limit, [](const Loop& running) { return !running.bus_busy(); });
+
+    // settle, then windows of 8 + 256 + 4 cycles; the gap starts in the middle of the count
+    const double period = loop.reference_period();
+    const double start = loop.time() + (64 + 268 * window + 8 + 128) * period;
+    loop.stop_reference(start, start + gap);
+    loop.run_until(start + gap, [&](const Loop& running) {
+        result.flagged = result.flagged || running.reference_lost();
+        return false;
+    });
+    result.locked = loop.run_until(limit, [](const Loop& running) { return running.lock(); });
+    if (result.locked) {
+        loop.run_until(loop.time() + 2e-6);
+        result.locked = loop.lock();
+    }
+    result.band = loop.band();
+    result.frequency = loop.frequency();
+    return result;
+}
+
+OffTarget off_target(const Parameters& parameters, int ratio, double offset, double watch) {
+    OffTarget result;
+    result.offset = offset;
+    Loop loop(parameters);
+    loop.keep_recording(false);
+    start_from_reset(loop, ratio);
+    result.was_locked = loop.run_until(400e-6, [](const Loop& running) { return running.lock(); });
+    if (!result.was_locked) {
+        return result;
+    }
+    loop.run_until(loop.time() + 2e-6);
+    const double moved = loop.time();
+    loop.pin_vctrl(loop.vctrl());
+    loop.set_tuning(1.0 + offset, 0.0);
+    loop.run_until(moved + watch, [&](const Loop& running) {
+        if (!result.fell && !running.lock()) {
+            result.fell = true;
+            result.fall_time = running.time() - moved;
+        }
+        return false;
+    });
+
+    // once fallen, lock must not come back on the moved oscillator
+    result.fell = result.fell && !loop.lock();
     return result;
 }
 

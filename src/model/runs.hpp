@@ -24,7 +24,15 @@ struct ColdStart {
 // starts the loop of `loop` from reset; returns once lock rose or at `limit`
 void start_from_reset(Loop& loop, int ratio);
 
-ColdStart cold_start(const Parameters& parameters, int ratio, double limit = 400e-6, double hold = 20e-6);
+// the band table may be scaled or shifted by part of a band step before the start
+struct ColdStartOptions {
+    double scale = 1.0;
+    double shift = 0.0;
+    double limit = 400e-6;
+    double hold = 20e-6;
+};
+
+ColdStart cold_start(const Parameters& parameters, int ratio, const ColdStartOptions& options = {});
 
 // the reference stops at the first edge after a base point and `slip` periods, and the oscillator
 // is scaled by `drift` from the base point (in lock) or from the base point with vctrl pinned
@@ -47,5 +55,41 @@ struct LossResult {
 };
 
 LossResult reference_loss(const Parameters& parameters, const LossCase& setting, double limit = 400e-6);
+
+// n_code written while locked: relocks at the new N with ref_lost low throughout
+struct RatioChange {
+    int from = 16;
+    int to = 12;
+    bool relocked = false;
+    double relock_time = 0.0;     // s from the write
+    bool reference_lost = false;  // ref_lost seen high at any event after the write
+    double frequency = 0.0;
+};
+
+RatioChange ratio_change(const Parameters& parameters, int from, int to, double limit = 400e-6);
+
+// the reference stopped for `gap` in the middle of one counting window of the band search
+// (window 0 to 5 the search steps, 6 and 7 the counts of B and B+1)
+struct SearchGap {
+    int ratio = 16;
+    int window = 0;
+    bool flagged = false;
+    bool locked = false;
+    int band = 0;
+    double frequency = 0.0;
+};
+
+SearchGap search_gap(const Parameters& parameters, int ratio, int window, double gap = 2e-6,
+                     double limit = 400e-6);
+
+// locked, then vctrl pinned and the oscillator moved off target: lock must fall
+struct OffTarget {
+    double offset = 0.0;          // fraction, 0.001 is 0.1%
+    bool was_locked = false;
+    bool fell = false;
+    double fall_time = 0.0;       // s after the offset
+};
+
+OffTarget off_target(const Parameters& parameters, int ratio, double offset, double watch = 20e-6);
 
 }  // namespace velring::model
