@@ -295,7 +295,7 @@ FrequencyMap::FrequencyMap(std::vector<double> vbn, std::vector<double> mhz) {
 
 double FrequencyMap::operator()(double vbn) const {
     const double span = vbn_.back() - vbn_.front();
-    if (!std::isfinite(vbn) || vbn < vbn_.front() - 0.05 * span || vbn > vbn_.back() + 0.05 * span)
+    if (!std::isfinite(vbn) || vbn < vbn_.front() - 0.2 * span || vbn > vbn_.back() + 0.2 * span)
         fail("FrequencyMap: v(vbn) = " + text(vbn) + " V is outside the anchors " +
              text(vbn_.front()) + " to " + text(vbn_.back()) + " V");
     if (vbn <= vbn_.front()) return mhz_.front() + slope_.front() * (vbn - vbn_.front());

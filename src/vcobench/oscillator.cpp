@@ -89,15 +89,6 @@ std::vector<Condition> drift_conditions(const Condition& corner) {
             {supply_low, temp_low}};
 }
 
-namespace {
-
-struct SlotRun {
-    spicerun::Table table;
-    std::vector<double> starts;
-    std::vector<Window> windows;
-};
-
-// slot k is held for settle[k] and then counted for count[k]
 SlotRun simulate_slots(const spicerun::Environment& environment, const std::vector<Slot>& slots,
                        const std::vector<double>& settle, const std::vector<double>& count,
                        const Condition& condition, double max_step, const std::string& stem) {
@@ -136,8 +127,6 @@ SlotRun simulate_slots(const spicerun::Environment& environment, const std::vect
         throw MeasureError(stem + ": transient stopped at " + number(run.table.column("time").back()));
     return run;
 }
-
-}  // namespace
 
 std::vector<SlotResult> run_slots(const spicerun::Environment& environment,
                                   const std::vector<Slot>& slots, const Condition& condition,
@@ -185,22 +174,49 @@ TuningTable measure_tuning(const spicerun::Environment& environment, const std::
     return table;
 }
 
-double replica_time_constant(const spicerun::Environment& environment, int band, double vctrl,
-                             const std::string& stem) {
+BandCurve measure_band(const spicerun::Environment& environment, int band,
+                       const std::vector<double>& vctrl, double lag_vctrl, double max_step,
+                       const std::string& stem) {
     const SlotTiming timing;
-    const std::vector<Slot> slots = {{band, vctrl}, {band, vctrl + 0.01}};
+    std::vector<Slot> slots;
+    for (double v : vctrl) slots.push_back({band, v});
+    if (vctrl.empty() || std::fabs(vctrl.back() - lag_vctrl) > 1e-9) slots.push_back({band, lag_vctrl});
+    const std::size_t before = slots.size() - 1;
+    slots.push_back({band, lag_vctrl + 0.01});
+    std::vector<double> settle(slots.size(), timing.settle);
+    std::vector<double> count(slots.size(), timing.count);
+    settle.front() += timing.start;
+    settle.back() = 0.0;
+    count.back() = timing.lag_record;
     const Condition corner{environment.vdd, environment.temp};
-    const SlotRun run = simulate_slots(environment, slots,
-                                       {timing.start + timing.settle, 0.0},
-                                       {timing.count, timing.lag_record}, corner, 20e-12, stem);
+    const SlotRun run = simulate_slots(environment, slots, settle, count, corner, max_step, stem);
+
+    // points in rising control voltage
+    const auto measured = window_frequencies(run.table, "v(clk_out)", 0.5 * environment.vdd,
+                                             {run.windows.begin(), run.windows.end() - 1});
+    std::vector<std::size_t> order(vctrl.size());
+    for (std::size_t k = 0; k < order.size(); ++k) order[k] = k;
+    std::sort(order.begin(), order.end(), [&](std::size_t a, std::size_t b) { return vctrl[a] < vctrl[b]; });
+    BandCurve curve;
+    for (std::size_t k : order) {
+        curve.vctrl.push_back(vctrl[k]);
+        curve.mhz.push_back(1e-6 * measured[k].hz);
+        curve.trend_pct.push_back(measured[k].trend_pct);
+    }
+
+    // edges from the settled count window before the step on, so the fit sees the step alone
     const auto edges = meas::crossings(run.table.column("time"), run.table.column("v(clk_out)"),
                                        0.5 * environment.vdd, meas::Edge::rising);
-
-    // edges from the settled count window on, so the fit sees the step alone
     std::vector<double> used;
     for (double time : edges)
-        if (time >= run.windows.front().from) used.push_back(time);
-    return fit_lag(used, run.starts.back() + 0.5 * edge).tau;
+        if (time >= run.windows[before].from) used.push_back(time);
+    curve.lag = fit_lag(used, run.starts.back() + 0.5 * edge);
+    return curve;
+}
+
+double replica_time_constant(const spicerun::Environment& environment, int band, double vctrl,
+                             const std::string& stem) {
+    return measure_band(environment, band, {}, vctrl, 20e-12, stem).lag.tau;
 }
 
 BiasTable tail_bias(const spicerun::Environment& environment, const std::string& stem,

@@ -31,10 +31,22 @@ TuningTable measure_tuning(const spicerun::Environment& environment, const std::
 double replica_time_constant(const spicerun::Environment& environment, int band, double vctrl,
                              const std::string& stem);
 
+// first-order lag of the frequency after a step
+struct Lag {
+    double tau;
+    double before_hz;
+    double after_hz;
+};
+
 // supply and temperature of one run; the corner's own unless a drift run changes them
 struct Condition {
     double supply;
     double temp;
+};
+
+struct Window {
+    double from;
+    double to;
 };
 
 // one point of a transient run, held for settle + count seconds
@@ -50,6 +62,16 @@ struct SlotTiming {
     double lag_record = 40e-9;
 };
 
+// the transient itself: slot k is held for settle[k] and then counted for count[k]
+struct SlotRun {
+    spicerun::Table table;
+    std::vector<double> starts;
+    std::vector<Window> windows;
+};
+SlotRun simulate_slots(const spicerun::Environment& environment, const std::vector<Slot>& slots,
+                       const std::vector<double>& settle, const std::vector<double>& count,
+                       const Condition& condition, double max_step, const std::string& stem);
+
 struct SlotResult {
     Slot slot;
     double mhz;
@@ -60,6 +82,19 @@ std::vector<SlotResult> run_slots(const spicerun::Environment& environment,
                                   const std::vector<Slot>& slots, const Condition& condition,
                                   double max_step, const std::string& stem,
                                   const SlotTiming& timing = SlotTiming{});
+
+// one band at each control voltage, then the lag after a 10 mV step up from lag_vctrl, in one
+// transient at the corner; a last control voltage equal to lag_vctrl serves as the point before
+// the step
+struct BandCurve {
+    std::vector<double> vctrl;
+    std::vector<double> mhz;
+    std::vector<double> trend_pct;
+    Lag lag;
+};
+BandCurve measure_band(const spicerun::Environment& environment, int band,
+                       const std::vector<double>& vctrl, double lag_vctrl, double max_step,
+                       const std::string& stem);
 
 // tail bias v(vbn) from dc sweeps, vbn[code][vctrl index], nan for a code not swept
 struct BiasTable {
@@ -84,10 +119,6 @@ std::vector<Condition> drift_conditions(const Condition& corner);
 // measurement, no simulation
 
 // mean frequency of the rising crossings of column `clock` inside each window [from, to]
-struct Window {
-    double from;
-    double to;
-};
 struct WindowFrequency {
     double hz;
     double trend_pct;
@@ -160,7 +191,7 @@ Sensitivity sensitivity(const Condition& corner, double nominal_mhz,
                         const std::vector<double>& mhz);
 
 // frequency against v(vbn) through transient anchors, monotone cubic between them and linear
-// for at most 5% of the span beyond the end anchors
+// for at most 20% of the span beyond the end anchors, where drift runs can reach
 class FrequencyMap {
 public:
     FrequencyMap(std::vector<double> vbn, std::vector<double> mhz);
@@ -191,11 +222,6 @@ TuningTable drifted_tuning(const BiasTable& drift_bias, const FrequencyMap& nomi
 // fitted first-order lag from the clock's rising edges around a frequency step at step_time:
 // the phase stays continuous and the frequency moves from its value before the step to a
 // fitted final value with time constant tau
-struct Lag {
-    double tau;
-    double before_hz;
-    double after_hz;
-};
 Lag fit_lag(const std::vector<double>& edges, double step_time);
 
 }  // namespace velring::vcobench

@@ -14,7 +14,7 @@ using namespace velring::vcobench;
 
 namespace {
 
-constexpr int corner_anchors = 8;
+constexpr int corner_anchors = 7;
 constexpr int sample_anchors = 6;
 constexpr double default_step = 20e-12;
 const std::vector<double> targets = {400.0, 500.0, 600.0, 700.0, 800.0};
@@ -46,16 +46,27 @@ void write_table(const std::filesystem::path& path, const TuningTable& table) {
     }
 }
 
-// transient anchors spread over the tail bias; an anchor too fast for the step runs again finer
+// transient anchors in two runs, the upper half with a step for the frequency that the lower half
+// points to; an anchor too fast for its step runs again finer
 std::vector<SlotResult> measure_anchors(const spicerun::Environment& environment,
-                                        const std::vector<Slot>& anchors) {
+                                        const std::vector<Slot>& anchors, const std::vector<double>& vbn) {
     const Condition corner{environment.vdd, environment.temp};
-    std::vector<SlotResult> results = run_slots(environment, anchors, corner, default_step, "anchors");
+    const std::size_t half = anchors.size() / 2;
+    std::vector<SlotResult> results =
+        run_slots(environment, {anchors.begin(), anchors.begin() + half}, corner, default_step, "anchors_low");
+    const std::size_t last = results.size() - 1;
+    const double slope = (results[last].mhz - results[last - 1].mhz) / (vbn[last] - vbn[last - 1]);
+    const double highest = results[last].mhz + slope * (vbn.back() - vbn[last]);
+    const auto upper = run_slots(environment, {anchors.begin() + half, anchors.end()}, corner,
+                                 step_for(1.1 * highest), "anchors_high");
+    results.insert(results.end(), upper.begin(), upper.end());
+
     std::vector<Slot> fast;
     double fastest = 0.0;
-    for (const SlotResult& result : results) {
-        if (result.mhz > 1e-6 / (50.0 * default_step)) fast.push_back(result.slot);
-        fastest = std::max(fastest, result.mhz);
+    for (std::size_t k = 0; k < results.size(); ++k) {
+        const double step = k < half ? default_step : step_for(1.1 * highest);
+        if (results[k].mhz > 1e-6 / (50.0 * step)) fast.push_back(results[k].slot);
+        fastest = std::max(fastest, results[k].mhz);
     }
     if (!fast.empty()) {
         const auto again = run_slots(environment, fast, corner, step_for(fastest), "anchors_fast");
@@ -93,7 +104,7 @@ int main() {
         const BiasTable bias = tail_bias(environment, "dc", !sample);
         const std::vector<Slot> anchors = spread_anchors(bias, sample ? sample_anchors : corner_anchors);
         const std::vector<double> vbn = anchor_vbn(bias, anchors);
-        const std::vector<SlotResult> measured = measure_anchors(environment, anchors);
+        const std::vector<SlotResult> measured = measure_anchors(environment, anchors, vbn);
         print_anchors(measured, vbn);
         std::vector<double> anchor_mhz;
         for (const SlotResult& result : measured) anchor_mhz.push_back(result.mhz);
@@ -134,18 +145,22 @@ int main() {
                     "highest %.1f MHz/V (band %d)\n",
                     top, gains.lowest, gains.lowest_band, gains.highest, gains.highest_band);
 
-        const std::vector<double> five = {0.45, 0.55, 0.65, 0.75, 0.85};
-        const TuningTable direct = measure_tuning(environment, {top}, five, "band_" + std::to_string(top));
-        const GainRange direct_gain = local_gains(direct, {top});
+        // five points and the replica lag at mid-window in one transient
+        const std::size_t top_index = static_cast<std::size_t>(top);
+        const BandCurve direct = measure_band(environment, top, {0.45, 0.55, 0.75, 0.85, window_mid},
+                                              window_mid, step_for(1.1 * table.mhz[top_index].back()),
+                                              "band_" + std::to_string(top));
+        TuningTable direct_table{{top}, direct.vctrl, {direct.mhz}};
+        const GainRange direct_gain = local_gains(direct_table, {top});
         std::printf("band %d transient:", top);
-        for (std::size_t k = 0; k < five.size(); ++k)
-            std::printf(" %.2f MHz at %.2f V%s", direct.mhz[0][k], five[k], k + 1 < five.size() ? "," : "\n");
+        for (std::size_t k = 0; k < direct.vctrl.size(); ++k)
+            std::printf(" %.2f MHz at %.2f V%s", direct.mhz[k], direct.vctrl[k],
+                        k + 1 < direct.vctrl.size() ? "," : "\n");
         std::printf("band %d local gain %.1f to %.1f MHz/V (transient)\n", top, direct_gain.lowest,
                     direct_gain.highest);
-
-        // replica lag at the calibrated point
-        const double tau = replica_time_constant(environment, top, calibrations.back().vctrl, "lag");
-        std::printf("tau_ns = %.3f\n", 1e9 * tau);
+        std::printf("replica lag at band %d, %.2f V: %.2f to %.2f MHz\n", top, window_mid,
+                    1e-6 * direct.lag.before_hz, 1e-6 * direct.lag.after_hz);
+        std::printf("tau_ns = %.3f\n", 1e9 * direct.lag.tau);
 
         // drift after calibration: every band the targets use from dc, and the ring's own drift
         // from one anchor in the middle of the band for 800 mhz
@@ -158,13 +173,13 @@ int main() {
         const std::vector<BiasTable> drift_bias =
             drift_tail_bias(environment, conditions, first, last, "drift_dc");
         const std::vector<Slot> drift_anchor = {{top, window_mid}};
-        const double top_mid = direct.mhz[0][2];
+        const double top_mid = direct.mhz[2];
 
         std::vector<TuningTable> drifted;
         std::vector<double> top_drifted;
         for (std::size_t c = 0; c < conditions.size(); ++c) {
             const auto results = run_slots(environment, drift_anchor, conditions[c],
-                                           step_for(1.2 * top_mid), "drift_" + std::to_string(c));
+                                           step_for(1.1 * top_mid), "drift_" + std::to_string(c));
             top_drifted.push_back(results.front().mhz);
             std::printf("drift %.3f V, %.0f C: band %d %.2f MHz at 0.65 V, trend %.3f%%\n",
                         conditions[c].supply, conditions[c].temp, top, results.front().mhz,

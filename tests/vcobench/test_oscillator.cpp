@@ -294,7 +294,9 @@ void frequency_map(const std::string&) {
         CHECK(kinked(v) >= previous);
         previous = kinked(v);
     }
-    check_throws<MeasureError>([&] { map(0.62); }, "far beyond the anchors");
+    check_close(map(0.64), f(0.6) + 8000.0 * 0.3 * 0.04, 1e-6, "20% beyond the end");
+    check_throws<MeasureError>([&] { map(0.642); }, "far beyond the anchors");
+    check_throws<MeasureError>([&] { map(0.358); }, "far below the anchors");
 
     mhz[3] = mhz[5];
     check_throws<MeasureError>([&] { FrequencyMap(vbn, mhz); }, "frequency falling");
