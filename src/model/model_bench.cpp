@@ -204,6 +204,8 @@ int main(int argc, char** argv) {
         std::cerr << "usage: model_bench [--nominal]\n";
         return 2;
     }
+    // line-buffered, so that the characterisation's lines appear as each bench ends
+    std::setvbuf(stdout, nullptr, _IOLBF, 0);
     try {
         const Parameters parameters = load(nominal);
         validate(parameters);
