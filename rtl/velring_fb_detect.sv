@@ -13,6 +13,7 @@ module velring_fb_detect #(
   input  logic [1:0] mode_i,
   input  logic       clear_i,
   output logic       lost_o,
+  output logic       suspect_o,
   output logic       good_run_o,
   output logic       bad_toggle_o
 );
@@ -39,6 +40,7 @@ module velring_fb_detect #(
   logic                  early_edge_q;
   logic [EmptyWidth-1:0] empty_run_q;
   logic                  detect;
+  logic                  suspect_q;
   logic                  lost_q;
 
   // up and dn are asynchronous pulses, sampled after the feedback edge and up once more before it
@@ -103,10 +105,12 @@ module velring_fb_detect #(
   // a feedback less than one fb_early-to-strobe gap fast can only miss an edge that came after
   // fb_early, so an empty sample after an interval whose last edge came before fb_early flags
   // at once, which keeps the flag within two reference periods with the feedback slow
+  // in LOCKED a single empty sample only stops the pump, because a phase excursion past the
+  // strobe gives one too; the flag waits for the second
   always_comb begin
     detect = 1'b0;
     unique case (mode_i)
-      LorLocked:  detect = empty;
+      LorLocked:  detect = empty && (empty_run_q != '0 || early_edge_q);
       LorAcquire: detect = empty && (empty_run_q != '0 || early_edge_q);
       LorSearch:  detect = empty && empty_run_q >= EmptyWidth'(SearchEmpties - 1);
       LorOff:     detect = 1'b0;
@@ -119,14 +123,17 @@ module velring_fb_detect #(
       ref_prev_q   <= 2'b00;
       early_edge_q <= 1'b0;
       empty_run_q  <= '0;
+      suspect_q    <= 1'b0;
       lost_q       <= 1'b0;
     end else begin
       ref_prev_q <= ref_gray_i;
       if (clear_i) begin
         early_edge_q <= 1'b0;
         empty_run_q  <= '0;
+        suspect_q    <= 1'b0;
         lost_q       <= 1'b0;
       end else begin
+        suspect_q    <= mode_i == LorLocked && empty;
         early_edge_q <= ref_early_q != ref_prev_q && ref_early_q == ref_gray_i;
         if (!empty) begin
           empty_run_q <= '0;
@@ -140,6 +147,7 @@ module velring_fb_detect #(
     end
   end
 
-  assign lost_o = lost_q;
+  assign lost_o    = lost_q;
+  assign suspect_o = suspect_q;
 
 endmodule

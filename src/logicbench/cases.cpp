@@ -24,6 +24,7 @@ constexpr int kLockBit = 1 << 0;
 constexpr int kCalDoneBit = 1 << 1;
 constexpr int kCalFailBit = 1 << 2;
 constexpr int kRefLostBit = 1 << 3;
+constexpr int kLockLostBit = 1 << 4;
 
 // cold start through the search takes about 45 us, the acquisition at most 2 x 40 us
 constexpr double kStartLimit = 160e-6;
@@ -431,39 +432,45 @@ void stop_in_acquire(Report& report, const PlantFactory& factory)
     }
 }
 
-// reference stopped while locked: flag, hold, and lock again once it returns
+// reference stopped while locked: the pump stops at the first empty strobe, the flag follows
+// within two periods, the band holds, and the loop locks again once the reference returns
 void stop_in_lock(Report& report, const PlantFactory& factory)
 {
-    const std::string name = "ref_stop_locked_n16";
-    if (!report.wanted(name)) {
-        return;
+    for (int n_code : {4, 0}) {
+        const std::string name = "ref_stop_locked_n" + std::to_string(ratio(n_code));
+        if (!report.wanted(name)) {
+            continue;
+        }
+        Bench bench(factory, plain());
+        bench.start(n_code);
+        Plant& loop = *bench.loop;
+        if (!bench.run_to_lock(kStartLimit)) {
+            report.result(name, false, "no first lock");
+            continue;
+        }
+        const int band = loop.band();
+        const double stop = loop.time() + 5e-6 + 0.5 * kRefPeriod;
+        loop.stop_reference(stop, stop + 2e-6);
+        loop.run(stop + 2e-6);
+        const double missing = loop.missing_edge();
+        const double flag = loop.ref_lost_trace().first_rise(stop - kRefPeriod);
+        const double pump_off = loop.pump_en_trace().first_fall(stop - kRefPeriod);
+        if (missing < 0.0 || flag < 0.0 || pump_off < 0.0) {
+            report.result(name, false, "no flag or the pump stayed on");
+            continue;
+        }
+        const double delay = (flag - missing) / kRefPeriod;
+        const double cut = (pump_off - missing) / kRefPeriod;
+        std::ostringstream detail;
+        detail << "pump off " << format("%.2f", cut) << " and flag " << format("%.2f", delay)
+               << " periods after the first missing edge, band " << band << " held "
+               << (loop.band() == band ? "yes" : "no");
+        const bool relocked = bench.run_to_lock(60e-6);
+        detail << ", relocked " << (relocked ? "yes" : "no") << " on band " << loop.band();
+        const bool pass = cut > 0.0 && cut <= 0.2 && delay > 0.0 && delay <= 2.0 && relocked &&
+                          loop.band() == band && !loop.ref_lost();
+        report.result(name, pass, detail.str());
     }
-    Bench bench(factory, plain());
-    bench.start(4);
-    Plant& loop = *bench.loop;
-    if (!bench.run_to_lock(kStartLimit)) {
-        report.result(name, false, "no first lock");
-        return;
-    }
-    const int band = loop.band();
-    const double stop = loop.time() + 5e-6 + 0.5 * kRefPeriod;
-    loop.stop_reference(stop, stop + 2e-6);
-    loop.run(stop + 2e-6);
-    const double missing = loop.missing_edge();
-    const double flag = loop.ref_lost_trace().first_rise(stop - kRefPeriod);
-    std::ostringstream detail;
-    if (missing < 0.0 || flag < 0.0) {
-        report.result(name, false, "no flag");
-        return;
-    }
-    const double delay = (flag - missing) / kRefPeriod;
-    detail << "flag " << format("%.2f", delay) << " periods after the first missing edge, band "
-           << band << " held " << (loop.band() == band ? "yes" : "no");
-    const bool relocked = bench.run_to_lock(60e-6);
-    detail << ", relocked " << (relocked ? "yes" : "no") << " on band " << loop.band();
-    const bool pass = delay > 0.0 && delay <= 2.0 && relocked && loop.band() == band &&
-                      !loop.ref_lost();
-    report.result(name, pass, detail.str());
 }
 
 // time at which each search step ends, from the band changes of an undisturbed start; the first
@@ -533,6 +540,78 @@ void gaps_in_search(Report& report, const PlantFactory& factory)
     }
 }
 
+// a 3% jump of the oscillator while locked: lock falls, lock_lost sticks until written, and the
+// search finds the new band
+void lock_loss(Report& report, const PlantFactory& factory)
+{
+    const std::string name = "lock_loss_jump_n16";
+    if (!report.wanted(name)) {
+        return;
+    }
+    Bench bench(factory, plain());
+    bench.start(4);
+    Plant& loop = *bench.loop;
+    if (!bench.run_to_lock(kStartLimit)) {
+        report.result(name, false, "no first lock");
+        return;
+    }
+    loop.run(loop.time() + 5e-6);
+    const double jump = loop.time();
+    loop.set_scale(1.03);
+    if (!loop.run_until([](const Plant& l) { return !l.lock(); }, jump + 5e-6)) {
+        report.result(name, false, "lock stayed high after the jump");
+        return;
+    }
+    const double fell = loop.time() - jump;
+    OscillatorSetup moved = plain();
+    moved.factor = 1.03;
+    loop.run(loop.time() + 1e-6);
+    const bool sticky = loop.read(kStatus) & kLockLostBit;
+    check_lock(report, name, bench, 4, moved, kStartLimit, jump);
+    loop.write(kStatus, kLockLostBit);
+    loop.run(loop.time() + 200e-9);
+    const bool cleared = !(loop.read(kStatus) & kLockLostBit);
+    report.result(name + "_sticky", sticky && cleared,
+                  "lock fell " + format("%.2f us", fell * 1e6) + " after the jump, lock_lost " +
+                      (sticky ? "set" : "not set") + ", " + (cleared ? "cleared" : "not cleared") +
+                      " by writing 1");
+}
+
+// register reset values, an unused n_code, a self-clearing restart and the band read-back
+void registers(Report& report, const PlantFactory& factory)
+{
+    const std::string name = "registers_n16";
+    if (!report.wanted(name)) {
+        return;
+    }
+    Bench bench(factory, plain());
+    Plant& loop = *bench.loop;
+    std::ostringstream detail;
+    bool pass = true;
+    const auto expect = [&](const char* what, int address, int value) {
+        loop.run(loop.time() + 200e-9);
+        const int read = loop.read(address);
+        if (read != value) {
+            detail << what << " read " << read << " not " << value << ", ";
+            pass = false;
+        }
+    };
+    expect("CTRL after reset", kCtrl, 0x08);
+    expect("BAND after reset", kBand, 0x20);
+    expect("STATUS after reset", kStatus, 0x00);
+    loop.write(kCtrl, 0x0f);
+    expect("CTRL with n_code 111", kCtrl, 0x09);
+    loop.write(kCtrl, 0x29);
+    expect("CTRL after restart", kCtrl, 0x09);
+    loop.write(kBand, 0x15);
+    expect("BAND while settling", kBand, 0x20);
+    if (!pass) {
+        report.result(name, false, detail.str());
+        return;
+    }
+    check_lock(report, name, bench, 4, plain(), kStartLimit);
+}
+
 // reset in the middle of the search, then a normal start
 void reset_in_search(Report& report, const PlantFactory& factory)
 {
@@ -593,6 +672,8 @@ int run_cases(const PlantFactory& factory, const std::string& filter, std::ostre
     stop_in_lock(report, factory);
     gaps_in_search(report, factory);
     reset_in_search(report, factory);
+    lock_loss(report, factory);
+    registers(report, factory);
     out << "cases = " << report.cases() << std::endl;
     return report.cases() == 0 ? -1 : report.failures();
 }

@@ -57,6 +57,7 @@ double ModelPlant::time() const { return loop_->time(); }
 void ModelPlant::write(int address, int data) { loop_->write_register(address, data); }
 int ModelPlant::read(int address) { return loop_->read_register(address); }
 void ModelPlant::set_reset(bool asserted) { loop_->set_reset(asserted); }
+void ModelPlant::set_scale(double scale) { loop_->set_tuning(scale, 0.0); }
 
 int ModelPlant::band() const { return loop_->band(); }
 int ModelPlant::m_code() const { return loop_->m_code(); }

@@ -20,6 +20,7 @@ public:
     void write(int address, int data) override;
     int read(int address) override;
     void set_reset(bool asserted) override;
+    void set_scale(double scale) override;
 
     int band() const override;
     int m_code() const override;

@@ -40,6 +40,9 @@ public:
     virtual int read(int address) = 0;
     virtual void set_reset(bool asserted) = 0;
 
+    // multiplies every band's frequency from now on, as a drift after calibration
+    virtual void set_scale(double scale) = 0;
+
     virtual int band() const = 0;
     virtual int m_code() const = 0;
     virtual bool pump_en() const = 0;

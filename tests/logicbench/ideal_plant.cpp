@@ -78,7 +78,7 @@ bool IdealPlant::ref_lost() const { return top_->ref_lost_o; }
 double IdealPlant::frequency() const
 {
     const double f = setup_.band0 + setup_.step * band() + setup_.gain * (vctrl_ - kMid);
-    return std::max(0.0, setup_.factor * f);
+    return std::max(0.0, scale_ * setup_.factor * f);
 }
 
 void IdealPlant::write(int address, int data)

@@ -26,6 +26,7 @@ public:
     void write(int address, int data) override;
     int read(int address) override;
     void set_reset(bool asserted) override;
+    void set_scale(double scale) override { scale_ = scale; }
 
     int band() const override;
     int m_code() const override;
@@ -97,6 +98,7 @@ private:
     int ratio_ = 16;
     double vctrl_ = 0.65;
     double v1_ = 0.65;
+    double scale_ = 1.0;
 
     // detector
     bool up_ = false;
