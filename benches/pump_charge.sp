@@ -1,7 +1,7 @@
 velring detector and pump, charge per locked cycle into a held control voltage
 
 * filled in: .param offset (feedback edge after the reference edge, s) and points
-* v1 to v4 of vctrl, one transient each
+* v1 to v3 of vctrl, one transient each
 vsupply vdd 0 {vdd}
 vbench vdd_bench_source 0 {vdd}
 rbench vdd_bench_source vdd_bench 1
@@ -28,7 +28,6 @@ xpump up upb dn dnb high low low high low v_mid vbn_ref vctrl vdd 0 charge_pump
 vforce vctrl 0 {v1}
 .csparam v2={v2}
 .csparam v3={v3}
-.csparam v4={v4}
 
 * wires
 cw_ref ref 0 10f
@@ -58,9 +57,6 @@ wrdata pump_charge2.txt i(vforce) v(up) v(upb) v(dn) v(dnb)
 alter vforce dc = v3
 tran 10p 46n 0 50p
 wrdata pump_charge3.txt i(vforce) v(up) v(upb) v(dn) v(dnb)
-alter vforce dc = v4
-tran 10p 46n 0 50p
-wrdata pump_charge4.txt i(vforce) v(up) v(upb) v(dn) v(dnb)
 .endc
 
 .end

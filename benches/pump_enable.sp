@@ -65,10 +65,10 @@ xtie_high high vdd_bench 0 sg13g2_tiehi
 xpump low high low high m2 low low pump_en low v_mid vbn_ref vctrl vdd 0 charge_pump
 xfilter vctrl 0 loop_filter
 
-* pump_en 0 -> 1 at 20 ns and back at 50 ns, m 100 -> 000 at 30 ns and back at 40 ns. the ring's
-* frequency settles within about 18 ns of the start.
-vstep_en step_en 0 pwl(0 0 20n 0 20.05n {vdd} 50n {vdd} 50.05n 0)
-vstep_m2 step_m2 0 pwl(0 {vdd} 30n {vdd} 30.05n 0 40n 0 40.05n {vdd})
+* pump_en 0 -> 1 at 18 ns and back at 42 ns, m 100 -> 000 at 26 ns and back at 34 ns. the ring's
+* frequency settles within about 16 ns of the start.
+vstep_en step_en 0 pwl(0 0 18n 0 18.05n {vdd} 42n {vdd} 42.05n 0)
+vstep_m2 step_m2 0 pwl(0 {vdd} 26n {vdd} 26.05n 0 34n 0 34.05n {vdd})
 xbuf_en pump_en step_en vdd_bench 0 sg13g2_buf_1
 xbuf_m2 m2 step_m2 vdd_bench 0 sg13g2_buf_1
 
@@ -101,7 +101,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-tran 25p 60n 0 25p
+tran 25p 50n 0 25p
 wrdata pump_enable.txt v(clk_out) v(vbn_ref) v(vctrl) v(pump_en) v(m2)
 .endc
 

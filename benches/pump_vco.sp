@@ -1,6 +1,6 @@
 velring pump, oscillator frequency of one band at one forced control voltage
 
-* filled in: .param band and vpoint
+* filled in: .param band, vpoint and stop (the run's length)
 .param b5={floor(band/32)-2*floor(band/64)}
 .param b4={floor(band/16)-2*floor(band/32)}
 .param b3={floor(band/8)-2*floor(band/16)}
@@ -81,6 +81,7 @@ cw_div2b div2b 0 5f
 cw_vctrl vctrl 0 20f
 
 .ic v(o1p)={vdd} v(o1n)={vdd/2}
+.csparam stop={stop}
 
 .options method=trap
 
@@ -89,7 +90,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-tran 25p 22n 0 25p
+tran 25p $&stop 0 25p
 wrdata pump_vco.txt v(clk_out)
 .endc
 

@@ -41,7 +41,7 @@ std::string point_name(double vctrl) {
 std::vector<run::Table> simulate(const Bench& bench, const std::string& deck,
                                  const std::string& params,
                                  const std::vector<std::string>& outputs,
-                                 const std::string& stem) {
+                                 const std::string& stem, const std::string& scale = "time") {
     const std::vector<std::string> parents = {"swing_ref", "vco_ring", "replica_bias"};
     const std::string lines = run::includes(bench.environment, parents) + params;
     const std::string text = run::fill_bench(bench.environment.root + "/benches/" + deck, lines);
@@ -49,7 +49,7 @@ std::vector<run::Table> simulate(const Bench& bench, const std::string& deck,
     run::run_ngspice(bench.simulator, folder, stem, text, outputs);
     std::vector<run::Table> tables;
     for (const std::string& output : outputs)
-        tables.push_back(run::read_wrdata((folder / output).string()));
+        tables.push_back(run::read_wrdata((folder / output).string(), scale));
     return tables;
 }
 
@@ -59,7 +59,7 @@ struct Currents {
 };
 
 Currents held_currents(const Bench& bench) {
-    const run::Table table = simulate(bench, "pump_dc.sp", "", {"pump_dc.txt"}, "dc").front();
+    const run::Table table = simulate(bench, "pump_dc.sp", "", {"pump_dc.txt"}, "dc", "v-sweep").front();
     const auto& sweep = table.column("v-sweep");
     Currents currents;
     double mismatch = 0.0;
@@ -93,17 +93,20 @@ Currents held_currents(const Bench& bench) {
     return currents;
 }
 
-double oscillator_mhz(const Bench& bench, int band, double vctrl) {
+// a coarse point runs 14 ns and counts from 8 ns, within about 1.5% of the settled frequency;
+// a fine point runs 22 ns and counts after the replica loop has settled, from 16 ns
+double oscillator_mhz(const Bench& bench, int band, double vctrl, bool coarse = false) {
     const std::string stem = "vco_b" + std::to_string(band) + "_" + point_name(vctrl);
+    const double stop = coarse ? 14e-9 : 22e-9;
     const run::Table table =
         simulate(bench, "pump_vco.sp",
-                 ".param band=" + std::to_string(band) + " vpoint=" + number(vctrl) + "\n",
+                 ".param band=" + std::to_string(band) + " vpoint=" + number(vctrl) +
+                     " stop=" + number(stop) + "\n",
                  {"pump_vco.txt"}, stem)
             .front();
     const auto edges = crossings(table.column("time"), table.column("v(clk_out)"),
                                  0.5 * bench.environment.vdd, Edge::rising);
-    // the replica loop settles within about 16 ns of the kick
-    const double mhz = 1e-6 * mean_frequency(edges, 16e-9, table.column("time").back());
+    const double mhz = 1e-6 * mean_frequency(edges, coarse ? 8e-9 : 16e-9, table.column("time").back());
     std::printf("band %d at %.3f V: %.2f MHz\n", band, vctrl, mhz);
     return mhz;
 }
@@ -117,8 +120,8 @@ struct Tuning {
 // two bands at mid-window give the step; the band nearest 800 mhz at 0.65 v is then taken, and
 // three points around 0.65 v give the control voltage for 800 mhz and the local gain
 Tuning find_tuning(const Bench& bench) {
-    const double low = oscillator_mhz(bench, 16, 0.65);
-    const double high = oscillator_mhz(bench, 48, 0.65);
+    const double low = oscillator_mhz(bench, 16, 0.65, true);
+    const double high = oscillator_mhz(bench, 48, 0.65, true);
     const double step = (high - low) / 32.0;
     if (!(step > 0.0)) throw MeasureError("band frequencies do not rise with the code");
 
@@ -156,13 +159,12 @@ double interpolate_window(const std::vector<double>& values, double vctrl) {
 // net charge a cycle with the edges aligned, reset width and complement skew; returns the feedback
 // delay that makes the net charge zero at the lock voltage
 double locked_charge(const Bench& bench, const Currents& currents, double lock_vctrl) {
-    const std::vector<double> points = {0.45, 0.65, 0.85, lock_vctrl};
+    const std::vector<double> points = {0.45, 0.85, lock_vctrl};
     std::string params = ".param offset=0";
     for (std::size_t k = 0; k < points.size(); ++k)
         params += " v" + std::to_string(k + 1) + "=" + number(points[k]);
     const auto tables = simulate(bench, "pump_charge.sp", params + "\n",
-                                 {"pump_charge1.txt", "pump_charge2.txt", "pump_charge3.txt",
-                                  "pump_charge4.txt"},
+                                 {"pump_charge1.txt", "pump_charge2.txt", "pump_charge3.txt"},
                                  "charge");
     const double half = 0.5 * bench.environment.vdd;
 
@@ -170,11 +172,11 @@ double locked_charge(const Bench& bench, const Currents& currents, double lock_v
     std::vector<double> charge;
     for (const run::Table& table : tables)
         charge.push_back(integral(table.column("time"), table.column("i(vforce)"), 24e-9, 44e-9));
-    for (std::size_t k = 0; k < 3; ++k)
-        std::printf("net_charge_%s_fc = %.3f\n", point_name(points[k]).c_str(), 1e15 * charge[k]);
-    std::printf("net_charge_lock_fc = %.3f\n", 1e15 * charge[3]);
+    std::printf("net_charge_045_fc = %.3f\n", 1e15 * charge[0]);
+    std::printf("net_charge_085_fc = %.3f\n", 1e15 * charge[1]);
+    std::printf("net_charge_lock_fc = %.3f\n", 1e15 * charge[2]);
 
-    const run::Table& lock = tables[3];
+    const run::Table& lock = tables[2];
     const auto& time = lock.column("time");
     const double reset = overlap(time, lock.column("v(up)"), lock.column("v(dn)"), half, 24e-9);
     double skew = 0.0;
@@ -194,7 +196,7 @@ double locked_charge(const Bench& bench, const Currents& currents, double lock_v
     // the charge moves by the mean pump current for each second of feedback delay
     const double current = 0.5e-6 * (interpolate_window(currents.up8, lock_vctrl) +
                                      interpolate_window(currents.dn8, lock_vctrl));
-    const double offset = -charge[3] / current;
+    const double offset = -charge[2] / current;
     std::printf("offset_ps = %.2f\n", 1e12 * offset);
     return offset;
 }
@@ -207,19 +209,21 @@ void spur(const Bench& bench, const Tuning& tuning, double offset) {
     const auto& time = table.column("time");
     const auto& vctrl = table.column("v(vctrl)");
 
-    // three locked cycles, after the filter has taken up its ripple
-    const double ripple = tone_amplitude(time, vctrl, reference_hz, 45e-9, 105e-9);
-    const double drift = (mean_value(time, vctrl, 85e-9, 105e-9) - mean_value(time, vctrl, 45e-9, 65e-9)) /
+    // three locked cycles after the first
+    const double ripple = tone_amplitude(time, vctrl, reference_hz, 25e-9, 85e-9);
+    // the net charge shows on the integrating node, while vctrl also relaxes towards it
+    const auto& zero = table.column("v(xfilter.zero)");
+    const double drift = (mean_value(time, zero, 65e-9, 85e-9) - mean_value(time, zero, 25e-9, 45e-9)) /
                          (2.0 * reference_period);
     std::printf("ripple_uv = %.3f\n", 1e6 * ripple);
-    std::printf("residual_drift_mv_per_us = %.3f\n", 1e-3 * drift);
+    std::printf("zero_drift_mv_per_us = %.3f\n", 1e-3 * drift);
     std::printf("spur_dbc = %.2f\n", spur_dbc(tuning.gain, ripple, reference_hz));
 
-    // the reference edge at 125 ns is missing; dn rises on the feedback edge and holds
+    // the reference edge at 85 ns is missing; dn rises on the feedback edge and holds
     const double half = 0.5 * bench.environment.vdd;
-    const double dn_rise = first_crossing(time, table.column("v(dn)"), half, Edge::rising, 115e-9);
+    const double dn_rise = first_crossing(time, table.column("v(dn)"), half, Edge::rising, 75e-9);
     const double enable_fall =
-        first_crossing(time, table.column("v(pump_en)"), half, Edge::falling, 115e-9);
+        first_crossing(time, table.column("v(pump_en)"), half, Edge::falling, 75e-9);
     const double before = value_at(time, vctrl, dn_rise - 0.5e-9);
     const double lowest = minimum(time, vctrl, dn_rise, time.back());
     const double after = value_at(time, vctrl, enable_fall + 20e-9);
@@ -236,10 +240,10 @@ void enable_steps(const Bench& bench, const Tuning& tuning) {
         simulate(bench, "pump_enable.sp", params, {"pump_enable.txt"}, "enable").front();
     const auto& time = table.column("time");
     const auto& reference = table.column("v(vbn_ref)");
-    const std::vector<double> steps = {20e-9, 30e-9, 40e-9, 50e-9};
+    const std::vector<double> steps = {18e-9, 26e-9, 34e-9, 42e-9};
 
-    const double baseline = mean_value(time, reference, 15e-9, 20e-9);
-    const double dip = baseline - minimum(time, reference, 20e-9, time.back());
+    const double baseline = mean_value(time, reference, 13e-9, 18e-9);
+    const double dip = baseline - minimum(time, reference, 18e-9, time.back());
     const auto edges = crossings(time, table.column("v(clk_out)"), 0.5 * bench.environment.vdd,
                                  Edge::rising);
     std::printf("vbn_ref_v = %.4f\n", baseline);
