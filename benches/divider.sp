@@ -136,9 +136,10 @@ set num_threads=1
 foreach run 0 1
   let run_index = $run
 
-  * the top frequency of the highest band at 0.85 V, from the vco bench.
-  * signoff passes no process to a deck, so the corner is told apart by its temperature and
-  * supply, which the three corners of the specification pair with their process.
+  * top frequency of the highest band at 0.85 V
+  * the three values are estimates until the vco bench measures them. signoff passes no process
+  * to a deck, so the corner is told apart by its temperature and supply, which the three corners
+  * of the specification pair with their process.
   if run_index eq 1
     let corner_temperature = v(temperature)[0]
     let corner_vdd = v(vdd)[0]
