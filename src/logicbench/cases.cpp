@@ -1,5 +1,6 @@
 #include "cases.hpp"
 
+#include "bands.hpp"
 #include "plant.hpp"
 
 #include <cmath>
@@ -15,7 +16,6 @@ namespace {
 
 constexpr double kRefFrequency = 50e6;
 constexpr double kRefPeriod = Plant::kRefPeriod;
-constexpr double kWindow = 256.0;
 constexpr double kWindowLow = 0.45;
 constexpr double kWindowHigh = 0.85;
 
@@ -38,34 +38,6 @@ std::string format(const char* pattern, double value)
     char text[64];
     std::snprintf(text, sizeof text, pattern, value);
     return text;
-}
-
-// the band whose frequency at v_mid is nearest the target, and its neighbour on the other
-// side when the two lie within two counts of each other
-std::vector<int> expected_bands(const OscillatorSetup& setup, int n_code)
-{
-    const double goal = target(n_code);
-    const double count_hz = ratio(n_code) * kRefFrequency / kWindow;
-    int best = 0;
-    for (int band = 1; band < 64; ++band) {
-        const double f = setup.factor * (setup.band0 + setup.step * band);
-        const double f_best = setup.factor * (setup.band0 + setup.step * best);
-        if (std::fabs(f - goal) < std::fabs(f_best - goal)) {
-            best = band;
-        }
-    }
-    std::vector<int> bands{best};
-    const double d_best = std::fabs(setup.factor * (setup.band0 + setup.step * best) - goal);
-    for (int other : {best - 1, best + 1}) {
-        if (other < 0 || other > 63) {
-            continue;
-        }
-        const double d = std::fabs(setup.factor * (setup.band0 + setup.step * other) - goal);
-        if (d - d_best < 2.0 * count_hz) {
-            bands.push_back(other);
-        }
-    }
-    return bands;
 }
 
 bool contains(const std::vector<int>& bands, int band)

@@ -1,6 +1,6 @@
 #include "plant.hpp"
 
-#include <cmath>
+#include "bands.hpp"
 
 namespace velring::logicbench {
 
@@ -20,7 +20,7 @@ bool Plant::run_until(const std::function<bool(const Plant&)>& condition, double
 
 void Plant::stop_reference(double from, double until)
 {
-    missing_edge_ = std::max(1.0, std::ceil(from / kRefPeriod - 1e-9)) * kRefPeriod;
+    missing_edge_ = first_edge_from(from, kRefPeriod);
     gap(from, until);
 }
 
