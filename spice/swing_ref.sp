@@ -1,9 +1,13 @@
 .subckt swing_ref v_low v_mid vbn_ref nbias vdd vss
 
-* divider, 9:2:13 of vdd from the top
+* v_low, 0.625 of vdd
 xrt vdd v_low vss rhigh w=0.5u l=33u $ about 90k, 5 ua, ratio only
-xrm v_low v_mid vss rhigh w=0.5u l=7.33u $ 2/9 of xrt
-xrb v_mid vss vss rhigh w=0.5u l=47.67u $ 13/9 of xrt
+xrb v_low vss vss rhigh w=0.5u l=55u $ 15/9 of xrt
+
+* v_mid, 0.65 v at 1.2 v, on its own divider
+* parking the loop filter on a tap of the v_low string pulled v_low for microseconds, so v_mid has a low-impedance string of its own
+xrmt vdd v_mid vss rppd w=1u l=42.3u $ 11k, with xrmb 6k thevenin, 0.13 us into the 21 pf filter
+xrmb v_mid vss vss rppd w=1u l=50u $ 13k, 13:11 of vdd
 
 * i_ref = (vdd - v_low)/r_ref, 30 ua
 xref vdd force vss rppd w=1u l=57u $ 15k, rppd so band currents follow 1/r

@@ -17,11 +17,7 @@ xm7 outp vbp vdd vdd sg13_lv_pmos w=16u l=0.26u ng=4 as=3.4p ad=3.4p ps=21.7u pd
 xm8 outn vbp vdd vdd sg13_lv_pmos w=16u l=0.26u ng=4 as=3.4p ad=3.4p ps=21.7u pd=21.7u $ matches xm7
 
 * tail
-xm9 tail vbn vss vss sg13_lv_nmos w=24u l=0.5u ng=4 as=5.1p ad=5.1p ps=31.7u pd=31.7u $ long for flicker, wide for headroom at ss_hot
-
-* frequency setting load
-xcp outp vss cap_cmim w=4u l=4u $ 24 ff, puts 800 mhz near mid-band
-xcn outn vss cap_cmim w=4u l=4u $ matches xcp
+xm9 tail vbn vss vss sg13_lv_nmos w=96u l=1u ng=8 as=18.36p ad=18.36p ps=111.06u pd=111.06u $ 2x the vbn diode, l=1u so the tail holds its current as the tail node falls at the top band
 
 cw_outp outp vss 5f $ wire
 cw_outn outn vss 5f $ wire
