@@ -2,11 +2,11 @@ velring admittance of vctrl with the filter, pump, ring and wiring of the analog
 
 vsupply vdd 0 {vdd}
 
-* static codes, band 32, m = 100, pump on, hold off, reference low
+* static codes, band 32, m = 100, pump and hold off, reference low
 xtie_high high vdd 0 sg13g2_tiehi
 xtie_low low vdd 0 sg13g2_tielo
 
-xtop low high low low low low low high low low high low
+xtop low high low low low low low high low low low low
 + clk_out fb_clk fb_strobe fb_early up dn vctrl vdd 0 clockgen_analog
 
 * loads

@@ -1,5 +1,6 @@
 #include "characterise.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
@@ -17,12 +18,9 @@ constexpr double target_frequency = 800e6;
 constexpr double output_period = 1.25e-9;
 constexpr double feedback_period = 20e-9;
 
-// the search can stop on any code, and the model interpolates in the code between listed bands
-const std::vector<int> coarse_bands = {0, 4, 8, 12, 16, 20, 24, 28, 32, 36, 40, 44, 48, 52, 56, 60, 63};
-const std::vector<double> coarse_points = {0.45, 0.65, 0.85};
-const std::vector<int> shape_bands = {0, 20, 40, 63};
-const std::vector<double> shape_points = {0.55, 0.75};
-const std::vector<double> grid = {0.45, 0.55, 0.65, 0.75, 0.85};
+constexpr int anchor_count = 6;
+constexpr double anchor_step = 20e-12;
+constexpr double map_tolerance = 0.02;
 
 class Benches {
 public:
@@ -59,44 +57,79 @@ private:
     fs::path folder_;
 };
 
-std::vector<BandCurve> band_curves(const vcobench::TuningTable& table) {
-    if (table.bands.empty() || table.mhz.size() != table.bands.size())
-        throw CharacteriseError("tuning table has no bands");
-    std::vector<BandCurve> curves;
-    for (std::size_t b = 0; b < table.bands.size(); ++b) {
-        if (table.mhz[b].size() != table.vctrl.size())
-            throw CharacteriseError("tuning table row of band " + std::to_string(table.bands[b]) +
-                                    " does not match its control points");
-        BandCurve curve{table.bands[b], table.vctrl, {}};
-        for (double mhz : table.mhz[b]) curve.frequency.push_back(1e6 * mhz);
-        curves.push_back(curve);
+std::vector<double> anchor_bias(const vcobench::BiasTable& bias, const std::vector<vcobench::Slot>& anchors) {
+    std::vector<double> vbn;
+    for (const vcobench::Slot& slot : anchors) {
+        const auto found = std::find_if(bias.vctrl.begin(), bias.vctrl.end(),
+                                        [&](double v) { return std::fabs(v - slot.vctrl) < 1e-9; });
+        if (found == bias.vctrl.end()) throw CharacteriseError("anchor off the bias table's points");
+        vbn.push_back(bias.vbn.at(slot.band).at(static_cast<std::size_t>(found - bias.vctrl.begin())));
     }
-    return curves;
+    return vbn;
 }
 
+// an anchor faster than 50 steps a cycle at the default step runs again with a finer one
+std::vector<double> anchor_frequencies(const spicerun::Environment& environment,
+                                       const std::vector<vcobench::Slot>& anchors) {
+    const vcobench::Condition corner{environment.vdd, environment.temp};
+    const auto results = vcobench::run_slots(environment, anchors, corner, anchor_step, "characterise_anchors");
+    std::vector<double> mhz;
+    std::vector<vcobench::Slot> fast;
+    double fastest = 0.0;
+    for (const auto& result : results) {
+        mhz.push_back(result.mhz);
+        if (1e6 * result.mhz * anchor_step > 1.0 / 50.0) fast.push_back(result.slot);
+        fastest = std::max(fastest, 1e6 * result.mhz);
+    }
+    if (!fast.empty()) {
+        const double step = 1.0 / (55.0 * fastest);
+        const auto again = vcobench::run_slots(environment, fast, corner, step, "characterise_anchors_fast");
+        for (const auto& result : again)
+            for (std::size_t k = 0; k < anchors.size(); ++k)
+                if (anchors[k].band == result.slot.band && anchors[k].vctrl == result.slot.vctrl)
+                    mhz[k] = result.mhz;
+    }
+    for (std::size_t k = 0; k < anchors.size(); ++k)
+        std::printf("anchor band %d at %.2f V: %.2f MHz\n", anchors[k].band, anchors[k].vctrl, mhz[k]);
+    return mhz;
+}
+
+// every code's tail bias from dc, mapped to frequency through transient anchors, and the
+// band for 800 mhz measured directly at the window ends as a check of the map
 void measure_oscillator(const spicerun::Environment& environment, Parameters& parameters) {
     const double before = spicerun::child_cpu_seconds();
-    const auto coarse = vcobench::measure_tuning(environment, coarse_bands, coarse_points,
-                                                 "characterise_coarse");
-    const auto shape = vcobench::measure_tuning(environment, shape_bands, shape_points,
-                                                "characterise_shape");
-    const std::vector<BandCurve> measured = merge_curves(band_curves(coarse), band_curves(shape));
-    parameters.bands = complete_bands(measured, grid);
-    for (const BandCurve& curve : parameters.bands) {
+    const vcobench::BiasTable bias = vcobench::tail_bias(environment, "characterise_bias");
+    const std::vector<vcobench::Slot> anchors = vcobench::spread_anchors(bias, anchor_count);
+    const vcobench::FrequencyMap map(anchor_bias(bias, anchors), anchor_frequencies(environment, anchors));
+    const vcobench::TuningTable table = vcobench::mapped_tuning(bias, map);
+
+    parameters.bands.clear();
+    for (std::size_t b = 0; b < table.bands.size(); ++b) {
+        BandCurve curve{table.bands[b], table.vctrl, {}};
         std::printf("band %d:", curve.band);
-        for (std::size_t k = 0; k < curve.vctrl.size(); ++k)
-            std::printf(" %.1f", 1e-6 * curve.frequency[k]);
-        std::printf(" MHz at 0.45 to 0.85 V\n");
+        for (double mhz : table.mhz[b]) {
+            curve.frequency.push_back(1e6 * mhz);
+            std::printf(" %.1f", mhz);
+        }
+        std::printf(" MHz at %.2f to %.2f V\n", table.vctrl.front(), table.vctrl.back());
+        parameters.bands.push_back(curve);
     }
 
-    vcobench::TuningTable table;
-    table.vctrl = grid;
-    for (const BandCurve& curve : parameters.bands) {
-        table.bands.push_back(curve.band);
-        table.mhz.emplace_back();
-        for (double frequency : curve.frequency) table.mhz.back().push_back(1e-6 * frequency);
-    }
     const vcobench::Calibration calibration = vcobench::calibrate(table, 1e-6 * target_frequency);
+    const std::vector<double> ends = {table.vctrl.front(), table.vctrl.back()};
+    const auto direct = vcobench::measure_tuning(environment, {calibration.band}, ends, "characterise_check");
+    const auto& mapped = table.mhz.at(static_cast<std::size_t>(calibration.band));
+    double worst = 0.0;
+    for (std::size_t k = 0; k < ends.size(); ++k) {
+        const double error = ((k == 0 ? mapped.front() : mapped.back()) - direct.mhz.at(0).at(k)) /
+                             direct.mhz.at(0).at(k);
+        std::printf("band %d at %.2f V: %.2f MHz in transient, map %+.2f%%\n", calibration.band,
+                    ends[k], direct.mhz[0][k], 100.0 * error);
+        worst = std::max(worst, std::fabs(error));
+    }
+    if (worst > map_tolerance)
+        throw CharacteriseError("tuning map departs from the transient by " + std::to_string(100.0 * worst) + "%");
+
     parameters.replica_lag = vcobench::replica_time_constant(environment, calibration.band,
                                                              calibration.vctrl, "characterise_replica");
     std::printf("replica lag %.2f ns at band %d, %.3f V\n", 1e9 * parameters.replica_lag,

@@ -51,13 +51,4 @@ PumpCurve pump_curve(const spicerun::Table& sweep, int m_code, const std::string
 // the entry of largest magnitude, sign kept
 double largest_magnitude(const std::vector<double>& values);
 
-// the points of each band from two runs in one curve, vctrl rising
-std::vector<BandCurve> merge_curves(const std::vector<BandCurve>& first,
-                                    const std::vector<BandCurve>& second);
-
-// every curve brought onto `grid`: a band measured at some of its points takes the rest from
-// the shape of the nearest fully measured bands below and above it, scaled to its own span
-std::vector<BandCurve> complete_bands(const std::vector<BandCurve>& measured,
-                                      const std::vector<double>& grid);
-
 }  // namespace velring::model

@@ -1,7 +1,6 @@
 #include <algorithm>
 #include <cmath>
 #include <complex>
-#include <map>
 
 #include "characterise.hpp"
 #include "meas.hpp"
@@ -73,34 +72,6 @@ double interpolate(const std::vector<double>& x, const std::vector<double>& y, d
     k = std::clamp<std::size_t>(k, 1, x.size() - 1);
     const double weight = (at - x[k - 1]) / (x[k] - x[k - 1]);
     return y[k - 1] + weight * (y[k] - y[k - 1]);
-}
-
-bool on_grid(const std::vector<double>& grid, double vctrl) {
-    return std::any_of(grid.begin(), grid.end(),
-                       [&](double point) { return std::fabs(point - vctrl) < 1e-9; });
-}
-
-double value_at(const BandCurve& curve, double vctrl) {
-    for (std::size_t k = 0; k < curve.vctrl.size(); ++k)
-        if (std::fabs(curve.vctrl[k] - vctrl) < 1e-9) return curve.frequency[k];
-    return NAN;
-}
-
-void check_curve(const BandCurve& curve, const std::vector<double>& grid) {
-    const std::string name = "band " + std::to_string(curve.band);
-    if (curve.band < 0 || curve.band > 63) fail(name + " is not a band code");
-    if (curve.vctrl.size() < 2 || curve.vctrl.size() != curve.frequency.size())
-        fail(name + " has no curve");
-    if (!finite(curve.vctrl) || !finite(curve.frequency)) fail(name + " has a value that is not finite");
-    for (std::size_t k = 0; k < curve.vctrl.size(); ++k) {
-        if (!(curve.frequency[k] > 0.0)) fail(name + " has a frequency that is not positive");
-        if (k > 0 && !(curve.vctrl[k] > curve.vctrl[k - 1])) fail(name + " has vctrl not rising");
-        if (!on_grid(grid, curve.vctrl[k]))
-            fail(name + " has a point off the grid");
-    }
-    if (std::fabs(curve.vctrl.front() - grid.front()) > 1e-9 ||
-        std::fabs(curve.vctrl.back() - grid.back()) > 1e-9)
-        fail(name + " does not span the grid");
 }
 
 }  // namespace
@@ -226,88 +197,6 @@ double largest_magnitude(const std::vector<double>& values) {
     if (values.empty() || !finite(values)) fail("no finite values to take the largest of");
     return *std::max_element(values.begin(), values.end(),
                              [](double x, double y) { return std::fabs(x) < std::fabs(y); });
-}
-
-std::vector<BandCurve> merge_curves(const std::vector<BandCurve>& first,
-                                    const std::vector<BandCurve>& second) {
-    std::map<int, std::map<double, double>> points;
-    for (const auto* curves : {&first, &second}) {
-        for (const BandCurve& curve : *curves) {
-            if (curve.vctrl.size() != curve.frequency.size())
-                fail("band " + std::to_string(curve.band) + " has unequal columns");
-            for (std::size_t k = 0; k < curve.vctrl.size(); ++k)
-                if (!points[curve.band].emplace(curve.vctrl[k], curve.frequency[k]).second)
-                    fail("band " + std::to_string(curve.band) + " measured twice at " +
-                         std::to_string(curve.vctrl[k]) + " V");
-        }
-    }
-    std::vector<BandCurve> merged;
-    for (const auto& [band, curve] : points) {
-        merged.push_back({band, {}, {}});
-        for (const auto& [vctrl, frequency] : curve) {
-            merged.back().vctrl.push_back(vctrl);
-            merged.back().frequency.push_back(frequency);
-        }
-    }
-    return merged;
-}
-
-std::vector<BandCurve> complete_bands(const std::vector<BandCurve>& measured,
-                                      const std::vector<double>& grid) {
-    if (grid.size() < 2 || !finite(grid)) fail("band grid needs two points");
-    for (std::size_t k = 1; k < grid.size(); ++k)
-        if (!(grid[k] > grid[k - 1])) fail("band grid not rising");
-
-    std::map<int, BandCurve> bands;
-    std::vector<int> full;
-    for (const BandCurve& curve : measured) {
-        check_curve(curve, grid);
-        if (!bands.emplace(curve.band, curve).second)
-            fail("band " + std::to_string(curve.band) + " measured twice");
-        if (curve.vctrl.size() == grid.size()) full.push_back(curve.band);
-    }
-    if (full.empty()) fail("no band is measured at every grid point");
-    std::sort(full.begin(), full.end());
-
-    std::vector<BandCurve> result;
-    for (const auto& [band, curve] : bands) {
-        if (curve.vctrl.size() == grid.size()) {
-            result.push_back(curve);
-            continue;
-        }
-
-        // shape of a full band beyond the straight lines through this band's points
-        auto shape = [&](int reference, double vctrl) {
-            const BandCurve& model = bands.at(reference);
-            std::vector<double> at_points;
-            for (double point : curve.vctrl) at_points.push_back(value_at(model, point));
-            const double span = at_points.back() - at_points.front();
-            if (!(std::fabs(span) > 0.0)) fail("band " + std::to_string(reference) + " is flat");
-            return (value_at(model, vctrl) - interpolate(curve.vctrl, at_points, vctrl)) / span;
-        };
-        const auto above = std::lower_bound(full.begin(), full.end(), band);
-        const int upper = above == full.end() ? full.back() : *above;
-        const int lower = above == full.begin() ? full.front() : *(above - 1);
-
-        BandCurve filled{band, grid, {}};
-        const double span = curve.frequency.back() - curve.frequency.front();
-        for (double vctrl : grid) {
-            const double own = value_at(curve, vctrl);
-            if (!std::isnan(own)) {
-                filled.frequency.push_back(own);
-                continue;
-            }
-            double residual = shape(lower, vctrl);
-            if (upper != lower) {
-                const double weight = double(band - lower) / double(upper - lower);
-                residual += weight * (shape(upper, vctrl) - residual);
-            }
-            filled.frequency.push_back(interpolate(curve.vctrl, curve.frequency, vctrl) +
-                                       residual * span);
-        }
-        result.push_back(filled);
-    }
-    return result;
 }
 
 }  // namespace velring::model
