@@ -1,5 +1,5 @@
 #!/bin/sh
-# logic bench: the Icarus reset test, then the verilated logic closed around the loop
+# reset test, then the verilated logic closed around the loop model
 set -eu
 root=$(cd "$(dirname "$0")/../.." && pwd)
 work=${SIGNOFF_DIR:-$root/build/logic}

@@ -1,5 +1,5 @@
 #!/bin/sh
-# Verilator -Wall lint and a Yosys synthesis of velring_ctrl that fails on any latch
+# verilator lint, then a yosys synthesis that fails on any latch
 set -eu
 root=$(cd "$(dirname "$0")/../.." && pwd)
 work=${1:-$root/build/rtl}

@@ -1,5 +1,5 @@
 #!/bin/sh
-# Icarus reset test of velring_ctrl; prints reset_unknowns, and exits non-zero only if it cannot run
+# exits non-zero only when the test cannot run
 set -eu
 root=$(cd "$(dirname "$0")/../.." && pwd)
 work=${1:-$root/build/rtl}
