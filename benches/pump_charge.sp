@@ -49,13 +49,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-tran 10p 46n 0 50p
+tran 10p 66n 0 50p
 wrdata pump_charge1.txt i(vforce) v(up) v(upb) v(dn) v(dnb)
 alter vforce dc = v2
-tran 10p 46n 0 50p
+tran 10p 66n 0 50p
 wrdata pump_charge2.txt i(vforce) v(up) v(upb) v(dn) v(dnb)
 alter vforce dc = v3
-tran 10p 46n 0 50p
+tran 10p 66n 0 50p
 wrdata pump_charge3.txt i(vforce) v(up) v(upb) v(dn) v(dnb)
 .endc
 

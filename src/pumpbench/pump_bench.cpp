@@ -93,11 +93,11 @@ Currents held_currents(const Bench& bench) {
     return currents;
 }
 
-// a coarse point runs 14 ns and counts from 8 ns, within about 1.5% of the settled frequency;
+// a coarse point runs 12 ns and counts from 7 ns, within about 2% of the settled frequency;
 // a fine point runs 22 ns and counts after the replica loop has settled, from 16 ns
 double oscillator_mhz(const Bench& bench, int band, double vctrl, bool coarse = false) {
     const std::string stem = "vco_b" + std::to_string(band) + "_" + point_name(vctrl);
-    const double stop = coarse ? 14e-9 : 22e-9;
+    const double stop = coarse ? 12e-9 : 22e-9;
     const run::Table table =
         simulate(bench, "pump_vco.sp",
                  ".param band=" + std::to_string(band) + " vpoint=" + number(vctrl) +
@@ -106,7 +106,7 @@ double oscillator_mhz(const Bench& bench, int band, double vctrl, bool coarse = 
             .front();
     const auto edges = crossings(table.column("time"), table.column("v(clk_out)"),
                                  0.5 * bench.environment.vdd, Edge::rising);
-    const double mhz = 1e-6 * mean_frequency(edges, coarse ? 8e-9 : 16e-9, table.column("time").back());
+    const double mhz = 1e-6 * mean_frequency(edges, coarse ? 7e-9 : 16e-9, table.column("time").back());
     std::printf("band %d at %.3f V: %.2f MHz\n", band, vctrl, mhz);
     return mhz;
 }
@@ -168,24 +168,25 @@ double locked_charge(const Bench& bench, const Currents& currents, double lock_v
                                  "charge");
     const double half = 0.5 * bench.environment.vdd;
 
-    // the second cycle, 25 to 45 ns; the first carries the start-up of the pump's inner nodes
+    // the third cycle, 45 to 65 ns; at the bottom of the window the second still carries the
+    // start-up of the pump's inner nodes
     std::vector<double> charge;
     for (const run::Table& table : tables)
-        charge.push_back(integral(table.column("time"), table.column("i(vforce)"), 24e-9, 44e-9));
+        charge.push_back(integral(table.column("time"), table.column("i(vforce)"), 44e-9, 64e-9));
     std::printf("net_charge_045_fc = %.3f\n", 1e15 * charge[0]);
     std::printf("net_charge_085_fc = %.3f\n", 1e15 * charge[1]);
     std::printf("net_charge_lock_fc = %.3f\n", 1e15 * charge[2]);
 
     const run::Table& lock = tables[2];
     const auto& time = lock.column("time");
-    const double reset = overlap(time, lock.column("v(up)"), lock.column("v(dn)"), half, 24e-9);
+    const double reset = overlap(time, lock.column("v(up)"), lock.column("v(dn)"), half, 44e-9);
     double skew = 0.0;
     for (const auto& [name, complement] :
          {std::pair<const char*, const char*>{"v(up)", "v(upb)"}, {"v(dn)", "v(dnb)"}}) {
-        const double rise = first_crossing(time, lock.column(name), half, Edge::rising, 24e-9);
+        const double rise = first_crossing(time, lock.column(name), half, Edge::rising, 44e-9);
         const double fall = first_crossing(time, lock.column(name), half, Edge::falling, rise);
         const double complement_fall =
-            first_crossing(time, lock.column(complement), half, Edge::falling, 24e-9);
+            first_crossing(time, lock.column(complement), half, Edge::falling, 44e-9);
         const double complement_rise =
             first_crossing(time, lock.column(complement), half, Edge::rising, complement_fall);
         skew = std::max({skew, std::fabs(complement_fall - rise), std::fabs(complement_rise - fall)});
