@@ -445,6 +445,38 @@ void stop_in_lock(Report& report, const PlantFactory& factory)
     }
 }
 
+// reference lost for 2 us early in ACQUIRE: HOLD keeps the band, then the loop locks on it
+void return_in_acquire(Report& report, const PlantFactory& factory)
+{
+    for (int n_code : {4, 0}) {
+        const std::string name = "ref_return_acquire_n" + std::to_string(ratio(n_code));
+        if (!report.wanted(name)) {
+            continue;
+        }
+        Bench bench(factory, plain());
+        bench.start(n_code);
+        Plant& loop = *bench.loop;
+        if (!loop.run_until([](const Plant& l) { return l.pump_en(); }, loop.time() + kStartLimit)) {
+            report.result(name, false, "never reached ACQUIRE");
+            continue;
+        }
+        const int band = loop.band();
+        const double stop = loop.time() + 1e-6 + 0.5 * kRefPeriod;
+        loop.stop_reference(stop, stop + 2e-6);
+        loop.run(stop + 2e-6);
+        std::ostringstream detail;
+        const bool flagged = loop.ref_lost_trace().ever_high(stop, loop.time());
+        const bool held = loop.band() == band && !loop.pump_en();
+        detail << "flag " << (flagged ? "raised" : "not raised") << ", band " << band
+               << (held ? " held with the pump off" : " not held") << ", ";
+        if (!flagged || !held) {
+            report.result(name, false, detail.str());
+            continue;
+        }
+        check_lock(report, name, bench, n_code, plain(), 60e-6, loop.time() + 2e-6);
+    }
+}
+
 // time at which each search step ends, from the band changes of an undisturbed start; the first
 // step ends when bit 4 is first set
 std::vector<double> step_ends(const PlantFactory& factory, int n_code)
@@ -642,6 +674,7 @@ int run_cases(const PlantFactory& factory, const std::string& filter, std::ostre
     ratio_change(report, factory);
     stop_in_acquire(report, factory);
     stop_in_lock(report, factory);
+    return_in_acquire(report, factory);
     gaps_in_search(report, factory);
     reset_in_search(report, factory);
     lock_loss(report, factory);
