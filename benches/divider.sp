@@ -172,10 +172,10 @@ foreach run 0 1
     end
   end
 
-  * run to the strobe after the last fb_clk edge.
+  * run to the strobe after the last fb_clk edge, allowing 6 ns for the first one.
   * 25 steps an input period are enough because every edge is located by interpolation. Against
   * 50 steps the printed leads and delays moved by under 2 ps at tt, at 30% less CPU time.
-  let stop_time = 3.5e-9 + (mean(expected) * periods + 2) * t_in
+  let stop_time = 6e-9 + (mean(expected) * periods + 2) * t_in
   let step = t_in/25
   save v(vdd) v(fb_clk) v(fb_strobe) v(fb_early) v(temperature)
   tran $&step $&stop_time 0 $&step
