@@ -1,4 +1,4 @@
-vco core, tail bias v(vbn) of every band code over the control window
+vco core, tail current of every band code over the control window
 * the command inserts here the corner header, the cells, the kit standard cells and .param
 * full_sweep, which adds 0.55, 0.65 and 0.75 V to the window ends
 
@@ -52,26 +52,28 @@ cw_o3n o3n 0 5f
 cw_clk_out clk_out 0 10f
 cw_vctrl vctrl 0 20f
 
+* the tail current is the drain current of the ring's vbn diode, which every tail mirrors
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
+save @n.xring.xnd.nsg13_lv_nmos[ids]
 dc vcode 0 63 1
-wrdata dc_0.txt v(vbn)
+wrdata dc_0.txt @n.xring.xnd.nsg13_lv_nmos[ids]
 alter vcontrol dc = 0.85
 dc vcode 0 63 1
-wrdata dc_4.txt v(vbn)
+wrdata dc_4.txt @n.xring.xnd.nsg13_lv_nmos[ids]
 if full_sweep > 0
   alter vcontrol dc = 0.55
   dc vcode 0 63 1
-  wrdata dc_1.txt v(vbn)
+  wrdata dc_1.txt @n.xring.xnd.nsg13_lv_nmos[ids]
   alter vcontrol dc = 0.65
   dc vcode 0 63 1
-  wrdata dc_2.txt v(vbn)
+  wrdata dc_2.txt @n.xring.xnd.nsg13_lv_nmos[ids]
   alter vcontrol dc = 0.75
   dc vcode 0 63 1
-  wrdata dc_3.txt v(vbn)
+  wrdata dc_3.txt @n.xring.xnd.nsg13_lv_nmos[ids]
 end
 .endc
 .end

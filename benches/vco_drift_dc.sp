@@ -1,6 +1,6 @@
-vco core, tail bias v(vbn) of a range of band codes in four drift conditions
+vco core, tail current of a range of band codes in four drift conditions
 * the command inserts here the corner header, the cells, the kit standard cells and .param lines
-* for the drift conditions and the code range
+* for the drift conditions, the code range at the window ends and the one code at mid-window
 
 .csparam supply_high = {supply_high}
 .csparam supply_low = {supply_low}
@@ -8,6 +8,7 @@ vco core, tail bias v(vbn) of a range of band codes in four drift conditions
 .csparam temp_low = {temp_low}
 .csparam code_low = {code_low}
 .csparam code_high = {code_high}
+.csparam code_mid = {code_mid}
 
 vcode code 0 0
 vcontrol vctrl 0 0.45
@@ -58,54 +59,56 @@ cw_clk_out clk_out 0 10f
 cw_vctrl vctrl 0 20f
 
 * the header fixes the corner's supply and temperature, so each drift condition changes both here
+* the tail current is the drain current of the ring's vbn diode, which every tail mirrors
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
+save @n.xring.xnd.nsg13_lv_nmos[ids]
 alter vsupply dc = $&supply_high
 option temp = $&temp_high
 alter vcontrol dc = 0.45
 dc vcode $&code_low $&code_high 1
-wrdata drift_0_low.txt v(vbn)
+wrdata drift_0_low.txt @n.xring.xnd.nsg13_lv_nmos[ids]
 alter vcontrol dc = 0.65
-dc vcode $&code_low $&code_high 1
-wrdata drift_0_mid.txt v(vbn)
+dc vcode $&code_mid $&code_mid 1
+wrdata drift_0_mid.txt @n.xring.xnd.nsg13_lv_nmos[ids]
 alter vcontrol dc = 0.85
 dc vcode $&code_low $&code_high 1
-wrdata drift_0_high.txt v(vbn)
+wrdata drift_0_high.txt @n.xring.xnd.nsg13_lv_nmos[ids]
 alter vsupply dc = $&supply_high
 option temp = $&temp_low
 alter vcontrol dc = 0.85
 dc vcode $&code_low $&code_high 1
-wrdata drift_1_high.txt v(vbn)
+wrdata drift_1_high.txt @n.xring.xnd.nsg13_lv_nmos[ids]
 alter vcontrol dc = 0.65
-dc vcode $&code_low $&code_high 1
-wrdata drift_1_mid.txt v(vbn)
+dc vcode $&code_mid $&code_mid 1
+wrdata drift_1_mid.txt @n.xring.xnd.nsg13_lv_nmos[ids]
 alter vcontrol dc = 0.45
 dc vcode $&code_low $&code_high 1
-wrdata drift_1_low.txt v(vbn)
+wrdata drift_1_low.txt @n.xring.xnd.nsg13_lv_nmos[ids]
 alter vsupply dc = $&supply_low
 option temp = $&temp_high
 alter vcontrol dc = 0.45
 dc vcode $&code_low $&code_high 1
-wrdata drift_2_low.txt v(vbn)
+wrdata drift_2_low.txt @n.xring.xnd.nsg13_lv_nmos[ids]
 alter vcontrol dc = 0.65
-dc vcode $&code_low $&code_high 1
-wrdata drift_2_mid.txt v(vbn)
+dc vcode $&code_mid $&code_mid 1
+wrdata drift_2_mid.txt @n.xring.xnd.nsg13_lv_nmos[ids]
 alter vcontrol dc = 0.85
 dc vcode $&code_low $&code_high 1
-wrdata drift_2_high.txt v(vbn)
+wrdata drift_2_high.txt @n.xring.xnd.nsg13_lv_nmos[ids]
 alter vsupply dc = $&supply_low
 option temp = $&temp_low
 alter vcontrol dc = 0.85
 dc vcode $&code_low $&code_high 1
-wrdata drift_3_high.txt v(vbn)
+wrdata drift_3_high.txt @n.xring.xnd.nsg13_lv_nmos[ids]
 alter vcontrol dc = 0.65
-dc vcode $&code_low $&code_high 1
-wrdata drift_3_mid.txt v(vbn)
+dc vcode $&code_mid $&code_mid 1
+wrdata drift_3_mid.txt @n.xring.xnd.nsg13_lv_nmos[ids]
 alter vcontrol dc = 0.45
 dc vcode $&code_low $&code_high 1
-wrdata drift_3_low.txt v(vbn)
+wrdata drift_3_low.txt @n.xring.xnd.nsg13_lv_nmos[ids]
 .endc
 .end

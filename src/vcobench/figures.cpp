@@ -244,32 +244,32 @@ Sensitivity sensitivity(const Condition& corner, double nominal_mhz,
             100.0 * temp_effect / (temp_high - temp_low)};
 }
 
-FrequencyMap::FrequencyMap(std::vector<double> vbn, std::vector<double> mhz) {
-    if (vbn.size() != mhz.size() || vbn.size() < 2)
+FrequencyMap::FrequencyMap(std::vector<double> tail, std::vector<double> mhz) {
+    if (tail.size() != mhz.size() || tail.size() < 2)
         fail("FrequencyMap: needs matching anchors, at least two");
-    std::vector<std::size_t> order(vbn.size());
+    std::vector<std::size_t> order(tail.size());
     for (std::size_t k = 0; k < order.size(); ++k) order[k] = k;
-    std::sort(order.begin(), order.end(), [&](std::size_t a, std::size_t b) { return vbn[a] < vbn[b]; });
+    std::sort(order.begin(), order.end(), [&](std::size_t a, std::size_t b) { return tail[a] < tail[b]; });
     for (std::size_t k : order) {
-        if (!std::isfinite(vbn[k]) || !std::isfinite(mhz[k]))
+        if (!std::isfinite(tail[k]) || !std::isfinite(mhz[k]))
             fail("FrequencyMap: anchor is not finite");
-        vbn_.push_back(vbn[k]);
+        tail_.push_back(tail[k]);
         mhz_.push_back(mhz[k]);
     }
-    for (std::size_t k = 1; k < vbn_.size(); ++k) {
-        if (!(vbn_[k] - vbn_[k - 1] > 1e-6))
-            fail("FrequencyMap: two anchors at " + text(vbn_[k]) + " V");
+    for (std::size_t k = 1; k < tail_.size(); ++k) {
+        if (!(tail_[k] - tail_[k - 1] > 1e-6))
+            fail("FrequencyMap: two anchors at " + text(tail_[k]) + " V");
         if (!(mhz_[k] > mhz_[k - 1]))
             fail("FrequencyMap: frequency falls from " + text(mhz_[k - 1]) + " to " +
-                 text(mhz_[k]) + " MHz as v(vbn) rises to " + text(vbn_[k]) + " V");
+                 text(mhz_[k]) + " MHz as the tail current rises to " + text(tail_[k]) + " V");
     }
 
     // three-point slopes, exact for a parabola, then limited so the curve stays monotone
-    const std::size_t n = vbn_.size();
+    const std::size_t n = tail_.size();
     std::vector<double> h(n - 1);
     std::vector<double> secant(n - 1);
     for (std::size_t k = 0; k + 1 < n; ++k) {
-        h[k] = vbn_[k + 1] - vbn_[k];
+        h[k] = tail_[k + 1] - tail_[k];
         secant[k] = (mhz_[k + 1] - mhz_[k]) / h[k];
     }
     slope_.assign(n, secant.front());
@@ -293,17 +293,17 @@ FrequencyMap::FrequencyMap(std::vector<double> vbn, std::vector<double> mhz) {
     }
 }
 
-double FrequencyMap::operator()(double vbn) const {
-    const double span = vbn_.back() - vbn_.front();
-    if (!std::isfinite(vbn) || vbn < vbn_.front() - 0.2 * span || vbn > vbn_.back() + 0.2 * span)
-        fail("FrequencyMap: v(vbn) = " + text(vbn) + " V is outside the anchors " +
-             text(vbn_.front()) + " to " + text(vbn_.back()) + " V");
-    if (vbn <= vbn_.front()) return mhz_.front() + slope_.front() * (vbn - vbn_.front());
-    if (vbn >= vbn_.back()) return mhz_.back() + slope_.back() * (vbn - vbn_.back());
+double FrequencyMap::operator()(double tail) const {
+    const double span = tail_.back() - tail_.front();
+    if (!std::isfinite(tail) || tail < tail_.front() - 0.2 * span || tail > tail_.back() + 0.2 * span)
+        fail("FrequencyMap: the tail current = " + text(tail) + " V is outside the anchors " +
+             text(tail_.front()) + " to " + text(tail_.back()) + " V");
+    if (tail <= tail_.front()) return mhz_.front() + slope_.front() * (tail - tail_.front());
+    if (tail >= tail_.back()) return mhz_.back() + slope_.back() * (tail - tail_.back());
     const std::size_t k =
-        static_cast<std::size_t>(std::upper_bound(vbn_.begin(), vbn_.end(), vbn) - vbn_.begin()) - 1;
-    const double h = vbn_[k + 1] - vbn_[k];
-    const double t = (vbn - vbn_[k]) / h;
+        static_cast<std::size_t>(std::upper_bound(tail_.begin(), tail_.end(), tail) - tail_.begin()) - 1;
+    const double h = tail_[k + 1] - tail_[k];
+    const double t = (tail - tail_[k]) / h;
     const double t2 = t * t;
     const double t3 = t2 * t;
     return (2 * t3 - 3 * t2 + 1) * mhz_[k] + (t3 - 2 * t2 + t) * h * slope_[k] +
@@ -312,34 +312,34 @@ double FrequencyMap::operator()(double vbn) const {
 
 std::vector<Slot> spread_anchors(const BiasTable& bias, int count) {
     if (count < 2) fail("spread_anchors: at least two anchors");
-    if (bias.vbn.empty() || bias.vctrl.empty()) fail("spread_anchors: empty bias table");
+    if (bias.tail_ua.empty() || bias.vctrl.empty()) fail("spread_anchors: empty bias table");
     struct Point {
-        double vbn;
+        double tail;
         Slot slot;
     };
     std::vector<Point> points;
-    for (std::size_t b = 0; b < bias.vbn.size(); ++b) {
-        if (bias.vbn[b].size() != bias.vctrl.size()) fail("spread_anchors: ragged bias table");
+    for (std::size_t b = 0; b < bias.tail_ua.size(); ++b) {
+        if (bias.tail_ua[b].size() != bias.vctrl.size()) fail("spread_anchors: ragged bias table");
         for (std::size_t k = 0; k < bias.vctrl.size(); ++k) {
-            if (!std::isfinite(bias.vbn[b][k])) fail("spread_anchors: v(vbn) is not finite");
-            points.push_back({bias.vbn[b][k], {static_cast<int>(b), bias.vctrl[k]}});
+            if (!std::isfinite(bias.tail_ua[b][k])) fail("spread_anchors: the tail current is not finite");
+            points.push_back({bias.tail_ua[b][k], {static_cast<int>(b), bias.vctrl[k]}});
         }
     }
     const auto [lowest, highest] = std::minmax_element(
-        points.begin(), points.end(), [](const Point& a, const Point& b) { return a.vbn < b.vbn; });
-    const double from = lowest->vbn;
-    const double to = highest->vbn;
-    if (!(to > from)) fail("spread_anchors: v(vbn) does not move with the code");
+        points.begin(), points.end(), [](const Point& a, const Point& b) { return a.tail < b.tail; });
+    const double from = lowest->tail;
+    const double to = highest->tail;
+    if (!(to > from)) fail("spread_anchors: the tail current does not move with the code");
 
     std::vector<Slot> anchors;
     std::vector<double> used;
     for (int k = 0; k < count; ++k) {
         const double aim = from + (to - from) * k / (count - 1);
         const auto nearest = std::min_element(points.begin(), points.end(), [&](const Point& a, const Point& b) {
-            return std::fabs(a.vbn - aim) < std::fabs(b.vbn - aim);
+            return std::fabs(a.tail - aim) < std::fabs(b.tail - aim);
         });
-        if (std::find(used.begin(), used.end(), nearest->vbn) != used.end()) continue;
-        used.push_back(nearest->vbn);
+        if (std::find(used.begin(), used.end(), nearest->tail) != used.end()) continue;
+        used.push_back(nearest->tail);
         anchors.push_back(nearest->slot);
     }
     return anchors;
@@ -348,10 +348,10 @@ std::vector<Slot> spread_anchors(const BiasTable& bias, int count) {
 TuningTable mapped_tuning(const BiasTable& bias, const FrequencyMap& map) {
     TuningTable table;
     table.vctrl = bias.vctrl;
-    for (std::size_t b = 0; b < bias.vbn.size(); ++b) {
+    for (std::size_t b = 0; b < bias.tail_ua.size(); ++b) {
         table.bands.push_back(static_cast<int>(b));
         std::vector<double> row;
-        for (double vbn : bias.vbn[b]) row.push_back(map(vbn));
+        for (double tail : bias.tail_ua[b]) row.push_back(map(tail));
         table.mhz.push_back(row);
     }
     return table;
@@ -360,16 +360,16 @@ TuningTable mapped_tuning(const BiasTable& bias, const FrequencyMap& map) {
 namespace {
 
 double bias_at(const BiasTable& bias, const Slot& slot, const std::string& what) {
-    if (slot.band < 0 || static_cast<std::size_t>(slot.band) >= bias.vbn.size())
+    if (slot.band < 0 || static_cast<std::size_t>(slot.band) >= bias.tail_ua.size())
         fail(what + ": band " + std::to_string(slot.band) + " not in the bias table");
     for (std::size_t k = 0; k < bias.vctrl.size(); ++k)
         if (std::fabs(bias.vctrl[k] - slot.vctrl) < 1e-9) {
-            if (bias.vbn[slot.band].size() != bias.vctrl.size()) fail(what + ": ragged bias table");
-            const double vbn = bias.vbn[slot.band][k];
-            if (!std::isfinite(vbn))
+            if (bias.tail_ua[slot.band].size() != bias.vctrl.size()) fail(what + ": ragged bias table");
+            const double tail = bias.tail_ua[slot.band][k];
+            if (!std::isfinite(tail))
                 fail(what + ": no bias for band " + std::to_string(slot.band) + " at " +
                      text(slot.vctrl) + " V");
-            return vbn;
+            return tail;
         }
     fail(what + ": no bias at " + text(slot.vctrl) + " V");
 }
@@ -383,23 +383,23 @@ TuningTable drifted_tuning(const BiasTable& drift_bias, const FrequencyMap& nomi
         fail("drifted_tuning: needs matching anchors, at least one");
     std::vector<std::pair<double, double>> ratio;
     for (std::size_t k = 0; k < anchors.size(); ++k) {
-        const double vbn = bias_at(drift_bias, anchors[k], "drifted_tuning");
+        const double tail = bias_at(drift_bias, anchors[k], "drifted_tuning");
         if (!std::isfinite(anchor_mhz[k]) || !(anchor_mhz[k] > 0.0))
             fail("drifted_tuning: anchor frequency " + text(anchor_mhz[k]));
-        ratio.push_back({vbn, anchor_mhz[k] / nominal(vbn)});
+        ratio.push_back({tail, anchor_mhz[k] / nominal(tail)});
     }
     std::sort(ratio.begin(), ratio.end());
     for (std::size_t k = 1; k < ratio.size(); ++k)
         if (!(ratio[k].first - ratio[k - 1].first > 1e-6))
-            fail("drifted_tuning: two anchors at the same v(vbn)");
+            fail("drifted_tuning: two anchors at the same the tail current");
 
-    const auto scale = [&](double vbn) {
+    const auto scale = [&](double tail) {
         if (ratio.size() == 1) return ratio.front().second;
         std::size_t k = 1;
-        while (k + 1 < ratio.size() && vbn > ratio[k].first) ++k;
+        while (k + 1 < ratio.size() && tail > ratio[k].first) ++k;
         const auto& a = ratio[k - 1];
         const auto& b = ratio[k];
-        return a.second + (b.second - a.second) * (vbn - a.first) / (b.first - a.first);
+        return a.second + (b.second - a.second) * (tail - a.first) / (b.first - a.first);
     };
 
     TuningTable table;
@@ -408,8 +408,8 @@ TuningTable drifted_tuning(const BiasTable& drift_bias, const FrequencyMap& nomi
     for (int band : bands) {
         std::vector<double> row;
         for (double vctrl : table.vctrl) {
-            const double vbn = bias_at(drift_bias, {band, vctrl}, "drifted_tuning");
-            row.push_back(nominal(vbn) * scale(vbn));
+            const double tail = bias_at(drift_bias, {band, vctrl}, "drifted_tuning");
+            row.push_back(nominal(tail) * scale(tail));
         }
         table.mhz.push_back(row);
     }

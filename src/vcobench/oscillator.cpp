@@ -50,16 +50,19 @@ std::string hold_pwl(const std::string& name, const std::string& node,
     return text + ")\n";
 }
 
+// file k holds codes first[k]..last[k]
 BiasTable read_bias(const fs::path& folder, const std::vector<std::string>& files,
-                    const std::vector<double>& vctrl, int first_code, int last_code) {
+                    const std::vector<double>& vctrl, const std::vector<int>& first,
+                    const std::vector<int>& last) {
     BiasTable table;
     table.vctrl = vctrl;
-    table.vbn.assign(codes, std::vector<double>(vctrl.size(), std::nan("")));
-    const int expected = last_code - first_code + 1;
+    table.tail_ua.assign(codes, std::vector<double>(vctrl.size(), std::nan("")));
     for (std::size_t k = 0; k < files.size(); ++k) {
+        const int first_code = first[k];
+        const int expected = last[k] - first[k] + 1;
         const spicerun::Table sweep = spicerun::read_wrdata((folder / files[k]).string(), "v-sweep");
         const auto& code = sweep.column("v-sweep");
-        const auto& vbn = sweep.column("v(vbn)");
+        const auto& current = sweep.column("@n.xring.xnd.nsg13_lv_nmos[ids]");
         if (sweep.rows() != static_cast<std::size_t>(expected))
             throw MeasureError(files[k] + ": " + std::to_string(sweep.rows()) + " codes, expected " +
                                std::to_string(expected));
@@ -68,7 +71,10 @@ BiasTable read_bias(const fs::path& folder, const std::vector<std::string>& file
             if (std::fabs(code[row] - c) > 1e-6)
                 throw MeasureError(files[k] + ": row " + std::to_string(row) + " is code " +
                                    number(code[row]));
-            table.vbn[c][k] = vbn[row];
+            if (!(current[row] > 0.0))
+                throw MeasureError(files[k] + ": tail current " + number(current[row]) + " A at code " +
+                                   std::to_string(c));
+            table.tail_ua[c][k] = 1e6 * current[row];
         }
     }
     return table;
@@ -186,6 +192,7 @@ BandCurve measure_band(const spicerun::Environment& environment, int band,
     std::vector<double> settle(slots.size(), timing.settle);
     std::vector<double> count(slots.size(), timing.count);
     settle.front() += timing.start;
+    settle[before] = timing.lag_settle;
     settle.back() = 0.0;
     count.back() = timing.lag_record;
     const Condition corner{environment.vdd, environment.temp};
@@ -210,13 +217,20 @@ BandCurve measure_band(const spicerun::Environment& environment, int band,
     std::vector<double> used;
     for (double time : edges)
         if (time >= run.windows[before].from) used.push_back(time);
-    curve.lag = fit_lag(used, run.starts.back() + 0.5 * edge);
+    try {
+        curve.lag = fit_lag(used, run.starts.back() + 0.5 * edge);
+    } catch (const MeasureError& error) {
+        curve.lag = {0.0, 0.0, 0.0};
+        curve.lag_error = error.what();
+    }
     return curve;
 }
 
 double replica_time_constant(const spicerun::Environment& environment, int band, double vctrl,
                              const std::string& stem) {
-    return measure_band(environment, band, {}, vctrl, 20e-12, stem).lag.tau;
+    const BandCurve curve = measure_band(environment, band, {}, vctrl, 20e-12, stem);
+    if (!curve.lag_error.empty()) throw MeasureError(curve.lag_error);
+    return curve.lag.tau;
 }
 
 BiasTable tail_bias(const spicerun::Environment& environment, const std::string& stem,
@@ -230,15 +244,16 @@ BiasTable tail_bias(const spicerun::Environment& environment, const std::string&
     const std::string deck = spicerun::fill_bench(bench(environment, "vco_dc.sp"), lines);
     spicerun::run_ngspice(simulator(environment), folder, "vco_dc", deck, files);
     return read_bias(folder, files,
-                     full_sweep ? bias_vctrl : std::vector<double>{window_low, window_high}, 0,
-                     codes - 1);
+                     full_sweep ? bias_vctrl : std::vector<double>{window_low, window_high},
+                     std::vector<int>(files.size(), 0), std::vector<int>(files.size(), codes - 1));
 }
 
 std::vector<BiasTable> drift_tail_bias(const spicerun::Environment& environment,
                                        const std::vector<Condition>& conditions, int first_code,
-                                       int last_code, const std::string& stem) {
+                                       int last_code, int mid_code, const std::string& stem) {
     if (conditions.size() != 4) throw MeasureError("drift_tail_bias: four conditions expected");
-    if (first_code < 0 || last_code >= codes || first_code >= last_code)
+    if (first_code < 0 || last_code >= codes || first_code >= last_code || mid_code < 0 ||
+        mid_code >= codes)
         throw MeasureError("drift_tail_bias: bad code range");
     const fs::path folder = environment.folder / stem;
     std::vector<std::string> files;
@@ -250,14 +265,15 @@ std::vector<BiasTable> drift_tail_bias(const spicerun::Environment& environment,
              " supply_low=" + number(conditions[3].supply) +
              " temp_high=" + number(conditions[0].temp) + " temp_low=" + number(conditions[3].temp) +
              " code_low=" + std::to_string(first_code) + " code_high=" + std::to_string(last_code) +
-             "\n";
+             " code_mid=" + std::to_string(mid_code) + "\n";
     const std::string deck = spicerun::fill_bench(bench(environment, "vco_drift_dc.sp"), lines);
     spicerun::run_ngspice(simulator(environment), folder, "vco_drift_dc", deck, files);
 
     std::vector<BiasTable> tables;
     for (int k = 0; k < 4; ++k)
         tables.push_back(read_bias(folder, {files[3 * k], files[3 * k + 1], files[3 * k + 2]},
-                                   {window_low, window_mid, window_high}, first_code, last_code));
+                                   {window_low, window_mid, window_high},
+                                   {first_code, mid_code, first_code}, {last_code, mid_code, last_code}));
     return tables;
 }
 

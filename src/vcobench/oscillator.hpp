@@ -59,7 +59,8 @@ struct SlotTiming {
     double start = 10e-9;    // extra time in the first slot for the ring to start
     double settle = 25e-9;
     double count = 14e-9;
-    double lag_record = 40e-9;
+    double lag_record = 30e-9;
+    double lag_settle = 50e-9;
 };
 
 // the transient itself: slot k is held for settle[k] and then counted for count[k]
@@ -91,26 +92,27 @@ struct BandCurve {
     std::vector<double> mhz;
     std::vector<double> trend_pct;
     Lag lag;
+    std::string lag_error;   // why the lag fit failed, tau then zero
 };
 BandCurve measure_band(const spicerun::Environment& environment, int band,
                        const std::vector<double>& vctrl, double lag_vctrl, double max_step,
                        const std::string& stem);
 
-// tail bias v(vbn) from dc sweeps, vbn[code][vctrl index], nan for a code not swept
+// tail current in uA from dc sweeps, tail_ua[code][vctrl index], nan for a code not swept
 struct BiasTable {
     std::vector<double> vctrl;
-    std::vector<std::vector<double>> vbn;
+    std::vector<std::vector<double>> tail_ua;
 };
 
 // every code at 0.45, 0.55, 0.65, 0.75 and 0.85 V, or at the window ends alone
 BiasTable tail_bias(const spicerun::Environment& environment, const std::string& stem,
                     bool full_sweep = true);
 
-// codes first_code..last_code at 0.45, 0.65 and 0.85 V in each of the four conditions of
-// drift_conditions(), in its order
+// codes first_code..last_code at 0.45 and 0.85 V and mid_code at 0.65 V, in each of the four
+// conditions of drift_conditions(), in its order
 std::vector<BiasTable> drift_tail_bias(const spicerun::Environment& environment,
                                        const std::vector<Condition>& conditions, int first_code,
-                                       int last_code, const std::string& stem);
+                                       int last_code, int mid_code, const std::string& stem);
 
 // +-5% supply and +-60 C from the corner, clipped to 1.14..1.26 V and -40..125 C, in the order
 // (high, high), (high, low), (low, high), (low, low) of supply and temperature
@@ -190,22 +192,22 @@ Sensitivity sensitivity(const Condition& corner, double nominal_mhz,
                         const std::vector<Condition>& conditions,
                         const std::vector<double>& mhz);
 
-// frequency against v(vbn) through transient anchors, monotone cubic between them and linear
+// frequency against the tail current through transient anchors, monotone cubic between them and linear
 // for at most 20% of the span beyond the end anchors, where drift runs can reach
 class FrequencyMap {
 public:
-    FrequencyMap(std::vector<double> vbn, std::vector<double> mhz);
-    double operator()(double vbn) const;
-    double lowest_vbn() const { return vbn_.front(); }
-    double highest_vbn() const { return vbn_.back(); }
+    FrequencyMap(std::vector<double> tail, std::vector<double> mhz);
+    double operator()(double tail) const;
+    double lowest_tail() const { return tail_.front(); }
+    double highest_tail() const { return tail_.back(); }
 
 private:
-    std::vector<double> vbn_;
+    std::vector<double> tail_;
     std::vector<double> mhz_;
     std::vector<double> slope_;
 };
 
-// anchors spread evenly in v(vbn) from the lowest to the highest entry of the bias table,
+// anchors spread evenly in the tail current from the lowest to the highest entry of the bias table,
 // always holding both ends
 std::vector<Slot> spread_anchors(const BiasTable& bias, int count);
 
@@ -214,7 +216,7 @@ TuningTable mapped_tuning(const BiasTable& bias, const FrequencyMap& map);
 
 // tuning of the given bands at the window ends in a drift condition: the nominal map scaled by
 // the ratio that the drift anchors measured against it, constant for one anchor, otherwise
-// linear in v(vbn) between anchors and beyond the end ones
+// linear in the tail current between anchors and beyond the end ones
 TuningTable drifted_tuning(const BiasTable& drift_bias, const FrequencyMap& nominal,
                            const std::vector<Slot>& anchors, const std::vector<double>& anchor_mhz,
                            const std::vector<int>& bands);

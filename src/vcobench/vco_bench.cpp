@@ -24,14 +24,14 @@ double step_for(double highest_mhz) {
     return std::min(default_step, 1.0 / (55.0 * 1e6 * highest_mhz));
 }
 
-std::vector<double> anchor_vbn(const BiasTable& bias, const std::vector<Slot>& anchors) {
-    std::vector<double> vbn;
+std::vector<double> anchor_tail(const BiasTable& bias, const std::vector<Slot>& anchors) {
+    std::vector<double> tail;
     for (const Slot& slot : anchors) {
         const auto found = std::find_if(bias.vctrl.begin(), bias.vctrl.end(),
                                         [&](double v) { return std::fabs(v - slot.vctrl) < 1e-9; });
-        vbn.push_back(bias.vbn.at(slot.band).at(static_cast<std::size_t>(found - bias.vctrl.begin())));
+        tail.push_back(bias.tail_ua.at(slot.band).at(static_cast<std::size_t>(found - bias.vctrl.begin())));
     }
-    return vbn;
+    return tail;
 }
 
 void write_table(const std::filesystem::path& path, const TuningTable& table) {
@@ -49,22 +49,22 @@ void write_table(const std::filesystem::path& path, const TuningTable& table) {
 // transient anchors in two runs, the upper half with a step for the frequency that the lower half
 // points to; an anchor too fast for its step runs again finer
 std::vector<SlotResult> measure_anchors(const spicerun::Environment& environment,
-                                        const std::vector<Slot>& anchors, const std::vector<double>& vbn) {
+                                        const std::vector<Slot>& anchors, const std::vector<double>& tail) {
     const Condition corner{environment.vdd, environment.temp};
     const std::size_t half = anchors.size() / 2;
     std::vector<SlotResult> results =
         run_slots(environment, {anchors.begin(), anchors.begin() + half}, corner, default_step, "anchors_low");
     const std::size_t last = results.size() - 1;
-    const double slope = (results[last].mhz - results[last - 1].mhz) / (vbn[last] - vbn[last - 1]);
-    const double highest = results[last].mhz + slope * (vbn.back() - vbn[last]);
+    const double slope = (results[last].mhz - results[last - 1].mhz) / (tail[last] - tail[last - 1]);
+    const double highest = results[last].mhz + slope * (tail.back() - tail[last]);
     const auto upper = run_slots(environment, {anchors.begin() + half, anchors.end()}, corner,
-                                 step_for(1.1 * highest), "anchors_high");
+                                 step_for(highest), "anchors_high");
     results.insert(results.end(), upper.begin(), upper.end());
 
     std::vector<Slot> fast;
     double fastest = 0.0;
     for (std::size_t k = 0; k < results.size(); ++k) {
-        const double step = k < half ? default_step : step_for(1.1 * highest);
+        const double step = k < half ? default_step : step_for(highest);
         if (results[k].mhz > 1e-6 / (50.0 * step)) fast.push_back(results[k].slot);
         fastest = std::max(fastest, results[k].mhz);
     }
@@ -77,11 +77,11 @@ std::vector<SlotResult> measure_anchors(const spicerun::Environment& environment
     return results;
 }
 
-void print_anchors(const std::vector<SlotResult>& results, const std::vector<double>& vbn) {
+void print_anchors(const std::vector<SlotResult>& results, const std::vector<double>& tail) {
     double worst = 0.0;
     for (std::size_t k = 0; k < results.size(); ++k) {
-        std::printf("anchor band %d at %.2f V: %.2f MHz, v(vbn) %.4f V, trend %.3f%%\n",
-                    results[k].slot.band, results[k].slot.vctrl, results[k].mhz, vbn[k],
+        std::printf("anchor band %d at %.2f V: %.2f MHz, tail %.2f uA, trend %.3f%%\n",
+                    results[k].slot.band, results[k].slot.vctrl, results[k].mhz, tail[k],
                     results[k].trend_pct);
         worst = std::max(worst, std::fabs(results[k].trend_pct));
     }
@@ -103,12 +103,12 @@ int main() {
         // every code from dc, frequency through transient anchors
         const BiasTable bias = tail_bias(environment, "dc", !sample);
         const std::vector<Slot> anchors = spread_anchors(bias, sample ? sample_anchors : corner_anchors);
-        const std::vector<double> vbn = anchor_vbn(bias, anchors);
-        const std::vector<SlotResult> measured = measure_anchors(environment, anchors, vbn);
-        print_anchors(measured, vbn);
+        const std::vector<double> tail = anchor_tail(bias, anchors);
+        const std::vector<SlotResult> measured = measure_anchors(environment, anchors, tail);
+        print_anchors(measured, tail);
         std::vector<double> anchor_mhz;
         for (const SlotResult& result : measured) anchor_mhz.push_back(result.mhz);
-        const FrequencyMap map(vbn, anchor_mhz);
+        const FrequencyMap map(tail, anchor_mhz);
         const TuningTable table = mapped_tuning(bias, map);
         write_table(environment.folder / "tuning.csv", table);
 
@@ -147,8 +147,8 @@ int main() {
 
         // five points and the replica lag at mid-window in one transient
         const std::size_t top_index = static_cast<std::size_t>(top);
-        const BandCurve direct = measure_band(environment, top, {0.45, 0.55, 0.75, 0.85, window_mid},
-                                              window_mid, step_for(1.1 * table.mhz[top_index].back()),
+        const BandCurve direct = measure_band(environment, top, {0.45, 0.55, 0.85, 0.75, window_mid},
+                                              window_mid, step_for(1.02 * table.mhz[top_index].back()),
                                               "band_" + std::to_string(top));
         TuningTable direct_table{{top}, direct.vctrl, {direct.mhz}};
         const GainRange direct_gain = local_gains(direct_table, {top});
@@ -158,9 +158,13 @@ int main() {
                         k + 1 < direct.vctrl.size() ? "," : "\n");
         std::printf("band %d local gain %.1f to %.1f MHz/V (transient)\n", top, direct_gain.lowest,
                     direct_gain.highest);
-        std::printf("replica lag at band %d, %.2f V: %.2f to %.2f MHz\n", top, window_mid,
-                    1e-6 * direct.lag.before_hz, 1e-6 * direct.lag.after_hz);
-        std::printf("tau_ns = %.3f\n", 1e9 * direct.lag.tau);
+        if (direct.lag.tau > 0.0) {
+            std::printf("replica lag at band %d, %.2f V: %.2f to %.2f MHz\n", top, window_mid,
+                        1e-6 * direct.lag.before_hz, 1e-6 * direct.lag.after_hz);
+            std::printf("tau_ns = %.3f\n", 1e9 * direct.lag.tau);
+        } else {
+            std::printf("tau_ns not measured: %s\n", direct.lag_error.c_str());
+        }
 
         // drift after calibration: every band the targets use from dc, and the ring's own drift
         // from one anchor in the middle of the band for 800 mhz
@@ -171,7 +175,7 @@ int main() {
         const int first = std::min(used_bands.front(), 62);
         const int last = std::max(used_bands.back(), first + 1);
         const std::vector<BiasTable> drift_bias =
-            drift_tail_bias(environment, conditions, first, last, "drift_dc");
+            drift_tail_bias(environment, conditions, first, last, top, "drift_dc");
         const std::vector<Slot> drift_anchor = {{top, window_mid}};
         const double top_mid = direct.mhz[2];
 

@@ -274,15 +274,15 @@ void sensitivities(const std::string&) {
 }
 
 void frequency_map(const std::string&) {
-    // f = 4000 (vbn - 0.3)^2 from 0.4 to 0.6 V
+    // f = 4000 (x - 0.3)^2 for x from 0.4 to 0.6
     const auto f = [](double v) { return 4000.0 * (v - 0.3) * (v - 0.3); };
-    std::vector<double> vbn;
+    std::vector<double> tail;
     std::vector<double> mhz;
     for (int k = 0; k <= 8; ++k) {
-        vbn.push_back(0.6 - 0.025 * k);
-        mhz.push_back(f(vbn.back()));
+        tail.push_back(0.6 - 0.025 * k);
+        mhz.push_back(f(tail.back()));
     }
-    const FrequencyMap map(vbn, mhz);
+    const FrequencyMap map(tail, mhz);
     for (double v = 0.4; v <= 0.6; v += 0.003) check_close(map(v), f(v), 1e-6, "parabola between anchors");
     check_close(map(0.4), 40.0, 1e-9, "end anchor");
     check_close(map(0.605), f(0.6) + 8000.0 * 0.3 * 0.005, 1e-6, "linear beyond the end");
@@ -299,7 +299,7 @@ void frequency_map(const std::string&) {
     check_throws<MeasureError>([&] { map(0.358); }, "far below the anchors");
 
     mhz[3] = mhz[5];
-    check_throws<MeasureError>([&] { FrequencyMap(vbn, mhz); }, "frequency falling");
+    check_throws<MeasureError>([&] { FrequencyMap(tail, mhz); }, "frequency falling");
     check_throws<MeasureError>([&] { FrequencyMap({0.4, 0.4}, {100.0, 200.0}); }, "repeated anchor");
     check_throws<MeasureError>([&] { FrequencyMap({0.4}, {100.0}); }, "one anchor");
     check_throws<MeasureError>([&] { FrequencyMap({0.4, nan}, {100.0, 200.0}); }, "nan anchor");
@@ -309,20 +309,20 @@ void anchors(const std::string&) {
     BiasTable bias;
     bias.vctrl = ends;
     for (int code = 0; code < 64; ++code)
-        bias.vbn.push_back({0.40 + 0.0025 * code, 0.42 + 0.0025 * code});
+        bias.tail_ua.push_back({0.40 + 0.0025 * code, 0.42 + 0.0025 * code});
     const auto slots = spread_anchors(bias, 5);
     CHECK(slots.size() == 5);
     CHECK(slots.front().band == 0 && slots.front().vctrl == window_low);
     CHECK(slots.back().band == 63 && slots.back().vctrl == window_high);
 
-    // the middle aim is 0.48875 V, which no entry holds exactly
-    const double middle = slots[2].vctrl == window_low ? bias.vbn[slots[2].band][0] : bias.vbn[slots[2].band][1];
+    // the middle aim is 0.48875, which no entry holds exactly
+    const double middle = slots[2].vctrl == window_low ? bias.tail_ua[slots[2].band][0] : bias.tail_ua[slots[2].band][1];
     check_close(middle, 0.48875, 0.00126, "middle anchor");
     for (std::size_t k = 1; k < slots.size(); ++k) {
-        const double previous = slots[k - 1].vctrl == window_low ? bias.vbn[slots[k - 1].band][0]
-                                                                 : bias.vbn[slots[k - 1].band][1];
-        const double here = slots[k].vctrl == window_low ? bias.vbn[slots[k].band][0]
-                                                         : bias.vbn[slots[k].band][1];
+        const double previous = slots[k - 1].vctrl == window_low ? bias.tail_ua[slots[k - 1].band][0]
+                                                                 : bias.tail_ua[slots[k - 1].band][1];
+        const double here = slots[k].vctrl == window_low ? bias.tail_ua[slots[k].band][0]
+                                                         : bias.tail_ua[slots[k].band][1];
         CHECK(here > previous);
     }
 
@@ -332,7 +332,7 @@ void anchors(const std::string&) {
     check_close(table.mhz[10][1], 300.0 + 700.0 * 0.045 / 0.1775, 1e-9, "band 10 high");
 
     BiasTable flat = bias;
-    for (auto& row : flat.vbn) row = {0.5, 0.5};
+    for (auto& row : flat.tail_ua) row = {0.5, 0.5};
     check_throws<MeasureError>([&] { spread_anchors(flat, 5); }, "bias does not move");
     check_throws<MeasureError>([&] { spread_anchors(bias, 1); }, "one anchor");
 }
@@ -341,16 +341,16 @@ void drifted(const std::string&) {
     BiasTable bias;
     bias.vctrl = ends;
     for (int code = 0; code < 64; ++code)
-        bias.vbn.push_back({0.40 + 0.0025 * code, 0.42 + 0.0025 * code});
+        bias.tail_ua.push_back({0.40 + 0.0025 * code, 0.42 + 0.0025 * code});
     const FrequencyMap nominal({0.39, 0.60}, {300.0, 1000.0});
 
     // anchors 3% and 5% up at the ends, so the ratio is linear in between and beyond
     const std::vector<Slot> anchors = {{4, window_low}, {40, window_high}};
-    const double vbn_low = 0.41;
-    const double vbn_high = 0.52;
-    const std::vector<double> mhz = {1.03 * nominal(vbn_low), 1.05 * nominal(vbn_high)};
+    const double tail_low = 0.41;
+    const double tail_high = 0.52;
+    const std::vector<double> mhz = {1.03 * nominal(tail_low), 1.05 * nominal(tail_high)};
     const TuningTable table = drifted_tuning(bias, nominal, anchors, mhz, {4, 20, 40});
-    const auto ratio = [&](double v) { return 1.03 + 0.02 * (v - vbn_low) / (vbn_high - vbn_low); };
+    const auto ratio = [&](double v) { return 1.03 + 0.02 * (v - tail_low) / (tail_high - tail_low); };
     check_close(table.mhz[0][0], 1.03 * nominal(0.41), 1e-9, "anchor itself");
     check_close(table.mhz[1][1], ratio(0.47) * nominal(0.47), 1e-9, "between the anchors");
     check_close(table.mhz[2][1], 1.05 * nominal(0.52), 1e-9, "upper anchor");
@@ -362,7 +362,7 @@ void drifted(const std::string&) {
     check_close(single.mhz[1][1], 1.05 * nominal(0.52), 1e-9, "one anchor, band 40");
 
     BiasTable partial = bias;
-    partial.vbn[20] = {nan, nan};
+    partial.tail_ua[20] = {nan, nan};
     check_throws<MeasureError>([&] { drifted_tuning(partial, nominal, anchors, mhz, {4, 20}); },
                                "band 20 not swept");
     check_throws<MeasureError>([&] { drifted_tuning(bias, nominal, anchors, {mhz[0]}, {4}); }, "count mismatch");
