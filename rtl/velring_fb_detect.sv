@@ -105,13 +105,12 @@ module velring_fb_detect #(
   // a feedback less than one fb_early-to-strobe gap fast can only miss an edge that came after
   // fb_early, so an empty sample after an interval whose last edge came before fb_early flags
   // at once, which keeps the flag within two reference periods with the feedback slow
-  // in LOCKED a single empty sample only stops the pump, because a phase excursion past the
-  // strobe gives one too; the flag waits for the second
+  // with the pump on, a single empty sample only stops the pump until the next strobe, because
+  // a phase excursion past the strobe or a fast feedback gives one too; the flag needs more
   always_comb begin
     detect = 1'b0;
     unique case (mode_i)
-      LorLocked:  detect = empty && (empty_run_q != '0 || early_edge_q);
-      LorAcquire: detect = empty && (empty_run_q != '0 || early_edge_q);
+      LorLocked, LorAcquire: detect = empty && (empty_run_q != '0 || early_edge_q);
       LorSearch:  detect = empty && empty_run_q >= EmptyWidth'(SearchEmpties - 1);
       LorOff:     detect = 1'b0;
       default:    detect = 1'b0;
@@ -133,7 +132,7 @@ module velring_fb_detect #(
         suspect_q    <= 1'b0;
         lost_q       <= 1'b0;
       end else begin
-        suspect_q    <= mode_i == LorLocked && empty;
+        suspect_q    <= (mode_i == LorLocked || mode_i == LorAcquire) && empty;
         early_edge_q <= ref_early_q != ref_prev_q && ref_early_q == ref_gray_i;
         if (!empty) begin
           empty_run_q <= '0;

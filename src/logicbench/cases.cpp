@@ -392,7 +392,9 @@ void stop_in_acquire(Report& report, const PlantFactory& factory)
                     continue;
                 }
                 const double delay = (flag - missing) / kRefPeriod;
-                detail << "flag " << format("%.2f", delay) << " periods after the first missing edge";
+                detail << "pump off " << format("%.2f", (pump_off - missing) / kRefPeriod)
+                       << " and flag " << format("%.2f", delay)
+                       << " periods after the first missing edge";
                 bool pass = delay > 0.0 && delay <= 2.0;
                 if (pump_off < 0.0 || pump_off > flag) {
                     detail << ", pump_en did not fall with it";
