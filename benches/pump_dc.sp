@@ -16,6 +16,9 @@ xdn8 low high high low high low low high low v_mid vbn_ref vctrl_dn8 vdd 0 charg
 xup4 high low low high low low low high low v_mid vbn_ref vctrl_up4 vdd 0 charge_pump
 xdn4 low high high low low low low high low v_mid vbn_ref vctrl_dn4 vdd 0 charge_pump
 
+* pump_en high with both switches off, as between the pulses in lock
+xoff low high low high high low low high low v_mid vbn_ref vctrl_off vdd 0 charge_pump
+
 * pump_en low, once idle and once with dn held as after a lost reference
 xidle low high low high high low low low low v_mid vbn_ref vctrl_idle vdd 0 charge_pump
 xheld low high high low high low low low low v_mid vbn_ref vctrl_held vdd 0 charge_pump
@@ -26,6 +29,7 @@ vm_up8 vctrl vctrl_up8 0
 vm_dn8 vctrl vctrl_dn8 0
 vm_up4 vctrl vctrl_up4 0
 vm_dn4 vctrl vctrl_dn4 0
+vm_off vctrl vctrl_off 0
 vm_idle vctrl vctrl_idle 0
 vm_held vctrl vctrl_held 0
 
@@ -35,7 +39,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 dc vforce 0.45 0.851 0.1
-wrdata pump_dc.txt i(vm_up8) i(vm_dn8) i(vm_up4) i(vm_dn4) i(vm_idle) i(vm_held)
+wrdata pump_dc.txt i(vm_up8) i(vm_dn8) i(vm_up4) i(vm_dn4) i(vm_off) i(vm_idle) i(vm_held)
 .endc
 
 .end

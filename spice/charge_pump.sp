@@ -59,7 +59,7 @@ xdiode1_cas vbp vcp diode_c vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p 
 xdn_sw dn_s dn vss vss sg13_lv_nmos w=5.5u l=0.13u ng=11 as=1.105p ad=1.105p ps=15.42u pd=15.42u $ 0.5u a unit, about 10 mv drop
 xdn_clamp dn_s dn vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u $ wide, ends the dn pulse with the up pulse
 xup_sw up_s upb vdd vdd sg13_lv_pmos w=15.4u l=0.13u ng=11 as=3.094p ad=3.094p ps=35.22u pd=35.22u $ 1.4u a unit, sets up turn-on against dn
-xup_clamp up_s upb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum, its slow fall lets up end with dn
+xup_clamp up_s upb vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ narrow, its slow fall lets up end with dn
 
 * group enables
 * a disabled group's sources float. its units pinch off by themselves, and they leak less into vctrl
@@ -131,7 +131,7 @@ xhold_p vctrl holdb v_mid vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p 
 
 * dummy gates give up and dnb the load of upb and dn
 xdummy_up_p vdd up vdd vdd sg13_lv_pmos w=15.4u l=0.13u ng=11 as=3.094p ad=3.094p ps=35.22u pd=35.22u $ same gate as the up switch
-xdummy_up_n vss up vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ same gate as the up clamp
+xdummy_up_n vss up vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ same gate as the up clamp
 xdummy_dnb_n vss dnb vss vss sg13_lv_nmos w=5.5u l=0.13u ng=11 as=1.105p ad=1.105p ps=15.42u pd=15.42u $ same gate as the dn switch
 xdummy_dnb_p vdd dnb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u $ same gate as the dn clamp
 

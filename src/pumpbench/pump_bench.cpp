@@ -53,7 +53,7 @@ std::vector<run::Table> simulate(const Bench& bench, const std::string& deck,
     return tables;
 }
 
-// held currents at m = 100 and 000, leakage with pump_en low
+// held currents at m = 100 and 000, leakage with both switches off and with pump_en low
 struct Currents {
     std::vector<double> up8, dn8;
 };
@@ -64,6 +64,7 @@ Currents held_currents(const Bench& bench) {
     Currents currents;
     double mismatch = 0.0;
     double leak = 0.0;
+    double leak_enabled = 0.0;
     for (double vctrl : window) {
         auto at = [&](const char* name) { return sweep_value(sweep, table.column(name), vctrl, 1e-3); };
         // the ammeters run from the forcing source into the pump, so up flows back through them
@@ -71,6 +72,7 @@ Currents held_currents(const Bench& bench) {
         const double dn8 = 1e6 * at("i(vm_dn8)");
         const double up4 = -1e6 * at("i(vm_up4)");
         const double dn4 = 1e6 * at("i(vm_dn4)");
+        const double between = -1e9 * at("i(vm_off)");
         const double idle = -1e9 * at("i(vm_idle)");
         const double held = -1e9 * at("i(vm_held)");
         if (!(up8 > 0.0 && dn8 > 0.0 && up4 > 0.0 && dn4 > 0.0))
@@ -82,14 +84,17 @@ Currents held_currents(const Bench& bench) {
         std::printf("dn_m8_%s_ua = %.3f\n", point.c_str(), dn8);
         std::printf("up_m4_%s_ua = %.3f\n", point.c_str(), up4);
         std::printf("dn_m4_%s_ua = %.3f\n", point.c_str(), dn4);
+        std::printf("leak_enabled_%s_na = %.4f\n", point.c_str(), between);
         std::printf("leak_idle_%s_na = %.4f\n", point.c_str(), idle);
         std::printf("leak_dn_held_%s_na = %.4f\n", point.c_str(), held);
         mismatch = std::max({mismatch, 200.0 * std::fabs(up8 - dn8) / (up8 + dn8),
                              200.0 * std::fabs(up4 - dn4) / (up4 + dn4)});
         leak = std::max({leak, std::fabs(idle), std::fabs(held)});
+        leak_enabled = std::max(leak_enabled, std::fabs(between));
     }
     std::printf("mismatch_pct = %.3f\n", mismatch);
     std::printf("leak_na = %.4f\n", leak);
+    std::printf("leak_enabled_na = %.4f\n", leak_enabled);
     return currents;
 }
 
