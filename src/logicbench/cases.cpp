@@ -188,6 +188,25 @@ void cold_starts(Report& report, const PlantFactory& factory)
     }
 }
 
+// fine gain at about half and twice the 100 MHz/V that the filter is sized for
+void gain_spread(Report& report, const PlantFactory& factory)
+{
+    for (double gain : {50e6, 180e6}) {
+        for (int n_code : {0, 4}) {
+            const std::string name = "cold_start_gain_" + format("%.0f", gain / 1e6) + "_n" +
+                                     std::to_string(ratio(n_code));
+            if (!report.wanted(name)) {
+                continue;
+            }
+            OscillatorSetup setup = plain();
+            setup.gain = gain;
+            Bench bench(factory, setup);
+            bench.start(n_code);
+            check_lock(report, name, bench, n_code, setup, kStartLimit);
+        }
+    }
+}
+
 void forced_band(Report& report, const PlantFactory& factory)
 {
     const std::string name = "forced_band_n16";
@@ -667,6 +686,7 @@ int run_cases(const PlantFactory& factory, const std::string& filter, std::ostre
 {
     Report report(filter, out);
     cold_starts(report, factory);
+    gain_spread(report, factory);
     forced_band(report, factory);
     impossible(report, factory);
     nearer_band(report, factory);
