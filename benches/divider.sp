@@ -15,9 +15,9 @@ feedback divider count, strobe and early edge placement, N = 8 to 16 from a ring
 
 * code changes fall half a feedback period before the load they must reach
 .param t_m0_up={t_first + 12*t_in}
-.param t_m01={t_first + 16*t_in + 15*t_in}
-.param t_m0_up2={t_first + 36*t_in + 18*t_in}
-.param t_m210={t_first + 60*t_in + 21*t_in}
+.param t_m01={t_first + 21*t_in}
+.param t_m0_up2={t_first + 32*t_in}
+.param t_m210={t_first + 45*t_in}
 .param t_m2_down={t_first + 24*t_in}
 .param t_edge=100p
 
@@ -74,8 +74,10 @@ xstrobe_load strobe_load fb_strobe vdd 0 sg13g2_buf_1
 xearly_load early_load fb_early vdd 0 sg13g2_buf_1
 
 * divider code through kit buffers
-* run 0 steps m[2:0] through 000, 001, 010, 011 and 100, two feedback periods each. Run 1 holds
-* 100 for two periods and then 000 for two.
+* run 0 holds m[2:0] at 000 for two feedback periods, the first of them from the start state, and
+* then steps through 001, 010, 011 and 100 for one period each. Run 1 holds 100 for two periods
+* and then 000 for one. A period after a regular load repeats exactly, because the input phase at
+* its fb_clk edge is the same, so one period a code passes every count state and every load.
 vm0 m0_source 0 pwl(0 0 {t_m0_up} 0 {t_m0_up+t_edge} {(1-run)*vdd} {t_m01} {(1-run)*vdd}
 + {t_m01+t_edge} 0 {t_m0_up2} 0 {t_m0_up2+t_edge} {(1-run)*vdd} {t_m210} {(1-run)*vdd}
 + {t_m210+t_edge} 0)
@@ -154,20 +156,19 @@ foreach run 0 1
     alterparam f_in=$&f_top
     reset
     let t_in = 1/f_top
-    let periods = 4
+    let periods = 3
     let expected = vector(periods)
     let expected[0] = 16
     let expected[1] = 16
     let expected[2] = 8
-    let expected[3] = 8
   else
     let t_in = 1/880e6
-    let periods = 10
+    let periods = 6
     let expected = vector(periods)
-    let k = 0
-    while k lt 5
-      let expected[2*k] = 8 + 2*k
-      let expected[2*k + 1] = 8 + 2*k
+    let expected[0] = 8
+    let k = 1
+    while k lt periods
+      let expected[k] = 6 + 2*k
       let k = k + 1
     end
   end
@@ -193,8 +194,6 @@ foreach run 0 1
   end
 
   * rising crossings, interpolated between time points
-  * a missing edge is stored as 1 s, so it fails every check below.
-  let count = periods + 1
   let pass = 0
   foreach node fb_clk fb_strobe fb_early
     let x = v($node)
@@ -202,25 +201,32 @@ foreach run 0 1
     let x1 = x[1,last]
     let rising = (x0 lt half) * (x1 ge half)
     let crossing = t0 + (half - x0) * (t1 - t0) / (x1 - x0 + (1 - rising))
-    let found = vector(count)
-    let previous = 0
-    let k = 0
-    while k lt count
-      let mask = rising * (crossing gt previous)
-      let previous = vecmin(mask * crossing + (1 - mask))
-      let found[k] = previous
-      let k = k + 1
-    end
     if pass eq 0
-      let fb_times = found
+      let fb_rising = rising
+      let fb_crossing = crossing
     end
     if pass eq 1
-      let strobe_times = found
+      let strobe_rising = rising
+      let strobe_crossing = crossing
     end
     if pass eq 2
-      let early_times = found
+      let early_rising = rising
+      let early_crossing = crossing
     end
     let pass = pass + 1
+  end
+
+  * fb_clk edges in order
+  * a missing edge is stored as 1 s, so it fails every check below.
+  let count = periods + 1
+  let fb_times = vector(count)
+  let previous = 0
+  let k = 0
+  while k lt count
+    let mask = fb_rising * (fb_crossing gt previous)
+    let previous = vecmin(mask * fb_crossing + (1 - mask))
+    let fb_times[k] = previous
+    let k = k + 1
   end
 
   * input periods between fb_clk edges
@@ -232,13 +238,33 @@ foreach run 0 1
     let k = k + 1
   end
 
-  * one early edge an input period ahead of each fb_clk edge, one strobe an input period after it.
-  * the divide-by-2 starts high, so its first falling edge already gives an early edge for the first
-  * fb_clk edge.
-  let lead = fb_times - early_times
-  let delay = strobe_times - fb_times
-  let early_misplaced = mean((lead lt 0.5*t_in) + (lead gt 1.5*t_in)) * count
-  let strobe_misplaced = mean((delay lt 0.5*t_in) + (delay gt 1.5*t_in)) * count
+  * exactly one strobe between each fb_clk edge and the next, an input period after it, and
+  * exactly one early edge between each fb_clk edge and the one before, an input period ahead.
+  * the first fb_clk edge has no early edge to check, because the divider is still starting.
+  let delay = vector(count)
+  let lead = vector(count)
+  let strobe_misplaced = 0
+  let early_misplaced = 0
+  let k = 0
+  while k lt count
+    let window_end = end_time
+    if k lt periods
+      let window_end = fb_times[k+1]
+    end
+    let mask = strobe_rising * (strobe_crossing gt fb_times[k]) * (strobe_crossing lt window_end)
+    let edges = mean(mask) * length(mask)
+    let delay[k] = vecmin(mask * strobe_crossing + (1 - mask)) - fb_times[k]
+    let wrong = (abs(edges - 1) gt 0.5) + (delay[k] lt 0.5*t_in) + (delay[k] gt 1.5*t_in)
+    let strobe_misplaced = strobe_misplaced + (wrong gt 0)
+    if k gt 0
+      let mask = early_rising * (early_crossing gt fb_times[k-1]) * (early_crossing lt fb_times[k])
+      let edges = mean(mask) * length(mask)
+      let lead[k] = fb_times[k] - vecmax(mask * early_crossing)
+      let wrong = (abs(edges - 1) gt 0.5) + (lead[k] lt 0.5*t_in) + (lead[k] gt 1.5*t_in)
+      let early_misplaced = early_misplaced + (wrong gt 0)
+    end
+    let k = k + 1
+  end
 
   let errors = errors + count_errors + early_misplaced + strobe_misplaced
   let f_in_mhz = 1e-6/t_in
@@ -246,11 +272,11 @@ foreach run 0 1
 
   if run_index eq 0
     let early_lead_ns_n8 = (lead[1] + lead[2])/2 * 1e9
-    let early_lead_ns_n10 = (lead[3] + lead[4])/2 * 1e9
-    let early_lead_ns_n12 = (lead[5] + lead[6])/2 * 1e9
-    let early_lead_ns_n14 = (lead[7] + lead[8])/2 * 1e9
-    let early_lead_ns_n16 = (lead[9] + lead[10])/2 * 1e9
-    let strobe_delay_ns = (delay[8] + delay[9] + delay[10])/3 * 1e9
+    let early_lead_ns_n10 = lead[3] * 1e9
+    let early_lead_ns_n12 = lead[4] * 1e9
+    let early_lead_ns_n14 = lead[5] * 1e9
+    let early_lead_ns_n16 = lead[6] * 1e9
+    let strobe_delay_ns = (delay[5] + delay[6])/2 * 1e9
     echo "miscounts = $&errors"
     echo "strobe_delay_ns = $&strobe_delay_ns"
     echo "early_lead_ns_n8 = $&early_lead_ns_n8"
@@ -261,7 +287,7 @@ foreach run 0 1
   else
     let top_mhz = 1e-6/t_in
     let top_early_lead_ns_n16 = (lead[1] + lead[2])/2 * 1e9
-    let top_early_lead_ns_n8 = (lead[3] + lead[4])/2 * 1e9
+    let top_early_lead_ns_n8 = lead[3] * 1e9
     let top_strobe_delay_ns = (delay[1] + delay[2])/2 * 1e9
     echo "top_mhz = $&top_mhz"
     echo "top_miscounts = $&errors"
