@@ -22,7 +22,7 @@ module velring_ctrl (
 
   localparam int CountWidth = 12;
 
-  logic                  rst_fb_n, rst_strobe_n;
+  logic                  rst_ref_n, rst_fb_n, rst_strobe_n;
   logic [CountWidth-1:0] fb_gray, fb_gray_ref;
   logic [1:0]            ref_count_q, ref_gray_q;
 
@@ -38,7 +38,14 @@ module velring_ctrl (
   logic                  lost_ref, good_run_ref, bad_toggle_ref;
   logic                  ref_lost;
 
-  // reset release in the feedback domains
+  // reset release in each domain
+  velring_sync u_rst_ref (
+    .clk_i  (ref_clk_i),
+    .rst_ni (rst_ni),
+    .d_i    (1'b1),
+    .q_o    (rst_ref_n)
+  );
+
   velring_sync u_rst_fb (
     .clk_i  (fb_clk_i),
     .rst_ni (rst_ni),
@@ -66,14 +73,14 @@ module velring_ctrl (
     .Width (CountWidth)
   ) u_sync_fb_count (
     .clk_i  (ref_clk_i),
-    .rst_ni (rst_ni),
+    .rst_ni (rst_ref_n),
     .d_i    (fb_gray),
     .q_o    (fb_gray_ref)
   );
 
   // reference edges, counted in gray for the strobe to sample
-  always_ff @(posedge ref_clk_i or negedge rst_ni) begin
-    if (!rst_ni) begin
+  always_ff @(posedge ref_clk_i or negedge rst_ref_n) begin
+    if (!rst_ref_n) begin
       ref_count_q <= 2'b00;
       ref_gray_q  <= 2'b00;
     end else begin
@@ -85,7 +92,7 @@ module velring_ctrl (
   // registers
   velring_regs u_regs (
     .clk_i         (ref_clk_i),
-    .rst_ni        (rst_ni),
+    .rst_ni        (rst_ref_n),
     .psel_i        (psel_i),
     .penable_i     (penable_i),
     .pwrite_i      (pwrite_i),
@@ -111,7 +118,7 @@ module velring_ctrl (
     .CountWidth (CountWidth)
   ) u_seq (
     .clk_i         (ref_clk_i),
-    .rst_ni        (rst_ni),
+    .rst_ni        (rst_ref_n),
     .enable_i      (enable),
     .band_force_i  (band_force),
     .band_forced_i (band_forced),
@@ -142,7 +149,7 @@ module velring_ctrl (
     .ResetValue (4'b0010)
   ) u_sync_strobe (
     .clk_i  (fb_strobe_i),
-    .rst_ni (rst_ni),
+    .rst_ni (rst_strobe_n),
     .d_i    ({lor_mode, lor_clear, lock_arm}),
     .q_o    ({lor_mode_strobe, lor_clear_strobe, lock_arm_strobe})
   );
@@ -168,7 +175,7 @@ module velring_ctrl (
     .Width (3)
   ) u_sync_ref (
     .clk_i  (ref_clk_i),
-    .rst_ni (rst_ni),
+    .rst_ni (rst_ref_n),
     .d_i    ({lost, good_run, bad_toggle}),
     .q_o    ({lost_ref, good_run_ref, bad_toggle_ref})
   );

@@ -134,7 +134,7 @@ empty strobe comes about one period after the missing edge, and DN is held that 
 | `fb_clk_i` | `ref_clk_i` | 12-bit feedback count | gray register, `velring_sync` |
 | `fb_strobe_i` | `ref_clk_i` | loss flag, lock run, bad-run toggle | `velring_sync` |
 | `ref_clk_i` | `fb_strobe_i` | loss-of-reference setting, detector clear, lock arm | `velring_sync` (setting gray ordered) |
-| `rst_ni` | `fb_clk_i`, `fb_strobe_i` | reset release | `velring_sync` on a constant 1 |
+| `rst_ni` | `ref_clk_i`, `fb_clk_i`, `fb_strobe_i` | reset release | `velring_sync` on a constant 1 |
 | `ref_clk_i` | `fb_strobe_i`, `fb_early_i` | 2-bit reference gray count | sampled directly |
 | `up_i`, `dn_i` | `fb_strobe_i`, `fb_early_i` | detector pulses | sampled directly |
 | `fb_early_i` | `fb_strobe_i` | `up` and reference count samples | timed, one ÷2 period apart |
