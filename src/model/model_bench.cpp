@@ -8,6 +8,7 @@
 #include <vector>
 
 #include "open_loop.hpp"
+#include "parameter_file.hpp"
 #include "parameters.hpp"
 #include "runs.hpp"
 #include "spicerun.hpp"
@@ -35,15 +36,22 @@ double cpu_seconds() {
     return static_cast<double>(std::clock()) / CLOCKS_PER_SEC + velring::spicerun::child_cpu_seconds();
 }
 
-Parameters load(bool nominal) {
-    if (nominal) {
+Parameters load(const std::string& option, const std::string& file) {
+    if (option == "--nominal") {
         std::cout << "parameters: the plan's typical figures, not characterised\n";
         return nominal_parameters();
+    }
+    if (option == "--parameters") {
+        std::cout << "parameters: read from " << file << "\n";
+        return read_parameters(file);
     }
 #ifdef VELRING_CHARACTERISE
     const auto environment = velring::spicerun::from_environment();
     Parameters parameters = characterise(environment);
     std::cout << "parameters: characterised from the block benches at corner " << environment.corner << "\n";
+    const auto written = environment.folder / "model_parameters.txt";
+    write_parameters(written.string(), parameters);
+    std::cout << "parameters written to " << written.string() << "\n";
     return parameters;
 #else
     throw std::runtime_error("the block characterisation is not built into this model_bench");
@@ -200,15 +208,16 @@ void reference_losses(const Parameters& parameters) {
 }  // namespace
 
 int main(int argc, char** argv) {
-    const bool nominal = argc > 1 && std::string(argv[1]) == "--nominal";
-    if (argc > 2 || (argc == 2 && !nominal)) {
-        std::cerr << "usage: model_bench [--nominal]\n";
+    const std::string option = argc > 1 ? argv[1] : "";
+    const bool usable = (argc == 1) || (argc == 2 && option == "--nominal") || (argc == 3 && option == "--parameters");
+    if (!usable) {
+        std::cerr << "usage: model_bench [--nominal | --parameters FILE]\n";
         return 2;
     }
     // line-buffered, so that the characterisation's lines appear as each bench ends
     std::setvbuf(stdout, nullptr, _IOLBF, 0);
     try {
-        const Parameters parameters = load(nominal);
+        const Parameters parameters = load(option, argc == 3 ? argv[2] : "");
         validate(parameters);
         std::cout << "figures from the loop model around the Verilated velring_ctrl\n";
 

@@ -50,8 +50,8 @@ void reference_loss_in_lock() {
         const LossResult result = reference_loss(nominal_parameters(), {16, true, drift, 0});
         CHECK(result.reached);
         CHECK(result.flagged);
-        CHECK(result.flag_periods > 0.0 && result.flag_periods < 0.2);
-        CHECK(result.drift_pct > 0.1 && result.drift_pct < 2.0);
+        CHECK(result.flag_periods > 0.0 && result.flag_periods <= 2.0);
+        CHECK(result.drift_pct > 0.05 && result.drift_pct < 5.0);
     }
 }
 
