@@ -157,14 +157,20 @@ BandStep band_step(const TuningTable& table, double vctrl) {
         if (table.bands[b + 1] != table.bands[b] + 1) fail("band_step: bands are not neighbours");
         steps.push_back(table.mhz[b + 1][column] - table.mhz[b][column]);
     }
+    if (steps.size() < 3) fail("band_step: fewer than four bands");
     double sum = 0.0;
     for (double step : steps) sum += step;
     const double mean = sum / static_cast<double>(steps.size());
+
+    // each step against the mean of its neighbours, so a smooth trend over the codes drops out
     double square = 0.0;
-    for (double step : steps) square += (step - mean) * (step - mean);
-    const double sigma = std::sqrt(square / static_cast<double>(steps.size()));
+    for (std::size_t k = 1; k + 1 < steps.size(); ++k) {
+        const double residual = steps[k] - 0.5 * (steps[k - 1] + steps[k + 1]);
+        square += residual * residual;
+    }
+    const double rms = std::sqrt(square / static_cast<double>(steps.size() - 2));
     return {mean, *std::min_element(steps.begin(), steps.end()),
-            *std::max_element(steps.begin(), steps.end()), 100.0 * sigma / std::fabs(mean)};
+            *std::max_element(steps.begin(), steps.end()), 100.0 * rms / std::fabs(mean)};
 }
 
 double control_for(const std::vector<double>& vctrl, const std::vector<double>& mhz,

@@ -180,10 +180,15 @@ TuningTable measure_tuning(const spicerun::Environment& environment, const std::
     return table;
 }
 
+SlotTiming timing_for(double lowest_mhz) {
+    SlotTiming timing;
+    if (lowest_mhz > 0.0) timing.count = std::clamp(8.5 / (1e6 * lowest_mhz), 6e-9, 14e-9);
+    return timing;
+}
+
 BandCurve measure_band(const spicerun::Environment& environment, int band,
                        const std::vector<double>& vctrl, double lag_vctrl, double max_step,
-                       const std::string& stem) {
-    const SlotTiming timing;
+                       const std::string& stem, const SlotTiming& timing) {
     std::vector<Slot> slots;
     for (double v : vctrl) slots.push_back({band, v});
     if (vctrl.empty() || std::fabs(vctrl.back() - lag_vctrl) > 1e-9) slots.push_back({band, lag_vctrl});

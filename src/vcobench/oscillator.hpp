@@ -60,8 +60,11 @@ struct SlotTiming {
     double settle = 25e-9;
     double count = 14e-9;
     double lag_record = 30e-9;
-    double lag_settle = 50e-9;
+    double lag_settle = 40e-9;
 };
+
+// count window that holds about eight periods at the lowest expected frequency, 6 to 14 ns
+SlotTiming timing_for(double lowest_mhz);
 
 // the transient itself: slot k is held for settle[k] and then counted for count[k]
 struct SlotRun {
@@ -96,7 +99,7 @@ struct BandCurve {
 };
 BandCurve measure_band(const spicerun::Environment& environment, int band,
                        const std::vector<double>& vctrl, double lag_vctrl, double max_step,
-                       const std::string& stem);
+                       const std::string& stem, const SlotTiming& timing = SlotTiming{});
 
 // tail current in uA from dc sweeps, tail_ua[code][vctrl index], nan for a code not swept
 struct BiasTable {
@@ -157,7 +160,7 @@ struct BandStep {
     double mean_mhz;
     double smallest_mhz;
     double largest_mhz;
-    double spread_pct;       // standard deviation over the mean
+    double irregularity_pct; // rms of each step less the mean of its neighbours, over the mean
 };
 BandStep band_step(const TuningTable& table, double vctrl);
 

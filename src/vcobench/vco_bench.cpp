@@ -57,8 +57,9 @@ std::vector<SlotResult> measure_anchors(const spicerun::Environment& environment
     const std::size_t last = results.size() - 1;
     const double slope = (results[last].mhz - results[last - 1].mhz) / (tail[last] - tail[last - 1]);
     const double highest = results[last].mhz + slope * (tail.back() - tail[last]);
+    const double first = results[last].mhz + slope * (tail[half] - tail[last]);
     const auto upper = run_slots(environment, {anchors.begin() + half, anchors.end()}, corner,
-                                 step_for(highest), "anchors_high");
+                                 step_for(highest), "anchors_high", timing_for(0.95 * first));
     results.insert(results.end(), upper.begin(), upper.end());
 
     std::vector<Slot> fast;
@@ -114,8 +115,8 @@ int main() {
 
         const Overlap worst = overlap(table);
         const BandStep step = band_step(table, window_mid);
-        std::printf("band step at %.2f V: mean %.2f MHz, %.2f to %.2f MHz, spread %.2f%%\n",
-                    window_mid, step.mean_mhz, step.smallest_mhz, step.largest_mhz, step.spread_pct);
+        std::printf("band step at %.2f V: mean %.2f MHz, %.2f to %.2f MHz, irregularity %.2f%%\n",
+                    window_mid, step.mean_mhz, step.smallest_mhz, step.largest_mhz, step.irregularity_pct);
         std::printf("smallest overlap between bands %d and %d\n", worst.band, worst.band + 1);
         std::printf("low_mhz = %.2f\n", low_mhz(table));
         std::printf("high_mhz = %.2f\n", high_mhz(table));
@@ -149,7 +150,8 @@ int main() {
         const std::size_t top_index = static_cast<std::size_t>(top);
         const BandCurve direct = measure_band(environment, top, {0.45, 0.55, 0.85, 0.75, window_mid},
                                               window_mid, step_for(1.02 * table.mhz[top_index].back()),
-                                              "band_" + std::to_string(top));
+                                              "band_" + std::to_string(top),
+                                              timing_for(0.98 * table.mhz[top_index].front()));
         TuningTable direct_table{{top}, direct.vctrl, {direct.mhz}};
         const GainRange direct_gain = local_gains(direct_table, {top});
         std::printf("band %d transient:", top);
@@ -183,7 +185,8 @@ int main() {
         std::vector<double> top_drifted;
         for (std::size_t c = 0; c < conditions.size(); ++c) {
             const auto results = run_slots(environment, drift_anchor, conditions[c],
-                                           step_for(1.1 * top_mid), "drift_" + std::to_string(c));
+                                           step_for(1.1 * top_mid), "drift_" + std::to_string(c),
+                                           timing_for(0.9 * top_mid));
             top_drifted.push_back(results.front().mhz);
             std::printf("drift %.3f V, %.0f C: band %d %.2f MHz at 0.65 V, trend %.3f%%\n",
                         conditions[c].supply, conditions[c].temp, top, results.front().mhz,

@@ -171,7 +171,16 @@ void steps(const std::string&) {
     check_close(step.mean_mhz, 10.0, 1e-9, "mean step");
     check_close(step.smallest_mhz, 6.0, 1e-9, "smallest step");
     check_close(step.largest_mhz, 14.0, 1e-9, "largest step");
-    check_close(step.spread_pct, 100.0 * std::sqrt(8.0) / 10.0, 1e-9, "spread");
+    // steps 10, 10, 14, 6 leave -2 and 6 against their neighbours
+    check_close(step.irregularity_pct, 100.0 * std::sqrt(20.0) / 10.0, 1e-9, "irregularity");
+
+    // a smooth trend in the step is not irregular
+    TuningTable smooth = table;
+    for (int band = 0; band < 5; ++band) {
+        const double mid = 400.0 + 10.0 * band + 0.5 * band * band;
+        smooth.mhz[band] = {mid - 20, mid - 10, mid, mid + 10, mid + 20};
+    }
+    check_close(velring::vcobench::band_step(smooth, 0.65).irregularity_pct, 0.0, 1e-9, "smooth trend");
     check_throws<MeasureError>([&] { velring::vcobench::band_step(table, 0.6); }, "no column at 0.6 V");
 }
 
@@ -391,6 +400,14 @@ std::vector<double> lag_edges(double f0, double f1, double tau, double ts, doubl
     return edges;
 }
 
+void timing(const std::string&) {
+    check_close(timing_for(850.0).count, 10e-9, 1e-15, "eight and a half periods at 850 MHz");
+    check_close(timing_for(2000.0).count, 6e-9, 1e-15, "floor at 6 ns");
+    check_close(timing_for(300.0).count, 14e-9, 1e-15, "ceiling at 14 ns");
+    check_close(timing_for(0.0).count, SlotTiming{}.count, 1e-15, "unknown frequency keeps the default");
+    CHECK(timing_for(850.0).settle == SlotTiming{}.settle);
+}
+
 void lag(const std::string&) {
     Lag result = fit_lag(lag_edges(800e6, 801e6, 3e-9, 20.3e-9, 60e-9), 20.3e-9);
     check_close(result.tau, 3e-9, 0.03e-9, "upward step, 3 ns");
@@ -440,6 +457,7 @@ int main(int argc, char** argv) {
                      {"frequency_map", frequency_map},
                      {"anchors", anchors},
                      {"drifted", drifted},
+                     {"timing", timing},
                      {"lag", lag},
                      {"lag_garbled", lag_garbled}});
 }
