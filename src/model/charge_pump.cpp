@@ -8,7 +8,6 @@ namespace velring::model {
 namespace {
 
 double interpolate(const std::vector<double>& x, const std::vector<double>& y, double at) {
-    // held flat outside the measured window, as a pump near compliance does not gain current
     if (at <= x.front()) {
         return y.front();
     }
@@ -23,7 +22,7 @@ double interpolate(const std::vector<double>& x, const std::vector<double>& y, d
 }  // namespace
 
 ChargePump::ChargePump(const Parameters& parameters)
-    : curves_(parameters.pump), leakage_(parameters.leakage) {
+    : curves_(parameters.pump), leakage_(parameters.leakage), supply_(parameters.vdd) {
     if (curves_.empty()) {
         throw ParameterError("charge pump: no curves");
     }
@@ -39,14 +38,24 @@ const PumpCurve& ChargePump::nearest(int m_code) const {
     return *best;
 }
 
+// beyond the measured points each side fades linearly to zero at its own rail, so that a held
+// DN or UP cannot drive vctrl past the supply
 double ChargePump::up_current(int m_code, double vctrl) const {
     const PumpCurve& curve = nearest(m_code);
-    return interpolate(curve.vctrl, curve.up, vctrl) * (m_code + 4) / (curve.m_code + 4);
+    double current = interpolate(curve.vctrl, curve.up, vctrl) * (m_code + 4) / (curve.m_code + 4);
+    if (vctrl > curve.vctrl.back()) {
+        current *= std::clamp((supply_ - vctrl) / (supply_ - curve.vctrl.back()), 0.0, 1.0);
+    }
+    return current;
 }
 
 double ChargePump::down_current(int m_code, double vctrl) const {
     const PumpCurve& curve = nearest(m_code);
-    return interpolate(curve.vctrl, curve.down, vctrl) * (m_code + 4) / (curve.m_code + 4);
+    double current = interpolate(curve.vctrl, curve.down, vctrl) * (m_code + 4) / (curve.m_code + 4);
+    if (vctrl < curve.vctrl.front()) {
+        current *= std::clamp(vctrl / curve.vctrl.front(), 0.0, 1.0);
+    }
+    return current;
 }
 
 double ChargePump::current(bool up, bool down, bool enabled, int m_code, double vctrl) const {

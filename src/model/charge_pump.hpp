@@ -20,6 +20,7 @@ private:
 
     std::vector<PumpCurve> curves_;
     double leakage_;
+    double supply_;
 };
 
 }  // namespace velring::model

@@ -60,6 +60,7 @@ void validate(const Parameters& parameters) {
     require(finite(parameters.resistance) && parameters.resistance > 0.0, "filter resistance must be positive");
     require(finite(parameters.c1) && parameters.c1 > 0.0, "c1 must be positive");
     require(finite(parameters.c2) && parameters.c2 > 0.0, "c2 must be positive");
+    require(finite(parameters.vdd) && parameters.vdd > 0.0, "supply must be positive");
     require(finite(parameters.v_mid) && parameters.v_mid > 0.0, "v_mid must be positive");
     require(finite(parameters.park_time_constant) && parameters.park_time_constant >= 0.0,
             "park time constant must not be negative");

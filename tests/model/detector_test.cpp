@@ -94,7 +94,14 @@ void pump_currents() {
     CHECK_NEAR(pump.current(true, false, true, 0, 0.65), 30.5e-6, 1e-12);
     CHECK_NEAR(pump.current(true, true, false, 4, 0.65), -2e-9, 1e-15);
     CHECK_NEAR(pump.current(false, false, true, 4, 0.65), 0.0, 1e-15);
-    CHECK_NEAR(pump.current(true, false, true, 4, 1.2), 62e-6, 1e-12);
+    CHECK_NEAR(pump.current(true, false, true, 4, 0.85), 62e-6, 1e-12);
+
+    // towards the rails the currents fade to zero
+    CHECK_NEAR(pump.current(true, false, true, 4, 1.025), 31e-6, 1e-12);
+    CHECK_NEAR(pump.current(true, false, true, 4, 1.2), 0.0, 1e-15);
+    CHECK_NEAR(pump.current(false, true, true, 4, 0.225), -29e-6, 1e-12);
+    CHECK_NEAR(pump.current(false, true, true, 4, 0.0), 0.0, 1e-15);
+    CHECK_NEAR(pump.current(false, true, true, 4, -0.1), 0.0, 1e-15);
 }
 
 }  // namespace
