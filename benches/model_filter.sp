@@ -1,4 +1,4 @@
-velring admittance of vctrl with the filter, pump, ring and wiring of the analog top
+velring admittance of vctrl in the analog top and of the loop filter alone
 
 vsupply vdd 0 {vdd}
 
@@ -19,6 +19,10 @@ xload_early early_load fb_early vdd 0 sg13g2_buf_1
 
 vforce vctrl 0 dc 0.65 ac 1
 
+* the filter alone, for its parts apart from the loads on vctrl
+xalone alone 0 loop_filter
+valone alone 0 dc 0.65 ac 1
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -29,7 +33,9 @@ wrdata model_filter_op.txt v(xtop.v_mid)
 ac dec 10 10k 100meg
 let conductance = -real(i(vforce))
 let susceptance = -imag(i(vforce))
-wrdata model_filter_ac.txt conductance susceptance
+let alone_conductance = -real(i(valone))
+let alone_susceptance = -imag(i(valone))
+wrdata model_filter_ac.txt conductance susceptance alone_conductance alone_susceptance
 .endc
 
 .end

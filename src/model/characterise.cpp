@@ -17,6 +17,8 @@ namespace fs = std::filesystem;
 constexpr double target_frequency = 800e6;
 constexpr double output_period = 1.25e-9;
 constexpr double feedback_period = 20e-9;
+constexpr double crossover_frequency = 1.2e6;
+constexpr double fit_tolerance = 0.01;
 
 constexpr int anchor_count = 6;
 constexpr double anchor_step = 20e-12;
@@ -57,15 +59,15 @@ private:
     fs::path folder_;
 };
 
-std::vector<double> anchor_bias(const vcobench::BiasTable& bias, const std::vector<vcobench::Slot>& anchors) {
-    std::vector<double> vbn;
+std::vector<double> anchor_tail(const vcobench::BiasTable& bias, const std::vector<vcobench::Slot>& anchors) {
+    std::vector<double> tail;
     for (const vcobench::Slot& slot : anchors) {
         const auto found = std::find_if(bias.vctrl.begin(), bias.vctrl.end(),
                                         [&](double v) { return std::fabs(v - slot.vctrl) < 1e-9; });
         if (found == bias.vctrl.end()) throw CharacteriseError("anchor off the bias table's points");
-        vbn.push_back(bias.vbn.at(slot.band).at(static_cast<std::size_t>(found - bias.vctrl.begin())));
+        tail.push_back(bias.tail_ua.at(slot.band).at(static_cast<std::size_t>(found - bias.vctrl.begin())));
     }
-    return vbn;
+    return tail;
 }
 
 // an anchor faster than 50 steps a cycle at the default step runs again with a finer one
@@ -94,13 +96,13 @@ std::vector<double> anchor_frequencies(const spicerun::Environment& environment,
     return mhz;
 }
 
-// every code's tail bias from dc, mapped to frequency through transient anchors, and the
-// band for 800 mhz measured directly at the window ends as a check of the map
+// every code's tail current from dc, mapped to frequency through transient anchors, and the
+// band for 800 mhz measured at the window ends as a check of the map, with the replica lag
 void measure_oscillator(const spicerun::Environment& environment, Parameters& parameters) {
     const double before = spicerun::child_cpu_seconds();
     const vcobench::BiasTable bias = vcobench::tail_bias(environment, "characterise_bias");
     const std::vector<vcobench::Slot> anchors = vcobench::spread_anchors(bias, anchor_count);
-    const vcobench::FrequencyMap map(anchor_bias(bias, anchors), anchor_frequencies(environment, anchors));
+    const vcobench::FrequencyMap map(anchor_tail(bias, anchors), anchor_frequencies(environment, anchors));
     const vcobench::TuningTable table = vcobench::mapped_tuning(bias, map);
 
     parameters.bands.clear();
@@ -116,22 +118,23 @@ void measure_oscillator(const spicerun::Environment& environment, Parameters& pa
     }
 
     const vcobench::Calibration calibration = vcobench::calibrate(table, 1e-6 * target_frequency);
-    const std::vector<double> ends = {table.vctrl.front(), table.vctrl.back()};
-    const auto direct = vcobench::measure_tuning(environment, {calibration.band}, ends, "characterise_check");
+    const vcobench::BandCurve direct =
+        vcobench::measure_band(environment, calibration.band, {vcobench::window_low, vcobench::window_high},
+                               calibration.vctrl, anchor_step, "characterise_check");
     const auto& mapped = table.mhz.at(static_cast<std::size_t>(calibration.band));
     double worst = 0.0;
-    for (std::size_t k = 0; k < ends.size(); ++k) {
-        const double error = ((k == 0 ? mapped.front() : mapped.back()) - direct.mhz.at(0).at(k)) /
-                             direct.mhz.at(0).at(k);
+    for (std::size_t k = 0; k < direct.vctrl.size(); ++k) {
+        const double error = ((k == 0 ? mapped.front() : mapped.back()) - direct.mhz[k]) / direct.mhz[k];
         std::printf("band %d at %.2f V: %.2f MHz in transient, map %+.2f%%\n", calibration.band,
-                    ends[k], direct.mhz[0][k], 100.0 * error);
+                    direct.vctrl[k], direct.mhz[k], 100.0 * error);
         worst = std::max(worst, std::fabs(error));
     }
     if (worst > map_tolerance)
         throw CharacteriseError("tuning map departs from the transient by " + std::to_string(100.0 * worst) + "%");
 
-    parameters.replica_lag = vcobench::replica_time_constant(environment, calibration.band,
-                                                             calibration.vctrl, "characterise_replica");
+    if (!direct.lag_error.empty() || !(direct.lag.tau > 0.0))
+        throw CharacteriseError("replica lag: " + (direct.lag_error.empty() ? "no lag fitted" : direct.lag_error));
+    parameters.replica_lag = direct.lag.tau;
     std::printf("replica lag %.2f ns at band %d, %.3f V\n", 1e9 * parameters.replica_lag,
                 calibration.band, calibration.vctrl);
     std::printf("oscillator: %.1f cpu seconds\n", spicerun::child_cpu_seconds() - before);
@@ -162,6 +165,7 @@ void measure_detector(Benches& benches, const spicerun::Environment& environment
     std::printf("reset width %.1f ps\n", 1e12 * parameters.reset_width);
 }
 
+// the filter's parts from the filter alone, c2 with the loads that the top puts on vctrl
 void measure_filter(Benches& benches, Parameters& parameters) {
     const auto tables = benches.run("model_filter",
                                     {"vco_ring", "replica_bias", "swing_ref", "prog_div", "clockgen_analog"},
@@ -171,17 +175,21 @@ void measure_filter(Benches& benches, Parameters& parameters) {
     if (v_mid.size() != 1) throw CharacteriseError("model_filter: expected one operating point");
     parameters.v_mid = v_mid.front();
 
-    const FilterFit fit = fit_filter(tables[1].column("frequency"), tables[1].column("conductance"),
-                                     tables[1].column("susceptance"));
-    if (fit.residual > 0.05)
+    const spicerun::Table& ac = tables[1];
+    const FilterFit fit = fit_filter(ac.column("frequency"), ac.column("alone_conductance"),
+                                     ac.column("alone_susceptance"));
+    if (fit.residual > fit_tolerance)
         throw CharacteriseError("filter admittance departs from R, C1 and C2 by " +
                                 std::to_string(100.0 * fit.residual) + "%");
+    const double load = load_capacitance(ac.column("frequency"), ac.column("susceptance"),
+                                         ac.column("alone_susceptance"), crossover_frequency);
     parameters.resistance = fit.resistance;
     parameters.c1 = fit.c1;
-    parameters.c2 = fit.c2;
-    std::printf("filter R %.2f kohm, C1 %.3f pF, C2 %.4f pF, shunt %.2f nS, fit within %.2f%%\n",
-                1e-3 * fit.resistance, 1e12 * fit.c1, 1e12 * fit.c2, 1e9 * fit.conductance,
-                100.0 * fit.residual);
+    parameters.c2 = fit.c2 + load;
+    std::printf("filter R %.2f kohm, C1 %.3f pF, C2 %.4f pF and %.4f pF of vctrl loads at %.1f MHz, "
+                "fit within %.3f%%\n",
+                1e-3 * fit.resistance, 1e12 * fit.c1, 1e12 * fit.c2, 1e12 * load,
+                1e-6 * crossover_frequency, 100.0 * fit.residual);
     std::printf("v_mid %.4f V\n", parameters.v_mid);
 }
 

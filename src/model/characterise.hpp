@@ -27,6 +27,11 @@ struct FilterFit {
 FilterFit fit_filter(const std::vector<double>& frequency, const std::vector<double>& conductance,
                      const std::vector<double>& susceptance);
 
+// capacitance that the loads of the top add to the filter alone at `at`, from the difference
+// of the susceptances, interpolated between the neighbouring samples
+double load_capacitance(const std::vector<double>& frequency, const std::vector<double>& top,
+                        const std::vector<double>& alone, double at);
+
 // time that a and b are both above level, for the first pulse of each that rises after `from`
 double overlap_width(const std::vector<double>& time, const std::vector<double>& a,
                      const std::vector<double>& b, double level, double from);

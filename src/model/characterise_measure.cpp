@@ -123,6 +123,25 @@ FilterFit fit_filter(const std::vector<double>& frequency, const std::vector<dou
     return fit;
 }
 
+double load_capacitance(const std::vector<double>& frequency, const std::vector<double>& top,
+                        const std::vector<double>& alone, double at) {
+    const std::size_t size = frequency.size();
+    if (size < 2 || top.size() != size || alone.size() != size)
+        fail("load capacitance needs matching susceptance columns");
+    if (!finite(frequency) || !finite(top) || !finite(alone)) fail("load capacitance: a sample is not finite");
+    std::vector<double> capacitance;
+    for (std::size_t k = 0; k < size; ++k) {
+        if (!(frequency[k] > 0.0) || (k > 0 && !(frequency[k] > frequency[k - 1])))
+            fail("load capacitance: frequency not rising");
+        capacitance.push_back((top[k] - alone[k]) / (2.0 * M_PI * frequency[k]));
+    }
+    if (!(at >= frequency.front() && at <= frequency.back()))
+        fail("load capacitance asked outside the sweep");
+    const double load = interpolate(frequency, capacitance, at);
+    if (!(load > 0.0)) fail("the top takes no capacitance from vctrl");
+    return load;
+}
+
 double overlap_width(const std::vector<double>& time, const std::vector<double>& a,
                      const std::vector<double>& b, double level, double from) {
     using meas::Edge;

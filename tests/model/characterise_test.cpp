@@ -112,6 +112,29 @@ void filter_garbled() {
     }, "fit at zero frequency");
 }
 
+// the loads as 0.1 pf behind 300 kohm and 50 ff straight on vctrl
+void load_known() {
+    const Admittance alone = network(20.9e3, 20.3e-12, 1.36e-12, 0.0);
+    std::vector<double> top;
+    for (std::size_t k = 0; k < alone.frequency.size(); ++k) {
+        const double w = 2.0 * M_PI * alone.frequency[k];
+        const std::complex<double> j(0.0, 1.0);
+        const std::complex<double> branch = 1.0 / (300e3 + 1.0 / (j * w * 0.1e-12));
+        top.push_back(alone.susceptance[k] + branch.imag() + w * 50e-15);
+    }
+    const double w = 2.0 * M_PI * 1e6;
+    const double expected = 50e-15 + 0.1e-12 / (1.0 + std::pow(w * 300e3 * 0.1e-12, 2));
+    near(load_capacitance(alone.frequency, top, alone.susceptance, 1e6), expected, 0.05e-15, "load at 1 MHz");
+    near(load_capacitance(alone.frequency, top, alone.susceptance, 1e4), 150e-15, 0.05e-15, "load at 10 kHz");
+
+    throws([&] { load_capacitance(alone.frequency, alone.susceptance, top, 1e6); }, "top and alone swapped");
+    throws([&] { load_capacitance(alone.frequency, top, alone.susceptance, 1e9); }, "outside the sweep");
+    throws([&] {
+        std::vector<double> shorter(top.begin(), top.end() - 1);
+        load_capacitance(alone.frequency, shorter, alone.susceptance, 1e6);
+    }, "short column");
+}
+
 // pulses
 
 struct Pulses {
@@ -279,6 +302,7 @@ int main(int argc, char** argv) {
     const std::map<std::string, std::function<void()>> tests = {
         {"filter_plan", filter_plan},         {"filter_swapped", filter_swapped},
         {"filter_residual", filter_residual}, {"filter_garbled", filter_garbled},
+        {"load_known", load_known},
         {"overlap_orders", overlap_orders},   {"overlap_garbled", overlap_garbled},
         {"divider_known", divider_known},     {"divider_garbled", divider_garbled},
         {"settling_known", settling_known},   {"settling_garbled", settling_garbled},
