@@ -180,8 +180,8 @@ module velring_ctrl (
     .q_o    ({lost_ref, good_run_ref, bad_toggle_ref})
   );
 
-  // the flag, and in LOCKED the first empty strobe, drop the pump at once, without waiting for a
-  // reference edge that may never come
+  // the flag and every empty strobe with the pump on drop the pump at once, without waiting for
+  // a reference edge that may never come
   assign ref_lost   = lost || hold;
   assign ref_lost_o = ref_lost;
   assign pump_en_o  = pump_en && !lost && !suspect;

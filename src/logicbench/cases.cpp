@@ -318,8 +318,8 @@ void slipping(Report& report, const PlantFactory& factory)
     }
 }
 
-// measured detector reset widths and buffer delays; fb_strobe 1.138 ns after fb_clk at N = 16
-// in the divider bench (112 ps before the next clk_out edge), then a buffer
+// measured detector reset widths and buffer delays, with fb_strobe 1.138 ns after fb_clk at
+// N = 16 as in the divider bench (112 ps before the next clk_out edge) plus a buffer
 void buffer_delays(Report& report, const PlantFactory& factory)
 {
     for (int n_code : {4, 0}) {
@@ -498,8 +498,8 @@ void return_in_acquire(Report& report, const PlantFactory& factory)
     }
 }
 
-// time at which each search step ends, from the band changes of an undisturbed start; the first
-// step ends when bit 4 is first set
+// time at which each search step ends, from the band changes of an undisturbed start, the first
+// when bit 4 is first set
 std::vector<double> step_ends(const PlantFactory& factory, int n_code)
 {
     Bench bench(factory, plain());
@@ -519,8 +519,9 @@ std::vector<double> step_ends(const PlantFactory& factory, int n_code)
     return ends;
 }
 
-// a 2 us gap in the middle of a count of the search: flag, start over, lock on the right band;
-// a step lasts 267 cycles (8 to wait, 256 to count, 3 to decide) and the first four more
+// a 2 us gap in the middle of a count of the search must raise the flag, restart the search and
+// end locked on the right band
+// a step lasts 267 cycles (8 to wait, 256 to count, 3 to decide), the first one four more
 void gaps_in_search(Report& report, const PlantFactory& factory)
 {
     struct Point {
