@@ -435,7 +435,9 @@ StepResponse phase_step(const Parameters& parameters, const StepStart& start, do
         throw std::invalid_argument("phase step: the first error must lie within half a reference period");
     }
 
+    double scale = 1.0;
     auto prepare = [&](Loop& loop, double phase) {
+        loop.set_tuning(scale, 0.0);
         loop.set_filter(start.vctrl, start.v1);
         loop.set_output_phase(phase);
         loop.set_first_reference_edge(first_reference);
@@ -449,7 +451,10 @@ StepResponse phase_step(const Parameters& parameters, const StepStart& start, do
         Loop probe(parameters, controls, reference_frequency);
         probe.set_filter(start.vctrl, start.v1);
         frequency = probe.frequency();
-        phase = probe.ratio() - frequency * first_feedback;
+        if (start.on_frequency) {
+            scale = probe.ratio() * reference_frequency / frequency;
+        }
+        phase = probe.ratio() - scale * frequency * first_feedback;
     }
     for (int iteration = 0; iteration < 4; ++iteration) {
         Loop probe(parameters, controls, reference_frequency);
@@ -459,7 +464,7 @@ StepResponse phase_step(const Parameters& parameters, const StepStart& start, do
         if (probe.recording().feedback_edges.empty()) {
             throw std::runtime_error("phase step: no feedback edge in the first period");
         }
-        phase += frequency * (probe.recording().feedback_edges.front() - first_feedback);
+        phase += scale * frequency * (probe.recording().feedback_edges.front() - first_feedback);
     }
 
     Loop loop(parameters, controls, reference_frequency);
@@ -473,6 +478,7 @@ StepResponse phase_step(const Parameters& parameters, const StepStart& start, do
         point.phase -= phase;
     }
     response.frequency = frequency;
+    response.scale = scale;
     return response;
 }
 

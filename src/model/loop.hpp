@@ -177,12 +177,17 @@ struct StepStart {
     double v1 = 0.65;
     double first_error = 2e-9;      // fb edge minus ref edge, positive when the reference leads
     double duration = 3e-6;
+
+    // scale the band table so that the start runs exactly at N fref, as a transistor run
+    // started at its own lock point does
+    bool on_frequency = false;
 };
 
 struct StepResponse {
     std::vector<meas::DetectorSample> errors;
     std::vector<PhasePoint> phase;  // output cycles, at every reference edge
-    double frequency = 0.0;         // output frequency at the start
+    double frequency = 0.0;         // output frequency at the start, before any scaling
+    double scale = 1.0;             // applied to the band table
 };
 
 StepResponse phase_step(const Parameters& parameters, const StepStart& start,

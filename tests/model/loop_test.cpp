@@ -21,7 +21,7 @@ void first_error_is_the_step() {
     for (double error : {2e-9, -2e-9, 1e-9}) {
         const StepResponse response = phase_step(nominal_parameters(), step(error));
         CHECK(response.errors.size() > 100);
-        CHECK_NEAR(response.errors.front().error, error, 1e-12);
+        CHECK_NEAR(response.errors.front().error, error, 1e-15);
         CHECK_NEAR(response.errors.front().time, 20e-9, 1e-15);
         CHECK_NEAR(response.frequency, 800e6, 1.0);
     }
@@ -103,6 +103,25 @@ void step_follows_the_averaged_loop() {
     CHECK_NEAR(model_under, linear_under, 0.03 * std::abs(linear_under));
 }
 
+void step_on_frequency() {
+    // band 45 at 0.66 V runs 1 MHz fast; scaled, the static error vanishes as at 0.65 V
+    StepStart start = step(2e-9);
+    start.vctrl = 0.66;
+    start.v1 = 0.66;
+    const StepResponse plain = phase_step(nominal_parameters(), start);
+    CHECK_NEAR(plain.frequency, 801e6, 1.0);
+    CHECK_NEAR(plain.scale, 1.0, 1e-15);
+    CHECK_NEAR(plain.errors.front().error, 2e-9, 1e-12);
+
+    start.on_frequency = true;
+    const StepResponse scaled = phase_step(nominal_parameters(), start);
+    CHECK_NEAR(scaled.scale, 800.0 / 801.0, 1e-12);
+    CHECK_NEAR(scaled.errors.front().error, 2e-9, 1e-12);
+    const auto& last = scaled.phase.back();
+    const double ideal = 800e6 * (last.time - scaled.phase.front().time);
+    CHECK_NEAR(last.phase - scaled.phase.front().phase - ideal, 1.6, 0.01);
+}
+
 void step_is_antisymmetric() {
     const StepResponse up = phase_step(nominal_parameters(), step(1e-9));
     const StepResponse down = phase_step(nominal_parameters(), step(-1e-9));
@@ -170,6 +189,7 @@ int main() {
     return check::run("model_loop", {{"first_error_is_the_step", first_error_is_the_step},
                                      {"step_settles", step_settles},
                                      {"step_follows_the_averaged_loop", step_follows_the_averaged_loop},
+                                     {"step_on_frequency", step_on_frequency},
                                      {"step_is_antisymmetric", step_is_antisymmetric},
                                      {"pinned_and_tuned", pinned_and_tuned},
                                      {"reference_gap", reference_gap},
