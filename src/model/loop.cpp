@@ -23,12 +23,8 @@ Loop::Loop(const Parameters& parameters, double reference_frequency)
       detector_(parameters.reset_width),
       logic_(std::make_unique<Logic>()) {
     validate(parameters);
-    reference_origin_ = period_;
-    reference_rise_ = period_;
-    oscillator_.reset(0.0, 0.0);
     apply_logic();
-    divider_.start(0.0, m_code_);
-    refresh();
+    power_up();
 }
 
 Loop::Loop(const Parameters& parameters, const Controls& controls, double reference_frequency)
@@ -41,16 +37,20 @@ Loop::Loop(const Parameters& parameters, const Controls& controls, double refere
       divider_(reference_frequency, parameters.early_lead, parameters.strobe_delay),
       detector_(parameters.reset_width) {
     validate(parameters);
-    reference_origin_ = period_;
-    reference_origin_ = period_;
-    reference_rise_ = period_;
-    oscillator_.reset(0.0, 0.0);
     set_controls(controls);
-    divider_.start(0.0, m_code_);
-    refresh();
+    power_up();
 }
 
 Loop::~Loop() = default;
+
+// filter discharged, first reference edge one period in
+void Loop::power_up() {
+    reference_origin_ = period_;
+    reference_rise_ = period_;
+    oscillator_.reset(0.0, 0.0);
+    divider_.start(0.0, m_code_);
+    refresh();
+}
 
 void Loop::set_filter(double vctrl, double v1) {
     vctrl_ = vctrl;

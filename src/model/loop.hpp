@@ -119,6 +119,7 @@ private:
         int data;
     };
 
+    void power_up();
     void advance(double time);
     void refresh();
     void apply_logic();
