@@ -99,10 +99,10 @@ Currents held_currents(const Bench& bench) {
 }
 
 // a coarse point runs 12 ns and counts from 7 ns, within about 2% of the settled frequency;
-// a fine point runs 22 ns and counts after the replica loop has settled, from 16 ns
+// a fine point runs 20 ns and counts after the replica loop has settled, from 15 ns
 double oscillator_mhz(const Bench& bench, int band, double vctrl, bool coarse = false) {
     const std::string stem = "vco_b" + std::to_string(band) + "_" + point_name(vctrl);
-    const double stop = coarse ? 12e-9 : 22e-9;
+    const double stop = coarse ? 12e-9 : 20e-9;
     const run::Table table =
         simulate(bench, "pump_vco.sp",
                  ".param band=" + std::to_string(band) + " vpoint=" + number(vctrl) +
@@ -111,7 +111,7 @@ double oscillator_mhz(const Bench& bench, int band, double vctrl, bool coarse = 
             .front();
     const auto edges = crossings(table.column("time"), table.column("v(clk_out)"),
                                  0.5 * bench.environment.vdd, Edge::rising);
-    const double mhz = 1e-6 * mean_frequency(edges, coarse ? 7e-9 : 16e-9, table.column("time").back());
+    const double mhz = 1e-6 * mean_frequency(edges, coarse ? 7e-9 : 15e-9, table.column("time").back());
     std::printf("band %d at %.3f V: %.2f MHz\n", band, vctrl, mhz);
     return mhz;
 }
@@ -125,12 +125,14 @@ struct Tuning {
 // two bands at mid-window give the step; the band nearest 800 mhz at 0.65 v is then taken, and
 // three points around 0.65 v give the control voltage for 800 mhz and the local gain
 Tuning find_tuning(const Bench& bench) {
-    const double low = oscillator_mhz(bench, 16, 0.65, true);
-    const double high = oscillator_mhz(bench, 48, 0.65, true);
-    const double step = (high - low) / 32.0;
+    // bands 24 and 40 bracket the 800 mhz band at every corner, and the bands bend upwards, so a
+    // wider pair would aim one band high
+    const double low = oscillator_mhz(bench, 24, 0.65, true);
+    const double high = oscillator_mhz(bench, 40, 0.65, true);
+    const double step = (high - low) / 16.0;
     if (!(step > 0.0)) throw MeasureError("band frequencies do not rise with the code");
 
-    int band = std::clamp(static_cast<int>(std::lround(16.0 + (target_mhz - low) / step)), 0, 63);
+    int band = std::clamp(static_cast<int>(std::lround(24.0 + (target_mhz - low) / step)), 0, 63);
     double middle = oscillator_mhz(bench, band, 0.65);
     for (int attempt = 0; attempt < 2; ++attempt) {
         const int shift = static_cast<int>(std::lround((middle - target_mhz) / step));

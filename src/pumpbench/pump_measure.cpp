@@ -204,14 +204,14 @@ double period_change_pct(const std::vector<double>& edges, const std::vector<dou
         const double reference =
             (before.back() - before[before.size() - 1 - reference_periods]) / reference_periods;
 
-        int watched = 0;
         for (std::size_t k = 1; k < edges.size(); ++k) {
             if (edges[k] <= step || edges[k] > stop) continue;
-            const double period = edges[k] - edges[k - 1];
-            largest = std::max(largest, std::fabs(period / reference - 1.0));
-            ++watched;
+            largest = std::max(largest, std::fabs((edges[k] - edges[k - 1]) / reference - 1.0));
         }
-        if (watched < 2) throw MeasureError("the oscillator stopped after a step");
+
+        // a ring that stalls shows as the open interval since its last edge
+        const auto last = std::upper_bound(edges.begin(), edges.end(), stop);
+        if (last != edges.begin()) largest = std::max(largest, (stop - *(last - 1)) / reference - 1.0);
     }
     return 100.0 * largest;
 }

@@ -53,7 +53,8 @@ double overlap(const std::vector<double>& time, const std::vector<double>& first
                const std::vector<double>& second, double level, double after);
 
 // largest change of the period in percent after each step, against the mean of the
-// `reference_periods` periods that end before that step; each step is watched until the next
+// `reference_periods` periods that end before that step; each step is watched until the next,
+// and an interval with no edge at its end counts as a period that long at least
 double period_change_pct(const std::vector<double>& edges, const std::vector<double>& steps,
                          double end, int reference_periods);
 
