@@ -216,13 +216,13 @@ foreach run 0 1
     let pass = pass + 1
   end
 
-  * fb_clk edges in order
+  * fb_clk edges in order, and the next one if the run reached it
   * a missing edge is stored as 1 s, so it fails every check below.
   let count = periods + 1
-  let fb_times = vector(count)
+  let fb_times = vector(count + 1)
   let previous = 0
   let k = 0
-  while k lt count
+  while k lt count + 1
     let mask = fb_rising * (fb_crossing gt previous)
     let previous = vecmin(mask * fb_crossing + (1 - mask))
     let fb_times[k] = previous
@@ -247,11 +247,7 @@ foreach run 0 1
   let early_misplaced = 0
   let k = 0
   while k lt count
-    let window_end = end_time
-    if k lt periods
-      let window_end = fb_times[k+1]
-    end
-    let mask = strobe_rising * (strobe_crossing gt fb_times[k]) * (strobe_crossing lt window_end)
+    let mask = strobe_rising * (strobe_crossing gt fb_times[k]) * (strobe_crossing lt fb_times[k+1])
     let edges = mean(mask) * length(mask)
     let delay[k] = vecmin(mask * strobe_crossing + (1 - mask)) - fb_times[k]
     let wrong = (abs(edges - 1) gt 0.5) + (delay[k] lt 0.5*t_in) + (delay[k] gt 1.5*t_in)
