@@ -56,6 +56,22 @@ Margin phase_margin(const LoopGain& gain) {
     return {crossover, 180.0 + phase * 180.0 / pi};
 }
 
+LoopGain gain_at(const Parameters& parameters, int ratio, int band, double vctrl, double reference_frequency) {
+    const BandTable table(parameters.bands);
+    const ChargePump pump(parameters);
+    const int m_code = ratio / 2 - 4;
+    LoopGain gain;
+    gain.pump_current = 0.5 * (pump.up_current(m_code, vctrl) + pump.down_current(m_code, vctrl));
+    gain.resistance = parameters.resistance;
+    gain.c1 = parameters.c1;
+    gain.c2 = parameters.c2;
+    gain.oscillator_gain = table.curve(band).gain(vctrl);
+    gain.ratio = ratio;
+    gain.sampling_delay = 0.5 / reference_frequency;
+    gain.replica_lag = parameters.replica_lag;
+    return gain;
+}
+
 std::vector<BandMargin> band_margins(const Parameters& parameters, int ratio, double reference_frequency,
                                      const Window& window) {
     const BandTable table(parameters.bands);

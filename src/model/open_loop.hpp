@@ -43,6 +43,10 @@ struct Window {
     double high = 0.85;
 };
 
+// the loop gain of one band at one control voltage, its local oscillator gain there and the
+// mean of the up and down currents, for the noise transfer functions
+LoopGain gain_at(const Parameters& parameters, int ratio, int band, double vctrl, double reference_frequency);
+
 // every band whose window range covers N fref, at its lowest and highest local gain
 std::vector<BandMargin> band_margins(const Parameters& parameters, int ratio, double reference_frequency,
                                      const Window& window);

@@ -70,6 +70,12 @@ void band_sweep() {
         CHECK_NEAR(entry.gain.oscillator_gain, 100e6, 1.0);
         CHECK_NEAR(entry.margin.degrees, 55.45, 0.1);
     }
+    const LoopGain at_lock = gain_at(parameters, 16, 45, 0.65, 50e6);
+    CHECK_NEAR(at_lock.oscillator_gain, 100e6, 1.0);
+    CHECK_NEAR(at_lock.pump_current, 60e-6, 1e-12);
+    CHECK_NEAR(at_lock.sampling_delay, 10e-9, 1e-18);
+    CHECK_NEAR(phase_margin(at_lock).degrees, 55.45, 0.1);
+
     const auto low = band_margins(parameters, 8, 50e6, {0.45, 0.85});
     CHECK(!low.empty());
     CHECK_NEAR(low.front().gain.pump_current, 30e-6, 1e-12);
