@@ -1,6 +1,7 @@
 #include "check.hpp"
 
 #include "open_loop.hpp"
+#include "worst.hpp"
 
 using namespace velring::model;
 
@@ -81,6 +82,30 @@ void band_sweep() {
     CHECK_NEAR(low.front().gain.pump_current, 30e-6, 1e-12);
 }
 
+// one band with twice the gain around 800 MHz must hold the smallest margin wherever it sits
+Parameters steep(int band) {
+    Parameters parameters = nominal_parameters();
+    for (auto& curve : parameters.bands) {
+        if (curve.band == band) {
+            for (std::size_t k = 0; k < curve.vctrl.size(); ++k) {
+                curve.frequency[k] = 800e6 + 200e6 * (curve.vctrl[k] - 0.65);
+            }
+        }
+    }
+    return parameters;
+}
+
+void worst_band_either_side() {
+    const auto margin = [](const BandMargin& entry) { return entry.margin.degrees; };
+    for (int band : {44, 46}) {
+        const auto margins = band_margins(steep(band), 16, 50e6, {0.45, 0.85});
+        const BandMargin& worst = smallest(margins, margin, "margin");
+        CHECK(worst.band == band);
+        CHECK_NEAR(worst.gain.oscillator_gain, 200e6, 1.0);
+        CHECK(worst.margin.degrees < 54.0);
+    }
+}
+
 }  // namespace
 
 int main() {
@@ -88,5 +113,6 @@ int main() {
                                           {"plan_loop_with_replica_lag", plan_loop_with_replica_lag},
                                           {"gain_moves_crossover", gain_moves_crossover},
                                           {"bad_gains", bad_gains},
-                                          {"band_sweep", band_sweep}});
+                                          {"band_sweep", band_sweep},
+                                          {"worst_band_either_side", worst_band_either_side}});
 }
