@@ -34,7 +34,7 @@ module velring_ctrl (
   logic [1:0]            lor_mode, lor_mode_strobe;
   logic                  lor_clear, lor_clear_strobe;
   logic                  lock_arm, lock_arm_strobe;
-  logic                  lost, suspect, good_run, bad_toggle;
+  logic                  lost, cut, good_run, bad_toggle;
   logic                  lost_ref, good_run_ref, bad_toggle_ref;
   logic                  ref_lost;
 
@@ -166,7 +166,7 @@ module velring_ctrl (
     .mode_i       (lor_mode_strobe),
     .clear_i      (lor_clear_strobe),
     .lost_o       (lost),
-    .suspect_o    (suspect),
+    .cut_o        (cut),
     .good_run_o   (good_run),
     .bad_toggle_o (bad_toggle)
   );
@@ -180,11 +180,11 @@ module velring_ctrl (
     .q_o    ({lost_ref, good_run_ref, bad_toggle_ref})
   );
 
-  // the flag and every empty strobe with the pump on drop the pump at once, without waiting for
-  // a reference edge that may never come
+  // the flag and a DN still on at the strobe drop the pump at once, without waiting for a
+  // reference edge that may never come
   assign ref_lost   = lost || hold;
   assign ref_lost_o = ref_lost;
-  assign pump_en_o  = pump_en && !lost && !suspect;
+  assign pump_en_o  = pump_en && !lost && !cut;
   assign lock_o     = lock && !lost;
 
 endmodule

@@ -13,7 +13,7 @@ module velring_fb_detect #(
   input  logic [1:0] mode_i,
   input  logic       clear_i,
   output logic       lost_o,
-  output logic       suspect_o,
+  output logic       cut_o,
   output logic       good_run_o,
   output logic       bad_toggle_o
 );
@@ -40,7 +40,6 @@ module velring_fb_detect #(
   logic                  early_edge_q;
   logic [EmptyWidth-1:0] empty_run_q;
   logic                  detect;
-  logic                  suspect_q;
   logic                  lost_q;
 
   // up and dn are asynchronous pulses, sampled after the feedback edge and up once more before it
@@ -105,8 +104,6 @@ module velring_fb_detect #(
   // a feedback less than one fb_early-to-strobe gap fast can only miss an edge that came after
   // fb_early, so an empty sample after an interval whose last edge came before fb_early flags
   // at once, which keeps the flag within two reference periods with the feedback slow
-  // with the pump on, a single empty sample only stops the pump until the next strobe, because
-  // a phase excursion past the strobe or a fast feedback gives one too; the flag needs more
   always_comb begin
     detect = 1'b0;
     unique case (mode_i)
@@ -122,17 +119,14 @@ module velring_fb_detect #(
       ref_prev_q   <= 2'b00;
       early_edge_q <= 1'b0;
       empty_run_q  <= '0;
-      suspect_q    <= 1'b0;
       lost_q       <= 1'b0;
     end else begin
       ref_prev_q <= ref_gray_i;
       if (clear_i) begin
         early_edge_q <= 1'b0;
         empty_run_q  <= '0;
-        suspect_q    <= 1'b0;
         lost_q       <= 1'b0;
       end else begin
-        suspect_q    <= (mode_i == LorLocked || mode_i == LorAcquire) && empty;
         early_edge_q <= ref_early_q != ref_prev_q && ref_early_q == ref_gray_i;
         if (!empty) begin
           empty_run_q <= '0;
@@ -146,7 +140,10 @@ module velring_fb_detect #(
     end
   end
 
-  assign lost_o    = lost_q;
-  assign suspect_o = suspect_q;
+  assign lost_o = lost_q;
+
+  // dn still high at the strobe means the reference is late or gone, so the pump stops until the
+  // next reference edge, which holds every DN pulse to the feedback-to-strobe time
+  assign cut_o = dn_q && empty;
 
 endmodule

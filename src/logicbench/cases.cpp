@@ -33,6 +33,9 @@ int ratio(int n_code) { return 2 * (n_code + 4); }
 
 double target(int n_code) { return ratio(n_code) * kRefFrequency; }
 
+// fb_strobe follows fb_clk by one clk_out period
+double strobe_time(int n_code) { return 1.0 / target(n_code); }
+
 std::string format(const char* pattern, double value)
 {
     char text[64];
@@ -403,20 +406,24 @@ void stop_in_acquire(Report& report, const PlantFactory& factory)
 
                 const double missing = loop.missing_edge();
                 const double flag = loop.ref_lost_trace().first_rise(stop - kRefPeriod);
-                const double pump_off = loop.pump_en_trace().first_fall(stop - kRefPeriod);
                 std::ostringstream detail;
                 if (missing < 0.0 || flag < 0.0) {
                     detail << "no flag";
                     report.result(name, false, detail.str());
                     continue;
                 }
+
+                // the pump may already be stopped for a late edge when the reference goes
+                const double pump_off = loop.pump_en_trace().last_fall(flag);
                 const double delay = (flag - missing) / kRefPeriod;
-                detail << "pump off " << format("%.2f", (pump_off - missing) / kRefPeriod)
-                       << " and flag " << format("%.2f", delay)
-                       << " periods after the first missing edge";
-                bool pass = delay > 0.0 && delay <= 2.0;
-                if (pump_off < 0.0 || pump_off > flag) {
-                    detail << ", pump_en did not fall with it";
+                const double held = loop.pull_down_trace().total_high(missing, loop.time());
+                detail << "flag " << format("%.2f", delay)
+                       << " periods after the first missing edge, DN on the pump for "
+                       << format("%.2f ns", held * 1e9) << " after it";
+                bool pass = delay > 0.0 && delay <= 2.0 && held <= strobe_time(n_code) + 0.5e-9;
+                if (pump_off < 0.0 || loop.pump_en() ||
+                    loop.pump_en_trace().rises(pump_off, loop.time()) != 0) {
+                    detail << ", pump_en not held low from the flag on";
                     pass = false;
                 }
                 report.result(name, pass, detail.str());
@@ -447,20 +454,27 @@ void stop_in_lock(Report& report, const PlantFactory& factory)
         loop.run(stop + 2e-6);
         const double missing = loop.missing_edge();
         const double flag = loop.ref_lost_trace().first_rise(stop - kRefPeriod);
-        const double pump_off = loop.pump_en_trace().first_fall(stop - kRefPeriod);
-        if (missing < 0.0 || flag < 0.0 || pump_off < 0.0) {
-            report.result(name, false, "no flag or the pump stayed on");
+        if (missing < 0.0 || flag < 0.0) {
+            report.result(name, false, "no flag");
+            continue;
+        }
+        const double pump_off = loop.pump_en_trace().last_fall(flag);
+        if (pump_off < 0.0 || loop.pump_en_trace().rises(pump_off, flag) != 0) {
+            report.result(name, false, "the pump stayed on until the flag");
             continue;
         }
         const double delay = (flag - missing) / kRefPeriod;
         const double cut = (pump_off - missing) / kRefPeriod;
+        const double held = loop.pull_down_trace().total_high(missing, flag);
         std::ostringstream detail;
         detail << "pump off " << format("%.2f", cut) << " and flag " << format("%.2f", delay)
-               << " periods after the first missing edge, band " << band << " held "
+               << " periods after the first missing edge, DN on the pump for "
+               << format("%.2f ns", held * 1e9) << ", band " << band << " held "
                << (loop.band() == band ? "yes" : "no");
         const bool relocked = bench.run_to_lock(60e-6);
         detail << ", relocked " << (relocked ? "yes" : "no") << " on band " << loop.band();
-        const bool pass = cut > 0.0 && cut <= 0.2 && delay > 0.0 && delay <= 2.0 && relocked &&
+        const bool pass = cut > 0.0 && cut <= 0.2 && delay > 0.0 && delay <= 2.0 &&
+                          held <= strobe_time(n_code) + 0.5e-9 && relocked &&
                           loop.band() == band && !loop.ref_lost();
         report.result(name, pass, detail.str());
     }

@@ -66,6 +66,7 @@ bool ModelPlant::vctrl_hold() const { return loop_->vctrl_hold(); }
 bool ModelPlant::lock() const { return loop_->lock(); }
 bool ModelPlant::ref_lost() const { return loop_->reference_lost(); }
 double ModelPlant::vctrl() const { return loop_->vctrl(); }
+bool ModelPlant::down() const { return loop_->down(); }
 
 bool ModelPlant::advance(const std::function<bool()>& after_event, double limit)
 {

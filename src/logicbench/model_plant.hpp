@@ -29,6 +29,7 @@ public:
     bool lock() const override;
     bool ref_lost() const override;
     double vctrl() const override;
+    bool down() const override;
 
 protected:
     bool advance(const std::function<bool()>& after_event, double limit) override;

@@ -10,6 +10,7 @@ bool Plant::run_until(const std::function<bool(const Plant&)>& condition, double
         lock_trace_.record(time(), lock());
         ref_lost_trace_.record(time(), ref_lost());
         pump_en_trace_.record(time(), pump_en());
+        pull_down_trace_.record(time(), pump_en() && down());
         return condition && condition(*this);
     };
     if (after_event()) {

@@ -51,6 +51,9 @@ public:
     virtual bool ref_lost() const = 0;
     virtual double vctrl() const = 0;
 
+    // the detector's DN as the pump sees it
+    virtual bool down() const = 0;
+
     // stops once the condition holds after an event, or at the limit; returns whether it held
     bool run_until(const std::function<bool(const Plant&)>& condition, double limit);
     void run(double until) { run_until(nullptr, until); }
@@ -64,6 +67,9 @@ public:
     const Trace& ref_lost_trace() const { return ref_lost_trace_; }
     const Trace& pump_en_trace() const { return pump_en_trace_; }
 
+    // pump_en and DN both high, so the pump pulls vctrl down
+    const Trace& pull_down_trace() const { return pull_down_trace_; }
+
 protected:
     // runs to the limit, calling after_event after each event and stopping once it returns true
     virtual bool advance(const std::function<bool()>& after_event, double limit) = 0;
@@ -73,6 +79,7 @@ private:
     Trace lock_trace_;
     Trace ref_lost_trace_;
     Trace pump_en_trace_;
+    Trace pull_down_trace_;
     double missing_edge_ = -1.0;
 };
 

@@ -51,6 +51,20 @@ double Trace::first_fall(double after) const
     return -1.0;
 }
 
+double Trace::last_fall(double before) const
+{
+    double found = -1.0;
+    for (const auto& change : changes_) {
+        if (change.time > before) {
+            break;
+        }
+        if (!change.value) {
+            found = change.time;
+        }
+    }
+    return found;
+}
+
 double Trace::longest_high(double start, double end) const
 {
     if (!(end >= start)) {
@@ -78,6 +92,35 @@ double Trace::longest_high(double start, double end) const
         longest = std::max(longest, end - since);
     }
     return longest;
+}
+
+double Trace::total_high(double start, double end) const
+{
+    if (!(end >= start)) {
+        throw TraceError("trace: interval ends before it starts");
+    }
+    double total = 0.0;
+    bool high = value_at(start);
+    double since = start;
+    for (const auto& change : changes_) {
+        if (change.time <= start) {
+            continue;
+        }
+        if (change.time >= end) {
+            break;
+        }
+        if (high && !change.value) {
+            total += change.time - since;
+        }
+        if (!high && change.value) {
+            since = change.time;
+        }
+        high = change.value;
+    }
+    if (high) {
+        total += end - since;
+    }
+    return total;
 }
 
 bool Trace::ever_high(double start, double end) const

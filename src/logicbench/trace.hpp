@@ -23,8 +23,14 @@ public:
     double first_rise(double after) const;
     double first_fall(double after) const;
 
+    // last falling change at or before the time, negative when there is none
+    double last_fall(double before) const;
+
     // longest stretch spent high inside [start, end]; throws TraceError when end < start
     double longest_high(double start, double end) const;
+
+    // time spent high inside [start, end]; throws TraceError when end < start
+    double total_high(double start, double end) const;
 
     bool ever_high(double start, double end) const;
     int rises(double start, double end) const;

@@ -35,6 +35,7 @@ public:
     bool lock() const override;
     bool ref_lost() const override;
     double vctrl() const override { return vctrl_; }
+    bool down() const override { return down_; }
 
     double frequency() const;
 

@@ -53,6 +53,8 @@ int main(int argc, char** argv)
         failures += expect(near(trace.first_rise(0.0), 3e-9), "rise at 3 ns");
         failures += expect(near(trace.first_fall(0.0), 5e-9), "fall at 5 ns");
         failures += expect(trace.first_rise(4e-9) < 0.0, "no rise after 4 ns");
+        failures += expect(near(trace.last_fall(10e-9), 5e-9), "last fall at 5 ns");
+        failures += expect(trace.last_fall(4e-9) < 0.0, "no fall before 4 ns");
         failures += expect(trace.value_at(4e-9) && !trace.value_at(6e-9), "levels");
         failures += expect(trace.rises(0.0, 10e-9) == 1, "one rise");
         failures += expect(!trace.ever_high(6e-9, 10e-9), "low after the pulse");
@@ -64,6 +66,9 @@ int main(int argc, char** argv)
         trace.record(6e-9, true);
         trace.record(first ? 7e-9 : 10e-9, false);
         failures += expect(near(trace.longest_high(0.0, 20e-9), 4e-9), "longest pulse 4 ns");
+        failures += expect(near(trace.total_high(0.0, 20e-9), 5e-9), "both pulses 5 ns");
+        failures += expect(near(trace.total_high(1.5e-9, 6.5e-9), (first ? 4e-9 : 1e-9)),
+                           "clipped at both ends");
         failures += expect(trace.rises(0.0, 20e-9) == 2, "two rises");
     } else if (name == "high_at_end") {
         // a pulse still high at the end of the interval counts up to the end
@@ -83,6 +88,7 @@ int main(int argc, char** argv)
         Trace trace;
         trace.record(1e-9, true);
         failures += expect_throw([&] { trace.longest_high(5e-9, 1e-9); }, "end before start");
+        failures += expect_throw([&] { trace.total_high(5e-9, 1e-9); }, "total, end before start");
     } else {
         std::printf("unknown test '%s'\n", name.c_str());
         return 2;

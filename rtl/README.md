@@ -92,8 +92,8 @@ the detector still flagged on one empty strobe, and `ref_lost` rose.
 | `ACQUIRE` time-out | 2000 cycles (40 µs) a band | |
 | lock | 64 good strobes in a row and a count within 1 of 256 | |
 | loss of lock | 4 bad strobes in a row or a count 2 or more from 256 | |
-| loss of reference, `ACQUIRE` and `LOCKED` | pump off from one strobe without a reference edge to the next strobe; flag on two empty strobes in a row, or on one after an interval whose last edge came before `fb_early` | |
-| loss of reference, `HOLD` | flag as in `ACQUIRE` (the pump is off) | |
+| pump stop | `dn` high at a strobe stops the pump until the next reference edge | |
+| loss of reference, `ACQUIRE`, `LOCKED` and `HOLD` | two empty strobes in a row, or one after an interval whose last edge came before `fb_early` | |
 | loss of reference, `SETTLE`, `SEARCH`, `CHECK` | six empty strobes in a row | feedback up to 300 MHz |
 | return from `HOLD` | 16 reference edges | |
 
@@ -118,14 +118,15 @@ keeps the flag within 1.3 reference periods of the first missing edge with the f
 or slow. In the search the feedback can run at four times the reference, so six empty strobes are
 needed there.
 
-With the pump on, in `ACQUIRE` and `LOCKED`, every empty strobe stops the pump at once until the
-next strobe, so that the detector's held DN after a missing edge lasts at most until the first
-empty strobe (1.25 ns after the missing edge in lock at N = 16). The flag itself follows the rule
-above, in lock about one period later. A phase excursion past the strobe, as after a sudden 3%
-change of the oscillator, also gives a single empty strobe, and flagging on it sent a loop that
-had only lost lock to `HOLD` with `ref_lost` raised. When the last edge before a loss came late
-in its interval (the reference lagging the feedback by more than the strobe delay), the first
-empty strobe comes about one period after the missing edge, and DN is held that long.
+A strobe that finds `dn` still high with no reference edge since the previous strobe stops the
+pump until the next reference edge arrives. After a missing edge the detector's DN therefore
+drives the pump for at most the time from `fb_clk` to `fb_strobe` (1.25 ns at N = 16, 2.5 ns
+at N = 8), whatever the phase at the loss, instead of up to a reference period until an empty
+strobe is seen. In normal operation it only shortens DN pulses longer than that, so the pull-in
+of a fast oscillator is slower when it lags by more than the strobe delay. The flag follows the
+rule above, in lock about one period after the missing edge. A phase excursion past the strobe,
+as after a sudden 3% change of the oscillator, gives a single empty strobe, and flagging on one
+in `LOCKED` sent a loop that had only lost lock to `HOLD` with `ref_lost` raised.
 
 ## Clock domains
 
@@ -143,8 +144,10 @@ The reference count and the detector pulses are sampled directly because the dec
 made at that strobe. Each synchroniser would cost a strobe period, and each nanosecond of held DN
 after a missing edge moves the output by about 0.6%. A gray count caught while it moves reads as
 either neighbour, and in lock no reference edge lies near the strobe. The loss flag clears
-`pump_en_o` and `lock_o` through a gate without waiting for a reference edge, and an empty strobe
-in `ACQUIRE` or `LOCKED` clears `pump_en_o` the same way until the next strobe.
+`pump_en_o` and `lock_o` through a gate without waiting for a reference edge, and the pump stop
+clears `pump_en_o` the same way. The stop is the AND of the `dn` sample and an equality of the
+gray count with its last sample, so it may glitch for a gate delay when the `dn` sample falls at
+a strobe, which only shortens a pump pulse.
 
 The 12-bit feedback count runs at up to about 200 MHz during the search, so its gray bits must
 reach the first synchroniser flops with less skew than one feedback period (5 ns).
