@@ -118,9 +118,8 @@ keeps the flag within 1.3 reference periods of the first missing edge with the f
 or slow. In the search the feedback can run at four times the reference, so six empty strobes are
 needed there.
 
-A strobe that finds `dn` still high with no reference edge since the previous strobe stops the
-pump until the next reference edge arrives. After a missing edge the detector's DN therefore
-drives the pump for at most the time from `fb_clk` to `fb_strobe` (1.25 ns at N = 16, 2.5 ns
+A strobe that finds `dn` still high stops the pump until the next reference edge arrives. After
+a missing edge the detector's DN therefore drives the pump for at most the time from `fb_clk` to `fb_strobe` (1.25 ns at N = 16, 2.5 ns
 at N = 8), whatever the phase at the loss, instead of up to a reference period until an empty
 strobe is seen. In normal operation it only shortens DN pulses longer than that, so the pull-in
 of a fast oscillator is slower when it lags by more than the strobe delay. The flag follows the
