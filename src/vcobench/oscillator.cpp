@@ -2,6 +2,7 @@
 #include <cmath>
 #include <cstdio>
 #include <fstream>
+#include <iterator>
 
 #include "meas.hpp"
 #include "oscillator.hpp"
@@ -80,8 +81,23 @@ BiasTable read_bias(const fs::path& folder, const std::vector<std::string>& file
     return table;
 }
 
-std::string dc_lines(const spicerun::Environment& environment) {
-    return spicerun::includes(environment, parents);
+// the parents are copied once into the run folder, because the leaf cells that signoff hands over
+// are fixed for the run while spice/ can change under a run of several minutes
+std::string core_includes(const spicerun::Environment& environment) {
+    const fs::path copy = environment.folder / "parents.sp";
+    if (!fs::exists(copy)) {
+        std::string text;
+        for (const std::string& parent : parents) {
+            const fs::path path = fs::path(environment.root) / "spice" / (parent + ".sp");
+            std::ifstream in(path);
+            if (!in) throw spicerun::RunError("no " + path.string());
+            text += std::string(std::istreambuf_iterator<char>(in), {}) + "\n";
+        }
+        fs::create_directories(environment.folder);
+        write_file(copy, text);
+    }
+    std::string text = spicerun::includes(environment, {});
+    return text + ".include " + copy.string() + "\n";
 }
 
 }  // namespace
@@ -120,7 +136,7 @@ SlotRun simulate_slots(const spicerun::Environment& environment, const std::vect
     fs::create_directories(folder);
     write_file(folder / "stimulus.sp", hold_pwl("vcode", "code", run.starts, code_values) +
                                            hold_pwl("vcontrol", "vctrl", run.starts, controls));
-    std::string lines = spicerun::includes(environment, parents);
+    std::string lines = core_includes(environment);
     lines += ".include " + (folder / "stimulus.sp").string() + "\n";
     lines += ".param run_supply=" + number(condition.supply) + " run_temp=" +
              number(condition.temp) + " max_step=" + number(max_step) + " stop=" + number(time) +
@@ -244,7 +260,7 @@ BiasTable tail_bias(const spicerun::Environment& environment, const std::string&
     const std::vector<std::string> files =
         full_sweep ? std::vector<std::string>{"dc_0.txt", "dc_1.txt", "dc_2.txt", "dc_3.txt", "dc_4.txt"}
                    : std::vector<std::string>{"dc_0.txt", "dc_4.txt"};
-    const std::string lines = dc_lines(environment) +
+    const std::string lines = core_includes(environment) +
                               ".param full_sweep=" + std::string(full_sweep ? "1" : "0") + "\n";
     const std::string deck = spicerun::fill_bench(bench(environment, "vco_dc.sp"), lines);
     spicerun::run_ngspice(simulator(environment), folder, "vco_dc", deck, files);
@@ -265,7 +281,7 @@ std::vector<BiasTable> drift_tail_bias(const spicerun::Environment& environment,
     for (int k = 0; k < 4; ++k)
         for (const char* end : {"low", "mid", "high"})
             files.push_back("drift_" + std::to_string(k) + "_" + end + ".txt");
-    std::string lines = dc_lines(environment);
+    std::string lines = core_includes(environment);
     lines += ".param supply_high=" + number(conditions[0].supply) +
              " supply_low=" + number(conditions[3].supply) +
              " temp_high=" + number(conditions[0].temp) + " temp_low=" + number(conditions[3].temp) +

@@ -50,6 +50,7 @@ void write_table(const std::filesystem::path& path, const TuningTable& table) {
 // points to; an anchor too fast for its step runs again finer
 std::vector<SlotResult> measure_anchors(const spicerun::Environment& environment,
                                         const std::vector<Slot>& anchors, const std::vector<double>& tail) {
+    if (anchors.size() < 4) throw MeasureError("fewer than four anchors");
     const Condition corner{environment.vdd, environment.temp};
     const std::size_t half = anchors.size() / 2;
     std::vector<SlotResult> results =
@@ -114,9 +115,10 @@ int main() {
         write_table(environment.folder / "tuning.csv", table);
 
         const Overlap worst = overlap(table);
-        const BandStep step = band_step(table, window_mid);
+        const double step_vctrl = sample ? window_low : window_mid;
+        const BandStep step = band_step(table, step_vctrl);
         std::printf("band step at %.2f V: mean %.2f MHz, %.2f to %.2f MHz, irregularity %.2f%%\n",
-                    window_mid, step.mean_mhz, step.smallest_mhz, step.largest_mhz, step.irregularity_pct);
+                    step_vctrl, step.mean_mhz, step.smallest_mhz, step.largest_mhz, step.irregularity_pct);
         std::printf("smallest overlap between bands %d and %d\n", worst.band, worst.band + 1);
         std::printf("low_mhz = %.2f\n", low_mhz(table));
         std::printf("high_mhz = %.2f\n", high_mhz(table));
