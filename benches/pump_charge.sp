@@ -11,9 +11,9 @@ cbench vdd_bench 0 10p
 xbias nbias vdd 0 bias
 xswing v_low v_mid vbn_ref nbias vdd 0 swing_ref
 
-* reference and feedback every 20 ns through kit buffers
-vref ref_source 0 pulse(0 {vdd} 5n 50p 50p 9.95n 20n)
-vfb fb_source 0 pulse(0 {vdd} {5n + offset} 50p 50p 9.95n 20n)
+* reference and feedback every 20 ns from 1 ns through kit buffers
+vref ref_source 0 pulse(0 {vdd} 1n 50p 50p 9.95n 20n)
+vfb fb_source 0 pulse(0 {vdd} {1n + offset} 50p 50p 9.95n 20n)
 xref_buffer ref ref_source vdd_bench 0 sg13g2_buf_2
 xfb_buffer fb fb_source vdd_bench 0 sg13g2_buf_2
 
@@ -49,13 +49,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-tran 10p 66n 0 50p
+tran 10p 62n 0 50p
 wrdata pump_charge1.txt i(vforce) v(up) v(upb) v(dn) v(dnb)
 alter vforce dc = v2
-tran 10p 66n 0 50p
+tran 10p 62n 0 50p
 wrdata pump_charge2.txt i(vforce) v(up) v(upb) v(dn) v(dnb)
 alter vforce dc = v3
-tran 10p 66n 0 50p
+tran 10p 62n 0 50p
 wrdata pump_charge3.txt i(vforce) v(up) v(upb) v(dn) v(dnb)
 .endc
 

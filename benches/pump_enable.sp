@@ -65,10 +65,10 @@ xtie_high high vdd_bench 0 sg13g2_tiehi
 xpump low high low high m2 low low pump_en low v_mid vbn_ref vctrl vdd 0 charge_pump
 xfilter vctrl 0 loop_filter
 
-* pump_en 0 -> 1 at 18 ns and back at 42 ns, m 100 -> 000 at 26 ns and back at 34 ns. the ring's
+* pump_en 0 -> 1 at 16 ns and back at 37 ns, m 100 -> 000 at 23 ns and back at 30 ns. the ring's
 * frequency settles within about 16 ns of the start.
-vstep_en step_en 0 pwl(0 0 18n 0 18.05n {vdd} 42n {vdd} 42.05n 0)
-vstep_m2 step_m2 0 pwl(0 {vdd} 26n {vdd} 26.05n 0 34n 0 34.05n {vdd})
+vstep_en step_en 0 pwl(0 0 16n 0 16.05n {vdd} 37n {vdd} 37.05n 0)
+vstep_m2 step_m2 0 pwl(0 {vdd} 23n {vdd} 23.05n 0 30n 0 30.05n {vdd})
 xbuf_en pump_en step_en vdd_bench 0 sg13g2_buf_1
 xbuf_m2 m2 step_m2 vdd_bench 0 sg13g2_buf_1
 
@@ -101,7 +101,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-tran 25p 50n 0 25p
+tran 25p 44n 0 25p
 wrdata pump_enable.txt v(clk_out) v(vbn_ref) v(vctrl) v(pump_en) v(m2)
 .endc
 

@@ -1,6 +1,7 @@
 velring pump, oscillator frequency of one band at one forced control voltage
 
-* filled in: .param band, vpoint and stop (the run's length)
+* filled in: .param band, stop (the run's length), count (1 to 3) and the control voltages
+* vpoint1 to vpoint3, one transient each
 .param b5={floor(band/32)-2*floor(band/64)}
 .param b4={floor(band/16)-2*floor(band/32)}
 .param b3={floor(band/8)-2*floor(band/16)}
@@ -60,7 +61,7 @@ xload_clk clk_load clk_out vdd_bench 0 sg13g2_buf_8
 cload_clk clk_out 0 100f
 
 * forced control voltage
-vcontrol vctrl 0 {vpoint}
+vcontrol vctrl 0 {vpoint1}
 
 * wires, as in the analog top
 cw_nbias nbias 0 10f
@@ -82,6 +83,9 @@ cw_vctrl vctrl 0 20f
 
 .ic v(o1p)={vdd} v(o1n)={vdd/2}
 .csparam stop={stop}
+.csparam count={count}
+.csparam vpoint2={vpoint2}
+.csparam vpoint3={vpoint3}
 
 .options method=trap
 
@@ -91,7 +95,17 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 tran 25p $&stop 0 25p
-wrdata pump_vco.txt v(clk_out)
+wrdata pump_vco1.txt v(clk_out)
+if count > 1
+  alter vcontrol dc = vpoint2
+  tran 25p $&stop 0 25p
+  wrdata pump_vco2.txt v(clk_out)
+end
+if count > 2
+  alter vcontrol dc = vpoint3
+  tran 25p $&stop 0 25p
+  wrdata pump_vco3.txt v(clk_out)
+end
 .endc
 
 .end

@@ -46,7 +46,9 @@ std::vector<run::Table> simulate(const Bench& bench, const std::string& deck,
     const std::string lines = run::includes(bench.environment, parents) + params;
     const std::string text = run::fill_bench(bench.environment.root + "/benches/" + deck, lines);
     const fs::path folder = bench.environment.folder / stem;
+    const double start = run::child_cpu_seconds();
     run::run_ngspice(bench.simulator, folder, stem, text, outputs);
+    std::printf("run %s: %.1f s of cpu\n", stem.c_str(), run::child_cpu_seconds() - start);
     std::vector<run::Table> tables;
     for (const std::string& output : outputs)
         tables.push_back(run::read_wrdata((folder / output).string(), scale));
@@ -100,20 +102,33 @@ Currents held_currents(const Bench& bench) {
 
 // a coarse point runs 12 ns and counts from 7 ns, within about 2% of the settled frequency;
 // a fine point runs 20 ns and counts after the replica loop has settled, from 15 ns
-double oscillator_mhz(const Bench& bench, int band, double vctrl, bool coarse = false) {
-    const std::string stem = "vco_b" + std::to_string(band) + "_" + point_name(vctrl);
+std::vector<double> oscillator_mhz(const Bench& bench, int band, const std::vector<double>& vctrl,
+                                   bool coarse = false) {
+    if (vctrl.empty() || vctrl.size() > 3) throw MeasureError("one to three control points a run");
     const double stop = coarse ? 12e-9 : 20e-9;
-    const run::Table table =
-        simulate(bench, "pump_vco.sp",
-                 ".param band=" + std::to_string(band) + " vpoint=" + number(vctrl) +
-                     " stop=" + number(stop) + "\n",
-                 {"pump_vco.txt"}, stem)
-            .front();
-    const auto edges = crossings(table.column("time"), table.column("v(clk_out)"),
-                                 0.5 * bench.environment.vdd, Edge::rising);
-    const double mhz = 1e-6 * mean_frequency(edges, coarse ? 7e-9 : 15e-9, table.column("time").back());
-    std::printf("band %d at %.3f V: %.2f MHz\n", band, vctrl, mhz);
-    return mhz;
+    std::string stem = "vco_b" + std::to_string(band);
+    std::string params = ".param band=" + std::to_string(band) + " stop=" + number(stop) +
+                         " count=" + std::to_string(vctrl.size());
+    std::vector<std::string> outputs;
+    for (std::size_t k = 0; k < 3; ++k) {
+        const double point = vctrl[std::min(k, vctrl.size() - 1)];
+        params += " vpoint" + std::to_string(k + 1) + "=" + number(point);
+        if (k < vctrl.size()) {
+            stem += "_" + point_name(point);
+            outputs.push_back("pump_vco" + std::to_string(k + 1) + ".txt");
+        }
+    }
+    const auto tables = simulate(bench, "pump_vco.sp", params + "\n", outputs, stem);
+
+    std::vector<double> result;
+    for (std::size_t k = 0; k < vctrl.size(); ++k) {
+        const auto& time = tables[k].column("time");
+        const auto edges = crossings(time, tables[k].column("v(clk_out)"),
+                                     0.5 * bench.environment.vdd, Edge::rising);
+        result.push_back(1e-6 * mean_frequency(edges, coarse ? 7e-9 : 15e-9, time.back()));
+        std::printf("band %d at %.3f V: %.2f MHz\n", band, vctrl[k], result.back());
+    }
+    return result;
 }
 
 struct Tuning {
@@ -127,24 +142,24 @@ struct Tuning {
 Tuning find_tuning(const Bench& bench) {
     // bands 24 and 40 bracket the 800 mhz band at every corner, and the bands bend upwards, so a
     // wider pair would aim one band high
-    const double low = oscillator_mhz(bench, 24, 0.65, true);
-    const double high = oscillator_mhz(bench, 40, 0.65, true);
+    const double low = oscillator_mhz(bench, 24, {0.65}, true).front();
+    const double high = oscillator_mhz(bench, 40, {0.65}, true).front();
     const double step = (high - low) / 16.0;
     if (!(step > 0.0)) throw MeasureError("band frequencies do not rise with the code");
 
     int band = std::clamp(static_cast<int>(std::lround(24.0 + (target_mhz - low) / step)), 0, 63);
-    double middle = oscillator_mhz(bench, band, 0.65);
+    double middle = oscillator_mhz(bench, band, {0.65}).front();
     for (int attempt = 0; attempt < 2; ++attempt) {
         const int shift = static_cast<int>(std::lround((middle - target_mhz) / step));
         const int next = std::clamp(band - shift, 0, 63);
         if (shift == 0 || next == band) break;
         band = next;
-        middle = oscillator_mhz(bench, band, 0.65);
+        middle = oscillator_mhz(bench, band, {0.65}).front();
     }
 
     const std::vector<double> control = {0.55, 0.65, 0.75};
-    const std::vector<double> mhz = {oscillator_mhz(bench, band, 0.55), middle,
-                                     oscillator_mhz(bench, band, 0.75)};
+    const std::vector<double> sides = oscillator_mhz(bench, band, {0.55, 0.75});
+    const std::vector<double> mhz = {sides[0], middle, sides[1]};
     Tuning tuning;
     tuning.band = band;
     tuning.vctrl = control_for_frequency(control, mhz, target_mhz);
@@ -175,25 +190,25 @@ double locked_charge(const Bench& bench, const Currents& currents, double lock_v
                                  "charge");
     const double half = 0.5 * bench.environment.vdd;
 
-    // the third cycle, 45 to 65 ns; at the bottom of the window the second still carries the
+    // the third cycle, 41 to 61 ns; at the bottom of the window the second still carries the
     // start-up of the pump's inner nodes
     std::vector<double> charge;
     for (const run::Table& table : tables)
-        charge.push_back(integral(table.column("time"), table.column("i(vforce)"), 44e-9, 64e-9));
+        charge.push_back(integral(table.column("time"), table.column("i(vforce)"), 40e-9, 60e-9));
     std::printf("net_charge_045_fc = %.3f\n", 1e15 * charge[0]);
     std::printf("net_charge_085_fc = %.3f\n", 1e15 * charge[1]);
     std::printf("net_charge_lock_fc = %.3f\n", 1e15 * charge[2]);
 
     const run::Table& lock = tables[2];
     const auto& time = lock.column("time");
-    const double reset = overlap(time, lock.column("v(up)"), lock.column("v(dn)"), half, 44e-9);
+    const double reset = overlap(time, lock.column("v(up)"), lock.column("v(dn)"), half, 40e-9);
     double skew = 0.0;
     for (const auto& [name, complement] :
          {std::pair<const char*, const char*>{"v(up)", "v(upb)"}, {"v(dn)", "v(dnb)"}}) {
-        const double rise = first_crossing(time, lock.column(name), half, Edge::rising, 44e-9);
+        const double rise = first_crossing(time, lock.column(name), half, Edge::rising, 40e-9);
         const double fall = first_crossing(time, lock.column(name), half, Edge::falling, rise);
         const double complement_fall =
-            first_crossing(time, lock.column(complement), half, Edge::falling, 44e-9);
+            first_crossing(time, lock.column(complement), half, Edge::falling, 40e-9);
         const double complement_rise =
             first_crossing(time, lock.column(complement), half, Edge::rising, complement_fall);
         skew = std::max({skew, std::fabs(complement_fall - rise), std::fabs(complement_rise - fall)});
@@ -248,10 +263,10 @@ void enable_steps(const Bench& bench, const Tuning& tuning) {
         simulate(bench, "pump_enable.sp", params, {"pump_enable.txt"}, "enable").front();
     const auto& time = table.column("time");
     const auto& reference = table.column("v(vbn_ref)");
-    const std::vector<double> steps = {18e-9, 26e-9, 34e-9, 42e-9};
+    const std::vector<double> steps = {16e-9, 23e-9, 30e-9, 37e-9};
 
-    const double baseline = mean_value(time, reference, 13e-9, 18e-9);
-    const double dip = baseline - minimum(time, reference, 18e-9, time.back());
+    const double baseline = mean_value(time, reference, 11e-9, 16e-9);
+    const double dip = baseline - minimum(time, reference, 16e-9, time.back());
     const auto edges = crossings(time, table.column("v(clk_out)"), 0.5 * bench.environment.vdd,
                                  Edge::rising);
     std::printf("vbn_ref_v = %.4f\n", baseline);
