@@ -149,7 +149,7 @@ void check_lock(Report& report, const std::string& name, Bench& bench, int n_cod
                << format("%.3f us", (loop.ref_lost_trace().first_rise(quiet) - quiet) * 1e6);
         pass = false;
     }
-    if ((status & (kLockBit | kCalDoneBit | kCalFailBit)) != (kLockBit | kCalDoneBit)) {
+    if ((status & (kLockBit | kCalDoneBit | kCalFailBit | kRefLostBit)) != (kLockBit | kCalDoneBit)) {
         detail << ", status " << status;
         pass = false;
     }
