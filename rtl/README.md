@@ -155,6 +155,7 @@ reach the first synchroniser flops with less skew than one feedback period (5 ns
 
 | check | command | result |
 |---|---|---|
-| lint | `tests/rtl/lint.sh` | Verilator `-Wall` clean, Yosys `synth` with `check -assert`, no latch |
-| reset | `tests/rtl/reset_test.sh` | Icarus, prints `reset_unknowns` |
-| closed loop | `src/logicbench/logic.sh` | reset test and the logic bench, prints `reset_unknowns` and `failures` |
+| lint | `tests/rtl/lint.sh` (ctest `rtl.lint`) | Verilator `-Wall` clean, Yosys `synth` with `check -assert`, no latch |
+| reset | `tests/rtl/reset_test.sh` (ctest `rtl.reset`) | Icarus, prints `reset_unknowns` |
+| closed loop | `src/logicbench/logic.sh` (bench `logic`) | reset test and the logic bench around the loop model, prints `reset_unknowns` and `failures` |
+| stand-in loop | ctest `logicbench.ideal_loop` | the same cases around an ideal pump, filter and divider |
