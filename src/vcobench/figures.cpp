@@ -335,12 +335,13 @@ std::vector<Slot> spread_anchors(const BiasTable& bias, int count) {
         points.begin(), points.end(), [](const Point& a, const Point& b) { return a.tail < b.tail; });
     const double from = lowest->tail;
     const double to = highest->tail;
+    if (!(from > 0.0)) fail("spread_anchors: tail current not positive");
     if (!(to > from)) fail("spread_anchors: the tail current does not move with the code");
 
     std::vector<Slot> anchors;
     std::vector<double> used;
     for (int k = 0; k < count; ++k) {
-        const double aim = from + (to - from) * k / (count - 1);
+        const double aim = from * std::pow(to / from, static_cast<double>(k) / (count - 1));
         const auto nearest = std::min_element(points.begin(), points.end(), [&](const Point& a, const Point& b) {
             return std::fabs(a.tail - aim) < std::fabs(b.tail - aim);
         });

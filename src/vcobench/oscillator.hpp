@@ -210,8 +210,9 @@ private:
     std::vector<double> slope_;
 };
 
-// anchors spread evenly in the tail current from the lowest to the highest entry of the bias table,
-// always holding both ends
+// anchors spread in equal ratios of tail current from the lowest to the highest entry of the bias
+// table, always holding both ends; equal ratios keep the relative step from anchor to anchor, and
+// so the settling it needs, alike
 std::vector<Slot> spread_anchors(const BiasTable& bias, int count);
 
 // the tuning table that the map gives for every code of the bias table

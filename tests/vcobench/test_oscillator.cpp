@@ -324,9 +324,9 @@ void anchors(const std::string&) {
     CHECK(slots.front().band == 0 && slots.front().vctrl == window_low);
     CHECK(slots.back().band == 63 && slots.back().vctrl == window_high);
 
-    // the middle aim is 0.48875, which no entry holds exactly
+    // the middle aim is the geometric mean of 0.40 and 0.5775, which no entry holds exactly
     const double middle = slots[2].vctrl == window_low ? bias.tail_ua[slots[2].band][0] : bias.tail_ua[slots[2].band][1];
-    check_close(middle, 0.48875, 0.00126, "middle anchor");
+    check_close(middle, std::sqrt(0.40 * 0.5775), 0.00126, "middle anchor");
     for (std::size_t k = 1; k < slots.size(); ++k) {
         const double previous = slots[k - 1].vctrl == window_low ? bias.tail_ua[slots[k - 1].band][0]
                                                                  : bias.tail_ua[slots[k - 1].band][1];
@@ -344,6 +344,9 @@ void anchors(const std::string&) {
     for (auto& row : flat.tail_ua) row = {0.5, 0.5};
     check_throws<MeasureError>([&] { spread_anchors(flat, 5); }, "bias does not move");
     check_throws<MeasureError>([&] { spread_anchors(bias, 1); }, "one anchor");
+    BiasTable negative = bias;
+    negative.tail_ua[0] = {-0.1, 0.42};
+    check_throws<MeasureError>([&] { spread_anchors(negative, 5); }, "negative tail current");
 }
 
 void drifted(const std::string&) {
