@@ -10,10 +10,10 @@ xswing v_low v_mid vbn_ref nbias vdd 0 swing_ref
 xtie_high high vdd 0 sg13g2_tiehi
 xtie_low low vdd 0 sg13g2_tielo
 
-* reference at 1, 11 and 21 ns, feedback at 11 and 21 ns
+* reference at 1, 6 and 11 ns, feedback at 6 and 11 ns
 * the lone first reference edge clears a detector that powers up with dn set.
-vref ref_source 0 pulse(0 {vdd} 1n 50p 50p 4.95n 10n)
-vfb fb_source 0 pulse(0 {vdd} 11n 50p 50p 4.95n 10n)
+vref ref_source 0 pulse(0 {vdd} 1n 50p 50p 2.45n 5n)
+vfb fb_source 0 pulse(0 {vdd} 6n 50p 50p 2.45n 5n)
 xref_buffer ref ref_source vdd 0 sg13g2_buf_2
 xfb_buffer fb fb_source vdd 0 sg13g2_buf_2
 cw_ref ref 0 10f
@@ -43,7 +43,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-tran 10p 24n 0 10p
+tran 10p 13n 0 10p
 wrdata model_detector.txt v(up) v(dn)
 .endc
 

@@ -70,29 +70,47 @@ std::vector<double> anchor_tail(const vcobench::BiasTable& bias, const std::vect
     return tail;
 }
 
-// an anchor faster than 50 steps a cycle at the default step runs again with a finer one
+// 50 steps a cycle at the given frequency with 10% in hand, never coarser than the default
+double step_for(double mhz) {
+    return std::min(anchor_step, 1.0 / (55.0 * 1e6 * mhz));
+}
+
+// the lower half of the anchors at the default step, the upper half at a step for the frequency
+// that the lower half extrapolates to at the top; an anchor still too fast runs again finer
 std::vector<double> anchor_frequencies(const spicerun::Environment& environment,
-                                       const std::vector<vcobench::Slot>& anchors) {
+                                       const std::vector<vcobench::Slot>& anchors,
+                                       const std::vector<double>& tail) {
     const vcobench::Condition corner{environment.vdd, environment.temp};
-    const auto results = vcobench::run_slots(environment, anchors, corner, anchor_step, "characterise_anchors");
-    std::vector<double> mhz;
+    const std::size_t half = anchors.size() / 2;
+    if (half < 2) throw CharacteriseError("too few anchors to extrapolate");
+    auto results = vcobench::run_slots(environment, {anchors.begin(), anchors.begin() + half}, corner,
+                                       anchor_step, "characterise_anchors_low");
+    const double slope = (results[half - 1].mhz - results[half - 2].mhz) / (tail[half - 1] - tail[half - 2]);
+    const double high_step = step_for(results[half - 1].mhz + slope * (tail.back() - tail[half - 1]));
+    const auto upper = vcobench::run_slots(environment, {anchors.begin() + half, anchors.end()}, corner,
+                                           high_step, "characterise_anchors_high");
+    results.insert(results.end(), upper.begin(), upper.end());
+
     std::vector<vcobench::Slot> fast;
     double fastest = 0.0;
-    for (const auto& result : results) {
-        mhz.push_back(result.mhz);
-        if (1e6 * result.mhz * anchor_step > 1.0 / 50.0) fast.push_back(result.slot);
-        fastest = std::max(fastest, 1e6 * result.mhz);
+    for (std::size_t k = 0; k < results.size(); ++k) {
+        const double step = k < half ? anchor_step : high_step;
+        if (1e6 * results[k].mhz * step > 1.0 / 50.0) fast.push_back(results[k].slot);
+        fastest = std::max(fastest, results[k].mhz);
     }
     if (!fast.empty()) {
-        const double step = 1.0 / (55.0 * fastest);
-        const auto again = vcobench::run_slots(environment, fast, corner, step, "characterise_anchors_fast");
+        const auto again = vcobench::run_slots(environment, fast, corner, step_for(fastest),
+                                               "characterise_anchors_fast");
         for (const auto& result : again)
-            for (std::size_t k = 0; k < anchors.size(); ++k)
-                if (anchors[k].band == result.slot.band && anchors[k].vctrl == result.slot.vctrl)
-                    mhz[k] = result.mhz;
+            for (auto& old : results)
+                if (old.slot.band == result.slot.band && old.slot.vctrl == result.slot.vctrl) old = result;
     }
-    for (std::size_t k = 0; k < anchors.size(); ++k)
-        std::printf("anchor band %d at %.2f V: %.2f MHz\n", anchors[k].band, anchors[k].vctrl, mhz[k]);
+
+    std::vector<double> mhz;
+    for (const auto& result : results) {
+        std::printf("anchor band %d at %.2f V: %.2f MHz\n", result.slot.band, result.slot.vctrl, result.mhz);
+        mhz.push_back(result.mhz);
+    }
     return mhz;
 }
 
@@ -102,7 +120,8 @@ void measure_oscillator(const spicerun::Environment& environment, Parameters& pa
     const double before = spicerun::child_cpu_seconds();
     const vcobench::BiasTable bias = vcobench::tail_bias(environment, "characterise_bias");
     const std::vector<vcobench::Slot> anchors = vcobench::spread_anchors(bias, anchor_count);
-    const vcobench::FrequencyMap map(anchor_tail(bias, anchors), anchor_frequencies(environment, anchors));
+    const std::vector<double> tail = anchor_tail(bias, anchors);
+    const vcobench::FrequencyMap map(tail, anchor_frequencies(environment, anchors, tail));
     const vcobench::TuningTable table = vcobench::mapped_tuning(bias, map);
 
     parameters.bands.clear();
@@ -161,7 +180,7 @@ void measure_detector(Benches& benches, const spicerun::Environment& environment
                       Parameters& parameters) {
     const spicerun::Table run = benches.run("model_detector", {"swing_ref"});
     parameters.reset_width = overlap_width(run.column("time"), run.column("v(up)"),
-                                           run.column("v(dn)"), 0.5 * environment.vdd, 20e-9);
+                                           run.column("v(dn)"), 0.5 * environment.vdd, 10e-9);
     std::printf("reset width %.1f ps\n", 1e12 * parameters.reset_width);
 }
 
