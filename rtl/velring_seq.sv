@@ -279,6 +279,7 @@ module velring_seq #(
             end
           end else begin
             state_d    = StFail;
+            cal_done_d = 1'b0;
             cal_fail_d = 1'b1;
             win_stop   = 1'b1;
           end

@@ -222,6 +222,38 @@ void forced_band(Report& report, const PlantFactory& factory)
     check_lock(report, name, bench, 4, setup, 60e-6);
 }
 
+// bands 60 MHz apart, wider than the fine gain can cover: a forced band one below the right one
+// times out in ACQUIRE and the neighbour above locks, while one two below fails after both
+void acquire_neighbour(Report& report, const PlantFactory& factory)
+{
+    OscillatorSetup setup;
+    setup.step = 60e6;
+    setup.band0 = target(4) - 10e6 - setup.step * 8;
+
+    const std::string name = "acquire_neighbour_n16";
+    if (report.wanted(name)) {
+        Bench bench(factory, setup);
+        bench.start(4, true, 7);
+        check_lock(report, name, bench, 4, setup, kStartLimit);
+    }
+
+    const std::string fail = "acquire_fail_n16";
+    if (report.wanted(fail)) {
+        Bench bench(factory, setup);
+        bench.start(4, true, 6);
+        Plant& loop = *bench.loop;
+        const double start = loop.time();
+        loop.run(start + kStartLimit);
+        const int status = loop.read(kStatus);
+        std::ostringstream detail;
+        detail << "band " << loop.band() << ", status " << status << ", pump_en " << loop.pump_en();
+        const bool pass = (status & (kCalFailBit | kCalDoneBit)) == kCalFailBit && !loop.pump_en() &&
+                          loop.band() == 7 &&
+                          !loop.lock_trace().ever_high(start, loop.time());
+        report.result(fail, pass, detail.str());
+    }
+}
+
 // no band reaches the target: cal_fail with the pump off and no lock
 void impossible(Report& report, const PlantFactory& factory)
 {
@@ -252,7 +284,8 @@ void impossible(Report& report, const PlantFactory& factory)
         std::ostringstream detail;
         detail << "band " << loop.band() << ", status " << status << ", pump_en "
                << loop.pump_en() << ", vctrl_hold " << loop.vctrl_hold();
-        const bool pass = (status & kCalFailBit) && !(status & kLockBit) && !loop.pump_en() &&
+        const bool pass = (status & (kCalFailBit | kCalDoneBit | kLockBit)) == kCalFailBit &&
+                          !loop.pump_en() &&
                           loop.vctrl_hold() && !loop.lock_trace().ever_high(start, loop.time());
         report.result(variant.name, pass, detail.str());
     }
@@ -704,6 +737,7 @@ int run_cases(const PlantFactory& factory, const std::string& filter, std::ostre
     gain_spread(report, factory);
     forced_band(report, factory);
     impossible(report, factory);
+    acquire_neighbour(report, factory);
     nearer_band(report, factory);
     check_sweep(report, factory);
     slipping(report, factory);

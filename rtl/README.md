@@ -67,7 +67,7 @@ read 0.
 | `ACQUIRE` | pump on, `vctrl_hold` off | lock, or after 2000 cycles the neighbouring band once, then `FAIL` |
 | `LOCKED` | `lock` high | four bad strobes or a count that misses, then `SEARCH` with `lock_lost` |
 | `HOLD` | pump off, band frozen, `ref_lost` high, `vctrl_hold` on only if calibration had not finished | 16 reference edges with the detector clear, then `ACQUIRE`, or `SETTLE` if calibration had not finished |
-| `FAIL` | pump off, `vctrl_hold` on, `cal_fail` high | `restart`, a new `n_code` or `enable` cleared |
+| `FAIL` | pump off, `vctrl_hold` on, `cal_fail` high, `cal_done` low | `restart`, a new `n_code` or `enable` cleared |
 
 Each search step sets its bit, waits 8 cycles, counts feedback edges over a 256-cycle window and
 keeps the bit if the count is below 256, the count of a feedback clock exactly on the reference.
