@@ -9,9 +9,12 @@ xrb v_low vss vss rhigh w=0.5u l=55u $ 15/9 of xrt
 xrmt vdd v_mid vss rppd w=1u l=42.3u $ 11k, with xrmb 6k thevenin, 0.13 us into the 21 pf filter
 xrmb v_mid vss vss rppd w=1u l=50u $ 13k, 13:11 of vdd
 
-* i_ref = (vdd - v_low)/r_ref, 30 ua
-xref vdd force vss rppd w=1u l=57u $ 15k, rppd so band currents follow 1/r
-xamp force v_low vbn_ref nbias vdd vss opamp
+* i_ref = vsg/r_ref, 30 ua
+* the pmos diode's vsg replaces vdd - v_low, because a current in proportion to vdd pushed the ring by 0.7 %/%
+xnx vx nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 10 ua copy of the bias diode
+xpx vx vx vdd vdd sg13_lv_pmos w=16u l=1u ng=2 as=4.08p ad=4.08p ps=25.02u pd=25.02u $ density where vsg falls 0.17 mv/c, against the ring's own rise
+xref vdd force vss rppd w=1u l=59.5u $ 15.6k, rppd so band currents follow 1/r
+xamp force vx vbn_ref nbias vdd vss opamp
 xmr0 force vbn_ref vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one 7.5 ua unit
 xmr1 force vbn_ref vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmr2 force vbn_ref vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -21,5 +24,6 @@ xcf vbn_ref vss cap_cmim w=36u l=36u $ 2 pf, filters i_ref noise and compensates
 cw_v_low v_low vss 10f $ wire
 cw_v_mid v_mid vss 10f $ wire
 cw_force force vss 10f $ wire
+cw_vx vx vss 5f $ wire
 cw_vbn_ref vbn_ref vss 10f $ wire
 .ends swing_ref
