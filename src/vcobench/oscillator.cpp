@@ -115,6 +115,8 @@ SlotRun simulate_slots(const spicerun::Environment& environment, const std::vect
                        const std::vector<double>& settle, const std::vector<double>& count,
                        const Condition& condition, double max_step, const std::string& stem) {
     if (slots.empty()) throw MeasureError(stem + ": no slots");
+    if (settle.size() != slots.size() || count.size() != slots.size())
+        throw MeasureError(stem + ": settle and count times do not match the slots");
     SlotRun run{};
     std::vector<double> code_values;
     std::vector<double> controls;
@@ -179,8 +181,14 @@ TuningTable measure_tuning(const spicerun::Environment& environment, const std::
             slots.push_back({bands[b], vctrl[index]});
         }
     }
+
+    // a band faster than 1 GHz runs again at 50 steps of its own period
     const Condition corner{environment.vdd, environment.temp};
-    const auto results = run_slots(environment, slots, corner, 20e-12, stem);
+    auto results = run_slots(environment, slots, corner, 20e-12, stem);
+    double fastest = 0.0;
+    for (const SlotResult& result : results) fastest = std::max(fastest, result.mhz);
+    if (fastest > 1e-6 / (50.0 * 20e-12))
+        results = run_slots(environment, slots, corner, 1.0 / (55.0 * 1e6 * fastest), stem);
 
     TuningTable table;
     table.bands = bands;
