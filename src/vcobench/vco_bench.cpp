@@ -150,16 +150,18 @@ int main() {
 
         // five points and the replica lag at mid-window in one transient
         const std::size_t top_index = static_cast<std::size_t>(top);
-        const BandCurve direct = measure_band(environment, top, {0.45, 0.55, 0.85, 0.75, window_mid},
+        // steps of 0.1 to 0.2 V inside one band settle sooner than the jumps between anchors
+        SlotTiming band_timing = timing_for(0.98 * table.mhz[top_index].front());
+        band_timing.settle = 15e-9;
+        const BandCurve direct = measure_band(environment, top, {0.45, 0.55, 0.75, 0.85, window_mid},
                                               window_mid, step_for(1.02 * table.mhz[top_index].back()),
-                                              "band_" + std::to_string(top),
-                                              timing_for(0.98 * table.mhz[top_index].front()));
+                                              "band_" + std::to_string(top), band_timing);
         TuningTable direct_table{{top}, direct.vctrl, {direct.mhz}};
         const GainRange direct_gain = local_gains(direct_table, {top});
         std::printf("band %d transient:", top);
         for (std::size_t k = 0; k < direct.vctrl.size(); ++k)
-            std::printf(" %.2f MHz at %.2f V%s", direct.mhz[k], direct.vctrl[k],
-                        k + 1 < direct.vctrl.size() ? "," : "\n");
+            std::printf(" %.2f MHz at %.2f V (trend %.3f%%)%s", direct.mhz[k], direct.vctrl[k],
+                        direct.trend_pct[k], k + 1 < direct.vctrl.size() ? "," : "\n");
         std::printf("band %d local gain %.1f to %.1f MHz/V (transient)\n", top, direct_gain.lowest,
                     direct_gain.highest);
         if (direct.lag.tau > 0.0) {
