@@ -106,7 +106,7 @@ std::vector<double> oscillator_mhz(const Bench& bench, int band, const std::vect
                                    bool coarse = false) {
     if (vctrl.empty() || vctrl.size() > 3) throw MeasureError("one to three control points a run");
     const double stop = coarse ? 12e-9 : 20e-9;
-    std::string stem = "vco_b" + std::to_string(band);
+    std::string stem = (coarse ? "vco_coarse_b" : "vco_b") + std::to_string(band);
     std::string params = ".param band=" + std::to_string(band) + " stop=" + number(stop) +
                          " count=" + std::to_string(vctrl.size());
     std::vector<std::string> outputs;
