@@ -9,7 +9,9 @@
 #include <vector>
 
 #include "agreement.hpp"
+#include "characterise.hpp"
 #include "decks.hpp"
+#include "loop.hpp"
 #include "meas.hpp"
 #include "spicerun.hpp"
 #include "start_state.hpp"
@@ -19,6 +21,7 @@ namespace fs = std::filesystem;
 namespace meas = velring::meas;
 namespace spicerun = velring::spicerun;
 namespace loopbench = velring::loopbench;
+namespace model = velring::model;
 
 namespace {
 
@@ -148,6 +151,118 @@ double value_at(const std::vector<double>& time, const std::vector<double>& valu
     return value[k - 1] + (value[k] - value[k - 1]) * (at - time[k - 1]) / (time[k] - time[k - 1]);
 }
 
+// runs one of the model characterisation's decks, which writes <stem>.txt
+std::vector<spicerun::Table> model_deck(const Context& context, const std::string& stem,
+                                        const std::vector<std::string>& parents,
+                                        const std::vector<std::string>& outputs,
+                                        const std::vector<std::string>& scales) {
+    const fs::path folder = context.environment.folder / "model";
+    spicerun::run_ngspice(context.simulator, folder, stem,
+                          spicerun::fill_bench(fs::path(context.environment.root) / "benches" / (stem + ".sp"),
+                                               spicerun::includes(context.environment, parents)),
+                          outputs);
+    std::vector<spicerun::Table> tables;
+    for (std::size_t k = 0; k < outputs.size(); ++k)
+        tables.push_back(spicerun::read_wrdata((folder / outputs[k]).string(), scales.at(k)));
+    return tables;
+}
+
+// the preset band's curve from this bench, the pump, detector and filter from the model's decks
+model::Parameters model_parameters(const Context& context, const Operating& operating) {
+    const spicerun::Environment& environment = context.environment;
+    model::Parameters parameters;
+    parameters.corner = environment.corner;
+    parameters.vdd = environment.vdd;
+    parameters.temp = environment.temp;
+
+    model::BandCurve curve{operating.band, window, {}};
+    for (double mhz : operating.mhz) curve.frequency.push_back(1e6 * mhz);
+    parameters.bands = {curve};
+
+    const spicerun::Table sweep = model_deck(context, "model_pump", {"swing_ref"}, {"model_pump.txt"}, {"v-sweep"}).front();
+    parameters.pump = {model::pump_curve(sweep, 0, "i(vm_up0)", "i(vm_dn0)"),
+                       model::pump_curve(sweep, 4, "i(vm_up4)", "i(vm_dn4)")};
+    std::vector<double> leakage;
+    for (double current : sweep.column("i(vm_idle)")) leakage.push_back(-current);
+    parameters.leakage = model::largest_magnitude(leakage);
+
+    const spicerun::Table detector = model_deck(context, "model_detector", {"swing_ref"}, {"model_detector.txt"}, {"time"}).front();
+    parameters.reset_width = model::overlap_width(detector.column("time"), detector.column("v(up)"),
+                                                  detector.column("v(dn)"), 0.5 * environment.vdd, 20e-9);
+
+    const auto filter = model_deck(context, "model_filter", loop_parents,
+                                   {"model_filter_op.txt", "model_filter_ac.txt"}, {"v-sweep", "frequency"});
+    const model::FilterFit fit = model::fit_filter(filter[1].column("frequency"), filter[1].column("conductance"),
+                                                   filter[1].column("susceptance"));
+    if (fit.residual > 0.05) throw std::runtime_error("filter admittance departs from R, C1 and C2");
+    parameters.resistance = fit.resistance;
+    parameters.c1 = fit.c1;
+    parameters.c2 = fit.c2;
+    parameters.v_mid = filter[0].column("v(xtop.v_mid)").at(0);
+
+    const auto& up = parameters.pump[1].up;
+    const auto& down = parameters.pump[1].down;
+    std::printf("model: band %d from this bench, pump %.2f uA up and %.2f uA dn at %.2f V, reset %.1f ps, "
+                "filter R %.2f kohm, C1 %.3f pF, C2 %.4f pF, no replica lag\n",
+                operating.band, 1e6 * up[up.size() / 2], 1e6 * down[down.size() / 2],
+                parameters.pump[1].vctrl[up.size() / 2], 1e12 * parameters.reset_width,
+                1e-3 * fit.resistance, 1e12 * fit.c1, 1e12 * fit.c2);
+    return parameters;
+}
+
+struct Response {
+    double settle;
+    double peak;
+};
+
+// settling inside 5% of the step around the final value, from the first sample, and output peak
+Response response(const std::vector<meas::DetectorSample>& samples) {
+    const double step = samples.front().error;
+    return {meas::settling_time(samples, step, 0.05, 20) - samples.front().time, loopbench::output_peak(samples)};
+}
+
+// the model answers the same step over the same span. Its figures are left out when it cannot
+// run, so their rows fail without voiding the transistor figures printed before them.
+void compare_with_model(const Context& context, const Operating& operating, const spicerun::Table& loop,
+                        const std::vector<meas::DetectorSample>& samples) {
+    const auto& time = loop.column("time");
+    const auto& first = samples.front();
+    const fs::path& folder = context.environment.folder;
+    try {
+        const model::Parameters parameters = model_parameters(context, operating);
+        model::StepStart start;
+        start.band = operating.band;
+        start.vctrl = value_at(time, loop.column("v(vctrl)"), first.time);
+        start.v1 = value_at(time, loop.column("v(xtop.xfilter.zero)"), first.time);
+        start.first_error = first.error;
+        const double span = samples.back().time - first.time;
+        start.duration = reference_period + span + 0.5 * reference_period;
+        const model::StepResponse answer = model::phase_step(parameters, start, 1.0 / reference_period);
+
+        std::vector<meas::DetectorSample> modelled;
+        for (const auto& sample : answer.errors)
+            if (sample.time - answer.errors.front().time <= span + 1e-12) modelled.push_back(sample);
+        std::ofstream out(folder / "model_error.csv");
+        out << "time_s,error_s\n";
+        for (const auto& sample : modelled)
+            out << sample.time - modelled.front().time + first.time << "," << sample.error << "\n";
+
+        const Response transistor = response(samples);
+        const Response predicted = response(modelled);
+        std::printf("model first error %.3f ns, %zu samples against %zu\n", 1e9 * modelled.front().error,
+                    modelled.size(), samples.size());
+        std::printf("settling inside 5%%: transistors %.3f us, model %.3f us\n", 1e6 * transistor.settle,
+                    1e6 * predicted.settle);
+        std::printf("output peak: transistors %.3f ns, model %.3f ns\n", 1e9 * transistor.peak,
+                    1e9 * predicted.peak);
+        std::printf("cpu seconds %.1f\n", spicerun::child_cpu_seconds());
+        std::printf("settle_error_pct = %.2f\n", loopbench::percent_error(predicted.settle, transistor.settle));
+        std::printf("peak_error_pct = %.2f\n", loopbench::percent_error(predicted.peak, transistor.peak));
+    } catch (const std::exception& error) {
+        std::printf("agreement not measured: %s\n", error.what());
+    }
+}
+
 struct Options {
     double first_error = 2e-9;     // reference lead at the first detector edge
     double min_stop = 0.6e-6;
@@ -212,8 +327,8 @@ int main(int argc, char** argv) {
         run.band = operating.band;
         run.vctrl_start = operating.vctrl;
         run.reference_delay = 1e-6;
-        run.min_stop = 40e-9;
-        run.stop = 40e-9;
+        run.min_stop = 30e-9;
+        run.stop = 30e-9;
         run.max_step = options.max_step;
         const fs::path placement_folder = folder / "placement";
         run_bench(context, "loop.sp", loopbench::loop_parameters(run), loop_parents,
@@ -221,7 +336,7 @@ int main(int argc, char** argv) {
         const spicerun::Table placement = spicerun::read_wrdata((placement_folder / "loop.txt").string());
         const auto first_feedback = meas::crossings(placement.column("time"), placement.column("v(fb_clk)"),
                                                     0.5 * vdd, meas::Edge::rising);
-        if (first_feedback.empty()) throw std::runtime_error("no feedback edge in 40 ns");
+        if (first_feedback.empty()) throw std::runtime_error("no feedback edge in 30 ns");
 
         // closed loop from a phase step, ended by the deck once it has held lock
         run.reference_delay = first_feedback.front() - options.first_error;
@@ -257,16 +372,16 @@ int main(int argc, char** argv) {
         if (lock.locked) {
             std::printf("settled inside 200 ps at %.3f us, held %d cycles\n", 1e6 * lock.settle_time,
                         lock.held_cycles);
-            const double settle = meas::settling_time(samples, first.error, 0.05, 20) - first.time;
-            std::printf("settled inside 5%% of the step %.3f us after the step, output peak %.3f ns\n",
-                        1e6 * settle, 1e9 * loopbench::output_peak(samples));
         } else {
             std::printf("not settled, last detector error %.1f ps\n", 1e12 * samples.back().error);
         }
-        std::printf("cpu seconds %.1f\n", spicerun::child_cpu_seconds());
+        std::printf("cpu seconds of the transistor runs %.1f\n", spicerun::child_cpu_seconds());
         std::printf("locked = %d\n", lock.locked ? 1 : 0);
         std::printf("power_mw = %.4f\n", 1e3 * power);
-        if (lock.locked) std::printf("phase_error_ps = %.2f\n", std::fabs(1e12 * lock.static_error));
+        if (!lock.locked) return 0;
+        std::printf("phase_error_ps = %.2f\n", std::fabs(1e12 * lock.static_error));
+
+        compare_with_model(context, operating, loop, samples);
         return 0;
     } catch (const std::exception& error) {
         std::fprintf(stderr, "loop bench: %s\n", error.what());
