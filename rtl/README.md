@@ -116,7 +116,9 @@ strobe now and then, always just after an edge that came late in the interval be
 fast at N = 16 (the 2.5 ns from `fb_early` to `fb_strobe` over 20 ns) and 25% fast at N = 8, and
 keeps the flag within 1.3 reference periods of the first missing edge with the feedback 1% fast
 or slow. In the search the feedback can run at four times the reference, so six empty strobes are
-needed there.
+needed there. The 2-bit count reads four edges between strobes as none, so the feedback must also
+stay above a quarter of the reference (200 MHz of `clk_out` at N = 16), which every band meets
+with `vctrl` parked.
 
 A strobe that finds `dn` still high stops the pump until the next reference edge arrives. After
 a missing edge the detector's DN therefore drives the pump for at most the time from `fb_clk` to `fb_strobe` (1.25 ns at N = 16, 2.5 ns
