@@ -5,6 +5,7 @@
 #include <string>
 #include <vector>
 
+#include "held_currents.hpp"
 #include "pump_measure.hpp"
 #include "spicerun.hpp"
 
@@ -56,45 +57,25 @@ std::vector<run::Table> simulate(const Bench& bench, const std::string& deck,
 }
 
 // held currents at m = 100 and 000, leakage with both switches off and with pump_en low
-struct Currents {
-    std::vector<double> up8, dn8;
-};
-
-Currents held_currents(const Bench& bench) {
-    const run::Table table = simulate(bench, "pump_dc.sp", "", {"pump_dc.txt"}, "dc", "v-sweep").front();
-    const auto& sweep = table.column("v-sweep");
-    Currents currents;
-    double mismatch = 0.0;
+HeldCurrents held_currents(const Bench& bench) {
+    const run::Table table =
+        simulate(bench, "pump_dc.sp", "", {"pump_dc.txt"}, "dc", "v-sweep").front();
+    const HeldCurrents currents = read_held_currents(table, window);
     double leak = 0.0;
     double leak_enabled = 0.0;
-    for (double vctrl : window) {
-        auto at = [&](const char* name) { return sweep_value(sweep, table.column(name), vctrl, 1e-3); };
-        // the ammeters run from the forcing source into the pump, so up flows back through them
-        const double up8 = -1e6 * at("i(vm_up8)");
-        const double dn8 = 1e6 * at("i(vm_dn8)");
-        const double up4 = -1e6 * at("i(vm_up4)");
-        const double dn4 = 1e6 * at("i(vm_dn4)");
-        const double between = -1e9 * at("i(vm_off)");
-        const double idle = -1e9 * at("i(vm_idle)");
-        const double held = -1e9 * at("i(vm_held)");
-        if (!(up8 > 0.0 && dn8 > 0.0 && up4 > 0.0 && dn4 > 0.0))
-            throw MeasureError("a held pump current is not positive at " + number(vctrl) + " V");
-        currents.up8.push_back(up8);
-        currents.dn8.push_back(dn8);
-        const std::string point = point_name(vctrl);
-        std::printf("up_m8_%s_ua = %.3f\n", point.c_str(), up8);
-        std::printf("dn_m8_%s_ua = %.3f\n", point.c_str(), dn8);
-        std::printf("up_m4_%s_ua = %.3f\n", point.c_str(), up4);
-        std::printf("dn_m4_%s_ua = %.3f\n", point.c_str(), dn4);
-        std::printf("leak_enabled_%s_na = %.4f\n", point.c_str(), between);
-        std::printf("leak_idle_%s_na = %.4f\n", point.c_str(), idle);
-        std::printf("leak_dn_held_%s_na = %.4f\n", point.c_str(), held);
-        mismatch = std::max({mismatch, 200.0 * std::fabs(up8 - dn8) / (up8 + dn8),
-                             200.0 * std::fabs(up4 - dn4) / (up4 + dn4)});
-        leak = std::max({leak, std::fabs(idle), std::fabs(held)});
-        leak_enabled = std::max(leak_enabled, std::fabs(between));
+    for (std::size_t k = 0; k < window.size(); ++k) {
+        const std::string point = point_name(window[k]);
+        std::printf("up_m8_%s_ua = %.3f\n", point.c_str(), currents.up8[k]);
+        std::printf("dn_m8_%s_ua = %.3f\n", point.c_str(), currents.dn8[k]);
+        std::printf("up_m4_%s_ua = %.3f\n", point.c_str(), currents.up4[k]);
+        std::printf("dn_m4_%s_ua = %.3f\n", point.c_str(), currents.dn4[k]);
+        std::printf("leak_enabled_%s_na = %.4f\n", point.c_str(), currents.enabled[k]);
+        std::printf("leak_idle_%s_na = %.4f\n", point.c_str(), currents.idle[k]);
+        std::printf("leak_dn_held_%s_na = %.4f\n", point.c_str(), currents.held[k]);
+        leak = std::max({leak, std::fabs(currents.idle[k]), std::fabs(currents.held[k])});
+        leak_enabled = std::max(leak_enabled, std::fabs(currents.enabled[k]));
     }
-    std::printf("mismatch_pct = %.3f\n", mismatch);
+    std::printf("mismatch_pct = %.3f\n", mismatch_pct(currents));
     std::printf("leak_na = %.4f\n", leak);
     std::printf("leak_enabled_na = %.4f\n", leak_enabled);
     return currents;
@@ -170,17 +151,9 @@ Tuning find_tuning(const Bench& bench) {
     return tuning;
 }
 
-double interpolate_window(const std::vector<double>& values, double vctrl) {
-    for (std::size_t k = 1; k < window.size(); ++k)
-        if (vctrl <= window[k] + 1e-12)
-            return values[k - 1] + (vctrl - window[k - 1]) * (values[k] - values[k - 1]) /
-                                       (window[k] - window[k - 1]);
-    throw MeasureError("control voltage above the window");
-}
-
 // net charge a cycle with the edges aligned, reset width and complement skew; returns the feedback
 // delay that makes the net charge zero at the lock voltage
-double locked_charge(const Bench& bench, const Currents& currents, double lock_vctrl) {
+double locked_charge(const Bench& bench, const HeldCurrents& currents, double lock_vctrl) {
     const std::vector<double> points = {0.45, 0.85, lock_vctrl};
     std::string params = ".param offset=0";
     for (std::size_t k = 0; k < points.size(); ++k)
@@ -216,10 +189,9 @@ double locked_charge(const Bench& bench, const Currents& currents, double lock_v
     std::printf("reset_ps = %.1f\n", 1e12 * reset);
     std::printf("skew_ps = %.1f\n", 1e12 * skew);
 
-    // the charge moves by the mean pump current for each second of feedback delay
-    const double current = 0.5e-6 * (interpolate_window(currents.up8, lock_vctrl) +
-                                     interpolate_window(currents.dn8, lock_vctrl));
-    const double offset = -charge[2] / current;
+    const double current = 0.5e-6 * (current_at(currents.vctrl, currents.up8, lock_vctrl) +
+                                     current_at(currents.vctrl, currents.dn8, lock_vctrl));
+    const double offset = zero_charge_offset(charge[2], current);
     std::printf("offset_ps = %.2f\n", 1e12 * offset);
     return offset;
 }
@@ -283,7 +255,7 @@ int main() {
         bench.environment = run::from_environment();
         bench.simulator.pdk_root = bench.environment.pdk_root;
 
-        const Currents currents = held_currents(bench);
+        const HeldCurrents currents = held_currents(bench);
         const Tuning tuning = find_tuning(bench);
         const double offset = locked_charge(bench, currents, tuning.vctrl);
         spur(bench, tuning, offset);

@@ -5,6 +5,7 @@
 #include <string>
 #include <vector>
 
+#include "held_currents.hpp"
 #include "pump_measure.hpp"
 #include "spicerun.hpp"
 
@@ -200,12 +201,42 @@ void test_sweep() {
 }
 
 void test_dc_case() {
+    const std::vector<double> window = {0.45, 0.55, 0.65, 0.75, 0.85};
     const auto table = run::read_wrdata(cases + "/dc_good.txt", "v-sweep");
-    const double up = -1e6 * sweep_value(table.column("v-sweep"), table.column("i(vm_up8)"), 0.65, 1e-3);
-    const double dn = 1e6 * sweep_value(table.column("v-sweep"), table.column("i(vm_dn8)"), 0.65, 1e-3);
-    expect_near(up, 60.09, 1e-9, "up current");
-    expect_near(dn, 59.91, 1e-9, "dn current");
-    expect_throws([&] { table.column("i(vm_up4)"); }, "column missing");
+    const HeldCurrents currents = read_held_currents(table, window);
+    expect_near(currents.up8[2], 60.0, 1e-9, "up at m = 100");
+    expect_near(currents.dn8[2], 59.9, 1e-9, "dn at m = 100");
+    expect_near(currents.up4[0], 31.5, 1e-9, "up at m = 000");
+    expect_near(currents.dn4[4], 31.5, 1e-9, "dn at m = 000");
+    // 138 na flowing back into the ammeter leaves vctrl, so it reads negative
+    expect_near(currents.enabled[4], -138.0, 1e-9, "leakage between pulses");
+    expect_near(currents.idle[0], 0.01, 1e-12, "leakage with pump_en low");
+    expect_near(currents.held[4], -0.06, 1e-12, "leakage with dn held");
+
+    // the worst pair is at m = 000 and 0.85 v: 1.5 over 30.75
+    expect_near(mismatch_pct(currents), 200.0 * 1.5 / 61.5, 1e-9, "worst at m = 000");
+    HeldCurrents swapped = currents;
+    std::swap(swapped.up4, swapped.dn4);
+    std::swap(swapped.up8, swapped.dn8);
+    expect_near(mismatch_pct(swapped), 200.0 * 1.5 / 61.5, 1e-9, "sides swapped");
+    HeldCurrents eight = currents;
+    eight.up8[1] = 66.0;
+    eight.dn8[1] = 60.0;
+    expect_near(mismatch_pct(eight), 200.0 * 6.0 / 126.0, 1e-9, "worst at m = 100");
+
+    expect_near(current_at(currents.vctrl, currents.up8, 0.70), 59.995, 1e-9, "current between points");
+    expect_throws([&] { current_at(currents.vctrl, currents.up8, 0.9); }, "current above the window");
+
+    // -2 fc a cycle with 60 ua wants the feedback 33.3 ps later
+    expect_near(zero_charge_offset(-2e-15, 60e-6), 2e-15 / 60e-6, 1e-18, "dn heavy");
+    expect_near(zero_charge_offset(1e-15, 50e-6), -20e-12, 1e-18, "up heavy");
+    expect_throws([] { zero_charge_offset(1e-15, 0.0); }, "no current");
+
+    expect_throws([&] { table.column("i(vm_up2)"); }, "column missing");
+    const auto negative = run::read_wrdata(cases + "/dc_up_negative.txt", "v-sweep");
+    expect_throws([&] { read_held_currents(negative, {0.45}); }, "up current of the wrong sign");
+    const auto gap = run::read_wrdata(cases + "/dc_no_point.txt", "v-sweep");
+    expect_throws([&] { read_held_currents(gap, {0.45, 0.55}); }, "point missing from the sweep");
 }
 
 void test_garbled() {
