@@ -1,0 +1,404 @@
+#include "jitter.hpp"
+
+#include <algorithm>
+#include <cstdio>
+#include <cmath>
+#include <exception>
+#include <fstream>
+#include <map>
+#include <sstream>
+#include <thread>
+
+#include "meas.hpp"
+#include "noise_table.hpp"
+#include "open_loop.hpp"
+#include "oscillator.hpp"
+#include "phase_noise.hpp"
+#include "runs.hpp"
+
+namespace velring::noise {
+
+namespace fs = std::filesystem;
+
+namespace {
+
+constexpr double pi = 3.14159265358979323846;
+constexpr double reference_frequency = 50e6;
+constexpr int ratio = 16;
+
+// kicks of 1 fc, about 2% of the swing charge of a ring node, 4 cycles and a fraction apart so
+// that they walk across the cycle
+constexpr int kick_count = 20;
+constexpr double kick_spacing = 4.0 + 1.0 / kick_count;
+constexpr double kick_charge = 1e-15;
+constexpr double kick_rise = 2e-12;
+constexpr double kick_width = 16e-12;
+constexpr double kick_start = 32e-9;
+
+constexpr int phase_count = 8;
+constexpr int ring_nodes = 6;
+constexpr double sense_slot = 10e-9;
+constexpr double sense_settle = 3e-9;
+constexpr double sense_step = 5e-3;
+
+const std::vector<std::string> core_parents = {"vco_ring", "replica_bias", "swing_ref"};
+
+const std::vector<std::pair<std::string, std::string>> bias_groups = {
+    {"ring cells", "xring.x1."},
+    {"ring cells", "xring.x2."},
+    {"ring cells", "xring.x3."},
+    {"tail mirror and band DAC", "xring."},
+    {"replica bias", "xreplica."},
+    {"swing reference divider", "xswing.xrt"},
+    {"swing reference divider", "xswing.xrb"},
+    {"i_ref", "xswing."},
+    {"i_ref", "xbias."},
+};
+const std::string bias_other = "buffers";
+
+std::string number(double value) {
+    std::ostringstream out;
+    out.precision(12);
+    out << value;
+    return out.str();
+}
+
+spicerun::Simulator simulator(const spicerun::Environment& environment) {
+    spicerun::Simulator result;
+    result.pdk_root = environment.pdk_root;
+    return result;
+}
+
+fs::path bench(const spicerun::Environment& environment, const std::string& name) {
+    return fs::path(environment.root) / "benches" / name;
+}
+
+double value_at(const std::vector<double>& time, const std::vector<double>& value, double at) {
+    const auto upper = std::upper_bound(time.begin(), time.end(), at);
+    if (upper == time.begin() || upper == time.end()) throw NoiseError("sample time outside the run");
+    const std::size_t k = static_cast<std::size_t>(upper - time.begin());
+    const double share = (at - time[k - 1]) / (time[k] - time[k - 1]);
+    return value[k - 1] + (value[k] - value[k - 1]) * share;
+}
+
+std::vector<double> squared(const std::vector<double>& density) {
+    std::vector<double> result;
+    for (double value : density) result.push_back(value * value);
+    return result;
+}
+
+struct KickRun {
+    std::vector<IsfSample> samples;
+    double period = 0.0;
+    double swing = 0.0;
+    std::vector<std::vector<double>> ring_voltages;   // [phase][node]
+};
+
+KickRun kick_run(const spicerun::Environment& environment, int band, double vctrl, double expected_frequency) {
+    const double period = 1.0 / expected_frequency;
+    std::vector<double> kicks;
+    std::string pwl = "ikick 0 o1p pwl(0 0";
+    for (int k = 0; k < kick_count; ++k) {
+        const double start = kick_start + 6.0 * period + k * kick_spacing * period;
+        const double level = kick_charge / (kick_width + kick_rise);
+        pwl += " " + number(start) + " 0 " + number(start + kick_rise) + " " + number(level) + " " +
+               number(start + kick_rise + kick_width) + " " + number(level) + " " +
+               number(start + 2.0 * kick_rise + kick_width) + " 0";
+        kicks.push_back(start + kick_rise + 0.5 * kick_width);
+    }
+    pwl += ")\n";
+    const double stop = kicks.back() + 6.0 * period;
+
+    const fs::path folder = environment.folder / "noise" / "kicks";
+    const std::string lines = spicerun::includes(environment, core_parents) + pwl + ".param band=" +
+                              std::to_string(band) + " control=" + number(vctrl) +
+                              " max_step=" + number(period / 200.0) + " stop=" + number(stop) + "\n";
+    spicerun::run_ngspice(simulator(environment), folder, "noise_isf",
+                          spicerun::fill_bench(bench(environment, "noise_isf.sp"), lines), {"isf.txt"});
+    const spicerun::Table table = spicerun::read_wrdata((folder / "isf.txt").string());
+    const auto& time = table.column("time");
+    if (time.back() < stop - 1e-12) throw NoiseError("kick run stopped at " + number(time.back()));
+
+    const auto edges = meas::crossings(time, table.column("v(clk_out)"), 0.5 * environment.vdd, meas::Edge::rising);
+    KickRun run;
+    run.samples = impulse_sensitivity(edges, kicks, kick_charge);
+
+    // the ring's voltages over one clean cycle two periods before the first kick
+    std::vector<double> before;
+    for (double edge : edges)
+        if (edge < kicks.front() - 2.0 * period) before.push_back(edge);
+    if (before.size() < 4) throw NoiseError("kick run: too few edges before the kicks");
+    const double from = before[before.size() - 2];
+    run.period = before.back() - from;
+    const char* nodes[ring_nodes] = {"v(o1p)", "v(o1n)", "v(o2p)", "v(o2n)", "v(o3p)", "v(o3n)"};
+    for (int p = 0; p < phase_count; ++p) {
+        std::vector<double> voltages;
+        for (const char* node : nodes)
+            voltages.push_back(value_at(time, table.column(node), from + run.period * p / phase_count));
+        run.ring_voltages.push_back(voltages);
+    }
+    const auto& o1p = table.column("v(o1p)");
+    double low = 1e9, high = -1e9;
+    for (std::size_t k = 0; k < time.size(); ++k) {
+        if (time[k] < from || time[k] > from + run.period) continue;
+        low = std::min(low, o1p[k]);
+        high = std::max(high, o1p[k]);
+    }
+    run.swing = high - low;
+    return run;
+}
+
+struct Sensitivities {
+    double vbn = 0.0;
+    double vbp = 0.0;
+};
+
+Sensitivities sense_run(const spicerun::Environment& environment, int band, double vctrl, double expected_frequency) {
+    const fs::path folder = environment.folder / "noise" / "sense";
+    const double stop = 6.0 * sense_slot;
+    const std::string lines = spicerun::includes(environment, core_parents) + ".param band=" + std::to_string(band) +
+                              " control=" + number(vctrl) + " step=" + number(sense_step) +
+                              " slot=" + number(sense_slot) + " max_step=" + number(1.0 / (50.0 * expected_frequency)) +
+                              " stop=" + number(stop) + "\n";
+    spicerun::run_ngspice(simulator(environment), folder, "noise_sense",
+                          spicerun::fill_bench(bench(environment, "noise_sense.sp"), lines), {"sense.txt"});
+    const spicerun::Table table = spicerun::read_wrdata((folder / "sense.txt").string());
+    if (table.column("time").back() < stop - 1e-12) throw NoiseError("sensitivity run stopped early");
+    const auto edges =
+        meas::crossings(table.column("time"), table.column("v(clk_out)"), 0.5 * environment.vdd, meas::Edge::rising);
+    std::vector<double> frequency;
+    for (int slot = 0; slot < 6; ++slot)
+        frequency.push_back(meas::mean_frequency(edges, slot * sense_slot + sense_settle, (slot + 1) * sense_slot));
+    return {(frequency[2] - 0.5 * (frequency[1] + frequency[3])) / sense_step,
+            (frequency[4] - 0.5 * (frequency[3] + frequency[5])) / sense_step};
+}
+
+struct CorePoint {
+    std::vector<double> frequency;
+    std::vector<double> ring_current;                        // A^2/Hz into o1p from the ring cells
+    std::map<std::string, std::vector<double>> bias;         // Hz^2/Hz at clk_out by group
+    double capacitance = 0.0;
+};
+
+CorePoint core_run(const spicerun::Environment& environment, int band, double vctrl,
+                   const std::vector<double>& voltages, const Sensitivities& sensitivity, int phase) {
+    const fs::path folder = environment.folder / "noise" / ("core_" + std::to_string(phase));
+    const char* names[ring_nodes] = {"v1p", "v1n", "v2p", "v2n", "v3p", "v3n"};
+    std::string parameters = ".param band=" + std::to_string(band) + " control=" + number(vctrl) +
+                             " sense_vbn=" + number(sensitivity.vbn) + " sense_vbp=" + number(sensitivity.vbp);
+    for (int k = 0; k < ring_nodes; ++k) parameters += std::string(" ") + names[k] + "=" + number(voltages[k]);
+    const std::string lines = spicerun::includes(environment, core_parents) + parameters + "\n";
+    spicerun::run_ngspice(simulator(environment), folder, "noise_core",
+                          spicerun::fill_bench(bench(environment, "noise_core.sp"), lines),
+                          {"noise_node.txt", "noise_bias.txt", "node_capacitance.txt"});
+
+    CorePoint point;
+    const NoiseTable node = read_noise_table((folder / "noise_node.txt").string());
+    point.frequency = node.frequency();
+    const auto ring = group_densities(device_densities(node),
+                                      {{"ring", "xring.x1."}, {"ring", "xring.x2."}, {"ring", "xring.x3."}}, "rest");
+    point.ring_current = ring.at("ring");
+
+    const NoiseTable bias = read_noise_table((folder / "noise_bias.txt").string());
+    if (bias.frequency() != point.frequency) throw NoiseError("core noise runs on different frequencies");
+    point.bias = group_densities(device_densities(bias), bias_groups, bias_other);
+
+    const NoiseTable capacitance = read_noise_table((folder / "node_capacitance.txt").string());
+    point.capacitance = capacitance.column("capacitance").front();
+    if (!(point.capacitance > 0.0)) throw NoiseError("node capacitance not positive");
+    return point;
+}
+
+struct PumpNoise {
+    std::vector<double> frequency;
+    std::vector<double> pump;      // A^2/Hz with both switches on
+    std::vector<double> filter;    // A^2/Hz
+};
+
+PumpNoise pump_run(const spicerun::Environment& environment, double vctrl) {
+    const fs::path folder = environment.folder / "noise" / "pump";
+    const std::string lines = spicerun::includes(environment, {"swing_ref"}) + ".param control=" + number(vctrl) + "\n";
+    spicerun::run_ngspice(simulator(environment), folder, "noise_pump",
+                          spicerun::fill_bench(bench(environment, "noise_pump.sp"), lines),
+                          {"noise_pump.txt", "noise_filter.txt"});
+    const NoiseTable pump = read_noise_table((folder / "noise_pump.txt").string());
+    const NoiseTable filter = read_noise_table((folder / "noise_filter.txt").string());
+    if (pump.frequency() != filter.frequency()) throw NoiseError("pump and filter noise on different frequencies");
+    return {pump.frequency(), squared(pump.column("onoise_spectrum")), squared(filter.column("onoise_spectrum"))};
+}
+
+JitterSource source(const std::string& name, const std::vector<double>& offset, const std::vector<double>& linear,
+                    double carrier) {
+    JitterSource result;
+    result.name = name;
+    result.offset_hz = offset;
+    for (double value : linear) result.phase_noise_dbc_hz.push_back(to_dbc(value));
+    result.rms_ps = 1e12 * rms_jitter(offset, linear, carrier);
+    return result;
+}
+
+}  // namespace
+
+OperatingPoint operating_point(const model::Parameters& parameters, int ratio_n, double reference) {
+    const auto margins =
+        model::band_margins(parameters, ratio_n, reference, {model::window_low, model::window_high});
+    if (margins.empty()) throw NoiseError("no band reaches the target inside the control window");
+    const double middle = 0.5 * (model::window_low + model::window_high);
+    const model::BandMargin* best = &margins.front();
+    for (const auto& entry : margins)
+        if (std::fabs(entry.vctrl - middle) < std::fabs(best->vctrl - middle)) best = &entry;
+    return {best->band, best->vctrl};
+}
+
+JitterEstimate estimate_jitter(const spicerun::Environment& environment, const model::Parameters& parameters,
+                               int band, double vctrl) {
+    const model::LoopGain gain = model::gain_at(parameters, ratio, band, vctrl, reference_frequency);
+    const double expected = model::BandTable(parameters.bands).curve(band).frequency(vctrl);
+    if (!(expected > 0.0)) throw NoiseError("band " + std::to_string(band) + " has no frequency at this vctrl");
+    const double carrier = ratio * reference_frequency;
+
+    // the long kick run beside the short ones, two simulators at a time
+    KickRun kicks;
+    std::exception_ptr kick_error;
+    std::thread kick_thread([&] {
+        try {
+            kicks = kick_run(environment, band, vctrl, expected);
+        } catch (...) {
+            kick_error = std::current_exception();
+        }
+    });
+    Sensitivities sensitivity;
+    PumpNoise pump;
+    try {
+        sensitivity = sense_run(environment, band, vctrl, expected);
+        pump = pump_run(environment, vctrl);
+    } catch (...) {
+        kick_thread.join();
+        throw;
+    }
+    kick_thread.join();
+    if (kick_error) std::rethrow_exception(kick_error);
+
+    std::vector<CorePoint> points;
+    for (int p = 0; p < phase_count; ++p)
+        points.push_back(core_run(environment, band, vctrl, kicks.ring_voltages[p], sensitivity, p));
+
+    // ring devices through the impulse sensitivity
+    std::vector<NoiseFit> currents;
+    std::vector<double> sensitivities;
+    double capacitance = 0.0;
+    for (int p = 0; p < phase_count; ++p) {
+        currents.push_back(fit_white_flicker(points[p].frequency, points[p].ring_current, 1e4, 1e8));
+        sensitivities.push_back(sensitivity_at(kicks.samples, static_cast<double>(p) / phase_count));
+        capacitance += points[p].capacitance / phase_count;
+    }
+    const RingNoise ring = ring_noise(currents, sensitivities, ring_nodes);
+
+    JitterEstimate estimate;
+    estimate.band = band;
+    estimate.vctrl = vctrl;
+    estimate.ring_frequency = 1.0 / kicks.period;
+    estimate.kick_charge = kick_charge;
+    estimate.swing_charge = capacitance * kicks.swing;
+    double mean = 0.0, square = 0.0;
+    for (int k = 0; k < 200; ++k) {
+        const double h = sensitivity_at(kicks.samples, k / 200.0);
+        mean += h / 200.0;
+        square += h * h / 200.0;
+    }
+    estimate.gamma_dc = mean * estimate.swing_charge;
+    estimate.gamma_rms = std::sqrt(square) * estimate.swing_charge;
+    estimate.sensitivity_vbn = sensitivity.vbn;
+    estimate.sensitivity_vbp = sensitivity.vbp;
+    estimate.pump_duty = parameters.reset_width * reference_frequency;
+    if (!(estimate.pump_duty > 0.0 && estimate.pump_duty < 1.0)) throw NoiseError("reset width gives no pump duty");
+
+    const std::vector<double> grid = offsets(jitter_from, jitter_to, 20);
+    std::map<std::string, std::vector<double>> bias;
+    for (const auto& point : points) {
+        for (const auto& [group, density] : point.bias) {
+            auto& sum = bias[group];
+            sum.resize(density.size(), 0.0);
+            for (std::size_t k = 0; k < density.size(); ++k) sum[k] += density[k] / phase_count;
+        }
+    }
+
+    std::vector<std::pair<std::string, std::vector<double>>> linear;
+    std::vector<double> thermal, flicker, pump_noise, filter_noise;
+    for (double offset : grid) {
+        const double oscillator = oscillator_shaping(gain, offset);
+        const double vctrl_path = vctrl_current_shaping(gain, offset);
+        thermal.push_back(ring.thermal_dbc(offset) * oscillator);
+        flicker.push_back(ring.flicker_dbc(offset) * oscillator);
+        // the pump is on only for the reset width, and the white part of gated noise scales with
+        // the duty; the flicker part is scaled the same way, which overstates it
+        pump_noise.push_back(0.5 * estimate.pump_duty * spectrum_at(pump.frequency, pump.pump, offset) * vctrl_path);
+        filter_noise.push_back(0.5 * spectrum_at(pump.frequency, pump.filter, offset) * vctrl_path);
+    }
+    linear.push_back({"ring thermal", thermal});
+    linear.push_back({"ring flicker", flicker});
+    for (const auto& [group, density] : bias) {
+        if (group == "ring cells") continue;
+        std::vector<double> shaped;
+        for (double offset : grid)
+            shaped.push_back(phase_noise_from_frequency(spectrum_at(points.front().frequency, density, offset), offset) *
+                             oscillator_shaping(gain, offset));
+        linear.push_back({group, shaped});
+    }
+    linear.push_back({"pump", pump_noise});
+    linear.push_back({"filter", filter_noise});
+
+    std::vector<double> total(grid.size(), 0.0);
+    for (const auto& [name, values] : linear) {
+        estimate.sources.push_back(source(name, grid, values, carrier));
+        for (std::size_t k = 0; k < grid.size(); ++k) total[k] += values[k];
+    }
+    for (double value : total) estimate.total_dbc_hz.push_back(to_dbc(value));
+    estimate.total_ps = 1e12 * rms_jitter(grid, total, carrier);
+    return estimate;
+}
+
+void write_csv(const fs::path& path, const JitterEstimate& estimate) {
+    if (estimate.sources.empty()) throw NoiseError("no sources to write");
+    std::ofstream out(path);
+    out << "offset_hz";
+    for (const auto& source : estimate.sources) out << "," << source.name;
+    out << ",total\n";
+    const auto& grid = estimate.sources.front().offset_hz;
+    for (std::size_t k = 0; k < grid.size(); ++k) {
+        out << number(grid[k]);
+        for (const auto& source : estimate.sources) out << "," << number(source.phase_noise_dbc_hz[k]);
+        out << "," << number(estimate.total_dbc_hz[k]) << "\n";
+    }
+    if (!out) throw NoiseError("cannot write " + path.string());
+}
+
+std::string report(const JitterEstimate& estimate) {
+    char line[200];
+    std::string text;
+    std::snprintf(line, sizeof line,
+                  "jitter: estimate from kick, sensitivity and .noise runs of the schematic, shaped by the loop model "
+                  "at N = %d, band %d, vctrl %.3f V\n",
+                  ratio, estimate.band, estimate.vctrl);
+    text += line;
+    std::snprintf(line, sizeof line,
+                  "jitter: ring %.1f MHz, kick %.2f fC of %.1f fC swing charge, Gamma rms %.3f, Gamma dc %.3f\n",
+                  estimate.ring_frequency / 1e6, estimate.kick_charge * 1e15, estimate.swing_charge * 1e15,
+                  estimate.gamma_rms, estimate.gamma_dc);
+    text += line;
+    std::snprintf(line, sizeof line,
+                  "jitter: df/dvbn %.0f MHz/V with vbp held, df/dvbp %.0f MHz/V with vbn held, pump duty %.4f\n",
+                  estimate.sensitivity_vbn / 1e6, estimate.sensitivity_vbp / 1e6, estimate.pump_duty);
+    text += line;
+    for (const auto& source : estimate.sources) {
+        std::snprintf(line, sizeof line, "jitter, %s: %.3f ps rms, %.1f dBc/Hz at 1 MHz\n", source.name.c_str(),
+                      source.rms_ps, spectrum_at(source.offset_hz, source.phase_noise_dbc_hz, 1e6));
+        text += line;
+    }
+    text += "jitter, divider and detector: not estimated\n";
+    std::snprintf(line, sizeof line, "jitter_ps = %.3f\n", estimate.total_ps);
+    text += line;
+    return text;
+}
+
+}  // namespace velring::noise

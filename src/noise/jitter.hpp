@@ -1,0 +1,59 @@
+#pragma once
+
+#include <filesystem>
+#include <string>
+#include <vector>
+
+#include "parameters.hpp"
+#include "spicerun.hpp"
+
+namespace velring::noise {
+
+// one contribution at the locked output, after the loop's shaping
+struct JitterSource {
+    std::string name;
+    std::vector<double> offset_hz;
+    std::vector<double> phase_noise_dbc_hz;
+    double rms_ps = 0.0;
+};
+
+struct JitterEstimate {
+    std::vector<JitterSource> sources;
+    std::vector<double> total_dbc_hz;
+    double total_ps = 0.0;
+
+    // what the figure rests on, for the bench's log
+    int band = 0;
+    double vctrl = 0.0;
+    double ring_frequency = 0.0;        // Hz, measured in the kick run
+    double kick_charge = 0.0;           // C
+    double swing_charge = 0.0;          // C, node capacitance times the o1p swing
+    double gamma_rms = 0.0;             // ISF normalised to the swing charge
+    double gamma_dc = 0.0;
+    double sensitivity_vbn = 0.0;       // Hz/V at clk_out, vbp held
+    double sensitivity_vbp = 0.0;       // Hz/V at clk_out, vbn held
+    double pump_duty = 0.0;
+};
+
+constexpr double jitter_from = 10e3;
+constexpr double jitter_to = 25e6;
+
+// the band and control voltage at which N fref is reached nearest mid-window
+struct OperatingPoint {
+    int band = 0;
+    double vctrl = 0.0;
+};
+OperatingPoint operating_point(const model::Parameters& parameters, int ratio, double reference_frequency);
+
+// random jitter of the locked loop at N = 16 from the kick, sensitivity and noise benches of the
+// core and the pump at the environment's corner
+JitterEstimate estimate_jitter(const spicerun::Environment& environment, const model::Parameters& parameters,
+                               int band, double vctrl);
+
+// the bench's lines, each source and the total as jitter_ps
+std::string report(const JitterEstimate& estimate);
+
+// offset, one column of dBc/Hz per source and the total
+void write_csv(const std::filesystem::path& path, const JitterEstimate& estimate);
+
+}  // namespace velring::noise

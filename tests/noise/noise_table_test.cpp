@@ -1,0 +1,55 @@
+#include <string>
+
+#include "check.hpp"
+#include "noise_table.hpp"
+#include "phase_noise.hpp"
+
+using namespace velring::noise;
+
+namespace {
+
+std::string cases;
+
+std::string path(const std::string& name) {
+    return cases + "/" + name;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    if (argc != 2) return 2;
+    cases = argv[1];
+    return check::run("noise_table", {
+        {"names with spaces and repeats are read", [] {
+            const NoiseTable table = read_noise_table(path("two_devices.txt"));
+            CHECK(table.names.size() == 10);
+            CHECK(table.names.back() == "onoise_n.xb.xr1.nr1_body thermal noise");
+            CHECK(table.frequency().size() == 3);
+            CHECK_NEAR(table.column("onoise_spectrum")[2], 2.5, 1e-12);
+        }},
+        {"device totals are squared and components left out", [] {
+            const auto devices = device_densities(read_noise_table(path("two_devices.txt")));
+            CHECK(devices.size() == 2);
+            CHECK_NEAR(devices.at("xa.xm1.nsg13_lv_nmos")[0], 9.0, 1e-12);
+            CHECK_NEAR(devices.at("xb.xr1.nr1")[2], 4.0, 1e-12);
+        }},
+        {"groups sum by prefix and keep the rest apart", [] {
+            const auto devices = device_densities(read_noise_table(path("two_devices.txt")));
+            const auto groups = group_densities(devices, {{"a", "xa."}, {"c", "xc."}}, "rest");
+            CHECK_NEAR(groups.at("a")[1], 9.0, 1e-12);
+            CHECK_NEAR(groups.at("c")[1], 0.0, 1e-12);
+            CHECK_NEAR(groups.at("rest")[1], 16.0, 1e-12);
+            const auto swapped = group_densities(devices, {{"b", "xb."}, {"a", "xa."}}, "rest");
+            CHECK_NEAR(swapped.at("b")[2], 4.0, 1e-12);
+            CHECK_NEAR(swapped.at("rest")[2], 0.0, 1e-12);
+        }},
+        {"garbled or missing tables fail", [] {
+            CHECK_THROWS_AS(read_noise_table(path("short_row.txt")), NoiseError);
+            CHECK_THROWS_AS(read_noise_table(path("not_a_number.txt")), NoiseError);
+            CHECK_THROWS_AS(read_noise_table(path("falling_frequency.txt")), NoiseError);
+            CHECK_THROWS_AS(read_noise_table(path("no_header.txt")), NoiseError);
+            CHECK_THROWS_AS(read_noise_table(path("missing.txt")), NoiseError);
+            CHECK_THROWS_AS(read_noise_table(path("two_devices.txt")).column("onoise_x"), NoiseError);
+        }},
+    });
+}
