@@ -11,7 +11,7 @@ xtie_high high vdd 0 sg13g2_tiehi
 xtie_low low vdd 0 sg13g2_tielo
 
 * reference at 1, 6 and 11 ns, feedback at 6 and 11 ns
-* the lone first reference edge clears a detector that powers up with dn set.
+* the lone first reference edge clears a detector that powers up with an output set.
 vref ref_source 0 pulse(0 {vdd} 1n 50p 50p 2.45n 5n)
 vfb fb_source 0 pulse(0 {vdd} 6n 50p 50p 2.45n 5n)
 xref_buffer ref ref_source vdd 0 sg13g2_buf_2

@@ -1,4 +1,4 @@
-velring pump currents over the control window at m = 100 and m = 000, and leakage with pump_en low
+velring pump currents from 0.15 to 1.05 V at m = 100 and m = 000, and leakage with pump_en low
 
 vsupply vdd 0 {vdd}
 
@@ -34,7 +34,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-dc vforce 0.45 0.851 0.1
+dc vforce 0.15 1.051 0.1
 wrdata model_pump.txt i(vm_up4) i(vm_dn4) i(vm_up0) i(vm_dn0) i(vm_idle) i(vm_held)
 .endc
 

@@ -169,11 +169,15 @@ void measure_pump(Benches& benches, Parameters& parameters) {
                         1e6 * curve.up[k], 1e6 * curve.down[k], curve.vctrl[k]);
 
     // ammeters point into the pins, so current into vctrl is the negative reading
+    const auto& vctrl = sweep.column("v-sweep");
     std::vector<double> leakage;
     for (const char* column : {"i(vm_idle)", "i(vm_held)"})
-        for (double current : sweep.column(column)) leakage.push_back(-current);
+        for (std::size_t k = 0; k < vctrl.size(); ++k)
+            if (vctrl[k] > vcobench::window_low - 1e-9 && vctrl[k] < vcobench::window_high + 1e-9)
+                leakage.push_back(-sweep.column(column)[k]);
     parameters.leakage = largest_magnitude(leakage);
-    std::printf("leakage %.4f nA into vctrl with pump_en low\n", 1e9 * parameters.leakage);
+    std::printf("leakage %.4f nA into vctrl with pump_en low, largest over the window\n",
+                1e9 * parameters.leakage);
 }
 
 void measure_detector(Benches& benches, const spicerun::Environment& environment,

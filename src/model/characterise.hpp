@@ -49,7 +49,8 @@ struct DividerEdges {
 DividerEdges divider_edges(const std::vector<double>& feedback, const std::vector<double>& strobe,
                            const std::vector<double>& early, double feedback_period);
 
-// pump current columns of the model_pump sweep, ammeters from the forced vctrl into the pin
+// pump current columns of the model_pump sweep, ammeters from the forced vctrl into the pin;
+// both currents must flow the right way inside the control window
 PumpCurve pump_curve(const spicerun::Table& sweep, int m_code, const std::string& up_column,
                      const std::string& down_column);
 

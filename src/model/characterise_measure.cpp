@@ -9,6 +9,9 @@ namespace velring::model {
 
 namespace {
 
+constexpr double window_low = 0.45;
+constexpr double window_high = 0.85;
+
 [[noreturn]] void fail(const std::string& message) {
     throw CharacteriseError(message);
 }
@@ -203,12 +206,18 @@ PumpCurve pump_curve(const spicerun::Table& sweep, int m_code, const std::string
     curve.vctrl = sweep.column("v-sweep");
     for (double current : sweep.column(up_column)) curve.up.push_back(-current);
     curve.down = sweep.column(down_column);
+
+    // outside the window a source near its rail may carry nothing or reverse, and that is kept
+    std::size_t inside = 0;
     for (std::size_t k = 0; k < curve.vctrl.size(); ++k) {
         if (k > 0 && !(curve.vctrl[k] > curve.vctrl[k - 1])) fail("pump sweep vctrl not rising");
+        if (curve.vctrl[k] < window_low - 1e-9 || curve.vctrl[k] > window_high + 1e-9) continue;
+        ++inside;
         if (!(curve.up[k] > 0.0) || !(curve.down[k] > 0.0))
             fail("pump current at m = " + std::to_string(m_code) + " flows the wrong way at " +
                  std::to_string(curve.vctrl[k]) + " V");
     }
+    if (inside < 2) fail("pump sweep does not cover the control window");
     return curve;
 }
 

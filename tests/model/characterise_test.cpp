@@ -258,15 +258,17 @@ void pump_known() {
     const auto sweep = spicerun::read_wrdata(cases + "/pump_sweep.txt", "v-sweep");
     const PumpCurve four = pump_curve(sweep, 4, "i(vm_up4)", "i(vm_dn4)");
     check(four.m_code == 4, "m code kept");
-    check(four.vctrl.size() == 3, "three points");
-    near(four.vctrl[1], 0.55, 1e-12, "vctrl");
-    near(four.up[0], 60e-6, 1e-12, "up at 0.45 V");
-    near(four.up[2], 58e-6, 1e-12, "up at 0.65 V");
-    near(four.down[0], 58e-6, 1e-12, "dn at 0.45 V");
-    near(four.down[2], 60e-6, 1e-12, "dn at 0.65 V");
+    check(four.vctrl.size() == 5, "five points");
+    near(four.vctrl[2], 0.55, 1e-12, "vctrl");
+    near(four.up[1], 60e-6, 1e-12, "up at 0.45 V");
+    near(four.up[3], 58e-6, 1e-12, "up at 0.65 V");
+    near(four.down[1], 58e-6, 1e-12, "dn at 0.45 V");
+    near(four.down[3], 60e-6, 1e-12, "dn at 0.65 V");
+    near(four.up[4], -0.2e-6, 1e-12, "up reversed above the window");
     const PumpCurve zero = pump_curve(sweep, 0, "i(vm_up0)", "i(vm_dn0)");
-    near(zero.up[1], 29.5e-6, 1e-12, "up at m = 0");
-    near(zero.down[2], 30e-6, 1e-12, "dn at m = 0");
+    near(zero.up[2], 29.5e-6, 1e-12, "up at m = 0");
+    near(zero.down[3], 30e-6, 1e-12, "dn at m = 0");
+    near(zero.down[0], 27.5e-6, 1e-12, "dn below the window");
 }
 
 void pump_garbled() {
@@ -276,6 +278,9 @@ void pump_garbled() {
     throws([] {
         pump_curve(spicerun::read_wrdata(cases + "/pump_falling.txt", "v-sweep"), 4, "i(vm_up4)", "i(vm_dn4)");
     }, "falling sweep");
+    throws([] {
+        pump_curve(spicerun::read_wrdata(cases + "/pump_outside.txt", "v-sweep"), 4, "i(vm_up4)", "i(vm_dn4)");
+    }, "sweep below the window");
     throws([] { spicerun::read_wrdata(cases + "/pump_garbled.txt", "v-sweep"); }, "garbled sweep");
     throws([] { spicerun::read_wrdata(cases + "/missing.txt", "v-sweep"); }, "missing sweep");
     throws([] {
