@@ -17,6 +17,7 @@ const std::vector<std::string> parents = {"vco_ring", "replica_bias", "swing_ref
 const std::vector<double> bias_vctrl = {0.45, 0.55, 0.65, 0.75, 0.85};
 constexpr int codes = 64;
 constexpr double edge = 10e-12;
+const std::string tail_column = "@n.xring.xnd.nsg13_lv_nmos[ids]";
 
 std::string number(double value) {
     char text[40];
@@ -51,6 +52,30 @@ std::string hold_pwl(const std::string& name, const std::string& node,
     return text + ")\n";
 }
 
+}  // namespace
+
+std::vector<double> read_tail_sweep(const std::string& path, int first_code, int last_code) {
+    const spicerun::Table sweep = spicerun::read_wrdata(path, "v-sweep");
+    const auto& code = sweep.column("v-sweep");
+    const auto& current = sweep.column(tail_column);
+    const int expected = last_code - first_code + 1;
+    if (expected < 1 || sweep.rows() != static_cast<std::size_t>(expected))
+        throw MeasureError(path + ": " + std::to_string(sweep.rows()) + " codes, expected " +
+                           std::to_string(expected));
+    std::vector<double> tail_ua;
+    for (int row = 0; row < expected; ++row) {
+        if (std::fabs(code[row] - (first_code + row)) > 1e-6)
+            throw MeasureError(path + ": row " + std::to_string(row) + " is code " + number(code[row]));
+        if (!(current[row] > 0.0))
+            throw MeasureError(path + ": tail current " + number(current[row]) + " A at code " +
+                               std::to_string(first_code + row));
+        tail_ua.push_back(1e6 * current[row]);
+    }
+    return tail_ua;
+}
+
+namespace {
+
 // file k holds codes first[k]..last[k]
 BiasTable read_bias(const fs::path& folder, const std::vector<std::string>& files,
                     const std::vector<double>& vctrl, const std::vector<int>& first,
@@ -59,24 +84,9 @@ BiasTable read_bias(const fs::path& folder, const std::vector<std::string>& file
     table.vctrl = vctrl;
     table.tail_ua.assign(codes, std::vector<double>(vctrl.size(), std::nan("")));
     for (std::size_t k = 0; k < files.size(); ++k) {
-        const int first_code = first[k];
-        const int expected = last[k] - first[k] + 1;
-        const spicerun::Table sweep = spicerun::read_wrdata((folder / files[k]).string(), "v-sweep");
-        const auto& code = sweep.column("v-sweep");
-        const auto& current = sweep.column("@n.xring.xnd.nsg13_lv_nmos[ids]");
-        if (sweep.rows() != static_cast<std::size_t>(expected))
-            throw MeasureError(files[k] + ": " + std::to_string(sweep.rows()) + " codes, expected " +
-                               std::to_string(expected));
-        for (int row = 0; row < expected; ++row) {
-            const int c = first_code + row;
-            if (std::fabs(code[row] - c) > 1e-6)
-                throw MeasureError(files[k] + ": row " + std::to_string(row) + " is code " +
-                                   number(code[row]));
-            if (!(current[row] > 0.0))
-                throw MeasureError(files[k] + ": tail current " + number(current[row]) + " A at code " +
-                                   std::to_string(c));
-            table.tail_ua[c][k] = 1e6 * current[row];
-        }
+        const auto tail_ua = read_tail_sweep((folder / files[k]).string(), first[k], last[k]);
+        for (std::size_t row = 0; row < tail_ua.size(); ++row)
+            table.tail_ua[first[k] + row][k] = tail_ua[row];
     }
     return table;
 }

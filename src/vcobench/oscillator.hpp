@@ -107,6 +107,10 @@ struct BiasTable {
     std::vector<std::vector<double>> tail_ua;
 };
 
+// one dc sweep of codes first_code..last_code as wrdata writes it, the drain current of the
+// ring's vbn diode in uA
+std::vector<double> read_tail_sweep(const std::string& path, int first_code, int last_code);
+
 // every code at 0.45, 0.55, 0.65, 0.75 and 0.85 V, or at the window ends alone
 BiasTable tail_bias(const spicerun::Environment& environment, const std::string& stem,
                     bool full_sweep = true);

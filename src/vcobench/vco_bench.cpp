@@ -14,8 +14,8 @@ using namespace velring::vcobench;
 
 namespace {
 
-constexpr int corner_anchors = 7;
-constexpr int sample_anchors = 6;
+constexpr int corner_anchors = 6;
+constexpr int sample_anchors = 5;
 constexpr double default_step = 20e-12;
 const std::vector<double> targets = {400.0, 500.0, 600.0, 700.0, 800.0};
 

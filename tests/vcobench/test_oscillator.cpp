@@ -55,6 +55,20 @@ void window_missing(const std::string& cases) {
         [&] { window_frequencies(table, "v(clk_out)", 0.6, {{1e-9, 10e-9}}); }, "no clock column");
 }
 
+void tail_sweep(const std::string& cases) {
+    const auto tail = read_tail_sweep(cases + "/tail_sweep.txt", 5, 8);
+    CHECK(tail.size() == 4);
+    check_close(tail[0], 41.0, 1e-9, "code 5 in uA");
+    check_close(tail[3], 53.0, 1e-9, "code 8 in uA");
+    check_throws<MeasureError>([&] { read_tail_sweep(cases + "/tail_sweep.txt", 4, 7); }, "codes shifted");
+    check_throws<MeasureError>([&] { read_tail_sweep(cases + "/tail_sweep.txt", 5, 9); }, "one code short");
+    check_throws<MeasureError>([&] { read_tail_sweep(cases + "/tail_gap.txt", 5, 8); }, "code 7 missing");
+    check_throws<MeasureError>([&] { read_tail_sweep(cases + "/tail_negative.txt", 5, 8); }, "negative current");
+    check_throws<spicerun::RunError>([&] { read_tail_sweep(cases + "/tail_other.txt", 5, 8); }, "no current column");
+    check_throws<spicerun::RunError>([&] { read_tail_sweep(cases + "/garbled.txt", 5, 8); }, "garbled file");
+    check_throws<spicerun::RunError>([&] { read_tail_sweep(cases + "/missing.txt", 5, 8); }, "missing file");
+}
+
 void low_high(const std::string&) {
     TuningTable table = ladder(4, 300.0, 20.0, 50.0);
     check_close(low_mhz(table), 300.0, 1e-12, "low");
@@ -448,6 +462,7 @@ int main(int argc, char** argv) {
                     {{"window_frequency", window_frequency},
                      {"window_garbled", window_garbled},
                      {"window_missing", window_missing},
+                     {"tail_sweep", tail_sweep},
                      {"low_high", low_high},
                      {"overlap_ordered", overlap_ordered},
                      {"overlap_gap", overlap_gap},
