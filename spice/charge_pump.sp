@@ -30,7 +30,7 @@ xinvp_en2 en2 en2b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2
 * the unit gates stay on vbn_ref through a fixed rc at all times. pump_en and m[2:0] switch only the
 * sources, because a gate node switched to ground shares its charge with vbn_ref when it is released.
 xr_vbn vbn_ref vbn_unit vss rppd w=0.5u l=38u $ about 20k, keeps the unit source kicks off vbn_ref
-xc_vbn vbn_unit vss cap_cmim w=40u l=40u $ 2.4 pf against the source kick of the units
+xc_vbn vbn_unit vss cap_cmim w=40u l=40u $ 6.6 pf in all against the source kick of the units, 130 ns
 xc_vbn_b vbn_unit vss cap_cmim w=40u l=40u
 xc_vbn_c vbn_unit vss cap_cmim w=28.3u l=28.3u
 xc_vbn_d vbn_unit vss cap_cmim w=20u l=20u
@@ -136,7 +136,7 @@ xdummy_dnb_n vss dnb vss vss sg13_lv_nmos w=5.5u l=0.13u ng=11 as=1.105p ad=1.10
 xdummy_dnb_p vdd dnb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u $ same gate as the dn clamp
 
 * decoupling
-xc_vbp vbp vdd cap_cmim w=30u l=30u $ 1.35 pf, referred to vdd like the pmos gates
+xc_vbp vbp vdd cap_cmim w=30u l=30u $ 3.4 pf in all, referred to vdd like the pmos gates
 xc_vbp_b vbp vdd cap_cmim w=30u l=30u
 xc_vbp_c vbp vdd cap_cmim w=21.2u l=21.2u
 xc_vbp_d vbp vdd cap_cmim w=15u l=15u
