@@ -41,6 +41,26 @@ double mismatch_pct(const HeldCurrents& currents) {
     return worst;
 }
 
+namespace {
+
+double largest_magnitude(const std::vector<const std::vector<double>*>& lists) {
+    double largest = -1.0;
+    for (const auto* list : lists)
+        for (double value : *list) largest = std::max(largest, std::fabs(value));
+    if (largest < 0.0) throw MeasureError("no leakage values");
+    return largest;
+}
+
+}  // namespace
+
+double leak_off_na(const HeldCurrents& currents) {
+    return largest_magnitude({&currents.idle, &currents.held});
+}
+
+double leak_enabled_na(const HeldCurrents& currents) {
+    return largest_magnitude({&currents.enabled});
+}
+
 double current_at(const std::vector<double>& vctrl, const std::vector<double>& current, double at) {
     if (vctrl.size() != current.size() || vctrl.size() < 2) throw MeasureError("too few currents");
     for (std::size_t k = 1; k < vctrl.size(); ++k) {

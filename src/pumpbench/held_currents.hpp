@@ -19,6 +19,11 @@ HeldCurrents read_held_currents(const spicerun::Table& table, const std::vector<
 // worst |up - dn| over their mean in percent, at either code
 double mismatch_pct(const HeldCurrents& currents);
 
+// largest magnitude of the leakage with pump_en low (idle and dn held), and with the pump on and
+// both switches off, sign dropped
+double leak_off_na(const HeldCurrents& currents);
+double leak_enabled_na(const HeldCurrents& currents);
+
 // linear interpolation of one current over the control voltages
 double current_at(const std::vector<double>& vctrl, const std::vector<double>& current, double at);
 

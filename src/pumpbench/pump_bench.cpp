@@ -61,8 +61,6 @@ HeldCurrents held_currents(const Bench& bench) {
     const run::Table table =
         simulate(bench, "pump_dc.sp", "", {"pump_dc.txt"}, "dc", "v-sweep").front();
     const HeldCurrents currents = read_held_currents(table, window);
-    double leak = 0.0;
-    double leak_enabled = 0.0;
     for (std::size_t k = 0; k < window.size(); ++k) {
         const std::string point = point_name(window[k]);
         std::printf("up_m8_%s_ua = %.3f\n", point.c_str(), currents.up8[k]);
@@ -72,12 +70,10 @@ HeldCurrents held_currents(const Bench& bench) {
         std::printf("leak_enabled_%s_na = %.4f\n", point.c_str(), currents.enabled[k]);
         std::printf("leak_idle_%s_na = %.4f\n", point.c_str(), currents.idle[k]);
         std::printf("leak_dn_held_%s_na = %.4f\n", point.c_str(), currents.held[k]);
-        leak = std::max({leak, std::fabs(currents.idle[k]), std::fabs(currents.held[k])});
-        leak_enabled = std::max(leak_enabled, std::fabs(currents.enabled[k]));
     }
     std::printf("mismatch_pct = %.3f\n", mismatch_pct(currents));
-    std::printf("leak_na = %.4f\n", leak);
-    std::printf("leak_enabled_na = %.4f\n", leak_enabled);
+    std::printf("leak_na = %.4f\n", leak_off_na(currents));
+    std::printf("leak_enabled_na = %.4f\n", leak_enabled_na(currents));
     return currents;
 }
 
@@ -175,17 +171,9 @@ double locked_charge(const Bench& bench, const HeldCurrents& currents, double lo
     const run::Table& lock = tables[2];
     const auto& time = lock.column("time");
     const double reset = overlap(time, lock.column("v(up)"), lock.column("v(dn)"), half, 40e-9);
-    double skew = 0.0;
-    for (const auto& [name, complement] :
-         {std::pair<const char*, const char*>{"v(up)", "v(upb)"}, {"v(dn)", "v(dnb)"}}) {
-        const double rise = first_crossing(time, lock.column(name), half, Edge::rising, 40e-9);
-        const double fall = first_crossing(time, lock.column(name), half, Edge::falling, rise);
-        const double complement_fall =
-            first_crossing(time, lock.column(complement), half, Edge::falling, 40e-9);
-        const double complement_rise =
-            first_crossing(time, lock.column(complement), half, Edge::rising, complement_fall);
-        skew = std::max({skew, std::fabs(complement_fall - rise), std::fabs(complement_rise - fall)});
-    }
+    const double skew =
+        std::max(complement_skew(time, lock.column("v(up)"), lock.column("v(upb)"), half, 40e-9),
+                 complement_skew(time, lock.column("v(dn)"), lock.column("v(dnb)"), half, 40e-9));
     std::printf("reset_ps = %.1f\n", 1e12 * reset);
     std::printf("skew_ps = %.1f\n", 1e12 * skew);
 

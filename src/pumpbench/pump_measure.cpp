@@ -186,6 +186,15 @@ double overlap(const std::vector<double>& time, const std::vector<double>& first
     return width;
 }
 
+double complement_skew(const std::vector<double>& time, const std::vector<double>& pulse,
+                       const std::vector<double>& complement, double level, double after) {
+    const double rise = first_crossing(time, pulse, level, Edge::rising, after);
+    const double fall = first_crossing(time, pulse, level, Edge::falling, rise);
+    const double complement_fall = first_crossing(time, complement, level, Edge::falling, after);
+    const double complement_rise = first_crossing(time, complement, level, Edge::rising, complement_fall);
+    return std::max(std::fabs(complement_fall - rise), std::fabs(complement_rise - fall));
+}
+
 double period_change_pct(const std::vector<double>& edges, const std::vector<double>& steps,
                          double end, int reference_periods) {
     if (steps.empty()) throw MeasureError("no steps");

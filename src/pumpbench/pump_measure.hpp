@@ -52,6 +52,11 @@ double value_at(const std::vector<double>& time, const std::vector<double>& valu
 double overlap(const std::vector<double>& time, const std::vector<double>& first,
                const std::vector<double>& second, double level, double after);
 
+// larger of |complement fall - true rise| and |complement rise - true fall|, the first pulse of
+// each after `after`
+double complement_skew(const std::vector<double>& time, const std::vector<double>& pulse,
+                       const std::vector<double>& complement, double level, double after);
+
 // largest change of the period in percent after each step, against the mean of the
 // `reference_periods` periods that end before that step; each step is watched until the next,
 // and an interval with no edge at its end counts as a period that long at least

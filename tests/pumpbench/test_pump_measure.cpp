@@ -166,6 +166,21 @@ void test_overlap() {
     // up rises at 1.005, falls at 1.405; dn rises at 1.105, falls at 1.455
     expect_near(overlap(time, up, dn, 0.5, 0.5), 0.3, 1e-12, "up first");
     expect_near(overlap(time, dn, up, 0.5, 0.5), 0.3, 1e-12, "dn first");
+    const std::vector<double> fine_time = {0, 1.0, 1.01, 1.02, 1.03, 1.4, 1.42, 1.43, 1.45, 3};
+    const std::vector<double> fine_pulse = {0, 0, 0.5, 1, 1, 1, 0, 0, 0, 0};
+    const std::vector<double> fine_complement = {1, 1, 1, 0.5, 0, 0, 0, 0.5, 1, 1};
+    // true rises at 1.01, falls at 1.41; complement falls at 1.02, rises at 1.43
+    expect_near(complement_skew(fine_time, fine_pulse, fine_complement, 0.5, 0.5), 0.02, 1e-12,
+                "complement late on the fall");
+    const std::vector<double> early_complement = {1, 1, 0.5, 0, 0, 0.5, 1, 1, 1, 1};
+    // complement falls at 1.01 with the rise, rises at 1.4 before the fall at 1.41
+    expect_near(complement_skew(fine_time, fine_pulse, early_complement, 0.5, 0.5), 0.01, 1e-12,
+                "complement early on the rise");
+    const std::vector<double> slow_complement = {1, 1, 1, 1, 0.5, 0, 0.5, 1, 1, 1};
+    // complement falls at 1.03, 0.02 after the rise, and rises at 1.42, 0.01 after the fall
+    expect_near(complement_skew(fine_time, fine_pulse, slow_complement, 0.5, 0.5), 0.02, 1e-12,
+                "complement late on the rise");
+    expect_throws([&] { complement_skew(fine_time, fine_pulse, fine_time, 0.5, 0.5); }, "no complement fall");
     const std::vector<double> apart = {0, 0, 0, 0, 0, 0, 0, 1, 0, 0};
     expect_throws([&] { overlap(time, up, apart, 0.5, 0.5); }, "no overlap");
 }
@@ -223,6 +238,19 @@ void test_dc_case() {
     eight.up8[1] = 66.0;
     eight.dn8[1] = 60.0;
     expect_near(mismatch_pct(eight), 200.0 * 6.0 / 126.0, 1e-9, "worst at m = 100");
+
+    expect_near(leak_off_na(currents), 0.06, 1e-12, "worst leakage with pump_en low");
+    expect_near(leak_enabled_na(currents), 138.0, 1e-9, "worst leakage between pulses");
+    HeldCurrents leaks = currents;
+    leaks.enabled = {-5.0, 4.0};
+    expect_near(leak_enabled_na(leaks), 5.0, 1e-12, "negative leakage larger");
+    leaks.enabled = {5.0, -4.0};
+    expect_near(leak_enabled_na(leaks), 5.0, 1e-12, "positive leakage larger");
+    leaks.idle = {0.5};
+    leaks.held = {-0.7};
+    expect_near(leak_off_na(leaks), 0.7, 1e-12, "held side larger");
+    leaks.idle = {-0.9};
+    expect_near(leak_off_na(leaks), 0.9, 1e-12, "idle side larger");
 
     expect_near(current_at(currents.vctrl, currents.up8, 0.70), 59.995, 1e-9, "current between points");
     expect_throws([&] { current_at(currents.vctrl, currents.up8, 0.9); }, "current above the window");
