@@ -101,7 +101,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-tran 25p 44n 0 25p
+tran 30p 44n 0 30p
 wrdata pump_enable.txt v(clk_out) v(vbn_ref) v(vctrl) v(pump_en) v(m2)
 .endc
 
