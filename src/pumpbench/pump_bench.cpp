@@ -159,7 +159,7 @@ double locked_charge(const Bench& bench, const HeldCurrents& currents, double lo
                                  "charge");
     const double half = 0.5 * bench.environment.vdd;
 
-    // the third cycle, 41 to 61 ns; at the bottom of the window the second still carries the
+    // the third cycle, 40 to 60 ns; at the bottom of the window the second still carries the
     // start-up of the pump's inner nodes
     std::vector<double> charge;
     for (const run::Table& table : tables)
