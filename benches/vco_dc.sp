@@ -59,21 +59,11 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 save @n.xring.xnd.nsg13_lv_nmos[ids]
-dc vcode 0 63 1
-wrdata dc_0.txt @n.xring.xnd.nsg13_lv_nmos[ids]
-alter vcontrol dc = 0.85
-dc vcode 0 63 1
-wrdata dc_4.txt @n.xring.xnd.nsg13_lv_nmos[ids]
 if full_sweep > 0
-  alter vcontrol dc = 0.55
-  dc vcode 0 63 1
-  wrdata dc_1.txt @n.xring.xnd.nsg13_lv_nmos[ids]
-  alter vcontrol dc = 0.65
-  dc vcode 0 63 1
-  wrdata dc_2.txt @n.xring.xnd.nsg13_lv_nmos[ids]
-  alter vcontrol dc = 0.75
-  dc vcode 0 63 1
-  wrdata dc_3.txt @n.xring.xnd.nsg13_lv_nmos[ids]
+  dc vcode 0 63 1 vcontrol 0.45 0.85 0.1
+else
+  dc vcode 0 63 1 vcontrol 0.45 0.85 0.4
 end
+wrdata tail.txt @n.xring.xnd.nsg13_lv_nmos[ids]
 .endc
 .end

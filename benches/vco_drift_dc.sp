@@ -68,47 +68,31 @@ set numdgt=15
 save @n.xring.xnd.nsg13_lv_nmos[ids]
 alter vsupply dc = $&supply_high
 option temp = $&temp_high
-alter vcontrol dc = 0.45
-dc vcode $&code_low $&code_high 1
-wrdata drift_0_low.txt @n.xring.xnd.nsg13_lv_nmos[ids]
+dc vcode $&code_low $&code_high 1 vcontrol 0.45 0.85 0.4
+wrdata drift_0_ends.txt @n.xring.xnd.nsg13_lv_nmos[ids]
 alter vcontrol dc = 0.65
 dc vcode $&code_mid $&code_mid 1
 wrdata drift_0_mid.txt @n.xring.xnd.nsg13_lv_nmos[ids]
-alter vcontrol dc = 0.85
-dc vcode $&code_low $&code_high 1
-wrdata drift_0_high.txt @n.xring.xnd.nsg13_lv_nmos[ids]
 alter vsupply dc = $&supply_high
 option temp = $&temp_low
-alter vcontrol dc = 0.85
-dc vcode $&code_low $&code_high 1
-wrdata drift_1_high.txt @n.xring.xnd.nsg13_lv_nmos[ids]
+dc vcode $&code_low $&code_high 1 vcontrol 0.45 0.85 0.4
+wrdata drift_1_ends.txt @n.xring.xnd.nsg13_lv_nmos[ids]
 alter vcontrol dc = 0.65
 dc vcode $&code_mid $&code_mid 1
 wrdata drift_1_mid.txt @n.xring.xnd.nsg13_lv_nmos[ids]
-alter vcontrol dc = 0.45
-dc vcode $&code_low $&code_high 1
-wrdata drift_1_low.txt @n.xring.xnd.nsg13_lv_nmos[ids]
 alter vsupply dc = $&supply_low
 option temp = $&temp_high
-alter vcontrol dc = 0.45
-dc vcode $&code_low $&code_high 1
-wrdata drift_2_low.txt @n.xring.xnd.nsg13_lv_nmos[ids]
+dc vcode $&code_low $&code_high 1 vcontrol 0.45 0.85 0.4
+wrdata drift_2_ends.txt @n.xring.xnd.nsg13_lv_nmos[ids]
 alter vcontrol dc = 0.65
 dc vcode $&code_mid $&code_mid 1
 wrdata drift_2_mid.txt @n.xring.xnd.nsg13_lv_nmos[ids]
-alter vcontrol dc = 0.85
-dc vcode $&code_low $&code_high 1
-wrdata drift_2_high.txt @n.xring.xnd.nsg13_lv_nmos[ids]
 alter vsupply dc = $&supply_low
 option temp = $&temp_low
-alter vcontrol dc = 0.85
-dc vcode $&code_low $&code_high 1
-wrdata drift_3_high.txt @n.xring.xnd.nsg13_lv_nmos[ids]
+dc vcode $&code_low $&code_high 1 vcontrol 0.45 0.85 0.4
+wrdata drift_3_ends.txt @n.xring.xnd.nsg13_lv_nmos[ids]
 alter vcontrol dc = 0.65
 dc vcode $&code_mid $&code_mid 1
 wrdata drift_3_mid.txt @n.xring.xnd.nsg13_lv_nmos[ids]
-alter vcontrol dc = 0.45
-dc vcode $&code_low $&code_high 1
-wrdata drift_3_low.txt @n.xring.xnd.nsg13_lv_nmos[ids]
 .endc
 .end

@@ -3,6 +3,7 @@
 #include <cstdio>
 #include <fstream>
 #include <iterator>
+#include <sstream>
 
 #include "meas.hpp"
 #include "oscillator.hpp"
@@ -54,40 +55,67 @@ std::string hold_pwl(const std::string& name, const std::string& node,
 
 }  // namespace
 
-std::vector<double> read_tail_sweep(const std::string& path, int first_code, int last_code) {
-    const spicerun::Table sweep = spicerun::read_wrdata(path, "v-sweep");
-    const auto& code = sweep.column("v-sweep");
-    const auto& current = sweep.column(tail_column);
-    const int expected = last_code - first_code + 1;
-    if (expected < 1 || sweep.rows() != static_cast<std::size_t>(expected))
-        throw MeasureError(path + ": " + std::to_string(sweep.rows()) + " codes, expected " +
-                           std::to_string(expected));
-    std::vector<double> tail_ua;
-    for (int row = 0; row < expected; ++row) {
-        if (std::fabs(code[row] - (first_code + row)) > 1e-6)
-            throw MeasureError(path + ": row " + std::to_string(row) + " is code " + number(code[row]));
-        if (!(current[row] > 0.0))
-            throw MeasureError(path + ": tail current " + number(current[row]) + " A at code " +
-                               std::to_string(first_code + row));
-        tail_ua.push_back(1e6 * current[row]);
+std::vector<std::vector<double>> read_tail_sweep(const std::string& path, int first_code,
+                                                 int last_code, int blocks) {
+    std::ifstream in(path);
+    if (!in) throw spicerun::RunError("cannot open " + path);
+    std::string header;
+    std::vector<std::string> rows;
+    for (std::string line; std::getline(in, line);) {
+        if (line.find_first_not_of(" \t\r") == std::string::npos) continue;
+        (header.empty() ? header : rows.emplace_back()) = line;
     }
-    return tail_ua;
+    const int expected = last_code - first_code + 1;
+    if (expected < 1 || blocks < 1 ||
+        rows.size() != static_cast<std::size_t>(expected) * static_cast<std::size_t>(blocks))
+        throw MeasureError(path + ": " + std::to_string(rows.size()) + " rows, expected " +
+                           std::to_string(blocks) + " sweeps of " + std::to_string(expected) + " codes");
+
+    // the outer sweep restarts the code column, so each block is read as a file of its own
+    std::vector<std::vector<double>> result;
+    for (int block = 0; block < blocks; ++block) {
+        std::istringstream text(header + "\n" + [&] {
+            std::string joined;
+            for (int row = 0; row < expected; ++row) joined += rows[block * expected + row] + "\n";
+            return joined;
+        }());
+        const spicerun::Table sweep = spicerun::parse_wrdata(text, path, "v-sweep");
+        const auto& code = sweep.column("v-sweep");
+        const auto& current = sweep.column(tail_column);
+        std::vector<double> tail_ua;
+        for (int row = 0; row < expected; ++row) {
+            if (std::fabs(code[row] - (first_code + row)) > 1e-6)
+                throw MeasureError(path + ": sweep " + std::to_string(block) + " row " +
+                                   std::to_string(row) + " is code " + number(code[row]));
+            if (!(current[row] > 0.0))
+                throw MeasureError(path + ": tail current " + number(current[row]) + " A at code " +
+                                   std::to_string(first_code + row));
+            tail_ua.push_back(1e6 * current[row]);
+        }
+        result.push_back(tail_ua);
+    }
+    return result;
 }
 
 namespace {
 
-// file k holds codes first[k]..last[k]
-BiasTable read_bias(const fs::path& folder, const std::vector<std::string>& files,
-                    const std::vector<double>& vctrl, const std::vector<int>& first,
-                    const std::vector<int>& last) {
+// one file of nested sweeps, block k at vctrl[k], codes first_code..last_code
+void fill_bias(BiasTable& table, const std::string& path, const std::vector<double>& vctrl,
+               int first_code, int last_code) {
+    const auto blocks = read_tail_sweep(path, first_code, last_code, static_cast<int>(vctrl.size()));
+    for (std::size_t k = 0; k < vctrl.size(); ++k) {
+        const auto column = std::find_if(table.vctrl.begin(), table.vctrl.end(),
+                                          [&](double v) { return std::fabs(v - vctrl[k]) < 1e-9; });
+        if (column == table.vctrl.end()) throw MeasureError(path + ": no column for " + number(vctrl[k]));
+        for (std::size_t row = 0; row < blocks[k].size(); ++row)
+            table.tail_ua[first_code + row][column - table.vctrl.begin()] = blocks[k][row];
+    }
+}
+
+BiasTable empty_bias(const std::vector<double>& vctrl) {
     BiasTable table;
     table.vctrl = vctrl;
     table.tail_ua.assign(codes, std::vector<double>(vctrl.size(), std::nan("")));
-    for (std::size_t k = 0; k < files.size(); ++k) {
-        const auto tail_ua = read_tail_sweep((folder / files[k]).string(), first[k], last[k]);
-        for (std::size_t row = 0; row < tail_ua.size(); ++row)
-            table.tail_ua[first[k] + row][k] = tail_ua[row];
-    }
     return table;
 }
 
@@ -275,16 +303,16 @@ double replica_time_constant(const spicerun::Environment& environment, int band,
 BiasTable tail_bias(const spicerun::Environment& environment, const std::string& stem,
                     bool full_sweep) {
     const fs::path folder = environment.folder / stem;
-    const std::vector<std::string> files =
-        full_sweep ? std::vector<std::string>{"dc_0.txt", "dc_1.txt", "dc_2.txt", "dc_3.txt", "dc_4.txt"}
-                   : std::vector<std::string>{"dc_0.txt", "dc_4.txt"};
     const std::string lines = core_includes(environment) +
                               ".param full_sweep=" + std::string(full_sweep ? "1" : "0") + "\n";
     const std::string deck = spicerun::fill_bench(bench(environment, "vco_dc.sp"), lines);
-    spicerun::run_ngspice(simulator(environment), folder, "vco_dc", deck, files);
-    return read_bias(folder, files,
-                     full_sweep ? bias_vctrl : std::vector<double>{window_low, window_high},
-                     std::vector<int>(files.size(), 0), std::vector<int>(files.size(), codes - 1));
+    spicerun::run_ngspice(simulator(environment), folder, "vco_dc", deck, {"tail.txt"});
+
+    const std::vector<double> vctrl =
+        full_sweep ? bias_vctrl : std::vector<double>{window_low, window_high};
+    BiasTable table = empty_bias(vctrl);
+    fill_bias(table, (folder / "tail.txt").string(), vctrl, 0, codes - 1);
+    return table;
 }
 
 std::vector<BiasTable> drift_tail_bias(const spicerun::Environment& environment,
@@ -296,9 +324,10 @@ std::vector<BiasTable> drift_tail_bias(const spicerun::Environment& environment,
         throw MeasureError("drift_tail_bias: bad code range");
     const fs::path folder = environment.folder / stem;
     std::vector<std::string> files;
-    for (int k = 0; k < 4; ++k)
-        for (const char* end : {"low", "mid", "high"})
-            files.push_back("drift_" + std::to_string(k) + "_" + end + ".txt");
+    for (int k = 0; k < 4; ++k) {
+        files.push_back("drift_" + std::to_string(k) + "_ends.txt");
+        files.push_back("drift_" + std::to_string(k) + "_mid.txt");
+    }
     std::string lines = core_includes(environment);
     lines += ".param supply_high=" + number(conditions[0].supply) +
              " supply_low=" + number(conditions[3].supply) +
@@ -309,10 +338,12 @@ std::vector<BiasTable> drift_tail_bias(const spicerun::Environment& environment,
     spicerun::run_ngspice(simulator(environment), folder, "vco_drift_dc", deck, files);
 
     std::vector<BiasTable> tables;
-    for (int k = 0; k < 4; ++k)
-        tables.push_back(read_bias(folder, {files[3 * k], files[3 * k + 1], files[3 * k + 2]},
-                                   {window_low, window_mid, window_high},
-                                   {first_code, mid_code, first_code}, {last_code, mid_code, last_code}));
+    for (int k = 0; k < 4; ++k) {
+        BiasTable table = empty_bias({window_low, window_mid, window_high});
+        fill_bias(table, (folder / files[2 * k]).string(), {window_low, window_high}, first_code, last_code);
+        fill_bias(table, (folder / files[2 * k + 1]).string(), {window_mid}, mid_code, mid_code);
+        tables.push_back(table);
+    }
     return tables;
 }
 

@@ -107,9 +107,10 @@ struct BiasTable {
     std::vector<std::vector<double>> tail_ua;
 };
 
-// one dc sweep of codes first_code..last_code as wrdata writes it, the drain current of the
-// ring's vbn diode in uA
-std::vector<double> read_tail_sweep(const std::string& path, int first_code, int last_code);
+// the drain current of the ring's vbn diode in uA from a dc sweep of codes first_code..last_code
+// nested in `blocks` steps of an outer source, as wrdata writes it, one vector for each step
+std::vector<std::vector<double>> read_tail_sweep(const std::string& path, int first_code,
+                                                 int last_code, int blocks);
 
 // every code at 0.45, 0.55, 0.65, 0.75 and 0.85 V, or at the window ends alone
 BiasTable tail_bias(const spicerun::Environment& environment, const std::string& stem,

@@ -55,10 +55,14 @@ std::vector<SlotResult> measure_anchors(const spicerun::Environment& environment
     const std::size_t half = anchors.size() / 2;
     std::vector<SlotResult> results =
         run_slots(environment, {anchors.begin(), anchors.begin() + half}, corner, default_step, "anchors_low");
+
+    // frequency grows a little slower than the tail current, so a power law through the last two
+    // anchors estimates the upper ones closer than a straight line
     const std::size_t last = results.size() - 1;
-    const double slope = (results[last].mhz - results[last - 1].mhz) / (tail[last] - tail[last - 1]);
-    const double highest = results[last].mhz + slope * (tail.back() - tail[last]);
-    const double first = results[last].mhz + slope * (tail[half] - tail[last]);
+    const double power = std::log(results[last].mhz / results[last - 1].mhz) / std::log(tail[last] / tail[last - 1]);
+    const auto estimate = [&](double current) { return results[last].mhz * std::pow(current / tail[last], power); };
+    const double highest = 1.03 * estimate(tail.back());
+    const double first = estimate(tail[half]);
     const auto upper = run_slots(environment, {anchors.begin() + half, anchors.end()}, corner,
                                  step_for(highest), "anchors_high", timing_for(0.95 * first));
     results.insert(results.end(), upper.begin(), upper.end());

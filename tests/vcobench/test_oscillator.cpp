@@ -56,17 +56,27 @@ void window_missing(const std::string& cases) {
 }
 
 void tail_sweep(const std::string& cases) {
-    const auto tail = read_tail_sweep(cases + "/tail_sweep.txt", 5, 8);
-    CHECK(tail.size() == 4);
-    check_close(tail[0], 41.0, 1e-9, "code 5 in uA");
-    check_close(tail[3], 53.0, 1e-9, "code 8 in uA");
-    check_throws<MeasureError>([&] { read_tail_sweep(cases + "/tail_sweep.txt", 4, 7); }, "codes shifted");
-    check_throws<MeasureError>([&] { read_tail_sweep(cases + "/tail_sweep.txt", 5, 9); }, "one code short");
-    check_throws<MeasureError>([&] { read_tail_sweep(cases + "/tail_gap.txt", 5, 8); }, "code 7 missing");
-    check_throws<MeasureError>([&] { read_tail_sweep(cases + "/tail_negative.txt", 5, 8); }, "negative current");
-    check_throws<spicerun::RunError>([&] { read_tail_sweep(cases + "/tail_other.txt", 5, 8); }, "no current column");
-    check_throws<spicerun::RunError>([&] { read_tail_sweep(cases + "/garbled.txt", 5, 8); }, "garbled file");
-    check_throws<spicerun::RunError>([&] { read_tail_sweep(cases + "/missing.txt", 5, 8); }, "missing file");
+    const auto one = read_tail_sweep(cases + "/tail_sweep.txt", 5, 8, 1);
+    CHECK(one.size() == 1 && one[0].size() == 4);
+    check_close(one[0][0], 41.0, 1e-9, "code 5 in uA");
+    check_close(one[0][3], 53.0, 1e-9, "code 8 in uA");
+
+    // the outer sweep restarts the codes
+    const auto two = read_tail_sweep(cases + "/tail_nested.txt", 5, 8, 2);
+    CHECK(two.size() == 2);
+    check_close(two[0][2], 49.0, 1e-9, "first sweep, code 7");
+    check_close(two[1][2], 59.0, 1e-9, "second sweep, code 7");
+
+    check_throws<MeasureError>([&] { read_tail_sweep(cases + "/tail_nested.txt", 5, 8, 1); }, "one sweep expected, two found");
+    check_throws<MeasureError>([&] { read_tail_sweep(cases + "/tail_nested.txt", 5, 8, 3); }, "three sweeps expected, two found");
+    check_throws<MeasureError>([&] { read_tail_sweep(cases + "/tail_sweep.txt", 4, 7, 1); }, "codes shifted");
+    check_throws<MeasureError>([&] { read_tail_sweep(cases + "/tail_sweep.txt", 5, 9, 1); }, "one code short");
+    check_throws<MeasureError>([&] { read_tail_sweep(cases + "/tail_gap.txt", 5, 8, 1); }, "code 7 missing");
+    check_throws<MeasureError>([&] { read_tail_sweep(cases + "/tail_negative.txt", 5, 8, 1); }, "negative current");
+    check_throws<spicerun::RunError>([&] { read_tail_sweep(cases + "/tail_other.txt", 5, 8, 1); }, "no current column");
+    check_throws<spicerun::RunError>([&] { read_tail_sweep(cases + "/tail_garbled.txt", 5, 8, 1); }, "nan current");
+    check_throws<std::runtime_error>([&] { read_tail_sweep(cases + "/garbled.txt", 5, 8, 1); }, "transient file");
+    check_throws<spicerun::RunError>([&] { read_tail_sweep(cases + "/missing.txt", 5, 8, 1); }, "missing file");
 }
 
 void low_high(const std::string&) {
