@@ -188,16 +188,18 @@ model::Parameters model_parameters(const Context& context, const Operating& oper
 
     const spicerun::Table detector = model_deck(context, "model_detector", {"swing_ref"}, {"model_detector.txt"}, {"time"}).front();
     parameters.reset_width = model::overlap_width(detector.column("time"), detector.column("v(up)"),
-                                                  detector.column("v(dn)"), 0.5 * environment.vdd, 20e-9);
+                                                  detector.column("v(dn)"), 0.5 * environment.vdd, 10e-9);
 
     const auto filter = model_deck(context, "model_filter", loop_parents,
                                    {"model_filter_op.txt", "model_filter_ac.txt"}, {"v-sweep", "frequency"});
-    const model::FilterFit fit = model::fit_filter(filter[1].column("frequency"), filter[1].column("conductance"),
-                                                   filter[1].column("susceptance"));
-    if (fit.residual > 0.05) throw std::runtime_error("filter admittance departs from R, C1 and C2");
+    const spicerun::Table& ac = filter[1];
+    const model::FilterFit fit = model::fit_filter(ac.column("frequency"), ac.column("alone_conductance"),
+                                                   ac.column("alone_susceptance"));
+    if (fit.residual > 0.01) throw std::runtime_error("filter admittance departs from R, C1 and C2");
     parameters.resistance = fit.resistance;
     parameters.c1 = fit.c1;
-    parameters.c2 = fit.c2;
+    parameters.c2 = fit.c2 + model::load_capacitance(ac.column("frequency"), ac.column("susceptance"),
+                                                     ac.column("alone_susceptance"), 1.2e6);
     parameters.v_mid = filter[0].column("v(xtop.v_mid)").at(0);
 
     const auto& up = parameters.pump[1].up;
@@ -206,7 +208,7 @@ model::Parameters model_parameters(const Context& context, const Operating& oper
                 "filter R %.2f kohm, C1 %.3f pF, C2 %.4f pF, no replica lag\n",
                 operating.band, 1e6 * up[up.size() / 2], 1e6 * down[down.size() / 2],
                 parameters.pump[1].vctrl[up.size() / 2], 1e12 * parameters.reset_width,
-                1e-3 * fit.resistance, 1e12 * fit.c1, 1e12 * fit.c2);
+                1e-3 * parameters.resistance, 1e12 * parameters.c1, 1e12 * parameters.c2);
     return parameters;
 }
 
