@@ -55,6 +55,19 @@ void reference_loss_in_lock() {
     }
 }
 
+// the feedback leading the first missing edge by a few ns is where a held DN does most harm
+void reference_loss_in_acquire() {
+    for (int slip : {16, 76}) {
+        for (double drift : {1.01, 0.99}) {
+            const LossResult result = reference_loss(nominal_parameters(), {8, false, drift, slip});
+            CHECK(result.reached);
+            CHECK(result.flagged);
+            CHECK(result.flag_periods > 0.0 && result.flag_periods <= 2.0);
+            CHECK(result.drift_pct >= 0.0 && result.drift_pct < 5.0);
+        }
+    }
+}
+
 }  // namespace
 
 int main() {
@@ -62,5 +75,6 @@ int main() {
                                             {"cold_start_at_n8", cold_start_at_n8},
                                             {"registers_through_the_bus", registers_through_the_bus},
                                             {"range_that_cannot_reach", range_that_cannot_reach},
-                                            {"reference_loss_in_lock", reference_loss_in_lock}});
+                                            {"reference_loss_in_lock", reference_loss_in_lock},
+                                            {"reference_loss_in_acquire", reference_loss_in_acquire}});
 }
