@@ -347,4 +347,58 @@ std::vector<BiasTable> drift_tail_bias(const spicerun::Environment& environment,
     return tables;
 }
 
+double step_for(double highest_mhz) {
+    return std::min(20e-12, 1.0 / (55.0 * 1e6 * highest_mhz));
+}
+
+std::vector<double> anchor_tail(const BiasTable& bias, const std::vector<Slot>& anchors) {
+    std::vector<double> tail;
+    for (const Slot& slot : anchors) {
+        const auto found = std::find_if(bias.vctrl.begin(), bias.vctrl.end(),
+                                        [&](double v) { return std::fabs(v - slot.vctrl) < 1e-9; });
+        if (found == bias.vctrl.end() || slot.band < 0 ||
+            static_cast<std::size_t>(slot.band) >= bias.tail_ua.size())
+            throw MeasureError("anchor_tail: no bias for band " + std::to_string(slot.band) + " at " +
+                               number(slot.vctrl) + " V");
+        tail.push_back(bias.tail_ua[slot.band][static_cast<std::size_t>(found - bias.vctrl.begin())]);
+    }
+    return tail;
+}
+
+std::vector<SlotResult> measure_anchors(const spicerun::Environment& environment,
+                                        const std::vector<Slot>& anchors,
+                                        const std::vector<double>& tail, const std::string& stem) {
+    if (anchors.size() < 4) throw MeasureError("fewer than four anchors");
+    const Condition corner{environment.vdd, environment.temp};
+    const std::size_t half = anchors.size() / 2;
+    std::vector<SlotResult> results =
+        run_slots(environment, {anchors.begin(), anchors.begin() + half}, corner, 20e-12, stem + "_low");
+
+    // frequency grows a little slower than the tail current, so a power law through the last two
+    // anchors estimates the upper ones closer than a straight line
+    const std::size_t last = results.size() - 1;
+    const double power = std::log(results[last].mhz / results[last - 1].mhz) / std::log(tail[last] / tail[last - 1]);
+    const auto estimate = [&](double current) { return results[last].mhz * std::pow(current / tail[last], power); };
+    const double highest = 1.03 * estimate(tail.back());
+    const double first = estimate(tail[half]);
+    const auto upper = run_slots(environment, {anchors.begin() + half, anchors.end()}, corner,
+                                 step_for(highest), stem + "_high", timing_for(0.95 * first));
+    results.insert(results.end(), upper.begin(), upper.end());
+
+    std::vector<Slot> fast;
+    double fastest = 0.0;
+    for (std::size_t k = 0; k < results.size(); ++k) {
+        const double step = k < half ? 20e-12 : step_for(highest);
+        if (results[k].mhz > 1e-6 / (50.0 * step)) fast.push_back(results[k].slot);
+        fastest = std::max(fastest, results[k].mhz);
+    }
+    if (!fast.empty()) {
+        const auto again = run_slots(environment, fast, corner, step_for(fastest), stem + "_fast");
+        for (const SlotResult& result : again)
+            for (SlotResult& old : results)
+                if (old.slot.band == result.slot.band && old.slot.vctrl == result.slot.vctrl) old = result;
+    }
+    return results;
+}
+
 }  // namespace velring::vcobench

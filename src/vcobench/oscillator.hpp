@@ -215,6 +215,19 @@ private:
     std::vector<double> slope_;
 };
 
+// 50 time steps in the period of the fastest slot with 10% in hand, at most 20 ps
+double step_for(double highest_mhz);
+
+// tail current of each anchor from the bias table
+std::vector<double> anchor_tail(const BiasTable& bias, const std::vector<Slot>& anchors);
+
+// transient anchors at the corner in two runs, stem_low and stem_high, the upper half with a step
+// for the frequency that the lower half points to; an anchor too fast for its step runs again
+// finer in stem_fast
+std::vector<SlotResult> measure_anchors(const spicerun::Environment& environment,
+                                        const std::vector<Slot>& anchors,
+                                        const std::vector<double>& tail, const std::string& stem);
+
 // anchors spread in equal ratios of tail current from the lowest to the highest entry of the bias
 // table, always holding both ends; equal ratios keep the relative step from anchor to anchor, and
 // so the settling it needs, alike

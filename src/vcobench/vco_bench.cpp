@@ -16,23 +16,7 @@ namespace {
 
 constexpr int corner_anchors = 6;
 constexpr int sample_anchors = 5;
-constexpr double default_step = 20e-12;
 const std::vector<double> targets = {400.0, 500.0, 600.0, 700.0, 800.0};
-
-// 50 time steps in the period of the fastest slot, with 10% in hand
-double step_for(double highest_mhz) {
-    return std::min(default_step, 1.0 / (55.0 * 1e6 * highest_mhz));
-}
-
-std::vector<double> anchor_tail(const BiasTable& bias, const std::vector<Slot>& anchors) {
-    std::vector<double> tail;
-    for (const Slot& slot : anchors) {
-        const auto found = std::find_if(bias.vctrl.begin(), bias.vctrl.end(),
-                                        [&](double v) { return std::fabs(v - slot.vctrl) < 1e-9; });
-        tail.push_back(bias.tail_ua.at(slot.band).at(static_cast<std::size_t>(found - bias.vctrl.begin())));
-    }
-    return tail;
-}
 
 void write_table(const std::filesystem::path& path, const TuningTable& table) {
     std::ofstream out(path);
@@ -44,43 +28,6 @@ void write_table(const std::filesystem::path& path, const TuningTable& table) {
         for (double f : table.mhz[b]) out << "," << f;
         out << "\n";
     }
-}
-
-// transient anchors in two runs, the upper half with a step for the frequency that the lower half
-// points to; an anchor too fast for its step runs again finer
-std::vector<SlotResult> measure_anchors(const spicerun::Environment& environment,
-                                        const std::vector<Slot>& anchors, const std::vector<double>& tail) {
-    if (anchors.size() < 4) throw MeasureError("fewer than four anchors");
-    const Condition corner{environment.vdd, environment.temp};
-    const std::size_t half = anchors.size() / 2;
-    std::vector<SlotResult> results =
-        run_slots(environment, {anchors.begin(), anchors.begin() + half}, corner, default_step, "anchors_low");
-
-    // frequency grows a little slower than the tail current, so a power law through the last two
-    // anchors estimates the upper ones closer than a straight line
-    const std::size_t last = results.size() - 1;
-    const double power = std::log(results[last].mhz / results[last - 1].mhz) / std::log(tail[last] / tail[last - 1]);
-    const auto estimate = [&](double current) { return results[last].mhz * std::pow(current / tail[last], power); };
-    const double highest = 1.03 * estimate(tail.back());
-    const double first = estimate(tail[half]);
-    const auto upper = run_slots(environment, {anchors.begin() + half, anchors.end()}, corner,
-                                 step_for(highest), "anchors_high", timing_for(0.95 * first));
-    results.insert(results.end(), upper.begin(), upper.end());
-
-    std::vector<Slot> fast;
-    double fastest = 0.0;
-    for (std::size_t k = 0; k < results.size(); ++k) {
-        const double step = k < half ? default_step : step_for(highest);
-        if (results[k].mhz > 1e-6 / (50.0 * step)) fast.push_back(results[k].slot);
-        fastest = std::max(fastest, results[k].mhz);
-    }
-    if (!fast.empty()) {
-        const auto again = run_slots(environment, fast, corner, step_for(fastest), "anchors_fast");
-        for (const SlotResult& result : again)
-            for (SlotResult& old : results)
-                if (old.slot.band == result.slot.band && old.slot.vctrl == result.slot.vctrl) old = result;
-    }
-    return results;
 }
 
 void print_anchors(const std::vector<SlotResult>& results, const std::vector<double>& tail) {
@@ -110,7 +57,7 @@ int main() {
         const BiasTable bias = tail_bias(environment, "dc", !sample);
         const std::vector<Slot> anchors = spread_anchors(bias, sample ? sample_anchors : corner_anchors);
         const std::vector<double> tail = anchor_tail(bias, anchors);
-        const std::vector<SlotResult> measured = measure_anchors(environment, anchors, tail);
+        const std::vector<SlotResult> measured = measure_anchors(environment, anchors, tail, "anchors");
         print_anchors(measured, tail);
         std::vector<double> anchor_mhz;
         for (const SlotResult& result : measured) anchor_mhz.push_back(result.mhz);

@@ -433,6 +433,17 @@ void timing(const std::string&) {
     check_close(timing_for(300.0).count, 14e-9, 1e-15, "ceiling at 14 ns");
     check_close(timing_for(0.0).count, SlotTiming{}.count, 1e-15, "unknown frequency keeps the default");
     CHECK(timing_for(850.0).settle == SlotTiming{}.settle);
+    check_close(step_for(800.0), 20e-12, 1e-18, "20 ps cap");
+    check_close(step_for(1500.0), 1.0 / (55.0 * 1.5e9), 1e-18, "55 steps at 1.5 GHz");
+
+    BiasTable bias;
+    bias.vctrl = ends;
+    bias.tail_ua = {{40.0, 50.0}, {44.0, 54.0}};
+    const auto tail = anchor_tail(bias, {{1, window_high}, {0, window_low}});
+    check_close(tail[0], 54.0, 1e-12, "band 1 at 0.85 V");
+    check_close(tail[1], 40.0, 1e-12, "band 0 at 0.45 V");
+    check_throws<MeasureError>([&] { anchor_tail(bias, {{2, window_low}}); }, "band outside the table");
+    check_throws<MeasureError>([&] { anchor_tail(bias, {{0, 0.65}}); }, "no column at 0.65 V");
 }
 
 void lag(const std::string&) {
