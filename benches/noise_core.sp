@@ -71,7 +71,7 @@ wrdata noise_node.txt all
 noise v(fnoise) vhold1p dec 4 1e4 1e9 1
 setplot noise3
 wrdata noise_bias.txt all
-ac lin 1 1e9 1e9
+ac lin 3 0.9e9 1.1e9
 let capacitance = -imag(i(vhold1p))/(2*pi*frequency)
 wrdata node_capacitance.txt capacitance
 .endc

@@ -26,14 +26,14 @@ constexpr double pi = 3.14159265358979323846;
 constexpr double reference_frequency = 50e6;
 constexpr int ratio = 16;
 
-// kicks of 1 fc, about 2% of the swing charge of a ring node, 4 cycles and a fraction apart so
+// kicks of 1 fc, about 1% of the swing charge of a ring node, 3.5 cycles and a fraction apart so
 // that they walk across the cycle
 constexpr int kick_count = 20;
-constexpr double kick_spacing = 4.0 + 1.0 / kick_count;
+constexpr double kick_spacing = 3.5 + 1.0 / kick_count;
 constexpr double kick_charge = 1e-15;
 constexpr double kick_rise = 2e-12;
 constexpr double kick_width = 16e-12;
-constexpr double kick_start = 32e-9;
+constexpr double kick_start = 20e-9;
 
 constexpr int phase_count = 8;
 constexpr int ring_nodes = 6;
@@ -293,6 +293,11 @@ JitterEstimate estimate_jitter(const spicerun::Environment& environment, const m
         capacitance += points[p].capacitance / phase_count;
     }
     const RingNoise ring = ring_noise(currents, sensitivities, ring_nodes);
+    {
+        std::ofstream out(environment.folder / "noise" / "isf.csv");
+        out << "phase,rad_per_fc\n";
+        for (const auto& sample : kicks.samples) out << sample.phase << "," << sample.sensitivity * 1e-15 << "\n";
+    }
 
     JitterEstimate estimate;
     estimate.band = band;

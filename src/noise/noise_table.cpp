@@ -60,13 +60,15 @@ NoiseTable read_noise_table(const std::string& path) {
             if (fields.front() != "frequency") throw NoiseError(where + ": expected a header starting with frequency");
             // the kit's resistor reports components with spaces in their names, so a word that
             // starts no vector continues the name before it
+            const auto noise_vector = [](const std::string& name) {
+                return name.rfind("onoise_", 0) == 0 || name.rfind("inoise_", 0) == 0;
+            };
             for (const std::string& field : fields) {
-                const bool starts = field == "frequency" || field.rfind("onoise_", 0) == 0 ||
-                                    field.rfind("inoise_", 0) == 0;
-                if (starts || table.names.empty())
-                    table.names.push_back(field);
-                else
+                if (!table.names.empty() && noise_vector(table.names.back()) && !noise_vector(field) &&
+                    field != "frequency")
                     table.names.back() += " " + field;
+                else
+                    table.names.push_back(field);
             }
             table.columns.resize(table.names.size());
             continue;
