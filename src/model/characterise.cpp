@@ -21,7 +21,6 @@ constexpr double crossover_frequency = 1.2e6;
 constexpr double fit_tolerance = 0.01;
 
 constexpr int anchor_count = 6;
-constexpr double anchor_step = 20e-12;
 constexpr double map_tolerance = 0.02;
 
 class Benches {
@@ -59,69 +58,20 @@ private:
     fs::path folder_;
 };
 
-std::vector<double> anchor_tail(const vcobench::BiasTable& bias, const std::vector<vcobench::Slot>& anchors) {
-    std::vector<double> tail;
-    for (const vcobench::Slot& slot : anchors) {
-        const auto found = std::find_if(bias.vctrl.begin(), bias.vctrl.end(),
-                                        [&](double v) { return std::fabs(v - slot.vctrl) < 1e-9; });
-        if (found == bias.vctrl.end()) throw CharacteriseError("anchor off the bias table's points");
-        tail.push_back(bias.tail_ua.at(slot.band).at(static_cast<std::size_t>(found - bias.vctrl.begin())));
-    }
-    return tail;
-}
-
-// 50 steps a cycle at the given frequency with 10% in hand, never coarser than the default
-double step_for(double mhz) {
-    return std::min(anchor_step, 1.0 / (55.0 * 1e6 * mhz));
-}
-
-// the lower half of the anchors at the default step, the upper half at a step for the frequency
-// that the lower half extrapolates to at the top; an anchor still too fast runs again finer
-std::vector<double> anchor_frequencies(const spicerun::Environment& environment,
-                                       const std::vector<vcobench::Slot>& anchors,
-                                       const std::vector<double>& tail) {
-    const vcobench::Condition corner{environment.vdd, environment.temp};
-    const std::size_t half = anchors.size() / 2;
-    if (half < 2) throw CharacteriseError("too few anchors to extrapolate");
-    auto results = vcobench::run_slots(environment, {anchors.begin(), anchors.begin() + half}, corner,
-                                       anchor_step, "characterise_anchors_low");
-    const double slope = (results[half - 1].mhz - results[half - 2].mhz) / (tail[half - 1] - tail[half - 2]);
-    const double high_step = step_for(results[half - 1].mhz + slope * (tail.back() - tail[half - 1]));
-    const auto upper = vcobench::run_slots(environment, {anchors.begin() + half, anchors.end()}, corner,
-                                           high_step, "characterise_anchors_high");
-    results.insert(results.end(), upper.begin(), upper.end());
-
-    std::vector<vcobench::Slot> fast;
-    double fastest = 0.0;
-    for (std::size_t k = 0; k < results.size(); ++k) {
-        const double step = k < half ? anchor_step : high_step;
-        if (1e6 * results[k].mhz * step > 1.0 / 50.0) fast.push_back(results[k].slot);
-        fastest = std::max(fastest, results[k].mhz);
-    }
-    if (!fast.empty()) {
-        const auto again = vcobench::run_slots(environment, fast, corner, step_for(fastest),
-                                               "characterise_anchors_fast");
-        for (const auto& result : again)
-            for (auto& old : results)
-                if (old.slot.band == result.slot.band && old.slot.vctrl == result.slot.vctrl) old = result;
-    }
-
-    std::vector<double> mhz;
-    for (const auto& result : results) {
-        std::printf("anchor band %d at %.2f V: %.2f MHz\n", result.slot.band, result.slot.vctrl, result.mhz);
-        mhz.push_back(result.mhz);
-    }
-    return mhz;
-}
-
 // every code's tail current from dc, mapped to frequency through transient anchors, and the
 // band for 800 mhz measured at the window ends as a check of the map, with the replica lag
 void measure_oscillator(const spicerun::Environment& environment, Parameters& parameters) {
     const double before = spicerun::child_cpu_seconds();
     const vcobench::BiasTable bias = vcobench::tail_bias(environment, "characterise_bias");
     const std::vector<vcobench::Slot> anchors = vcobench::spread_anchors(bias, anchor_count);
-    const std::vector<double> tail = anchor_tail(bias, anchors);
-    const vcobench::FrequencyMap map(tail, anchor_frequencies(environment, anchors, tail));
+    const std::vector<double> tail = vcobench::anchor_tail(bias, anchors);
+    std::vector<double> anchor_mhz;
+    for (const vcobench::SlotResult& result :
+         vcobench::measure_anchors(environment, anchors, tail, "characterise_anchors")) {
+        std::printf("anchor band %d at %.2f V: %.2f MHz\n", result.slot.band, result.slot.vctrl, result.mhz);
+        anchor_mhz.push_back(result.mhz);
+    }
+    const vcobench::FrequencyMap map(tail, anchor_mhz);
     const vcobench::TuningTable table = vcobench::mapped_tuning(bias, map);
 
     parameters.bands.clear();
@@ -137,10 +87,10 @@ void measure_oscillator(const spicerun::Environment& environment, Parameters& pa
     }
 
     const vcobench::Calibration calibration = vcobench::calibrate(table, 1e-6 * target_frequency);
+    const auto& mapped = table.mhz.at(static_cast<std::size_t>(calibration.band));
     const vcobench::BandCurve direct =
         vcobench::measure_band(environment, calibration.band, {vcobench::window_low, vcobench::window_high},
-                               calibration.vctrl, anchor_step, "characterise_check");
-    const auto& mapped = table.mhz.at(static_cast<std::size_t>(calibration.band));
+                               calibration.vctrl, vcobench::step_for(mapped.back()), "characterise_check");
     double worst = 0.0;
     for (std::size_t k = 0; k < direct.vctrl.size(); ++k) {
         const double error = ((k == 0 ? mapped.front() : mapped.back()) - direct.mhz[k]) / direct.mhz[k];
