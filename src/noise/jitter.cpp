@@ -400,6 +400,18 @@ std::string report(const JitterEstimate& estimate) {
                       source.rms_ps, spectrum_at(source.offset_hz, source.phase_noise_dbc_hz, 1e6));
         text += line;
     }
+    const std::vector<std::pair<std::string, std::vector<std::string>>> lines = {
+        {"oscillator", {"ring thermal", "ring flicker", "tail mirror and band DAC", "buffers"}},
+        {"pump and filter resistor", {"pump", "filter"}},
+        {"i_ref, swing reference and replica", {"i_ref", "swing reference divider", "replica bias"}},
+    };
+    for (const auto& [budget, members] : lines) {
+        double sum = 0.0;
+        for (const auto& source : estimate.sources)
+            if (std::find(members.begin(), members.end(), source.name) != members.end()) sum += source.rms_ps * source.rms_ps;
+        std::snprintf(line, sizeof line, "jitter budget line, %s: %.3f ps rms\n", budget.c_str(), std::sqrt(sum));
+        text += line;
+    }
     text += "jitter, divider and detector: not estimated\n";
     std::snprintf(line, sizeof line, "jitter_ps = %.3f\n", estimate.total_ps);
     text += line;
