@@ -26,10 +26,10 @@ constexpr double pi = 3.14159265358979323846;
 constexpr double reference_frequency = 50e6;
 constexpr int ratio = 16;
 
-// kicks of 1 fc, about 1% of the swing charge of a ring node, 3.5 cycles and a fraction apart so
-// that they walk across the cycle
+// kicks of 1 fc, about 1% of the swing charge of a ring node, 4 cycles and a twentieth apart so
+// that they walk once across the cycle
 constexpr int kick_count = 20;
-constexpr double kick_spacing = 3.5 + 1.0 / kick_count;
+constexpr double kick_spacing = 4.0 + 1.0 / kick_count;
 constexpr double kick_charge = 1e-15;
 constexpr double kick_rise = 2e-12;
 constexpr double kick_width = 16e-12;
@@ -151,6 +151,7 @@ KickRun kick_run(const spicerun::Environment& environment, int band, double vctr
 struct Sensitivities {
     double vbn = 0.0;
     double vbp = 0.0;
+    double frequency = 0.0;   // Hz at the held levels
 };
 
 Sensitivities sense_run(const spicerun::Environment& environment, int band, double vctrl, double expected_frequency) {
@@ -170,7 +171,8 @@ Sensitivities sense_run(const spicerun::Environment& environment, int band, doub
     for (int slot = 0; slot < 6; ++slot)
         frequency.push_back(meas::mean_frequency(edges, slot * sense_slot + sense_settle, (slot + 1) * sense_slot));
     return {(frequency[2] - 0.5 * (frequency[1] + frequency[3])) / sense_step,
-            (frequency[4] - 0.5 * (frequency[3] + frequency[5])) / sense_step};
+            (frequency[4] - 0.5 * (frequency[3] + frequency[5])) / sense_step,
+            (frequency[1] + frequency[3] + frequency[5]) / 3.0};
 }
 
 struct CorePoint {
@@ -257,20 +259,20 @@ JitterEstimate estimate_jitter(const spicerun::Environment& environment, const m
     if (!(expected > 0.0)) throw NoiseError("band " + std::to_string(band) + " has no frequency at this vctrl");
     const double carrier = ratio * reference_frequency;
 
-    // the long kick run beside the short ones, two simulators at a time
+    // the kicks are spaced on the ring's own period, so the sensitivity run goes first; a period
+    // 1% off the tuning table made the kicks fall on two points of the cycle only
+    const Sensitivities sensitivity = sense_run(environment, band, vctrl, expected);
     KickRun kicks;
     std::exception_ptr kick_error;
     std::thread kick_thread([&] {
         try {
-            kicks = kick_run(environment, band, vctrl, expected);
+            kicks = kick_run(environment, band, vctrl, sensitivity.frequency);
         } catch (...) {
             kick_error = std::current_exception();
         }
     });
-    Sensitivities sensitivity;
     PumpNoise pump;
     try {
-        sensitivity = sense_run(environment, band, vctrl, expected);
         pump = pump_run(environment, vctrl);
     } catch (...) {
         kick_thread.join();

@@ -43,7 +43,7 @@ StepFit fit_step(const std::vector<double>& index, const std::vector<double>& ti
 }  // namespace
 
 std::vector<IsfSample> impulse_sensitivity(const std::vector<double>& edges, const std::vector<double>& kicks,
-                                           double charge, double settle) {
+                                           double charge, double settle, double largest_gap) {
     if (kicks.empty()) throw NoiseError("impulse sensitivity: no kicks");
     if (!(std::fabs(charge) > 0.0)) throw NoiseError("impulse sensitivity: zero kick charge");
     for (std::size_t k = 1; k < edges.size(); ++k)
@@ -92,6 +92,10 @@ std::vector<IsfSample> impulse_sensitivity(const std::vector<double>& edges, con
         samples.push_back({phase, -2.0 * pi * fit.step / fit.period / charge});
     }
     std::sort(samples.begin(), samples.end(), [](const IsfSample& a, const IsfSample& b) { return a.phase < b.phase; });
+    double gap = samples.front().phase + 1.0 - samples.back().phase;
+    for (std::size_t k = 1; k < samples.size(); ++k) gap = std::max(gap, samples[k].phase - samples[k - 1].phase);
+    if (samples.size() > 1 && gap > largest_gap)
+        throw NoiseError("impulse sensitivity: the kicks leave " + std::to_string(gap) + " of the cycle unsampled");
     return samples;
 }
 

@@ -21,9 +21,10 @@ struct IsfSample {
 };
 
 // the edge times are fitted with a common period on either side of each kick and a step at the
-// kick; edges within `settle` periods after a kick are left out while the ring's amplitude recovers
+// kick; edges within `settle` periods after a kick are left out while the ring's amplitude
+// recovers. Two or more kicks that leave a gap wider than `largest_gap` of the cycle fail.
 std::vector<IsfSample> impulse_sensitivity(const std::vector<double>& edges, const std::vector<double>& kicks,
-                                           double charge, double settle = 1.5);
+                                           double charge, double settle = 1.5, double largest_gap = 0.25);
 
 // periodic linear interpolation of the samples, at phase in cycles
 double sensitivity_at(const std::vector<IsfSample>& samples, double phase);

@@ -70,7 +70,7 @@ int main() {
             const std::vector<double> kicks = {1e-9 + 7.1 * period, 1e-9 + 11.44 * period, 1e-9 + 16.7 * period};
             // 2 ps advance, 1 ps delay, 3 ps advance
             const std::vector<double> shifts = {-2e-12, 1e-12, -3e-12};
-            const auto samples = impulse_sensitivity(shifted_edges(kicks, shifts, 30), kicks, 1e-15);
+            const auto samples = impulse_sensitivity(shifted_edges(kicks, shifts, 30), kicks, 1e-15, 1.5, 0.5);
             CHECK(samples.size() == 3);
             // phases 0.1, 0.44 and 0.7 of a cycle, moved by the shifts before them
             CHECK_NEAR(samples[0].phase, 0.1, 1e-6);
@@ -79,6 +79,11 @@ int main() {
             CHECK_NEAR(samples[2].phase, 0.7 + 1e-12 / period, 1e-6);
             CHECK_NEAR(samples[1].sensitivity, -2.0 * pi * 1e-12 / period / 1e-15, 1e9);
             CHECK_NEAR(samples[2].sensitivity, 2.0 * pi * 3e-12 / period / 1e-15, 1e9);
+        }},
+        {"kicks bunched on one part of the cycle fail", [] {
+            const std::vector<double> kicks = {1e-9 + 7.1 * period, 1e-9 + 11.12 * period, 1e-9 + 16.14 * period};
+            CHECK_THROWS_AS(impulse_sensitivity(shifted_edges(kicks, {0.0, 0.0, 0.0}, 30), kicks, 1e-15), NoiseError);
+            CHECK(impulse_sensitivity(shifted_edges(kicks, {0.0, 0.0, 0.0}, 30), kicks, 1e-15, 1.5, 0.99).size() == 3);
         }},
         {"a negative kick flips the sensitivity", [] {
             const std::vector<double> kicks = {10.2e-9};
