@@ -14,7 +14,15 @@ xrmb v_mid vss vss rppd w=1u l=50u $ 13k, 13:11 of vdd
 xnx vx nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 10 ua copy of the bias diode
 xpx vx vx vdd vdd sg13_lv_pmos w=16u l=1u ng=2 as=4.08p ad=4.08p ps=25.02u pd=25.02u $ density where vsg falls 0.17 mv/c, against the ring's own rise
 xref vdd force vss rppd w=1u l=59.5u $ 15.6k, rppd so band currents follow 1/r
-xamp force vx vbn_ref nbias vdd vss opamp
+
+* i_ref amplifier
+* narrow long inputs put the tail node near 0.25 v, so the output can sit at vbn_ref with the inputs at 0.82 v at ff_cold
+* the shared op-amp's wide inputs left its output device in triode there, 30 to 110 mv of offset and 1.7 %/% of i_ref per supply
+xat common nbias vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.02p ad=1.02p ps=7.02u pd=7.02u $ 2x the nbias device, 20 ua
+xa1 mirror force common vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ vgs near 0.6 v at 10 ua
+xa2 vbn_ref vx common vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches xa1
+xap1 mirror mirror vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ long, the output sits 0.3 v below the mirror node
+xap2 vbn_ref mirror vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches xap1
 xmr0 force vbn_ref vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one 7.5 ua unit
 xmr1 force vbn_ref vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmr2 force vbn_ref vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -25,5 +33,7 @@ cw_v_low v_low vss 10f $ wire
 cw_v_mid v_mid vss 10f $ wire
 cw_force force vss 10f $ wire
 cw_vx vx vss 5f $ wire
+cw_common common vss 5f $ wire
+cw_mirror mirror vss 5f $ wire
 cw_vbn_ref vbn_ref vss 10f $ wire
 .ends swing_ref
