@@ -1,6 +1,6 @@
 vco core, tail current of every band code over the control window
-* the command inserts here the corner header, the cells, the kit standard cells and .param
-* full_sweep, which adds 0.55, 0.65 and 0.75 V to the window ends
+* the command inserts here the corner header, the cells with their parent blocks, the kit standard
+* cells and .param full_sweep, which adds 0.55, 0.65 and 0.75 V to the window ends
 
 .csparam full_sweep = {full_sweep}
 

@@ -1,6 +1,7 @@
 vco core, tail current of a range of band codes in four drift conditions
-* the command inserts here the corner header, the cells, the kit standard cells and .param lines
-* for the drift conditions, the code range at the window ends and the one code at mid-window
+* the command inserts here the corner header, the cells with their parent blocks, the kit standard
+* cells and .param lines for the drift conditions, the code range at the window ends and the one
+* code at mid-window
 
 .csparam supply_high = {supply_high}
 .csparam supply_low = {supply_low}

@@ -1,6 +1,7 @@
 vco core, clk_out over a sequence of band codes and control voltages
-* the command inserts here the corner header, the cells, the kit standard cells, the stimulus
-* file with sources vcode and vcontrol, and .param lines for run_supply, run_temp, max_step, stop
+* the command inserts here the corner header, the cells with their parent blocks, the kit standard
+* cells, the stimulus file with sources vcode and vcontrol, and .param lines for run_supply,
+* run_temp, max_step and stop
 
 .csparam run_supply = {run_supply}
 .csparam run_temp = {run_temp}
