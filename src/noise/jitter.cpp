@@ -22,7 +22,6 @@ namespace fs = std::filesystem;
 
 namespace {
 
-constexpr double pi = 3.14159265358979323846;
 constexpr double reference_frequency = 50e6;
 constexpr int ratio = 16;
 
