@@ -58,6 +58,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
+* more iterations a point let the first point of a sweep converge directly, where the default
+* limits fall back to gmin and source stepping and a transient operating point
+option itl1=400 itl2=200
 save @n.xring.xnd.nsg13_lv_nmos[ids]
 if full_sweep > 0
   dc vcode 0 63 1 vcontrol 0.45 0.85 0.1

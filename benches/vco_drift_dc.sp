@@ -66,6 +66,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
+* more iterations a point let the first point of a sweep converge directly, where the default
+* limits fall back to gmin and source stepping and a transient operating point
+option itl1=400 itl2=200
 save @n.xring.xnd.nsg13_lv_nmos[ids]
 alter vsupply dc = $&supply_high
 option temp = $&temp_high
