@@ -1,7 +1,7 @@
 BUILD := build/cmake
 CORNER ?= tt
 
-.PHONY: all tools test loop behavioural blocks signoff plots clean
+.PHONY: all tools test loop bench lint reset logic behavioural signoff plots clean
 
 all: tools
 
@@ -18,13 +18,22 @@ test: tools
 loop: tools
 	signoff sim signoff/velring.toml loop --corner $(CORNER)
 
-# detector and pump benches at every corner; no row reads them, so signoff run leaves them out
-blocks:
-	for corner in tt ss_hot ff_cold; do \
-	  for bench in detector charge; do \
-	    signoff sim signoff/velring.toml $$bench --corner $$corner || exit 1; \
-	  done; \
-	done
+# one bench at one corner: make bench BENCH=pump CORNER=ss_hot
+BENCH ?= vco
+bench: tools
+	signoff sim signoff/velring.toml $(BENCH) --corner $(CORNER) --samples 0
+
+# verilator -Wall and a yosys synthesis that fails on a latch
+lint:
+	tests/rtl/lint.sh build/rtl
+
+# icarus reset test alone
+reset:
+	tests/rtl/reset_test.sh build/rtl
+
+# reset test and the logic bench around the loop model
+logic: tools
+	signoff sim signoff/velring.toml logic --corner tt
 
 # the first loop closed on the behavioural blocks, a development aid
 KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
