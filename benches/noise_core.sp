@@ -1,6 +1,7 @@
 vco core with the ring frozen at one point of its cycle, noise into o1p and of the bias lines
 * the command inserts the corner header, the cells, the kit standard cells and .param lines for
-* band, control, the six ring voltages v1p to v3n and the frequency sensitivities to vbn and vbp
+* band, control, the six ring voltages v1p to v3n, the frequency sensitivities to vbn and vbp,
+* and bias_lines, 1 where the noise of the bias lines is wanted too
 
 vsupply vdd 0 {vdd}
 vcontrol vctrl 0 {control}
@@ -60,6 +61,8 @@ cw_vctrl vctrl 0 20f
 * frequency noise of the bias lines, hz at clk_out
 bfrequency fnoise 0 v = {sense_vbn}*v(vbn) + {sense_vbp}*v(vbp)
 
+.csparam bias_lines = {bias_lines}
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -68,9 +71,11 @@ set numdgt=12
 noise v(sense) vhold1p dec 4 1e4 1e9 1
 setplot noise1
 wrdata noise_node.txt all
-noise v(fnoise) vhold1p dec 4 1e4 1e9 1
-setplot noise3
-wrdata noise_bias.txt all
+if bias_lines > 0
+  noise v(fnoise) vhold1p dec 4 1e4 1e9 1
+  setplot noise3
+  wrdata noise_bias.txt all
+end
 ac lin 3 0.9e9 1.1e9
 let capacitance = -imag(i(vhold1p))/(2*pi*frequency)
 wrdata node_capacitance.txt capacitance

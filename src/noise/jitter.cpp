@@ -181,17 +181,21 @@ struct CorePoint {
     double capacitance = 0.0;
 };
 
+// the bias lines do not depend on the ring's phase, so only the first point computes them
 CorePoint core_run(const spicerun::Environment& environment, int band, double vctrl,
                    const std::vector<double>& voltages, const Sensitivities& sensitivity, int phase) {
+    const bool bias_lines = phase == 0;
     const fs::path folder = environment.folder / "noise" / ("core_" + std::to_string(phase));
     const char* names[ring_nodes] = {"v1p", "v1n", "v2p", "v2n", "v3p", "v3n"};
     std::string parameters = ".param band=" + std::to_string(band) + " control=" + number(vctrl) +
-                             " sense_vbn=" + number(sensitivity.vbn) + " sense_vbp=" + number(sensitivity.vbp);
+                             " sense_vbn=" + number(sensitivity.vbn) + " sense_vbp=" + number(sensitivity.vbp) +
+                             " bias_lines=" + (bias_lines ? "1" : "0");
     for (int k = 0; k < ring_nodes; ++k) parameters += std::string(" ") + names[k] + "=" + number(voltages[k]);
     const std::string lines = spicerun::includes(environment, core_parents) + parameters + "\n";
+    std::vector<std::string> outputs = {"noise_node.txt", "node_capacitance.txt"};
+    if (bias_lines) outputs.push_back("noise_bias.txt");
     spicerun::run_ngspice(simulator(environment), folder, "noise_core",
-                          spicerun::fill_bench(bench(environment, "noise_core.sp"), lines),
-                          {"noise_node.txt", "noise_bias.txt", "node_capacitance.txt"});
+                          spicerun::fill_bench(bench(environment, "noise_core.sp"), lines), outputs);
 
     CorePoint point;
     const NoiseTable node = read_noise_table((folder / "noise_node.txt").string());
@@ -200,9 +204,11 @@ CorePoint core_run(const spicerun::Environment& environment, int band, double vc
                                       {{"ring", "xring.x1."}, {"ring", "xring.x2."}, {"ring", "xring.x3."}}, "rest");
     point.ring_current = ring.at("ring");
 
-    const NoiseTable bias = read_noise_table((folder / "noise_bias.txt").string());
-    if (bias.frequency() != point.frequency) throw NoiseError("core noise runs on different frequencies");
-    point.bias = group_densities(device_densities(bias), bias_groups, bias_other);
+    if (bias_lines) {
+        const NoiseTable bias = read_noise_table((folder / "noise_bias.txt").string());
+        if (bias.frequency() != point.frequency) throw NoiseError("core noise runs on different frequencies");
+        point.bias = group_densities(device_densities(bias), bias_groups, bias_other);
+    }
 
     const NoiseTable capacitance = read_noise_table((folder / "node_capacitance.txt").string());
     point.capacitance = capacitance.column("capacitance").front();
@@ -320,14 +326,7 @@ JitterEstimate estimate_jitter(const spicerun::Environment& environment, const m
     if (!(estimate.pump_duty > 0.0 && estimate.pump_duty < 1.0)) throw NoiseError("reset width gives no pump duty");
 
     const std::vector<double> grid = offsets(jitter_from, jitter_to, 20);
-    std::map<std::string, std::vector<double>> bias;
-    for (const auto& point : points) {
-        for (const auto& [group, density] : point.bias) {
-            auto& sum = bias[group];
-            sum.resize(density.size(), 0.0);
-            for (std::size_t k = 0; k < density.size(); ++k) sum[k] += density[k] / phase_count;
-        }
-    }
+    const auto& bias = points.front().bias;
 
     std::vector<std::pair<std::string, std::vector<double>>> linear;
     std::vector<double> thermal, flicker, pump_noise, filter_noise;
