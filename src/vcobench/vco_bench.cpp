@@ -138,10 +138,13 @@ int main() {
 
         std::vector<TuningTable> drifted;
         std::vector<double> top_drifted;
+        // a drift run starts from its own operating point, which settles in about 25 ns
+        SlotTiming drift_timing = timing_for(0.9 * top_mid);
+        drift_timing.settle = 15e-9;
         for (std::size_t c = 0; c < conditions.size(); ++c) {
             const auto results = run_slots(environment, drift_anchor, conditions[c],
                                            step_for(1.1 * top_mid), "drift_" + std::to_string(c),
-                                           timing_for(0.9 * top_mid));
+                                           drift_timing);
             top_drifted.push_back(results.front().mhz);
             std::printf("drift %.3f V, %.0f C: band %d %.2f MHz at 0.65 V, trend %.3f%%\n",
                         conditions[c].supply, conditions[c].temp, top, results.front().mhz,
