@@ -1,6 +1,5 @@
 #include "characterise.hpp"
 
-#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
@@ -59,7 +58,7 @@ private:
 };
 
 // every code's tail current from dc, mapped to frequency through transient anchors, and the
-// band for 800 mhz measured at the window ends as a check of the map, with the replica lag
+// band for 800 mhz measured directly as a check of the map, with the replica lag
 void measure_oscillator(const spicerun::Environment& environment, Parameters& parameters) {
     const double before = spicerun::child_cpu_seconds();
     const vcobench::BiasTable bias = vcobench::tail_bias(environment, "characterise_bias");
@@ -86,20 +85,19 @@ void measure_oscillator(const spicerun::Environment& environment, Parameters& pa
         parameters.bands.push_back(curve);
     }
 
+    // one slot at the control voltage that the map gives for 800 mhz checks the map and serves as
+    // the point before the lag step
     const vcobench::Calibration calibration = vcobench::calibrate(table, 1e-6 * target_frequency);
     const auto& mapped = table.mhz.at(static_cast<std::size_t>(calibration.band));
     const vcobench::BandCurve direct =
-        vcobench::measure_band(environment, calibration.band, {vcobench::window_low, vcobench::window_high},
-                               calibration.vctrl, vcobench::step_for(mapped.back()), "characterise_check");
-    double worst = 0.0;
-    for (std::size_t k = 0; k < direct.vctrl.size(); ++k) {
-        const double error = ((k == 0 ? mapped.front() : mapped.back()) - direct.mhz[k]) / direct.mhz[k];
-        std::printf("band %d at %.2f V: %.2f MHz in transient, map %+.2f%%\n", calibration.band,
-                    direct.vctrl[k], direct.mhz[k], 100.0 * error);
-        worst = std::max(worst, std::fabs(error));
-    }
-    if (worst > map_tolerance)
-        throw CharacteriseError("tuning map departs from the transient by " + std::to_string(100.0 * worst) + "%");
+        vcobench::measure_band(environment, calibration.band, {calibration.vctrl}, calibration.vctrl,
+                               vcobench::step_for(mapped.back()), "characterise_check");
+    if (direct.mhz.size() != 1) throw CharacteriseError("check of the map has no frequency");
+    const double error = (1e-6 * target_frequency - direct.mhz.front()) / direct.mhz.front();
+    std::printf("band %d at %.3f V: %.2f MHz in transient, map %+.2f%%\n", calibration.band,
+                calibration.vctrl, direct.mhz.front(), 100.0 * error);
+    if (std::fabs(error) > map_tolerance)
+        throw CharacteriseError("tuning map departs from the transient by " + std::to_string(100.0 * error) + "%");
 
     if (!direct.lag_error.empty() || !(direct.lag.tau > 0.0))
         throw CharacteriseError("replica lag: " + (direct.lag_error.empty() ? "no lag fitted" : direct.lag_error));
