@@ -32,7 +32,8 @@ constexpr double kick_spacing = 4.0 + 1.0 / kick_count;
 constexpr double kick_charge = 1e-15;
 constexpr double kick_rise = 2e-12;
 constexpr double kick_width = 16e-12;
-constexpr double kick_start = 20e-9;
+// the replica loop still moves the period by 0.2 ps a cycle at 25 ns, which biased the first kick
+constexpr double kick_start = 28e-9;
 
 constexpr int phase_count = 8;
 constexpr int ring_nodes = 6;
