@@ -59,7 +59,15 @@ double ChargePump::down_current(int m_code, double vctrl) const {
 }
 
 double ChargePump::current(bool up, bool down, bool enabled, int m_code, double vctrl) const {
+    // the leakage fades to zero at its own rail beyond the measured points, like the pump currents
     if (!enabled) {
+        const PumpCurve& curve = nearest(m_code);
+        if (leakage_ > 0.0 && vctrl > curve.vctrl.back()) {
+            return leakage_ * std::clamp((supply_ - vctrl) / (supply_ - curve.vctrl.back()), 0.0, 1.0);
+        }
+        if (leakage_ < 0.0 && vctrl < curve.vctrl.front()) {
+            return leakage_ * std::clamp(vctrl / curve.vctrl.front(), 0.0, 1.0);
+        }
         return leakage_;
     }
     double current = 0.0;

@@ -1,5 +1,6 @@
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <ctime>
 #include <exception>
 #include <iostream>
@@ -7,16 +8,14 @@
 #include <utility>
 #include <vector>
 
+#include "characterise.hpp"
+#include "jitter.hpp"
 #include "open_loop.hpp"
 #include "parameter_file.hpp"
 #include "parameters.hpp"
 #include "runs.hpp"
 #include "spicerun.hpp"
 #include "worst.hpp"
-
-#ifdef VELRING_CHARACTERISE
-#include "characterise.hpp"
-#endif
 
 using namespace velring::model;
 
@@ -45,7 +44,6 @@ Parameters load(const std::string& option, const std::string& file) {
         std::cout << "parameters: read from " << file << "\n";
         return read_parameters(file);
     }
-#ifdef VELRING_CHARACTERISE
     const auto environment = velring::spicerun::from_environment();
     Parameters parameters = characterise(environment);
     std::cout << "parameters: characterised from the block benches at corner " << environment.corner << "\n";
@@ -53,9 +51,6 @@ Parameters load(const std::string& option, const std::string& file) {
     write_parameters(written.string(), parameters);
     std::cout << "parameters written to " << written.string() << "\n";
     return parameters;
-#else
-    throw std::runtime_error("the block characterisation is not built into this model_bench");
-#endif
 }
 
 // an N without a band that reaches it is left out here and fails its cold start instead
@@ -205,6 +200,16 @@ void reference_losses(const Parameters& parameters) {
     }
 }
 
+// random jitter at N = 16: device noise and sensitivities simulated on the schematic at this
+// corner, shaped by the model's loop; the benches need the corner's environment
+void jitter(const Parameters& parameters) {
+    const auto environment = velring::spicerun::from_environment();
+    const auto point = velring::noise::operating_point(parameters, 16, reference_frequency);
+    const auto estimate = velring::noise::estimate_jitter(environment, parameters, point.band, point.vctrl);
+    std::cout << velring::noise::report(estimate);
+    velring::noise::write_csv(environment.folder / "phase_noise.csv", estimate);
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -226,8 +231,15 @@ int main(int argc, char** argv) {
         reference_losses(parameters);
         review_cases(parameters);
 
-        // jitter_ps is printed by the noise estimate, which this build does not contain
-        std::cout << "jitter: no noise estimate in this build, jitter_ps not printed\n";
+        // the noise runs cost about two cpu minutes, and the row holds jitter at tt alone
+        const char* corner = std::getenv("SIGNOFF_CORNER");
+        if (option.empty() && corner != nullptr && std::string(corner) == "tt") {
+            jitter(parameters);
+        } else if (option.empty()) {
+            std::cout << "jitter: estimated at tt only, jitter_ps not printed at " << (corner ? corner : "this corner") << "\n";
+        } else {
+            std::cout << "jitter: needs the corner's benches, not run with " << option << ", jitter_ps not printed\n";
+        }
 
         std::printf("cpu_seconds = %.1f\n", cpu_seconds());
         return 0;

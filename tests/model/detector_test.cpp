@@ -102,6 +102,15 @@ void pump_currents() {
     CHECK_NEAR(pump.current(false, true, true, 4, 0.225), -29e-6, 1e-12);
     CHECK_NEAR(pump.current(false, true, true, 4, 0.0), 0.0, 1e-15);
     CHECK_NEAR(pump.current(false, true, true, 4, -0.1), 0.0, 1e-15);
+
+    // so does the leakage, each sign at its own rail
+    CHECK_NEAR(pump.current(false, false, false, 4, 0.225), -1e-9, 1e-15);
+    CHECK_NEAR(pump.current(false, false, false, 4, 1.1), -2e-9, 1e-15);
+    parameters.leakage = 4e-9;
+    const ChargePump raising(parameters);
+    CHECK_NEAR(raising.current(false, false, false, 4, 1.025), 2e-9, 1e-15);
+    CHECK_NEAR(raising.current(false, false, false, 4, 1.3), 0.0, 1e-15);
+    CHECK_NEAR(raising.current(false, false, false, 4, 0.1), 4e-9, 1e-15);
 }
 
 }  // namespace
