@@ -21,6 +21,7 @@ constexpr double fit_tolerance = 0.01;
 
 constexpr int anchor_count = 6;
 constexpr double map_tolerance = 0.02;
+constexpr double lag_record = 100e-9;
 
 class Benches {
 public:
@@ -85,23 +86,30 @@ void measure_oscillator(const spicerun::Environment& environment, Parameters& pa
         parameters.bands.push_back(curve);
     }
 
-    // one slot at the control voltage that the map gives for 800 mhz checks the map and serves as
-    // the point before the lag step
+    // one slot at the control voltage that the map gives for 800 mhz checks the map, and a 10 mv
+    // step after it gives the replica lag. the step is recorded for 100 ns, because at ss_hot the
+    // lag comes near the oscillator library's own 30 ns record and its fit then fails.
     const vcobench::Calibration calibration = vcobench::calibrate(table, 1e-6 * target_frequency);
     const auto& mapped = table.mhz.at(static_cast<std::size_t>(calibration.band));
-    const vcobench::BandCurve direct =
-        vcobench::measure_band(environment, calibration.band, {calibration.vctrl}, calibration.vctrl,
-                               vcobench::step_for(mapped.back()), "characterise_check");
-    if (direct.mhz.size() != 1) throw CharacteriseError("check of the map has no frequency");
-    const double error = (1e-6 * target_frequency - direct.mhz.front()) / direct.mhz.front();
+    const vcobench::SlotTiming timing;
+    const vcobench::SlotRun run = vcobench::simulate_slots(
+        environment, {{calibration.band, calibration.vctrl}, {calibration.band, calibration.vctrl + 0.01}},
+        {timing.start + timing.lag_settle, 0.0}, {timing.count, lag_record},
+        {environment.vdd, environment.temp}, vcobench::step_for(mapped.back()), "characterise_lag");
+    const double threshold = 0.5 * environment.vdd;
+    const double mhz =
+        1e-6 * vcobench::window_frequencies(run.table, "v(clk_out)", threshold, {run.windows.front()}).front().hz;
+    const double error = (1e-6 * target_frequency - mhz) / mhz;
     std::printf("band %d at %.3f V: %.2f MHz in transient, map %+.2f%%\n", calibration.band,
-                calibration.vctrl, direct.mhz.front(), 100.0 * error);
+                calibration.vctrl, mhz, 100.0 * error);
     if (std::fabs(error) > map_tolerance)
         throw CharacteriseError("tuning map departs from the transient by " + std::to_string(100.0 * error) + "%");
 
-    if (!direct.lag_error.empty() || !(direct.lag.tau > 0.0))
-        throw CharacteriseError("replica lag: " + (direct.lag_error.empty() ? "no lag fitted" : direct.lag_error));
-    parameters.replica_lag = direct.lag.tau;
+    std::vector<double> edges;
+    for (double time : meas::crossings(run.table.column("time"), run.table.column("v(clk_out)"), threshold,
+                                       meas::Edge::rising))
+        if (time >= run.windows.front().from) edges.push_back(time);
+    parameters.replica_lag = vcobench::fit_lag(edges, run.starts.back()).tau;
     std::printf("replica lag %.2f ns at band %d, %.3f V\n", 1e9 * parameters.replica_lag,
                 calibration.band, calibration.vctrl);
     std::printf("oscillator: %.1f cpu seconds\n", spicerun::child_cpu_seconds() - before);
