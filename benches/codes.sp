@@ -15,10 +15,13 @@ velring codes, n_code written through the logic's registers, divider ratio and p
 .param t_edge=30p
 
 * divider clock bursts
-* one burst a code, at N x 50 MHz so that fb_clk runs at the reference, from half a reference
-* period after m[2:0] has moved, for 3.5 feedback periods. Every burst ends before ACQUIRE, so the
-* strobe domain only ever holds the search setting of the loss-of-reference detector, and a gap
-* between bursts cannot read as a missing reference.
+* one burst a code at N x 50 MHz, so that fb_clk runs at the reference, starting half a reference
+* period after m[2:0] has moved. A burst ends two clk periods after the second feedback edge of
+* its code, which leaves the counter one count past its load, so the first edge of the next code
+* comes 2M - 2 clk periods into its burst (M of the code before) and one whole feedback period
+* follows it. Every burst ends before ACQUIRE, so the strobe domain only ever holds the search
+* setting of the loss-of-reference detector, and a gap between bursts cannot read as a missing
+* reference.
 .param t_burst0={t_ref0 + (first_acquire - 6.5)*t_ref}
 .param t_stop={t_ref0 + (first_acquire + 4*spacing + 4)*t_ref}
 .csparam t_ref={t_ref}
@@ -34,11 +37,11 @@ xbias nbias vdd 0 bias
 xswing v_low v_mid vbn_ref nbias vdd 0 swing_ref
 
 * divider clock, the five bursts in series, through 50 ohm and a kit buffer
-vclk0 clk_a 0 pulse(0 {vdd} {t_burst0} {t_edge} {t_edge} {1/800meg - t_edge} {1/400meg} 28)
-vclk1 clk_b clk_a pulse(0 {vdd} {t_burst0 + spacing*t_ref} {t_edge} {t_edge} {1/1000meg - t_edge} {1/500meg} 30)
-vclk2 clk_c clk_b pulse(0 {vdd} {t_burst0 + 2*spacing*t_ref} {t_edge} {t_edge} {1/1200meg - t_edge} {1/600meg} 32)
-vclk3 clk_d clk_c pulse(0 {vdd} {t_burst0 + 3*spacing*t_ref} {t_edge} {t_edge} {1/1400meg - t_edge} {1/700meg} 34)
-vclk4 clk_source clk_d pulse(0 {vdd} {t_burst0 + 4*spacing*t_ref} {t_edge} {t_edge} {1/1600meg - t_edge} {1/800meg} 36)
+vclk0 clk_a 0 pulse(0 {vdd} {t_burst0} {t_edge} {t_edge} {1/800meg - t_edge} {1/400meg} 12)
+vclk1 clk_b clk_a pulse(0 {vdd} {t_burst0 + spacing*t_ref} {t_edge} {t_edge} {1/1000meg - t_edge} {1/500meg} 18)
+vclk2 clk_c clk_b pulse(0 {vdd} {t_burst0 + 2*spacing*t_ref} {t_edge} {t_edge} {1/1200meg - t_edge} {1/600meg} 22)
+vclk3 clk_d clk_c pulse(0 {vdd} {t_burst0 + 3*spacing*t_ref} {t_edge} {t_edge} {1/1400meg - t_edge} {1/700meg} 26)
+vclk4 clk_source clk_d pulse(0 {vdd} {t_burst0 + 4*spacing*t_ref} {t_edge} {t_edge} {1/1600meg - t_edge} {1/800meg} 30)
 rclk clk_source clk_in 50
 xclk_buffer clk clk_in vdd 0 sg13g2_buf_8
 
