@@ -1,12 +1,13 @@
 Design notes
 ============
 
-Each entry records a design failure met while the first closed loop was built, with its cause and
-its fix. Figures are from schematic simulations with junction areas and estimated wire loads at the
-typical corner unless a corner is named, and none is from the model or an extracted layout. Each
-entry names the bench that gave its figures. The ring, auxiliary-pair, buffer and lowest-band
-entries and the filter's capacitance check come from development runs whose decks are not kept in the
-repository, so those figures cannot be rerun as they stand.
+Each entry records a design failure met while the loop was built and redesigned, with its cause
+and its fix. Figures are from schematic simulations with junction areas and estimated wire loads
+at the typical corner unless a corner is named, or from the loop model where the entry says so.
+None is from an extracted layout. Each entry names the bench or run that gave its figures, and
+the runs named by a letter are those of the README's results. Development runs name their commit
+where it is known. Their decks are not kept in the repository, so those figures cannot be rerun
+as they stand.
 
 Bring-up order
 --------------
@@ -16,7 +17,7 @@ behavioural``), which locked at 800 MHz with a worst error of 9 ps over the last
 ``loop`` bench at tt then locked in three further steps. With the ring, its references, the
 buffer and the dividers on transistors, the behavioural detector and pump and a filter of ideal
 elements, it locked with a static error of 7.7 ps. With the transistor filter added it locked in
-0.76 µs with 4.7 ps. With the transistor detector and pump it locked as in the README's results.
+0.76 µs with 4.7 ps. With the transistor detector and pump it locked as in run L0.
 
 Ring stage would not start with the planned replica
 ---------------------------------------------------
@@ -32,9 +33,8 @@ three-stage ring needs, and the crossed auxiliary pair raises that need further.
 
 The replica is now a whole stage with its inputs and outputs tied together and held at ``v_low``
 (0.625·VDD). The swing loop then sets the balanced level of the ring, which turns the
-cross-coupled pair on at the crossing. The ring starts at every corner, the single-ended swing is
-about 0.3 to 1.15 V, and the frequency is close to linear in tail current (about 1.1 MHz/µA from
-200 to 750 µA).
+cross-coupled pair on at the crossing. The first cut started at every corner with a single-ended
+swing of about 0.3 to 1.15 V.
 
 Auxiliary pair polarity
 -----------------------
@@ -51,36 +51,125 @@ A PMOS input pair on the ring outputs has only about 0.45 V of gate drive at the
 would need more than 60 µm per side to reach 1 GHz. The pseudo-NMOS stage uses an NMOS input pair
 with a PMOS mirror instead.
 
-Lowest band at low tail current
--------------------------------
+Band range of the first cut
+---------------------------
 
-Band 0 with ``vctrl`` at 0.45 V (about 165 µA a tail) did not start at tt in a 40 ns run, while it
-ran at 0.85 V. The stage gain falls with current because the load moves toward saturation. This
-limits the low end of the range and belongs to the ``vco`` bench, which is not built yet.
+In the first cut band 0 with ``vctrl`` at 0.45 V (about 165 µA a tail) did not start at tt in a
+40 ns run, while it ran at 0.85 V, and at ff_cold the lowest band ran at 416 MHz, so ``vco_low``
+and a lock at N = 8 failed there. The highest band reached only 873 MHz at ss_hot. The redesigned
+DAC has a base of 6 units, and the ring has lost its 24 fF cap_cmim loads, so the same frequency
+comes from less current. Every band now oscillates at 0.45 V, and run V gives a lowest
+band of 274, 261 and 233 MHz and a highest of 1297, 1204 and 1361 MHz at tt, ss_hot and ff_cold.
+
+Fine gain at ss_hot
+-------------------
+
+The fine device and the band DAC shared one PMOS diode. At ss_hot the top bands pulled that node
+to 0.37 V while the fine source sat at 0.33 V, so the fine device ran in triode near the top of the
+window, and the first cut's preset band gained 56 MHz/V at 0.45 V but 28.5 MHz/V at 0.85 V. The
+tails, at 0.27 V against a 0.6 V diode, also lost 20% of their current at the top bands. The fine
+device now has its own PMOS mirror into ``vbn``, the DAC's diode is 80 µm wide, and the tails are
+96u/1u with a 48u/1u diode. Run V gives local gains of 124 to 186, 108 to 159 and 140 to 217 MHz/V
+over five bands and the band for 800 MHz at tt, ss_hot and ff_cold.
+
+Supply and temperature drift
+----------------------------
+
+With ``i_ref`` = (VDD − ``v_low``)/R the ring moved 0.69 %/% with the supply, because the current
+followed the supply while the swing did not (development run at df446b6, tt, band 28). ``i_ref``
+is now a PMOS diode's Vsg across an rppd, which gave 0.10 %/%. A copy of the fine device on a fixed
+gate, whose current is taken out of ``vbn``, cancels the fine device's own Vgs drift of about
+1 mV/°C, which had shifted ``vctrl`` by 72 mV over 60 °C (004fabb).
+
+At ff_cold the shared op-amp that forced the Vsg could not pull its output down to ``vbn_ref``
+with its inputs at 0.82 V. Its output device was in triode, which left 30 to 110 mV of offset and
+moved ``i_ref`` by 1.7 %/%. The swing reference now has an amplifier of its own with narrow, long
+inputs (3166833).
+
+Run V gives a pushing of −0.10, −0.11 and 0.16 %/% and a temperature coefficient of 0.005, −0.038
+and 0.065 %/°C at the band for 800 MHz, and a drift margin of 1.69, 0.98 and −0.55% at tt, ss_hot
+and ff_cold. ff_cold still fails, at 700 MHz after a drift to 1.26 V and 20 °C, because the ring
+itself speeds up as it warms from −40 °C (0.07 %/°C with an ideal ``i_ref`` in a development
+run). Band tracking in lock or a temperature coefficient of ``i_ref`` set against the ring at cold
+are the remaining remedies, and neither is built.
+
+Replica loop compensation
+-------------------------
+
+With 0.6 pF on ``vbp`` the replica loop had 54 to 59° of margin at band 0. 1.3 pF gives 63 to 71°
+at every corner with a unity gain of 56 to 111 MHz (development AC runs at 3166833). An AC run
+around the whole oscillating core showed a right-half-plane pole that is not there, so the loop is
+broken at the op-amp input with the references held at their operating point. The frequency
+answers a 10 mV step of ``vctrl`` with a lag of 13.8, 17.2 and 8.6 ns (``tau_ns`` of run V), far
+longer than the small-signal loop suggests, because the control path also runs through the fine
+device's mirror and about 3.7 pF of tail gates on ``vbn``.
+
+Parking ``vctrl`` moved ``v_low``
+---------------------------------
+
+``v_mid`` was a tap of the divider that makes ``v_low``. Parking the filter from 0 V moved ``v_low``
+by 482 mV and pulled ``v_mid`` itself down to 0.52 V. ``v_mid`` now has an rppd divider of its own
+(6 kΩ Thevenin), and ``v_low`` does not move (development run at 3166833, tt). The park from 0 V
+takes about 4 µs to come within 7 mV of ``v_mid``, with a time constant of about 0.85 µs set by the
+filter, the hold switch and the divider, which is longer than the 1.28 µs of ``SETTLE``.
+
+Oscillator bench
+----------------
+
+A transient of 64 bands at both window ends does not fit the ``vco`` bench's four CPU minutes,
+because one step of the core costs 4 to 6 ms and the bias and replica take about 25 ns to settle
+after a band step. The bench therefore sweeps the band code in DC at 0.45 to 0.85 V and reads the
+ring's tail current as the drain current of the ``vbn`` diode. The frequency depends on that
+current alone, so six transient anchors spread in equal current ratios from band 0 at 0.45 V to
+band 63 at 0.85 V give a monotone map from current to frequency, and every band is read through
+it. ``low_mhz`` and ``high_mhz`` are anchors themselves, and five transient points of the band for
+800 MHz check the map at each corner (at tt, 140.9 to 146.2 MHz/V from the map against 141.9 to
+151.4 MHz/V in transient, run V). The current was chosen over ``v(vbn)`` because ``v(vbn)`` of one
+band fell by 25 to 35 mV in a drift run at 1.14 V and 87 °C, while the tail current is what every
+tail mirrors. At 3166833 the frequency still moves by up to 1.2% 25 ns after a step between
+anchors, so anchor errors of a few tenths of a percent remain in the map.
 
 Loop filter from the measured gain
 ----------------------------------
 
-The filter is sized from the measured oscillator gain, not from the plan's nominal 100 MHz/V. The
-``loop`` bench at tt finds band 34 for 800 MHz at 0.61 V, with a local gain of 93.5 to
-100.0 MHz/V across the window and about 97 MHz/V at the lock point. The filter is sized for
-Icp = 60 µA, and the ``charge`` bench of the finished pump measures 60.8 µA up and 60.1 µA down at
-M = 8 with ``vctrl`` at 0.65 V. Both figures are from the ``.ci/run`` of the README's results.
-With N = 16, the zero at 375 kHz
-and the pole at 6.0 MHz (16 apart), the open-loop gain
+The filter is sized from the measured gain of the redesigned oscillator, not from the plan's
+nominal 100 MHz/V. The ``loop`` bench's oscillator runs at tt find band 28 for 800 MHz at 0.68 V,
+with a local gain of 141 to 149 MHz/V across the window and 146 MHz/V at the lock point. The pump
+gives 60.15 µA up and 59.97 µA down at M = 8 with ``vctrl`` at 0.65 V (the model's pump
+characterisation, ``benches/model_pump.sp``, at tt), so the filter is sized for Icp = 60.1 µA.
+With N = 16, the zero at 375 kHz and the pole at 6.0 MHz (16 apart), the open-loop gain
 
     G(s) = Icp·Kvco·(1 + s/ωz) / (N·s²·Ct·(1 + s/ωp))
 
-has unit magnitude at 1.2 MHz for a total capacitance Ct = 21.0 pF. Then C2 = Ct·ωz/ωp = 1.31 pF,
-C1 = 19.7 pF and R = 1/(ωz·C1) = 21.5 kΩ. The phase margin is
+has unit magnitude at 1.2 MHz, 0.8 of the geometric mean of the zero and the pole, for a total
+capacitance Ct = Icp·Kvco·√(1 + (fc/fz)²) / (N·ωc²·√(1 + (fc/fp)²)) = 31.7 pF. Then
+C2 = Ct·ωz/ωp = 1.98 pF, C1 = 29.7 pF and R = 1/(ωz·C1) = 14.3 kΩ. The phase margin is
 atan(1.2/0.375) − atan(1.2/6.0) = 72.6° − 11.3° = 61.3°, less 4.3° for the detector's half-period
-delay at 50 MHz, so 57°. Over the measured gain range of the preset band (0.97 to 1.04 of the
-value used) the crossover moves by under 5% and the margin by under 1°.
+delay at 50 MHz, so 57°. Icp·R is 0.86 V rather than the plan's 1.25 V, because the product
+Icp·R·Kvco sets the crossover and the oscillator gains 146 MHz/V instead of 100 MHz/V. Over the
+preset band's range at tt (0.97 to 1.01 of the value used) the crossover moves by under 3% and the
+margin by under 0.1°. At ss_hot the preset band gains about 121 to 129 MHz/V, which puts the
+crossover near 1.0 MHz with a margin of about 56°. The margin stays at or above 53° between 0.55
+and 1.8 times the gain.
 
-The rppd resistor is 81.7 µm long at 1 µm width. C1 is four cap_cmim squares of 57.3 µm. C2 is a
-28.8 µm cap_cmim of 1.25 pF, because the gates, drains and wiring on ``vctrl`` add an estimated
-60 fF.
-A run of the filter alone gives 21.0 pF at 10 kHz at tt, 23.1 pF at ss_hot and 18.9 pF at ff_cold.
+The rppd resistor is 55.3 µm long at 1 µm width (14.28 kΩ at tt in a run of the part alone). C1 is
+four cap_cmim squares of 70.3 µm (7.42 pF each). C2 is a 35.8 µm cap_cmim of 1.93 pF, because the
+gates, drains and wiring on ``vctrl`` add an estimated 60 fF. The model's filter characterisation
+fits R = 14.27 kΩ, C1 = 29.71 pF and C2 = 2.02 pF with the loads of the top at tt.
+
+This calculation holds for N = 16 at the band for 800 MHz and leaves out the replica lag. The
+``model`` bench takes every band at every N with the measured lag, and gives 49.5° at tt, 47.9° at
+ss_hot and 50.1° at ff_cold with this filter (run M2), worst at N = 8 (see "Phase margin of the
+model below 50°").
+
+Filter fit with the loads of the top
+------------------------------------
+
+The model's filter parameters were first fitted to the admittance of ``vctrl`` in the whole top.
+At ss_hot the pump's off cascodes and the fine device add about 0.16 pF behind about 370 kΩ to
+``vctrl``, so the four-element fit departed 6.5% from the samples, moved R by 5%, and the
+characterisation failed. R, C1 and C2 are now fitted to the filter alone, and C2 takes the
+capacitance that the rest of the top adds at the 1.2 MHz crossover.
 
 Detector reset width
 --------------------
@@ -91,28 +180,29 @@ The first detector held ``up`` and ``dn`` together for 770 ps at tt, and the wid
 loop, the NAND and inverter were replaced by a NOR of the active-low states, and an rhigh resistor
 into a small cap_cmim now sets most of the delay. With rppd the RC delay still moved too much over
 corners, and rhigh, whose negative temperature coefficient offsets its slow corner, brought the
-ss_hot to ff_cold ratio of the RC part from 1.45 to 1.24. The ``detector`` bench gives 369 ps at
-tt, 443 ps at ss_hot and 293 ps at ff_cold.
+ss_hot to ff_cold ratio of the RC part from 1.45 to 1.24. Loaded by the present pump, the ``pump``
+bench gives 376 ps at tt, 447 ps at ss_hot and 300 ps at ff_cold (run P).
 
 Detector complement skew
 ------------------------
 
 Taking ``upb`` through a pass gate while ``up`` went through an inverter left 48 ps between the
 two, enough to turn a pump unit's switch and its clamp on together. A weak cross-coupled pair
-between the two drive nodes and resized pre-drivers bring the skew under 10 ps at every corner.
+between the two drive nodes and resized pre-drivers bring the skew to 5.5 to 7.1 ps at every
+corner (run P).
 
 Detector start-up state in its bench
 ------------------------------------
 
 The detector can power up with ``dn`` set. With both inputs at the same frequency it then reads a
-2 ns lag as an 18 ns lead for the whole run. The ``detector`` bench gives the reference one edge
-of its own before the feedback starts.
+2 ns lag as an 18 ns lead for the whole run. The detector bench of the first cut therefore gave
+the reference one edge of its own before the feedback started.
 
 Pump unit current and matching
 ------------------------------
 
 The first pump used 1u/1u NMOS units with their drains on ``vctrl`` and PMOS units on a local
-mirror, each unit with its own source switch and clamp. Its ``charge`` bench gave 50.4 µA instead of
+mirror, each unit with its own source switch and clamp. Its charge bench gave 50.4 µA instead of
 60 µA at tt, because the narrow DN switch and a unit drain at 0.65 V against the reference's 0.75 V
 both cut the unit current. UP and DN differed by 7.6% at tt and 9.8% at ss_hot across 0.45 to
 0.85 V, since the DN unit current rose about 10% over the window and the PMOS unit fell 3 to 5%.
@@ -120,17 +210,92 @@ A stacked DN unit improved the match but its unclamped middle node drifted from 
 
 Each unit now has a cascode biased from the pump's own diodes, and each side has one shared source
 node with one switch and one clamp to the opposite rail, which cuts the switched capacitance. The
-NMOS unit is 1.24u/1u so that it carries 7.5 µA at its lower drain voltage. The ``charge`` bench
-gives 60.1 µA down and 60.8 µA up at tt and a worst mismatch of 2.4% at any corner.
+NMOS unit is 1.35u/1u so that it carries 7.5 µA at its lower drain voltage behind its group
+enable. The ``pump`` bench gives 58.1 µA up and 57.9 µA down at tt and a worst mismatch of 2.2% at
+any corner (run P).
+
+Turning the pump on starved the band DAC
+----------------------------------------
+
+The first pump switched its unit gates. While it was off, ``pump_en`` pulled ``vbn_on`` and the
+enabled ``m`` groups to ground, 4.8 pF of gates and decoupling. Raising ``pump_en`` shared that
+charge with ``vbn_ref``, which fell from 0.46 to 0.27 V, and the ring at 800 MHz stalled for about
+20 ns. The ``pump`` bench's enable run reproduces it with the first pump at tt (band 28, ``vctrl``
+at 0.679 V): a 204 mV dip on ``vbn_ref`` and a period nearly thirteen times the normal one.
+
+The unit gates now stay biased at all times. They sit on ``vbn_ref`` through a 20 kΩ rppd with
+6.6 pF of cap_cmim, and the PMOS gates on the pump's own mirror. ``pump_en`` and ``m[2:0]`` switch
+a static enable in the sources of each group of units instead, so nothing that the logic switches
+loads ``vbn_ref``. The same run gives a dip of at most 0.002 mV and a largest period change of 0.3
+to 0.6% at every corner, most of it the ring's own settling after its start (run P). The pump's
+bias branches now draw about 30 µA whether ``pump_en`` is high or not.
+
+Pump group enables
+------------------
+
+The group enables first went between the shared source node and each group, 2 µm of NMOS and
+5.6 µm of PMOS a unit. Their diffusion on the switched nodes stretched the DN pulse, and the
+detector and pump then gave −5.3 fC a cycle at tt instead of −1.2 fC with the first pump
+(development runs of the bench's charge deck at 0.65 V). Enables of the source switch's own width
+a unit, a wider DN clamp (8 µm) and a narrower UP clamp (0.7 µm), with the dummies following, bring
+the lock point to −0.73, 0.26 and −0.52 fC at tt, ss_hot and ff_cold (run P). The NMOS units grew
+from 1.24 to 1.35 µm to make up the enables' drop, which had cut the current to 55 µA at tt, and
+the mirror branches carry copies of the enables.
+
+A disabled group's sources float. Held at their gate bias or at the rail, the UP units leaked up
+to 131 nA out of ``vctrl`` at 0.85 V at ss_hot (development runs of the held-current deck).
+Floating, the pump leaks at most 12.5 nA with ``pump_en`` low at ss_hot (run P).
 
 Pump charge at ss_hot
 ---------------------
 
-At 125 °C an off UP unit conducts in reverse from ``vctrl`` through its cascode, and an off DN unit
-leaks at the bottom of the window. At ss_hot the net charge a cycle is 1.12 fC at 0.45 V and
-−2.11 fC at 0.85 V, against 1 fC. A wider PMOS unit halved the leakage, and a still wider one with
-a larger cascode added middle-node charge and cycle-to-cycle drift, so it was taken back. The miss
+Between pulses the UP units' sources sit near ground and their gates at about 0.64 V at ss_hot.
+With ``vctrl`` at 0.85 V an off unit conducts in reverse from ``vctrl`` (133 nA for eight units),
+so the charge a cycle is −3.32 fC there, against 0.26 fC at the ss_hot lock point and 1.24 fC at
+0.45 V (run P). A longer UP cascode (1 µm) left the leakage at 132 nA, because the unit, not the
+cascode, limits it. A UP unit of twice the width halved the leakage, but its larger middle and
+source nodes moved the locked charge to about −5 fC at every corner, so it was not kept. The miss
 stays open.
+
+Pump charge needs three cycles
+------------------------------
+
+In a development run of the charge deck at 0.45 V and tt the second cycle after the start read
+−2.15 fC where the third read 0.19 fC, so the ``pump`` bench reads the third cycle.
+
+Length of the pump bench
+------------------------
+
+The ``pump`` bench first took 157 s of CPU at ff_cold against its two minutes. Shorter coarse
+oscillator runs, the chosen band's side points in one run, three charge points, a 110 ns spur run
+at 100 ps steps and a 44 ns enable run bring it to 83 to 98 s (run P). Its first band estimate,
+from bands 16 and 48, aimed one band high at every corner, because the bands bend upwards, and
+cost a correction run. Bands 24 and 40 are used instead.
+
+Early feedback edge at the top of the range
+-------------------------------------------
+
+``fb_early`` takes ``tcb`` on the falling edge of the ÷2 output, half a ÷2 period after the counter
+changes. At ss_hot the clock buffer, the counter's clock-to-q and the NAND3 of the terminal count
+take about 0.7 ns, so the early edge is lost above about 1.45 GHz, while the strobe holds to 1.5 GHz
+and the count to 1.6 GHz (development runs of the ``divider`` bench's top-frequency case). The
+logic uses ``fb_early`` only in ``ACQUIRE`` and ``LOCKED``, at the lock frequency, and the highest
+band at ss_hot is 1204 MHz (run V), so the ÷M is left as it is. Should the highest band at ss_hot
+rise above 1.4 GHz, the clock buffer and the flops of the ÷M must be made faster, because the
+strobe fails only about 5% above the early edge.
+
+Divider bench
+-------------
+
+The first divider bench of five chains took 144 s at tt against its two minutes, at about 13 ms a
+time point. The steps were set by the truncation error at the edges rather than by the step limit,
+so the bench now runs one chain with a step limit of a 25th of the input period (leads and delays
+moved by under 2 ps against a 50th), the DAC lumped into two mirror devices, and one steady period
+a code, which takes 68 to 71 s (run D). Every period is counted on its own, so that a +1 and −1
+pair cannot cancel. The ÷2 starts high, so its first falling edge gives an early edge before the
+first ``fb_clk`` edge, and edges are therefore checked in windows between consecutive ``fb_clk``
+edges. The first ``fb_clk`` edge comes 4.5 ns into the run at ss_hot against 2.9 ns at tt, so the
+run allows 6 ns for it, and the last strobe window ends at the next ``fb_clk`` edge.
 
 Detector state at the start of the loop bench
 ---------------------------------------------
@@ -143,27 +308,165 @@ initial conditions, as it does the divider.
 Phase step of the loop bench
 ----------------------------
 
-With the detector cleared at the start, the tt loop run of the README's results measured a first
-detector error of 1.900 ns. The same bench on the same netlist with ``--first-error-ns 1
---stop-us 1.2``, which places the reference 1 ns later and stops early, measured 0.900 ns, so the
-error moved by exactly the 1 ns shift. That run also locked (inside 200 ps from 0.22 µs, 1196 s of
-CPU). An earlier pair of runs with the first pump gave 1.900 and 0.900 ns as well.
+With the detector cleared at the start, the tt loop run L0 measured a first detector error of
+1.900 ns. The same bench on the same netlist with ``--first-error-ns 1 --stop-us 1.2``, which
+places the reference 1 ns later and stops early, measured 0.900 ns, so the error moved by exactly
+the 1 ns shift. That run also locked (inside 200 ps from 0.22 µs, 1196 s of CPU). An earlier pair
+of runs with the first pump gave 1.900 and 0.900 ns as well.
 
 Transient failure at ss_hot
 ---------------------------
 
-One ss_hot loop run stopped at 1.017 µs with a time step too small at the branch of the bench's
-logic supply, 0.4 µs after a reference edge. The cause was not found. The bench supply of the tie
-cells and load buffers now has 1 Ω of series resistance and 10 pF of decoupling, and the rerun at
-ss_hot went through. That rerun wrote several points whose times were equal to the eight digits of
-``wrdata``'s default, and the loop bench's reader stops on a time that does not increase, so the
-decks now write 15 digits.
+One ss_hot loop run of the first cut stopped at 1.017 µs with a time step too small at the branch
+of the bench's logic supply, 0.4 µs after a reference edge. The bench supply of the tie cells and
+load buffers was then given 1 Ω of series resistance and 10 pF of decoupling, and the rerun went
+through. The cause was not found. A later ss_hot run of the same netlists from ``benches/loop.sp``
+with that supply straight on an ideal source ran to 1.8 µs without a failure, so the failure could
+not be reproduced. The 1 Ω and 10 pF stay in the deck, since they model a decoupled bench supply
+and cost no measurable time. The rerun wrote several points whose times were equal to the eight
+digits of ``wrdata``'s default, and the loop bench's reader stops on a time that does not
+increase, so the decks write 15 digits.
 
 Slow settling at ss_hot
 -----------------------
 
-At ss_hot the preset band (52) has a local gain of only 28.5 to 56.6 MHz/V, and the first pump gave
-41 µA there, so the loop gain was about a third of its value at tt. The error crossed zero at
-0.6 µs, undershot to −474 ps and was still at −74 ps after 2 µs. The closed-loop run is now 3 µs.
-With the cascoded pump (53 µA at ss_hot) the loop settles inside 200 ps at 1.42 µs there. The fine
-device's gain at the slow corner belongs to the ``vco`` bench.
+In the first cut the preset band at ss_hot (52) had a local gain of only 28.5 to 56.6 MHz/V, and
+the first pump gave 41 µA there, so the loop gain was about a third of its value at tt. The error
+crossed zero at 0.6 µs, undershot to −474 ps and was still at −74 ps after 2 µs. With the cascoded
+pump (53 µA at ss_hot) the first cut settled inside 200 ps at 1.42 µs there (run L0). The
+redesigned fine path gains 106.5 to 161.0 MHz/V at the ss_hot band for 800 MHz (run V), and the
+``loop`` bench has not yet run at ss_hot on the redesigned blocks.
+
+Length of the loop bench
+------------------------
+
+A transient step of the whole analog top costs 18 to 26 ms of CPU, 91% of it in the device
+models (3.8 Newton iterations a step on 2098 equations). KLU and a larger current tolerance
+changed neither the iteration count nor the time, and with a 20 ps limit every step sat at the
+limit, so the step count is set by the largest step. ``benches/loop.sp`` takes 25 ps, which is 50
+steps a cycle at 800 MHz and moved the first feedback edge by 6.6 ps in 18.8 ns against 20 ps.
+The run stops in 50 ns pieces once the last 20 reference edges have each found a feedback edge
+within 200 ps, and the bench then judges lock again from the written edges. Because the run ends
+at settling plus 20 cycles, ``phase_error_ps`` still carries the slow tail of the filter zero
+after the step's undershoot. On the first-cut netlists it read −83 ps at 1.3 µs against 27 ps
+over 2.6 to 3 µs.
+
+The oscillator runs of the bench simulate the ring, its references, the output buffer and the ÷2
+alone, 30 ns a point with the frequency taken over the second half, about 95 s for the band search
+and the five-point curve of the preset band. They give the same band, control voltage and gains
+as the whole top did.
+
+Phase margin of the model below 50°
+-----------------------------------
+
+The ``model`` bench's margin is that of the fitted open loop with half a reference period of
+sampling delay and the replica lag, at the lowest and highest local gain of every band that can
+hold each N. The redesigned ring's local gain is 116 to 216 MHz/V over the bands used, 1.2 to 2.2
+times the 100 MHz/V for which the pump unit was chosen, and its replica lag is 8.4 to 16.7 ns.
+With the first-cut filter the crossover moved up to 1.75 to 2.46 MHz, towards the filter's pole,
+and the margin fell to 43.5° at tt, 42.1° at ss_hot and 44.5° at ff_cold, each at N = 8, whose
+bands have the highest gain (run M1). The filter resized for 146 MHz/V raises it to 49.5°, 47.9°
+and 50.1° (run M2). Replays of run M1's parameter sets with every pump current scaled by 0.6 or 0.5
+give only 49.8 to 50.9°, so the replica loop must also get faster. The loop gain depends on
+Icp·Kvco, so a smaller pump unit or a lower fine gain restores it, together with a replica loop
+back at 45 MHz.
+
+Output dip after a loss of reference in ``ACQUIRE``
+---------------------------------------------------
+
+With two empty strobes needed to flag in ``ACQUIRE``, ``pump_en`` stayed high and the detector's DN
+drove the pump for up to a reference period after the first missing edge. When the last feedback
+edge came a few ns before the first missing reference edge, it set DN, the strobe after it still
+saw the previous reference edge, and the first empty strobe came a whole feedback period later.
+DN ran for about 20 ns, and the output at N = 8 dipped 8.1% with the plan's typical parameters
+and 13.2% at tt, 7.6% at ss_hot and 18.3% at ff_cold (``model`` bench), against the
+specification's 5%. Stopping the pump at every empty strobe did not help the worst phase, and DN
+still ran for 19.35 ns (``logic`` bench). The pump now stops at any strobe that finds ``dn``
+high, until the next reference edge (616ec8a). This holds DN after a missing edge to at most
+2.53 ns over the sweep at N = 8 and 1.25 ns in lock at N = 16 (run G), and the dip to 2.1%, 1.4%
+and 3.7% at tt, ss_hot and ff_cold (``model`` bench, run M1). In normal operation it caps DN
+pulses at the ``fb_clk``-to-``fb_strobe`` time, so a fast oscillator that lags by more than that
+pulls in more slowly. No case needed more time to lock.
+
+A new N raised ``ref_lost`` while locked
+----------------------------------------
+
+A write of ``n_code`` in ``LOCKED`` set the band to mid-scale at once, while the strobe domain still
+held the locked loss-of-reference setting, in which one empty strobe flags. At N = 8 the band moved
+from 6 to 32, the feedback doubled, and the flag rose 60 ns after the write (``logic`` bench cases
+``n_change_*`` on the stand-in loop). The band and the divider code now change four reference
+cycles into a new sequence, after the setting has crossed, and step 0 of the search waits four
+cycles longer.
+
+Two empty strobes could pass the two-period limit
+-------------------------------------------------
+
+Qualifying a single empty strobe with ``up`` high at ``fb_early`` misses a last reference edge that
+came after the feedback edge, because the detector's reset has cleared ``up`` by then. Two empty
+strobes were then needed, 1.89 periods after the first missing edge at N = 8 with the feedback 1%
+fast (stand-in loop), and up to 2.03 periods with the feedback 1% slow by the review's own case.
+The reference gray count is now also sampled at ``fb_early``, and one empty strobe flags when the
+last edge of the interval before came ahead of ``fb_early``, which a feedback less than 12.5% fast
+at N = 16 never produces. The worst flag over ten phases is 1.19 periods on the model and 1.27 on
+the stand-in loop (run G).
+
+A phase excursion in ``LOCKED`` raised ``ref_lost``
+---------------------------------------------------
+
+With the oscillator made 3% faster while locked at N = 16, the reference edge slid past
+``fb_strobe`` within two cycles, the locked setting flagged on that single empty strobe, and the
+loop went to ``HOLD`` with ``ref_lost`` high instead of losing lock (case ``lock_loss_jump_n16``,
+flag 60 ns after the jump). ``LOCKED`` now flags by the ``ACQUIRE`` rule, about one period after a
+missing edge (1.07 periods at N = 16 and 1.13 at N = 8, run G). The loop loses lock, searches and
+locks on band 28 with ``ref_lost`` low.
+
+Settings synchroniser reset value
+---------------------------------
+
+The strobe-domain copy of the loss-of-reference setting, detector clear and lock arm reset to the
+search setting with the clear low instead of off with the clear high. No output showed it, because
+the reference domain drives the right values within two strobes. The reset value is corrected,
+and the reference domain's own reset release is now synchronised as well.
+
+Loss-of-reference sweep of the logic bench
+------------------------------------------
+
+The first sweep of the stop time moved it within one reference period, which does not move the
+feedback phase at the loss, so every point gave the same figure. Each point now stops ten periods
+later, which with the feedback 1% off moves the phase by a tenth of a period. A stop placed exactly
+on a reference edge time was counted one period early by rounding, so stops are placed half a
+period off the edge grid.
+
+Model leakage beyond the rails
+------------------------------
+
+The model's pump returned its characterised leakage whenever the pump was off, with no limit at
+the rails. A ``model`` bench run with the hold switch gated by ``pump_en`` in place of
+``vctrl_hold`` (a rejected fault, characterised leakage 9.9 µA) left three of ten N = 16 cold starts
+with ``vctrl`` at 97 to 104 V and the output at 15 to 16 GHz. The leakage now fades to zero between
+the outermost measured control voltage and the rail, as the pump currents do. With the real
+leakage of 0.04 to 13 nA no figure changes.
+
+Random jitter set by the bias lines
+-----------------------------------
+
+The first jitter estimate at tt is 53 ps rms, against the specification's 12 ps (run J). The ring's
+own devices give 18 ps together. The rest reaches the frequency through ``vbn`` and ``vbp``, about
+30 ps each from ``i_ref`` and the replica, 21 ps from the tail mirror and 17 ps from the swing
+divider. The frequency falls by 7.1 GHz/V on ``vbn`` with ``vbp`` held and by 9.3 GHz/V on ``vbp``
+with ``vbn`` held, so a few nV/√Hz on either line costs picoseconds. The largest single sources at
+1 MHz are the replica cell's load devices, which the swing loop copies onto ``vbp``, the ``rhigh``
+divider that sets ``v_low``, the tail mirror between ``isum`` and ``vbn``, and the beta multiplier,
+whose ``nbias`` now sets the diode voltage that makes ``i_ref``.
+
+The loop's crossover of about 1.2 MHz suppresses oscillator-side noise only below it, so most of
+this noise is integrated between 1 and 25 MHz. Filtering ``v_low`` and ``vbn`` below about
+100 kHz, a quieter ``i_ref`` and longer mirror devices are the obvious remedies, and none is built.
+
+Kick placement of the jitter estimate
+-------------------------------------
+
+Kicks spaced on the period of the tuning table put every kick on two points of the cycle, because
+that period was 1% off the simulated ring, so the spacing now comes from the period of the
+sensitivity run itself, and a cycle left unsampled fails the estimate. Kicks from 27.5 ns still
+saw the replica loop move the period and biased the first one, so they start at 35 ns.

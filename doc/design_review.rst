@@ -3,9 +3,12 @@ Design review
 
 The plan was reviewed before design work by reviewers who saw only the requirement and the plan.
 They worked concrete cases through it and reported the faults below, each with its failing case.
-A second reading of the plan added cases R1 to R4. The table gives the fix that the design carries
-and the test or run that covers each finding. Where that test belongs to a part that is not built
-yet, the part is named and the finding stays open in the pending list.
+A second reading of the plan added cases R1 to R4. A second round read the first loop as built,
+with short runs of its own oscillator and divider decks at the three corners, and the plan for the
+logic, the model, the corners, the layout and the flow, and added findings 12 to 20. The table
+gives the fix that the design carries and the test or run that covers each finding. Runs named by
+a letter are those of the README's results. Where the covering test fails or is not built, the
+cell says so, and the finding stays open in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -19,104 +22,231 @@ yet, the part is named and the finding stays open in the pending list.
    * - 1
      - Loop gain solved without the detector's 1/2π: 0.30 MHz crossover and 34.5° margin.
      - critical
-     - Filter sized from the oscillator gain and pump current measured at the preset band, with
-       crossover near 1.2 MHz and the zero and pole 16 apart (hand calculation in the design notes).
-     - Hand calculation in the design notes from the ``loop`` bench's measured gain and the
-       ``charge`` bench's current. The model's known-answer test of crossover and margin, and
-       row ``phase_margin``, come with the loop model.
+     - Filter sized from the oscillator gain and pump current measured at the band for 800 MHz
+       (146 MHz/V and 60.1 µA), with crossover near 1.2 MHz and the zero and pole 16 apart (hand
+       calculation in the design notes).
+     - ctest ``model_open_loop`` checks the model's crossover and margin with the plan's parts
+       (1.20 MHz and 57°, each within 2%, and 55.5° with a 45 MHz replica loop). Row
+       ``phase_margin`` of the ``model`` bench is missed: 49.5°, 47.9° and 50.1° at tt, ss_hot and
+       ff_cold (run M2).
    * - 2
      - Band search kept the band below the target, which the fine range could not reach.
      - critical
-     - Bands B and B+1 are both counted and the nearer is kept; fine range of at least two band
-       steps.
-     - Band search and its sweep come with the logic and the loop model. The ``loop`` bench prints
-       the band step and the fine range of the preset band.
+     - Bands B and B+1 are both counted and the nearer is kept. The fine range is 3.7 to 4.0 band
+       steps at every corner.
+     - ``model`` bench cold starts with the band table shifted by 0 to 0.9 of a step at N = 8 and
+       16 at every corner (``lock_n8`` and ``lock_n16`` met in runs M1 and M2). ``logic`` bench
+       cases ``nearer_band_0.8_step_n16`` and ``_n8`` (band B+1 kept) and ``cold_start_n8`` to
+       ``_n16``. The ``vco`` bench gives an overlap of 71 to 74% at every corner (run V).
    * - 3
      - CHECK rejected good bands at N = 8.
      - critical
-     - CHECK limit set per N from the half fine range.
-     - Logic bench and model sweep, with the logic.
+     - CHECK limit set per N from the half fine range. ACQUIRE tries the neighbouring band after
+       40 µs before ``cal_fail``.
+     - ``logic`` bench cases ``check_n8_shift_0.0`` to ``0.9`` (CHECK passes at every tenth of a
+       step), ``cal_fail_range_below_n16`` and ``cal_fail_range_above_n8`` (``cal_fail``, pump off,
+       lock never high), ``acquire_neighbour_n16`` and ``acquire_fail_n16`` (run G). The limits are
+       still the plan's and are not yet set from the ``vco`` bench.
    * - 4
      - Replica loop lag missing from the margin.
      - major
-     - Replica loop kept fast and its lag fitted into the model.
-     - A 10 mV control step on the ``vco`` bench at ss_hot and ff_cold, with the ``vco`` bench and
-       the model.
+     - Replica loop with 1.3 pF on ``vbp``, 56 to 111 MHz of small-signal unity gain, and its lag
+       fitted into the model.
+     - The ``vco`` bench prints ``tau_ns`` after a 10 mV step at every corner (13.8, 17.2 and
+       8.6 ns, run V). The model's characterisation takes the lag from the same step at the band
+       for 800 MHz and uses it in ``phase_margin_deg`` (8.4 to 16.7 ns in run M1). The lag is
+       2.4 to 4.9 times that of a 45 MHz loop, and the margin row is missed.
    * - 5
      - The transistor run started from an undefined phase step.
      - major
      - Divider flip-flops set by initial conditions, first reference edge placed 2 ns ahead of the
-       first feedback edge found in a placement run, first detector error measured and printed.
-     - ``loop`` bench at every corner prints the first detector error. The tt rerun with the
-       reference 1 ns later is recorded in the design notes. The settling measurement has a
-       known-answer test on a decaying error with a 120 ps offset (``meas_settling``).
+       first feedback edge found in a placement run, first detector error measured and printed,
+       and the model started from that error and the filter voltages.
+     - The ``loop`` bench prints the first detector error at every corner (run L0), and the tt
+       rerun with the reference 1 ns later is recorded in the design notes. ctest
+       ``meas_settling`` checks the settling measurement on a decaying error with a 120 ps offset.
+       Rows ``agreement_settling`` and ``agreement_peak`` have no recorded run on the redesigned
+       blocks.
    * - 6
      - Lock declared on a slipping loop.
      - major
-     - Lock qualified on phase at the strobe and on a matching count.
-     - Model runs with the oscillator off target, with the logic and the loop model.
+     - Lock qualified on phase at the strobe, on ``up`` at ``fb_early`` and on a matching count.
+     - ``logic`` bench cases ``slip_fast_*`` and ``slip_slow_*`` with ``vctrl`` pinned 0.1, 0.3 and
+       1% off (run G). The ``model`` bench's review cases with the oscillator off target pass at
+       every corner (run M1).
    * - 7
      - A change of N while locked raised ``ref_lost`` and jumped bands.
      - major
-     - A write of ``n_code`` restarts at SEARCH with both detectors disarmed.
-     - Logic bench and model cases, with the logic.
+     - A write of ``n_code`` restarts at SEARCH with both detectors disarmed, and the band and
+       divider code change only once the strobe domain holds the search setting.
+     - ``logic`` bench cases ``n_change_16_to_12``, ``n_change_16_to_8`` and ``n_change_8_to_16``
+       (run G), and the ``model`` bench's review cases of the same writes at every corner (run M1).
    * - 8
      - Loss of reference outside LOCKED went unflagged.
      - major
-     - Detector armed in ACQUIRE and HOLD too.
-     - Model and logic-bench runs, with the logic.
+     - Detector armed in every state, flagging in ACQUIRE, LOCKED and HOLD on two empty strobes or
+       on one after an early last edge.
+     - ``logic`` bench cases ``ref_stop_acquire_n8_*``, ``ref_stop_acquire_n16_*`` and
+       ``ref_return_acquire_n8``, ``_n16`` (run G). Rows ``reference_loss_flag`` and
+       ``reference_loss_hold`` of the ``model`` bench are met at every corner (1.24 to 1.28
+       periods and 0.98 to 2.44%, run M2).
    * - 9
      - The held DN after a missing reference edge pulled the output by 5 to 9%.
      - major
-     - Strobe on the next ÷2 falling edge (``fb_strobe`` of the ÷M), flag clears ``pump_en``.
-     - ``fb_strobe`` is built in the ÷M. Rows ``reference_loss_flag`` and ``reference_loss_hold``
-       and the pump bench with the reference stopped come with the model.
+     - Strobe on the next ÷2 falling edge (``fb_strobe`` of the ÷M). The flag clears ``pump_en``,
+       and a strobe that finds ``dn`` high stops the pump until the next reference edge.
+     - The ``pump`` bench stops the reference with DN held until ``pump_en`` falls 1.5 ns after
+       the feedback edge and prints the ``vctrl`` step (``lor_vctrl_peak_mv`` −30 to −43 mV, run P).
+       ``lor_drift_pct`` of the ``model`` bench at N = 8 and 16 (run M2), and ``logic`` bench
+       cases ``ref_stop_locked_n16`` and ``_n8``.
    * - 10
      - Charge sharing in the source-switched pump left about 2 fC a cycle.
      - major
      - Cascoded units on one shared source node a side, with one switch and one clamp that holds
        the node at the opposite rail while the side is off, so the cut-off charge comes from the
        supply.
-     - ``charge`` bench at every corner: both switches pulsed for the reset width every 20 ns,
-       net charge a cycle and the static phase error it implies.
+     - The ``pump`` bench at every corner: the real detector with aligned edges into the pump,
+       the charge of the third cycle at 0.45 V, 0.85 V and the lock voltage, and the static phase
+       error it implies (``offset_ps``). The lock point meets 1 fC at every corner, but the ss_hot
+       window ends miss it (1.24 and −3.32 fC, run P).
    * - 11
      - CPU time of the longest runs.
      - minor
-     - Corrected loop gain, 2 µs closed-loop run, short oscillator runs from initial conditions.
-     - CPU time of each bench in a whole run, recorded in the README's results.
+     - Corrected loop gain, 25 ps steps and a loop run that ends 20 cycles after lock, short
+       oscillator runs of the core alone.
+     - CPU time of each bench from its own runs, recorded in the README's results. No whole
+       ``.ci/run`` has been timed on the redesigned blocks.
+   * - 12
+     - Raising ``pump_en`` shared 4.8 pF of grounded pump gates and decoupling with ``vbn_ref``
+       (0.46 to 0.27 V), and the ring stalled for about 20 ns.
+     - critical
+     - Unit gates biased at all times through an rppd and cap_cmim filter. ``pump_en`` and
+       ``m[2:0]`` switch static enables in the group sources.
+     - The ``pump`` bench's enable run at every corner: references, core at the band for 800 MHz
+       and pump, ``pump_en`` 0→1→0 and ``m`` 100→000→100. ``vbn_ref_dip_mv`` is at most 0.002 and
+       ``period_change_pct`` at most 0.57 (run P). The first pump in the same run gave a 204 mV
+       dip and a stalled ring.
+   * - 13
+     - In lock ``up`` and ``dn`` both pulse at the feedback edge, so a flop clocked by ``fb_clk``
+       finds ``up`` high in every cycle and lock never comes.
+     - critical
+     - The ÷M gives ``fb_early``, the ÷2 falling edge before each ``fb_clk`` edge, taken from the
+       terminal count on the opposite phase, and the logic samples ``up`` there.
+     - The ``divider`` bench prints the lead of ``fb_early`` at every N and corner (0.99 to
+       1.06 ns at 880 MHz, run D) and counts a misplaced early edge as a miscount. ``logic`` bench
+       cases ``delays_reset_293ps_*`` and ``delays_reset_443ps_*`` at N = 8 and 16, with the
+       measured reset widths and buffer delays. Fault ``logic_no_early_sample``. The transistor
+       bench of the detector, the ÷M and a kit flop with offsets of 0, ±50 ps and ±2 ns is not
+       built.
+   * - 14
+     - A 2 µs reference gap inside a search count at ss_hot cleared a bit that should be kept and
+       ended in ``cal_fail`` with no flag.
+     - major
+     - Loss-of-reference detector armed in SETTLE, SEARCH and CHECK on six empty strobes. A loss
+       discards the count, raises ``ref_lost`` and restarts at SETTLE once the reference is back.
+     - ``logic`` bench cases ``ref_gap_step1``, ``ref_gap_step2``, ``ref_gap_step6``,
+       ``ref_gap_count_b`` and ``ref_gap_count_b1`` at N = 8 and 16, each ending locked on the
+       right band (run G). The ``model`` bench's review cases of the same gaps pass at every corner
+       (run M1).
+   * - 15
+     - A whole run was about 310 CPU minutes, beyond 30 minutes on 8 cores and two hours on 2.
+     - major
+     - The budget table of the architecture: ``loop`` 20 minutes a corner, ``vco`` from DC sweeps
+       of the tail current with transient anchors, detector and pump benches folded into ``pump``.
+     - Single-bench runs: ``vco`` 191 to 240 s a corner and 71 to 108 s a sample (run VS, four
+       of ten over 90 s), ``pump`` 83 to 98 s, ``divider`` 68 to 71 s, ``model`` 237 to 254 s
+       without the jitter estimate (run M1), which alone took 114 to 143 s at tt (run J). The
+       ``model`` bench at tt has not been timed with both, and the ``loop`` bench and a whole
+       ``.ci/run`` have not been timed on the redesigned blocks.
+   * - 16
+     - With the feedback 1% slow in ACQUIRE, two empty strobes flagged 2.03 periods after the
+       first missing edge.
+     - minor
+     - One empty strobe flags when the last reference edge of the interval before came ahead of
+       ``fb_early``. The reference gray count is also sampled at ``fb_early``.
+     - ``lor_flag_periods`` of the ``model`` bench over the loss time swept across a period with
+       the feedback ±1% off at N = 8 and 16: 1.24 to 1.28 periods (run M2). ``logic`` bench cases
+       ``ref_stop_acquire_*`` over ten phases: at most 1.19 periods (run G).
+   * - 17
+     - The lowest band ran at 416 MHz at ff_cold and the highest reached only 873 MHz at ss_hot.
+     - critical
+     - Band DAC with a base of 6 units, the ring's load capacitors removed, and long tails on a
+       mirror with headroom.
+     - The ``vco`` bench at every corner: lowest band 274, 261 and 233 MHz, highest 1297, 1204 and
+       1361 MHz at tt, ss_hot and ff_cold (run V). Ten mismatch samples at tt give 240 to 291 MHz
+       and 1231 to 1348 MHz (run VS).
+   * - 18
+     - The fine gain compressed at ss_hot to 28.5 MHz/V at the top of the window.
+     - major
+     - The fine device has its own PMOS mirror into ``vbn``, the DAC's diode is 80 µm wide, and the
+       tails are 96u/1u.
+     - Five-point gains of the ``vco`` bench: 108 to 217 MHz/V over five bands and the band for
+       800 MHz at every corner (run V), inside 0.55 to 1.8 times the 146 MHz/V for which the
+       filter is sized. Row ``phase_margin`` is missed (run M2). The ``loop`` bench has not run at
+       ss_hot on the redesigned blocks, so its settling time there is not known.
+   * - 19
+     - Parking the filter on a tap of the ``v_low`` divider moved the replica's reference for
+       about 2 µs at a cold start.
+     - minor
+     - ``v_mid`` has an rppd divider of its own.
+     - A development run at tt showed no move of ``v_low`` while the filter parks from 0 V (482 mV
+       before). The model's characterisation measures the park time constant
+       (``benches/model_park.sp``) and its cold starts use it (runs M1 and M2). The park from 0 V
+       takes about 4 µs, longer than SETTLE's 1.28 µs, and the cold starts still lock.
+   * - 20
+     - A supply step of 60 mV or a temperature change of 58 °C after calibration took the first
+       cut out of lock.
+     - critical
+     - ``i_ref`` from a PMOS diode's Vsg, a copy of the fine device on a fixed gate that cancels
+       its Vgs drift, and an amplifier of its own in the swing reference.
+     - The ``vco`` bench prints the pushing and temperature coefficient at the band for 800 MHz
+       and ``drift_margin_pct`` for every band used at N = 8 to 16, held by the project row
+       ``vco_drift_margin``. It is missed at ff_cold (−0.55%, run V). The transistor run with a
+       60 mV supply step in lock is not built, and the ``logic`` bench has no drift case.
    * - R1
      - The plan gave two readings of ``m[2:0]`` (M itself and M − 4), so a logic driving M − 4 into
        a divider decoding M would lock N = 8 at 800 MHz with every row still passing.
      - critical
      - One encoding: ``m[2:0]`` = M − 4. Code 000 divides the ÷2 clock by 4 and turns on 4 pump
        units, code 100 divides by 8 with 8 units, codes 101 to 111 are not used.
-     - The divider, the pump and the transistor benches use M − 4 (the ``loop`` bench drives 100
-       for N = 16, the ``divider`` bench runs every code). The logic and the model must use the
-       same table when they are written.
+     - The ``divider`` bench runs every code, the ``pump`` bench drives 100 and 000, and the
+       ``loop`` bench drives 100 for N = 16. The logic drives ``m_o`` = ``n_code`` (reset 100), and
+       every lock case of the ``logic`` bench checks it. The model's divider counts 2(m + 4) output
+       cycles and its pump scales by m + 4 units. The co-simulation ``benches/codes.sp`` writes
+       ``n_code`` through the logic's registers in Icarus and checks the divider ratio and pump
+       units at every code, but it is not yet in the sign-off configuration and has no recorded
+       result.
    * - R2
      - The jitter estimate left out the noise of ``i_ref``, which is common to every stage and
        reaches frequency through the replica loop. At 50 µA and gm/ID of 10 it alone gives about
        10 ps rms against the 12 ps limit.
      - major
      - The reference mirror node carries a 2 pF filter capacitor. The noise of ``i_ref``, the
-       swing reference and the replica op-amp must enter the jitter sum with simulated frequency
-       sensitivities, under a budget line of their own.
-     - Comes with the loop model's noise estimate (row ``jitter``).
+       swing reference and the replica enters the jitter sum with simulated frequency
+       sensitivities, under a budget line of its own.
+     - The noise estimate at tt gives ``i_ref`` 29.5 ps, the swing reference divider 16.8 ps and
+       the replica 29.6 ps, 45.1 ps on the references line against its budget of 3 ps, and a total
+       of 53.1 ps against the 12 ps limit (run J). The ``model`` bench now runs it at tt, and row
+       ``jitter`` has no recorded run.
    * - R3
      - With ``up`` and ``dn`` sampled only 1.25 ns after the feedback edge, a reference lead of 2 ns
        and one of 18 ns look the same. A loop 0.1% slow with ``vctrl`` at the top of the window
        keeps ``lock`` for about 18 µs while the phase slides, and the false lock pre-empts the
        ACQUIRE timeout.
      - major
-     - The lock detector must also sample ``up`` at the ÷2 falling edge just before each
-       ``fb_clk`` edge and count a high there as an unlocked strobe.
-     - Comes with the logic and its bench.
+     - The lock detector also samples ``up`` at ``fb_early`` and counts a high there as a bad
+       strobe.
+     - ``logic`` bench cases ``slip_*`` (run G). With the fault ``logic_no_early_sample`` applied,
+       ``slip_slow_0.1pct_n16`` holds lock for 18.44 µs and ``slip_slow_0.3pct_n16`` for 5.14 µs,
+       and the bench fails.
    * - R4
      - Two control points per band give only the mean slope. A band with 100 MHz/V on average and
        40 MHz/V at 0.45 V crosses over near 0.56 MHz with about 48° of margin, while the model
        reads 55°.
      - major
-     - The phase margin must use the lowest and highest local gain of each band from at least five
-       control points across the window.
-     - The ``loop`` bench measures five control points of the preset band and prints the lowest and
-       highest local gain. The ``vco`` bench over every band and the model's margin come later.
+     - The phase margin uses the lowest and highest local gain of each band from five control
+       points across the window.
+     - The model's characterisation gives every band at 0.45 to 0.85 V in 0.1 V steps, and
+       ``phase_margin_deg`` takes the smallest and largest segment slope of every band that can
+       hold each N. The ``vco`` bench prints the five-point gains of bands 0, 16, 32, 48, 63 and
+       the band for 800 MHz (run V). The margin row is missed (run M2).

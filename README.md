@@ -4,99 +4,56 @@ velring-clockgen is the clock generator of the SoC: an integer-N charge-pump PLL
 (sg13_lv devices, one 1.2 V ±5% supply, −40 to 125 °C). It multiplies a 50 MHz reference by
 N = 8, 10, 12, 14 or 16 to give 400 to 800 MHz. The oscillator is a three-stage differential
 multi-pass ring whose stages take their auxiliary inputs, crossed, from the stage two back. Its
-tail current is a 6-bit band DAC plus a degenerated fine device on the control voltage, and a
-balanced replica stage with a one-stage op-amp sets the ring's crossing level. A tri-state
-detector, a source-switched pump and a second-order rppd/cap_cmim filter close the loop.
+tail current is the sum of a 6-bit band DAC and a degenerated fine device on the control voltage,
+each on its own PMOS mirror, and a balanced replica stage with a one-stage op-amp sets the ring's
+crossing level. The DAC and pump units are mirrored from `i_ref`, the source-gate voltage of a PMOS
+diode across an rppd resistor. A tri-state detector, a source-switched pump and a second-order
+rppd/cap_cmim filter close the loop. Control logic in SystemVerilog finds the band at start-up,
+closes the loop, reports lock and watches the reference.
 
 ```
 ref_clk ──► PFD ──up/dn──► pump ──► filter ──vctrl──► ring ──► buffer ──► clk_out
              ▲                ▲                         ▲  ▲             │
              │ fb_clk         │ m[2:0], pump_en          │  │ band[5:0]   │
              └── ÷M (4..8) ◄──┴──── ÷2 (TSPC) ◄──────────┼──┼─────────────┘
-                 │ fb_strobe                             │  │
+                 │ fb_strobe, fb_early                   │  │
             bias (beta multiplier) ──► swing reference ──┘  replica bias
+
+logic: fb_clk, fb_strobe, fb_early, up, dn in; band[5:0], m[2:0], pump_en, vctrl_hold out
 ```
-
-## Results
-
-Every figure below is from the schematic (kit devices with junction areas and estimated wire
-loads, nothing extracted, no model). All come from one run of `.ci/run` on a clean clone of
-commit 89d146f on 2026-12-22, which ran `signoff run signoff/velring.toml` (loop, divider) and
-`make blocks` (detector, charge). The run ended SIGNOFF OPEN, with every open item in
-`signoff/pending`.
-
-### Closed loop at N = 16, 800 MHz (`loop` bench)
-
-| figure | tt | ss_hot | ff_cold | limit or aim |
-|---|---|---|---|---|
-| `locked` | 1 | 1 | 1 | 1 (rows `lock_typical`, `lock_corners`) |
-| `power_mw` | 3.50 | 3.24 | 3.98 | at most 14 at tt (row `power`) |
-| `phase_error_ps` (static) | 27.3 | 49.7 | 16.9 | at most 150 (stretch row `static_phase_error`) |
-| first detector error (ns) | 1.900 | 1.874 | 1.916 | 2 ± 1 |
-| settled inside 200 ps (µs) | 0.82 | 1.42 | 0.62 | |
-| preset band, `vctrl` at 800 MHz | 34, 0.608 V | 52, 0.628 V | 22, 0.699 V | |
-| local gain of the preset band over 0.45 to 0.85 V (MHz/V) | 93.5 to 100.0 | 28.5 to 56.6 | 117.2 to 125.9 | |
-| band step at 0.65 V (MHz) | 11.29 | 8.47 | 14.08 | |
-| CPU time of the bench (s) | 2793 | 2691 | 2985 | |
-
-The `spec` group of the sign-off ran the three corners in parallel and took 2986 s of wall time.
-The `divider` bench took 314, 289 and 328 s of wall time on one thread. `make blocks` ran the `detector` and `charge`
-benches one after another at the three corners in about 25 minutes, and the whole `.ci/run` took
-76 minutes on 8 cores.
-Figures `settle_error_pct` and `peak_error_pct` need the loop model and are not printed yet.
-
-### Blocks
-
-| bench | figure | tt | ss_hot | ff_cold | limit or aim |
-|---|---|---|---|---|---|
-| `divider` | `miscounts` at N = 8 to 16 from 880 MHz | 0 | 0 | 0 | 0 (row `divider_count`) |
-| `divider` | `strobe_delay_ns` at N = 16 | 1.138 | 1.132 | 1.144 | next ÷2 falling edge |
-| `detector` | `reset_ps` (up and dn together) | 369.4 | 442.6 | 292.6 | 250 to 500 |
-| `detector` | `skew_ps` (true against complement) | 8.8 | 9.8 | 5.5 | |
-| `charge` | `up_ua`, `dn_ua` at 0.65 V | 60.8, 60.1 | 52.9, 52.3 | 71.8, 70.8 | 8 units of 7.5 µA at tt |
-| `charge` | `mismatch_pct` over 0.45 to 0.85 V | 2.20 | 2.33 | 2.37 | at most 5 |
-| `charge` | `net_charge_fc` at 0.45, 0.65, 0.85 V | −0.03, −0.26, −0.54 | 1.12, 0.30, −2.11 | −0.58, −0.78, −0.91 | at most 1 in magnitude |
-| `charge` | `offset_ps` (static error implied at 0.65 V) | −4.3 | 5.0 | −13.0 | |
-| `charge` | `leak_na` with `pump_en` low | 0.017 | 4.8 | 0.032 | |
-
-The pump figures are at M = 8 with both switches pulsed for 300 ps every 20 ns. The static phase
-error of the closed loop at tt (27.3 ps) is larger than the 4.3 ps that the pump's net charge
-implies, and its other sources (timing between the detector's UP and DN paths and the pump's
-switches) have not been separated yet.
-
-![tuning](doc/plots/tuning_tt.png) ![lock](doc/plots/lock_tt.png)
-
-The plots are drawn by `scripts/plots.py` from the tt loop run of the same CI run.
 
 ## Blocks
 
 Every analog block is a hand-written ngspice subcircuit in `spice/`, one block a file, with kit
-MOS devices, rppd resistors and cap_cmim capacitors. Junction areas are given on every MOS and every
-net carries an estimated wire load of 0.1 fF per µm of planned route, at least 5 fF.
+MOS devices, rppd and rhigh resistors and cap_cmim capacitors. Junction areas are given on every
+MOS, and every net carries an estimated wire load of 0.1 fF per µm of planned route, at least 5 fF.
 
 | block | file | content |
 |---|---|---|
 | delay cell | `spice/vco_cell.sp` | NMOS main pair, NMOS auxiliary pair, cross-coupled PMOS pair, PMOS loads on `vbp`, tail on `vbn` |
-| band DAC | `spice/band_dac.sp` | 9-unit base and binary-weighted units mirrored from `vbn_ref`, switched by `band[5:0]` |
-| ring | `spice/vco_ring.sp` | three cells, DAC, fine device with an rppd source resistor, tail mirror |
-| replica bias | `spice/replica_bias.sp` | a balanced cell with its inputs and outputs at `v_low`, op-amp driving `vbp` |
-| op-amp | `spice/opamp.sp` | one-stage NMOS pair with a PMOS mirror, tail from `nbias` |
-| swing reference | `spice/swing_ref.sp` | rhigh divider for `v_low` and `v_mid`, op-amp forcing VDD − `v_low` across an rppd to make `i_ref` |
+| band DAC | `spice/band_dac.sp` | base of 6 units and binary-weighted units from half a unit (bit 0) to 16 units (bit 5), 1u/1u NMOS on `vbn_ref`, switched by `band[5:0]` |
+| ring | `spice/vco_ring.sp` | three cells, the DAC on its own 80u PMOS diode, the fine device (rppd source resistor) on its own PMOS mirror, a copy of the fine device on a fixed gate whose current is taken out of `vbn` to cancel its Vgs drift, 48u/1u `vbn` diode for the tails |
+| replica bias | `spice/replica_bias.sp` | a whole cell with inputs and outputs tied and held at `v_low`, op-amp driving `vbp`, 1.3 pF on `vbp` |
+| op-amp | `spice/opamp.sp` | one-stage NMOS pair with a PMOS mirror, tail from `nbias`, used by the replica bias |
+| swing reference | `spice/swing_ref.sp` | rhigh divider for `v_low` = 0.625·VDD, rppd divider of its own for `v_mid`, an amplifier of its own forcing a PMOS diode's Vsg across an rppd to make `i_ref`, 2 pF on `vbn_ref` |
 | bias | `spice/bias.sp` | beta multiplier with start-up |
-| output buffer | `spice/out_buffer.sp`, `spice/out_buffer_dummy.sp` | pseudo-NMOS differential-to-single-ended stage and two inverters; input-only dummy for the other stages |
+| output buffer | `spice/out_buffer.sp`, `spice/out_buffer_dummy.sp` | pseudo-NMOS differential-to-single-ended stage and two inverters, input-only dummy for the other stages |
 | ÷2 | `spice/tspc_div2.sp` | TSPC toggle flip-flop |
-| ÷M | `spice/prog_div.sp`, `spice/prog_div_flop.sp` | loadable 3-bit counter of transmission-gate flip-flops, M = 4 to 8, `fb_clk` and `fb_strobe` |
+| ÷M | `spice/prog_div.sp`, `spice/prog_div_flop.sp` | loadable 3-bit counter of transmission-gate flip-flops, M = 4 to 8, `fb_clk`, `fb_strobe` (the next ÷2 falling edge after `fb_clk`) and `fb_early` (the ÷2 falling edge before it, the terminal count taken on the falling edge) |
 | detector | `spice/pfd.sp` | two resettable flip-flops, reset gate through an rhigh/cap_cmim delay, matched true and complement outputs |
-| pump | `spice/charge_pump.sp` | cascoded units of 7.5 µA mirrored from `vbn_ref`, one source switch and one rail clamp a side, `pump_en`, `vctrl_hold` to `v_mid` |
-| filter | `spice/loop_filter.sp` | rppd R in series with cap_cmim C1, cap_cmim C2 across |
-| analog top | `spice/clockgen_analog.sp` | all of the above |
+| pump | `spice/charge_pump.sp` | cascoded units of 7.5 µA whose gates stay on `vbn_ref` through an rppd and cap_cmim filter at all times, one source switch and one rail clamp a side, `pump_en` and `m[2:0]` switching static enables in the sources of each group, `vctrl_hold` to `v_mid` |
+| filter | `spice/loop_filter.sp` | rppd R of 14.3 kΩ in series with cap_cmim C1 of 29.7 pF, cap_cmim C2 of 1.93 pF across |
+| analog top | `spice/clockgen_analog.sp` | all of the above, with `fb_early` brought out beside `fb_strobe` |
+| logic | `rtl/*.sv` | sequencer, band search, lock and loss-of-lock, loss of reference, registers (top `velring_ctrl`) |
 
-Behavioural stand-ins with the same ports are kept in `spice/behavioural/` for development and for
-the two-run method. `benches/behavioural_loop.sp` closes the loop on them.
+A disabled pump group leaves its sources floating, because its units then pinch off by themselves
+and leak less into `vctrl` at 125 °C than with the sources held at a rail or at the gate bias.
+Behavioural stand-ins with the same ports are kept in `spice/behavioural/` for development, and
+`benches/behavioural_loop.sp` closes the loop on them.
 
 ## Codes
 
-`m[2:0]` carries M − 4. The divider and the pump decode it as follows.
+`m[2:0]` carries M − 4 in the logic, the divider, the pump, the model and every bench.
 
 | m[2:0] | ÷M | N | output (MHz) | pump units | pump current (µA) |
 |---|---|---|---|---|---|
@@ -106,38 +63,434 @@ the two-run method. `benches/behavioural_loop.sp` closes the loop on them.
 | 011 | 7 | 14 | 700 | 7 | 52.5 |
 | 100 | 8 | 16 | 800 | 8 | 60.0 |
 
-Codes 101 to 111 are not used.
+Codes 101 to 111 are not used, and a register write of one of them leaves `n_code` unchanged.
+The pump current is M units, so the loop gain Icp·Kvco/N does not change with N. The unit follows
+`i_ref`, which is 30.5 µA at tt, 27.9 µA at ss_hot and 34.2 µA at ff_cold (schematic, development
+run of the swing reference at commit 3166833).
+
+## Logic
+
+The control logic (`rtl/`, top `velring_ctrl`, described in `rtl/README.md`) runs on the 50 MHz
+reference and on `fb_clk`, `fb_strobe` and `fb_early` from the divider. At start-up it finds the
+band by a binary search with the pump off and `vctrl` parked at `v_mid`, counting feedback edges
+over 256 reference cycles, keeps the nearer of bands B and B+1, and closes the loop. Lock is
+declared on phase and on frequency together.
+
+| port | direction | width | function |
+|---|---|---|---|
+| `ref_clk_i` | in | 1 | 50 MHz reference, clocks the registers and the sequencer |
+| `rst_ni` | in | 1 | asynchronous reset, active low |
+| `psel_i`, `penable_i`, `pwrite_i` | in | 1 | register write on a rising `ref_clk_i` edge with all three high |
+| `paddr_i` | in | 4 | register address |
+| `pwdata_i` | in | 8 | write data |
+| `prdata_o` | out | 8 | read data, combinational from `paddr_i` |
+| `fb_clk_i` | in | 1 | feedback clock from the ÷M |
+| `fb_strobe_i` | in | 1 | the ÷2 falling edge after each `fb_clk_i` edge |
+| `fb_early_i` | in | 1 | the ÷2 falling edge before each `fb_clk_i` edge |
+| `up_i`, `dn_i` | in | 1 | detector outputs, asynchronous pulses |
+| `band_o` | out | 6 | oscillator band |
+| `m_o` | out | 3 | divider and pump code, M − 4 |
+| `pump_en_o` | out | 1 | pump enable |
+| `vctrl_hold_o` | out | 1 | parks `vctrl` at `v_mid` |
+| `lock_o` | out | 1 | loop locked |
+| `ref_lost_o` | out | 1 | loss of reference |
+
+| address | register | bits | field | access | reset |
+|---|---|---|---|---|---|
+| 0x0 | `CTRL` | 0 | `enable` | rw | 0 |
+| | | 3:1 | `n_code` (M − 4) | rw | 100 (N = 16) |
+| | | 4 | `band_force` | rw | 0 |
+| | | 5 | `restart` | w, reads 0 | 0 |
+| 0x1 | `BAND` | 5:0 | forced band on write, band in use on read | rw | 100000 |
+| 0x2 | `STATUS` | 0 | `lock` | r | 0 |
+| | | 1 | `cal_done` | r | 0 |
+| | | 2 | `cal_fail` | r | 0 |
+| | | 3 | `ref_lost` | r | 0 |
+| | | 4 | `lock_lost`, sticky | r, write 1 to clear | 0 |
+
+| state | outputs | leaves when |
+|---|---|---|
+| `RESET` | band 100000, pump off, `vctrl_hold` on | `enable` set |
+| `SETTLE` | pump off, `vctrl_hold` on | 64 reference cycles (1.28 µs) |
+| `SEARCH` | pump off, `vctrl_hold` on, band under test | six steps from the MSB, each a 256-cycle count, then bands B and B+1 counted and the nearer kept |
+| `CHECK` | as `SEARCH` | kept band within 10, 8, 7, 6 or 5 counts of 256 at N = 8 to 16, else `FAIL` |
+| `ACQUIRE` | pump on, `vctrl_hold` off | lock, or after 2000 cycles (40 µs) the neighbouring band once, then `FAIL` |
+| `LOCKED` | `lock` high | four bad strobes in a row or a count 2 or more from 256, then `SEARCH` with `lock_lost` |
+| `HOLD` | pump off, band frozen, `ref_lost` high | 16 reference edges, then `ACQUIRE` (or `SETTLE` if calibration had not finished) |
+| `FAIL` | pump off, `vctrl_hold` on, `cal_fail` high | `restart`, a new `n_code` or `enable` cleared |
+
+Lock needs 64 good strobes in a row and a count within 1 of 256. A good strobe finds `up` and `dn`
+low at `fb_strobe` and `up` low at `fb_early`, because by the strobe `up` has been reset after a
+2 ns lead and after an 18 ns lead alike. In `ACQUIRE`, `LOCKED` and `HOLD` the loss of reference
+is flagged after two empty strobes in a row, or after one that follows an interval whose last
+reference edge came before `fb_early`. In `SETTLE`, `SEARCH` and `CHECK` six empty strobes are
+needed, since the feedback can run at up to four times the reference there. A strobe that still
+finds `dn` high stops the pump until the next reference edge, which holds DN after a missing edge
+to the `fb_clk`-to-`fb_strobe` time (1.25 ns at N = 16, 2.5 ns at N = 8). A write that changes
+`n_code` restarts the sequence at `SEARCH`, and the band and divider code change only four cycles
+later, once the strobe domain holds the new loss-of-reference setting.
+
+The `CHECK` limits come from the architecture's band step of about 17 MHz and a fine range of two steps,
+not from the measured oscillator (band step 14.1 to 16.8 MHz at 0.65 V and a fine range of 3.7 to
+4.0 steps at the three corners). They are not yet set from the `vco` bench.
+
+## Loop model
+
+`src/model` is an event-driven model of the loop closed around the Verilated control logic
+(`rtl/*.sv`). Each block is a class named after it. Between edges the pump current is constant, so
+the filter's two capacitor voltages follow their closed-form solution, and the output phase is
+the integral of the band's tuning curve along that solution through the replica loop's
+first-order lag. The divider counts output phase crossings to give `fb_early`, `fb_clk` and
+`fb_strobe`, and the detector sets `up` on the reference edge and `dn` on the feedback edge and
+clears both after the measured reset width. The logic is clocked at the reference, feedback, early
+and strobe edges, and its outputs act on the analog side at once.
+
+`model_bench` (bench `model`) first characterises the blocks at its corner on the schematic and
+writes the parameter set to `model_parameters.txt` in its run folder. Every band is taken at 0.45
+to 0.85 V in 0.1 V steps from its DC tail current, through a map of frequency against tail current
+that six transient anchors fix. A transient of the band for 800 MHz checks the map and gives the
+replica lag from a 10 mV step of `vctrl`. The pump is swept from 0.15 to 1.05 V at m = 000 and
+100, the leakage is taken with `pump_en` low, the reset width from the detector loaded by the pump
+and filter, R, C1 and C2 from the AC admittance of the filter, the park time constant from the
+filter settling on `v_mid` through the hold switch, and the strobe delay and early lead from a
+short run of the dividers at 800 MHz. The model then prints the figures below.
+
+| figure | meaning |
+|---|---|
+| `phase_margin_deg` | smallest margin of the open loop (Icp/2π)·Z(s)·(2π·Kvco/s)/N, with half a reference period of sampling delay and the replica lag, over every band that can hold each N inside 0.45 to 0.85 V at its lowest and highest local gain |
+| `lock_n8`, `lock_n16` | 1 when every cold start locks and holds lock for 20 µs with `vctrl` in the window, over the band table shifted by 0 to 0.9 of a band step |
+| `lor_flag_periods` | latest `ref_lost` after the first missing reference edge, in reference periods, over stops 2 µs after lock and 1 µs into `ACQUIRE` at N = 8 and 16, with the oscillator 1% fast and slow and the alignment swept over a period |
+| `lor_drift_pct` | largest output deviation from its frequency at the stop, from the first missing edge until 10 µs after the flag |
+| `jitter_ps` | random jitter at N = 16, 10 kHz to 25 MHz, an estimate (tt only) |
+
+The bench also prints the review's model cases (changes of N in lock, reference gaps in the band
+search, an oscillator off target with `vctrl` pinned) as plain lines. `model_bench --parameters
+FILE` reruns the model on a saved parameter set in seconds, and `model_bench --nominal` on the
+architecture's typical figures.
+
+Random jitter is an estimate, because ngspice has no periodic noise analysis and its devices are
+silent in transient. The ring's impulse sensitivity comes from 20 charge kicks of 1 fC into `o1p`
+in one transient of the core at the band for 800 MHz. `.noise` of the core with the ring held at
+eight points of its cycle gives the noise currents of the ring devices. The noise of `i_ref`, the
+swing reference, the replica and the tail mirror reaches the frequency through `vbn` and `vbp`,
+whose sensitivities come from a transient that steps each by 5 mV with the other held. The pump
+with both switches on, weighted by the reset width, and the filter resistor give noise currents
+into `vctrl`. The model's open-loop gain shapes every source, and the sum is integrated from
+10 kHz to 25 MHz. Divider, detector, reference and supply noise are not estimated. The estimate
+also runs alone as `build/cmake/src/noise/noise_bench --nominal` or `--parameters FILE`, and
+writes `phase_noise.csv`.
+
+## Benches
+
+| bench | kind | what it runs | figures | CPU budget a corner |
+|---|---|---|---|---|
+| `vco` | command, every corner and ten mismatch samples at tt | DC sweeps of every band code's tail current at five control voltages, six transient anchors (five in a sample) mapping tail current to frequency, the band for 800 MHz at five points with its replica lag, four supply and temperature drift runs | `low_mhz`, `high_mhz`, `overlap_pct`, `tau_ns`, `drift_margin_pct` | 4 min, 1.5 min a sample |
+| `divider` | deck | a ring stage copy driven at the ring's phases into the buffer, ÷2 and ÷M, every code for one period at 880 MHz, then N = 16 and 8 at the top frequency | `miscounts`, `strobe_delay_ns`, `early_lead_ns_n8` to `_n16`, `top_miscounts` | 2 min |
+| `pump` | command | held currents over the window, short oscillator runs for the band for 800 MHz, detector into pump charge, ripple spur with the filter, missing reference edge, `pump_en` and `m[2:0]` steps with the ring running | `spur_dbc`, currents, `mismatch_pct`, `net_charge_*_fc`, `reset_ps`, `skew_ps`, `vbn_ref_dip_mv`, `period_change_pct` | 2 min |
+| `model` | command | block characterisation, then the loop model around the Verilated logic, and the jitter estimate at tt | see Loop model | 5 min |
+| `loop` | command | short oscillator runs of the core for the preset band, then the whole analog top on transistors at N = 16 from a 2 ns phase step, and the model's answer to the same step | `locked`, `power_mw`, `phase_error_ps`, `settle_error_pct`, `peak_error_pct` | 20 min |
+| `logic` | command, no corners | Icarus reset test, then 97 self-checking cases of the logic closed around the loop model | `reset_unknowns`, `failures` | 2 min |
+
+`benches/codes.sp` writes `n_code` through the logic's registers in Icarus and checks the
+divider ratio and the pump units at every code. It is not yet an entry of the sign-off
+configuration and has no recorded result.
 
 ## Use
 
-The machine needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`) and the
-`signoff` command. `scripts/setup.sh` installs cmake, g++, make and python3 from the distribution
-where they are missing and checks the rest. Two commands set up and use a fresh machine:
+The machine needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), the
+`signoff` command, Verilator (model and logic bench), Icarus Verilog (reset test) and Yosys with
+its slang front end (lint). `scripts/setup.sh` installs cmake, g++, make and python3 from the
+distribution where they are missing and checks ngspice, `signoff` and the kit.
 
 ```
-scripts/setup.sh && make loop    # the transistor loop at tt: prints lock, power and phase error
-scripts/setup.sh && make test    # the unit tests that CI runs
+scripts/setup.sh && make test    # build and the unit tests that CI runs
+make loop CORNER=ss_hot          # the transistor loop at one corner (tt by default)
+make bench BENCH=pump CORNER=tt  # one bench at one corner, without mismatch samples
 ```
 
-`make loop CORNER=ss_hot` runs another corner. `make signoff` runs the whole sign-off, `make blocks`
-runs the detector and pump benches at every corner, `make behavioural` closes the loop on the
-behavioural blocks, `make tables` builds the gm/ID and delay tables into `build/tables`, and
-`make plots` draws the tuning curve and the lock transient of the last tt loop run into
-`doc/plots` (it needs matplotlib, `pip install matplotlib`).
+| target | what it does |
+|---|---|
+| `make tools` | configures and builds everything into `build/cmake` |
+| `make test` | the unit and known-answer tests (ctest), among them the logic's lint and reset test |
+| `make loop` | `signoff sim` of the `loop` bench at `CORNER` |
+| `make bench` | `signoff sim` of `BENCH` (default `vco`) at `CORNER` with `--samples 0` |
+| `make lint` | Verilator `-Wall` and a Yosys synthesis that fails on a latch |
+| `make reset` | the Icarus reset test alone |
+| `make logic` | the `logic` bench |
+| `make signoff` | `signoff run` of the whole configuration |
+| `make behavioural` | the loop closed on the behavioural blocks, a development aid |
+| `make tables` | the gm/ID and delay tables into `build/tables` |
+| `make plots` | the tuning curve and lock transient of the last tt loop run into `doc/plots` (needs matplotlib) |
+| `make clean` | removes `build` |
+
+The ten mismatch samples of the `vco` bench run with `signoff sim signoff/velring.toml vco
+--corner tt` (without `--samples 0`), all in parallel. Two `signoff sim` runs of the same bench
+must not run at once, because each empties the bench's run folder. The phase noise plot is drawn
+by `python3 scripts/noise_plot.py <run folder>/phase_noise.csv doc/plots/phase_noise_tt.png`.
 
 ## Sign-off
 
 The project needs the `signoff` command, which judges the design against the specification's
 limits in `signoff/velring.limits.toml` (a copy of the locked limits, included by
-`signoff/velring.toml`). Only a run whose last line is SIGNOFF PASS is signed off. A run that ends
-SIGNOFF OPEN has failed only on the items listed in `signoff/pending`, each with its reason.
+`signoff/velring.toml`). `signoff/velring.toml` adds the project's own row `vco_drift_margin`
+(`drift_margin_pct` at least 0) and the fault entries. Only a run whose last line is SIGNOFF PASS
+is signed off. A run that ends SIGNOFF OPEN has failed only on the items listed in
+`signoff/pending`, each with its reason.
 
 CI (`.ci/run`) builds everything from source, runs the unit tests, runs `signoff run` on each
 configuration in `signoff/`, and prints `signoff/pending`.
 
+## Results
+
+No whole `.ci/run` has been made on the redesigned oscillator, pump, divider, logic and model. The
+figures below come from single-bench runs, each named with its table by command, commit and
+date (all on 2026-12-22, UTC), and a whole `.ci/run` will give the recorded figures of every bench
+in the sign-off. Nothing is extracted. A figure from the schematic uses kit devices with junction
+areas and estimated wire loads. A model figure uses parameters characterised from the schematic
+at the corner unless the table says otherwise.
+
+| run | command | commit | time | source |
+|---|---|---|---|---|
+| V | `signoff sim signoff/velring.toml vco --corner C --samples 0` | bench of 1d3f5d0, `spice/` of 3166833 | 06:50 to 07:07 | schematic |
+| VS | the same at tt, one mismatch sample at a time (`SIGNOFF_SEED` 1 to 10) | the same | same session | schematic, mismatch |
+| P | `signoff sim signoff/velring.toml pump --corner C` | 48e18d1 (tt), c173b5a (ss_hot), b5af9f5 (ff_cold), pump as 0e3af01, filter as 03995a7, `swing_ref.sp` between 004fabb and 3166833 | 06:52 to 06:57 | schematic |
+| D | `signoff sim signoff/velring.toml divider --corner C` | deck of e739383 | 06:22 to 06:25 | schematic |
+| M1 | `signoff sim signoff/velring.toml model --corner tt,ss_hot,ff_cold -j 2` in a clean clone | 3d1e98c (filter before its resize) | 06:35 to 06:50 | model, characterised |
+| M2 | `signoff sim signoff/velring.toml model --corner C` in an export | b5af9f5 (resized filter, `swing_ref.sp` before 3166833) | 06:55 to 07:23 | model, characterised |
+| G | `signoff sim signoff/velring.toml logic --corner tt` | RTL and bench of 2a2e5be, and again in an export of 086ae36 | 06:34 to 06:39 | RTL, model with the architecture's typical parameters |
+| J | `noise_bench --parameters FILE` at tt in an export, loop parameters typed in from a tt characterisation | 6032eed | 07:23 to 07:27 | schematic noise and sensitivities, model loop |
+| L0 | whole `.ci/run` in a clean clone | 89d146f | before the redesign | schematic, first-cut oscillator, pump and filter |
+
+### Oscillator (`vco` bench, run V)
+
+| figure | tt | ss_hot | ff_cold | limit or aim |
+|---|---|---|---|---|
+| `low_mhz` (band 0 at 0.45 V) | 273.95 | 260.96 | 233.22 | at most 400 (row `vco_low`) |
+| `high_mhz` (band 63 at 0.85 V) | 1296.8 | 1203.5 | 1361.1 | at least 800 (row `vco_high`) |
+| `overlap_pct` (worst pair) | 73.5 | 71.1 | 73.3 | at least 10 (row `vco_overlap`) |
+| band step at 0.65 V, mean (MHz) | 15.2 | 14.1 | 16.8 | about 17 |
+| band and `vctrl` for 800 MHz | 29, 0.661 V | 33, 0.656 V | 27, 0.694 V | |
+| local gain, bands 0, 16, 32, 48, 63 and the 800 MHz band, from the map (MHz/V) | 124 to 186 | 108 to 159 | 140 to 217 | |
+| 800 MHz band at five transient points (MHz/V) | 141.9 to 151.4 | 106.5 to 161.0 | 163.9 to 165.0 | |
+| `tau_ns` (first-order lag after a 10 mV step at 0.65 V) | 13.8 | 17.2 | 8.6 | 3.5 (a 45 MHz replica loop) |
+| pushing at the 800 MHz band (%/%) | −0.103 | −0.105 | 0.160 | |
+| temperature coefficient there (%/°C) | 0.0053 | −0.0383 | 0.0647 | |
+| `drift_margin_pct` (worst target) | 1.69 (800 MHz) | 0.98 (700 MHz) | −0.55 (700 MHz) | at least 0 (row `vco_drift_margin`), missed at ff_cold |
+| CPU time (s) | 216.8 | 190.8 | 239.6 | 240 |
+
+Every band is read through its DC tail current and the anchor map, not simulated band by band in
+transient. The anchors still move by up to 1.2% inside their count window 25 ns after a step
+(tt), and the five points of the 800 MHz band by up to 0.6% at ss_hot, which is why the transient
+gains spread there. `tau_ns` is a first-order fit to a response that overshoots by 15 to 20%.
+The drift margin is the smallest fine range left, over every band used at N = 8 to 16, after a
+±5% supply and ±60 °C drift from the calibrated point, with the ring's own drift measured at the
+800 MHz band applied to every band. Reruns of the same work at the later commits fb855ae (tt) and
+d6670fa (ff_cold) gave the same figures at 248 and 252 s of CPU on a machine loaded to about 16 on
+8 cores.
+
+| seed (run VS) | `low_mhz` | `high_mhz` | `overlap_pct` | band step irregularity at 0.45 V | CPU (s) |
+|---|---|---|---|---|---|
+| 1 | 290.88 | 1341.34 | 52.59 | 24.1% | 82.0 |
+| 2 | 270.55 | 1291.14 | 62.60 | 21.6% | 80.9 |
+| 3 | 280.13 | 1321.56 | 66.86 | 15.6% | 84.2 |
+| 4 | 248.18 | 1230.67 | 69.97 | 13.3% | 71.1 |
+| 5 | 239.88 | 1262.54 | 69.73 | 12.8% | 85.9 |
+| 6 | 290.64 | 1348.24 | 70.89 | 11.1% | 78.8 |
+| 7 | 275.05 | 1297.81 | 70.53 | 8.6% | 91.9 |
+| 8 | 285.84 | 1330.84 | 60.56 | 8.9% | 107.7 |
+| 9 | 272.84 | 1299.73 | 71.83 | 14.0% | 90.6 |
+| 10 | 282.42 | 1322.26 | 62.32 | 14.5% | 91.0 |
+
+Over the ten samples `low_mhz` spans 239.9 to 290.9 MHz (mean 273.6, σ 17.2), `high_mhz` 1230.7
+to 1348.2 MHz (mean 1304.6, σ 36.6) and `overlap_pct` 52.6 to 71.8 (mean 65.8, σ 6.2). Every
+sample meets rows `vco_low_mismatch`, `vco_high_mismatch` and `vco_overlap_mismatch`. The
+nominal tt run has a step irregularity of 1.4%. A sample took 71 to 108 s of CPU (mean 86),
+above the 90 s budget in four of ten on a loaded machine.
+
+The replica loop was measured by AC runs with the loop broken at the op-amp input, and `i_ref` and
+the drift by DC and short transient runs, all at commit 3166833 in development decks that are not
+kept in the repository (schematic).
+
+| corner, band | replica DC loop gain | unity gain | phase margin |
+|---|---|---|---|
+| tt, 0 | 38.7 dB | 73.4 MHz | 63.1° |
+| tt, 63 | 34.7 dB | 97.6 MHz | 64.9° |
+| ss_hot, 0 | 36.6 dB | 55.6 MHz | 64.8° |
+| ss_hot, 63 | 24.4 dB | 75.2 MHz | 71.1° |
+| ff_cold, 0 | 37.2 dB | 71.0 MHz | 70.3° |
+| ff_cold, 63 | 41.2 dB | 110.8 MHz | 65.4° |
+
+The small-signal replica loop meets 45 MHz at every corner, but the frequency answers a `vctrl`
+step with about 4 ns of delay and a 5 ns or longer time constant, because the control path also
+runs through the fine device's mirror and the `vbn` node. At ss_hot the top bands leave the
+replica loop 24.4 dB of gain against the op-amp's 35 dB budget, which costs about 20 mV of level
+accuracy. The core draws 2.16 mA (2.6 mW) at tt on the band for 800 MHz, with its references,
+bias and output buffer.
+
+### Divider (`divider` bench, run D)
+
+| figure | tt | ss_hot | ff_cold | limit or aim |
+|---|---|---|---|---|
+| `miscounts` at N = 8 to 16 from 880 MHz | 0 | 0 | 0 | 0 (row `divider_count`) |
+| `strobe_delay_ns` at N = 16 | 1.098 | 1.075 | 1.122 | next ÷2 falling edge |
+| `early_lead_ns_n8` to `early_lead_ns_n16` | 1.026 to 1.030 | 0.988 to 0.992 | 1.057 to 1.060 | ÷2 falling edge before `fb_clk` |
+| `top_miscounts` at N = 16 and 8 | 0 | 0 | 0 | 0 |
+| `top_mhz` | 1450 | 1250 | 1800 | highest band at 0.85 V |
+| `top_strobe_delay_ns`, `top_early_lead_ns_n16` | 0.646, 0.589 | 0.745, 0.649 | 0.531, 0.485 | |
+| CPU time (user, s) | 68 | 69 | 71 | 120 |
+
+The top frequencies are estimates set in the deck before the `vco` bench existed. Run V puts the
+highest band at 1297, 1204 and 1361 MHz, inside them at every corner. Development runs of the
+top-frequency case alone found the ÷M correct to 1.46 GHz at ss_hot, 2.1 GHz at tt and 2.6 GHz at
+ff_cold. The input period at 880 MHz is 1.136 ns, so every early edge leads by 0.87 to 0.93 of a
+period and the strobe follows by 0.95 to 0.99.
+
+### Pump and detector (`pump` bench, run P)
+
+| figure | tt | ss_hot | ff_cold | limit or aim |
+|---|---|---|---|---|
+| `spur_dbc` | −57.1 | −58.1 | −56.9 | at most −32 (row `reference_spur`) |
+| `ripple_uv` (50 MHz component of `vctrl`) | 938.1 | 964.4 | 845.9 | |
+| `band_800`, `vctrl_800_v` | 29, 0.667 | 33, 0.673 | 28, 0.605 | |
+| `kvco_mhz_per_v` (highest local gain near 800 MHz) | 149.2 | 129.7 | 168.9 | |
+| `up_m8_065_ua`, `dn_m8_065_ua` | 58.1, 57.9 | 54.8, 54.7 | 60.5, 60.2 | 8 units of 7.5 µA at tt |
+| `up_m4_065_ua`, `dn_m4_065_ua` | 30.4, 30.1 | 28.8, 28.4 | 31.4, 31.2 | 4 units |
+| `mismatch_pct` over 0.45 to 0.85 V, M = 8 and 4 | 1.82 | 2.18 | 1.50 | at most 5 |
+| `net_charge_fc` at 0.45 V, lock, 0.85 V | −0.50, −0.73, −0.97 | 1.24, 0.26, −3.32 | −0.30, −0.52, −0.46 | at most 1 in magnitude, missed at ss_hot |
+| `offset_ps` (static error implied at lock) | 12.6 | −4.7 | 8.6 | |
+| `leak_na` with `pump_en` low | 0.11 | 12.5 | 0.04 | |
+| `leak_enabled_na` (pump on, both switches off) | 1.91 | 132.9 | 0.031 | |
+| `reset_ps` (up and dn together) | 375.6 | 447.0 | 299.8 | 250 to 500 |
+| `skew_ps` (true against complement) | 5.5 | 7.1 | 7.1 | |
+| `lor_dn_ns` (DN on after a missing edge) | 1.193 | 1.075 | 1.274 | |
+| `lor_vctrl_peak_mv`, `lor_vctrl_20ns_mv` | −36.7, −21.3 | −29.8, −19.8 | −43.4, −21.4 | |
+| `vbn_ref_dip_mv` on `pump_en` and `m[2:0]` steps | 0.001 | 0.000 | 0.002 | no disturbance |
+| `period_change_pct` (largest, any step) | 0.57 | 0.31 | 0.46 | |
+| CPU time (s) | 98.4 | 88.4 | 83.4 | 120 |
+
+The bench drives the pump from the real detector with aligned edges and reads the charge of the
+third cycle into a held control voltage. Its spur run closes the detector, pump and filter at the
+feedback delay that nulls that charge, and its enable run steps `pump_en` and `m[2:0]` with the
+ring running at the band for 800 MHz. `period_change_pct` is an upper bound that includes the
+ring's own settling after its start. The pump currents follow `i_ref`, which changed again after
+run P (commit 3166833).
+
+### Loop model (`model` bench, runs M1 and M2)
+
+| figure | tt | ss_hot | ff_cold | limit | run |
+|---|---|---|---|---|---|
+| `lock_n8`, `lock_n16` | 1, 1 | 1, 1 | 1, 1 | at least 1 (rows `model_lock_n8`, `model_lock_n16`) | M1, M2 |
+| `phase_margin_deg` | 49.52 | 47.9 | 50.06 | at least 50 (row `phase_margin`), missed at tt and ss_hot | M2 |
+| `phase_margin_deg` with the filter before its resize | 43.53 | 42.09 | 44.51 | missed | M1 |
+| worst margin (M1) | N = 8, band 3, 178.9 MHz/V, 2.05 MHz | N = 8, band 5, 148.5 MHz/V, 1.75 MHz | N = 8, band 3, 214.7 MHz/V, 2.46 MHz | | M1 |
+| `lor_flag_periods` | 1.239 | 1.247 | 1.279 | at most 2 (row `reference_loss_flag`) | M2 |
+| `lor_drift_pct` | 1.558 | 0.982 | 2.443 | at most 5 (row `reference_loss_hold`) | M2 |
+| characterised leakage with `pump_en` low (nA) | −0.106 | 12.56 | −0.041 | | M2 |
+| replica lag (ns) | 13.19 | 16.72 | 8.39 | | M1 |
+| review cases | 16 of 16 pass | 16 of 16 | 16 of 16 | | M1 |
+| `jitter_ps` | not printed | not printed | not printed | at most 12 at tt (row `jitter`) | M1, M2 |
+| CPU time with characterisation (s) | 238.2 | 236.8 | 253.5 | 300 | M1 |
+
+The model part alone takes 8.5 to 10.6 s of CPU a corner, and the rest is the characterisation.
+Neither run contained the jitter estimate, which the bench now runs at tt and which adds about 115
+to 143 s there (run J). `model_bench --nominal` on the architecture's typical set gives 55.45° of margin,
+a flag after 1.274 periods and 1.825% of drift.
+
+The margin is missed because the ring's local gain over the bands used (116 to 216 MHz/V) is 1.2
+to 2.2 times the 100 MHz/V for which the pump unit was chosen, and the replica lag is 8.4 to
+16.7 ns against the 3.5 ns of a 45 MHz replica loop. N = 8 is the worst, because its bands have the
+highest gain.
+
+### Random jitter at N = 16, 800 MHz (an estimate, run J)
+
+| source | ps rms (tt) | L at 1 MHz (dBc/Hz) | budget (ps) |
+|---|---|---|---|
+| ring devices, thermal | 12.90 | −89.9 | |
+| ring devices, flicker | 13.96 | −88.8 | |
+| tail mirror, band DAC, fine device | 20.73 | −85.7 | |
+| buffers and code drivers | 0.13 | −129.8 | |
+| oscillator line | 28.12 | | 7 |
+| pump (both on, duty 0.0184) | 1.22 | −111.7 | |
+| filter resistor | 0.57 | −116.3 | |
+| pump and filter line | 1.34 | | 2 |
+| `i_ref` (current branch, its amplifier, beta multiplier) | 29.52 | −82.5 | |
+| replica bias (cell and op-amp) | 29.59 | −82.4 | |
+| swing reference divider | 16.85 | −87.6 | |
+| references line | 45.07 | | 3 |
+| divider and detector | not estimated | | 2 |
+| total `jitter_ps` | 53.14 | | 8.1 (limit 12, stretch 10) |
+
+The estimate is over the specification's limit by a factor of four, and the bias lines, not the
+ring devices, set it. The run used band 28 at 0.688 V (788.9 MHz) with R 14.27 kΩ, C1 29.71 pF,
+C2 2.02 pF, a pump of 59.1 µA and a replica lag of 15.55 ns, and took 141.2 s of CPU (114 to
+143 s over six runs). The six ring nodes are taken as independent, which can move the ring lines
+by up to about 3 dB either way, and the pump's flicker part is scaled by the duty, which
+overstates it.
+
+### Logic (`logic` bench, run G)
+
+| figure | value | source |
+|---|---|---|
+| `reset_unknowns` | 0 | Icarus, RTL (row `logic_reset`) |
+| `failures` | 0 of 97 cases | model with the architecture's typical parameters and linear band tables (row `logic_bench`) |
+| the same cases around an ideal stand-in loop | 0 of 97 | ctest `logicbench.ideal_loop` |
+| cold start to lock, N = 8 to 16 | 49.4 µs from the enable write | model |
+| cold start with 50 and 180 MHz/V fine gain, N = 8 and 16 | locked on the nearest band, `vctrl` 0.61 to 0.79 V | model |
+| reference stopped about 1 µs into `ACQUIRE`, N = 8 and 16, feedback 1% fast and slow, ten phases | flag 0.17 to 1.19 periods after the first missing edge, DN on the pump 0 to 2.53 ns | model |
+| reference stopped in `LOCKED`, N = 16 and 8 | pump off after 0.06 and 0.13 periods, flag after 1.07 and 1.13 | model |
+| `ACQUIRE` time-out, forced one band low | neighbour above tried after 40 µs, locked at 51.7 µs | model |
+| forced two bands low | `cal_fail`, `cal_done` low, pump off | model |
+| slip with `vctrl` pinned 0.1% slow | lock rose 9 times, at most 0.94 µs each | model |
+
+The lint gives no warning under Verilator `-Wall`, and Yosys synthesis finds no latch (1184
+generic cells, 199 flip-flops at 2a2e5be). The logic bench uses the architecture's typical loop
+parameters, not a corner set, and has no case of drift after calibration.
+
+### Closed loop at N = 16, 800 MHz (`loop` bench)
+
+The `loop` bench has not yet run on the redesigned oscillator, pump and filter together. The
+figures below are from run L0 on the first cut (band DAC, ring, swing reference, pump and filter
+as they were before the redesign) and no longer describe the design.
+
+| figure (run L0, first cut) | tt | ss_hot | ff_cold | limit or aim |
+|---|---|---|---|---|
+| `locked` | 1 | 1 | 1 | 1 (rows `lock_typical`, `lock_corners`) |
+| `power_mw` | 3.50 | 3.24 | 3.98 | at most 14 at tt (row `power`) |
+| `phase_error_ps` (static) | 27.3 | 49.7 | 16.9 | at most 150 (stretch row `static_phase_error`) |
+| first detector error (ns) | 1.900 | 1.874 | 1.916 | 2 ± 1 |
+| settled inside 200 ps (µs) | 0.82 | 1.42 | 0.62 | |
+| CPU time of the bench (s) | 2793 | 2691 | 2985 | 1200 |
+
+The bench now takes 25 ps steps and ends the run 20 cycles after lock has held. On the first-cut
+netlists with the new divider it gave a first error of 1.905 ns at tt and settled inside 200 ps at
+0.817 µs, but its `phase_error_ps` read −83 ps, because a run that stops at 1.3 µs still carries
+the slow tail of the filter zero after the step's undershoot. `settle_error_pct` and
+`peak_error_pct` (rows `agreement_settling`, `agreement_peak`) have no recorded run.
+
+### Plots
+
+![tuning](doc/plots/tuning_tt.png) ![lock](doc/plots/lock_tt.png)
+![phase noise](doc/plots/phase_noise_tt.png)
+
+| plot | content | run |
+|---|---|---|
+| `doc/plots/tuning_tt.png` | tuning curve of the preset band | L0, first cut |
+| `doc/plots/lock_tt.png` | lock transient | L0, first cut |
+| `doc/plots/phase_noise_tt.png` | phase noise by source, an estimate | J |
+
+### Open items
+
+The rows and parts that are not met or not built stand in `signoff/pending`, each with its
+reason. At the runs above the phase margin is missed at tt and ss_hot, the jitter estimate is over
+its limit, the drift margin is negative at ff_cold, and the pump's net charge misses 1 fC at the
+window ends at ss_hot. The transistor loop and the model's agreement have not run on the
+redesigned blocks, and the drawn core, the logic's flow and the layout fault are not built.
+
 ## Documents
 
-- `doc/design_review.rst`: the findings of the design review of the plan, their fixes and the runs
-  that cover them.
+- `doc/design_review.rst`: the findings of the design review of the plan, their fixes and the
+  tests and runs that cover them.
 - `doc/design_notes.rst`: design failures met on the way, with cause and fix, and the filter
   calculation.
+- `rtl/README.md`: the control logic's ports, registers, sequence, chosen numbers and clock
+  domains.
