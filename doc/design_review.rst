@@ -212,10 +212,10 @@ cell says so, and the finding stays open in the pending list.
      - The ``divider`` bench runs every code, the ``pump`` bench drives 100 and 000, and the
        ``loop`` bench drives 100 for N = 16. The logic drives ``m_o`` = ``n_code`` (reset 100), and
        every lock case of the ``logic`` bench checks it. The model's divider counts 2(m + 4) output
-       cycles and its pump scales by m + 4 units. The co-simulation ``benches/codes.sp`` writes
-       ``n_code`` through the logic's registers in Icarus and checks the divider ratio and pump
-       units at every code, but it is not yet in the sign-off configuration and has no recorded
-       result.
+       cycles and its pump scales by m + 4 units. The ``codes`` deck writes every ``n_code``
+       through the logic's registers with the logic in Icarus and checks the ÷M ratio and the
+       number of pump units on transistors (``code_errors`` 0 at every corner, run C). It is not
+       yet an entry of the sign-off configuration.
    * - R2
      - The jitter estimate left out the noise of ``i_ref``, which is common to every stage and
        reaches frequency through the replica loop. At 50 µA and gm/ID of 10 it alone gives about

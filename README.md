@@ -6,8 +6,8 @@ N = 8, 10, 12, 14 or 16 to give 400 to 800 MHz. The oscillator is a three-stage 
 multi-pass ring whose stages take their auxiliary inputs, crossed, from the stage two back. Its
 tail current is the sum of a 6-bit band DAC and a degenerated fine device on the control voltage,
 each on its own PMOS mirror, and a balanced replica stage with a one-stage op-amp sets the ring's
-crossing level. The DAC and pump units are mirrored from `i_ref`, the source-gate voltage of a PMOS
-diode across an rppd resistor. A tri-state detector, a source-switched pump and a second-order
+crossing level. The DAC and pump units are mirrored from `i_ref`, the current that a PMOS diode's
+source-gate voltage drives through an rppd resistor. A tri-state detector, a source-switched pump and a second-order
 rppd/cap_cmim filter close the loop. Control logic in SystemVerilog finds the band at start-up,
 closes the loop, reports lock and watches the reference.
 
@@ -191,9 +191,10 @@ writes `phase_noise.csv`.
 | `loop` | command | short oscillator runs of the core for the preset band, then the whole analog top on transistors at N = 16 from a 2 ns phase step, and the model's answer to the same step | `locked`, `power_mw`, `phase_error_ps`, `settle_error_pct`, `peak_error_pct` | 20 min |
 | `logic` | command, no corners | Icarus reset test, then 97 self-checking cases of the logic closed around the loop model | `reset_unknowns`, `failures` | 2 min |
 
-`benches/codes.sp` writes `n_code` through the logic's registers in Icarus and checks the
-divider ratio and the pump units at every code. It is not yet an entry of the sign-off
-configuration and has no recorded result.
+The `codes` deck (`benches/codes.sp`) writes each `n_code` through the `CTRL` register with
+the logic running in Icarus inside ngspice, and counts the ÷2 clock periods in each feedback
+period and the pump units on the transistor ÷M and pump (`code_errors`). It is not yet an entry of
+`signoff/velring.toml`, and its runs so far used a copy of the configuration with the entry added.
 
 ## Use
 
@@ -259,6 +260,7 @@ at the corner unless the table says otherwise.
 | M2 | `signoff sim signoff/velring.toml model --corner C` in an export | b5af9f5 (resized filter, `swing_ref.sp` before 3166833) | 06:55 to 07:23 | model, characterised |
 | G | `signoff sim signoff/velring.toml logic --corner tt` | RTL and bench of 2a2e5be, and again in an export of 086ae36 | 06:34 to 06:39 | RTL, model with the architecture's typical parameters |
 | J | `noise_bench --parameters FILE` at tt in an export, loop parameters typed in from a tt characterisation | 6032eed | 07:23 to 07:27 | schematic noise and sensitivities, model loop |
+| C | `signoff sim <copy of the configuration with a codes entry> codes --corner C` | f067b5d | by 07:35 | schematic, logic in Icarus |
 | L0 | whole `.ci/run` in a clean clone | 89d146f | before the redesign | schematic, first-cut oscillator, pump and filter |
 
 ### Oscillator (`vco` bench, run V)
@@ -344,6 +346,18 @@ highest band at 1297, 1204 and 1361 MHz, inside them at every corner. Developmen
 top-frequency case alone found the ÷M correct to 1.46 GHz at ss_hot, 2.1 GHz at tt and 2.6 GHz at
 ff_cold. The input period at 880 MHz is 1.136 ns, so every early edge leads by 0.87 to 0.93 of a
 period and the strobe follows by 0.95 to 0.99.
+
+### Codes through the logic (`codes` deck, run C)
+
+| figure | tt | ss_hot | ff_cold | limit or aim |
+|---|---|---|---|---|
+| `code_errors` | 0 | 0 | 0 | 0 |
+| pump units at M = 4, 5, 6, 7, 8 | 4.00, 4.96, 5.87, 6.75, 7.59 | 3.79, 4.68, 5.53, 6.35, 7.15 | 4.15, 5.15, 6.09, 7.04, 7.94 | M, within 15% |
+| CPU time (user, s) | 113 | 95 | 122 | |
+
+Every whole feedback period was exactly 2M ÷2 input periods at every corner. The pump is checked
+on its UP side only, with UP held on into 150 pF. A copy whose wrapper writes M in place of M − 4
+gave `code_errors` = 5 at tt.
 
 ### Pump and detector (`pump` bench, run P)
 
