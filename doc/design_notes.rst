@@ -100,9 +100,9 @@ With 0.6 pF on ``vbp`` the replica loop had 54 to 59° of margin at band 0. 1.3 
 at every corner with a unity gain of 56 to 111 MHz (development AC runs at 3166833). An AC run
 around the whole oscillating core showed a right-half-plane pole that is not there, so the loop is
 broken at the op-amp input with the references held at their operating point. The frequency
-answers a 10 mV step of ``vctrl`` with a lag of 13.8, 17.2 and 8.6 ns (``tau_ns`` of run V), far
-longer than the small-signal loop suggests, because the control path also runs through the fine
-device's mirror and about 3.7 pF of tail gates on ``vbn``.
+answers a 10 mV step of ``vctrl`` with a lag of 6.0, 8.1 and 5.2 ns at tt, ss_hot and ff_cold
+(run K), longer than the small-signal loop suggests, because the control path also runs through
+the fine device's mirror and about 3.7 pF of tail gates on ``vbn``.
 
 Parking ``vctrl`` moved ``v_low``
 ---------------------------------
@@ -170,6 +170,15 @@ At ss_hot the pump's off cascodes and the fine device add about 0.16 pF behind a
 ``vctrl``, so the four-element fit departed 6.5% from the samples, moved R by 5%, and the
 characterisation failed. R, C1 and C2 are now fitted to the filter alone, and C2 takes the
 capacitance that the rest of the top adds at the 1.2 MHz crossover.
+
+Replica lag and its record
+--------------------------
+
+The lag from ``vctrl`` to frequency is fitted as a first-order response on the clock's edge times
+after a 10 mV step. With a record of 30 ns after the step the fit gave 12 to 16 ns at tt and failed
+at ss_hot, because the lag was longer than the record. The model's characterisation now records
+100 ns, which gives 6.0, 8.1 and 5.2 ns at tt, ss_hot and ff_cold (run K). The ``vco`` bench's
+``tau_ns`` and run M1 still use the shorter record.
 
 Detector reset width
 --------------------
@@ -362,7 +371,8 @@ Phase margin of the model below 50°
 The ``model`` bench's margin is that of the fitted open loop with half a reference period of
 sampling delay and the replica lag, at the lowest and highest local gain of every band that can
 hold each N. The redesigned ring's local gain is 116 to 216 MHz/V over the bands used, 1.2 to 2.2
-times the 100 MHz/V for which the pump unit was chosen, and its replica lag is 8.4 to 16.7 ns.
+times the 100 MHz/V for which the pump unit was chosen, and its replica lag was 8.4 to 16.7 ns
+as fitted on a 30 ns record (5.2 to 8.1 ns on the 100 ns record of run K).
 With the first-cut filter the crossover moved up to 1.75 to 2.46 MHz, towards the filter's pole,
 and the margin fell to 43.5° at tt, 42.1° at ss_hot and 44.5° at ff_cold, each at N = 8, whose
 bands have the highest gain (run M1). The filter resized for 146 MHz/V raises it to 49.5°, 47.9°

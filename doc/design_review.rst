@@ -54,8 +54,9 @@ cell says so, and the finding stays open in the pending list.
        fitted into the model.
      - The ``vco`` bench prints ``tau_ns`` after a 10 mV step at every corner (13.8, 17.2 and
        8.6 ns, run V). The model's characterisation takes the lag from the same step at the band
-       for 800 MHz and uses it in ``phase_margin_deg`` (8.4 to 16.7 ns in run M1). The lag is
-       2.4 to 4.9 times that of a 45 MHz loop, and the margin row is missed.
+       for 800 MHz and uses it in ``phase_margin_deg``. Fitted on a 100 ns record it is 6.0,
+       8.1 and 5.2 ns (run K), 1.5 to 2.3 times that of a 45 MHz loop, and the margin row is
+       missed (run M2, with the longer lags of a 30 ns record).
    * - 5
      - The transistor run started from an undefined phase step.
      - major
@@ -191,8 +192,9 @@ cell says so, and the finding stays open in the pending list.
      - ``v_mid`` has an rppd divider of its own.
      - A development run at tt showed no move of ``v_low`` while the filter parks from 0 V (482 mV
        before). The model's characterisation measures the park time constant
-       (``benches/model_park.sp``) and its cold starts use it (runs M1 and M2). The park from 0 V
-       takes about 4 µs, longer than SETTLE's 1.28 µs, and the cold starts still lock.
+       (``benches/model_park.sp``, 0.79, 1.26 and 0.51 µs at tt, ss_hot and ff_cold, run K), and
+       its cold starts use it and lock (runs M1 and M2). At ss_hot the time constant nearly equals
+       SETTLE's 1.28 µs, so a park from 0 V is far from finished when the search starts.
    * - 20
      - A supply step of 60 mV or a temperature change of 58 °C after calibration took the first
        cut out of lock.

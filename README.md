@@ -261,6 +261,7 @@ at the corner unless the table says otherwise.
 | G | `signoff sim signoff/velring.toml logic --corner tt` | RTL and bench of 2a2e5be, and again in an export of 086ae36 | 06:34 to 06:39 | RTL, model with the architecture's typical parameters |
 | J | `noise_bench --parameters FILE` at tt in an export, loop parameters typed in from a tt characterisation | 6032eed | 07:23 to 07:27 | schematic noise and sensitivities, model loop |
 | C | `signoff sim <copy of the configuration with a codes entry> codes --corner C` | f067b5d | by 07:35 | schematic, logic in Icarus |
+| K | `characterise()` alone at each corner, called outside the bench with the corner headers of the tables | b08ae0b with the blocks of 3a7b640 | 07:28 to 07:37 | schematic |
 | L0 | whole `.ci/run` in a clean clone | 89d146f | before the redesign | schematic, first-cut oscillator, pump and filter |
 
 ### Oscillator (`vco` bench, run V)
@@ -411,9 +412,36 @@ to 143 s there (run J). `model_bench --nominal` on the architecture's typical se
 a flag after 1.274 periods and 1.825% of drift.
 
 The margin is missed because the ring's local gain over the bands used (116 to 216 MHz/V) is 1.2
-to 2.2 times the 100 MHz/V for which the pump unit was chosen, and the replica lag is 8.4 to
-16.7 ns against the 3.5 ns of a 45 MHz replica loop. N = 8 is the worst, because its bands have the
+to 2.2 times the 100 MHz/V for which the pump unit was chosen, and the replica lag is 5.2 to
+8.1 ns (run K) against the 3.5 ns of a 45 MHz replica loop. Runs M1 and M2 used lags of 8.4 to
+16.7 ns fitted on a 30 ns record. N = 8 is the worst, because its bands have the
 highest gain.
+
+The parameters that the characterisation gives the model at the present commit are below (run
+K). The replica lag is now fitted on a 100 ns record after the step. The library's 30 ns record,
+which run M1 and the `vco` bench's `tau_ns` use, gave 12 to 16 ns at tt where the longer record
+gives 6.0 ns, and failed at ss_hot.
+
+| parameter (run K) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band and `vctrl` for 800 MHz | 29, 0.661 V | 33, 0.656 V | 27, 0.694 V |
+| local gain of that band (MHz/V) | 141 to 146 | 119 to 126 | 164 to 167 |
+| map against transient at the 800 MHz point (%) | +0.01 | −0.11 | +0.11 |
+| replica lag (ns) | 6.00 | 8.12 | 5.20 |
+| pump at m = 100, up and dn at 0.65 V (µA) | 58.08, 57.91 | 54.77, 54.66 | 60.48, 60.15 |
+| pump at m = 000, up and dn at 0.65 V (µA) | 30.38, 30.07 | 28.74, 28.43 | 31.43, 31.23 |
+| leakage with `pump_en` low (nA) | −0.106 | 12.54 | −0.039 |
+| reset width (ps) | 367.8 | 439.4 | 291.9 |
+| R (kΩ), C1 (pF) | 14.27, 29.71 | 16.01, 32.69 | 12.74, 26.74 |
+| C2 with the `vctrl` loads (pF) | 2.020 | 2.344 | 1.827 |
+| `v_mid` (V) | 0.6498 | 0.6173 | 0.6822 |
+| park time constant (µs) | 0.790 | 1.264 | 0.506 |
+| strobe delay less 1.25 ns (ps) | −47.0 | −69.3 | −24.9 |
+| early lead less 1.25 ns (ps) | −96.8 | −135.7 | −68.6 |
+| CPU time of the characterisation (s) | 188.8 | 197.4 | 250.9 |
+
+A `model` bench run at tt on c60fd62 (06:58) took 175 s for its characterisation and gave 49.5°
+of margin with both locks met. No `model` bench run has been recorded with the lag of run K.
 
 ### Random jitter at N = 16, 800 MHz (an estimate, run J)
 
