@@ -314,6 +314,12 @@ edge. The detector came out of the operating point with ``up`` set, and the pump
 whole 17 ns before the first edge. The loop bench now starts the detector cleared and armed by
 initial conditions, as it does the divider.
 
+The start state names nodes inside the divider's flip-flops and the detector, so a renamed node
+would be dropped by ngspice with only a warning. The loop bench fails when the log reports an
+initial condition on a missing node, or when a node of the deck's ``.ic`` lines is absent from the
+initial transient solution. The top's new ``fb_early`` port also broke the old deck, which
+instanced 20 ports, and the deck now loads ``fb_early`` with a kit buffer.
+
 Phase step of the loop bench
 ----------------------------
 
@@ -342,9 +348,9 @@ Slow settling at ss_hot
 In the first cut the preset band at ss_hot (52) had a local gain of only 28.5 to 56.6 MHz/V, and
 the first pump gave 41 µA there, so the loop gain was about a third of its value at tt. The error
 crossed zero at 0.6 µs, undershot to −474 ps and was still at −74 ps after 2 µs. With the cascoded
-pump (53 µA at ss_hot) the first cut settled inside 200 ps at 1.42 µs there (run L0). The
-redesigned fine path gains 106.5 to 161.0 MHz/V at the ss_hot band for 800 MHz (run V), and the
-``loop`` bench has not yet run at ss_hot on the redesigned blocks.
+pump (53 µA at ss_hot) the first cut settled inside 200 ps at 1.42 µs there (run L0). With the
+redesigned fine path the ss_hot preset band gains 120.6 to 129.4 MHz/V, and the loop settles
+inside 200 ps at 0.998 µs (run L1, netlists of 03995a7).
 
 Length of the loop bench
 ------------------------
@@ -358,7 +364,9 @@ The run stops in 50 ns pieces once the last 20 reference edges have each found a
 within 200 ps, and the bench then judges lock again from the written edges. Because the run ends
 at settling plus 20 cycles, ``phase_error_ps`` still carries the slow tail of the filter zero
 after the step's undershoot. On the first-cut netlists it read −83 ps at 1.3 µs against 27 ps
-over 2.6 to 3 µs.
+over 2.6 to 3 µs, and on the present netlists it reads 82 to 131 ps (run L1). The bench still takes
+27 to 28 CPU minutes a corner on a loaded machine (run L1), over its 20, because settling inside
+200 ps takes 0.8 to 1.0 µs after an undershoot of about 0.37 ns and the 20 held cycles add 0.4 µs.
 
 The oscillator runs of the bench simulate the ring, its references, the output buffer and the ÷2
 alone, 30 ns a point with the frequency taken over the second half, about 95 s for the band search

@@ -66,8 +66,9 @@ cell says so, and the finding stays open in the pending list.
      - The ``loop`` bench prints the first detector error at every corner (run L0), and the tt
        rerun with the reference 1 ns later is recorded in the design notes. ctest
        ``meas_settling`` checks the settling measurement on a decaying error with a 120 ps offset.
-       Rows ``agreement_settling`` and ``agreement_peak`` have no recorded run on the redesigned
-       blocks.
+       The model answers the same step, and ``settle_error_pct`` and
+       ``peak_error_pct`` are at most 4.3% and 5.2% at every corner (run L1, outside
+       ``signoff``).
    * - 6
      - Lock declared on a slipping loop.
      - major
@@ -115,8 +116,9 @@ cell says so, and the finding stays open in the pending list.
      - minor
      - Corrected loop gain, 25 ps steps and a loop run that ends 20 cycles after lock, short
        oscillator runs of the core alone.
-     - CPU time of each bench from its own runs, recorded in the README's results. No whole
-       ``.ci/run`` has been timed on the redesigned blocks.
+     - CPU time of each bench from its own runs, recorded in the README's results. The ``loop`` bench takes 27 to 28 CPU
+       minutes a corner (run L1), over its budget, and no whole ``.ci/run`` has been timed on the
+       redesigned blocks.
    * - 12
      - Raising ``pump_en`` shared 4.8 pF of grounded pump gates and decoupling with ``vbn_ref``
        (0.46 to 0.27 V), and the ring stalled for about 20 ns.
@@ -156,9 +158,9 @@ cell says so, and the finding stays open in the pending list.
        of the tail current with transient anchors, detector and pump benches folded into ``pump``.
      - Single-bench runs: ``vco`` 191 to 240 s a corner and 71 to 108 s a sample (run VS, four
        of ten over 90 s), ``pump`` 83 to 98 s, ``divider`` 68 to 71 s, ``model`` 237 to 254 s
-       without the jitter estimate (run M1), which alone took 114 to 143 s at tt (run J). The
-       ``model`` bench at tt has not been timed with both, and the ``loop`` bench and a whole
-       ``.ci/run`` have not been timed on the redesigned blocks.
+       without the jitter estimate (run M1), which alone took 114 to 143 s at tt (run J). The ``loop``
+       bench took 1631 to 1700 s against its 1200 (run L1). The ``model`` bench at tt has not been timed with
+       both, and a whole ``.ci/run`` has not been timed on the redesigned blocks.
    * - 16
      - With the feedback 1% slow in ACQUIRE, two empty strobes flagged 2.03 periods after the
        first missing edge.
@@ -183,8 +185,8 @@ cell says so, and the finding stays open in the pending list.
        tails are 96u/1u.
      - Five-point gains of the ``vco`` bench: 108 to 217 MHz/V over five bands and the band for
        800 MHz at every corner (run V), inside 0.55 to 1.8 times the 146 MHz/V for which the
-       filter is sized. Row ``phase_margin`` is missed (run M2). The ``loop`` bench has not run at
-       ss_hot on the redesigned blocks, so its settling time there is not known.
+       filter is sized. Row ``phase_margin`` is missed (run M2). The ``loop`` bench settles inside
+       200 ps at 0.998 µs at ss_hot (run L1, netlists of 03995a7).
    * - 19
      - Parking the filter on a tap of the ``v_low`` divider moved the replica's reference for
        about 2 µs at a cold start.

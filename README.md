@@ -182,6 +182,8 @@ writes `phase_noise.csv`.
 
 ## Benches
 
+The CPU budgets are those of the architecture, Budgets, for one thread.
+
 | bench | kind | what it runs | figures | CPU budget a corner |
 |---|---|---|---|---|
 | `vco` | command, every corner and ten mismatch samples at tt | DC sweeps of every band code's tail current at five control voltages, six transient anchors (five in a sample) mapping tail current to frequency, the band for 800 MHz at five points with its replica lag, four supply and temperature drift runs | `low_mhz`, `high_mhz`, `overlap_pct`, `tau_ns`, `drift_margin_pct` | 4 min, 1.5 min a sample |
@@ -221,7 +223,7 @@ make bench BENCH=pump CORNER=tt  # one bench at one corner, without mismatch sam
 | `make signoff` | `signoff run` of the whole configuration |
 | `make behavioural` | the loop closed on the behavioural blocks, a development aid |
 | `make tables` | the gm/ID and delay tables into `build/tables` |
-| `make plots` | the tuning curve and lock transient of the last tt loop run into `doc/plots` (needs matplotlib) |
+| `make plots` | the tuning curve, lock transient and model agreement of the last tt loop run into `doc/plots` (needs matplotlib) |
 | `make clean` | removes `build` |
 
 The ten mismatch samples of the `vco` bench run with `signoff sim signoff/velring.toml vco
@@ -262,6 +264,7 @@ at the corner unless the table says otherwise.
 | J | `noise_bench --parameters FILE` at tt in an export, loop parameters typed in from a tt characterisation | 6032eed | 07:23 to 07:27 | schematic noise and sensitivities, model loop |
 | C | `signoff sim <copy of the configuration with a codes entry> codes --corner C` | f067b5d | by 07:35 | schematic, logic in Icarus |
 | K | `characterise()` alone at each corner, called outside the bench with the corner headers of the tables | b08ae0b with the blocks of 3a7b640 | 07:28 to 07:37 | schematic |
+| L1 | `benches/loop.sp` filled by the `loop` bench's code with the corner's header lines as `signoff sim` writes them, run outside `signoff` | 733bbdd (tt, ff_cold, the present netlists), 03995a7 (ss_hot) | 07:19 to 07:57 | schematic, and model for the agreement |
 | L0 | whole `.ci/run` in a clean clone | 89d146f | before the redesign | schematic, first-cut oscillator, pump and filter |
 
 ### Oscillator (`vco` bench, run V)
@@ -289,7 +292,9 @@ The drift margin is the smallest fine range left, over every band used at N = 8 
 ±5% supply and ±60 °C drift from the calibrated point, with the ring's own drift measured at the
 800 MHz band applied to every band. Reruns of the same work at the later commits fb855ae (tt) and
 d6670fa (ff_cold) gave the same figures at 248 and 252 s of CPU on a machine loaded to about 16 on
-8 cores.
+8 cores. A further run of the same command at 3166833 with one thread gave the same `low_mhz`,
+`high_mhz` and `overlap_pct`, a `tau_ns` of 13.8, 17.2 and 8.4, a `drift_margin_pct` of 1.69, 0.93 and −0.54, and 234, 216
+and 272 s of CPU at tt, ss_hot and ff_cold, over the budget at ff_cold.
 
 | seed (run VS) | `low_mhz` | `high_mhz` | `overlap_pct` | band step irregularity at 0.45 V | CPU (s) |
 |---|---|---|---|---|---|
@@ -488,45 +493,61 @@ The lint gives no warning under Verilator `-Wall`, and Yosys synthesis finds no 
 generic cells, 199 flip-flops at 2a2e5be). The logic bench uses the architecture's typical loop
 parameters, not a corner set, and has no case of drift after calibration.
 
-### Closed loop at N = 16, 800 MHz (`loop` bench)
+### Closed loop at N = 16, 800 MHz (`loop` bench, run L1)
 
-The `loop` bench has not yet run on the redesigned oscillator, pump and filter together. The
-figures below are from run L0 on the first cut (band DAC, ring, swing reference, pump and filter
-as they were before the redesign) and no longer describe the design.
-
-| figure (run L0, first cut) | tt | ss_hot | ff_cold | limit or aim |
+| figure | tt | ss_hot | ff_cold | limit or aim |
 |---|---|---|---|---|
+| netlists (commit) | 733bbdd | 03995a7 | 733bbdd | |
+| preset band, `vctrl` | 29, 0.660 V | 32, 0.700 V | 28, 0.604 V | |
+| local gain of the preset band over 0.45 to 0.85 V (MHz/V) | 141.3 to 147.9 | 120.6 to 129.4 | 161.7 to 165.6 | 0.55 to 1.8 times 146 |
+| band step at 0.65 V, bands 16 to 48 (MHz) | 14.85 | 13.87 | 16.00 | |
 | `locked` | 1 | 1 | 1 | 1 (rows `lock_typical`, `lock_corners`) |
-| `power_mw` | 3.50 | 3.24 | 3.98 | at most 14 at tt (row `power`) |
-| `phase_error_ps` (static) | 27.3 | 49.7 | 16.9 | at most 150 (stretch row `static_phase_error`) |
-| first detector error (ns) | 1.900 | 1.874 | 1.916 | 2 ± 1 |
-| settled inside 200 ps (µs) | 0.82 | 1.42 | 0.62 | |
-| CPU time of the bench (s) | 2793 | 2691 | 2985 | 1200 |
+| `power_mw` | 2.846 | 2.510 | 3.419 | at most 14 at tt (row `power`) |
+| `phase_error_ps` (last 20 cycles of a run that ends at lock) | 115.0 | 130.7 | 82.0 | at most 150 (stretch row `static_phase_error`) |
+| first detector error (ns) | 1.899 | 1.874 | 1.918 | 2 ± 1 |
+| settled inside 200 ps (µs) | 0.856 | 0.998 | 0.796 | |
+| run ended (µs) | 1.25 | 1.40 | 1.20 | |
+| settling inside 5% of the step, transistors and model (µs) | 0.820, 0.820 | 0.940, 0.900 | 0.800, 0.800 | |
+| output peak, transistors and model (ns) | 2.281, 2.278 | 2.350, 2.228 | 2.327, 2.340 | |
+| `settle_error_pct` | 0.00 | 4.26 | 0.00 | at most 20 (row `agreement_settling`) |
+| `peak_error_pct` | 0.15 | 5.18 | 0.55 | at most 20 (row `agreement_peak`) |
+| CPU time, oscillator runs and whole bench (s) | 101, 1639 | 90, 1631 | 97, 1700 | 1200 |
 
-The bench now takes 25 ps steps and ends the run 20 cycles after lock has held. On the first-cut
-netlists with the new divider it gave a first error of 1.905 ns at tt and settled inside 200 ps at
-0.817 µs, but its `phase_error_ps` read −83 ps, because a run that stops at 1.3 µs still carries
-the slow tail of the filter zero after the step's undershoot. `settle_error_pct` and
-`peak_error_pct` (rows `agreement_settling`, `agreement_peak`) have no recorded run.
+The transistor figures are from the schematic. The model's answer to the same step uses the preset
+band's five-point curve from the bench's own oscillator runs and the pump, detector and filter
+from the model's characterisation decks at the same corner, with no replica lag. Settling times
+are taken at reference edges, so they resolve one reference period (20 ns, 2.4% of 0.82 µs), and
+0.00% means the same sample. The ss_hot run used the netlists of 03995a7, before the swing
+reference of 3166833, and ss_hot has not run on the present netlists.
+
+The bench misses its budget of 20 CPU minutes a corner, at 27 to 28 minutes on a machine loaded to
+about ten runs on 8 cores. Every corner stays under 30 minutes, so the two-run method of the
+specification was not used. The simulated time is what costs: settling inside 200 ps takes 0.8 to
+1.0 µs, because the 2 ns step undershoots by about 0.37 ns, and the 20 held cycles add 0.4 µs.
+`phase_error_ps` is read over the last 20 cycles of a run that ends 20 cycles after lock, so it
+carries the slow tail of the filter zero after that undershoot, and the first cut read 27.3 ps
+at tt over 2.6 to 3 µs of a 3 µs run (run L0).
 
 ### Plots
 
-![tuning](doc/plots/tuning_tt.png) ![lock](doc/plots/lock_tt.png)
-![phase noise](doc/plots/phase_noise_tt.png)
+![lock](doc/plots/lock_tt.png) ![agreement](doc/plots/agreement_tt.png)
+![phase noise](doc/plots/phase_noise_tt.png) ![tuning](doc/plots/tuning_tt.png)
 
 | plot | content | run |
 |---|---|---|
-| `doc/plots/tuning_tt.png` | tuning curve of the preset band | L0, first cut |
-| `doc/plots/lock_tt.png` | lock transient | L0, first cut |
+| `doc/plots/lock_tt.png` | lock transient at tt | L1 |
+| `doc/plots/agreement_tt.png` | detector error of the transistors and the model after the same step, tt | L1 |
 | `doc/plots/phase_noise_tt.png` | phase noise by source, an estimate | J |
+| `doc/plots/tuning_tt.png` | tuning curve of the preset band, first cut | L0 |
 
 ### Open items
 
 The rows and parts that are not met or not built stand in `signoff/pending`, each with its
 reason. At the runs above the phase margin is missed at tt and ss_hot, the jitter estimate is over
-its limit, the drift margin is negative at ff_cold, and the pump's net charge misses 1 fC at the
-window ends at ss_hot. The transistor loop and the model's agreement have not run on the
-redesigned blocks, and the drawn core, the logic's flow and the layout fault are not built.
+its limit, the drift margin is negative at ff_cold, the pump's net charge misses 1 fC at the
+window ends at ss_hot, and the `loop` bench is over its CPU budget. The transistor loop has not run
+at ss_hot on the present netlists, the `codes` deck and the divider fault are not yet entries of
+the configuration, and the drawn core, the logic's flow and the layout fault are not built.
 
 ## Documents
 
