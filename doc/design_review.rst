@@ -27,8 +27,9 @@ cell says so, and the finding stays open in the pending list.
        calculation in the design notes).
      - ctest ``model_open_loop`` checks the model's crossover and margin with the plan's parts
        (1.20 MHz and 57°, each within 2%, and 55.5° with a 45 MHz replica loop). Row
-       ``phase_margin`` of the ``model`` bench is missed: 49.5°, 47.9° and 50.1° at tt, ss_hot and
-       ff_cold (run M2).
+       ``phase_margin`` of the ``model`` bench is met at 53.3°, 52.7° and 52.5° at tt, ss_hot and
+       ff_cold in the ``.ci/run`` of 5ba4243 (run S). An earlier run on older netlists read
+       49.5°, 47.9° and 50.1° (run M2).
    * - 2
      - Band search kept the band below the target, which the fine range could not reach.
      - critical
@@ -135,7 +136,7 @@ cell says so, and the finding stays open in the pending list.
      - critical
      - The ÷M gives ``fb_early``, the ÷2 falling edge before each ``fb_clk`` edge, taken from the
        terminal count on the opposite phase, and the logic samples ``up`` there.
-     - The ``divider`` bench prints the lead of ``fb_early`` at every N and corner (0.99 to
+     - The ``divider`` bench prints how far ``fb_early`` leads ``fb_clk`` at every N and corner (0.99 to
        1.06 ns at 880 MHz, run D) and counts a misplaced early edge as a miscount. ``logic`` bench
        cases ``delays_reset_293ps_*`` and ``delays_reset_443ps_*`` at N = 8 and 16, with the
        measured reset widths and buffer delays. Fault ``logic_no_early_sample``. The transistor
@@ -185,8 +186,8 @@ cell says so, and the finding stays open in the pending list.
        tails are 96u/1u.
      - Five-point gains of the ``vco`` bench: 108 to 217 MHz/V over five bands and the band for
        800 MHz at every corner (run V), inside 0.55 to 1.8 times the 146 MHz/V for which the
-       filter is sized. Row ``phase_margin`` is missed (run M2). The ``loop`` bench settles inside
-       200 ps at 0.998 µs at ss_hot (run L1, netlists of 03995a7).
+       filter is sized. Row ``phase_margin`` is met (52.5° to 53.3°, run S). The ``loop`` bench settles
+       inside 200 ps at 1.058 µs at ss_hot (run S).
    * - 19
      - Parking the filter on a tap of the ``v_low`` divider moved the replica's reference for
        about 2 µs at a cold start.
@@ -253,4 +254,4 @@ cell says so, and the finding stays open in the pending list.
      - The model's characterisation gives every band at 0.45 to 0.85 V in 0.1 V steps, and
        ``phase_margin_deg`` takes the smallest and largest segment slope of every band that can
        hold each N. The ``vco`` bench prints the five-point gains of bands 0, 16, 32, 48, 63 and
-       the band for 800 MHz (run V). The margin row is missed (run M2).
+       the band for 800 MHz (run V). The margin row is met (52.5° to 53.3°, run S).

@@ -195,8 +195,8 @@ The CPU budgets are those of the architecture, Budgets, for one thread.
 
 The `codes` deck (`benches/codes.sp`) writes each `n_code` through the `CTRL` register with
 the logic running in Icarus inside ngspice, and counts the ÷2 clock periods in each feedback
-period and the pump units on the transistor ÷M and pump (`code_errors`). It is not yet an entry of
-`signoff/velring.toml`, and its runs so far used a copy of the configuration with the entry added.
+period and the pump units on the transistor ÷M and pump (`code_errors`, the project's row
+`codes_joined`).
 
 ## Use
 
@@ -235,8 +235,9 @@ by `python3 scripts/noise_plot.py <run folder>/phase_noise.csv doc/plots/phase_n
 
 The project needs the `signoff` command, which judges the design against the specification's
 limits in `signoff/velring.limits.toml` (a copy of the locked limits, included by
-`signoff/velring.toml`). `signoff/velring.toml` adds the project's own row `vco_drift_margin`
-(`drift_margin_pct` at least 0) and the fault entries. Only a run whose last line is SIGNOFF PASS
+`signoff/velring.toml`). `signoff/velring.toml` adds the project's own rows `vco_drift_margin`
+(`drift_margin_pct` at least 0) and `codes_joined` (`code_errors` at most 0), and three fault entries
+(`logic_no_early_sample`, `pump_dn_group_enable`, `divider_load_bit`, patches in `tests/faults/`). Only a run whose last line is SIGNOFF PASS
 is signed off. A run that ends SIGNOFF OPEN has failed only on the items listed in
 `signoff/pending`, each with its reason.
 
@@ -245,15 +246,68 @@ configuration in `signoff/`, and prints `signoff/pending`.
 
 ## Results
 
-No whole `.ci/run` has been made on the redesigned oscillator, pump, divider, logic and model. The
-figures below come from single-bench runs, each named with its table by command, commit and
-date (all on 2026-12-22, UTC), and a whole `.ci/run` will give the recorded figures of every bench
-in the sign-off. Nothing is extracted. A figure from the schematic uses kit devices with junction
-areas and estimated wire loads. A model figure uses parameters characterised from the schematic
-at the corner unless the table says otherwise.
+### Sign-off run
+
+The recorded figures come from one whole `.ci/run` in a clean clone of commit 5ba4243 on
+2026-12-22 (run S), on a machine with 8 cores. Its `signoff run signoff/velring.toml` passed the
+lock and fault checks (each of the three faults turned its row from met to missed) and met every
+row below but the jitter estimate, the drift margin at ff_cold and the flow's three rows, which
+have no bench yet. That run also reported the pending row of the phase margin, which it met, as
+a stale row, so the verdict of run S was SIGNOFF FAIL. The row was taken out of `signoff/pending`
+afterwards and nothing else changed in the configuration. Nothing is extracted. Schematic
+figures use kit devices with junction areas and estimated wire loads, and model figures use
+parameters that the `model` bench characterised from the schematic at the same corner.
+
+| row | figure | tt | ss_hot | ff_cold | limit | source |
+|---|---|---|---|---|---|---|
+| `vco_low` | `vco.low_mhz` | 273.95 | 260.96 | 233.22 | at most 400 MHz | schematic |
+| `vco_high` | `vco.high_mhz` | 1296.82 | 1203.46 | 1361.04 | at least 800 MHz | schematic |
+| `vco_overlap` | `vco.overlap_pct` | 73.49 | 71.05 | 73.30 | at least 10% | schematic |
+| `vco_*_mismatch` | ten samples at tt | `low_mhz` 239.88 to 290.88, `high_mhz` 1230.7 to 1348.2, `overlap_pct` 52.6 to 71.83 | | | as above | schematic, mismatch |
+| `vco_drift_margin` | `vco.drift_margin_pct` | 1.69 | 0.93 | −0.54 (missed) | at least 0% | schematic |
+| `divider_count` | `divider.miscounts` | 0 | 0 | 0 | 0 | schematic |
+| `reference_spur` | `pump.spur_dbc` | −57.08 | −58.05 | −56.90 | at most −32 dBc | schematic |
+| `codes_joined` | `codes.code_errors` | 0 | 0 | 0 | 0 | schematic, logic in Icarus |
+| `lock_typical`, `lock_corners` | `loop.locked` | 1 | 1 | 1 | 1 | schematic |
+| `power` | `loop.power_mw` | 2.846 | | | at most 14 mW at tt | schematic |
+| `static_phase_error` (stretch) | `loop.phase_error_ps` | 115.0 | 134.2 | 82.0 | at most 150 ps | schematic |
+| `agreement_settling` | `loop.settle_error_pct` | 0.00 | 6.12 | 0.00 | at most 20% | model and schematic |
+| `agreement_peak` | `loop.peak_error_pct` | 0.15 | 5.99 | 0.55 | at most 20% | model and schematic |
+| `model_lock_n8`, `model_lock_n16` | `model.lock_n8`, `lock_n16` | 1, 1 | 1, 1 | 1, 1 | 1 | model |
+| `phase_margin` | `model.phase_margin_deg` | 53.32 | 52.65 | 52.48 | at least 50° | model |
+| `jitter` | `model.jitter_ps` | 52.3 (missed) | | | at most 12 ps (stretch 10) | estimate, model |
+| `reference_loss_flag` | `model.lor_flag_periods` | 1.257 | 1.230 | 1.253 | at most 2 | model |
+| `reference_loss_hold` | `model.lor_drift_pct` | 1.809 | 1.304 | 2.485 | at most 5% | model |
+| `logic_bench`, `logic_reset` | `logic.failures`, `reset_unknowns` | 0, 0 | | | 0, 0 | RTL around the model |
+
+In run S the `loop` bench settled inside 200 ps at 0.856, 1.058 and 0.796 µs (tt, ss_hot,
+ff_cold) from first detector errors of 1.899, 1.874 and 1.918 ns, on preset bands 29, 33 and 28.
+The smallest phase margin at each N lies in the band that reaches N·50 MHz with its highest
+local gain (52.5° at N = 8 at tt, band 4, 217 MHz/V, crossover 1.64 MHz).
+
+| bench | tt | ss_hot | ff_cold | budget a corner |
+|---|---|---|---|---|
+| `loop` | 1671 s | 1737 s | 1649 s | 1200 s (missed) |
+| `vco` | 281 s | 257 s | 329 s | 240 s (missed) |
+| `vco`, each mismatch sample at tt | 96 to 144 s | | | 90 s (missed) |
+| `model` | 400 s (with the jitter estimate) | 239 s | 250 s | 300 s (missed at tt) |
+| `pump` | 121 s | 106 s | 120 s | 120 s |
+
+The CPU figures are the benches' own counts of their simulations' CPU time in run S, with the
+8 cores shared by every bench at once. The whole `.ci/run` took 2621 s (43.7 minutes) of wall
+time, the `spec` group 2040 s and the three faults 470 s. The benches that count their CPU time add up
+to 8314 s (139 minutes) in run S. The `divider`, `codes` and `logic` benches and the faults print
+no CPU count of their own, and a run limited to two cores has not been measured.
+
+### Development runs
+
+The tables below come from single-bench runs made while the blocks were designed, each named by
+command, commit and date (all on 2026-12-22, UTC). They give figures that the sign-off run does
+not print, and some of them ran on netlists that changed afterwards, as the runs table says.
 
 | run | command | commit | time | source |
 |---|---|---|---|---|
+| S | whole `.ci/run` in a clean clone | 5ba4243 | 08:19 to 09:03 | schematic, model characterised from it, and the logic |
 | V | `signoff sim signoff/velring.toml vco --corner C --samples 0` | bench of 1d3f5d0, `spice/` of 3166833 | 06:50 to 07:07 | schematic |
 | VS | the same at tt, one mismatch sample at a time (`SIGNOFF_SEED` 1 to 10) | the same | same session | schematic, mismatch |
 | P | `signoff sim signoff/velring.toml pump --corner C` | 48e18d1 (tt), c173b5a (ss_hot), b5af9f5 (ff_cold), pump as 0e3af01, filter as 03995a7, `swing_ref.sp` between 004fabb and 3166833 | 06:52 to 06:57 | schematic |
@@ -400,7 +454,7 @@ run P (commit 3166833).
 | figure | tt | ss_hot | ff_cold | limit | run |
 |---|---|---|---|---|---|
 | `lock_n8`, `lock_n16` | 1, 1 | 1, 1 | 1, 1 | at least 1 (rows `model_lock_n8`, `model_lock_n16`) | M1, M2 |
-| `phase_margin_deg` | 49.52 | 47.9 | 50.06 | at least 50 (row `phase_margin`), missed at tt and ss_hot | M2 |
+| `phase_margin_deg` | 49.52 | 47.9 | 50.06 | at least 50 (row `phase_margin`), missed at tt and ss_hot in this run, met in run S | M2 |
 | `phase_margin_deg` with the filter before its resize | 43.53 | 42.09 | 44.51 | missed | M1 |
 | worst margin (M1) | N = 8, band 3, 178.9 MHz/V, 2.05 MHz | N = 8, band 5, 148.5 MHz/V, 1.75 MHz | N = 8, band 3, 214.7 MHz/V, 2.46 MHz | | M1 |
 | `lor_flag_periods` | 1.239 | 1.247 | 1.279 | at most 2 (row `reference_loss_flag`) | M2 |
@@ -543,11 +597,10 @@ at tt over 2.6 to 3 µs of a 3 µs run (run L0).
 ### Open items
 
 The rows and parts that are not met or not built stand in `signoff/pending`, each with its
-reason. At the runs above the phase margin is missed at tt and ss_hot, the jitter estimate is over
-its limit, the drift margin is negative at ff_cold, the pump's net charge misses 1 fC at the
-window ends at ss_hot, and the `loop` bench is over its CPU budget. The transistor loop has not run
-at ss_hot on the present netlists, the `codes` deck and the divider fault are not yet entries of
-the configuration, and the drawn core, the logic's flow and the layout fault are not built.
+reason. In run S the jitter estimate is over its limit and the drift margin is negative at
+ff_cold. The pump's net charge misses 1 fC at the window ends at ss_hot, the replica loop is
+slower than planned, and the `loop`, `vco` and `model` benches are over their CPU budgets. The
+drawn core, the logic's flow, the layout fault, the crossings and the datasheet are not built.
 
 ## Documents
 
