@@ -57,7 +57,8 @@ cell says so, and the finding stays open in the pending list.
        8.6 ns, run V). The model's characterisation takes the lag from the same step at the band
        for 800 MHz and uses it in ``phase_margin_deg``. Fitted on a 100 ns record it is 6.0,
        8.1 and 5.2 ns (run K), 1.5 to 2.3 times that of a 45 MHz loop, and the margin row is
-       missed (run M2, with the longer lags of a 30 ns record).
+       met with it (52.5° to 53.3°, run S). It was missed in run M2, with the longer lags of a
+       30 ns record.
    * - 5
      - The transistor run started from an undefined phase step.
      - major
