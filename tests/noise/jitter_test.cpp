@@ -3,7 +3,7 @@
 #include <fstream>
 #include <string>
 
-#include "check.hpp"
+#include "../common/check.hpp"
 #include "jitter.hpp"
 #include "oscillator.hpp"
 #include "phase_noise.hpp"

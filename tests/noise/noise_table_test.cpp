@@ -1,6 +1,6 @@
 #include <string>
 
-#include "check.hpp"
+#include "../common/check.hpp"
 #include "noise_table.hpp"
 #include "phase_noise.hpp"
 

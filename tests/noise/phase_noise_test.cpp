@@ -1,7 +1,7 @@
 #include <cmath>
 #include <vector>
 
-#include "check.hpp"
+#include "../common/check.hpp"
 #include "open_loop.hpp"
 #include "phase_noise.hpp"
 
