@@ -291,7 +291,7 @@ local gain (52.5° at N = 8 at tt, band 4, 217 MHz/V, crossover 1.64 MHz).
 | `vco` | 281 s | 257 s | 329 s | 240 s (missed) |
 | `vco`, each mismatch sample at tt | 96 to 144 s | | | 90 s (missed) |
 | `model` | 400 s (with the jitter estimate) | 239 s | 250 s | 300 s (missed at tt) |
-| `pump` | 121 s | 106 s | 120 s | 120 s |
+| `pump` | 121 s | 106 s | 120 s | 120 s (missed at tt by 1 s) |
 
 The CPU figures are the benches' own counts of their simulations' CPU time in run S, with the
 8 cores shared by every bench at once. The whole `.ci/run` took 2621 s (43.7 minutes) of wall
