@@ -297,7 +297,9 @@ The CPU figures are the benches' own counts of their simulations' CPU time in ru
 8 cores shared by every bench at once. The whole `.ci/run` took 2621 s (43.7 minutes) of wall
 time, the `spec` group 2040 s and the three faults 470 s. The benches that count their CPU time add up
 to 8314 s (139 minutes) in run S. The `divider`, `codes` and `logic` benches and the faults print
-no CPU count of their own, and a run limited to two cores has not been measured.
+no CPU count of their own. One `.ci/run` of e4dbb2b on a clean clone, limited to two cores
+(`taskset -c 0,1`) and with an empty HOME, took 5009 s (83.5 minutes) of wall time, inside the
+110 minutes the plan allows, and ended SIGNOFF OPEN with 110 ctests passing.
 
 ### Development runs
 
