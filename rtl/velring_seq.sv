@@ -1,6 +1,9 @@
 module velring_seq #(
   parameter int CountWidth    = 12,
-  parameter int SettleCycles  = 64,
+  // every search starts here, with vctrl anywhere in 0 to 1.2 V, so SETTLE covers the park on
+  // v_mid; six park time constants at ss_hot (1.26 us) leave about 1 mV of a 0.65 V park when the
+  // first count begins, 0.2 MHz at 161 MHz/V against a band step of 13.9 MHz
+  parameter int SettleCycles  = 384,
   parameter int StepWait      = 8,
   parameter int Window        = 256,
   parameter int DecideDelay   = 3,
@@ -288,9 +291,8 @@ module velring_seq #(
 
       StLocked: begin
         if (bad_event || (done && distance(count_q) >= CountWidth'(2))) begin
-          state_d      = StSearch;
+          state_d      = StSettle;
           timer_d      = '0;
-          step_d       = '0;
           calibrated_d = 1'b0;
           neighbour_d  = 1'b0;
           cal_done_d   = 1'b0;
@@ -340,11 +342,10 @@ module velring_seq #(
       win_stop     = 1'b1;
     end
 
-    // a new division ratio starts the search over
+    // a new division ratio starts the search over, after the park
     if (n_write_i && state_q != StReset && state_q != StSettle) begin
-      state_d      = StSearch;
+      state_d      = StSettle;
       timer_d      = '0;
-      step_d       = '0;
       band_d       = band_q;
       calibrated_d = 1'b0;
       neighbour_d  = 1'b0;

@@ -26,8 +26,15 @@ constexpr int kCalFailBit = 1 << 2;
 constexpr int kRefLostBit = 1 << 3;
 constexpr int kLockLostBit = 1 << 4;
 
-// cold start through the search takes about 45 us, the acquisition at most 2 x 40 us
+// cold start through the park and the search takes about 52 us, the acquisition at most 2 x 40 us
 constexpr double kStartLimit = 160e-6;
+
+// the count of a search step ends this many cycles before its decision moves the band
+constexpr double kCountToDecision = 259.0;
+
+// a park a quarter slower than at ss_hot (1.26 us)
+constexpr double kSlowPark = 1.6e-6;
+constexpr double kMid = 0.65;
 
 int ratio(int n_code) { return 2 * (n_code + 4); }
 
@@ -650,6 +657,96 @@ void lock_loss(Report& report, const PlantFactory& factory)
                       " by writing 1");
 }
 
+// vctrl as the count of the next search's first step began; that step always ends by moving the
+// band from mid-scale to 16 or 48
+double first_count_vctrl(Plant& loop, double limit)
+{
+    std::vector<std::pair<double, double>> samples;
+    int band = loop.band();
+    const bool decided = loop.run_until(
+        [&](const Plant& l) {
+            samples.emplace_back(l.time(), l.vctrl());
+            const bool first = band == 32 && (l.band() == 16 || l.band() == 48);
+            band = l.band();
+            return first;
+        },
+        limit);
+    if (!decided) {
+        return std::nan("");
+    }
+    const double begun = loop.time() - (kCountToDecision + 1.0) * kRefPeriod;
+    double vctrl = std::nan("");
+    for (const auto& [time, value] : samples) {
+        if (time <= begun) {
+            vctrl = value;
+        }
+    }
+    return vctrl;
+}
+
+// the park's residual at the first count must move the oscillator by less than a tenth of a band
+// step
+void check_park(Report& report, const std::string& name, Plant& loop, const OscillatorSetup& setup,
+                double from)
+{
+    const double vctrl = first_count_vctrl(loop, loop.time() + kStartLimit);
+    if (std::isnan(vctrl)) {
+        report.result(name, false, "the search never made its first decision");
+        return;
+    }
+    const double moved = setup.gain * std::fabs(vctrl - kMid);
+    report.result(name, moved < 0.1 * setup.step,
+                  "park from " + format("%.3f V", from) + ", vctrl " + format("%.4f V", vctrl) +
+                      " as the first count began, " +
+                      format("%.3f MHz", moved / 1e6) + " off, band step " +
+                      format("%.1f MHz", setup.step / 1e6));
+}
+
+// a slow park from a discharged filter, from the rail, and from a lock far from v_mid followed
+// by a new N
+void slow_park(Report& report, const PlantFactory& factory)
+{
+    struct Start {
+        const char* name;
+        int n_code;
+        double vctrl;
+    };
+    const Start starts[] = {{"park_from_0v_n16", 4, 0.0}, {"park_from_1v2_n8", 0, 1.2}};
+    for (const auto& start : starts) {
+        if (!report.wanted(start.name)) {
+            continue;
+        }
+        OscillatorSetup setup = plain();
+        setup.park = kSlowPark;
+        setup.start = start.vctrl;
+        Bench bench(factory, setup);
+        bench.start(start.n_code);
+        check_park(report, start.name, *bench.loop, setup, start.vctrl);
+        check_lock(report, std::string(start.name) + "_lock", bench, start.n_code, setup, kStartLimit);
+    }
+
+    // band 28 holds 800 MHz at about 0.89 V
+    const std::string name = "park_n_change_16_to_8";
+    if (!report.wanted(name)) {
+        return;
+    }
+    OscillatorSetup setup = plain();
+    setup.park = kSlowPark;
+    Bench bench(factory, setup);
+    bench.start(4, true, 28);
+    if (!bench.run_to_lock(kStartLimit)) {
+        report.result(name, false, "no first lock on band 28");
+        return;
+    }
+    Plant& loop = *bench.loop;
+    loop.run(loop.time() + 5e-6);
+    const double locked = loop.vctrl();
+    const double written = loop.time();
+    loop.write(kCtrl, 1);
+    check_park(report, name, loop, setup, locked);
+    check_lock(report, name + "_lock", bench, 0, setup, kStartLimit, written);
+}
+
 // register reset values, an unused n_code, a self-clearing restart and the band read-back
 void registers(Report& report, const PlantFactory& factory)
 {
@@ -750,6 +847,7 @@ int run_cases(const PlantFactory& factory, const std::string& filter, std::ostre
     reset_in_search(report, factory);
     lock_loss(report, factory);
     registers(report, factory);
+    slow_park(report, factory);
     out << "cases = " << report.cases() << std::endl;
     return report.cases() == 0 ? -1 : report.failures();
 }

@@ -25,6 +25,7 @@ model::Parameters parameters(const OscillatorSetup& setup, const Timing& timing)
         }
         p.bands.push_back(curve);
     }
+    p.park_time_constant = setup.park;
     p.reset_width = timing.reset_width;
     p.strobe_delay = timing.divider_strobe;
     p.early_lead = 0.0;
@@ -45,6 +46,8 @@ ModelPlant::ModelPlant(const OscillatorSetup& setup, const Timing& timing)
     loop_->keep_recording(false);
     if (setup.pinned >= 0.0) {
         loop_->pin_vctrl(setup.pinned);
+    } else {
+        loop_->set_filter(setup.start, setup.start);
     }
     loop_->set_reset(true);
     loop_->run_until(kResetRelease);

@@ -14,6 +14,8 @@ struct OscillatorSetup {
     double gain = 100e6;     // Hz/V
     double factor = 1.0;     // multiplies every frequency
     double pinned = -1.0;    // V, vctrl held there whatever the pump does; negative when free
+    double park = 100e-9;    // s, time constant of vctrl onto v_mid while vctrl_hold is on
+    double start = 0.0;      // V, vctrl and the filter at power-up
 };
 
 // detector reset and the buffers from the detector and divider into the logic

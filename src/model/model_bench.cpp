@@ -89,6 +89,11 @@ void cold_starts(const Parameters& parameters) {
             ColdStartOptions options;
             options.shift = 0.1 * tenth;
             const ColdStart start = cold_start(parameters, ratio, options);
+            if (tenth == 0) {
+                std::printf("cold start N %d: vctrl %.2f mV from v_mid as the first count begins, park time "
+                            "constant %.3f us\n",
+                            ratio, 1e3 * start.park_error, 1e6 * parameters.park_time_constant);
+            }
             if (start.lock_time > 0.0) {
                 std::printf("cold start N %d, table shifted %.1f band: lock at %.2f us, band %d, vctrl %.3f V, "
                             "%.3f MHz, %s\n",

@@ -35,6 +35,11 @@ ColdStart cold_start(const Parameters& parameters, int ratio, const ColdStartOpt
     loop.set_tuning(options.scale, options.shift);
     start_from_reset(loop, ratio);
 
+    // the park still running as the first count begins
+    loop.run_until(options.limit, [](const Loop& running) { return !running.bus_busy(); });
+    loop.run_until(loop.time() + (settle_cycles + first_count_wait) * loop.reference_period());
+    result.park_error = loop.vctrl() - parameters.v_mid;
+
     if (!loop.run_until(options.limit, [](const Loop& running) { return running.lock(); })) {
         result.band = loop.band();
         result.vctrl = loop.vctrl();
@@ -154,7 +159,7 @@ SearchGap search_gap(const Parameters& parameters, int ratio, int window, double
 
     // settle, then windows of 8 + 256 + 4 cycles; the gap starts in the middle of the count
     const double period = loop.reference_period();
-    const double start = loop.time() + (64 + 268 * window + 8 + 128) * period;
+    const double start = loop.time() + (settle_cycles + 268 * window + 8 + 128) * period;
     loop.stop_reference(start, start + gap);
     loop.run_until(start + gap, [&](const Loop& running) {
         result.flagged = result.flagged || running.reference_lost();

@@ -10,6 +10,10 @@ namespace velring::model {
 constexpr double window_low = 0.45;
 constexpr double window_high = 0.85;
 
+// SETTLE of the sequencer, and the wait before the first count of a search, in reference cycles
+constexpr int settle_cycles = 384;
+constexpr int first_count_wait = 12;
+
 // cold start through the band search: reset, CTRL written with enable and n_code, run until lock
 struct ColdStart {
     int ratio = 16;
@@ -19,6 +23,7 @@ struct ColdStart {
     double vctrl = 0.0;           // at the end of the hold
     double frequency = 0.0;       // output, at the end of the hold
     bool cal_fail = false;
+    double park_error = 0.0;      // V, vctrl less v_mid as the first count begins
 };
 
 // starts the loop of `loop` from reset; returns once lock rose or at `limit`

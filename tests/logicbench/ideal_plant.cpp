@@ -19,7 +19,6 @@ constexpr double kResistance = 20.9e3;
 constexpr double kC1 = 20.3e-12;
 constexpr double kC2 = 1.36e-12;
 constexpr double kMid = 0.65;
-constexpr double kParkTime = 100e-9;
 constexpr double kRail = 1.2;
 
 // analog steps: short while a pump switch conducts, longer otherwise
@@ -34,10 +33,8 @@ IdealPlant::IdealPlant(const OscillatorSetup& setup, const Timing& timing)
       context_(std::make_unique<VerilatedContext>()),
       top_(std::make_unique<Vvelring_ctrl>(context_.get()))
 {
-    if (setup_.pinned >= 0.0) {
-        vctrl_ = setup_.pinned;
-        v1_ = setup_.pinned;
-    }
+    vctrl_ = setup_.pinned >= 0.0 ? setup_.pinned : setup_.start;
+    v1_ = vctrl_;
     top_->ref_clk_i = 0;
     top_->rst_ni = 0;
     top_->psel_i = 0;
@@ -248,7 +245,7 @@ void IdealPlant::filter(double dt)
         return;
     }
     if (top_->vctrl_hold_o) {
-        const double pull = 1.0 - std::exp(-dt / kParkTime);
+        const double pull = 1.0 - std::exp(-dt / setup_.park);
         vctrl_ += (kMid - vctrl_) * pull;
         v1_ += (kMid - v1_) * pull;
         return;

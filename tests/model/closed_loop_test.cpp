@@ -1,5 +1,7 @@
 #include "../common/check.hpp"
 
+#include <cmath>
+
 #include "runs.hpp"
 
 using namespace velring::model;
@@ -20,6 +22,20 @@ void cold_start_at_n8() {
     CHECK(start.locked);
     CHECK(start.band >= 4 && start.band <= 6);
     CHECK_NEAR(start.frequency, 400e6, 10e3);
+}
+
+// a park a quarter slower than at ss_hot, from a discharged filter, has left less than a tenth of
+// a 13.9 MHz band step at 161 MHz/V (8.6 mV) when the first count begins
+void cold_start_waits_for_the_park() {
+    Parameters parameters = nominal_parameters();
+    parameters.park_time_constant = 1.6e-6;
+    const ColdStart start = cold_start(parameters, 16);
+    const double wait = (settle_cycles + first_count_wait) / 50e6;
+    CHECK(start.park_error < 0.0);
+    CHECK_NEAR(start.park_error, -parameters.v_mid * std::exp(-wait / parameters.park_time_constant), 1.5e-3);
+    CHECK(std::abs(start.park_error) < 8.6e-3);
+    CHECK(start.locked);
+    CHECK(start.band >= 44 && start.band <= 46);
 }
 
 void registers_through_the_bus() {
@@ -73,6 +89,7 @@ void reference_loss_in_acquire() {
 int main() {
     return check::run("model_closed_loop", {{"cold_start_at_n16", cold_start_at_n16},
                                             {"cold_start_at_n8", cold_start_at_n8},
+                                            {"cold_start_waits_for_the_park", cold_start_waits_for_the_park},
                                             {"registers_through_the_bus", registers_through_the_bus},
                                             {"range_that_cannot_reach", range_that_cannot_reach},
                                             {"reference_loss_in_lock", reference_loss_in_lock},

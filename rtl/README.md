@@ -52,8 +52,8 @@ then closed, and lock is declared on phase and on frequency together.
 | | | 4 | `lock_lost`, sticky | r, write 1 to clear | 0 |
 
 A write of `n_code` codes 101 to 111 leaves `n_code` unchanged, because the divider has no setting
-for them. A write that changes `n_code` while the sequence runs restarts it at `SEARCH`. Writing
-`restart` restarts it at `SETTLE`, and clearing `enable` returns it to `RESET`. Other addresses
+for them. A write that changes `n_code` while the sequence runs, or `restart`, restarts it at
+`SETTLE`, and clearing `enable` returns it to `RESET`. Other addresses
 read 0.
 
 ## Sequence
@@ -61,11 +61,11 @@ read 0.
 | state | outputs | leaves when |
 |---|---|---|
 | `RESET` | band 100000, pump off, `vctrl_hold` on | `enable` set |
-| `SETTLE` | pump off, `vctrl_hold` on | 64 reference cycles, then `SEARCH`, or `ACQUIRE` on the forced band with `band_force` set |
+| `SETTLE` | pump off, `vctrl_hold` on | 384 reference cycles, then `SEARCH`, or `ACQUIRE` on the forced band with `band_force` set |
 | `SEARCH` | pump off, `vctrl_hold` on, band under test | six steps from the MSB and the counts of bands B and B+1 |
 | `CHECK` | as `SEARCH` | kept band within the limit, else `FAIL` with `cal_fail` |
 | `ACQUIRE` | pump on, `vctrl_hold` off | lock, or after 2000 cycles the neighbouring band once, then `FAIL` |
-| `LOCKED` | `lock` high | four bad strobes or a count that misses, then `SEARCH` with `lock_lost` |
+| `LOCKED` | `lock` high | four bad strobes or a count that misses, then `SETTLE` with `lock_lost` |
 | `HOLD` | pump off, band frozen, `ref_lost` high, `vctrl_hold` on only if calibration had not finished | 16 reference edges with the detector clear, then `ACQUIRE`, or `SETTLE` if calibration had not finished |
 | `FAIL` | pump off, `vctrl_hold` on, `cal_fail` high, `cal_done` low | `restart`, a new `n_code` or `enable` cleared |
 
@@ -77,6 +77,17 @@ reference that stalled the window reaches the sequencer first and the count is d
 neighbouring band tried in `ACQUIRE` lies towards the last count (the band above if that count was
 below 256).
 
+Every search starts in `SETTLE`, whether from `RESET`, from `HOLD`, after a loss of lock or after
+a new `n_code`, because `vctrl` may then be anywhere from 0 to 1.2 V and is parked on `v_mid` from
+there. The park follows the filter through the hold switch with a time constant of 0.79, 1.26 and
+0.51 µs at tt, ss_hot and ff_cold, so the 64 cycles of the first cut left 0.19 V of a park from
+0 V at ss_hot when the first count began, about two band steps. With 384 cycles the first count
+begins 396 cycles (7.92 µs) after `SETTLE` is entered, 6.3 time constants at ss_hot, and 1.2 mV
+is left. At the highest fine gain there (161 MHz/V) that moves the oscillator by 0.2 MHz, against
+a smallest band step of 13.9 MHz. The count must see less than a tenth of a band step, well inside
+the quarter that would move a search decision, which still holds with a time constant of 1.83 µs.
+Each start, restart and relock takes 6.4 µs longer.
+
 A new sequence changes `band_o` and `m_o` only four cycles after it starts, once the strobe domain
 has taken the loss-of-reference setting of the new state. Step 0 of the search waits four cycles
 longer for it. Without this wait a change of `n_code` in `LOCKED` moved the band to mid-scale while
@@ -86,7 +97,7 @@ the detector still flagged on one empty strobe, and `ref_lost` rose.
 
 | figure | value | basis |
 |---|---|---|
-| settling time | 64 cycles (1.28 µs) | bias and replica start |
+| settling time | 384 cycles (7.68 µs) | the park of `vctrl` on `v_mid` at ss_hot |
 | count window | 256 cycles, target 256 | 3.1 MHz of `clk_out` a count at N = 16 |
 | `CHECK` limit, counts from 256 | 10, 8, 7, 6, 5 at N = 8, 10, 12, 14, 16 | half the guaranteed fine range |
 | `ACQUIRE` time-out | 2000 cycles (40 µs) a band | |
