@@ -113,6 +113,26 @@ by 482 mV and pulled ``v_mid`` itself down to 0.52 V. ``v_mid`` now has an rppd 
 takes about 4 µs to come within 7 mV of ``v_mid``, with a time constant of about 0.85 µs set by the
 filter, the hold switch and the divider, which is longer than the 1.28 µs of ``SETTLE``.
 
+``SETTLE`` therefore lasts 384 reference cycles (7.68 µs), and every search starts there. A loss of
+lock and a new N used to go straight to ``SEARCH`` with only 12 cycles before the first count,
+although ``vctrl`` can then be anywhere from 0 to 1.2 V. The rule is that the park's residual at
+the start of the first count must move the oscillator by less than a tenth of the smallest band
+step, well inside the quarter step that would upset a search decision. With the smallest step of
+13.9 MHz (ss_hot, bands 16 to 48, run L1) and the highest fine gain at ss_hot of 161 MHz/V (run V),
+at most 8.6 mV of a 0.65 V park may be left, which takes 4.3 time constants. The first count begins
+396 cycles (7.92 µs) after ``SETTLE`` is entered, 6.3 time constants at ss_hot (1.26 µs, run K),
+and the rule still holds with a time constant of 1.83 µs. With 64 cycles about 0.19 V was left
+there, more than two band steps. The filter's own R and C1 put a floor of about 0.42 µs under the
+park, so a stiffer ``v_mid`` alone could not have brought it inside the old wait. In the model's
+cold starts from a discharged filter ``vctrl`` is 0.02, 1.07 and 0.00 mV below ``v_mid`` when the
+first count begins at tt, ss_hot and ff_cold, and every start at N = 8 and 16 locks 55.86 µs from
+power-up (model, ``signoff sim signoff/velring.toml model`` at 7969a67, each corner). The logic
+bench's cold starts lock 55.8 µs after the enable write instead of 49.4 µs. Its park cases, with a
+time constant of 1.6 µs from 0 V, from 1.2 V and from a lock at 0.89 V followed by a new N, leave
+0.17 to 0.40 MHz at 100 MHz/V against a 17 MHz step (RTL and model, ``logic`` bench at 7969a67).
+The same cases around the ideal loop with the RTL of e94a95a left 18.8 to 22.2 MHz, though each
+still locked on its band because the 256-cycle count averages the error (development run).
+
 Oscillator bench
 ----------------
 

@@ -80,13 +80,13 @@ below 256).
 Every search starts in `SETTLE`, whether from `RESET`, from `HOLD`, after a loss of lock or after
 a new `n_code`, because `vctrl` may then be anywhere from 0 to 1.2 V and is parked on `v_mid` from
 there. The park follows the filter through the hold switch with a time constant of 0.79, 1.26 and
-0.51 µs at tt, ss_hot and ff_cold, so the 64 cycles of the first cut left 0.19 V of a park from
-0 V at ss_hot when the first count began, about two band steps. With 384 cycles the first count
+0.51 µs at tt, ss_hot and ff_cold, and a wait of 64 cycles left 0.19 V of a park from 0 V at
+ss_hot when the first count began, more than two band steps. With 384 cycles the first count
 begins 396 cycles (7.92 µs) after `SETTLE` is entered, 6.3 time constants at ss_hot, and 1.2 mV
 is left. At the highest fine gain there (161 MHz/V) that moves the oscillator by 0.2 MHz, against
 a smallest band step of 13.9 MHz. The count must see less than a tenth of a band step, well inside
 the quarter that would move a search decision, which still holds with a time constant of 1.83 µs.
-Each start, restart and relock takes 6.4 µs longer.
+A start, a restart, a new N and a search after a loss of lock each take 6.4 µs longer.
 
 A new sequence changes `band_o` and `m_o` only four cycles after it starts, once the strobe domain
 has taken the loss-of-reference setting of the new state. Step 0 of the search waits four cycles
