@@ -197,8 +197,10 @@ cell says so, and the finding stays open in the pending list.
      - A development run at tt showed no move of ``v_low`` while the filter parks from 0 V (482 mV
        before). The model's characterisation measures the park time constant
        (``benches/model_park.sp``, 0.79, 1.26 and 0.51 µs at tt, ss_hot and ff_cold, run K), and
-       its cold starts use it and lock (runs M1 and M2). At ss_hot the time constant nearly equals
-       SETTLE's 1.28 µs, so a park from 0 V is far from finished when the search starts.
+       its cold starts use it and lock (runs M1 and M2). SETTLE now lasts 384 reference cycles
+       (7.68 µs) and every search starts there, so about 1 mV of a 0.65 V park is left at the first
+       count at ss_hot (model at 4ec9bb1). Six logic bench cases park from 0 V, from 1.2 V and
+       after a new N with a 1.6 µs time constant (run G).
    * - 20
      - A supply step of 60 mV or a temperature change of 58 °C after calibration took the first
        cut out of lock.

@@ -111,11 +111,11 @@ declared on phase and on frequency together.
 | state | outputs | leaves when |
 |---|---|---|
 | `RESET` | band 100000, pump off, `vctrl_hold` on | `enable` set |
-| `SETTLE` | pump off, `vctrl_hold` on | 64 reference cycles (1.28 µs) |
+| `SETTLE` | pump off, `vctrl_hold` on | 384 reference cycles (7.68 µs), which covers the park of `vctrl` on `v_mid` at ss_hot |
 | `SEARCH` | pump off, `vctrl_hold` on, band under test | six steps from the MSB, each a 256-cycle count, then bands B and B+1 counted and the nearer kept |
 | `CHECK` | as `SEARCH` | kept band within 10, 8, 7, 6 or 5 counts of 256 at N = 8 to 16, else `FAIL` |
 | `ACQUIRE` | pump on, `vctrl_hold` off | lock, or after 2000 cycles (40 µs) the neighbouring band once, then `FAIL` |
-| `LOCKED` | `lock` high | four bad strobes in a row or a count 2 or more from 256, then `SEARCH` with `lock_lost` |
+| `LOCKED` | `lock` high | four bad strobes in a row or a count 2 or more from 256, then `SETTLE` with `lock_lost` |
 | `HOLD` | pump off, band frozen, `ref_lost` high | 16 reference edges, then `ACQUIRE` (or `SETTLE` if calibration had not finished) |
 | `FAIL` | pump off, `vctrl_hold` on, `cal_fail` high | `restart`, a new `n_code` or `enable` cleared |
 
@@ -127,7 +127,7 @@ reference edge came before `fb_early`. In `SETTLE`, `SEARCH` and `CHECK` six emp
 needed, since the feedback can run at up to four times the reference there. A strobe that still
 finds `dn` high stops the pump until the next reference edge, which holds DN after a missing edge
 to the `fb_clk`-to-`fb_strobe` time (1.25 ns at N = 16, 2.5 ns at N = 8). A write that changes
-`n_code` restarts the sequence at `SEARCH`, and the band and divider code change only four cycles
+`n_code` restarts the sequence at `SETTLE`, and the band and divider code change only four cycles
 later, once the strobe domain holds the new loss-of-reference setting.
 
 The `CHECK` limits come from the architecture's band step of about 17 MHz and a fine range of two steps,
@@ -191,7 +191,7 @@ The CPU budgets are those of the architecture, Budgets, for one thread.
 | `pump` | command | held currents over the window, short oscillator runs for the band for 800 MHz, detector into pump charge, ripple spur with the filter, missing reference edge, `pump_en` and `m[2:0]` steps with the ring running | `spur_dbc`, currents, `mismatch_pct`, `net_charge_*_fc`, `reset_ps`, `skew_ps`, `vbn_ref_dip_mv`, `period_change_pct` | 2 min |
 | `model` | command | block characterisation, then the loop model around the Verilated logic, and the jitter estimate at tt | see Loop model | 5 min |
 | `loop` | command | short oscillator runs of the core for the preset band, then the whole analog top on transistors at N = 16 from a 2 ns phase step, and the model's answer to the same step | `locked`, `power_mw`, `phase_error_ps`, `settle_error_pct`, `peak_error_pct` | 20 min |
-| `logic` | command, no corners | Icarus reset test, then 97 self-checking cases of the logic closed around the loop model | `reset_unknowns`, `failures` | 2 min |
+| `logic` | command, no corners | Icarus reset test, then 103 self-checking cases of the logic closed around the loop model | `reset_unknowns`, `failures` | 2 min |
 
 The `codes` deck (`benches/codes.sp`) writes each `n_code` through the `CTRL` register with
 the logic running in Icarus inside ngspice, and counts the ÷2 clock periods in each feedback
@@ -316,7 +316,7 @@ not print, and some of them ran on netlists that changed afterwards, as the runs
 | D | `signoff sim signoff/velring.toml divider --corner C` | deck of e739383 | 06:22 to 06:25 | schematic |
 | M1 | `signoff sim signoff/velring.toml model --corner tt,ss_hot,ff_cold -j 2` in a clean clone | 3d1e98c (filter before its resize) | 06:35 to 06:50 | model, characterised |
 | M2 | `signoff sim signoff/velring.toml model --corner C` in an export | b5af9f5 (resized filter, `swing_ref.sp` before 3166833) | 06:55 to 07:23 | model, characterised |
-| G | `signoff sim signoff/velring.toml logic --corner tt` | RTL and bench of 2a2e5be, and again in an export of 086ae36 | 06:34 to 06:39 | RTL, model with the architecture's typical parameters |
+| G | `signoff sim signoff/velring.toml logic --corner tt` | RTL and bench of 2a2e5be, again in an export of 086ae36, and at 4ec9bb1 for the 384-cycle `SETTLE` and its six park cases | 06:34 to 06:39 | RTL, model with the architecture's typical parameters |
 | J | `noise_bench --parameters FILE` at tt in an export, loop parameters typed in from a tt characterisation | 6032eed | 07:23 to 07:27 | schematic noise and sensitivities, model loop |
 | C | `signoff sim <copy of the configuration with a codes entry> codes --corner C` | f067b5d | by 07:35 | schematic, logic in Icarus |
 | K | `characterise()` alone at each corner, called outside the bench with the corner headers of the tables | b08ae0b with the blocks of 3a7b640 | 07:28 to 07:37 | schematic |
@@ -535,9 +535,9 @@ overstates it.
 | figure | value | source |
 |---|---|---|
 | `reset_unknowns` | 0 | Icarus, RTL (row `logic_reset`) |
-| `failures` | 0 of 97 cases | model with the architecture's typical parameters and linear band tables (row `logic_bench`) |
-| the same cases around an ideal stand-in loop | 0 of 97 | ctest `logicbench.ideal_loop` |
-| cold start to lock, N = 8 to 16 | 49.4 µs from the enable write | model |
+| `failures` | 0 of 103 cases | model with the architecture's typical parameters and linear band tables (row `logic_bench`) |
+| the same cases around an ideal stand-in loop | 0 of 103 | ctest `logicbench.ideal_loop` |
+| cold start to lock, N = 8 to 16 | 55.8 µs from the enable write | model |
 | cold start with 50 and 180 MHz/V fine gain, N = 8 and 16 | locked on the nearest band, `vctrl` 0.61 to 0.79 V | model |
 | reference stopped about 1 µs into `ACQUIRE`, N = 8 and 16, feedback 1% fast and slow, ten phases | flag 0.17 to 1.19 periods after the first missing edge, DN on the pump 0 to 2.53 ns | model |
 | reference stopped in `LOCKED`, N = 16 and 8 | pump off after 0.06 and 0.13 periods, flag after 1.07 and 1.13 | model |
