@@ -498,8 +498,64 @@ divider that sets ``v_low``, the tail mirror between ``isum`` and ``vbn``, and t
 whose ``nbias`` now sets the diode voltage that makes ``i_ref``.
 
 The loop's crossover of about 1.2 MHz suppresses oscillator-side noise only below it, so most of
-this noise is integrated between 1 and 25 MHz. Filtering ``v_low`` and ``vbn`` below about
-100 kHz, a quieter ``i_ref`` and longer mirror devices are the obvious remedies, and none is built.
+this noise is integrated between 1 and 25 MHz. Three designs have been estimated at tt with the
+same loop (band 29 at 0.661 V, tt characterisation of e94a95a, ``noise_bench --parameters``, runs
+J1 to J3, schematic noise and sensitivities, model loop).
+
+.. list-table::
+   :header-rows: 1
+
+   * - source (ps rms)
+     - J1, first design
+     - J2, quieter references
+     - J3, four-cell replica
+   * - ring devices, thermal and flicker
+     - 12.24, 13.68
+     - 12.04, 13.34
+     - 12.61, 15.05
+   * - tail mirror, band DAC, fine device
+     - 20.27
+     - 20.18
+     - 20.14
+   * - ``i_ref``
+     - 29.22
+     - 14.56
+     - 14.54
+   * - replica bias
+     - 29.40
+     - 29.19
+     - 15.57
+   * - swing reference divider
+     - 16.40
+     - 3.43
+     - 3.43
+   * - pump and filter resistor
+     - 1.32
+     - 1.31
+     - 1.31
+   * - ``jitter_ps``
+     - 52.32
+     - 42.52
+     - 35.47
+
+J1 is the design of run S with its 2 pF on ``vbn_ref``. In J2 the beta multiplier, the ``i_ref``
+branch and its amplifier run at four times their current with four times the width, so every
+voltage stays where it was and the relative noise halves, and the ``v_low`` divider has a quarter
+of its resistance and 20 pF on its tap (0.57 MHz). A low-pass on ``vbn_ref`` itself was not built,
+because a corner far enough below the crossover needs several microseconds to settle at start-up
+and its resistor's own noise then sits in the DAC's gate (hand calculation). In J3 the replica is four ring cells in
+parallel, which halves its noise on ``vbp`` and raises the power at tt from 2.85 to 4.24 mW (``loop`` bench, run L2). The ``model`` bench on the J3
+netlists with its own characterisation gives 35.6 ps (band 30 at 0.604 V, run M3).
+
+The remaining sources are spread over the ring, its tail mirror and both references, so no single
+block now holds the estimate. The same J3 netlists with the pump current doubled and tripled and
+both capacitors divided alike, which moves the crossover to about 2.4 and 3.6 MHz with the zero
+and pole in proportion, give 23.0 and 18.9 ps (development runs with scaled loop parameters). A
+further factor of about 1.6 would still have to come from the oscillator's noise, which at a fixed
+swing and stage count means about 2.5 times the core current. The limit of 12 ps therefore needs
+a crossover near a fourteenth of the reference, where the detector's sampling delay costs margin,
+together with roughly 11 mW in the core, against the 14 mW row for every analog block. That
+redesign is not built, and the row stays missed at 35.6 ps.
 
 Kick placement of the jitter estimate
 -------------------------------------

@@ -322,6 +322,8 @@ not print, and some of them ran on netlists that changed afterwards, as the runs
 | K | `characterise()` alone at each corner, called outside the bench with the corner headers of the tables | b08ae0b with the blocks of 3a7b640 | 07:28 to 07:37 | schematic |
 | L1 | `benches/loop.sp` filled by the `loop` bench's code with the corner's header lines as `signoff sim` writes them, run outside `signoff` | 733bbdd (tt, ff_cold, the present netlists), 03995a7 (ss_hot) | 07:19 to 07:57 | schematic, and model for the agreement |
 | L0 | whole `.ci/run` in a clean clone | 89d146f | before the redesign | schematic, first-cut oscillator, pump and filter |
+| J1, J2, J3 | `noise_bench --parameters FILE` at tt, the parameters from a tt `model` run of e94a95a, with the core netlists of e94a95a (J1), with the quieter references (J2) and with the four-cell replica as well (J3, the netlists of this design) | e94a95a and its working copies | 16:45 to 17:01 on 2026-12-22 | schematic noise and sensitivities, model loop |
+| V2, M3, L2 | `signoff sim signoff/velring.toml vco --corner C --samples 0`, then `model` and `loop` at every corner, on the J3 netlists | working copy of e94a95a with the J3 core | 16:53 to 17:22 | schematic, and model characterised from it |
 
 ### Oscillator (`vco` bench, run V)
 
@@ -504,31 +506,31 @@ gives 6.0 ns, and failed at ss_hot.
 A `model` bench run at tt on c60fd62 (06:58) took 175 s for its characterisation and gave 49.5°
 of margin with both locks met. No `model` bench run has been recorded with the lag of run K.
 
-### Random jitter at N = 16, 800 MHz (an estimate, run J)
+### Random jitter at N = 16, 800 MHz (an estimate, run M3)
 
 | source | ps rms (tt) | L at 1 MHz (dBc/Hz) | budget (ps) |
 |---|---|---|---|
-| ring devices, thermal | 12.90 | −89.9 | |
-| ring devices, flicker | 13.96 | −88.8 | |
-| tail mirror, band DAC, fine device | 20.73 | −85.7 | |
-| buffers and code drivers | 0.13 | −129.8 | |
-| oscillator line | 28.12 | | 7 |
-| pump (both on, duty 0.0184) | 1.22 | −111.7 | |
-| filter resistor | 0.57 | −116.3 | |
-| pump and filter line | 1.34 | | 2 |
-| `i_ref` (current branch, its amplifier, beta multiplier) | 29.52 | −82.5 | |
-| replica bias (cell and op-amp) | 29.59 | −82.4 | |
-| swing reference divider | 16.85 | −87.6 | |
-| references line | 45.07 | | 3 |
+| ring devices, thermal | 12.58 | −90.1 | |
+| ring devices, flicker | 14.19 | −88.8 | |
+| tail mirror, band DAC, fine device | 20.42 | −85.8 | |
+| buffers and code drivers | 0.13 | −130.0 | |
+| oscillator line | 27.87 | | 7 |
+| pump (both on, duty 0.0184) | 1.20 | −112.1 | |
+| filter resistor | 0.55 | −116.7 | |
+| pump and filter line | 1.32 | | 2 |
+| `i_ref` (current branch, its amplifier, beta multiplier) | 14.99 | −88.4 | |
+| replica bias (four cells and op-amp) | 15.84 | −87.9 | |
+| swing reference divider | 3.50 | −100.7 | |
+| references line | 22.09 | | 3 |
 | divider and detector | not estimated | | 2 |
-| total `jitter_ps` | 53.14 | | 8.1 (limit 12, stretch 10) |
+| total `jitter_ps` | 35.59 | | 8.1 (limit 12, stretch 10) |
 
-The estimate is over the specification's limit by a factor of four, and the bias lines, not the
-ring devices, set it. The run used band 28 at 0.688 V (788.9 MHz) with R 14.27 kΩ, C1 29.71 pF,
-C2 2.02 pF, a pump of 59.1 µA and a replica lag of 15.55 ns, and took 141.2 s of CPU (114 to
-143 s over six runs). The six ring nodes are taken as independent, which can move the ring lines
-by up to about 3 dB either way, and the pump's flicker part is scaled by the duty, which
-overstates it.
+The estimate is three times the specification's limit. The run used band 30 at 0.604 V
+(799.9 MHz) with R 14.27 kΩ, C1 29.71 pF, C2 2.02 pF and a replica lag of 6.23 ns, and the
+whole `model` bench took 197.9 s of CPU at tt on a lightly loaded machine. The six ring nodes are
+taken as independent, which can move the ring lines by up to about 3 dB either way, and the pump's
+flicker part is scaled by the duty, which overstates it. The design notes compare this design with
+the two before it (runs J1 to J3, 52.3, 42.5 and 35.5 ps) and estimate what the limit needs.
 
 ### Logic (`logic` bench, run G)
 
