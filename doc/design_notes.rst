@@ -283,8 +283,27 @@ With ``vctrl`` at 0.85 V an off unit conducts in reverse from ``vctrl`` (133 nA 
 so the charge a cycle is −3.32 fC there, against 0.26 fC at the ss_hot lock point and 1.24 fC at
 0.45 V (run P). A longer UP cascode (1 µm) left the leakage at 132 nA, because the unit, not the
 cascode, limits it. A UP unit of twice the width halved the leakage, but its larger middle and
-source nodes moved the locked charge to about −5 fC at every corner, so it was not kept. The miss
-stays open.
+source nodes moved the locked charge to about −5 fC at every corner, so it was not kept.
+
+No fixed parking level stops the leakage, because an off unit conducts from whichever of its
+source and ``vctrl`` is higher and its gate stays on ``vbp``. The off UP sources must follow
+``vctrl`` instead. With an ideal follower driving the far ends of both clamps at ``vctrl``, the
+leakage with both switches off fell to about 10 nA at every point, but the source swings then
+followed ``vctrl`` as well. The units turned on earlier and ended later at the top of the window,
+and the charge ran from −3.0 fC at 0.45 V to 2.9 fC at 0.85 V with the clamps given a PMOS or NMOS
+partner to reach the follower (development runs of the charge and held-current decks at ss_hot).
+
+The UP source alone was then parked on ``max(vctrl, v_mid)``, which keeps the swing dependence to
+the top of the window. A five-transistor follower fed from ``vbn_unit`` (15 µA) drives a 2 pF
+cap_cmim, a 10 µm PMOS clamp on ``up`` joins the 0.7 µm NMOS clamp, and a dummy of it loads
+``upb``. With 4 µm/1 µm loads the follower sat 43 mV below ``vctrl`` at 0.85 V and 91 nA still
+leaked, and 24 µm/1 µm loads bring that to 12 mV and 31 nA. The ``pump`` bench then gives −0.36,
+0.20 and −0.63 fC at 0.45 V, 0.85 V and the lock point at ss_hot, but −1.60, −0.66 and −1.56 fC at
+tt and −1.52, −0.80 and −1.59 fC at ff_cold (``signoff sim`` runs of the ``pump`` bench with the
+parked pump, schematic). The PMOS clamp and its dummy move the lock point about twice as far at
+ss_hot as at tt, and so does the DN clamp, so no width of these brings all three corners inside
+1 fC (development runs of the charge deck at tt and ss_hot with PMOS clamps of 6 to 14 µm, dummies
+of 6 and 10 µm and DN clamps of 6 to 16 µm). The miss at tt and ff_cold stays open.
 
 Pump charge needs three cycles
 ------------------------------

@@ -55,11 +55,23 @@ xdiode0_cas vbp vcp diode_c vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p 
 xdiode1 diode_c vbp diode_e vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ same unit as up
 xdiode1_cas vbp vcp diode_c vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same cascode as up, diode taken at its drain
 
-* source switches and rail clamps
+* source switches and clamps
 xdn_sw dn_s dn vss vss sg13_lv_nmos w=5.5u l=0.13u ng=11 as=1.105p ad=1.105p ps=15.42u pd=15.42u $ 0.5u a unit, about 10 mv drop
 xdn_clamp dn_s dn vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u $ wide, ends the dn pulse with the up pulse
 xup_sw up_s upb vdd vdd sg13_lv_pmos w=15.4u l=0.13u ng=11 as=3.094p ad=3.094p ps=35.22u pd=35.22u $ 1.4u a unit, sets up turn-on against dn
-xup_clamp up_s upb vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ narrow, its slow fall lets up end with dn
+xup_clamp up_s upb park vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ narrow, weak near the park level
+xup_clamp_p up_s up park vdd sg13_lv_pmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ ends the up pulse with dn, down to park
+
+* up source parking
+* the off up units park their sources at max(vctrl, v_mid) instead of ground. with the sources at
+* ground they conducted in reverse from vctrl above about 0.75 v at 125 c (133 na at 0.85 v).
+xpark_tail park_common vbn_unit vss vss sg13_lv_nmos w=2.7u l=1u ng=1 as=0.918p ad=0.918p ps=6.08u pd=6.08u $ two units, 15 ua
+xpark_in park_mirror vctrl park_common vss sg13_lv_nmos w=8u l=1u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u $ weak inversion, low offset
+xpark_mid park_mirror v_mid park_common vss sg13_lv_nmos w=8u l=1u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u $ floor at v_mid, limits the swing dependence below it
+xpark_fb park park park_common vss sg13_lv_nmos w=8u l=1u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u $ matches xpark_in
+xpark_load park_mirror park_mirror vdd vdd sg13_lv_pmos w=24u l=1u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u $ wide, keeps park within 12 mv of vctrl at 0.85 v
+xpark_out park park_mirror vdd vdd sg13_lv_pmos w=24u l=1u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u $ matches xpark_load
+xc_park park vss cap_cmim w=36u l=36u $ 2 pf takes the up source charge each cycle
 
 * group enables
 * a disabled group's sources float. its units pinch off by themselves, and they leak less into vctrl
@@ -131,6 +143,7 @@ xhold_p vctrl holdb v_mid vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p 
 
 * dummy gates give up and dnb the load of upb and dn
 xdummy_up_p vdd up vdd vdd sg13_lv_pmos w=15.4u l=0.13u ng=11 as=3.094p ad=3.094p ps=35.22u pd=35.22u $ same gate as the up switch
+xdummy_upb_p vdd upb vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ same gate as the up park clamp
 xdummy_up_n vss up vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ same gate as the up clamp
 xdummy_dnb_n vss dnb vss vss sg13_lv_nmos w=5.5u l=0.13u ng=11 as=1.105p ad=1.105p ps=15.42u pd=15.42u $ same gate as the dn switch
 xdummy_dnb_p vdd dnb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u $ same gate as the dn clamp
@@ -182,5 +195,8 @@ cw_dn_g2 dn_g2 vss 5f $ wire
 cw_up_g2 up_g2 vss 5f $ wire
 cw_dn_c2 dn_c2 vss 5f $ wire
 cw_up_c2 up_c2 vss 5f $ wire
+cw_park park vss 5f $ wire
+cw_park_common park_common vss 5f $ wire
+cw_park_mirror park_mirror vss 5f $ wire
 cw_vctrl vctrl vss 10f $ wire
 .ends charge_pump
