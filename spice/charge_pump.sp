@@ -57,8 +57,8 @@ xdiode1_cas vbp vcp diode_c vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p 
 
 * source switches and clamps
 xdn_sw dn_s dn vss vss sg13_lv_nmos w=5.5u l=0.13u ng=11 as=1.105p ad=1.105p ps=15.42u pd=15.42u $ 0.5u a unit, about 10 mv drop
-xdn_clamp dn_s dn vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u $ wide, ends the dn pulse with the up pulse
-xup_sw up_s upb vdd vdd sg13_lv_pmos w=15.4u l=0.13u ng=11 as=3.094p ad=3.094p ps=35.22u pd=35.22u $ 1.4u a unit, sets up turn-on against dn
+xdn_clamp dn_s dn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u $ ends the dn pulse with the up pulse, narrower for the park clamp
+xup_sw up_s upb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=11 as=4.018p ad=4.018p ps=45.74u pd=45.74u $ sets up turn-on against dn, widened with the park clamp
 xup_clamp up_s upb park vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ narrow, weak near the park level
 xup_clamp_p up_s up park vdd sg13_lv_pmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ ends the up pulse with dn, down to park
 
@@ -77,7 +77,7 @@ xc_park park vss cap_cmim w=36u l=36u $ 2 pf takes the up source charge each cyc
 * a disabled group's sources float. its units pinch off by themselves, and they leak less into vctrl
 * at 125 c than with the sources held at a rail or at the gate bias.
 xdn_enf dn_gf pump_en dn_s vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 0.5u a unit, static, as the dn switch
-xup_enf up_gf pump_enb up_s vdd sg13_lv_pmos w=5.6u l=0.13u ng=1 as=1.904p ad=1.904p ps=11.88u pd=11.88u $ 1.4u a unit, static, as the up switch
+xup_enf up_gf pump_enb up_s vdd sg13_lv_pmos w=5.6u l=0.13u ng=1 as=1.904p ad=1.904p ps=11.88u pd=11.88u $ 1.4u a unit, static
 xdn_en0 dn_g0 en0 dn_s vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xup_en0 up_g0 en0b up_s vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
 xdn_en1 dn_g1 en1 dn_s vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -141,12 +141,12 @@ xup10_cas vctrl vcp up_c2 vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps
 xhold_n vctrl vctrl_hold v_mid vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long for low leakage
 xhold_p vctrl holdb v_mid vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long for low leakage
 
-* dummy gates give up and dnb the load of upb and dn
-xdummy_up_p vdd up vdd vdd sg13_lv_pmos w=15.4u l=0.13u ng=11 as=3.094p ad=3.094p ps=35.22u pd=35.22u $ same gate as the up switch
-xdummy_upb_p vdd upb vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ same gate as the up park clamp
+* dummy gates give up and dnb the load of upb and dn. the park clamp's gate on up has no dummy on
+* upb, because one moved the charge at ff_cold by -0.75 fc.
+xdummy_up_p vdd up vdd vdd sg13_lv_pmos w=20u l=0.13u ng=11 as=4.018p ad=4.018p ps=45.74u pd=45.74u $ same gate as the up switch
 xdummy_up_n vss up vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ same gate as the up clamp
 xdummy_dnb_n vss dnb vss vss sg13_lv_nmos w=5.5u l=0.13u ng=11 as=1.105p ad=1.105p ps=15.42u pd=15.42u $ same gate as the dn switch
-xdummy_dnb_p vdd dnb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u $ same gate as the dn clamp
+xdummy_dnb_p vdd dnb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u $ same gate as the dn clamp
 
 * decoupling
 xc_vbp vbp vdd cap_cmim w=30u l=30u $ 3.4 pf in all, referred to vdd like the pmos gates
