@@ -278,32 +278,53 @@ Floating, the pump leaks at most 12.5 nA with ``pump_en`` low at ss_hot (run P).
 Pump charge at ss_hot
 ---------------------
 
-Between pulses the UP units' sources sit near ground and their gates at about 0.64 V at ss_hot.
-With ``vctrl`` at 0.85 V an off unit conducts in reverse from ``vctrl`` (133 nA for eight units),
-so the charge a cycle is −3.32 fC there, against 0.26 fC at the ss_hot lock point and 1.24 fC at
-0.45 V (run P). A longer UP cascode (1 µm) left the leakage at 132 nA, because the unit, not the
-cascode, limits it. A UP unit of twice the width halved the leakage, but its larger middle and
-source nodes moved the locked charge to about −5 fC at every corner, so it was not kept.
+Between pulses the UP units' sources used to sit at ground with their gates at about 0.64 V at
+ss_hot. With ``vctrl`` at 0.85 V an off unit then conducted in reverse from ``vctrl`` (133 nA for
+eight units), and the charge a cycle was −3.32 fC there, against 0.26 fC at the lock point and
+1.24 fC at 0.45 V (run P). No fixed parking level stops this, because an off unit conducts from
+whichever of its source and ``vctrl`` is higher while its gate stays on ``vbp``.
 
-No fixed parking level stops the leakage, because an off unit conducts from whichever of its
-source and ``vctrl`` is higher and its gate stays on ``vbp``. The off UP sources must follow
-``vctrl`` instead. With an ideal follower driving the far ends of both clamps at ``vctrl``, the
-leakage with both switches off fell to about 10 nA at every point, but the source swings then
-followed ``vctrl`` as well. The units turned on earlier and ended later at the top of the window,
-and the charge ran from −3.0 fC at 0.45 V to 2.9 fC at 0.85 V with the clamps given a PMOS or NMOS
-partner to reach the follower (development runs of the charge and held-current decks at ss_hot).
+The off UP sources are therefore parked on ``max(vctrl, v_mid)``. A five-transistor follower with
+two inputs in parallel, fed with 15 µA from ``vbn_unit``, drives the ``park`` node and its 2 pF
+cap_cmim, and a 10 µm PMOS clamp on ``up`` pulls ``up_s`` down to it beside the 0.7 µm NMOS clamp.
+The source swing now sets when the units turn on and off, and the floor at ``v_mid`` keeps it
+constant over the lower half of the window. The park clamp ends the UP pulse sooner, and a UP
+switch of 20 µm in place of 15.4 µm and a DN clamp of 4 µm in place of 8 µm bring the charge back
+to the middle of the band at every corner. The follower sits 12 mV below ``vctrl`` at 0.85 V at
+ss_hot, where 31 nA still leaks. The DN sources stay parked at ``vdd``, because the DN units leak
+at most 23 nA, at 0.45 V at ss_hot.
 
-The UP source alone was then parked on ``max(vctrl, v_mid)``, which keeps the swing dependence to
-the top of the window. A five-transistor follower fed from ``vbn_unit`` (15 µA) drives a 2 pF
-cap_cmim, a 10 µm PMOS clamp on ``up`` joins the 0.7 µm NMOS clamp, and a dummy of it loads
-``upb``. With 4 µm/1 µm loads the follower sat 43 mV below ``vctrl`` at 0.85 V and 91 nA still
-leaked, and 24 µm/1 µm loads bring that to 12 mV and 31 nA. The ``pump`` bench then gives −0.36,
-0.20 and −0.63 fC at 0.45 V, 0.85 V and the lock point at ss_hot, but −1.60, −0.66 and −1.56 fC at
-tt and −1.52, −0.80 and −1.59 fC at ff_cold (``signoff sim`` runs of the ``pump`` bench with the
-parked pump, schematic). The PMOS clamp and its dummy move the lock point about twice as far at
-ss_hot as at tt, and so does the DN clamp, so no width of these brings all three corners inside
-1 fC (development runs of the charge deck at tt and ss_hot with PMOS clamps of 6 to 14 µm, dummies
-of 6 and 10 µm and DN clamps of 6 to 16 µm). The miss at tt and ff_cold stays open.
+The ``pump`` bench at commit ad248fb (schematic) gives:
+
+=============================================  ====================  ==================  ====================
+figure                                         tt                    ss_hot              ff_cold
+=============================================  ====================  ==================  ====================
+net charge at 0.45 V, lock, 0.85 V (fC)        −0.77, −0.71, 0.08    0.65, 0.23, 0.89    −0.86, −0.94, −0.30
+``leak_enabled_na``                            0.45                  31.2                0.03
+``mismatch_pct``                               3.02                  3.34                3.05
+``skew_ps``                                    8.5                   11.6                6.3
+``spur_dbc``                                   −57.56                −58.89              −58.53
+``vbn_ref_dip_mv``                             0.001                 0.000               0.002
+``period_change_pct``                          0.57                  0.31                0.48
+CPU time (s)                                   48.0                  47.0                53.8
+=============================================  ====================  ==================  ====================
+
+The wider UP switch raised the UP current by about 2%, so the worst mismatch grew from 2.2% to
+3.3%. The charge has about 0.06 fC to spare at the ff_cold lock point and 0.11 fC at 0.85 V at
+ss_hot.
+
+A longer UP cascode (1 µm) left the leakage at 132 nA, because the unit, not the cascode, limits
+it. A UP unit of twice the width halved the leakage, but its larger middle and source nodes moved
+the locked charge to about −5 fC at every corner. An ideal follower on the far ends of both clamps
+cut the leakage to about 10 nA, but with both source swings following ``vctrl`` the charge ran from
+−3.0 fC at 0.45 V to 2.9 fC at 0.85 V at ss_hot. A follower with 4 µm/1 µm PMOS loads sat 43 mV
+below ``vctrl`` at 0.85 V and left 91 nA. A dummy of the park clamp on ``upb`` balanced the
+detector's loads but moved the charge by about −0.8 fC at ss_hot and ff_cold and −0.4 fC at tt,
+which left tt and ff_cold at −1.6 fC (``pump`` bench at commit cada2c7). Widening the UP switch
+alone moved ss_hot about 1.2 times as far as tt and three times as far as ff_cold, and the PMOS and
+DN clamps moved ss_hot about twice as far as tt, so only the three together centre the corners.
+Except where a commit is named, these figures come from development runs of the bench's charge
+and held-current decks.
 
 Pump charge needs three cycles
 ------------------------------
