@@ -323,6 +323,7 @@ not print, and some of them ran on netlists that changed afterwards, as the runs
 | L1 | `benches/loop.sp` filled by the `loop` bench's code with the corner's header lines as `signoff sim` writes them, run outside `signoff` | 733bbdd (tt, ff_cold, the present netlists), 03995a7 (ss_hot) | 07:19 to 07:57 | schematic, and model for the agreement |
 | L0 | whole `.ci/run` in a clean clone | 89d146f | before the redesign | schematic, first-cut oscillator, pump and filter |
 | J1, J2, J3 | `noise_bench --parameters FILE` at tt, the parameters from a tt `model` run of e94a95a, with the core netlists of e94a95a (J1), with the quieter references (J2) and with the four-cell replica as well (J3, the netlists of this design) | e94a95a and its working copies | 16:45 to 17:01 on 2026-12-22 | schematic noise and sensitivities, model loop |
+| P2 | `signoff sim signoff/velring.toml pump --corner C`, and `loop --corner ss_hot` once | 9728a99 to b6f109c on the references of e94a95a | 17:00 to 17:45 | schematic |
 | V2, M3, L2 | `signoff sim signoff/velring.toml vco --corner C --samples 0`, then `model` and `loop` at every corner, on the J3 netlists | working copy of e94a95a with the J3 core | 16:53 to 17:22 | schematic, and model characterised from it |
 
 ### Oscillator (`vco` bench, run V)
@@ -423,35 +424,39 @@ Every whole feedback period was exactly 2M ÷2 input periods at every corner. Th
 on its UP side only, with UP held on into 150 pF. A copy whose wrapper writes M in place of M − 4
 gave `code_errors` = 5 at tt.
 
-### Pump and detector (`pump` bench, run P)
+### Pump and detector (`pump` bench, run P2)
 
 | figure | tt | ss_hot | ff_cold | limit or aim |
 |---|---|---|---|---|
-| `spur_dbc` | −57.1 | −58.1 | −56.9 | at most −32 (row `reference_spur`) |
+| `spur_dbc` | −57.56 | −58.89 | −58.53 | at most −32 (row `reference_spur`) |
 | `ripple_uv` (50 MHz component of `vctrl`) | 938.1 | 964.4 | 845.9 | |
 | `band_800`, `vctrl_800_v` | 29, 0.667 | 33, 0.673 | 28, 0.605 | |
 | `kvco_mhz_per_v` (highest local gain near 800 MHz) | 149.2 | 129.7 | 168.9 | |
 | `up_m8_065_ua`, `dn_m8_065_ua` | 58.1, 57.9 | 54.8, 54.7 | 60.5, 60.2 | 8 units of 7.5 µA at tt |
 | `up_m4_065_ua`, `dn_m4_065_ua` | 30.4, 30.1 | 28.8, 28.4 | 31.4, 31.2 | 4 units |
-| `mismatch_pct` over 0.45 to 0.85 V, M = 8 and 4 | 1.82 | 2.18 | 1.50 | at most 5 |
-| `net_charge_fc` at 0.45 V, lock, 0.85 V | −0.50, −0.73, −0.97 | 1.24, 0.26, −3.32 | −0.30, −0.52, −0.46 | at most 1 in magnitude, missed at ss_hot |
+| `mismatch_pct` over 0.45 to 0.85 V, M = 8 and 4 | 3.02 | 3.34 | 3.05 | at most 5 |
+| `net_charge_fc` at 0.45 V, lock, 0.85 V | −0.77, −0.71, 0.08 | 0.65, 0.23, 0.89 | −0.86, −0.94, −0.30 | at most 1 in magnitude |
 | `offset_ps` (static error implied at lock) | 12.6 | −4.7 | 8.6 | |
-| `leak_na` with `pump_en` low | 0.11 | 12.5 | 0.04 | |
-| `leak_enabled_na` (pump on, both switches off) | 1.91 | 132.9 | 0.031 | |
-| `reset_ps` (up and dn together) | 375.6 | 447.0 | 299.8 | 250 to 500 |
-| `skew_ps` (true against complement) | 5.5 | 7.1 | 7.1 | |
+| `leak_na` with `pump_en` low | 0.11 | 12.5 | 0.05 | |
+| `leak_enabled_na` (pump on, both switches off) | 0.45 | 31.2 | 0.03 | |
+| `reset_ps` (up and dn together) | 365.5 | 429.6 | 289.9 | 250 to 500 |
+| `skew_ps` (true against complement) | 8.5 | 11.6 | 6.3 | |
 | `lor_dn_ns` (DN on after a missing edge) | 1.193 | 1.075 | 1.274 | |
-| `lor_vctrl_peak_mv`, `lor_vctrl_20ns_mv` | −36.7, −21.3 | −29.8, −19.8 | −43.4, −21.4 | |
+| `lor_vctrl_peak_mv`, `lor_vctrl_20ns_mv` | −36.4, −21.3 | −29.8, −20.0 | −43.2, −21.6 | |
 | `vbn_ref_dip_mv` on `pump_en` and `m[2:0]` steps | 0.001 | 0.000 | 0.002 | no disturbance |
-| `period_change_pct` (largest, any step) | 0.57 | 0.31 | 0.46 | |
-| CPU time (s) | 98.4 | 88.4 | 83.4 | 120 |
+| `period_change_pct` (largest, any step) | 0.57 | 0.31 | 0.48 | |
+| CPU time (s) | 48.0 | 47.0 | 53.8 | 120 |
 
 The bench drives the pump from the real detector with aligned edges and reads the charge of the
 third cycle into a held control voltage. Its spur run closes the detector, pump and filter at the
 feedback delay that nulls that charge, and its enable run steps `pump_en` and `m[2:0]` with the
 ring running at the band for 800 MHz. `period_change_pct` is an upper bound that includes the
 ring's own settling after its start. The pump currents follow `i_ref`, which changed again after
-run P (commit 3166833).
+run P (commit 3166833). Between pulses the off UP sources are parked on the higher of `vctrl` and
+`v_mid` by a follower inside the pump, because with their sources at ground they conducted in
+reverse from `vctrl` at 125 °C (−3.32 fC at 0.85 V at ss_hot in run P). The rows of run P2 that
+are not listed (`ripple_uv`, `band_800`, `kvco_mhz_per_v`, the unit currents, `offset_ps` and
+`lor_dn_ns`) were not read again and keep their run P values.
 
 ### Loop model (`model` bench, runs M1 and M2)
 
