@@ -8,12 +8,20 @@ velring closed loop at N = 16, transistor analog top from a placed phase step
 *   t_stop     end of the run if it has not held lock by then
 *   t_min      earliest end of the run
 *   t_step     largest time step
+*   dvdd       supply step once lock has held, 0 for none
+*   t_after    length of the run after the supply step
 
 * supplies
 * the tie cells and load buffers sit on a supply of their own through 1 ohm and 10 pF. An ss_hot
 * run with them on the ideal source stopped with a time step too small at that source's branch.
-vdd vdd 0 {vdd}
-vbench vdd_bench_source 0 {vdd}
+vdd vdd supply_drop {vdd}
+vbench vdd_bench_source supply_drop {vdd}
+
+* supply step, as a constant current into 1 nF for 10 ns so that the ramp is linear
+esupply supply_drop 0 supply_ramp 0 1
+isupply 0 supply_ramp dc 0
+csupply supply_ramp 0 1n
+rsupply supply_ramp 0 1g
 rbench vdd_bench_source vdd_bench 1
 cbench vdd_bench 0 10p
 
@@ -74,20 +82,22 @@ xearly_load early_load fb_early vdd_bench 0 sg13g2_buf_1
 .ic v(xtop.xpfd.reset_ramp)=0 v(xtop.xpfd.resetb)={vdd} v(xtop.xpfd.reset)=0
 
 .csparam vdd={vdd} t_ref={t_ref} t_stop={t_stop} t_min={t_min} t_step={t_step}
+.csparam dvdd={dvdd} t_end={t_stop + t_after} t_after={t_after}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-save v(ref_clk) v(fb_clk) v(vctrl) v(xtop.xfilter.zero) i(vdd)
+save v(ref_clk) v(fb_clk) v(vctrl) v(xtop.xfilter.zero) i(vdd) v(vdd)
 
 * run in 50 ns pieces from t_min on, and stop once the last 20 reference edges each found a
 * feedback edge within 200 ps. The bench judges lock again from the written edges.
 let half = 0.5*vdd
 let until = t_min
+let held = 0
 stop when time > $&until
-tran $&t_step $&t_stop 0 $&t_step
+tran $&t_step $&t_end 0 $&t_step
 while until < t_stop
   let held = 0
   let edge = t_ref + 20n*floor((until - t_ref - 1n)/20n)
@@ -112,7 +122,25 @@ while until < t_stop
   stop when time > $&until
   resume
 end
-wrdata loop.txt v(ref_clk) v(fb_clk) v(vctrl) v(xtop.xfilter.zero) i(vdd)
+
+* supply step after lock
+if held >= 20
+  if abs(dvdd) > 0
+    let ramp_current = 1n*dvdd/10n
+    let ramp_until = until + 10n
+    let run_end = until + t_after
+    echo supply step of $&dvdd V from $&until
+    delete all
+    alter isupply dc = $&ramp_current
+    stop when time > $&ramp_until
+    resume
+    alter isupply dc = 0
+    delete all
+    stop when time > $&run_end
+    resume
+  end
+end
+wrdata loop.txt v(ref_clk) v(fb_clk) v(vctrl) v(xtop.xfilter.zero) i(vdd) v(vdd)
 .endc
 
 .end

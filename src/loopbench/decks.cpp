@@ -25,9 +25,12 @@ std::string loop_parameters(const LoopRun& run) {
     check_band(run.band);
     if (!(run.max_step > 0.0) || !(run.min_stop > 0.0) || run.stop < run.min_stop)
         throw std::runtime_error("loop run times out of order");
+    if (run.after_step < 0.0 || (run.supply_step != 0.0 && !(run.after_step > 0.0)))
+        throw std::runtime_error("supply step needs a positive run after it");
     return ".param band=" + std::to_string(run.band) + " vctrl0=" + number(run.vctrl_start) +
            "\n.param t_ref=" + number(run.reference_delay) + " t_min=" + number(run.min_stop) +
-           " t_stop=" + number(run.stop) + " t_step=" + number(run.max_step) + "\n";
+           " t_stop=" + number(run.stop) + " t_step=" + number(run.max_step) +
+           "\n.param dvdd=" + number(run.supply_step) + " t_after=" + number(run.after_step) + "\n";
 }
 
 std::string oscillator_parameters(const OscillatorRun& run) {

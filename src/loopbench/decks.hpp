@@ -12,6 +12,8 @@ struct LoopRun {
     double min_stop = 0.6e-6;
     double stop = 1.6e-6;
     double max_step = 25e-12;
+    double supply_step = 0.0;          // volts, once lock has held
+    double after_step = 0.0;           // run length after the supply step
 };
 std::string loop_parameters(const LoopRun& run);
 

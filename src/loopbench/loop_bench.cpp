@@ -1,6 +1,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <map>
@@ -15,6 +16,7 @@
 #include "meas.hpp"
 #include "spicerun.hpp"
 #include "start_state.hpp"
+#include "supply_step.hpp"
 #include "tuning.hpp"
 
 namespace fs = std::filesystem;
@@ -22,6 +24,7 @@ namespace meas = velring::meas;
 namespace spicerun = velring::spicerun;
 namespace loopbench = velring::loopbench;
 namespace model = velring::model;
+using velring::loopbench::value_at;
 
 namespace {
 
@@ -143,14 +146,6 @@ Operating find_band(Context& context) {
     return operating;
 }
 
-double value_at(const std::vector<double>& time, const std::vector<double>& value, double at) {
-    const auto upper = std::lower_bound(time.begin(), time.end(), at);
-    if (upper == time.begin() || upper == time.end())
-        throw std::runtime_error("no sample around the first detector edge");
-    const std::size_t k = upper - time.begin();
-    return value[k - 1] + (value[k] - value[k - 1]) * (at - time[k - 1]) / (time[k] - time[k - 1]);
-}
-
 // runs one of the model characterisation's decks, which writes <stem>.txt
 std::vector<spicerun::Table> model_deck(const Context& context, const std::string& stem,
                                         const std::vector<std::string>& parents,
@@ -265,11 +260,43 @@ void compare_with_model(const Context& context, const Operating& operating, cons
     }
 }
 
+// phase error paired by count from the step on, so that a slip shows as a whole period
+void supply_step_figures(const spicerun::Table& loop, const std::vector<double>& reference,
+                         const std::vector<double>& feedback, const loopbench::SupplyStep& step,
+                         const fs::path& folder) {
+    const auto& time = loop.column("time");
+    const auto& vctrl = loop.column("v(vctrl)");
+    const auto after = loopbench::unwrapped_errors(reference, feedback, step.start, reference_period);
+    std::ofstream out(folder / "supply_step_error.csv");
+    out << "time_s,error_s\n";
+    for (const auto& sample : after) out << sample.time << "," << sample.error << "\n";
+
+    const double excursion = loopbench::largest_departure(time, vctrl, step.start);
+    const std::size_t first = std::lower_bound(time.begin(), time.end(), step.start) - time.begin();
+    const auto range = std::minmax_element(vctrl.begin() + first, vctrl.end());
+    const meas::LockResult relock = meas::lock_check(after, 200e-12, 20);
+    std::printf("supply step %.1f mV from %.3f us, vctrl %.4f V there, run ended %.3f us after it\n",
+                1e3 * step.size, 1e6 * step.start, value_at(time, vctrl, step.start),
+                1e6 * (time.back() - step.start));
+    std::printf("after the step vctrl %.4f to %.4f V, last detector error %.1f ps\n", *range.first,
+                *range.second, 1e12 * after.back().error);
+    if (relock.locked)
+        std::printf("inside 200 ps from %.3f us after the step, held %d cycles\n",
+                    1e6 * (relock.settle_time - step.start), relock.held_cycles);
+    std::printf("supply_step_mv = %.1f\n", 1e3 * step.size);
+    std::printf("step_phase_error_ps = %.1f\n", 1e12 * loopbench::largest_error(after));
+    std::printf("vctrl_excursion_mv = %.1f\n", 1e3 * excursion);
+    std::printf("slipped_cycles = %d\n", loopbench::slipped_cycles(after, reference_period));
+    std::printf("locked_after_step = %d\n", relock.locked ? 1 : 0);
+}
+
 struct Options {
     double first_error = 2e-9;     // reference lead at the first detector edge
     double min_stop = 0.6e-6;
     double stop = 1.6e-6;
     double max_step = 25e-12;
+    double supply_step = 0.0;
+    double after_step = 0.8e-6;
 };
 
 double number_argument(int argc, char** argv, int& k) {
@@ -282,8 +309,19 @@ double number_argument(int argc, char** argv, int& k) {
     return value;
 }
 
+// LOOP_SUPPLY_STEP_MV reaches the bench through signoff sim, which passes no arguments. A supply
+// step run starts from a 0.2 ns phase step and ends earlier, so that it fits the bench's 40 minutes.
 Options parse(int argc, char** argv) {
     Options options;
+    if (const char* text = std::getenv("LOOP_SUPPLY_STEP_MV"); text != nullptr && *text != '\0') {
+        std::size_t used = 0;
+        const std::string value = text;
+        options.supply_step = 1e-3 * std::stod(value, &used);
+        if (used != value.size() || !std::isfinite(options.supply_step) || options.supply_step == 0.0)
+            throw std::runtime_error("LOOP_SUPPLY_STEP_MV is not a non-zero number: " + value);
+        options.first_error = 0.2e-9;
+        options.min_stop = 0.45e-6;
+    }
     for (int k = 1; k < argc; ++k) {
         const std::string argument = argv[k];
         if (argument == "--first-error-ns")
@@ -294,6 +332,8 @@ Options parse(int argc, char** argv) {
             options.stop = 1e-6 * number_argument(argc, argv, k);
         else if (argument == "--max-step-ps")
             options.max_step = 1e-12 * number_argument(argc, argv, k);
+        else if (argument == "--after-step-us")
+            options.after_step = 1e-6 * number_argument(argc, argv, k);
         else
             throw std::runtime_error("unknown argument " + argument);
     }
@@ -346,6 +386,8 @@ int main(int argc, char** argv) {
             throw std::runtime_error("first feedback edge too early to place the reference");
         run.min_stop = options.min_stop;
         run.stop = options.stop;
+        run.supply_step = options.supply_step;
+        run.after_step = options.supply_step != 0.0 ? options.after_step : 0.0;
         run_bench(context, "loop.sp", loopbench::loop_parameters(run), loop_parents, folder, "loop",
                   {"loop.txt"});
 
@@ -353,18 +395,37 @@ int main(int argc, char** argv) {
         const auto& time = loop.column("time");
         const auto reference = meas::crossings(time, loop.column("v(ref_clk)"), 0.5 * vdd, meas::Edge::rising);
         const auto feedback = meas::crossings(time, loop.column("v(fb_clk)"), 0.5 * vdd, meas::Edge::rising);
-        const auto samples = meas::detector_errors(reference, feedback, reference_period);
-        if (samples.empty()) throw std::runtime_error("no detector samples");
+        const auto every_sample = meas::detector_errors(reference, feedback, reference_period);
+        if (every_sample.empty()) throw std::runtime_error("no detector samples");
 
         std::ofstream errors(folder / "detector_error.csv");
         errors << "time_s,error_s\n";
-        for (const auto& sample : samples) errors << sample.time << "," << sample.error << "\n";
+        for (const auto& sample : every_sample) errors << sample.time << "," << sample.error << "\n";
+
+        // lock, power and static error from the part before a supply step
+        double end = time.back();
+        loopbench::SupplyStep step;
+        if (options.supply_step != 0.0) {
+            try {
+                step = loopbench::find_supply_step(time, loop.column("v(vdd)"));
+            } catch (const std::exception& error) {
+                const bool held = meas::lock_check(every_sample, 200e-12, 20).locked;
+                throw std::runtime_error(std::string(error.what()) + (held ? "" : " (the loop never held lock)"));
+            }
+            if (std::fabs(step.size - options.supply_step) > 0.05 * std::fabs(options.supply_step))
+                throw std::runtime_error("the supply stepped by " + std::to_string(1e3 * step.size) + " mV");
+            end = step.start;
+        }
+        std::vector<meas::DetectorSample> samples;
+        for (const auto& sample : every_sample)
+            if (sample.time <= end) samples.push_back(sample);
+        if (samples.empty()) throw std::runtime_error("no detector samples before the supply step");
 
         const meas::LockResult lock = meas::lock_check(samples, 200e-12, 20);
-        const double from = time.back() - 20 * reference_period;
+        const double from = end - 20 * reference_period;
         std::vector<double> current = loop.column("i(vdd)");
         for (double& value : current) value = -value;
-        const double power = vdd * meas::mean_value(time, current, from, time.back());
+        const double power = vdd * meas::mean_value(time, current, from, end);
 
         const auto& first = samples.front();
         std::printf("first detector error %.3f ns at %.1f ns, vctrl %.4f V, zero %.4f V\n",
@@ -380,9 +441,15 @@ int main(int argc, char** argv) {
         std::printf("cpu seconds of the transistor runs %.1f\n", spicerun::child_cpu_seconds());
         std::printf("locked = %d\n", lock.locked ? 1 : 0);
         std::printf("power_mw = %.4f\n", 1e3 * power);
+        if (!lock.locked && options.supply_step != 0.0)
+            throw std::runtime_error("the supply stepped before the loop held lock");
         if (!lock.locked) return 0;
         std::printf("phase_error_ps = %.2f\n", std::fabs(1e12 * lock.static_error));
 
+        if (options.supply_step != 0.0) {
+            supply_step_figures(loop, reference, feedback, step, folder);
+            return 0;
+        }
         compare_with_model(context, operating, loop, samples);
         return 0;
     } catch (const std::exception& error) {
