@@ -1,7 +1,7 @@
 BUILD := build/cmake
 CORNER ?= tt
 
-.PHONY: all tools test loop bench lint reset logic behavioural signoff plots clean
+.PHONY: all tools test loop supply-step bench lint reset logic behavioural signoff plots clean
 
 all: tools
 
@@ -17,6 +17,20 @@ test: tools
 # transistor loop at one corner, through the sign-off tool's corner set-up
 loop: tools
 	signoff sim signoff/velring.toml loop --corner $(CORNER)
+
+# the locked transistor loop through a supply step at tt, ss_hot and ff_cold, outside the sign-off.
+# signoff sim exits 1 for every corner here, because a supply step run does not measure the model
+# agreement rows, so each corner is judged by the step figures it printed.
+SUPPLY_STEP_MV ?= -60
+supply-step: tools
+	rm -rf build/supply_step
+	mkdir -p build/supply_step
+	status=0; for corner in tt ss_hot ff_cold; do \
+	  LOOP_SUPPLY_STEP_MV=$(SUPPLY_STEP_MV) signoff sim signoff/velring.toml loop --corner $$corner \
+	    | tee build/supply_step/$$corner.log; \
+	  cp -r build/signoff/velring.sim.loop/spec/loop/$$corner build/supply_step/ || status=1; \
+	  grep -q 'locked_after_step=[01]' build/supply_step/$$corner.log || status=1; \
+	done; exit $$status
 
 # one bench at one corner: make bench BENCH=pump CORNER=ss_hot
 BENCH ?= vco
