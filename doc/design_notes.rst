@@ -433,6 +433,71 @@ alone, 30 ns a point with the frequency taken over the second half, about 95 s f
 and the five-point curve of the preset band. They give the same band, control voltage and gains
 as the whole top did.
 
+Supply step in lock
+-------------------
+
+``make supply-step`` runs the ``loop`` bench through ``signoff sim`` at tt, ss_hot and ff_cold in
+turn with ``LOOP_SUPPLY_STEP_MV`` set (−60 mV unless ``SUPPLY_STEP_MV`` is given), and keeps each
+corner's run folder in ``build/supply_step``. Such a run starts from a phase step placed for 0.2 ns,
+so that the loop holds lock from 0.45 µs and the run fits the bench's 40 minutes. Once lock has
+held, the deck ramps the supply of the analog top, the bench buffers and the tie cells by the step
+over 10 ns and runs 0.8 µs further. After the step each reference edge is paired by count with a
+feedback edge, so a slipped cycle reads as a whole reference period. ``signoff sim`` exits with 1
+for these runs because the model agreement rows are not measured, and the target judges each corner
+by the step figures it printed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - −60 mV step, schematic (development runs at b1a2b50)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - preset band, ``vctrl`` at the step (V)
+     - 29, 0.665
+     - 33, 0.652
+     - 28, 0.609
+   * - error at the first reference edge after the ramp (ps)
+     - 787
+     - 852
+     - 725
+   * - largest error after the step, ``step_phase_error_ps``
+     - −1028.5
+     - −860.8
+     - 725.4
+   * - error when the run ended, 0.8 µs after the step (ps)
+     - −316
+     - −403
+     - 35
+   * - reference cycles outside 200 ps, of 41 after the step
+     - 38
+     - 38
+     - 19
+   * - ``vctrl_excursion_mv``
+     - −72.9
+     - −54.4
+     - 19.8
+   * - ``slipped_cycles``, ``locked_after_step``
+     - 0, 0
+     - 0, 0
+     - 0, 1
+   * - CPU time of the bench (s)
+     - 799
+     - 749
+     - 903
+
+The error is the feedback edge's delay after the reference edge. At tt and ss_hot the feedback
+fell about 0.8 ns behind at the first reference edge after the ramp, then ran up to 1.03 and
+0.86 ns ahead, 0.29 and 0.33 µs after the step, in the direction of the ring's pushing, which is
+negative at these corners. The phase did not slip and ``vctrl`` stayed inside the window, but the
+error was still 316 and 403 ps when the run ended, so the loop had not held 20 cycles inside
+200 ps again within 0.8 µs. The ``vctrl`` excursion includes the ripple that the pump leaves
+within each cycle, 5 mV peak to peak in lock at tt and 14 mV at the end of the step run. At
+ff_cold, where the pushing is positive, the error peaked at 725 ps and was back inside 200 ps
+0.39 µs after the step. The bench holds no control logic, so these runs do not show whether
+``lock`` would fall.
+
 Phase margin of the model below 50°
 -----------------------------------
 
