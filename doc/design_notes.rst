@@ -492,11 +492,11 @@ about 0.8 ns behind at the first reference edge after the ramp, then ran up to 1
 ahead, 0.29 and 0.33 µs after the step, in the direction of the ring's pushing, which is negative at
 these corners. The phase did not slip and ``vctrl`` stayed inside the window, but the error was
 still 316 and 403 ps when the run ended, so the loop had not held 20 cycles inside 200 ps again
-within 0.8 µs. The ``vctrl`` excursion includes the ripple that the pump leaves within each cycle, 5
-mV peak to peak in lock at tt and 14 mV at the end of the step run. At ff_cold, where the pushing is
+within 0.8 µs. The ``vctrl`` excursion includes the ripple that the pump leaves within each cycle,
+5 mV peak to peak in lock at tt and 14 mV at the end of the step run. At ff_cold, where the pushing is
 positive, the error peaked at 725 ps and was back inside 200 ps 0.39 µs after the step. A +60 mV
-step at tt (``SUPPLY_STEP_MV=60``, same commit) mirrors the tt case, with 668 ps of lead after the
-ramp, a largest error of 1018.5 ps, 224 ps at the end, a ``vctrl`` excursion of 63.5 mV and no slip.
+step at tt (``SUPPLY_STEP_MV=60``, same commit) mirrors the tt case, with the feedback 668 ps ahead
+after the ramp, a largest error of 1018.5 ps, 224 ps at the end, a ``vctrl`` excursion of 63.5 mV and no slip.
 The bench holds no control logic, so these runs do not show whether ``lock`` would fall.
 
 Phase margin of the model below 50°
