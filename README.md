@@ -216,6 +216,7 @@ make bench BENCH=pump CORNER=tt  # one bench at one corner, without mismatch sam
 | `make tools` | configures and builds everything into `build/cmake` |
 | `make test` | the unit and known-answer tests (ctest), among them the logic's lint and reset test |
 | `make loop` | `signoff sim` of the `loop` bench at `CORNER` |
+| `make supply-step` | the `loop` bench at tt, ss_hot and ff_cold with a supply step of `SUPPLY_STEP_MV` (−60 by default) once lock has held, outside CI, into `build/supply_step` |
 | `make bench` | `signoff sim` of `BENCH` (default `vco`) at `CORNER` with `--samples 0` |
 | `make lint` | Verilator `-Wall` and a Yosys synthesis that fails on a latch |
 | `make reset` | the Icarus reset test alone |
