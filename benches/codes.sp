@@ -5,23 +5,23 @@ velring codes, n_code written through the logic's registers, divider ratio and p
 .include $ROOT/spice/prog_div.sp
 
 * schedule of tests/cosim/codes_wrapper.sv
-* reference edge c of the wrapper comes at t_ref0 + c*t_ref. Code k is written so that m[2:0]
-* moves on edge first_acquire + spacing*k - 7 and the logic enters ACQUIRE, with pump_en high, on
-* edge first_acquire + spacing*k.
+* reference edge c of the wrapper comes at t_ref0 + c*t_ref. Code k is written so that the logic
+* enters ACQUIRE, with pump_en high, on edge first_acquire + spacing*k, after the 384 cycles of
+* SETTLE. m[2:0] moves 379 edges before that (384 for the first code).
 .param t_ref=20n
 .param t_ref0=10n
-.param first_acquire=75
-.param spacing=16
+.param first_acquire=395
+.param spacing=388
 .param t_edge=30p
 
 * divider clock bursts
-* one burst a code at N x 50 MHz, so that fb_clk runs at the reference, starting half a reference
-* period after m[2:0] has moved. A burst ends two clk periods after the second feedback edge of
-* its code, which leaves the counter one count past its load, so the first edge of the next code
-* comes 2M - 2 clk periods into its burst (M of the code before) and one whole feedback period
-* follows it. Every burst ends before ACQUIRE, so the strobe domain only ever holds the search
-* setting of the loss-of-reference detector, and a gap between bursts cannot read as a missing
-* reference.
+* one burst a code at N x 50 MHz, so that fb_clk runs at the reference, starting 6.5 reference
+* periods before ACQUIRE, long after m[2:0] has moved. A burst ends two clk periods after the second
+* feedback edge of its code, which leaves the counter one count past its load, so the first edge of
+* the next code comes 2M - 2 clk periods into its burst (M of the code before) and one whole
+* feedback period follows it. Every burst ends before ACQUIRE, so the strobe domain only ever holds
+* the search setting of the loss-of-reference detector, and a gap between bursts cannot read as a
+* missing reference.
 .param t_burst0={t_ref0 + (first_acquire - 6.5)*t_ref}
 .param t_stop={t_ref0 + (first_acquire + 4*spacing + 4)*t_ref}
 .csparam t_ref={t_ref}

@@ -15,17 +15,18 @@ module codes_wrapper (
   // reference of 50 MHz, rising at 10 ns and every 20 ns after
   localparam int HalfPeriodPs = 10_000;
 
-  // code k enters ACQUIRE on cycle FirstAcquire + k*Spacing. A CTRL write reaches ACQUIRE 67
-  // cycles after its setup cycle through SETTLE, and 15 through SEARCH with band_force set.
-  localparam int FirstAcquire = 75;
-  localparam int Spacing      = 16;
+  // code k enters ACQUIRE on cycle FirstAcquire + k*Spacing. Every CTRL write reaches ACQUIRE 387
+  // cycles after its setup cycle, through the 384 cycles of SETTLE with band_force set, so each
+  // write comes one cycle after the code before it entered ACQUIRE.
+  localparam int FirstAcquire = 395;
+  localparam int Spacing      = 388;
   localparam int Codes        = 5;
 
   localparam logic [3:0] AddrCtrl = 4'h0;
 
   logic       ref_clk = 1'b0;
   logic       rst_n;
-  logic [9:0] cycle = '0;
+  logic [11:0] cycle = '0;
   logic       psel = 1'b0;
   logic       penable = 1'b0;
   logic       pwrite = 1'b0;
@@ -85,7 +86,7 @@ module codes_wrapper (
     end
 
     for (code = 0; code < Codes; code++) begin
-      if (cycle == 10'(code == 0 ? FirstAcquire - 67 : FirstAcquire + code * Spacing - 15)) begin
+      if (cycle == 12'(FirstAcquire + code * Spacing - 387)) begin
         psel   <= 1'b1;
         pwrite <= 1'b1;
         paddr  <= AddrCtrl;
