@@ -249,58 +249,58 @@ configuration in `signoff/`, and prints `signoff/pending`.
 
 ### Sign-off run
 
-The recorded figures come from one whole `.ci/run` in a clean clone of commit 5ba4243 on
-2026-12-22 (run S), on a machine with 8 cores. Its `signoff run signoff/velring.toml` passed the
-lock and fault checks (each of the three faults turned its row from met to missed) and met every
-row below but the jitter estimate, the drift margin at ff_cold and the flow's three rows, which
-have no bench yet. That run also reported the pending row of the phase margin, which it met, as
-a stale row, so the verdict of run S was SIGNOFF FAIL. The row was taken out of `signoff/pending`
-afterwards and nothing else changed in the configuration. Nothing is extracted. Schematic
-figures use kit devices with junction areas and estimated wire loads, and model figures use
-parameters that the `model` bench characterised from the schematic at the same corner.
+The recorded figures come from one whole `.ci/run` in a clean clone of commit 225fcc9 on
+2026-12-22 (run U), on a machine with 8 cores, with an empty HOME. It ended SIGNOFF OPEN with 117
+ctests passing. Its `signoff run signoff/velring.toml` passed the lock and fault checks (each of
+the three faults turned its row from met to missed) and met every row below but the jitter
+estimate, the drift margin at ff_cold and the flow's three rows, which have no bench yet. These are
+exactly the five rows in `signoff/pending`. Nothing is extracted. Schematic figures use kit devices
+with junction areas and estimated wire loads, and model figures use parameters that the `model`
+bench characterised from the schematic at the same corner.
 
 | row | figure | tt | ss_hot | ff_cold | limit | source |
 |---|---|---|---|---|---|---|
-| `vco_low` | `vco.low_mhz` | 273.95 | 260.96 | 233.22 | at most 400 MHz | schematic |
-| `vco_high` | `vco.high_mhz` | 1296.82 | 1203.46 | 1361.04 | at least 800 MHz | schematic |
-| `vco_overlap` | `vco.overlap_pct` | 73.49 | 71.05 | 73.30 | at least 10% | schematic |
-| `vco_*_mismatch` | ten samples at tt | `low_mhz` 239.88 to 290.88, `high_mhz` 1230.7 to 1348.2, `overlap_pct` 52.6 to 71.83 | | | as above | schematic, mismatch |
-| `vco_drift_margin` | `vco.drift_margin_pct` | 1.69 | 0.93 | −0.54 (missed) | at least 0% | schematic |
+| `vco_low` | `vco.low_mhz` | 271.10 | 258.27 | 230.73 | at most 400 MHz | schematic |
+| `vco_high` | `vco.high_mhz` | 1286.74 | 1187.59 | 1350.14 | at least 800 MHz | schematic |
+| `vco_overlap` | `vco.overlap_pct` | 73.74 | 71.48 | 73.52 | at least 10% | schematic |
+| `vco_*_mismatch` | ten samples at tt | `low_mhz` 266.22 to 285.29, `high_mhz` 1262.51 to 1322.43, `overlap_pct` 58.44 to 72.33 | | | as above | schematic, mismatch |
+| `vco_drift_margin` | `vco.drift_margin_pct` | 2.69 | 1.51 | −0.61 (missed) | at least 0% | schematic |
 | `divider_count` | `divider.miscounts` | 0 | 0 | 0 | 0 | schematic |
-| `reference_spur` | `pump.spur_dbc` | −57.08 | −58.05 | −56.90 | at most −32 dBc | schematic |
+| `reference_spur` | `pump.spur_dbc` | −57.62 | −57.26 | −59.00 | at most −32 dBc | schematic |
 | `codes_joined` | `codes.code_errors` | 0 | 0 | 0 | 0 | schematic, logic in Icarus |
 | `lock_typical`, `lock_corners` | `loop.locked` | 1 | 1 | 1 | 1 | schematic |
-| `power` | `loop.power_mw` | 2.846 | | | at most 14 mW at tt | schematic |
-| `static_phase_error` (stretch) | `loop.phase_error_ps` | 115.0 | 134.2 | 82.0 | at most 150 ps | schematic |
-| `agreement_settling` | `loop.settle_error_pct` | 0.00 | 6.12 | 0.00 | at most 20% | model and schematic |
-| `agreement_peak` | `loop.peak_error_pct` | 0.15 | 5.99 | 0.55 | at most 20% | model and schematic |
+| `power` | `loop.power_mw` | 4.259 | | | at most 14 mW at tt | schematic |
+| `static_phase_error` (stretch) | `loop.phase_error_ps` | 105.3 | 132.2 | 67.2 | at most 150 ps | schematic |
+| `agreement_settling` | `loop.settle_error_pct` | 0.00 | 2.22 | 0.00 | at most 20% | model and schematic |
+| `agreement_peak` | `loop.peak_error_pct` | 0.02 | 1.42 | 0.09 | at most 20% | model and schematic |
 | `model_lock_n8`, `model_lock_n16` | `model.lock_n8`, `lock_n16` | 1, 1 | 1, 1 | 1, 1 | 1 | model |
-| `phase_margin` | `model.phase_margin_deg` | 53.32 | 52.65 | 52.48 | at least 50° | model |
-| `jitter` | `model.jitter_ps` | 52.3 (missed) | | | at most 12 ps (stretch 10) | estimate, model |
-| `reference_loss_flag` | `model.lor_flag_periods` | 1.257 | 1.230 | 1.253 | at most 2 | model |
-| `reference_loss_hold` | `model.lor_drift_pct` | 1.809 | 1.304 | 2.485 | at most 5% | model |
+| `phase_margin` | `model.phase_margin_deg` | 52.98 | 52.46 | 52.10 | at least 50° | model |
+| `jitter` | `model.jitter_ps` | 35.45 (missed) | | | at most 12 ps (stretch 10) | estimate, model |
+| `reference_loss_flag` | `model.lor_flag_periods` | 1.241 | 1.256 | 1.255 | at most 2 | model |
+| `reference_loss_hold` | `model.lor_drift_pct` | 1.857 | 1.401 | 2.823 | at most 5% | model |
 | `logic_bench`, `logic_reset` | `logic.failures`, `reset_unknowns` | 0, 0 | | | 0, 0 | RTL around the model |
 
-In run S the `loop` bench settled inside 200 ps at 0.856, 1.058 and 0.796 µs (tt, ss_hot,
-ff_cold) from first detector errors of 1.899, 1.874 and 1.918 ns, on preset bands 29, 33 and 28.
-The smallest phase margin at each N lies in the band that reaches N·50 MHz with its highest
-local gain (52.5° at N = 8 at tt, band 4, 217 MHz/V, crossover 1.64 MHz).
+In run U the `loop` bench settled inside 200 ps at 0.836, 0.978 and 0.776 µs (tt, ss_hot,
+ff_cold). The power at ss_hot and ff_cold is 3.799 and 5.057 mW. The `loop` figures at the other
+two corners and the model's are printed by the benches and held to the same rows.
 
 | bench | tt | ss_hot | ff_cold | budget a corner |
 |---|---|---|---|---|
-| `loop` | 1671 s | 1737 s | 1649 s | 1200 s (missed) |
-| `vco` | 281 s | 257 s | 329 s | 240 s (missed) |
-| `vco`, each mismatch sample at tt | 96 to 144 s | | | 90 s (missed) |
-| `model` | 400 s (with the jitter estimate) | 239 s | 250 s | 300 s (missed at tt) |
-| `pump` | 121 s | 106 s | 120 s | 120 s (missed at tt by 1 s) |
+| `loop` | 927 s | 982 s | 975 s | 1200 s |
+| `vco` | 175 s | 180 s | 204 s | 240 s |
+| `vco`, each mismatch sample at tt | 55 to 83 s | | | 90 s |
+| `model` | 253 s (with the jitter estimate) | 153 s | 173 s | 300 s |
+| `pump` | 67 s | 70 s | 70 s | 120 s |
 
-The CPU figures are the benches' own counts of their simulations' CPU time in run S, with the
-8 cores shared by every bench at once. The whole `.ci/run` took 2621 s (43.7 minutes) of wall
-time, the `spec` group 2040 s and the three faults 470 s. The benches that count their CPU time add up
-to 8314 s (139 minutes) in run S. The `divider`, `codes` and `logic` benches and the faults print
-no CPU count of their own. One `.ci/run` of e4dbb2b on a clean clone, limited to two cores
-(`taskset -c 0,1`) and with an empty HOME, took 5009 s (83.5 minutes) of wall time, inside the
-110 minutes the plan allows, and ended SIGNOFF OPEN with 110 ctests passing.
+The CPU figures are the benches' own counts of their simulations' CPU time in run U, with the
+8 cores shared by every bench at once, and every one is inside its budget. They add up to 4895 s
+(82 minutes). The whole `.ci/run` took 1479 s (24.7 minutes) of wall time, the `spec` group
+1163 s and the three faults 250 s. The `divider`, `codes` and `logic` benches and the faults print
+no CPU count of their own. The same counts were 1.4 to 1.8 times higher in run S of 5ba4243 on a
+more heavily loaded machine (`loop` 1649 to 1737 s, `vco` 257 to 329 s, wall time 43.7 minutes),
+so they depend on the machine's load as much as on the benches. One `.ci/run` of e4dbb2b on a
+clean clone, limited to two cores (`taskset -c 0,1`) and with an empty HOME, took 5009 s
+(83.5 minutes) of wall time, inside the 110 minutes the plan allows.
 
 ### Development runs
 
@@ -310,6 +310,7 @@ not print, and some of them ran on netlists that changed afterwards, as the runs
 
 | run | command | commit | time | source |
 |---|---|---|---|---|
+| U | whole `.ci/run` in a clean clone, empty HOME | 225fcc9 | 18:38 to 19:03 | schematic, model characterised from it, and the logic |
 | S | whole `.ci/run` in a clean clone | 5ba4243 | 08:19 to 09:03 | schematic, model characterised from it, and the logic |
 | V | `signoff sim signoff/velring.toml vco --corner C --samples 0` | bench of 1d3f5d0, `spice/` of 3166833 | 06:50 to 07:07 | schematic |
 | VS | the same at tt, one mismatch sample at a time (`SIGNOFF_SEED` 1 to 10) | the same | same session | schematic, mismatch |
@@ -421,7 +422,9 @@ period and the strobe follows by 0.95 to 0.99.
 | pump units at M = 4, 5, 6, 7, 8 | 4.00, 4.96, 5.87, 6.75, 7.59 | 3.79, 4.68, 5.53, 6.35, 7.15 | 4.15, 5.15, 6.09, 7.04, 7.94 | M, within 15% |
 | CPU time (user, s) | 113 | 95 | 122 | |
 
-Every whole feedback period was exactly 2M ÷2 input periods at every corner. The pump is checked
+Each code write now passes through the 384 cycles of `SETTLE`, so the deck spaces the codes 388
+reference cycles apart and runs 39 µs, most of it with the divider clock stopped. In run U it gave
+`code_errors` = 0 at every corner. Every whole feedback period was exactly 2M ÷2 input periods at every corner. The pump is checked
 on its UP side only, with UP held on into 150 pF. A copy whose wrapper writes M in place of M − 4
 gave `code_errors` = 5 at tt.
 
@@ -584,8 +587,8 @@ are taken at reference edges, so they resolve one reference period (20 ns, 2.4% 
 0.00% means the same sample. The ss_hot run used the netlists of 03995a7, before the swing
 reference of 3166833, and ss_hot has not run on the present netlists.
 
-The bench misses its budget of 20 CPU minutes a corner, at 27 to 28 minutes on a machine loaded to
-about ten runs on 8 cores. Every corner stays under 30 minutes, so the two-run method of the
+In run L1 the bench missed its budget of 20 CPU minutes a corner, at 27 to 28 minutes on a machine
+loaded to about ten runs on 8 cores. In run U, on the present netlists, it took 927 to 982 s. Every corner stays under 30 minutes, so the two-run method of the
 specification was not used. The simulated time is what costs: settling inside 200 ps takes 0.8 to
 1.0 µs, because the 2 ns step undershoots by about 0.37 ns, and the 20 held cycles add 0.4 µs.
 `phase_error_ps` is read over the last 20 cycles of a run that ends 20 cycles after lock, so it
@@ -607,10 +610,11 @@ at tt over 2.6 to 3 µs of a 3 µs run (run L0).
 ### Open items
 
 The rows and parts that are not met or not built stand in `signoff/pending`, each with its
-reason. In run S the jitter estimate is over its limit and the drift margin is negative at
-ff_cold. The pump's net charge misses 1 fC at the window ends at ss_hot, the replica loop is
-slower than planned, and the `loop`, `vco` and `model` benches are over their CPU budgets. The
-drawn core, the logic's flow, the layout fault, the crossings and the datasheet are not built.
+reason. In run U the jitter estimate is three times its limit after three designs, and the
+drift margin is negative at ff_cold. The replica loop is slower than planned, and a 60 mV supply
+step in lock leaves the loop outside 200 ps for most of the 0.8 µs that `make supply-step` runs
+after it at tt and ss_hot. The drawn core, the logic's flow, the layout fault, the crossings and
+the datasheet are not built.
 
 ## Documents
 
