@@ -161,8 +161,11 @@ cell says so, and the finding stays open in the pending list.
      - Single-bench runs: ``vco`` 191 to 240 s a corner and 71 to 108 s a sample (run VS, four
        of ten over 90 s), ``pump`` 83 to 98 s, ``divider`` 68 to 71 s, ``model`` 237 to 254 s
        without the jitter estimate (run M1), which alone took 114 to 143 s at tt (run J). The ``loop``
-       bench took 1631 to 1700 s against its 1200 (run L1). The ``model`` bench at tt has not been timed with
-       both, and a whole ``.ci/run`` has not been timed on the redesigned blocks.
+       bench took 1631 to 1700 s against its 1200 (run L1). In the whole ``.ci/run`` of 225fcc9
+       on 8 cores (run U) every bench is inside its budget (``loop`` 927 to 982 s, ``vco`` 175 to
+       204 s and 55 to 83 s a sample, ``model`` 153 to 253 s with the jitter estimate, ``pump`` 67
+       to 70 s), and the run took 24.7 minutes. A ``.ci/run`` of e4dbb2b limited to two cores took
+       83.5 minutes.
    * - 16
      - With the feedback 1% slow in ACQUIRE, two empty strobes flagged 2.03 periods after the
        first missing edge.
@@ -209,8 +212,10 @@ cell says so, and the finding stays open in the pending list.
        its Vgs drift, and an amplifier of its own in the swing reference.
      - The ``vco`` bench prints the pushing and temperature coefficient at the band for 800 MHz
        and ``drift_margin_pct`` for every band used at N = 8 to 16, held by the project row
-       ``vco_drift_margin``. It is missed at ff_cold (−0.55%, run V). The transistor run with a
-       60 mV supply step in lock is not built, and the ``logic`` bench has no drift case.
+       ``vco_drift_margin``. It is missed at ff_cold (−0.61%, run U). ``make supply-step`` runs the
+       locked transistor loop through a 60 mV step in 10 ns at every corner. With −60 mV the phase
+       did not slip, but the error reached 1029, 861 and 725 ps and came back inside 200 ps within
+       0.8 µs only at ff_cold (schematic). The ``logic`` bench has no drift case.
    * - R1
      - The plan gave two readings of ``m[2:0]`` (M itself and M − 4), so a logic driving M − 4 into
        a divider decoding M would lock N = 8 at 800 MHz with every row still passing.
