@@ -224,7 +224,7 @@ make bench BENCH=pump CORNER=tt  # one bench at one corner, without mismatch sam
 | `make signoff` | `signoff run` of the whole configuration |
 | `make behavioural` | the loop closed on the behavioural blocks, a development aid |
 | `make tables` | the gm/ID and delay tables into `build/tables` |
-| `make plots` | the tuning curve, lock transient and model agreement of the last tt loop run into `doc/plots` (needs matplotlib) |
+| `make plots` | the tuning curve, lock transient and model agreement of the last tt loop run into `doc/plots` (needs matplotlib, for example from PyPI in a virtual environment) |
 | `make clean` | removes `build` |
 
 The ten mismatch samples of the `vco` bench run with `signoff sim signoff/velring.toml vco
@@ -602,10 +602,10 @@ at tt over 2.6 to 3 µs of a 3 µs run (run L0).
 
 | plot | content | run |
 |---|---|---|
-| `doc/plots/lock_tt.png` | lock transient at tt | L1 |
-| `doc/plots/agreement_tt.png` | detector error of the transistors and the model after the same step, tt | L1 |
-| `doc/plots/phase_noise_tt.png` | phase noise by source, an estimate | J |
-| `doc/plots/tuning_tt.png` | tuning curve of the preset band, first cut | L0 |
+| `doc/plots/lock_tt.png` | lock transient at tt, schematic | U |
+| `doc/plots/agreement_tt.png` | detector error of the transistors and the model after the same step, tt | U |
+| `doc/plots/phase_noise_tt.png` | phase noise by source, an estimate (schematic noise, model loop) | U |
+| `doc/plots/tuning_tt.png` | tuning curve of the preset band from the `loop` bench's oscillator runs, schematic | U |
 
 ### Open items
 
