@@ -164,8 +164,8 @@ cell says so, and the finding stays open in the pending list.
        bench took 1631 to 1700 s against its 1200 (run L1). In the whole ``.ci/run`` of 225fcc9
        on 8 cores (run U) every bench is inside its budget (``loop`` 927 to 982 s, ``vco`` 175 to
        204 s and 55 to 83 s a sample, ``model`` 153 to 253 s with the jitter estimate, ``pump`` 67
-       to 70 s), and the run took 24.7 minutes. A ``.ci/run`` of e4dbb2b limited to two cores took
-       83.5 minutes.
+       to 70 s), and the run took 24.7 minutes. The same ``.ci/run`` limited to two cores took
+       41.4 minutes.
    * - 16
      - With the feedback 1% slow in ACQUIRE, two empty strobes flagged 2.03 periods after the
        first missing edge.

@@ -298,9 +298,10 @@ The CPU figures are the benches' own counts of their simulations' CPU time in ru
 1163 s and the three faults 250 s. The `divider`, `codes` and `logic` benches and the faults print
 no CPU count of their own. The same counts were 1.4 to 1.8 times higher in run S of 5ba4243 on a
 more heavily loaded machine (`loop` 1649 to 1737 s, `vco` 257 to 329 s, wall time 43.7 minutes),
-so they depend on the machine's load as much as on the benches. One `.ci/run` of e4dbb2b on a
-clean clone, limited to two cores (`taskset -c 0,1`) and with an empty HOME, took 5009 s
-(83.5 minutes) of wall time, inside the 110 minutes the plan allows.
+so they depend on the machine's load as much as on the benches. One `.ci/run` of the same commit
+225fcc9 on a clean clone, limited to two cores (`taskset -c 0,1`) and with an empty HOME, took
+2483 s (41.4 minutes) of wall time, inside the 110 minutes the plan allows, and ended SIGNOFF OPEN
+with the same five rows failing (19:09 to 19:50). A two-core run of e4dbb2b had taken 83.5 minutes.
 
 ### Development runs
 
