@@ -36,7 +36,7 @@ vband_select band_select 0 {run*vdd}
 xband_buffer band_top band_select vdd 0 sg13g2_buf_1
 xbias nbias vdd 0 bias
 xswing v_low v_mid vbn_ref nbias vdd 0 swing_ref
-xreplica vbn v_low vbp nbias vdd 0 replica_bias
+xreplica vbn v_low vbp replica replica nbias vdd 0 replica_bias
 
 * tail current as in vco_ring, with vctrl parked at v_mid
 * the band DAC is lumped into its unit devices on vbn_ref, 29 units for band 40 in run 0 (near

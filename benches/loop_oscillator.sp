@@ -31,7 +31,7 @@ xband0 band0 band0_set vdd 0 sg13g2_buf_1
 * references and core, as in the analog top
 xbias nbias vdd 0 bias
 xswing v_low v_mid vbn_ref nbias vdd 0 swing_ref
-xreplica vbn v_low vbp nbias vdd 0 replica_bias
+xreplica vbn v_low vbp replica replica nbias vdd 0 replica_bias
 xring band5 band4 band3 band2 band1 band0 vctrl vbn_ref vbp vbn o1p o1n o2p o2n o3p o3n vdd 0 vco_ring
 xbuffer o1p o1n clk_out vdd 0 out_buffer
 xdummy2 o2p o2n vdd 0 out_buffer_dummy

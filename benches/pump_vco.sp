@@ -17,7 +17,7 @@ cbench vdd_bench 0 10p
 * references
 xbias nbias vdd 0 bias
 xswing v_low v_mid vbn_ref nbias vdd 0 swing_ref
-xreplica vbn v_low vbp nbias vdd 0 replica_bias
+xreplica vbn v_low vbp replica replica nbias vdd 0 replica_bias
 
 * band from tie cells
 .if (b5 == 1)

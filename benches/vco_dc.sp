@@ -26,7 +26,7 @@ xbit0 b0 b0_in vdd 0 sg13g2_buf_1
 * core
 xbias nbias vdd 0 bias
 xswing v_low v_mid vbn_ref nbias vdd 0 swing_ref
-xreplica vbn v_low vbp nbias vdd 0 replica_bias
+xreplica vbn v_low vbp replica replica nbias vdd 0 replica_bias
 xring b5 b4 b3 b2 b1 b0 vctrl vbn_ref vbp vbn o1p o1n o2p o2n o3p o3n vdd 0 vco_ring
 
 * output buffer, dummies on the other stages, clk_out into one buf_8 and 100 ff

@@ -4,7 +4,7 @@
 * bias and references
 xbias nbias vdd vss bias
 xswing v_low v_mid vbn_ref nbias vdd vss swing_ref
-xreplica vbn v_low vbp nbias vdd vss replica_bias
+xreplica vbn v_low vbp replica replica nbias vdd vss replica_bias
 
 * oscillator
 xring band5 band4 band3 band2 band1 band0 vctrl vbn_ref vbp vbn o1p o1n o2p o2n o3p o3n vdd vss vco_ring

@@ -1,4 +1,4 @@
-.subckt replica_bias vbn v_low vbp nbias vdd vss
+.subckt replica_bias vbn v_low vbp replica sense nbias vdd vss
 + params: tau_replica=3.5n r_drive=2k c_in=5f
 
 * load gate that holds the replica low level at v_low, lowered as the tail current rises
@@ -12,4 +12,8 @@ cw_vbp vbp vss 20f $ wire
 cin_vbn vbn vss {c_in}
 cin_v_low v_low vss {c_in}
 cin_nbias nbias vss {c_in}
+
+* replica node stand-in, held at v_low
+rreplica v_low replica 1k
+cin_sense sense vss {c_in}
 .ends replica_bias
