@@ -36,25 +36,28 @@ vband_select band_select 0 {run*vdd}
 xband_buffer band_top band_select vdd 0 sg13g2_buf_1
 xbias nbias vdd 0 bias
 xswing v_low v_mid vbn_ref nbias vdd 0 swing_ref
-xreplica vbn v_low vbp replica replica nbias vdd 0 replica_bias
+xreplica vbn vbf v_low vbp replica replica nbias vdd 0 replica_bias
 
-* tail current as in vco_ring, with vctrl parked at v_mid
+* tail currents as in vco_ring, with vctrl parked at v_mid
 * the band DAC is lumped into its unit devices on vbn_ref, 29 units for band 40 in run 0 (near
 * 880 MHz at tt in the first cut) and 11.5 more for band 63 in run 1. Its own 47 devices would
 * cost more CPU time than the whole ring copy.
 xband isum vbn_ref 0 0 sg13_lv_nmos w=29u l=1u ng=29 as=5.1p ad=5.1p ps=40.2u pd=40.2u $ base and bits 5 and 3, 29 unit fingers
 xtop_switch isum band_top top 0 sg13_lv_nmos w=6u l=0.13u ng=3 as=1.36p ad=1.36p ps=9.36u pd=9.36u $ drop under 10 mv at 86 ua
 xtop top vbn_ref 0 0 sg13_lv_nmos w=11.5u l=1u ng=23 as=2.04p ad=2.04p ps=20.16u pd=20.16u $ bits 4, 2, 1 and 0, half-unit fingers
-xmf isum v_mid fine 0 sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as vco_ring
-xrs fine 0 0 rppd w=0.5u l=42u $ as vco_ring
-xpd isum isum vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4 as=5.1p ad=5.1p ps=31.7u pd=31.7u $ as vco_ring
-xpm vbn isum vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4 as=5.1p ad=5.1p ps=31.7u pd=31.7u $ as vco_ring
-xnd vbn vbn 0 0 sg13_lv_nmos w=10u l=0.5u ng=2 as=2.55p ad=2.55p ps=16.02u pd=16.02u $ as vco_ring
+xpd isum isum vdd vdd sg13_lv_pmos w=80u l=0.5u ng=8 as=15.3p ad=15.3p ps=93.06u pd=93.06u $ as vco_ring
+xpm vbn isum vdd vdd sg13_lv_pmos w=80u l=0.5u ng=8 as=15.3p ad=15.3p ps=93.06u pd=93.06u $ as vco_ring
+xnd vbn vbn 0 0 sg13_lv_nmos w=110u l=2u ng=8 as=21.04p ad=21.04p ps=126.8u pd=126.8u $ as vco_ring, the band line's filter carries no current
+xmf ifine v_mid fine 0 sg13_lv_nmos w=32u l=0.5u ng=8 as=6.12p ad=6.12p ps=39.06u pd=39.06u $ as vco_ring
+xrs fine 0 0 rppd w=2u l=26u $ as vco_ring
+xpfd ifine ifine vdd vdd sg13_lv_pmos w=32u l=0.26u ng=4 as=6.8p ad=6.8p ps=41.7u pd=41.7u $ as vco_ring
+xpfm vbf ifine vdd vdd sg13_lv_pmos w=32u l=0.26u ng=4 as=6.8p ad=6.8p ps=41.7u pd=41.7u $ as vco_ring
+xnf vbf vbf 0 0 sg13_lv_nmos w=24u l=0.26u ng=4 as=5.1p ad=5.1p ps=31.7u pd=31.7u $ as vco_ring
 
 * ring stage driving the buffer, and the two stages that its outputs drive
-xstage phase0 phase180 phase60 phase240 o1p o1n vbn vbp vdd 0 vco_cell
-xnext o1p o1n phase180 phase0 o2p o2n vbn vbp vdd 0 vco_cell
-xafter phase240 phase60 o1n o1p o3p o3n vbn vbp vdd 0 vco_cell
+xstage phase0 phase180 phase60 phase240 o1p o1n vbn vbf vbp vdd 0 vco_cell
+xnext o1p o1n phase180 phase0 o2p o2n vbn vbf vbp vdd 0 vco_cell
+xafter phase240 phase60 o1n o1p o3p o3n vbn vbf vbp vdd 0 vco_cell
 
 * output buffer and dummies as in the top
 xbuffer o1p o1n clk_out vdd 0 out_buffer
@@ -97,7 +100,9 @@ cw_band_top band_top 0 5f
 cw_top top 0 5f
 cw_isum isum 0 5f
 cw_fine fine 0 5f
+cw_ifine ifine 0 5f
 cw_vbn vbn 0 10f
+cw_vbf vbf 0 10f
 cw_vbp vbp 0 10f
 cw_v_low v_low 0 10f
 cw_v_mid v_mid 0 20f

@@ -1,6 +1,6 @@
 vco core with the ring frozen at one point of its cycle, noise into o1p and of the bias lines
 * the command inserts the corner header, the cells, the kit standard cells and .param lines for
-* band, control, the six ring voltages v1p to v3n, the frequency sensitivities to vbn and vbp,
+* band, control, the six ring voltages v1p to v3n, the frequency sensitivities to vbn, vbp and vbf,
 * and bias_lines, 1 where the noise of the bias lines is wanted too
 
 vsupply vdd 0 {vdd}
@@ -23,8 +23,9 @@ xbit0 b0 b0_in vdd 0 sg13g2_buf_1
 * core
 xbias nbias vdd 0 bias
 xswing v_low v_mid vbn_ref nbias vdd 0 swing_ref
-xreplica vbn v_low vbp replica replica nbias vdd 0 replica_bias
-xring b5 b4 b3 b2 b1 b0 vctrl vbn_ref vbp vbn o1p o1n o2p o2n o3p o3n vdd 0 vco_ring
+xreplica vbn vbf v_low vbp replica replica nbias vdd 0 replica_bias
+xring b5 b4 b3 b2 b1 b0 hold vctrl vbn_ref vbp vbn vbf o1p o1n o2p o2n o3p o3n vdd 0 vco_ring
+xtie_hold hold vdd 0 sg13g2_tielo
 
 * output buffer, dummies on the other stages, clk_out into one buf_8 and 100 ff
 xbuffer o1p o1n clk_out vdd 0 out_buffer
@@ -39,6 +40,7 @@ cw_v_low v_low 0 10f
 cw_v_mid v_mid 0 20f
 cw_vbn_ref vbn_ref 0 20f
 cw_vbn vbn 0 10f
+cw_vbf vbf 0 10f
 cw_vbp vbp 0 10f
 * ring held at the sampled voltages, o1p through the ammeter
 vhold1p o1p 0 dc {v1p} ac 1
@@ -59,7 +61,7 @@ cw_clk_out clk_out 0 10f
 cw_vctrl vctrl 0 20f
 
 * frequency noise of the bias lines, hz at clk_out
-bfrequency fnoise 0 v = {sense_vbn}*v(vbn) + {sense_vbp}*v(vbp)
+bfrequency fnoise 0 v = {sense_vbn}*v(vbn) + {sense_vbp}*v(vbp) + {sense_vbf}*v(vbf)
 
 .csparam bias_lines = {bias_lines}
 

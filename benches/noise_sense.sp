@@ -1,4 +1,4 @@
-vco core with vbn and vbp held and stepped in turn, for the frequency sensitivity of each
+vco core with vbn, vbp and vbf held and stepped in turn, for the frequency sensitivity of each
 * the command inserts the corner header, the cells, the kit standard cells and .param lines for
 * band, control, step, slot, max_step and stop
 
@@ -22,8 +22,9 @@ xbit0 b0 b0_in vdd 0 sg13g2_buf_1
 * core
 xbias nbias vdd 0 bias
 xswing v_low v_mid vbn_ref nbias vdd 0 swing_ref
-xreplica vbn v_low vbp replica replica nbias vdd 0 replica_bias
-xring b5 b4 b3 b2 b1 b0 vctrl vbn_ref vbp vbn o1p o1n o2p o2n o3p o3n vdd 0 vco_ring
+xreplica vbn vbf v_low vbp replica replica nbias vdd 0 replica_bias
+xring b5 b4 b3 b2 b1 b0 hold vctrl vbn_ref vbp vbn vbf o1p o1n o2p o2n o3p o3n vdd 0 vco_ring
+xtie_hold hold vdd 0 sg13g2_tielo
 
 * output buffer, dummies on the other stages, clk_out into one buf_8 and 100 ff
 xbuffer o1p o1n clk_out vdd 0 out_buffer
@@ -38,6 +39,7 @@ cw_v_low v_low 0 10f
 cw_v_mid v_mid 0 20f
 cw_vbn_ref vbn_ref 0 20f
 cw_vbn vbn 0 10f
+cw_vbf vbf 0 10f
 cw_vbp vbp 0 10f
 cw_o1p o1p 0 5f
 cw_o1n o1n 0 5f
@@ -49,13 +51,16 @@ cw_clk_out clk_out 0 10f
 cw_vctrl vctrl 0 20f
 
 * holding sources, open until the control block has read the operating point
-* slots: free-running level, vbn stepped, level, vbp stepped, level
+* slots: free-running level, vbn stepped, level, vbp stepped, level, vbf stepped, level
 vlevel_vbn level_vbn 0 0
 vstep_vbn held_vbn level_vbn pwl(0 0 {2*slot} 0 {2*slot+10p} {step} {3*slot} {step} {3*slot+10p} 0)
 rhold_vbn vbn held_vbn 1e12 noisy=0
 vlevel_vbp level_vbp 0 0
 vstep_vbp held_vbp level_vbp pwl(0 0 {4*slot} 0 {4*slot+10p} {step} {5*slot} {step} {5*slot+10p} 0)
 rhold_vbp vbp held_vbp 1e12 noisy=0
+vlevel_vbf level_vbf 0 0
+vstep_vbf held_vbf level_vbf pwl(0 0 {6*slot} 0 {6*slot+10p} {step} {7*slot} {step} {7*slot+10p} 0)
+rhold_vbf vbf held_vbf 1e12 noisy=0
 
 .ic v(o1p)={vdd} v(o1n)={vdd/2}
 
@@ -70,12 +75,15 @@ set numdgt=15
 op
 let level_n = v(vbn)
 let level_p = v(vbp)
+let level_f = v(vbf)
 alter vlevel_vbn dc = level_n
 alter vlevel_vbp dc = level_p
+alter vlevel_vbf dc = level_f
 alter rhold_vbn = 1e-3
 alter rhold_vbp = 1e-3
+alter rhold_vbf = 1e-3
 option method=trap
 tran $&max_step $&stop 0 $&max_step
-wrdata sense.txt v(clk_out) v(vbn) v(vbp)
+wrdata sense.txt v(clk_out) v(vbn) v(vbp) v(vbf)
 .endc
 .end

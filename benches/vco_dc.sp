@@ -26,8 +26,10 @@ xbit0 b0 b0_in vdd 0 sg13g2_buf_1
 * core
 xbias nbias vdd 0 bias
 xswing v_low v_mid vbn_ref nbias vdd 0 swing_ref
-xreplica vbn v_low vbp replica replica nbias vdd 0 replica_bias
-xring b5 b4 b3 b2 b1 b0 vctrl vbn_ref vbp vbn o1p o1n o2p o2n o3p o3n vdd 0 vco_ring
+xreplica vbn vbf v_low vbp replica replica nbias vdd 0 replica_bias
+xring b5 b4 b3 b2 b1 b0 hold vctrl vbn_ref vbp vbn vbf o1p o1n o2p o2n o3p o3n vdd 0 vco_ring
+* band changes within a run, so the band line filter is bypassed as in the band search
+xtie_hold hold vdd 0 sg13g2_tiehi
 
 * output buffer, dummies on the other stages, clk_out into one buf_8 and 100 ff
 xbuffer o1p o1n clk_out vdd 0 out_buffer
@@ -42,6 +44,7 @@ cw_v_low v_low 0 10f
 cw_v_mid v_mid 0 20f
 cw_vbn_ref vbn_ref 0 20f
 cw_vbn vbn 0 10f
+cw_vbf vbf 0 10f
 cw_vbp vbp 0 10f
 cw_o1p o1p 0 5f
 cw_o1n o1n 0 5f
@@ -52,7 +55,7 @@ cw_o3n o3n 0 5f
 cw_clk_out clk_out 0 10f
 cw_vctrl vctrl 0 20f
 
-* the tail current is the drain current of the ring's vbn diode, which every tail mirrors
+* the tail current is that of the first stage's band and fine tails, which every stage copies
 .control
 set num_threads=1
 set wr_singlescale
@@ -61,12 +64,13 @@ set numdgt=15
 * more iterations a point let the first point of a sweep converge directly, where the default
 * limits fall back to gmin and source stepping and a transient operating point
 option itl1=400 itl2=200
-save @n.xring.xnd.nsg13_lv_nmos[ids]
+save @n.xring.x1.xm9.nsg13_lv_nmos[ids] @n.xring.x1.xm10.nsg13_lv_nmos[ids]
 if full_sweep > 0
   dc vcode 0 63 1 vcontrol 0.45 0.85 0.1
 else
   dc vcode 0 63 1 vcontrol 0.45 0.85 0.4
 end
-wrdata tail.txt @n.xring.xnd.nsg13_lv_nmos[ids]
+let tail = @n.xring.x1.xm9.nsg13_lv_nmos[ids] + @n.xring.x1.xm10.nsg13_lv_nmos[ids]
+wrdata tail.txt tail
 .endc
 .end

@@ -1,15 +1,15 @@
 .subckt opamp inp inn out nbias vdd vss
 
 * tail
-xmt common nbias vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.02p ad=1.02p ps=7.02u pd=7.02u $ 2x the nbias device, 20 ua
+xmt common nbias vss vss sg13_lv_nmos w=16u l=1u ng=8 as=3.06p ad=3.06p ps=21.06u pd=21.06u $ 8x the nbias device's 2u unit, 80 ua for a 45 mhz swing loop
 
 * input pair
-xm1 mirror inp common vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u $ weak inversion, low offset
-xm2 out inn common vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u $ matches xm1
+xm1 mirror inp common vss sg13_lv_nmos w=32u l=1u ng=4 as=6.8p ad=6.8p ps=41.7u pd=41.7u $ long and wide, its flicker reaches every stage through vbp
+xm2 out inn common vss sg13_lv_nmos w=32u l=1u ng=4 as=6.8p ad=6.8p ps=41.7u pd=41.7u $ matches xm1
 
 * mirror load
-xp1 mirror mirror vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ long for output resistance
-xp2 out mirror vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches xp1
+xp1 mirror mirror vdd vdd sg13_lv_pmos w=12u l=0.6u ng=2 as=3.06p ad=3.06p ps=19.02u pd=19.02u $ short enough that the mirror pole sits above 200 mhz
+xp2 out mirror vdd vdd sg13_lv_pmos w=12u l=0.6u ng=2 as=3.06p ad=3.06p ps=19.02u pd=19.02u $ matches xp1
 
 cw_common common vss 5f $ wire
 cw_mirror mirror vss 5f $ wire

@@ -47,6 +47,7 @@ const std::vector<std::pair<std::string, std::string>> bias_groups = {
     {"ring cells", "xring.x1."},
     {"ring cells", "xring.x2."},
     {"ring cells", "xring.x3."},
+    {"band line filter resistor", "xring.xrf"},
     {"tail mirror and band DAC", "xring."},
     {"replica bias", "xreplica."},
     {"swing reference divider", "xswing.xrt"},
@@ -151,12 +152,13 @@ KickRun kick_run(const spicerun::Environment& environment, int band, double vctr
 struct Sensitivities {
     double vbn = 0.0;
     double vbp = 0.0;
+    double vbf = 0.0;
     double frequency = 0.0;   // Hz at the held levels
 };
 
 Sensitivities sense_run(const spicerun::Environment& environment, int band, double vctrl, double expected_frequency) {
     const fs::path folder = environment.folder / "noise" / "sense";
-    const double stop = 6.0 * sense_slot;
+    const double stop = 8.0 * sense_slot;
     const std::string lines = spicerun::includes(environment, core_parents) + ".param band=" + std::to_string(band) +
                               " control=" + number(vctrl) + " step=" + number(sense_step) +
                               " slot=" + number(sense_slot) + " max_step=" + number(1.0 / (50.0 * expected_frequency)) +
@@ -168,11 +170,12 @@ Sensitivities sense_run(const spicerun::Environment& environment, int band, doub
     const auto edges =
         meas::crossings(table.column("time"), table.column("v(clk_out)"), 0.5 * environment.vdd, meas::Edge::rising);
     std::vector<double> frequency;
-    for (int slot = 0; slot < 6; ++slot)
+    for (int slot = 0; slot < 8; ++slot)
         frequency.push_back(meas::mean_frequency(edges, slot * sense_slot + sense_settle, (slot + 1) * sense_slot));
     return {(frequency[2] - 0.5 * (frequency[1] + frequency[3])) / sense_step,
             (frequency[4] - 0.5 * (frequency[3] + frequency[5])) / sense_step,
-            (frequency[1] + frequency[3] + frequency[5]) / 3.0};
+            (frequency[6] - 0.5 * (frequency[5] + frequency[7])) / sense_step,
+            (frequency[1] + frequency[3] + frequency[5] + frequency[7]) / 4.0};
 }
 
 struct CorePoint {
@@ -189,7 +192,8 @@ CorePoint core_run(const spicerun::Environment& environment, int band, double vc
     const fs::path folder = environment.folder / "noise" / ("core_" + std::to_string(phase));
     const char* names[ring_nodes] = {"v1p", "v1n", "v2p", "v2n", "v3p", "v3n"};
     std::string parameters = ".param band=" + std::to_string(band) + " control=" + number(vctrl) +
-                             " sense_vbn=" + number(sensitivity.vbn) + " sense_vbp=" + number(sensitivity.vbp) +
+                              " sense_vbn=" + number(sensitivity.vbn) + " sense_vbp=" + number(sensitivity.vbp) +
+                             " sense_vbf=" + number(sensitivity.vbf) +
                              " bias_lines=" + (bias_lines ? "1" : "0");
     for (int k = 0; k < ring_nodes; ++k) parameters += std::string(" ") + names[k] + "=" + number(voltages[k]);
     const std::string lines = spicerun::includes(environment, core_parents) + parameters + "\n";
@@ -323,6 +327,7 @@ JitterEstimate estimate_jitter(const spicerun::Environment& environment, const m
     estimate.gamma_rms = std::sqrt(square) * estimate.swing_charge;
     estimate.sensitivity_vbn = sensitivity.vbn;
     estimate.sensitivity_vbp = sensitivity.vbp;
+    estimate.sensitivity_vbf = sensitivity.vbf;
     estimate.pump_duty = parameters.reset_width * reference_frequency;
     if (!(estimate.pump_duty > 0.0 && estimate.pump_duty < 1.0)) throw NoiseError("reset width gives no pump duty");
 
@@ -393,8 +398,10 @@ std::string report(const JitterEstimate& estimate) {
                   estimate.gamma_rms, estimate.gamma_dc);
     text += line;
     std::snprintf(line, sizeof line,
-                  "jitter: df/dvbn %.0f MHz/V with vbp held, df/dvbp %.0f MHz/V with vbn held, pump duty %.4f\n",
-                  estimate.sensitivity_vbn / 1e6, estimate.sensitivity_vbp / 1e6, estimate.pump_duty);
+                  "jitter: df/dvbn %.0f MHz/V, df/dvbp %.0f MHz/V, df/dvbf %.0f MHz/V, each with the other lines held, "
+                  "pump duty %.4f\n",
+                  estimate.sensitivity_vbn / 1e6, estimate.sensitivity_vbp / 1e6, estimate.sensitivity_vbf / 1e6,
+                  estimate.pump_duty);
     text += line;
     for (const auto& source : estimate.sources) {
         std::snprintf(line, sizeof line, "jitter, %s: %.3f ps rms, %.1f dBc/Hz at 1 MHz\n", source.name.c_str(),

@@ -32,6 +32,7 @@ struct JitterEstimate {
     double gamma_dc = 0.0;
     double sensitivity_vbn = 0.0;       // Hz/V at clk_out, vbp held
     double sensitivity_vbp = 0.0;       // Hz/V at clk_out, vbn held
+    double sensitivity_vbf = 0.0;       // Hz/V at clk_out, vbn and vbp held
     double pump_duty = 0.0;
 };
 

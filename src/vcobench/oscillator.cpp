@@ -18,7 +18,7 @@ const std::vector<std::string> parents = {"vco_ring", "replica_bias", "swing_ref
 const std::vector<double> bias_vctrl = {0.45, 0.55, 0.65, 0.75, 0.85};
 constexpr int codes = 64;
 constexpr double edge = 10e-12;
-const std::string tail_column = "@n.xring.xnd.nsg13_lv_nmos[ids]";
+const std::string tail_column = "tail";
 
 std::string number(double value) {
     char text[40];
@@ -371,8 +371,14 @@ std::vector<SlotResult> measure_anchors(const spicerun::Environment& environment
     if (anchors.size() < 4) throw MeasureError("fewer than four anchors");
     const Condition corner{environment.vdd, environment.temp};
     const std::size_t half = anchors.size() / 2;
-    std::vector<SlotResult> results =
-        run_slots(environment, {anchors.begin(), anchors.begin() + half}, corner, 20e-12, stem + "_low");
+
+    // every anchor runs from its own operating point, because the band line takes tens of
+    // nanoseconds to follow a band change even with its filter bypassed
+    const auto alone = [&](std::size_t k, double max_step, const std::string& name, const SlotTiming& timing) {
+        return run_slots(environment, {anchors[k]}, corner, max_step, stem + name + std::to_string(k), timing).front();
+    };
+    std::vector<SlotResult> results;
+    for (std::size_t k = 0; k < half; ++k) results.push_back(alone(k, 20e-12, "_low_", SlotTiming{}));
 
     // frequency grows a little slower than the tail current, so a power law through the last two
     // anchors estimates the upper ones closer than a straight line
@@ -381,22 +387,14 @@ std::vector<SlotResult> measure_anchors(const spicerun::Environment& environment
     const auto estimate = [&](double current) { return results[last].mhz * std::pow(current / tail[last], power); };
     const double highest = 1.03 * estimate(tail.back());
     const double first = estimate(tail[half]);
-    const auto upper = run_slots(environment, {anchors.begin() + half, anchors.end()}, corner,
-                                 step_for(highest), stem + "_high", timing_for(0.95 * first));
-    results.insert(results.end(), upper.begin(), upper.end());
+    for (std::size_t k = half; k < anchors.size(); ++k)
+        results.push_back(alone(k, step_for(highest), "_high_", timing_for(0.95 * first)));
 
-    std::vector<Slot> fast;
     double fastest = 0.0;
+    for (const SlotResult& result : results) fastest = std::max(fastest, result.mhz);
     for (std::size_t k = 0; k < results.size(); ++k) {
         const double step = k < half ? 20e-12 : step_for(highest);
-        if (results[k].mhz > 1e-6 / (50.0 * step)) fast.push_back(results[k].slot);
-        fastest = std::max(fastest, results[k].mhz);
-    }
-    if (!fast.empty()) {
-        const auto again = run_slots(environment, fast, corner, step_for(fastest), stem + "_fast");
-        for (const SlotResult& result : again)
-            for (SlotResult& old : results)
-                if (old.slot.band == result.slot.band && old.slot.vctrl == result.slot.vctrl) old = result;
+        if (results[k].mhz > 1e-6 / (50.0 * step)) results[k] = alone(k, step_for(fastest), "_fast_", SlotTiming{});
     }
     return results;
 }

@@ -107,7 +107,7 @@ struct BiasTable {
     std::vector<std::vector<double>> tail_ua;
 };
 
-// the drain current of the ring's vbn diode in uA from a dc sweep of codes first_code..last_code
+// the first stage's tail current in uA from a dc sweep of codes first_code..last_code
 // nested in `blocks` steps of an outer source, as wrdata writes it, one vector for each step
 std::vector<std::vector<double>> read_tail_sweep(const std::string& path, int first_code,
                                                  int last_code, int blocks);
