@@ -46,8 +46,8 @@ xband isum vbn_ref 0 0 sg13_lv_nmos w=29u l=1u ng=29 as=5.1p ad=5.1p ps=40.2u pd
 xtop_switch isum band_top top 0 sg13_lv_nmos w=6u l=0.13u ng=3 as=1.36p ad=1.36p ps=9.36u pd=9.36u $ drop under 10 mv at 86 ua
 xtop top vbn_ref 0 0 sg13_lv_nmos w=11.5u l=1u ng=23 as=2.04p ad=2.04p ps=20.16u pd=20.16u $ bits 4, 2, 1 and 0, half-unit fingers
 xpd isum isum vdd vdd sg13_lv_pmos w=80u l=0.5u ng=8 as=15.3p ad=15.3p ps=93.06u pd=93.06u $ as vco_ring
-xpm vbn isum vdd vdd sg13_lv_pmos w=80u l=0.5u ng=8 as=15.3p ad=15.3p ps=93.06u pd=93.06u $ as vco_ring
-xnd vbn vbn 0 0 sg13_lv_nmos w=110u l=2u ng=8 as=21.04p ad=21.04p ps=126.8u pd=126.8u $ as vco_ring, the band line's filter carries no current
+xpm vbn isum vdd vdd sg13_lv_pmos w=280u l=0.5u ng=28 as=49.3p ad=49.3p ps=299.9u pd=299.9u $ as vco_ring
+xnd vbn vbn 0 0 sg13_lv_nmos w=384u l=2u ng=32 as=67.32p ad=67.32p ps=407.2u pd=407.2u $ as vco_ring, the band line's filter carries no current
 xmf ifine v_mid fine 0 sg13_lv_nmos w=32u l=0.5u ng=8 as=6.12p ad=6.12p ps=39.06u pd=39.06u $ as vco_ring
 xrs fine 0 0 rppd w=2u l=26u $ as vco_ring
 xpfd ifine ifine vdd vdd sg13_lv_pmos w=32u l=0.26u ng=4 as=6.8p ad=6.8p ps=41.7u pd=41.7u $ as vco_ring
