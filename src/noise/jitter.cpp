@@ -6,6 +6,7 @@
 #include <exception>
 #include <fstream>
 #include <map>
+#include <set>
 #include <sstream>
 #include <thread>
 
@@ -43,18 +44,39 @@ constexpr double sense_step = 5e-3;
 
 const std::vector<std::string> core_parents = {"vco_ring", "replica_bias", "swing_ref"};
 
+// a device goes to the first group whose prefix it starts with
 const std::vector<std::pair<std::string, std::string>> bias_groups = {
     {"ring cells", "xring.x1."},
     {"ring cells", "xring.x2."},
     {"ring cells", "xring.x3."},
+    {"DAC line filter resistor", "xring.xrf"},
     {"tail mirror and band DAC", "xring."},
-    {"replica bias", "xreplica."},
+    {"replica amplifier", "xreplica.xamp."},
+    {"replica cells", "xreplica."},
     {"swing reference divider", "xswing.xrt"},
     {"swing reference divider", "xswing.xrb"},
     {"i_ref", "xswing."},
     {"i_ref", "xbias."},
 };
 const std::string bias_other = "buffers";
+
+// the filter resistor on the DAC's reference line arrives with the redesigned ring, so a netlist
+// without it reports the source absent; every other group must take at least one device
+const std::set<std::string> optional_groups = {"DAC line filter resistor"};
+
+const std::map<std::string, std::string> figure_names = {
+    {"ring thermal", "jitter_ring_thermal_ps"},
+    {"ring flicker", "jitter_ring_flicker_ps"},
+    {"DAC line filter resistor", "jitter_dac_filter_ps"},
+    {"tail mirror and band DAC", "jitter_tail_and_band_dac_ps"},
+    {"replica amplifier", "jitter_replica_amplifier_ps"},
+    {"replica cells", "jitter_replica_cells_ps"},
+    {"swing reference divider", "jitter_swing_divider_ps"},
+    {"i_ref", "jitter_i_ref_ps"},
+    {"buffers", "jitter_buffers_ps"},
+    {"pump", "jitter_pump_ps"},
+    {"filter", "jitter_loop_filter_ps"},
+};
 
 std::string number(double value) {
     std::ostringstream out;
@@ -179,13 +201,14 @@ struct CorePoint {
     std::vector<double> frequency;
     std::vector<double> ring_current;                        // A^2/Hz into o1p from the ring cells
     std::map<std::string, std::vector<double>> bias;         // Hz^2/Hz at clk_out by group
+    std::vector<std::string> absent;                         // optional groups with no device
     double capacitance = 0.0;
 };
 
-// the bias lines do not depend on the ring's phase, so only the first point computes them
+// the bias lines do not depend on the ring's phase, so one point computes them
 CorePoint core_run(const spicerun::Environment& environment, int band, double vctrl,
-                   const std::vector<double>& voltages, const Sensitivities& sensitivity, int phase) {
-    const bool bias_lines = phase == 0;
+                   const std::vector<double>& voltages, const Sensitivities& sensitivity, int phase,
+                   bool bias_lines) {
     const fs::path folder = environment.folder / "noise" / ("core_" + std::to_string(phase));
     const char* names[ring_nodes] = {"v1p", "v1n", "v2p", "v2n", "v3p", "v3n"};
     std::string parameters = ".param band=" + std::to_string(band) + " control=" + number(vctrl) +
@@ -201,14 +224,20 @@ CorePoint core_run(const spicerun::Environment& environment, int band, double vc
     CorePoint point;
     const NoiseTable node = read_noise_table((folder / "noise_node.txt").string());
     point.frequency = node.frequency();
-    const auto ring = group_densities(device_densities(node),
-                                      {{"ring", "xring.x1."}, {"ring", "xring.x2."}, {"ring", "xring.x3."}}, "rest");
-    point.ring_current = ring.at("ring");
+    const std::vector<std::pair<std::string, std::string>> ring_groups = {
+        {"ring", "xring.x1."}, {"ring", "xring.x2."}, {"ring", "xring.x3."}};
+    const auto node_devices = device_densities(node);
+    if (group_counts(node_devices, ring_groups, "rest").at("ring") == 0)
+        throw NoiseError("core noise: no ring cell device in " + (folder / "noise_node.txt").string());
+    point.ring_current = group_densities(node_devices, ring_groups, "rest").at("ring");
 
     if (bias_lines) {
         const NoiseTable bias = read_noise_table((folder / "noise_bias.txt").string());
         if (bias.frequency() != point.frequency) throw NoiseError("core noise runs on different frequencies");
-        point.bias = group_densities(device_densities(bias), bias_groups, bias_other);
+        const auto devices = device_densities(bias);
+        point.absent = absent_groups(group_counts(devices, bias_groups, bias_other), optional_groups);
+        point.bias = group_densities(devices, bias_groups, bias_other);
+        for (const auto& group : point.absent) point.bias.erase(group);
     }
 
     const NoiseTable capacitance = read_noise_table((folder / "node_capacitance.txt").string());
@@ -237,12 +266,32 @@ PumpNoise pump_run(const spicerun::Environment& environment, double vctrl) {
 
 JitterSource source(const std::string& name, const std::vector<double>& offset, const std::vector<double>& linear,
                     double carrier) {
+    const auto figure = figure_names.find(name);
+    if (figure == figure_names.end()) throw NoiseError("no figure name for the source " + name);
     JitterSource result;
     result.name = name;
+    result.figure = figure->second;
     result.offset_hz = offset;
     for (double value : linear) result.phase_noise_dbc_hz.push_back(to_dbc(value));
     result.rms_ps = 1e12 * rms_jitter(offset, linear, carrier);
     return result;
+}
+
+// the ring devices through the impulse sensitivity, at the points of the cycle that the core runs held
+RingLine fit_ring(const KickRun& kicks, const std::vector<CorePoint>& points) {
+    if (static_cast<int>(points.size()) != phase_count || static_cast<int>(kicks.ring_voltages.size()) != phase_count)
+        throw NoiseError("ring fit: need one core run for each point of the cycle");
+    RingLine line;
+    line.frequency = 1.0 / kicks.period;
+    double capacitance = 0.0;
+    for (int p = 0; p < phase_count; ++p) {
+        line.currents.push_back(fit_white_flicker(points[p].frequency, points[p].ring_current, 1e4, 1e8));
+        line.sensitivities.push_back(sensitivity_at(kicks.samples, static_cast<double>(p) / phase_count));
+        capacitance += points[p].capacitance / phase_count;
+    }
+    line.swing_charge = capacitance * kicks.swing;
+    line.noise = ring_noise(line.currents, line.sensitivities, ring_nodes);
+    return line;
 }
 
 }  // namespace
@@ -289,18 +338,9 @@ JitterEstimate estimate_jitter(const spicerun::Environment& environment, const m
 
     std::vector<CorePoint> points;
     for (int p = 0; p < phase_count; ++p)
-        points.push_back(core_run(environment, band, vctrl, kicks.ring_voltages[p], sensitivity, p));
-
-    // ring devices through the impulse sensitivity
-    std::vector<NoiseFit> currents;
-    std::vector<double> sensitivities;
-    double capacitance = 0.0;
-    for (int p = 0; p < phase_count; ++p) {
-        currents.push_back(fit_white_flicker(points[p].frequency, points[p].ring_current, 1e4, 1e8));
-        sensitivities.push_back(sensitivity_at(kicks.samples, static_cast<double>(p) / phase_count));
-        capacitance += points[p].capacitance / phase_count;
-    }
-    const RingNoise ring = ring_noise(currents, sensitivities, ring_nodes);
+        points.push_back(core_run(environment, band, vctrl, kicks.ring_voltages[p], sensitivity, p, p == 0));
+    const RingLine line = fit_ring(kicks, points);
+    const RingNoise& ring = line.noise;
     {
         std::ofstream out(environment.folder / "noise" / "isf.csv");
         out << "phase,rad_per_fc\n";
@@ -310,9 +350,11 @@ JitterEstimate estimate_jitter(const spicerun::Environment& environment, const m
     JitterEstimate estimate;
     estimate.band = band;
     estimate.vctrl = vctrl;
-    estimate.ring_frequency = 1.0 / kicks.period;
+    estimate.ring_frequency = line.frequency;
     estimate.kick_charge = kick_charge;
-    estimate.swing_charge = capacitance * kicks.swing;
+    estimate.swing_charge = line.swing_charge;
+    estimate.ring_thermal_dbc_hz = to_dbc(ring.thermal_dbc(1e6));
+    estimate.absent = points.front().absent;
     double mean = 0.0, square = 0.0;
     for (int k = 0; k < 200; ++k) {
         const double h = sensitivity_at(kicks.samples, k / 200.0);
@@ -364,6 +406,18 @@ JitterEstimate estimate_jitter(const spicerun::Environment& environment, const m
     return estimate;
 }
 
+RingLine ring_line(const spicerun::Environment& environment, const model::Parameters& parameters, int band,
+                   double vctrl) {
+    const double expected = model::BandTable(parameters.bands).curve(band).frequency(vctrl);
+    if (!(expected > 0.0)) throw NoiseError("band " + std::to_string(band) + " has no frequency at this vctrl");
+    const Sensitivities sensitivity = sense_run(environment, band, vctrl, expected);
+    const KickRun kicks = kick_run(environment, band, vctrl, sensitivity.frequency);
+    std::vector<CorePoint> points;
+    for (int p = 0; p < phase_count; ++p)
+        points.push_back(core_run(environment, band, vctrl, kicks.ring_voltages[p], sensitivity, p, false));
+    return fit_ring(kicks, points);
+}
+
 void write_csv(const fs::path& path, const JitterEstimate& estimate) {
     if (estimate.sources.empty()) throw NoiseError("no sources to write");
     std::ofstream out(path);
@@ -401,10 +455,14 @@ std::string report(const JitterEstimate& estimate) {
                       source.rms_ps, spectrum_at(source.offset_hz, source.phase_noise_dbc_hz, 1e6));
         text += line;
     }
+    for (const auto& name : estimate.absent)
+        text += "jitter, " + name + ": no such device in the netlist, not estimated\n";
     const std::vector<std::pair<std::string, std::vector<std::string>>> lines = {
-        {"oscillator", {"ring thermal", "ring flicker", "tail mirror and band DAC", "buffers"}},
+        {"oscillator",
+         {"ring thermal", "ring flicker", "DAC line filter resistor", "tail mirror and band DAC", "buffers"}},
         {"pump and filter resistor", {"pump", "filter"}},
-        {"i_ref, swing reference and replica", {"i_ref", "swing reference divider", "replica bias"}},
+        {"i_ref, swing reference and replica",
+         {"i_ref", "swing reference divider", "replica amplifier", "replica cells"}},
     };
     for (const auto& [budget, members] : lines) {
         double sum = 0.0;
@@ -414,6 +472,17 @@ std::string report(const JitterEstimate& estimate) {
         text += line;
     }
     text += "jitter, divider and detector: not estimated\n";
+    for (const auto& source : estimate.sources) {
+        if (source.figure.empty()) continue;
+        std::snprintf(line, sizeof line, "%s = %.3f\n", source.figure.c_str(), source.rms_ps);
+        text += line;
+    }
+    std::snprintf(line, sizeof line, "dfdvbn_ghz_per_v = %.4f\n", estimate.sensitivity_vbn / 1e9);
+    text += line;
+    std::snprintf(line, sizeof line, "dfdvbp_ghz_per_v = %.4f\n", estimate.sensitivity_vbp / 1e9);
+    text += line;
+    std::snprintf(line, sizeof line, "ring_thermal_dbc_hz = %.2f\n", estimate.ring_thermal_dbc_hz);
+    text += line;
     std::snprintf(line, sizeof line, "jitter_ps = %.3f\n", estimate.total_ps);
     text += line;
     return text;

@@ -5,6 +5,7 @@
 #include <vector>
 
 #include "parameters.hpp"
+#include "phase_noise.hpp"
 #include "spicerun.hpp"
 
 namespace velring::noise {
@@ -12,6 +13,7 @@ namespace velring::noise {
 // one contribution at the locked output, after the loop's shaping
 struct JitterSource {
     std::string name;
+    std::string figure;   // the bench's figure of rms_ps
     std::vector<double> offset_hz;
     std::vector<double> phase_noise_dbc_hz;
     double rms_ps = 0.0;
@@ -19,8 +21,10 @@ struct JitterSource {
 
 struct JitterEstimate {
     std::vector<JitterSource> sources;
+    std::vector<std::string> absent;    // sources with no device in the netlist
     std::vector<double> total_dbc_hz;
     double total_ps = 0.0;
+    double ring_thermal_dbc_hz = 0.0;   // free-running, 1 MHz from the ring's frequency
 
     // what the figure rests on, for the bench's log
     int band = 0;
@@ -49,6 +53,17 @@ OperatingPoint operating_point(const model::Parameters& parameters, int ratio, d
 // core and the pump at the environment's corner
 JitterEstimate estimate_jitter(const spicerun::Environment& environment, const model::Parameters& parameters,
                                int band, double vctrl);
+
+// the ring's own noise, free-running, from the sensitivity, kick and .noise runs of the estimate
+struct RingLine {
+    double frequency = 0.0;               // Hz, from the kick run
+    double swing_charge = 0.0;            // C
+    std::vector<NoiseFit> currents;       // into o1p from the ring cells at each point of the cycle
+    std::vector<double> sensitivities;    // rad/C at the same points
+    RingNoise noise;
+};
+RingLine ring_line(const spicerun::Environment& environment, const model::Parameters& parameters, int band,
+                   double vctrl);
 
 // the bench's lines, each source and the total as jitter_ps
 std::string report(const JitterEstimate& estimate);

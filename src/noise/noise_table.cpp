@@ -37,6 +37,13 @@ std::string instance_path(const std::string& device) {
     return path;
 }
 
+const std::string& group_of(const std::string& path, const std::vector<std::pair<std::string, std::string>>& groups,
+                            const std::string& other) {
+    for (const auto& [name, prefix] : groups)
+        if (path.rfind(prefix, 0) == 0) return name;
+    return other;
+}
+
 }  // namespace
 
 const std::vector<double>& NoiseTable::column(const std::string& name) const {
@@ -123,16 +130,30 @@ std::map<std::string, std::vector<double>> group_densities(
     for (const auto& [group, prefix] : groups) sums[group].assign(rows, 0.0);
     sums[other].assign(rows, 0.0);
     for (const auto& [path, density] : devices) {
-        std::string group = other;
-        for (const auto& [name, prefix] : groups) {
-            if (path.rfind(prefix, 0) == 0) {
-                group = name;
-                break;
-            }
-        }
-        for (std::size_t k = 0; k < rows; ++k) sums[group][k] += density[k];
+        auto& sum = sums[group_of(path, groups, other)];
+        for (std::size_t k = 0; k < rows; ++k) sum[k] += density[k];
     }
     return sums;
+}
+
+std::map<std::string, int> group_counts(const std::map<std::string, std::vector<double>>& devices,
+                                        const std::vector<std::pair<std::string, std::string>>& groups,
+                                        const std::string& other) {
+    std::map<std::string, int> counts;
+    for (const auto& [group, prefix] : groups) counts[group] = 0;
+    counts[other] = 0;
+    for (const auto& [path, density] : devices) ++counts[group_of(path, groups, other)];
+    return counts;
+}
+
+std::vector<std::string> absent_groups(const std::map<std::string, int>& counts, const std::set<std::string>& optional) {
+    std::vector<std::string> absent;
+    for (const auto& [group, count] : counts) {
+        if (count > 0) continue;
+        if (optional.count(group) == 0) throw NoiseError("no device of the netlist falls in the group " + group);
+        absent.push_back(group);
+    }
+    return absent;
 }
 
 }  // namespace velring::noise

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <map>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -28,5 +29,13 @@ std::map<std::string, std::vector<double>> device_densities(const NoiseTable& ta
 std::map<std::string, std::vector<double>> group_densities(
     const std::map<std::string, std::vector<double>>& devices,
     const std::vector<std::pair<std::string, std::string>>& groups, const std::string& other);
+
+// how many devices each group of `groups` and `other` takes, by the same rule
+std::map<std::string, int> group_counts(const std::map<std::string, std::vector<double>>& devices,
+                                        const std::vector<std::pair<std::string, std::string>>& groups,
+                                        const std::string& other);
+
+// the optional groups that take no device; any other group that takes none fails
+std::vector<std::string> absent_groups(const std::map<std::string, int>& counts, const std::set<std::string>& optional);
 
 }  // namespace velring::noise

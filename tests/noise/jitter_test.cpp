@@ -36,6 +36,27 @@ int main() {
             CHECK(text.find("jitter, divider and detector: not estimated") != std::string::npos);
             CHECK(text.find("jitter_ps = 5.477\n") != std::string::npos);
         }},
+        {"each source prints its figure, and an absent source prints none", [] {
+            noise::JitterEstimate estimate;
+            estimate.sources = {named("ring thermal", 3.0), named("replica amplifier", 1.5)};
+            estimate.sources[0].figure = "jitter_ring_thermal_ps";
+            estimate.sources[1].figure = "jitter_replica_amplifier_ps";
+            estimate.absent = {"DAC line filter resistor"};
+            estimate.sensitivity_vbn = -7.19e9;
+            estimate.sensitivity_vbp = -9.37e9;
+            estimate.ring_thermal_dbc_hz = -90.17;
+            estimate.total_ps = 3.354;
+            const std::string text = noise::report(estimate);
+            CHECK(text.find("jitter_ring_thermal_ps = 3.000\n") != std::string::npos);
+            CHECK(text.find("jitter_replica_amplifier_ps = 1.500\n") != std::string::npos);
+            CHECK(text.find("jitter, DAC line filter resistor: no such device in the netlist") != std::string::npos);
+            CHECK(text.find("jitter_dac_filter_ps") == std::string::npos);
+            CHECK(text.find("dfdvbn_ghz_per_v = -7.1900\n") != std::string::npos);
+            CHECK(text.find("dfdvbp_ghz_per_v = -9.3700\n") != std::string::npos);
+            CHECK(text.find("ring_thermal_dbc_hz = -90.17\n") != std::string::npos);
+            CHECK(text.find("jitter budget line, i_ref, swing reference and replica: 1.500 ps rms") != std::string::npos);
+            CHECK(text.find("jitter_ps = 3.354\n") != std::string::npos);
+        }},
         {"the csv holds every source and the total", [] {
             noise::JitterEstimate estimate;
             estimate.sources = {named("pump", 1.0), named("filter", 0.5)};

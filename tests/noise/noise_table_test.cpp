@@ -43,6 +43,23 @@ int main(int argc, char** argv) {
             CHECK_NEAR(swapped.at("b")[2], 4.0, 1e-12);
             CHECK_NEAR(swapped.at("rest")[2], 0.0, 1e-12);
         }},
+        {"counts show a group that takes no device", [] {
+            const auto devices = device_densities(read_noise_table(path("two_devices.txt")));
+            const auto counts = group_counts(devices, {{"a", "xa."}, {"c", "xc."}, {"late", "xa.xm1"}}, "rest");
+            CHECK(counts.at("a") == 1);
+            CHECK(counts.at("c") == 0);
+            CHECK(counts.at("late") == 0);
+            CHECK(counts.at("rest") == 1);
+            const auto ahead = group_counts(devices, {{"early", "xa.xm1"}, {"a", "xa."}}, "rest");
+            CHECK(ahead.at("early") == 1);
+            CHECK(ahead.at("a") == 0);
+        }},
+        {"an empty optional group is absent, an empty required group fails", [] {
+            CHECK(absent_groups({{"a", 2}, {"filter", 0}}, {"filter"}) == std::vector<std::string>{"filter"});
+            CHECK(absent_groups({{"a", 2}, {"filter", 1}}, {"filter"}).empty());
+            CHECK_THROWS_AS(absent_groups({{"a", 0}, {"filter", 0}}, {"filter"}), NoiseError);
+            CHECK_THROWS_AS(absent_groups({{"a", 0}, {"filter", 3}}, {"filter"}), NoiseError);
+        }},
         {"garbled or missing tables fail", [] {
             CHECK_THROWS_AS(read_noise_table(path("short_row.txt")), NoiseError);
             CHECK_THROWS_AS(read_noise_table(path("not_a_number.txt")), NoiseError);
