@@ -1,7 +1,7 @@
 BUILD := build/cmake
 CORNER ?= tt
 
-.PHONY: all tools test loop supply-step bench lint reset logic behavioural signoff plots clean
+.PHONY: all tools test loop supply-step bench ring-noise lint reset logic behavioural signoff plots clean
 
 all: tools
 
@@ -36,6 +36,23 @@ supply-step: tools
 BENCH ?= vco
 bench: tools
 	signoff sim signoff/velring.toml $(BENCH) --corner $(CORNER) --samples 0
+
+# transient cross-check of the ring thermal line at one corner, outside CI. The band, control
+# voltage, corner header and cells come from the last model run at that corner, so run
+# `make bench BENCH=model CORNER=...` first if there is none.
+RING_NOISE_FROM ?= build/signoff/velring.sim.model/spec/model/$(CORNER)
+RING_NOISE_DIR := build/ring_noise/$(CORNER)
+ring-noise: tools
+	test -f $(RING_NOISE_FROM)/model_parameters.txt
+	rm -rf $(RING_NOISE_DIR)
+	mkdir -p $(RING_NOISE_DIR)
+	cp $(RING_NOISE_FROM)/header.spice $(RING_NOISE_FROM)/cells.spice $(RING_NOISE_FROM)/model_parameters.txt $(RING_NOISE_DIR)/
+	SIGNOFF_HEADER=$(abspath $(RING_NOISE_DIR))/header.spice SIGNOFF_NETLIST=$(abspath $(RING_NOISE_DIR))/cells.spice \
+	  SIGNOFF_DIR=$(abspath $(RING_NOISE_DIR)) SIGNOFF_CORNER=$(CORNER) \
+	  SIGNOFF_VDD=$$(sed -n 's/^\.param vdd=//p' $(RING_NOISE_DIR)/header.spice) \
+	  SIGNOFF_TEMP=$$(sed -n 's/^\.temp //p' $(RING_NOISE_DIR)/header.spice) \
+	  $(BUILD)/src/noise/ring_noise_bench --parameters $(RING_NOISE_DIR)/model_parameters.txt > $(RING_NOISE_DIR)/ring_noise.log; \
+	  status=$$?; cat $(RING_NOISE_DIR)/ring_noise.log; exit $$status
 
 # verilator -Wall and a yosys synthesis that fails on a latch
 lint:
