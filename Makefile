@@ -51,7 +51,7 @@ ring-noise: tools
 	  SIGNOFF_DIR=$(abspath $(RING_NOISE_DIR)) SIGNOFF_CORNER=$(CORNER) \
 	  SIGNOFF_VDD=$$(sed -n 's/^\.param vdd=//p' $(RING_NOISE_DIR)/header.spice) \
 	  SIGNOFF_TEMP=$$(sed -n 's/^\.temp //p' $(RING_NOISE_DIR)/header.spice) \
-	  $(BUILD)/src/noise/ring_noise_bench --parameters $(RING_NOISE_DIR)/model_parameters.txt > $(RING_NOISE_DIR)/ring_noise.log; \
+	  $(BUILD)/src/noise/ring_noise_bench --parameters $(RING_NOISE_DIR)/model_parameters.txt > $(RING_NOISE_DIR)/ring_noise.log 2>&1; \
 	  status=$$?; cat $(RING_NOISE_DIR)/ring_noise.log; exit $$status
 
 # verilator -Wall and a yosys synthesis that fails on a latch

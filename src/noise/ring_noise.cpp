@@ -37,7 +37,7 @@ std::vector<double> edge_deviation(const std::vector<double>& clean, const std::
         if (nearest == noisy.size() || (nearest > 0 && edge - noisy[nearest - 1] < noisy[nearest] - edge)) --nearest;
         if (noisy.empty() || std::fabs(noisy[nearest] - edge) >= 0.25 * period || nearest == previous)
             throw NoiseError("edge deviation: no noisy edge within a quarter period of the clean edge at " +
-                             std::to_string(edge));
+                             std::to_string(edge * 1e9) + " ns");
         if (first == noisy.size()) first = nearest;
         previous = nearest;
         deviation.push_back(noisy[nearest] - edge);

@@ -124,8 +124,10 @@ int main(int argc, char** argv) {
                     "cycle-average current\n",
                     estimate, estimate_averaged);
 
-        // two runs at a time, with the clean run, the cheapest, after the first scale. Both scales
-        // draw the same seeded sequence, so any difference between them is nonlinearity
+        // the clean run keeps the draws' breakpoints at zero current, because with its own time
+        // steps the ring ran 0.07 % slower and slipped a quarter period from the noisy runs within
+        // 400 ns. Both scales draw the same seeded sequence, so any difference between them is
+        // nonlinearity
         std::vector<double> clean;
         std::vector<std::vector<double>> noisy(scales.size());
         std::vector<std::exception_ptr> errors(scales.size());
@@ -136,7 +138,7 @@ int main(int argc, char** argv) {
                     const double sigma = std::sqrt(scales[k] * white / (2.0 * hold));
                     noisy[k] = transient(environment, point.band, point.vctrl, sigma, hold,
                                          "scale_" + std::to_string(static_cast<int>(scales[k])));
-                    if (k == 0) clean = transient(environment, point.band, point.vctrl, 0.0, settle + span, "clean");
+                    if (k == 0) clean = transient(environment, point.band, point.vctrl, 0.0, hold, "clean");
                 } catch (...) {
                     errors[k] = std::current_exception();
                 }
