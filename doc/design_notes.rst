@@ -670,3 +670,44 @@ Kicks spaced on the period of the tuning table put every kick on two points of t
 that period was 1% off the simulated ring, so the spacing now comes from the period of the
 sensitivity run itself, and a cycle left unsampled fails the estimate. Kicks from 27.5 ns still
 saw the replica loop move the period and biased the first one, so they start at 35 ns.
+
+Ring thermal noise cross-check
+------------------------------
+
+The estimate turns the ring's node currents into phase noise through the impulse sensitivity from
+the kicks, and ``make ring-noise`` checks that step in the time domain. One transient of the core
+at the estimate's band and control voltage has a seeded Gaussian current into each of the six ring
+nodes, drawn anew every 20 ps. Its density is the white part of the ``.noise`` current into
+``o1p``, averaged over the eight points of the cycle, which moves the estimate's line by 0.17 dB.
+The clock's rising edges less those of a run without the currents give a timing error whose
+variance grows in proportion to the delay. Its slope c over delays of 1 to 10 periods, in s² per
+second of delay, gives the single-sideband line L(Δf) = f0²·c/Δf². The check tests the impulse
+sensitivity, the fit of the node current and the conversion factors. It cannot test the
+assumption that the six nodes carry alike and independent noise, because it injects them so.
+
+The tt run (``make ring-noise`` at 0fae660, on the ``model`` run of ``signoff sim
+signoff/velring.toml model --corner tt`` at 83e65a5, schematic, band 30 at 0.604 V, 799.9 MHz)
+agrees with the estimate within 0.4 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - estimate, free-running ring thermal line at 1 MHz
+     - −90.17 dBc/Hz
+   * - estimate with the cycle-average current
+     - −90.00 dBc/Hz
+   * - transient at the fitted density
+     - −90.50 dBc/Hz
+   * - transient at four times the density, scaled back
+     - −90.32 dBc/Hz
+   * - difference, transient less estimate
+     - −0.34 dB
+   * - CPU time
+     - 978 s
+
+Both power scales draw the same sequence, so their 0.19 dB apart is nonlinearity alone. A single
+run of 480 periods gives the slope to about 15 % (0.6 dB), from synthetic random walks of about that
+length and the same fit. The run without the currents keeps the draws' breakpoints, because with
+its own time steps the ring ran 0.07 % slower and slipped from the noisy runs.

@@ -162,6 +162,9 @@ short run of the dividers at 800 MHz. The model then prints the figures below.
 | `lor_flag_periods` | latest `ref_lost` after the first missing reference edge, in reference periods, over stops 2 µs after lock and 1 µs into `ACQUIRE` at N = 8 and 16, with the oscillator 1% fast and slow and the alignment swept over a period |
 | `lor_drift_pct` | largest output deviation from its frequency at the stop, from the first missing edge until 10 µs after the flag |
 | `jitter_ps` | random jitter at N = 16, 10 kHz to 25 MHz, an estimate (tt only) |
+| `jitter_ring_thermal_ps`, `jitter_ring_flicker_ps`, `jitter_tail_and_band_dac_ps`, `jitter_dac_filter_ps`, `jitter_replica_cells_ps`, `jitter_replica_amplifier_ps`, `jitter_i_ref_ps`, `jitter_swing_divider_ps`, `jitter_buffers_ps`, `jitter_pump_ps`, `jitter_loop_filter_ps` | each source's share of `jitter_ps` in ps rms (tt only) |
+| `dfdvbn_ghz_per_v`, `dfdvbp_ghz_per_v` | frequency sensitivity to `vbn` with `vbp` held and to `vbp` with `vbn` held (tt only) |
+| `ring_thermal_dbc_hz` | free-running phase noise of the ring's own thermal noise at 1 MHz from 800 MHz, before the loop's shaping (tt only) |
 
 The bench also prints the review's model cases (changes of N in lock, reference gaps in the band
 search, an oscillator off target with `vctrl` pinned) as plain lines. `model_bench --parameters
@@ -179,6 +182,24 @@ into `vctrl`. The model's open-loop gain shapes every source, and the sum is int
 10 kHz to 25 MHz. Divider, detector, reference and supply noise are not estimated. The estimate
 also runs alone as `build/cmake/src/noise/noise_bench --nominal` or `--parameters FILE`, and
 writes `phase_noise.csv`.
+
+Each source's share of the jitter is a figure of its own, so a table of sources can be taken from
+a CI run. The bias noise is grouped by instance path, and a device belongs to the first group whose
+prefix it starts with. The replica's op-amp (`xreplica.xamp`) is a source apart from the replica
+cells, and a resistor `xrf` in the ring, the low-pass on the band DAC's reference line, is a source
+ahead of the tail mirror and band DAC. A ring without that resistor prints that no such device is
+in the netlist and leaves `jitter_dac_filter_ps` out. Any other group that takes no device stops
+the estimate.
+
+`make ring-noise` checks the ring thermal line in the time domain, outside CI. It takes the band,
+control voltage, corner header and cells from the last `model` run at `CORNER`, repeats the
+estimate's sensitivity, kick and `.noise` runs of the ring, and drives each of the six ring nodes
+of one transient of the core with a seeded Gaussian current (`benches/noise_ring.sp`). Its density
+is the white part of the node current fitted by the estimate, averaged over the cycle. The growth
+of the clock's timing variance with delay, against a run without the currents, gives the
+free-running phase noise at 1 MHz, which the bench prints beside the estimate's
+`ring_thermal_dbc_hz`. Runs at 1 and 4 times the noise power must agree within 0.5 dB after scaling,
+and the target fails when the transient and the estimate differ by more than 3 dB.
 
 ## Benches
 
@@ -218,6 +239,7 @@ make bench BENCH=pump CORNER=tt  # one bench at one corner, without mismatch sam
 | `make loop` | `signoff sim` of the `loop` bench at `CORNER` |
 | `make supply-step` | the `loop` bench at tt, ss_hot and ff_cold with a supply step of `SUPPLY_STEP_MV` (−60 by default) once lock has held, outside CI, into `build/supply_step` |
 | `make bench` | `signoff sim` of `BENCH` (default `vco`) at `CORNER` with `--samples 0` |
+| `make ring-noise` | the transient cross-check of the ring thermal line at `CORNER` from the last `model` run there, outside CI, into `build/ring_noise` |
 | `make lint` | Verilator `-Wall` and a Yosys synthesis that fails on a latch |
 | `make reset` | the Icarus reset test alone |
 | `make logic` | the `logic` bench |
