@@ -29,4 +29,12 @@ std::map<std::string, std::vector<double>> group_densities(
     const std::map<std::string, std::vector<double>>& devices,
     const std::vector<std::pair<std::string, std::string>>& groups, const std::string& other);
 
+// how many devices each group of `groups` and `other` takes, by the same rule
+std::map<std::string, int> group_counts(const std::map<std::string, std::vector<double>>& devices,
+                                        const std::vector<std::pair<std::string, std::string>>& groups,
+                                        const std::string& other);
+
+// fails when a group takes no device
+void require_devices(const std::map<std::string, int>& counts);
+
 }  // namespace velring::noise
