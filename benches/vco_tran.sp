@@ -1,16 +1,13 @@
 vco core, clk_out over a sequence of band codes and control voltages
 * the command inserts here the corner header, the cells with their parent blocks, the kit standard
-* cells, the stimulus file with sources vcode and vcontrol, and .param lines for run_supply,
-* run_temp, max_step and stop
+* cells, the stimulus file with sources vcode, vcontrol and vsupply, and .param lines for run_temp,
+* max_step and stop
 
-.csparam run_supply = {run_supply}
 .csparam run_temp = {run_temp}
 .csparam max_step = {max_step}
 .csparam stop = {stop}
 
-vsupply vdd 0 {vdd}
-
-* band code, one kit buffer per bit
+* band code, one kit buffer per bit on the bench supply
 bbit5 b5_in 0 v = v(vdd)*(floor(v(code)/32 + 1e-6) - 2*floor(v(code)/64 + 1e-6))
 bbit4 b4_in 0 v = v(vdd)*(floor(v(code)/16 + 1e-6) - 2*floor(v(code)/32 + 1e-6))
 bbit3 b3_in 0 v = v(vdd)*(floor(v(code)/8 + 1e-6) - 2*floor(v(code)/16 + 1e-6))
@@ -55,13 +52,12 @@ cw_vctrl vctrl 0 20f
 
 .ic v(o1p)={vdd} v(o1n)={vdd/2}
 
-* the header fixes the corner's supply and temperature, so a drift run changes both here
+* the header fixes the corner's temperature, so a drift run changes it here
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-alter vsupply dc = $&run_supply
 option temp = $&run_temp
 tran $&max_step $&stop 0 $&max_step
 wrdata tran.txt v(clk_out)

@@ -53,6 +53,17 @@ std::string hold_pwl(const std::string& name, const std::string& node,
     return text + ")\n";
 }
 
+// the bench supply, with a ramp at each slot that changes it and no corner elsewhere
+std::string supply_pwl(const std::vector<double>& times, const std::vector<double>& values) {
+    std::string text = "vsupply vdd 0 pwl(0 " + number(values.front());
+    for (std::size_t k = 1; k < values.size(); ++k) {
+        if (values[k] == values[k - 1]) continue;
+        text += "\n+ " + number(times[k]) + " " + number(values[k - 1]) + " " +
+                number(times[k] + supply_ramp) + " " + number(values[k]);
+    }
+    return text + ")\n";
+}
+
 }  // namespace
 
 std::vector<std::vector<double>> read_tail_sweep(const std::string& path, int first_code,
@@ -158,15 +169,20 @@ SlotRun simulate_slots(const spicerun::Environment& environment, const std::vect
     SlotRun run{};
     std::vector<double> code_values;
     std::vector<double> controls;
+    std::vector<double> supplies;
     double time = 0.0;
     for (std::size_t k = 0; k < slots.size(); ++k) {
+        const double supply = slots[k].supply > 0.0 ? slots[k].supply : condition.supply;
         if (slots[k].band < 0 || slots[k].band >= codes)
             throw MeasureError(stem + ": band " + std::to_string(slots[k].band) + " out of range");
-        if (!(slots[k].vctrl > 0.0 && slots[k].vctrl < condition.supply))
+        if (!(slots[k].vctrl > 0.0 && slots[k].vctrl < supply))
             throw MeasureError(stem + ": control voltage " + number(slots[k].vctrl) + " out of range");
+        if (k > 0 && supply != supplies.back() && settle[k] + count[k] < supply_ramp)
+            throw MeasureError(stem + ": slot " + std::to_string(k) + " is shorter than its supply ramp");
         run.starts.push_back(time);
         code_values.push_back(slots[k].band);
         controls.push_back(slots[k].vctrl);
+        supplies.push_back(supply);
         time += settle[k];
         run.windows.push_back({time, time + count[k]});
         time += count[k];
@@ -175,12 +191,12 @@ SlotRun simulate_slots(const spicerun::Environment& environment, const std::vect
     const fs::path folder = environment.folder / stem;
     fs::create_directories(folder);
     write_file(folder / "stimulus.sp", hold_pwl("vcode", "code", run.starts, code_values) +
-                                           hold_pwl("vcontrol", "vctrl", run.starts, controls));
+                                           hold_pwl("vcontrol", "vctrl", run.starts, controls) +
+                                           supply_pwl(run.starts, supplies));
     std::string lines = core_includes(environment);
     lines += ".include " + (folder / "stimulus.sp").string() + "\n";
-    lines += ".param run_supply=" + number(condition.supply) + " run_temp=" +
-             number(condition.temp) + " max_step=" + number(max_step) + " stop=" + number(time) +
-             "\n";
+    lines += ".param run_temp=" + number(condition.temp) + " max_step=" + number(max_step) +
+             " stop=" + number(time) + "\n";
     const std::string deck = spicerun::fill_bench(bench(environment, "vco_tran.sp"), lines);
     spicerun::run_ngspice(simulator(environment), folder, "vco_tran", deck, {"tran.txt"});
 
@@ -249,25 +265,30 @@ SlotTiming timing_for(double lowest_mhz) {
 }
 
 BandCurve measure_band(const spicerun::Environment& environment, int band,
-                       const std::vector<double>& vctrl, double lag_vctrl, double max_step,
+                       const std::vector<double>& vctrl, const Kick& kick, double max_step,
                        const std::string& stem, const SlotTiming& timing) {
-    std::vector<Slot> slots;
-    for (double v : vctrl) slots.push_back({band, v});
-    if (vctrl.empty() || std::fabs(vctrl.back() - lag_vctrl) > 1e-9) slots.push_back({band, lag_vctrl});
-    const std::size_t before = slots.size() - 1;
-    slots.push_back({band, lag_vctrl + 0.01});
-    std::vector<double> settle(slots.size(), timing.settle);
-    std::vector<double> count(slots.size(), timing.count);
-    settle.front() += timing.start;
-    settle[before] = timing.lag_settle;
-    settle.back() = 0.0;
-    count.back() = timing.lag_record;
+    const auto reference = std::find_if(vctrl.begin(), vctrl.end(),
+                                        [&](double v) { return std::fabs(v - kick.vctrl) < 1e-9; });
+    if (reference == vctrl.end())
+        throw MeasureError(stem + ": no point at the kick's control voltage " + number(kick.vctrl));
+
+    // the kick's lower band starts from its own operating point, and its slot is not counted
+    std::vector<Slot> slots = {{kick.from_band, kick.vctrl}, {band, kick.vctrl}};
+    std::vector<double> settle = {timing.start + timing.settle, 0.0};
+    std::vector<double> count = {0.0, kick.record};
+    for (double v : vctrl) {
+        slots.push_back({band, v});
+        settle.push_back(timing.settle);
+        count.push_back(timing.count);
+    }
+    settle.back() = timing.lag_settle;
     const Condition corner{environment.vdd, environment.temp};
     const SlotRun run = simulate_slots(environment, slots, settle, count, corner, max_step, stem);
 
     // points in rising control voltage
-    const auto measured = window_frequencies(run.table, "v(clk_out)", 0.5 * environment.vdd,
-                                             {run.windows.begin(), run.windows.end() - 1});
+    const double threshold = 0.5 * environment.vdd;
+    const auto measured = window_frequencies(run.table, "v(clk_out)", threshold,
+                                             {run.windows.begin() + 2, run.windows.end()});
     std::vector<std::size_t> order(vctrl.size());
     for (std::size_t k = 0; k < order.size(); ++k) order[k] = k;
     std::sort(order.begin(), order.end(), [&](std::size_t a, std::size_t b) { return vctrl[a] < vctrl[b]; });
@@ -277,27 +298,85 @@ BandCurve measure_band(const spicerun::Environment& environment, int band,
         curve.mhz.push_back(1e-6 * measured[k].hz);
         curve.trend_pct.push_back(measured[k].trend_pct);
     }
+    curve.kick_settled_hz = measured[static_cast<std::size_t>(reference - vctrl.begin())].hz;
 
-    // edges from the settled count window before the step on, so the fit sees the step alone
-    const auto edges = meas::crossings(run.table.column("time"), run.table.column("v(clk_out)"),
-                                       0.5 * environment.vdd, meas::Edge::rising);
-    std::vector<double> used;
-    for (double time : edges)
-        if (time >= run.windows[before].from) used.push_back(time);
-    try {
-        curve.lag = fit_lag(used, run.starts.back() + 0.5 * edge);
-    } catch (const MeasureError& error) {
-        curve.lag = {0.0, 0.0, 0.0};
-        curve.lag_error = error.what();
-    }
+    curve.kick_time = run.starts[1];
+    for (double time : meas::crossings(run.table.column("time"), run.table.column("v(clk_out)"),
+                                       threshold, meas::Edge::rising))
+        if (time >= curve.kick_time && time <= run.windows[1].to) curve.kick_edges.push_back(time);
     return curve;
 }
 
-double replica_time_constant(const spicerun::Environment& environment, int band, double vctrl,
-                             const std::string& stem) {
-    const BandCurve curve = measure_band(environment, band, {}, vctrl, 20e-12, stem);
-    if (!curve.lag_error.empty()) throw MeasureError(curve.lag_error);
-    return curve.lag.tau;
+Lag slot_lag(const SlotRun& run, std::size_t step, double threshold) {
+    if (step == 0 || step >= run.starts.size()) throw MeasureError("slot_lag: no slot before the step");
+    std::vector<double> edges;
+    for (double time : meas::crossings(run.table.column("time"), run.table.column("v(clk_out)"),
+                                       threshold, meas::Edge::rising))
+        if (time >= run.windows[step - 1].from && time <= run.windows[step].to) edges.push_back(time);
+    return fit_lag(edges, run.starts[step]);
+}
+
+StepResponses measure_steps(const spicerun::Environment& environment, int band, double vctrl,
+                            const std::vector<double>& supplies, double hold, double max_step,
+                            const std::string& stem, const SlotTiming& timing) {
+    const Condition corner{environment.vdd, environment.temp};
+    std::vector<Slot> slots = {{band, vctrl - 0.01}, {band, vctrl}};
+    std::vector<double> settle = {timing.start + timing.lag_settle, 0.0};
+    std::vector<double> count = {timing.count, timing.lag_record};
+    for (double supply : supplies) {
+        if (!(supply >= 1.14 - 1e-9 && supply <= 1.26 + 1e-9))
+            throw MeasureError(stem + ": supply " + number(supply) + " V outside 1.14 to 1.26 V");
+        slots.push_back({band, vctrl, supply});
+        settle.push_back(0.0);
+        count.push_back(hold);
+    }
+    const SlotRun run = simulate_slots(environment, slots, settle, count, corner, max_step, stem);
+
+    const double threshold = 0.5 * environment.vdd;
+    StepResponses responses{};
+    try {
+        responses.lag = slot_lag(run, 1, threshold);
+    } catch (const MeasureError& error) {
+        responses.lag = {0.0, 0.0, 0.0};
+        responses.lag_error = error.what();
+    }
+
+    // the settled frequency before each step is the last count window of the slot before it
+    const auto edges = meas::crossings(run.table.column("time"), run.table.column("v(clk_out)"),
+                                       threshold, meas::Edge::rising);
+    responses.trace = running_frequency(edges, step_cycles);
+    double from_supply = corner.supply;
+    for (std::size_t k = 2; k < slots.size(); ++k) {
+        const double start = run.starts[k];
+        const Window before{std::max(run.windows[k - 1].from, start - timing.count), start};
+        const double settled = window_frequencies(run.table, "v(clk_out)", threshold, {before}).front().hz;
+        responses.supply.push_back({start, from_supply, slots[k].supply, settled,
+                                    largest_excursion(edges, step_cycles, settled, start, run.windows[k].to)});
+        from_supply = slots[k].supply;
+    }
+    return responses;
+}
+
+std::vector<LoopMargin> replica_loop(const spicerun::Environment& environment,
+                                     const std::vector<int>& bands, const std::string& stem) {
+    if (bands.size() != 3) throw MeasureError("replica_loop: three bands expected");
+    for (int band : bands)
+        if (band < 0 || band >= codes) throw MeasureError("replica_loop: band " + std::to_string(band) + " out of range");
+    const fs::path folder = environment.folder / stem;
+    const std::vector<std::string> files = {"replica_low.txt", "replica_mid.txt", "replica_high.txt"};
+    const std::string lines = core_includes(environment) + ".param band_low=" + std::to_string(bands[0]) +
+                              " band_mid=" + std::to_string(bands[1]) +
+                              " band_high=" + std::to_string(bands[2]) + "\n";
+    const std::string deck = spicerun::fill_bench(bench(environment, "vco_replica_ac.sp"), lines);
+    spicerun::run_ngspice(simulator(environment), folder, "vco_replica_ac", deck, files);
+
+    std::vector<LoopMargin> margins;
+    for (const std::string& file : files) {
+        const spicerun::Table sweep = spicerun::read_wrdata((folder / file).string(), "frequency");
+        margins.push_back(loop_margin(sweep.column("frequency"), sweep.column("returned_real"),
+                                      sweep.column("returned_imag")));
+    }
+    return margins;
 }
 
 BiasTable tail_bias(const spicerun::Environment& environment, const std::string& stem,

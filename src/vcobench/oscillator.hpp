@@ -27,15 +27,32 @@ struct TuningTable {
 TuningTable measure_tuning(const spicerun::Environment& environment, const std::vector<int>& bands,
                            const std::vector<double>& vctrl, const std::string& stem);
 
-// first-order lag of the frequency after a 10 mV step of vctrl, in seconds
-double replica_time_constant(const spicerun::Environment& environment, int band, double vctrl,
-                             const std::string& stem);
-
 // first-order lag of the frequency after a step
 struct Lag {
     double tau;
     double before_hz;
     double after_hz;
+};
+
+// frequency from edges[k] to edges[k + cycles] of a clock
+struct FrequencyTrace {
+    std::vector<double> from;
+    std::vector<double> to;
+    std::vector<double> hz;
+};
+
+// largest departure of the frequency from a settled value after a step, sign kept
+struct Excursion {
+    double pct;
+    double time;             // middle of the span of the largest departure
+    double end_pct;
+};
+
+// figures of a feedback loop from an ac sweep
+struct LoopMargin {
+    double gain_db;
+    double unity_hz;
+    double margin_deg;
 };
 
 // supply and temperature of one run; the corner's own unless a drift run changes them
@@ -49,17 +66,24 @@ struct Window {
     double to;
 };
 
-// one point of a transient run, held for settle + count seconds
+// one point of a transient run, held for settle + count seconds. A supply above zero ramps the
+// bench supply, and with it the code buffers, to that value over supply_ramp at the slot's start.
 struct Slot {
     int band;
     double vctrl;
+    double supply = 0.0;
 };
+
+constexpr double supply_ramp = 10e-9;
+
+// periods in each frequency of a step response
+constexpr int step_cycles = 6;
 
 struct SlotTiming {
     double start = 10e-9;    // extra time in the first slot for the ring to start
     double settle = 25e-9;
     double count = 14e-9;
-    double lag_record = 30e-9;
+    double lag_record = 100e-9;
     double lag_settle = 40e-9;
 };
 
@@ -87,19 +111,54 @@ std::vector<SlotResult> run_slots(const spicerun::Environment& environment,
                                   double max_step, const std::string& stem,
                                   const SlotTiming& timing = SlotTiming{});
 
-// one band at each control voltage, then the lag after a 10 mV step up from lag_vctrl, in one
-// transient at the corner; a last control voltage equal to lag_vctrl serves as the point before
-// the step
+// a step of the band code up to `band` at one control voltage, followed for `record` seconds
+struct Kick {
+    int from_band;
+    double vctrl;
+    double record;
+};
+
+// the kick first, from the operating point of its lower band, and then one band at each control
+// voltage, in one transient at the corner. The kick's control voltage must be among the points,
+// which give its settled frequency; the last point is held for lag_settle.
 struct BandCurve {
     std::vector<double> vctrl;
     std::vector<double> mhz;
     std::vector<double> trend_pct;
-    Lag lag;
-    std::string lag_error;   // why the lag fit failed, tau then zero
+    std::vector<double> kick_edges;   // rising clk_out edges from the band change on
+    double kick_time;
+    double kick_settled_hz;
 };
 BandCurve measure_band(const spicerun::Environment& environment, int band,
-                       const std::vector<double>& vctrl, double lag_vctrl, double max_step,
+                       const std::vector<double>& vctrl, const Kick& kick, double max_step,
                        const std::string& stem, const SlotTiming& timing = SlotTiming{});
+
+// lag of the step into slot `step`, fitted on the rising edges from the count window before it on
+Lag slot_lag(const SlotRun& run, std::size_t step, double threshold);
+
+// the lag after a 10 mV step of vctrl up to `vctrl`, recorded for timing.lag_record, and then a
+// supply step to each of `supplies` in turn, each followed for `hold` seconds, in one transient
+struct SupplyResponse {
+    double start;            // start of the supply ramp
+    double from_supply;
+    double to_supply;
+    double settled_hz;       // count window before the step
+    Excursion excursion;
+};
+struct StepResponses {
+    Lag lag;
+    std::string lag_error;   // why the lag fit failed, tau then zero
+    std::vector<SupplyResponse> supply;
+    FrequencyTrace trace;
+};
+StepResponses measure_steps(const spicerun::Environment& environment, int band, double vctrl,
+                            const std::vector<double>& supplies, double hold, double max_step,
+                            const std::string& stem, const SlotTiming& timing = SlotTiming{});
+
+// loop gain of the replica bias's swing loop, opened at the amplifier input, at each band with
+// vctrl at 0.65 V and the ring at its operating point
+std::vector<LoopMargin> replica_loop(const spicerun::Environment& environment,
+                                     const std::vector<int>& bands, const std::string& stem);
 
 // tail current in uA from dc sweeps, tail_ua[code][vctrl index], nan for a code not swept
 struct BiasTable {
@@ -137,6 +196,29 @@ std::vector<WindowFrequency> window_frequencies(const spicerun::Table& table,
                                                 const std::string& clock, double threshold,
                                                 const std::vector<Window>& windows,
                                                 int least_edges = 3);
+
+// frequency over `cycles` periods from each rising edge, edges[k] to edges[k + cycles]
+FrequencyTrace running_frequency(const std::vector<double>& edges, int cycles);
+
+// largest departure, sign kept, of the frequency over `cycles` periods from settled_hz, over the
+// spans that lie inside [from, to], and the departure of the last of them
+Excursion largest_excursion(const std::vector<double>& edges, int cycles, double settled_hz,
+                            double from, double to);
+
+// departure in percent from settled_hz of the mean frequency over `cycles` periods, from the first
+// edge at or after `at`, or up to the last edge at or before it
+double error_from(const std::vector<double>& edges, double at, int cycles, double settled_hz);
+double error_until(const std::vector<double>& edges, double at, int cycles, double settled_hz);
+
+// figures of a negative feedback loop from the returned over the injected signal at its break,
+// whose negative is the loop gain: the gain at the lowest frequency, where it must be flat, the
+// first unity crossing and the phase margin there; throws when the gain never falls to unity or
+// the phase is not continuous
+LoopMargin loop_margin(const std::vector<double>& frequency, const std::vector<double>& real,
+                       const std::vector<double>& imag);
+
+// least gain, least unity frequency and least margin, each over the loops
+LoopMargin worst_margin(const std::vector<LoopMargin>& margins);
 
 // lowest band's lowest and highest band's highest frequency
 double low_mhz(const TuningTable& table);

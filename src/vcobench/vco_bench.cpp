@@ -1,6 +1,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <fstream>
 #include <set>
 #include <string>
@@ -18,6 +19,19 @@ constexpr int corner_anchors = 6;
 constexpr int sample_anchors = 5;
 const std::vector<double> targets = {400.0, 500.0, 600.0, 700.0, 800.0};
 
+// the logic waits 8 reference cycles after a band change and then counts for 256
+constexpr int kick_codes = 8;
+constexpr double kick_delay = 160e-9;
+constexpr double count_time = 5.12e-6;
+constexpr int kick_cycles = 8;
+
+// A ground-referred filter on the swing reference's v_low settles in about 0.3 us, and the swing
+// and so the frequency follow it after a supply step. 200 ns after each step leaves half of such
+// a tail standing, so it shows in the frequency at the end of the window, while a reference that
+// settles in tens of ns has settled well inside it.
+constexpr double supply_step = 0.06;
+constexpr double supply_hold = 200e-9;
+
 void write_table(const std::filesystem::path& path, const TuningTable& table) {
     std::ofstream out(path);
     out << "band";
@@ -28,6 +42,21 @@ void write_table(const std::filesystem::path& path, const TuningTable& table) {
         for (double f : table.mhz[b]) out << "," << f;
         out << "\n";
     }
+}
+
+void write_trace(const std::filesystem::path& path, const FrequencyTrace& trace) {
+    std::ofstream out(path);
+    out << "from_s,to_s,mhz\n";
+    for (std::size_t k = 0; k < trace.hz.size(); ++k)
+        out << trace.from[k] << "," << trace.to[k] << "," << 1e-6 * trace.hz[k] << "\n";
+}
+
+// VCO_BAND_KICK=1 follows the band kick through the whole count and leaves out the later runs
+bool band_kick_mode() {
+    const char* text = std::getenv("VCO_BAND_KICK");
+    if (text == nullptr || *text == '\0') return false;
+    if (std::string(text) != "1") throw std::runtime_error(std::string("VCO_BAND_KICK is not 1: ") + text);
+    return true;
 }
 
 void print_anchors(const std::vector<SlotResult>& results, const std::vector<double>& tail) {
@@ -46,6 +75,7 @@ void print_anchors(const std::vector<SlotResult>& results, const std::vector<dou
 int main() {
     std::setvbuf(stdout, nullptr, _IOLBF, 0);
     try {
+        const bool band_kick = band_kick_mode();
         const spicerun::Environment environment = spicerun::from_environment();
         const bool sample = environment.seed.has_value();
         const Condition corner{environment.vdd, environment.temp};
@@ -99,13 +129,16 @@ int main() {
                     "highest %.1f MHz/V (band %d)\n",
                     top, gains.lowest, gains.lowest_band, gains.highest, gains.highest_band);
 
-        // five points and the replica lag at mid-window in one transient
+        // a kick from eight bands down and five points of the band for 800 mhz in one transient
         const std::size_t top_index = static_cast<std::size_t>(top);
         // steps of 0.1 to 0.2 V inside one band settle sooner than the jumps between anchors
         SlotTiming band_timing = timing_for(0.98 * table.mhz[top_index].front());
         band_timing.settle = 15e-9;
-        const BandCurve direct = measure_band(environment, top, {0.45, 0.55, 0.75, 0.85, window_mid},
-                                              window_mid, step_for(1.02 * table.mhz[top_index].back()),
+        // the record holds eight periods after the first edge past the wait, with room in hand
+        const double kick_until = band_kick ? kick_delay + count_time : kick_delay + 1.5 * band_timing.count;
+        const Kick kick{top - kick_codes, window_mid, kick_until};
+        const BandCurve direct = measure_band(environment, top, {0.45, 0.55, 0.75, 0.85, window_mid}, kick,
+                                              step_for(1.02 * table.mhz[top_index].back()),
                                               "band_" + std::to_string(top), band_timing);
         TuningTable direct_table{{top}, direct.vctrl, {direct.mhz}};
         const GainRange direct_gain = local_gains(direct_table, {top});
@@ -115,13 +148,60 @@ int main() {
                         direct.trend_pct[k], k + 1 < direct.vctrl.size() ? "," : "\n");
         std::printf("band %d local gain %.1f to %.1f MHz/V (transient)\n", top, direct_gain.lowest,
                     direct_gain.highest);
-        if (direct.lag.tau > 0.0) {
-            std::printf("replica lag at band %d, %.2f V: %.2f to %.2f MHz\n", top, window_mid,
-                        1e-6 * direct.lag.before_hz, 1e-6 * direct.lag.after_hz);
-            std::printf("tau_ns = %.3f\n", 1e9 * direct.lag.tau);
-        } else {
-            std::printf("tau_ns not measured: %s\n", direct.lag_error.c_str());
+
+        const double kick_start =
+            error_from(direct.kick_edges, direct.kick_time + kick_delay, kick_cycles, direct.kick_settled_hz);
+        std::printf("band kick from %d to %d at %.2f V against %.2f MHz settled: %+.3f%% at %.0f ns\n",
+                    kick.from_band, top, kick.vctrl, 1e-6 * direct.kick_settled_hz, kick_start, 1e9 * kick_delay);
+        std::printf("kick_start_pct = %.3f\n", kick_start);
+        if (band_kick) {
+            const double kick_end = error_until(direct.kick_edges, direct.kick_time + kick_until, kick_cycles,
+                                                direct.kick_settled_hz);
+            std::printf("band kick at the end of the count, %.2f us after the band change: %+.3f%%\n",
+                        1e6 * kick_until, kick_end);
+            std::printf("kick_end_pct = %.3f\n", kick_end);
+            std::printf("band kick run only: no supply step, replica loop or drift runs\n");
+            std::printf("cpu_seconds = %.1f\n", spicerun::child_cpu_seconds());
+            return 0;
         }
+
+        // lag and supply steps at the band for 800 mhz, out and back inside 1.14 to 1.26 V
+        const Calibration& top_point = calibrations.back();
+        const double other_supply =
+            corner.supply - supply_step >= 1.14 - 1e-9 ? corner.supply - supply_step : corner.supply + supply_step;
+        const StepResponses steps =
+            measure_steps(environment, top, top_point.vctrl, {other_supply, corner.supply}, supply_hold,
+                          1.0 / (50.0 * 1e6 * targets.back()), "steps", band_timing);
+        write_trace(environment.folder / "supply_step.csv", steps.trace);
+        if (steps.lag_error.empty()) {
+            std::printf("lag after 10 mV up to %.3f V at band %d: %.2f to %.2f MHz\n", top_point.vctrl, top,
+                        1e-6 * steps.lag.before_hz, 1e-6 * steps.lag.after_hz);
+            std::printf("lag_ns = %.3f\n", 1e9 * steps.lag.tau);
+        } else {
+            std::printf("lag_ns not measured: %s\n", steps.lag_error.c_str());
+        }
+        double supply_worst = 0.0;
+        for (const SupplyResponse& response : steps.supply) {
+            const double end_mhz = 1e-6 * response.settled_hz * (1.0 + 0.01 * response.excursion.end_pct);
+            std::printf("supply %.3f to %.3f V from %.2f MHz: largest excursion %+.3f%% at %.1f ns, "
+                        "%.2f MHz (%+.3f%%) at the end of %.0f ns\n",
+                        response.from_supply, response.to_supply, 1e-6 * response.settled_hz,
+                        response.excursion.pct, 1e9 * (response.excursion.time - response.start), end_mhz,
+                        response.excursion.end_pct, 1e9 * supply_hold);
+            supply_worst = std::max(supply_worst, std::fabs(response.excursion.pct));
+        }
+        std::printf("supply_step_pct = %.3f\n", supply_worst);
+
+        // swing loop opened at the amplifier input
+        const std::vector<int> loop_bands = {0, top, 63};
+        const std::vector<LoopMargin> loops = replica_loop(environment, loop_bands, "replica_ac");
+        for (std::size_t k = 0; k < loops.size(); ++k)
+            std::printf("replica loop at band %d: %.2f dB, unity %.2f MHz, margin %.2f deg\n", loop_bands[k],
+                        loops[k].gain_db, 1e-6 * loops[k].unity_hz, loops[k].margin_deg);
+        const LoopMargin loop = worst_margin(loops);
+        std::printf("replica_gain_db = %.2f\n", loop.gain_db);
+        std::printf("replica_unity_mhz = %.2f\n", 1e-6 * loop.unity_hz);
+        std::printf("replica_margin_deg = %.2f\n", loop.margin_deg);
 
         // drift after calibration: every band the targets use from dc, and the ring's own drift
         // from one anchor in the middle of the band for 800 mhz

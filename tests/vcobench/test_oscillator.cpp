@@ -476,6 +476,56 @@ void lag_garbled(const std::string&) {
         [&] { fit_lag(lag_edges(800e6, 801e6, 200e-9, 20.3e-9, 60e-9), 20.3e-9); }, "lag longer than the record");
 }
 
+// clk_out through the given rising edges, high for half of each period
+spicerun::Table clock_table(const std::vector<double>& edges) {
+    spicerun::Table table;
+    table.names = {"time", "v(clk_out)"};
+    table.columns.resize(2);
+    const auto sample = [&](double time, double value) {
+        table.columns[0].push_back(time);
+        table.columns[1].push_back(value);
+    };
+    sample(0.0, 0.0);
+    for (std::size_t k = 0; k + 1 < edges.size(); ++k) {
+        const double fall = 0.5 * (edges[k] + edges[k + 1]);
+        sample(edges[k] - 5e-12, 0.0);
+        sample(edges[k] + 5e-12, 1.2);
+        sample(fall - 5e-12, 1.2);
+        sample(fall + 5e-12, 0.0);
+    }
+    return table;
+}
+
+void slot_lags(const std::string&) {
+    // the step into slot 1 at 20.3 ns, the count window of slot 0 from 10 ns
+    SlotRun run;
+    run.table = clock_table(lag_edges(800e6, 801e6, 3e-9, 20.3e-9, 60e-9));
+    run.starts = {0.0, 20.3e-9};
+    run.windows = {{10e-9, 20.3e-9}, {20.3e-9, 59e-9}};
+    Lag result = slot_lag(run, 1, 0.6);
+    check_close(result.tau, 3e-9, 0.03e-9, "3 ns up");
+    check_close(result.before_hz, 800e6, 1e3, "frequency before");
+    check_close(result.after_hz, 801e6, 1e3, "frequency after");
+
+    // a step down, and edges before the count window left out
+    run.table = clock_table(lag_edges(800e6, 798e6, 6e-9, 40.3e-9, 120e-9));
+    run.starts = {0.0, 40.3e-9};
+    run.windows = {{30e-9, 40.3e-9}, {40.3e-9, 119e-9}};
+    result = slot_lag(run, 1, 0.6);
+    check_close(result.tau, 6e-9, 0.06e-9, "6 ns down");
+    check_close(result.after_hz, 798e6, 1e3, "frequency after a step down");
+
+    check_throws<MeasureError>([&] { slot_lag(run, 0, 0.6); }, "no slot before the step");
+    check_throws<MeasureError>([&] { slot_lag(run, 2, 0.6); }, "no such slot");
+    check_throws<MeasureError>([&] { slot_lag(run, 1, 1.5); }, "threshold above the swing");
+    SlotRun flat = run;
+    flat.table = clock_table(lag_edges(800e6, 800e6, 6e-9, 40.3e-9, 120e-9));
+    check_throws<MeasureError>([&] { slot_lag(flat, 1, 0.6); }, "no step");
+    SlotRun other = run;
+    other.table.names[1] = "v(clk)";
+    check_throws<spicerun::RunError>([&] { slot_lag(other, 1, 0.6); }, "no clock column");
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -498,5 +548,6 @@ int main(int argc, char** argv) {
                      {"drifted", drifted},
                      {"timing", timing},
                      {"lag", lag},
-                     {"lag_garbled", lag_garbled}});
+                     {"lag_garbled", lag_garbled},
+                     {"slot_lag", slot_lags}});
 }
