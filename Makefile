@@ -1,7 +1,7 @@
 BUILD := build/cmake
 CORNER ?= tt
 
-.PHONY: all tools test loop supply-step bench lint reset logic behavioural signoff plots clean
+.PHONY: all tools test loop supply-step band-kick bench lint reset logic behavioural signoff plots clean
 
 all: tools
 
@@ -31,6 +31,16 @@ supply-step: tools
 	  cp -r build/signoff/velring.sim.loop/spec/loop/$$corner build/supply_step/ || status=1; \
 	  grep -q 'locked_after_step=[01]' build/supply_step/$$corner.log || status=1; \
 	done; exit $$status
+
+# the vco bench at one corner with the band kick followed through the whole 5.12 us count, outside
+# CI. signoff sim exits 1 here, because this run leaves out the supply step, replica loop and drift
+# figures, so the run is judged by the kick figures it printed.
+band-kick: tools
+	rm -rf build/band_kick
+	mkdir -p build/band_kick
+	VCO_BAND_KICK=1 signoff sim signoff/velring.toml vco --corner $(CORNER) --samples 0 \
+	  --out build/band_kick/signoff | tee build/band_kick/$(CORNER).log; \
+	grep -q 'kick_end_pct=' build/band_kick/$(CORNER).log
 
 # one bench at one corner: make bench BENCH=pump CORNER=ss_hot
 BENCH ?= vco

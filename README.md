@@ -186,7 +186,7 @@ The CPU budgets are those of the architecture, Budgets, for one thread.
 
 | bench | kind | what it runs | figures | CPU budget a corner |
 |---|---|---|---|---|
-| `vco` | command, every corner and ten mismatch samples at tt | DC sweeps of every band code's tail current at five control voltages, six transient anchors (five in a sample) mapping tail current to frequency, the band for 800 MHz at five points with its replica lag, four supply and temperature drift runs | `low_mhz`, `high_mhz`, `overlap_pct`, `tau_ns`, `drift_margin_pct` | 4 min, 1.5 min a sample |
+| `vco` | command, every corner and ten mismatch samples at tt | DC sweeps of every band code's tail current at five control voltages, six transient anchors (five in a sample) mapping tail current to frequency, the band for 800 MHz at five points after a kick of eight band codes up at 0.65 V, one transient at the band and control voltage for 800 MHz with a 10 mV step of `vctrl` recorded for 100 ns and a 60 mV supply step in 10 ns out and back, an AC run of the replica bias's swing loop opened at the amplifier input at bands 0, 63 and the band for 800 MHz, four supply and temperature drift runs | `low_mhz`, `high_mhz`, `overlap_pct`, `kick_start_pct`, `lag_ns`, `supply_step_pct`, `replica_gain_db`, `replica_unity_mhz`, `replica_margin_deg`, `drift_margin_pct` | 4 min, 1.5 min a sample |
 | `divider` | deck | a ring stage copy driven at the ring's phases into the buffer, ÷2 and ÷M, every code for one period at 880 MHz, then N = 16 and 8 at the top frequency | `miscounts`, `strobe_delay_ns`, `early_lead_ns_n8` to `_n16`, `top_miscounts` | 2 min |
 | `pump` | command | held currents over the window, short oscillator runs for the band for 800 MHz, detector into pump charge, ripple spur with the filter, missing reference edge, `pump_en` and `m[2:0]` steps with the ring running | `spur_dbc`, currents, `mismatch_pct`, `net_charge_*_fc`, `reset_ps`, `skew_ps`, `vbn_ref_dip_mv`, `period_change_pct` | 2 min |
 | `model` | command | block characterisation, then the loop model around the Verilated logic, and the jitter estimate at tt | see Loop model | 5 min |
@@ -217,6 +217,7 @@ make bench BENCH=pump CORNER=tt  # one bench at one corner, without mismatch sam
 | `make test` | the unit and known-answer tests (ctest), among them the logic's lint and reset test |
 | `make loop` | `signoff sim` of the `loop` bench at `CORNER` |
 | `make supply-step` | the `loop` bench at tt, ss_hot and ff_cold with a supply step of `SUPPLY_STEP_MV` (−60 by default) once lock has held, outside CI, into `build/supply_step` |
+| `make band-kick` | the `vco` bench at `CORNER` (tt by default) with `VCO_BAND_KICK=1`, which follows the kick of eight band codes through the 160 ns wait and the 5.12 µs count and prints `kick_end_pct`, leaving out the later runs, outside CI, into `build/band_kick` |
 | `make bench` | `signoff sim` of `BENCH` (default `vco`) at `CORNER` with `--samples 0` |
 | `make lint` | Verilator `-Wall` and a Yosys synthesis that fails on a latch |
 | `make reset` | the Icarus reset test alone |
