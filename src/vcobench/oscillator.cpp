@@ -53,6 +53,14 @@ std::string hold_pwl(const std::string& name, const std::string& node,
     return text + ")\n";
 }
 
+// the deck's tran reads its stop time through a .csparam, which ngspice prints to six significant
+// digits, so the stop is rounded up to six digits here; rounded down it would end a long run
+// picoseconds before its last window
+double printed_stop(double time) {
+    const double unit = std::pow(10.0, std::floor(std::log10(time)) - 5.0);
+    return std::ceil(time / unit) * unit;
+}
+
 // the bench supply, with a ramp at each slot that changes it and no corner elsewhere
 std::string supply_pwl(const std::vector<double>& times, const std::vector<double>& values) {
     std::string text = "vsupply vdd 0 pwl(0 " + number(values.front());
@@ -196,7 +204,7 @@ SlotRun simulate_slots(const spicerun::Environment& environment, const std::vect
     std::string lines = core_includes(environment);
     lines += ".include " + (folder / "stimulus.sp").string() + "\n";
     lines += ".param run_temp=" + number(condition.temp) + " max_step=" + number(max_step) +
-             " stop=" + number(time) + "\n";
+             " stop=" + number(printed_stop(time)) + "\n";
     const std::string deck = spicerun::fill_bench(bench(environment, "vco_tran.sp"), lines);
     spicerun::run_ngspice(simulator(environment), folder, "vco_tran", deck, {"tran.txt"});
 
