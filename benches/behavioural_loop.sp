@@ -23,7 +23,7 @@ rref ref_clk ref 1k
 * shared bias
 xbias nbias vdd 0 bias
 xswing v_low v_mid vbn_ref nbias vdd 0 swing_ref
-xreplica vbn vbf v_low vbp replica replica nbias vdd 0 replica_bias
+xreplica vbn v_low vbp replica replica nbias vdd 0 replica_bias
 
 * band 43 (101011) puts 803 MHz at vctrl = 0.65 V, so lock sits near 0.62 V
 xvco vdd 0 vdd 0 vdd vdd vctrl vbn_ref vbp vbn o1p o1n o2p o2n o3p o3n vdd 0 vco_ring

@@ -1,6 +1,6 @@
 vco core, clk_out over a sequence of band codes and control voltages
 * the command inserts here the corner header, the cells with their parent blocks, the kit standard
-* cells, the stimulus file with sources vcode, vcontrol and vsupply, and .param lines for run_temp,
+* cells, the stimulus file with sources vcode, vcontrol, vsupply and vhold, and .param lines for run_temp,
 * max_step and stop
 
 .csparam run_temp = {run_temp}
@@ -26,8 +26,7 @@ xbias nbias vdd 0 bias
 xswing v_low v_mid vbn_ref nbias vdd 0 swing_ref
 xreplica vbn vbf v_low vbp replica replica nbias vdd 0 replica_bias
 xring b5 b4 b3 b2 b1 b0 hold vctrl vbn_ref vbp vbn vbf o1p o1n o2p o2n o3p o3n vdd 0 vco_ring
-* band changes within a run, so the band line filter is bypassed as in the band search
-xtie_hold hold vdd 0 sg13g2_tiehi
+xbuf_hold hold hold_in vdd 0 sg13g2_buf_1
 
 * output buffer, dummies on the other stages, clk_out into one buf_8 and 100 ff
 xbuffer o1p o1n clk_out vdd 0 out_buffer

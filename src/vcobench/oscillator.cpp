@@ -178,6 +178,7 @@ SlotRun simulate_slots(const spicerun::Environment& environment, const std::vect
     std::vector<double> code_values;
     std::vector<double> controls;
     std::vector<double> supplies;
+    std::vector<double> holds;
     double time = 0.0;
     for (std::size_t k = 0; k < slots.size(); ++k) {
         const double supply = slots[k].supply > 0.0 ? slots[k].supply : condition.supply;
@@ -191,6 +192,7 @@ SlotRun simulate_slots(const spicerun::Environment& environment, const std::vect
         code_values.push_back(slots[k].band);
         controls.push_back(slots[k].vctrl);
         supplies.push_back(supply);
+        holds.push_back(slots[k].bypass ? condition.supply : 0.0);
         time += settle[k];
         run.windows.push_back({time, time + count[k]});
         time += count[k];
@@ -200,7 +202,8 @@ SlotRun simulate_slots(const spicerun::Environment& environment, const std::vect
     fs::create_directories(folder);
     write_file(folder / "stimulus.sp", hold_pwl("vcode", "code", run.starts, code_values) +
                                            hold_pwl("vcontrol", "vctrl", run.starts, controls) +
-                                           supply_pwl(run.starts, supplies));
+                                           supply_pwl(run.starts, supplies) +
+                                           hold_pwl("vhold", "hold_in", run.starts, holds));
     std::string lines = core_includes(environment);
     lines += ".include " + (folder / "stimulus.sp").string() + "\n";
     lines += ".param run_temp=" + number(condition.temp) + " max_step=" + number(max_step) +
@@ -328,13 +331,14 @@ StepResponses measure_steps(const spicerun::Environment& environment, int band, 
                             const std::vector<double>& supplies, double hold, double max_step,
                             const std::string& stem, const SlotTiming& timing) {
     const Condition corner{environment.vdd, environment.temp};
-    std::vector<Slot> slots = {{band, vctrl - 0.01}, {band, vctrl}};
+    // the filter is in place, as in lock
+    std::vector<Slot> slots = {{band, vctrl - 0.01, 0.0, false}, {band, vctrl, 0.0, false}};
     std::vector<double> settle = {timing.start + timing.lag_settle, 0.0};
     std::vector<double> count = {timing.count, timing.lag_record};
     for (double supply : supplies) {
         if (!(supply >= 1.14 - 1e-9 && supply <= 1.26 + 1e-9))
             throw MeasureError(stem + ": supply " + number(supply) + " V outside 1.14 to 1.26 V");
-        slots.push_back({band, vctrl, supply});
+        slots.push_back({band, vctrl, supply, false});
         settle.push_back(0.0);
         count.push_back(hold);
     }

@@ -72,6 +72,7 @@ struct Slot {
     int band;
     double vctrl;
     double supply = 0.0;
+    bool bypass = true;      // band line filter bypassed, as in the band search
 };
 
 constexpr double supply_ramp = 10e-9;
