@@ -58,15 +58,15 @@ module velring_seq #(
   localparam logic [5:0] BandTop = 6'b111111;
   localparam logic [CountWidth-1:0] Target = CountWidth'(Window);
 
-  // half the guaranteed fine range in feedback counts over one window, from a band step of
-  // 17 MHz and a fine range of two steps (count = 256 f / (N 50 MHz)); update from the vco bench
+  // the worst nearest-band error plus the 2.9% of fine range that the drift leaves, in feedback
+  // counts over one window (count = 256 f / (N 50 MHz)), from the vco bench at its worst corners
   function automatic logic [CountWidth-1:0] check_limit(input logic [2:0] n_code);
     unique case (n_code)
-      3'd0:    check_limit = CountWidth'(10);
-      3'd1:    check_limit = CountWidth'(8);
-      3'd2:    check_limit = CountWidth'(7);
-      3'd3:    check_limit = CountWidth'(6);
-      default: check_limit = CountWidth'(5);
+      3'd0:    check_limit = CountWidth'(13);
+      3'd1:    check_limit = CountWidth'(12);
+      3'd2:    check_limit = CountWidth'(11);
+      3'd3:    check_limit = CountWidth'(10);
+      default: check_limit = CountWidth'(9);
     endcase
   endfunction
 
