@@ -74,8 +74,8 @@ std::string supply_pwl(const std::vector<double>& times, const std::vector<doubl
 
 }  // namespace
 
-std::vector<std::vector<double>> read_tail_sweep(const std::string& path, int first_code,
-                                                 int last_code, int blocks) {
+std::vector<std::vector<double>> read_code_sweep(const std::string& path, const std::string& column,
+                                                 int first_code, int last_code, int blocks) {
     std::ifstream in(path);
     if (!in) throw spicerun::RunError("cannot open " + path);
     std::string header;
@@ -100,18 +100,26 @@ std::vector<std::vector<double>> read_tail_sweep(const std::string& path, int fi
         }());
         const spicerun::Table sweep = spicerun::parse_wrdata(text, path, "v-sweep");
         const auto& code = sweep.column("v-sweep");
-        const auto& current = sweep.column(tail_column);
-        std::vector<double> tail_ua;
-        for (int row = 0; row < expected; ++row) {
+        const auto& values = sweep.column(column);
+        for (int row = 0; row < expected; ++row)
             if (std::fabs(code[row] - (first_code + row)) > 1e-6)
                 throw MeasureError(path + ": sweep " + std::to_string(block) + " row " +
                                    std::to_string(row) + " is code " + number(code[row]));
-            if (!(current[row] > 0.0))
-                throw MeasureError(path + ": tail current " + number(current[row]) + " A at code " +
-                                   std::to_string(first_code + row));
-            tail_ua.push_back(1e6 * current[row]);
+        result.emplace_back(values.begin(), values.end());
+    }
+    return result;
+}
+
+std::vector<std::vector<double>> read_tail_sweep(const std::string& path, int first_code,
+                                                 int last_code, int blocks) {
+    auto result = read_code_sweep(path, tail_column, first_code, last_code, blocks);
+    for (auto& block : result) {
+        for (std::size_t row = 0; row < block.size(); ++row) {
+            if (!(block[row] > 0.0))
+                throw MeasureError(path + ": tail current " + number(block[row]) + " A at code " +
+                                   std::to_string(first_code + static_cast<int>(row)));
+            block[row] *= 1e6;
         }
-        result.push_back(tail_ua);
     }
     return result;
 }
@@ -404,6 +412,39 @@ BiasTable tail_bias(const spicerun::Environment& environment, const std::string&
     BiasTable table = empty_bias(vctrl);
     fill_bias(table, (folder / "tail.txt").string(), vctrl, 0, codes - 1);
     return table;
+}
+
+TailHeadroom tail_headroom(const spicerun::Environment& environment, int first_code, int last_code,
+                          const std::string& stem) {
+    if (first_code < 0 || last_code >= codes || first_code > last_code)
+        throw MeasureError("tail_headroom: bad code range");
+    const fs::path folder = environment.folder / stem;
+    const std::string lines = core_includes(environment) + ".param code_low=" + std::to_string(first_code) +
+                              " code_high=" + std::to_string(last_code) + " control=" + number(window_high) + "\n";
+    const std::string deck = spicerun::fill_bench(bench(environment, "vco_headroom.sp"), lines);
+    spicerun::run_ngspice(simulator(environment), folder, "vco_headroom", deck, {"headroom.txt"});
+
+    const std::string path = (folder / "headroom.txt").string();
+    return worst_headroom(first_code, read_code_sweep(path, "band_margin", first_code, last_code, 1).front(),
+                          read_code_sweep(path, "fine_margin", first_code, last_code, 1).front());
+}
+
+TailHeadroom worst_headroom(int first_code, const std::vector<double>& band_v, const std::vector<double>& fine_v) {
+    if (band_v.empty() || band_v.size() != fine_v.size()) throw MeasureError("worst_headroom: ragged margins");
+    TailHeadroom result{1e3 * band_v.front(), 1e3 * fine_v.front(), first_code, first_code};
+    for (std::size_t k = 0; k < band_v.size(); ++k) {
+        if (!std::isfinite(band_v[k]) || !std::isfinite(fine_v[k])) throw MeasureError("worst_headroom: margin not finite");
+        const int code = first_code + static_cast<int>(k);
+        if (1e3 * band_v[k] < result.band_mv) {
+            result.band_mv = 1e3 * band_v[k];
+            result.band_code = code;
+        }
+        if (1e3 * fine_v[k] < result.fine_mv) {
+            result.fine_mv = 1e3 * fine_v[k];
+            result.fine_code = code;
+        }
+    }
+    return result;
 }
 
 std::vector<BiasTable> drift_tail_bias(const spicerun::Environment& environment,

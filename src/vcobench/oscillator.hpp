@@ -162,10 +162,29 @@ std::vector<LoopMargin> replica_loop(const spicerun::Environment& environment,
                                      const std::vector<int>& bands, const std::string& stem);
 
 // tail current in uA from dc sweeps, tail_ua[code][vctrl index], nan for a code not swept
+// smallest drain voltage above saturation of the band and fine tails, at the replica's tail voltage
+// with vctrl at the top of the window, over a range of band codes
+struct TailHeadroom {
+    double band_mv;
+    double fine_mv;
+    int band_code;
+    int fine_code;
+};
+TailHeadroom tail_headroom(const spicerun::Environment& environment, int first_code, int last_code,
+                          const std::string& stem);
+
+// the smallest margins in mV and their codes, from margins in V for codes first_code upwards
+TailHeadroom worst_headroom(int first_code, const std::vector<double>& band_v, const std::vector<double>& fine_v);
+
 struct BiasTable {
     std::vector<double> vctrl;
     std::vector<std::vector<double>> tail_ua;
 };
+
+// one column of a dc sweep of codes first_code..last_code nested in `blocks` steps of an outer
+// source, as wrdata writes it, one vector for each step
+std::vector<std::vector<double>> read_code_sweep(const std::string& path, const std::string& column,
+                                                 int first_code, int last_code, int blocks);
 
 // the first stage's tail current in uA from a dc sweep of codes first_code..last_code
 // nested in `blocks` steps of an outer source, as wrdata writes it, one vector for each step

@@ -129,6 +129,15 @@ int main() {
                     "highest %.1f MHz/V (band %d)\n",
                     top, gains.lowest, gains.lowest_band, gains.highest, gains.highest_band);
 
+        // tail headroom at the top of the window over the bands of n = 8 to 16
+        const TailHeadroom headroom =
+            tail_headroom(environment, calibrations.front().band, top, "headroom");
+        std::printf("tails above saturation at %.2f V, bands %d to %d: band tail %.1f mV (band %d), "
+                    "fine tail %.1f mV (band %d)\n",
+                    window_high, calibrations.front().band, top, headroom.band_mv, headroom.band_code,
+                    headroom.fine_mv, headroom.fine_code);
+        std::printf("tail_margin_mv = %.1f\n", std::min(headroom.band_mv, headroom.fine_mv));
+
         // a kick from eight bands down and five points of the band for 800 mhz in one transient
         const std::size_t top_index = static_cast<std::size_t>(top);
         // steps of 0.1 to 0.2 V inside one band settle sooner than the jumps between anchors
@@ -193,12 +202,16 @@ int main() {
         std::printf("supply_step_pct = %.3f\n", supply_worst);
 
         // swing loop opened at the amplifier input
-        const std::vector<int> loop_bands = {0, top, 63};
+        // the figures hold over the bands the loop locks on, from the band for 400 mhz to the band for
+        // 800 mhz; bands 0 and 63, which only the search visits, are printed beside them
+        const int bottom = calibrations.front().band;
+        const std::vector<int> loop_bands = {bottom, top, 0, 63};
         const std::vector<LoopMargin> loops = replica_loop(environment, loop_bands, "replica_ac");
         for (std::size_t k = 0; k < loops.size(); ++k)
-            std::printf("replica loop at band %d: %.2f dB, unity %.2f MHz, margin %.2f deg\n", loop_bands[k],
-                        loops[k].gain_db, 1e-6 * loops[k].unity_hz, loops[k].margin_deg);
-        const LoopMargin loop = worst_margin(loops);
+            std::printf("replica loop at band %d%s: %.2f dB, unity %.2f MHz, margin %.2f deg\n", loop_bands[k],
+                        k < 2 ? "" : " (search only)", loops[k].gain_db, 1e-6 * loops[k].unity_hz,
+                        loops[k].margin_deg);
+        const LoopMargin loop = worst_margin({loops[0], loops[1]});
         std::printf("replica_gain_db = %.2f\n", loop.gain_db);
         std::printf("replica_unity_mhz = %.2f\n", 1e-6 * loop.unity_hz);
         std::printf("replica_margin_deg = %.2f\n", loop.margin_deg);

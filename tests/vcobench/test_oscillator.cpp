@@ -79,6 +79,30 @@ void tail_sweep(const std::string& cases) {
     check_throws<spicerun::RunError>([&] { read_tail_sweep(cases + "/missing.txt", 5, 8, 1); }, "missing file");
 }
 
+void headroom(const std::string& cases) {
+    const auto band = read_code_sweep(cases + "/headroom_sweep.txt", "band_margin", 28, 30, 1);
+    const auto fine = read_code_sweep(cases + "/headroom_sweep.txt", "fine_margin", 28, 30, 1);
+    const TailHeadroom worst = worst_headroom(28, band.front(), fine.front());
+    check_close(worst.band_mv, -12.0, 1e-9, "band tail margin in mV, negative at code 30");
+    CHECK(worst.band_code == 30);
+    check_close(worst.fine_mv, 87.0, 1e-9, "fine tail margin in mV");
+    CHECK(worst.fine_code == 30);
+
+    // the smallest of each wins in either order
+    const TailHeadroom forward = worst_headroom(10, {0.08, 0.05}, {0.02, 0.09});
+    const TailHeadroom backward = worst_headroom(10, {0.05, 0.08}, {0.09, 0.02});
+    check_close(forward.band_mv, 50.0, 1e-9, "band, second code");
+    CHECK(forward.band_code == 11 && forward.fine_code == 10);
+    check_close(backward.fine_mv, 20.0, 1e-9, "fine, second code");
+    CHECK(backward.band_code == 10 && backward.fine_code == 11);
+
+    check_throws<MeasureError>([&] { worst_headroom(10, {0.05}, {0.05, 0.06}); }, "ragged margins");
+    check_throws<MeasureError>([&] { worst_headroom(10, {}, {}); }, "no margins");
+    check_throws<MeasureError>([&] { worst_headroom(10, {std::nan("")}, {0.05}); }, "nan margin");
+    check_throws<spicerun::RunError>([&] { read_code_sweep(cases + "/headroom_sweep.txt", "tail", 28, 30, 1); }, "no such column");
+    check_throws<MeasureError>([&] { read_code_sweep(cases + "/headroom_sweep.txt", "band_margin", 27, 29, 1); }, "codes shifted");
+}
+
 void low_high(const std::string&) {
     TuningTable table = ladder(4, 300.0, 20.0, 50.0);
     check_close(low_mhz(table), 300.0, 1e-12, "low");
@@ -534,6 +558,7 @@ int main(int argc, char** argv) {
                      {"window_garbled", window_garbled},
                      {"window_missing", window_missing},
                      {"tail_sweep", tail_sweep},
+                     {"headroom", headroom},
                      {"low_high", low_high},
                      {"overlap_ordered", overlap_ordered},
                      {"overlap_gap", overlap_gap},
