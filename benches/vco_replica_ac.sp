@@ -72,17 +72,17 @@ set wr_vecnames
 set numdgt=12
 option itl1=400 itl2=200
 alter vcode dc = $&band_low
-ac dec 20 1k 10g
+ac dec 50 1k 10g
 let returned_real = real(v(replica)/v(sense))
 let returned_imag = imag(v(replica)/v(sense))
 wrdata replica_low.txt returned_real returned_imag
 alter vcode dc = $&band_mid
-ac dec 20 1k 10g
+ac dec 50 1k 10g
 let returned_real = real(v(replica)/v(sense))
 let returned_imag = imag(v(replica)/v(sense))
 wrdata replica_mid.txt returned_real returned_imag
 alter vcode dc = $&band_high
-ac dec 20 1k 10g
+ac dec 50 1k 10g
 let returned_real = real(v(replica)/v(sense))
 let returned_imag = imag(v(replica)/v(sense))
 wrdata replica_high.txt returned_real returned_imag

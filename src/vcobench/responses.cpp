@@ -138,7 +138,12 @@ LoopMargin loop_margin(const std::vector<double>& frequency, const std::vector<d
             const double weight = decibels(k - 1) / (decibels(k - 1) - decibels(k));
             const double low = std::log(frequency[k - 1]);
             margin.unity_hz = std::exp(low + weight * (std::log(frequency[k]) - low));
-            margin.margin_deg = 180.0 + phase + weight * turn;
+            // the opened loop still closes a second path through the replica's input gates and
+            // v_low, which turns its phase by up to 250 degrees below the crossing, so the margin
+            // is taken from the phase at the crossing alone, brought into -360 to 0 degrees
+            double crossing = std::fmod(phase + weight * turn, 360.0);
+            if (crossing > 0.0) crossing -= 360.0;
+            margin.margin_deg = 180.0 + crossing;
             return margin;
         }
         phase = next;

@@ -191,6 +191,20 @@ void loop(const std::string&) {
     CHECK(expected.margin_deg < -20.0);
     check_close(result.margin_deg, expected.margin_deg, 0.5, "negative margin");
     check_close(result.unity_hz, expected.unity_hz, 0.01 * expected.unity_hz, "unity of the unstable loop");
+
+    // a full turn of phase well below the crossing, at unit gain, leaves the margin as it was
+    data = sweep(100.0, {1e6, 100e6});
+    for (std::size_t k = 0; k < data.frequency.size(); ++k) {
+        const double ratio = data.frequency[k] / 1e5;
+        const double turn = 2.0 * M_PI * ratio * ratio / (1.0 + ratio * ratio);
+        const std::complex<double> value =
+            std::complex<double>(data.real[k], data.imag[k]) * std::polar(1.0, turn);
+        data.real[k] = value.real();
+        data.imag[k] = value.imag();
+    }
+    result = loop_margin(data.frequency, data.real, data.imag);
+    expected = exact(100.0, {1e6, 100e6});
+    check_close(result.margin_deg, expected.margin_deg, 0.5, "margin after a full turn below the crossing");
 }
 
 void loop_garbled(const std::string&) {
