@@ -3,10 +3,10 @@
 velring-clockgen is the clock generator of the SoC: an integer-N charge-pump PLL on IHP SG13G2
 (sg13_lv devices, one 1.2 V ±5% supply, −40 to 125 °C). It multiplies a 50 MHz reference by
 N = 8, 10, 12, 14 or 16 to give 400 to 800 MHz. The oscillator is a three-stage differential
-multi-pass ring whose stages take their auxiliary inputs, crossed, from the stage two back. Its
-tail current is the sum of a 6-bit band DAC and a degenerated fine device on the control voltage,
-each on its own PMOS mirror, and a balanced replica stage with a one-stage op-amp sets the ring's
-crossing level. The DAC and pump units are mirrored from `i_ref`, the current that a PMOS diode's
+multi-pass ring whose stages take their auxiliary inputs, crossed, from the stage two back. Each
+stage has two tails in parallel: a band tail on a low-pass filtered copy of a 6-bit band DAC, and a
+fine tail on a copy of a degenerated fine device on the control voltage. A balanced replica of two
+stages with a one-stage op-amp sets the ring's crossing level. The DAC and pump units are mirrored from `i_ref`, the current that a PMOS diode's
 source-gate voltage drives through an rppd resistor. A tri-state detector, a source-switched pump and a second-order
 rppd/cap_cmim filter close the loop. Control logic in SystemVerilog finds the band at start-up,
 closes the loop, reports lock and watches the reference.
@@ -30,19 +30,19 @@ MOS, and every net carries an estimated wire load of 0.1 fF per µm of planned r
 
 | block | file | content |
 |---|---|---|
-| delay cell | `spice/vco_cell.sp` | NMOS main pair, NMOS auxiliary pair, cross-coupled PMOS pair, PMOS loads on `vbp`, tail on `vbn` |
+| delay cell | `spice/vco_cell.sp` | NMOS main pair (160u), NMOS auxiliary pair, cross-coupled PMOS pair, 128u/0.52u PMOS loads on `vbp`, band tail (768u/2u) on `vbn` and fine tail (48u/0.26u) on `vbf` |
 | band DAC | `spice/band_dac.sp` | base of 6 units and binary-weighted units from half a unit (bit 0) to 16 units (bit 5), 1u/1u NMOS on `vbn_ref`, switched by `band[5:0]` |
-| ring | `spice/vco_ring.sp` | three cells, the DAC on its own 80u PMOS diode, the fine device (rppd source resistor) on its own PMOS mirror, a copy of the fine device on a fixed gate whose current is taken out of `vbn` to cancel its Vgs drift, 48u/1u `vbn` diode for the tails |
-| replica bias | `spice/replica_bias.sp` | a whole cell with inputs and outputs tied and held at `v_low`, op-amp driving `vbp`, 1.3 pF on `vbp` |
-| op-amp | `spice/opamp.sp` | one-stage NMOS pair with a PMOS mirror, tail from `nbias`, used by the replica bias |
-| swing reference | `spice/swing_ref.sp` | rhigh divider for `v_low` = 0.625·VDD, rppd divider of its own for `v_mid`, an amplifier of its own forcing a PMOS diode's Vsg across an rppd to make `i_ref`, 2 pF on `vbn_ref` |
+| ring | `spice/vco_ring.sp` | three cells; the DAC into a PMOS diode mirrored 3.5 times into the band diode, a 200 kΩ rhigh filter from the band diode to the band tails' gates `vbn`, bypassed while `hold` (`vctrl_hold`) is high; the fine device (rppd source resistor) on a short PMOS mirror into the fine diode `vbf`; a copy of the fine device on a fixed gate whose current is taken out of the band diode to cancel its Vgs drift |
+| replica bias | `spice/replica_bias.sp` | two whole cells with inputs and outputs tied and held at `v_low`, op-amp driving `vbp` and reading the replica through its own port `sense`, 1.1 pF to `vdd` through 2 kΩ on `vbp` |
+| op-amp | `spice/opamp.sp` | one-stage NMOS pair (32u/1u) with a PMOS mirror, 80 µA tail from `nbias`, used by the replica bias |
+| swing reference | `spice/swing_ref.sp` | rhigh divider for `v_low` = 0.625·VDD with its 20 pF filter split 12.5 pF to `vdd` and 7.5 pF to `vss`, rppd divider of its own for `v_mid`, an amplifier of its own forcing a PMOS diode's Vsg across an rppd to make `i_ref`, 8 pF on `vbn_ref` |
 | bias | `spice/bias.sp` | beta multiplier with start-up |
 | output buffer | `spice/out_buffer.sp`, `spice/out_buffer_dummy.sp` | pseudo-NMOS differential-to-single-ended stage and two inverters, input-only dummy for the other stages |
 | ÷2 | `spice/tspc_div2.sp` | TSPC toggle flip-flop |
 | ÷M | `spice/prog_div.sp`, `spice/prog_div_flop.sp` | loadable 3-bit counter of transmission-gate flip-flops, M = 4 to 8, `fb_clk`, `fb_strobe` (the next ÷2 falling edge after `fb_clk`) and `fb_early` (the ÷2 falling edge before it, the terminal count taken on the falling edge) |
 | detector | `spice/pfd.sp` | two resettable flip-flops, reset gate through an rhigh/cap_cmim delay, matched true and complement outputs |
 | pump | `spice/charge_pump.sp` | cascoded units of 7.5 µA whose gates stay on `vbn_ref` through an rppd and cap_cmim filter at all times, one source switch and one rail clamp a side, `pump_en` and `m[2:0]` switching static enables in the sources of each group, `vctrl_hold` to `v_mid` |
-| filter | `spice/loop_filter.sp` | rppd R of 14.3 kΩ in series with cap_cmim C1 of 29.7 pF, cap_cmim C2 of 1.93 pF across |
+| filter | `spice/loop_filter.sp` | rppd R of 9.9 kΩ in series with cap_cmim C1 of 42.8 pF, cap_cmim C2 of 2.65 pF across |
 | analog top | `spice/clockgen_analog.sp` | all of the above, with `fb_early` brought out beside `fb_strobe` |
 | logic | `rtl/*.sv` | sequencer, band search, lock and loss-of-lock, loss of reference, registers (top `velring_ctrl`) |
 
@@ -113,7 +113,7 @@ declared on phase and on frequency together.
 | `RESET` | band 100000, pump off, `vctrl_hold` on | `enable` set |
 | `SETTLE` | pump off, `vctrl_hold` on | 384 reference cycles (7.68 µs), which covers the park of `vctrl` on `v_mid` at ss_hot |
 | `SEARCH` | pump off, `vctrl_hold` on, band under test | six steps from the MSB, each a 256-cycle count, then bands B and B+1 counted and the nearer kept |
-| `CHECK` | as `SEARCH` | kept band within 10, 8, 7, 6 or 5 counts of 256 at N = 8 to 16, else `FAIL` |
+| `CHECK` | as `SEARCH` | kept band within 13, 12, 11, 10 or 9 counts of 256 at N = 8 to 16, else `FAIL` |
 | `ACQUIRE` | pump on, `vctrl_hold` off | lock, or after 2000 cycles (40 µs) the neighbouring band once, then `FAIL` |
 | `LOCKED` | `lock` high | four bad strobes in a row or a count 2 or more from 256, then `SETTLE` with `lock_lost` |
 | `HOLD` | pump off, band frozen, `ref_lost` high | 16 reference edges, then `ACQUIRE` (or `SETTLE` if calibration had not finished) |
@@ -130,9 +130,9 @@ to the `fb_clk`-to-`fb_strobe` time (1.25 ns at N = 16, 2.5 ns at N = 8). A writ
 `n_code` restarts the sequence at `SETTLE`, and the band and divider code change only four cycles
 later, once the strobe domain holds the new loss-of-reference setting.
 
-The `CHECK` limits come from the architecture's band step of about 17 MHz and a fine range of two steps,
-not from the measured oscillator (band step 14.1 to 16.8 MHz at 0.65 V and a fine range of 3.7 to
-4.0 steps at the three corners). They are not yet set from the `vco` bench.
+The `CHECK` limits are the worst half band step of the measured oscillator plus the 2.9% of fine
+range that the drift row leaves, so that every band they accept stays lockable after the
+specification's drift. The design notes give the reasoning and the figures.
 
 ## Loop model
 
@@ -162,8 +162,8 @@ short run of the dividers at 800 MHz. The model then prints the figures below.
 | `lor_flag_periods` | latest `ref_lost` after the first missing reference edge, in reference periods, over stops 2 µs after lock and 1 µs into `ACQUIRE` at N = 8 and 16, with the oscillator 1% fast and slow and the alignment swept over a period |
 | `lor_drift_pct` | largest output deviation from its frequency at the stop, from the first missing edge until 10 µs after the flag |
 | `jitter_ps` | random jitter at N = 16, 10 kHz to 25 MHz, an estimate (tt only) |
-| `jitter_ring_thermal_ps`, `jitter_ring_flicker_ps`, `jitter_tail_and_band_dac_ps`, `jitter_dac_filter_ps`, `jitter_replica_cells_ps`, `jitter_replica_amplifier_ps`, `jitter_i_ref_ps`, `jitter_swing_divider_ps`, `jitter_buffers_ps`, `jitter_pump_ps`, `jitter_loop_filter_ps` | each source's share of `jitter_ps` in ps rms (tt only) |
-| `dfdvbn_ghz_per_v`, `dfdvbp_ghz_per_v` | frequency sensitivity to `vbn` with `vbp` held and to `vbp` with `vbn` held (tt only) |
+| `jitter_ring_thermal_ps`, `jitter_ring_flicker_ps`, `jitter_tail_paths_ps`, `jitter_band_filter_ps`, `jitter_replica_cells_ps`, `jitter_replica_amplifier_ps`, `jitter_i_ref_ps`, `jitter_swing_divider_ps`, `jitter_buffers_ps`, `jitter_pump_ps`, `jitter_loop_filter_ps` | each source's share of `jitter_ps` in ps rms (tt only) |
+| `dfdvbn_ghz_per_v`, `dfdvbp_ghz_per_v`, `dfdvbf_ghz_per_v` | frequency sensitivity to the band line `vbn`, the load line `vbp` and the fine line `vbf`, each with the other two held (tt only) |
 | `ring_thermal_dbc_hz` | free-running phase noise of the ring's own thermal noise at 1 MHz from 800 MHz, before the loop's shaping (tt only) |
 
 The bench also prints the review's model cases (changes of N in lock, reference gaps in the band
@@ -175,8 +175,9 @@ Random jitter is an estimate, because ngspice has no periodic noise analysis and
 silent in transient. The ring's impulse sensitivity comes from 20 charge kicks of 1 fC into `o1p`
 in one transient of the core at the band for 800 MHz. `.noise` of the core with the ring held at
 eight points of its cycle gives the noise currents of the ring devices. The noise of `i_ref`, the
-swing reference, the replica and the tail mirror reaches the frequency through `vbn` and `vbp`,
-whose sensitivities come from a transient that steps each by 5 mV with the other held. The pump
+swing reference, the replica and the band and fine paths reaches the frequency through `vbn`,
+`vbf` and `vbp`, whose sensitivities come from a transient that steps each by 5 mV with the other
+two held. The pump
 with both switches on, weighted by the reset width, and the filter resistor give noise currents
 into `vctrl`. The model's open-loop gain shapes every source, and the sum is integrated from
 10 kHz to 25 MHz. Divider, detector, reference and supply noise are not estimated. The estimate
@@ -186,10 +187,8 @@ writes `phase_noise.csv`.
 Each source's share of the jitter is a figure of its own, so a table of sources can be taken from
 a CI run. The bias noise is grouped by instance path, and a device belongs to the first group whose
 prefix it starts with. The replica's op-amp (`xreplica.xamp`) is a source apart from the replica
-cells, and a resistor `xrf` in the ring, the low-pass on the band DAC's reference line, is a source
-ahead of the tail mirror and band DAC. A ring without that resistor prints that no such device is
-in the netlist and leaves `jitter_dac_filter_ps` out. Any other group that takes no device stops
-the estimate.
+cells, and the band line filter's resistor `xrf` in the ring is a source ahead of the rest of the
+band and fine paths. A group that takes no device stops the estimate.
 
 `make ring-noise` checks the ring thermal line in the time domain, outside CI. It takes the band,
 control voltage, corner header and cells from the last `model` run at `CORNER`, repeats the

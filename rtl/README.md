@@ -99,7 +99,7 @@ the detector still flagged on one empty strobe, and `ref_lost` rose.
 |---|---|---|
 | settling time | 384 cycles (7.68 µs) | the park of `vctrl` on `v_mid` at ss_hot |
 | count window | 256 cycles, target 256 | 3.1 MHz of `clk_out` a count at N = 16 |
-| `CHECK` limit, counts from 256 | 10, 8, 7, 6, 5 at N = 8, 10, 12, 14, 16 | half the guaranteed fine range |
+| `CHECK` limit, counts from 256 | 13, 12, 11, 10, 9 at N = 8, 10, 12, 14, 16 | worst half band step plus the fine range left after drift |
 | `ACQUIRE` time-out | 2000 cycles (40 µs) a band | |
 | lock | 64 good strobes in a row and a count within 1 of 256 | |
 | loss of lock | 4 bad strobes in a row or a count 2 or more from 256 | |
@@ -108,13 +108,12 @@ the detector still flagged on one empty strobe, and `ref_lost` rose.
 | loss of reference, `SETTLE`, `SEARCH`, `CHECK` | six empty strobes in a row | feedback up to 300 MHz |
 | return from `HOLD` | 16 reference edges | |
 
-The `CHECK` limit is 17 MHz of `clk_out` expressed in counts (a count is N × 50 MHz / 256), from
-a band step of about 17 MHz and a fine range of at least two steps, so that the kept band lies
-within the half of the fine range that the control window guarantees on each side. These are the
-plan's figures, not measured ones. The first cut's oscillator has a band step of 11.3 MHz and a
-fine range of 3.5 steps at tt but only 8.5 MHz and 2.0 steps at ss_hot, where half the fine range
-is 8.5 MHz, so the table must be set again from the `vco` bench (function `check_limit` in
-`velring_seq.sv`).
+The `CHECK` limit is the measured oscillator's worst half band step near each target, plus the
+2.9% of fine range that the `vco` bench's drift row leaves beyond a nearest-band choice after a 5%
+supply and 60 °C drift, expressed in counts (a count is N × 50 MHz / 256). A band inside the limit
+can therefore still be held after that drift at every corner, and every limit lies below the reach
+of the control window from `v_mid` at ss_hot. The design notes give the figures (function
+`check_limit` in `velring_seq.sv`).
 
 A good strobe finds `up` and `dn` low at `fb_strobe` and `up` low at `fb_early`. The
 `fb_early` sample is what tells a reference lead of 2 ns from one of 18 ns, because by the strobe
