@@ -1,10 +1,11 @@
 vco core, loop gain of the replica bias's swing loop opened at the amplifier input
 * the command inserts here the corner header, the cells with their parent blocks, the kit standard
-* cells and .param lines for band_low, band_mid and band_high
+* cells and .param lines for band_a to band_d
 
-.csparam band_low = {band_low}
-.csparam band_mid = {band_mid}
-.csparam band_high = {band_high}
+.csparam band_a = {band_a}
+.csparam band_b = {band_b}
+.csparam band_c = {band_c}
+.csparam band_d = {band_d}
 
 vcode code 0 0
 vcontrol vctrl 0 0.65
@@ -71,20 +72,25 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 option itl1=400 itl2=200
-alter vcode dc = $&band_low
+alter vcode dc = $&band_a
 ac dec 50 1k 10g
 let returned_real = real(v(replica)/v(sense))
 let returned_imag = imag(v(replica)/v(sense))
-wrdata replica_low.txt returned_real returned_imag
-alter vcode dc = $&band_mid
+wrdata replica_a.txt returned_real returned_imag
+alter vcode dc = $&band_b
 ac dec 50 1k 10g
 let returned_real = real(v(replica)/v(sense))
 let returned_imag = imag(v(replica)/v(sense))
-wrdata replica_mid.txt returned_real returned_imag
-alter vcode dc = $&band_high
+wrdata replica_b.txt returned_real returned_imag
+alter vcode dc = $&band_c
 ac dec 50 1k 10g
 let returned_real = real(v(replica)/v(sense))
 let returned_imag = imag(v(replica)/v(sense))
-wrdata replica_high.txt returned_real returned_imag
+wrdata replica_c.txt returned_real returned_imag
+alter vcode dc = $&band_d
+ac dec 50 1k 10g
+let returned_real = real(v(replica)/v(sense))
+let returned_imag = imag(v(replica)/v(sense))
+wrdata replica_d.txt returned_real returned_imag
 .endc
 .end

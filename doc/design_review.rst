@@ -5,7 +5,9 @@ The plan was reviewed before design work by reviewers who saw only the requireme
 They worked concrete cases through it and reported the faults below, each with its failing case.
 A second reading of the plan added cases R1 to R4. A second round read the first loop as built,
 with short runs of its own oscillator and divider decks at the three corners, and the plan for the
-logic, the model, the corners, the layout and the flow, and added findings 12 to 20. The table
+logic, the model, the corners, the layout and the flow, and added findings 12 to 20. A third round
+read the logic, model and corners as built and the plan for a quieter oscillator, and added
+findings 21 to 29, of which 21, 23, 28 and 29 belong to the lock-keeping work. The table
 gives the fix that the design carries and the test or run that covers each finding. Runs named by
 a letter are those of the README's results. Where the covering test fails or is not built, the
 cell says so, and the finding stays open in the pending list.
@@ -46,19 +48,20 @@ cell says so, and the finding stays open in the pending list.
        40 µs before ``cal_fail``.
      - ``logic`` bench cases ``check_n8_shift_0.0`` to ``0.9`` (CHECK passes at every tenth of a
        step), ``cal_fail_range_below_n16`` and ``cal_fail_range_above_n8`` (``cal_fail``, pump off,
-       lock never high), ``acquire_neighbour_n16`` and ``acquire_fail_n16`` (run G). The limits are
-       still the plan's and are not yet set from the ``vco`` bench.
+       lock never high), ``acquire_neighbour_n16`` and ``acquire_fail_n16`` (run G). The limits
+       (13, 12, 11, 10 and 9 counts at N = 8 to 16) come from the ``vco`` bench's worst half band
+       step and the fine range that the drift row leaves (design notes), and the ``logic`` bench
+       passes with them (run W).
    * - 4
      - Replica loop lag missing from the margin.
      - major
      - Replica loop with 1.3 pF on ``vbp``, 56 to 111 MHz of small-signal unity gain, and its lag
        fitted into the model.
-     - The ``vco`` bench prints ``tau_ns`` after a 10 mV step at every corner (13.8, 17.2 and
-       8.6 ns, run V). The model's characterisation takes the lag from the same step at the band
-       for 800 MHz and uses it in ``phase_margin_deg``. Fitted on a 100 ns record it is 6.0,
-       8.1 and 5.2 ns (run K), 1.5 to 2.3 times that of a 45 MHz loop, and the margin row is
-       met with it (52.5° to 53.3°, run S). It was missed in run M2, with the longer lags of a
-       30 ns record.
+     - The ``vco`` bench prints ``lag_ns``, fitted on a 100 ns record after a 10 mV step at the
+       band for 800 MHz, and the opened replica loop's gain, unity-gain frequency and margin, held
+       by the project rows ``replica_lag``, ``replica_gain``, ``replica_unity`` and
+       ``replica_margin`` (run W). The model's characterisation fits the lag through the same code
+       and uses it in ``phase_margin_deg``.
    * - 5
      - The transistor run started from an undefined phase step.
      - major
@@ -212,10 +215,74 @@ cell says so, and the finding stays open in the pending list.
        its Vgs drift, and an amplifier of its own in the swing reference.
      - The ``vco`` bench prints the pushing and temperature coefficient at the band for 800 MHz
        and ``drift_margin_pct`` for every band used at N = 8 to 16, held by the project row
-       ``vco_drift_margin``. It is missed at ff_cold (−0.61%, run U). ``make supply-step`` runs the
-       locked transistor loop through a 60 mV step in 10 ns at every corner. With −60 mV the phase
-       did not slip, but the error reached 1029, 861 and 725 ps and came back inside 200 ps within
-       0.8 µs only at ff_cold (schematic). The ``logic`` bench has no drift case.
+       ``vco_drift_margin``, met at every corner since the quieter core (@drift@%, run W).
+       ``make supply-step`` runs the locked transistor loop through a 60 mV step in 10 ns at every
+       corner (design notes, "Supply step in lock"). The ``logic`` bench has no drift case.
+   * - 21
+     - A loss of lock in ``LOCKED`` restarts calibration, although the loop rode a 60 mV supply
+       step through with no slip.
+     - critical
+     - ``TRACK``, which keeps the band and the pump (architecture, Logic).
+     - Open. It belongs to the lock-keeping work, which is not built. ``make supply-step`` has no
+       logic joined yet.
+   * - 22
+     - The ``v_low`` filter went to ground, so a 60 mV supply step moved the free-running ring by
+       9.5% and threw ``vctrl`` out of its window in lock.
+     - critical
+     - Every filter capacitor returns to the rail its node is referred to: the ``v_low`` filter is
+       split in the divider's ratio between ``vdd`` and ``vss``, and the replica's compensation
+       goes to ``vdd``. The band line filter is referred to ``vss`` like the tails' gates.
+     - The ``vco`` bench's ``supply_step_pct``, held by the project row ``vco_supply_step``
+       (@supply@%, run W), and ``make supply-step`` at the three corners (design notes). The
+       static pushing of ``i_ref`` at ff_cold, which arrives through the band line filter over
+       tens of microseconds, is not fixed (design notes, "Supply-following references").
+   * - 23
+     - A count limit in ``TRACK`` never restarts a band that the fine range cannot hold.
+     - critical
+     - The slip sum (architecture, Logic).
+     - Open. It belongs to the lock-keeping work, which is not built.
+   * - 24
+     - A fine device or a quiet DAC unit with its drain on the tail node has no headroom at ss_hot.
+     - major
+     - The band DAC, the fine device and its temperature copy sit on the input side of the band
+       and fine diodes, whose outputs are the tails. The band tail (768u/2u) and the fine tail
+       (48u/0.26u) are the only devices on the tail node.
+     - The ``vco`` bench prints the tails' smallest drain voltage above saturation with ``vctrl``
+       at 0.85 V over the bands used at N = 8 to 16, held by the project row ``tail_headroom``
+       of 50 mV (@headroom@ mV, run W), and the five-point local gains at every corner.
+   * - 25
+     - Power cannot buy the replica's share of the noise while the ring moves 9.4 GHz/V on ``vbp``.
+     - major
+     - The replica's noise follows its relative current noise, so the replica is two cells of the
+       larger ring with loads of twice the length, and its amplifier has 32u/1u inputs at 80 µA.
+       The sensitivity fell only to about 6.3 GHz/V against the 4.7 GHz/V aimed at.
+     - The ``model`` bench prints ``dfdvbp_ghz_per_v`` and each source's jitter as figures
+       (replica cells @replica_cells@ ps, amplifier @replica_amp@ ps, ``jitter_ps`` @jitter@ ps,
+       run W).
+   * - 26
+     - A filtered DAC line is kicked at every band change of the search.
+     - major
+     - The filter sits between the band diode and the band tails' gates and is bypassed while
+       ``vctrl_hold`` is high, so the search's band changes reach the tails unfiltered and settle
+       within about 25 ns.
+     - The ``vco`` bench steps the band by eight units with the bypass closed, as in the search,
+       and prints the frequency error 160 ns later (``kick_start_pct``, @kick@%, run W).
+       ``make band-kick`` follows it to the end of the count.
+   * - 27
+     - The filter's own resistor is a noise source.
+     - minor
+     - 200 kΩ with about 50 pF of tail gates, a corner near 16 kHz.
+     - A source of its own in the estimate, ``jitter_band_filter_ps`` (@band_filter@ ps, run W).
+   * - 28
+     - The static phase error is read in the tail of the step response.
+     - minor
+     - A run that starts at rest (architecture, Loop dynamics).
+     - Open. It belongs to the lock-keeping work, which is not built.
+   * - 29
+     - The pump stop after a late ``dn`` blanks the next DN pulse.
+     - major
+     - The stop also ends at the next feedback edge.
+     - Open. It belongs to the lock-keeping work, which is not built.
    * - R1
      - The plan gave two readings of ``m[2:0]`` (M itself and M − 4), so a logic driving M − 4 into
        a divider decoding M would lock N = 8 at 800 MHz with every row still passing.

@@ -379,15 +379,18 @@ StepResponses measure_steps(const spicerun::Environment& environment, int band, 
 
 std::vector<LoopMargin> replica_loop(const spicerun::Environment& environment,
                                      const std::vector<int>& bands, const std::string& stem) {
-    if (bands.size() != 3) throw MeasureError("replica_loop: three bands expected");
+    if (bands.size() != 4) throw MeasureError("replica_loop: four bands expected");
     for (int band : bands)
         if (band < 0 || band >= codes) throw MeasureError("replica_loop: band " + std::to_string(band) + " out of range");
     const fs::path folder = environment.folder / stem;
-    const std::vector<std::string> files = {"replica_low.txt", "replica_mid.txt", "replica_high.txt"};
-    const std::string lines = core_includes(environment) + ".param band_low=" + std::to_string(bands[0]) +
-                              " band_mid=" + std::to_string(bands[1]) +
-                              " band_high=" + std::to_string(bands[2]) + "\n";
-    const std::string deck = spicerun::fill_bench(bench(environment, "vco_replica_ac.sp"), lines);
+    const std::vector<std::string> names = {"a", "b", "c", "d"};
+    std::vector<std::string> files;
+    std::string lines = core_includes(environment) + ".param";
+    for (std::size_t k = 0; k < names.size(); ++k) {
+        files.push_back("replica_" + names[k] + ".txt");
+        lines += " band_" + names[k] + "=" + std::to_string(bands[k]);
+    }
+    const std::string deck = spicerun::fill_bench(bench(environment, "vco_replica_ac.sp"), lines + "\n");
     spicerun::run_ngspice(simulator(environment), folder, "vco_replica_ac", deck, files);
 
     std::vector<LoopMargin> margins;
