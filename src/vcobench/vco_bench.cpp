@@ -25,12 +25,11 @@ constexpr double kick_delay = 160e-9;
 constexpr double count_time = 5.12e-6;
 constexpr int kick_cycles = 8;
 
-// A ground-referred filter on the swing reference's v_low settles in about 0.3 us, and the swing
-// and so the frequency follow it after a supply step. 200 ns after each step leaves half of such
-// a tail standing, so it shows in the frequency at the end of the window, while a reference that
-// settles in tens of ns has settled well inside it.
+// A ground-referred filter on v_low settles in about 0.3 us and moved the frequency by 9.5% within
+// 20 ns of a step, so 100 ns after each step still shows such a tail in full. The band line's own
+// 12 us filter is far longer than any window here, and its share is the drift runs' pushing.
 constexpr double supply_step = 0.06;
-constexpr double supply_hold = 200e-9;
+constexpr double supply_hold = 100e-9;
 
 void write_table(const std::filesystem::path& path, const TuningTable& table) {
     std::ofstream out(path);
