@@ -178,9 +178,18 @@ gates, drains and wiring on ``vctrl`` add an estimated 60 fF. The model's filter
 fits R = 14.27 kΩ, C1 = 29.71 pF and C2 = 2.02 pF with the loads of the top at tt.
 
 This calculation holds for N = 16 at the band for 800 MHz and leaves out the replica lag. The
-``model`` bench takes every band at every N with the measured lag, and gives 49.5° at tt, 47.9° at
+``model`` bench takes every band at every N with the measured lag, and gave 49.5° at tt, 47.9° at
 ss_hot and 50.1° at ff_cold with this filter (run M2), worst at N = 8 (see "Phase margin of the
 model below 50°").
+The quieter ring gains 190 to 330 MHz/V over the bands used at the three corners (``vco`` bench,
+development runs of the D7 core), so the filter was sized again, for 210 MHz/V, near the geometric
+middle of that range, with the same pump, zero, pole and crossover. Ct scales with the gain to
+31.7 pF × 210/146 = 45.6 pF. Then C2 = Ct/16 = 2.85 pF, of which about 0.2 pF is the wiring and
+gates on ``vctrl`` with the larger fine device, so the cap_cmim is 2.65 pF (41.9 µm). C1 = 42.8 pF
+is four squares of 84.4 µm, and R = 1/(2π·375 kHz·42.8 pF) = 9.9 kΩ, 38.5 µm of 1 µm rppd. The
+gains then lie between 0.65 and 1.57 times the design gain, inside the 0.55 to 1.8 that keeps the
+margin above 50°, and the ``model`` bench gives @margins@° at tt, ss_hot and ff_cold (run W).
+
 
 Filter fit with the loads of the top
 ------------------------------------
@@ -197,8 +206,8 @@ Replica lag and its record
 The lag from ``vctrl`` to frequency is fitted as a first-order response on the clock's edge times
 after a 10 mV step. With a record of 30 ns after the step the fit gave 12 to 16 ns at tt and failed
 at ss_hot, because the lag was longer than the record. The model's characterisation now records
-100 ns, which gives 6.0, 8.1 and 5.2 ns at tt, ss_hot and ff_cold (run K). The ``vco`` bench's
-``tau_ns`` and run M1 still use the shorter record.
+100 ns, which gave 6.0, 8.1 and 5.2 ns at tt, ss_hot and ff_cold (run K). The ``vco`` bench fits
+its ``lag_ns`` through the same code on the same record, and run M1 used the shorter one.
 
 Detector reset width
 --------------------
@@ -660,8 +669,242 @@ and pole in proportion, give 23.0 and 18.9 ps (development runs with scaled loop
 further factor of about 1.6 would still have to come from the oscillator's noise, which at a fixed
 swing and stage count means about 2.5 times the core current. The limit of 12 ps therefore needs
 a crossover near a fourteenth of the reference, where the detector's sampling delay costs margin,
-together with roughly 11 mW in the core, against the 14 mW row for every analog block. That
-redesign is not built, and the row stays missed at 35.6 ps.
+together with roughly 11 mW in the core, against the 14 mW row for every analog block. The loop was
+kept as it was, and the noise was taken out of the oscillator instead (next entry).
+
+Quieter oscillator
+------------------
+
+The estimate of 35.5 ps came from sources spread over the ring, its tail path and both references,
+and the loop cannot take a wider crossover without the margin that the sampling delay and the
+replica lag need (architecture, Oscillator noise). The core was therefore redesigned source by
+source. Each step was estimated with ``noise_bench --parameters`` on the tt parameter set of run U
+(development runs D1 to D7 on working copies of the core, 2026-12-22 and 23, schematic noise and
+sensitivities, model loop with the filter of run U). Their loop parameters belong to the previous
+ring, and the band they pick runs at 746 to 919 MHz on the new cores, so they rank the changes
+rather than give the final figure. Their decks are the bench decks of the time and are not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 60 12 20
+
+   * - run
+     - change
+     - ``jitter_ps``
+     - largest sources (ps)
+   * - D1
+     - ring cells at four times the width and current, one replica cell of the new size in place
+       of four of the old
+     - 21.73
+     - replica 17.9, tail mirror and DAC 7.4, ring thermal 6.6
+   * - D2
+     - D1 with the cell loads at 128u/0.52u, twice the length at the same W/L
+     - 13.72
+     - replica 9.8, tail mirror and DAC 6.4
+   * - D3
+     - D2 with two replica cells
+     - 12.92
+     - replica 7.7, tail mirror and DAC 6.4
+   * - D4
+     - band and fine tails split, the band line filtered by 500 kΩ and 48 pF, one replica cell
+     - 12.71
+     - replica 9.5, ring thermal 6.0
+   * - D5
+     - D4 with two replica cells, the replica amplifier at three times its current and area, and
+       the ``v_low`` divider at four times its resistance
+     - 11.24
+     - ring thermal 6.9, replica 6.6
+   * - D6
+     - D5 with the band tails at 768u/2u
+     - 8.92
+     - replica 5.4, ring thermal 4.6
+   * - D7
+     - D6 with the amplifier at 80 µA and a 2 kΩ zero in its compensation
+     - 8.75
+     - replica 5.0, ring thermal 4.9, fine path 3.9
+
+The loads carried most of the replica's share. Their flicker noise reached every stage through
+``vbp``, so doubling their length at the same W/L (four times the area) halved the replica line.
+A noise current of the replica moves the frequency by its share of the replica's current, whatever
+the ring's sensitivity to ``vbp``, so the replica line fell with the load area and the replica
+current and not with the sensitivity, which fell only from 9.4 to 6.3 GHz/V (the target of
+4.7 GHz/V is not met). The band tails at 2 µm carry less flicker into the replica and the ring and
+give the band line filter its capacitor.
+
+The ``model`` bench on the D7 core with its own characterisation gave 7.08 ps at tt (run M4),
+with crossovers of 1.6 to 2.1 MHz, because the ring now gains about 1.4 times more than the filter
+was sized for. The resized filter (see "Loop filter from the measured gain") brought the
+crossovers back to 1.2 to 1.6 MHz and the estimate to 8.48 ps (run M5), and the stronger band
+diode of "Band line filter and its bypass" left 8.61 ps (run M6). The table compares the design
+before the redesign with the landed one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - source (ps rms at tt)
+     - run U (J3 design)
+     - run W
+     - budget
+   * - ring devices, thermal
+     - 12.6
+     - @ring_thermal@
+     - 6.3
+   * - ring devices, flicker
+     - 14.1
+     - @ring_flicker@
+     - 5.0
+   * - band and fine paths (tail mirror, band DAC and fine device before)
+     - 20.4
+     - @tail_paths@
+     - 3.1
+   * - band line filter resistor
+     - not built
+     - @band_filter@
+     - with the line above
+   * - ``i_ref``
+     - 14.9
+     - @i_ref@
+     - 1.0
+   * - swing reference divider
+     - 3.5
+     - @swing@
+     - 1.9
+   * - replica cells
+     - about 14.3
+     - @replica_cells@
+     - 6.0
+   * - replica amplifier
+     - about 6.3
+     - @replica_amp@
+     - 2.5
+   * - pump and loop filter resistor
+     - 1.3
+     - @pump_filter@
+     - 1.3
+   * - ``jitter_ps``
+     - 35.5
+     - @jitter@
+     - 11.1
+
+The ring's thermal line fell as its current rose four times at the same swing, and its flicker
+line with the longer loads and tails. The band path and ``i_ref`` are now behind the band line
+filter, so what is left of the tail path is the fine path, which carries about a sixth of the tail
+current through a short PMOS mirror, and the filter's own resistor. The power at tt rose from
+4.26 mW (run U) to @power@ mW (run W), against the specification's 14 mW.
+
+Split band and fine tails
+-------------------------
+
+With one tail device a stage, the fine current reached the tails through the same ``vbn`` line as
+the band current. That line carried 3.7 pF of tail gates in the previous ring and would carry four
+times as much in the quieter one, and a filter on it for the band path's noise would have sat in
+the loop's control path too. Each stage now has a band tail (768u/2u) on the filtered band line
+``vbn`` and a fine tail (48u/0.26u) on its own line ``vbf``, which is driven through a short PMOS
+mirror from the degenerated fine device and carries only the fine tails' gates. The copy of the
+fine device on a fixed gate takes its current out of the band diode instead, so its temperature
+cancellation now passes through the band line filter, which is slow beside any drift of
+temperature. The frequency answers a 10 mV step of ``vctrl`` with a lag of @lag@ ns at tt,
+ss_hot and ff_cold (run W), against 6.2, 8.0 and 5.6 ns before.
+
+Band line filter and its bypass
+-------------------------------
+
+A 200 kΩ rhigh resistor between the band diode and the band tails' gates makes the band line's
+filter, with the gates themselves (about 50 pF) as its capacitor, a corner near 16 kHz. It takes
+the noise of the DAC, its mirrors, the band diode and ``i_ref`` off the tails, and leaves its own
+(``jitter_band_filter_ps``). An NMOS switch across it is closed while ``vctrl_hold`` is high, in
+``SETTLE``, ``SEARCH`` and ``CHECK``, so the band changes of the search and the start-up reach the
+tails within the 8-cycle wait before each count. With the filter in place a band change settles
+with the filter's 12 µs time constant, which the loop follows, so the neighbouring band that
+``ACQUIRE`` tries after 40 µs arrives as a slow ramp. The gate leakage of the tails drops 0.2 to
+2 mV across the resistor (development operating points at the three corners), which moves the
+band current by up to 0.5% when the switch opens at the start of ``ACQUIRE``.
+
+With the band diode at one seventh of a band tail the bypassed line settled with a time constant
+of about 60 ns at ss_hot. The ring's start from its operating point kicks the line by about 1.5 mV
+through the tails' gate-drain capacitance, and the ``model`` bench's lag fit at ss_hot failed on
+the resulting drift (a frequency falling from 803 to 795 MHz over 200 ns, development run). The
+band diode now carries 3.5 times the DAC sum and each band tail twice the diode, which settles the
+bypassed line in about 25 ns at ss_hot (development run). With the filter in place the kick stays
+on the line for the filter's 12 µs, about 1.8 mV and 1% of frequency at ss_hot, so a bench that
+starts the ring from its operating point with ``vctrl_hold`` low runs on a slightly faster band
+than the same band at rest. The ``loop`` and ``pump`` benches start their oscillator runs and the
+whole top alike, so their own comparisons hold. The ``vco`` bench runs its tuning transients with
+the bypass closed, as the search does, and its supply step and lag runs with the filter in place.
+
+Anchors from their own operating points
+---------------------------------------
+
+The ``vco`` bench and the model's characterisation measured the six frequency anchors three to a
+transient, changing the band between them. With the band line's settling the later anchors were
+read early, the map departed from the transient of the band for 800 MHz by −14.5% at tt, and the
+characterisation failed (``model`` bench on the D7 core, development run). Every anchor is now a
+transient of its own from its operating point, which costs four more simulator starts.
+
+Supply-following references
+---------------------------
+
+The ``v_low`` divider's filter is split in the divider's own ratio, 12.5 pF to ``vdd`` and 7.5 pF
+to ``vss``, so ``v_low`` follows 0.625 of a supply step at once. The replica amplifier's
+compensation returns to ``vdd`` like the load gates it drives. The ``vco`` bench's supply step,
+with ``vctrl`` held at the band for 800 MHz and the band line filter in place, moves the
+free-running frequency by at most @supply@% within 100 ns of a 60 mV step (tt, ss_hot, ff_cold,
+run W), where the previous references gave 9.2 to 10.4% within 200 ns (the same bench on the
+previous core at 2113033). At tt the largest departure is a brief overshoot during the 10 ns ramp on top of
+about 0.8% that holds for the rest of the window, and the figure misses the project's 1% there.
+
+The window covers the references and the replica. The band current follows a step only through
+the band line's 12 µs filter, towards the static pushing that the drift runs measure (0.10, 0.04
+and 0.36 %/% at tt, ss_hot and ff_cold, run W). At ff_cold that is 1.7% for 60 mV, which the loop
+follows at that pace. Most of it is ``i_ref``: at ff_cold the reference amplifier's inputs sit at
+0.82 V, its output device is left with 0.11 V of drain voltage, and ``force`` stays 30 mV under
+``vx``, so ``i_ref`` rises 1.09 %/% with the supply where it rises 0.26 %/% at tt (development
+operating points). Narrower inputs left the tail starved at tt and ss_hot and took only a quarter
+of the error away. A follower between the amplifier and ``vbn_ref`` would give the output its
+headroom and is not built.
+
+Replica loop with the larger ring
+---------------------------------
+
+The ring's loads on ``vbp`` grew to about 4.7 pF with the larger cells, and the replica amplifier
+runs at 80 µA with 32u/1u inputs and a 12u/0.6u mirror, whose pole stays above 200 MHz. Its
+1.1 pF compensation goes to ``vdd`` through 2 kΩ, a zero near 70 MHz. The opened loop's gain,
+unity-gain frequency and margin over the bands for 400 and 800 MHz are @replica@ (tt, ss_hot,
+ff_cold, run W). At band 63 at ss_hot, which only the search visits, the amplifier's output is
+near 0.43 V and the gain falls to about 28 dB.
+
+The loop opened at the amplifier's input still closes a second path, because the replica's input
+gates sit on ``v_low`` and couple the replica node into the amplifier's other input. Its phase turns
+by up to 250° between 10 kHz and 10 MHz, more with the higher-resistance divider, and the ring's
+nodes held in the AC run made no difference (development AC runs). The closed loop, driven by a
+current into ``v_low``, peaks by at most 0.7 dB near 32 kHz at every corner, so it is well damped,
+and the margin is taken from the loop gain's phase at the unity crossing alone.
+
+Tail headroom
+-------------
+
+The tail node sits at the replica's tail voltage, 0.261 V at ss_hot with ``vctrl`` at 0.85 V on
+the band for 800 MHz, where the band tail needs 0.202 V and the fine tail 0.174 V (development
+operating point). The ``vco`` bench prints the smallest margin over the bands used at N = 8 to 16
+with ``vctrl`` at 0.85 V, @headroom@ mV at tt, ss_hot and ff_cold (run W), held by the project's
+row of 50 mV. At band 63 at ss_hot the band tail keeps only about 8 mV, which bends the highest
+band's top.
+
+``CHECK`` limits from the measured oscillator
+---------------------------------------------
+
+``CHECK`` accepts the kept band when its count lies within the limit of 256, and the loop must then
+lock on it and keep lock through the drift after calibration. A band the nearest-band choice keeps
+is off by at most half a band step, and the ``vco`` bench's drift row leaves at least 2.9% of fine
+range beyond that after a 5% supply and 60 °C drift at every corner (run W, ff_cold). The limit is
+therefore the worst half step plus 2.9%, in counts of 256·f/(N·50 MHz). The model's band tables of
+run M6 give half steps of 9.4, 9.5, 9.0, 8.5 and 7.3 MHz at N = 8 to 16 (ff_cold and tt), 6.0, 4.8,
+3.8, 3.1 and 2.3 counts, and so limits of 13, 12, 11, 10 and 9 counts. The reach of the window from
+``v_mid`` is at least 38 MHz at ss_hot (12 counts at N = 16 in the band tables, 10 in the band for
+800 MHz's transient), so every accepted band can still be reached at rest. The earlier limits of
+10, 8, 7, 6 and 5 came from the plan's 17 MHz step. The ``logic`` bench passes its 103 cases with the
+new limits, and its case where calibration cannot succeed still ends in ``cal_fail``.
 
 Kick placement of the jitter estimate
 -------------------------------------
@@ -685,29 +928,37 @@ second of delay, gives the single-sideband line L(Δf) = f0²·c/Δf². The chec
 sensitivity, the fit of the node current and the conversion factors. It cannot test the
 assumption that the six nodes carry alike and independent noise, because it injects them so.
 
-The tt run (``make ring-noise`` at 0fae660, on the ``model`` run of ``signoff sim
-signoff/velring.toml model --corner tt`` at 83e65a5, schematic, band 30 at 0.604 V, 799.9 MHz)
-agrees with the estimate within 0.4 dB.
+Two tt runs agree with the estimate within 1 dB (schematic). The first ran on the previous core
+(``make ring-noise`` at 0fae660, on the ``model`` run at 83e65a5, band 30 at 0.604 V, 799.9 MHz),
+the second on the landed one (``make ring-noise`` at 98affda, on run M6, band 29 at 0.619 V,
+799.1 MHz).
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - value
+     - previous core
+     - landed core
    * - estimate, free-running ring thermal line at 1 MHz
      - −90.17 dBc/Hz
+     - −98.18 dBc/Hz
    * - estimate with the cycle-average current
      - −90.00 dBc/Hz
+     - −97.95 dBc/Hz
    * - transient at the fitted density
      - −90.50 dBc/Hz
+     - −97.48 dBc/Hz
    * - transient at four times the density, scaled back
      - −90.32 dBc/Hz
+     - −97.55 dBc/Hz
    * - difference, transient less estimate
      - −0.34 dB
+     - +0.70 dB
    * - CPU time
      - 978 s
+     - 1150 s
 
-Both power scales draw the same sequence, so their 0.19 dB apart is nonlinearity alone. A single
+Both power scales draw the same sequence, so their 0.19 and 0.06 dB apart are nonlinearity alone. A single
 run of 480 periods gives the slope to about 15 % (0.6 dB), from synthetic random walks of about that
 length and the same fit. The run without the currents keeps the draws' breakpoints, because with
 its own time steps the ring ran 0.07 % slower and slipped from the noisy runs.
