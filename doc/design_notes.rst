@@ -826,7 +826,10 @@ of about 60 ns at ss_hot. The ring's start from its operating point kicks the li
 through the tails' gate-drain capacitance, and the ``model`` bench's lag fit at ss_hot failed on
 the resulting drift (a frequency falling from 803 to 795 MHz over 200 ns, development run). The
 band diode now carries 3.5 times the DAC sum and each band tail twice the diode, which settles the
-bypassed line in about 25 ns at ss_hot (development run). With the filter in place the kick stays
+bypassed line in about 25 ns at ss_hot (development run). That still left enough drift before the
+step for the fit to give 0.06 ns at ss_hot in the first CI run (run W), so the characterisation
+now closes the filter after its map check, one slot before the step, and fits the lag on a line
+that holds, as in lock. With the filter in place the kick stays
 on the line for the filter's 12 µs, about 1.8 mV and 1% of frequency at ss_hot, so a bench that
 starts the ring from its operating point with ``vctrl_hold`` low runs on a slightly faster band
 than the same band at rest. The ``loop`` and ``pump`` benches start their oscillator runs and the

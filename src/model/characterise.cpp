@@ -86,14 +86,19 @@ void measure_oscillator(const spicerun::Environment& environment, Parameters& pa
     }
 
     // one slot at the control voltage that the map gives for 800 mhz checks the map, and a 10 mv
-    // step after it gives the replica lag. the library records the step for 100 ns, because at
-    // ss_hot the lag comes near a 30 ns record and its fit then fails.
+    // step two slots later gives the replica lag. the library records the step for 100 ns, because
+    // at ss_hot the lag comes near a 30 ns record and its fit then fails. the band line filter
+    // closes after the first slot, as in lock, because the bypassed line still settles from the
+    // ring's start, and that drift in the slot before the step spoiled the fit at ss_hot
     const vcobench::Calibration calibration = vcobench::calibrate(table, 1e-6 * target_frequency);
     const auto& mapped = table.mhz.at(static_cast<std::size_t>(calibration.band));
     const vcobench::SlotTiming timing;
     const vcobench::SlotRun run = vcobench::simulate_slots(
-        environment, {{calibration.band, calibration.vctrl}, {calibration.band, calibration.vctrl + 0.01}},
-        {timing.start + timing.lag_settle, 0.0}, {timing.count, timing.lag_record},
+        environment,
+        {{calibration.band, calibration.vctrl},
+         {calibration.band, calibration.vctrl, 0.0, false},
+         {calibration.band, calibration.vctrl + 0.01, 0.0, false}},
+        {timing.start + timing.lag_settle, timing.settle, 0.0}, {timing.count, timing.count, timing.lag_record},
         {environment.vdd, environment.temp}, vcobench::step_for(mapped.back()), "characterise_lag");
     const double threshold = 0.5 * environment.vdd;
     const double mhz =
@@ -104,7 +109,7 @@ void measure_oscillator(const spicerun::Environment& environment, Parameters& pa
     if (std::fabs(error) > map_tolerance)
         throw CharacteriseError("tuning map departs from the transient by " + std::to_string(100.0 * error) + "%");
 
-    parameters.replica_lag = vcobench::slot_lag(run, 1, threshold).tau;
+    parameters.replica_lag = vcobench::slot_lag(run, 2, threshold).tau;
     std::printf("replica lag %.2f ns at band %d, %.3f V\n", 1e9 * parameters.replica_lag,
                 calibration.band, calibration.vctrl);
     std::printf("oscillator: %.1f cpu seconds\n", spicerun::child_cpu_seconds() - before);
