@@ -5,7 +5,8 @@ Each entry records a design failure met while the loop was built and redesigned,
 and its fix. Figures are from schematic simulations with junction areas and estimated wire loads
 at the typical corner unless a corner is named, or from the loop model where the entry says so.
 None is from an extracted layout. Each entry names the bench or run that gave its figures, and
-the runs named by a letter are those of the README's results. Development runs name their commit
+the runs named by a letter are those of the README's results or of the table at the end of these
+notes. Development runs name their commit
 where it is known. Their decks are not kept in the repository, so those figures cannot be rerun
 as they stand.
 
@@ -188,7 +189,7 @@ middle of that range, with the same pump, zero, pole and crossover. Ct scales wi
 gates on ``vctrl`` with the larger fine device, so the cap_cmim is 2.65 pF (41.9 µm). C1 = 42.8 pF
 is four squares of 84.4 µm, and R = 1/(2π·375 kHz·42.8 pF) = 9.9 kΩ, 38.5 µm of 1 µm rppd. The
 gains then lie between 0.65 and 1.57 times the design gain, inside the 0.55 to 1.8 that keeps the
-margin above 50°, and the ``model`` bench gives @margins@° at tt, ss_hot and ff_cold (run W).
+margin above 50°, and the ``model`` bench gives @margins@° at tt, ss_hot and ff_cold (run X).
 
 
 Filter fit with the loads of the top
@@ -459,54 +460,48 @@ by the step figures it printed.
    :header-rows: 1
    :widths: 52 16 16 16
 
-   * - −60 mV step, schematic (development runs at b1a2b50)
+   * - −60 mV step, schematic (development runs at 52312e2, netlists as landed)
      - tt
      - ss_hot
      - ff_cold
    * - preset band, ``vctrl`` at the step (V)
-     - 29, 0.665
-     - 33, 0.652
-     - 28, 0.609
-   * - error at the first reference edge after the ramp (ps)
-     - 787
-     - 852
-     - 725
+     - 29, 0.631
+     - 33, 0.642
+     - 25, 0.677
    * - largest error after the step, ``step_phase_error_ps``
-     - −1028.5
-     - −860.8
-     - 725.4
+     - 966.2
+     - 902.9
+     - 189.5
    * - error when the run ended, 0.8 µs after the step (ps)
-     - −316
-     - −403
-     - 35
-   * - reference cycles outside 200 ps, of 41 after the step
-     - 38
-     - 38
-     - 19
+     - 190.6
+     - 210.6
+     - 68.9
+   * - ``vctrl`` after the step (V)
+     - 0.628 to 0.674
+     - 0.640 to 0.683
+     - 0.674 to 0.687
    * - ``vctrl_excursion_mv``
-     - −72.9
-     - −54.4
-     - 19.8
+     - 43.4
+     - 41.3
+     - 9.9
    * - ``slipped_cycles``, ``locked_after_step``
      - 0, 0
      - 0, 0
      - 0, 1
-   * - CPU time of the bench (s)
-     - 799
-     - 749
-     - 903
+   * - CPU time of the oscillator and transistor runs (s)
+     - 55, 769
+     - 50, 709
+     - 60, 815
 
-The error is the feedback edge's delay after the reference edge. At tt and ss_hot the feedback fell
-about 0.8 ns behind at the first reference edge after the ramp, then ran up to 1.03 and 0.86 ns
-ahead, 0.29 and 0.33 µs after the step, in the direction of the ring's pushing, which is negative at
-these corners. The phase did not slip and ``vctrl`` stayed inside the window, but the error was
-still 316 and 403 ps when the run ended, so the loop had not held 20 cycles inside 200 ps again
-within 0.8 µs. The ``vctrl`` excursion includes the ripple that the pump leaves within each cycle,
-5 mV peak to peak in lock at tt and 14 mV at the end of the step run. At ff_cold, where the pushing is
-positive, the error peaked at 725 ps and was back inside 200 ps 0.39 µs after the step. A +60 mV
-step at tt (``SUPPLY_STEP_MV=60``, same commit) mirrors the tt case, with the feedback 668 ps ahead
-after the ramp, a largest error of 1018.5 ps, 224 ps at the end, a ``vctrl`` excursion of 63.5 mV and no slip.
-The bench holds no control logic, so these runs do not show whether ``lock`` would fall.
+On the previous core the same step put the feedback 7.1, 7.0 and 6.2 ns ahead at tt, ss_hot and
+ff_cold and drove ``vctrl`` from 0.61 to 0.24 V at tt (clean-clone build of b651a4e). With the
+references returned to their rails the ring's fast pushing is left, about 0.8% for the step at tt
+and ss_hot and 0.2% at ff_cold (``vco`` bench, run X), and the loop takes it up with an error under
+1 ns and ``vctrl`` inside the window. At ff_cold the error never left 200 ps. At tt and ss_hot it
+was still about 200 ps when the run ended, because the band current creeps towards its static
+pushing through the band line filter, and 20 cycles inside 200 ps did not come again within
+0.8 µs. A +60 mV step at tt (``SUPPLY_STEP_MV=60``, same commit) gave a largest error of −508.4 ps, −110.6 ps at the end, ``vctrl`` from 0.601 to 0.631 V and no slip. The bench holds no control logic, so these runs do not show whether ``lock``
+would fall.
 
 Phase margin of the model below 50°
 -----------------------------------
@@ -744,7 +739,7 @@ before the redesign with the landed one.
 
    * - source (ps rms at tt)
      - run U (J3 design)
-     - run W
+     - run X
      - budget
    * - ring devices, thermal
      - 12.6
@@ -791,7 +786,7 @@ The ring's thermal line fell as its current rose four times at the same swing, a
 line with the longer loads and tails. The band path and ``i_ref`` are now behind the band line
 filter, so what is left of the tail path is the fine path, which carries about a sixth of the tail
 current through a short PMOS mirror, and the filter's own resistor. The power at tt rose from
-4.26 mW (run U) to @power@ mW (run W), against the specification's 14 mW.
+4.26 mW (run U) to @power@ mW (run X), against the specification's 14 mW.
 
 Split band and fine tails
 -------------------------
@@ -805,7 +800,7 @@ mirror from the degenerated fine device and carries only the fine tails' gates. 
 fine device on a fixed gate takes its current out of the band diode instead, so its temperature
 cancellation now passes through the band line filter, which is slow beside any drift of
 temperature. The frequency answers a 10 mV step of ``vctrl`` with a lag of @lag@ ns at tt,
-ss_hot and ff_cold (run W), against 6.2, 8.0 and 5.6 ns before.
+ss_hot and ff_cold (run X), against 6.2, 8.0 and 5.6 ns before.
 
 Band line filter and its bypass
 -------------------------------
@@ -852,14 +847,14 @@ The ``v_low`` divider's filter is split in the divider's own ratio, 12.5 pF to `
 to ``vss``, so ``v_low`` follows 0.625 of a supply step at once. The replica amplifier's
 compensation returns to ``vdd`` like the load gates it drives. The ``vco`` bench's supply step,
 with ``vctrl`` held at the band for 800 MHz and the band line filter in place, moves the
-free-running frequency by at most @supply@% within 100 ns of a 60 mV step (tt, ss_hot, ff_cold,
-run W), where the previous references gave 9.2 to 10.4% within 200 ns (the same bench on the
+free-running frequency by at most @supply@% within 60 ns of a 60 mV step (tt, ss_hot, ff_cold,
+run X), where the previous references gave 9.2 to 10.4% within 200 ns (the same bench on the
 previous core at 2113033). At tt the largest departure is a brief overshoot during the 10 ns ramp on top of
 about 0.8% that holds for the rest of the window, and the figure misses the project's 1% there.
 
 The window covers the references and the replica. The band current follows a step only through
 the band line's 12 µs filter, towards the static pushing that the drift runs measure (0.10, 0.04
-and 0.36 %/% at tt, ss_hot and ff_cold, run W). At ff_cold that is 1.7% for 60 mV, which the loop
+and 0.36 %/% at tt, ss_hot and ff_cold, run X). At ff_cold that is 1.7% for 60 mV, which the loop
 follows at that pace. Most of it is ``i_ref``: at ff_cold the reference amplifier's inputs sit at
 0.82 V, its output device is left with 0.11 V of drain voltage, and ``force`` stays 30 mV under
 ``vx``, so ``i_ref`` rises 1.09 %/% with the supply where it rises 0.26 %/% at tt (development
@@ -874,7 +869,7 @@ The ring's loads on ``vbp`` grew to about 4.7 pF with the larger cells, and the 
 runs at 80 µA with 32u/1u inputs and a 12u/0.6u mirror, whose pole stays above 200 MHz. Its
 1.1 pF compensation goes to ``vdd`` through 2 kΩ, a zero near 70 MHz. The opened loop's gain,
 unity-gain frequency and margin over the bands for 400 and 800 MHz are @replica@ (tt, ss_hot,
-ff_cold, run W). At band 63 at ss_hot, which only the search visits, the amplifier's output is
+ff_cold, run X). At band 63 at ss_hot, which only the search visits, the amplifier's output is
 near 0.43 V and the gain falls to about 28 dB.
 
 The loop opened at the amplifier's input still closes a second path, because the replica's input
@@ -890,7 +885,7 @@ Tail headroom
 The tail node sits at the replica's tail voltage, 0.261 V at ss_hot with ``vctrl`` at 0.85 V on
 the band for 800 MHz, where the band tail needs 0.202 V and the fine tail 0.174 V (development
 operating point). The ``vco`` bench prints the smallest margin over the bands used at N = 8 to 16
-with ``vctrl`` at 0.85 V, @headroom@ mV at tt, ss_hot and ff_cold (run W), held by the project's
+with ``vctrl`` at 0.85 V, @headroom@ mV at tt, ss_hot and ff_cold (run X), held by the project's
 row of 50 mV. At band 63 at ss_hot the band tail keeps only about 8 mV, which bends the highest
 band's top.
 
@@ -900,7 +895,7 @@ band's top.
 ``CHECK`` accepts the kept band when its count lies within the limit of 256, and the loop must then
 lock on it and keep lock through the drift after calibration. A band the nearest-band choice keeps
 is off by at most half a band step, and the ``vco`` bench's drift row leaves at least 2.9% of fine
-range beyond that after a 5% supply and 60 °C drift at every corner (run W, ff_cold). The limit is
+range beyond that after a 5% supply and 60 °C drift at every corner (run X, ff_cold). The limit is
 therefore the worst half step plus 2.9%, in counts of 256·f/(N·50 MHz). The model's band tables of
 run M6 give half steps of 9.4, 9.5, 9.0, 8.5 and 7.3 MHz at N = 8 to 16 (ff_cold and tt), 6.0, 4.8,
 3.8, 3.1 and 2.3 counts, and so limits of 13, 12, 11, 10 and 9 counts. The reach of the window from
@@ -965,3 +960,103 @@ Both power scales draw the same sequence, so their 0.19 and 0.06 dB apart are no
 run of 480 periods gives the slope to about 15 % (0.6 dB), from synthetic random walks of about that
 length and the same fit. The run without the currents keeps the draws' breakpoints, because with
 its own time steps the ring ran 0.07 % slower and slipped from the noisy runs.
+
+Runs of the earlier designs
+---------------------------
+
+The runs below made the figures of the earlier designs that these notes cite, each named by command,
+commit and time (2026-12-22, UTC). Runs U and S are whole CI runs of those designs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - command
+     - commit
+     - time
+     - source
+   * - U
+     - whole ``.ci/run`` in a clean clone, empty HOME
+     - 225fcc9
+     - 18:38 to 19:03
+     - schematic, model characterised from it, and the logic
+   * - S
+     - whole ``.ci/run`` in a clean clone
+     - 5ba4243
+     - 08:19 to 09:03
+     - schematic, model characterised from it, and the logic
+   * - V
+     - ``signoff sim signoff/velring.toml vco --corner C --samples 0``
+     - bench of 1d3f5d0, ``spice/`` of 3166833
+     - 06:50 to 07:07
+     - schematic
+   * - VS
+     - the same at tt, one mismatch sample at a time (``SIGNOFF_SEED`` 1 to 10)
+     - the same
+     - same session
+     - schematic, mismatch
+   * - P
+     - ``signoff sim signoff/velring.toml pump --corner C``
+     - 48e18d1 (tt), c173b5a (ss_hot), b5af9f5 (ff_cold), pump as 0e3af01, filter as 03995a7, ``swing_ref.sp`` between 004fabb and 3166833
+     - 06:52 to 06:57
+     - schematic
+   * - D
+     - ``signoff sim signoff/velring.toml divider --corner C``
+     - deck of e739383
+     - 06:22 to 06:25
+     - schematic
+   * - M1
+     - ``signoff sim signoff/velring.toml model --corner tt,ss_hot,ff_cold -j 2`` in a clean clone
+     - 3d1e98c (filter before its resize)
+     - 06:35 to 06:50
+     - model, characterised
+   * - M2
+     - ``signoff sim signoff/velring.toml model --corner C`` in an export
+     - b5af9f5 (resized filter, ``swing_ref.sp`` before 3166833)
+     - 06:55 to 07:23
+     - model, characterised
+   * - G
+     - ``signoff sim signoff/velring.toml logic --corner tt``
+     - RTL and bench of 2a2e5be, again in an export of 086ae36, and at 4ec9bb1 for the 384-cycle ``SETTLE`` and its six park cases
+     - 06:34 to 06:39
+     - RTL, model with the architecture's typical parameters
+   * - J
+     - ``noise_bench --parameters FILE`` at tt in an export, loop parameters typed in from a tt characterisation
+     - 6032eed
+     - 07:23 to 07:27
+     - schematic noise and sensitivities, model loop
+   * - C
+     - ``signoff sim <copy of the configuration with a codes entry> codes --corner C``
+     - f067b5d
+     - by 07:35
+     - schematic, logic in Icarus
+   * - K
+     - ``characterise()`` alone at each corner, called outside the bench with the corner headers of the tables
+     - b08ae0b with the blocks of 3a7b640
+     - 07:28 to 07:37
+     - schematic
+   * - L1
+     - ``benches/loop.sp`` filled by the ``loop`` bench's code with the corner's header lines as ``signoff sim`` writes them, run outside ``signoff``
+     - 733bbdd (tt, ff_cold), 03995a7 (ss_hot)
+     - 07:19 to 07:57
+     - schematic, and model for the agreement
+   * - L0
+     - whole ``.ci/run`` in a clean clone
+     - 89d146f
+     - before the redesign
+     - schematic, first-cut oscillator, pump and filter
+   * - J1, J2, J3
+     - ``noise_bench --parameters FILE`` at tt, the parameters from a tt ``model`` run of e94a95a, with the core netlists of e94a95a (J1), with the quieter references (J2) and with the four-cell replica as well (J3, the design of run U)
+     - e94a95a and its working copies
+     - 16:45 to 17:01 on 2026-12-22
+     - schematic noise and sensitivities, model loop
+   * - P2
+     - ``signoff sim signoff/velring.toml pump --corner C``, and ``loop --corner ss_hot`` once
+     - 9728a99 to b6f109c on the references of e94a95a
+     - 17:00 to 17:45
+     - schematic
+   * - V2, M3, L2
+     - ``signoff sim signoff/velring.toml vco --corner C --samples 0``, then ``model`` and ``loop`` at every corner, on the J3 netlists
+     - working copy of e94a95a with the J3 core
+     - 16:53 to 17:22
+     - schematic, and model characterised from it

@@ -51,7 +51,7 @@ cell says so, and the finding stays open in the pending list.
        lock never high), ``acquire_neighbour_n16`` and ``acquire_fail_n16`` (run G). The limits
        (13, 12, 11, 10 and 9 counts at N = 8 to 16) come from the ``vco`` bench's worst half band
        step and the fine range that the drift row leaves (design notes), and the ``logic`` bench
-       passes with them (run W).
+       passes with them (run X).
    * - 4
      - Replica loop lag missing from the margin.
      - major
@@ -60,7 +60,7 @@ cell says so, and the finding stays open in the pending list.
      - The ``vco`` bench prints ``lag_ns``, fitted on a 100 ns record after a 10 mV step at the
        band for 800 MHz, and the opened replica loop's gain, unity-gain frequency and margin, held
        by the project rows ``replica_lag``, ``replica_gain``, ``replica_unity`` and
-       ``replica_margin`` (run W). The model's characterisation fits the lag through the same code
+       ``replica_margin`` (run X). The model's characterisation fits the lag through the same code
        and uses it in ``phase_margin_deg``.
    * - 5
      - The transistor run started from an undefined phase step.
@@ -215,7 +215,7 @@ cell says so, and the finding stays open in the pending list.
        its Vgs drift, and an amplifier of its own in the swing reference.
      - The ``vco`` bench prints the pushing and temperature coefficient at the band for 800 MHz
        and ``drift_margin_pct`` for every band used at N = 8 to 16, held by the project row
-       ``vco_drift_margin``, met at every corner since the quieter core (@drift@%, run W).
+       ``vco_drift_margin``, met at every corner since the quieter core (@drift@%, run X).
        ``make supply-step`` runs the locked transistor loop through a 60 mV step in 10 ns at every
        corner (design notes, "Supply step in lock"). The ``logic`` bench has no drift case.
    * - 21
@@ -233,7 +233,7 @@ cell says so, and the finding stays open in the pending list.
        split in the divider's ratio between ``vdd`` and ``vss``, and the replica's compensation
        goes to ``vdd``. The band line filter is referred to ``vss`` like the tails' gates.
      - The ``vco`` bench's ``supply_step_pct``, held by the project row ``vco_supply_step``
-       (@supply@%, run W), and ``make supply-step`` at the three corners (design notes). The
+       (@supply@%, run X), and ``make supply-step`` at the three corners (design notes). The
        static pushing of ``i_ref`` at ff_cold, which arrives through the band line filter over
        tens of microseconds, is not fixed (design notes, "Supply-following references").
    * - 23
@@ -249,7 +249,7 @@ cell says so, and the finding stays open in the pending list.
        (48u/0.26u) are the only devices on the tail node.
      - The ``vco`` bench prints the tails' smallest drain voltage above saturation with ``vctrl``
        at 0.85 V over the bands used at N = 8 to 16, held by the project row ``tail_headroom``
-       of 50 mV (@headroom@ mV, run W), and the five-point local gains at every corner.
+       of 50 mV (@headroom@ mV, run X), and the five-point local gains at every corner.
    * - 25
      - Power cannot buy the replica's share of the noise while the ring moves 9.4 GHz/V on ``vbp``.
      - major
@@ -258,7 +258,7 @@ cell says so, and the finding stays open in the pending list.
        The sensitivity fell only to about 6.3 GHz/V against the 4.7 GHz/V aimed at.
      - The ``model`` bench prints ``dfdvbp_ghz_per_v`` and each source's jitter as figures
        (replica cells @replica_cells@ ps, amplifier @replica_amp@ ps, ``jitter_ps`` @jitter@ ps,
-       run W).
+       run X).
    * - 26
      - A filtered DAC line is kicked at every band change of the search.
      - major
@@ -266,13 +266,13 @@ cell says so, and the finding stays open in the pending list.
        ``vctrl_hold`` is high, so the search's band changes reach the tails unfiltered and settle
        within about 25 ns.
      - The ``vco`` bench steps the band by eight units with the bypass closed, as in the search,
-       and prints the frequency error 160 ns later (``kick_start_pct``, @kick@%, run W).
+       and prints the frequency error 160 ns later (``kick_start_pct``, @kick@%, run X).
        ``make band-kick`` follows it to the end of the count.
    * - 27
      - The filter's own resistor is a noise source.
      - minor
      - 200 kΩ with about 50 pF of tail gates, a corner near 16 kHz.
-     - A source of its own in the estimate, ``jitter_band_filter_ps`` (@band_filter@ ps, run W).
+     - A source of its own in the estimate, ``jitter_band_filter_ps`` (@band_filter@ ps, run X).
    * - 28
      - The static phase error is read in the tail of the step response.
      - minor

@@ -26,10 +26,10 @@ constexpr double count_time = 5.12e-6;
 constexpr int kick_cycles = 8;
 
 // A ground-referred filter on v_low settles in about 0.3 us and moved the frequency by 9.5% within
-// 20 ns of a step, so 100 ns after each step still shows such a tail in full. The band line's own
+// 20 ns of a step, so 60 ns after each step still shows such a tail in full. The band line's own
 // 12 us filter is far longer than any window here, and its share is the drift runs' pushing.
 constexpr double supply_step = 0.06;
-constexpr double supply_hold = 100e-9;
+constexpr double supply_hold = 60e-9;
 
 void write_table(const std::filesystem::path& path, const TuningTable& table) {
     std::ofstream out(path);

@@ -206,7 +206,7 @@ The CPU budgets are those of the architecture, Budgets, for one thread.
 
 | bench | kind | what it runs | figures | CPU budget a corner |
 |---|---|---|---|---|
-| `vco` | command, every corner and ten mismatch samples at tt | DC sweeps of every band code's tail current at five control voltages, six transient anchors (five in a sample) mapping tail current to frequency, the band for 800 MHz at five points after a kick of eight band codes up at 0.65 V, one transient at the band and control voltage for 800 MHz with a 10 mV step of `vctrl` recorded for 100 ns and a 60 mV supply step in 10 ns out and back, an AC run of the replica bias's swing loop opened at the amplifier input at bands 0, 63 and the band for 800 MHz, four supply and temperature drift runs | `low_mhz`, `high_mhz`, `overlap_pct`, `kick_start_pct`, `lag_ns`, `supply_step_pct`, `replica_gain_db`, `replica_unity_mhz`, `replica_margin_deg`, `drift_margin_pct` | 4 min, 1.5 min a sample |
+| `vco` | command, every corner and ten mismatch samples at tt | DC sweeps of every band code's tail current at five control voltages, six transient anchors (five in a sample), each from its own operating point, mapping tail current to frequency, a DC run of the tails' headroom at 0.85 V, the band for 800 MHz at five points after a kick of eight band codes up at 0.65 V with the band line filter bypassed, one transient at the band and control voltage for 800 MHz with the filter in place, a 10 mV step of `vctrl` recorded for 100 ns and a 60 mV supply step in 10 ns out and back with 60 ns after each, an AC run of the replica bias's swing loop opened at the amplifier input at the bands for 400 and 800 MHz and at bands 0 and 63, four supply and temperature drift runs | `low_mhz`, `high_mhz`, `overlap_pct`, `tail_margin_mv`, `kick_start_pct`, `lag_ns`, `supply_step_pct`, `replica_gain_db`, `replica_unity_mhz`, `replica_margin_deg`, `drift_margin_pct` | 4 min, 1.5 min a sample |
 | `divider` | deck | a ring stage copy driven at the ring's phases into the buffer, ÷2 and ÷M, every code for one period at 880 MHz, then N = 16 and 8 at the top frequency | `miscounts`, `strobe_delay_ns`, `early_lead_ns_n8` to `_n16`, `top_miscounts` | 2 min |
 | `pump` | command | held currents over the window, short oscillator runs for the band for 800 MHz, detector into pump charge, ripple spur with the filter, missing reference edge, `pump_en` and `m[2:0]` steps with the ring running | `spur_dbc`, currents, `mismatch_pct`, `net_charge_*_fc`, `reset_ps`, `skew_ps`, `vbn_ref_dip_mv`, `period_change_pct` | 2 min |
 | `model` | command | block characterisation, then the loop model around the Verilated logic, and the jitter estimate at tt | see Loop model | 5 min |
@@ -258,11 +258,19 @@ by `python3 scripts/noise_plot.py <run folder>/phase_noise.csv doc/plots/phase_n
 
 The project needs the `signoff` command, which judges the design against the specification's
 limits in `signoff/velring.limits.toml` (a copy of the locked limits, included by
-`signoff/velring.toml`). `signoff/velring.toml` adds the project's own rows `vco_drift_margin`
-(`drift_margin_pct` at least 0) and `codes_joined` (`code_errors` at most 0), and three fault entries
+`signoff/velring.toml`). `signoff/velring.toml` adds the project's own rows below, and three fault entries
 (`logic_no_early_sample`, `pump_dn_group_enable`, `divider_load_bit`, patches in `tests/faults/`). Only a run whose last line is SIGNOFF PASS
 is signed off. A run that ends SIGNOFF OPEN has failed only on the items listed in
 `signoff/pending`, each with its reason.
+
+| row | figure | limit |
+|---|---|---|
+| `vco_drift_margin` | `vco.drift_margin_pct` | at least 0% |
+| `vco_supply_step` | `vco.supply_step_pct` | at most 1% |
+| `replica_gain`, `replica_unity`, `replica_margin` | `vco.replica_gain_db`, `replica_unity_mhz`, `replica_margin_deg` | at least 35 dB, 45 MHz and 60° |
+| `replica_lag` | `vco.lag_ns` | at most 3.5 ns |
+| `tail_headroom` | `vco.tail_margin_mv` | at least 50 mV |
+| `codes_joined` | `codes.code_errors` | 0 |
 
 CI (`.ci/run`) builds everything from source, runs the unit tests, runs `signoff run` on each
 configuration in `signoff/`, and prints `signoff/pending`.
