@@ -189,7 +189,7 @@ middle of that range, with the same pump, zero, pole and crossover. Ct scales wi
 gates on ``vctrl`` with the larger fine device, so the cap_cmim is 2.65 pF (41.9 µm). C1 = 42.8 pF
 is four squares of 84.4 µm, and R = 1/(2π·375 kHz·42.8 pF) = 9.9 kΩ, 38.5 µm of 1 µm rppd. The
 gains then lie between 0.65 and 1.57 times the design gain, inside the 0.55 to 1.8 that keeps the
-margin above 50°, and the ``model`` bench gives @margins@° at tt, ss_hot and ff_cold (run X).
+margin above 50°, and the ``model`` bench gives 55.0, 55.1 and 54.2° at tt, ss_hot and ff_cold (run X).
 
 
 Filter fit with the loads of the top
@@ -495,8 +495,9 @@ by the step figures it printed.
 
 On the previous core the same step put the feedback 7.1, 7.0 and 6.2 ns ahead at tt, ss_hot and
 ff_cold and drove ``vctrl`` from 0.61 to 0.24 V at tt (clean-clone build of b651a4e). With the
-references returned to their rails the ring's fast pushing is left, about 0.8% for the step at tt
-and ss_hot and 0.2% at ff_cold (``vco`` bench, run X), and the loop takes it up with an error under
+references returned to their rails the ring's fast pushing is left, about 0.8% for the step at tt,
+0.4% at ss_hot and 0.15% at ff_cold 60 ns after it (``vco`` bench, run X), and the loop takes it up
+with an error under
 1 ns and ``vctrl`` inside the window. At ff_cold the error never left 200 ps. At tt and ss_hot it
 was still about 200 ps when the run ended, because the band current creeps towards its static
 pushing through the band line filter, and 20 cycles inside 200 ps did not come again within
@@ -743,50 +744,50 @@ before the redesign with the landed one.
      - budget
    * - ring devices, thermal
      - 12.6
-     - @ring_thermal@
+     - 4.7
      - 6.3
    * - ring devices, flicker
      - 14.1
-     - @ring_flicker@
+     - 2.2
      - 5.0
    * - band and fine paths (tail mirror, band DAC and fine device before)
      - 20.4
-     - @tail_paths@
+     - 3.8
      - 3.1
    * - band line filter resistor
      - not built
-     - @band_filter@
+     - 2.3
      - with the line above
    * - ``i_ref``
      - 14.9
-     - @i_ref@
+     - 0.5
      - 1.0
    * - swing reference divider
      - 3.5
-     - @swing@
+     - 1.5
      - 1.9
    * - replica cells
      - about 14.3
-     - @replica_cells@
+     - 4.2
      - 6.0
    * - replica amplifier
      - about 6.3
-     - @replica_amp@
+     - 2.2
      - 2.5
    * - pump and loop filter resistor
      - 1.3
-     - @pump_filter@
+     - 1.4
      - 1.3
    * - ``jitter_ps``
      - 35.5
-     - @jitter@
+     - 8.60
      - 11.1
 
 The ring's thermal line fell as its current rose four times at the same swing, and its flicker
 line with the longer loads and tails. The band path and ``i_ref`` are now behind the band line
 filter, so what is left of the tail path is the fine path, which carries about a sixth of the tail
 current through a short PMOS mirror, and the filter's own resistor. The power at tt rose from
-4.26 mW (run U) to @power@ mW (run X), against the specification's 14 mW.
+4.26 mW (run U) to 9.22 mW (run X), against the specification's 14 mW.
 
 Split band and fine tails
 -------------------------
@@ -799,7 +800,7 @@ the loop's control path too. Each stage now has a band tail (768u/2u) on the fil
 mirror from the degenerated fine device and carries only the fine tails' gates. The copy of the
 fine device on a fixed gate takes its current out of the band diode instead, so its temperature
 cancellation now passes through the band line filter, which is slow beside any drift of
-temperature. The frequency answers a 10 mV step of ``vctrl`` with a lag of @lag@ ns at tt,
+temperature. The frequency answers a 10 mV step of ``vctrl`` with a lag of 2.63, 2.96 and 2.46 ns at tt,
 ss_hot and ff_cold (run X), against 6.2, 8.0 and 5.6 ns before.
 
 Band line filter and its bypass
@@ -847,7 +848,7 @@ The ``v_low`` divider's filter is split in the divider's own ratio, 12.5 pF to `
 to ``vss``, so ``v_low`` follows 0.625 of a supply step at once. The replica amplifier's
 compensation returns to ``vdd`` like the load gates it drives. The ``vco`` bench's supply step,
 with ``vctrl`` held at the band for 800 MHz and the band line filter in place, moves the
-free-running frequency by at most @supply@% within 60 ns of a 60 mV step (tt, ss_hot, ff_cold,
+free-running frequency by at most 1.07, 0.84 and 0.65% within 60 ns of a 60 mV step (tt, ss_hot, ff_cold,
 run X), where the previous references gave 9.2 to 10.4% within 200 ns (the same bench on the
 previous core at 2113033). At tt the largest departure is a brief overshoot during the 10 ns ramp on top of
 about 0.8% that holds for the rest of the window, and the figure misses the project's 1% there.
@@ -868,7 +869,7 @@ Replica loop with the larger ring
 The ring's loads on ``vbp`` grew to about 4.7 pF with the larger cells, and the replica amplifier
 runs at 80 µA with 32u/1u inputs and a 12u/0.6u mirror, whose pole stays above 200 MHz. Its
 1.1 pF compensation goes to ``vdd`` through 2 kΩ, a zero near 70 MHz. The opened loop's gain,
-unity-gain frequency and margin over the bands for 400 and 800 MHz are @replica@ (tt, ss_hot,
+unity-gain frequency and margin over the bands for 400 and 800 MHz are 38.4 to 44.2 dB, 54.5 to 76.1 MHz and 74.4 to 80.1° (tt, ss_hot,
 ff_cold, run X). At band 63 at ss_hot, which only the search visits, the amplifier's output is
 near 0.43 V and the gain falls to about 28 dB.
 
@@ -885,7 +886,7 @@ Tail headroom
 The tail node sits at the replica's tail voltage, 0.261 V at ss_hot with ``vctrl`` at 0.85 V on
 the band for 800 MHz, where the band tail needs 0.202 V and the fine tail 0.174 V (development
 operating point). The ``vco`` bench prints the smallest margin over the bands used at N = 8 to 16
-with ``vctrl`` at 0.85 V, @headroom@ mV at tt, ss_hot and ff_cold (run X), held by the project's
+with ``vctrl`` at 0.85 V, 132.8, 60.3 and 201.3 mV at tt, ss_hot and ff_cold (run X), held by the project's
 row of 50 mV. At band 63 at ss_hot the band tail keeps only about 8 mV, which bends the highest
 band's top.
 

@@ -215,7 +215,7 @@ cell says so, and the finding stays open in the pending list.
        its Vgs drift, and an amplifier of its own in the swing reference.
      - The ``vco`` bench prints the pushing and temperature coefficient at the band for 800 MHz
        and ``drift_margin_pct`` for every band used at N = 8 to 16, held by the project row
-       ``vco_drift_margin``, met at every corner since the quieter core (@drift@%, run X).
+       ``vco_drift_margin``, met at every corner since the quieter core (3.97, 4.10 and 2.94%, run X).
        ``make supply-step`` runs the locked transistor loop through a 60 mV step in 10 ns at every
        corner (design notes, "Supply step in lock"). The ``logic`` bench has no drift case.
    * - 21
@@ -233,7 +233,7 @@ cell says so, and the finding stays open in the pending list.
        split in the divider's ratio between ``vdd`` and ``vss``, and the replica's compensation
        goes to ``vdd``. The band line filter is referred to ``vss`` like the tails' gates.
      - The ``vco`` bench's ``supply_step_pct``, held by the project row ``vco_supply_step``
-       (@supply@%, run X), and ``make supply-step`` at the three corners (design notes). The
+       (1.07, 0.84 and 0.65%, run X), and ``make supply-step`` at the three corners (design notes). The
        static pushing of ``i_ref`` at ff_cold, which arrives through the band line filter over
        tens of microseconds, is not fixed (design notes, "Supply-following references").
    * - 23
@@ -249,7 +249,7 @@ cell says so, and the finding stays open in the pending list.
        (48u/0.26u) are the only devices on the tail node.
      - The ``vco`` bench prints the tails' smallest drain voltage above saturation with ``vctrl``
        at 0.85 V over the bands used at N = 8 to 16, held by the project row ``tail_headroom``
-       of 50 mV (@headroom@ mV, run X), and the five-point local gains at every corner.
+       of 50 mV (132.8, 60.3 and 201.3 mV, run X), and the five-point local gains at every corner.
    * - 25
      - Power cannot buy the replica's share of the noise while the ring moves 9.4 GHz/V on ``vbp``.
      - major
@@ -257,7 +257,7 @@ cell says so, and the finding stays open in the pending list.
        larger ring with loads of twice the length, and its amplifier has 32u/1u inputs at 80 µA.
        The sensitivity fell only to about 6.3 GHz/V against the 4.7 GHz/V aimed at.
      - The ``model`` bench prints ``dfdvbp_ghz_per_v`` and each source's jitter as figures
-       (replica cells @replica_cells@ ps, amplifier @replica_amp@ ps, ``jitter_ps`` @jitter@ ps,
+       (replica cells 4.2 ps, amplifier 2.2 ps, ``jitter_ps`` 8.60 ps,
        run X).
    * - 26
      - A filtered DAC line is kicked at every band change of the search.
@@ -266,13 +266,13 @@ cell says so, and the finding stays open in the pending list.
        ``vctrl_hold`` is high, so the search's band changes reach the tails unfiltered and settle
        within about 25 ns.
      - The ``vco`` bench steps the band by eight units with the bypass closed, as in the search,
-       and prints the frequency error 160 ns later (``kick_start_pct``, @kick@%, run X).
+       and prints the frequency error 160 ns later (``kick_start_pct``, −0.011, −0.021 and −0.012%, run X).
        ``make band-kick`` follows it to the end of the count.
    * - 27
      - The filter's own resistor is a noise source.
      - minor
      - 200 kΩ with about 50 pF of tail gates, a corner near 16 kHz.
-     - A source of its own in the estimate, ``jitter_band_filter_ps`` (@band_filter@ ps, run X).
+     - A source of its own in the estimate, ``jitter_band_filter_ps`` (2.3 ps, run X).
    * - 28
      - The static phase error is read in the tail of the step response.
      - minor

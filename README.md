@@ -279,352 +279,170 @@ configuration in `signoff/`, and prints `signoff/pending`.
 
 ### Sign-off run
 
-The recorded figures come from one whole `.ci/run` in a clean clone of commit 225fcc9 on
-2026-12-22 (run U), on a machine with 8 cores, with an empty HOME. It ended SIGNOFF OPEN with 117
-ctests passing. Its `signoff run signoff/velring.toml` passed the lock and fault checks (each of
-the three faults turned its row from met to missed) and met every row below but the jitter
-estimate, the drift margin at ff_cold and the flow's three rows, which have no bench yet. These are
-exactly the five rows in `signoff/pending`. Nothing is extracted. Schematic figures use kit devices
-with junction areas and estimated wire loads, and model figures use parameters that the `model`
-bench characterised from the schematic at the same corner.
+The recorded figures come from one whole `.ci/run` in a clean clone of commit d36c2f4 on
+2026-12-23 (run X), on a machine with 8 cores, with an empty HOME. It ended SIGNOFF OPEN with 126
+ctests passing. Its `signoff run signoff/velring.toml` passed the fault checks (each of the three
+faults turned its row from met to missed), found no `../shared/lock` to compare in the clone, and
+met every row below but the project's supply step row at tt and the flow's three rows, which have
+no bench yet. These are exactly the four rows in `signoff/pending`. Nothing is extracted.
+Schematic figures use kit devices with junction areas and estimated wire loads, and model figures
+use parameters that the `model` bench characterised from the schematic at the same corner.
 
 | row | figure | tt | ss_hot | ff_cold | limit | source |
 |---|---|---|---|---|---|---|
-| `vco_low` | `vco.low_mhz` | 271.10 | 258.27 | 230.73 | at most 400 MHz | schematic |
-| `vco_high` | `vco.high_mhz` | 1286.74 | 1187.59 | 1350.14 | at least 800 MHz | schematic |
-| `vco_overlap` | `vco.overlap_pct` | 73.74 | 71.48 | 73.52 | at least 10% | schematic |
-| `vco_*_mismatch` | ten samples at tt | `low_mhz` 266.22 to 285.29, `high_mhz` 1262.51 to 1322.43, `overlap_pct` 58.44 to 72.33 | | | as above | schematic, mismatch |
-| `vco_drift_margin` | `vco.drift_margin_pct` | 2.69 | 1.51 | −0.61 (missed) | at least 0% | schematic |
+| `vco_low` | `vco.low_mhz` | 294.39 | 272.29 | 301.45 | at most 400 MHz | schematic |
+| `vco_high` | `vco.high_mhz` | 1283.15 | 1180.79 | 1379.80 | at least 800 MHz | schematic |
+| `vco_overlap` | `vco.overlap_pct` | 83.62 | 81.92 | 84.09 | at least 10% | schematic |
+| `vco_*_mismatch` | ten samples at tt | `low_mhz` 287.46 to 304.77, `high_mhz` 1258.58 to 1319.95, `overlap_pct` 76.14 to 83.05 | | | as above | schematic, mismatch |
+| `vco_drift_margin` | `vco.drift_margin_pct` | 3.97 | 4.10 | 2.94 | at least 0% | schematic |
+| `vco_supply_step` | `vco.supply_step_pct` | 1.071 | 0.837 | 0.651 | at most 1% | schematic |
+| `replica_gain` | `vco.replica_gain_db` | 41.82 | 38.38 | 39.88 | at least 35 dB | schematic |
+| `replica_unity` | `vco.replica_unity_mhz` | 64.16 | 54.53 | 57.58 | at least 45 MHz | schematic |
+| `replica_margin` | `vco.replica_margin_deg` | 74.42 | 74.84 | 78.34 | at least 60° | schematic |
+| `replica_lag` | `vco.lag_ns` | 2.635 | 2.957 | 2.460 | at most 3.5 ns | schematic |
+| `tail_headroom` | `vco.tail_margin_mv` | 132.8 | 60.3 | 201.3 | at least 50 mV | schematic |
 | `divider_count` | `divider.miscounts` | 0 | 0 | 0 | 0 | schematic |
-| `reference_spur` | `pump.spur_dbc` | −57.62 | −57.26 | −59.00 | at most −32 dBc | schematic |
+| `reference_spur` | `pump.spur_dbc` | −57.05 | −57.64 | −57.41 | at most −32 dBc | schematic |
 | `codes_joined` | `codes.code_errors` | 0 | 0 | 0 | 0 | schematic, logic in Icarus |
 | `lock_typical`, `lock_corners` | `loop.locked` | 1 | 1 | 1 | 1 | schematic |
-| `power` | `loop.power_mw` | 4.259 | | | at most 14 mW at tt | schematic |
-| `static_phase_error` (stretch) | `loop.phase_error_ps` | 105.3 | 132.2 | 67.2 | at most 150 ps | schematic |
-| `agreement_settling` | `loop.settle_error_pct` | 0.00 | 2.22 | 0.00 | at most 20% | model and schematic |
-| `agreement_peak` | `loop.peak_error_pct` | 0.02 | 1.42 | 0.09 | at most 20% | model and schematic |
+| `power` | `loop.power_mw` | 9.2160 | | | at most 14 mW at tt | schematic |
+| `static_phase_error` (stretch) | `loop.phase_error_ps` | 104.58 | 109.92 | 81.97 | at most 150 ps | schematic |
+| `agreement_settling` | `loop.settle_error_pct` | 2.56 | 0.00 | 0.00 | at most 20% | model and schematic |
+| `agreement_peak` | `loop.peak_error_pct` | 2.70 | 2.96 | 2.00 | at most 20% | model and schematic |
 | `model_lock_n8`, `model_lock_n16` | `model.lock_n8`, `lock_n16` | 1, 1 | 1, 1 | 1, 1 | 1 | model |
-| `phase_margin` | `model.phase_margin_deg` | 52.98 | 52.46 | 52.10 | at least 50° | model |
-| `jitter` | `model.jitter_ps` | 35.45 (missed) | | | at most 12 ps (stretch 10) | estimate, model |
-| `reference_loss_flag` | `model.lor_flag_periods` | 1.241 | 1.256 | 1.255 | at most 2 | model |
-| `reference_loss_hold` | `model.lor_drift_pct` | 1.857 | 1.401 | 2.823 | at most 5% | model |
+| `phase_margin` | `model.phase_margin_deg` | 55.05 | 55.15 | 54.23 | at least 50° | model |
+| `jitter`, `jitter_stretch` | `model.jitter_ps` | 8.604 | | | at most 12 ps (stretch 10) | estimate, model |
+| `reference_loss_flag` | `model.lor_flag_periods` | 1.239 | 1.233 | 1.245 | at most 2 | model |
+| `reference_loss_hold` | `model.lor_drift_pct` | 2.481 | 1.549 | 3.162 | at most 5% | model |
 | `logic_bench`, `logic_reset` | `logic.failures`, `reset_unknowns` | 0, 0 | | | 0, 0 | RTL around the model |
 
-In run U the `loop` bench settled inside 200 ps at 0.836, 0.978 and 0.776 µs (tt, ss_hot,
-ff_cold). The power at ss_hot and ff_cold is 3.799 and 5.057 mW. The `loop` figures at the other
-two corners and the model's are printed by the benches and held to the same rows.
+The power at ss_hot and ff_cold is 8.4318 and 10.5732 mW. The `loop` bench settled inside 200 ps at
+0.798, 0.839 and 0.737 µs (tt, ss_hot, ff_cold).
 
 | bench | tt | ss_hot | ff_cold | budget a corner |
 |---|---|---|---|---|
-| `loop` | 927 s | 982 s | 975 s | 1200 s |
-| `vco` | 175 s | 180 s | 204 s | 240 s |
-| `vco`, each mismatch sample at tt | 55 to 83 s | | | 90 s |
-| `model` | 253 s (with the jitter estimate) | 153 s | 173 s | 300 s |
-| `pump` | 67 s | 70 s | 70 s | 120 s |
+| `loop` | 786 s | 727 s | 762 s | 1200 s |
+| `vco` | 201 s | 197 s | 224 s | 240 s |
+| `vco`, each mismatch sample at tt | 48 to 53 s | | | 90 s |
+| `model` | 205 s | 123 s | 150 s | 300 s |
+| `pump` | 58 s | 56 s | 64 s | 120 s |
 
-The CPU figures are the benches' own counts of their simulations' CPU time in run U, with the
-8 cores shared by every bench at once, and every one is inside its budget. They add up to 4895 s
-(82 minutes). The whole `.ci/run` took 1479 s (24.7 minutes) of wall time, the `spec` group
-1163 s and the three faults 250 s. The `divider`, `codes` and `logic` benches and the faults print
-no CPU count of their own. The same counts were 1.4 to 1.8 times higher in run S of 5ba4243 on a
-more heavily loaded machine (`loop` 1649 to 1737 s, `vco` 257 to 329 s, wall time 43.7 minutes),
-so they depend on the machine's load as much as on the benches. One `.ci/run` of the same commit
-225fcc9 on a clean clone, limited to two cores (`taskset -c 0,1`) and with an empty HOME, took
-2483 s (41.4 minutes) of wall time, inside the 110 minutes the plan allows, and ended SIGNOFF OPEN
-with the same five rows failing (19:09 to 19:50). A two-core run of e4dbb2b had taken 83.5 minutes.
+The CPU figures are the benches' own counts of their simulations' CPU time in run X, with the
+8 cores shared by every bench at once, and every one is inside its budget. The whole `.ci/run`
+took 1237 s (20.6 minutes) of wall time, the `spec` group 922 s and the three faults 261 s. The
+`divider`, `codes` and `logic` benches and the faults print no CPU count of their own. The counts
+depend on the machine's load: the same benches took 1.4 to 1.8 times as long on a busier machine
+in earlier runs.
 
-### Development runs
+### Oscillator at 800 MHz (`vco` and `model` benches, run X)
 
-The tables below come from single-bench runs made while the blocks were designed, each named by
-command, commit and date (all on 2026-12-22, UTC). They give figures that the sign-off run does
-not print, and some of them ran on netlists that changed afterwards, as the runs table says.
-
-| run | command | commit | time | source |
+| figure | tt | ss_hot | ff_cold | aim |
 |---|---|---|---|---|
-| U | whole `.ci/run` in a clean clone, empty HOME | 225fcc9 | 18:38 to 19:03 | schematic, model characterised from it, and the logic |
-| S | whole `.ci/run` in a clean clone | 5ba4243 | 08:19 to 09:03 | schematic, model characterised from it, and the logic |
-| V | `signoff sim signoff/velring.toml vco --corner C --samples 0` | bench of 1d3f5d0, `spice/` of 3166833 | 06:50 to 07:07 | schematic |
-| VS | the same at tt, one mismatch sample at a time (`SIGNOFF_SEED` 1 to 10) | the same | same session | schematic, mismatch |
-| P | `signoff sim signoff/velring.toml pump --corner C` | 48e18d1 (tt), c173b5a (ss_hot), b5af9f5 (ff_cold), pump as 0e3af01, filter as 03995a7, `swing_ref.sp` between 004fabb and 3166833 | 06:52 to 06:57 | schematic |
-| D | `signoff sim signoff/velring.toml divider --corner C` | deck of e739383 | 06:22 to 06:25 | schematic |
-| M1 | `signoff sim signoff/velring.toml model --corner tt,ss_hot,ff_cold -j 2` in a clean clone | 3d1e98c (filter before its resize) | 06:35 to 06:50 | model, characterised |
-| M2 | `signoff sim signoff/velring.toml model --corner C` in an export | b5af9f5 (resized filter, `swing_ref.sp` before 3166833) | 06:55 to 07:23 | model, characterised |
-| G | `signoff sim signoff/velring.toml logic --corner tt` | RTL and bench of 2a2e5be, again in an export of 086ae36, and at 4ec9bb1 for the 384-cycle `SETTLE` and its six park cases | 06:34 to 06:39 | RTL, model with the architecture's typical parameters |
-| J | `noise_bench --parameters FILE` at tt in an export, loop parameters typed in from a tt characterisation | 6032eed | 07:23 to 07:27 | schematic noise and sensitivities, model loop |
-| C | `signoff sim <copy of the configuration with a codes entry> codes --corner C` | f067b5d | by 07:35 | schematic, logic in Icarus |
-| K | `characterise()` alone at each corner, called outside the bench with the corner headers of the tables | b08ae0b with the blocks of 3a7b640 | 07:28 to 07:37 | schematic |
-| L1 | `benches/loop.sp` filled by the `loop` bench's code with the corner's header lines as `signoff sim` writes them, run outside `signoff` | 733bbdd (tt, ff_cold, the present netlists), 03995a7 (ss_hot) | 07:19 to 07:57 | schematic, and model for the agreement |
-| L0 | whole `.ci/run` in a clean clone | 89d146f | before the redesign | schematic, first-cut oscillator, pump and filter |
-| J1, J2, J3 | `noise_bench --parameters FILE` at tt, the parameters from a tt `model` run of e94a95a, with the core netlists of e94a95a (J1), with the quieter references (J2) and with the four-cell replica as well (J3, the netlists of this design) | e94a95a and its working copies | 16:45 to 17:01 on 2026-12-22 | schematic noise and sensitivities, model loop |
-| P2 | `signoff sim signoff/velring.toml pump --corner C`, and `loop --corner ss_hot` once | 9728a99 to b6f109c on the references of e94a95a | 17:00 to 17:45 | schematic |
-| V2, M3, L2 | `signoff sim signoff/velring.toml vco --corner C --samples 0`, then `model` and `loop` at every corner, on the J3 netlists | working copy of e94a95a with the J3 core | 16:53 to 17:22 | schematic, and model characterised from it |
+| band and `vctrl` for 800 MHz | 29, 0.619 V | 33, 0.674 V | 25, 0.651 V | |
+| local gain of that band, transient (MHz/V) | 196.8 to 212.5 | 164.2 to 177.4 | 241.4 to 251.3 | within 0.55 to 1.8 times the filter's 210 |
+| pushing (%/%), temperature coefficient (%/°C) | 0.101, 0.0149 | 0.040, −0.0191 | 0.357, 0.0566 | |
+| supply step out and back, largest excursion within 60 ns (%) | −1.025, +1.071 | +0.837, −0.817 | −0.567, +0.651 | at most 1 |
+| the same, at the end of the 60 ns (%) | −0.793, +0.792 | +0.379, −0.388 | −0.150, +0.131 | |
+| replica loop at the bands for 400 and 800 MHz (dB, MHz, °) | 41.82, 64.16, 75.12; 44.19, 76.10, 74.42 | 40.43, 54.53, 74.84; 38.38, 61.97, 75.96 | 39.88, 57.58, 80.12; 42.96, 73.12, 78.34 | 35, 45, 60 |
+| replica loop at band 63, search only (dB) | 40.87 | 28.20 | 44.22 | |
+| replica lag, `vco` bench and model (ns) | 2.635, 2.66 | 2.957, 3.50 | 2.460, 2.52 | at most 3.5 |
+| band kick of eight units, error 160 ns after (%) | −0.011 | −0.021 | −0.012 | |
+| tails above saturation at 0.85 V (mV) | 132.8, 142.2 | 60.3, 87.2 | 204.9, 201.3 | at least 50 |
 
-### Oscillator (`vco` bench, run V)
+`make band-kick` follows the same kick at tt through the whole count (run B): −0.034% at its
+start and −0.006% at its end, 5.28 µs after the band change, against the band's frequency after
+the 5.3 µs run.
 
-| figure | tt | ss_hot | ff_cold | limit or aim |
-|---|---|---|---|---|
-| `low_mhz` (band 0 at 0.45 V) | 273.95 | 260.96 | 233.22 | at most 400 (row `vco_low`) |
-| `high_mhz` (band 63 at 0.85 V) | 1296.8 | 1203.5 | 1361.1 | at least 800 (row `vco_high`) |
-| `overlap_pct` (worst pair) | 73.5 | 71.1 | 73.3 | at least 10 (row `vco_overlap`) |
-| band step at 0.65 V, mean (MHz) | 15.2 | 14.1 | 16.8 | about 17 |
-| band and `vctrl` for 800 MHz | 29, 0.661 V | 33, 0.656 V | 27, 0.694 V | |
-| local gain, bands 0, 16, 32, 48, 63 and the 800 MHz band, from the map (MHz/V) | 124 to 186 | 108 to 159 | 140 to 217 | |
-| 800 MHz band at five transient points (MHz/V) | 141.9 to 151.4 | 106.5 to 161.0 | 163.9 to 165.0 | |
-| `tau_ns` (first-order lag after a 10 mV step at 0.65 V) | 13.8 | 17.2 | 8.6 | 3.5 (a 45 MHz replica loop) |
-| pushing at the 800 MHz band (%/%) | −0.103 | −0.105 | 0.160 | |
-| temperature coefficient there (%/°C) | 0.0053 | −0.0383 | 0.0647 | |
-| `drift_margin_pct` (worst target) | 1.69 (800 MHz) | 0.98 (700 MHz) | −0.55 (700 MHz) | at least 0 (row `vco_drift_margin`), missed at ff_cold |
-| CPU time (s) | 216.8 | 190.8 | 239.6 | 240 |
+### Random jitter at N = 16, 800 MHz (an estimate, run X)
 
-Every band is read through its DC tail current and the anchor map, not simulated band by band in
-transient. The anchors still move by up to 1.2% inside their count window 25 ns after a step
-(tt), and the five points of the 800 MHz band by up to 0.6% at ss_hot, which is why the transient
-gains spread there. `tau_ns` is a first-order fit to a response that overshoots by 15 to 20%.
-The drift margin is the smallest fine range left, over every band used at N = 8 to 16, after a
-±5% supply and ±60 °C drift from the calibrated point, with the ring's own drift measured at the
-800 MHz band applied to every band. Reruns of the same work at the later commits fb855ae (tt) and
-d6670fa (ff_cold) gave the same figures at 248 and 252 s of CPU on a machine loaded to about 16 on
-8 cores. A further run of the same command at 3166833 with one thread gave the same `low_mhz`,
-`high_mhz` and `overlap_pct`, a `tau_ns` of 13.8, 17.2 and 8.4, a `drift_margin_pct` of 1.69, 0.93 and −0.54, and 234, 216
-and 272 s of CPU at tt, ss_hot and ff_cold, over the budget at ff_cold.
-
-| seed (run VS) | `low_mhz` | `high_mhz` | `overlap_pct` | band step irregularity at 0.45 V | CPU (s) |
-|---|---|---|---|---|---|
-| 1 | 290.88 | 1341.34 | 52.59 | 24.1% | 82.0 |
-| 2 | 270.55 | 1291.14 | 62.60 | 21.6% | 80.9 |
-| 3 | 280.13 | 1321.56 | 66.86 | 15.6% | 84.2 |
-| 4 | 248.18 | 1230.67 | 69.97 | 13.3% | 71.1 |
-| 5 | 239.88 | 1262.54 | 69.73 | 12.8% | 85.9 |
-| 6 | 290.64 | 1348.24 | 70.89 | 11.1% | 78.8 |
-| 7 | 275.05 | 1297.81 | 70.53 | 8.6% | 91.9 |
-| 8 | 285.84 | 1330.84 | 60.56 | 8.9% | 107.7 |
-| 9 | 272.84 | 1299.73 | 71.83 | 14.0% | 90.6 |
-| 10 | 282.42 | 1322.26 | 62.32 | 14.5% | 91.0 |
-
-Over the ten samples `low_mhz` spans 239.9 to 290.9 MHz (mean 273.6, σ 17.2), `high_mhz` 1230.7
-to 1348.2 MHz (mean 1304.6, σ 36.6) and `overlap_pct` 52.6 to 71.8 (mean 65.8, σ 6.2). Every
-sample meets rows `vco_low_mismatch`, `vco_high_mismatch` and `vco_overlap_mismatch`. The
-nominal tt run has a step irregularity of 1.4%. A sample took 71 to 108 s of CPU (mean 86),
-above the 90 s budget in four of ten on a loaded machine.
-
-The replica loop was measured by AC runs with the loop broken at the op-amp input, and `i_ref` and
-the drift by DC and short transient runs, all at commit 3166833 in development decks that are not
-kept in the repository (schematic).
-
-| corner, band | replica DC loop gain | unity gain | phase margin |
-|---|---|---|---|
-| tt, 0 | 38.7 dB | 73.4 MHz | 63.1° |
-| tt, 63 | 34.7 dB | 97.6 MHz | 64.9° |
-| ss_hot, 0 | 36.6 dB | 55.6 MHz | 64.8° |
-| ss_hot, 63 | 24.4 dB | 75.2 MHz | 71.1° |
-| ff_cold, 0 | 37.2 dB | 71.0 MHz | 70.3° |
-| ff_cold, 63 | 41.2 dB | 110.8 MHz | 65.4° |
-
-The small-signal replica loop meets 45 MHz at every corner, but the frequency answers a `vctrl`
-step with about 4 ns of delay and a 5 ns or longer time constant, because the control path also
-runs through the fine device's mirror and the `vbn` node. At ss_hot the top bands leave the
-replica loop 24.4 dB of gain against the op-amp's 35 dB budget, which costs about 20 mV of level
-accuracy. The core draws 2.16 mA (2.6 mW) at tt on the band for 800 MHz, with its references,
-bias and output buffer.
-
-### Divider (`divider` bench, run D)
-
-| figure | tt | ss_hot | ff_cold | limit or aim |
-|---|---|---|---|---|
-| `miscounts` at N = 8 to 16 from 880 MHz | 0 | 0 | 0 | 0 (row `divider_count`) |
-| `strobe_delay_ns` at N = 16 | 1.098 | 1.075 | 1.122 | next ÷2 falling edge |
-| `early_lead_ns_n8` to `early_lead_ns_n16` | 1.026 to 1.030 | 0.988 to 0.992 | 1.057 to 1.060 | ÷2 falling edge before `fb_clk` |
-| `top_miscounts` at N = 16 and 8 | 0 | 0 | 0 | 0 |
-| `top_mhz` | 1450 | 1250 | 1800 | highest band at 0.85 V |
-| `top_strobe_delay_ns`, `top_early_lead_ns_n16` | 0.646, 0.589 | 0.745, 0.649 | 0.531, 0.485 | |
-| CPU time (user, s) | 68 | 69 | 71 | 120 |
-
-The top frequencies are estimates set in the deck before the `vco` bench existed. Run V puts the
-highest band at 1297, 1204 and 1361 MHz, inside them at every corner. Development runs of the
-top-frequency case alone found the ÷M correct to 1.46 GHz at ss_hot, 2.1 GHz at tt and 2.6 GHz at
-ff_cold. The input period at 880 MHz is 1.136 ns, so every early edge leads by 0.87 to 0.93 of a
-period and the strobe follows by 0.95 to 0.99.
-
-### Codes through the logic (`codes` deck, run C)
-
-| figure | tt | ss_hot | ff_cold | limit or aim |
-|---|---|---|---|---|
-| `code_errors` | 0 | 0 | 0 | 0 |
-| pump units at M = 4, 5, 6, 7, 8 | 4.00, 4.96, 5.87, 6.75, 7.59 | 3.79, 4.68, 5.53, 6.35, 7.15 | 4.15, 5.15, 6.09, 7.04, 7.94 | M, within 15% |
-| CPU time (user, s) | 113 | 95 | 122 | |
-
-Each code write now passes through the 384 cycles of `SETTLE`, so the deck spaces the codes 388
-reference cycles apart and runs 39 µs, most of it with the divider clock stopped. In run U it gave
-`code_errors` = 0 at every corner. Every whole feedback period was exactly 2M ÷2 input periods at every corner. The pump is checked
-on its UP side only, with UP held on into 150 pF. A copy whose wrapper writes M in place of M − 4
-gave `code_errors` = 5 at tt.
-
-### Pump and detector (`pump` bench, run P2)
-
-| figure | tt | ss_hot | ff_cold | limit or aim |
-|---|---|---|---|---|
-| `spur_dbc` | −57.56 | −58.89 | −58.53 | at most −32 (row `reference_spur`) |
-| `ripple_uv` (50 MHz component of `vctrl`) | 938.1 | 964.4 | 845.9 | |
-| `band_800`, `vctrl_800_v` | 29, 0.667 | 33, 0.673 | 28, 0.605 | |
-| `kvco_mhz_per_v` (highest local gain near 800 MHz) | 149.2 | 129.7 | 168.9 | |
-| `up_m8_065_ua`, `dn_m8_065_ua` | 58.1, 57.9 | 54.8, 54.7 | 60.5, 60.2 | 8 units of 7.5 µA at tt |
-| `up_m4_065_ua`, `dn_m4_065_ua` | 30.4, 30.1 | 28.8, 28.4 | 31.4, 31.2 | 4 units |
-| `mismatch_pct` over 0.45 to 0.85 V, M = 8 and 4 | 3.02 | 3.34 | 3.05 | at most 5 |
-| `net_charge_fc` at 0.45 V, lock, 0.85 V | −0.77, −0.71, 0.08 | 0.65, 0.23, 0.89 | −0.86, −0.94, −0.30 | at most 1 in magnitude |
-| `offset_ps` (static error implied at lock) | 12.6 | −4.7 | 8.6 | |
-| `leak_na` with `pump_en` low | 0.11 | 12.5 | 0.05 | |
-| `leak_enabled_na` (pump on, both switches off) | 0.45 | 31.2 | 0.03 | |
-| `reset_ps` (up and dn together) | 365.5 | 429.6 | 289.9 | 250 to 500 |
-| `skew_ps` (true against complement) | 8.5 | 11.6 | 6.3 | |
-| `lor_dn_ns` (DN on after a missing edge) | 1.193 | 1.075 | 1.274 | |
-| `lor_vctrl_peak_mv`, `lor_vctrl_20ns_mv` | −36.4, −21.3 | −29.8, −20.0 | −43.2, −21.6 | |
-| `vbn_ref_dip_mv` on `pump_en` and `m[2:0]` steps | 0.001 | 0.000 | 0.002 | no disturbance |
-| `period_change_pct` (largest, any step) | 0.57 | 0.31 | 0.48 | |
-| CPU time (s) | 48.0 | 47.0 | 53.8 | 120 |
-
-The bench drives the pump from the real detector with aligned edges and reads the charge of the
-third cycle into a held control voltage. Its spur run closes the detector, pump and filter at the
-feedback delay that nulls that charge, and its enable run steps `pump_en` and `m[2:0]` with the
-ring running at the band for 800 MHz. `period_change_pct` is an upper bound that includes the
-ring's own settling after its start. The pump currents follow `i_ref`, which changed again after
-run P (commit 3166833). Between pulses the off UP sources are parked on the higher of `vctrl` and
-`v_mid` by a follower inside the pump, because with their sources at ground they conducted in
-reverse from `vctrl` at 125 °C (−3.32 fC at 0.85 V at ss_hot in run P). The rows of run P2 that
-are not listed (`ripple_uv`, `band_800`, `kvco_mhz_per_v`, the unit currents, `offset_ps` and
-`lor_dn_ns`) were not read again and keep their run P values.
-
-### Loop model (`model` bench, runs M1 and M2)
-
-| figure | tt | ss_hot | ff_cold | limit | run |
-|---|---|---|---|---|---|
-| `lock_n8`, `lock_n16` | 1, 1 | 1, 1 | 1, 1 | at least 1 (rows `model_lock_n8`, `model_lock_n16`) | M1, M2 |
-| `phase_margin_deg` | 49.52 | 47.9 | 50.06 | at least 50 (row `phase_margin`), missed at tt and ss_hot in this run, met in run S | M2 |
-| `phase_margin_deg` with the filter before its resize | 43.53 | 42.09 | 44.51 | missed | M1 |
-| worst margin (M1) | N = 8, band 3, 178.9 MHz/V, 2.05 MHz | N = 8, band 5, 148.5 MHz/V, 1.75 MHz | N = 8, band 3, 214.7 MHz/V, 2.46 MHz | | M1 |
-| `lor_flag_periods` | 1.239 | 1.247 | 1.279 | at most 2 (row `reference_loss_flag`) | M2 |
-| `lor_drift_pct` | 1.558 | 0.982 | 2.443 | at most 5 (row `reference_loss_hold`) | M2 |
-| characterised leakage with `pump_en` low (nA) | −0.106 | 12.56 | −0.041 | | M2 |
-| replica lag (ns) | 13.19 | 16.72 | 8.39 | | M1 |
-| review cases | 16 of 16 pass | 16 of 16 | 16 of 16 | | M1 |
-| `jitter_ps` | not printed | not printed | not printed | at most 12 at tt (row `jitter`) | M1, M2 |
-| CPU time with characterisation (s) | 238.2 | 236.8 | 253.5 | 300 | M1 |
-
-The model part alone takes 8.5 to 10.6 s of CPU a corner, and the rest is the characterisation.
-Neither run contained the jitter estimate, which the bench now runs at tt and which adds about 115
-to 143 s there (run J). `model_bench --nominal` on the architecture's typical set gives 55.45° of margin,
-a flag after 1.274 periods and 1.825% of drift.
-
-The margin is missed because the ring's local gain over the bands used (116 to 216 MHz/V) is 1.2
-to 2.2 times the 100 MHz/V for which the pump unit was chosen, and the replica lag is 5.2 to
-8.1 ns (run K) against the 3.5 ns of a 45 MHz replica loop. Runs M1 and M2 used lags of 8.4 to
-16.7 ns fitted on a 30 ns record. N = 8 is the worst, because its bands have the
-highest gain.
-
-The parameters that the characterisation gives the model at the present commit are below (run
-K). The replica lag is now fitted on a 100 ns record after the step. The library's 30 ns record,
-which run M1 and the `vco` bench's `tau_ns` use, gave 12 to 16 ns at tt where the longer record
-gives 6.0 ns, and failed at ss_hot.
-
-| parameter (run K) | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| band and `vctrl` for 800 MHz | 29, 0.661 V | 33, 0.656 V | 27, 0.694 V |
-| local gain of that band (MHz/V) | 141 to 146 | 119 to 126 | 164 to 167 |
-| map against transient at the 800 MHz point (%) | +0.01 | −0.11 | +0.11 |
-| replica lag (ns) | 6.00 | 8.12 | 5.20 |
-| pump at m = 100, up and dn at 0.65 V (µA) | 58.08, 57.91 | 54.77, 54.66 | 60.48, 60.15 |
-| pump at m = 000, up and dn at 0.65 V (µA) | 30.38, 30.07 | 28.74, 28.43 | 31.43, 31.23 |
-| leakage with `pump_en` low (nA) | −0.106 | 12.54 | −0.039 |
-| reset width (ps) | 367.8 | 439.4 | 291.9 |
-| R (kΩ), C1 (pF) | 14.27, 29.71 | 16.01, 32.69 | 12.74, 26.74 |
-| C2 with the `vctrl` loads (pF) | 2.020 | 2.344 | 1.827 |
-| `v_mid` (V) | 0.6498 | 0.6173 | 0.6822 |
-| park time constant (µs) | 0.790 | 1.264 | 0.506 |
-| strobe delay less 1.25 ns (ps) | −47.0 | −69.3 | −24.9 |
-| early lead less 1.25 ns (ps) | −96.8 | −135.7 | −68.6 |
-| CPU time of the characterisation (s) | 188.8 | 197.4 | 250.9 |
-
-A `model` bench run at tt on c60fd62 (06:58) took 175 s for its characterisation and gave 49.5°
-of margin with both locks met. No `model` bench run has been recorded with the lag of run K.
-
-### Random jitter at N = 16, 800 MHz (an estimate, run M3)
-
-| source | ps rms (tt) | L at 1 MHz (dBc/Hz) | budget (ps) |
-|---|---|---|---|
-| ring devices, thermal | 12.58 | −90.1 | |
-| ring devices, flicker | 14.19 | −88.8 | |
-| tail mirror, band DAC, fine device | 20.42 | −85.8 | |
-| buffers and code drivers | 0.13 | −130.0 | |
-| oscillator line | 27.87 | | 7 |
-| pump (both on, duty 0.0184) | 1.20 | −112.1 | |
-| filter resistor | 0.55 | −116.7 | |
-| pump and filter line | 1.32 | | 2 |
-| `i_ref` (current branch, its amplifier, beta multiplier) | 14.99 | −88.4 | |
-| replica bias (four cells and op-amp) | 15.84 | −87.9 | |
-| swing reference divider | 3.50 | −100.7 | |
-| references line | 22.09 | | 3 |
-| divider and detector | not estimated | | 2 |
-| total `jitter_ps` | 35.59 | | 8.1 (limit 12, stretch 10) |
-
-The estimate is three times the specification's limit. The run used band 30 at 0.604 V
-(799.9 MHz) with R 14.27 kΩ, C1 29.71 pF, C2 2.02 pF and a replica lag of 6.23 ns, and the
-whole `model` bench took 197.9 s of CPU at tt on a lightly loaded machine. The six ring nodes are
-taken as independent, which can move the ring lines by up to about 3 dB either way, and the pump's
-flicker part is scaled by the duty, which overstates it. The design notes compare this design with
-the two before it (runs J1 to J3, 52.3, 42.5 and 35.5 ps) and estimate what the limit needs.
-
-### Logic (`logic` bench, run G)
-
-| figure | value | source |
+| source | ps rms | budget (ps) |
 |---|---|---|
-| `reset_unknowns` | 0 | Icarus, RTL (row `logic_reset`) |
-| `failures` | 0 of 103 cases | model with the architecture's typical parameters and linear band tables (row `logic_bench`) |
-| the same cases around an ideal stand-in loop | 0 of 103 | ctest `logicbench.ideal_loop` |
-| cold start to lock, N = 8 to 16 | 55.8 µs from the enable write | model |
-| cold start with 50 and 180 MHz/V fine gain, N = 8 and 16 | locked on the nearest band, `vctrl` 0.61 to 0.79 V | model |
-| reference stopped about 1 µs into `ACQUIRE`, N = 8 and 16, feedback 1% fast and slow, ten phases | flag 0.17 to 1.19 periods after the first missing edge, DN on the pump 0 to 2.53 ns | model |
-| reference stopped in `LOCKED`, N = 16 and 8 | pump off after 0.06 and 0.13 periods, flag after 1.07 and 1.13 | model |
-| `ACQUIRE` time-out, forced one band low | neighbour above tried after 40 µs, locked at 51.7 µs | model |
-| forced two bands low | `cal_fail`, `cal_done` low, pump off | model |
-| slip with `vctrl` pinned 0.1% slow | lock rose 9 times, at most 0.94 µs each | model |
+| ring devices, thermal | 4.742 | 6.3 |
+| ring devices, flicker | 2.249 | 5.0 |
+| band and fine paths | 3.787 | 3.1 |
+| band line filter resistor | 2.257 | with the line above |
+| `i_ref` | 0.492 | 1.0 |
+| swing reference divider | 1.488 | 1.9 |
+| replica cells | 4.236 | 6.0 |
+| replica amplifier | 2.178 | 2.5 |
+| pump | 1.209 | 1.3 with the filter |
+| loop filter resistor | 0.671 | |
+| buffers and code drivers | 0.002 | |
+| divider and detector | not estimated | |
+| total `jitter_ps` | 8.604 | 12 (stretch 10) |
 
-The lint gives no warning under Verilator `-Wall`, and Yosys synthesis finds no latch (1184
-generic cells, 199 flip-flops at 2a2e5be). The logic bench uses the architecture's typical loop
-parameters, not a corner set, and has no case of drift after calibration.
+The sensitivities are −1.97, −6.26 and −0.57 GHz/V to `vbn`, `vbp` and `vbf`, and the ring's
+free-running thermal line is −98.18 dBc/Hz at 1 MHz. `make ring-noise` on the same netlists puts the
+transient's line 0.70 dB above the estimate's (design notes). The six ring nodes are taken as
+independent, which can move the ring lines by up to about 3 dB either way, and the pump's flicker
+part is scaled by the duty, which overstates it.
 
-### Closed loop at N = 16, 800 MHz (`loop` bench, run L1)
+### Closed loop at N = 16, 800 MHz (`loop` bench, run X)
 
 | figure | tt | ss_hot | ff_cold | limit or aim |
 |---|---|---|---|---|
-| netlists (commit) | 733bbdd | 03995a7 | 733bbdd | |
-| preset band, `vctrl` | 29, 0.660 V | 32, 0.700 V | 28, 0.604 V | |
-| local gain of the preset band over 0.45 to 0.85 V (MHz/V) | 141.3 to 147.9 | 120.6 to 129.4 | 161.7 to 165.6 | 0.55 to 1.8 times 146 |
-| band step at 0.65 V, bands 16 to 48 (MHz) | 14.85 | 13.87 | 16.00 | |
-| `locked` | 1 | 1 | 1 | 1 (rows `lock_typical`, `lock_corners`) |
-| `power_mw` | 2.846 | 2.510 | 3.419 | at most 14 at tt (row `power`) |
-| `phase_error_ps` (last 20 cycles of a run that ends at lock) | 115.0 | 130.7 | 82.0 | at most 150 (stretch row `static_phase_error`) |
-| first detector error (ns) | 1.899 | 1.874 | 1.918 | 2 ± 1 |
-| settled inside 200 ps (µs) | 0.856 | 0.998 | 0.796 | |
-| run ended (µs) | 1.25 | 1.40 | 1.20 | |
-| settling inside 5% of the step, transistors and model (µs) | 0.820, 0.820 | 0.940, 0.900 | 0.800, 0.800 | |
-| output peak, transistors and model (ns) | 2.281, 2.278 | 2.350, 2.228 | 2.327, 2.340 | |
-| `settle_error_pct` | 0.00 | 4.26 | 0.00 | at most 20 (row `agreement_settling`) |
-| `peak_error_pct` | 0.15 | 5.18 | 0.55 | at most 20 (row `agreement_peak`) |
-| CPU time, oscillator runs and whole bench (s) | 101, 1639 | 90, 1631 | 97, 1700 | 1200 |
+| preset band, `vctrl` | 29, 0.625 V | 33, 0.635 V | 25, 0.673 V | |
+| local gain of the preset band over 0.45 to 0.85 V (MHz/V) | 204.2 to 214.9 | 172.5 to 180.2 | 246.6 to 251.3 | |
+| first detector error (ns) | 1.899 | 1.873 | 1.918 | 2 ± 1 |
+| settled inside 200 ps (µs) | 0.798 | 0.839 | 0.737 | |
+| `phase_error_ps` (last 20 cycles of a run that ends at lock) | 104.58 | 109.92 | 81.97 | at most 150 (stretch) |
+| `settle_error_pct`, `peak_error_pct` | 2.56, 2.70 | 0.00, 2.96 | 0.00, 2.00 | at most 20 |
+| `power_mw` | 9.2160 | 8.4318 | 10.5732 | at most 14 at tt |
+| CPU time, oscillator runs and whole bench (s) | 56, 786 | 54, 727 | 60, 762 | 1200 |
 
 The transistor figures are from the schematic. The model's answer to the same step uses the preset
 band's five-point curve from the bench's own oscillator runs and the pump, detector and filter
 from the model's characterisation decks at the same corner, with no replica lag. Settling times
-are taken at reference edges, so they resolve one reference period (20 ns, 2.4% of 0.82 µs), and
-0.00% means the same sample. The ss_hot run used the netlists of 03995a7, before the swing
-reference of 3166833, and ss_hot has not run on the present netlists.
+are taken at reference edges, so they resolve one reference period (20 ns), and 0.00% means the
+same sample. `phase_error_ps` is read over the last 20 cycles of a run that ends 20 cycles after
+lock, so it carries the slow tail of the filter zero after the step's undershoot. The runs start
+the ring from its operating point with the band line filter in place, which leaves the band about
+1% fast at ss_hot for the whole run (design notes, "Band line filter and its bypass"), and the
+bench's own oscillator runs start the same way.
 
-In run L1 the bench missed its budget of 20 CPU minutes a corner, at 27 to 28 minutes on a machine
-loaded to about ten runs on 8 cores. In run U, on the present netlists, it took 927 to 982 s. Every corner stays under 30 minutes, so the two-run method of the
-specification was not used. The simulated time is what costs: settling inside 200 ps takes 0.8 to
-1.0 µs, because the 2 ns step undershoots by about 0.37 ns, and the 20 held cycles add 0.4 µs.
-`phase_error_ps` is read over the last 20 cycles of a run that ends 20 cycles after lock, so it
-carries the slow tail of the filter zero after that undershoot, and the first cut read 27.3 ps
-at tt over 2.6 to 3 µs of a 3 µs run (run L0).
+### Pump and detector (`pump` bench, run X)
+
+| figure | tt | ss_hot | ff_cold | limit or aim |
+|---|---|---|---|---|
+| `up_m8_065_ua`, `dn_m8_065_ua` | 58.620, 57.308 | 55.331, 54.071 | 60.977, 59.627 | 8 units of 7.5 µA at tt |
+| `mismatch_pct` over 0.45 to 0.85 V, M = 8 and 4 | 3.020 | 3.321 | 3.049 | at most 5 |
+| `net_charge_*_fc` at 0.45 V, lock, 0.85 V | −0.775, −0.819, 0.077 | 0.622, 0.088, 0.881 | −0.862, −0.882, −0.308 | at most 1 in magnitude |
+| `reset_ps`, `skew_ps` | 365.7, 8.5 | 429.7, 11.4 | 289.8, 6.4 | reset 250 to 500 |
+| `vbn_ref_dip_mv`, `period_change_pct` at a `pump_en` step | 0.001, 0.072 | 0.000, 0.040 | 0.000, 0.040 | |
+| `spur_dbc` | −57.05 | −57.64 | −57.41 | at most −32 |
+
+The pump and detector netlists are those of run U. The spur uses the quieter ring's gain, and the
+net charge a cycle stays within 1 fC at every corner and window end.
+
+### Supply step in lock (`make supply-step`, runs S)
+
+| −60 mV in 10 ns once lock has held | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| largest detector error after the step (ps) | 966.2 | 902.9 | 189.5 |
+| error when the run ended, 0.8 µs after the step (ps) | 190.6 | 210.6 | 68.9 |
+| `vctrl` after the step (V) | 0.628 to 0.674 | 0.640 to 0.683 | 0.674 to 0.687 |
+| slipped cycles, back inside 200 ps for 20 cycles | 0, no | 0, no | 0, yes |
+
+On the previous core the same step put the feedback 7.1, 7.0 and 6.2 ns ahead and drove `vctrl`
+from 0.61 to 0.24 V at tt. A +60 mV step at tt gave a largest error of −508.4 ps and
+−110.6 ps at the end, with `vctrl` from 0.601 to 0.631 V and no slip. The bench holds no control
+logic, so the runs do not show whether `lock` would fall.
+
+### Development runs
+
+The tables above come from run X. The runs below were made while the quieter core was designed,
+each named by command, commit or working copy and time (2026-12-22 and 23, UTC). Figures from them
+are given in the design notes, which also keep the runs of the earlier designs.
+
+| run | command | commit | time | source |
+|---|---|---|---|---|
+| X | whole `.ci/run` in a clean clone, empty HOME | d36c2f4 | 01:28 to 01:49 | schematic, model characterised from it, and the logic |
+| W | whole `.ci/run` in a clean clone, empty HOME | 3d0f0a3 (the same netlists, the model's lag run still on the bypassed line) | 00:29 to 00:50 | schematic, model, logic |
+| D1 to D7 | `noise_bench --parameters FILE` at tt on the parameter set of run U's `model` bench | working copies of the core between 2ee5662 and 98affda | 22:55 to 23:40 | schematic noise and sensitivities, model loop |
+| M4 to M6 | `signoff sim signoff/velring.toml model --corner C` | working copies before 98affda, and 98affda | 23:25 to 00:00 | model, characterised |
+| S | `LOOP_SUPPLY_STEP_MV=-60` (and `60` at tt) `signoff sim signoff/velring.toml loop --corner C`, the runs of `make supply-step`, one corner a worktree | 52312e2 | 00:14 to 00:50 | schematic |
+| R | `make ring-noise` at tt on run M6 | f4108da, the netlists of 98affda | 00:03 to 00:20 | schematic noise, transient |
+| B | `make band-kick` at tt | 2e9e8b6 | 00:59 to 01:20 | schematic |
 
 ### Plots
 
@@ -633,19 +451,17 @@ at tt over 2.6 to 3 µs of a 3 µs run (run L0).
 
 | plot | content | run |
 |---|---|---|
-| `doc/plots/lock_tt.png` | lock transient at tt, schematic | U |
-| `doc/plots/agreement_tt.png` | detector error of the transistors and the model after the same step, tt | U |
-| `doc/plots/phase_noise_tt.png` | phase noise by source, an estimate (schematic noise, model loop) | U |
-| `doc/plots/tuning_tt.png` | tuning curve of the preset band from the `loop` bench's oscillator runs, schematic | U |
+| `doc/plots/lock_tt.png` | lock transient at tt, schematic | X |
+| `doc/plots/agreement_tt.png` | detector error of the transistors and the model after the same step, tt | X |
+| `doc/plots/phase_noise_tt.png` | phase noise by source, an estimate (schematic noise, model loop) | X |
+| `doc/plots/tuning_tt.png` | tuning curve of the preset band from the `loop` bench's oscillator runs, schematic | X |
 
 ### Open items
 
 The rows and parts that are not met or not built stand in `signoff/pending`, each with its
-reason. In run U the jitter estimate is three times its limit after three designs, and the
-drift margin is negative at ff_cold. The replica loop is slower than planned, and a 60 mV supply
-step in lock leaves the loop outside 200 ps for most of the 0.8 µs that `make supply-step` runs
-after it at tt and ss_hot. The drawn core, the logic's flow, the layout fault, the crossings and
-the datasheet are not built.
+reason. The supply step row misses at tt by 0.07%, and the static supply pushing of `i_ref` at
+ff_cold is not fixed. The lock-keeping logic (`TRACK`, its slip sum and the shorter pump stop),
+the drawn core, the logic's flow, the layout fault, the crossings and the datasheet are not built.
 
 ## Documents
 
