@@ -1,24 +1,14 @@
 #include <algorithm>
 #include <cmath>
 #include <limits>
-#include <sstream>
 
+#include "failure.hpp"
 #include "meas.hpp"
 #include "oscillator.hpp"
 
 namespace velring::vcobench {
 
 namespace {
-
-[[noreturn]] void fail(const std::string& message) {
-    throw MeasureError(message);
-}
-
-std::string text(double value) {
-    std::ostringstream out;
-    out << value;
-    return out.str();
-}
 
 void check_table(const TuningTable& table, const std::string& what) {
     if (table.bands.empty() || table.vctrl.size() < 2)

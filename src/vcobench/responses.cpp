@@ -1,23 +1,13 @@
 #include <algorithm>
 #include <cmath>
 #include <complex>
-#include <sstream>
 
+#include "failure.hpp"
 #include "oscillator.hpp"
 
 namespace velring::vcobench {
 
 namespace {
-
-[[noreturn]] void fail(const std::string& message) {
-    throw MeasureError(message);
-}
-
-std::string text(double value) {
-    std::ostringstream out;
-    out << value;
-    return out.str();
-}
 
 void check_edges(const std::vector<double>& edges, const std::string& what) {
     for (std::size_t k = 0; k < edges.size(); ++k) {

@@ -282,7 +282,7 @@ configuration in `signoff/`, and prints `signoff/pending`.
 The recorded figures come from one whole `.ci/run` in a clean clone of commit d36c2f4 on
 2026-12-23 (run X), on a machine with 8 cores, with an empty HOME. It ended SIGNOFF OPEN with 126
 ctests passing. Its `signoff run signoff/velring.toml` passed the fault checks (each of the three
-faults turned its row from met to missed), found no `../shared/lock` to compare in the clone, and
+faults turned its row from met to missed), had no locked copy beside the clone to compare, and
 met every row below but the project's supply step row at tt and the flow's three rows, which have
 no bench yet. These are exactly the four rows in `signoff/pending`. Nothing is extracted.
 Schematic figures use kit devices with junction areas and estimated wire loads, and model figures
