@@ -24,6 +24,7 @@ module velring_ctrl (
 
   logic                  rst_ref_n, rst_fb_n, rst_strobe_n;
   logic [CountWidth-1:0] fb_gray, fb_gray_ref;
+  logic                  fb_toggle;
   logic [1:0]            ref_count_q, ref_gray_q;
 
   logic                  enable, band_force, restart, n_write;
@@ -64,9 +65,10 @@ module velring_ctrl (
   velring_fb_counter #(
     .Width (CountWidth)
   ) u_fb_counter (
-    .clk_i  (fb_clk_i),
-    .rst_ni (rst_fb_n),
-    .gray_o (fb_gray)
+    .clk_i    (fb_clk_i),
+    .rst_ni   (rst_fb_n),
+    .gray_o   (fb_gray),
+    .toggle_o (fb_toggle)
   );
 
   velring_sync #(
@@ -162,6 +164,7 @@ module velring_ctrl (
     .up_i         (up_i),
     .dn_i         (dn_i),
     .ref_gray_i   (ref_gray_q),
+    .fb_toggle_i  (fb_toggle),
     .arm_i        (lock_arm_strobe),
     .mode_i       (lor_mode_strobe),
     .clear_i      (lor_clear_strobe),

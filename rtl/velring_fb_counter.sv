@@ -3,7 +3,8 @@ module velring_fb_counter #(
 ) (
   input  logic             clk_i,
   input  logic             rst_ni,
-  output logic [Width-1:0] gray_o
+  output logic [Width-1:0] gray_o,
+  output logic             toggle_o
 );
 
   logic [Width-1:0] count_q;
@@ -21,5 +22,8 @@ module velring_fb_counter #(
       gray_o  <= count_d ^ (count_d >> 1);
     end
   end
+
+  // binary lsb, flips on every edge
+  assign toggle_o = count_q[0];
 
 endmodule

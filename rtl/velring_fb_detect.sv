@@ -9,6 +9,7 @@ module velring_fb_detect #(
   input  logic       up_i,
   input  logic       dn_i,
   input  logic [1:0] ref_gray_i,
+  input  logic       fb_toggle_i,
   input  logic       arm_i,
   input  logic [1:0] mode_i,
   input  logic       clear_i,
@@ -41,6 +42,7 @@ module velring_fb_detect #(
   logic [EmptyWidth-1:0] empty_run_q;
   logic                  detect;
   logic                  lost_q;
+  logic                  fb_toggle_q;
 
   // up and dn are asynchronous pulses, sampled after the feedback edge and up once more before it
   always_ff @(posedge early_i or negedge rst_ni) begin
@@ -54,15 +56,18 @@ module velring_fb_detect #(
   end
 
   // fb_early comes one /2 period ahead of fb_strobe from the same divider, so this is a timed path
+  // fb_toggle_i flips at the feedback edge one strobe delay earlier, so it is settled here
   always_ff @(posedge strobe_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      up_q   <= 1'b0;
-      dn_q   <= 1'b0;
-      lead_q <= 1'b0;
+      up_q        <= 1'b0;
+      dn_q        <= 1'b0;
+      lead_q      <= 1'b0;
+      fb_toggle_q <= 1'b0;
     end else begin
-      up_q   <= up_i;
-      dn_q   <= dn_i;
-      lead_q <= up_early_q;
+      up_q        <= up_i;
+      dn_q        <= dn_i;
+      lead_q      <= up_early_q;
+      fb_toggle_q <= fb_toggle_i;
     end
   end
 
@@ -143,7 +148,9 @@ module velring_fb_detect #(
   assign lost_o = lost_q;
 
   // dn still high at the strobe means the reference is late or gone, so the pump stops until the
-  // next reference edge, which holds every DN pulse to the feedback-to-strobe time
-  assign cut_o = dn_q && empty;
+  // next reference edge or the next feedback edge. Ending it at a reference edge alone would blank
+  // the next DN pulse whenever the feedback leads by more than the strobe delay less the reset
+  // width, and the loop could not correct that lead.
+  assign cut_o = dn_q && empty && fb_toggle_i == fb_toggle_q;
 
 endmodule

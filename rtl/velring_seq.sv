@@ -9,6 +9,11 @@ module velring_seq #(
   parameter int DecideDelay   = 3,
   parameter int AcquireCycles = 2000,
   parameter int HoldEdges     = 16,
+  // net feedback cycles gained or lost since a loss of lock; a band that the fine range can no
+  // longer hold adds to the sum window after window, while a loop that rides through a
+  // disturbance brings it back
+  parameter int SlipLimit     = 4,
+  parameter int SlipWindows   = 4,
   parameter int ArmDelay      = 8,
   parameter int MApply        = 4
 ) (
@@ -38,13 +43,14 @@ module velring_seq #(
   output logic                  lock_arm_o
 );
 
-  typedef enum logic [2:0] {
+  typedef enum logic [3:0] {
     StReset,
     StSettle,
     StSearch,
     StCheck,
     StAcquire,
     StLocked,
+    StTrack,
     StHold,
     StFail
   } state_e;
@@ -57,6 +63,7 @@ module velring_seq #(
   localparam logic [5:0] BandMid = 6'b100000;
   localparam logic [5:0] BandTop = 6'b111111;
   localparam logic [CountWidth-1:0] Target = CountWidth'(Window);
+  localparam int SumWidth = CountWidth + 2;
 
   // the worst nearest-band error plus the 2.9% of fine range that the drift leaves, in feedback
   // counts over one window (count = 256 f / (N 50 MHz)), from the vco bench at its worst corners
@@ -96,6 +103,12 @@ module velring_seq #(
   logic                  lor_clear_q, lock_arm_q;
   logic                  bad_prev_q;
   logic                  bad_event;
+  logic                  slip_on_q, slip_on_d;
+  logic signed [SumWidth-1:0] slip_q, slip_d;
+  logic [2:0]            held_q, held_d;
+  logic                  slip_add;
+  logic signed [SumWidth-1:0] slip_next;
+  logic                  slip_over;
 
   logic [CountWidth-1:0] fb_count;
   logic                  win_start, win_stop, win_end;
@@ -145,12 +158,19 @@ module velring_seq #(
       if (win_end) begin
         count_q    <= fb_count - win_base_q;
         win_base_q <= fb_count;
-        win_run_q  <= state_q == StAcquire || state_q == StLocked;
+        win_run_q  <= state_q == StAcquire || state_q == StLocked || state_q == StTrack;
       end
     end
   end
 
   assign bad_event = bad_toggle_i != bad_prev_q;
+
+  // slip sum with the window that has just been decided, from the window of the loss of lock on
+  assign slip_add  = done && (state_q == StTrack ||
+                              (state_q == StLocked && (slip_on_q || distance(count_q) >= CountWidth'(2))));
+  assign slip_next = (slip_on_q ? slip_q : '0) +
+                     SumWidth'($signed({1'b0, count_q})) - SumWidth'($signed({1'b0, Target}));
+  assign slip_over = slip_next >= SumWidth'(SlipLimit) || slip_next <= -SumWidth'(SlipLimit);
   assign bit_index = 3'd5 - step_q;
 
   // band and divider code change only MApply cycles into a new sequence, once the strobe domain
@@ -172,6 +192,9 @@ module velring_seq #(
     hold_clear_d = hold_clear_q;
     match_d      = match_q;
     lock_lost_d  = 1'b0;
+    slip_on_d    = slip_on_q;
+    slip_d       = slip_q;
+    held_d       = held_q;
     win_start    = 1'b0;
     win_stop     = 1'b0;
 
@@ -289,15 +312,38 @@ module velring_seq #(
         end
       end
 
+      // a loss of lock keeps the band and the pump; the slip sum started here is carried through
+      // a return to LOCKED until LOCKED has held for SlipWindows windows
       StLocked: begin
+        if (slip_add) begin
+          slip_on_d = 1'b1;
+          slip_d    = slip_next;
+          held_d    = held_q + 1'b1;
+        end
         if (bad_event || (done && distance(count_q) >= CountWidth'(2))) begin
-          state_d      = StSettle;
-          timer_d      = '0;
-          calibrated_d = 1'b0;
-          neighbour_d  = 1'b0;
-          cal_done_d   = 1'b0;
-          lock_lost_d  = 1'b1;
-          win_stop     = 1'b1;
+          state_d     = StTrack;
+          match_d     = 1'b0;
+          lock_lost_d = 1'b1;
+          slip_on_d   = 1'b1;
+          held_d      = '0;
+        end else if (done && slip_on_q && held_q == 3'(SlipWindows - 1)) begin
+          slip_on_d = 1'b0;
+          slip_d    = '0;
+          held_d    = '0;
+        end
+      end
+
+      StTrack: begin
+        if (done) begin
+          match_d = distance(count_q) <= CountWidth'(1);
+          slip_d  = slip_next;
+        end
+        if (bad_event) begin
+          match_d = 1'b0;
+        end
+        if (good_run_i && match_q) begin
+          state_d = StLocked;
+          held_d  = '0;
         end
       end
 
@@ -330,9 +376,19 @@ module velring_seq #(
       end
     endcase
 
+    // a band the fine range can no longer hold restarts calibration
+    if (slip_add && slip_over) begin
+      state_d      = StSettle;
+      timer_d      = '0;
+      calibrated_d = 1'b0;
+      neighbour_d  = 1'b0;
+      cal_done_d   = 1'b0;
+      win_stop     = 1'b1;
+    end
+
     // loss of reference discards whatever was in progress
     if (ref_lost_i && (state_q == StSettle || state_q == StSearch || state_q == StCheck ||
-                       state_q == StAcquire || state_q == StLocked)) begin
+                       state_q == StAcquire || state_q == StLocked || state_q == StTrack)) begin
       state_d      = StHold;
       timer_d      = '0;
       band_d       = band_q;
@@ -389,10 +445,17 @@ module velring_seq #(
       m_d = n_code_i;
     end
 
+    // the sum lives only while the band is kept in lock or in TRACK
+    if (state_d != StLocked && state_d != StTrack) begin
+      slip_on_d = 1'b0;
+      slip_d    = '0;
+      held_d    = '0;
+    end
+
     unique case (state_d)
       StSettle, StSearch, StCheck: lor_mode_d = LorSearch;
       StAcquire:                   lor_mode_d = LorAcquire;
-      StLocked:                    lor_mode_d = LorLocked;
+      StLocked, StTrack:           lor_mode_d = LorLocked;
       StHold:                      lor_mode_d = calibrated_d ? LorAcquire : LorSearch;
       default:                     lor_mode_d = LorOff;
     endcase
@@ -413,6 +476,9 @@ module velring_seq #(
       hold_clear_q <= 1'b0;
       match_q      <= 1'b0;
       lock_lost_q  <= 1'b0;
+      slip_on_q    <= 1'b0;
+      slip_q       <= '0;
+      held_q       <= '0;
       bad_prev_q   <= 1'b0;
       pump_en_q    <= 1'b0;
       vctrl_hold_q <= 1'b1;
@@ -435,18 +501,21 @@ module velring_seq #(
       hold_clear_q <= hold_clear_d;
       match_q      <= match_d;
       lock_lost_q  <= lock_lost_d;
+      slip_on_q    <= slip_on_d;
+      slip_q       <= slip_d;
+      held_q       <= held_d;
       bad_prev_q   <= bad_toggle_i;
 
       // outputs from the next state, so none of them glitches
-      pump_en_q    <= state_d == StAcquire || state_d == StLocked;
-      vctrl_hold_q <= !(state_d == StAcquire || state_d == StLocked ||
+      pump_en_q    <= state_d == StAcquire || state_d == StLocked || state_d == StTrack;
+      vctrl_hold_q <= !(state_d == StAcquire || state_d == StLocked || state_d == StTrack ||
                         (state_d == StHold && calibrated_d));
       lock_q       <= state_d == StLocked;
       hold_q       <= state_d == StHold;
       lor_mode_q   <= lor_mode_d;
       lor_clear_q  <= state_d == StReset || state_d == StFail ||
                       (state_d == StHold && hold_clear_d);
-      lock_arm_q   <= state_d == StLocked ||
+      lock_arm_q   <= state_d == StLocked || state_d == StTrack ||
                       (state_d == StAcquire && timer_d >= 12'(ArmDelay));
     end
   end

@@ -43,6 +43,10 @@ double target(int n_code) { return ratio(n_code) * kRefFrequency; }
 // fb_strobe follows fb_clk by one clk_out period
 double strobe_time(int n_code) { return 1.0 / target(n_code); }
 
+// a stop ends at the next feedback edge, so DN reaches the pump from each feedback edge to its
+// strobe until the flag, which comes at the second empty strobe at the latest
+double dn_after_loss(int n_code) { return 2.0 * strobe_time(n_code) + 0.5e-9; }
+
 std::string format(const char* pattern, double value)
 {
     char text[64];
@@ -460,7 +464,7 @@ void stop_in_acquire(Report& report, const PlantFactory& factory)
                 detail << "flag " << format("%.2f", delay)
                        << " periods after the first missing edge, DN on the pump for "
                        << format("%.2f ns", held * 1e9) << " after it";
-                bool pass = delay > 0.0 && delay <= 2.0 && held <= strobe_time(n_code) + 0.5e-9;
+                bool pass = delay > 0.0 && delay <= 2.0 && held <= dn_after_loss(n_code);
                 if (pump_off < 0.0 || loop.pump_en() ||
                     loop.pump_en_trace().rises(pump_off, loop.time()) != 0) {
                     detail << ", pump_en not held low from the flag on";
@@ -498,9 +502,10 @@ void stop_in_lock(Report& report, const PlantFactory& factory)
             report.result(name, false, "no flag");
             continue;
         }
-        const double pump_off = loop.pump_en_trace().last_fall(flag);
-        if (pump_off < 0.0 || loop.pump_en_trace().rises(pump_off, flag) != 0) {
-            report.result(name, false, "the pump stayed on until the flag");
+        const double pump_off = loop.pump_en_trace().first_fall(missing);
+        const double off_for_good = loop.pump_en_trace().last_fall(flag);
+        if (pump_off < 0.0 || off_for_good < 0.0 || loop.pump_en_trace().rises(off_for_good, stop + 2e-6) != 0) {
+            report.result(name, false, "the pump did not stop, or not for good at the flag");
             continue;
         }
         const double delay = (flag - missing) / kRefPeriod;
@@ -514,7 +519,7 @@ void stop_in_lock(Report& report, const PlantFactory& factory)
         const bool relocked = bench.run_to_lock(60e-6);
         detail << ", relocked " << (relocked ? "yes" : "no") << " on band " << loop.band();
         const bool pass = cut > 0.0 && cut <= 0.2 && delay > 0.0 && delay <= 2.0 &&
-                          held <= strobe_time(n_code) + 0.5e-9 && relocked &&
+                          held <= dn_after_loss(n_code) && relocked &&
                           loop.band() == band && !loop.ref_lost();
         report.result(name, pass, detail.str());
     }
@@ -620,8 +625,104 @@ void gaps_in_search(Report& report, const PlantFactory& factory)
     }
 }
 
-// a 3% jump of the oscillator while locked: lock falls, lock_lost sticks until written, and the
-// search finds the new band
+// lock first, then 5 us more; false when the loop never locked
+bool lock_then_rest(Report& report, const std::string& name, Bench& bench, int n_code, bool force = false,
+                    int forced = 0)
+{
+    bench.start(n_code, force, forced);
+    if (!bench.run_to_lock(kStartLimit)) {
+        report.result(name, false, "no first lock");
+        return false;
+    }
+    bench.loop->run(bench.loop->time() + 5e-6);
+    return true;
+}
+
+// just after a reference edge, clear of every feedback edge of a locked loop
+double after_reference_edge(const Plant& loop)
+{
+    return (std::floor(loop.time() / kRefPeriod) + 1.0) * kRefPeriod + 0.25 * kRefPeriod;
+}
+
+// after a disturbance at `from` in lock: lock may fall, but the band stays, no search begins and
+// lock returns; the detail names how long lock stayed low and the band before and after
+struct Ride {
+    bool fell = false;
+    bool returned = false;
+    double low = 0.0;        // s that lock stayed low
+    bool searched = false;   // vctrl_hold raised, so the sequence went back to SETTLE
+    bool flagged = false;
+    int band = 0;
+    std::string detail;
+};
+
+Ride ride_through(Plant& loop, int band, double from, double limit)
+{
+    Ride ride;
+    ride.fell = loop.run_until([](const Plant& l) { return !l.lock(); }, from + 10e-6);
+    if (ride.fell) {
+        const double fell = loop.time();
+        ride.returned = loop.run_until([](const Plant& l) { return l.lock(); }, from + limit);
+        ride.low = loop.time() - fell;
+    } else {
+        ride.returned = true;
+    }
+    if (ride.returned) {
+        loop.run(loop.time() + 20e-6);
+        ride.returned = loop.lock() && loop.lock_trace().first_fall(loop.time() - 20e-6) < 0.0;
+    }
+    ride.searched = loop.vctrl_hold_trace().ever_high(from, loop.time());
+    ride.flagged = loop.ref_lost_trace().ever_high(from, loop.time());
+    ride.band = loop.band();
+
+    std::ostringstream detail;
+    if (ride.fell) {
+        detail << "lock low for " << format("%.2f us", ride.low * 1e6);
+    } else {
+        detail << "lock held";
+    }
+    detail << ", band " << band << " then " << ride.band << ", vctrl " << format("%.3f V", loop.vctrl());
+    if (!ride.returned) {
+        detail << ", lock not back and held 20 us";
+    }
+    if (ride.searched) {
+        detail << ", vctrl_hold raised";
+    }
+    if (ride.flagged) {
+        detail << ", ref_lost raised";
+    }
+    ride.detail = detail.str();
+    return ride;
+}
+
+bool rode(const Ride& ride, int band)
+{
+    return ride.returned && !ride.searched && !ride.flagged && ride.band == band;
+}
+
+// the oscillator jumps in lock with vctrl free: lock may fall, the band stays and lock returns
+void jumps(Report& report, const PlantFactory& factory)
+{
+    for (double offset : {0.005, -0.005, 0.01, -0.01, 0.03, -0.03}) {
+        const std::string name = std::string("jump_") + (offset > 0 ? "fast_" : "slow_") +
+                                 format("%.1f", std::fabs(offset) * 100.0) + "pct_n16";
+        if (!report.wanted(name)) {
+            continue;
+        }
+        Bench bench(factory, plain());
+        if (!lock_then_rest(report, name, bench, 4)) {
+            continue;
+        }
+        Plant& loop = *bench.loop;
+        const int band = loop.band();
+        const double jump = loop.time();
+        loop.set_scale(1.0 + offset);
+        const Ride ride = ride_through(loop, band, jump, 100e-6);
+        report.result(name, rode(ride, band), ride.detail);
+    }
+}
+
+// a 3% jump makes lock fall; lock_lost then sticks until written, and the band is kept
 void lock_loss(Report& report, const PlantFactory& factory)
 {
     const std::string name = "lock_loss_jump_n16";
@@ -629,32 +730,210 @@ void lock_loss(Report& report, const PlantFactory& factory)
         return;
     }
     Bench bench(factory, plain());
-    bench.start(4);
-    Plant& loop = *bench.loop;
-    if (!bench.run_to_lock(kStartLimit)) {
-        report.result(name, false, "no first lock");
+    if (!lock_then_rest(report, name, bench, 4)) {
         return;
     }
-    loop.run(loop.time() + 5e-6);
+    Plant& loop = *bench.loop;
+    const int band = loop.band();
     const double jump = loop.time();
     loop.set_scale(1.03);
-    if (!loop.run_until([](const Plant& l) { return !l.lock(); }, jump + 5e-6)) {
-        report.result(name, false, "lock stayed high after the jump");
-        return;
-    }
-    const double fell = loop.time() - jump;
-    OscillatorSetup moved = plain();
-    moved.factor = 1.03;
-    loop.run(loop.time() + 1e-6);
+    const Ride ride = ride_through(loop, band, jump, 100e-6);
     const bool sticky = loop.read(kStatus) & kLockLostBit;
-    check_lock(report, name, bench, 4, moved, kStartLimit, jump);
     loop.write(kStatus, kLockLostBit);
     loop.run(loop.time() + 200e-9);
     const bool cleared = !(loop.read(kStatus) & kLockLostBit);
-    report.result(name + "_sticky", sticky && cleared,
-                  "lock fell " + format("%.2f us", fell * 1e6) + " after the jump, lock_lost " +
-                      (sticky ? "set" : "not set") + ", " + (cleared ? "cleared" : "not cleared") +
-                      " by writing 1");
+    report.result(name, ride.fell && rode(ride, band) && sticky && cleared,
+                  ride.detail + ", lock_lost " + (sticky ? "set" : "not set") + ", " +
+                      (cleared ? "cleared" : "not cleared") + " by writing 1");
+}
+
+// a band that the fine range cannot hold: vctrl sits on its rail, every count misses by less than
+// two, and only the slip sum restarts calibration, which then locks on the neighbouring band
+void beyond_reach(Report& report, const PlantFactory& factory)
+{
+    constexpr double reach = 0.15;
+    for (double residual : {0.003, -0.003, 0.006, -0.006}) {
+        const std::string name = std::string("beyond_reach_") + (residual > 0 ? "fast_" : "slow_") +
+                                 format("%.1f", std::fabs(residual) * 100.0) + "pct_n16";
+        if (!report.wanted(name)) {
+            continue;
+        }
+        OscillatorSetup setup = centred(4, 29);
+        setup.reach = reach;
+        Bench bench(factory, setup);
+        if (!lock_then_rest(report, name, bench, 4)) {
+            continue;
+        }
+        Plant& loop = *bench.loop;
+        const int band = loop.band();
+
+        // the rail leaves exactly the residual
+        const double edge = target(4) + (residual > 0 ? -1.0 : 1.0) * setup.gain * reach;
+        const double scale = target(4) * (1.0 + residual) / edge;
+        OscillatorSetup moved = setup;
+        moved.factor = scale;
+        const double jump = loop.time();
+        loop.set_scale(scale);
+        if (!loop.run_until([](const Plant& l) { return l.vctrl_hold(); }, jump + 300e-6)) {
+            report.result(name, false, "no restart within 300 us, band " + std::to_string(loop.band()) +
+                                           ", vctrl " + format("%.3f V", loop.vctrl()) + ", lock " +
+                                           std::to_string(loop.lock()));
+            continue;
+        }
+        const double restart = loop.time() - jump;
+        const std::vector<int> bands = expected_bands(moved, 4);
+        const bool neighbour = !contains(bands, band) && (contains(bands, band - 1) || contains(bands, band + 1));
+        report.result(name + "_restart", neighbour,
+                      "restart " + format("%.1f us", restart * 1e6) + " after the jump from band " +
+                          std::to_string(band) + ", the moved table's nearest " + band_list(bands));
+        check_lock(report, name, bench, 4, moved, kStartLimit, jump);
+    }
+}
+
+// a phase kick in lock that the detector sees as bad strobes: TRACK, then LOCKED on the same band
+void phase_kick(Report& report, const PlantFactory& factory)
+{
+    const std::string name = "phase_kick_1.5ns_n16";
+    if (!report.wanted(name)) {
+        return;
+    }
+    Bench bench(factory, plain());
+    if (!lock_then_rest(report, name, bench, 4)) {
+        return;
+    }
+    Plant& loop = *bench.loop;
+    const int band = loop.band();
+    loop.run(after_reference_edge(loop));
+    const double kick = loop.time();
+    loop.kick(1.5e-9);
+    const Ride ride = ride_through(loop, band, kick, 100e-6);
+    report.result(name, ride.fell && rode(ride, band), ride.detail);
+}
+
+// a feedback lead just under the strobe delay, where a stop held until the next reference edge
+// blanked every DN pulse: the lead must shrink every cycle until it is under a quarter of the
+// kick, and be under half of it by the seventh cycle, as a lead outside that range is
+void leads(Report& report, const PlantFactory& factory)
+{
+    struct Lead {
+        int n_code;
+        double lead;
+    };
+    const Lead kicks[] = {{4, 0.9e-9}, {4, 1.0e-9}, {4, 1.1e-9}, {4, 1.2e-9}, {0, 2.0e-9},
+                          {0, 2.1e-9}, {0, 2.2e-9}, {0, 2.3e-9}, {0, 2.4e-9}};
+    constexpr int cycles = 40;
+    for (const auto& kick : kicks) {
+        const std::string name = "lead_" + format("%.1f", kick.lead * 1e9) + "ns_n" +
+                                 std::to_string(ratio(kick.n_code));
+        if (!report.wanted(name)) {
+            continue;
+        }
+        Bench bench(factory, plain());
+        if (!lock_then_rest(report, name, bench, kick.n_code)) {
+            continue;
+        }
+        Plant& loop = *bench.loop;
+        const int band = loop.band();
+        loop.run(after_reference_edge(loop));
+        const double from = loop.time();
+        loop.kick(kick.lead);
+        loop.run(from + cycles * kRefPeriod);
+        std::vector<double> measured;
+        try {
+            measured = detector_leads(loop.up_trace(), loop.down_trace(), from, loop.time());
+        } catch (const TraceError& error) {
+            report.result(name, false, error.what());
+            continue;
+        }
+
+        std::ostringstream detail;
+        detail << "leads";
+        bool shrinking = !measured.empty();
+        std::size_t k = 0;
+        for (; k < measured.size() && measured[k] > 0.25 * kick.lead; ++k) {
+            detail << " " << format("%.3f", measured[k] * 1e9);
+            if (k > 0 && !(measured[k] < measured[k - 1])) {
+                shrinking = false;
+            }
+        }
+        const bool ended = k < measured.size();
+        detail << " ns" << (ended ? ", then " + format("%.3f ns", measured[k] * 1e9) : "");
+        const Ride ride = ride_through(loop, band, from, 100e-6);
+        detail << ", " << ride.detail;
+        const bool halved = measured.size() > 6 && measured[6] < 0.5 * kick.lead;
+        if (!halved) {
+            detail << ", not halved by the seventh cycle";
+        }
+        report.result(name, shrinking && ended && halved && k >= 1 && rode(ride, band), detail.str());
+    }
+}
+
+// a loss of reference while the loop tracks goes to HOLD with the band kept, and lock returns on
+// that band
+void loss_in_track(Report& report, const PlantFactory& factory)
+{
+    const std::string name = "ref_stop_track_n16";
+    if (!report.wanted(name)) {
+        return;
+    }
+    Bench bench(factory, plain());
+    if (!lock_then_rest(report, name, bench, 4)) {
+        return;
+    }
+    Plant& loop = *bench.loop;
+    const int band = loop.band();
+    loop.run(after_reference_edge(loop));
+    loop.kick(1.5e-9);
+    if (!loop.run_until([](const Plant& l) { return !l.lock(); }, loop.time() + 10e-6)) {
+        report.result(name, false, "lock did not fall after the kick");
+        return;
+    }
+    const double stop = loop.time() + 0.5e-6 + 0.5 * kRefPeriod;
+    loop.stop_reference(stop, stop + 2e-6);
+    loop.run(stop + 2e-6);
+    const bool flagged = loop.ref_lost_trace().ever_high(stop, loop.time());
+    const bool held = loop.band() == band && !loop.pump_en();
+    std::ostringstream detail;
+    detail << "flag " << (flagged ? "raised" : "not raised") << ", band " << band
+           << (held ? " held with the pump off" : " not held");
+    if (!flagged || !held) {
+        report.result(name, false, detail.str());
+        return;
+    }
+    if (!loop.run_until([](const Plant& l) { return !l.ref_lost(); }, loop.time() + 10e-6)) {
+        report.result(name, false, detail.str() + ", ref_lost still high 10 us after the gap");
+        return;
+    }
+    const double back = loop.time();
+    const bool relocked = loop.run_until([](const Plant& l) { return l.lock(); }, back + 60e-6);
+    const bool searched = loop.vctrl_hold_trace().ever_high(stop, loop.time());
+    detail << ", lock " << (relocked ? "back " + format("%.2f us", (loop.time() - back) * 1e6) + " after the flag cleared" : "not back")
+           << " on band " << loop.band() << (searched ? ", vctrl_hold raised" : "");
+    report.result(name, relocked && !searched && loop.band() == band, detail.str());
+}
+
+// a new N while the loop tracks starts the search over, as from LOCKED
+void ratio_in_track(Report& report, const PlantFactory& factory)
+{
+    const std::string name = "n_change_track_16_to_8";
+    if (!report.wanted(name)) {
+        return;
+    }
+    Bench bench(factory, plain());
+    if (!lock_then_rest(report, name, bench, 4)) {
+        return;
+    }
+    Plant& loop = *bench.loop;
+    loop.run(after_reference_edge(loop));
+    loop.kick(1.5e-9);
+    if (!loop.run_until([](const Plant& l) { return !l.lock(); }, loop.time() + 10e-6)) {
+        report.result(name, false, "lock did not fall after the kick");
+        return;
+    }
+    loop.run(loop.time() + 0.5e-6);
+    const double written = loop.time();
+    loop.write(kCtrl, 1);
+    check_lock(report, name, bench, 0, plain(), kStartLimit, written);
 }
 
 // vctrl as the count of the next search's first step began; that step always ends by moving the
@@ -846,6 +1125,12 @@ int run_cases(const PlantFactory& factory, const std::string& filter, std::ostre
     gaps_in_search(report, factory);
     reset_in_search(report, factory);
     lock_loss(report, factory);
+    jumps(report, factory);
+    beyond_reach(report, factory);
+    phase_kick(report, factory);
+    leads(report, factory);
+    loss_in_track(report, factory);
+    ratio_in_track(report, factory);
     registers(report, factory);
     slow_park(report, factory);
     out << "cases = " << report.cases() << std::endl;

@@ -3,6 +3,8 @@
 #include "loop.hpp"
 #include "parameters.hpp"
 
+#include <algorithm>
+
 namespace velring::logicbench {
 
 namespace {
@@ -19,9 +21,12 @@ model::Parameters parameters(const OscillatorSetup& setup, const Timing& timing)
         curve.band = band;
         for (int k = 0; k <= 8; ++k) {
             const double vctrl = 0.25 + 0.1 * k;
+            double fine = vctrl - p.v_mid;
+            if (setup.reach >= 0.0) {
+                fine = std::clamp(fine, -setup.reach, setup.reach);
+            }
             curve.vctrl.push_back(vctrl);
-            curve.frequency.push_back(setup.factor *
-                                      (setup.band0 + setup.step * band + setup.gain * (vctrl - p.v_mid)));
+            curve.frequency.push_back(setup.factor * (setup.band0 + setup.step * band + setup.gain * fine));
         }
         p.bands.push_back(curve);
     }
@@ -60,7 +65,7 @@ double ModelPlant::time() const { return loop_->time(); }
 void ModelPlant::write(int address, int data) { loop_->write_register(address, data); }
 int ModelPlant::read(int address) { return loop_->read_register(address); }
 void ModelPlant::set_reset(bool asserted) { loop_->set_reset(asserted); }
-void ModelPlant::set_scale(double scale) { loop_->set_tuning(scale, 0.0); }
+void ModelPlant::apply_scale(double scale) { loop_->set_tuning(scale, 0.0); }
 
 int ModelPlant::band() const { return loop_->band(); }
 int ModelPlant::m_code() const { return loop_->m_code(); }
@@ -69,6 +74,7 @@ bool ModelPlant::vctrl_hold() const { return loop_->vctrl_hold(); }
 bool ModelPlant::lock() const { return loop_->lock(); }
 bool ModelPlant::ref_lost() const { return loop_->reference_lost(); }
 double ModelPlant::vctrl() const { return loop_->vctrl(); }
+bool ModelPlant::up() const { return loop_->up(); }
 bool ModelPlant::down() const { return loop_->down(); }
 
 bool ModelPlant::advance(const std::function<bool()>& after_event, double limit)

@@ -20,7 +20,6 @@ public:
     void write(int address, int data) override;
     int read(int address) override;
     void set_reset(bool asserted) override;
-    void set_scale(double scale) override;
 
     int band() const override;
     int m_code() const override;
@@ -29,9 +28,11 @@ public:
     bool lock() const override;
     bool ref_lost() const override;
     double vctrl() const override;
+    bool up() const override;
     bool down() const override;
 
 protected:
+    void apply_scale(double scale) override;
     bool advance(const std::function<bool()>& after_event, double limit) override;
     void gap(double from, double until) override;
 

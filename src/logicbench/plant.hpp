@@ -14,6 +14,7 @@ struct OscillatorSetup {
     double gain = 100e6;     // Hz/V
     double factor = 1.0;     // multiplies every frequency
     double pinned = -1.0;    // V, vctrl held there whatever the pump does; negative when free
+    double reach = -1.0;     // V, fine tuning flat beyond v_mid plus or minus this; negative when linear
     double park = 100e-9;    // s, time constant of vctrl onto v_mid while vctrl_hold is on
     double start = 0.0;      // V, vctrl and the filter at power-up
 };
@@ -43,7 +44,12 @@ public:
     virtual void set_reset(bool asserted) = 0;
 
     // multiplies every band's frequency from now on, as a drift after calibration
-    virtual void set_scale(double scale) = 0;
+    void set_scale(double scale);
+    double scale() const { return scale_; }
+
+    // a frequency pulse of kKickLength that brings every later feedback edge `lead` earlier
+    static constexpr double kKickLength = 2e-9;
+    void kick(double lead);
 
     virtual int band() const = 0;
     virtual int m_code() const = 0;
@@ -53,7 +59,8 @@ public:
     virtual bool ref_lost() const = 0;
     virtual double vctrl() const = 0;
 
-    // the detector's DN as the pump sees it
+    // the detector's UP and DN as the pump sees them
+    virtual bool up() const = 0;
     virtual bool down() const = 0;
 
     // stops once the condition holds after an event, or at the limit; returns whether it held
@@ -72,7 +79,12 @@ public:
     // pump_en and DN both high, so the pump pulls vctrl down
     const Trace& pull_down_trace() const { return pull_down_trace_; }
 
+    const Trace& up_trace() const { return up_trace_; }
+    const Trace& down_trace() const { return down_trace_; }
+    const Trace& vctrl_hold_trace() const { return vctrl_hold_trace_; }
+
 protected:
+    virtual void apply_scale(double scale) = 0;
     // runs to the limit, calling after_event after each event and stopping once it returns true
     virtual bool advance(const std::function<bool()>& after_event, double limit) = 0;
     virtual void gap(double from, double until) = 0;
@@ -82,7 +94,11 @@ private:
     Trace ref_lost_trace_;
     Trace pump_en_trace_;
     Trace pull_down_trace_;
+    Trace up_trace_;
+    Trace down_trace_;
+    Trace vctrl_hold_trace_{true};
     double missing_edge_ = -1.0;
+    double scale_ = 1.0;
 };
 
 using PlantFactory = std::function<std::unique_ptr<Plant>(const OscillatorSetup&, const Timing&)>;

@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <string>
 
 namespace velring::logicbench {
 
@@ -128,6 +129,30 @@ bool Trace::ever_high(double start, double end) const
     return longest_high(start, end) > 0.0 || value_at(start);
 }
 
+std::vector<Trace::Pulse> Trace::pulses(double start, double end) const
+{
+    if (!(end >= start)) {
+        throw TraceError("trace: interval ends before it starts");
+    }
+    std::vector<Pulse> found;
+    double rise = -1.0;
+    for (const auto& change : changes_) {
+        if (change.time < start) {
+            continue;
+        }
+        if (change.time > end) {
+            break;
+        }
+        if (change.value) {
+            rise = change.time;
+        } else if (rise >= 0.0) {
+            found.push_back({rise, change.time});
+            rise = -1.0;
+        }
+    }
+    return found;
+}
+
 int Trace::rises(double start, double end) const
 {
     int count = 0;
@@ -137,6 +162,27 @@ int Trace::rises(double start, double end) const
         }
     }
     return count;
+}
+
+std::vector<double> detector_leads(const Trace& up, const Trace& down, double start, double end)
+{
+    // the two resets differ by no more than a gate delay
+    constexpr double together = 50e-12;
+
+    const std::vector<Trace::Pulse> ups = up.pulses(start, end);
+    const std::vector<Trace::Pulse> downs = down.pulses(start, end);
+    if (ups.size() != downs.size()) {
+        throw TraceError("detector: " + std::to_string(ups.size()) + " UP pulses against " +
+                         std::to_string(downs.size()) + " DN pulses");
+    }
+    std::vector<double> leads;
+    for (std::size_t k = 0; k < ups.size(); ++k) {
+        if (std::fabs(ups[k].fall - downs[k].fall) > together) {
+            throw TraceError("detector: UP and DN pulses do not end together");
+        }
+        leads.push_back(ups[k].rise - downs[k].rise);
+    }
+    return leads;
 }
 
 }  // namespace velring::logicbench

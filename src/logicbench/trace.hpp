@@ -35,6 +35,13 @@ public:
     bool ever_high(double start, double end) const;
     int rises(double start, double end) const;
 
+    // every pulse that rises and falls inside [start, end]
+    struct Pulse {
+        double rise;
+        double fall;
+    };
+    std::vector<Pulse> pulses(double start, double end) const;
+
 private:
     struct Change {
         double time;
@@ -44,5 +51,10 @@ private:
     bool initial_;
     std::vector<Change> changes_;
 };
+
+// feedback lead of each detector cycle inside [start, end], the UP rise less the DN rise of the
+// two pulses that the detector's reset ends together (positive when the feedback edge comes
+// first); throws TraceError when a pulse has no partner
+std::vector<double> detector_leads(const Trace& up, const Trace& down, double start, double end);
 
 }  // namespace velring::logicbench

@@ -9,6 +9,7 @@
 #include <vector>
 
 #include "characterise.hpp"
+#include "disturbances.hpp"
 #include "jitter.hpp"
 #include "open_loop.hpp"
 #include "parameter_file.hpp"
@@ -20,6 +21,12 @@
 using namespace velring::model;
 
 namespace {
+
+std::string format_number(const char* pattern, double value) {
+    char text[64];
+    std::snprintf(text, sizeof text, pattern, value);
+    return text;
+}
 
 constexpr double reference_frequency = 50e6;
 const std::vector<int> ratios = {8, 10, 12, 14, 16};
@@ -149,6 +156,56 @@ void review_cases(const Parameters& parameters) {
         if (moved.fell) {
             std::printf("  lock fell %.2f us after the move\n", moved.fall_time * 1e6);
         }
+    }
+    // disturbances in lock: the band must be kept unless the fine range cannot hold it
+    auto ride = [](const Disturbance& result) {
+        std::string text = result.fell ? "lock low " + format_number("%.2f us", result.low_time * 1e6) : "lock held";
+        text += ", band " + std::to_string(result.band_before) + " then " + std::to_string(result.band_after);
+        text += ", largest excursion " + format_number("%.2f", result.largest_slip) + " feedback cycles";
+        if (result.searched) {
+            text += ", restart " + format_number("%.1f us", result.restart_time * 1e6) + " after it";
+        }
+        if (result.flagged) {
+            text += ", ref_lost raised";
+        }
+        return text;
+    };
+    auto kept = [](const Disturbance& result) {
+        return result.reached && result.returned && !result.searched && !result.flagged &&
+               result.band_after == result.band_before;
+    };
+    for (double offset : {0.005, -0.005, 0.01, -0.01, 0.03, -0.03}) {
+        const Disturbance result = frequency_jump(parameters, 16, offset);
+        std::printf("review, N 16, oscillator jumps %+.1f%% in lock: %s, %s\n", 100.0 * offset,
+                    verdict(kept(result)), ride(result).c_str());
+    }
+    for (double residual : {0.003, -0.003, 0.006, -0.006}) {
+        const Disturbance result = beyond_reach(parameters, 16, residual);
+        const bool passed = result.reached && result.searched && result.returned && !result.cal_fail &&
+                            !result.flagged && result.band_after != result.band_before;
+        std::printf("review, N 16, oscillator %.1f%% %s beyond the rail: %s, %s\n", 100.0 * std::abs(residual),
+                    residual > 0 ? "fast" : "slow", verdict(passed), ride(result).c_str());
+    }
+    {
+        const Disturbance result = phase_kick(parameters, 16, 1.5e-9);
+        std::printf("review, N 16, 1.5 ns phase kick in lock: %s, %s\n", verdict(result.fell && kept(result)),
+                    ride(result).c_str());
+    }
+    const std::vector<std::pair<int, double>> leads = {{16, 0.9e-9}, {16, 1.0e-9}, {16, 1.1e-9}, {16, 1.2e-9},
+                                                       {8, 2.0e-9},  {8, 2.1e-9},  {8, 2.2e-9},  {8, 2.3e-9},
+                                                       {8, 2.4e-9}};
+    for (const auto& [ratio, lead] : leads) {
+        const Disturbance result = phase_kick(parameters, ratio, lead);
+        bool shrinking = result.leads.size() > 6 && result.leads[6] < 0.5 * lead;
+        std::string series;
+        for (std::size_t k = 0; k < result.leads.size() && k < 8; ++k) {
+            series += std::string(k ? " " : "") + format_number("%.3f", result.leads[k] * 1e9);
+            if (k > 0 && result.leads[k - 1] > 0.25 * lead && !(result.leads[k] < result.leads[k - 1])) {
+                shrinking = false;
+            }
+        }
+        std::printf("review, N %d, feedback led by %.1f ns: %s, leads %s ns, %s\n", ratio, lead * 1e9,
+                    verdict(shrinking && kept(result)), series.c_str(), ride(result).c_str());
     }
     std::printf("review cases: %d of %d failed\n", failed, total);
 }

@@ -74,7 +74,11 @@ bool IdealPlant::ref_lost() const { return top_->ref_lost_o; }
 
 double IdealPlant::frequency() const
 {
-    const double f = setup_.band0 + setup_.step * band() + setup_.gain * (vctrl_ - kMid);
+    double fine = vctrl_ - kMid;
+    if (setup_.reach >= 0.0) {
+        fine = std::clamp(fine, -setup_.reach, setup_.reach);
+    }
+    const double f = setup_.band0 + setup_.step * band() + setup_.gain * fine;
     return std::max(0.0, scale_ * setup_.factor * f);
 }
 

@@ -26,7 +26,6 @@ public:
     void write(int address, int data) override;
     int read(int address) override;
     void set_reset(bool asserted) override;
-    void set_scale(double scale) override { scale_ = scale; }
 
     int band() const override;
     int m_code() const override;
@@ -35,11 +34,13 @@ public:
     bool lock() const override;
     bool ref_lost() const override;
     double vctrl() const override { return vctrl_; }
+    bool up() const override { return up_; }
     bool down() const override { return down_; }
 
     double frequency() const;
 
 protected:
+    void apply_scale(double scale) override { scale_ = scale; }
     bool advance(const std::function<bool()>& after_event, double limit) override;
     void gap(double from, double until) override;
 

@@ -89,6 +89,43 @@ int main(int argc, char** argv)
         trace.record(1e-9, true);
         failures += expect_throw([&] { trace.longest_high(5e-9, 1e-9); }, "end before start");
         failures += expect_throw([&] { trace.total_high(5e-9, 1e-9); }, "total, end before start");
+    } else if (name == "leads_feedback_first" || name == "leads_reference_first") {
+        // two cycles of unequal phase, 1.2 and 0.3 ns, in either order, reset 0.36 ns after the
+        // later edge; a swapped edge or sign would read the other way round
+        const bool feedback = name == "leads_feedback_first";
+        const double sign = feedback ? 1.0 : -1.0;
+        const double first[] = {1.2e-9, 0.3e-9};
+        Trace up;
+        Trace down;
+        for (int k = 0; k < 2; ++k) {
+            const double lead = first[feedback ? k : 1 - k];
+            const double edge = 20e-9 * (k + 1);
+            const double up_rise = feedback ? edge + lead : edge;
+            const double down_rise = feedback ? edge : edge + lead;
+            const double reset = edge + lead + 0.36e-9;
+            up.record(up_rise, true);
+            down.record(down_rise, true);
+            up.record(reset, false);
+            down.record(reset, false);
+        }
+        const std::vector<double> leads = velring::logicbench::detector_leads(up, down, 0.0, 100e-9);
+        failures += expect(leads.size() == 2, "two cycles");
+        if (leads.size() == 2) {
+            failures += expect(near(leads[0], sign * first[feedback ? 0 : 1]), "first cycle");
+            failures += expect(near(leads[1], sign * first[feedback ? 1 : 0]), "second cycle");
+        }
+    } else if (name == "leads_missing_up") {
+        // a DN pulse with no UP pulse beside it is not a detector cycle
+        Trace up;
+        Trace down;
+        down.record(20e-9, true);
+        down.record(21.5e-9, false);
+        failures += expect_throw([&] { velring::logicbench::detector_leads(up, down, 0.0, 100e-9); },
+                                 "DN alone");
+        up.record(21e-9, true);
+        up.record(22.5e-9, false);
+        failures += expect_throw([&] { velring::logicbench::detector_leads(up, down, 0.0, 100e-9); },
+                                 "resets 1 ns apart");
     } else {
         std::printf("unknown test '%s'\n", name.c_str());
         return 2;
