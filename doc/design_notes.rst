@@ -569,6 +569,90 @@ flag 60 ns after the jump). ``LOCKED`` now flags by the ``ACQUIRE`` rule, about 
 missing edge (1.07 periods at N = 16 and 1.13 at N = 8, run G). The loop loses lock, searches and
 locks on band 28 with ``ref_lost`` low.
 
+Lock keeping
+------------
+
+A loss of lock in ``LOCKED`` used to restart calibration. A 60 mV supply step in lock put the
+feedback up to 7.1 ns ahead on the earlier core, and 33 of the 40 strobes after it were bad, so
+the logic parked ``vctrl``, stopped tracking for 7.7 µs and searched through bands up to 1.29 GHz,
+although the loop itself rode the step through with no slip. A loss of lock now goes to
+``TRACK``, which keeps the band, the pump and both detectors, and returns to ``LOCKED`` after 64
+good strobes and a matching count. Case ``lock_loss_jump_n16`` changes with it: a 3% jump of the
+oscillator used to end in a search and lock on band 28, and now lock falls for 5.1 µs and returns
+on band 29 with ``lock_lost`` set.
+
+A band that the fine range cannot hold is caught by a slip sum instead of a count. The sum of
+(count − 256) over the windows since the loss of lock is the net number of feedback cycles that
+the loop has gained or lost, within one, because the windows run back to back. It is carried
+through a return to ``LOCKED`` for four windows, so a loop that locks briefly while its phase
+sweeps past the reference cannot clear it. The limit must stay above what a recoverable
+disturbance leaves. The ``model`` bench's review lines give the phase's largest excursion after a
+3% jump of the oscillator in lock as 0.58, 0.88 and 0.39 of a feedback cycle at tt, ss_hot and
+ff_cold (0.16, 0.18 and 0.14 for −3%), which a window can read as at most 2 counts. The limit is
+4. With every band's tuning held flat outside the control window and the oscillator 0.3% beyond
+its end, calibration restarts 3.1 to 23.6 µs after the jump, and lock returns on another band
+with ``cal_fail`` low at every corner (run L1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - disturbance at N = 16 (``model`` bench review lines, run L1)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - +3% jump, ``lock`` low (µs), largest excursion (feedback cycles)
+     - 3.58, 0.58
+     - 8.08, 0.88
+     - 2.96, 0.39
+   * - −3% jump, ``lock`` low (µs), largest excursion (feedback cycles)
+     - 2.92, 0.16
+     - 2.94, 0.18
+     - 2.92, 0.14
+   * - ±1% jump, ``lock`` low (µs)
+     - 2.86 (+1%), held (−1%)
+     - 2.88, 2.80
+     - held, held
+   * - 1.5 ns phase kick, ``lock`` low (µs)
+     - 2.94
+     - 2.94
+     - 2.94
+   * - 0.3% fast and slow beyond the window, restart after the jump (µs)
+     - 3.1, 23.6
+     - 18.5, 18.5
+     - 3.1, 23.6
+   * - 0.6% fast and slow beyond the window, restart after the jump (µs)
+     - 3.1, 13.3
+     - 8.2, 13.3
+     - 3.1, 13.3
+
+The band was kept in every jump and kick, and ``ref_lost`` stayed low in every case. The ``logic``
+bench holds the same cases around the loop model with the plan's band table, and adds a loss of
+reference and a write of ``n_code`` in ``TRACK``.
+
+Pump stop blanked the next DN pulse
+-----------------------------------
+
+The pump stop at a strobe that finds ``dn`` high lasted until the next reference edge. With the
+feedback leading by more than the strobe delay less the reset width (0.88 to 1.25 ns at N = 16,
+2.13 to 2.5 ns at N = 8 with a 370 ps reset), the reference edge comes after the strobe, ``dn``
+is still high there, and no further reference edge comes before the next feedback edge. The stop
+then covered the next DN pulse up to the reference edge, and only the reset width reached the
+pump, against an equal UP pulse. In the ``logic`` bench a 1.2 ns lead at N = 16 shrank only to
+1.0 ns in five cycles, and leads of 1.1 and 1.2 ns lost lock and restarted calibration (cases
+``lead_*``, logic of 1ec858e). With ``TRACK`` alone the 1.2 ns lead stayed between 0.87 and 0.99 ns
+for 20 cycles. The stop now also ends at the next feedback edge, taken from the lowest bit of the
+feedback counter, and every lead from 0.9 to 1.2 ns at N = 16 and from 2.0 to 2.4 ns at N = 8
+shrinks each cycle to under half by the seventh, with lock held. The fault
+``logic_stop_until_reference`` puts the old stop back in a copy and must fail these cases.
+
+After a missing reference edge, DN now reaches the pump from each feedback edge to its strobe
+until the flag, at most twice, so 2.48 to 2.53 ns at N = 16 and 4.92 to 5.05 ns at N = 8 in the
+``logic`` bench against one strobe delay before. The bound of the ``ref_stop_*`` cases is two
+strobe delays plus 0.5 ns. ``lor_drift_pct`` of the ``model`` bench is 2.48, 1.72 and 3.16% at tt,
+ss_hot and ff_cold (run L1) against 2.48, 1.55 and 3.16% before (run X), because the worst case is
+a stop in ``ACQUIRE`` with the feedback 1% off, which the extra pulse hardly moves.
+
 Settings synchroniser reset value
 ---------------------------------
 

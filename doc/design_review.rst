@@ -239,8 +239,12 @@ cell says so, and the finding stays open in the pending list.
    * - 23
      - A count limit in ``TRACK`` never restarts a band that the fine range cannot hold.
      - critical
-     - The slip sum (architecture, Logic).
-     - Open. It belongs to the lock-keeping work, which is not built.
+     - The slip sum: (count − 256) summed over the windows since the loss of lock, carried for four
+       windows after a return to ``LOCKED``, restarts calibration at ±4 counts.
+     - ``logic`` bench cases ``beyond_reach_*`` (the oscillator 0.3 and 0.6% fast and slow beyond the
+       reach of ``vctrl``: restart, lock on the neighbouring band, ``cal_fail`` low) and ``jump_*``
+       (0.5, 1 and 3% both ways: band kept, lock back), the same cases as ``model`` bench review lines at
+       every corner, and the fault ``logic_no_slip_restart``.
    * - 24
      - A fine device or a quiet DAC unit with its drain on the tail node has no headroom at ss_hot.
      - major
@@ -282,7 +286,10 @@ cell says so, and the finding stays open in the pending list.
      - The pump stop after a late ``dn`` blanks the next DN pulse.
      - major
      - The stop also ends at the next feedback edge.
-     - Open. It belongs to the lock-keeping work, which is not built.
+     - ``logic`` bench cases ``lead_*`` (leads of 0.9 to 1.2 ns at N = 16 and 2.0 to 2.4 ns at N = 8
+       shrink every cycle, to under half by the seventh, with no restart) and ``phase_kick_1.5ns_n16``,
+       the same leads as ``model`` bench review lines at every corner, and the fault
+       ``logic_stop_until_reference``. ``reference_loss_hold`` stays met (2.48, 1.72 and 3.16%, run L1).
    * - R1
      - The plan gave two readings of ``m[2:0]`` (M itself and M − 4), so a logic driving M − 4 into
        a divider decoding M would lock N = 8 at 800 MHz with every row still passing.

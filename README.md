@@ -76,6 +76,12 @@ band by a binary search with the pump off and `vctrl` parked at `v_mid`, countin
 over 256 reference cycles, keeps the nearer of bands B and B+1, and closes the loop. Lock is
 declared on phase and on frequency together.
 
+`clk_out` is valid only while `lock` is high. A loss of lock keeps the band and the pump, and the
+loop pulls back to lock on the same band by itself. Calibration starts over only when the
+feedback has gained or lost four cycles in all since lock was lost, which is how a band that the
+fine range can no longer hold shows, or after a loss of reference that came before calibration
+had finished, a new `n_code` or a `restart`.
+
 | port | direction | width | function |
 |---|---|---|---|
 | `ref_clk_i` | in | 1 | 50 MHz reference, clocks the registers and the sequencer |
@@ -115,7 +121,8 @@ declared on phase and on frequency together.
 | `SEARCH` | pump off, `vctrl_hold` on, band under test | six steps from the MSB, each a 256-cycle count, then bands B and B+1 counted and the nearer kept |
 | `CHECK` | as `SEARCH` | kept band within 13, 12, 11, 10 or 9 counts of 256 at N = 8 to 16, else `FAIL` |
 | `ACQUIRE` | pump on, `vctrl_hold` off | lock, or after 2000 cycles (40 µs) the neighbouring band once, then `FAIL` |
-| `LOCKED` | `lock` high | four bad strobes in a row or a count 2 or more from 256, then `SETTLE` with `lock_lost` |
+| `LOCKED` | `lock` high | four bad strobes in a row or a count 2 or more from 256, then `TRACK` with `lock_lost` |
+| `TRACK` | `lock` low, band kept, pump on | 64 good strobes in a row and a count within 1 of 256, then `LOCKED`; a slip sum of ±4 counts, then `SETTLE` |
 | `HOLD` | pump off, band frozen, `ref_lost` high | 16 reference edges, then `ACQUIRE` (or `SETTLE` if calibration had not finished) |
 | `FAIL` | pump off, `vctrl_hold` on, `cal_fail` high | `restart`, a new `n_code` or `enable` cleared |
 
@@ -125,8 +132,9 @@ low at `fb_strobe` and `up` low at `fb_early`, because by the strobe `up` has be
 is flagged after two empty strobes in a row, or after one that follows an interval whose last
 reference edge came before `fb_early`. In `SETTLE`, `SEARCH` and `CHECK` six empty strobes are
 needed, since the feedback can run at up to four times the reference there. A strobe that still
-finds `dn` high stops the pump until the next reference edge, which holds DN after a missing edge
-to the `fb_clk`-to-`fb_strobe` time (1.25 ns at N = 16, 2.5 ns at N = 8). A write that changes
+finds `dn` high stops the pump until the next reference or feedback edge, which holds DN after a
+missing edge to the `fb_clk`-to-`fb_strobe` time (1.25 ns at N = 16, 2.5 ns at N = 8) in each
+period until the flag, and still lets a feedback lead just under that time be corrected. A write that changes
 `n_code` restarts the sequence at `SETTLE`, and the band and divider code change only four cycles
 later, once the strobe domain holds the new loss-of-reference setting.
 
@@ -167,7 +175,11 @@ short run of the dividers at 800 MHz. The model then prints the figures below.
 | `ring_thermal_dbc_hz` | free-running phase noise of the ring's own thermal noise at 1 MHz from 800 MHz, before the loop's shaping (tt only) |
 
 The bench also prints the review's model cases (changes of N in lock, reference gaps in the band
-search, an oscillator off target with `vctrl` pinned) as plain lines. `model_bench --parameters
+search, an oscillator off target with `vctrl` pinned) and the disturbances in lock (jumps of the
+oscillator by ±0.5, ±1 and ±3%, an oscillator 0.3 and 0.6% fast or slow beyond the end of the
+control window with every band's tuning held flat outside it, a 1.5 ns phase kick, and feedback
+leads of 0.9 to 1.2 ns at N = 16 and 2.0 to 2.4 ns at N = 8) as plain lines, each with the time
+that `lock` stayed low, the band before and after, and the phase's largest excursion. `model_bench --parameters
 FILE` reruns the model on a saved parameter set in seconds, and `model_bench --nominal` on the
 architecture's typical figures.
 
@@ -211,7 +223,7 @@ The CPU budgets are those of the architecture, Budgets, for one thread.
 | `pump` | command | held currents over the window, short oscillator runs for the band for 800 MHz, detector into pump charge, ripple spur with the filter, missing reference edge, `pump_en` and `m[2:0]` steps with the ring running | `spur_dbc`, currents, `mismatch_pct`, `net_charge_*_fc`, `reset_ps`, `skew_ps`, `vbn_ref_dip_mv`, `period_change_pct` | 2 min |
 | `model` | command | block characterisation, then the loop model around the Verilated logic, and the jitter estimate at tt | see Loop model | 5 min |
 | `loop` | command | short oscillator runs of the core for the preset band, then the whole analog top on transistors at N = 16 from a 2 ns phase step, and the model's answer to the same step | `locked`, `power_mw`, `phase_error_ps`, `settle_error_pct`, `peak_error_pct` | 20 min |
-| `logic` | command, no corners | Icarus reset test, then 103 self-checking cases of the logic closed around the loop model | `reset_unknowns`, `failures` | 2 min |
+| `logic` | command, no corners | Icarus reset test, then 128 self-checking cases of the logic closed around the loop model | `reset_unknowns`, `failures` | 2 min |
 
 The `codes` deck (`benches/codes.sp`) writes each `n_code` through the `CTRL` register with
 the logic running in Icarus inside ngspice, and counts the ÷2 clock periods in each feedback

@@ -1,7 +1,7 @@
 # Control logic
 
-`velring_ctrl` calibrates the oscillator band at start-up, closes the loop, reports lock and
-watches the reference. It runs on the 50 MHz reference and on three clocks from the divider
+`velring_ctrl` calibrates the oscillator band at start-up, closes the loop, reports lock, keeps
+the band through a loss of lock and watches the reference. It runs on the 50 MHz reference and on three clocks from the divider
 (`fb_clk`, `fb_strobe` and `fb_early`). The band is found by a binary search with the pump off
 and `vctrl` parked at `v_mid`, by counting feedback edges over 256 reference cycles. The loop is
 then closed, and lock is declared on phase and on frequency together.
@@ -9,9 +9,9 @@ then closed, and lock is declared on phase and on frequency together.
 | file | module |
 |---|---|
 | `velring_ctrl.sv` | top: reference gray count, crossings, output gating |
-| `velring_seq.sv` | sequencer, band search, counting window, lock and loss-of-lock decisions |
+| `velring_seq.sv` | sequencer, band search, counting window, lock and loss-of-lock decisions, slip sum |
 | `velring_fb_detect.sv` | `up` and `dn` samples, lock runs, loss-of-reference detector (strobe domain) |
-| `velring_fb_counter.sv` | feedback edge counter in gray (`fb_clk` domain) |
+| `velring_fb_counter.sv` | feedback edge counter in gray, and its lowest binary bit for the pump stop (`fb_clk` domain) |
 | `velring_regs.sv` | register block |
 | `velring_sync.sv` | two-flop synchroniser, also used for reset release |
 
@@ -65,7 +65,8 @@ read 0.
 | `SEARCH` | pump off, `vctrl_hold` on, band under test | six steps from the MSB and the counts of bands B and B+1 |
 | `CHECK` | as `SEARCH` | kept band within the limit, else `FAIL` with `cal_fail` |
 | `ACQUIRE` | pump on, `vctrl_hold` off | lock, or after 2000 cycles the neighbouring band once, then `FAIL` |
-| `LOCKED` | `lock` high | four bad strobes or a count that misses, then `SETTLE` with `lock_lost` |
+| `LOCKED` | `lock` high | four bad strobes in a row or a count 2 or more from 256, then `TRACK` with `lock_lost` |
+| `TRACK` | `lock` low, band kept, pump on, `vctrl_hold` off | 64 good strobes in a row and a count within 1 of 256, then `LOCKED`; a slip sum of 4 counts, then `SETTLE` |
 | `HOLD` | pump off, band frozen, `ref_lost` high, `vctrl_hold` on only if calibration had not finished | 16 reference edges with the detector clear, then `ACQUIRE`, or `SETTLE` if calibration had not finished |
 | `FAIL` | pump off, `vctrl_hold` on, `cal_fail` high, `cal_done` low | `restart`, a new `n_code` or `enable` cleared |
 
@@ -77,8 +78,8 @@ reference that stalled the window reaches the sequencer first and the count is d
 neighbouring band tried in `ACQUIRE` lies towards the last count (the band above if that count was
 below 256).
 
-Every search starts in `SETTLE`, whether from `RESET`, from `HOLD`, after a loss of lock or after
-a new `n_code`, because `vctrl` may then be anywhere from 0 to 1.2 V and is parked on `v_mid` from
+Every search starts in `SETTLE`, whether from `RESET`, from `HOLD`, after a slip sum that reached
+its limit or after a new `n_code`, because `vctrl` may then be anywhere from 0 to 1.2 V and is parked on `v_mid` from
 there. The park follows the filter through the hold switch with a time constant of 0.79, 1.26 and
 0.51 µs at tt, ss_hot and ff_cold, and a wait of 64 cycles left 0.19 V of a park from 0 V at
 ss_hot when the first count began, more than two band steps. With 384 cycles the first count
@@ -86,12 +87,31 @@ begins 396 cycles (7.92 µs) after `SETTLE` is entered, 6.3 time constants at ss
 is left. At the highest fine gain there (161 MHz/V) that moves the oscillator by 0.2 MHz, against
 a smallest band step of 13.9 MHz. The count must see less than a tenth of a band step, well inside
 the quarter that would move a search decision, which still holds with a time constant of 1.83 µs.
-A start, a restart, a new N and a search after a loss of lock each take 6.4 µs longer.
+A start, a restart, a new N and a search after the slip sum each take 6.4 µs longer.
 
 A new sequence changes `band_o` and `m_o` only four cycles after it starts, once the strobe domain
 has taken the loss-of-reference setting of the new state. Step 0 of the search waits four cycles
 longer for it. Without this wait a change of `n_code` in `LOCKED` moved the band to mid-scale while
 the detector still flagged on one empty strobe, and `ref_lost` rose.
+
+## Lock keeping
+
+A loss of lock keeps the band. `TRACK` leaves the pump on and both detectors armed, so the loop
+rides through a phase disturbance that it can correct, such as a supply step, and returns to
+`LOCKED` on the same band. A loss of reference goes to `HOLD`, and a write of `n_code` or `restart`
+to `SETTLE`, as from `LOCKED`. `lock_lost` is set on the way into `TRACK`.
+
+A band that the fine range can no longer hold does not show as a large count. With `vctrl` at a
+rail the count measures only the error left beyond the rail, 257 or 258 for a residual of 0.6%,
+inside the loss-of-lock limit. It shows as slipping cycles. The sequencer therefore keeps a signed
+sum of (count − 256) over the windows from the one in which lock was lost, carried through a return
+to `LOCKED` until `LOCKED` has held for four windows, and restarts calibration at `SETTLE` when the
+sum reaches ±4. The windows run back to back, so the sum is the net number of feedback cycles
+gained or lost, give or take one. A loop that rides through keeps it within a cycle or two, while
+a band that cannot be held adds to it window after window. In the loop model a 3% jump of the
+oscillator in lock moved the phase by at most 0.88 of a feedback cycle (ss_hot), and a residual of
+0.3% beyond the control window restarted calibration 3 to 24 µs after the jump at every corner
+(design notes, "Lock keeping").
 
 ## Chosen numbers
 
@@ -103,7 +123,8 @@ the detector still flagged on one empty strobe, and `ref_lost` rose.
 | `ACQUIRE` time-out | 2000 cycles (40 µs) a band | |
 | lock | 64 good strobes in a row and a count within 1 of 256 | |
 | loss of lock | 4 bad strobes in a row or a count 2 or more from 256 | |
-| pump stop | `dn` high at a strobe stops the pump until the next reference edge | |
+| slip sum limit | ±4 counts | a 3% jump that the loop rides through moves the sum by 2 at most (model), and a 0.3% residual beyond the rail reaches 4 within 25 µs |
+| pump stop | `dn` high at a strobe stops the pump until the next reference or feedback edge | |
 | loss of reference, `ACQUIRE`, `LOCKED` and `HOLD` | two empty strobes in a row, or one after an interval whose last edge came before `fb_early` | |
 | loss of reference, `SETTLE`, `SEARCH`, `CHECK` | six empty strobes in a row | feedback up to 300 MHz |
 | return from `HOLD` | 16 reference edges | |
@@ -130,14 +151,20 @@ needed there. The 2-bit count reads four edges between strobes as none, so the f
 stay above a quarter of the reference (200 MHz of `clk_out` at N = 16), which every band meets
 with `vctrl` parked.
 
-A strobe that finds `dn` still high stops the pump until the next reference edge arrives. After
-a missing edge the detector's DN therefore drives the pump for at most the time from `fb_clk` to `fb_strobe` (1.25 ns at N = 16, 2.5 ns
-at N = 8), whatever the phase at the loss, instead of up to a reference period until an empty
-strobe is seen. In normal operation it only shortens DN pulses longer than that, so the pull-in
-of a fast oscillator is slower when it lags by more than the strobe delay. The flag follows the
-rule above, in lock about one period after the missing edge. A phase excursion past the strobe,
+A strobe that finds `dn` still high stops the pump until the next reference edge or the next
+feedback edge, whichever comes first. After a missing edge the detector's DN therefore drives the
+pump from each feedback edge to its strobe (1.25 ns at N = 16, 2.5 ns at N = 8) until the flag,
+at most twice, whatever the phase at the loss, instead of up to a reference period until an empty
+strobe is seen. The feedback edge must end the stop as well, because with the feedback leading
+by more than the strobe delay less the reset width (about 0.85 to 1.25 ns at N = 16) no reference
+edge comes between the strobe and the next feedback edge, and a stop held until the reference
+would blank that cycle's DN pulse, so the lead could not be corrected. A DN pulse is also cut at
+the strobe when the feedback leads by more than the strobe delay, so the pull-in of a fast
+oscillator is slower then. The flag follows the rule above, in lock about one period after the
+missing edge. A phase excursion past the strobe,
 as after a sudden 3% change of the oscillator, gives a single empty strobe, and flagging on one
-in `LOCKED` sent a loop that had only lost lock to `HOLD` with `ref_lost` raised.
+in `LOCKED` sent a loop that had only lost lock to `HOLD` with `ref_lost` raised. `TRACK` uses the
+setting of `LOCKED`.
 
 ## Clock domains
 
@@ -150,15 +177,18 @@ in `LOCKED` sent a loop that had only lost lock to `HOLD` with `ref_lost` raised
 | `ref_clk_i` | `fb_strobe_i`, `fb_early_i` | 2-bit reference gray count | sampled directly |
 | `up_i`, `dn_i` | `fb_strobe_i`, `fb_early_i` | detector pulses | sampled directly |
 | `fb_early_i` | `fb_strobe_i` | `up` and reference count samples | timed, one ÷2 period apart |
+| `fb_clk_i` | `fb_strobe_i` | lowest bit of the feedback count, for the pump stop | timed, one ÷2 period apart |
 
 The reference count and the detector pulses are sampled directly because the decision must be
 made at that strobe. Each synchroniser would cost a strobe period, and each nanosecond of held DN
 after a missing edge moves the output by about 0.6%. A gray count caught while it moves reads as
 either neighbour, and in lock no reference edge lies near the strobe. The loss flag clears
 `pump_en_o` and `lock_o` through a gate without waiting for a reference edge, and the pump stop
-clears `pump_en_o` the same way. The stop is the AND of the `dn` sample and an equality of the
-gray count with its last sample, so it may glitch for a gate delay when the `dn` sample falls at
-a strobe, which only shortens a pump pulse.
+clears `pump_en_o` the same way. The stop is the AND of the `dn` sample, an equality of the
+gray count with its last sample and an equality of the feedback counter's lowest bit with its
+sample at the strobe. That bit changes at `fb_clk`, one strobe delay before it is sampled, so the
+sample is a timed path. The stop may glitch for a gate delay when the `dn` sample falls at a
+strobe, which only shortens a pump pulse.
 
 The 12-bit feedback count runs at up to about 200 MHz during the search, so its gray bits must
 reach the first synchroniser flops with less skew than one feedback period (5 ns).
@@ -170,4 +200,5 @@ reach the first synchroniser flops with less skew than one feedback period (5 ns
 | lint | `tests/rtl/lint.sh` (ctest `rtl.lint`) | Verilator `-Wall` clean, Yosys `synth` with `check -assert`, no latch |
 | reset | `tests/rtl/reset_test.sh` (ctest `rtl.reset`) | Icarus, prints `reset_unknowns` |
 | closed loop | `src/logicbench/logic.sh` (bench `logic`) | reset test and the logic bench around the loop model, prints `reset_unknowns` and `failures` |
+| planted faults | `tests/faults/logic_*.patch` | a copy with the early sample on `dn`, with the pump stop ending only at a reference edge, and with a slip sum that never restarts, each of which must fail the logic bench |
 | stand-in loop | ctest `logicbench.ideal_loop` | the same cases around an ideal pump, filter and divider |
