@@ -790,7 +790,25 @@ void beyond_reach(Report& report, const PlantFactory& factory)
     }
 }
 
-// a phase kick in lock that the detector sees as bad strobes: TRACK, then LOCKED on the same band
+// locked at N = 16, then a 1.5 ns phase kick that the detector sees as bad strobes, until lock
+// falls; returns the time of the kick, or a negative time once it has reported why not
+double kick_into_track(Report& report, const std::string& name, Bench& bench)
+{
+    if (!lock_then_rest(report, name, bench, 4)) {
+        return -1.0;
+    }
+    Plant& loop = *bench.loop;
+    loop.run(after_reference_edge(loop));
+    const double kick = loop.time();
+    loop.kick(1.5e-9);
+    if (!loop.run_until([](const Plant& l) { return !l.lock(); }, loop.time() + 10e-6)) {
+        report.result(name, false, "lock did not fall after the kick");
+        return -1.0;
+    }
+    return kick;
+}
+
+// TRACK after the kick, then LOCKED on the same band
 void phase_kick(Report& report, const PlantFactory& factory)
 {
     const std::string name = "phase_kick_1.5ns_n16";
@@ -798,16 +816,12 @@ void phase_kick(Report& report, const PlantFactory& factory)
         return;
     }
     Bench bench(factory, plain());
-    if (!lock_then_rest(report, name, bench, 4)) {
+    const double kick = kick_into_track(report, name, bench);
+    if (kick < 0.0) {
         return;
     }
-    Plant& loop = *bench.loop;
-    const int band = loop.band();
-    loop.run(after_reference_edge(loop));
-    const double kick = loop.time();
-    loop.kick(1.5e-9);
-    const Ride ride = ride_through(loop, band, kick, 100e-6);
-    report.result(name, ride.fell && rode(ride, band), ride.detail);
+    const Ride ride = ride_through(*bench.loop, bench.loop->band(), kick, 100e-6);
+    report.result(name, ride.fell && rode(ride, bench.loop->band()), ride.detail);
 }
 
 // a feedback lead just under the strobe delay, where a stop held until the next reference edge
@@ -877,17 +891,11 @@ void loss_in_track(Report& report, const PlantFactory& factory)
         return;
     }
     Bench bench(factory, plain());
-    if (!lock_then_rest(report, name, bench, 4)) {
+    if (kick_into_track(report, name, bench) < 0.0) {
         return;
     }
     Plant& loop = *bench.loop;
     const int band = loop.band();
-    loop.run(after_reference_edge(loop));
-    loop.kick(1.5e-9);
-    if (!loop.run_until([](const Plant& l) { return !l.lock(); }, loop.time() + 10e-6)) {
-        report.result(name, false, "lock did not fall after the kick");
-        return;
-    }
     const double stop = loop.time() + 0.5e-6 + 0.5 * kRefPeriod;
     loop.stop_reference(stop, stop + 2e-6);
     loop.run(stop + 2e-6);
@@ -920,16 +928,10 @@ void ratio_in_track(Report& report, const PlantFactory& factory)
         return;
     }
     Bench bench(factory, plain());
-    if (!lock_then_rest(report, name, bench, 4)) {
+    if (kick_into_track(report, name, bench) < 0.0) {
         return;
     }
     Plant& loop = *bench.loop;
-    loop.run(after_reference_edge(loop));
-    loop.kick(1.5e-9);
-    if (!loop.run_until([](const Plant& l) { return !l.lock(); }, loop.time() + 10e-6)) {
-        report.result(name, false, "lock did not fall after the kick");
-        return;
-    }
     loop.run(loop.time() + 0.5e-6);
     const double written = loop.time();
     loop.write(kCtrl, 1);

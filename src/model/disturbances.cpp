@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <limits>
 #include <stdexcept>
 #include <string>
 
@@ -39,21 +40,14 @@ void to_quiet_point(Loop& loop) {
 }
 
 void watch_after(Loop& loop, double from, double watch, Disturbance& result) {
-    double fell_at = -1.0;
-    double back_at = -1.0;
-    bool was_locked = true;
+    std::vector<std::pair<double, bool>> changes;
+    bool level = true;
     loop.keep_recording(true);
     loop.run_until(from + watch, [&](const Loop& running) {
-        if (!running.lock() && fell_at < 0.0) {
-            fell_at = running.time();
+        if (running.lock() != level) {
+            level = running.lock();
+            changes.emplace_back(running.time(), level);
         }
-        if (running.lock() && !was_locked) {
-            back_at = running.time();
-        }
-        if (!running.lock()) {
-            back_at = -1.0;
-        }
-        was_locked = running.lock();
         if (running.vctrl_hold() && !result.searched) {
             result.searched = true;
             result.restart_time = running.time() - from;
@@ -62,26 +56,15 @@ void watch_after(Loop& loop, double from, double watch, Disturbance& result) {
         return false;
     });
 
-    result.fell = fell_at >= 0.0;
-    result.returned = loop.lock() && (back_at < 0.0 || loop.time() - back_at >= held);
-    if (result.fell) {
-        result.low_time = (back_at >= 0.0 ? back_at : loop.time()) - fell_at;
-    }
+    const LockSpan span = lock_span(changes, loop.time(), held);
+    result.fell = span.fell;
+    result.low_time = span.low_time;
+    result.returned = span.returned;
     result.band_after = loop.band();
     result.cal_fail = loop.cal_fail();
 
-    // phase excursion in feedback cycles at each reference edge, up to any restart
-    const auto& phase = loop.recording().phase;
-    const double period = loop.reference_period();
     const double end = result.searched ? from + result.restart_time : loop.time();
-    for (const auto& point : phase) {
-        if (point.time > end) {
-            break;
-        }
-        const double excursion = (point.phase - phase.front().phase) / loop.ratio() -
-                                 (point.time - phase.front().time) / period;
-        result.largest_slip = std::max(result.largest_slip, std::abs(excursion));
-    }
+    result.largest_slip = largest_excursion(loop.recording().phase, loop.ratio(), loop.reference_period(), end);
     for (const auto& sample : loop.detector_errors()) {
         if (sample.time >= from && result.leads.size() < kept_leads) {
             result.leads.push_back(-sample.error);
@@ -113,6 +96,49 @@ Parameters flat_beyond(const Parameters& parameters, double low, double high) {
         curve = bounded;
     }
     return flat;
+}
+
+double largest_excursion(const std::vector<PhasePoint>& phase, int ratio, double period, double end) {
+    if (phase.size() < 2 || ratio < 1 || !(period > 0.0)) {
+        throw std::invalid_argument("phase excursion: needs two points, a ratio and a period");
+    }
+    double largest = 0.0;
+    for (std::size_t k = 1; k < phase.size() && phase[k].time <= end; ++k) {
+        if (!(phase[k].time > phase[k - 1].time)) {
+            throw std::invalid_argument("phase excursion: time does not advance");
+        }
+        const double excursion = (phase[k].phase - phase.front().phase) / ratio -
+                                 (phase[k].time - phase.front().time) / period;
+        largest = std::max(largest, std::abs(excursion));
+    }
+    return largest;
+}
+
+LockSpan lock_span(const std::vector<std::pair<double, bool>>& changes, double end, double hold) {
+    LockSpan span;
+    bool level = true;
+    double fell_at = 0.0;
+    double back_at = 0.0;
+    double last = -std::numeric_limits<double>::infinity();
+    for (const auto& [time, high] : changes) {
+        if (!(time >= last) || time > end || high == level) {
+            throw std::invalid_argument("lock span: changes out of order or not changes");
+        }
+        last = time;
+        level = high;
+        if (!high && !span.fell) {
+            span.fell = true;
+            fell_at = time;
+        }
+        if (high) {
+            back_at = time;
+        }
+    }
+    if (span.fell) {
+        span.low_time = (level ? back_at : end) - fell_at;
+    }
+    span.returned = level && (!span.fell || end - back_at >= hold);
+    return span;
 }
 
 Disturbance frequency_jump(const Parameters& parameters, int ratio, double offset, double watch) {

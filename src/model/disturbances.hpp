@@ -1,7 +1,9 @@
 #pragma once
 
+#include <utility>
 #include <vector>
 
+#include "loop.hpp"
 #include "parameters.hpp"
 
 namespace velring::model {
@@ -36,5 +38,17 @@ Disturbance beyond_reach(const Parameters& parameters, int ratio, double residua
 
 // the same tuning table with every band flat below `low` and above `high`
 Parameters flat_beyond(const Parameters& parameters, double low, double high);
+
+// largest departure of the output phase from `ratio` cycles a reference period, in feedback cycles,
+// over the points up to `end`; throws on fewer than two points or time running backwards
+double largest_excursion(const std::vector<PhasePoint>& phase, int ratio, double period, double end);
+
+// lock's changes after a disturbance, as (time, level), lock high before the first
+struct LockSpan {
+    bool fell = false;
+    double low_time = 0.0;     // from the first fall to the last rise, or to `end` when low there
+    bool returned = false;     // high at `end` and for `hold` before it
+};
+LockSpan lock_span(const std::vector<std::pair<double, bool>>& changes, double end, double hold);
 
 }  // namespace velring::model

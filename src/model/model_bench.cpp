@@ -183,7 +183,7 @@ void review_cases(const Parameters& parameters) {
         const Disturbance result = beyond_reach(parameters, 16, residual);
         const bool passed = result.reached && result.searched && result.returned && !result.cal_fail &&
                             !result.flagged && result.band_after != result.band_before;
-        std::printf("review, N 16, oscillator %.1f%% %s beyond the rail: %s, %s\n", 100.0 * std::abs(residual),
+        std::printf("review, N 16, oscillator %.1f%% %s beyond the control window: %s, %s\n", 100.0 * std::abs(residual),
                     residual > 0 ? "fast" : "slow", verdict(passed), ride(result).c_str());
     }
     {
