@@ -1,10 +1,11 @@
 # Control logic
 
 `velring_ctrl` calibrates the oscillator band at start-up, closes the loop, reports lock, keeps
-the band through a loss of lock and watches the reference. It runs on the 50 MHz reference and on three clocks from the divider
-(`fb_clk`, `fb_strobe` and `fb_early`). The band is found by a binary search with the pump off
-and `vctrl` parked at `v_mid`, by counting feedback edges over 256 reference cycles. The loop is
-then closed, and lock is declared on phase and on frequency together.
+the band through a loss of lock and watches the reference. It runs on the 50 MHz reference and
+on three clocks from the divider (`fb_clk`, `fb_strobe` and `fb_early`). The band is found by a
+binary search with the pump off and `vctrl` parked at `v_mid`, by counting feedback edges over
+256 reference cycles. The loop is then closed, and lock is declared on phase and on frequency
+together.
 
 | file | module |
 |---|---|
