@@ -1,0 +1,143 @@
+#include <sstream>
+#include <stdexcept>
+#include <string>
+
+#include "check.hpp"
+#include "logic_log.hpp"
+
+using namespace velring::loopbench;
+
+namespace {
+
+const std::string head =
+    "time_ps phase state lock ref_lost band\n"
+    "2 preroll RESET 0 0 32\n"
+    "6553 preroll LOCKED 1 0 29\n";
+
+LogicLog parse(const std::string& text) {
+    std::istringstream in(text);
+    return parse_logic_log(in, "case");
+}
+
+void parsed(const std::string& cases) {
+    const LogicLog log = read_logic_log(cases + "/logic_track.txt");
+    CHECK(log.preroll.size() == 4);
+    CHECK(log.preroll[1].state == "SETTLE");
+    check_close(log.preroll[1].time, 113e-12, 1e-18, "second pre-roll line");
+    CHECK(log.preroll[2].band == 29 && log.preroll[1].band == 32);
+
+    check_close(log.handover.time, 17184e-12, 1e-18, "handover");
+    CHECK(log.handover.state == "LOCKED" && log.handover.lock && !log.handover.ref_lost && log.handover.band == 29);
+
+    CHECK(log.run.size() == 7);
+    const LogicStatus& hold = log.run[3];
+    CHECK(hold.state == "HOLD" && !hold.lock && hold.ref_lost && hold.band == 29);
+    check_close(hold.time, 1210185e-12, 1e-18, "HOLD");
+    CHECK(log.run[5].state == "ACQUIRE" && log.run[5].band == 30);
+
+    // the pre-roll's window is not one of the run's
+    CHECK(log.windows.size() == 2);
+    CHECK(log.windows[0].count == 256 && log.windows[1].count == 257);
+    check_close(log.windows[1].time, 1020185e-12, 1e-18, "second window");
+}
+
+void summary_track(const std::string& cases) {
+    const LogicLog log = read_logic_log(cases + "/logic_track.txt");
+    const LogicSummary summary = summarize_logic(log, 450e-9, 2000e-9);
+    CHECK(summary.at_step.state == "LOCKED" && summary.at_step.lock);
+
+    CHECK(summary.states.size() == 7);
+    const char* names[] = {"LOCKED", "TRACK", "LOCKED", "TRACK", "HOLD", "ACQUIRE", "LOCKED"};
+    for (std::size_t k = 0; k < summary.states.size(); ++k) CHECK(summary.states[k].state == names[k]);
+    check_close(summary.states[5].time, 1530185e-12, 1e-18, "ACQUIRE entered");
+
+    // the longer low span comes second
+    CHECK(summary.lock_low.size() == 2);
+    check_close(summary.lock_low[0].fell, 760185e-12, 1e-18, "first fall");
+    check_close(summary.lock_low[0].rose, 900185e-12, 1e-18, "first rise");
+    CHECK(summary.lock_low[0].back && summary.lock_low[1].back);
+    check_close(summary.lock_low[1].rose - summary.lock_low[1].fell, 700e-9, 1e-15, "second span");
+    check_close(summary.longest_low, 700e-9, 1e-15, "longest low");
+    check_close(summary.low_time, 840e-9, 1e-15, "low time");
+
+    CHECK(summary.band_changes.size() == 1);
+    CHECK(summary.band_changes[0].band == 30);
+    check_close(summary.band_changes[0].time, 1600185e-12, 1e-18, "band change");
+    CHECK(summary.ref_lost_raised);
+}
+
+void summary_open(const std::string& cases) {
+    const LogicLog log = read_logic_log(cases + "/logic_open.txt");
+    const LogicSummary summary = summarize_logic(log, 450e-9, 2000e-9);
+
+    // a change exactly at the step is in force at the step
+    CHECK(summary.at_step.state == "TRACK" && !summary.at_step.lock);
+
+    // the longer low span comes first, and the last one lasts to the end
+    CHECK(summary.lock_low.size() == 2);
+    CHECK(summary.lock_low[0].back && !summary.lock_low[1].back);
+    check_close(summary.lock_low[0].rose - summary.lock_low[0].fell, 950.185e-9, 1e-15, "first span");
+    check_close(summary.lock_low[1].rose, 2000e-9, 1e-15, "open span ends with the run");
+    check_close(summary.longest_low, 950.185e-9, 1e-15, "longest low");
+    check_close(summary.low_time, 950.185e-9 + 299.815e-9, 1e-15, "low time");
+    CHECK(summary.band_changes.empty() && !summary.ref_lost_raised);
+
+    // just before the change at the step
+    CHECK(summarize_logic(log, 449.999e-9, 2000e-9).at_step.state == "LOCKED");
+}
+
+void summary_steady(const std::string& cases) {
+    const LogicLog log = read_logic_log(cases + "/logic_steady.txt");
+    CHECK(log.run.empty() && log.windows.size() == 1);
+    const LogicSummary summary = summarize_logic(log, 450e-9, 2000e-9);
+    CHECK(summary.at_step.state == "LOCKED" && summary.at_step.lock && summary.at_step.band == 29);
+    CHECK(summary.states.size() == 1 && summary.lock_low.empty());
+    CHECK(summary.low_time == 0.0 && summary.longest_low == 0.0);
+    CHECK(summary.band_changes.empty() && !summary.ref_lost_raised);
+}
+
+void garbled(const std::string& cases) {
+    check_throws<std::runtime_error>([&] { read_logic_log(cases + "/no_such_log.txt"); }, "missing log");
+    check_throws<std::runtime_error>([&] { parse(""); }, "empty log");
+    check_throws<std::runtime_error>([&] { parse("time phase state lock ref_lost band\n"); }, "wrong header");
+    check_throws<std::runtime_error>([&] { parse(head); }, "no handover");
+    const std::string handover = "17184 handover LOCKED 1 0 29\n";
+    parse(head + handover);
+    check_throws<std::runtime_error>([&] { parse(head + handover + "20000 fault a real input rose\n"); },
+                                     "fault reported");
+    check_throws<std::runtime_error>([&] { parse(head + handover + "20000 run LOCKD 1 0 29\n"); }, "unknown state");
+    check_throws<std::runtime_error>([&] { parse(head + handover + "20000 run TRACK 0 0\n"); }, "five fields");
+    check_throws<std::runtime_error>([&] { parse(head + handover + "20000 run TRACK 0 0 29 1\n"); }, "seven fields");
+    check_throws<std::runtime_error>([&] { parse(head + handover + "20000 run TRACK 2 0 29\n"); }, "lock of 2");
+    check_throws<std::runtime_error>([&] { parse(head + handover + "20000 run TRACK 0 0 64\n"); }, "band 64");
+    check_throws<std::runtime_error>([&] { parse(head + handover + "20000 run TRACK 0 0 -1\n"); }, "band -1");
+    check_throws<std::runtime_error>([&] { parse(head + handover + "2e4 run TRACK 0 0 29\n"); }, "time with an exponent");
+    check_throws<std::runtime_error>([&] { parse(head + handover + "17000 run TRACK 0 0 29\n"); }, "time falls back");
+    check_throws<std::runtime_error>([&] { parse(head + handover + "20000 run TRA"); }, "cut off");
+    check_throws<std::runtime_error>([&] { parse(head + handover + "20000 window x\n"); }, "window count");
+    check_throws<std::runtime_error>([&] { parse(head + handover + "20000 window 4096\n"); }, "window count too wide");
+    check_throws<std::runtime_error>([&] { parse(head + handover + "20000 spare TRACK 0 0 29\n"); }, "unknown phase");
+    check_throws<std::runtime_error>([&] { parse(head + handover + handover); }, "second handover");
+    check_throws<std::runtime_error>([&] { parse(head + handover + "20000 preroll LOCKED 1 0 29\n"); },
+                                     "pre-roll after the handover");
+    check_throws<std::runtime_error>([&] { parse(head + "9000 run LOCKED 1 0 29\n" + handover); },
+                                     "run before the handover");
+    check_throws<std::runtime_error>([&] { parse("time_ps phase state lock ref_lost band\n" + handover); },
+                                     "handover without a pre-roll");
+
+    const LogicLog log = parse(head + handover + "3000000 run TRACK 0 0 29\n");
+    check_throws<std::runtime_error>([&] { summarize_logic(log, 450e-9, 2000e-9); }, "status after the end");
+    check_throws<std::runtime_error>([&] { summarize_logic(log, 10e-9, 4000e-9); }, "step before the handover");
+    check_throws<std::runtime_error>([&] { summarize_logic(log, 450e-9, 400e-9); }, "end before the step");
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    return run_case(argc, argv,
+                    {{"parsed", parsed},
+                     {"summary_track", summary_track},
+                     {"summary_open", summary_open},
+                     {"summary_steady", summary_steady},
+                     {"garbled", garbled}});
+}
