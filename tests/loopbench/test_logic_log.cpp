@@ -131,6 +131,33 @@ void garbled(const std::string& cases) {
     check_throws<std::runtime_error>([&] { summarize_logic(log, 450e-9, 400e-9); }, "end before the step");
 }
 
+// the log that tests/cosim/loop_wrapper_tb.sv makes the wrapper write, bad strobes at edges 31 to 40
+void wrapper(const std::string& folder) {
+    const LogicLog log = read_logic_log(folder + "/logic_states.txt");
+    const char* preroll[] = {"RESET", "SETTLE", "ACQUIRE", "LOCKED"};
+    CHECK(log.preroll.size() == 4);
+    for (std::size_t k = 0; k < log.preroll.size(); ++k) CHECK(log.preroll[k].state == preroll[k]);
+    CHECK(log.preroll.back().band == 29 && log.preroll.back().lock);
+
+    check_close(log.handover.time, 17185e-12, 1e-18, "handover");
+    CHECK(log.handover.state == "LOCKED" && log.handover.lock && log.handover.band == 29);
+
+    // four bad strobes from edge 31 reach the sequencer on edge 38, the window's count is used on
+    // edge 47, and 64 good strobes from edge 41 bring LOCKED back on edge 108
+    const auto edge = [](int number) { return 20185e-12 + 20e-9 * (number - 1); };
+    CHECK(log.windows.size() == 1 && log.windows[0].count == 256);
+    check_close(log.windows[0].time, edge(47), 1e-15, "window used");
+
+    const LogicSummary summary = summarize_logic(log, edge(31), edge(200));
+    CHECK(summary.at_step.state == "LOCKED");
+    CHECK(summary.states.size() == 3);
+    CHECK(summary.states[1].state == "TRACK" && summary.states[2].state == "LOCKED");
+    CHECK(summary.lock_low.size() == 1 && summary.lock_low[0].back);
+    check_close(summary.lock_low[0].fell, edge(38), 1e-15, "lock fell");
+    check_close(summary.lock_low[0].rose, edge(108), 1e-15, "lock rose");
+    CHECK(summary.band_changes.empty() && !summary.ref_lost_raised);
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -139,5 +166,6 @@ int main(int argc, char** argv) {
                      {"summary_track", summary_track},
                      {"summary_open", summary_open},
                      {"summary_steady", summary_steady},
-                     {"garbled", garbled}});
+                     {"garbled", garbled},
+                     {"wrapper", wrapper}});
 }
