@@ -10,6 +10,9 @@ velring closed loop at N = 16, transistor analog top from a placed phase step
 *   t_step     largest time step
 *   dvdd       supply step once lock has held, 0 for none
 *   t_after    length of the run after the supply step
+*   logic      1 for the control logic in Icarus in place of the tie cells, with
+*   handover_ps  the instant the logic leaves its pre-roll for the real signals, in ps
+*   decide_edge  the reference edge of the run on which the logic uses a window's count
 
 * supplies
 * the tie cells and load buffers sit on a supply of their own through 1 ohm and 10 pF. An ss_hot
@@ -35,17 +38,74 @@ vband3 band3_set 0 {bit3*vdd}
 vband2 band2_set 0 {bit2*vdd}
 vband1 band1_set 0 {bit1*vdd}
 vband0 band0_set 0 {bit0*vdd}
+xm2 m2 vdd_bench 0 sg13g2_tiehi
+xm1 m1 vdd_bench 0 sg13g2_tielo
+xm0 m0 vdd_bench 0 sg13g2_tielo
+
+.if (logic == 0)
 xband5 band5 band5_set vdd_bench 0 sg13g2_buf_1
 xband4 band4 band4_set vdd_bench 0 sg13g2_buf_1
 xband3 band3 band3_set vdd_bench 0 sg13g2_buf_1
 xband2 band2 band2_set vdd_bench 0 sg13g2_buf_1
 xband1 band1 band1_set vdd_bench 0 sg13g2_buf_1
 xband0 band0 band0_set vdd_bench 0 sg13g2_buf_1
-xm2 m2 vdd_bench 0 sg13g2_tiehi
-xm1 m1 vdd_bench 0 sg13g2_tielo
-xm0 m0 vdd_bench 0 sg13g2_tielo
 xpump_en pump_en vdd_bench 0 sg13g2_tiehi
 xhold vctrl_hold vdd_bench 0 sg13g2_tielo
+.else
+
+* logic in Icarus, through tests/cosim/loop_wrapper.sv
+* a calibration from reset takes about 56 us, far beyond a transistor run, so the wrapper first
+* clocks the logic on a synthetic reference, fb_early, fb_clk and fb_strobe of 10 ps a cycle. It
+* resets the logic and writes the preset band and band_force through the register bus, and the
+* logic goes through SETTLE and ACQUIRE to LOCKED by its own rules, while the analog side holds the
+* preset band with the pump on and vctrl_hold low. The pre-roll stops with the counting window
+* placed so that a count is used on reference edge decide_edge of the run. At handover_ps, before
+* the first real edge, the wrapper hands the logic's inputs to the buffered real signals and its
+* outputs to the analog side, and the logic runs by its own rules from then on. It logs every
+* change of state, lock, ref_lost and band to logic_states.txt.
+* XSPICE outputs are low in the operating point, so the band leaves the logic as its difference
+* from the preset band and pump_en as its inverse, and both are restored here. Otherwise the band
+* line filter would start from band 0 and take its 12 us to settle. m[2:0] stays on its tie
+* cells, because the logic holds m_o at 100 throughout, which the wrapper checks at the handover.
+xref_logic ref_logic ref_clk vdd_bench 0 sg13g2_buf_1
+xfb_logic fb_logic fb_clk vdd_bench 0 sg13g2_buf_1
+aread [ref_logic fb_logic strobe_load early_load up_load dn_load]
++ [d_ref d_fb d_strobe d_early d_up d_dn] to_logic
+alogic [d_ref d_fb d_strobe d_early d_up d_dn]
++ [d_change5 d_change4 d_change3 d_change2 d_change1 d_change0 d_pump_off d_hold]
++ null loop_logic
+apreset [band5_set band4_set band3_set band2_set band1_set band0_set]
++ [d_preset5 d_preset4 d_preset3 d_preset2 d_preset1 d_preset0] to_logic
+axor5 [d_change5 d_preset5] d_band5 band_restore
+axor4 [d_change4 d_preset4] d_band4 band_restore
+axor3 [d_change3 d_preset3] d_band3 band_restore
+axor2 [d_change2 d_preset2] d_band2 band_restore
+axor1 [d_change1 d_preset1] d_band1 band_restore
+axor0 [d_change0 d_preset0] d_band0 band_restore
+apump d_pump_off d_pump_en pump_restore
+adrive [d_band5 d_band4 d_band3 d_band2 d_band1 d_band0 d_pump_en d_hold]
++ [band5_logic band4_logic band3_logic band2_logic band1_logic band0_logic pump_en_logic hold_logic]
++ to_analog
+.model to_logic adc_bridge(in_low={0.5*vdd - 1m} in_high={0.5*vdd + 1m} rise_delay=10p fall_delay=10p)
+.model loop_logic d_cosim(simulation="ivlng" sim_args=["loop_logic.vvp"] delay=10p)
+.model band_restore d_xor(rise_delay=10p fall_delay=10p)
+.model pump_restore d_inverter(rise_delay=10p fall_delay=10p)
+.model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p)
+
+* logic outputs through kit buffers
+xband5 band5 band5_logic vdd_bench 0 sg13g2_buf_1
+xband4 band4 band4_logic vdd_bench 0 sg13g2_buf_1
+xband3 band3 band3_logic vdd_bench 0 sg13g2_buf_1
+xband2 band2 band2_logic vdd_bench 0 sg13g2_buf_1
+xband1 band1 band1_logic vdd_bench 0 sg13g2_buf_1
+xband0 band0 band0_logic vdd_bench 0 sg13g2_buf_1
+xpump_en pump_en pump_en_logic vdd_bench 0 sg13g2_buf_1
+xhold vctrl_hold hold_logic vdd_bench 0 sg13g2_buf_1
+
+* XSPICE would otherwise cut trtol to 1, and the runs without the logic use the default of 7
+.options xtrtol=7
+.csparam band={band} handover_ps={handover_ps} decide_edge={decide_edge}
+.endif
 
 * 50 MHz reference through a kit buffer
 vref ref_src 0 pulse(0 {vdd} {t_ref} 50p 50p 9.95n 20n)
@@ -83,6 +143,7 @@ xearly_load early_load fb_early vdd_bench 0 sg13g2_buf_1
 
 .csparam vdd={vdd} t_ref={t_ref} t_stop={t_stop} t_min={t_min} t_step={t_step}
 .csparam dvdd={dvdd} t_end={t_stop + t_after} t_after={t_after}
+.csparam logic={logic}
 
 .control
 set num_threads=1
@@ -90,6 +151,10 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 save v(ref_clk) v(fb_clk) v(vctrl) v(xtop.xfilter.zero) i(vdd) v(vdd)
+if logic = 1
+  shell rm -f loop_logic.vvp logic_states.txt
+  shell iverilog -g2012 -o loop_logic.vvp -Ploop_wrapper.PresetBand=$&band -Ploop_wrapper.HandoverPs=$&handover_ps -Ploop_wrapper.DecideEdge=$&decide_edge $ROOT/tests/cosim/loop_wrapper.sv $ROOT/rtl/velring_ctrl.sv $ROOT/rtl/velring_seq.sv $ROOT/rtl/velring_regs.sv $ROOT/rtl/velring_fb_detect.sv $ROOT/rtl/velring_fb_counter.sv $ROOT/rtl/velring_sync.sv
+end
 
 * run in 50 ns pieces from t_min on, and stop once the last 20 reference edges each found a
 * feedback edge within 200 ps. The bench judges lock again from the written edges.

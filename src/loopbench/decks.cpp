@@ -19,6 +19,19 @@ void check_band(int band) {
     if (band < 0 || band > 63) throw std::runtime_error("band " + std::to_string(band) + " is not 0 to 63");
 }
 
+// the deck hands these to iverilog through its control section, which prints numbers of more
+// than six digits with an exponent
+std::string logic_parameters(const LoopRun& run) {
+    if (!run.logic) return ".param logic=0\n";
+    const long long handover_ps = std::llround(1e12 * run.handover);
+    if (!(run.handover > 0.0) || handover_ps > 999999 || run.handover >= run.reference_delay)
+        throw std::runtime_error("logic handover must lie between 0 and 1 us, before the first reference edge");
+    if (run.decide_edge < 4 || run.decide_edge > 256)
+        throw std::runtime_error("logic window decision must fall on reference edge 4 to 256");
+    return ".param logic=1 handover_ps=" + std::to_string(handover_ps) +
+           " decide_edge=" + std::to_string(run.decide_edge) + "\n";
+}
+
 }  // namespace
 
 std::string loop_parameters(const LoopRun& run) {
@@ -30,7 +43,8 @@ std::string loop_parameters(const LoopRun& run) {
     return ".param band=" + std::to_string(run.band) + " vctrl0=" + number(run.vctrl_start) +
            "\n.param t_ref=" + number(run.reference_delay) + " t_min=" + number(run.min_stop) +
            " t_stop=" + number(run.stop) + " t_step=" + number(run.max_step) +
-           "\n.param dvdd=" + number(run.supply_step) + " t_after=" + number(run.after_step) + "\n";
+           "\n.param dvdd=" + number(run.supply_step) + " t_after=" + number(run.after_step) + "\n" +
+           logic_parameters(run);
 }
 
 std::string oscillator_parameters(const OscillatorRun& run) {

@@ -14,6 +14,9 @@ struct LoopRun {
     double max_step = 25e-12;
     double supply_step = 0.0;          // volts, once lock has held
     double after_step = 0.0;           // run length after the supply step
+    bool logic = false;                // control logic in Icarus in place of the tie cells
+    double handover = 0.0;             // the logic leaves its pre-roll for the real signals
+    int decide_edge = 0;               // reference edge of the run, from 1, on which a count is used
 };
 std::string loop_parameters(const LoopRun& run);
 

@@ -65,12 +65,35 @@ void parameters(const std::string&) {
     run.max_step = 25e-12;
     CHECK(loop_parameters(run) ==
           ".param band=34 vctrl0=0.608\n.param t_ref=1.68246e-08 t_min=6e-07 t_stop=1.6e-06 t_step=2.5e-11\n"
-          ".param dvdd=0 t_after=0\n");
+          ".param dvdd=0 t_after=0\n.param logic=0\n");
     run.supply_step = -0.06;
     run.after_step = 0.8e-6;
     CHECK(loop_parameters(run) ==
           ".param band=34 vctrl0=0.608\n.param t_ref=1.68246e-08 t_min=6e-07 t_stop=1.6e-06 t_step=2.5e-11\n"
-          ".param dvdd=-0.06 t_after=8e-07\n");
+          ".param dvdd=-0.06 t_after=8e-07\n.param logic=0\n");
+
+    // handover and decision edge as whole numbers for the control section
+    run.logic = true;
+    run.handover = 13.8246e-9;
+    run.decide_edge = 47;
+    CHECK(loop_parameters(run) ==
+          ".param band=34 vctrl0=0.608\n.param t_ref=1.68246e-08 t_min=6e-07 t_stop=1.6e-06 t_step=2.5e-11\n"
+          ".param dvdd=-0.06 t_after=8e-07\n.param logic=1 handover_ps=13825 decide_edge=47\n");
+    run.decide_edge = 3;
+    check_throws<std::runtime_error>([&] { loop_parameters(run); }, "decision before edge 4");
+    run.decide_edge = 257;
+    check_throws<std::runtime_error>([&] { loop_parameters(run); }, "decision after edge 256");
+    run.decide_edge = 256;
+    loop_parameters(run);
+    run.handover = 17e-9;
+    check_throws<std::runtime_error>([&] { loop_parameters(run); }, "handover after the reference");
+    run.reference_delay = 2e-6;
+    run.handover = 1.2e-6;
+    check_throws<std::runtime_error>([&] { loop_parameters(run); }, "handover of seven digits in ps");
+    run.reference_delay = 16.8246e-9;
+    run.handover = 0.0;
+    check_throws<std::runtime_error>([&] { loop_parameters(run); }, "no handover");
+    run.logic = false;
     run.after_step = 0.0;
     check_throws<std::runtime_error>([&] { loop_parameters(run); }, "supply step with no run after it");
     run.supply_step = 0.0;
