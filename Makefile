@@ -18,19 +18,30 @@ test: tools
 loop: tools
 	signoff sim signoff/velring.toml loop --corner $(CORNER)
 
-# the locked transistor loop through a supply step at tt, ss_hot and ff_cold, outside the sign-off.
-# signoff sim exits 1 for every corner here, because a supply step run does not measure the model
-# agreement rows, so each corner is judged by the step figures it printed.
-SUPPLY_STEP_MV ?= -60
+# the locked transistor loop with the logic joined in Icarus, through each supply step of
+# SUPPLY_STEP_MV at each corner of SUPPLY_STEP_CORNERS, outside the sign-off. signoff sim exits 1
+# for every run here, because a supply step run does not measure the model agreement rows, so each
+# run is judged by the step and logic lines it printed, which must all be there.
+SUPPLY_STEP_CORNERS ?= tt
+SUPPLY_STEP_MV ?= -60 60
+SUPPLY_STEP_FIGURES := step_phase_error_ps vctrl_excursion_mv slipped_cycles locked_after_step \
+  lock_fell lock_low_us lock_at_end band_changes ref_lost_raised
 supply-step: tools
 	rm -rf build/supply_step
 	mkdir -p build/supply_step
-	status=0; for corner in tt ss_hot ff_cold; do \
-	  LOOP_SUPPLY_STEP_MV=$(SUPPLY_STEP_MV) signoff sim signoff/velring.toml loop --corner $$corner \
-	    | tee build/supply_step/$$corner.log; \
-	  cp -r build/signoff/velring.sim.loop/spec/loop/$$corner build/supply_step/ || status=1; \
-	  grep -q 'locked_after_step=[01]' build/supply_step/$$corner.log || status=1; \
-	done; exit $$status
+	status=0; for corner in $(SUPPLY_STEP_CORNERS); do for step in $(SUPPLY_STEP_MV); do \
+	  name=$${corner}_$${step}mv; run=build/supply_step/$$name/spec/loop/$$corner; \
+	  LOOP_SUPPLY_STEP_MV=$$step signoff sim signoff/velring.toml loop --corner $$corner \
+	    --out build/supply_step/$$name > build/supply_step/$$name.log 2>&1; \
+	  echo "== $$corner, $$step mV"; \
+	  grep '^cpu seconds of the transistor runs' $$run/command.log; \
+	  sed -n '/^supply step /,$$p' $$run/command.log; \
+	  grep -q '^logic_locked_at_step = 1$$' $$run/command.log || status=1; \
+	  for figure in $(SUPPLY_STEP_FIGURES); do \
+	    grep -q "^$$figure = " $$run/command.log || { echo "no $$figure from $$name"; status=1; }; \
+	  done; \
+	  grep -q '^logic states from the handover:' $$run/command.log || status=1; \
+	done; done; exit $$status
 
 # the vco bench at one corner with the band kick followed through the whole 5.12 us count, outside
 # CI. signoff sim exits 1 here, because this run leaves out the supply step, replica loop and drift

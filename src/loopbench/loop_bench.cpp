@@ -12,6 +12,7 @@
 #include "agreement.hpp"
 #include "characterise.hpp"
 #include "decks.hpp"
+#include "logic_log.hpp"
 #include "loop.hpp"
 #include "meas.hpp"
 #include "spicerun.hpp"
@@ -290,6 +291,67 @@ void supply_step_figures(const spicerun::Table& loop, const std::vector<double>&
     std::printf("locked_after_step = %d\n", relock.locked ? 1 : 0);
 }
 
+// the logic's pre-roll, handover and states from the wrapper's log, with the supply step at `step`
+void logic_figures(const fs::path& folder, int preset_band, double step, double end) {
+    const loopbench::LogicLog log = loopbench::read_logic_log(folder / "logic_states.txt");
+    const loopbench::LogicSummary summary = loopbench::summarize_logic(log, step, end);
+
+    std::printf("logic pre-roll on its own clock of 10 ps a cycle:");
+    const char* separator = " ";
+    for (std::size_t k = 0; k < log.preroll.size(); ++k) {
+        if (k > 0 && log.preroll[k].state == log.preroll[k - 1].state) continue;
+        std::printf("%s%s at %.3f ns", separator, log.preroll[k].state.c_str(), 1e9 * log.preroll[k].time);
+        separator = ", ";
+    }
+    std::printf("\n");
+    const loopbench::LogicStatus& handover = log.handover;
+    std::printf("logic handed over at %.3f ns in %s, lock %d, ref_lost %d, band %d\n", 1e9 * handover.time,
+                handover.state.c_str(), handover.lock ? 1 : 0, handover.ref_lost ? 1 : 0, handover.band);
+
+    std::printf("logic states from the handover:");
+    separator = " ";
+    for (const loopbench::LogicStatus& status : summary.states) {
+        std::printf("%s%s at %.3f us (%+.3f us from the step)", separator, status.state.c_str(),
+                    1e6 * status.time, 1e6 * (status.time - step));
+        separator = ", ";
+    }
+    std::printf("\n");
+    std::printf("logic window counts used after the handover:");
+    if (log.windows.empty()) std::printf(" none");
+    separator = " ";
+    for (const loopbench::WindowUse& window : log.windows) {
+        std::printf("%s%d at %.3f us", separator, window.count, 1e6 * window.time);
+        separator = ", ";
+    }
+    std::printf("\n");
+
+    if (summary.lock_low.empty()) std::printf("lock stayed high from the handover to the end at %.3f us\n", 1e6 * end);
+    for (const loopbench::LockLow& low : summary.lock_low) {
+        std::printf("lock fell at %.3f us (%+.3f us from the step) ", 1e6 * low.fell, 1e6 * (low.fell - step));
+        if (low.back)
+            std::printf("and rose at %.3f us, low %.3f us\n", 1e6 * low.rose, 1e6 * (low.rose - low.fell));
+        else
+            std::printf("and was still low when the run ended at %.3f us, low %.3f us\n", 1e6 * end,
+                        1e6 * (end - low.fell));
+    }
+    if (summary.band_changes.empty()) std::printf("band %d throughout\n", handover.band);
+    for (const loopbench::LogicStatus& change : summary.band_changes)
+        std::printf("band changed to %d at %.3f us in %s\n", change.band, 1e6 * change.time, change.state.c_str());
+    std::printf("ref_lost %s\n", summary.ref_lost_raised ? "rose after the handover" : "stayed low");
+
+    const bool locked_at_step = summary.at_step.state == "LOCKED" && summary.at_step.lock &&
+                                summary.at_step.band == preset_band;
+    std::printf("logic_locked_at_step = %d\n", locked_at_step ? 1 : 0);
+    std::printf("lock_fell = %d\n", summary.lock_low.empty() ? 0 : 1);
+    std::printf("lock_low_us = %.3f\n", 1e6 * summary.low_time);
+    std::printf("lock_at_end = %d\n", summary.lock_low.empty() || summary.lock_low.back().back ? 1 : 0);
+    std::printf("band_changes = %zu\n", summary.band_changes.size());
+    std::printf("ref_lost_raised = %d\n", summary.ref_lost_raised ? 1 : 0);
+    if (!locked_at_step)
+        throw std::runtime_error("the logic was not in LOCKED on band " + std::to_string(preset_band) +
+                                 " when the supply stepped");
+}
+
 struct Options {
     double first_error = 2e-9;     // reference lead at the first detector edge
     double min_stop = 0.6e-6;
@@ -297,6 +359,7 @@ struct Options {
     double max_step = 25e-12;
     double supply_step = 0.0;
     double after_step = 0.8e-6;
+    double decide_after = 0.5e-6;  // a window's count is used this long after the earliest step
 };
 
 double number_argument(int argc, char** argv, int& k) {
@@ -310,7 +373,9 @@ double number_argument(int argc, char** argv, int& k) {
 }
 
 // LOOP_SUPPLY_STEP_MV reaches the bench through signoff sim, which passes no arguments. A supply
-// step run starts from a 0.2 ns phase step and ends earlier, so that it fits the bench's 40 minutes.
+// step run joins the logic and starts from a 0.2 ns phase step, so that lock holds from 0.45 us.
+// It runs 1.9 us past the step, long enough for 64 good strobes after the error has come back,
+// and still fits the bench's 40 minutes.
 Options parse(int argc, char** argv) {
     Options options;
     if (const char* text = std::getenv("LOOP_SUPPLY_STEP_MV"); text != nullptr && *text != '\0') {
@@ -321,6 +386,7 @@ Options parse(int argc, char** argv) {
             throw std::runtime_error("LOOP_SUPPLY_STEP_MV is not a non-zero number: " + value);
         options.first_error = 0.2e-9;
         options.min_stop = 0.45e-6;
+        options.after_step = 1.9e-6;
     }
     for (int k = 1; k < argc; ++k) {
         const std::string argument = argv[k];
@@ -372,6 +438,14 @@ int main(int argc, char** argv) {
         run.min_stop = 30e-9;
         run.stop = 30e-9;
         run.max_step = options.max_step;
+        if (options.supply_step != 0.0) {
+            // the deck compiles the logic from $ROOT. The placement run holds the logic in its
+            // pre-roll, with the analog side as in the run.
+            run.logic = true;
+            run.handover = run.reference_delay - 3e-9;
+            run.decide_edge = 4;
+            setenv("ROOT", context.environment.root.c_str(), 1);
+        }
         const fs::path placement_folder = folder / "placement";
         run_bench(context, "loop.sp", loopbench::loop_parameters(run), loop_parents,
                   placement_folder, "placement", {"loop.txt"});
@@ -388,6 +462,13 @@ int main(int argc, char** argv) {
         run.stop = options.stop;
         run.supply_step = options.supply_step;
         run.after_step = options.supply_step != 0.0 ? options.after_step : 0.0;
+        if (run.logic) {
+            // the handover comes 3 ns before the reference source steps, well ahead of the first
+            // fb_early, and a window's count is used about 0.5 us after the earliest step
+            run.handover = run.reference_delay - 3e-9;
+            run.decide_edge = static_cast<int>(
+                std::lround((options.min_stop + options.decide_after - run.reference_delay) / reference_period)) + 1;
+        }
         run_bench(context, "loop.sp", loopbench::loop_parameters(run), loop_parents, folder, "loop",
                   {"loop.txt"});
 
@@ -448,6 +529,7 @@ int main(int argc, char** argv) {
 
         if (options.supply_step != 0.0) {
             supply_step_figures(loop, reference, feedback, step, folder);
+            logic_figures(folder, operating.band, step.start, time.back());
             return 0;
         }
         compare_with_model(context, operating, loop, samples);
