@@ -25,7 +25,7 @@ loop: tools
 SUPPLY_STEP_CORNERS ?= tt
 SUPPLY_STEP_MV ?= -60 60
 SUPPLY_STEP_FIGURES := step_phase_error_ps vctrl_excursion_mv slipped_cycles locked_after_step \
-  lock_fell lock_low_us lock_at_end band_changes ref_lost_raised
+  lock_fell lock_low_us lock_at_end band_changes ref_lost_raised bad_strobes longest_bad_run
 supply-step: tools
 	rm -rf build/supply_step
 	mkdir -p build/supply_step

@@ -62,7 +62,8 @@ xhold vctrl_hold vdd_bench 0 sg13g2_tielo
 * placed so that a count is used on reference edge decide_edge of the run. At handover_ps, before
 * the first real edge, the wrapper hands the logic's inputs to the buffered real signals and its
 * outputs to the analog side, and the logic runs by its own rules from then on. It logs every
-* change of state, lock, ref_lost and band to logic_states.txt.
+* change of state, lock, ref_lost and band, the window counts used and the samples of every
+* strobe to logic_states.txt.
 * XSPICE outputs are low in the operating point, so the band leaves the logic as its difference
 * from the preset band and pump_en as its inverse, and both are restored here. Otherwise the band
 * line filter would start from band 0 and take its 12 us to settle. m[2:0] stays on its tie

@@ -63,6 +63,13 @@ LogicLog parse_logic_log(std::istream& in, const std::string& source) {
             for (std::size_t k = 2; k < words.size(); ++k) text += (k > 2 ? " " : "") + words[k];
             fail(source, number, "the wrapper reported a fault: " + text);
         }
+        if (kind == "strobe") {
+            if (words.size() != 5) fail(source, number, "a strobe line has 5 fields");
+            if (!handed_over) fail(source, number, "strobe line before the handover");
+            log.strobes.push_back({time, flag(words[2], source, number, "up"), flag(words[3], source, number, "dn"),
+                                   flag(words[4], source, number, "early up")});
+            continue;
+        }
         if (kind == "window") {
             if (words.size() != 3) fail(source, number, "a window line has 3 fields");
             const long long count = whole(words[2], source, number, "count");
@@ -139,6 +146,19 @@ LogicSummary summarize_logic(const LogicLog& log, double step, double end) {
             summary.lock_low.back().rose = status.time;
             summary.lock_low.back().back = true;
         }
+    }
+
+    int run = 0;
+    for (const StrobeSample& strobe : log.strobes) {
+        if (strobe.time > end + 1e-12) throw std::runtime_error("summarize_logic: a strobe after the end of the run");
+        ++summary.strobes;
+        if (!strobe.bad()) {
+            run = 0;
+            continue;
+        }
+        if (summary.bad_strobes == 0) summary.first_bad = strobe.time;
+        ++summary.bad_strobes;
+        summary.longest_bad_run = std::max(summary.longest_bad_run, ++run);
     }
 
     for (const LockLow& low : summary.lock_low) {

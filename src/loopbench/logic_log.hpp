@@ -21,6 +21,15 @@ struct WindowUse {
     int count = 0;
 };
 
+// a strobe is bad with up or dn high at it, or up high at the fb_early before it
+struct StrobeSample {
+    double time = 0.0;
+    bool up = false;
+    bool dn = false;
+    bool early_up = false;
+    bool bad() const { return up || dn || early_up; }
+};
+
 // the pre-roll on the wrapper's own clock, the status at the handover, and what followed on the
 // real signals
 struct LogicLog {
@@ -28,6 +37,7 @@ struct LogicLog {
     LogicStatus handover;
     std::vector<LogicStatus> run;
     std::vector<WindowUse> windows;
+    std::vector<StrobeSample> strobes;
 };
 
 // throws on a missing header, an unknown or malformed line, times that fall back, a fault that
@@ -49,6 +59,10 @@ struct LogicSummary {
     double longest_low = 0.0;
     std::vector<LogicStatus> band_changes;
     bool ref_lost_raised = false;
+    int strobes = 0;
+    int bad_strobes = 0;
+    int longest_bad_run = 0;
+    double first_bad = 0.0;               // 0 with no bad strobe
 };
 
 // the run from the handover to `end`, with the supply step at `step`

@@ -325,6 +325,11 @@ void logic_figures(const fs::path& folder, int preset_band, double step, double 
     }
     std::printf("\n");
 
+    std::printf("logic strobes after the handover: %d, %d bad", summary.strobes, summary.bad_strobes);
+    if (summary.bad_strobes > 0)
+        std::printf(", the first at %.3f us, at most %d in a row", 1e6 * summary.first_bad, summary.longest_bad_run);
+    std::printf("\n");
+
     if (summary.lock_low.empty()) std::printf("lock stayed high from the handover to the end at %.3f us\n", 1e6 * end);
     for (const loopbench::LockLow& low : summary.lock_low) {
         std::printf("lock fell at %.3f us (%+.3f us from the step) ", 1e6 * low.fell, 1e6 * (low.fell - step));
@@ -347,6 +352,8 @@ void logic_figures(const fs::path& folder, int preset_band, double step, double 
     std::printf("lock_at_end = %d\n", summary.lock_low.empty() || summary.lock_low.back().back ? 1 : 0);
     std::printf("band_changes = %zu\n", summary.band_changes.size());
     std::printf("ref_lost_raised = %d\n", summary.ref_lost_raised ? 1 : 0);
+    std::printf("bad_strobes = %d\n", summary.bad_strobes);
+    std::printf("longest_bad_run = %d\n", summary.longest_bad_run);
     if (!locked_at_step)
         throw std::runtime_error("the logic was not in LOCKED on band " + std::to_string(preset_band) +
                                  " when the supply stepped");

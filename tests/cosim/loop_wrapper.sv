@@ -187,6 +187,14 @@ module loop_wrapper #(
     end
   end
 
+  // every strobe of the run with the samples that judge it: up and dn here, up at fb_early before
+  always @(posedge strobe_in) begin
+    if (live) begin
+      $fwrite(log, "%0d strobe %0d %0d %0d\n", $time, up_in, dn_in, u_ctrl.u_fb_detect.up_early_q);
+      $fflush(log);
+    end
+  end
+
   // window counts as the sequencer uses them
   always @(posedge ref_in) begin
     if (logging && u_ctrl.u_seq.done) begin

@@ -35,6 +35,13 @@ void parsed(const std::string& cases) {
     check_close(hold.time, 1210185e-12, 1e-18, "HOLD");
     CHECK(log.run[5].state == "ACQUIRE" && log.run[5].band == 30);
 
+    CHECK(log.strobes.size() == 6);
+    CHECK(!log.strobes[1].up && log.strobes[1].dn && !log.strobes[1].early_up);
+    CHECK(log.strobes[3].up && !log.strobes[3].dn && !log.strobes[3].early_up);
+    CHECK(!log.strobes[4].up && !log.strobes[4].dn && log.strobes[4].early_up);
+    CHECK(!log.strobes[5].bad());
+    check_close(log.strobes[4].time, 101400e-12, 1e-18, "fifth strobe");
+
     // the pre-roll's window is not one of the run's
     CHECK(log.windows.size() == 2);
     CHECK(log.windows[0].count == 256 && log.windows[1].count == 257);
@@ -64,6 +71,10 @@ void summary_track(const std::string& cases) {
     CHECK(summary.band_changes[0].band == 30);
     check_close(summary.band_changes[0].time, 1600185e-12, 1e-18, "band change");
     CHECK(summary.ref_lost_raised);
+
+    // a bad run of one, then the longer run of two
+    CHECK(summary.strobes == 6 && summary.bad_strobes == 3 && summary.longest_bad_run == 2);
+    check_close(summary.first_bad, 41400e-12, 1e-18, "first bad strobe");
 }
 
 void summary_open(const std::string& cases) {
@@ -82,6 +93,10 @@ void summary_open(const std::string& cases) {
     check_close(summary.low_time, 950.185e-9 + 299.815e-9, 1e-15, "low time");
     CHECK(summary.band_changes.empty() && !summary.ref_lost_raised);
 
+    // the longer bad run comes first, from the first strobe
+    CHECK(summary.strobes == 5 && summary.bad_strobes == 4 && summary.longest_bad_run == 3);
+    check_close(summary.first_bad, 21400e-12, 1e-18, "first bad strobe");
+
     // just before the change at the step
     CHECK(summarize_logic(log, 449.999e-9, 2000e-9).at_step.state == "LOCKED");
 }
@@ -94,6 +109,7 @@ void summary_steady(const std::string& cases) {
     CHECK(summary.states.size() == 1 && summary.lock_low.empty());
     CHECK(summary.low_time == 0.0 && summary.longest_low == 0.0);
     CHECK(summary.band_changes.empty() && !summary.ref_lost_raised);
+    CHECK(summary.strobes == 0 && summary.bad_strobes == 0 && summary.longest_bad_run == 0);
 }
 
 void garbled(const std::string& cases) {
@@ -117,6 +133,9 @@ void garbled(const std::string& cases) {
     check_throws<std::runtime_error>([&] { parse(head + handover + "20000 window x\n"); }, "window count");
     check_throws<std::runtime_error>([&] { parse(head + handover + "20000 window 4096\n"); }, "window count too wide");
     check_throws<std::runtime_error>([&] { parse(head + handover + "20000 spare TRACK 0 0 29\n"); }, "unknown phase");
+    check_throws<std::runtime_error>([&] { parse(head + "9000 strobe 0 0 0\n" + handover); }, "strobe before the handover");
+    check_throws<std::runtime_error>([&] { parse(head + handover + "20000 strobe 0 0\n"); }, "strobe of four fields");
+    check_throws<std::runtime_error>([&] { parse(head + handover + "20000 strobe 0 2 0\n"); }, "strobe dn of 2");
     check_throws<std::runtime_error>([&] { parse(head + handover + handover); }, "second handover");
     check_throws<std::runtime_error>([&] { parse(head + handover + "20000 preroll LOCKED 1 0 29\n"); },
                                      "pre-roll after the handover");
@@ -127,6 +146,8 @@ void garbled(const std::string& cases) {
 
     const LogicLog log = parse(head + handover + "3000000 run TRACK 0 0 29\n");
     check_throws<std::runtime_error>([&] { summarize_logic(log, 450e-9, 2000e-9); }, "status after the end");
+    const LogicLog late = parse(head + handover + "3000000 strobe 0 0 0\n");
+    check_throws<std::runtime_error>([&] { summarize_logic(late, 450e-9, 2000e-9); }, "strobe after the end");
     check_throws<std::runtime_error>([&] { summarize_logic(log, 10e-9, 4000e-9); }, "step before the handover");
     check_throws<std::runtime_error>([&] { summarize_logic(log, 450e-9, 400e-9); }, "end before the step");
 }
@@ -148,7 +169,7 @@ void wrapper(const std::string& folder) {
     CHECK(log.windows.size() == 1 && log.windows[0].count == 256);
     check_close(log.windows[0].time, edge(47), 1e-15, "window used");
 
-    const LogicSummary summary = summarize_logic(log, edge(31), edge(200));
+    const LogicSummary summary = summarize_logic(log, edge(31), edge(200) + 10e-9);
     CHECK(summary.at_step.state == "LOCKED");
     CHECK(summary.states.size() == 3);
     CHECK(summary.states[1].state == "TRACK" && summary.states[2].state == "LOCKED");
@@ -156,6 +177,8 @@ void wrapper(const std::string& folder) {
     check_close(summary.lock_low[0].fell, edge(38), 1e-15, "lock fell");
     check_close(summary.lock_low[0].rose, edge(108), 1e-15, "lock rose");
     CHECK(summary.band_changes.empty() && !summary.ref_lost_raised);
+    CHECK(summary.strobes == 200 && summary.bad_strobes == 10 && summary.longest_bad_run == 10);
+    check_close(summary.first_bad, edge(31) + 2.6e-9, 1e-15, "first bad strobe");
 }
 
 }  // namespace
