@@ -446,15 +446,129 @@ as the whole top did.
 Supply step in lock
 -------------------
 
-``make supply-step`` runs the ``loop`` bench through ``signoff sim`` at tt, ss_hot and ff_cold in
-turn with ``LOOP_SUPPLY_STEP_MV`` set (−60 mV unless ``SUPPLY_STEP_MV`` is given), and keeps each
-corner's run folder in ``build/supply_step``. Such a run starts from a phase step placed for 0.2 ns,
-so that the loop holds lock from 0.45 µs and the run fits the bench's 40 minutes. Once lock has
-held, the deck ramps the supply of the analog top, the bench buffers and the tie cells by the step
-over 10 ns and runs 0.8 µs further. After the step each reference edge is paired by count with a
-feedback edge, so a slipped cycle reads as a whole reference period. ``signoff sim`` exits with 1
-for these runs because the model agreement rows are not measured, and the target judges each corner
-by the step figures it printed.
+``make supply-step`` runs the ``loop`` bench through ``signoff sim`` with ``LOOP_SUPPLY_STEP_MV``
+set, by default at tt with −60 mV and with +60 mV (``SUPPLY_STEP_CORNERS`` and ``SUPPLY_STEP_MV``
+choose others), and keeps each run's folder in ``build/supply_step``. Such a run joins the control
+logic in Icarus to the transistor top and starts from a phase step placed for 0.2 ns, so that the
+loop holds lock from 0.45 µs. Once lock has held, the deck ramps the supply of the analog top, the
+bench buffers and the tie cells by the step over 10 ns and runs 1.9 µs further. After the
+step each reference edge is paired by count with a feedback edge, so a slipped cycle reads as a
+whole reference period. The error is the feedback edge less the reference edge, so a positive
+error is a feedback that lags. ``signoff sim`` exits with 1 for these runs because the model
+agreement rows are not measured, and the target fails unless every run printed its step and
+logic lines.
+
+With ``logic`` set, ``benches/loop.sp`` replaces the tie cells of the band, ``pump_en`` and
+``vctrl_hold`` with the logic's outputs, through ``dac_bridge`` and kit buffers as in the ``codes``
+bench. ``m[2:0]`` stays on its tie cells at N = 16, where the logic holds it throughout. The logic
+reads the reference and ``fb_clk`` through a kit buffer each, and ``fb_strobe``, ``fb_early``,
+``up`` and ``dn`` through the load buffers already on them. Every bridge and gate and the
+``d_cosim`` instance has a delay of 10 ps, and ``xtrtol`` is 7, the default of the runs without
+the logic. XSPICE outputs are low in the operating point, so the band leaves the wrapper as its
+difference from the preset band and ``pump_en`` as its inverse, and XSPICE gates in the deck restore
+both. Without this the band line would start from band 0 and take the filter's 12 µs to settle.
+
+A calibration from reset takes about 56 µs, and the whole top costs about 600 s of CPU for each
+microsecond, so the logic cannot go through its sequence on transistor time. The wrapper
+(``tests/cosim/loop_wrapper.sv``) therefore runs a pre-roll first. It clocks the logic with its own
+reference, ``fb_early``, ``fb_clk`` and ``fb_strobe`` at 10 ps a cycle, in the order of a locked
+loop and with ``up`` and ``dn`` low. It resets the logic and writes the preset band, then
+``enable``, ``band_force`` and ``n_code`` 100, through the register bus. The logic then goes
+through ``SETTLE`` and ``ACQUIRE`` to ``LOCKED`` by its own rules, 6.6 ns into the run, while the
+analog side holds the preset band with the pump on and ``vctrl_hold`` low. The pre-roll goes on
+until the counting window stands where a count will be used on the reference edge nearest 0.95 µs,
+0.5 µs after the earliest step, and stops with every synthetic clock low. Three nanoseconds before
+the reference source steps, with every real input still low and the first real ``fb_early`` about
+2 ns away, the wrapper hands the logic's inputs to the real signals and its outputs to the analog
+side. The logic therefore sees exactly one reference edge between consecutive strobes across the
+handover, and runs by its own rules from then on. The placement run, which finds the first
+feedback edge with the reference held off, uses the same deck with the logic held in its pre-roll.
+
+Forcing the registers of ``LOCKED`` in all four clock domains after reset was the other way open.
+The pre-roll was chosen because the gray counts, their synchronisers, the strobe domain's reference
+sample and the lock runs then reach their state by the logic's own transitions, and the wrapper
+only reads the state and the window count.
+
+The wrapper logs every change of the state, ``lock``, ``ref_lost`` and ``band`` with its time,
+every window count that the sequencer uses and the samples of every strobe after the handover to
+``logic_states.txt`` in the run folder. It logs a fault if a real input rises before the handover
+or if the logic is not in ``LOCKED`` with ``lock`` high on the preset band at the handover. The
+bench prints the pre-roll, the handover, the states after it, the window counts, the bad strobes
+and the longest run of them, each fall of ``lock`` with its length, band changes and ``ref_lost``.
+It fails on a fault, on a log it cannot read, and when the logic was not in ``LOCKED`` on the
+preset band as the supply stepped. The ctest ``loopbench.wrapper`` runs the wrapper on ideal
+detector signals with ten bad strobes, and ``loopbench.logic_log.wrapper`` checks that its log shows
+the handover in ``LOCKED``, ``TRACK`` after the fourth bad strobe, the window's count used on the
+planned edge and ``LOCKED`` again after 64 good strobes.
+
+Both steps at tt were run with the logic joined (``make supply-step`` at f0f9439, 2026-12-23,
+schematic with the logic in Icarus), and ``lock`` held through both.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - tt, schematic with the logic in Icarus, ``make supply-step`` at f0f9439
+     - −60 mV
+     - +60 mV
+   * - preset band, ``vctrl`` at the step (V)
+     - 29, 0.631
+     - 29, 0.631
+   * - largest error after the step, ``step_phase_error_ps``
+     - 964.2
+     - −512.1
+   * - error when the run ended, 1.9 µs after the step (ps)
+     - −50.4
+     - −10.2
+   * - ``vctrl`` after the step (V)
+     - 0.628 to 0.674
+     - 0.601 to 0.631
+   * - ``vctrl_excursion_mv``
+     - 43.5
+     - −29.7
+   * - ``slipped_cycles``, ``locked_after_step``
+     - 0, 1
+     - 0, 1
+   * - strobes after the handover, ``bad_strobes``, ``longest_bad_run``
+     - 117, 0, 0
+     - 117, 0, 0
+   * - ``lock_fell``, ``lock_low_us``, ``lock_at_end``
+     - 0, 0, 1
+     - 0, 0, 1
+   * - states from the handover at 17.193 ns
+     - ``LOCKED`` throughout
+     - ``LOCKED`` throughout
+   * - window count used at 0.940 µs
+     - 256
+     - 257
+   * - ``band_changes``, ``ref_lost_raised``
+     - 0, 0
+     - 0, 0
+   * - CPU time of the oscillator runs and of all runs (s)
+     - 57, 1500
+     - 74, 1773
+
+At −60 mV the ring slows and the feedback lags, so a strobe judges it by ``up`` at ``fb_early``,
+which came 1.15 ns before ``fb_clk`` in a placement run at tt with ``fb_early`` saved (development
+run at af95ccd). The largest lag of 964.2 ps stayed short of that, and no strobe was bad.
+At +60 mV the feedback leads, and ``dn`` outlasts the strobe only once the lead passes the 1.25 ns
+strobe delay less the detector's reset (366 ps at tt, run X), about 0.88 ns. The largest lead of
+512.1 ps stayed short of that, and no strobe was bad. The count of 257 at +60 mV comes from the
+feedback edge crossing the reference edge that samples the count, as the error went from its
+static lag of 97 ps to a lead, and lies within the one count that ``LOCKED`` accepts. The logic
+therefore never left ``LOCKED``, so the pump stayed on and the band held. A run of the same
+−60 mV step with the tie cells at af95ccd gave 966.2 ps and 43.4 mV (development run), and the
+only difference in the analog netlist is the kit buffer that the logic adds on the reference and
+on ``fb_clk``. The runs do not exercise a return from ``TRACK`` on transistors, which only the
+``loopbench.wrapper`` case shows, on ideal detector signals. The runs took 25 and 30 minutes,
+inside the bench's 40, with the CPU time depending on the load of the machine. Runs at b1923df,
+before the strobe samples were logged, gave the same figures in 1511 and 1577 s.
+
+Runs without the logic
+~~~~~~~~~~~~~~~~~~~~~~
+
+Before the logic was joined, ``make supply-step`` ran the bench with the tie cells at tt, ss_hot
+and ff_cold with −60 mV, for 0.8 µs after the step.
 
 .. list-table::
    :header-rows: 1
@@ -501,8 +615,8 @@ with an error under
 1 ns and ``vctrl`` inside the window. At ff_cold the error never left 200 ps. At tt and ss_hot it
 was still about 200 ps when the run ended, because the band current creeps towards its static
 pushing through the band line filter, and 20 cycles inside 200 ps did not come again within
-0.8 µs. A +60 mV step at tt (``SUPPLY_STEP_MV=60``, same commit) gave a largest error of −508.4 ps, −110.6 ps at the end, ``vctrl`` from 0.601 to 0.631 V and no slip. The bench holds no control logic, so these runs do not show whether ``lock``
-would fall.
+0.8 µs. A +60 mV step at tt (``SUPPLY_STEP_MV=60``, same commit) gave a largest error of
+−508.4 ps, −110.6 ps at the end, ``vctrl`` from 0.601 to 0.631 V and no slip.
 
 Phase margin of the model below 50°
 -----------------------------------
