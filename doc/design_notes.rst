@@ -705,13 +705,13 @@ disturbance leaves. The ``model`` bench's review lines give the phase's largest 
 ff_cold (0.16, 0.18 and 0.14 for −3%), which a window can read as at most 2 counts. The limit is
 4. With every band's tuning held flat outside the control window and the oscillator 0.3% beyond
 its end, calibration restarts 3.1 to 23.6 µs after the jump, and lock returns on another band
-with ``cal_fail`` low at every corner (run L1).
+with ``cal_fail`` low at every corner (run Y).
 
 .. list-table::
    :header-rows: 1
    :widths: 52 16 16 16
 
-   * - disturbance at N = 16 (``model`` bench review lines, run L1)
+   * - disturbance at N = 16 (``model`` bench review lines, run Y)
      - tt
      - ss_hot
      - ff_cold
@@ -764,7 +764,7 @@ After a missing reference edge, DN now reaches the pump from each feedback edge 
 until the flag, at most twice, so 2.48 to 2.53 ns at N = 16 and 4.92 to 5.05 ns at N = 8 in the
 ``logic`` bench against one strobe delay before. The bound of the ``ref_stop_*`` cases is two
 strobe delays plus 0.5 ns. ``lor_drift_pct`` of the ``model`` bench is 2.48, 1.72 and 3.16% at tt,
-ss_hot and ff_cold (run L1) against 2.48, 1.55 and 3.16% before (run X), because the worst case is
+ss_hot and ff_cold (run Y) against 2.48, 1.55 and 3.16% before (run X), because the worst case is
 a stop in ``ACQUIRE`` with the feedback 1% off, which the extra pulse hardly moves.
 
 Settings synchroniser reset value

@@ -289,7 +289,7 @@ cell says so, and the finding stays open in the pending list.
      - ``logic`` bench cases ``lead_*`` (leads of 0.9 to 1.2 ns at N = 16 and 2.0 to 2.4 ns at N = 8
        shrink every cycle, to under half by the seventh, with no restart) and ``phase_kick_1.5ns_n16``,
        the same leads as ``model`` bench review lines at every corner, and the fault
-       ``logic_stop_until_reference``. ``reference_loss_hold`` stays met (2.48, 1.72 and 3.16%, run L1).
+       ``logic_stop_until_reference``. ``reference_loss_hold`` stays met (2.48, 1.72 and 3.16%, run Y).
    * - R1
      - The plan gave two readings of ``m[2:0]`` (M itself and M − 4), so a logic driving M − 4 into
        a divider decoding M would lock N = 8 at 800 MHz with every row still passing.

@@ -455,7 +455,7 @@ are given in the design notes, which also keep the runs of the earlier designs.
 | S | `LOOP_SUPPLY_STEP_MV=-60` (and `60` at tt) `signoff sim signoff/velring.toml loop --corner C`, the runs of `make supply-step`, one corner a worktree | 52312e2 | 00:14 to 00:50 | schematic |
 | R | `make ring-noise` at tt on run M6 | f4108da, the netlists of 98affda | 00:03 to 00:20 | schematic noise, transient |
 | B | `make band-kick` at tt | 2e9e8b6 | 00:59 to 01:20 | schematic |
-| L1 | `model_bench --parameters FILE` at each corner on the parameter sets of run X's `model` bench, and `logic_bench` | f58d5e5 (the logic with `TRACK`, the slip sum and the new pump stop) | 03:40 to 04:00 (2026-12-23) | model characterised from the schematic, and the logic |
+| Y | `model_bench --parameters FILE` at each corner on the parameter sets of run X's `model` bench, and `logic_bench` | f58d5e5 (the logic with `TRACK`, the slip sum and the new pump stop) | 03:40 to 04:00 (2026-12-23) | model characterised from the schematic, and the logic |
 
 ### Plots
 
