@@ -14,6 +14,7 @@
 #include "decks.hpp"
 #include "loop.hpp"
 #include "meas.hpp"
+#include "rest.hpp"
 #include "spicerun.hpp"
 #include "start_state.hpp"
 #include "supply_step.hpp"
@@ -31,6 +32,8 @@ namespace {
 constexpr double target_mhz = 800.0;
 constexpr double reference_period = 20e-9;
 constexpr double oscillator_stop = 30e-9;
+constexpr int settling_cycles = 20;
+constexpr int measured_cycles = 20;
 const std::vector<double> window = {0.45, 0.55, 0.65, 0.75, 0.85};
 
 const std::vector<std::string> oscillator_parents = {"vco_ring", "replica_bias", "swing_ref"};
@@ -252,7 +255,6 @@ void compare_with_model(const Context& context, const Operating& operating, cons
                     1e6 * predicted.settle);
         std::printf("output peak: transistors %.3f ns, model %.3f ns\n", 1e9 * transistor.peak,
                     1e9 * predicted.peak);
-        std::printf("cpu seconds %.1f\n", spicerun::child_cpu_seconds());
         std::printf("settle_error_pct = %.2f\n", loopbench::percent_error(predicted.settle, transistor.settle));
         std::printf("peak_error_pct = %.2f\n", loopbench::percent_error(predicted.peak, transistor.peak));
     } catch (const std::exception& error) {
@@ -288,6 +290,67 @@ void supply_step_figures(const spicerun::Table& loop, const std::vector<double>&
     std::printf("vctrl_excursion_mv = %.1f\n", 1e3 * excursion);
     std::printf("slipped_cycles = %d\n", loopbench::slipped_cycles(after, reference_period));
     std::printf("locked_after_step = %d\n", relock.locked ? 1 : 0);
+}
+
+// first fb_clk edge of the loop deck with the reference held off
+double first_feedback_edge(const Context& context, loopbench::LoopRun run, const fs::path& folder,
+                           double stop) {
+    run.reference_delay = 1e-6;
+    run.min_stop = stop;
+    run.stop = stop;
+    run.supply_step = 0.0;
+    run.after_step = 0.0;
+    run_bench(context, "loop.sp", loopbench::loop_parameters(run), loop_parents, folder, "placement",
+              {"loop.txt"});
+    const spicerun::Table placement = spicerun::read_wrdata((folder / "loop.txt").string());
+    const auto edges = meas::crossings(placement.column("time"), placement.column("v(fb_clk)"),
+                                       0.5 * context.environment.vdd, meas::Edge::rising);
+    if (edges.empty())
+        throw std::runtime_error("no feedback edge in " + std::to_string(std::lround(1e9 * stop)) + " ns");
+    return edges.front();
+}
+
+// the loop from rest at the step run's settled vctrl, its buffered reference edge placed on the
+// first feedback edge. The measured cycles must each stay inside 200 ps, or no figure is printed.
+// The placement stops 3 ns after the step run's first feedback edge, since vctrl is only a few mV
+// away from the step run's start.
+void rest_figures(const Context& context, int band, double vctrl, double step_feedback,
+                  double buffer_source, double buffer_edge, double max_step) {
+    const fs::path folder = context.environment.folder / "rest";
+    const double vdd = context.environment.vdd;
+    loopbench::LoopRun run;
+    run.band = band;
+    run.vctrl_start = vctrl;
+    run.max_step = max_step;
+    const double first_feedback =
+        first_feedback_edge(context, run, folder / "placement", std::min(30e-9, step_feedback + 3e-9));
+
+    run.reference_delay = loopbench::reference_source_for(first_feedback, buffer_source, buffer_edge);
+    if (run.reference_delay < 1e-9)
+        throw std::runtime_error("first feedback edge too early to place the reference");
+    run.min_stop = run.reference_delay + (settling_cycles + measured_cycles - 1) * reference_period + 2e-9;
+    run.stop = run.min_stop;
+    run_bench(context, "loop.sp", loopbench::loop_parameters(run), loop_parents, folder, "rest", {"loop.txt"});
+
+    const spicerun::Table loop = spicerun::read_wrdata((folder / "loop.txt").string());
+    const auto& time = loop.column("time");
+    const auto reference = meas::crossings(time, loop.column("v(ref_clk)"), 0.5 * vdd, meas::Edge::rising);
+    const auto feedback = meas::crossings(time, loop.column("v(fb_clk)"), 0.5 * vdd, meas::Edge::rising);
+    const auto samples = meas::detector_errors(reference, feedback, reference_period);
+    std::ofstream errors(folder / "detector_error.csv");
+    errors << "time_s,error_s\n";
+    for (const auto& sample : samples) errors << sample.time << "," << sample.error << "\n";
+
+    const loopbench::RestError rest =
+        loopbench::rest_error(samples, reference_period, settling_cycles, measured_cycles, 200e-12);
+    const auto& control = loop.column("v(vctrl)");
+    std::printf("run from rest: vctrl %.4f V on both filter capacitors, first feedback edge at %.3f ns, "
+                "first detector error %.1f ps\n",
+                vctrl, 1e9 * first_feedback, 1e12 * samples.front().error);
+    std::printf("run from rest: vctrl %.4f V at its end, %d cycles measured after %d, mean error %.2f ps, "
+                "largest %.1f ps\n",
+                control.back(), measured_cycles, settling_cycles, 1e12 * rest.mean, 1e12 * rest.largest);
+    std::printf("phase_error_ps = %.2f\n", std::fabs(1e12 * rest.mean));
 }
 
 struct Options {
@@ -368,20 +431,11 @@ int main(int argc, char** argv) {
         loopbench::LoopRun run;
         run.band = operating.band;
         run.vctrl_start = operating.vctrl;
-        run.reference_delay = 1e-6;
-        run.min_stop = 30e-9;
-        run.stop = 30e-9;
         run.max_step = options.max_step;
-        const fs::path placement_folder = folder / "placement";
-        run_bench(context, "loop.sp", loopbench::loop_parameters(run), loop_parents,
-                  placement_folder, "placement", {"loop.txt"});
-        const spicerun::Table placement = spicerun::read_wrdata((placement_folder / "loop.txt").string());
-        const auto first_feedback = meas::crossings(placement.column("time"), placement.column("v(fb_clk)"),
-                                                    0.5 * vdd, meas::Edge::rising);
-        if (first_feedback.empty()) throw std::runtime_error("no feedback edge in 30 ns");
+        const double first_feedback = first_feedback_edge(context, run, folder / "placement", 30e-9);
 
         // closed loop from a phase step, ended by the deck once it has held lock
-        run.reference_delay = first_feedback.front() - options.first_error;
+        run.reference_delay = first_feedback - options.first_error;
         if (run.reference_delay < 1e-9)
             throw std::runtime_error("first feedback edge too early to place the reference");
         run.min_stop = options.min_stop;
@@ -402,7 +456,7 @@ int main(int argc, char** argv) {
         errors << "time_s,error_s\n";
         for (const auto& sample : every_sample) errors << sample.time << "," << sample.error << "\n";
 
-        // lock, power and static error from the part before a supply step
+        // lock, power and late error from the part before a supply step
         double end = time.back();
         loopbench::SupplyStep step;
         if (options.supply_step != 0.0) {
@@ -444,14 +498,31 @@ int main(int argc, char** argv) {
         if (!lock.locked && options.supply_step != 0.0)
             throw std::runtime_error("the supply stepped before the loop held lock");
         if (!lock.locked) return 0;
-        std::printf("phase_error_ps = %.2f\n", std::fabs(1e12 * lock.static_error));
+        std::printf("the step run's mean detector error over its last 20 cycles, still in the step's tail, "
+                    "%.1f ps\n", 1e12 * lock.static_error);
 
         if (options.supply_step != 0.0) {
+            std::printf("no run from rest in a supply step run, so phase_error_ps is not measured\n");
             supply_step_figures(loop, reference, feedback, step, folder);
             return 0;
         }
+
+        // static error from rest, then the model's answer to the step
+        int status = 0;
+        try {
+            const double settled = meas::mean_value(time, loop.column("v(vctrl)"),
+                                                    time.back() - 20 * reference_period, time.back());
+            rest_figures(context, operating.band, settled, first_feedback, run.reference_delay,
+                         reference.front(), options.max_step);
+        } catch (const std::exception& error) {
+            std::printf("phase_error_ps not measured: %s\n", error.what());
+            std::fprintf(stderr, "loop bench: run from rest: %s\n", error.what());
+            status = 1;
+        }
+        std::printf("cpu seconds after the run from rest %.1f\n", spicerun::child_cpu_seconds());
         compare_with_model(context, operating, loop, samples);
-        return 0;
+        std::printf("cpu seconds %.1f\n", spicerun::child_cpu_seconds());
+        return status;
     } catch (const std::exception& error) {
         std::fprintf(stderr, "loop bench: %s\n", error.what());
         return 1;
