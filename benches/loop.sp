@@ -25,33 +25,32 @@ rsupply supply_ramp 0 1g
 rbench vdd_bench_source vdd_bench 1
 cbench vdd_bench 0 10p
 
-* static codes through kit buffers, M = 8
+* static codes from one tie cell a level, M = 8
+* each band bit reaches its level through 1 ohm and the other level through 1 Tohm, so that one
+* pair of tie cells serves every band. A kit cell for each input costs 6% more CPU a step.
 .param bit5={floor(band/32)-2*floor(band/64)} bit4={floor(band/16)-2*floor(band/32)}
 .param bit3={floor(band/8)-2*floor(band/16)} bit2={floor(band/4)-2*floor(band/8)}
 .param bit1={floor(band/2)-2*floor(band/4)} bit0={band-2*floor(band/2)}
-vband5 band5_set 0 {bit5*vdd}
-vband4 band4_set 0 {bit4*vdd}
-vband3 band3_set 0 {bit3*vdd}
-vband2 band2_set 0 {bit2*vdd}
-vband1 band1_set 0 {bit1*vdd}
-vband0 band0_set 0 {bit0*vdd}
-xband5 band5 band5_set vdd_bench 0 sg13g2_buf_1
-xband4 band4 band4_set vdd_bench 0 sg13g2_buf_1
-xband3 band3 band3_set vdd_bench 0 sg13g2_buf_1
-xband2 band2 band2_set vdd_bench 0 sg13g2_buf_1
-xband1 band1 band1_set vdd_bench 0 sg13g2_buf_1
-xband0 band0 band0_set vdd_bench 0 sg13g2_buf_1
-xm2 m2 vdd_bench 0 sg13g2_tiehi
-xm1 m1 vdd_bench 0 sg13g2_tielo
-xm0 m0 vdd_bench 0 sg13g2_tielo
-xpump_en pump_en vdd_bench 0 sg13g2_tiehi
-xhold vctrl_hold vdd_bench 0 sg13g2_tielo
+xcode_high code_high vdd_bench 0 sg13g2_tiehi
+xcode_low code_low vdd_bench 0 sg13g2_tielo
+rband5_high band5 code_high {1 + 1e12*(1 - bit5)}
+rband5_low band5 code_low {1 + 1e12*bit5}
+rband4_high band4 code_high {1 + 1e12*(1 - bit4)}
+rband4_low band4 code_low {1 + 1e12*bit4}
+rband3_high band3 code_high {1 + 1e12*(1 - bit3)}
+rband3_low band3 code_low {1 + 1e12*bit3}
+rband2_high band2 code_high {1 + 1e12*(1 - bit2)}
+rband2_low band2 code_low {1 + 1e12*bit2}
+rband1_high band1 code_high {1 + 1e12*(1 - bit1)}
+rband1_low band1 code_low {1 + 1e12*bit1}
+rband0_high band0 code_high {1 + 1e12*(1 - bit0)}
+rband0_low band0 code_low {1 + 1e12*bit0}
 
 * 50 MHz reference through a kit buffer
 vref ref_src 0 pulse(0 {vdd} {t_ref} 50p 50p 9.95n 20n)
 xref ref_clk ref_src vdd_bench 0 sg13g2_buf_2
 
-xtop ref_clk band5 band4 band3 band2 band1 band0 m2 m1 m0 pump_en vctrl_hold
+xtop ref_clk band5 band4 band3 band2 band1 band0 code_high code_low code_low code_high code_low
 + clk_out fb_clk fb_strobe fb_early up dn vctrl vdd 0 clockgen_analog
 
 * loads: clk_out drives one buf_8 and 100 fF, the logic reads the rest through kit buffers
@@ -80,6 +79,9 @@ xearly_load early_load fb_early vdd_bench 0 sg13g2_buf_1
 .ic v(xtop.xpfd.ref_armed)={vdd} v(xtop.xpfd.ref_armedb)=0
 .ic v(xtop.xpfd.fb_armed)={vdd} v(xtop.xpfd.fb_armedb)=0
 .ic v(xtop.xpfd.reset_ramp)=0 v(xtop.xpfd.resetb)={vdd} v(xtop.xpfd.reset)=0
+
+* sparse solver
+.option klu
 
 .csparam vdd={vdd} t_ref={t_ref} t_stop={t_stop} t_min={t_min} t_step={t_step}
 .csparam dvdd={dvdd} t_end={t_stop + t_after} t_after={t_after}
