@@ -350,6 +350,9 @@ void rest_figures(const Context& context, int band, double vctrl, double step_fe
     std::printf("run from rest: vctrl %.4f V at its end, %d cycles measured after %d, mean error %.2f ps, "
                 "largest %.1f ps\n",
                 control.back(), measured_cycles, settling_cycles, 1e12 * rest.mean, 1e12 * rest.largest);
+    std::printf("run from rest: mean error %.2f ps over the earlier half of the measured cycles, %.2f ps "
+                "over the later half\n",
+                1e12 * rest.first_half, 1e12 * rest.second_half);
     std::printf("phase_error_ps = %.2f\n", std::fabs(1e12 * rest.mean));
 }
 

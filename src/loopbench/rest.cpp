@@ -18,7 +18,7 @@ double reference_source_for(double target, double source, double edge) {
 
 RestError rest_error(const std::vector<meas::DetectorSample>& samples, double reference_period,
                      int settling, int measured, double window) {
-    if (settling < 0 || measured < 1 || !(reference_period > 0.0) || !(window > 0.0))
+    if (settling < 0 || measured < 2 || !(reference_period > 0.0) || !(window > 0.0))
         throw std::runtime_error("rest_error: bad cycle counts, period or window");
     const std::size_t expected = static_cast<std::size_t>(settling + measured);
     if (samples.size() != expected)
@@ -34,13 +34,18 @@ RestError rest_error(const std::vector<meas::DetectorSample>& samples, double re
     }
 
     RestError result;
-    for (std::size_t k = settling; k < samples.size(); ++k) {
-        const double error = samples[k].error;
+    const int early = measured / 2;
+    for (int k = 0; k < measured; ++k) {
+        const double error = samples[settling + k].error;
         if (std::fabs(error) > window)
-            throw std::runtime_error("rest_error: cycle " + std::to_string(k) + " off by " +
+            throw std::runtime_error("rest_error: cycle " + std::to_string(settling + k) + " off by " +
                                      std::to_string(1e12 * error) + " ps");
         result.mean += error / measured;
         if (std::fabs(error) > std::fabs(result.largest)) result.largest = error;
+        if (k < early)
+            result.first_half += error / early;
+        else
+            result.second_half += error / (measured - early);
     }
     return result;
 }

@@ -11,8 +11,10 @@ namespace velring::loopbench {
 double reference_source_for(double target, double source, double edge);
 
 struct RestError {
-    double mean = 0.0;      // feedback minus reference over the measured cycles
-    double largest = 0.0;   // largest |error| of the measured cycles, sign kept
+    double mean = 0.0;          // feedback minus reference over the measured cycles
+    double largest = 0.0;       // largest |error| of the measured cycles, sign kept
+    double first_half = 0.0;    // mean over the earlier half of the measured cycles
+    double second_half = 0.0;   // and over the later half, the middle cycle of an odd count in it
 };
 
 // one detector sample a reference cycle from a run that starts at rest: the first `settling`

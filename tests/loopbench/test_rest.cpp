@@ -59,6 +59,21 @@ void rest(const std::string&) {
     check_close(rest_error(samples, period, 20, 20, 200e-12).mean, 15e-12, 1e-16, "first measured cycle counted");
     check_close(rest_error(from_rest(10e-12), period, 30, 10, 200e-12).mean, 10e-12, 1e-16, "30 and 10 cycles");
 
+    // a drift through the measured cycles shows between their halves
+    samples = from_rest(0.0);
+    for (int k = 20; k < 40; ++k) samples[k].error = (-50.0 + k) * 1e-12;
+    result = rest_error(samples, period, 20, 20, 200e-12);
+    check_close(result.mean, -20.5e-12, 1e-16, "mean of a drift");
+    check_close(result.first_half, -25.5e-12, 1e-16, "earlier half of a drift");
+    check_close(result.second_half, -15.5e-12, 1e-16, "later half of a drift");
+    for (int k = 20; k < 40; ++k) samples[k].error = (10.0 - k) * 1e-12;
+    result = rest_error(samples, period, 20, 20, 200e-12);
+    check_close(result.first_half, -14.5e-12, 1e-16, "earlier half of a falling drift");
+    check_close(result.second_half, -24.5e-12, 1e-16, "later half of a falling drift");
+    result = rest_error(samples, period, 25, 15, 200e-12);
+    check_close(result.first_half, -18.0e-12, 1e-16, "earlier seven of fifteen");
+    check_close(result.second_half, -25.5e-12, 1e-16, "later eight of fifteen");
+
     // the largest error in both orders and signs
     samples = from_rest(0.0);
     samples[25].error = 150e-12;
@@ -102,6 +117,7 @@ void rest_garbled(const std::string&) {
     check_throws<std::runtime_error>([&] { rest_error(samples, 0.0, 20, 20, 200e-12); }, "zero period");
     check_throws<std::runtime_error>([&] { rest_error(samples, 2 * period, 20, 20, 200e-12); }, "wrong period");
     check_throws<std::runtime_error>([&] { rest_error(samples, period, 40, 0, 200e-12); }, "nothing measured");
+    check_throws<std::runtime_error>([&] { rest_error(samples, period, 39, 1, 200e-12); }, "one cycle measured");
     check_throws<std::runtime_error>([&] { rest_error(samples, period, 20, 20, 0.0); }, "no window");
 }
 
