@@ -20,7 +20,8 @@ loop: tools
 
 # the locked transistor loop through a supply step at tt, ss_hot and ff_cold, outside the sign-off.
 # signoff sim exits 1 for every corner here, because a supply step run does not measure the model
-# agreement rows, so each corner is judged by the step figures it printed.
+# agreement rows or the static error from rest, so each corner is judged by the step figures it
+# printed.
 SUPPLY_STEP_MV ?= -60
 supply-step: tools
 	rm -rf build/supply_step

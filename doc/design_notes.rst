@@ -430,18 +430,159 @@ models (3.8 Newton iterations a step on 2098 equations). KLU and a larger curren
 changed neither the iteration count nor the time, and with a 20 ps limit every step sat at the
 limit, so the step count is set by the largest step. ``benches/loop.sp`` takes 25 ps, which is 50
 steps a cycle at 800 MHz and moved the first feedback edge by 6.6 ps in 18.8 ns against 20 ps.
-The run stops in 50 ns pieces once the last 20 reference edges have each found a feedback edge
-within 200 ps, and the bench then judges lock again from the written edges. Because the run ends
-at settling plus 20 cycles, ``phase_error_ps`` still carries the slow tail of the filter zero
-after the step's undershoot. On the first-cut netlists it read −83 ps at 1.3 µs against 27 ps
-over 2.6 to 3 µs, and on the present netlists it reads 82 to 131 ps (run L1). The bench still takes
-27 to 28 CPU minutes a corner on a loaded machine (run L1), over its 20, because settling inside
-200 ps takes 0.8 to 1.0 µs after an undershoot of about 0.37 ns and the 20 held cycles add 0.4 µs.
+The run stops in 50 ns pieces once the last 20 reference edges have each found a
+feedback edge within 200 ps, and the bench then judges lock again from the written edges. The
+run ends at settling plus 20 cycles, so its last 20 cycles still carry the slow tail of the filter
+zero after the step's undershoot. Their mean was −83 ps at 1.3 µs against 27 ps over 2.6 to 3 µs
+on the first-cut netlists, and 82 to 131 ps on later netlists (run L1), which is why
+``phase_error_ps`` is now read from a run at rest (next entry). The bench took 27 to 28 CPU
+minutes a corner on a loaded machine (run L1), over its 20, because settling inside 200 ps takes
+0.8 to 1.0 µs after an undershoot of about 0.37 ns and the 20 held cycles add 0.4 µs.
 
 The oscillator runs of the bench simulate the ring, its references, the output buffer and the ÷2
 alone, 30 ns a point with the frequency taken over the second half, about 95 s for the band search
 and the five-point curve of the preset band. They give the same band, control voltage and gains
 as the whole top did.
+
+Static phase error from rest
+----------------------------
+
+The ``loop`` bench reads ``phase_error_ps`` from a second transistor run that starts at rest.
+Once the step run has held lock, the mean of ``vctrl`` over its last 20 reference cycles is put on
+both filter capacitors (``vctrl`` and ``xtop.xfilter.zero``) in the same preset band. A placement
+run at that voltage with the reference held off finds the first feedback edge, and the reference
+source is placed so that the buffered reference edge falls on it. The kit buffer's delay is taken
+from the step run, between its reference source and its first ``ref_clk`` edge (101 ps at tt).
+The run lasts 40 reference cycles at the step run's 25 ps limit. The first 20 are left to settle,
+and ``phase_error_ps`` is the magnitude of the mean detector error over the last 20. Each of those
+20 must lie within 200 ps and every cycle must have its detector sample, otherwise the bench
+prints no figure and exits with 1. The step run's mean over its own last 20 cycles is printed as
+a line of the log, and its lock, power and agreement figures are read as before. A supply step run
+(``LOOP_SUPPLY_STEP_MV``) leaves the run from rest out, says so in its log and prints no
+``phase_error_ps``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - run from rest, schematic (run T3, commit 4fbc6f1)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - settled ``vctrl`` from the step run, and at the end of the run from rest (V)
+     - 0.6284, 0.6281
+     - 0.6422, 0.6398
+     - 0.6752, 0.6754
+   * - first feedback edge (ns), first detector error (ps)
+     - 20.365, 0.9
+     - 20.680, −0.1
+     - 18.645, −0.8
+   * - mean detector error over the measured cycles (ps)
+     - −18.87
+     - −73.84
+     - −8.54
+   * - the same over their earlier and later halves (ps)
+     - −19.83, −17.91
+     - −93.17, −54.50
+     - −2.71, −14.38
+   * - largest measured error (ps)
+     - −20.4
+     - −111.7
+     - −16.9
+   * - ``phase_error_ps``
+     - 18.87
+     - 73.84
+     - 8.54
+   * - step run's mean error over its last 20 cycles (ps)
+     - −103.5
+     - −109.5
+     - −80.4
+   * - CPU of the placement and the run from rest, and of the whole bench (s)
+     - 475, 1253
+     - 476, 1216
+     - 501, 1304
+
+The halves of the measured cycles are computed from the detector errors that run T3 wrote, and
+the bench has printed them since commit 5cd6898. The error is negative at every corner, so the
+feedback edge leads the reference. At tt it moves by 1.9 ps between the halves. The figure
+moved from 19.33 to 18.87 ps at tt between runs T1 and T2, whose decks differ only in the drivers
+of the static codes (below), which gives an idea of its numerical spread.
+
+At ss_hot the run does not start at rest. The error falls from −0.1 ps to −128.4 ps by the 14th
+cycle and is still rising by about 3 ps a cycle at the end, while ``vctrl`` falls by 2.4 mV.
+ff_cold shows the same in smaller measure (up to +35.6 ps, then a fall from +4.5 to −16.9 ps
+through the measured cycles). The cause is taken to be the band line filter (see "Band line filter
+and its bypass"), although no run has isolated it. The ring's start from its operating point kicks
+the line, by about 1% of frequency at ss_hot, and the kick decays with the filter's 12 µs. The step
+run's settled ``vctrl`` matches the band as it is at the end of that run, 1.25 µs after the kick,
+but the run from rest gives the kick anew, so it starts about 0.1% fast. With the loop's crossover
+of 1.2 MHz that gives an excursion of about 0.001/(2π · 1.2 MHz) = 130 ps. Starting the two filter
+capacitors at the settled ``vctrl`` is therefore not enough for a start at rest at ss_hot. A fix
+would also start the band line where the step run left it, allowing for the kick that the ring's
+start gives it again. It has not been built or tried, so the ss_hot figure of 73.84 ps is a reading
+on the way to rest and not a static error. Every measured cycle stayed within 200 ps, so the
+bench's check passed it.
+
+The run from rest adds about 0.8 µs of the whole top to a bench that already took 727 to 786 s
+(run X), so the bench was made cheaper by the measures below. The figures are at tt, and CPU
+counts on this machine moved by up to 38% between runs of identical work (the oscillator runs
+took 45.2 s in run T0, 62.5 s in T1 and 54.2 s in T2), so only large or repeated differences are
+read as gains.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50 20
+
+   * - attempt
+     - cost and effect
+     - kept
+   * - run from rest at the 25 ps limit (run T1)
+     - 448 s for its placement and the run, ``phase_error_ps`` 19.33 ps, whole bench 1193 s
+     - yes
+   * - run from rest at a 50 ps limit (runs E, on the decks of run T0)
+     - 369 s against 422 s for the same run at 25 ps, because each 50 ps step cost 19.5 ms of
+       CPU against 12.9 ms. The ring ran about 1% slow at that step (first feedback edge
+       214 ps later in 20 ns), so ``vctrl`` climbed from 0.628 to 0.647 V and the error rose to
+       469 ps instead of settling near −19 ps.
+     - no
+   * - limits of 15, 20 and 30 ps on the 30 ns placement run
+     - 6805, 5555 and 4324 transient iterations against 4810 at 25 ps, with the first feedback
+       edge at 20.310, 20.334 and 20.400 ns against 20.365 ns. 25 ps stays, at 50 steps a cycle.
+     - no
+   * - KLU in ``benches/loop.sp``
+     - the same iterations and edges (−19.34 against −19.31 ps from rest, runs E), and the
+       median of five interleaved placement runs 20.6 s against 25.1 s (transient 15.2 against
+       16.7 s, operating point and set-up 3.8 against 7.0 s)
+     - yes
+   * - KLU in the oscillator runs
+     - no gain in three interleaved pairs, and the written frequencies changed
+     - no
+   * - wider tolerances on the placement run
+     - ``reltol=2e-3`` 5% fewer iterations, ``abstol=1e-10`` 3.7% fewer and the first feedback
+       edge 0.5 ps earlier, ``abstol=1e-9`` 5.1% fewer and 12.5 ps earlier, ``vntol=1e-5``
+       under 1%, Gear integration 19% more. Each looser tolerance moves every figure of the bench.
+     - no
+   * - one tie cell a level for the static codes, each band bit through 1 Ω to its level and
+       1 TΩ to the other (run T2)
+     - a callgrind count of a 3 ns run put 7.3% of the load work of each Newton iteration in the
+       eleven kit cells that drove the codes. The iterations and the first feedback edge stayed
+       the same, and the figures moved by at most 1.1 ps of late error, 0.46 ps from rest and
+       0.05 points of ``peak_error_pct``.
+     - yes
+   * - placement for the run from rest ended 3 ns after the step run's first feedback edge
+     - 23.4 ns of the top against 30 ns
+     - yes
+
+Run T2 took 1117 s at tt: 54 s of oscillator runs, 645 s for the step placement and the step
+run, 399 s for the placement and the run from rest, and 19 s for the model's characterisation
+decks. The step run was left as it was. It must hold 20 cycles inside 200 ps after settling, and
+its check every 50 ns ended it 2 ns after that at tt. Run T3 ran the three corners at once beside
+other simulations on the same 8 cores and took 1253, 1216 and 1304 s at tt, ss_hot and ff_cold:
+56, 51 and 62 s of oscillator runs, 700, 674 and 720 s for the step placement and the step run,
+475, 476 and 501 s for the placement and the run from rest, and 22, 14 and 21 s for the model's
+decks. That is over the 1200 s budget of the architecture (Budgets) at tt and ff_cold, so the
+budget is not met with the run from rest. The measures that remain are looser tolerances and a
+shorter run from rest, and neither is taken here.
 
 Supply step in lock
 -------------------
@@ -453,8 +594,8 @@ so that the loop holds lock from 0.45 µs and the run fits the bench's 40 minute
 held, the deck ramps the supply of the analog top, the bench buffers and the tie cells by the step
 over 10 ns and runs 0.8 µs further. After the step each reference edge is paired by count with a
 feedback edge, so a slipped cycle reads as a whole reference period. ``signoff sim`` exits with 1
-for these runs because the model agreement rows are not measured, and the target judges each corner
-by the step figures it printed.
+for these runs because the model agreement rows and ``phase_error_ps`` are not measured, and the
+target judges each corner by the step figures it printed.
 
 .. list-table::
    :header-rows: 1

@@ -210,7 +210,7 @@ The CPU budgets are those of the architecture, Budgets, for one thread.
 | `divider` | deck | a ring stage copy driven at the ring's phases into the buffer, ÷2 and ÷M, every code for one period at 880 MHz, then N = 16 and 8 at the top frequency | `miscounts`, `strobe_delay_ns`, `early_lead_ns_n8` to `_n16`, `top_miscounts` | 2 min |
 | `pump` | command | held currents over the window, short oscillator runs for the band for 800 MHz, detector into pump charge, ripple spur with the filter, missing reference edge, `pump_en` and `m[2:0]` steps with the ring running | `spur_dbc`, currents, `mismatch_pct`, `net_charge_*_fc`, `reset_ps`, `skew_ps`, `vbn_ref_dip_mv`, `period_change_pct` | 2 min |
 | `model` | command | block characterisation, then the loop model around the Verilated logic, and the jitter estimate at tt | see Loop model | 5 min |
-| `loop` | command | short oscillator runs of the core for the preset band, then the whole analog top on transistors at N = 16 from a 2 ns phase step, and the model's answer to the same step | `locked`, `power_mw`, `phase_error_ps`, `settle_error_pct`, `peak_error_pct` | 20 min |
+| `loop` | command | short oscillator runs of the core for the preset band, then the whole analog top on transistors at N = 16 from a 2 ns phase step, again for 40 reference cycles from rest at the step run's settled `vctrl`, and the model's answer to the step | `locked`, `power_mw`, `phase_error_ps`, `settle_error_pct`, `peak_error_pct` | 20 min |
 | `logic` | command, no corners | Icarus reset test, then 103 self-checking cases of the logic closed around the loop model | `reset_unknowns`, `failures` | 2 min |
 
 The `codes` deck (`benches/codes.sp`) writes each `n_code` through the `CTRL` register with
@@ -317,7 +317,10 @@ use parameters that the `model` bench characterised from the schematic at the sa
 | `logic_bench`, `logic_reset` | `logic.failures`, `reset_unknowns` | 0, 0 | | | 0, 0 | RTL around the model |
 
 The power at ss_hot and ff_cold is 8.4318 and 10.5732 mW. The `loop` bench settled inside 200 ps at
-0.798, 0.839 and 0.737 µs (tt, ss_hot, ff_cold).
+0.798, 0.839 and 0.737 µs (tt, ss_hot, ff_cold). Run X read `phase_error_ps` over the last 20 cycles
+of the step run. The bench now reads it from a run at rest, which gave 18.87, 73.84 and
+8.54 ps at tt, ss_hot and ff_cold (run T3, schematic). At ss_hot that run is still far from rest
+when it is measured (design notes, "Static phase error from rest").
 
 | bench | tt | ss_hot | ff_cold | budget a corner |
 |---|---|---|---|---|
@@ -332,7 +335,8 @@ The CPU figures are the benches' own counts of their simulations' CPU time in ru
 took 1237 s (20.6 minutes) of wall time, the `spec` group 922 s and the three faults 261 s. The
 `divider`, `codes` and `logic` benches and the faults print no CPU count of their own. The counts
 depend on the machine's load: the same benches took 1.4 to 1.8 times as long on a busier machine
-in earlier runs.
+in earlier runs. With the run from rest the `loop` bench took 1253, 1216 and 1304 s in run T3,
+over its budget at tt and ff_cold.
 
 ### Oscillator at 800 MHz (`vco` and `model` benches, run X)
 
@@ -385,17 +389,27 @@ part is scaled by the duty, which overstates it.
 | local gain of the preset band over 0.45 to 0.85 V (MHz/V) | 204.2 to 214.9 | 172.5 to 180.2 | 246.6 to 251.3 | |
 | first detector error (ns) | 1.899 | 1.873 | 1.918 | 2 ± 1 |
 | settled inside 200 ps (µs) | 0.798 | 0.839 | 0.737 | |
-| `phase_error_ps` (last 20 cycles of a run that ends at lock) | 104.58 | 109.92 | 81.97 | at most 150 (stretch) |
+| mean detector error over the last 20 cycles of the step run (run X's `phase_error_ps`) | 104.58 | 109.92 | 81.97 | |
+| `phase_error_ps`, from rest (run T3, ss_hot not at rest) | 18.87 | 73.84 | 8.54 | at most 150 (stretch) |
 | `settle_error_pct`, `peak_error_pct` | 2.56, 2.70 | 0.00, 2.96 | 0.00, 2.00 | at most 20 |
 | `power_mw` | 9.2160 | 8.4318 | 10.5732 | at most 14 at tt |
 | CPU time, oscillator runs and whole bench (s) | 56, 786 | 54, 727 | 60, 762 | 1200 |
+| the same with the run from rest (run T3) | 56, 1253 | 51, 1216 | 62, 1304 | 1200 |
 
 The transistor figures are from the schematic. The model's answer to the same step uses the preset
 band's five-point curve from the bench's own oscillator runs and the pump, detector and filter
 from the model's characterisation decks at the same corner, with no replica lag. Settling times
 are taken at reference edges, so they resolve one reference period (20 ns), and 0.00% means the
-same sample. `phase_error_ps` is read over the last 20 cycles of a run that ends 20 cycles after
-lock, so it carries the slow tail of the filter zero after the step's undershoot. The runs start
+same sample. The step run ends 20 cycles after it settles inside 200 ps, so its last 20 cycles
+still carry the slow tail of the filter zero after the step's undershoot. `phase_error_ps` is
+therefore read from a second transistor run. It starts at rest, with the mean `vctrl` of the step
+run's last 20 cycles on both filter capacitors, the same preset band, and the buffered reference
+edge placed on the first feedback edge, which a short run at that voltage finds. Of its 40
+reference cycles, the first 20 settle and `phase_error_ps` is the magnitude of the mean detector
+error over the last 20. Each of those 20 must lie within 200 ps, or the bench prints no figure and
+fails. At ss_hot the run from rest starts about 0.1% fast and is still moving when it is measured,
+which the design notes put down to the band line filter. A `make supply-step` run leaves the run
+from rest out. The runs start
 the ring from its operating point with the band line filter in place, which leaves the band about
 1% fast at ss_hot for the whole run (design notes, "Band line filter and its bypass"), and the
 bench's own oscillator runs start the same way.
@@ -430,9 +444,10 @@ logic, so the runs do not show whether `lock` would fall.
 
 ### Development runs
 
-The tables above come from run X. The runs below were made while the quieter core was designed,
-each named by command, commit or working copy and time (2026-12-22 and 23, UTC). Figures from them
-are given in the design notes, which also keep the runs of the earlier designs.
+The tables above come from run X. The runs below were made while the quieter core was designed
+and the static error was moved to a run from rest, each named by command, commit or working copy
+and time (2026-12-22 and 23, UTC). Figures from them are given in the design notes, which also
+keep the runs of the earlier designs.
 
 | run | command | commit | time | source |
 |---|---|---|---|---|
@@ -443,6 +458,11 @@ are given in the design notes, which also keep the runs of the earlier designs.
 | S | `LOOP_SUPPLY_STEP_MV=-60` (and `60` at tt) `signoff sim signoff/velring.toml loop --corner C`, the runs of `make supply-step`, one corner a worktree | 52312e2 | 00:14 to 00:50 | schematic |
 | R | `make ring-noise` at tt on run M6 | f4108da, the netlists of 98affda | 00:03 to 00:20 | schematic noise, transient |
 | B | `make band-kick` at tt | 2e9e8b6 | 00:59 to 01:20 | schematic |
+| T0 | `signoff sim signoff/velring.toml loop --corner tt`, the bench before the run from rest | 1ec858e | 03:14 to 03:27 | schematic, and model for the agreement |
+| E | the placement and the run from rest at 25 and 50 ps and with KLU, ngspice outside the bench on the decks that T0 wrote, its settled `vctrl` and its buffer delay | decks of 1ec858e | 03:29 to 04:08 | schematic |
+| T1 | `signoff sim signoff/velring.toml loop --corner tt` | 130ae68 with the bench of 9c4601c and KLU | 04:13 to 04:33 | schematic, and model for the agreement |
+| T2 | `signoff sim signoff/velring.toml loop --corner tt` | the content of 4fbc6f1 | 05:11 to 05:30 | schematic, and model for the agreement |
+| T3 | `signoff sim signoff/velring.toml loop --corner tt,ss_hot,ff_cold -j 3` | 4fbc6f1 | 05:36 to 06:02 | schematic, and model for the agreement |
 
 ### Plots
 
