@@ -595,7 +595,9 @@ held, the deck ramps the supply of the analog top, the bench buffers and the tie
 over 10 ns and runs 0.8 µs further. After the step each reference edge is paired by count with a
 feedback edge, so a slipped cycle reads as a whole reference period. ``signoff sim`` exits with 1
 for these runs because the model agreement rows and ``phase_error_ps`` are not measured, and the
-target judges each corner by the step figures it printed.
+target judges each corner by the step figures it printed. With the static codes on shared tie
+cells and KLU the same step at tt (run T4) gave a largest error of 966.9 ps, 191.4 ps at the end,
+a ``vctrl_excursion_mv`` of 43.5 and no slip, against 966.2 ps, 190.6 ps and 43.4 mV below.
 
 .. list-table::
    :header-rows: 1

@@ -463,6 +463,7 @@ keep the runs of the earlier designs.
 | T1 | `signoff sim signoff/velring.toml loop --corner tt` | 130ae68 with the bench of 9c4601c and KLU | 04:13 to 04:33 | schematic, and model for the agreement |
 | T2 | `signoff sim signoff/velring.toml loop --corner tt` | the content of 4fbc6f1 | 05:11 to 05:30 | schematic, and model for the agreement |
 | T3 | `signoff sim signoff/velring.toml loop --corner tt,ss_hot,ff_cold -j 3` | 4fbc6f1 | 05:36 to 06:02 | schematic, and model for the agreement |
+| T4 | `LOOP_SUPPLY_STEP_MV=-60 signoff sim signoff/velring.toml loop --corner tt`, as `make supply-step` runs it | 5cd6898 | 06:04 to 06:24 | schematic |
 
 ### Plots
 
