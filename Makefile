@@ -20,8 +20,8 @@ loop: tools
 
 # the locked transistor loop with the logic joined in Icarus, through each supply step of
 # SUPPLY_STEP_MV at each corner of SUPPLY_STEP_CORNERS, outside the sign-off. signoff sim exits 1
-# for every run here, because a supply step run does not measure the model agreement rows, so each
-# run is judged by the step and logic lines it printed, which must all be there.
+# for every run here, because a supply step run does not measure the model agreement rows or the
+# static error from rest, so each run is judged by the step and logic lines it printed, which must all be there.
 SUPPLY_STEP_CORNERS ?= tt
 SUPPLY_STEP_MV ?= -60 60
 SUPPLY_STEP_FIGURES := step_phase_error_ps vctrl_excursion_mv slipped_cycles locked_after_step \
