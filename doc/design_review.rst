@@ -223,8 +223,14 @@ cell says so, and the finding stays open in the pending list.
        step through with no slip.
      - critical
      - ``TRACK``, which keeps the band and the pump (architecture, Logic).
-     - Open. It belongs to the lock-keeping work, which is not built. ``make supply-step`` has no
-       logic joined yet.
+     - ``make supply-step`` runs the transistor loop with the logic joined in Icarus at tt with −60
+       and +60 mV (f0f9439): the logic stayed in ``LOCKED`` on band 29 through both, with no bad
+       strobe, no slip and no band change (design notes, "Supply step in lock"). A return from
+       ``TRACK`` on transistors was therefore not exercised, and ss_hot and ff_cold were not run
+       with the logic. ``logic`` bench cases ``jump_*``, ``lock_loss_jump_n16`` and
+       ``phase_kick_1.5ns_n16`` lose lock and return to it on the same band, and the ctest
+       ``loopbench.wrapper`` takes the logic of the supply step runs through ``TRACK`` and back on
+       ideal detector signals.
    * - 22
      - The ``v_low`` filter went to ground, so a 60 mV supply step moved the free-running ring by
        9.5% and threw ``vctrl`` out of its window in lock.
@@ -281,7 +287,11 @@ cell says so, and the finding stays open in the pending list.
      - The static phase error is read in the tail of the step response.
      - minor
      - A run that starts at rest (architecture, Loop dynamics).
-     - Open. It belongs to the lock-keeping work, which is not built.
+     - The ``loop`` bench reads ``phase_error_ps`` over the last 20 of 40 cycles of a transistor run
+       that starts at the step run's settled ``vctrl`` on both capacitors with the edges aligned:
+       18.87, 73.84 and 8.54 ps at tt, ss_hot and ff_cold (run T3). At ss_hot the run is still
+       moving when it is measured (design notes, "Static phase error from rest"). The bench then
+       took 1216 to 1304 s of CPU a corner, over its 1200.
    * - 29
      - The pump stop after a late ``dn`` blanks the next DN pulse.
      - major

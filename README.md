@@ -440,19 +440,29 @@ bench's own oscillator runs start the same way.
 The pump and detector netlists are those of run U. The spur uses the quieter ring's gain, and the
 net charge a cycle stays within 1 fC at every corner and window end.
 
-### Supply step in lock (`make supply-step`, runs S)
+### Supply step in lock (`make supply-step`, run P)
 
-| −60 mV in 10 ns once lock has held | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| largest detector error after the step (ps) | 966.2 | 902.9 | 189.5 |
-| error when the run ended, 0.8 µs after the step (ps) | 190.6 | 210.6 | 68.9 |
-| `vctrl` after the step (V) | 0.628 to 0.674 | 0.640 to 0.683 | 0.674 to 0.687 |
-| slipped cycles, back inside 200 ps for 20 cycles | 0, no | 0, no | 0, yes |
+`make supply-step` joins the control logic in Icarus to the transistor loop, brings it to `LOCKED`
+on the preset band by a pre-roll on its own fast clock, and steps the supply by 60 mV in 10 ns once
+lock has held (design notes, "Supply step in lock").
 
-On the previous core the same step put the feedback 7.1, 7.0 and 6.2 ns ahead and drove `vctrl`
-from 0.61 to 0.24 V at tt. A +60 mV step at tt gave a largest error of −508.4 ps and
-−110.6 ps at the end, with `vctrl` from 0.601 to 0.631 V and no slip. The bench holds no control
-logic, so the runs do not show whether `lock` would fall.
+| tt, 10 ns step once lock has held, logic in Icarus | −60 mV | +60 mV |
+|---|---|---|
+| largest detector error after the step (ps) | 964.2 | −512.1 |
+| error when the run ended, 1.9 µs after the step (ps) | −50.4 | −10.2 |
+| `vctrl` after the step (V) | 0.628 to 0.674 | 0.601 to 0.631 |
+| slipped cycles | 0 | 0 |
+| bad strobes, `lock` fell | 0, no | 0, no |
+| sequencer states after the handover | `LOCKED` throughout | `LOCKED` throughout |
+| band changes, `ref_lost` raised | 0, no | 0, no |
+
+A positive error is a feedback that lags. The lag of 964 ps at −60 mV stays short of `fb_early`,
+1.15 ns ahead of `fb_clk`, and the lead of 512 ps at +60 mV short of the 0.88 ns at which `dn`
+outlasts the strobe, so no strobe was bad and `lock` held. A return from `TRACK` on transistors
+was therefore not exercised, and ss_hot and ff_cold were not run with the logic. Without the logic
+the −60 mV step gave 902.9 and 189.5 ps at ss_hot and ff_cold, no slip, and `vctrl` inside 0.640 to
+0.687 V (runs S). On the previous core the same step put the feedback 7.1, 7.0 and 6.2 ns ahead and
+drove `vctrl` from 0.61 to 0.24 V at tt.
 
 ### Development runs
 
@@ -477,6 +487,7 @@ keep the runs of the earlier designs.
 | T2 | `signoff sim signoff/velring.toml loop --corner tt` | the content of 4fbc6f1 | 05:11 to 05:30 | schematic, and model for the agreement |
 | T3 | `signoff sim signoff/velring.toml loop --corner tt,ss_hot,ff_cold -j 3` | 4fbc6f1 | 05:36 to 06:02 | schematic, and model for the agreement |
 | T4 | `LOOP_SUPPLY_STEP_MV=-60 signoff sim signoff/velring.toml loop --corner tt`, as `make supply-step` runs it | 5cd6898 | 06:04 to 06:24 | schematic |
+| P | `make supply-step` (tt, −60 and +60 mV, logic in Icarus) | f0f9439 | 05:06 to 06:00 | schematic, and the logic |
 
 ### Plots
 
