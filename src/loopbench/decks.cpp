@@ -22,7 +22,9 @@ void check_band(int band) {
 // the deck hands these to iverilog through its control section, which prints numbers of more
 // than six digits with an exponent
 std::string logic_parameters(const LoopRun& run) {
-    if (!run.logic) return ".param logic=0\n";
+    // the deck's .csparam lines are read whatever its .if says, so a run without the logic names
+    // them too
+    if (!run.logic) return ".param logic=0 handover_ps=0 decide_edge=0\n";
     const long long handover_ps = std::llround(1e12 * run.handover);
     if (!(run.handover > 0.0) || handover_ps > 999999 || run.handover >= run.reference_delay)
         throw std::runtime_error("logic handover must lie between 0 and 1 us, before the first reference edge");

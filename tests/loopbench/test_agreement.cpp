@@ -65,12 +65,12 @@ void parameters(const std::string&) {
     run.max_step = 25e-12;
     CHECK(loop_parameters(run) ==
           ".param band=34 vctrl0=0.608\n.param t_ref=1.68246e-08 t_min=6e-07 t_stop=1.6e-06 t_step=2.5e-11\n"
-          ".param dvdd=0 t_after=0\n.param logic=0\n");
+          ".param dvdd=0 t_after=0\n.param logic=0 handover_ps=0 decide_edge=0\n");
     run.supply_step = -0.06;
     run.after_step = 0.8e-6;
     CHECK(loop_parameters(run) ==
           ".param band=34 vctrl0=0.608\n.param t_ref=1.68246e-08 t_min=6e-07 t_stop=1.6e-06 t_step=2.5e-11\n"
-          ".param dvdd=-0.06 t_after=8e-07\n.param logic=0\n");
+          ".param dvdd=-0.06 t_after=8e-07\n.param logic=0 handover_ps=0 decide_edge=0\n");
 
     // handover and decision edge as whole numbers for the control section
     run.logic = true;
