@@ -572,6 +572,12 @@ read as gains.
    * - placement for the run from rest ended 3 ns after the step run's first feedback edge
      - 23.4 ns of the top against 30 ns
      - yes
+   * - ``reltol=2e-3`` and ``abstol=1e-10`` beside KLU in the whole deck, three corners at once
+       (run T5)
+     - 1232, 1140 and 1205 s at tt, ss_hot and ff_cold, still over at tt and ff_cold, and
+       ``settle_error_pct`` and ``peak_error_pct`` moved from 0.00 and 3.02 to 2.27 and 0.93 at
+       ss_hot, ``phase_error_ps`` to 17.91, 66.91 and 8.83 ps
+     - no
 
 Run T2 took 1117 s at tt: 54 s of oscillator runs, 645 s for the step placement and the step
 run, 399 s for the placement and the run from rest, and 19 s for the model's characterisation
@@ -581,8 +587,9 @@ other simulations on the same 8 cores and took 1253, 1216 and 1304 s at tt, ss_h
 56, 51 and 62 s of oscillator runs, 700, 674 and 720 s for the step placement and the step run,
 475, 476 and 501 s for the placement and the run from rest, and 22, 14 and 21 s for the model's
 decks. That is over the 1200 s budget of the architecture (Budgets) at tt and ff_cold, so the
-budget is not met with the run from rest. The measures that remain are looser tolerances and a
-shorter run from rest, and neither is taken here.
+budget is not met with the run from rest. Looser tolerances did not bring it under (run T5), and
+a shorter run from rest would read the error before the 20 cycles of settling that it needs, so
+the bench stays over its budget by up to about a tenth.
 
 Supply step in lock
 -------------------

@@ -488,6 +488,7 @@ keep the runs of the earlier designs.
 | T3 | `signoff sim signoff/velring.toml loop --corner tt,ss_hot,ff_cold -j 3` | 4fbc6f1 | 05:36 to 06:02 | schematic, and model for the agreement |
 | T4 | `LOOP_SUPPLY_STEP_MV=-60 signoff sim signoff/velring.toml loop --corner tt`, as `make supply-step` runs it | 5cd6898 | 06:04 to 06:24 | schematic |
 | P | `make supply-step` (tt, −60 and +60 mV, logic in Icarus) | f0f9439 | 05:06 to 06:00 | schematic, and the logic |
+| T5 | `signoff sim signoff/velring.toml loop --corner tt,ss_hot,ff_cold -j 3` with `reltol=2e-3 abstol=1e-10` added to the loop deck's options | 823134d and that one line | 06:45 to 07:05 | schematic, and model for the agreement |
 
 ### Plots
 
