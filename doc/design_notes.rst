@@ -894,6 +894,15 @@ The band was kept in every jump and kick, and ``ref_lost`` stayed low in every c
 bench holds the same cases around the loop model with the plan's band table, and adds a loss of
 reference and a write of ``n_code`` in ``TRACK``.
 
+A first form of the cases held the tuning flat only outside the pump's measured range (0.15 to
+1.05 V), which needed a jump of 23% at ff_cold. The feedback then ran more than 12.5% fast, the
+empty strobes flagged a loss of reference 0.1 µs after the jump, and the logic stayed in ``HOLD``
+with the pump off for the rest of the 300 µs run, because such a feedback keeps giving empty
+strobes, so the 16 clean reference edges that end ``HOLD`` never come. A disturbance of that size
+lies far outside what the loop must ride through, and the logic is left as it is, but it means a
+loop that loses its band by more than 12.5% waits in ``HOLD`` until ``restart``, a new ``n_code``
+or ``enable`` cleared.
+
 Pump stop blanked the next DN pulse
 -----------------------------------
 
