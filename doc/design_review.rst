@@ -289,9 +289,9 @@ cell says so, and the finding stays open in the pending list.
      - A run that starts at rest (architecture, Loop dynamics).
      - The ``loop`` bench reads ``phase_error_ps`` over the last 20 of 40 cycles of a transistor run
        that starts at the step run's settled ``vctrl`` on both capacitors with the edges aligned:
-       18.87, 73.84 and 8.54 ps at tt, ss_hot and ff_cold (run T3). At ss_hot the run is still
+       18.90, 73.84 and 8.52 ps at tt, ss_hot and ff_cold (run Z). At ss_hot the run is still
        moving when it is measured (design notes, "Static phase error from rest"). The bench then
-       took 1216 to 1304 s of CPU a corner, over its 1200.
+       took 1114 to 1253 s of CPU a corner, over its 1200 at ff_cold.
    * - 29
      - The pump stop after a late ``dn`` blanks the next DN pulse.
      - major

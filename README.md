@@ -291,9 +291,9 @@ configuration in `signoff/`, and prints `signoff/pending`.
 
 ### Sign-off run
 
-The recorded figures come from one whole `.ci/run` in a clean clone of commit d36c2f4 on
-2026-12-23 (run X), on a machine with 8 cores, with an empty HOME. It ended SIGNOFF OPEN with 126
-ctests passing. Its `signoff run signoff/velring.toml` passed the fault checks (each of the three
+The recorded figures come from one whole `.ci/run` in a clean clone of commit 823134d on
+2026-12-23 (run Z), on a machine with 8 cores, with an empty HOME. It ended SIGNOFF OPEN with 141
+ctests passing. Its `signoff run signoff/velring.toml` passed the fault checks (each of the five
 faults turned its row from met to missed), had no locked copy beside the clone to compare, and
 met every row below but the project's supply step row at tt and the flow's three rows, which have
 no bench yet. These are exactly the four rows in `signoff/pending`. Nothing is extracted.
@@ -318,39 +318,38 @@ use parameters that the `model` bench characterised from the schematic at the sa
 | `codes_joined` | `codes.code_errors` | 0 | 0 | 0 | 0 | schematic, logic in Icarus |
 | `lock_typical`, `lock_corners` | `loop.locked` | 1 | 1 | 1 | 1 | schematic |
 | `power` | `loop.power_mw` | 9.2160 | | | at most 14 mW at tt | schematic |
-| `static_phase_error` (stretch) | `loop.phase_error_ps` | 104.58 | 109.92 | 81.97 | at most 150 ps | schematic |
+| `static_phase_error` (stretch) | `loop.phase_error_ps` | 18.90 | 73.84 (not at rest) | 8.52 | at most 150 ps | schematic |
 | `agreement_settling` | `loop.settle_error_pct` | 2.56 | 0.00 | 0.00 | at most 20% | model and schematic |
-| `agreement_peak` | `loop.peak_error_pct` | 2.70 | 2.96 | 2.00 | at most 20% | model and schematic |
+| `agreement_peak` | `loop.peak_error_pct` | 2.75 | 3.02 | 2.00 | at most 20% | model and schematic |
 | `model_lock_n8`, `model_lock_n16` | `model.lock_n8`, `lock_n16` | 1, 1 | 1, 1 | 1, 1 | 1 | model |
 | `phase_margin` | `model.phase_margin_deg` | 55.05 | 55.15 | 54.23 | at least 50° | model |
 | `jitter`, `jitter_stretch` | `model.jitter_ps` | 8.604 | | | at most 12 ps (stretch 10) | estimate, model |
 | `reference_loss_flag` | `model.lor_flag_periods` | 1.239 | 1.233 | 1.245 | at most 2 | model |
-| `reference_loss_hold` | `model.lor_drift_pct` | 2.481 | 1.549 | 3.162 | at most 5% | model |
+| `reference_loss_hold` | `model.lor_drift_pct` | 2.477 | 1.722 | 3.161 | at most 5% | model |
 | `logic_bench`, `logic_reset` | `logic.failures`, `reset_unknowns` | 0, 0 | | | 0, 0 | RTL around the model |
 
 The power at ss_hot and ff_cold is 8.4318 and 10.5732 mW. The `loop` bench settled inside 200 ps at
-0.798, 0.839 and 0.737 µs (tt, ss_hot, ff_cold). Run X read `phase_error_ps` over the last 20 cycles
-of the step run. The bench now reads it from a run at rest, which gave 18.87, 73.84 and
-8.54 ps at tt, ss_hot and ff_cold (run T3, schematic). At ss_hot that run is still far from rest
-when it is measured (design notes, "Static phase error from rest").
+0.798, 0.839 and 0.737 µs (tt, ss_hot, ff_cold). `phase_error_ps` is read from a run at rest. At
+ss_hot that run is still moving when it is measured, so 73.84 ps is a reading on the way to rest
+and not a static error (design notes, "Static phase error from rest").
 
 | bench | tt | ss_hot | ff_cold | budget a corner |
 |---|---|---|---|---|
-| `loop` | 786 s | 727 s | 762 s | 1200 s |
-| `vco` | 201 s | 197 s | 224 s | 240 s |
-| `vco`, each mismatch sample at tt | 48 to 53 s | | | 90 s |
-| `model` | 205 s | 123 s | 150 s | 300 s |
-| `pump` | 58 s | 56 s | 64 s | 120 s |
+| `loop` | 1182 s | 1114 s | 1253 s (over) | 1200 s |
+| `vco` | 197 s | 193 s | 218 s | 240 s |
+| `vco`, each mismatch sample at tt | 50 to 57 s | | | 90 s |
+| `model` | 203 s | 123 s | 147 s | 300 s |
+| `pump` | 61 s | 48 s | 53 s | 120 s |
 
-The CPU figures are the benches' own counts of their simulations' CPU time in run X, with the
-8 cores shared by every bench at once, and every one is inside its budget. The whole `.ci/run`
-took 1237 s (20.6 minutes) of wall time, the `spec` group 922 s and the three faults 261 s. The
-`divider`, `codes` and `logic` benches and the faults print no CPU count of their own. The counts
-depend on the machine's load: the same benches took 1.4 to 1.8 times as long on a busier machine
-in earlier runs. With the run from rest the `loop` bench took 1253, 1216 and 1304 s in run T3,
-over its budget at tt and ff_cold.
+The CPU figures are the benches' own counts of their simulations' CPU time in run Z, with the
+8 cores shared by every bench at once. The `loop` bench is over its budget at ff_cold, because of
+its run from rest (design notes, "Static phase error from rest"), and every other bench is inside
+its own. The whole `.ci/run` took 1975 s (32.9 minutes) of wall time, the `spec` group 1413 s and
+the five faults 457 s, so it is over the 30 minutes aimed at for 8 cores. The `divider`, `codes`
+and `logic` benches and the faults print no CPU count of their own. The counts depend on the
+machine's load: the same benches took 1.4 to 1.8 times as long on a busier machine in earlier runs.
 
-### Oscillator at 800 MHz (`vco` and `model` benches, run X)
+### Oscillator at 800 MHz (`vco` and `model` benches, run Z)
 
 | figure | tt | ss_hot | ff_cold | aim |
 |---|---|---|---|---|
@@ -369,7 +368,7 @@ over its budget at tt and ff_cold.
 start and −0.006% at its end, 5.28 µs after the band change, against the band's frequency after
 the 5.3 µs run.
 
-### Random jitter at N = 16, 800 MHz (an estimate, run X)
+### Random jitter at N = 16, 800 MHz (an estimate, run Z)
 
 | source | ps rms | budget (ps) |
 |---|---|---|
@@ -393,7 +392,7 @@ transient's line 0.70 dB above the estimate's (design notes). The six ring nodes
 independent, which can move the ring lines by up to about 3 dB either way, and the pump's flicker
 part is scaled by the duty, which overstates it.
 
-### Closed loop at N = 16, 800 MHz (`loop` bench, run X)
+### Closed loop at N = 16, 800 MHz (`loop` bench, run Z)
 
 | figure | tt | ss_hot | ff_cold | limit or aim |
 |---|---|---|---|---|
@@ -401,12 +400,12 @@ part is scaled by the duty, which overstates it.
 | local gain of the preset band over 0.45 to 0.85 V (MHz/V) | 204.2 to 214.9 | 172.5 to 180.2 | 246.6 to 251.3 | |
 | first detector error (ns) | 1.899 | 1.873 | 1.918 | 2 ± 1 |
 | settled inside 200 ps (µs) | 0.798 | 0.839 | 0.737 | |
-| mean detector error over the last 20 cycles of the step run (run X's `phase_error_ps`) | 104.58 | 109.92 | 81.97 | |
-| `phase_error_ps`, from rest (run T3, ss_hot not at rest) | 18.87 | 73.84 | 8.54 | at most 150 (stretch) |
-| `settle_error_pct`, `peak_error_pct` | 2.56, 2.70 | 0.00, 2.96 | 0.00, 2.00 | at most 20 |
+| mean detector error over the last 20 cycles of the step run (ps) | −103.6 | −109.5 | −80.4 | |
+| `phase_error_ps`, from rest (ss_hot not at rest) (ps) | 18.90 | 73.84 | 8.52 | at most 150 (stretch) |
+| `settle_error_pct`, `peak_error_pct` | 2.56, 2.75 | 0.00, 3.02 | 0.00, 2.00 | at most 20 |
 | `power_mw` | 9.2160 | 8.4318 | 10.5732 | at most 14 at tt |
-| CPU time, oscillator runs and whole bench (s) | 56, 786 | 54, 727 | 60, 762 | 1200 |
-| the same with the run from rest (run T3) | 56, 1253 | 51, 1216 | 62, 1304 | 1200 |
+| CPU time, oscillator runs and whole bench (s) | 58, 1182 | 49, 1114 | 61, 1253 | 1200 |
+| CPU time of the step placement and step run, and of the placement and run from rest (s) | 622, 479 | 600, 446 | 664, 512 | |
 
 The transistor figures are from the schematic. The model's answer to the same step uses the preset
 band's five-point curve from the bench's own oscillator runs and the pump, detector and filter
@@ -426,7 +425,7 @@ the ring from its operating point with the band line filter in place, which leav
 1% fast at ss_hot for the whole run (design notes, "Band line filter and its bypass"), and the
 bench's own oscillator runs start the same way.
 
-### Pump and detector (`pump` bench, run X)
+### Pump and detector (`pump` bench, run Z)
 
 | figure | tt | ss_hot | ff_cold | limit or aim |
 |---|---|---|---|---|
@@ -466,7 +465,7 @@ drove `vctrl` from 0.61 to 0.24 V at tt.
 
 ### Development runs
 
-The tables above come from run X. The runs below were made while the quieter core was designed
+The tables above come from run Z. The runs below were made while the quieter core was designed
 and the static error was moved to a run from rest, each named by command, commit or working copy
 and time (2026-12-22 and 23, UTC). Figures from them are given in the design notes, which also
 keep the runs of the earlier designs.
@@ -489,6 +488,7 @@ keep the runs of the earlier designs.
 | T4 | `LOOP_SUPPLY_STEP_MV=-60 signoff sim signoff/velring.toml loop --corner tt`, as `make supply-step` runs it | 5cd6898 | 06:04 to 06:24 | schematic |
 | P | `make supply-step` (tt, −60 and +60 mV, logic in Icarus) | f0f9439 | 05:06 to 06:00 | schematic, and the logic |
 | T5 | `signoff sim signoff/velring.toml loop --corner tt,ss_hot,ff_cold -j 3` with `reltol=2e-3 abstol=1e-10` added to the loop deck's options | 823134d and that one line | 06:45 to 07:05 | schematic, and model for the agreement |
+| Z | whole `.ci/run` in a clean clone, empty HOME | 823134d | 07:06 to 07:39 | schematic, model characterised from it, and the logic |
 
 ### Plots
 
