@@ -589,7 +589,8 @@ other simulations on the same 8 cores and took 1253, 1216 and 1304 s at tt, ss_h
 decks. That is over the 1200 s budget of the architecture (Budgets) at tt and ff_cold, so the
 budget is not met with the run from rest. Looser tolerances did not bring it under (run T5), and
 a shorter run from rest would read the error before the 20 cycles of settling that it needs, so
-the bench stays over its budget by up to about a tenth.
+the bench stays over its budget by up to about a tenth. In the clean-clone CI run of 823134d (run Z) it took 1182, 1114
+and 1253 s, over the budget at ff_cold.
 
 Supply step in lock
 -------------------
