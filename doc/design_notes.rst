@@ -700,7 +700,7 @@ schematic with the logic in Icarus), and ``lock`` held through both.
 At −60 mV the ring slows and the feedback lags, so a strobe judges it by ``up`` at ``fb_early``,
 which came 1.15 ns before ``fb_clk`` in a placement run at tt with ``fb_early`` saved (development
 run at af95ccd). The largest lag of 964.2 ps stayed short of that, and no strobe was bad.
-At +60 mV the feedback leads, and ``dn`` outlasts the strobe only once the lead passes the 1.25 ns
+At +60 mV the feedback leads, and ``dn`` outlasts the strobe only once the feedback is ahead by more than the 1.25 ns
 strobe delay less the detector's reset (366 ps at tt, run X), about 0.88 ns. The largest lead of
 512.1 ps stayed short of that, and no strobe was bad. The count of 257 at +60 mV comes from the
 feedback edge crossing the reference edge that samples the count, as the error went from its

@@ -825,7 +825,7 @@ void phase_kick(Report& report, const PlantFactory& factory)
 }
 
 // a feedback lead just under the strobe delay, where a stop held until the next reference edge
-// blanked every DN pulse: the lead must shrink every cycle until it is under a quarter of the
+// blanked every DN pulse: the feedback's advance must shrink every cycle until it is under a quarter of the
 // kick, and be under half of it by the seventh cycle, as a lead outside that range is
 void leads(Report& report, const PlantFactory& factory)
 {

@@ -456,7 +456,7 @@ lock has held (design notes, "Supply step in lock").
 | band changes, `ref_lost` raised | 0, no | 0, no |
 
 A positive error is a feedback that lags. The lag of 964 ps at −60 mV stays short of `fb_early`,
-1.15 ns ahead of `fb_clk`, and the lead of 512 ps at +60 mV short of the 0.88 ns at which `dn`
+1.15 ns ahead of `fb_clk`, and the 512 ps by which the feedback led at +60 mV stays short of the 0.88 ns at which `dn`
 outlasts the strobe, so no strobe was bad and `lock` held. A return from `TRACK` on transistors
 was therefore not exercised, and ss_hot and ff_cold were not run with the logic. Without the logic
 the −60 mV step gave 902.9 and 189.5 ps at ss_hot and ff_cold, no slip, and `vctrl` inside 0.640 to

@@ -159,7 +159,7 @@ at most twice, whatever the phase at the loss, instead of up to a reference peri
 strobe is seen. The feedback edge must end the stop as well, because with the feedback leading
 by more than the strobe delay less the reset width (about 0.85 to 1.25 ns at N = 16) no reference
 edge comes between the strobe and the next feedback edge, and a stop held until the reference
-would blank that cycle's DN pulse, so the lead could not be corrected. A DN pulse is also cut at
+would blank that cycle's DN pulse, so the feedback could not be brought back. A DN pulse is also cut at
 the strobe when the feedback leads by more than the strobe delay, so the pull-in of a fast
 oscillator is slower then. The flag follows the rule above, in lock about one period after the
 missing edge. A phase excursion past the strobe,
