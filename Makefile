@@ -1,7 +1,7 @@
 BUILD := build/cmake
 CORNER ?= tt
 
-.PHONY: all tools test loop supply-step band-kick bench ring-noise lint reset logic behavioural signoff plots clean
+.PHONY: all tools test layout layout-plot loop supply-step band-kick bench ring-noise lint reset logic behavioural signoff plots clean
 
 all: tools
 
@@ -13,6 +13,15 @@ tools: $(BUILD)/CMakeCache.txt
 
 test: tools
 	ctest --test-dir $(BUILD) --output-on-failure
+
+# the drawn vco core; gdstk comes from scripts/setup.sh
+PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+layout:
+	mkdir -p build/gds
+	PYTHONPATH=build/python $(PYTHON) layout/vco_core.py build/gds/vco_core.gds
+
+layout-plot: layout
+	$(PYTHON) scripts/layout_plot.py build/gds/vco_core.gds doc/plots/vco_core_layout.png
 
 # transistor loop at one corner, through the sign-off tool's corner set-up
 loop: tools
@@ -96,7 +105,8 @@ behavioural:
 	printf '%s\n' "osdi '$(KIT)/osdi/psp103.osdi'" "osdi '$(KIT)/osdi/r3_cmc.osdi'" > build/behavioural/.spiceinit
 	cd build/behavioural && ngspice -b ../../benches/behavioural_loop.sp
 
-signoff: tools
+signoff: tools layout
+	signoff run signoff/vco_core.toml
 	signoff run signoff/velring.toml
 
 # plots from the last tt loop run
