@@ -2,7 +2,6 @@ feedback divider count, strobe and early edge placement, N = 8 to 16 from a ring
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/spice/swing_ref.sp
-.include $ROOT/spice/replica_bias.sp
 .include $ROOT/spice/prog_div.sp
 
 * run 0 is 880 MHz, run 1 the highest band's top frequency, set from .control
@@ -32,27 +31,17 @@ vphase180 phase180 0 sin({0.604*vdd} {0.354*vdd} {f_in} 0 0 180)
 vphase240 phase240 0 sin({0.604*vdd} {0.354*vdd} {f_in} 0 0 240)
 
 * ring bias
+* the core sets vbn, vbf and vbp for the stage copies below, at band 40 in run 0 (near 880 MHz at
+* tt in the first cut) and band 63 in run 1, with vctrl parked at v_mid and the band line filter in
+* place. Its own ring runs beside them, kicked off balance and unloaded.
 vband_select band_select 0 {run*vdd}
 xband_buffer band_top band_select vdd 0 sg13g2_buf_1
+xband_high band_high vdd 0 sg13g2_tiehi
+xhold hold vdd 0 sg13g2_tielo
 xbias nbias vdd 0 bias
 xswing v_low v_mid vbn_ref nbias vdd 0 swing_ref
-xreplica vbn vbf v_low vbp replica replica nbias vdd 0 replica_bias
-
-* tail currents as in vco_ring, with vctrl parked at v_mid
-* the band DAC is lumped into its unit devices on vbn_ref, 29 units for band 40 in run 0 (near
-* 880 MHz at tt in the first cut) and 11.5 more for band 63 in run 1. Its own 47 devices would
-* cost more CPU time than the whole ring copy.
-xband isum vbn_ref 0 0 sg13_lv_nmos w=29u l=1u ng=29 as=5.1p ad=5.1p ps=40.2u pd=40.2u $ base and bits 5 and 3, 29 unit fingers
-xtop_switch isum band_top top 0 sg13_lv_nmos w=6u l=0.13u ng=3 as=1.36p ad=1.36p ps=9.36u pd=9.36u $ drop under 10 mv at 86 ua
-xtop top vbn_ref 0 0 sg13_lv_nmos w=11.5u l=1u ng=23 as=2.04p ad=2.04p ps=20.16u pd=20.16u $ bits 4, 2, 1 and 0, half-unit fingers
-xpd isum isum vdd vdd sg13_lv_pmos w=80u l=0.5u ng=8 as=15.3p ad=15.3p ps=93.06u pd=93.06u $ as vco_ring
-xpm vbn isum vdd vdd sg13_lv_pmos w=280u l=0.5u ng=28 as=49.3p ad=49.3p ps=299.9u pd=299.9u $ as vco_ring
-xnd vbn vbn 0 0 sg13_lv_nmos w=384u l=2u ng=32 as=67.32p ad=67.32p ps=407.2u pd=407.2u $ as vco_ring, the band line's filter carries no current
-xmf ifine v_mid fine 0 sg13_lv_nmos w=32u l=0.5u ng=8 as=6.12p ad=6.12p ps=39.06u pd=39.06u $ as vco_ring
-xrs fine 0 0 rppd w=2u l=26u $ as vco_ring
-xpfd ifine ifine vdd vdd sg13_lv_pmos w=32u l=0.26u ng=4 as=6.8p ad=6.8p ps=41.7u pd=41.7u $ as vco_ring
-xpfm vbf ifine vdd vdd sg13_lv_pmos w=32u l=0.26u ng=4 as=6.8p ad=6.8p ps=41.7u pd=41.7u $ as vco_ring
-xnf vbf vbf 0 0 sg13_lv_nmos w=24u l=0.26u ng=4 as=5.1p ad=5.1p ps=31.7u pd=31.7u $ as vco_ring
+xcore band_high band_top band_high band_top band_top band_top hold v_mid vbn_ref v_low nbias replica replica
++ vbp vbn vbf core_o1p core_o1n core_o2p core_o2n core_o3p core_o3n vdd 0 vco_core
 
 * ring stage driving the buffer, and the two stages that its outputs drive
 xstage phase0 phase180 phase60 phase240 o1p o1n vbn vbf vbp vdd 0 vco_cell
@@ -97,13 +86,6 @@ btemperature temperature 0 v=temper
 
 * wires, 0.1 fF/um of planned route
 cw_band_top band_top 0 5f
-cw_top top 0 5f
-cw_isum isum 0 5f
-cw_fine fine 0 5f
-cw_ifine ifine 0 5f
-cw_vbn vbn 0 10f
-cw_vbf vbf 0 10f
-cw_vbp vbp 0 10f
 cw_v_low v_low 0 10f
 cw_v_mid v_mid 0 20f
 cw_vbn_ref vbn_ref 0 20f
@@ -134,6 +116,8 @@ cw_m2 m2 0 5f
 + v(xdivm.xfb.m)={vdd} v(xdivm.xfb.mb)=0 v(xdivm.xfb.s)={vdd} v(xdivm.xfb.sb)=0
 + v(xdivm.xea.m)={vdd} v(xdivm.xea.mb)=0 v(xdivm.xea.s)={vdd} v(xdivm.xea.sb)=0
 + v(xdiv2.state)=0
+* the core's own ring starts off balance
+.ic v(core_o1p)={vdd} v(core_o1n)={vdd/2}
 
 .options method=trap
 

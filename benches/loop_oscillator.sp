@@ -31,8 +31,7 @@ xband0 band0 band0_set vdd 0 sg13g2_buf_1
 * references and core, as in the analog top
 xbias nbias vdd 0 bias
 xswing v_low v_mid vbn_ref nbias vdd 0 swing_ref
-xreplica vbn vbf v_low vbp replica replica nbias vdd 0 replica_bias
-xring band5 band4 band3 band2 band1 band0 hold vctrl vbn_ref vbp vbn vbf o1p o1n o2p o2n o3p o3n vdd 0 vco_ring
+xcore band5 band4 band3 band2 band1 band0 hold vctrl vbn_ref v_low nbias replica replica vbp vbn vbf o1p o1n o2p o2n o3p o3n vdd 0 vco_core
 xtie_hold hold vdd 0 sg13g2_tielo
 xbuffer o1p o1n clk_out vdd 0 out_buffer
 xdummy2 o2p o2n vdd 0 out_buffer_dummy
@@ -48,9 +47,6 @@ cw_nbias nbias 0 10f
 cw_v_low v_low 0 10f
 cw_v_mid v_mid 0 20f
 cw_vbn_ref vbn_ref 0 20f
-cw_vbn vbn 0 10f
-cw_vbf vbf 0 10f
-cw_vbp vbp 0 10f
 cw_o1p o1p 0 5f
 cw_o1n o1n 0 5f
 cw_o2p o2p 0 5f

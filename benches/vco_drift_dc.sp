@@ -33,8 +33,7 @@ xbit0 b0 b0_in vdd 0 sg13g2_buf_1
 * core
 xbias nbias vdd 0 bias
 xswing v_low v_mid vbn_ref nbias vdd 0 swing_ref
-xreplica vbn vbf v_low vbp replica replica nbias vdd 0 replica_bias
-xring b5 b4 b3 b2 b1 b0 hold vctrl vbn_ref vbp vbn vbf o1p o1n o2p o2n o3p o3n vdd 0 vco_ring
+xcore b5 b4 b3 b2 b1 b0 hold vctrl vbn_ref v_low nbias replica replica vbp vbn vbf o1p o1n o2p o2n o3p o3n vdd 0 vco_core
 * band changes within a run, so the band line filter is bypassed as in the band search
 xtie_hold hold vdd 0 sg13g2_tiehi
 
@@ -50,9 +49,6 @@ cw_nbias nbias 0 10f
 cw_v_low v_low 0 10f
 cw_v_mid v_mid 0 20f
 cw_vbn_ref vbn_ref 0 20f
-cw_vbn vbn 0 10f
-cw_vbf vbf 0 10f
-cw_vbp vbp 0 10f
 cw_o1p o1p 0 5f
 cw_o1n o1n 0 5f
 cw_o2p o2p 0 5f
@@ -72,42 +68,42 @@ set numdgt=15
 * more iterations a point let the first point of a sweep converge directly, where the default
 * limits fall back to gmin and source stepping and a transient operating point
 option itl1=400 itl2=200
-save @n.xring.x1.xm9.nsg13_lv_nmos[ids] @n.xring.x1.xm10.nsg13_lv_nmos[ids]
+save @n.xcore.x1.xm9.nsg13_lv_nmos[ids] @n.xcore.x1.xm10.nsg13_lv_nmos[ids]
 alter vsupply dc = $&supply_high
 option temp = $&temp_high
 dc vcode $&code_low $&code_high 1 vcontrol 0.45 0.85 0.4
-let tail = @n.xring.x1.xm9.nsg13_lv_nmos[ids] + @n.xring.x1.xm10.nsg13_lv_nmos[ids]
+let tail = @n.xcore.x1.xm9.nsg13_lv_nmos[ids] + @n.xcore.x1.xm10.nsg13_lv_nmos[ids]
 wrdata drift_0_ends.txt tail
 alter vcontrol dc = 0.65
 dc vcode $&code_mid $&code_mid 1
-let tail = @n.xring.x1.xm9.nsg13_lv_nmos[ids] + @n.xring.x1.xm10.nsg13_lv_nmos[ids]
+let tail = @n.xcore.x1.xm9.nsg13_lv_nmos[ids] + @n.xcore.x1.xm10.nsg13_lv_nmos[ids]
 wrdata drift_0_mid.txt tail
 alter vsupply dc = $&supply_high
 option temp = $&temp_low
 dc vcode $&code_low $&code_high 1 vcontrol 0.45 0.85 0.4
-let tail = @n.xring.x1.xm9.nsg13_lv_nmos[ids] + @n.xring.x1.xm10.nsg13_lv_nmos[ids]
+let tail = @n.xcore.x1.xm9.nsg13_lv_nmos[ids] + @n.xcore.x1.xm10.nsg13_lv_nmos[ids]
 wrdata drift_1_ends.txt tail
 alter vcontrol dc = 0.65
 dc vcode $&code_mid $&code_mid 1
-let tail = @n.xring.x1.xm9.nsg13_lv_nmos[ids] + @n.xring.x1.xm10.nsg13_lv_nmos[ids]
+let tail = @n.xcore.x1.xm9.nsg13_lv_nmos[ids] + @n.xcore.x1.xm10.nsg13_lv_nmos[ids]
 wrdata drift_1_mid.txt tail
 alter vsupply dc = $&supply_low
 option temp = $&temp_high
 dc vcode $&code_low $&code_high 1 vcontrol 0.45 0.85 0.4
-let tail = @n.xring.x1.xm9.nsg13_lv_nmos[ids] + @n.xring.x1.xm10.nsg13_lv_nmos[ids]
+let tail = @n.xcore.x1.xm9.nsg13_lv_nmos[ids] + @n.xcore.x1.xm10.nsg13_lv_nmos[ids]
 wrdata drift_2_ends.txt tail
 alter vcontrol dc = 0.65
 dc vcode $&code_mid $&code_mid 1
-let tail = @n.xring.x1.xm9.nsg13_lv_nmos[ids] + @n.xring.x1.xm10.nsg13_lv_nmos[ids]
+let tail = @n.xcore.x1.xm9.nsg13_lv_nmos[ids] + @n.xcore.x1.xm10.nsg13_lv_nmos[ids]
 wrdata drift_2_mid.txt tail
 alter vsupply dc = $&supply_low
 option temp = $&temp_low
 dc vcode $&code_low $&code_high 1 vcontrol 0.45 0.85 0.4
-let tail = @n.xring.x1.xm9.nsg13_lv_nmos[ids] + @n.xring.x1.xm10.nsg13_lv_nmos[ids]
+let tail = @n.xcore.x1.xm9.nsg13_lv_nmos[ids] + @n.xcore.x1.xm10.nsg13_lv_nmos[ids]
 wrdata drift_3_ends.txt tail
 alter vcontrol dc = 0.65
 dc vcode $&code_mid $&code_mid 1
-let tail = @n.xring.x1.xm9.nsg13_lv_nmos[ids] + @n.xring.x1.xm10.nsg13_lv_nmos[ids]
+let tail = @n.xcore.x1.xm9.nsg13_lv_nmos[ids] + @n.xcore.x1.xm10.nsg13_lv_nmos[ids]
 wrdata drift_3_mid.txt tail
 .endc
 .end

@@ -24,8 +24,7 @@ xbit0 b0 b0_in vdd 0 sg13g2_buf_1
 * core
 xbias nbias vdd 0 bias
 xswing v_low v_mid vbn_ref nbias vdd 0 swing_ref
-xreplica vbn vbf v_low vbp replica replica nbias vdd 0 replica_bias
-xring b5 b4 b3 b2 b1 b0 hold vctrl vbn_ref vbp vbn vbf o1p o1n o2p o2n o3p o3n vdd 0 vco_ring
+xcore b5 b4 b3 b2 b1 b0 hold vctrl vbn_ref v_low nbias replica replica vbp vbn vbf o1p o1n o2p o2n o3p o3n vdd 0 vco_core
 xbuf_hold hold hold_in vdd 0 sg13g2_buf_1
 
 * output buffer, dummies on the other stages, clk_out into one buf_8 and 100 ff
@@ -40,9 +39,6 @@ cw_nbias nbias 0 10f
 cw_v_low v_low 0 10f
 cw_v_mid v_mid 0 20f
 cw_vbn_ref vbn_ref 0 20f
-cw_vbn vbn 0 10f
-cw_vbf vbf 0 10f
-cw_vbp vbp 0 10f
 cw_o1p o1p 0 5f
 cw_o1n o1n 0 5f
 cw_o2p o2p 0 5f

@@ -57,12 +57,4 @@ xu5_12 d5 vbn_ref vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u
 xu5_13 d5 vbn_ref vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xu5_14 d5 vbn_ref vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xu5_15 d5 vbn_ref vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-cw_isum isum vss 5f $ wire
-cw_d0 d0 vss 5f $ wire
-cw_d1 d1 vss 5f $ wire
-cw_d2 d2 vss 5f $ wire
-cw_d3 d3 vss 5f $ wire
-cw_d4 d4 vss 5f $ wire
-cw_d5 d5 vss 5f $ wire
 .ends band_dac

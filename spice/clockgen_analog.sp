@@ -4,10 +4,10 @@
 * bias and references
 xbias nbias vdd vss bias
 xswing v_low v_mid vbn_ref nbias vdd vss swing_ref
-xreplica vbn vbf v_low vbp replica replica nbias vdd vss replica_bias
 
-* oscillator
-xring band5 band4 band3 band2 band1 band0 vctrl_hold vctrl vbn_ref vbp vbn vbf o1p o1n o2p o2n o3p o3n vdd vss vco_ring
+* oscillator core, ring and replica bias, the amplifier's sense input joined to the replica
+xcore band5 band4 band3 band2 band1 band0 vctrl_hold vctrl vbn_ref v_low nbias replica replica vbp vbn vbf
++ o1p o1n o2p o2n o3p o3n vdd vss vco_core
 
 * output buffer, with dummies so every stage sees the same load
 xbuffer o1p o1n clk_out vdd vss out_buffer
@@ -28,9 +28,6 @@ cw_nbias nbias vss 10f
 cw_v_low v_low vss 10f
 cw_v_mid v_mid vss 20f
 cw_vbn_ref vbn_ref vss 20f
-cw_vbn vbn vss 10f
-cw_vbf vbf vss 10f
-cw_vbp vbp vss 10f
 cw_o1p o1p vss 5f
 cw_o1n o1n vss 5f
 cw_o2p o2p vss 5f

@@ -10,8 +10,4 @@ xm2 out inn common vss sg13_lv_nmos w=32u l=1u ng=4 as=6.8p ad=6.8p ps=41.7u pd=
 * mirror load
 xp1 mirror mirror vdd vdd sg13_lv_pmos w=12u l=0.6u ng=2 as=3.06p ad=3.06p ps=19.02u pd=19.02u $ short enough that the mirror pole sits above 200 mhz
 xp2 out mirror vdd vdd sg13_lv_pmos w=12u l=0.6u ng=2 as=3.06p ad=3.06p ps=19.02u pd=19.02u $ matches xp1
-
-cw_common common vss 5f $ wire
-cw_mirror mirror vss 5f $ wire
-cw_out out vss 5f $ wire
 .ends opamp

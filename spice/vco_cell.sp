@@ -19,8 +19,4 @@ xm8 outn vbp vdd vdd sg13_lv_pmos w=128u l=0.52u ng=16 as=23.12p ad=23.12p ps=14
 * tails
 xm9 tail vbn vss vss sg13_lv_nmos w=768u l=2u ng=64 as=132.6p ad=132.6p ps=802.1u pd=802.1u $ band current, 2x its diode, l=2u for its flicker, which every stage sees through the replica
 xm10 tail vbf vss vss sg13_lv_nmos w=48u l=0.26u ng=8 as=9.18p ad=9.18p ps=57.06u pd=57.06u $ fine current, 2x its diode, short so the fine line stays fast
-
-cw_outp outp vss 10f $ wire
-cw_outn outn vss 10f $ wire
-cw_tail tail vss 10f $ wire
 .ends vco_cell

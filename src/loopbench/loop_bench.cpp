@@ -40,9 +40,8 @@ constexpr int settling_cycles = 20;
 constexpr int measured_cycles = 20;
 const std::vector<double> window = {0.45, 0.55, 0.65, 0.75, 0.85};
 
-const std::vector<std::string> oscillator_parents = {"vco_ring", "replica_bias", "swing_ref"};
-const std::vector<std::string> loop_parents = {"vco_ring", "replica_bias", "swing_ref", "prog_div",
-                                               "clockgen_analog"};
+const std::vector<std::string> oscillator_parents = {"swing_ref"};
+const std::vector<std::string> loop_parents = {"swing_ref", "prog_div", "clockgen_analog"};
 
 struct TuningPoint {
     int band;

@@ -147,7 +147,7 @@ void measure_detector(Benches& benches, const spicerun::Environment& environment
 // the filter's parts from the filter alone, c2 with the loads that the top puts on vctrl
 void measure_filter(Benches& benches, Parameters& parameters) {
     const auto tables = benches.run("model_filter",
-                                    {"vco_ring", "replica_bias", "swing_ref", "prog_div", "clockgen_analog"},
+                                    {"swing_ref", "prog_div", "clockgen_analog"},
                                     {"model_filter_op.txt", "model_filter_ac.txt"},
                                     {"v-sweep", "frequency"});
     const auto& v_mid = tables[0].column("v(xtop.v_mid)");

@@ -41,17 +41,20 @@ constexpr double sense_slot = 10e-9;
 constexpr double sense_settle = 3e-9;
 constexpr double sense_step = 5e-3;
 
-const std::vector<std::string> core_parents = {"vco_ring", "replica_bias", "swing_ref"};
+const std::vector<std::string> core_parents = {"swing_ref"};
 
 // a device goes to the first group whose prefix it starts with
 const std::vector<std::pair<std::string, std::string>> bias_groups = {
-    {"ring cells", "xring.x1."},
-    {"ring cells", "xring.x2."},
-    {"ring cells", "xring.x3."},
-    {"band line filter resistor", "xring.xrf"},
-    {"band and fine paths", "xring."},
-    {"replica amplifier", "xreplica.xamp."},
-    {"replica cells", "xreplica."},
+    {"ring cells", "xcore.x1."},
+    {"ring cells", "xcore.x2."},
+    {"ring cells", "xcore.x3."},
+    {"band line filter resistor", "xcore.xrf"},
+    {"replica amplifier", "xcore.xamp."},
+    {"replica cells", "xcore.xcell1."},
+    {"replica cells", "xcore.xcell2."},
+    {"replica cells", "xcore.xrz"},
+    {"replica cells", "xcore.xcc"},
+    {"band and fine paths", "xcore."},
     {"swing reference divider", "xswing.xrt"},
     {"swing reference divider", "xswing.xrb"},
     {"i_ref", "xswing."},
@@ -222,7 +225,7 @@ CorePoint core_run(const spicerun::Environment& environment, int band, double vc
     const NoiseTable node = read_noise_table((folder / "noise_node.txt").string());
     point.frequency = node.frequency();
     const std::vector<std::pair<std::string, std::string>> ring_groups = {
-        {"ring", "xring.x1."}, {"ring", "xring.x2."}, {"ring", "xring.x3."}};
+        {"ring", "xcore.x1."}, {"ring", "xcore.x2."}, {"ring", "xcore.x3."}};
     const auto node_devices = device_densities(node);
     if (group_counts(node_devices, ring_groups, "rest").at("ring") == 0)
         throw NoiseError("core noise: no ring cell device in " + (folder / "noise_node.txt").string());

@@ -29,7 +29,7 @@ bool parse_number(const std::string& text, double& number) {
     return status == std::errc() && end == last && std::isfinite(number);
 }
 
-// instance path of a device column: onoise_n.xring.x1.xm1.nsg13_lv_nmos gives xring.x1.xm1
+// instance path of a device column: onoise_n.xcore.x1.xm1.nsg13_lv_nmos gives xcore.x1.xm1
 std::string instance_path(const std::string& device) {
     std::string path = device;
     const auto dot = path.find('.');

@@ -36,7 +36,7 @@ const std::vector<double> scales = {1.0, 4.0};
 constexpr double linearity_limit_db = 0.5;
 constexpr double agreement_limit_db = 3.0;
 
-const std::vector<std::string> core_parents = {"vco_ring", "replica_bias", "swing_ref"};
+const std::vector<std::string> core_parents = {"swing_ref"};
 
 std::string number(double value) {
     char text[40];

@@ -43,7 +43,7 @@ std::vector<run::Table> simulate(const Bench& bench, const std::string& deck,
                                  const std::string& params,
                                  const std::vector<std::string>& outputs,
                                  const std::string& stem, const std::string& scale = "time") {
-    const std::vector<std::string> parents = {"swing_ref", "vco_ring", "replica_bias"};
+    const std::vector<std::string> parents = {"swing_ref"};
     const std::string lines = run::includes(bench.environment, parents) + params;
     const std::string text = run::fill_bench(bench.environment.root + "/benches/" + deck, lines);
     const fs::path folder = bench.environment.folder / stem;

@@ -101,8 +101,8 @@ std::string bench_top(const std::string& title, const Bench& bench, double vbp) 
 const std::string control_start =
     ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n";
 
-// one stage biased as in replica_bias, with all four inputs at v_low and both outputs on one node;
-// vbp is where that node comes down to v_low
+// one stage biased as in the core's replica, with all four inputs at v_low and both outputs on
+// one node; vbp is where that node comes down to v_low
 double find_vbp(const spicerun::Simulator& simulator, const fs::path& folder, const Bench& bench,
                 double v_low) {
     const std::string stem = "vbp_i" + format_number(bench.current_ua) + "u";

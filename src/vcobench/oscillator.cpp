@@ -14,7 +14,7 @@ namespace fs = std::filesystem;
 
 namespace {
 
-const std::vector<std::string> parents = {"vco_ring", "replica_bias", "swing_ref"};
+const std::vector<std::string> parents = {"swing_ref"};
 const std::vector<double> bias_vctrl = {0.45, 0.55, 0.65, 0.75, 0.85};
 constexpr int codes = 64;
 constexpr double edge = 10e-12;

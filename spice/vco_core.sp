@@ -1,4 +1,5 @@
-.subckt vco_ring b5 b4 b3 b2 b1 b0 hold vctrl vbn_ref vbp vbn vbf o1p o1n o2p o2n o3p o3n vdd vss
+.subckt vco_core b5 b4 b3 b2 b1 b0 hold vctrl vbn_ref v_low nbias sense replica vbp vbn vbf o1p o1n o2p o2n o3p o3n vdd vss
+* one layout cell: the ring with its band and fine current paths, and its replica bias
 
 * coarse current
 xdac b5 b4 b3 b2 b1 b0 vbn_ref isum vdd vss band_dac
@@ -37,14 +38,13 @@ x1 o3p o3n o2n o2p o1p o1n vbn vbf vbp vdd vss vco_cell
 x2 o1p o1n o3n o3p o2p o2n vbn vbf vbp vdd vss vco_cell
 x3 o2p o2n o1n o1p o3p o3n vbn vbf vbp vdd vss vco_cell
 
-cw_isum isum vss 5f $ wire
-cw_band_diode band_diode vss 10f $ wire
-cw_ifine ifine vss 5f $ wire
-cw_fine fine vss 5f $ wire
-cw_vfix vfix vss 5f $ wire
-cw_comp comp vss 5f $ wire
-cw_icp icp vss 5f $ wire
-cw_icn icn vss 5f $ wire
-cw_vbn vbn vss 20f $ wire
-cw_vbf vbf vss 20f $ wire
-.ends vco_ring
+* balanced copy of a ring stage, both outputs held at v_low
+xcell1 v_low v_low v_low v_low replica replica vbn vbf vbp vdd vss vco_cell
+xcell2 v_low v_low v_low v_low replica replica vbn vbf vbp vdd vss vco_cell
+
+* swing loop
+* the amplifier reads the replica through its own port, so a bench can open the loop there
+xamp sense v_low vbp nbias vdd vss opamp
+xrz vbp zero vss rppd w=1u l=8u $ 2k, a zero near 70 mhz against the replica node and mirror poles
+xcc zero vdd cap_cmim w=27u l=27u $ 1.1 pf with the load gates, dominant pole, referred to vdd like the loads
+.ends vco_core
