@@ -1,5 +1,4 @@
 .subckt vco_core b5 b4 b3 b2 b1 b0 hold vctrl vbn_ref v_low nbias sense replica vbp vbn vbf o1p o1n o2p o2n o3p o3n vdd vss
-* one layout cell: the ring with its band and fine current paths, and its replica bias
 
 * coarse current
 xdac b5 b4 b3 b2 b1 b0 vbn_ref isum vdd vss band_dac
