@@ -982,7 +982,7 @@ BUS = 1.0
 BAR_HEIGHT = 0.36
 DUMMY_GAP = 0.3
 
-# The source side of each pair finger is widened to move the drain strips away from the
+# the source side of each pair finger is widened to move the drain strips away from the
 # common source strips, whose coupling is most of the output wiring capacitance.
 SOURCE_GAP = 0.3
 
@@ -1223,7 +1223,7 @@ def draw_vco_cell(lib):
     cross_gate_a = gate_strap(cell, cross.pads_a, cross.top + 0.45)
     cross_gate_b = gate_strap(cell, cross.pads_b, cross.top + 1.25)
 
-    # The upper gate strap is kept 1 um from the rail, because its coupling to vdd
+    # the upper gate strap is kept 1 um from the rail, because its coupling to vdd
     # otherwise unbalances the outputs by about 2%.
     H = snap(cross_gate_b.cy + 0.3 + 1.0 + 2)
     rect(cell, NWELL, 0.05, y_well, W - 0.05, H - 0.05)
@@ -1267,7 +1267,7 @@ def draw_vco_cell(lib):
         label(cell, 3, box, name)
         pins[name] = (3, box)
 
-    # Both strips of a pair start at the same height, so each crosses the other's strap once.
+    # both strips of a pair start at the same height, so each crosses the other's strap once.
     out_bottom = min(aux_p.cy, aux_n.cy) - 0.55
     pin("outp", c - 1.4, out_bottom, [aux_p, main_p, load_p, cross_p], [cross_gate_b])
     pin("outn", c + 1.4, out_bottom, [aux_n, main_n, load_n, cross_n], [cross_gate_a])
