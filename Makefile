@@ -1,7 +1,7 @@
 BUILD := build/cmake
 CORNER ?= tt
 
-.PHONY: all tools test layout layout-plot loop supply-step band-kick bench ring-noise lint reset logic behavioural signoff plots clean
+.PHONY: all tools test layout extract layout-plot loop supply-step band-kick bench ring-noise lint reset logic behavioural signoff plots clean
 
 all: tools
 
@@ -19,6 +19,11 @@ PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 layout:
 	mkdir -p build/gds
 	PYTHONPATH=build/python $(PYTHON) layout/vco_core.py build/gds/vco_core.gds
+
+# magic's extraction through the sign-off tool, with each device's fingers merged into one
+extract: layout
+	signoff extract signoff/vco_core.toml vco_core -D core_extraction=
+	$(PYTHON) scripts/merge_fingers.py build/extracted/vco_core.spice build/extracted/vco_core_merged.spice
 
 layout-plot: layout
 	$(PYTHON) scripts/layout_plot.py build/gds/vco_core.gds doc/plots/vco_core_layout.png
@@ -105,7 +110,7 @@ behavioural:
 	printf '%s\n' "osdi '$(KIT)/osdi/psp103.osdi'" "osdi '$(KIT)/osdi/r3_cmc.osdi'" > build/behavioural/.spiceinit
 	cd build/behavioural && ngspice -b ../../benches/behavioural_loop.sp
 
-signoff: tools layout
+signoff: tools extract
 	signoff run signoff/vco_core.toml
 	signoff run signoff/velring.toml
 

@@ -1320,6 +1320,47 @@ run of 480 periods gives the slope to about 15 % (0.6 dB), from synthetic random
 length and the same fit. The run without the currents keeps the draws' breakpoints, because with
 its own time steps the ring ran 0.07 % slower and slipped from the noisy runs.
 
+Drawn VCO core
+--------------
+
+The core is drawn by ``layout/vco_core.py`` with gdstk, on the kit's layers and with the rule
+values of the kit's own device generators. Its devices are drawn by a few primitives (a multi-finger MOS with its
+gate bar, taps and guard rings, rppd and rhigh bodies with their heads, the MIM capacitor), and four
+blocks are placed as subcells: the delay cell, the band DAC, the op-amp and the bias mirror bank.
+The five delay cells stand in one row in one orientation, the replica cells at both ends, so that
+every ring stage sees the same neighbours. The ring is wired in a channel above the row: six metal4
+tracks of equal length between two supply shields, each stage pin rising on metal3 through the
+whole channel and dropping onto its own track with one Via3, so that every ring output carries the
+same wire and the same crossings. The bias buses ``vbn``, ``vbf`` and ``vbp`` cross the row on
+metal4 and leave it at the right, and the bias blocks, the zero resistor and the 1.1 pF MIM
+capacitor sit under the row, the capacitor over its own area.
+
+Matched devices are interdigitated in one orientation with dummy fingers at the row ends: the
+op-amp pair as dummy AA BBBB AA dummy, its mirror as dummy A BB A dummy, the pairs of the delay
+cell ABAB with the cell mirror-symmetric about its centre line, and the bias mirrors ABBA. The DAC
+units form a 5 by 8 common-centroid array in a ring of dummy units. Each block has a substrate ring
+round its NMOS and an NWell with a well-tap ring round its PMOS.
+
+DRC and LVS failures on the way:
+
+* A strap placed beyond a drain strip landed on the gate bar's metal1 and shorted drain and gate.
+  The straps are kept inside the strips' height.
+* The rails of a tap ring drawn as four pieces left metal1 notches at the corners (M1.b). The
+  ring's metal1 now covers each piece in full.
+* The op-amp's end dummies, drawn with their gates on the rails and source and drain on the shared
+  column, were counted as devices (4 NMOS against 3). A dummy that shares a column has its gate
+  tied to that column as well, so that LVS drops it as shorted.
+* A single finger at 0.13 µm leaves a gate bar narrower than its contact (Cnt.g), and a lone
+  0.26 µm bar in the bias mirrors failed the poly enclosure of its contact (Cnt.d). Both got a
+  0.3 µm poly patch under the contact.
+* Small Via1 pads in the DAC broke the metal2 minimum area (M2.d), and were enlarged.
+* The DAC's ``vdd`` port reaches no device, and an unshaped port is refused. It is a labelled
+  metal1 square.
+* Neighbouring resistor segments must either merge their implant and salicide-block layers or keep
+  0.31 and 0.42 µm apart. The rhigh segments stand at a 1.36 µm pitch, where the layers merge.
+* In the first assembly the replica cells' inputs were a net apart from ``v_low``, because the
+  riser in the right-hand column had no Via3 onto the op-amp's track.
+
 Runs of the earlier designs
 ---------------------------
 

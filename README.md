@@ -26,14 +26,15 @@ logic: fb_clk, fb_strobe, fb_early, up, dn in; band[5:0], m[2:0], pump_en, vctrl
 
 Every analog block is a hand-written ngspice subcircuit in `spice/`, one block a file, with kit
 MOS devices, rppd and rhigh resistors and cap_cmim capacitors. Junction areas are given on every
-MOS, and every net carries an estimated wire load of 0.1 fF per µm of planned route, at least 5 fF.
+MOS. The VCO core is drawn (`layout/vco_core.py`), and every bench simulates its extraction, so its
+schematic carries no wire loads. Every other net carries an estimated wire load of 0.1 fF per µm of
+planned route, at least 5 fF.
 
 | block | file | content |
 |---|---|---|
 | delay cell | `spice/vco_cell.sp` | NMOS main pair (160u), NMOS auxiliary pair, cross-coupled PMOS pair, 128u/0.52u PMOS loads on `vbp`, band tail (768u/2u) on `vbn` and fine tail (48u/0.26u) on `vbf` |
 | band DAC | `spice/band_dac.sp` | base of 6 units and binary-weighted units from half a unit (bit 0) to 16 units (bit 5), 1u/1u NMOS on `vbn_ref`, switched by `band[5:0]` |
-| ring | `spice/vco_ring.sp` | three cells; the DAC into a PMOS diode mirrored 3.5 times into the band diode, a 200 kΩ rhigh filter from the band diode to the band tails' gates `vbn`, bypassed while `hold` (`vctrl_hold`) is high; the fine device (rppd source resistor) on a short PMOS mirror into the fine diode `vbf`; a copy of the fine device on a fixed gate whose current is taken out of the band diode to cancel its Vgs drift |
-| replica bias | `spice/replica_bias.sp` | two whole cells with inputs and outputs tied and held at `v_low`, op-amp driving `vbp` and reading the replica through its own port `sense`, 1.1 pF to `vdd` through 2 kΩ on `vbp` |
+| VCO core | `spice/vco_core.sp` | the drawn cell: three delay cells; the DAC into a PMOS diode mirrored 3.5 times into the band diode, a 200 kΩ rhigh filter from the band diode to the band tails' gates `vbn`, bypassed while `hold` (`vctrl_hold`) is high; the fine device (rppd source resistor) on a short PMOS mirror into the fine diode `vbf`; a copy of the fine device on a fixed gate whose current is taken out of the band diode to cancel its Vgs drift; the replica bias, two whole cells with inputs and outputs tied and held at `v_low`, the op-amp driving `vbp` and reading the replica through its own port `sense`, 1.1 pF to `vdd` through 2 kΩ on `vbp` |
 | op-amp | `spice/opamp.sp` | one-stage NMOS pair (32u/1u) with a PMOS mirror, 80 µA tail from `nbias`, used by the replica bias |
 | swing reference | `spice/swing_ref.sp` | rhigh divider for `v_low` = 0.625·VDD with its 20 pF filter split 12.5 pF to `vdd` and 7.5 pF to `vss`, rppd divider of its own for `v_mid`, an amplifier of its own forcing a PMOS diode's Vsg across an rppd to make `i_ref`, 8 pF on `vbn_ref` |
 | bias | `spice/bias.sp` | beta multiplier with start-up |
