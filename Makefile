@@ -29,7 +29,7 @@ layout-plot: layout
 	$(PYTHON) scripts/layout_plot.py build/gds/vco_core.gds doc/plots/vco_core_layout.png
 
 # transistor loop at one corner, through the sign-off tool's corner set-up
-loop: tools
+loop: tools extract
 	signoff sim signoff/velring.toml loop --corner $(CORNER)
 
 # the locked transistor loop with the logic joined in Icarus, through each supply step of
@@ -40,7 +40,7 @@ SUPPLY_STEP_CORNERS ?= tt
 SUPPLY_STEP_MV ?= -60 60
 SUPPLY_STEP_FIGURES := step_phase_error_ps vctrl_excursion_mv slipped_cycles locked_after_step \
   lock_fell lock_low_us lock_at_end band_changes ref_lost_raised bad_strobes longest_bad_run
-supply-step: tools
+supply-step: tools extract
 	rm -rf build/supply_step
 	mkdir -p build/supply_step
 	status=0; for corner in $(SUPPLY_STEP_CORNERS); do for step in $(SUPPLY_STEP_MV); do \
@@ -60,7 +60,7 @@ supply-step: tools
 # the vco bench at one corner with the band kick followed through the whole 5.12 us count, outside
 # CI. signoff sim exits 1 here, because this run leaves out the supply step, replica loop and drift
 # figures, so the run is judged by the kick figures it printed.
-band-kick: tools
+band-kick: tools extract
 	rm -rf build/band_kick
 	mkdir -p build/band_kick
 	VCO_BAND_KICK=1 signoff sim signoff/velring.toml vco --corner $(CORNER) --samples 0 \
@@ -69,7 +69,7 @@ band-kick: tools
 
 # one bench at one corner: make bench BENCH=pump CORNER=ss_hot
 BENCH ?= vco
-bench: tools
+bench: tools extract
 	signoff sim signoff/velring.toml $(BENCH) --corner $(CORNER) --samples 0
 
 # transient cross-check of the ring thermal line at one corner, outside CI. The band, control

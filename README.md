@@ -199,8 +199,8 @@ writes `phase_noise.csv`.
 
 Each source's share of the jitter is a figure of its own, so a table of sources can be taken from
 a CI run. The bias noise is grouped by instance path, and a device belongs to the first group whose
-prefix it starts with. The replica's op-amp (`xreplica.xamp`) is a source apart from the replica
-cells, and the band line filter's resistor `xrf` in the ring is a source ahead of the rest of the
+prefix it starts with. The replica's op-amp (`xcore.xamp`) is a source apart from the replica
+cells, and the band line filter's resistor `xrf` in the core is a source ahead of the rest of the
 band and fine paths. A group that takes no device stops the estimate.
 
 `make ring-noise` checks the ring thermal line in the time domain, outside CI. It takes the band,
@@ -225,6 +225,7 @@ The CPU budgets are those of the architecture, Budgets, for one thread.
 | `model` | command | block characterisation, then the loop model around the Verilated logic, and the jitter estimate at tt | see Loop model | 5 min |
 | `loop` | command | short oscillator runs of the core for the preset band, then the whole analog top on transistors at N = 16 from a 2 ns phase step, again for 40 reference cycles from rest at the step run's settled `vctrl`, and the model's answer to the step | `locked`, `power_mw`, `phase_error_ps`, `settle_error_pct`, `peak_error_pct` | 20 min |
 | `logic` | command, no corners | Icarus reset test, then 128 self-checking cases of the logic closed around the loop model | `reset_unknowns`, `failures` | 2 min |
+| `core` | command in `signoff/vco_core.toml` | the extracted core with the output buffer and its dummies, one transient at band 63 with `vctrl` at 0.85 V and one at band 0 at 0.45 V | `high_mhz`, `low_mhz` | 3 min |
 
 The `codes` deck (`benches/codes.sp`) writes each `n_code` through the `CTRL` register with
 the logic running in Icarus inside ngspice, and counts the ÷2 clock periods in each feedback
@@ -235,11 +236,14 @@ period and the pump units on the transistor ÷M and pump (`code_errors`, the pro
 
 The machine needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), the
 `signoff` command, Verilator (model and logic bench), Icarus Verilog (reset test) and Yosys with
-its slang front end (lint). `scripts/setup.sh` installs cmake, g++, make and python3 from the
-distribution where they are missing and checks ngspice, `signoff` and the kit.
+its slang front end (lint), and the kit's Python with the `klayout` module (`PYTHON_EXE`, default
+`/opt/eda/bin/python3`). `scripts/setup.sh` installs cmake, g++, make and python3 from the
+distribution where they are missing, installs gdstk 1.0.2 from PyPI into `build/python` for the
+layout script, and checks ngspice, `signoff`, the kit and the `klayout` module.
 
 ```
 scripts/setup.sh && make test    # build and the unit tests that CI runs
+scripts/setup.sh && make signoff # the core's extraction and the sign-off of both configurations
 make loop CORNER=ss_hot          # the transistor loop at one corner (tt by default)
 make bench BENCH=pump CORNER=tt  # one bench at one corner, without mismatch samples
 ```
@@ -248,6 +252,9 @@ make bench BENCH=pump CORNER=tt  # one bench at one corner, without mismatch sam
 |---|---|
 | `make tools` | configures and builds everything into `build/cmake` |
 | `make test` | the unit and known-answer tests (ctest), among them the logic's lint and reset test |
+| `make layout` | the core's GDS into `build/gds/vco_core.gds`, drawn by `layout/vco_core.py` |
+| `make extract` | the layout, then Magic's extraction through `signoff extract` and the same netlist with each device's fingers merged (`scripts/merge_fingers.py`) into `build/extracted/vco_core_merged.spice` |
+| `make layout-plot` | the layout's picture `doc/plots/vco_core_layout.png`, from the built GDS |
 | `make loop` | `signoff sim` of the `loop` bench at `CORNER` |
 | `make supply-step` | the `loop` bench with the logic joined in Icarus, at each corner of `SUPPLY_STEP_CORNERS` (tt by default) with each supply step of `SUPPLY_STEP_MV` (−60 and 60 by default) once lock has held, printing the logic's states, the falls of `lock`, band changes and slipped cycles, outside CI, into `build/supply_step` |
 | `make band-kick` | the `vco` bench at `CORNER` (tt by default) with `VCO_BAND_KICK=1`, which follows the kick of eight band codes through the 160 ns wait and the 5.12 µs count and prints `kick_end_pct`, leaving out the later runs, outside CI, into `build/band_kick` |
@@ -256,7 +263,7 @@ make bench BENCH=pump CORNER=tt  # one bench at one corner, without mismatch sam
 | `make lint` | Verilator `-Wall` and a Yosys synthesis that fails on a latch |
 | `make reset` | the Icarus reset test alone |
 | `make logic` | the `logic` bench |
-| `make signoff` | `signoff run` of the whole configuration |
+| `make signoff` | the extraction, then `signoff run` of both configurations |
 | `make behavioural` | the loop closed on the behavioural blocks, a development aid |
 | `make tables` | the gm/ID and delay tables into `build/tables` |
 | `make plots` | the tuning curve, lock transient and model agreement of the last tt loop run into `doc/plots` (needs matplotlib, for example from PyPI in a virtual environment) |
@@ -270,11 +277,14 @@ by `python3 scripts/noise_plot.py <run folder>/phase_noise.csv doc/plots/phase_n
 ## Sign-off
 
 The project needs the `signoff` command, which judges the design against the specification's
-limits in `signoff/velring.limits.toml` (a copy of the locked limits, included by
-`signoff/velring.toml`). `signoff/velring.toml` adds the project's own rows below, and three fault entries
-(`logic_no_early_sample`, `pump_dn_group_enable`, `divider_load_bit`, patches in `tests/faults/`). Only a run whose last line is SIGNOFF PASS
-is signed off. A run that ends SIGNOFF OPEN has failed only on the items listed in
-`signoff/pending`, each with its reason.
+limits. `signoff/velring.toml` includes the locked limits of the whole clock generator
+(`signoff/velring.limits.toml`), adds the project's own rows below and five fault entries
+(`logic_no_early_sample`, `logic_stop_until_reference`, `logic_no_slip_restart`,
+`pump_dn_group_enable`, `divider_load_bit`). `signoff/vco_core.toml` signs off the drawn core alone
+against `signoff/vco_core.limits.toml`, with DRC, LVS, the extraction and its `core` bench, and
+holds the layout fault `layout_aux_uncrossed`. The fault patches are in `tests/faults/`. Only a
+run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on
+the items listed in `signoff/pending`, each with its reason.
 
 | row | figure | limit |
 |---|---|---|
