@@ -52,6 +52,7 @@ cw_clk_out clk_out 0 10f
 cw_vctrl vctrl 0 20f
 
 * the tail current is that of the first stage's band and fine tails, which every stage copies
+* the command fills the marks with the probes of every finger of both tails
 .control
 set num_threads=1
 set wr_singlescale
@@ -60,13 +61,13 @@ set numdgt=15
 * more iterations a point let the first point of a sweep converge directly, where the default
 * limits fall back to gmin and source stepping and a transient operating point
 option itl1=400 itl2=200
-save @n.xcore.x1.xm9.nsg13_lv_nmos[ids] @n.xcore.x1.xm10.nsg13_lv_nmos[ids]
+{{tail_save}}
 if full_sweep > 0
   dc vcode 0 63 1 vcontrol 0.45 0.85 0.1
 else
   dc vcode 0 63 1 vcontrol 0.45 0.85 0.4
 end
-let tail = @n.xcore.x1.xm9.nsg13_lv_nmos[ids] + @n.xcore.x1.xm10.nsg13_lv_nmos[ids]
+{{tail_current}}
 wrdata tail.txt tail
 .endc
 .end

@@ -60,6 +60,7 @@ cw_vctrl vctrl 0 20f
 
 * the header fixes the corner's supply and temperature, so each drift condition changes both here
 * the tail current is that of the first stage's band and fine tails, which every stage copies
+* the command fills the marks with the probes of every finger of both tails
 .control
 set num_threads=1
 set wr_singlescale
@@ -68,42 +69,42 @@ set numdgt=15
 * more iterations a point let the first point of a sweep converge directly, where the default
 * limits fall back to gmin and source stepping and a transient operating point
 option itl1=400 itl2=200
-save @n.xcore.x1.xm9.nsg13_lv_nmos[ids] @n.xcore.x1.xm10.nsg13_lv_nmos[ids]
+{{tail_save}}
 alter vsupply dc = $&supply_high
 option temp = $&temp_high
 dc vcode $&code_low $&code_high 1 vcontrol 0.45 0.85 0.4
-let tail = @n.xcore.x1.xm9.nsg13_lv_nmos[ids] + @n.xcore.x1.xm10.nsg13_lv_nmos[ids]
+{{tail_current}}
 wrdata drift_0_ends.txt tail
 alter vcontrol dc = 0.65
 dc vcode $&code_mid $&code_mid 1
-let tail = @n.xcore.x1.xm9.nsg13_lv_nmos[ids] + @n.xcore.x1.xm10.nsg13_lv_nmos[ids]
+{{tail_current}}
 wrdata drift_0_mid.txt tail
 alter vsupply dc = $&supply_high
 option temp = $&temp_low
 dc vcode $&code_low $&code_high 1 vcontrol 0.45 0.85 0.4
-let tail = @n.xcore.x1.xm9.nsg13_lv_nmos[ids] + @n.xcore.x1.xm10.nsg13_lv_nmos[ids]
+{{tail_current}}
 wrdata drift_1_ends.txt tail
 alter vcontrol dc = 0.65
 dc vcode $&code_mid $&code_mid 1
-let tail = @n.xcore.x1.xm9.nsg13_lv_nmos[ids] + @n.xcore.x1.xm10.nsg13_lv_nmos[ids]
+{{tail_current}}
 wrdata drift_1_mid.txt tail
 alter vsupply dc = $&supply_low
 option temp = $&temp_high
 dc vcode $&code_low $&code_high 1 vcontrol 0.45 0.85 0.4
-let tail = @n.xcore.x1.xm9.nsg13_lv_nmos[ids] + @n.xcore.x1.xm10.nsg13_lv_nmos[ids]
+{{tail_current}}
 wrdata drift_2_ends.txt tail
 alter vcontrol dc = 0.65
 dc vcode $&code_mid $&code_mid 1
-let tail = @n.xcore.x1.xm9.nsg13_lv_nmos[ids] + @n.xcore.x1.xm10.nsg13_lv_nmos[ids]
+{{tail_current}}
 wrdata drift_2_mid.txt tail
 alter vsupply dc = $&supply_low
 option temp = $&temp_low
 dc vcode $&code_low $&code_high 1 vcontrol 0.45 0.85 0.4
-let tail = @n.xcore.x1.xm9.nsg13_lv_nmos[ids] + @n.xcore.x1.xm10.nsg13_lv_nmos[ids]
+{{tail_current}}
 wrdata drift_3_ends.txt tail
 alter vcontrol dc = 0.65
 dc vcode $&code_mid $&code_mid 1
-let tail = @n.xcore.x1.xm9.nsg13_lv_nmos[ids] + @n.xcore.x1.xm10.nsg13_lv_nmos[ids]
+{{tail_current}}
 wrdata drift_3_mid.txt tail
 .endc
 .end

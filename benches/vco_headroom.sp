@@ -51,17 +51,17 @@ cw_vctrl vctrl 0 20f
 .csparam code_high = {code_high}
 
 * at rest the ring stages sit balanced, so their tails see the replica's tail voltage
+* the command fills the marks with the probes of every finger of the band and fine tails, and each
+* margin is the least over its tail's fingers
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
 option itl1=400 itl2=200
-save @n.xcore.x1.xm9.nsg13_lv_nmos[vds] @n.xcore.x1.xm9.nsg13_lv_nmos[vdss]
-save @n.xcore.x1.xm10.nsg13_lv_nmos[vds] @n.xcore.x1.xm10.nsg13_lv_nmos[vdss]
+{{margin_save}}
 dc vcode $&code_low $&code_high 1
-let band_margin = @n.xcore.x1.xm9.nsg13_lv_nmos[vds] - @n.xcore.x1.xm9.nsg13_lv_nmos[vdss]
-let fine_margin = @n.xcore.x1.xm10.nsg13_lv_nmos[vds] - @n.xcore.x1.xm10.nsg13_lv_nmos[vdss]
+{{tail_margins}}
 wrdata headroom.txt band_margin fine_margin
 .endc
 .end

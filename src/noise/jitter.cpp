@@ -205,8 +205,8 @@ struct CorePoint {
 };
 
 // the bias lines do not depend on the ring's phase, so one point computes them
-CorePoint core_run(const spicerun::Environment& environment, int band, double vctrl,
-                   const std::vector<double>& voltages, const Sensitivities& sensitivity, int phase,
+CorePoint core_run(const spicerun::Environment& environment, const spicerun::CoreDevices& core, int band,
+                   double vctrl, const std::vector<double>& voltages, const Sensitivities& sensitivity, int phase,
                    bool bias_lines) {
     const fs::path folder = environment.folder / "noise" / ("core_" + std::to_string(phase));
     const char* names[ring_nodes] = {"v1p", "v1n", "v2p", "v2n", "v3p", "v3n"};
@@ -226,7 +226,7 @@ CorePoint core_run(const spicerun::Environment& environment, int band, double vc
     point.frequency = node.frequency();
     const std::vector<std::pair<std::string, std::string>> ring_groups = {
         {"ring", "xcore.x1."}, {"ring", "xcore.x2."}, {"ring", "xcore.x3."}};
-    const auto node_devices = device_densities(node);
+    const auto node_devices = device_densities(node, core);
     if (group_counts(node_devices, ring_groups, "rest").at("ring") == 0)
         throw NoiseError("core noise: no ring cell device in " + (folder / "noise_node.txt").string());
     point.ring_current = group_densities(node_devices, ring_groups, "rest").at("ring");
@@ -234,7 +234,7 @@ CorePoint core_run(const spicerun::Environment& environment, int band, double vc
     if (bias_lines) {
         const NoiseTable bias = read_noise_table((folder / "noise_bias.txt").string());
         if (bias.frequency() != point.frequency) throw NoiseError("core noise runs on different frequencies");
-        const auto devices = device_densities(bias);
+        const auto devices = device_densities(bias, core);
         require_devices(group_counts(devices, bias_groups, bias_other));
         point.bias = group_densities(devices, bias_groups, bias_other);
     }
@@ -308,6 +308,7 @@ OperatingPoint operating_point(const model::Parameters& parameters, int ratio_n,
 
 JitterEstimate estimate_jitter(const spicerun::Environment& environment, const model::Parameters& parameters,
                                int band, double vctrl) {
+    const spicerun::CoreDevices core = spicerun::read_core_devices(environment.netlist);
     const model::LoopGain gain = model::gain_at(parameters, ratio, band, vctrl, reference_frequency);
     const double expected = model::BandTable(parameters.bands).curve(band).frequency(vctrl);
     if (!(expected > 0.0)) throw NoiseError("band " + std::to_string(band) + " has no frequency at this vctrl");
@@ -337,7 +338,7 @@ JitterEstimate estimate_jitter(const spicerun::Environment& environment, const m
 
     std::vector<CorePoint> points;
     for (int p = 0; p < phase_count; ++p)
-        points.push_back(core_run(environment, band, vctrl, kicks.ring_voltages[p], sensitivity, p, p == 0));
+        points.push_back(core_run(environment, core, band, vctrl, kicks.ring_voltages[p], sensitivity, p, p == 0));
     const RingLine line = fit_ring(kicks, points);
     const RingNoise& ring = line.noise;
     {
@@ -347,6 +348,7 @@ JitterEstimate estimate_jitter(const spicerun::Environment& environment, const m
     }
 
     JitterEstimate estimate;
+    estimate.extracted = core.flat;
     estimate.band = band;
     estimate.vctrl = vctrl;
     estimate.ring_frequency = line.frequency;
@@ -407,13 +409,14 @@ JitterEstimate estimate_jitter(const spicerun::Environment& environment, const m
 
 RingLine ring_line(const spicerun::Environment& environment, const model::Parameters& parameters, int band,
                    double vctrl) {
+    const spicerun::CoreDevices core = spicerun::read_core_devices(environment.netlist);
     const double expected = model::BandTable(parameters.bands).curve(band).frequency(vctrl);
     if (!(expected > 0.0)) throw NoiseError("band " + std::to_string(band) + " has no frequency at this vctrl");
     const Sensitivities sensitivity = sense_run(environment, band, vctrl, expected);
     const KickRun kicks = kick_run(environment, band, vctrl, sensitivity.frequency);
     std::vector<CorePoint> points;
     for (int p = 0; p < phase_count; ++p)
-        points.push_back(core_run(environment, band, vctrl, kicks.ring_voltages[p], sensitivity, p, false));
+        points.push_back(core_run(environment, core, band, vctrl, kicks.ring_voltages[p], sensitivity, p, false));
     return fit_ring(kicks, points);
 }
 
@@ -436,9 +439,9 @@ std::string report(const JitterEstimate& estimate) {
     char line[200];
     std::string text;
     std::snprintf(line, sizeof line,
-                  "jitter: estimate from kick, sensitivity and .noise runs of the schematic, shaped by the loop model "
+                  "jitter: estimate from kick, sensitivity and .noise runs of the %s, shaped by the loop model "
                   "at N = %d, band %d, vctrl %.3f V\n",
-                  ratio, estimate.band, estimate.vctrl);
+                  estimate.extracted ? "extracted core" : "schematic", ratio, estimate.band, estimate.vctrl);
     text += line;
     std::snprintf(line, sizeof line,
                   "jitter: ring %.1f MHz, kick %.2f fC of %.1f fC swing charge, Gamma rms %.3f, Gamma dc %.3f\n",

@@ -26,6 +26,7 @@ struct JitterEstimate {
     double ring_thermal_dbc_hz = 0.0;   // free-running, 1 MHz from the ring's frequency
 
     // what the figure rests on, for the bench's log
+    bool extracted = false;             // the core of the netlist is the extracted one
     int band = 0;
     double vctrl = 0.0;
     double ring_frequency = 0.0;        // Hz, measured in the kick run

@@ -122,6 +122,17 @@ std::map<std::string, std::vector<double>> device_densities(const NoiseTable& ta
     return devices;
 }
 
+std::map<std::string, std::vector<double>> device_densities(const NoiseTable& table,
+                                                            const spicerun::CoreDevices& core) {
+    std::map<std::string, std::vector<double>> devices;
+    for (auto& [path, density] : device_densities(table)) {
+        const std::string renamed = core.schematic_path(path);
+        if (!devices.emplace(renamed, std::move(density)).second)
+            throw NoiseError("noise table: two columns give the device " + renamed);
+    }
+    return devices;
+}
+
 std::map<std::string, std::vector<double>> group_densities(
     const std::map<std::string, std::vector<double>>& devices,
     const std::vector<std::pair<std::string, std::string>>& groups, const std::string& other) {

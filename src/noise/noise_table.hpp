@@ -4,6 +4,8 @@
 #include <string>
 #include <vector>
 
+#include "core_devices.hpp"
+
 namespace velring::noise {
 
 // a wrdata file of an ngspice noise plot; names may repeat, since the kit's models report some
@@ -22,6 +24,11 @@ NoiseTable read_noise_table(const std::string& path);
 // squared output density, V^2/Hz, of every device: the columns onoise_<device> whose name no
 // other column extends by a component suffix
 std::map<std::string, std::vector<double>> device_densities(const NoiseTable& table);
+
+// the same under the schematic's instance paths, so that the prefixes below group the renumbered
+// devices of an extracted core by the block each came from
+std::map<std::string, std::vector<double>> device_densities(const NoiseTable& table,
+                                                            const spicerun::CoreDevices& core);
 
 // devices summed by the first prefix of `groups` that their instance path starts with; the rest
 // go to `other`

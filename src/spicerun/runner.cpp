@@ -87,6 +87,22 @@ std::string fill_bench(const fs::path& path, const std::string& lines) {
     return title + "\n" + lines + rest.str();
 }
 
+std::string fill_marks(const std::string& deck, const std::map<std::string, std::string>& marks) {
+    std::string text = deck;
+    for (const auto& [name, lines] : marks) {
+        const std::string mark = "{{" + name + "}}";
+        std::size_t at = text.find(mark);
+        if (at == std::string::npos) throw RunError("the deck has no mark " + mark);
+        for (; at != std::string::npos; at = text.find(mark, at + lines.size())) text.replace(at, mark.size(), lines);
+    }
+    const std::size_t left = text.find("{{");
+    if (left != std::string::npos) {
+        const std::size_t line_end = text.find('\n', left);
+        throw RunError("the deck leaves a mark unfilled: " + text.substr(left, line_end - left));
+    }
+    return text;
+}
+
 std::string spiceinit_text(const std::string& pdk_root) {
     const std::string osdi = pdk_root + "/ihp-sg13g2/libs.tech/ngspice/osdi/";
     std::string text;

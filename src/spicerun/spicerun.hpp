@@ -2,6 +2,7 @@
 
 #include <filesystem>
 #include <istream>
+#include <map>
 #include <optional>
 #include <stdexcept>
 #include <string>
@@ -36,6 +37,10 @@ std::string includes(const Environment& environment, const std::vector<std::stri
 
 // the bench deck at path with `lines` placed after its title line
 std::string fill_bench(const std::filesystem::path& path, const std::string& lines);
+
+// the deck with every {{name}} of `marks` replaced by its text; fails when the deck holds no mark
+// of a name, or holds a mark that is left unfilled
+std::string fill_marks(const std::string& deck, const std::map<std::string, std::string>& marks);
 
 std::string spiceinit_text(const std::string& pdk_root);
 

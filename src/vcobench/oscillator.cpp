@@ -402,12 +402,71 @@ std::vector<LoopMargin> replica_loop(const spicerun::Environment& environment,
     return margins;
 }
 
+namespace {
+
+// save lines of a few vectors each
+std::string save_lines(const std::vector<std::string>& vectors) {
+    std::string text;
+    for (std::size_t k = 0; k < vectors.size(); k += 4) {
+        text += text.empty() ? "save" : "\nsave";
+        for (std::size_t n = k; n < std::min(k + 4, vectors.size()); ++n) text += " " + vectors[n];
+    }
+    return text;
+}
+
+std::string least_margin(const std::string& name, const std::vector<spicerun::CoreDevice>& fingers) {
+    const auto margin = [](const spicerun::CoreDevice& finger) {
+        return spicerun::mos_probe(finger, "vds") + " - " + spicerun::mos_probe(finger, "vdss");
+    };
+    std::string text = "let " + name + " = " + margin(fingers.front());
+    for (std::size_t k = 1; k < fingers.size(); ++k)
+        text += "\nlet finger_margin = " + margin(fingers[k]) + "\nlet " + name + " = (" + name +
+                " + finger_margin - abs(" + name + " - finger_margin)) / 2";
+    return text;
+}
+
+// probes of the first stage's tails in the netlist of the run
+TailProbes run_probes(const spicerun::Environment& environment) {
+    return tail_probes(spicerun::read_core_devices(environment.netlist));
+}
+
+}  // namespace
+
+TailProbes tail_probes(const spicerun::CoreDevices& core) {
+    if (core.band_tails.empty() || core.fine_tails.empty()) throw MeasureError("tail_probes: no band or no fine tail");
+    std::vector<spicerun::CoreDevice> fingers = core.band_tails;
+    fingers.insert(fingers.end(), core.fine_tails.begin(), core.fine_tails.end());
+
+    // PSP reports ids, vds and vdss with the lower terminal as its source, so a finger drawn
+    // either way round adds its current with the same sign
+    TailProbes probes;
+    std::vector<std::string> currents;
+    std::vector<std::string> margins;
+    for (const auto& finger : fingers) {
+        currents.push_back(spicerun::mos_probe(finger, "ids"));
+        margins.push_back(spicerun::mos_probe(finger, "vds"));
+        margins.push_back(spicerun::mos_probe(finger, "vdss"));
+    }
+    probes.current_save = save_lines(currents);
+    for (std::size_t k = 0; k < currents.size(); k += 4) {
+        probes.current += k == 0 ? "let tail = " : "\nlet tail = tail + ";
+        for (std::size_t n = k; n < std::min(k + 4, currents.size()); ++n)
+            probes.current += (n == k ? "" : " + ") + currents[n];
+    }
+    probes.margin_save = save_lines(margins);
+    probes.margins = least_margin("band_margin", core.band_tails) + "\n" + least_margin("fine_margin", core.fine_tails);
+    return probes;
+}
+
 BiasTable tail_bias(const spicerun::Environment& environment, const std::string& stem,
                     bool full_sweep) {
     const fs::path folder = environment.folder / stem;
     const std::string lines = core_includes(environment) +
                               ".param full_sweep=" + std::string(full_sweep ? "1" : "0") + "\n";
-    const std::string deck = spicerun::fill_bench(bench(environment, "vco_dc.sp"), lines);
+    const TailProbes probes = run_probes(environment);
+    const std::string deck =
+        spicerun::fill_marks(spicerun::fill_bench(bench(environment, "vco_dc.sp"), lines),
+                             {{"tail_save", probes.current_save}, {"tail_current", probes.current}});
     spicerun::run_ngspice(simulator(environment), folder, "vco_dc", deck, {"tail.txt"});
 
     const std::vector<double> vctrl =
@@ -424,7 +483,10 @@ TailHeadroom tail_headroom(const spicerun::Environment& environment, int first_c
     const fs::path folder = environment.folder / stem;
     const std::string lines = core_includes(environment) + ".param code_low=" + std::to_string(first_code) +
                               " code_high=" + std::to_string(last_code) + " control=" + number(window_high) + "\n";
-    const std::string deck = spicerun::fill_bench(bench(environment, "vco_headroom.sp"), lines);
+    const TailProbes probes = run_probes(environment);
+    const std::string deck =
+        spicerun::fill_marks(spicerun::fill_bench(bench(environment, "vco_headroom.sp"), lines),
+                             {{"margin_save", probes.margin_save}, {"tail_margins", probes.margins}});
     spicerun::run_ngspice(simulator(environment), folder, "vco_headroom", deck, {"headroom.txt"});
 
     const std::string path = (folder / "headroom.txt").string();
@@ -469,7 +531,10 @@ std::vector<BiasTable> drift_tail_bias(const spicerun::Environment& environment,
              " temp_high=" + number(conditions[0].temp) + " temp_low=" + number(conditions[3].temp) +
              " code_low=" + std::to_string(first_code) + " code_high=" + std::to_string(last_code) +
              " code_mid=" + std::to_string(mid_code) + "\n";
-    const std::string deck = spicerun::fill_bench(bench(environment, "vco_drift_dc.sp"), lines);
+    const TailProbes probes = run_probes(environment);
+    const std::string deck =
+        spicerun::fill_marks(spicerun::fill_bench(bench(environment, "vco_drift_dc.sp"), lines),
+                             {{"tail_save", probes.current_save}, {"tail_current", probes.current}});
     spicerun::run_ngspice(simulator(environment), folder, "vco_drift_dc", deck, files);
 
     std::vector<BiasTable> tables;

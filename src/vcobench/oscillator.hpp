@@ -4,6 +4,7 @@
 #include <string>
 #include <vector>
 
+#include "core_devices.hpp"
 #include "spicerun.hpp"
 
 namespace velring::vcobench {
@@ -190,6 +191,17 @@ std::vector<std::vector<double>> read_code_sweep(const std::string& path, const 
 // nested in `blocks` steps of an outer source, as wrdata writes it, one vector for each step
 std::vector<std::vector<double>> read_tail_sweep(const std::string& path, int first_code,
                                                  int last_code, int blocks);
+
+// ngspice control lines that probe every finger of the first stage's band and fine tails, for the
+// marks of the dc decks: the vector tail sums their drain currents, and band_margin and fine_margin
+// are the least vds - vdss over the fingers of each tail
+struct TailProbes {
+    std::string current_save;
+    std::string current;
+    std::string margin_save;
+    std::string margins;
+};
+TailProbes tail_probes(const spicerun::CoreDevices& core);
 
 // every code at 0.45, 0.55, 0.65, 0.75 and 0.85 V, or at the window ends alone
 BiasTable tail_bias(const spicerun::Environment& environment, const std::string& stem,

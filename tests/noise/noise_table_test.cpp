@@ -59,6 +59,31 @@ int main(int argc, char** argv) {
             CHECK_THROWS_AS(require_devices({{"a", 2}, {"filter", 0}}), NoiseError);
             CHECK_THROWS_AS(require_devices({{"a", 0}, {"filter", 3}}), NoiseError);
         }},
+        {"an extracted core's devices group by their schematic blocks", [] {
+            const auto core = velring::spicerun::read_core_devices(cases + "/../spicerun/core_flat.spice");
+            const NoiseTable table = read_noise_table(path("flat_core.txt"));
+            const std::vector<std::pair<std::string, std::string>> groups = {
+                {"ring cells", "xcore.x1."},    {"ring cells", "xcore.x2."},       {"ring cells", "xcore.x3."},
+                {"filter", "xcore.xrf"},        {"amplifier", "xcore.xamp."},      {"replica", "xcore.xcell1."},
+                {"replica", "xcore.xcell2."},   {"replica", "xcore.xrz"},          {"replica", "xcore.xcc"},
+                {"paths", "xcore."}};
+            const auto sums = group_densities(device_densities(table, core), groups, "buffers");
+            CHECK_NEAR(sums.at("ring cells")[0], 1.0 + 9.0, 1e-12);
+            CHECK_NEAR(sums.at("filter")[0], 16.0, 1e-12);
+            CHECK_NEAR(sums.at("amplifier")[0], 25.0, 1e-12);
+            CHECK_NEAR(sums.at("replica")[0], 36.0 + 49.0, 1e-12);
+            CHECK_NEAR(sums.at("paths")[1], 16.0 + 1.0, 1e-12);
+            CHECK_NEAR(sums.at("buffers")[1], 256.0, 1e-12);
+
+            // by their flat names the band path device x2 would read as the second ring stage
+            const auto flat = group_densities(device_densities(table), groups, "buffers");
+            CHECK_NEAR(flat.at("ring cells")[0], 1.0 + 4.0, 1e-12);
+
+            const auto hierarchy = velring::spicerun::read_core_devices(cases + "/../spicerun/core_hierarchy.spice");
+            CHECK(device_densities(table, hierarchy) == device_densities(table));
+            CHECK_THROWS_AS(device_densities(read_noise_table(path("flat_core_unknown.txt")), core),
+                            velring::spicerun::NetlistError);
+        }},
         {"garbled or missing tables fail", [] {
             CHECK_THROWS_AS(read_noise_table(path("short_row.txt")), NoiseError);
             CHECK_THROWS_AS(read_noise_table(path("not_a_number.txt")), NoiseError);

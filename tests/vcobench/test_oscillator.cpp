@@ -1,4 +1,6 @@
 #include <cmath>
+#include <cstdlib>
+#include <filesystem>
 #include <limits>
 #include <vector>
 
@@ -550,6 +552,111 @@ void slot_lags(const std::string&) {
     check_throws<spicerun::RunError>([&] { slot_lag(other, 1, 0.6); }, "no clock column");
 }
 
+spicerun::CoreDevices tails(const std::vector<std::string>& band, const std::vector<std::string>& fine) {
+    spicerun::CoreDevices core;
+    for (const auto& path : band) core.band_tails.push_back({path, "sg13_lv_nmos"});
+    for (const auto& path : fine) core.fine_tails.push_back({path, "sg13_lv_nmos"});
+    return core;
+}
+
+void probe_lines(const std::string&) {
+    // the schematic's two tails give the lines the decks held before the marks
+    const TailProbes schematic = tail_probes(tails({"xcore.x1.xm9"}, {"xcore.x1.xm10"}));
+    CHECK(schematic.current_save == "save @n.xcore.x1.xm9.nsg13_lv_nmos[ids] @n.xcore.x1.xm10.nsg13_lv_nmos[ids]");
+    CHECK(schematic.current == "let tail = @n.xcore.x1.xm9.nsg13_lv_nmos[ids] + @n.xcore.x1.xm10.nsg13_lv_nmos[ids]");
+    CHECK(schematic.margin_save ==
+          "save @n.xcore.x1.xm9.nsg13_lv_nmos[vds] @n.xcore.x1.xm9.nsg13_lv_nmos[vdss] "
+          "@n.xcore.x1.xm10.nsg13_lv_nmos[vds] @n.xcore.x1.xm10.nsg13_lv_nmos[vdss]");
+    CHECK(schematic.margins ==
+          "let band_margin = @n.xcore.x1.xm9.nsg13_lv_nmos[vds] - @n.xcore.x1.xm9.nsg13_lv_nmos[vdss]\n"
+          "let fine_margin = @n.xcore.x1.xm10.nsg13_lv_nmos[vds] - @n.xcore.x1.xm10.nsg13_lv_nmos[vdss]");
+
+    // four band fingers and one fine finger, summed four to a line
+    const TailProbes flat = tail_probes(tails({"xcore.x1", "xcore.x12", "xcore.x30", "xcore.x7"}, {"xcore.x5"}));
+    CHECK(flat.current_save ==
+          "save @n.xcore.x1.nsg13_lv_nmos[ids] @n.xcore.x12.nsg13_lv_nmos[ids] @n.xcore.x30.nsg13_lv_nmos[ids] "
+          "@n.xcore.x7.nsg13_lv_nmos[ids]\nsave @n.xcore.x5.nsg13_lv_nmos[ids]");
+    CHECK(flat.current ==
+          "let tail = @n.xcore.x1.nsg13_lv_nmos[ids] + @n.xcore.x12.nsg13_lv_nmos[ids] + "
+          "@n.xcore.x30.nsg13_lv_nmos[ids] + @n.xcore.x7.nsg13_lv_nmos[ids]\n"
+          "let tail = tail + @n.xcore.x5.nsg13_lv_nmos[ids]");
+    const TailProbes two = tail_probes(tails({"xcore.x1", "xcore.x12"}, {"xcore.x5"}));
+    CHECK(two.margins ==
+          "let band_margin = @n.xcore.x1.nsg13_lv_nmos[vds] - @n.xcore.x1.nsg13_lv_nmos[vdss]\n"
+          "let finger_margin = @n.xcore.x12.nsg13_lv_nmos[vds] - @n.xcore.x12.nsg13_lv_nmos[vdss]\n"
+          "let band_margin = (band_margin + finger_margin - abs(band_margin - finger_margin)) / 2\n"
+          "let fine_margin = @n.xcore.x5.nsg13_lv_nmos[vds] - @n.xcore.x5.nsg13_lv_nmos[vdss]");
+
+    check_throws<MeasureError>([&] { tail_probes(tails({}, {"xcore.x5"})); }, "no band tail");
+    check_throws<MeasureError>([&] { tail_probes(tails({"xcore.x1"}, {})); }, "no fine tail");
+}
+
+// two band fingers, one drawn with its source on the tail and on a drain voltage of its own, and one
+// fine finger, in the kit's models; the band finger on the swept tail has the smaller margin below
+// 0.3 V and the larger above
+void probe_run(const std::string&) {
+    const char* root = std::getenv("PDK_ROOT");
+    if (root == nullptr || *root == '\0') throw std::runtime_error("PDK_ROOT is not set");
+    const std::string pdk_root = root;
+    const TailProbes probes = tail_probes(tails({"xa", "xb"}, {"xc"}));
+    const std::string deck =
+        "tail probes on kit devices\n"
+        ".lib " + pdk_root + "/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt\n"
+        "vtail tail 0 0.3\n"
+        "vreverse reverse 0 0.3\n"
+        "vband vbn 0 0.75\n"
+        "vfine vbf 0 0.65\n"
+        "xa tail vbn 0 0 sg13_lv_nmos w=4u l=2u\n"
+        "xb 0 vbn reverse 0 sg13_lv_nmos w=4u l=2u\n"
+        "xc tail vbf 0 0 sg13_lv_nmos w=2u l=0.26u\n"
+        ".control\n"
+        "set num_threads=1\n"
+        "set wr_singlescale\n"
+        "set wr_vecnames\n"
+        "set numdgt=15\n"
+        "{{tail_save}}\n{{margin_save}}\n"
+        "save i(vtail) i(vreverse)\n"
+        // the sweep stops at 0.5 V, above which the short fine finger's bulk current parts its ids
+        // from the source currents by more than the tolerance
+        "dc vtail 0.05 0.5 0.05\n"
+        "{{tail_current}}\n{{tail_margins}}\n"
+        "let supplied = -i(vtail) - i(vreverse)\n"
+        "let vds_a = @n.xa.nsg13_lv_nmos[vds]\n"
+        "let vds_b = @n.xb.nsg13_lv_nmos[vds]\n"
+        "let margin_a = @n.xa.nsg13_lv_nmos[vds] - @n.xa.nsg13_lv_nmos[vdss]\n"
+        "let margin_b = @n.xb.nsg13_lv_nmos[vds] - @n.xb.nsg13_lv_nmos[vdss]\n"
+        "let margin_c = @n.xc.nsg13_lv_nmos[vds] - @n.xc.nsg13_lv_nmos[vdss]\n"
+        "wrdata probes.txt tail supplied band_margin fine_margin vds_a vds_b margin_a margin_b margin_c\n"
+        ".endc\n"
+        ".end\n";
+    const std::string filled = spicerun::fill_marks(deck, {{"tail_save", probes.current_save},
+                                                           {"tail_current", probes.current},
+                                                           {"margin_save", probes.margin_save},
+                                                           {"tail_margins", probes.margins}});
+    const auto folder = std::filesystem::current_path() / "probe_run";
+    spicerun::run_ngspice({"ngspice", pdk_root}, folder, "probes", filled, {"probes.txt"});
+    const spicerun::Table table = spicerun::read_wrdata((folder / "probes.txt").string(), "v-sweep");
+
+    const auto& sweep = table.column("v-sweep");
+    CHECK(table.rows() == 10);
+    bool a_least = false;
+    bool b_least = false;
+    for (std::size_t k = 0; k < table.rows(); ++k) {
+        const double tail = table.column("tail")[k];
+        CHECK(tail > 1e-6);
+        check_close(tail, table.column("supplied")[k], 1e-4 * tail, "summed current against the sources");
+        check_close(table.column("vds_a")[k], sweep[k], 1e-9, "vds of the finger on the swept tail");
+        check_close(table.column("vds_b")[k], 0.3, 1e-9, "vds of the finger drawn with its source on the tail");
+        const double margin_a = table.column("margin_a")[k];
+        const double margin_b = table.column("margin_b")[k];
+        check_close(table.column("band_margin")[k], std::min(margin_a, margin_b), 1e-9, "least band margin");
+        check_close(table.column("fine_margin")[k], table.column("margin_c")[k], 1e-12, "fine margin");
+        a_least = a_least || margin_a < margin_b - 0.05;
+        b_least = b_least || margin_b < margin_a - 0.05;
+    }
+    CHECK(a_least && b_least);
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -574,5 +681,7 @@ int main(int argc, char** argv) {
                      {"timing", timing},
                      {"lag", lag},
                      {"lag_garbled", lag_garbled},
-                     {"slot_lag", slot_lags}});
+                     {"slot_lag", slot_lags},
+                     {"probe_lines", probe_lines},
+                     {"probe_run", probe_run}});
 }

@@ -1,0 +1,6 @@
+* flat vco core with a device no rule places
+.subckt vco_core vbn vbf o1p o1n o2p o2n o3p o3n vdd vss
+X1 x1_tail vbn vss vss sg13_lv_nmos w=12u l=2u
+X5 x1_tail vbf vss vss sg13_lv_nmos w=4u l=0.26u
+X7 o1p vss dantenna w=1u l=1u
+.ends vco_core

@@ -198,9 +198,29 @@ writes `phase_noise.csv`.
 
 Each source's share of the jitter is a figure of its own, so a table of sources can be taken from
 a CI run. The bias noise is grouped by instance path, and a device belongs to the first group whose
-prefix it starts with. The replica's op-amp (`xreplica.xamp`) is a source apart from the replica
-cells, and the band line filter's resistor `xrf` in the ring is a source ahead of the rest of the
+prefix it starts with. The replica's op-amp (`xcore.xamp`) is a source apart from the replica
+cells, and the band line filter's resistor `xcore.xrf` is a source ahead of the rest of the
 band and fine paths. A group that takes no device stops the estimate.
+
+The extracted core is one flat `vco_core` whose devices are renumbered one finger each, with the
+schematic's net names where LVS matched them (`x1_tail` for `x1/tail`). Before the noise is
+grouped, each device is given back to its schematic block by its terminal nets, and its path is
+renamed under that block (`xcore.x17` of the first stage becomes `xcore.x1.x17`, a band or fine
+path device `xcore.core.x17`). The rules below are taken in order. A dummy, whose drain, gate and
+source or both ends are on one net, is left out of them.
+
+| block | devices |
+|---|---|
+| ring stage `x1`, `x2`, `x3` | a MOS with its drain or source on the stage's tail or outputs (`x1_tail`, `o1p`, `o1n` for `x1`) |
+| `xamp` | a MOS with its drain or source on `xamp_common`, `xamp_mirror` or `vbp` |
+| `xrf`, `xrz`, `xcc` | every rhigh, the rppd between `vbp` and `zero`, and the cap_cmim between `zero` and `vdd` |
+| `xcell1` (both replica cells) | a MOS with its drain or source on `replica`, then of the rest a MOS with its gate on `v_low`, or on `vbn` or `vbf` with neither drain nor source on `vbn`, `vbf` or `band_diode` |
+| core | every other device |
+
+A ring stage without a band tail (gate `vbn`) or a fine tail (gate `vbf`) on its tail net stops
+the run, as does a MOS between two stages. The `vco` bench's tail current is the sum of `ids` over
+every finger of the first stage's two tails, and each tail's headroom is the least `vds − vdss`
+over its fingers.
 
 `make ring-noise` checks the ring thermal line in the time domain, outside CI. It takes the band,
 control voltage, corner header and cells from the last `model` run at `CORNER`, repeats the
