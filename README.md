@@ -203,7 +203,7 @@ prefix it starts with. The replica's op-amp (`xcore.xamp`) is a source apart fro
 cells, and the band line filter's resistor `xcore.xrf` is a source ahead of the rest of the
 band and fine paths. A group that takes no device stops the estimate.
 
-The extracted core is one flat `vco_core` whose devices are renumbered one finger each, with the
+The extracted core is one flat `vco_core` whose devices are renumbered, with the
 schematic's net names where LVS matched them (`x1_tail` for `x1/tail`). Before the noise is
 grouped, each device is given back to its schematic block by its terminal nets, and its path is
 renamed under that block (`xcore.x17` of the first stage becomes `xcore.x1.x17`, a band or fine
