@@ -25,6 +25,7 @@ struct Environment {
     double vdd = 1.2;
     double temp = 27.0;
     std::optional<int> seed; // set in a mismatch sample
+    std::vector<std::string> fixtures; // blocks under spice/ that a bench adds around its cells
 };
 
 // reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_TEMP,

@@ -17,7 +17,10 @@ constexpr double fastest_mhz = 1500.0;
 int main() {
     std::setvbuf(stdout, nullptr, _IOLBF, 0);
     try {
-        const spicerun::Environment environment = spicerun::from_environment();
+        spicerun::Environment environment = spicerun::from_environment();
+
+        // the loads and the bias are the bench's own, from their schematics
+        environment.fixtures = {"bias", "out_buffer", "out_buffer_dummy"};
         const Condition corner{environment.vdd, environment.temp};
         std::printf("corner %s, %.3f V, %.1f C\n", environment.corner.c_str(), environment.vdd,
                     environment.temp);

@@ -152,7 +152,9 @@ std::string core_includes(const spicerun::Environment& environment) {
     const fs::path copy = environment.folder / "parents.sp";
     if (!fs::exists(copy)) {
         std::string text;
-        for (const std::string& parent : parents) {
+        std::vector<std::string> blocks = parents;
+        blocks.insert(blocks.end(), environment.fixtures.begin(), environment.fixtures.end());
+        for (const std::string& parent : blocks) {
             const fs::path path = fs::path(environment.root) / "spice" / (parent + ".sp");
             std::ifstream in(path);
             if (!in) throw spicerun::RunError("no " + path.string());
