@@ -1384,6 +1384,22 @@ schematic. That is probably because with ``pre_layout`` = 0 the model shortens t
 that its schematic default holds for the layout, which no run here isolated. Both netlists meet the core's 800 MHz and the 330 MHz aimed at for
 the lowest band.
 
+Loop gain on the extracted core
+-------------------------------
+
+The extracted core runs faster than the schematic, and its gain rises with it. At tt the band for
+800 MHz moves from 29 to 24, and the ``loop`` bench's oscillator runs find 211.7 to 224.7 MHz/V over
+the window on that band (run A8), against 204.2 to 214.9 MHz/V on the schematic (run Z), about 1.05
+times. With the filter as built (R = 9.9 kΩ, C1 = 42.8 pF, C2 = 2.65 pF), the zero is at
+1/(2π·R·C1) = 376 kHz and the pole at (C1 + C2)/(2π·R·C1·C2) = 6.43 MHz. Between them the open-loop
+gain falls as 1/f, so a gain k times higher moves the crossover about k times higher. For k = 1.05
+it moves from 1.2 to 1.26 MHz, and the phase there is atan(1.26/0.376) − atan(1.26/6.43) = 73.4° −
+11.1° = 62.3°, less 4.5° for the detector's half-period delay and about 0.8° for a 2 ns replica
+lag, so 57.0°. At 1.2 MHz the same sum gives 56.9°, because both crossovers lie near the maximum of
+the phase at √(376 kHz · 6.43 MHz) = 1.55 MHz. The filter is therefore kept. Over every band and N
+at tt the model's characterisation gives 229 to 281 MHz/V, crossovers of 1.26 to 1.56 MHz and
+margins of 55.4 to 56.3° (run A7).
+
 Runs of the earlier designs
 ---------------------------
 

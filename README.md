@@ -52,6 +52,36 @@ and leak less into `vctrl` at 125 °C than with the sources held at a rail or at
 Behavioural stand-ins with the same ports are kept in `spice/behavioural/` for development, and
 `benches/behavioural_loop.sp` closes the loop on them.
 
+## Drawn VCO core
+
+The VCO core is the one drawn block. `layout/vco_core.py` draws it with gdstk on the kit's layers
+(`make layout`), and `make extract` extracts it with capacitance only. The five delay cells stand
+in one row in one orientation, the two replica cells at its ends. The ring is wired above the row
+on six metal4 tracks of equal length between two shields, each stage pin rising through the whole
+channel, so every ring output carries the same wire. The band DAC's units form a common-centroid
+array inside a ring of dummy units, the op-amp's pair is interdigitated with dummy fingers, every
+block has its substrate and well rings, and the bias blocks, the zero resistor and the MIM
+capacitor sit under the row. `doc/plots/vco_core_layout.png` is drawn from the built GDS by
+`scripts/layout_plot.py` (`make layout-plot`).
+
+| figure | value | source |
+|---|---|---|
+| size | 222.4 × 179.1 µm, 39,837 µm² (reported only) | layout |
+| DRC | no violation in the kit's KLayout deck | `signoff run signoff/vco_core.toml`, run Q |
+| LVS | 119 devices (parallel fingers merged) and 24 ports match | run Q |
+| wiring capacitance | 2997 fF in all, 84.3 to 84.7 fF on each ring output | extracted layout, run Q |
+
+Magic extracts every finger as a device of its own. The kit's MOS model gives a lone finger the
+outer fringe capacitance of a whole device, so a finger-by-finger netlist carries much more gate
+capacitance than the same device drawn with its fingers (197 against 137 fF for a 160u/0.13u NMOS
+of 16 fingers at 0.6 V, run A3). `scripts/merge_fingers.py` therefore merges the fingers of each
+device in Magic's netlist, adding up their widths, junction areas and perimeters with `ng` set to
+the number of fingers, as the kit's device generator describes the device, and keeps all of
+Magic's wiring capacitance. Every bench simulates this netlist (`extracted` in both
+configurations). On Magic's netlist as written, the `core` bench gave 1098.1 MHz for the highest
+band and 243.6 MHz for the lowest at tt (run A1), against 1405.6 and 315.1 MHz on the merged one
+(run A2). Both meet the specification's 800 MHz and the 330 MHz aimed at.
+
 ## Codes
 
 `m[2:0]` carries M − 4 in the logic, the divider, the pump, the model and every bench.
@@ -245,7 +275,7 @@ The CPU budgets are those of the architecture, Budgets, for one thread.
 | `model` | command | block characterisation, then the loop model around the Verilated logic, and the jitter estimate at tt | see Loop model | 5 min |
 | `loop` | command | short oscillator runs of the core for the preset band, then the whole analog top on transistors at N = 16 from a 2 ns phase step, again for 40 reference cycles from rest at the step run's settled `vctrl`, and the model's answer to the step | `locked`, `power_mw`, `phase_error_ps`, `settle_error_pct`, `peak_error_pct` | 20 min |
 | `logic` | command, no corners | Icarus reset test, then 128 self-checking cases of the logic closed around the loop model | `reset_unknowns`, `failures` | 2 min |
-| `core` | command in `signoff/vco_core.toml` | the extracted core with the output buffer and its dummies, one transient at band 63 with `vctrl` at 0.85 V and one at band 0 at 0.45 V | `high_mhz`, `low_mhz` | 3 min |
+| `core` | command in `signoff/vco_core.toml` | the extracted core, with the output buffer, its dummies and the bias from their schematics as the bench's fixtures, one transient at band 63 with `vctrl` at 0.85 V and one at band 0 at 0.45 V | `high_mhz`, `low_mhz` | 3 min |
 
 The `codes` deck (`benches/codes.sp`) writes each `n_code` through the `CTRL` register with
 the logic running in Icarus inside ngspice, and counts the ÷2 clock periods in each feedback
@@ -520,6 +550,14 @@ keep the runs of the earlier designs.
 | P | `make supply-step` (tt, −60 and +60 mV, logic in Icarus) | f0f9439 | 05:06 to 06:00 | schematic, and the logic |
 | T5 | `signoff sim signoff/velring.toml loop --corner tt,ss_hot,ff_cold -j 3` with `reltol=2e-3 abstol=1e-10` added to the loop deck's options | 823134d and that one line | 06:45 to 07:05 | schematic, and model for the agreement |
 | Z | whole `.ci/run` in a clean clone, empty HOME | 823134d | 07:06 to 07:39 | schematic, model characterised from it, and the logic |
+| A1 | `signoff sim signoff/vco_core.toml core --corner tt` on Magic's netlist as written | 09099aa | 09:17 to 09:19 | extracted layout, finger by finger |
+| A2 | `signoff sim signoff/vco_core.toml core --corner tt` on the merged netlist | the content of d3addcc | 09:33 | extracted layout, fingers merged |
+| A3 | an ngspice AC run of one 160u/0.13u NMOS at 0.6 V on gate and drain, as one device of 16 fingers and as 16 devices, with the sign-off header's tt models, a deck outside the project | | 09:34 | kit model |
+| A4 | `signoff sim signoff/velring.toml pump --corner tt` on Magic's netlist as written | 09099aa | 09:25 to 09:28 | extracted core, finger by finger |
+| A5 | `signoff sim signoff/velring.toml pump --corner tt` | d3addcc | 09:34 to 09:35 | extracted core, fingers merged |
+| A6 | `signoff sim signoff/velring.toml vco --corner tt --samples 0` | 3c8baa8 | 09:37 to 09:40 | extracted core |
+| A7 | `signoff sim signoff/velring.toml model --corner tt` | d895c6d | 09:42 to 09:46 | model characterised from the extracted core |
+| A8 | `signoff sim signoff/velring.toml loop --corner tt` | d895c6d | 09:42 to 09:59 | extracted core, and model for the agreement |
 
 ### Plots
 
