@@ -1400,6 +1400,21 @@ the phase at √(376 kHz · 6.43 MHz) = 1.55 MHz. The filter is therefore kept. 
 at tt the model's characterisation gives 229 to 281 MHz/V, crossovers of 1.26 to 1.56 MHz and
 margins of 55.4 to 56.3° (run A7).
 
+Lowest band on the extracted core
+---------------------------------
+
+The first whole run on the extracted core (run A9) missed ``model_lock_n8`` at ff_cold. Band 0
+reached 335.8 MHz at 0.45 V and 403.8 MHz at 0.65 V there, above the 330 MHz aimed at for the
+lowest band, so 400 MHz sat at the very bottom of the band set. Once the model's table was shifted
+up by 0.3 band or more, the search checked band 0 at ``v_mid`` (0.682 V) at 421.8 MHz, found no
+lower band and raised ``cal_fail``. The DAC's base is now 5 units instead of 6, 3 net of the
+compensation copy, which takes band 0 down by two codes. At ff_cold band 0 then runs at 279.2 MHz
+at 0.45 V, N = 8 locks on band 1 at every shift of the table from 0 to 0.9 band, and the highest
+band still reaches 1517.5 MHz (runs A10 and A11). At ss_hot the bands span 249.7 to 1242.4 MHz
+(run A12). The unit dropped from the array is the one at the second row's sixth column, which now
+stands as a fill dummy, so the base group is no longer point-symmetric. That costs a constant
+offset of every code, not a step error between codes.
+
 Runs of the earlier designs
 ---------------------------
 

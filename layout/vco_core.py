@@ -785,7 +785,7 @@ def draw_core_bias(lib):
 # unit array, top core row first; digits are bits, B base (isum), D fill dummy
 DAC_CORE = [
     "D5B545B5",
-    "54535B54",
+    "54535D54",
     "43201234",
     "45B53545",
     "5B545B5D",

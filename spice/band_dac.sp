@@ -1,12 +1,11 @@
 .subckt band_dac b5 b4 b3 b2 b1 b0 vbn_ref isum vdd vss
 
 * base, keeps band 0 running with vctrl at the bottom
-xbase0 isum vbn_ref vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 6 units, 4 net of the compensation copy, band 0 at 0.45 v well under 330 mhz at ff_cold
+xbase0 isum vbn_ref vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 5 units, 3 net of the compensation copy, band 0 at 0.45 v under 330 mhz at ff_cold on the extracted ring
 xbase1 isum vbn_ref vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xbase2 isum vbn_ref vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xbase3 isum vbn_ref vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xbase4 isum vbn_ref vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xbase5 isum vbn_ref vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * lsb, half a unit
 xs0 isum b0 d0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, drop under 10 mv

@@ -33,7 +33,7 @@ planned route, at least 5 fF.
 | block | file | content |
 |---|---|---|
 | delay cell | `spice/vco_cell.sp` | NMOS main pair (160u), NMOS auxiliary pair, cross-coupled PMOS pair, 128u/0.52u PMOS loads on `vbp`, band tail (768u/2u) on `vbn` and fine tail (48u/0.26u) on `vbf` |
-| band DAC | `spice/band_dac.sp` | base of 6 units and binary-weighted units from half a unit (bit 0) to 16 units (bit 5), 1u/1u NMOS on `vbn_ref`, switched by `band[5:0]` |
+| band DAC | `spice/band_dac.sp` | base of 5 units and binary-weighted units from half a unit (bit 0) to 16 units (bit 5), 1u/1u NMOS on `vbn_ref`, switched by `band[5:0]` |
 | VCO core | `spice/vco_core.sp` | the drawn cell: three delay cells; the DAC into a PMOS diode mirrored 3.5 times into the band diode, a 200 kΩ rhigh filter from the band diode to the band tails' gates `vbn`, bypassed while `hold` (`vctrl_hold`) is high; the fine device (rppd source resistor) on a short PMOS mirror into the fine diode `vbf`; a copy of the fine device on a fixed gate whose current is taken out of the band diode to cancel its Vgs drift; the replica bias, two whole cells with inputs and outputs tied and held at `v_low`, the op-amp driving `vbp` and reading the replica through its own port `sense`, 1.1 pF to `vdd` through 2 kΩ on `vbp` |
 | op-amp | `spice/opamp.sp` | one-stage NMOS pair (32u/1u) with a PMOS mirror, 80 µA tail from `nbias`, used by the replica bias |
 | swing reference | `spice/swing_ref.sp` | rhigh divider for `v_low` = 0.625·VDD with its 20 pF filter split 12.5 pF to `vdd` and 7.5 pF to `vss`, rppd divider of its own for `v_mid`, an amplifier of its own forcing a PMOS diode's Vsg across an rppd to make `i_ref`, 8 pF on `vbn_ref` |
@@ -558,6 +558,10 @@ keep the runs of the earlier designs.
 | A6 | `signoff sim signoff/velring.toml vco --corner tt --samples 0` | 3c8baa8 | 09:37 to 09:40 | extracted core |
 | A7 | `signoff sim signoff/velring.toml model --corner tt` | d895c6d | 09:42 to 09:46 | model characterised from the extracted core |
 | A8 | `signoff sim signoff/velring.toml loop --corner tt` | d895c6d | 09:42 to 09:59 | extracted core, and model for the agreement |
+| A9 | whole `.ci/run` in a clean clone, empty HOME, with the DAC's base of 6 units | 75c196b | 09:59 to 10:24 | extracted core, model characterised from it, and the logic |
+| A10 | `signoff sim signoff/velring.toml vco --corner ff_cold --samples 0`, base of 5 units | the content of the next commit | 10:33 to 10:38 | extracted core |
+| A11 | `signoff sim signoff/velring.toml model --corner ff_cold`, base of 5 units | the content of the next commit | 10:33 to 10:37 | model characterised from the extracted core |
+| A12 | `signoff sim signoff/velring.toml vco --corner ss_hot --samples 0`, base of 5 units | the content of the next commit | 10:33 to 10:38 | extracted core |
 
 ### Plots
 
