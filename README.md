@@ -558,10 +558,10 @@ keep the runs of the earlier designs.
 | A6 | `signoff sim signoff/velring.toml vco --corner tt --samples 0` | 3c8baa8 | 09:37 to 09:40 | extracted core |
 | A7 | `signoff sim signoff/velring.toml model --corner tt` | d895c6d | 09:42 to 09:46 | model characterised from the extracted core |
 | A8 | `signoff sim signoff/velring.toml loop --corner tt` | d895c6d | 09:42 to 09:59 | extracted core, and model for the agreement |
-| A9 | whole `.ci/run` in a clean clone, empty HOME, with the DAC's base of 6 units | 75c196b | 09:59 to 10:24 | extracted core, model characterised from it, and the logic |
-| A10 | `signoff sim signoff/velring.toml vco --corner ff_cold --samples 0`, base of 5 units | the content of the next commit | 10:33 to 10:38 | extracted core |
-| A11 | `signoff sim signoff/velring.toml model --corner ff_cold`, base of 5 units | the content of the next commit | 10:33 to 10:37 | model characterised from the extracted core |
-| A12 | `signoff sim signoff/velring.toml vco --corner ss_hot --samples 0`, base of 5 units | the content of the next commit | 10:33 to 10:38 | extracted core |
+| A9 | whole `.ci/run` in a clean clone, empty HOME, with the DAC's base of 6 units | 75c196b | 09:59 to 10:26 | extracted core, model characterised from it, and the logic |
+| A10 | `signoff sim signoff/velring.toml vco --corner ff_cold --samples 0`, base of 5 units | the content of 3f0b787 | 10:33 to 10:38 | extracted core |
+| A11 | `signoff sim signoff/velring.toml model --corner ff_cold`, base of 5 units | the content of 3f0b787 | 10:33 to 10:37 | model characterised from the extracted core |
+| A12 | `signoff sim signoff/velring.toml vco --corner ss_hot --samples 0`, base of 5 units | the content of 3f0b787 | 10:33 to 10:38 | extracted core |
 
 ### Plots
 
