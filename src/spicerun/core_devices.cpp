@@ -63,9 +63,17 @@ std::vector<Line> logical_lines(std::istream& in, const std::string& source) {
     return lines;
 }
 
+bool same_text(const Subcircuit& first, const Subcircuit& second) {
+    if (first.ports != second.ports || first.body.size() != second.body.size()) return false;
+    for (std::size_t k = 0; k < first.body.size(); ++k)
+        if (split(first.body[k].text) != split(second.body[k].text)) return false;
+    return true;
+}
+
 std::map<std::string, Subcircuit> subcircuits(const std::vector<Line>& lines, const std::string& source) {
     std::map<std::string, Subcircuit> result;
     std::string open;
+    Subcircuit cell;
     int opened = 0;
     for (const Line& line : lines) {
         const auto fields = split(line.text);
@@ -75,17 +83,22 @@ std::map<std::string, Subcircuit> subcircuits(const std::vector<Line>& lines, co
             if (fields.size() < 2) throw NetlistError(where + ": .subckt with no name");
             open = fields[1];
             opened = line.number;
-            if (result.count(open) != 0) throw NetlistError(where + ": second subcircuit " + open);
-            Subcircuit& cell = result[open];
+            cell = Subcircuit{};
             for (std::size_t k = 2; k < fields.size(); ++k) {
                 if (fields[k] == "params:" || fields[k].find('=') != std::string::npos) break;
                 cell.ports.push_back(fields[k]);
             }
         } else if (fields.front() == ".ends") {
             if (open.empty()) throw NetlistError(where + ": .ends with no subcircuit open");
+            // signoff writes a schematic cell again ahead of each parent, so only a repeat that
+            // differs is an error
+            const auto [known, added] = result.emplace(open, cell);
+            if (!added && !same_text(known->second, cell))
+                throw NetlistError(source + ":" + std::to_string(opened) + ": subcircuit " + open +
+                                   " again, with other contents");
             open.clear();
         } else if (!open.empty()) {
-            result[open].body.push_back(line);
+            cell.body.push_back(line);
         }
     }
     if (!open.empty())

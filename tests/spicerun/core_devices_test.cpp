@@ -96,6 +96,11 @@ void hierarchy() {
     CHECK(mos_probe(core.fine_tails.front(), "vds") == "@n.xcore.x1.xm10.nsg13_lv_nmos[vds]");
     CHECK(core.schematic_path("xcore.x2.xm1.nsg13_lv_nmos") == "xcore.x2.xm1.nsg13_lv_nmos");
     CHECK(core.schematic_path("xcore.x17.nsg13_lv_nmos") == "xcore.x17.nsg13_lv_nmos");
+
+    // signoff writes a schematic cell again after its parent
+    const CoreDevices repeated = read_core_devices(path("core_hierarchy_repeated.spice"));
+    CHECK((paths(repeated.band_tails) == std::vector<std::string>{"xcore.x1.xm9"}));
+    CHECK((paths(repeated.fine_tails) == std::vector<std::string>{"xcore.x1.xm10"}));
 }
 
 void missing_or_garbled() {
@@ -103,6 +108,7 @@ void missing_or_garbled() {
     fails_with("core_no_fine_tail.spice", "ring stage x2 of vco_core has no fine tail");
     fails_with("core_two_stages.spice", "joins ring stages x1 and x2");
     fails_with("core_no_cell.spice", "does not define");
+    fails_with("core_cell_differs.spice", "subcircuit vco_cell again, with other contents");
     fails_with("core_no_ends.spice", "has no .ends");
     fails_with("core_leading_plus.spice", "continuation");
     fails_with("core_three_terminals.spice", "has 3 terminals");
