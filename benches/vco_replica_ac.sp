@@ -69,22 +69,22 @@ set wr_vecnames
 set numdgt=12
 option itl1=400 itl2=200
 alter vcode dc = $&band_a
-ac dec 50 1k 10g
+ac dec 200 1k 10g
 let returned_real = real(v(replica)/v(sense))
 let returned_imag = imag(v(replica)/v(sense))
 wrdata replica_a.txt returned_real returned_imag
 alter vcode dc = $&band_b
-ac dec 50 1k 10g
+ac dec 200 1k 10g
 let returned_real = real(v(replica)/v(sense))
 let returned_imag = imag(v(replica)/v(sense))
 wrdata replica_b.txt returned_real returned_imag
 alter vcode dc = $&band_c
-ac dec 50 1k 10g
+ac dec 200 1k 10g
 let returned_real = real(v(replica)/v(sense))
 let returned_imag = imag(v(replica)/v(sense))
 wrdata replica_c.txt returned_real returned_imag
 alter vcode dc = $&band_d
-ac dec 50 1k 10g
+ac dec 200 1k 10g
 let returned_real = real(v(replica)/v(sense))
 let returned_imag = imag(v(replica)/v(sense))
 wrdata replica_d.txt returned_real returned_imag
