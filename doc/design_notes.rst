@@ -1338,7 +1338,8 @@ capacitor sit under the row, the capacitor over its own area.
 Matched devices are interdigitated in one orientation with dummy fingers at the row ends: the
 op-amp pair as dummy AA BBBB AA dummy, its mirror as dummy A BB A dummy, the pairs of the delay
 cell ABAB with the cell mirror-symmetric about its centre line, and the bias mirrors ABBA. The DAC
-units form a 5 by 8 common-centroid array in a ring of dummy units. Each block has a substrate ring
+units form a 5 by 8 common-centroid array in a ring of dummy units, every bit point-symmetric
+about its centre (the base is not, see "Lowest band on the extracted core"). Each block has a substrate ring
 round its NMOS and an NWell with a well-tap ring round its PMOS.
 
 DRC and LVS failures on the way:
@@ -1414,6 +1415,22 @@ band still reaches 1517.5 MHz (runs A10 and A11). At ss_hot the bands span 249.7
 (run A12). The unit dropped from the array is the one at the second row's sixth column, which now
 stands as a fill dummy, so the base group is no longer point-symmetric. That costs a constant
 offset of every code, not a step error between codes.
+
+Replica loop peaking near 300 kHz
+---------------------------------
+
+The second whole run on the extracted core (run A13) stopped the ``vco`` bench at tt, because the
+replica loop's response at band 0 turned by 100.7° between two points of its sweep, 288 and
+302 kHz, which the margin fit refuses. The loop gain there rises from 101 at low frequency to a
+peak of about 7,600 at 299 kHz, and the phase swings with it. Every band shows the same feature at
+250 to 350 kHz on the extracted core, with peaks of 2 to 20 times the low-frequency gain, and the
+schematic shows it too, at about twice the low-frequency gain (``vco`` bench at tt on the
+schematic, 250 to 320 kHz). Its cause was not found. A second path around the swing loop through
+``vbn``, whose line is held only by the 200 kΩ filter and the tails' gates, is the likely
+candidate, but no run isolated it. The loop gain stays far above unity through the peak, so the
+unity crossing near 70 to 90 MHz and its margin are not moved by it. The sweep now takes 200 points
+a decade instead of 50, which resolves the peak (largest turn 38.7° at band 0, run A14), and the
+fit's limit of 60° a step is kept.
 
 Runs of the earlier designs
 ---------------------------

@@ -59,7 +59,7 @@ The VCO core is the one drawn block. `layout/vco_core.py` draws it with gdstk on
 in one row in one orientation, the two replica cells at its ends. The ring is wired above the row
 on six metal4 tracks of equal length between two shields, each stage pin rising through the whole
 channel, so every ring output carries the same wire. The band DAC's units form a common-centroid
-array inside a ring of dummy units, the op-amp's pair is interdigitated with dummy fingers, every
+array inside a ring of dummy units (the five base units are the one group off centre), the op-amp's pair is interdigitated with dummy fingers, every
 block has its substrate and well rings, and the bias blocks, the zero resistor and the MIM
 capacitor sit under the row. `doc/plots/vco_core_layout.png` is drawn from the built GDS by
 `scripts/layout_plot.py` (`make layout-plot`).
@@ -68,8 +68,8 @@ capacitor sit under the row. `doc/plots/vco_core_layout.png` is drawn from the b
 |---|---|---|
 | size | 222.4 × 179.1 µm, 39,837 µm² (reported only) | layout |
 | DRC | no violation in the kit's KLayout deck | `signoff run signoff/vco_core.toml`, run Q |
-| LVS | 119 devices (parallel fingers merged) and 24 ports match | run Q |
-| wiring capacitance | 2997 fF in all, 84.3 to 84.7 fF on each ring output | extracted layout, run Q |
+| LVS | 118 devices (parallel fingers merged) and 24 ports match | run Q |
+| wiring capacitance | 2996 fF in all, 84.3 to 84.7 fF on each ring output | extracted layout, run Q |
 
 Magic extracts every finger as a device of its own. The kit's MOS model gives a lone finger the
 outer fringe capacitance of a whole device, so a finger-by-finger netlist carries much more gate
@@ -81,6 +81,20 @@ Magic's wiring capacitance. Every bench simulates this netlist (`extracted` in b
 configurations). On Magic's netlist as written, the `core` bench gave 1098.1 MHz for the highest
 band and 243.6 MHz for the lowest at tt (run A1), against 1405.6 and 315.1 MHz on the merged one
 (run A2). Both meet the specification's 800 MHz and the 330 MHz aimed at.
+
+The extracted core against its own schematic, both from the `core` bench with the same loads
+(extracted: run Q; schematic: `signoff sim signoff/vco_core.toml core --schematic` on 1d18168, run
+A15), lowest band at 0.45 V and highest band at 0.85 V:
+
+| corner | lowest band, extracted / schematic (MHz) | ratio | highest band, extracted / schematic (MHz) | ratio |
+|---|---|---|---|---|
+| tt | 266.78 / 257.10 | 1.038 | 1378.26 / 1283.80 | 1.074 |
+| ss_hot | 249.68 / 239.89 | 1.041 | 1243.01 / 1182.00 | 1.052 |
+| ff_cold | 279.19 / 257.79 | 1.083 | 1517.28 / 1379.40 | 1.100 |
+
+The schematic carries no wire loads inside the core, and its devices keep the model's default
+`pre_layout` = 1, so the extracted core runs 4 to 10% faster than its own schematic (design notes,
+"Fingers of the extracted devices").
 
 ## Codes
 
@@ -352,157 +366,152 @@ configuration in `signoff/`, and prints `signoff/pending`.
 
 ### Sign-off run
 
-The recorded figures come from one whole `.ci/run` in a clean clone of commit 823134d on
-2026-12-23 (run Z), on a machine with 8 cores, with an empty HOME. It ended SIGNOFF OPEN with 141
-ctests passing. Its `signoff run signoff/velring.toml` passed the fault checks (each of the five
-faults turned its row from met to missed), had no locked copy beside the clone to compare, and
-met every row below but the project's supply step row at tt and the flow's three rows, which have
-no bench yet. These are exactly the four rows in `signoff/pending`. Nothing is extracted.
-Schematic figures use kit devices with junction areas and estimated wire loads, and model figures
-use parameters that the `model` bench characterised from the schematic at the same corner.
+The recorded figures come from one whole `.ci/run` in a clean clone of commit 1d18168 on
+2026-12-23 (run Q), on a machine with 8 cores, with an empty HOME. It passed its 144 ctests, and
+`signoff run signoff/vco_core.toml` ended SIGNOFF PASS. `signoff run signoff/velring.toml` passed
+the fault checks (each of the five faults turned its row from met to missed), had no locked copy
+beside the clone to compare, and met every row below but the project's supply step row and the
+flow's three rows, which have no bench yet. These are exactly the four rows in `signoff/pending`.
+Every bench simulates the extracted core (fingers merged, see "Drawn VCO core") with every other
+block from its schematic, which the sign-off command labels "on the schematic". Transistor figures
+use kit devices with junction areas and estimated wire loads outside the core, and model figures
+use parameters that the `model` bench characterised from the same netlists at the same corner.
 
 | row | figure | tt | ss_hot | ff_cold | limit | source |
 |---|---|---|---|---|---|---|
-| `vco_low` | `vco.low_mhz` | 294.39 | 272.29 | 301.45 | at most 400 MHz | schematic |
-| `vco_high` | `vco.high_mhz` | 1283.15 | 1180.79 | 1379.80 | at least 800 MHz | schematic |
-| `vco_overlap` | `vco.overlap_pct` | 83.62 | 81.92 | 84.09 | at least 10% | schematic |
-| `vco_*_mismatch` | ten samples at tt | `low_mhz` 287.46 to 304.77, `high_mhz` 1258.58 to 1319.95, `overlap_pct` 76.14 to 83.05 | | | as above | schematic, mismatch |
-| `vco_drift_margin` | `vco.drift_margin_pct` | 3.97 | 4.10 | 2.94 | at least 0% | schematic |
-| `vco_supply_step` | `vco.supply_step_pct` | 1.071 | 0.837 | 0.651 | at most 1% | schematic |
-| `replica_gain` | `vco.replica_gain_db` | 41.82 | 38.38 | 39.88 | at least 35 dB | schematic |
-| `replica_unity` | `vco.replica_unity_mhz` | 64.16 | 54.53 | 57.58 | at least 45 MHz | schematic |
-| `replica_margin` | `vco.replica_margin_deg` | 74.42 | 74.84 | 78.34 | at least 60° | schematic |
-| `replica_lag` | `vco.lag_ns` | 2.635 | 2.957 | 2.460 | at most 3.5 ns | schematic |
-| `tail_headroom` | `vco.tail_margin_mv` | 132.8 | 60.3 | 201.3 | at least 50 mV | schematic |
-| `divider_count` | `divider.miscounts` | 0 | 0 | 0 | 0 | schematic |
-| `reference_spur` | `pump.spur_dbc` | −57.05 | −57.64 | −57.41 | at most −32 dBc | schematic |
+| `core_high` | `core.high_mhz` | 1378.26 | 1243.01 | 1517.28 | at least 800 MHz | extracted core |
+| `vco_low` | `vco.low_mhz` | 266.78 | 249.68 | 279.19 | at most 400 MHz | extracted core |
+| `vco_high` | `vco.high_mhz` | 1378.11 | 1242.42 | 1517.45 | at least 800 MHz | extracted core |
+| `vco_overlap` | `vco.overlap_pct` | 81.55 | 79.76 | 82.07 | at least 10% | extracted core |
+| `vco_*_mismatch` | ten samples at tt | `low_mhz` 251.25 to 277.67, `high_mhz` 1342.05 to 1401.28, `overlap_pct` 73.22 to 80.44 | | | as above | extracted core, mismatch |
+| `vco_drift_margin` | `vco.drift_margin_pct` | 2.45 | 4.02 | 2.83 | at least 0% | extracted core |
+| `vco_supply_step` | `vco.supply_step_pct` | 1.510 | 1.157 | 1.144 | at most 1% | extracted core |
+| `replica_gain` | `vco.replica_gain_db` | 41.35 | 39.76 | 38.90 | at least 35 dB | extracted core |
+| `replica_unity` | `vco.replica_unity_mhz` | 72.23 | 61.82 | 60.99 | at least 45 MHz | extracted core |
+| `replica_margin` | `vco.replica_margin_deg` | 73.08 | 74.16 | 78.06 | at least 60° | extracted core |
+| `replica_lag` | `vco.lag_ns` | 2.007 | 2.282 | 2.016 | at most 3.5 ns | extracted core |
+| `tail_headroom` | `vco.tail_margin_mv` | 143.7 | 70.1 | 211.4 | at least 50 mV | extracted core |
+| `divider_count` | `divider.miscounts` | 0 | 0 | 0 | 0 | extracted core |
+| `reference_spur` | `pump.spur_dbc` | −56.77 | −57.32 | −56.63 | at most −32 dBc | extracted core |
 | `codes_joined` | `codes.code_errors` | 0 | 0 | 0 | 0 | schematic, logic in Icarus |
-| `lock_typical`, `lock_corners` | `loop.locked` | 1 | 1 | 1 | 1 | schematic |
-| `power` | `loop.power_mw` | 9.2160 | | | at most 14 mW at tt | schematic |
-| `static_phase_error` (stretch) | `loop.phase_error_ps` | 18.90 | 73.84 (not at rest) | 8.52 | at most 150 ps | schematic |
-| `agreement_settling` | `loop.settle_error_pct` | 2.56 | 0.00 | 0.00 | at most 20% | model and schematic |
-| `agreement_peak` | `loop.peak_error_pct` | 2.75 | 3.02 | 2.00 | at most 20% | model and schematic |
+| `lock_typical`, `lock_corners` | `loop.locked` | 1 | 1 | 1 | 1 | extracted core |
+| `power` | `loop.power_mw` | 8.3606 | | | at most 14 mW at tt | extracted core |
+| `static_phase_error` (stretch) | `loop.phase_error_ps` | 22.24 | 67.83 (not at rest) | 11.36 | at most 150 ps | extracted core |
+| `agreement_settling` | `loop.settle_error_pct` | 2.78 | 2.63 | 0.00 | at most 20% | model and extracted core |
+| `agreement_peak` | `loop.peak_error_pct` | 3.33 | 3.98 | 2.85 | at most 20% | model and extracted core |
 | `model_lock_n8`, `model_lock_n16` | `model.lock_n8`, `lock_n16` | 1, 1 | 1, 1 | 1, 1 | 1 | model |
-| `phase_margin` | `model.phase_margin_deg` | 55.05 | 55.15 | 54.23 | at least 50° | model |
-| `jitter`, `jitter_stretch` | `model.jitter_ps` | 8.604 | | | at most 12 ps (stretch 10) | estimate, model |
-| `reference_loss_flag` | `model.lor_flag_periods` | 1.239 | 1.233 | 1.245 | at most 2 | model |
-| `reference_loss_hold` | `model.lor_drift_pct` | 2.477 | 1.722 | 3.161 | at most 5% | model |
+| `phase_margin` | `model.phase_margin_deg` | 55.20 | 55.31 | 54.02 | at least 50° | model |
+| `jitter`, `jitter_stretch` | `model.jitter_ps` | 7.890 | | | at most 12 ps (stretch 10) | estimate, model |
+| `reference_loss_flag` | `model.lor_flag_periods` | 1.241 | 1.268 | 1.255 | at most 2 | model |
+| `reference_loss_hold` | `model.lor_drift_pct` | 2.635 | 1.762 | 3.786 | at most 5% | model |
 | `logic_bench`, `logic_reset` | `logic.failures`, `reset_unknowns` | 0, 0 | | | 0, 0 | RTL around the model |
 
-The power at ss_hot and ff_cold is 8.4318 and 10.5732 mW. The `loop` bench settled inside 200 ps at
-0.798, 0.839 and 0.737 µs (tt, ss_hot, ff_cold). `phase_error_ps` is read from a run at rest. At
-ss_hot that run is still moving when it is measured, so 73.84 ps is a reading on the way to rest
-and not a static error (design notes, "Static phase error from rest").
+The `codes` deck holds no core. The power at ss_hot and ff_cold is 7.7358 and 9.3165 mW. The
+`loop` bench settled inside 200 ps at 0.759, 0.799 and 0.697 µs (tt, ss_hot, ff_cold).
+`phase_error_ps` is read from a run at rest. At ss_hot that run is still moving when it is
+measured, so 67.83 ps is a reading on the way to rest and not a static error (design notes,
+"Static phase error from rest").
 
 | bench | tt | ss_hot | ff_cold | budget a corner |
 |---|---|---|---|---|
-| `loop` | 1182 s | 1114 s | 1253 s (over) | 1200 s |
-| `vco` | 197 s | 193 s | 218 s | 240 s |
-| `vco`, each mismatch sample at tt | 50 to 57 s | | | 90 s |
-| `model` | 203 s | 123 s | 147 s | 300 s |
-| `pump` | 61 s | 48 s | 53 s | 120 s |
+| `loop` | 970 s | 913 s | 1029 s | 1200 s |
+| `vco` | 159 s | 154 s | 190 s | 240 s |
+| `model` | 192 s | 106 s | 148 s | 300 s |
+| `pump` | 45 s | 42 s | 46 s | 120 s |
+| `core` | 17 s | 16 s | 18 s | 180 s |
 
-The CPU figures are the benches' own counts of their simulations' CPU time in run Z, with the
-8 cores shared by every bench at once. The `loop` bench is over its budget at ff_cold, because of
-its run from rest (design notes, "Static phase error from rest"), and every other bench is inside
-its own. The whole `.ci/run` took 1975 s (32.9 minutes) of wall time, the `spec` group 1413 s and
-the five faults 457 s, so it is over the 30 minutes aimed at for 8 cores. The `divider`, `codes`
-and `logic` benches and the faults print no CPU count of their own. The counts depend on the
-machine's load: the same benches took 1.4 to 1.8 times as long on a busier machine in earlier runs.
+The CPU figures are the benches' own counts of their simulations' CPU time in run Q, with the
+8 cores shared by every bench at once, and every bench is inside its budget. The whole `.ci/run` took 1733 s (28.9 minutes) of wall time,
+the `spec` group of `signoff/velring.toml` 1168 s and its five faults 443 s. The `divider`,
+`codes` and `logic` benches and the faults print no CPU count of their own.
 
-### Oscillator at 800 MHz (`vco` and `model` benches, run Z)
+### Oscillator at 800 MHz (`vco` and `model` benches, run Q)
 
 | figure | tt | ss_hot | ff_cold | aim |
 |---|---|---|---|---|
-| band and `vctrl` for 800 MHz | 29, 0.619 V | 33, 0.674 V | 25, 0.651 V | |
-| local gain of that band, transient (MHz/V) | 196.8 to 212.5 | 164.2 to 177.4 | 241.4 to 251.3 | within 0.55 to 1.8 times the filter's 210 |
-| pushing (%/%), temperature coefficient (%/°C) | 0.101, 0.0149 | 0.040, −0.0191 | 0.357, 0.0566 | |
-| supply step out and back, largest excursion within 60 ns (%) | −1.025, +1.071 | +0.837, −0.817 | −0.567, +0.651 | at most 1 |
-| the same, at the end of the 60 ns (%) | −0.793, +0.792 | +0.379, −0.388 | −0.150, +0.131 | |
-| replica loop at the bands for 400 and 800 MHz (dB, MHz, °) | 41.82, 64.16, 75.12; 44.19, 76.10, 74.42 | 40.43, 54.53, 74.84; 38.38, 61.97, 75.96 | 39.88, 57.58, 80.12; 42.96, 73.12, 78.34 | 35, 45, 60 |
-| replica loop at band 63, search only (dB) | 40.87 | 28.20 | 44.22 | |
-| replica lag, `vco` bench and model (ns) | 2.635, 2.66 | 2.957, 3.50 | 2.460, 2.52 | at most 3.5 |
-| band kick of eight units, error 160 ns after (%) | −0.011 | −0.021 | −0.012 | |
-| tails above saturation at 0.85 V (mV) | 132.8, 142.2 | 60.3, 87.2 | 204.9, 201.3 | at least 50 |
+| band and `vctrl` for 800 MHz | 26, 0.664 V | 31, 0.669 V | 22, 0.640 V | |
+| local gain of that band, transient (MHz/V) | 206.4 to 223.8 | 169.3 to 183.9 | 257.9 to 269.1 | within 0.55 to 1.8 times the filter's 210 |
+| pushing (%/%), temperature coefficient (%/°C) | 0.180, 0.0231 | 0.106, −0.0046 | 0.465, 0.0575 | |
+| supply step out and back, largest excursion within 60 ns (%) | −1.469, +1.510 | +1.157, −1.118 | −1.079, +1.144 | at most 1 |
+| the same, at the end of the 60 ns (%) | −1.277, +1.293 | +0.765, −0.763 | −0.838, +0.836 | |
+| replica loop at the bands for 400 and 800 MHz (dB, MHz, °) | 41.35, 72.23, 74.71; 43.96, 87.58, 73.08 | 40.10, 61.82, 74.16; 39.76, 71.94, 74.19 | 38.90, 60.99, 80.80; 42.48, 81.64, 78.06 | 35, 45, 60 |
+| replica loop at band 63, search only (dB) | 41.74 | 29.06 | 44.19 | |
+| replica lag, `vco` bench and model (ns) | 2.007, 2.03 | 2.282, 2.75 | 2.016, 1.87 | at most 3.5 |
+| band kick of eight units, error 160 ns after (%) | −0.009 | −0.018 | −0.008 | |
+| tails above saturation at 0.85 V, band and fine (mV) | 143.7, 151.4 | 70.1, 95.6 | 216.2, 211.4 | at least 50 |
 
-`make band-kick` follows the same kick at tt through the whole count (run B): −0.034% at its
-start and −0.006% at its end, 5.28 µs after the band change, against the band's frequency after
-the 5.3 µs run.
-
-### Random jitter at N = 16, 800 MHz (an estimate, run Z)
+### Random jitter at N = 16, 800 MHz (an estimate, run Q)
 
 | source | ps rms | budget (ps) |
 |---|---|---|
-| ring devices, thermal | 4.742 | 6.3 |
-| ring devices, flicker | 2.249 | 5.0 |
-| band and fine paths | 3.787 | 3.1 |
-| band line filter resistor | 2.257 | with the line above |
-| `i_ref` | 0.492 | 1.0 |
-| swing reference divider | 1.488 | 1.9 |
-| replica cells | 4.236 | 6.0 |
-| replica amplifier | 2.178 | 2.5 |
-| pump | 1.209 | 1.3 with the filter |
-| loop filter resistor | 0.671 | |
+| ring devices, thermal | 4.074 | 6.3 |
+| ring devices, flicker | 2.136 | 5.0 |
+| band and fine paths | 4.245 | 3.1 |
+| band line filter resistor | 2.317 | with the line above |
+| `i_ref` | 0.454 | 1.0 |
+| swing reference divider | 1.185 | 1.9 |
+| replica cells | 3.328 | 6.0 |
+| replica amplifier | 1.753 | 2.5 |
+| pump | 1.214 | 1.3 with the filter |
+| loop filter resistor | 0.680 | |
 | buffers and code drivers | 0.002 | |
 | divider and detector | not estimated | |
-| total `jitter_ps` | 8.604 | 12 (stretch 10) |
+| total `jitter_ps` | 7.890 | 12 (stretch 10) |
 
-The sensitivities are −1.97, −6.26 and −0.57 GHz/V to `vbn`, `vbp` and `vbf`, and the ring's
-free-running thermal line is −98.18 dBc/Hz at 1 MHz. `make ring-noise` on the same netlists puts the
-transient's line 0.70 dB above the estimate's (design notes). The six ring nodes are taken as
-independent, which can move the ring lines by up to about 3 dB either way, and the pump's flicker
-part is scaled by the duty, which overstates it.
+The band and fine paths stay over their budget line, and the total holds. The sensitivities are
+0.33, −4.98 and −0.03 GHz/V to `vbn`, `vbp` and `vbf`, and the ring's free-running thermal line is
+−99.37 dBc/Hz at 1 MHz. On the schematic they were −1.97, −6.26 and −0.57 GHz/V (run Z). The change
+in the `vbn` and `vbf` sensitivities on the extracted core has not been looked into. The six ring
+nodes are taken as independent, which can move the ring lines by up to about 3 dB either way, and
+the pump's flicker part is scaled by the duty, which overstates it.
 
-### Closed loop at N = 16, 800 MHz (`loop` bench, run Z)
+### Closed loop at N = 16, 800 MHz (`loop` bench, run Q)
 
 | figure | tt | ss_hot | ff_cold | limit or aim |
 |---|---|---|---|---|
-| preset band, `vctrl` | 29, 0.625 V | 33, 0.635 V | 25, 0.673 V | |
-| local gain of the preset band over 0.45 to 0.85 V (MHz/V) | 204.2 to 214.9 | 172.5 to 180.2 | 246.6 to 251.3 | |
+| preset band, `vctrl` | 26, 0.668 V | 31, 0.629 V | 22, 0.657 V | |
+| local gain of the preset band over 0.45 to 0.85 V (MHz/V) | 211.8 to 224.9 | 176.5 to 186.5 | 262.2 to 268.5 | |
 | first detector error (ns) | 1.899 | 1.873 | 1.918 | 2 ± 1 |
-| settled inside 200 ps (µs) | 0.798 | 0.839 | 0.737 | |
-| mean detector error over the last 20 cycles of the step run (ps) | −103.6 | −109.5 | −80.4 | |
-| `phase_error_ps`, from rest (ss_hot not at rest) (ps) | 18.90 | 73.84 | 8.52 | at most 150 (stretch) |
-| `settle_error_pct`, `peak_error_pct` | 2.56, 2.75 | 0.00, 3.02 | 0.00, 2.00 | at most 20 |
-| `power_mw` | 9.2160 | 8.4318 | 10.5732 | at most 14 at tt |
-| CPU time, oscillator runs and whole bench (s) | 58, 1182 | 49, 1114 | 61, 1253 | 1200 |
-| CPU time of the step placement and step run, and of the placement and run from rest (s) | 622, 479 | 600, 446 | 664, 512 | |
+| settled inside 200 ps (µs) | 0.759 | 0.799 | 0.697 | |
+| mean detector error over the last 20 cycles of the step run (ps) | −117.0 | −115.5 | −84.5 | |
+| `phase_error_ps`, from rest (ss_hot not at rest) (ps) | 22.24 | 67.83 | 11.36 | at most 150 (stretch) |
+| `settle_error_pct`, `peak_error_pct` | 2.78, 3.33 | 2.63, 3.98 | 0.00, 2.85 | at most 20 |
+| `power_mw` | 8.3606 | 7.7358 | 9.3165 | at most 14 at tt |
+| CPU time, oscillator runs and whole bench (s) | 48, 970 | 39, 913 | 49, 1029 | 1200 |
 
-The transistor figures are from the schematic. The model's answer to the same step uses the preset
-band's five-point curve from the bench's own oscillator runs and the pump, detector and filter
-from the model's characterisation decks at the same corner, with no replica lag. Settling times
-are taken at reference edges, so they resolve one reference period (20 ns), and 0.00% means the
-same sample. The step run ends 20 cycles after it settles inside 200 ps, so its last 20 cycles
-still carry the slow tail of the filter zero after the step's undershoot. `phase_error_ps` is
-therefore read from a second transistor run. It starts at rest, with the mean `vctrl` of the step
-run's last 20 cycles on both filter capacitors, the same preset band, and the buffered reference
-edge placed on the first feedback edge, which a short run at that voltage finds. Of its 40
-reference cycles, the first 20 settle and `phase_error_ps` is the magnitude of the mean detector
-error over the last 20. Each of those 20 must lie within 200 ps, or the bench prints no figure and
-fails. At ss_hot the run from rest starts about 0.1% fast and is still moving when it is measured,
-which the design notes put down to the band line filter. A `make supply-step` run leaves the run
-from rest out. The runs start
-the ring from its operating point with the band line filter in place, which leaves the band about
-1% fast at ss_hot for the whole run (design notes, "Band line filter and its bypass"), and the
-bench's own oscillator runs start the same way.
+The transistor figures are from the extracted core and the schematics of the other blocks. The
+model's answer to the same step uses the preset band's five-point curve from the bench's own
+oscillator runs and the pump, detector and filter from the model's characterisation decks at the
+same corner, with no replica lag. Settling times are taken at reference edges, so they resolve one
+reference period (20 ns), and 0.00% means the same sample. The step run ends 20 cycles after it
+settles inside 200 ps, so its last 20 cycles still carry the slow tail of the filter zero after
+the step's undershoot. `phase_error_ps` is therefore read from a second transistor run. It starts
+at rest, with the mean `vctrl` of the step run's last 20 cycles on both filter capacitors, the same
+preset band, and the buffered reference edge placed on the first feedback edge, which a short run
+at that voltage finds. Of its 40 reference cycles, the first 20 settle and `phase_error_ps` is the
+magnitude of the mean detector error over the last 20. Each of those 20 must lie within 200 ps, or
+the bench prints no figure and fails. At ss_hot the run from rest is still moving when it is
+measured, which the design notes put down to the band line filter. A `make supply-step` run leaves
+the run from rest out. The runs start the ring from its operating point with the band line filter
+in place, and the bench's own oscillator runs start the same way.
 
-### Pump and detector (`pump` bench, run Z)
+### Pump and detector (`pump` bench, run Q)
 
 | figure | tt | ss_hot | ff_cold | limit or aim |
 |---|---|---|---|---|
 | `up_m8_065_ua`, `dn_m8_065_ua` | 58.620, 57.308 | 55.331, 54.071 | 60.977, 59.627 | 8 units of 7.5 µA at tt |
 | `mismatch_pct` over 0.45 to 0.85 V, M = 8 and 4 | 3.020 | 3.321 | 3.049 | at most 5 |
-| `net_charge_*_fc` at 0.45 V, lock, 0.85 V | −0.775, −0.819, 0.077 | 0.622, 0.088, 0.881 | −0.862, −0.882, −0.308 | at most 1 in magnitude |
-| `reset_ps`, `skew_ps` | 365.7, 8.5 | 429.7, 11.4 | 289.8, 6.4 | reset 250 to 500 |
-| `vbn_ref_dip_mv`, `period_change_pct` at a `pump_en` step | 0.001, 0.072 | 0.000, 0.040 | 0.000, 0.040 | |
-| `spur_dbc` | −57.05 | −57.64 | −57.41 | at most −32 |
+| `net_charge_*_fc` at 0.45 V, lock, 0.85 V | −0.775, −0.696, 0.077 | 0.622, 0.072, 0.881 | −0.862, −0.905, −0.308 | at most 1 in magnitude |
+| `reset_ps`, `skew_ps` | 365.5, 8.5 | 429.7, 11.4 | 289.8, 6.4 | reset 250 to 500 |
+| `vbn_ref_dip_mv`, `period_change_pct` at a `pump_en` step | 0.001, 0.081 | 0.000, 0.075 | 0.001, 0.064 | |
+| `spur_dbc` | −56.77 | −57.32 | −56.63 | at most −32 |
 
-The pump and detector netlists are those of run U. The spur uses the quieter ring's gain, and the
-net charge a cycle stays within 1 fC at every corner and window end.
+The net charge a cycle stays within 1 fC at every corner and window end.
 
 ### Supply step in lock (`make supply-step`, run P)
 
-`make supply-step` joins the control logic in Icarus to the transistor loop, brings it to `LOCKED`
+These runs are of the schematic before the core was drawn, with its estimated wire loads and a
+DAC base of 6 units, and were not repeated on the extracted core. `make supply-step` joins the control logic in Icarus to the transistor loop, brings it to `LOCKED`
 on the preset band by a pre-roll on its own fast clock, and steps the supply by 60 mV in 10 ns once
 lock has held (design notes, "Supply step in lock").
 
@@ -526,7 +535,8 @@ drove `vctrl` from 0.61 to 0.24 V at tt.
 
 ### Development runs
 
-The tables above come from run Z. The runs below were made while the quieter core was designed
+The tables above come from run Q. The runs below were made while the quieter core was designed,
+the core was drawn
 and the static error was moved to a run from rest, each named by command, commit or working copy
 and time (2026-12-22 and 23, UTC). Figures from them are given in the design notes, which also
 keep the runs of the earlier designs.
@@ -562,25 +572,32 @@ keep the runs of the earlier designs.
 | A10 | `signoff sim signoff/velring.toml vco --corner ff_cold --samples 0`, base of 5 units | the content of 3f0b787 | 10:33 to 10:38 | extracted core |
 | A11 | `signoff sim signoff/velring.toml model --corner ff_cold`, base of 5 units | the content of 3f0b787 | 10:33 to 10:37 | model characterised from the extracted core |
 | A12 | `signoff sim signoff/velring.toml vco --corner ss_hot --samples 0`, base of 5 units | the content of 3f0b787 | 10:33 to 10:38 | extracted core |
+| A13 | whole `.ci/run` in a clean clone, empty HOME, the replica loop swept at 50 points a decade | 02f1c47 | 10:40 to 11:06 | extracted core, model characterised from it, and the logic |
+| A14 | `signoff sim signoff/velring.toml vco --corner tt --samples 0`, the sweep at 200 points a decade | the content of 1d18168 | 11:10 to 11:13 | extracted core |
+| A15 | `signoff sim signoff/vco_core.toml core --corner tt,ss_hot,ff_cold --schematic -j 3` | 1d18168 | 12:16 | schematic of the core |
+| Q | whole `.ci/run` in a clean clone, empty HOME | 1d18168 | 11:52 to 12:21 | extracted core, model characterised from it, and the logic |
 
 ### Plots
 
 ![lock](doc/plots/lock_tt.png) ![agreement](doc/plots/agreement_tt.png)
 ![phase noise](doc/plots/phase_noise_tt.png) ![tuning](doc/plots/tuning_tt.png)
+![layout](doc/plots/vco_core_layout.png)
 
 | plot | content | run |
 |---|---|---|
-| `doc/plots/lock_tt.png` | lock transient at tt, schematic | X |
-| `doc/plots/agreement_tt.png` | detector error of the transistors and the model after the same step, tt | X |
-| `doc/plots/phase_noise_tt.png` | phase noise by source, an estimate (schematic noise, model loop) | X |
-| `doc/plots/tuning_tt.png` | tuning curve of the preset band from the `loop` bench's oscillator runs, schematic | X |
+| `doc/plots/lock_tt.png` | lock transient at tt, extracted core | Q |
+| `doc/plots/agreement_tt.png` | detector error of the transistors and the model after the same step, tt | Q |
+| `doc/plots/phase_noise_tt.png` | phase noise by source, an estimate (extracted core's noise, model loop) | Q |
+| `doc/plots/tuning_tt.png` | tuning curve of the preset band from the `loop` bench's oscillator runs, extracted core | Q |
+| `doc/plots/vco_core_layout.png` | the drawn core, from the GDS that `make layout` builds at 1d18168 | layout |
 
 ### Open items
 
 The rows and parts that are not met or not built stand in `signoff/pending`, each with its
-reason. The supply step row misses at tt by 0.07%, and the static supply pushing of `i_ref` at
-ff_cold is not fixed. The lock-keeping logic (`TRACK`, its slip sum and the shorter pump stop),
-the drawn core, the logic's flow, the layout fault, the crossings and the datasheet are not built.
+reason. The supply step row misses at every corner on the extracted core, by 0.51% at tt, and the
+static supply pushing of `i_ref` at ff_cold is not fixed. The supply step with the logic joined was
+run only at tt and on the schematic before the core was drawn. The logic's flow, the crossings and
+the datasheet are not built.
 
 ## Documents
 
