@@ -1370,7 +1370,8 @@ outer fringe capacitance as 1/``ng``, so a device split into fingers of its own 
 once per finger instead of once. An AC run of one 160u/0.13u NMOS at 0.6 V on gate and drain (tt,
 the sign-off header's models, ``pre_layout`` = 0) gave a gate capacitance of 137 fF as one device
 with ``ng`` = 16 and 197 fF as 16 devices of 10 µm (run A3). On Magic's netlist as written, the
-core's highest band reached 1098.1 MHz at tt and its lowest 243.6 MHz (run A1), slower than the
+core with the DAC's earlier base of 6 units reached 1098.1 MHz at tt in its highest band and
+243.6 MHz in its lowest (run A1), slower than the
 schematic with its estimated wire loads (1283 and 294 MHz, run Z). The same netlist also costs
 ten devices for every one of the schematic: the ``pump`` bench's four oscillator runs took 120 s
 of CPU at tt on it (run A4) against 14.5 s on the merged netlist (run A5).
@@ -1389,17 +1390,18 @@ Loop gain on the extracted core
 -------------------------------
 
 The extracted core runs faster than the schematic, and its gain rises with it. At tt the band for
-800 MHz moves from 29 to 24, and the ``loop`` bench's oscillator runs find 211.7 to 224.7 MHz/V over
-the window on that band (run A8), against 204.2 to 214.9 MHz/V on the schematic (run Z), about 1.05
-times. With the filter as built (R = 9.9 kΩ, C1 = 42.8 pF, C2 = 2.65 pF), the zero is at
+800 MHz moves from 29 to 26, and the ``loop`` bench's oscillator runs find 211.8 to 224.9 MHz/V over
+the window on that band (run Q), against 204.2 to 214.9 MHz/V on the schematic before the core was
+drawn (run Z), about 1.05 times. With the filter as built (R = 9.9 kΩ, C1 = 42.8 pF, C2 = 2.65 pF), the zero is at
 1/(2π·R·C1) = 376 kHz and the pole at (C1 + C2)/(2π·R·C1·C2) = 6.43 MHz. Between them the open-loop
 gain falls as 1/f, so a gain k times higher moves the crossover about k times higher. For k = 1.05
 it moves from 1.2 to 1.26 MHz, and the phase there is atan(1.26/0.376) − atan(1.26/6.43) = 73.4° −
 11.1° = 62.3°, less 4.5° for the detector's half-period delay and about 0.8° for a 2 ns replica
 lag, so 57.0°. At 1.2 MHz the same sum gives 56.9°, because both crossovers lie near the maximum of
-the phase at √(376 kHz · 6.43 MHz) = 1.55 MHz. The filter is therefore kept. Over every band and N
-at tt the model's characterisation gives 229 to 281 MHz/V, crossovers of 1.26 to 1.56 MHz and
-margins of 55.4 to 56.3° (run A7).
+the phase at √(376 kHz · 6.43 MHz) = 1.55 MHz. The filter is therefore kept. At tt the model's
+characterisation gives a highest gain of 232 to 289 MHz/V at N = 16 to 8, crossovers of 1.28 to
+1.60 MHz and margins of 55.2 to 56.3° (run Q), and the smallest margin over every corner is 54.0° at
+ff_cold.
 
 Lowest band on the extracted core
 ---------------------------------

@@ -80,7 +80,8 @@ the number of fingers, as the kit's device generator describes the device, and k
 Magic's wiring capacitance. Every bench simulates this netlist (`extracted` in both
 configurations). On Magic's netlist as written, the `core` bench gave 1098.1 MHz for the highest
 band and 243.6 MHz for the lowest at tt (run A1), against 1405.6 and 315.1 MHz on the merged one
-(run A2). Both meet the specification's 800 MHz and the 330 MHz aimed at.
+(run A2), both with the DAC's earlier base of 6 units. Both meet the specification's 800 MHz and
+the 330 MHz aimed at.
 
 The extracted core against its own schematic, both from the `core` bench with the same loads
 (extracted: run Q; schematic: `signoff sim signoff/vco_core.toml core --schematic` on 1d18168, run
@@ -560,14 +561,14 @@ keep the runs of the earlier designs.
 | P | `make supply-step` (tt, −60 and +60 mV, logic in Icarus) | f0f9439 | 05:06 to 06:00 | schematic, and the logic |
 | T5 | `signoff sim signoff/velring.toml loop --corner tt,ss_hot,ff_cold -j 3` with `reltol=2e-3 abstol=1e-10` added to the loop deck's options | 823134d and that one line | 06:45 to 07:05 | schematic, and model for the agreement |
 | Z | whole `.ci/run` in a clean clone, empty HOME | 823134d | 07:06 to 07:39 | schematic, model characterised from it, and the logic |
-| A1 | `signoff sim signoff/vco_core.toml core --corner tt` on Magic's netlist as written | 09099aa | 09:17 to 09:19 | extracted layout, finger by finger |
-| A2 | `signoff sim signoff/vco_core.toml core --corner tt` on the merged netlist | the content of d3addcc | 09:33 | extracted layout, fingers merged |
+| A1 | `signoff sim signoff/vco_core.toml core --corner tt` on Magic's netlist as written, base of 6 units | 09099aa | 09:17 to 09:19 | extracted layout, finger by finger |
+| A2 | `signoff sim signoff/vco_core.toml core --corner tt` on the merged netlist, base of 6 units | the content of d3addcc | 09:33 | extracted layout, fingers merged |
 | A3 | an ngspice AC run of one 160u/0.13u NMOS at 0.6 V on gate and drain, as one device of 16 fingers and as 16 devices, with the sign-off header's tt models, a deck outside the project | | 09:34 | kit model |
-| A4 | `signoff sim signoff/velring.toml pump --corner tt` on Magic's netlist as written | 09099aa | 09:25 to 09:28 | extracted core, finger by finger |
-| A5 | `signoff sim signoff/velring.toml pump --corner tt` | d3addcc | 09:34 to 09:35 | extracted core, fingers merged |
-| A6 | `signoff sim signoff/velring.toml vco --corner tt --samples 0` | 3c8baa8 | 09:37 to 09:40 | extracted core |
-| A7 | `signoff sim signoff/velring.toml model --corner tt` | d895c6d | 09:42 to 09:46 | model characterised from the extracted core |
-| A8 | `signoff sim signoff/velring.toml loop --corner tt` | d895c6d | 09:42 to 09:59 | extracted core, and model for the agreement |
+| A4 | `signoff sim signoff/velring.toml pump --corner tt` on Magic's netlist as written, base of 6 units | 09099aa | 09:25 to 09:28 | extracted core, finger by finger |
+| A5 | `signoff sim signoff/velring.toml pump --corner tt`, base of 6 units | d3addcc | 09:34 to 09:35 | extracted core, fingers merged |
+| A6 | `signoff sim signoff/velring.toml vco --corner tt --samples 0`, base of 6 units | 3c8baa8 | 09:37 to 09:40 | extracted core |
+| A7 | `signoff sim signoff/velring.toml model --corner tt`, base of 6 units | d895c6d | 09:42 to 09:46 | model characterised from the extracted core |
+| A8 | `signoff sim signoff/velring.toml loop --corner tt`, base of 6 units | d895c6d | 09:42 to 09:59 | extracted core, and model for the agreement |
 | A9 | whole `.ci/run` in a clean clone, empty HOME, with the DAC's base of 6 units | 75c196b | 09:59 to 10:26 | extracted core, model characterised from it, and the logic |
 | A10 | `signoff sim signoff/velring.toml vco --corner ff_cold --samples 0`, base of 5 units | the content of 3f0b787 | 10:33 to 10:38 | extracted core |
 | A11 | `signoff sim signoff/velring.toml model --corner ff_cold`, base of 5 units | the content of 3f0b787 | 10:33 to 10:37 | model characterised from the extracted core |
