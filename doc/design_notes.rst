@@ -1381,7 +1381,7 @@ pair of source and drain nets into one device with the summed width, ``ng`` set 
 fingers, and the summed junction areas and perimeters taken to the merged device's drain and
 source. The wiring capacitance is Magic's, unchanged. This is how the kit's device generator and
 its own LVS describe a drawn device, so the benches simulate the merged netlist (1106 fingers
-into 77 devices). The core then reaches 1405.6 and 315.1 MHz at tt (run A2), faster than the
+into 77 devices). The core then reaches 1405.6 and 315.1 MHz at tt with the same base (run A2), faster than the
 schematic. That is probably because with ``pre_layout`` = 0 the model shortens the gate overlap
 that its schematic default holds for the layout, which no run here isolated. Both netlists meet the core's 800 MHz and the 330 MHz aimed at for
 the lowest band.
