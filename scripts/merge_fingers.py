@@ -41,9 +41,12 @@ def merge(lines):
                 raise ValueError("no %s on %s" % (name, fields[0]))
         key = (model, gate, bulk, parameters["l"], frozenset((drain, source)))
         if key not in devices:
+            rest = {k: v for k, v in parameters.items() if k not in ("w", "ng", "ad", "as", "pd", "ps")}
+            # magic writes pre_layout=0 on each finger, which with ng fingers in one device drops
+            # the overlap and fringe that the separate fingers carried
+            rest["pre_layout"] = "1"
             devices[key] = {"drain": drain, "source": source, "w": 0.0, "ng": 0, "ad": 0.0, "as": 0.0,
-                            "pd": 0.0, "ps": 0.0, "rest": {k: v for k, v in parameters.items()
-                                                           if k not in ("w", "ng", "ad", "as", "pd", "ps")}}
+                            "pd": 0.0, "ps": 0.0, "rest": rest}
             order.append(key)
         device = devices[key]
         device["w"] += value(parameters["w"])
