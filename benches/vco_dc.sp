@@ -62,12 +62,13 @@ set numdgt=15
 * limits fall back to gmin and source stepping and a transient operating point
 option itl1=400 itl2=200
 {{tail_save}}
+save v(vdd) v(v_low) v(vbp) v(replica) v(vbn) v(vbf) v(nbias) v(vbn_ref)
 if full_sweep > 0
   dc vcode 0 63 1 vcontrol 0.45 0.85 0.1
 else
   dc vcode 0 63 1 vcontrol 0.45 0.85 0.4
 end
 {{tail_current}}
-wrdata tail.txt tail
+wrdata tail.txt tail v(vdd) v(v_low) v(vbp) v(replica) v(vbn) v(vbf) v(nbias) v(vbn_ref)
 .endc
 .end

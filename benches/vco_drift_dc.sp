@@ -66,45 +66,45 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-* more iterations a point let the first point of a sweep converge directly, where the default
-* limits fall back to gmin and source stepping and a transient operating point
-option itl1=400 itl2=200
+* default iteration limits, so a hard first point falls back to gmin stepping. With itl1=400 the
+* first point at ff_cold and 20 C was accepted with v_low at 1e14 V, where the rhigh model clamps
 {{tail_save}}
+save v(vdd) v(v_low) v(vbp) v(replica) v(vbn) v(vbf) v(nbias) v(vbn_ref)
 alter vsupply dc = $&supply_high
 option temp = $&temp_high
 dc vcode $&code_low $&code_high 1 vcontrol 0.45 0.85 0.4
 {{tail_current}}
-wrdata drift_0_ends.txt tail
+wrdata drift_0_ends.txt tail v(vdd) v(v_low) v(vbp) v(replica) v(vbn) v(vbf) v(nbias) v(vbn_ref)
 alter vcontrol dc = 0.65
 dc vcode $&code_mid $&code_mid 1
 {{tail_current}}
-wrdata drift_0_mid.txt tail
+wrdata drift_0_mid.txt tail v(vdd) v(v_low) v(vbp) v(replica) v(vbn) v(vbf) v(nbias) v(vbn_ref)
 alter vsupply dc = $&supply_high
 option temp = $&temp_low
 dc vcode $&code_low $&code_high 1 vcontrol 0.45 0.85 0.4
 {{tail_current}}
-wrdata drift_1_ends.txt tail
+wrdata drift_1_ends.txt tail v(vdd) v(v_low) v(vbp) v(replica) v(vbn) v(vbf) v(nbias) v(vbn_ref)
 alter vcontrol dc = 0.65
 dc vcode $&code_mid $&code_mid 1
 {{tail_current}}
-wrdata drift_1_mid.txt tail
+wrdata drift_1_mid.txt tail v(vdd) v(v_low) v(vbp) v(replica) v(vbn) v(vbf) v(nbias) v(vbn_ref)
 alter vsupply dc = $&supply_low
 option temp = $&temp_high
 dc vcode $&code_low $&code_high 1 vcontrol 0.45 0.85 0.4
 {{tail_current}}
-wrdata drift_2_ends.txt tail
+wrdata drift_2_ends.txt tail v(vdd) v(v_low) v(vbp) v(replica) v(vbn) v(vbf) v(nbias) v(vbn_ref)
 alter vcontrol dc = 0.65
 dc vcode $&code_mid $&code_mid 1
 {{tail_current}}
-wrdata drift_2_mid.txt tail
+wrdata drift_2_mid.txt tail v(vdd) v(v_low) v(vbp) v(replica) v(vbn) v(vbf) v(nbias) v(vbn_ref)
 alter vsupply dc = $&supply_low
 option temp = $&temp_low
 dc vcode $&code_low $&code_high 1 vcontrol 0.45 0.85 0.4
 {{tail_current}}
-wrdata drift_3_ends.txt tail
+wrdata drift_3_ends.txt tail v(vdd) v(v_low) v(vbp) v(replica) v(vbn) v(vbf) v(nbias) v(vbn_ref)
 alter vcontrol dc = 0.65
 dc vcode $&code_mid $&code_mid 1
 {{tail_current}}
-wrdata drift_3_mid.txt tail
+wrdata drift_3_mid.txt tail v(vdd) v(v_low) v(vbp) v(replica) v(vbn) v(vbf) v(nbias) v(vbn_ref)
 .endc
 .end

@@ -60,8 +60,9 @@ set wr_vecnames
 set numdgt=15
 option itl1=400 itl2=200
 {{margin_save}}
+save v(vdd) v(v_low) v(vbp) v(replica) v(vbn) v(vbf) v(nbias) v(vbn_ref)
 dc vcode $&code_low $&code_high 1
 {{tail_margins}}
-wrdata headroom.txt band_margin fine_margin
+wrdata headroom.txt band_margin fine_margin v(vdd) v(v_low) v(vbp) v(replica) v(vbn) v(vbf) v(nbias) v(vbn_ref)
 .endc
 .end

@@ -124,11 +124,32 @@ std::vector<std::vector<double>> read_tail_sweep(const std::string& path, int fi
     return result;
 }
 
+const std::vector<std::string> rail_nodes = {"v(v_low)", "v(vbp)", "v(replica)", "v(vbn)",
+                                             "v(vbf)", "v(nbias)", "v(vbn_ref)"};
+
+void check_rails(const std::string& path, int first_code, int last_code, int blocks) {
+    const double slack = 0.1;
+    const auto supply = read_code_sweep(path, "v(vdd)", first_code, last_code, blocks);
+    for (const std::string& node : rail_nodes) {
+        const auto values = read_code_sweep(path, node, first_code, last_code, blocks);
+        for (int block = 0; block < blocks; ++block) {
+            for (std::size_t row = 0; row < values[block].size(); ++row) {
+                const double v = values[block][row];
+                if (!(v >= -slack && v <= supply[block][row] + slack))
+                    throw MeasureError(path + ": " + node + " at " + number(v) + " V at code " +
+                                       std::to_string(first_code + static_cast<int>(row)) + " of sweep " +
+                                       std::to_string(block) + ", outside the rails");
+            }
+        }
+    }
+}
+
 namespace {
 
 // one file of nested sweeps, block k at vctrl[k], codes first_code..last_code
 void fill_bias(BiasTable& table, const std::string& path, const std::vector<double>& vctrl,
                int first_code, int last_code) {
+    check_rails(path, first_code, last_code, static_cast<int>(vctrl.size()));
     const auto blocks = read_tail_sweep(path, first_code, last_code, static_cast<int>(vctrl.size()));
     for (std::size_t k = 0; k < vctrl.size(); ++k) {
         const auto column = std::find_if(table.vctrl.begin(), table.vctrl.end(),
@@ -492,6 +513,7 @@ TailHeadroom tail_headroom(const spicerun::Environment& environment, int first_c
     spicerun::run_ngspice(simulator(environment), folder, "vco_headroom", deck, {"headroom.txt"});
 
     const std::string path = (folder / "headroom.txt").string();
+    check_rails(path, first_code, last_code, 1);
     return worst_headroom(first_code, read_code_sweep(path, "band_margin", first_code, last_code, 1).front(),
                           read_code_sweep(path, "fine_margin", first_code, last_code, 1).front());
 }

@@ -192,6 +192,13 @@ std::vector<std::vector<double>> read_code_sweep(const std::string& path, const 
 std::vector<std::vector<double>> read_tail_sweep(const std::string& path, int first_code,
                                                  int last_code, int blocks);
 
+// the bias lines that a dc deck writes beside its sweep, each checked against the rails
+extern const std::vector<std::string> rail_nodes;
+
+// fails where a bias line of a code sweep lies more than 0.1 V outside 0 and v(vdd), because
+// ngspice can accept such a point as converged (v_low at 1e14 V with the rhigh model clamped)
+void check_rails(const std::string& path, int first_code, int last_code, int blocks);
+
 // ngspice control lines that probe every finger of the first stage's band and fine tails, for the
 // marks of the dc decks: the vector tail sums their drain currents, and band_margin and fine_margin
 // are the least vds - vdss over the fingers of each tail

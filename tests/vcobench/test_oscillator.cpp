@@ -659,12 +659,26 @@ void probe_run(const std::string&) {
 
 }  // namespace
 
+void rails(const std::string& cases) {
+    check_rails(cases + "/rails_sweep.txt", 5, 8, 2);
+    check_throws<MeasureError>([&] { check_rails(cases + "/rails_high_first.txt", 5, 8, 2); },
+                               "v_low at 1e14 V in the first sweep");
+    check_throws<MeasureError>([&] { check_rails(cases + "/rails_high_second.txt", 5, 8, 2); },
+                               "replica 0.15 V above the supply in the second sweep");
+    check_throws<MeasureError>([&] { check_rails(cases + "/rails_low.txt", 5, 8, 2); }, "vbp below ground");
+    check_throws<spicerun::RunError>([&] { check_rails(cases + "/rails_missing.txt", 5, 8, 2); },
+                                     "no vbn_ref column");
+    check_throws<MeasureError>([&] { check_rails(cases + "/rails_sweep.txt", 5, 8, 1); }, "one sweep expected");
+    check_throws<spicerun::RunError>([&] { check_rails(cases + "/tail_sweep.txt", 5, 8, 1); }, "no bias columns");
+}
+
 int main(int argc, char** argv) {
     return run_case(argc, argv,
                     {{"window_frequency", window_frequency},
                      {"window_garbled", window_garbled},
                      {"window_missing", window_missing},
                      {"tail_sweep", tail_sweep},
+                     {"rails", rails},
                      {"headroom", headroom},
                      {"low_high", low_high},
                      {"overlap_ordered", overlap_ordered},
