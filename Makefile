@@ -1,7 +1,7 @@
 BUILD := build/cmake
 CORNER ?= tt
 
-.PHONY: all tools test layout extract layout-plot loop supply-step band-kick bench ring-noise lint reset logic behavioural signoff plots clean
+.PHONY: all tools test layout extract device-caps layout-plot loop supply-step band-kick bench ring-noise lint reset logic behavioural signoff plots clean
 
 all: tools
 
@@ -24,6 +24,24 @@ layout:
 extract: layout
 	signoff extract signoff/vco_core.toml vco_core -D core_extraction=
 	$(PYTHON) scripts/merge_fingers.py build/extracted/vco_core.spice build/extracted/vco_core_merged.spice
+
+# the delay cell's main pair drawn alone by the core's device routine, extracted and merged as the
+# core is, and its gate and drain capacitance at tt as Magic's fingers, merged and in the schematic,
+# outside CI. Every figure that the bench prints must be there.
+DEVICE_CAPS_FIGURES := $(foreach kind,cgg cdd,$(foreach netlist,fingers merged schematic,pair_$(kind)_$(netlist)_ff) \
+  pair_$(kind)_merged_ratio pair_$(kind)_schematic_ratio)
+device-caps:
+	mkdir -p build/gds
+	PYTHONPATH=build/python $(PYTHON) layout/device_caps.py build/gds/device_pair.gds
+	signoff extract benches/device_caps.toml device_pair -D pair_extraction=
+	$(PYTHON) scripts/merge_fingers.py build/extracted/device_pair.spice build/extracted/device_pair_merged.spice
+	rm -rf build/device_caps
+	signoff sim benches/device_caps.toml caps --corner tt --samples 0 --out build/device_caps > build/device_caps.log 2>&1; \
+	  status=$$?; log=build/device_caps/spec/caps/tt/command.log; \
+	  cat build/device_caps.log; test -f $$log && sed -n '/^corner /,$$p' $$log; \
+	  for figure in $(DEVICE_CAPS_FIGURES); do \
+	    grep -q "^$$figure = [0-9]" $$log 2>/dev/null || { echo "no $$figure"; status=1; }; \
+	  done; exit $$status
 
 layout-plot: layout
 	$(PYTHON) scripts/layout_plot.py build/gds/vco_core.gds doc/plots/vco_core_layout.png

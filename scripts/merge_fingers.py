@@ -25,7 +25,7 @@ def joined_lines(path):
 
 
 def merge(lines):
-    """fingers with the same gate, bulk, length and pair of source and drain nets become one device"""
+    """fingers with the same gate, bulk, width, length and pair of source and drain nets become one device"""
     devices = {}
     order = []
     others = []
@@ -39,18 +39,20 @@ def merge(lines):
         for name in ("w", "l", "ad", "as", "pd", "ps"):
             if name not in parameters:
                 raise ValueError("no %s on %s" % (name, fields[0]))
-        key = (model, gate, bulk, parameters["l"], frozenset((drain, source)))
+        for name in ("ng", "m"):
+            if parameters.get(name, "1") != "1":
+                raise ValueError("%s=%s on %s, where one finger was expected" % (name, parameters[name], fields[0]))
+
+        # the fingers stay separate copies through m, not fingers of one device through ng,
+        # because the kit divides the outer fringe capacitance by ng
+        key = (model, gate, bulk, parameters["w"], parameters["l"], frozenset((drain, source)))
         if key not in devices:
-            rest = {k: v for k, v in parameters.items() if k not in ("w", "ng", "ad", "as", "pd", "ps")}
-            # magic writes pre_layout=0 on each finger, which with ng fingers in one device drops
-            # the overlap and fringe that the separate fingers carried
-            rest["pre_layout"] = "1"
-            devices[key] = {"drain": drain, "source": source, "w": 0.0, "ng": 0, "ad": 0.0, "as": 0.0,
+            rest = {k: v for k, v in parameters.items() if k not in ("ng", "m", "ad", "as", "pd", "ps")}
+            devices[key] = {"drain": drain, "source": source, "copies": 0, "ad": 0.0, "as": 0.0,
                             "pd": 0.0, "ps": 0.0, "rest": rest}
             order.append(key)
         device = devices[key]
-        device["w"] += value(parameters["w"])
-        device["ng"] += int(parameters.get("ng", "1"))
+        device["copies"] += 1
         flipped = drain != device["drain"]
         for name in ("ad", "as", "pd", "ps"):
             device[AREAS[name] if flipped else name] += value(parameters[name])
@@ -64,16 +66,20 @@ def main(source, target):
     others, merged = merge(lines)
     ends = next(k for k, line in enumerate(others) if line.lower().startswith(".ends"))
     out = others[:ends]
-    for index, ((model, gate, bulk, _, _), device) in enumerate(merged):
+    for index, ((model, gate, bulk, _, _, _), device) in enumerate(merged):
         rest = " ".join("%s=%s" % item for item in device["rest"].items())
-        out.append("XM%d %s %s %s %s %s w=%.6gu ng=%d ad=%.6gp as=%.6gp pd=%.6gu ps=%.6gu %s" % (
-            index, device["drain"], gate, device["source"], bulk, model, device["w"] * 1e6, device["ng"],
-            device["ad"] * 1e12, device["as"] * 1e12, device["pd"] * 1e6, device["ps"] * 1e6, rest))
+
+        # junction areas and perimeters are given for one copy
+        copies = device["copies"]
+        out.append("XM%d %s %s %s %s %s %s m=%d ad=%.6gp as=%.6gp pd=%.6gu ps=%.6gu" % (
+            index, device["drain"], gate, device["source"], bulk, model, rest, copies,
+            device["ad"] / copies * 1e12, device["as"] / copies * 1e12, device["pd"] / copies * 1e6,
+            device["ps"] / copies * 1e6))
     out += others[ends:]
     with open(target, "w") as handle:
         handle.write("* parallel fingers merged by scripts/merge_fingers.py from " + source + "\n")
         handle.write("\n".join(out) + "\n")
-    print("%s: %d fingers into %d devices" % (target, sum(d["ng"] for _, d in merged), len(merged)))
+    print("%s: %d fingers into %d devices" % (target, sum(d["copies"] for _, d in merged), len(merged)))
 
 
 if __name__ == "__main__":
