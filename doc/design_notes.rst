@@ -1365,26 +1365,111 @@ DRC and LVS failures on the way:
 Fingers of the extracted devices
 --------------------------------
 
-Magic extracts each finger as a device of its own, with ``ng`` = 1. The kit's MOS model scales its
-outer fringe capacitance as 1/``ng``, so a device split into fingers of its own carries that fringe
-once per finger instead of once. An AC run of one 160u/0.13u NMOS at 0.6 V on gate and drain (tt,
-the sign-off header's models, ``pre_layout`` = 0) gave a gate capacitance of 137 fF as one device
-with ``ng`` = 16 and 197 fF as 16 devices of 10 µm (run A3). On Magic's netlist as written, the
-core with the DAC's earlier base of 6 units reached 1098.1 MHz at tt in its highest band and
-243.6 MHz in its lowest (run A1), slower than the
-schematic with its estimated wire loads (1283 and 294 MHz, run Z). The same netlist also costs
-ten devices for every one of the schematic: the ``pump`` bench's four oscillator runs took 120 s
-of CPU at tt on it (run A4) against 14.5 s on the merged netlist (run A5).
+Magic extracts each finger as a device of its own, with ``ng`` = 1 and ``pre_layout`` = 0. That
+netlist costs ten devices for every one of the schematic: the ``pump`` bench's four oscillator
+runs took 120 s of CPU at tt on it (run A4) against 14.5 s on a merged netlist (run A5).
+``scripts/merge_fingers.py`` therefore merges every group of fingers that share their gate, bulk,
+width, length and pair of source and drain nets into one instance of one finger with ``m`` set to
+the number of fingers. The junction areas and perimeters are summed on the merged device's drain
+and source and divided by ``m``, because they are given for one copy. ``pre_layout`` stays as Magic
+wrote it, and the wiring capacitance is Magic's, unchanged. The core's 1106 fingers become 83
+devices. Where one group holds fingers of two widths, as in the replica cells' pairs, it becomes
+two devices, which LVS merges again as parallel devices.
 
-``scripts/merge_fingers.py`` merges every group of fingers that share their gate, bulk, length and
-pair of source and drain nets into one device with the summed width, ``ng`` set to the number of
-fingers, and the summed junction areas and perimeters taken to the merged device's drain and
-source. The wiring capacitance is Magic's, unchanged. This is how the kit's device generator and
-its own LVS describe a drawn device, so the benches simulate the merged netlist (1106 fingers
-into 77 devices). The core then reaches 1405.6 and 315.1 MHz at tt with the same base (run A2), faster than the
-schematic. That is probably because with ``pre_layout`` = 0 the model shortens the gate overlap
-that its schematic default holds for the layout, which no run here isolated. Both netlists meet the core's 800 MHz and the 330 MHz aimed at for
-the lowest band.
+The fingers are merged through ``m`` and not through ``ng``, because the kit's MOS model divides
+its outer fringe capacitance by ``ng``. A device of ``m`` copies is simulated exactly as its
+separate fingers, whereas one device of ``ng`` fingers keeps the fringe of one finger only. With
+``pre_layout`` = 0 the model also shortens the gate overlap and the charge length. Setting
+``pre_layout`` = 1 on a device of ``ng`` fingers brings its gate capacitance back to within 1.3 %
+by chance, but its drain capacitance stays 8 % low. ``make device-caps`` measures this on the delay
+cell's main pair (160u/0.13u NMOS, 16 fingers), drawn alone by the core's own ``Mos`` routine with
+a substrate ring and metal2 combs on source and drain, extracted by ``signoff extract`` and merged
+by ``scripts/merge_fingers.py`` as the core is. An AC run at 1 MHz at tt, with gate and drain at
+0.6 V and source and bulk at ground, reads each capacitance from the current of the driven source
+with every other node held, and a 100 fF capacitor read the same way checks the arithmetic. The
+extracted rows include Magic's wiring of 6.5 fF on the gate and 26.0 fF on the drain, which the
+schematic device does not have.
+
+.. list-table::
+   :header-rows: 1
+
+   * - netlist
+     - Cgg (fF)
+     - Cdd (fF)
+     - Cgg against (a)
+     - Cdd against (a)
+   * - (a) Magic's 16 fingers, ``pre_layout`` = 0
+     - 203.85
+     - 134.50
+     - 1
+     - 1
+   * - (b) merged, ``m`` = 16, ``pre_layout`` = 0
+     - 203.85
+     - 134.50
+     - 1.000
+     - 1.000
+   * - (c) schematic device, ``ng`` = 16, ``pre_layout`` = 1
+     - 199.97
+     - 97.19
+     - 0.981
+     - 0.723
+   * - one device of ``ng`` = 16, ``pre_layout`` = 1
+     - 206.49
+     - 124.23
+     - 1.013
+     - 0.924
+   * - one device of ``ng`` = 16, ``pre_layout`` = 0
+     - 143.91
+     - 103.68
+     - 0.706
+     - 0.771
+
+Without the wiring, the schematic device has 1.013 times the gate and 0.896 times the drain
+capacitance of Magic's fingers. The earlier merges wrote one device of ``ng`` fingers, first with
+``pre_layout`` = 0, which lost 30 % of the gate capacitance and made the extracted core 4 to 10 %
+faster than its schematic (runs Q and A15), and then with ``pre_layout`` = 1.
+
+The ``core`` bench runs the netlist that the sign-off hands it and then the core's own schematic
+(``band_dac``, ``vco_cell``, ``opamp`` and ``vco_core`` from ``spice/``), with the same loads and
+bias, and prints the extracted over the schematic frequency of band 0 at 0.45 V and band 63 at
+0.85 V. The larger of the two is the project's row ``core_ratio``, which must not exceed 1 at any
+corner. Band 0 is counted over 40 ns, because on the extracted core it runs near 190 MHz at ss_hot,
+where the bench's default window of 14 ns holds two rising edges only. The figures below are from
+``signoff sim signoff/vco_core.toml core --corner C --samples 0`` with the merge through ``m``
+(extracted layout and schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - band 0, extracted / schematic (MHz)
+     - ratio
+     - band 63, extracted / schematic (MHz)
+     - ratio
+     - CPU (s)
+   * - tt
+     - 205.99 / 257.08
+     - 0.801
+     - 1076.50 / 1283.80
+     - 0.839
+     - 48.6
+   * - ss_hot
+     - 191.69 / 239.89
+     - 0.799
+     - 964.18 / 1182.04
+     - 0.816
+     - 49.4
+   * - ff_cold
+     - 218.46 / 257.75
+     - 0.848
+     - 1193.72 / 1379.40
+     - 0.865
+     - 56.5
+
+The extracted core runs 13 to 20 % slower than its schematic, which carries neither the wiring nor
+the drain capacitance that the table above finds missing from its devices. The CPU time covers
+both netlists, about half each. Band 63 still meets the specification's 800 MHz at every corner,
+and band 0 stays below the 330 MHz aimed at for the lowest band.
 
 Loop gain on the extracted core
 -------------------------------

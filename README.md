@@ -71,31 +71,30 @@ capacitor sit under the row. `doc/plots/vco_core_layout.png` is drawn from the b
 | LVS | 118 devices (parallel fingers merged) and 24 ports match | run Q |
 | wiring capacitance | 2996 fF in all, 84.3 to 84.7 fF on each ring output | extracted layout, run Q |
 
-Magic extracts every finger as a device of its own. The kit's MOS model gives a lone finger the
-outer fringe capacitance of a whole device, so a finger-by-finger netlist carries much more gate
-capacitance than the same device drawn with its fingers (197 against 137 fF for a 160u/0.13u NMOS
-of 16 fingers at 0.6 V, run A3). `scripts/merge_fingers.py` therefore merges the fingers of each
-device in Magic's netlist, adding up their widths, junction areas and perimeters with `ng` set to
-the number of fingers, as the kit's device generator describes the device, and keeps all of
-Magic's wiring capacitance. Every bench simulates this netlist (`extracted` in both
-configurations). On Magic's netlist as written, the `core` bench gave 1098.1 MHz for the highest
-band and 243.6 MHz for the lowest at tt (run A1), against 1405.6 and 315.1 MHz on the merged one
-(run A2), both with the DAC's earlier base of 6 units. Both meet the specification's 800 MHz and
-the 330 MHz aimed at.
+Magic extracts every finger as a device of its own, with `pre_layout` = 0. `scripts/merge_fingers.py`
+merges the fingers of each device in Magic's netlist into one instance of one finger with `m` set
+to the number of fingers, and keeps Magic's `pre_layout` and all of its wiring capacitance. Every
+bench simulates this netlist (`extracted` in both configurations). The kit's MOS model divides the
+outer fringe capacitance by `ng`, so one device of `ng` fingers would lose capacitance that the
+separate fingers carry, while `m` copies simulate exactly as the fingers. `make device-caps`
+measures this on the delay cell's main pair drawn alone (160u/0.13u NMOS of 16 fingers, tt, gate and
+drain at 0.6 V): Cgg and Cdd are 203.85 and 134.50 fF on Magic's fingers, the same on the merged
+netlist, 199.97 and 97.19 fF on the schematic device, and 206.49 and 124.23 fF on one device of
+`ng` = 16 with `pre_layout` = 1 (design notes, "Fingers of the extracted devices").
 
-The extracted core against its own schematic, both from the `core` bench with the same loads
-(extracted: run Q; schematic: `signoff sim signoff/vco_core.toml core --schematic` on 1d18168, run
-A15), lowest band at 0.45 V and highest band at 0.85 V:
+The `core` bench runs the extracted core and then its own schematic with the same loads and bias,
+lowest band at 0.45 V and highest band at 0.85 V (`signoff sim signoff/vco_core.toml core --corner C
+--samples 0`, extracted layout and schematic). The larger ratio is the row `core_ratio`, at most 1.
 
 | corner | lowest band, extracted / schematic (MHz) | ratio | highest band, extracted / schematic (MHz) | ratio |
 |---|---|---|---|---|
-| tt | 266.78 / 257.10 | 1.038 | 1378.26 / 1283.80 | 1.074 |
-| ss_hot | 249.68 / 239.89 | 1.041 | 1243.01 / 1182.00 | 1.052 |
-| ff_cold | 279.19 / 257.79 | 1.083 | 1517.28 / 1379.40 | 1.100 |
+| tt | 205.99 / 257.08 | 0.801 | 1076.50 / 1283.80 | 0.839 |
+| ss_hot | 191.69 / 239.89 | 0.799 | 964.18 / 1182.04 | 0.816 |
+| ff_cold | 218.46 / 257.75 | 0.848 | 1193.72 / 1379.40 | 0.865 |
 
-The schematic carries no wire loads inside the core, and its devices keep the model's default
-`pre_layout` = 1, so the extracted core runs 4 to 10% faster than its own schematic (design notes,
-"Fingers of the extracted devices").
+The schematic carries no wire loads inside the core, and its devices lack part of the drain
+capacitance of the drawn fingers, so the extracted core runs 13 to 20% slower than its own
+schematic.
 
 ## Codes
 
@@ -319,6 +318,7 @@ make bench BENCH=pump CORNER=tt  # one bench at one corner, without mismatch sam
 | `make test` | the unit and known-answer tests (ctest), among them the logic's lint and reset test |
 | `make layout` | the core's GDS into `build/gds/vco_core.gds`, drawn by `layout/vco_core.py` |
 | `make extract` | the layout, then Magic's extraction through `signoff extract` and the same netlist with each device's fingers merged (`scripts/merge_fingers.py`) into `build/extracted/vco_core_merged.spice` |
+| `make device-caps` | the delay cell's main pair drawn alone by the core's `Mos` routine, extracted and merged as the core is, and its gate and drain capacitance at tt as Magic's fingers, merged and in the schematic, outside CI, into `build/device_caps` |
 | `make layout-plot` | the layout's picture `doc/plots/vco_core_layout.png`, from the built GDS |
 | `make loop` | `signoff sim` of the `loop` bench at `CORNER` |
 | `make supply-step` | the `loop` bench with the logic joined in Icarus, at each corner of `SUPPLY_STEP_CORNERS` (tt by default) with each supply step of `SUPPLY_STEP_MV` (−60 and 60 by default) once lock has held, printing the logic's states, the falls of `lock`, band changes and slipped cycles, outside CI, into `build/supply_step` |
