@@ -191,6 +191,15 @@ is four squares of 84.4 µm, and R = 1/(2π·375 kHz·42.8 pF) = 9.9 kΩ, 38.5 �
 gains then lie between 0.65 and 1.57 times the design gain, inside the 0.55 to 1.8 that keeps the
 margin above 50°, and the ``model`` bench gives 55.0, 55.1 and 54.2° at tt, ss_hot and ff_cold (run X).
 
+With the device capacitance kept in the extraction (see "Fingers of the extracted devices"), the
+band for 800 MHz at ss_hot moved up to band 46, whose transient gain of 125 to 134 MHz/V is 0.6
+of 210. The transistor loop then overshot to −422 ps and was still 138 ps off when its run ended at
+1.6 µs. The gains used on that netlist run from about 120 MHz/V (ss_hot, 800 MHz) to about
+290 MHz/V (ff_cold, 400 MHz), so the filter was sized once more, for 175 MHz/V. Ct is
+45.6 pF × 175/210 = 38.0 pF, C2 = Ct/16 = 2.38 pF less 0.2 pF of wiring, a 38 µm cap_cmim of
+2.18 pF, C1 = 35.6 pF in four squares of 77 µm, and R = 1/(2π·375 kHz·35.6 pF) = 11.9 kΩ, 46.3 µm
+of 1 µm rppd. The gains used then lie between 0.70 and 1.66 times the design gain.
+
 
 Filter fit with the loads of the top
 ------------------------------------
