@@ -1,7 +1,7 @@
 BUILD := build/cmake
 CORNER ?= tt
 
-.PHONY: all tools test layout extract layout-plot loop supply-step band-kick bench ring-noise lint reset logic behavioural signoff plots clean
+.PHONY: all tools test layout extract layout-plot loop supply-step band-kick bench ring-noise supply-path lint reset logic behavioural signoff plots clean
 
 all: tools
 
@@ -88,6 +88,17 @@ ring-noise: tools
 	  SIGNOFF_TEMP=$$(sed -n 's/^\.temp //p' $(RING_NOISE_DIR)/header.spice) \
 	  $(BUILD)/src/noise/ring_noise_bench --parameters $(RING_NOISE_DIR)/model_parameters.txt > $(RING_NOISE_DIR)/ring_noise.log 2>&1; \
 	  status=$$?; cat $(RING_NOISE_DIR)/ring_noise.log; exit $$status
+
+# the vco bench's supply step with each bias line of the core held in turn, outside CI. The band,
+# control voltage, step, corner header and cells come from the last vco run at each corner, so run
+# `make bench BENCH=vco CORNER=...` first; a corner without one, or any missing figure, fails.
+SUPPLY_PATH_CORNERS ?= tt ss_hot ff_cold
+SUPPLY_PATH_FROM ?= build/signoff/velring.sim.vco/spec/vco
+supply-path:
+	status=0; for corner in $(SUPPLY_PATH_CORNERS); do \
+	  echo "== $$corner"; \
+	  $(PYTHON) scripts/supply_path.py $(SUPPLY_PATH_FROM)/$$corner build/supply_path/$$corner || status=1; \
+	done; exit $$status
 
 # verilator -Wall and a yosys synthesis that fails on a latch
 lint:
