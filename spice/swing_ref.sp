@@ -32,6 +32,20 @@ xcf vbn_ref vss cap_cmim w=72u l=72u $ 8 pf, filters i_ref noise and compensates
 * the divider's filter is split as the divider is, so v_low follows a supply step at once
 xclt v_low vdd cap_cmim w=91u l=91u $ 12.5 pf to vdd, 0.625 of the 20 pf
 xclb v_low vss cap_cmim w=70.5u l=70.5u $ 7.5 pf to vss, 0.57 mhz corner on the divider noise with xclt
+
+* supply share of v_low
+* a third leg to vss and a fixed current in its place cut the share of a supply step that v_low follows
+* from 0.625 to about 0.45 at the same level. the tails' drains follow v_low and kick the band line
+* through their gate-drain capacitance, and the band line filter keeps that kick for its 12 us
+* the current is half a copy of the bias current, which rises with temperature, and half a copy of
+* i_ref, which falls, so that v_low's level keeps its temperature drift near zero
+xrx v_low vss vss rhigh w=2u l=225u $ 150k, with xrt and xrb a share of 0.45
+xpi v_low vx vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=0.85p ad=0.85p ps=6.7u pd=6.7u $ 1/16 of xpx, 2.5 ua
+xni ri vbn_ref vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one dac unit, 7.5 ua of i_ref
+xpri ri ri vdd vdd sg13_lv_pmos w=6u l=1u ng=2 as=1.02p ad=1.02p ps=7.02u pd=7.02u $ diode for the copy of i_ref
+xpii v_low ri vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1/3 of xpri, 2.5 ua
+xclx v_low vss cap_cmim w=71u l=71u $ 7.8 pf, the filter split at the same share
+cw_ri ri vss 5f $ wire
 cw_v_low v_low vss 10f $ wire
 cw_v_mid v_mid vss 10f $ wire
 cw_force force vss 10f $ wire
