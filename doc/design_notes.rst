@@ -1210,6 +1210,7 @@ free-running frequency by at most 1.07, 0.84 and 0.65% within 60 ns of a 60 mV s
 run X), where the previous references gave 9.2 to 10.4% within 200 ns (the same bench on the
 previous core at 2113033). At tt the largest departure is a brief overshoot during the 10 ns ramp on top of
 about 0.8% that holds for the rest of the window, and the figure misses the project's 1% there.
+A third leg on the divider now lowers that share to 0.45 (see "Band line kick from a supply step").
 
 The window covers the references and the replica. The band current follows a step only through
 the band line's 12 µs filter, towards the static pushing that the drift runs measure (0.10, 0.04
@@ -1220,6 +1221,220 @@ follows at that pace. Most of it is ``i_ref``: at ff_cold the reference amplifie
 operating points). Narrower inputs left the tail starved at tt and ss_hot and took only a quarter
 of the error away. A follower between the amplifier and ``vbn_ref`` would give the output its
 headroom and is not built.
+
+Band line kick from a supply step
+---------------------------------
+
+A supply step reaches the ring mostly through ``vbn``, not through ``i_ref``. ``v_low`` follows
+its share of the step at once, the tails' drains follow ``v_low``, and their gate-drain capacitance
+moves ``vbn`` by about 1.4 mV, which the band line filter then keeps for its 12 µs. The tails run
+near weak inversion at 0.30 to 0.33 V, so that is about 1.3% of the frequency. ``make supply-path``
+repeats the ``vco`` bench's first supply step on the deck of a ``vco`` run, with ``vctrl`` and the
+band code held, and with one line at a time held at its value before the step by an ideal source
+that tracks it until the step (run H, from the extracted core). The step goes to 1.14 V at tt,
+1.20 V at ss_hot and 1.20 V at ff_cold. Each cell gives the largest excursion within 60 ns, as the
+bench reads it, and the excursion 1 µs after the step, in percent.
+
+.. list-table::
+   :header-rows: 1
+
+   * - line held
+     - tt
+     - ss_hot
+     - ff_cold
+   * - none
+     - −1.307, −1.171
+     - +1.111, +0.755
+     - −0.969, −0.948
+   * - ``vbn``
+     - −0.669, +0.118
+     - +0.724, −0.180
+     - +0.765, +0.724
+   * - ``vbf``
+     - −1.139, −1.030
+     - +0.991, +0.564
+     - −0.798, −0.776
+   * - ``vbp``
+     - −26.090, −25.315
+     - +67.870, +68.965
+     - −33.103, −33.081
+   * - ``vbp`` against ``vdd``
+     - +1.075, +1.081
+     - −0.881, −0.861
+     - +0.962, +0.981
+   * - ``v_low``
+     - +3.484, +3.387
+     - −3.816, −3.782
+     - +4.976, +4.767
+   * - ``v_low`` against ``vdd``
+     - −4.152, −4.107
+     - not run
+     - not run
+   * - ``vbn_ref``
+     - −1.307, −1.163
+     - +1.111, +0.747
+     - −0.969, −0.749
+
+With nothing held, ``vbn`` moves by −1.44, +1.54 and −1.39 mV within 60 ns and ``vbf`` by −1.06,
++1.20 and −0.93 mV, while ``vbn_ref`` moves by −0.09, +0.01 and −2.99 mV (run H). ``vbn_ref`` held
+leaves the excursion within 60 ns unchanged at every corner, so a follower for the ``i_ref``
+amplifier would only act on the static pushing that the drift runs measure. Holding ``vbp`` against
+ground opens the swing loop and shows only that the loop is needed. What remains with ``vbn`` held
+is a brief departure during the 10 ns ramp (−0.67% at tt) and a static part against the step,
+largest at ff_cold (+0.72% 1 µs after a step down).
+
+``v_low`` forced to its value before the step plus a share of the step gives −0.949, −0.570 and
++0.899% within 60 ns for shares of 0.55, 0.45 and 0.35 at tt (run H), against −1.307% at 0.625, so
+a share near 0.45 balances the kick against the ring's own answer to a smaller swing. Two
+remedies on ``vbn`` itself were tried with ideal parts at tt (run H) and are not built: 50 pF more on
+``vbn`` left −0.962%, and is about as large as the core, and 1.2 pF from ``vbn`` to a node that moves
+against the supply left −0.709%, but needs a new block on ``vbn`` at the top and in every deck, and
+brings that block's noise onto the band line unfiltered.
+
+The swing reference therefore has a third leg of 150 kΩ from ``v_low`` to ``vss``, with 7.8 pF
+beside it so that the filter is split at the same share, and a fixed 5 µA into ``v_low`` that
+restores its level of 0.625·VDD at 1.2 V. ``v_low`` then follows 0.45 of a supply step. The
+current came first from a copy of the bias current alone, whose rise with temperature, through the
+rhigh divider, doubled the ring's temperature coefficient at tt (0.0277 to 0.0550 %/°C) and
+left a drift margin of −1.05% (run H1, tt). Half of it now comes from a copy of ``i_ref``, whose
+current falls with temperature. The table gives the ``vco`` bench before the change (run H0, at
+8a6a393) and after it (run H2, at 6ac7851), both on the extracted core. The
+row of 1% is met at every corner, and at ss_hot the lower share also raises ``v_low``, which gives
+the tails their 50 mV and brings the lag inside 3.5 ns, but lowers the replica loop's gain at the
+band for 800 MHz from 34.48 to 31.52 dB, where it already missed its 35 dB. The amplifier's output
+device there has less headroom as ``v_low`` rises, as it will with any higher ``v_low`` at ss_hot.
+At ff_cold the static part now outweighs the kick (+0.691% at the end of 60 ns). The extra legs draw about 12.5 µA (15 µW) from the supply, from
+their sizes, which no run measured. The noise of the new current into ``v_low`` has not been
+estimated.
+
+Runs H0 and H2 are ``signoff sim signoff/velring.toml vco --corner C --samples 0`` at 8a6a393 and
+at 6ac7851, and run H1 the same at tt on a working copy of 6ac7851 whose fixed current was 5 µA
+from the bias copy alone (2026-12-23, 17:17 to 19:05 UTC). Run H is ``scripts/supply_path.py`` on
+the decks of run H0 at each corner, with the share sweep and the two ideal remedies added to the
+same decks by hand.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt, before
+     - tt, after
+     - ss_hot, before
+     - ss_hot, after
+     - ff_cold, before
+     - ff_cold, after
+   * - ``supply_step_pct`` (%)
+     - 1.328
+     - 0.697
+     - 1.111
+     - 0.645
+     - 1.029
+     - 0.804
+   * - excursion at the end of 60 ns, step out (%)
+     - −1.139
+     - −0.142
+     - +0.813
+     - −0.198
+     - −0.781
+     - +0.691
+   * - ``tail_margin_mv``
+     - 116.7
+     - 144.7
+     - 35.3
+     - 69.6
+     - 191.3
+     - 196.5
+   * - ``lag_ns``
+     - 2.355
+     - 2.173
+     - 4.785
+     - 3.096
+     - 2.443
+     - 2.297
+   * - ``replica_gain_db``
+     - 42.37
+     - 44.53
+     - 34.48
+     - 31.52
+     - 40.36
+     - 40.81
+   * - ``replica_unity_mhz``
+     - 62.48
+     - 74.48
+     - 53.17
+     - 56.40
+     - 56.21
+     - 58.84
+   * - ``replica_margin_deg``
+     - 74.81
+     - 69.73
+     - 75.06
+     - 71.62
+     - 78.13
+     - 77.81
+   * - ``drift_margin_pct``
+     - 0.57
+     - 1.51
+     - 1.73
+     - 1.83
+     - −18.31
+     - 1.00
+   * - pushing (%/%)
+     - 0.179
+     - 0.152
+     - 0.117
+     - 0.085
+     - 0.506
+     - 0.488
+   * - temperature coefficient (%/°C)
+     - 0.0277
+     - 0.0138
+     - −0.0070
+     - −0.0206
+     - 0.0698
+     - 0.0527
+   * - ``low_mhz``
+     - 207.94
+     - 218.84
+     - 195.82
+     - 208.59
+     - 213.40
+     - 218.00
+   * - ``high_mhz``
+     - 1080.93
+     - 1109.41
+     - 984.41
+     - 1011.50
+     - 1175.86
+     - 1183.95
+   * - ``overlap_pct``
+     - 81.57
+     - 81.74
+     - 79.72
+     - 79.99
+     - 82.05
+     - 82.07
+   * - ``kick_start_pct``
+     - −0.010
+     - −0.006
+     - −0.020
+     - −0.018
+     - −0.009
+     - −0.011
+   * - band and ``vctrl`` for 800 MHz
+     - 40, 0.679 V
+     - 38, 0.667 V
+     - 47, 0.642 V
+     - 44, 0.661 V
+     - 35, 0.666 V
+     - 35, 0.632 V
+   * - CPU of the bench (s)
+     - 165.0
+     - 245.9
+     - 149.2
+     - 227.4
+     - 198.1
+     - 268.7
 
 Replica loop with the larger ring
 ---------------------------------
