@@ -61,11 +61,10 @@ def bench_deck(run):
     if abs(supplies[0] - vdd) > 1e-9:
         raise PathError(f"{run}: the step starts at {supplies[0]} V, not the corner's {vdd} V")
     other = next(value for value in supplies if value != vdd)
-    max_step = float(one(r"max_step=(\S+)", deck, "deck max_step"))
     one(r"^(\.include \S+/steps/stimulus\.sp)$", deck, "deck stimulus")
     one(r"^(wrdata tran\.txt v\(clk_out\))$", deck, "deck wrdata")
     one(r"^(xcore .* vco_core)$", deck, "deck core")
-    return deck, band, vctrl, vdd, other, max_step
+    return deck, band, vctrl, vdd, other
 
 
 def hold_lines(line, share):
@@ -81,7 +80,7 @@ def hold_lines(line, share):
     ])
 
 
-def write_case(folder, run, deck, held, band, vctrl, vdd, other, max_step):
+def write_case(folder, run, deck, held, band, vctrl, vdd, other):
     folder.mkdir(parents=True, exist_ok=True)
     stop = STEP_AT + LONG_WINDOW + 2e-9
     edge = 10e-12
@@ -205,14 +204,14 @@ def main():
     arguments = parser.parse_args()
 
     try:
-        deck, band, vctrl, vdd, other, max_step = bench_deck(arguments.run)
+        deck, band, vctrl, vdd, other = bench_deck(arguments.run)
         cases = [case for case in CASES if not arguments.cases or case[0] in arguments.cases]
         if arguments.cases and len(cases) != len(arguments.cases):
             raise PathError(f"unknown case among {arguments.cases}")
         folders = {}
         for name, held in cases:
             folder = arguments.out / name.replace(", ", "_").replace(" ", "_")
-            write_case(folder, arguments.run, deck, held, band, vctrl, vdd, other, max_step)
+            write_case(folder, arguments.run, deck, held, band, vctrl, vdd, other)
             folders[name] = folder
         with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(arguments.jobs, 2))) as pool:
             for future in [pool.submit(run_case, folder) for folder in folders.values()]:
