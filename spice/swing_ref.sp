@@ -1,7 +1,7 @@
 .subckt swing_ref v_low v_mid vbn_ref nbias vdd vss
 
-* v_low, 0.625 of vdd
-xrt vdd v_low vss rhigh w=2u l=132u $ about 22k, 20 ua, low thevenin noise into the filter
+* v_low, 0.625 of vdd at 1.2 v
+xrt vdd v_low vss rhigh w=2u l=132u $ about 94k, 4.8 ua at tt, the split capacitors set the noise corner
 xrb v_low vss vss rhigh w=2u l=220u $ 15/9 of xrt
 
 * v_mid, 0.65 v at 1.2 v, on its own divider
