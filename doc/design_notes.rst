@@ -1472,6 +1472,53 @@ with ``vctrl`` at 0.85 V, 132.8, 60.3 and 201.3 mV at tt, ss_hot and ff_cold (ru
 row of 50 mV. At band 63 at ss_hot the band tail keeps only about 8 mV, which bends the highest
 band's top.
 
+Replica gain and tail headroom at ss_hot
+---------------------------------------
+
+With the device capacitance kept in the extraction, the band for 800 MHz at ss_hot is band 45 to
+47, where each half of the ring's loads carries about 2.45 mA. The loads then need a larger
+source-gate voltage, and the replica amplifier's output (``vbp``) falls to about 0.50 V. The
+amplifier's output device (32u/1u, source at the inputs' common node) keeps only 115 mV of drain
+voltage against its 185 mV of saturation voltage, and its output conductance rises from 34 µS at
+band 11 to 147 µS (operating point of the ``vco`` bench's replica AC deck at ss_hot, band 45, with
+``v_low`` at 0.741 V). The device stays saturated only while ``vbp`` is above ``v_low`` less
+about 0.17 V. A higher ``v_low`` gives the tails headroom and shortens the replica lag, so the
+two project rows pull against each other at ss_hot. These runs of the ``vco`` bench at ss_hot on
+the extraction of 8a6a393 show it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``v_low`` at ss_hot
+     - ``tail_margin_mv`` (at least 50)
+     - ``lag_ns`` (at most 3.5)
+     - ``replica_gain_db`` (at least 35)
+   * - 0.625 of the supply, 0.713 V
+     - 35.3
+     - 4.79
+     - 34.48
+   * - 0.64 of the supply, 0.730 V
+     - 53.6
+     - 3.74
+     - 33.20
+   * - 0.65 of the supply, 0.741 V
+     - 62.8
+     - 3.40
+     - 31.85
+   * - 0.625 of 1.2 V, 0.45 of a supply step (as built), 0.723 V
+     - 69.6
+     - 3.10
+     - 31.52
+
+Headroom needs ``v_low`` of about 0.72 V or more at ss_hot, and the replica gain about 0.70 V or
+less, so no level of the swing reference meets both. A narrower input pair lowers the common node
+but not enough. On the device alone at ss_hot, 8u/1u needs ``vbp`` above 0.497 V and 4u/0.5u above
+0.454 V, and the latter has half the transconductance, which the replica's unity-gain row (45 MHz)
+cannot give up. Meeting both rows needs an amplifier whose output can sit well below its inputs'
+common mode, for example a folded cascode, which is a redraw of the core. Until then the swing
+reference is kept as built, which meets the headroom and lag rows, and ``replica_gain`` stays
+missed at ss_hot with its figure printed.
+
 ``CHECK`` limits from the measured oscillator
 ---------------------------------------------
 
