@@ -1,6 +1,9 @@
 #include "logic_log.hpp"
 
 #include <algorithm>
+#include <cmath>
+#include <iterator>
+#include <limits>
 #include <fstream>
 #include <set>
 #include <sstream>
@@ -10,9 +13,37 @@ namespace velring::loopbench {
 
 namespace {
 
+std::string picoseconds(double time) {
+    return std::to_string(std::llround(1e12 * time)) + " ps";
+}
+
 const std::string header = "time_ps phase state lock ref_lost band";
 const std::set<std::string> state_names = {"RESET", "SETTLE", "SEARCH", "CHECK", "ACQUIRE",
                                            "LOCKED", "TRACK",  "HOLD",   "FAIL"};
+
+// signed margin of a pulse sampled at `at`, infinite with no edge on either side
+double sample_margin(const std::vector<PulseEdge>& edges, double at) {
+    const auto after = std::upper_bound(edges.begin(), edges.end(), at,
+                                        [](double time, const PulseEdge& edge) { return time < edge.time; });
+    double nearest = std::numeric_limits<double>::infinity();
+    if (after != edges.end()) nearest = after->time - at;
+    if (after != edges.begin()) nearest = std::min(nearest, at - std::prev(after)->time);
+    const bool high = after != edges.begin() && std::prev(after)->high;
+
+    // the log is in whole ps, so equal margins compare equal
+    if (std::isfinite(nearest)) nearest = 1e-12 * std::round(1e12 * nearest);
+    return high ? -nearest : nearest;
+}
+
+// keeps the smaller margin, and checks it against the level that the logic logged
+void take(Margin& smallest, double margin, double strobe, bool logged, const std::string& what) {
+    if (!std::isfinite(margin))
+        throw std::runtime_error("strobe_margins: no " + what + " edge around the strobe at " + picoseconds(strobe));
+    if (margin != 0.0 && (margin < 0.0) != logged)
+        throw std::runtime_error("strobe_margins: the strobe at " + picoseconds(strobe) + " logged " + what + " " +
+                                 (logged ? "1" : "0") + " against its edges");
+    if (margin < smallest.value) smallest = {margin, strobe};
+}
 
 [[noreturn]] void fail(const std::string& source, int line, const std::string& what) {
     throw std::runtime_error(source + " line " + std::to_string(line) + ": " + what);
@@ -35,6 +66,29 @@ bool flag(const std::string& text, const std::string& source, int line, const st
 }
 
 }  // namespace
+
+StrobeMargins strobe_margins(const LogicLog& log) {
+    if (log.strobes.empty()) throw std::runtime_error("strobe_margins: no strobe after the handover");
+    if (log.earlies.empty()) throw std::runtime_error("strobe_margins: no fb_early after the handover");
+    if (log.up_edges.empty()) throw std::runtime_error("strobe_margins: no up edge after the handover");
+    if (log.dn_edges.empty()) throw std::runtime_error("strobe_margins: no dn edge after the handover");
+
+    const double none = std::numeric_limits<double>::infinity();
+    StrobeMargins margins{{none, 0.0}, {none, 0.0}, {none, 0.0}};
+    for (const StrobeSample& strobe : log.strobes) {
+        take(margins.strobe_up, sample_margin(log.up_edges, strobe.time), strobe.time, strobe.up, "up");
+        take(margins.strobe_dn, sample_margin(log.dn_edges, strobe.time), strobe.time, strobe.dn, "dn");
+
+        // the first strobe after the handover can come before any real fb_early
+        const auto early = std::upper_bound(log.earlies.begin(), log.earlies.end(), strobe.time);
+        if (early == log.earlies.begin()) continue;
+        take(margins.early_up, sample_margin(log.up_edges, *std::prev(early)), strobe.time, strobe.early_up,
+             "up at fb_early");
+    }
+    if (!std::isfinite(margins.early_up.value))
+        throw std::runtime_error("strobe_margins: no strobe after an fb_early");
+    return margins;
+}
 
 LogicLog parse_logic_log(std::istream& in, const std::string& source) {
     std::string line;
@@ -68,6 +122,22 @@ LogicLog parse_logic_log(std::istream& in, const std::string& source) {
             if (!handed_over) fail(source, number, "strobe line before the handover");
             log.strobes.push_back({time, flag(words[2], source, number, "up"), flag(words[3], source, number, "dn"),
                                    flag(words[4], source, number, "early up")});
+            continue;
+        }
+        if (kind == "early") {
+            if (words.size() != 2) fail(source, number, "an early line has 2 fields");
+            if (!handed_over) fail(source, number, "early line before the handover");
+            log.earlies.push_back(time);
+            continue;
+        }
+        if (kind == "up" || kind == "dn") {
+            if (words.size() != 3) fail(source, number, "a pulse line has 3 fields");
+            if (!handed_over) fail(source, number, "pulse line before the handover");
+            std::vector<PulseEdge>& edges = kind == "up" ? log.up_edges : log.dn_edges;
+            const bool high = flag(words[2], source, number, kind);
+            const bool before = edges.empty() ? false : edges.back().high;
+            if (high == before) fail(source, number, kind + " does not change");
+            edges.push_back({time, high});
             continue;
         }
         if (kind == "window") {

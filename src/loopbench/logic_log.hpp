@@ -30,6 +30,12 @@ struct StrobeSample {
     bool bad() const { return up || dn || early_up; }
 };
 
+// a change of up or dn as the logic saw it
+struct PulseEdge {
+    double time = 0.0;
+    bool high = false;
+};
+
 // the pre-roll on the wrapper's own clock, the status at the handover, and what followed on the
 // real signals
 struct LogicLog {
@@ -38,6 +44,9 @@ struct LogicLog {
     std::vector<LogicStatus> run;
     std::vector<WindowUse> windows;
     std::vector<StrobeSample> strobes;
+    std::vector<double> earlies;          // rising fb_early
+    std::vector<PulseEdge> up_edges;      // up and dn are low at the handover
+    std::vector<PulseEdge> dn_edges;
 };
 
 // throws on a missing header, an unknown or malformed line, times that fall back, a fault that
@@ -67,5 +76,23 @@ struct LogicSummary {
 
 // the run from the handover to `end`, with the supply step at `step`
 LogicSummary summarize_logic(const LogicLog& log, double step, double end);
+
+// Time from a sample to the nearest edge of the sampled pulse, negative when the sample is bad.
+// An edge that moved by more than the margin would turn the sample over.
+struct Margin {
+    double value = 0.0;
+    double strobe = 0.0;   // the strobe that the sample judged
+};
+
+// smallest margin of each sample of the lock detector over every strobe of the log
+struct StrobeMargins {
+    Margin early_up;    // up at the fb_early before the strobe
+    Margin strobe_up;   // up at fb_strobe
+    Margin strobe_dn;   // dn at fb_strobe
+};
+
+// throws when a sample has no pulse edge on either side, when a strobe's logged sample disagrees
+// with the edges around it, or without a strobe, an fb_early, an up or a dn edge
+StrobeMargins strobe_margins(const LogicLog& log);
 
 }  // namespace velring::loopbench

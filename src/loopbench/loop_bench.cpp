@@ -358,6 +358,17 @@ void logic_figures(const fs::path& folder, int preset_band, double step, double 
     std::printf("ref_lost_raised = %d\n", summary.ref_lost_raised ? 1 : 0);
     std::printf("bad_strobes = %d\n", summary.bad_strobes);
     std::printf("longest_bad_run = %d\n", summary.longest_bad_run);
+
+    // sample margins, negative at a bad strobe
+    const loopbench::StrobeMargins margins = loopbench::strobe_margins(log);
+    const auto margin_line = [step](const char* sample, const char* name, const loopbench::Margin& margin) {
+        std::printf("smallest margin of %s at the strobe at %.3f us (%+.3f us from the step)\n", sample,
+                    1e6 * margin.strobe, 1e6 * (margin.strobe - step));
+        std::printf("%s = %.0f\n", name, 1e12 * margin.value);
+    };
+    margin_line("up at fb_early", "early_up_margin_ps", margins.early_up);
+    margin_line("dn at fb_strobe", "strobe_dn_margin_ps", margins.strobe_dn);
+    margin_line("up at fb_strobe", "strobe_up_margin_ps", margins.strobe_up);
     if (!locked_at_step)
         throw std::runtime_error("the logic was not in LOCKED on band " + std::to_string(preset_band) +
                                  " when the supply stepped");

@@ -195,6 +195,33 @@ module loop_wrapper #(
     end
   end
 
+  // pump pulse edges and fb_early after the handover, for the strobe margins. A level that the
+  // bridge reports as unknown for a moment is left out, so each logged level differs from the last.
+  logic up_level = 1'b0, dn_level = 1'b0;
+
+  always @(up_in) begin
+    if (live && (up_in === 1'b0 || up_in === 1'b1) && up_in !== up_level) begin
+      up_level = up_in;
+      $fwrite(log, "%0d up %0d\n", $time, up_in);
+      $fflush(log);
+    end
+  end
+
+  always @(dn_in) begin
+    if (live && (dn_in === 1'b0 || dn_in === 1'b1) && dn_in !== dn_level) begin
+      dn_level = dn_in;
+      $fwrite(log, "%0d dn %0d\n", $time, dn_in);
+      $fflush(log);
+    end
+  end
+
+  always @(posedge early_in) begin
+    if (live) begin
+      $fwrite(log, "%0d early\n", $time);
+      $fflush(log);
+    end
+  end
+
   // window counts as the sequencer uses them
   always @(posedge ref_in) begin
     if (logging && u_ctrl.u_seq.done) begin

@@ -2,9 +2,9 @@
 
 module loop_wrapper_tb;
 
-  // ideal detector signals of a locked loop at N = 16, first reference edge at 20.185 ns. The
-  // reference leads by 200 ps, and by 1.4 ns at edges 31 to 40, past fb_early, so that those
-  // strobes are bad.
+  // ideal detector signals of a locked loop at N = 16, first reference edge at 20.185 ns, with
+  // both pulses reset 100 ps after the feedback edge. The reference leads by 200 ps, and by 1.4 ns
+  // at edges 31 to 40, 250 ps past fb_early, so that those strobes are bad.
   localparam longint FirstEdge = 20_185;
   localparam longint Period    = 20_000;
   localparam int     Edges     = 200;
@@ -33,7 +33,9 @@ module loop_wrapper_tb;
       #(at(number) - $time) ref_clk = 1'b1;
       up = 1'b1;
       #(lag(number)) fb_clk = 1'b1;
+      dn = 1'b1;
       #100 up = 1'b0;
+      dn = 1'b0;
     end
   end
 

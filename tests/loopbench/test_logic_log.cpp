@@ -152,6 +152,94 @@ void garbled(const std::string& cases) {
     check_throws<std::runtime_error>([&] { summarize_logic(log, 450e-9, 400e-9); }, "end before the step");
 }
 
+// up at fb_early 650, 400 and 800 ps, up at the strobe 900, 1200 and 1200 ps, dn at the strobe
+// 1050, 900 and 500 ps, each from the nearer edge
+void margins(const std::string& cases) {
+    const LogicLog log = read_logic_log(cases + "/logic_margins.txt");
+    CHECK(log.earlies.size() == 3 && log.up_edges.size() == 6 && log.dn_edges.size() == 6);
+    CHECK(log.up_edges[0].high && !log.up_edges[1].high);
+    check_close(log.dn_edges[5].time, 60700e-12, 1e-18, "last dn edge");
+
+    const StrobeMargins found = strobe_margins(log);
+    check_close(found.early_up.value, 400e-12, 1e-15, "up at fb_early");
+    check_close(found.early_up.strobe, 41200e-12, 1e-18, "strobe of the smallest early margin");
+    check_close(found.strobe_up.value, 900e-12, 1e-15, "up at the strobe");
+    check_close(found.strobe_up.strobe, 21200e-12, 1e-18, "strobe of the smallest up margin");
+    check_close(found.strobe_dn.value, 500e-12, 1e-15, "dn at the strobe");
+    check_close(found.strobe_dn.strobe, 61200e-12, 1e-18, "strobe of the smallest dn margin");
+}
+
+// a late reference holds dn 300 ps past the strobe and an early one raises up 200 ps before
+// fb_early, so both margins are negative and the logic logged both strobes bad
+void margins_bad(const std::string&) {
+    const LogicLog late = parse(head +
+                                "17184 handover LOCKED 1 0 29\n"
+                                "19000 early\n"
+                                "20000 dn 1\n"
+                                "21100 up 1\n"
+                                "21200 strobe 1 1 0\n"
+                                "21500 up 0\n"
+                                "21500 dn 0\n");
+    const StrobeMargins after = strobe_margins(late);
+    check_close(after.strobe_dn.value, -300e-12, 1e-15, "dn held past the strobe");
+    check_close(after.strobe_up.value, -100e-12, 1e-15, "up raised before the strobe");
+    check_close(after.early_up.value, 2100e-12, 1e-15, "up after fb_early");
+
+    const LogicLog early = parse(head +
+                                 "17184 handover LOCKED 1 0 29\n"
+                                 "18800 up 1\n"
+                                 "19000 early\n"
+                                 "20000 dn 1\n"
+                                 "20100 up 0\n"
+                                 "20100 dn 0\n"
+                                 "21200 strobe 0 0 1\n");
+    const StrobeMargins before = strobe_margins(early);
+    check_close(before.early_up.value, -200e-12, 1e-15, "up raised before fb_early");
+    check_close(before.strobe_dn.value, 1100e-12, 1e-15, "dn fell before the strobe");
+    check_close(before.strobe_up.value, 1100e-12, 1e-15, "up fell before the strobe");
+}
+
+void margins_garbled(const std::string& cases) {
+    const std::string handover = "17184 handover LOCKED 1 0 29\n";
+    const std::string early = "19000 early\n";
+    const std::string up = "19650 up 1\n20300 up 0\n";
+    const std::string dn = "19950 dn 1\n20150 dn 0\n";
+    const std::string pulses = early + "19650 up 1\n19950 dn 1\n20150 dn 0\n20300 up 0\n";
+    const std::string strobe = "21200 strobe 0 0 0\n";
+    strobe_margins(parse(head + handover + pulses + strobe));
+
+    check_throws<std::runtime_error>([&] { parse(head + handover + "19650 up 1\n19700 up 1\n"); }, "up rises twice");
+    check_throws<std::runtime_error>([&] { parse(head + handover + "19650 dn 0\n"); }, "dn falls first");
+    check_throws<std::runtime_error>([&] { parse(head + handover + "19650 up 2\n"); }, "up of 2");
+    check_throws<std::runtime_error>([&] { parse(head + handover + "19650 up\n"); }, "up without a level");
+    check_throws<std::runtime_error>([&] { parse(head + handover + "19000 early 1\n"); }, "early with a level");
+    check_throws<std::runtime_error>([&] { parse(head + "9000 up 1\n" + handover); }, "up before the handover");
+    check_throws<std::runtime_error>([&] { parse(head + "9000 early\n" + handover); }, "early before the handover");
+
+    // a logged sample that its edges contradict
+    check_throws<std::runtime_error>([&] { strobe_margins(parse(head + handover + pulses + "21200 strobe 0 1 0\n")); },
+                                     "dn logged high");
+    check_throws<std::runtime_error>([&] { strobe_margins(parse(head + handover + pulses + "21200 strobe 0 0 1\n")); },
+                                     "up at fb_early logged high");
+    check_throws<std::runtime_error>(
+        [&] { strobe_margins(parse(head + handover + early + "19650 up 1\n19950 dn 1\n21200 strobe 0 1 0\n")); },
+        "up logged low while high");
+
+    // a missing trace
+    check_throws<std::runtime_error>([&] { strobe_margins(parse(head + handover + pulses)); }, "no strobe");
+    check_throws<std::runtime_error>([&] { strobe_margins(parse(head + handover + up + strobe)); }, "no early");
+    check_throws<std::runtime_error>([&] { strobe_margins(parse(head + handover + early + up + strobe)); },
+                                     "no dn edge");
+    check_throws<std::runtime_error>([&] { strobe_margins(parse(head + handover + early + dn + strobe)); },
+                                     "no up edge");
+    check_throws<std::runtime_error>(
+        [&] { strobe_margins(parse(head + handover + "19650 up 1\n19950 dn 1\n20150 dn 0\n20300 up 0\n" + strobe +
+                                   "39000 early\n")); },
+        "no strobe after an early");
+    check_throws<std::runtime_error>([&] { strobe_margins(read_logic_log(cases + "/logic_steady.txt")); },
+                                     "log without pulse lines");
+}
+
 // the log that tests/cosim/loop_wrapper_tb.sv makes the wrapper write, bad strobes at edges 31 to 40
 void wrapper(const std::string& folder) {
     const LogicLog log = read_logic_log(folder + "/logic_states.txt");
@@ -179,6 +267,14 @@ void wrapper(const std::string& folder) {
     CHECK(summary.band_changes.empty() && !summary.ref_lost_raised);
     CHECK(summary.strobes == 200 && summary.bad_strobes == 10 && summary.longest_bad_run == 10);
     check_close(summary.first_bad, edge(31) + 2.6e-9, 1e-15, "first bad strobe");
+
+    // up rises 250 ps before fb_early at edge 31, and both pulses end 1.1 ns before each strobe
+    const StrobeMargins found = strobe_margins(log);
+    check_close(found.early_up.value, -250e-12, 1e-15, "up at fb_early");
+    check_close(found.early_up.strobe, edge(31) + 2.6e-9, 1e-15, "strobe of the smallest early margin");
+    check_close(found.strobe_up.value, 1100e-12, 1e-15, "up at the strobe");
+    check_close(found.strobe_dn.value, 1100e-12, 1e-15, "dn at the strobe");
+    check_close(found.strobe_dn.strobe, edge(1) + 1.4e-9, 1e-15, "first of the equal dn margins");
 }
 
 }  // namespace
@@ -190,5 +286,8 @@ int main(int argc, char** argv) {
                      {"summary_open", summary_open},
                      {"summary_steady", summary_steady},
                      {"garbled", garbled},
+                     {"margins", margins},
+                     {"margins_bad", margins_bad},
+                     {"margins_garbled", margins_garbled},
                      {"wrapper", wrapper}});
 }
