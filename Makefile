@@ -33,21 +33,27 @@ loop: tools extract
 	signoff sim signoff/velring.toml loop --corner $(CORNER)
 
 # the locked transistor loop with the logic joined in Icarus, through each supply step of
-# SUPPLY_STEP_MV at each corner of SUPPLY_STEP_CORNERS, outside the sign-off. signoff sim exits 1
-# for every run here, because a supply step run does not measure the model agreement rows or the
-# static error from rest, so each run is judged by the step and logic lines it printed, which must all be there.
-SUPPLY_STEP_CORNERS ?= tt
+# SUPPLY_STEP_MV at each corner of SUPPLY_STEP_CORNERS, outside the sign-off, at most
+# SUPPLY_STEP_JOBS runs at once with one ngspice thread each. signoff sim exits 1 for every run
+# here, because a supply step run does not measure the model agreement rows or the static error
+# from rest, so each run is judged by the step, logic and margin lines it printed, which must all
+# be there.
+SUPPLY_STEP_CORNERS ?= tt ss_hot ff_cold
 SUPPLY_STEP_MV ?= -60 60
+SUPPLY_STEP_JOBS ?= 2
 SUPPLY_STEP_FIGURES := step_phase_error_ps vctrl_excursion_mv slipped_cycles locked_after_step \
-  lock_fell lock_low_us lock_at_end band_changes ref_lost_raised bad_strobes longest_bad_run
+  lock_fell lock_low_us lock_at_end band_changes ref_lost_raised bad_strobes longest_bad_run \
+  early_up_margin_ps strobe_dn_margin_ps strobe_up_margin_ps
 supply-step: tools extract
 	rm -rf build/supply_step
 	mkdir -p build/supply_step
+	for corner in $(SUPPLY_STEP_CORNERS); do for step in $(SUPPLY_STEP_MV); do echo $$corner $$step; done; done | \
+	  xargs -P $(SUPPLY_STEP_JOBS) -L 1 sh -c 'LOOP_SUPPLY_STEP_MV=$$1 signoff sim signoff/velring.toml loop \
+	    --corner $$0 --out build/supply_step/$${0}_$${1}mv > build/supply_step/$${0}_$${1}mv.log 2>&1; true'
 	status=0; for corner in $(SUPPLY_STEP_CORNERS); do for step in $(SUPPLY_STEP_MV); do \
 	  name=$${corner}_$${step}mv; run=build/supply_step/$$name/spec/loop/$$corner; \
-	  LOOP_SUPPLY_STEP_MV=$$step signoff sim signoff/velring.toml loop --corner $$corner \
-	    --out build/supply_step/$$name > build/supply_step/$$name.log 2>&1; \
 	  echo "== $$corner, $$step mV"; \
+	  grep '^loop bench: ' $$run/command.log; \
 	  grep '^cpu seconds of the transistor runs' $$run/command.log; \
 	  sed -n '/^supply step /,$$p' $$run/command.log; \
 	  grep -q '^logic_locked_at_step = 1$$' $$run/command.log || status=1; \

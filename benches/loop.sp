@@ -98,7 +98,11 @@ adrive [d_band5 d_band4 d_band3 d_band2 d_band1 d_band0 d_pump_en d_hold]
 + [band5_logic band4_logic band3_logic band2_logic band1_logic band0_logic pump_en_logic hold_logic]
 + to_analog
 .model to_logic adc_bridge(in_low={0.5*vdd - 1m} in_high={0.5*vdd + 1m} rise_delay=10p fall_delay=10p)
-.model loop_logic d_cosim(simulation="ivlng" sim_args=["loop_logic.vvp"] delay=10p)
+* d_cosim cuts the time step back to a logic output that comes more than its delay before the
+* step's end. Once the recomputed step fails and is shortened again, it ends before the logic's
+* own time, and the Icarus shim reports a time reversal. The delay therefore stays above the
+* largest step, so that no output cuts a step.
+.model loop_logic d_cosim(simulation="ivlng" sim_args=["loop_logic.vvp"] delay={t_step + 5e-12})
 .model band_restore d_xor(rise_delay=10p fall_delay=10p)
 .model pump_restore d_inverter(rise_delay=10p fall_delay=10p)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p)
