@@ -321,7 +321,7 @@ make bench BENCH=pump CORNER=tt  # one bench at one corner, without mismatch sam
 | `make extract` | the layout, then Magic's extraction through `signoff extract` and the same netlist with each device's fingers merged (`scripts/merge_fingers.py`) into `build/extracted/vco_core_merged.spice` |
 | `make layout-plot` | the layout's picture `doc/plots/vco_core_layout.png`, from the built GDS |
 | `make loop` | `signoff sim` of the `loop` bench at `CORNER` |
-| `make supply-step` | the `loop` bench with the logic joined in Icarus, at each corner of `SUPPLY_STEP_CORNERS` (tt by default) with each supply step of `SUPPLY_STEP_MV` (−60 and 60 by default) once lock has held, printing the logic's states, the falls of `lock`, band changes and slipped cycles, outside CI, into `build/supply_step` |
+| `make supply-step` | the `loop` bench with the logic joined in Icarus, at each corner of `SUPPLY_STEP_CORNERS` (tt, ss_hot and ff_cold by default) with each supply step of `SUPPLY_STEP_MV` (−60 and 60 by default) once lock has held, two runs at a time (`SUPPLY_STEP_JOBS`), printing the logic's states, the falls of `lock`, band changes, slipped cycles and the smallest margins of the strobe samples, outside CI, into `build/supply_step` |
 | `make band-kick` | the `vco` bench at `CORNER` (tt by default) with `VCO_BAND_KICK=1`, which follows the kick of eight band codes through the 160 ns wait and the 5.12 µs count and prints `kick_end_pct`, leaving out the later runs, outside CI, into `build/band_kick` |
 | `make bench` | `signoff sim` of `BENCH` (default `vco`) at `CORNER` with `--samples 0` |
 | `make ring-noise` | the transient cross-check of the ring thermal line at `CORNER` from the last `model` run there, outside CI, into `build/ring_noise` |
