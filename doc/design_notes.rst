@@ -596,23 +596,25 @@ Supply step in lock
 -------------------
 
 ``make supply-step`` runs the ``loop`` bench through ``signoff sim`` with ``LOOP_SUPPLY_STEP_MV``
-set, by default at tt with −60 mV and with +60 mV (``SUPPLY_STEP_CORNERS`` and ``SUPPLY_STEP_MV``
-choose others), and keeps each run's folder in ``build/supply_step``. Such a run joins the control
+set, by default at tt, ss_hot and ff_cold with −60 mV and with +60 mV (``SUPPLY_STEP_CORNERS``
+and ``SUPPLY_STEP_MV`` choose others). Each run has one ngspice thread and a folder of its own in
+``build/supply_step``, and at most two run at once (``SUPPLY_STEP_JOBS``). Such a run joins the control
 logic in Icarus to the transistor top and starts from a phase step placed for 0.2 ns, so that the
 loop holds lock from 0.45 µs. Once lock has held, the deck ramps the supply of the analog top, the
 bench buffers and the tie cells by the step over 10 ns and runs 1.9 µs further. After the
 step each reference edge is paired by count with a feedback edge, so a slipped cycle reads as a
 whole reference period. The error is the feedback edge less the reference edge, so a positive
 error is a feedback that lags. ``signoff sim`` exits with 1 for these runs because the model
-agreement rows are not measured, and the target fails unless every run printed its step and
-logic lines.
+agreement rows are not measured, and the target fails unless every run printed its step, logic
+and margin lines.
 
 With ``logic`` set, ``benches/loop.sp`` replaces the tie cells of the band, ``pump_en`` and
 ``vctrl_hold`` with the logic's outputs, through ``dac_bridge`` and kit buffers as in the ``codes``
 bench. ``m[2:0]`` stays on its tie cells at N = 16, where the logic holds it throughout. The logic
 reads the reference and ``fb_clk`` through a kit buffer each, and ``fb_strobe``, ``fb_early``,
-``up`` and ``dn`` through the load buffers already on them. Every bridge and gate and the
-``d_cosim`` instance has a delay of 10 ps, and ``xtrtol`` is 7, the default of the runs without
+``up`` and ``dn`` through the load buffers already on them. Every bridge and gate has a delay of
+10 ps, the ``d_cosim`` instance one of the largest time step plus 5 ps (30 ps, see "Time reversal
+in the Icarus shim" below), and ``xtrtol`` is 7, the default of the runs without
 the logic. XSPICE outputs are low in the operating point, so the band leaves the wrapper as its
 difference from the preset band and ``pump_en`` as its inverse, and XSPICE gates in the deck restore
 both. Without this the band line would start from band 0 and take the filter's 12 µs to settle.
@@ -639,7 +641,8 @@ sample and the lock runs then reach their state by the logic's own transitions, 
 only reads the state and the window count.
 
 The wrapper logs every change of the state, ``lock``, ``ref_lost`` and ``band`` with its time,
-every window count that the sequencer uses and the samples of every strobe after the handover to
+every window count that the sequencer uses, and after the handover the samples of every strobe,
+every rising ``fb_early`` and every change of ``up`` and ``dn`` as the logic sees them, to
 ``logic_states.txt`` in the run folder. It logs a fault if a real input rises before the handover
 or if the logic is not in ``LOCKED`` with ``lock`` high on the preset band at the handover. The
 bench prints the pre-roll, the handover, the states after it, the window counts, the bad strobes
@@ -650,68 +653,161 @@ detector signals with ten bad strobes, and ``loopbench.logic_log.wrapper`` check
 the handover in ``LOCKED``, ``TRACK`` after the fourth bad strobe, the window's count used on the
 planned edge and ``LOCKED`` again after 64 good strobes.
 
-Both steps at tt were run with the logic joined (``make supply-step`` at f0f9439, 2026-12-23,
-schematic with the logic in Icarus), and ``lock`` held through both.
+The bench also prints the smallest margin of each of the three samples that judge a strobe:
+``up`` at the ``fb_early`` before it (``early_up_margin_ps``), and ``dn`` and ``up`` at
+``fb_strobe`` (``strobe_dn_margin_ps``, ``strobe_up_margin_ps``). A sample's margin is the time
+from the clock edge to the nearest edge of the pulse, so the distance by which that pulse edge
+would have to move to turn the sample over. It is negative at a sample that found the pulse high,
+which is a bad strobe. The margins are taken over every strobe from the handover to the end, in
+whole picoseconds of the logic's time, and the bench fails when a logged sample disagrees with the
+pulse edges around it or when a strobe, an ``fb_early``, an ``up`` or a ``dn`` edge is missing.
+The ctests ``loopbench.logic_log.margins``, ``margins_bad`` and ``margins_garbled`` hold the
+measurement to hand-made logs, and ``loopbench.logic_log.wrapper`` finds −250 ps of ``up`` at
+``fb_early`` at the first bad strobe of the wrapper test and 1100 ps for both pulses at the strobe.
+
+Time reversal in the Icarus shim
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the logic's output delay at 10 ps, the +60 mV run at tt printed ``Error: time reversal
+(5.61497e-07->5.614885955e-07) in Icarus Shim VPI!`` and the bench failed on it (development run
+of 8a6a393 with the 10 ps delay). The Verilog side is run forward by ``d_cosim`` once the analog
+solution of a time step has converged, and it cannot be taken back. When the logic answers an
+input with an output earlier than the end of the step by more than the model's delay, ``d_cosim``
+sets a breakpoint 3.3 ps after that output and the step is recomputed up to it. If that shorter
+step in turn fails to converge or is cut for its truncation error, the next attempt ends before the
+time the logic has already reached, and the shim reports the reversal. The times of every reversal
+in that run were exactly those of the bad strobes at which ``dn`` was high and the pump stop
+changed ``pump_en``. A −60 mV step leaves ``dn`` low at every strobe, so the logic's outputs
+never change after the handover and no step is cut. The analog run itself went on to its end, with the late inputs given to the
+logic at its own time, a few picoseconds off.
+
+The ``d_cosim`` delay is now the largest time step plus 5 ps. An output then never comes more than
+the delay before the end of its step, so ``d_cosim`` passes it on with the rest of the delay and
+never cuts a step. The logic's outputs reach the bridges 30 ps after the edge that caused them
+instead of 10 ps. None of the runs below printed a reversal or ``XSPICE time is behind vtime``.
+Keeping the 10 ps delay would have needed a largest step under 10 ps against the 25 ps of every
+loop run.
+
+The six steps were run with the logic joined (``make supply-step`` at 47f1692, extracted core and
+the other cells from schematic, logic in Icarus). Every run held lock before the step, and the
+logic was in ``LOCKED`` on the preset band when the supply stepped. The margins are the smallest
+over the whole run from the handover, and a negative one belongs to a bad strobe.
 
 .. list-table::
    :header-rows: 1
-   :widths: 52 24 24
+   :widths: 34 11 11 11 11 11 11
 
-   * - tt, schematic with the logic in Icarus, ``make supply-step`` at f0f9439
-     - −60 mV
-     - +60 mV
+   * - ``make supply-step`` at 47f1692
+     - tt −60
+     - tt +60
+     - ss_hot −60
+     - ss_hot +60
+     - ff_cold −60
+     - ff_cold +60
    * - preset band, ``vctrl`` at the step (V)
-     - 29, 0.631
-     - 29, 0.631
-   * - largest error after the step, ``step_phase_error_ps``
-     - 964.2
-     - −512.1
+     - 40, 0.673
+     - 40, 0.673
+     - 46, 0.622
+     - 46, 0.622
+     - 36, 0.635
+     - 36, 0.635
+   * - ``step_phase_error_ps``
+     - 1762.7
+     - −1195.4
+     - 2323.5
+     - −1242.6
+     - 1061.2
+     - −572.0
    * - error when the run ended, 1.9 µs after the step (ps)
-     - −50.4
-     - −10.2
-   * - ``vctrl`` after the step (V)
-     - 0.628 to 0.674
-     - 0.601 to 0.631
+     - −65.9
+     - 45.4
+     - −438.2
+     - 160.3
+     - 48.8
+     - −143.3
    * - ``vctrl_excursion_mv``
-     - 43.5
-     - −29.7
+     - 86.3
+     - −68.5
+     - 118.3
+     - −75.7
+     - 51.0
+     - −46.5
    * - ``slipped_cycles``, ``locked_after_step``
      - 0, 1
      - 0, 1
-   * - strobes after the handover, ``bad_strobes``, ``longest_bad_run``
-     - 117, 0, 0
-     - 117, 0, 0
-   * - ``lock_fell``, ``lock_low_us``, ``lock_at_end``
-     - 0, 0, 1
-     - 0, 0, 1
-   * - states from the handover at 17.193 ns
-     - ``LOCKED`` throughout
-     - ``LOCKED`` throughout
-   * - window count used at 0.940 µs
-     - 256
-     - 257
+     - 0, 0
+     - 0, 1
+     - 0, 1
+     - 0, 1
+   * - ``bad_strobes``, ``longest_bad_run``
+     - 15, 15
+     - 39, 39
+     - 51, 26
+     - 58, 58
+     - 0, 0
+     - 0, 0
+   * - ``lock`` fell after the step (µs), low for (µs)
+     - 0.311, 1.480
+     - 0.231, 1.669 to the end
+     - 0.291, 1.609 to the end
+     - 0.191, 1.709 to the end
+     - never fell
+     - never fell
    * - ``band_changes``, ``ref_lost_raised``
      - 0, 0
      - 0, 0
-   * - CPU time of the oscillator runs and of all runs (s)
-     - 57, 1500
-     - 74, 1773
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - ``early_up_margin_ps``
+     - −225
+     - 1326
+     - −700
+     - 1379
+     - 393
+     - 1257
+   * - ``strobe_dn_margin_ps``
+     - 350
+     - −635
+     - −263
+     - −751
+     - 607
+     - 160
+   * - ``strobe_up_margin_ps``
+     - 349
+     - −172
+     - −238
+     - −207
+     - 600
+     - 142
+   * - CPU time of all runs (s)
+     - 1493
+     - 1606
+     - 1524
+     - 1456
+     - 1559
+     - 1580
 
-At −60 mV the ring slows and the feedback lags, so a strobe judges it by ``up`` at ``fb_early``,
-which came 1.15 ns before ``fb_clk`` in a placement run at tt with ``fb_early`` saved (development
-run at af95ccd). The largest lag of 964.2 ps stayed short of that, and no strobe was bad.
-At +60 mV the feedback leads, and ``dn`` outlasts the strobe only once the feedback is ahead by more than the 1.25 ns
-strobe delay less the detector's reset (366 ps at tt, run X), about 0.88 ns. The largest lead of
-512.1 ps stayed short of that, and no strobe was bad. The count of 257 at +60 mV comes from the
-feedback edge crossing the reference edge that samples the count, as the error went from its
-static lag of 97 ps to a lead, and lies within the one count that ``LOCKED`` accepts. The logic
-therefore never left ``LOCKED``, so the pump stayed on and the band held. A run of the same
-−60 mV step with the tie cells at af95ccd gave 966.2 ps and 43.4 mV (development run), and the
-only difference in the analog netlist is the kit buffer that the logic adds on the reference and
-on ``fb_clk``. The runs do not exercise a return from ``TRACK`` on transistors, which only the
-``loopbench.wrapper`` case shows, on ideal detector signals. The runs took 25 and 30 minutes,
-inside the bench's 40, with the CPU time depending on the load of the machine. Runs at b1923df,
-before the strobe samples were logged, gave the same figures in 1511 and 1577 s.
+A −60 mV step slows the ring and the feedback lags. Once the lag passes the lead of ``fb_early``
+over the feedback edge, ``up`` is high at ``fb_early`` and the strobe is bad. In the +60 mV runs,
+where the feedback never lagged by more than in lock, ``up`` still came no nearer to ``fb_early``
+than 1326 ps at tt and 1379 ps at ss_hot, which is about the extra lag a strobe tolerates. A +60 mV
+step makes the feedback lead, and ``dn`` is still high at the strobe once the lead passes the
+strobe delay less the detector's reset. The pump stop then cuts each DN pulse at the strobe, so
+the pull-in is slower and the bad strobes come in one long run (39 at tt, 58 at ss_hot). At
+ff_cold no strobe was bad and the logic stayed in ``LOCKED`` through both steps, with 393 ps left
+of ``up`` at ``fb_early`` at −60 mV and 160 ps of ``dn`` at the strobe at +60 mV. Every run at tt
+and ss_hot lost ``lock`` after four bad strobes and went to ``TRACK``, which kept the band
+and the pump, and ``ref_lost`` stayed low throughout. Only the tt −60 mV run was back in
+``LOCKED`` within the run, 1.48 µs after the fall. The others were still in ``TRACK`` when the run
+ended. At +60 mV the analog error had stayed inside 200 ps from 1.05 µs after the step at tt and
+from 1.31 µs at ss_hot, too late for the 64 good strobes in a row that ``LOCKED`` needs. At ss_hot −60 mV the error swung from a lag of 2.3 ns to a lead that raised
+``dn`` at the strobe and was −438 ps when the run ended, so that loop is less damped than the
+others. The figures come from the netlist of 8a6a393 and are larger than those of the earlier
+runs at f0f9439, on the schematic core, where the logic stayed in ``LOCKED`` through both steps
+at tt. Two runs went on at once on the shared
+machine, and each took 25 to 27 minutes, inside the bench's 40.
 
 Runs without the logic
 ~~~~~~~~~~~~~~~~~~~~~~
