@@ -675,9 +675,10 @@ solution of a time step has converged, and it cannot be taken back. When the log
 input with an output earlier than the end of the step by more than the model's delay, ``d_cosim``
 sets a breakpoint 3.3 ps after that output and the step is recomputed up to it. If that shorter
 step in turn fails to converge or is cut for its truncation error, the next attempt ends before the
-time the logic has already reached, and the shim reports the reversal. The times of every reversal
-in that run were exactly those of the bad strobes at which ``dn`` was high and the pump stop
-changed ``pump_en``. A −60 mV step leaves ``dn`` low at every strobe, so the logic's outputs
+time the logic has already reached, and the shim reports the reversal. Each reversal in that run
+came at a change of ``pump_en``: 24 of the 39 distinct times were exactly those of strobes that
+found ``dn`` high and started a pump stop, and the others lay about 1.2 ns before such a strobe,
+at the feedback edge that ended the stop before it. A −60 mV step leaves ``dn`` low at every strobe, so the logic's outputs
 never change after the handover and no step is cut. The analog run itself went on to its end, with the late inputs given to the
 logic at its own time, a few picoseconds off.
 
