@@ -1,4 +1,4 @@
-vco core with vbn, vbp and vbf held and stepped in turn, for the frequency sensitivity of each
+vco core with vbn, vbp and vbf held and stepped up and down in turn, for the frequency sensitivity of each
 * the command inserts the corner header, the cells, the kit standard cells and .param lines for
 * band, control, step, slot, max_step and stop
 
@@ -47,15 +47,19 @@ cw_clk_out clk_out 0 10f
 cw_vctrl vctrl 0 20f
 
 * holding sources, open until the control block has read the operating point
-* slots: free-running level, vbn stepped, level, vbp stepped, level, vbf stepped, level
+* slots: free-running, then for each of vbn, vbp and vbf in turn level, stepped up, level, stepped
+* down, with a last level after vbf
 vlevel_vbn level_vbn 0 0
-vstep_vbn held_vbn level_vbn pwl(0 0 {2*slot} 0 {2*slot+10p} {step} {3*slot} {step} {3*slot+10p} 0)
+vstep_vbn held_vbn level_vbn pwl(0 0 {2*slot} 0 {2*slot+10p} {step} {3*slot} {step} {3*slot+10p} 0
++ {4*slot} 0 {4*slot+10p} {-step} {5*slot} {-step} {5*slot+10p} 0)
 rhold_vbn vbn held_vbn 1e12 noisy=0
 vlevel_vbp level_vbp 0 0
-vstep_vbp held_vbp level_vbp pwl(0 0 {4*slot} 0 {4*slot+10p} {step} {5*slot} {step} {5*slot+10p} 0)
+vstep_vbp held_vbp level_vbp pwl(0 0 {6*slot} 0 {6*slot+10p} {step} {7*slot} {step} {7*slot+10p} 0
++ {8*slot} 0 {8*slot+10p} {-step} {9*slot} {-step} {9*slot+10p} 0)
 rhold_vbp vbp held_vbp 1e12 noisy=0
 vlevel_vbf level_vbf 0 0
-vstep_vbf held_vbf level_vbf pwl(0 0 {6*slot} 0 {6*slot+10p} {step} {7*slot} {step} {7*slot+10p} 0)
+vstep_vbf held_vbf level_vbf pwl(0 0 {10*slot} 0 {10*slot+10p} {step} {11*slot} {step} {11*slot+10p} 0
++ {12*slot} 0 {12*slot+10p} {-step} {13*slot} {-step} {13*slot+10p} 0)
 rhold_vbf vbf held_vbf 1e12 noisy=0
 
 .ic v(o1p)={vdd} v(o1n)={vdd/2}

@@ -15,6 +15,7 @@
 #include "oscillator.hpp"
 #include "phase_noise.hpp"
 #include "runs.hpp"
+#include "sense.hpp"
 
 namespace velring::noise {
 
@@ -37,9 +38,15 @@ constexpr double kick_start = 28e-9;
 
 constexpr int phase_count = 8;
 constexpr int ring_nodes = 6;
+// the frequency is curved against each line, so that the one-sided values of a 1 mV step lie up
+// to 0.19 GHz/V apart. The sensitivity is the central difference of steps of 0.5 mV up and down,
+// whose one-sided values must agree within the tolerance. Steps of 0.25 mV, or 50 time steps a
+// period, left them apart by up to 0.1 and 0.37 GHz/V of numerical noise.
 constexpr double sense_slot = 10e-9;
 constexpr double sense_settle = 3e-9;
-constexpr double sense_step = 5e-3;
+constexpr double sense_step = 0.5e-3;
+constexpr double sense_tolerance = 0.15e9;
+constexpr double sense_steps_per_period = 100.0;
 
 const std::vector<std::string> core_parents = {"swing_ref"};
 
@@ -169,32 +176,29 @@ KickRun kick_run(const spicerun::Environment& environment, int band, double vctr
 }
 
 struct Sensitivities {
-    double vbn = 0.0;
-    double vbp = 0.0;
-    double vbf = 0.0;
+    std::vector<LineSensitivity> lines;
     double frequency = 0.0;   // Hz at the held levels
+
+    double central(const std::string& line) const {
+        for (const auto& entry : lines)
+            if (entry.line == line) return entry.difference.central;
+        throw NoiseError("no sensitivity to " + line);
+    }
 };
 
 Sensitivities sense_run(const spicerun::Environment& environment, int band, double vctrl, double expected_frequency) {
     const fs::path folder = environment.folder / "noise" / "sense";
-    const double stop = 8.0 * sense_slot;
+    const double stop = sense_slots * sense_slot;
     const std::string lines = spicerun::includes(environment, core_parents) + ".param band=" + std::to_string(band) +
                               " control=" + number(vctrl) + " step=" + number(sense_step) +
-                              " slot=" + number(sense_slot) + " max_step=" + number(1.0 / (50.0 * expected_frequency)) +
+                              " slot=" + number(sense_slot) +
+                              " max_step=" + number(1.0 / (sense_steps_per_period * expected_frequency)) +
                               " stop=" + number(stop) + "\n";
     spicerun::run_ngspice(simulator(environment), folder, "noise_sense",
                           spicerun::fill_bench(bench(environment, "noise_sense.sp"), lines), {"sense.txt"});
-    const spicerun::Table table = spicerun::read_wrdata((folder / "sense.txt").string());
-    if (table.column("time").back() < stop - 1e-12) throw NoiseError("sensitivity run stopped early");
-    const auto edges =
-        meas::crossings(table.column("time"), table.column("v(clk_out)"), 0.5 * environment.vdd, meas::Edge::rising);
-    std::vector<double> frequency;
-    for (int slot = 0; slot < 8; ++slot)
-        frequency.push_back(meas::mean_frequency(edges, slot * sense_slot + sense_settle, (slot + 1) * sense_slot));
-    return {(frequency[2] - 0.5 * (frequency[1] + frequency[3])) / sense_step,
-            (frequency[4] - 0.5 * (frequency[3] + frequency[5])) / sense_step,
-            (frequency[6] - 0.5 * (frequency[5] + frequency[7])) / sense_step,
-            (frequency[1] + frequency[3] + frequency[5] + frequency[7]) / 4.0};
+    const SenseReading reading = read_sense_table((folder / "sense.txt").string(), environment.vdd,
+                                                  {sense_slot, sense_settle, sense_step, sense_tolerance});
+    return {reading.lines, reading.frequency};
 }
 
 struct CorePoint {
@@ -211,8 +215,9 @@ CorePoint core_run(const spicerun::Environment& environment, const spicerun::Cor
     const fs::path folder = environment.folder / "noise" / ("core_" + std::to_string(phase));
     const char* names[ring_nodes] = {"v1p", "v1n", "v2p", "v2n", "v3p", "v3n"};
     std::string parameters = ".param band=" + std::to_string(band) + " control=" + number(vctrl) +
-                              " sense_vbn=" + number(sensitivity.vbn) + " sense_vbp=" + number(sensitivity.vbp) +
-                             " sense_vbf=" + number(sensitivity.vbf) +
+                              " sense_vbn=" + number(sensitivity.central("vbn")) +
+                             " sense_vbp=" + number(sensitivity.central("vbp")) +
+                             " sense_vbf=" + number(sensitivity.central("vbf")) +
                              " bias_lines=" + (bias_lines ? "1" : "0");
     for (int k = 0; k < ring_nodes; ++k) parameters += std::string(" ") + names[k] + "=" + number(voltages[k]);
     const std::string lines = spicerun::includes(environment, core_parents) + parameters + "\n";
@@ -363,9 +368,8 @@ JitterEstimate estimate_jitter(const spicerun::Environment& environment, const m
     }
     estimate.gamma_dc = mean * estimate.swing_charge;
     estimate.gamma_rms = std::sqrt(square) * estimate.swing_charge;
-    estimate.sensitivity_vbn = sensitivity.vbn;
-    estimate.sensitivity_vbp = sensitivity.vbp;
-    estimate.sensitivity_vbf = sensitivity.vbf;
+    estimate.sensitivities = sensitivity.lines;
+    estimate.sensitivity_step = sense_step;
     estimate.pump_duty = parameters.reset_width * reference_frequency;
     if (!(estimate.pump_duty > 0.0 && estimate.pump_duty < 1.0)) throw NoiseError("reset width gives no pump duty");
 
@@ -400,6 +404,7 @@ JitterEstimate estimate_jitter(const spicerun::Environment& environment, const m
     std::vector<double> total(grid.size(), 0.0);
     for (const auto& [name, values] : linear) {
         estimate.sources.push_back(source(name, grid, values, carrier));
+        estimate.sources.back().through_lines = bias.count(name) > 0;
         for (std::size_t k = 0; k < grid.size(); ++k) total[k] += values[k];
     }
     for (double value : total) estimate.total_dbc_hz.push_back(to_dbc(value));
@@ -436,7 +441,11 @@ void write_csv(const fs::path& path, const JitterEstimate& estimate) {
 }
 
 std::string report(const JitterEstimate& estimate) {
-    char line[200];
+    for (const auto& name : sense_lines())
+        if (std::none_of(estimate.sensitivities.begin(), estimate.sensitivities.end(),
+                         [&](const LineSensitivity& entry) { return entry.line == name; }))
+            throw NoiseError("the estimate has no sensitivity to " + name);
+    char line[320];
     std::string text;
     std::snprintf(line, sizeof line,
                   "jitter: estimate from kick, sensitivity and .noise runs of the %s, shaped by the loop model "
@@ -448,12 +457,26 @@ std::string report(const JitterEstimate& estimate) {
                   estimate.ring_frequency / 1e6, estimate.kick_charge * 1e15, estimate.swing_charge * 1e15,
                   estimate.gamma_rms, estimate.gamma_dc);
     text += line;
-    std::snprintf(line, sizeof line,
-                  "jitter: df/dvbn %.0f MHz/V, df/dvbp %.0f MHz/V, df/dvbf %.0f MHz/V, each with the other lines held, "
-                  "pump duty %.4f\n",
-                  estimate.sensitivity_vbn / 1e6, estimate.sensitivity_vbp / 1e6, estimate.sensitivity_vbf / 1e6,
-                  estimate.pump_duty);
+    std::snprintf(line, sizeof line, "jitter: pump duty %.4f\n", estimate.pump_duty);
     text += line;
+    std::vector<std::string> unreliable;
+    for (const auto& entry : estimate.sensitivities) {
+        const Difference& difference = entry.difference;
+        std::snprintf(line, sizeof line,
+                      "jitter: df/d%s %+.0f MHz/V central, %+.0f MHz/V up and %+.0f MHz/V down, steps of %.2f mV "
+                      "with the other lines held, %s the %.0f MHz/V tolerance\n",
+                      entry.line.c_str(), difference.central / 1e6, difference.upper / 1e6, difference.lower / 1e6,
+                      1e3 * estimate.sensitivity_step, difference.agree ? "within" : "beyond",
+                      difference.tolerance / 1e6);
+        text += line;
+        if (!difference.agree) unreliable.push_back(entry.line);
+    }
+    std::string unreliable_names;
+    for (const auto& name : unreliable) unreliable_names += (unreliable_names.empty() ? "" : ", ") + name;
+    if (!unreliable.empty())
+        text += "jitter: the one-sided sensitivities to " + unreliable_names +
+                " disagree, so every figure that rests on the bias line sensitivities is unreliable and not printed\n";
+
     for (const auto& source : estimate.sources) {
         std::snprintf(line, sizeof line, "jitter, %s: %.3f ps rms, %.1f dBc/Hz at 1 MHz\n", source.name.c_str(),
                       source.rms_ps, spectrum_at(source.offset_hz, source.phase_noise_dbc_hz, 1e6));
@@ -476,18 +499,34 @@ std::string report(const JitterEstimate& estimate) {
     text += "jitter, divider and detector: not estimated\n";
     for (const auto& source : estimate.sources) {
         if (source.figure.empty()) continue;
-        std::snprintf(line, sizeof line, "%s = %.3f\n", source.figure.c_str(), source.rms_ps);
+        if (source.through_lines && !unreliable.empty()) {
+            std::snprintf(line, sizeof line, "%s not printed: %.3f ps rms is unreliable\n", source.figure.c_str(),
+                          source.rms_ps);
+        } else {
+            std::snprintf(line, sizeof line, "%s = %.3f\n", source.figure.c_str(), source.rms_ps);
+        }
         text += line;
     }
-    std::snprintf(line, sizeof line, "dfdvbn_ghz_per_v = %.4f\n", estimate.sensitivity_vbn / 1e9);
-    text += line;
-    std::snprintf(line, sizeof line, "dfdvbp_ghz_per_v = %.4f\n", estimate.sensitivity_vbp / 1e9);
-    text += line;
-    std::snprintf(line, sizeof line, "dfdvbf_ghz_per_v = %.4f\n", estimate.sensitivity_vbf / 1e9);
-    text += line;
+    for (const auto& entry : estimate.sensitivities) {
+        if (entry.difference.agree) {
+            std::snprintf(line, sizeof line, "dfd%s_ghz_per_v = %.4f\n", entry.line.c_str(),
+                          entry.difference.central / 1e9);
+        } else {
+            std::snprintf(line, sizeof line,
+                          "dfd%s_ghz_per_v not printed: central %.4f GHz/V is unreliable, one-sided %.4f and %.4f\n",
+                          entry.line.c_str(), entry.difference.central / 1e9, entry.difference.upper / 1e9,
+                          entry.difference.lower / 1e9);
+        }
+        text += line;
+    }
     std::snprintf(line, sizeof line, "ring_thermal_dbc_hz = %.2f\n", estimate.ring_thermal_dbc_hz);
     text += line;
-    std::snprintf(line, sizeof line, "jitter_ps = %.3f\n", estimate.total_ps);
+    if (unreliable.empty()) {
+        std::snprintf(line, sizeof line, "jitter_ps = %.3f\n", estimate.total_ps);
+    } else {
+        std::snprintf(line, sizeof line, "jitter_ps not printed: %.3f ps rms is unreliable, as the sensitivities to %s are\n",
+                      estimate.total_ps, unreliable_names.c_str());
+    }
     text += line;
     return text;
 }

@@ -6,6 +6,7 @@
 
 #include "parameters.hpp"
 #include "phase_noise.hpp"
+#include "sense.hpp"
 #include "spicerun.hpp"
 
 namespace velring::noise {
@@ -14,6 +15,7 @@ namespace velring::noise {
 struct JitterSource {
     std::string name;
     std::string figure;   // the bench's figure of rms_ps
+    bool through_lines = false;   // reaches the frequency through the bias line sensitivities
     std::vector<double> offset_hz;
     std::vector<double> phase_noise_dbc_hz;
     double rms_ps = 0.0;
@@ -34,9 +36,8 @@ struct JitterEstimate {
     double swing_charge = 0.0;          // C, node capacitance times the o1p swing
     double gamma_rms = 0.0;             // ISF normalised to the swing charge
     double gamma_dc = 0.0;
-    double sensitivity_vbn = 0.0;       // Hz/V at clk_out, vbp held
-    double sensitivity_vbp = 0.0;       // Hz/V at clk_out, vbn held
-    double sensitivity_vbf = 0.0;       // Hz/V at clk_out, vbn and vbp held
+    std::vector<LineSensitivity> sensitivities;   // Hz/V at clk_out, each with the other lines held
+    double sensitivity_step = 0.0;      // V, up and down about the held level
     double pump_duty = 0.0;
 };
 
