@@ -4,6 +4,8 @@ velring closed loop at N = 16, transistor analog top from a placed phase step
 * standard cells here as .include lines, then these parameters as .param lines:
 *   band       preset band, 0 to 63
 *   vctrl0     control voltage at the start, on both filter capacitors
+*   band_line  1 to start the band line at vbn0, 0 to start it from the operating point
+*   vbn0       band line voltage at the start, the tails' side of the band line filter
 *   t_ref      first reference edge at the source
 *   t_stop     end of the run if it has not held lock by then
 *   t_min      earliest end of the run
@@ -140,6 +142,9 @@ xearly_load early_load fb_early vdd_bench 0 sg13g2_buf_1
 * reference edge.
 .ic v(xtop.o1p)={vdd} v(xtop.o1n)={0.5*vdd}
 .ic v(vctrl)={vctrl0} v(xtop.xfilter.zero)={vctrl0}
+.if (band_line == 1)
+.ic v(xtop.vbn)={vbn0}
+.endif
 .ic v(xtop.xdiv2.state)=0
 .ic v(xtop.xdivm.xq0.m)=0 v(xtop.xdivm.xq0.mb)={vdd} v(xtop.xdivm.xq0.sb)={vdd} v(xtop.xdivm.xq0.s)=0
 .ic v(xtop.xdivm.xq1.m)=0 v(xtop.xdivm.xq1.mb)={vdd} v(xtop.xdivm.xq1.sb)={vdd} v(xtop.xdivm.xq1.s)=0
@@ -164,7 +169,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-save v(ref_clk) v(fb_clk) v(vctrl) v(xtop.xfilter.zero) i(vdd) v(vdd)
+save v(ref_clk) v(fb_clk) v(vctrl) v(xtop.xfilter.zero) i(vdd) v(vdd) v(xtop.vbn)
 if logic = 1
   shell rm -f loop_logic.vvp logic_states.txt
   shell iverilog -g2012 -o loop_logic.vvp -Ploop_wrapper.PresetBand=$&band -Ploop_wrapper.HandoverPs=$&handover_ps -Ploop_wrapper.DecideEdge=$&decide_edge $ROOT/tests/cosim/loop_wrapper.sv $ROOT/rtl/velring_ctrl.sv $ROOT/rtl/velring_seq.sv $ROOT/rtl/velring_regs.sv $ROOT/rtl/velring_fb_detect.sv $ROOT/rtl/velring_fb_counter.sv $ROOT/rtl/velring_sync.sv
@@ -219,7 +224,7 @@ if held >= 20
     resume
   end
 end
-wrdata loop.txt v(ref_clk) v(fb_clk) v(vctrl) v(xtop.xfilter.zero) i(vdd) v(vdd)
+wrdata loop.txt v(ref_clk) v(fb_clk) v(vctrl) v(xtop.xfilter.zero) i(vdd) v(vdd) v(xtop.vbn)
 .endc
 
 .end

@@ -42,7 +42,11 @@ std::string loop_parameters(const LoopRun& run) {
         throw std::runtime_error("loop run times out of order");
     if (run.after_step < 0.0 || (run.supply_step != 0.0 && !(run.after_step > 0.0)))
         throw std::runtime_error("supply step needs a positive run after it");
-    return ".param band=" + std::to_string(run.band) + " vctrl0=" + number(run.vctrl_start) +
+    if (run.band_line_start < 0.0 || run.band_line_start >= 2.0)
+        throw std::runtime_error("band line start of " + number(run.band_line_start) + " V");
+    const std::string band_line =
+        run.band_line_start > 0.0 ? " band_line=1 vbn0=" + number(run.band_line_start) : " band_line=0 vbn0=0";
+    return ".param band=" + std::to_string(run.band) + " vctrl0=" + number(run.vctrl_start) + band_line +
            "\n.param t_ref=" + number(run.reference_delay) + " t_min=" + number(run.min_stop) +
            " t_stop=" + number(run.stop) + " t_step=" + number(run.max_step) +
            "\n.param dvdd=" + number(run.supply_step) + " t_after=" + number(run.after_step) + "\n" +

@@ -8,6 +8,7 @@ namespace velring::loopbench {
 struct LoopRun {
     int band = 32;
     double vctrl_start = 0.65;
+    double band_line_start = 0.0;      // volts on the band line (xtop.vbn) at the start, 0 for its operating point
     double reference_delay = 100e-9;   // first reference edge at the source
     double min_stop = 0.6e-6;
     double stop = 1.6e-6;

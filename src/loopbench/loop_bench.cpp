@@ -363,9 +363,15 @@ void logic_figures(const fs::path& folder, int preset_band, double step, double 
                                  " when the supply stepped");
 }
 
-// first fb_clk edge of the loop deck with the reference held off
-double first_feedback_edge(const Context& context, loopbench::LoopRun run, const fs::path& folder,
-                           double stop) {
+struct Placement {
+    double feedback = 0.0;     // first fb_clk edge
+    double line_start = 0.0;   // band line at the start, V
+    double line_after = 0.0;   // band line over the placement's last 10 ns, after the ring's start
+};
+
+// first fb_clk edge of the loop deck with the reference held off, and the band line's kick from
+// the ring's start
+Placement place(const Context& context, loopbench::LoopRun run, const fs::path& folder, double stop) {
     run.reference_delay = placement_reference;
     run.min_stop = stop;
     run.stop = stop;
@@ -374,29 +380,48 @@ double first_feedback_edge(const Context& context, loopbench::LoopRun run, const
     run_bench(context, "loop.sp", loopbench::loop_parameters(run), loop_parents, folder, "placement",
               {"loop.txt"});
     const spicerun::Table placement = spicerun::read_wrdata((folder / "loop.txt").string());
-    const auto edges = meas::crossings(placement.column("time"), placement.column("v(fb_clk)"),
+    const auto& time = placement.column("time");
+    const auto edges = meas::crossings(time, placement.column("v(fb_clk)"),
                                        0.5 * context.environment.vdd, meas::Edge::rising);
     if (edges.empty())
         throw std::runtime_error("no feedback edge in " + std::to_string(std::lround(1e9 * stop)) + " ns");
-    return edges.front();
+    const auto& line = placement.column("v(xtop.vbn)");
+    return {edges.front(), line.front(), meas::mean_value(time, line, time.back() - 10e-9, time.back())};
 }
 
-// the loop from rest at the step run's settled vctrl, its buffered reference edge placed on the
-// first feedback edge. The measured cycles must each stay inside 200 ps, or no figure is printed.
-// The placement stops 3 ns after the step run's first feedback edge, since vctrl is only a few mV
-// away from the step run's start.
-void rest_figures(const Context& context, int band, double vctrl, double step_feedback,
-                  double buffer_source, double buffer_edge, double max_step) {
+// the band line must come within this of the step run's after the ring's start
+constexpr double band_line_match = 0.1e-3;
+
+// the loop from rest in the state where the step run left it: the step run's settled vctrl on both
+// filter capacitors, and its band line less the kick that the ring's start gives the line. The
+// line's filter holds a kick for 12 us, which the step run's vctrl has followed, so a run that
+// started the line from its operating point would start off frequency. A first placement finds
+// the kick, a second one started below it the first feedback edge, and the buffered reference
+// edge is placed on that edge. The measured cycles must each stay inside 200 ps, or no figure is
+// printed. The placements stop 3 ns after the step run's first feedback edge, since vctrl is only
+// a few mV away from the step run's start.
+void rest_figures(const Context& context, int band, double vctrl, double band_line, double step_error,
+                  double step_feedback, double buffer_source, double buffer_edge, double max_step) {
     const fs::path folder = context.environment.folder / "rest";
     const double vdd = context.environment.vdd;
+    const double placement_stop = std::min(30e-9, step_feedback + 3e-9);
     loopbench::LoopRun run;
     run.band = band;
     run.vctrl_start = vctrl;
+    run.band_line_start = band_line;
     run.max_step = max_step;
-    const double first_feedback =
-        first_feedback_edge(context, run, folder / "placement", std::min(30e-9, step_feedback + 3e-9));
+    const Placement trial = place(context, run, folder / "kick", placement_stop);
+    const double kick = trial.line_after - trial.line_start;
+    run.band_line_start = band_line - kick;
+    const Placement placement = place(context, run, folder / "placement", placement_stop);
+    const double miss = placement.line_after - band_line;
+    std::printf("run from rest: band line started at %.4f V, the step run's %.4f V less the %+.3f mV that the "
+                "ring's start gives it, and %.4f V after the start (%+.3f mV from the step run's)\n",
+                run.band_line_start, band_line, 1e3 * kick, placement.line_after, 1e3 * miss);
+    if (std::fabs(miss) > band_line_match)
+        throw std::runtime_error("band line " + std::to_string(1e3 * miss) + " mV from the step run's after the start");
 
-    run.reference_delay = loopbench::reference_source_for(first_feedback, buffer_source, buffer_edge);
+    run.reference_delay = loopbench::reference_source_for(placement.feedback, buffer_source, buffer_edge);
     if (run.reference_delay < 1e-9)
         throw std::runtime_error("first feedback edge too early to place the reference");
     run.min_stop = run.reference_delay + (settling_cycles + measured_cycles - 1) * reference_period + 2e-9;
@@ -415,15 +440,27 @@ void rest_figures(const Context& context, int band, double vctrl, double step_fe
     const loopbench::RestError rest =
         loopbench::rest_error(samples, reference_period, settling_cycles, measured_cycles, 200e-12);
     const auto& control = loop.column("v(vctrl)");
+    const auto& line = loop.column("v(xtop.vbn)");
+    const double measured_from = samples[settling_cycles].time;
+    const double measured_middle = samples[settling_cycles + measured_cycles / 2].time;
+    const double measured_to = samples.back().time;
+    const double line_early = meas::mean_value(time, line, measured_from, measured_middle);
+    const double line_late = meas::mean_value(time, line, measured_middle, measured_to);
     std::printf("run from rest: vctrl %.4f V on both filter capacitors, first feedback edge at %.3f ns, "
                 "first detector error %.1f ps\n",
-                vctrl, 1e9 * first_feedback, 1e12 * samples.front().error);
+                vctrl, 1e9 * placement.feedback, 1e12 * samples.front().error);
     std::printf("run from rest: vctrl %.4f V at its end, %d cycles measured after %d, mean error %.2f ps, "
                 "largest %.1f ps\n",
                 control.back(), measured_cycles, settling_cycles, 1e12 * rest.mean, 1e12 * rest.largest);
-    std::printf("run from rest: mean error %.2f ps over the earlier half of the measured cycles, %.2f ps "
-                "over the later half\n",
-                1e12 * rest.first_half, 1e12 * rest.second_half);
+    std::printf("run from rest: band line %.4f and %.4f V over the earlier and later half of the measured cycles, "
+                "%+.3f mV/us\n",
+                line_early, line_late, 1e3 * (line_late - line_early) / (1e6 * 0.5 * (measured_to - measured_from)));
+    std::printf("static error, step run: %.2f ps, its mean detector error over its last 20 cycles, with vctrl "
+                "%.4f V and the band line %.4f V\n",
+                1e12 * step_error, vctrl, band_line);
+    std::printf("static error, run from rest: %.2f ps over the measured cycles, %.2f ps over their earlier half "
+                "and %.2f ps over their later half\n",
+                1e12 * rest.mean, 1e12 * rest.first_half, 1e12 * rest.second_half);
     std::printf("phase_error_ps = %.2f\n", std::fabs(1e12 * rest.mean));
 }
 
@@ -518,7 +555,10 @@ int main(int argc, char** argv) {
             run.decide_edge = 4;
             setenv("ROOT", context.environment.root.c_str(), 1);
         }
-        const double first_feedback = first_feedback_edge(context, run, folder / "placement", 30e-9);
+        const Placement placement = place(context, run, folder / "placement", 30e-9);
+        const double first_feedback = placement.feedback;
+        std::printf("band line %.4f V at the start, %.4f V after the ring's start\n", placement.line_start,
+                    placement.line_after);
 
         // closed loop from a phase step, ended by the deck once it has held lock
         run.reference_delay = first_feedback - options.first_error;
@@ -606,8 +646,10 @@ int main(int argc, char** argv) {
         try {
             const double settled = meas::mean_value(time, loop.column("v(vctrl)"),
                                                     time.back() - 20 * reference_period, time.back());
-            rest_figures(context, operating.band, settled, first_feedback, run.reference_delay,
-                         reference.front(), options.max_step);
+            const double band_line = meas::mean_value(time, loop.column("v(xtop.vbn)"),
+                                                      time.back() - 20 * reference_period, time.back());
+            rest_figures(context, operating.band, settled, band_line, lock.static_error, first_feedback,
+                         run.reference_delay, reference.front(), options.max_step);
         } catch (const std::exception& error) {
             std::printf("phase_error_ps not measured: %s\n", error.what());
             std::fprintf(stderr, "loop bench: run from rest: %s\n", error.what());

@@ -64,12 +64,12 @@ void parameters(const std::string&) {
     run.stop = 1.6e-6;
     run.max_step = 25e-12;
     CHECK(loop_parameters(run) ==
-          ".param band=34 vctrl0=0.608\n.param t_ref=1.68246e-08 t_min=6e-07 t_stop=1.6e-06 t_step=2.5e-11\n"
+          ".param band=34 vctrl0=0.608 band_line=0 vbn0=0\n.param t_ref=1.68246e-08 t_min=6e-07 t_stop=1.6e-06 t_step=2.5e-11\n"
           ".param dvdd=0 t_after=0\n.param logic=0 handover_ps=0 decide_edge=0\n");
     run.supply_step = -0.06;
     run.after_step = 0.8e-6;
     CHECK(loop_parameters(run) ==
-          ".param band=34 vctrl0=0.608\n.param t_ref=1.68246e-08 t_min=6e-07 t_stop=1.6e-06 t_step=2.5e-11\n"
+          ".param band=34 vctrl0=0.608 band_line=0 vbn0=0\n.param t_ref=1.68246e-08 t_min=6e-07 t_stop=1.6e-06 t_step=2.5e-11\n"
           ".param dvdd=-0.06 t_after=8e-07\n.param logic=0 handover_ps=0 decide_edge=0\n");
 
     // handover and decision edge as whole numbers for the control section
@@ -77,7 +77,7 @@ void parameters(const std::string&) {
     run.handover = 13.8246e-9;
     run.decide_edge = 47;
     CHECK(loop_parameters(run) ==
-          ".param band=34 vctrl0=0.608\n.param t_ref=1.68246e-08 t_min=6e-07 t_stop=1.6e-06 t_step=2.5e-11\n"
+          ".param band=34 vctrl0=0.608 band_line=0 vbn0=0\n.param t_ref=1.68246e-08 t_min=6e-07 t_stop=1.6e-06 t_step=2.5e-11\n"
           ".param dvdd=-0.06 t_after=8e-07\n.param logic=1 handover_ps=13825 decide_edge=47\n");
     run.decide_edge = 3;
     check_throws<std::runtime_error>([&] { loop_parameters(run); }, "decision before edge 4");
@@ -93,6 +93,17 @@ void parameters(const std::string&) {
     run.reference_delay = 16.8246e-9;
     run.handover = 0.0;
     check_throws<std::runtime_error>([&] { loop_parameters(run); }, "no handover");
+
+    // the band line where an earlier run left it
+    run.logic = false;
+    run.band_line_start = 0.41837;
+    CHECK(loop_parameters(run) ==
+          ".param band=34 vctrl0=0.608 band_line=1 vbn0=0.41837\n.param t_ref=1.68246e-08 t_min=6e-07 t_stop=1.6e-06 "
+          "t_step=2.5e-11\n.param dvdd=-0.06 t_after=8e-07\n.param logic=0 handover_ps=0 decide_edge=0\n");
+    run.band_line_start = -0.1;
+    check_throws<std::runtime_error>([&] { loop_parameters(run); }, "negative band line");
+    run.band_line_start = 2.5;
+    check_throws<std::runtime_error>([&] { loop_parameters(run); }, "band line above any supply");
     run.logic = false;
     run.after_step = 0.0;
     check_throws<std::runtime_error>([&] { loop_parameters(run); }, "supply step with no run after it");
