@@ -389,15 +389,20 @@ Placement place(const Context& context, loopbench::LoopRun run, const fs::path& 
     return {edges.front(), line.front(), meas::mean_value(time, line, time.back() - 10e-9, time.back())};
 }
 
-// the band line must come within this of the step run's after the ring's start
+// the band line must come within this of the step run's after the ring's start. Near 800 MHz the
+// frequency follows the line by about 8 GHz/V through the replica loop, so 0.01 mV is 0.01% and
+// 5 ps a cycle of phase. A placement stops short of it after two corrections, and the line then
+// misses by up to 0.1 mV, which fails.
+constexpr double band_line_aim = 0.01e-3;
 constexpr double band_line_match = 0.1e-3;
+constexpr int band_line_placements = 3;
 
 // the loop from rest in the state where the step run left it: the step run's settled vctrl on both
 // filter capacitors, and its band line less the kick that the ring's start gives the line. The
 // line's filter holds a kick for 12 us, which the step run's vctrl has followed, so a run that
 // started the line from its operating point would start off frequency. A first placement finds
-// the kick, a second one started below it the first feedback edge, and the buffered reference
-// edge is placed on that edge. The measured cycles must each stay inside 200 ps, or no figure is
+// the kick and later ones correct the start for it. The buffered reference edge is placed on the
+// last placement's first feedback edge. The measured cycles must each stay inside 200 ps, or no figure is
 // printed. The placements stop 3 ns after the step run's first feedback edge, since vctrl is only
 // a few mV away from the step run's start.
 void rest_figures(const Context& context, int band, double vctrl, double band_line, double step_error,
@@ -410,14 +415,29 @@ void rest_figures(const Context& context, int band, double vctrl, double band_li
     run.vctrl_start = vctrl;
     run.band_line_start = band_line;
     run.max_step = max_step;
-    const Placement trial = place(context, run, folder / "kick", placement_stop);
-    const double kick = trial.line_after - trial.line_start;
-    run.band_line_start = band_line - kick;
-    const Placement placement = place(context, run, folder / "placement", placement_stop);
-    const double miss = placement.line_after - band_line;
-    std::printf("run from rest: band line started at %.4f V, the step run's %.4f V less the %+.3f mV that the "
-                "ring's start gives it, and %.4f V after the start (%+.3f mV from the step run's)\n",
-                run.band_line_start, band_line, 1e3 * kick, placement.line_after, 1e3 * miss);
+    // the kick depends a little on the line's start, so the start is corrected by a secant step
+    std::vector<std::pair<double, double>> tried;   // start and line after the ring's start
+    Placement placement;
+    double miss = 0.0;
+    for (int k = 0; k < band_line_placements; ++k) {
+        if (k == 1) {
+            run.band_line_start = band_line - (tried[0].second - tried[0].first);
+        } else if (k == 2) {
+            const auto& [first_start, first_after] = tried[0];
+            const auto& [second_start, second_after] = tried[1];
+            const double slope = (second_after - first_after) / (second_start - first_start);
+            if (!(slope > 0.5 && slope < 2.0))
+                throw std::runtime_error("band line after the start does not follow its start");
+            run.band_line_start = second_start + (band_line - second_after) / slope;
+        }
+        placement = place(context, run, folder / ("placement_" + std::to_string(k + 1)), placement_stop);
+        tried.push_back({run.band_line_start, placement.line_after});
+        miss = placement.line_after - band_line;
+        std::printf("run from rest: placement %d, band line started at %.5f V, %.5f V after the ring's start, "
+                    "%+.4f mV from the step run's %.5f V\n",
+                    k + 1, run.band_line_start, placement.line_after, 1e3 * miss, band_line);
+        if (k > 0 && std::fabs(miss) <= band_line_aim) break;
+    }
     if (std::fabs(miss) > band_line_match)
         throw std::runtime_error("band line " + std::to_string(1e3 * miss) + " mV from the step run's after the start");
 
