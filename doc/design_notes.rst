@@ -449,9 +449,11 @@ Static phase error from rest
 
 The ``loop`` bench reads ``phase_error_ps`` from a second transistor run that starts at rest.
 Once the step run has held lock, the mean of ``vctrl`` over its last 20 reference cycles is put on
-both filter capacitors (``vctrl`` and ``xtop.xfilter.zero``) in the same preset band. A placement
-run at that voltage with the reference held off finds the first feedback edge, and the reference
-source is placed so that the buffered reference edge falls on it. The kit buffer's delay is taken
+both filter capacitors (``vctrl`` and ``xtop.xfilter.zero``) in the same preset band, and the
+band line (``xtop.vbn``, the tails' side of the band line filter) starts where the step run left
+it, less the kick that the ring's start gives it. Placement runs at that voltage with the reference
+held off find the kick and the first feedback edge, and the reference source is placed so that
+the buffered reference edge falls on it. The kit buffer's delay is taken
 from the step run, between its reference source and its first ``ref_clk`` edge (101 ps at tt).
 The run lasts 40 reference cycles at the step run's 25 ps limit. The first 20 are left to settle,
 and ``phase_error_ps`` is the magnitude of the mean detector error over the last 20. Each of those
@@ -1270,6 +1272,70 @@ Kicks spaced on the period of the tuning table put every kick on two points of t
 that period was 1% off the simulated ring, so the spacing now comes from the period of the
 sensitivity run itself, and a cycle left unsampled fails the estimate. Kicks from 27.5 ns still
 saw the replica loop move the period and biased the first one, so they start at 35 ns.
+
+Bias line sensitivities
+-----------------------
+
+The estimate turns the noise on ``vbn``, ``vbp`` and ``vbf`` into frequency noise through the
+ring's sensitivity to each line with the other two held, from one transient of the core
+(``benches/noise_sense.sp``). After a free-running slot, each line in turn is held at its
+operating point, stepped up by 0.5 mV, held, stepped down by 0.5 mV and held again, in slots of
+10 ns. The frequency is taken over the last 7 ns of each slot at 100 time steps a period. Each
+one-sided value is taken against the mean of the two held slots around its own step, which removes
+a linear drift, and the sensitivity is their mean, the central difference (f(+h) − f(−h))/2h.
+
+The frequency is curved against every line, so a one-sided step reads the slope plus or minus the
+curvature term. The estimate therefore requires the two one-sided values to agree within
+0.15 GHz/V, and otherwise prints the line's sensitivity, the figures of the sources that reach the
+frequency through the bias lines and ``jitter_ps`` as unreliable, without their figure lines, so
+that the ``jitter`` row fails as not measured. The bench prints both one-sided values and the
+central one for every line. The step and the tolerance come from the table below (development
+runs of the sensitivity deck alone at the operating point of each corner's characterisation,
+schematic, with the step and the time step set by hand). The one-sided values of a step of h lie
+about 0.18·h GHz/V apart on ``vbn`` and 0.11·h GHz/V apart on ``vbp``, with h in mV, at every
+corner. At 50 time steps a period the numerical noise of the frequency reached 0.37 GHz/V between
+the one-sided values of a 0.5 mV step, and at 100 steps a period a 0.25 mV step still showed
+0.1 GHz/V, so 0.5 mV is the smallest step whose spread is set by the curvature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - one-sided up, down and central (GHz/V)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - ``vbn``, 5 mV, 50 steps a period
+     - −1.072, −1.987, −1.529
+     - −0.781, −1.647, −1.214
+     - −0.848, −1.759, −1.304
+   * - ``vbn``, 1 mV, 100 steps a period
+     - −1.402, −1.594, −1.498
+     - −1.155, −1.325, −1.240
+     - −1.173, −1.363, −1.268
+   * - ``vbn``, 0.5 mV, 100 steps a period
+     - −1.468, −1.542, −1.505
+     - −1.195, −1.283, −1.239
+     - −1.247, −1.331, −1.289
+   * - ``vbp``, 5 mV, 50 steps a period
+     - −5.296, −5.838, −5.567
+     - −4.583, −5.089, −4.836
+     - −5.620, −6.147, −5.883
+   * - ``vbp``, 1 mV, 100 steps a period
+     - −5.516, −5.629, −5.573
+     - −4.792, −4.908, −4.850
+     - −5.858, −5.962, −5.910
+   * - ``vbp``, 0.5 mV, 100 steps a period
+     - −5.538, −5.603, −5.571
+     - −4.837, −4.871, −4.854
+     - −5.911, −5.908, −5.909
+   * - ``vbf``, 0.5 mV, 100 steps a period
+     - −0.317, −0.331, −0.324
+     - −0.243, −0.255, −0.249
+     - −0.342, −0.321, −0.331
+
+The estimate used to take the upward step of 5 mV alone, −1.07 GHz/V on ``vbn`` and −5.30 GHz/V on
+``vbp`` at tt, 29% and 5% below the central values in magnitude. The ``vbf`` line is nearly
+straight, and its one-sided values stay within 0.02 GHz/V of each other at 0.5 mV.
 
 Ring thermal noise cross-check
 ------------------------------

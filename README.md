@@ -217,7 +217,7 @@ short run of the dividers at 800 MHz. The model then prints the figures below.
 | `lor_drift_pct` | largest output deviation from its frequency at the stop, from the first missing edge until 10 µs after the flag |
 | `jitter_ps` | random jitter at N = 16, 10 kHz to 25 MHz, an estimate (tt only) |
 | `jitter_ring_thermal_ps`, `jitter_ring_flicker_ps`, `jitter_tail_paths_ps`, `jitter_band_filter_ps`, `jitter_replica_cells_ps`, `jitter_replica_amplifier_ps`, `jitter_i_ref_ps`, `jitter_swing_divider_ps`, `jitter_buffers_ps`, `jitter_pump_ps`, `jitter_loop_filter_ps` | each source's share of `jitter_ps` in ps rms (tt only) |
-| `dfdvbn_ghz_per_v`, `dfdvbp_ghz_per_v`, `dfdvbf_ghz_per_v` | frequency sensitivity to the band line `vbn`, the load line `vbp` and the fine line `vbf`, each with the other two held (tt only) |
+| `dfdvbn_ghz_per_v`, `dfdvbp_ghz_per_v`, `dfdvbf_ghz_per_v` | frequency sensitivity to the band line `vbn`, the load line `vbp` and the fine line `vbf`, each with the other two held, the central difference of steps of 0.5 mV up and down. A line whose two one-sided values lie more than 0.15 GHz/V apart prints no figure, and neither do `jitter_ps` and the sources that reach the frequency through the lines (tt only) |
 | `ring_thermal_dbc_hz` | free-running phase noise of the ring's own thermal noise at 1 MHz from 800 MHz, before the loop's shaping (tt only) |
 
 The bench also prints the review's model cases (changes of N in lock, reference gaps in the band
