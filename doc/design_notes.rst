@@ -510,20 +510,71 @@ feedback edge leads the reference. At tt it moves by 1.9 ps between the halves. 
 moved from 19.33 to 18.87 ps at tt between runs T1 and T2, whose decks differ only in the drivers
 of the static codes (below), which gives an idea of its numerical spread.
 
-At ss_hot the run does not start at rest. The error falls from −0.1 ps to −128.4 ps by the 14th
-cycle and is still rising by about 3 ps a cycle at the end, while ``vctrl`` falls by 2.4 mV.
-ff_cold shows the same in smaller measure (up to +35.6 ps, then a fall from +4.5 to −16.9 ps
-through the measured cycles). The cause is taken to be the band line filter (see "Band line filter
-and its bypass"), although no run has isolated it. The ring's start from its operating point kicks
-the line, by about 1% of frequency at ss_hot, and the kick decays with the filter's 12 µs. The step
-run's settled ``vctrl`` matches the band as it is at the end of that run, 1.25 µs after the kick,
-but the run from rest gives the kick anew, so it starts about 0.1% fast. With the loop's crossover
-of 1.2 MHz that gives an excursion of about 0.001/(2π · 1.2 MHz) = 130 ps. Starting the two filter
-capacitors at the settled ``vctrl`` is therefore not enough for a start at rest at ss_hot. A fix
-would also start the band line where the step run left it, allowing for the kick that the ring's
-start gives it again. It has not been built or tried, so the ss_hot figure of 73.84 ps is a reading
-on the way to rest and not a static error. Every measured cycle stayed within 200 ps, so the
-bench's check passed it.
+At ss_hot the run of T3 did not start at rest. The error fell from −0.1 ps to −128.4 ps by the
+14th cycle and was still rising by about 3 ps a cycle at the end, while ``vctrl`` fell by 2.4 mV.
+The ring's start from its operating point kicks the band line, and the kick stays on it for the
+filter's 12 µs, so a run from rest that starts the line from its operating point gives the kick
+anew and does not start in the step run's state.
+
+The run from rest therefore starts the band line where the step run left it (the mean of
+``xtop.vbn`` over the step run's last 20 cycles) less the kick. A first placement starts the line
+at the step run's value and finds the kick, a second starts it lower by that kick, and a third
+corrects the start by a secant step when the second lands more than 0.01 mV off. Every placement
+is printed, and a line that still misses by more than 0.1 mV fails the run. The bench prints the
+line over both halves of the measured cycles with its drift, and the static error of both runs:
+the step run's mean over its last 20 cycles with its ``vctrl`` and band line, and the run from
+rest's mean with its two halves.
+
+Runs L3 and L4 (``signoff sim signoff/velring.toml loop --corner tt --samples 0``, extracted core,
+commits 11a2e93 and 115210f) and two development reruns of L3's run from rest alone, with the
+band line start edited by hand, give the table below at tt. The ring's start raises the line by
+0.94 mV. The line moves the frequency by about 8 GHz/V through the replica loop, since 0.13 mV of
+line between two starts moved the ``vctrl`` that the run from rest settled towards by about 7 mV
+at 155 MHz/V, so the start must hold the line to about 0.01 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - run from rest at tt
+     - line from its operating point (rerun)
+     - one correction (L3)
+     - two corrections (L4)
+     - start by hand (rerun)
+   * - band line over the measured part, step run 0.32003 V (V)
+     - 0.32010
+     - 0.31997
+     - 0.32000
+     - 0.32003
+   * - ``vctrl`` from 0.6707 V to (V)
+     - 0.6695
+     - 0.6765
+     - 0.6744
+     - 0.6734
+   * - mean detector error over the measured cycles, and over their halves (ps)
+     - −26.72 (−37.73, −15.71)
+     - 61.41 (76.14, 46.68)
+     - 32.14 (39.14, 25.15)
+     - 23.08 (26.51, 19.66)
+
+The step run's mean error over its last 20 cycles is −75.73 ps. No start of the line brings the run
+from rest to rest at tt. With the line matched to 0.01 mV the error still moves by 7 to 14 ps
+between the halves and ``vctrl`` rises by 2.7 to 3.7 mV, for two reasons. The kicked line decays
+towards its operating point through both runs (−0.06 mV/µs, which is 0.5 MHz/µs), and the loop
+follows that ramp with a phase error of its own. The step run's mean ``vctrl`` over its last 20
+cycles also lies 1.8 mV below its zero capacitor, because the step's tail still drives the pump.
+In L4 the three placements and the run from rest took 404 s of the bench's 1293 s of CPU, within
+its 40 minutes.
+
+A development variant that started the line below its operating point by the kick in the step run
+as well, so that the line held still, moved the ring 1% slow against the oscillator runs, which
+start with the kick. The step run then settled 48 mV higher in ``vctrl``, the run from rest read
+−102.19 ps, and the model's agreement could not be measured, so it was not kept.
+
+At ss_hot the step run of L3's code (the same command with ``--corner ss_hot``) did not settle
+inside 200 ps within its 1.6 µs. The error returned from −422 ps at 0.78 µs to −142 ps at 1.6 µs, so the bench printed
+``locked = 0`` and no run from rest was made. The ss_hot figure is therefore not measured with the
+new start.
 
 The run from rest adds about 0.8 µs of the whole top to a bench that already took 727 to 786 s
 (run X), so the bench was made cheaper by the measures below. The figures are at tt, and CPU
