@@ -1342,7 +1342,7 @@ frequency through the bias lines and ``jitter_ps`` as unreliable, without their 
 that the ``jitter`` row fails as not measured. The bench prints both one-sided values and the
 central one for every line. The step and the tolerance come from the table below (development
 runs of the sensitivity deck alone at the operating point of each corner's characterisation,
-schematic, with the step and the time step set by hand). The one-sided values of a step of h lie
+extracted core, with the step and the time step set by hand). The one-sided values of a step of h lie
 about 0.18·h GHz/V apart on ``vbn`` and 0.11·h GHz/V apart on ``vbp``, with h in mV, at every
 corner. At 50 time steps a period the numerical noise of the frequency reached 0.37 GHz/V between
 the one-sided values of a 0.5 mV step, and at 100 steps a period a 0.25 mV step still showed
@@ -1384,6 +1384,9 @@ the one-sided values of a 0.5 mV step, and at 100 steps a period a 0.25 mV step 
      - −0.243, −0.255, −0.249
      - −0.342, −0.321, −0.331
 
+The ``model`` bench at tt with this deck (``signoff sim signoff/velring.toml model --corner tt
+--samples 0`` at commit 7889a61, extracted core, model loop) reads −1.505, −5.571 and
+−0.324 GHz/V, every line within the tolerance, and ``jitter_ps`` 8.725 ps in 261 s of CPU.
 The estimate used to take the upward step of 5 mV alone, −1.07 GHz/V on ``vbn`` and −5.30 GHz/V on
 ``vbp`` at tt, 29% and 5% below the central values in magnitude. The ``vbf`` line is nearly
 straight, and its one-sided values stay within 0.02 GHz/V of each other at 0.5 mV.
