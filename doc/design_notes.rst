@@ -1962,7 +1962,10 @@ and band 0 stays below the 330 MHz aimed at for the lowest band.
 Loop gain on the extracted core
 -------------------------------
 
-The extracted core runs faster than the schematic, and its gain rises with it. At tt the band for
+This entry describes the merged netlist that left device capacitance out (run Q), which ran faster
+than the schematic. The extraction that keeps it runs slower, and the filter was sized again for it
+(see the last paragraph of "Loop filter from the measured gain"). On the earlier netlist the extracted
+core ran faster than the schematic, and its gain rose with it. At tt the band for
 800 MHz moves from 29 to 26, and the ``loop`` bench's oscillator runs find 211.8 to 224.9 MHz/V over
 the window on that band (run Q), against 204.2 to 214.9 MHz/V on the schematic before the core was
 drawn (run Z), about 1.05 times. With the filter as built (R = 9.9 kΩ, C1 = 42.8 pF, C2 = 2.65 pF), the zero is at
@@ -1979,7 +1982,8 @@ ff_cold.
 Lowest band on the extracted core
 ---------------------------------
 
-The first whole run on the extracted core (run A9) missed ``model_lock_n8`` at ff_cold. Band 0
+These runs are of the merged netlist that left device capacitance out. The first whole run on the
+extracted core (run A9) missed ``model_lock_n8`` at ff_cold. Band 0
 reached 335.8 MHz at 0.45 V and 403.8 MHz at 0.65 V there, above the 330 MHz aimed at for the
 lowest band, so 400 MHz sat at the very bottom of the band set. Once the model's table was shifted
 up by 0.3 band or more, the search checked band 0 at ``v_mid`` (0.682 V) at 421.8 MHz, found no

@@ -601,8 +601,11 @@ std::vector<SlotResult> measure_anchors(const spicerun::Environment& environment
     const auto alone = [&](std::size_t k, double max_step, const std::string& name, const SlotTiming& timing) {
         return run_slots(environment, {anchors[k]}, corner, max_step, stem + name + std::to_string(k), timing).front();
     };
+    // the lowest anchor of a slow sample runs near 170 MHz, so the low anchors count over 25 ns
+    SlotTiming low_timing;
+    low_timing.count = 25e-9;
     std::vector<SlotResult> results;
-    for (std::size_t k = 0; k < half; ++k) results.push_back(alone(k, 20e-12, "_low_", SlotTiming{}));
+    for (std::size_t k = 0; k < half; ++k) results.push_back(alone(k, 20e-12, "_low_", low_timing));
 
     // frequency grows a little slower than the tail current, so a power law through the last two
     // anchors estimates the upper ones closer than a straight line
