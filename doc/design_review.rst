@@ -7,7 +7,8 @@ A second reading of the plan added cases R1 to R4. A second round read the first
 with short runs of its own oscillator and divider decks at the three corners, and the plan for the
 logic, the model, the corners, the layout and the flow, and added findings 12 to 20. A third round
 read the logic, model and corners as built and the plan for a quieter oscillator, and added
-findings 21 to 29, of which 21, 23, 28 and 29 belong to the lock-keeping work. The table
+findings 21 to 29, of which 21, 23, 28 and 29 belong to the lock-keeping work. A fourth round read
+the drawn core as built and added findings 30 to 33. The table
 gives the fix that the design carries and the test or run that covers each finding. Runs named by
 a letter are those of the README's results. Where the covering test fails or is not built, the
 cell says so, and the finding stays open in the pending list.
@@ -300,6 +301,50 @@ cell says so, and the finding stays open in the pending list.
        shrink every cycle, to under half by the seventh, with no restart) and ``phase_kick_1.5ns_n16``,
        the same leads as ``model`` bench review lines at every corner, and the fault
        ``logic_stop_until_reference``. ``reference_loss_hold`` stays met (2.48, 1.72 and 3.16%, run Y).
+   * - 30
+     - The merged extraction leaves out device capacitance: a 160u/0.13u NMOS of 16 fingers has
+       Cgg of 197 fF finger by finger and 137 fF merged with ``ng=16`` and ``pre_layout=0``, so the
+       extracted core ran faster than its schematic.
+     - critical
+     - Each merged device is ``m`` copies of one finger with Magic's ``pre_layout=0``, which
+       matches the fingers exactly (``ng`` divides the kit's outer fringe term by the finger
+       count). The design was mended on that netlist: the loop filter was sized again for
+       175 MHz/V, and the swing reference follows 0.45 of a supply step (finding 33).
+     - ``make device-caps``: Cgg 203.85 fF and Cdd 134.50 fF both finger by finger and merged,
+       199.97 and 97.19 fF for the schematic device. The ``core`` bench's ratio of extracted to
+       schematic frequency at both band ends, row ``core_ratio``, 0.8644, 0.8158 and 0.8354 at
+       tt, ss_hot and ff_cold (run R). Every row again on that netlist in run R, where
+       ``replica_gain`` misses at ss_hot (30.79 dB) and stays open (design notes, "Replica gain
+       and tail headroom at ss_hot").
+   * - 31
+     - The bias-line sensitivities were one-sided differences, which near the frequency's maximum
+       against the tail current measured the curvature.
+     - minor
+     - Central differences of 0.5 mV steps up and down, with the two one-sided values required
+       to agree within 0.15 GHz/V or the jitter figure is withheld.
+     - ctest ``noise_sense`` (quadratic responses with either sign of curvature, missing and
+       garbled tables). The ``model`` bench prints both one-sided values and the central one for
+       ``vbn``, ``vbp`` and ``vbf`` (run R).
+   * - 32
+     - The run from rest at ss_hot still moved while it was measured, because the band line
+       started from another state than the step run's.
+     - minor
+     - The run from rest starts the band line where the step run left it, corrected for the
+       ring's start kick by a secant step until it lands within 0.01 mV.
+     - ``loop`` bench at ss_hot: ``phase_error_ps`` 1.26 ps, 0.74 and −3.26 ps over the two
+       halves (run R).
+   * - 33
+     - A supply step in lock used most of the detector's window, the free-running excursion
+       missed its row at every corner, and the +60 mV run stopped with a time reversal in the
+       Icarus shim.
+     - major
+     - Holding each bias line in turn showed the fast path through ``vbn``: the tails' drains
+       follow ``v_low`` and kick the band line through their gate-drain capacitance. ``v_low``
+       now follows 0.45 of a supply step at the same level. The ``d_cosim`` output delay is the
+       largest time step plus 5 ps, so ngspice never cuts back a step that the logic has passed.
+     - ``make supply-path`` (held-line table in the design notes). ``vco_supply_step`` 0.573 to
+       0.889% over the corners (run R). ``make supply-step`` at three corners and both signs with
+       the strobe margins (run S2, README).
    * - R1
      - The plan gave two readings of ``m[2:0]`` (M itself and M − 4), so a logic driving M − 4 into
        a divider decoding M would lock N = 8 at 800 MHz with every row still passing.
