@@ -1622,6 +1622,21 @@ with ``vctrl`` at 0.85 V, 132.8, 60.3 and 201.3 mV at tt, ss_hot and ff_cold (ru
 row of 50 mV. At band 63 at ss_hot the band tail keeps only about 8 mV, which bends the highest
 band's top.
 
+Drift runs on a false operating point
+-------------------------------------
+
+On the extraction that keeps device capacitance, ``drift_margin_pct`` read −18.31% at ff_cold,
+where the drift runs moved band 35 by +4.5% against a fine range of 760 to 836 MHz, which leaves
+about +0.7% by hand. The first code sweep of the drift deck, at 1.26 V and 20 °C, had accepted
+points with ``v_low`` at 1e14 V and the replica node at 1.59 V, where the rhigh model clamps, so its
+tail currents (0.997 mA on band 35 at 0.45 V) were far below the same code run alone (1.323 mA).
+The deck had raised ngspice's iteration limits (itl1=400) so that the first point of a sweep would
+converge without gmin stepping, and with them Newton settled on that point. The drift deck now
+keeps the default limits, which fall back to gmin stepping there, and every DC deck of the ``vco``
+bench writes its bias lines beside the sweep, so a point with a line more than 0.1 V outside the
+rails fails the bench (ctest ``vcobench.rails``). The margin at ff_cold then read 0.78% on that
+netlist (``vco`` bench at ff_cold, 89a3995) and 1.71% as built (run Q2).
+
 Replica gain and tail headroom at ss_hot
 ---------------------------------------
 

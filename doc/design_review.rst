@@ -312,8 +312,8 @@ cell says so, and the finding stays open in the pending list.
        175 MHz/V, and the swing reference follows 0.45 of a supply step (finding 33).
      - ``make device-caps``: Cgg 203.85 fF and Cdd 134.50 fF both finger by finger and merged,
        199.97 and 97.19 fF for the schematic device. The ``core`` bench's ratio of extracted to
-       schematic frequency at both band ends, row ``core_ratio``, 0.8644, 0.8158 and 0.8354 at
-       tt, ss_hot and ff_cold (run R). Every row again on that netlist in run R, where
+       schematic frequency at both band ends, row ``core_ratio``, 0.8354, 0.8158 and 0.8644 at
+       tt, ss_hot and ff_cold (run Q2). Every row again on that netlist in run Q2, where
        ``replica_gain`` misses at ss_hot (30.79 dB) and stays open (design notes, "Replica gain
        and tail headroom at ss_hot").
    * - 31
@@ -324,7 +324,7 @@ cell says so, and the finding stays open in the pending list.
        to agree within 0.15 GHz/V or the jitter figure is withheld.
      - ctest ``noise_sense`` (quadratic responses with either sign of curvature, missing and
        garbled tables). The ``model`` bench prints both one-sided values and the central one for
-       ``vbn``, ``vbp`` and ``vbf`` (run R).
+       ``vbn``, ``vbp`` and ``vbf`` (run Q2).
    * - 32
      - The run from rest at ss_hot still moved while it was measured, because the band line
        started from another state than the step run's.
@@ -332,7 +332,7 @@ cell says so, and the finding stays open in the pending list.
      - The run from rest starts the band line where the step run left it, corrected for the
        ring's start kick by a secant step until it lands within 0.01 mV.
      - ``loop`` bench at ss_hot: ``phase_error_ps`` 1.26 ps, 0.74 and −3.26 ps over the two
-       halves (run R).
+       halves (run Q2).
    * - 33
      - A supply step in lock used most of the detector's window, the free-running excursion
        missed its row at every corner, and the +60 mV run stopped with a time reversal in the
@@ -343,7 +343,7 @@ cell says so, and the finding stays open in the pending list.
        now follows 0.45 of a supply step at the same level. The ``d_cosim`` output delay is the
        largest time step plus 5 ps, so ngspice never cuts back a step that the logic has passed.
      - ``make supply-path`` (held-line table in the design notes). ``vco_supply_step`` 0.573 to
-       0.889% over the corners (run R). ``make supply-step`` at three corners and both signs with
+       0.889% over the corners (run Q2). ``make supply-step`` at three corners and both signs with
        the strobe margins (run S2, README).
    * - R1
      - The plan gave two readings of ``m[2:0]`` (M itself and M − 4), so a logic driving M − 4 into

@@ -367,147 +367,137 @@ configuration in `signoff/`, and prints `signoff/pending`.
 
 ### Sign-off run
 
-The recorded figures come from one whole `.ci/run` in a clean clone of commit 1d18168 on
-2026-12-23 (run Q), on a machine with 8 cores, with an empty HOME. It passed its 144 ctests, and
-`signoff run signoff/vco_core.toml` ended SIGNOFF PASS. `signoff run signoff/velring.toml` passed
-the fault checks (each of the five faults turned its row from met to missed), had no locked copy
-beside the clone to compare, and met every row below but the project's supply step row and the
-flow's three rows, which have no bench yet. These are exactly the four rows in `signoff/pending`.
-Every bench simulates the extracted core (fingers merged, see "Drawn VCO core") with every other
-block from its schematic, which the sign-off command labels "on the schematic". Transistor figures
-use kit devices with junction areas and estimated wire loads outside the core, and model figures
-use parameters that the `model` bench characterised from the same netlists at the same corner.
+The recorded figures come from one whole `.ci/run` in a clean clone of commit 9631934 on
+2026-12-23 (run Q2), on a machine with 8 cores, with an empty HOME. It passed its 155 ctests, and
+`signoff run signoff/vco_core.toml` ended SIGNOFF PASS. `signoff run signoff/velring.toml` ended
+SIGNOFF OPEN: the fault checks passed (each of the five faults turned its row from met to missed),
+there was no locked copy beside the clone to compare, and every row below was met but
+`replica_gain` at ss_hot and the flow's three rows, which have no bench yet. These are exactly the
+four rows in `signoff/pending`. Every bench simulates the extracted core (fingers merged as `m`
+copies, see "Drawn VCO core") with every other block from its schematic, which the sign-off
+command labels "on the schematic". Transistor figures use kit devices with junction areas and
+estimated wire loads outside the core, and model figures use parameters that the `model` bench
+characterised from the same netlists at the same corner.
 
 | row | figure | tt | ss_hot | ff_cold | limit | source |
 |---|---|---|---|---|---|---|
-| `core_high` | `core.high_mhz` | 1378.26 | 1243.01 | 1517.28 | at least 800 MHz | extracted core |
-| `vco_low` | `vco.low_mhz` | 266.78 | 249.68 | 279.19 | at most 400 MHz | extracted core |
-| `vco_high` | `vco.high_mhz` | 1378.11 | 1242.42 | 1517.45 | at least 800 MHz | extracted core |
-| `vco_overlap` | `vco.overlap_pct` | 81.55 | 79.76 | 82.07 | at least 10% | extracted core |
-| `vco_*_mismatch` | ten samples at tt | `low_mhz` 251.25 to 277.67, `high_mhz` 1342.05 to 1401.28, `overlap_pct` 73.22 to 80.44 | | | as above | extracted core, mismatch |
-| `vco_drift_margin` | `vco.drift_margin_pct` | 2.45 | 4.02 | 2.83 | at least 0% | extracted core |
-| `vco_supply_step` | `vco.supply_step_pct` | 1.510 | 1.157 | 1.144 | at most 1% | extracted core |
-| `replica_gain` | `vco.replica_gain_db` | 41.35 | 39.76 | 38.90 | at least 35 dB | extracted core |
-| `replica_unity` | `vco.replica_unity_mhz` | 72.23 | 61.82 | 60.99 | at least 45 MHz | extracted core |
-| `replica_margin` | `vco.replica_margin_deg` | 73.08 | 74.16 | 78.06 | at least 60° | extracted core |
-| `replica_lag` | `vco.lag_ns` | 2.007 | 2.282 | 2.016 | at most 3.5 ns | extracted core |
-| `tail_headroom` | `vco.tail_margin_mv` | 143.7 | 70.1 | 211.4 | at least 50 mV | extracted core |
+| `vco_low` | `vco.low_mhz` | 215.52 | 202.93 | 222.15 | at most 400 MHz | extracted core |
+| `vco_high` | `vco.high_mhz` | 1102.52 | 989.56 | 1200.75 | at least 800 MHz | extracted core |
+| `vco_overlap` | `vco.overlap_pct` | 81.74 | 80.03 | 82.14 | at least 10% | extracted core |
+| `vco_drift_margin` | `vco.drift_margin_pct` | 2.13 | 1.24 | 1.71 | at least 0% | extracted core |
+| `vco_supply_step` | `vco.supply_step_pct` | 0.889 | 0.765 | 0.57 | at most 1% | extracted core |
+| `replica_gain` | `vco.replica_gain_db` | 44.67 | 30.79 | 40.82 | at least 35 dB | extracted core |
+| `replica_unity` | `vco.replica_unity_mhz` | 79.66 | 59.33 | 62.91 | at least 45 MHz | extracted core |
+| `replica_margin` | `vco.replica_margin_deg` | 68.81 | 70.71 | 77.43 | at least 60° | extracted core |
+| `replica_lag` | `vco.lag_ns` | 1.982 | 2.945 | 2.017 | at most 3.5 ns | extracted core |
+| `tail_headroom` | `vco.tail_margin_mv` | 143.8 | 66.0 | 199.0 | at least 50 mV | extracted core |
 | `divider_count` | `divider.miscounts` | 0 | 0 | 0 | 0 | extracted core |
-| `reference_spur` | `pump.spur_dbc` | −56.77 | −57.32 | −56.63 | at most −32 dBc | extracted core |
+| `reference_spur` | `pump.spur_dbc` | −57.64 | −58.97 | −57.74 | at most −32 dBc | extracted core |
 | `codes_joined` | `codes.code_errors` | 0 | 0 | 0 | 0 | schematic, logic in Icarus |
-| `lock_typical`, `lock_corners` | `loop.locked` | 1 | 1 | 1 | 1 | extracted core |
-| `power` | `loop.power_mw` | 8.3606 | | | at most 14 mW at tt | extracted core |
-| `static_phase_error` (stretch) | `loop.phase_error_ps` | 22.24 | 67.83 (not at rest) | 11.36 | at most 150 ps | extracted core |
-| `agreement_settling` | `loop.settle_error_pct` | 2.78 | 2.63 | 0.00 | at most 20% | model and extracted core |
-| `agreement_peak` | `loop.peak_error_pct` | 3.33 | 3.98 | 2.85 | at most 20% | model and extracted core |
-| `model_lock_n8`, `model_lock_n16` | `model.lock_n8`, `lock_n16` | 1, 1 | 1, 1 | 1, 1 | 1 | model |
-| `phase_margin` | `model.phase_margin_deg` | 55.20 | 55.31 | 54.02 | at least 50° | model |
-| `jitter`, `jitter_stretch` | `model.jitter_ps` | 7.890 | | | at most 12 ps (stretch 10) | estimate, model |
-| `reference_loss_flag` | `model.lor_flag_periods` | 1.241 | 1.268 | 1.255 | at most 2 | model |
-| `reference_loss_hold` | `model.lor_drift_pct` | 2.635 | 1.762 | 3.786 | at most 5% | model |
-| `logic_bench`, `logic_reset` | `logic.failures`, `reset_unknowns` | 0, 0 | | | 0, 0 | RTL around the model |
+| `lock_corners` | `loop.locked` | 1 | 1 | 1 | 1 | extracted core |
+| `power` | `loop.power_mw` | 10.5067 |  |  | at most 14 mW at tt | extracted core |
+| `static_phase_error` | `loop.phase_error_ps` | 16.7 | 1.26 | 1.88 | at most 150 ps | extracted core |
+| `agreement_settling` | `loop.settle_error_pct` | 0 | 2.22 | 0 | at most 20% | model and extracted core |
+| `agreement_peak` | `loop.peak_error_pct` | 4.41 | 3.91 | 2.88 | at most 20% | model and extracted core |
+| `model_lock_n8` | `model.lock_n8` | 1 | 1 | 1 | 1 | model |
+| `model_lock_n16` | `model.lock_n16` | 1 | 1 | 1 | 1 | model |
+| `phase_margin` | `model.phase_margin_deg` | 55.86 | 55.57 | 54.74 | at least 50° | model |
+| `jitter` | `model.jitter_ps` | 8.323 |  |  | at most 12 ps (stretch 10) | estimate, model |
+| `reference_loss_flag` | `model.lor_flag_periods` | 1.238 | 1.264 | 1.245 | at most 2 | model |
+| `reference_loss_hold` | `model.lor_drift_pct` | 2.415 | 1.623 | 2.926 | at most 5% | model |
+| `logic_bench` | `logic.failures` | 0 |  |  | 0 | RTL around the model |
+| `logic_reset` | `logic.reset_unknowns` | 0 |  |  | 0 | RTL in Icarus |
+| `core_ratio` | `core.extracted_ratio` | 0.8354 | 0.8158 | 0.8644 | below 1 | extracted core and its schematic |
+| `vco_*_mismatch` | ten samples at tt | `low_mhz` 208.48 to 225.86, `high_mhz` 1066.08 to 1121.38, `overlap_pct` 72.75 to 82.43 | | | as above | extracted core, mismatch |
 
-The `codes` deck holds no core. The power at ss_hot and ff_cold is 7.7358 and 9.3165 mW. The
-`loop` bench settled inside 200 ps at 0.759, 0.799 and 0.697 µs (tt, ss_hot, ff_cold).
-`phase_error_ps` is read from a run at rest. At ss_hot that run is still moving when it is
-measured, so 67.83 ps is a reading on the way to rest and not a static error (design notes,
-"Static phase error from rest").
+The `codes` deck holds no core. The power at ss_hot and ff_cold is 9.8043 and 11.7459 mW. The
+`loop` bench settled inside 200 ps at 0.799, 0.919 and 0.758 µs (tt, ss_hot, ff_cold).
+`phase_error_ps` is read from a run at rest whose band line starts where the step run left it, and
+its two halves are 22.92 and 10.48 ps at tt, 0.74 and −3.26 ps at ss_hot, 12.89 and −9.13 ps at
+ff_cold. The `core` bench's band ends, extracted against schematic, are 215.47 against 272.43 MHz
+(band 0 at 0.45 V) and 1103.23 against 1320.56 MHz (band 63 at 0.85 V) at tt, 202.88 against
+258.04 and 990.29 against 1213.86 MHz at ss_hot, 222.13 against 265.45 and 1201.34 against
+1389.81 MHz at ff_cold.
 
 | bench | tt | ss_hot | ff_cold | budget a corner |
 |---|---|---|---|---|
-| `loop` | 970 s | 913 s | 1029 s | 1200 s |
-| `vco` | 159 s | 154 s | 190 s | 240 s |
-| `model` | 192 s | 106 s | 148 s | 300 s |
-| `pump` | 45 s | 42 s | 46 s | 120 s |
-| `core` | 17 s | 16 s | 18 s | 180 s |
+| `loop` | 1093 s | 1055 s | 1120 s | 1200 s |
+| `vco` | 209 s | 175 s | 229 s | 240 s |
+| `model` | 220 s | 123 s | 148 s | 300 s |
+| `core` | 45 s | 45 s | 47 s | 180 s |
 
-The CPU figures are the benches' own counts of their simulations' CPU time in run Q, with the
-8 cores shared by every bench at once, and every bench is inside its budget. The whole `.ci/run` took 1733 s (28.9 minutes) of wall time,
-the `spec` group of `signoff/velring.toml` 1168 s and its five faults 443 s. The `divider`,
-`codes` and `logic` benches and the faults print no CPU count of their own.
+The CPU figures are the benches' own counts of their simulations' CPU time in run Q2, with the
+8 cores shared by every bench at once, and every bench is inside its budget. The whole `.ci/run`
+took 2043 s (34.1 minutes) of wall time, over the 30 minutes aimed at, with the `spec` group of
+`signoff/velring.toml` 1276 s and its five faults 596 s. The `core` bench now simulates the core's
+schematic as well as its extraction. The `pump`, `divider`, `codes` and `logic` benches and the
+faults print no CPU total of their own.
 
-### Oscillator at 800 MHz (`vco` and `model` benches, run Q)
+### Oscillator at 800 MHz (`vco` and `model` benches, run Q2)
 
 | figure | tt | ss_hot | ff_cold | aim |
 |---|---|---|---|---|
-| band and `vctrl` for 800 MHz | 26, 0.664 V | 31, 0.669 V | 22, 0.640 V | |
-| local gain of that band, transient (MHz/V) | 206.4 to 223.8 | 169.3 to 183.9 | 257.9 to 269.1 | within 0.55 to 1.8 times the filter's 210 |
-| pushing (%/%), temperature coefficient (%/°C) | 0.180, 0.0231 | 0.106, −0.0046 | 0.465, 0.0575 | |
-| supply step out and back, largest excursion within 60 ns (%) | −1.469, +1.510 | +1.157, −1.118 | −1.079, +1.144 | at most 1 |
-| the same, at the end of the 60 ns (%) | −1.277, +1.293 | +0.765, −0.763 | −0.838, +0.836 | |
-| replica loop at the bands for 400 and 800 MHz (dB, MHz, °) | 41.35, 72.23, 74.71; 43.96, 87.58, 73.08 | 40.10, 61.82, 74.16; 39.76, 71.94, 74.19 | 38.90, 60.99, 80.80; 42.48, 81.64, 78.06 | 35, 45, 60 |
-| replica loop at band 63, search only (dB) | 41.74 | 29.06 | 44.19 | |
-| replica lag, `vco` bench and model (ns) | 2.007, 2.03 | 2.282, 2.75 | 2.016, 1.87 | at most 3.5 |
-| band kick of eight units, error 160 ns after (%) | −0.009 | −0.018 | −0.008 | |
-| tails above saturation at 0.85 V, band and fine (mV) | 143.7, 151.4 | 70.1, 95.6 | 216.2, 211.4 | at least 50 |
+| bands for 400 and 800 MHz | 9, 39 | 11, 46 | 7, 34 | |
+| local gain of the band for 800 MHz, transient (MHz/V) | 151.4 to 168.7 | 121.5 to 134.4 | 188.0 to 200.2 | within 0.55 to 1.8 times the filter's 175 |
+| supply step out and back, largest excursion within 60 ns (%) | −0.847, +0.889 | +0.765, −0.692 | −0.492, +0.570 | at most 1 |
+| the same, at the end of the 60 ns (%) | −0.492, +0.447 | +0.106, −0.077 | +0.107, −0.213 | |
+| replica loop at the bands for 400 and 800 MHz (dB, MHz, °) | 44.67, 79.66, 68.81; 45.18, 86.65, 70.65 | 42.14, 59.33, 70.71; 30.79, 62.90, 76.94 | 40.82, 62.91, 79.11; 43.65, 78.09, 77.43 | 35, 45, 60 |
+| replica loop at band 63, search only (dB) | 38.03 | 25.89 | 44.45 | |
+| replica lag (ns) | 1.982 | 2.945 | 2.017 | at most 3.5 |
+| tails above saturation at 0.85 V, band and fine (mV) | 143.8, 163.3 | 66.0, 107.5 | 199.0, 204.3 | at least 50 |
 
-### Random jitter at N = 16, 800 MHz (an estimate, run Q)
+At ss_hot the replica amplifier's output device leaves saturation on the band for 800 MHz, so
+`replica_gain` misses there (design notes, "Replica gain and tail headroom at ss_hot").
+
+### Random jitter at N = 16, 800 MHz (an estimate, run Q2)
 
 | source | ps rms | budget (ps) |
 |---|---|---|
-| ring devices, thermal | 4.074 | 6.3 |
-| ring devices, flicker | 2.136 | 5.0 |
-| band and fine paths | 4.245 | 3.1 |
-| band line filter resistor | 2.317 | with the line above |
-| `i_ref` | 0.454 | 1.0 |
-| swing reference divider | 1.185 | 1.9 |
-| replica cells | 3.328 | 6.0 |
-| replica amplifier | 1.753 | 2.5 |
-| pump | 1.214 | 1.3 with the filter |
-| loop filter resistor | 0.680 | |
-| buffers and code drivers | 0.002 | |
-| divider and detector | not estimated | |
-| total `jitter_ps` | 7.890 | 12 (stretch 10) |
+| ring devices, thermal | 3.521 | 6.3 |
+| ring devices, flicker | 2.414 | 5.0 |
+| band and fine paths | 3.377 | 3.1 |
+| band line filter resistor | 2.193 | with the line above |
+| `i_ref` | 3.965 | 1.0 |
+| swing reference divider | 0.899 | 1.9 |
+| replica cells | 3.757 | 6.0 |
+| replica amplifier | 1.555 | 2.5 |
+| pump | 1.193 | 1.3 with the filter |
+| total `jitter_ps` | 8.323 | 12 (stretch 10) |
 
-The band and fine paths stay over their budget line, and the total holds. The sensitivities are
-0.33, −4.98 and −0.03 GHz/V to `vbn`, `vbp` and `vbf`, and the ring's free-running thermal line is
-−99.37 dBc/Hz at 1 MHz. On the schematic they were −1.97, −6.26 and −0.57 GHz/V (run Z). The change
-in the `vbn` and `vbf` sensitivities on the extracted core has not been looked into. The six ring
-nodes are taken as independent, which can move the ring lines by up to about 3 dB either way, and
-the pump's flicker part is scaled by the duty, which overstates it.
+The sensitivities are central differences of 0.5 mV steps: −1339 MHz/V to `vbn` (−1288 up and
+−1390 down), −5504 MHz/V to `vbp` (−5483 and −5525) and −280 MHz/V to `vbf` (−261 and −298), each
+pair within the 150 MHz/V tolerance. The `i_ref` line rose from 0.45 ps (run Q) to 3.97 ps once the
+swing reference fed a copy of `i_ref` into `v_low` (design notes, "Band line kick from a supply
+step"), and stands over its budget line while the total holds. That this copy is the cause has
+not been checked by a run. The band and fine paths stay over their line as before.
 
-### Closed loop at N = 16, 800 MHz (`loop` bench, run Q)
+### Closed loop at N = 16, 800 MHz (`loop` bench, run Q2)
 
 | figure | tt | ss_hot | ff_cold | limit or aim |
 |---|---|---|---|---|
-| preset band, `vctrl` | 26, 0.668 V | 31, 0.629 V | 22, 0.657 V | |
-| local gain of the preset band over 0.45 to 0.85 V (MHz/V) | 211.8 to 224.9 | 176.5 to 186.5 | 262.2 to 268.5 | |
+| preset band, `vctrl` | 39, 0.6325 V | 45, 0.6395 V | 34, 0.6684 V | |
+| local gain of the preset band over 0.45 to 0.85 V (MHz/V) | 158.8 to 169.8 | 128.6 to 136.0 | 192.3 to 199.5 | |
 | first detector error (ns) | 1.899 | 1.873 | 1.918 | 2 ± 1 |
-| settled inside 200 ps (µs) | 0.759 | 0.799 | 0.697 | |
-| mean detector error over the last 20 cycles of the step run (ps) | −117.0 | −115.5 | −84.5 | |
-| `phase_error_ps`, from rest (ss_hot not at rest) (ps) | 22.24 | 67.83 | 11.36 | at most 150 (stretch) |
-| `settle_error_pct`, `peak_error_pct` | 2.78, 3.33 | 2.63, 3.98 | 0.00, 2.85 | at most 20 |
-| `power_mw` | 8.3606 | 7.7358 | 9.3165 | at most 14 at tt |
-| CPU time, oscillator runs and whole bench (s) | 48, 970 | 39, 913 | 49, 1029 | 1200 |
+| settled inside 200 ps (µs) | 0.799 | 0.919 | 0.758 | |
+| mean detector error over the last 20 cycles of the step run (ps) | −99.89 | −110.24 | −95.56 | |
+| `phase_error_ps`, from rest (ps) | 16.70 | 1.26 | 1.88 | at most 150 (stretch) |
+| `settle_error_pct`, `peak_error_pct` | 0.00, 4.41 | 2.22, 3.91 | 0.00, 2.88 | at most 20 |
+| `power_mw` | 10.5067 | 9.8043 | 11.7459 | at most 14 at tt |
+| CPU time, oscillator runs and whole bench (s) | 43, 1093 | 45, 1055 | 52, 1120 | 1200 |
 
-The transistor figures are from the extracted core and the schematics of the other blocks. The
-model's answer to the same step uses the preset band's five-point curve from the bench's own
-oscillator runs and the pump, detector and filter from the model's characterisation decks at the
-same corner, with no replica lag. Settling times are taken at reference edges, so they resolve one
-reference period (20 ns), and 0.00% means the same sample. The step run ends 20 cycles after it
-settles inside 200 ps, so its last 20 cycles still carry the slow tail of the filter zero after
-the step's undershoot. `phase_error_ps` is therefore read from a second transistor run. It starts
-at rest, with the mean `vctrl` of the step run's last 20 cycles on both filter capacitors, the same
-preset band, and the buffered reference edge placed on the first feedback edge, which a short run
-at that voltage finds. Of its 40 reference cycles, the first 20 settle and `phase_error_ps` is the
-magnitude of the mean detector error over the last 20. Each of those 20 must lie within 200 ps, or
-the bench prints no figure and fails. At ss_hot the run from rest is still moving when it is
-measured, which the design notes put down to the band line filter. A `make supply-step` run leaves
-the run from rest out. The runs start the ring from its operating point with the band line filter
-in place, and the bench's own oscillator runs start the same way.
+The loop filter is sized for 175 MHz/V (R = 11.9 kΩ, C1 = 35.6 pF, C2 = 2.18 pF), the geometric
+middle of the gains used on this extraction. The model's answer to the same step uses the preset
+band's five-point curve from the bench's own oscillator runs and the pump, detector and filter
+from the model's characterisation decks at the same corner. Settling times are taken at reference
+edges, so they resolve one reference period (20 ns), and 0.00% means the same sample.
 
-### Pump and detector (`pump` bench, run Q)
+### Pump and detector (`pump` bench, run Q2)
 
 | figure | tt | ss_hot | ff_cold | limit or aim |
 |---|---|---|---|---|
-| `up_m8_065_ua`, `dn_m8_065_ua` | 58.620, 57.308 | 55.331, 54.071 | 60.977, 59.627 | 8 units of 7.5 µA at tt |
 | `mismatch_pct` over 0.45 to 0.85 V, M = 8 and 4 | 3.020 | 3.321 | 3.049 | at most 5 |
-| `net_charge_*_fc` at 0.45 V, lock, 0.85 V | −0.775, −0.696, 0.077 | 0.622, 0.072, 0.881 | −0.862, −0.905, −0.308 | at most 1 in magnitude |
-| `reset_ps`, `skew_ps` | 365.5, 8.5 | 429.7, 11.4 | 289.8, 6.4 | reset 250 to 500 |
-| `vbn_ref_dip_mv`, `period_change_pct` at a `pump_en` step | 0.001, 0.081 | 0.000, 0.075 | 0.001, 0.064 | |
-| `spur_dbc` | −56.77 | −57.32 | −56.63 | at most −32 |
-
-The net charge a cycle stays within 1 fC at every corner and window end.
+| `reset_ps`, `skew_ps` | 365.7, 8.5 | 429.7, 11.4 | 289.8, 6.4 | reset 250 to 500 |
+| `spur_dbc` | −57.64 | −58.97 | −57.74 | at most −32 |
 
 ### Supply step in lock (`make supply-step`, run P)
 
@@ -536,7 +526,7 @@ drove `vctrl` from 0.61 to 0.24 V at tt.
 
 ### Development runs
 
-The tables above come from run Q. The runs below were made while the quieter core was designed,
+The tables above come from run Q2. The runs below were made while the quieter core was designed,
 the core was drawn
 and the static error was moved to a run from rest, each named by command, commit or working copy
 and time (2026-12-22 and 23, UTC). Figures from them are given in the design notes, which also
@@ -577,6 +567,12 @@ keep the runs of the earlier designs.
 | A14 | `signoff sim signoff/velring.toml vco --corner tt --samples 0`, the sweep at 200 points a decade | the content of 1d18168 | 11:10 to 11:13 | extracted core |
 | A15 | `signoff sim signoff/vco_core.toml core --corner tt,ss_hot,ff_cold --schematic -j 3` | 1d18168 | 12:16 | schematic of the core |
 | Q | whole `.ci/run` in a clean clone, empty HOME | 1d18168 | 11:52 to 12:21 | extracted core, model characterised from it, and the logic |
+| V1 to V3 | `signoff sim signoff/velring.toml vco --corner ss_hot --samples 0` with `v_low` at 0.64 and 0.65 of the supply, and at tt and ff_cold with 0.65, in copies of the tree | 8a6a393 and those lines | 17:25 to 17:55 | extracted core, `ng` merge with `pre_layout=1` |
+| L1, L2 | `signoff sim signoff/velring.toml loop --corner ss_hot --samples 0` with the filter for 175 MHz/V, `v_low` at 0.65 and at 0.625 of the supply, in copies of the tree | 8a6a393 and those lines | 17:45 to 18:25 | extracted core, `ng` merge with `pre_layout=1` |
+| Q1 | whole `.ci/run` in a clean clone, empty HOME, which failed on one mismatch sample's count window | 1cac1a3 | 19:17 to 19:53 | extracted core, model characterised from it, and the logic |
+| Q2 | whole `.ci/run` in a clean clone, empty HOME, 8 cores | 9631934 | 20:10 to 20:44 | extracted core, model characterised from it, and the logic |
+| Q3 | whole `.ci/run` in a clean clone, empty HOME, `taskset -c 0,1` | 9631934 | from 20:47 | as Q2 |
+| S2 | `make supply-step SUPPLY_STEP_JOBS=3` on cores 2 to 7 while run Q3 ran | the netlists of 9631934 | from 20:47 | extracted core, and the logic |
 
 ### Plots
 
@@ -595,10 +591,10 @@ keep the runs of the earlier designs.
 ### Open items
 
 The rows and parts that are not met or not built stand in `signoff/pending`, each with its
-reason. The supply step row misses at every corner on the extracted core, by 0.51% at tt, and the
-static supply pushing of `i_ref` at ff_cold is not fixed. The supply step with the logic joined was
-run only at tt and on the schematic before the core was drawn. The logic's flow, the crossings and
-the datasheet are not built.
+reason. `replica_gain` misses at ss_hot on the drawn core (30.79 dB against 35), and meeting it
+together with the tail headroom needs a redrawn replica amplifier. The logic's flow, the crossings
+and the datasheet are not built. The plots are from run Q, on the netlist that left device
+capacitance out, and were not made again on run Q2.
 
 ## Documents
 
