@@ -928,6 +928,12 @@ pushing through the band line filter, and 20 cycles inside 200 ps did not come a
 0.8 µs. A +60 mV step at tt (``SUPPLY_STEP_MV=60``, same commit) gave a largest error of
 −508.4 ps, −110.6 ps at the end, ``vctrl`` from 0.601 to 0.631 V and no slip.
 
+On the netlists as built (run S2, extracted core with device capacitance, the swing reference's
+0.45 share and the filter for 175 MHz/V), the six runs kept lock through every step with no bad
+strobe, no slip and no band change. The largest errors were 766.6 and −373.2 ps at tt, 948.0 and
+−280.2 ps at ss_hot, 546.6 and −652.6 ps at ff_cold (−60 and +60 mV), and the smallest strobe margin
+was 59 ps, ``up`` against ``fb_strobe`` at ff_cold with +60 mV. The README gives the whole table.
+
 Phase margin of the model below 50°
 -----------------------------------
 

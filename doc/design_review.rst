@@ -224,11 +224,11 @@ cell says so, and the finding stays open in the pending list.
        step through with no slip.
      - critical
      - ``TRACK``, which keeps the band and the pump (architecture, Logic).
-     - ``make supply-step`` runs the transistor loop with the logic joined in Icarus at tt with −60
-       and +60 mV (f0f9439): the logic stayed in ``LOCKED`` on band 29 through both, with no bad
-       strobe, no slip and no band change (design notes, "Supply step in lock"). A return from
-       ``TRACK`` on transistors was therefore not exercised, and ss_hot and ff_cold were not run
-       with the logic. ``logic`` bench cases ``jump_*``, ``lock_loss_jump_n16`` and
+     - ``make supply-step`` runs the transistor loop on the extracted core with the logic joined in
+       Icarus at tt, ss_hot and ff_cold with −60 and +60 mV (run S2): the logic stayed in
+       ``LOCKED`` through every step, with no bad strobe, no slip and no band change, and the
+       smallest strobe margin was 59 ps. A return from ``TRACK`` on transistors was therefore not
+       exercised. ``logic`` bench cases ``jump_*``, ``lock_loss_jump_n16`` and
        ``phase_kick_1.5ns_n16`` lose lock and return to it on the same band, and the ctest
        ``loopbench.wrapper`` takes the logic of the supply step runs through ``TRACK`` and back on
        ideal detector signals.

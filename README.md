@@ -428,7 +428,8 @@ ff_cold. The `core` bench's band ends, extracted against schematic, are 215.47 a
 
 The CPU figures are the benches' own counts of their simulations' CPU time in run Q2, with the
 8 cores shared by every bench at once, and every bench is inside its budget. The whole `.ci/run`
-took 2043 s (34.1 minutes) of wall time, over the 30 minutes aimed at, with the `spec` group of
+took 2043 s (34.1 minutes) of wall time, over the 30 minutes aimed at. The same run on two cores (`taskset -c 0,1`, empty HOME, run Q3)
+had not ended when this record was written, so its wall time is not given. In run Q2 the `spec` group of
 `signoff/velring.toml` 1276 s and its five faults 596 s. The `core` bench now simulates the core's
 schematic as well as its extraction. The `pump`, `divider`, `codes` and `logic` benches and the
 faults print no CPU total of their own.
@@ -499,30 +500,23 @@ edges, so they resolve one reference period (20 ns), and 0.00% means the same sa
 | `reset_ps`, `skew_ps` | 365.7, 8.5 | 429.7, 11.4 | 289.8, 6.4 | reset 250 to 500 |
 | `spur_dbc` | −57.64 | −58.97 | −57.74 | at most −32 |
 
-### Supply step in lock (`make supply-step`, run P)
+### Supply step in lock (`make supply-step`, run S2)
 
-These runs are of the schematic before the core was drawn, with its estimated wire loads and a
-DAC base of 6 units, and were not repeated on the extracted core. `make supply-step` joins the control logic in Icarus to the transistor loop, brings it to `LOCKED`
-on the preset band by a pre-roll on its own fast clock, and steps the supply by 60 mV in 10 ns once
-lock has held (design notes, "Supply step in lock").
+`make supply-step` joins the control logic in Icarus to the transistor loop on the extracted core,
+brings it to `LOCKED` on the preset band, and steps the supply by 60 mV in 10 ns once lock has held,
+then runs 1.9 µs further (design notes, "Supply step in lock"). A positive error is a feedback that
+lags. The margins are the smallest times by which `up` stayed clear of `fb_early` and `dn` and `up`
+of `fb_strobe`, so a negative margin is a bad strobe. Run S2 ran on cores 2 to 7 while run Q3 ran
+on the other two, three runs at a time.
 
-| tt, 10 ns step once lock has held, logic in Icarus | −60 mV | +60 mV |
-|---|---|---|
-| largest detector error after the step (ps) | 964.2 | −512.1 |
-| error when the run ended, 1.9 µs after the step (ps) | −50.4 | −10.2 |
-| `vctrl` after the step (V) | 0.628 to 0.674 | 0.601 to 0.631 |
-| slipped cycles | 0 | 0 |
-| bad strobes, `lock` fell | 0, no | 0, no |
-| sequencer states after the handover | `LOCKED` throughout | `LOCKED` throughout |
-| band changes, `ref_lost` raised | 0, no | 0, no |
-
-A positive error is a feedback that lags. The lag of 964 ps at −60 mV stays short of `fb_early`,
-1.15 ns ahead of `fb_clk`, and the 512 ps by which the feedback led at +60 mV stays short of the 0.88 ns at which `dn`
-outlasts the strobe, so no strobe was bad and `lock` held. A return from `TRACK` on transistors
-was therefore not exercised, and ss_hot and ff_cold were not run with the logic. Without the logic
-the −60 mV step gave 902.9 and 189.5 ps at ss_hot and ff_cold, no slip, and `vctrl` inside 0.640 to
-0.687 V (runs S). On the previous core the same step put the feedback 7.1, 7.0 and 6.2 ns ahead and
-drove `vctrl` from 0.61 to 0.24 V at tt.
+| run | step error (ps) | vctrl excursion (mV) | slip | lock fell | lock at end | bad strobes | band changes | margins early_up / strobe_dn / strobe_up (ps) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt −60 mV | 766.6 | 60.0 | 0 | 0 | 1 | 0 | 0 | 758 / 398 / 375 | 1794.6 |
+| tt 60 mV | −373.2 | −46.8 | 0 | 0 | 1 | 0 | 0 | 1323 / 195 / 173 | 1840.6 |
+| ss_hot −60 mV | 948.0 | 59.8 | 0 | 0 | 1 | 0 | 0 | 675 / 100 / 75 | 1609.1 |
+| ss_hot 60 mV | −280.2 | −31.7 | 0 | 0 | 1 | 0 | 0 | 1450 / 125 / 100 | 1550.0 |
+| ff_cold −60 mV | 546.6 | 56.4 | 0 | 0 | 1 | 0 | 0 | 905 / 612 / 594 | 1755.9 |
+| ff_cold 60 mV | −652.6 | −71.4 | 0 | 0 | 1 | 0 | 0 | 962 / 76 / 59 | 1783.2 |
 
 ### Development runs
 
@@ -571,8 +565,8 @@ keep the runs of the earlier designs.
 | L1, L2 | `signoff sim signoff/velring.toml loop --corner ss_hot --samples 0` with the filter for 175 MHz/V, `v_low` at 0.65 and at 0.625 of the supply, in copies of the tree | 8a6a393 and those lines | 17:45 to 18:25 | extracted core, `ng` merge with `pre_layout=1` |
 | Q1 | whole `.ci/run` in a clean clone, empty HOME, which failed on one mismatch sample's count window | 1cac1a3 | 19:17 to 19:53 | extracted core, model characterised from it, and the logic |
 | Q2 | whole `.ci/run` in a clean clone, empty HOME, 8 cores | 9631934 | 20:10 to 20:44 | extracted core, model characterised from it, and the logic |
-| Q3 | whole `.ci/run` in a clean clone, empty HOME, `taskset -c 0,1` | 9631934 | from 20:47 | as Q2 |
-| S2 | `make supply-step SUPPLY_STEP_JOBS=3` on cores 2 to 7 while run Q3 ran | the netlists of 9631934 | from 20:47 | extracted core, and the logic |
+| Q3 | whole `.ci/run` in a clean clone, empty HOME, `taskset -c 0,1`, not ended when this record was written | 9631934 | from 20:47 | as Q2 |
+| S2 | `make supply-step SUPPLY_STEP_JOBS=3` on cores 2 to 7 while run Q3 ran | the netlists of 9631934 | 20:47 to 21:50 | extracted core, and the logic |
 
 ### Plots
 
