@@ -429,7 +429,8 @@ ff_cold. The `core` bench's band ends, extracted against schematic, are 215.47 a
 The CPU figures are the benches' own counts of their simulations' CPU time in run Q2, with the
 8 cores shared by every bench at once, and every bench is inside its budget. The whole `.ci/run`
 took 2043 s (34.1 minutes) of wall time, over the 30 minutes aimed at. The same run on two cores (`taskset -c 0,1`, empty HOME, run Q3)
-had not ended when this record was written, so its wall time is not given. In run Q2 the `spec` group of
+ended its `spec` group OPEN with the same 28 of 32 items after 3680 s, and was stopped during
+the faults, so its whole wall time is not given. In run Q2 the `spec` group of
 `signoff/velring.toml` 1276 s and its five faults 596 s. The `core` bench now simulates the core's
 schematic as well as its extraction. The `pump`, `divider`, `codes` and `logic` benches and the
 faults print no CPU total of their own.
@@ -565,7 +566,7 @@ keep the runs of the earlier designs.
 | L1, L2 | `signoff sim signoff/velring.toml loop --corner ss_hot --samples 0` with the filter for 175 MHz/V, `v_low` at 0.65 and at 0.625 of the supply, in copies of the tree | 8a6a393 and those lines | 17:45 to 18:25 | extracted core, `ng` merge with `pre_layout=1` |
 | Q1 | whole `.ci/run` in a clean clone, empty HOME, which failed on one mismatch sample's count window | 1cac1a3 | 19:17 to 19:53 | extracted core, model characterised from it, and the logic |
 | Q2 | whole `.ci/run` in a clean clone, empty HOME, 8 cores | 9631934 | 20:10 to 20:44 | extracted core, model characterised from it, and the logic |
-| Q3 | whole `.ci/run` in a clean clone, empty HOME, `taskset -c 0,1`, not ended when this record was written | 9631934 | from 20:47 | as Q2 |
+| Q3 | whole `.ci/run` in a clean clone, empty HOME, `taskset -c 0,1`, stopped during the faults | 9631934 | 20:47 to 21:54 | as Q2 |
 | S2 | `make supply-step SUPPLY_STEP_JOBS=3` on cores 2 to 7 while run Q3 ran | the netlists of 9631934 | 20:47 to 21:50 | extracted core, and the logic |
 
 ### Plots
