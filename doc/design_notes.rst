@@ -852,11 +852,11 @@ over the whole run from the handover, and a negative one belongs to a bad strobe
      - 1559
      - 1580
 
-A −60 mV step slows the ring and the feedback lags. Once the lag passes the lead of ``fb_early``
+A −60 mV step slows the ring and the feedback lags. Once the lag passes the advance of ``fb_early``
 over the feedback edge, ``up`` is high at ``fb_early`` and the strobe is bad. In the +60 mV runs,
 where the feedback never lagged by more than in lock, ``up`` still came no nearer to ``fb_early``
 than 1326 ps at tt and 1379 ps at ss_hot, which is about the extra lag a strobe tolerates. A +60 mV
-step makes the feedback lead, and ``dn`` is still high at the strobe once the lead passes the
+step makes the feedback come early, and ``dn`` is still high at the strobe once that advance passes the
 strobe delay less the detector's reset. The pump stop then cuts each DN pulse at the strobe, so
 the pull-in is slower and the bad strobes come in one long run (39 at tt, 58 at ss_hot). At
 ff_cold no strobe was bad and the logic stayed in ``LOCKED`` through both steps, with 393 ps left
