@@ -4,6 +4,8 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <functional>
+#include <future>
 #include <map>
 #include <sstream>
 #include <string>
@@ -74,8 +76,8 @@ void run_bench(const Context& context, const std::string& bench, const std::stri
     loopbench::check_start_state(deck, read_text(folder / (stem + ".log")));
 }
 
-// clk_out frequency over the second half of each run
-std::vector<double> oscillator_mhz(Context& context, int band, double first, double step,
+// clk_out frequency over the second half of each run, in a folder of the run's own
+std::vector<double> oscillator_mhz(const Context& context, int band, double first, double step,
                                    int points) {
     loopbench::OscillatorRun run;
     run.band = band;
@@ -86,11 +88,10 @@ std::vector<double> oscillator_mhz(Context& context, int band, double first, dou
 
     std::vector<std::string> outputs;
     for (int k = 0; k < points; ++k) outputs.push_back("osc_" + std::to_string(k) + ".txt");
-    const fs::path folder = context.environment.folder / "oscillator";
-    run_bench(context, "loop_oscillator.sp", loopbench::oscillator_parameters(run),
-              oscillator_parents, folder,
-              "band" + std::to_string(band) + "_" + std::to_string(std::lround(1e3 * first)) + "mv",
-              outputs);
+    const std::string stem = "band" + std::to_string(band) + "_" + std::to_string(std::lround(1e3 * first)) + "mv";
+    const fs::path folder = context.environment.folder / "oscillator" / stem;
+    run_bench(context, "loop_oscillator.sp", loopbench::oscillator_parameters(run), oscillator_parents, folder,
+              stem, outputs);
 
     std::vector<double> result;
     for (int k = 0; k < points; ++k) {
@@ -98,9 +99,12 @@ std::vector<double> oscillator_mhz(Context& context, int band, double first, dou
         const auto edges = meas::crossings(table.column("time"), table.column("v(clk_out)"),
                                            0.5 * context.environment.vdd, meas::Edge::rising);
         result.push_back(1e-6 * meas::mean_frequency(edges, 0.5 * run.stop, run.stop));
-        context.tuning.push_back({band, first + k * step, result.back()});
     }
     return result;
+}
+
+void record(Context& context, int band, double first, double step, const std::vector<double>& mhz) {
+    for (std::size_t k = 0; k < mhz.size(); ++k) context.tuning.push_back({band, first + k * step, mhz[k]});
 }
 
 struct Operating {
@@ -111,8 +115,14 @@ struct Operating {
 
 // band step from two bands at mid-window, then the band nearest 800 mhz there, then its curve
 Operating find_band(Context& context) {
-    const double low_band_mhz = oscillator_mhz(context, 16, 0.65, 0.0, 1).front();
-    const double high_band_mhz = oscillator_mhz(context, 48, 0.65, 0.0, 1).front();
+    std::vector<double> low, high;
+    spicerun::run_parallel({[&] { low = oscillator_mhz(context, 16, 0.65, 0.0, 1); },
+                            [&] { high = oscillator_mhz(context, 48, 0.65, 0.0, 1); }},
+                           spicerun::parallel_runs);
+    record(context, 16, 0.65, 0.0, low);
+    record(context, 48, 0.65, 0.0, high);
+    const double low_band_mhz = low.front();
+    const double high_band_mhz = high.front();
     const double step = (high_band_mhz - low_band_mhz) / 32.0;
     if (!(step > 0.0)) throw std::runtime_error("band frequencies do not rise with the code");
     std::printf("band step %.2f MHz (band 16 %.1f MHz, band 48 %.1f MHz at 0.65 V)\n", step,
@@ -126,6 +136,7 @@ Operating find_band(Context& context) {
     for (int attempt = 0; attempt < 4; ++attempt) {
         tried.push_back(band);
         const double mhz = oscillator_mhz(context, band, 0.65, 0.0, 1).front();
+        record(context, band, 0.65, 0.0, {mhz});
         middle[band] = mhz;
         std::printf("band %d: %.1f MHz at 0.65 V\n", band, mhz);
         if (std::fabs(mhz - target_mhz) < best_miss) {
@@ -142,9 +153,15 @@ Operating find_band(Context& context) {
     Operating operating;
     operating.band = best;
     const double spacing = window[1] - window[0];
-    operating.mhz = oscillator_mhz(context, best, window[0], spacing, 2);
+    std::vector<double> below, above;
+    spicerun::run_parallel({[&] { below = oscillator_mhz(context, best, window[0], spacing, 2); },
+                            [&] { above = oscillator_mhz(context, best, window[3], spacing, 2); }},
+                           spicerun::parallel_runs);
+    record(context, best, window[0], spacing, below);
+    record(context, best, window[3], spacing, above);
+    operating.mhz = below;
     operating.mhz.push_back(middle.at(best));
-    for (double mhz : oscillator_mhz(context, best, window[3], spacing, 2)) operating.mhz.push_back(mhz);
+    for (double mhz : above) operating.mhz.push_back(mhz);
     std::printf("band %d:", best);
     for (std::size_t k = 0; k < window.size(); ++k)
         std::printf(" %.1f MHz at %.2f V%s", operating.mhz[k], window[k], k + 1 < window.size() ? "," : "\n");
@@ -168,8 +185,24 @@ std::vector<spicerun::Table> model_deck(const Context& context, const std::strin
     return tables;
 }
 
+// the model's pump, detector and filter decks, which run beside the transistor loop
+struct ModelDecks {
+    spicerun::Table pump;
+    spicerun::Table detector;
+    std::vector<spicerun::Table> filter;
+};
+
+ModelDecks model_decks(const Context& context) {
+    ModelDecks decks;
+    decks.pump = model_deck(context, "model_pump", {"swing_ref"}, {"model_pump.txt"}, {"v-sweep"}).front();
+    decks.detector = model_deck(context, "model_detector", {"swing_ref"}, {"model_detector.txt"}, {"time"}).front();
+    decks.filter = model_deck(context, "model_filter", loop_parents, {"model_filter_op.txt", "model_filter_ac.txt"},
+                              {"v-sweep", "frequency"});
+    return decks;
+}
+
 // the preset band's curve from this bench, the pump, detector and filter from the model's decks
-model::Parameters model_parameters(const Context& context, const Operating& operating) {
+model::Parameters model_parameters(const Context& context, const Operating& operating, const ModelDecks& decks) {
     const spicerun::Environment& environment = context.environment;
     model::Parameters parameters;
     parameters.corner = environment.corner;
@@ -180,19 +213,18 @@ model::Parameters model_parameters(const Context& context, const Operating& oper
     for (double mhz : operating.mhz) curve.frequency.push_back(1e6 * mhz);
     parameters.bands = {curve};
 
-    const spicerun::Table sweep = model_deck(context, "model_pump", {"swing_ref"}, {"model_pump.txt"}, {"v-sweep"}).front();
+    const spicerun::Table& sweep = decks.pump;
     parameters.pump = {model::pump_curve(sweep, 0, "i(vm_up0)", "i(vm_dn0)"),
                        model::pump_curve(sweep, 4, "i(vm_up4)", "i(vm_dn4)")};
     std::vector<double> leakage;
     for (double current : sweep.column("i(vm_idle)")) leakage.push_back(-current);
     parameters.leakage = model::largest_magnitude(leakage);
 
-    const spicerun::Table detector = model_deck(context, "model_detector", {"swing_ref"}, {"model_detector.txt"}, {"time"}).front();
+    const spicerun::Table& detector = decks.detector;
     parameters.reset_width = model::overlap_width(detector.column("time"), detector.column("v(up)"),
                                                   detector.column("v(dn)"), 0.5 * environment.vdd, 10e-9);
 
-    const auto filter = model_deck(context, "model_filter", loop_parents,
-                                   {"model_filter_op.txt", "model_filter_ac.txt"}, {"v-sweep", "frequency"});
+    const auto& filter = decks.filter;
     const spicerun::Table& ac = filter[1];
     const model::FilterFit fit = model::fit_filter(ac.column("frequency"), ac.column("alone_conductance"),
                                                    ac.column("alone_susceptance"));
@@ -226,13 +258,13 @@ Response response(const std::vector<meas::DetectorSample>& samples) {
 
 // the model answers the same step over the same span. Its figures are left out when it cannot
 // run, so their rows fail without voiding the transistor figures printed before them.
-void compare_with_model(const Context& context, const Operating& operating, const spicerun::Table& loop,
-                        const std::vector<meas::DetectorSample>& samples) {
+void compare_with_model(const Context& context, const Operating& operating, std::future<ModelDecks>& decks,
+                        const spicerun::Table& loop, const std::vector<meas::DetectorSample>& samples) {
     const auto& time = loop.column("time");
     const auto& first = samples.front();
     const fs::path& folder = context.environment.folder;
     try {
-        const model::Parameters parameters = model_parameters(context, operating);
+        const model::Parameters parameters = model_parameters(context, operating, decks.get());
         model::StepStart start;
         start.band = operating.band;
         start.vctrl = value_at(time, loop.column("v(vctrl)"), first.time);
@@ -561,6 +593,10 @@ int main(int argc, char** argv) {
         const fs::path folder = context.environment.folder;
         const double vdd = context.environment.vdd;
 
+        // the model's decks beside the transistor runs; a supply step run compares with no model
+        std::future<ModelDecks> decks;
+        if (options.supply_step == 0.0) decks = std::async(std::launch::async, model_decks, std::cref(context));
+
         // band and control voltage for 800 mhz, core alone
         const Operating operating = find_band(context);
         const auto gain = loopbench::local_gain(window, operating.mhz);
@@ -687,7 +723,7 @@ int main(int argc, char** argv) {
             status = 1;
         }
         std::printf("cpu seconds after the run from rest %.1f\n", spicerun::child_cpu_seconds());
-        compare_with_model(context, operating, loop, samples);
+        compare_with_model(context, operating, decks, loop, samples);
         std::printf("cpu seconds %.1f\n", spicerun::child_cpu_seconds());
         return status;
     } catch (const std::exception& error) {

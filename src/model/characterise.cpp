@@ -3,6 +3,8 @@
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
+#include <functional>
+#include <map>
 
 #include "meas.hpp"
 #include "../vcobench/oscillator.hpp"
@@ -22,6 +24,13 @@ constexpr double fit_tolerance = 0.01;
 constexpr int anchor_count = 6;
 constexpr double map_tolerance = 0.02;
 
+// a block bench, benches/<stem>.sp
+struct Deck {
+    std::string stem;
+    std::vector<std::string> parents;
+    std::vector<std::string> outputs;
+};
+
 class Benches {
 public:
     explicit Benches(const spicerun::Environment& environment)
@@ -29,25 +38,42 @@ public:
         simulator_.pdk_root = environment.pdk_root;
     }
 
-    // runs benches/<stem>.sp, which writes <stem>.txt
-    spicerun::Table run(const std::string& stem, const std::vector<std::string>& parents,
-                        const std::string& scale = "time") {
-        return run(stem, parents, {stem + ".txt"}, {scale}).front();
+    // the decks side by side with the other tasks, since none reads another's output; returns
+    // the cpu seconds of the other tasks' runs
+    double simulate(const std::vector<Deck>& decks, std::vector<std::function<void()>> tasks) {
+        const double before = spicerun::child_cpu_seconds();
+        for (const Deck& deck : decks) {
+            decks_[deck.stem] = deck;
+            cpu_[deck.stem] = 0.0;
+        }
+        for (const Deck& deck : decks) {
+            double& cpu = cpu_.at(deck.stem);
+            tasks.push_back([this, deck, &cpu] {
+                const fs::path path = fs::path(environment_.root) / "benches" / (deck.stem + ".sp");
+                cpu = spicerun::run_ngspice(simulator_, folder_, deck.stem,
+                                            spicerun::fill_bench(path, spicerun::includes(environment_, deck.parents)),
+                                            deck.outputs);
+            });
+        }
+        spicerun::run_parallel(tasks, spicerun::parallel_runs);
+
+        double others = spicerun::child_cpu_seconds() - before;
+        for (const auto& [stem, cpu] : cpu_) others -= cpu;
+        return others;
     }
 
-    std::vector<spicerun::Table> run(const std::string& stem, const std::vector<std::string>& parents,
-                                     const std::vector<std::string>& outputs,
-                                     const std::vector<std::string>& scales) {
-        const fs::path deck = fs::path(environment_.root) / "benches" / (stem + ".sp");
-        const double before = spicerun::child_cpu_seconds();
-        spicerun::run_ngspice(simulator_, folder_, stem,
-                              spicerun::fill_bench(deck, spicerun::includes(environment_, parents)),
-                              outputs);
-        std::printf("%s: %.1f cpu seconds\n", stem.c_str(), spicerun::child_cpu_seconds() - before);
+    spicerun::Table table(const std::string& stem, const std::string& scale = "time") {
+        return tables(stem, {scale}).front();
+    }
+
+    std::vector<spicerun::Table> tables(const std::string& stem, const std::vector<std::string>& scales) {
+        const auto deck = decks_.find(stem);
+        if (deck == decks_.end()) throw CharacteriseError(stem + " was not simulated");
+        std::printf("%s: %.1f cpu seconds\n", stem.c_str(), cpu_.at(stem));
 
         std::vector<spicerun::Table> tables;
-        for (std::size_t k = 0; k < outputs.size(); ++k)
-            tables.push_back(spicerun::read_wrdata((folder_ / outputs[k]).string(), scales.at(k)));
+        for (std::size_t k = 0; k < deck->second.outputs.size(); ++k)
+            tables.push_back(spicerun::read_wrdata((folder_ / deck->second.outputs[k]).string(), scales.at(k)));
         return tables;
     }
 
@@ -55,13 +81,15 @@ private:
     const spicerun::Environment& environment_;
     spicerun::Simulator simulator_;
     fs::path folder_;
+    std::map<std::string, Deck> decks_;
+    std::map<std::string, double> cpu_;
 };
 
 // every code's tail current from dc, mapped to frequency through transient anchors, and the
 // band for 800 mhz measured directly as a check of the map, with the replica lag
-void measure_oscillator(const spicerun::Environment& environment, Parameters& parameters) {
-    const double before = spicerun::child_cpu_seconds();
-    const vcobench::BiasTable bias = vcobench::tail_bias(environment, "characterise_bias");
+void measure_oscillator(const spicerun::Environment& environment, const vcobench::BiasTable& bias,
+                        double bias_cpu, Parameters& parameters) {
+    const double before = spicerun::child_cpu_seconds() - bias_cpu;
     const std::vector<vcobench::Slot> anchors = vcobench::spread_anchors(bias, anchor_count);
     const std::vector<double> tail = vcobench::anchor_tail(bias, anchors);
     std::vector<double> anchor_mhz;
@@ -116,7 +144,7 @@ void measure_oscillator(const spicerun::Environment& environment, Parameters& pa
 }
 
 void measure_pump(Benches& benches, Parameters& parameters) {
-    const spicerun::Table sweep = benches.run("model_pump", {"swing_ref"}, "v-sweep");
+    const spicerun::Table sweep = benches.table("model_pump", "v-sweep");
     parameters.pump = {pump_curve(sweep, 0, "i(vm_up0)", "i(vm_dn0)"),
                        pump_curve(sweep, 4, "i(vm_up4)", "i(vm_dn4)")};
     for (const PumpCurve& curve : parameters.pump)
@@ -138,7 +166,7 @@ void measure_pump(Benches& benches, Parameters& parameters) {
 
 void measure_detector(Benches& benches, const spicerun::Environment& environment,
                       Parameters& parameters) {
-    const spicerun::Table run = benches.run("model_detector", {"swing_ref"});
+    const spicerun::Table run = benches.table("model_detector");
     parameters.reset_width = overlap_width(run.column("time"), run.column("v(up)"),
                                            run.column("v(dn)"), 0.5 * environment.vdd, 10e-9);
     std::printf("reset width %.1f ps\n", 1e12 * parameters.reset_width);
@@ -146,10 +174,7 @@ void measure_detector(Benches& benches, const spicerun::Environment& environment
 
 // the filter's parts from the filter alone, c2 with the loads that the top puts on vctrl
 void measure_filter(Benches& benches, Parameters& parameters) {
-    const auto tables = benches.run("model_filter",
-                                    {"swing_ref", "prog_div", "clockgen_analog"},
-                                    {"model_filter_op.txt", "model_filter_ac.txt"},
-                                    {"v-sweep", "frequency"});
+    const auto tables = benches.tables("model_filter", {"v-sweep", "frequency"});
     const auto& v_mid = tables[0].column("v(xtop.v_mid)");
     if (v_mid.size() != 1) throw CharacteriseError("model_filter: expected one operating point");
     parameters.v_mid = v_mid.front();
@@ -173,14 +198,14 @@ void measure_filter(Benches& benches, Parameters& parameters) {
 }
 
 void measure_park(Benches& benches, Parameters& parameters) {
-    const spicerun::Table run = benches.run("model_park", {"swing_ref"});
+    const spicerun::Table run = benches.table("model_park");
     parameters.park_time_constant = settling_time_constant(run.column("time"), run.column("v(vctrl)"), 20e-9);
     std::printf("park time constant %.3f us\n", 1e6 * parameters.park_time_constant);
 }
 
 void measure_divider(Benches& benches, const spicerun::Environment& environment,
                      Parameters& parameters) {
-    const spicerun::Table run = benches.run("model_divider", {"prog_div"});
+    const spicerun::Table run = benches.table("model_divider");
     const auto& time = run.column("time");
     const double half = 0.5 * environment.vdd;
     auto edges = [&](const char* column) {
@@ -203,12 +228,22 @@ Parameters characterise(const spicerun::Environment& environment) {
     parameters.temp = environment.temp;
 
     Benches benches(environment);
+    vcobench::BiasTable bias;
+    const auto tail_bias = [&] { bias = vcobench::tail_bias(environment, "characterise_bias"); };
+    const std::vector<Deck> decks = {
+        {"model_pump", {"swing_ref"}, {"model_pump.txt"}},
+        {"model_detector", {"swing_ref"}, {"model_detector.txt"}},
+        {"model_filter", {"swing_ref", "prog_div", "clockgen_analog"}, {"model_filter_op.txt", "model_filter_ac.txt"}},
+        {"model_park", {"swing_ref"}, {"model_park.txt"}},
+        {"model_divider", {"prog_div"}, {"model_divider.txt"}},
+    };
+    const double bias_cpu = benches.simulate(decks, {tail_bias});
     measure_pump(benches, parameters);
     measure_detector(benches, environment, parameters);
     measure_filter(benches, parameters);
     measure_park(benches, parameters);
     measure_divider(benches, environment, parameters);
-    measure_oscillator(environment, parameters);
+    measure_oscillator(environment, bias, bias_cpu, parameters);
     return parameters;
 }
 

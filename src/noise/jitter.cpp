@@ -5,6 +5,7 @@
 #include <cmath>
 #include <exception>
 #include <fstream>
+#include <functional>
 #include <map>
 #include <sstream>
 #include <thread>
@@ -341,9 +342,13 @@ JitterEstimate estimate_jitter(const spicerun::Environment& environment, const m
     kick_thread.join();
     if (kick_error) std::rethrow_exception(kick_error);
 
-    std::vector<CorePoint> points;
+    std::vector<CorePoint> points(phase_count);
+    std::vector<std::function<void()>> tasks;
     for (int p = 0; p < phase_count; ++p)
-        points.push_back(core_run(environment, core, band, vctrl, kicks.ring_voltages[p], sensitivity, p, p == 0));
+        tasks.push_back([&, p] {
+            points[p] = core_run(environment, core, band, vctrl, kicks.ring_voltages[p], sensitivity, p, p == 0);
+        });
+    spicerun::run_parallel(tasks, spicerun::parallel_runs);
     const RingLine line = fit_ring(kicks, points);
     const RingNoise& ring = line.noise;
     {
@@ -419,9 +424,13 @@ RingLine ring_line(const spicerun::Environment& environment, const model::Parame
     if (!(expected > 0.0)) throw NoiseError("band " + std::to_string(band) + " has no frequency at this vctrl");
     const Sensitivities sensitivity = sense_run(environment, band, vctrl, expected);
     const KickRun kicks = kick_run(environment, band, vctrl, sensitivity.frequency);
-    std::vector<CorePoint> points;
+    std::vector<CorePoint> points(phase_count);
+    std::vector<std::function<void()>> tasks;
     for (int p = 0; p < phase_count; ++p)
-        points.push_back(core_run(environment, core, band, vctrl, kicks.ring_voltages[p], sensitivity, p, false));
+        tasks.push_back([&, p] {
+            points[p] = core_run(environment, core, band, vctrl, kicks.ring_voltages[p], sensitivity, p, false);
+        });
+    spicerun::run_parallel(tasks, spicerun::parallel_runs);
     return fit_ring(kicks, points);
 }
 

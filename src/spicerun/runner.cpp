@@ -1,8 +1,16 @@
+#include <spawn.h>
 #include <sys/resource.h>
+#include <sys/wait.h>
+#include <unistd.h>
 
+#include <algorithm>
+#include <atomic>
+#include <cerrno>
 #include <cstdlib>
+#include <cstring>
 #include <fstream>
 #include <sstream>
+#include <thread>
 
 #include "spicerun.hpp"
 
@@ -27,6 +35,35 @@ void write_file(const fs::path& path, const std::string& text) {
     std::ofstream out(path);
     out << text;
     if (!out) throw RunError("cannot write " + path.string());
+}
+
+// runs that share a folder start while another may be reading its .spiceinit, so the file is
+// written aside and renamed into place
+void replace_file(const fs::path& path, const std::string& text) {
+    static std::atomic<int> count{0};
+    const fs::path aside = path.string() + "." + std::to_string(getpid()) + "." + std::to_string(count++);
+    write_file(aside, text);
+    std::error_code error;
+    fs::rename(aside, path, error);
+    if (error) throw RunError("cannot write " + path.string() + ": " + error.message());
+}
+
+double seconds(const rusage& usage) {
+    return usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
+}
+
+// the shell's own usage holds that of the simulator it waited for
+int shell(const std::string& command, double& cpu) {
+    const char* arguments[] = {"sh", "-c", command.c_str(), nullptr};
+    pid_t child = 0;
+    const int error = posix_spawn(&child, "/bin/sh", nullptr, nullptr, const_cast<char* const*>(arguments), environ);
+    if (error != 0) throw RunError("cannot start /bin/sh: " + std::string(std::strerror(error)));
+    int status = 0;
+    rusage usage{};
+    while (wait4(child, &status, 0, &usage) < 0)
+        if (errno != EINTR) throw RunError("lost the shell of '" + command + "'");
+    cpu = seconds(usage);
+    return status;
 }
 
 std::string required(const char* name) {
@@ -122,10 +159,10 @@ void check_log(const fs::path& log) {
     }
 }
 
-void run_ngspice(const Simulator& simulator, const fs::path& folder, const std::string& stem,
-                 const std::string& deck, const std::vector<std::string>& outputs) {
+double run_ngspice(const Simulator& simulator, const fs::path& folder, const std::string& stem,
+                   const std::string& deck, const std::vector<std::string>& outputs) {
     fs::create_directories(folder);
-    write_file(folder / ".spiceinit", spiceinit_text(simulator.pdk_root));
+    replace_file(folder / ".spiceinit", spiceinit_text(simulator.pdk_root));
     write_file(folder / (stem + ".sp"), deck);
 
     // stale results from an earlier run would otherwise pass for this one
@@ -135,7 +172,8 @@ void run_ngspice(const Simulator& simulator, const fs::path& folder, const std::
     const std::string command = "cd " + quoted(folder.string()) + " && " +
                                 quoted(simulator.program) + " -b " + quoted(stem + ".sp") + " > " +
                                 quoted(log) + " 2>&1";
-    const int status = std::system(command.c_str());
+    double cpu = 0.0;
+    const int status = shell(command, cpu);
     if (status != 0)
         throw RunError("ngspice failed on " + (folder / (stem + ".sp")).string() + " (status " +
                        std::to_string(status) + "), see " + log);
@@ -146,13 +184,35 @@ void run_ngspice(const Simulator& simulator, const fs::path& folder, const std::
             throw RunError("ngspice wrote no " + path.string() + ", see " + log);
     }
     check_log(log);
+    return cpu;
 }
 
 double child_cpu_seconds() {
     rusage usage{};
     getrusage(RUSAGE_CHILDREN, &usage);
-    return usage.ru_utime.tv_sec + usage.ru_stime.tv_sec +
-           1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
+    return seconds(usage);
+}
+
+void run_parallel(const std::vector<std::function<void()>>& tasks, int jobs) {
+    if (jobs < 1) throw RunError("run_parallel needs at least one job");
+    std::vector<std::exception_ptr> errors(tasks.size());
+    std::atomic<std::size_t> next{0};
+    const auto work = [&] {
+        for (std::size_t k = next++; k < tasks.size(); k = next++) {
+            try {
+                tasks[k]();
+            } catch (...) {
+                errors[k] = std::current_exception();
+            }
+        }
+    };
+    std::vector<std::thread> threads;
+    const std::size_t count = std::min(tasks.size(), static_cast<std::size_t>(jobs));
+    for (std::size_t k = 1; k < count; ++k) threads.emplace_back(work);
+    work();
+    for (std::thread& thread : threads) thread.join();
+    for (const std::exception_ptr& error : errors)
+        if (error) std::rethrow_exception(error);
 }
 
 }  // namespace velring::spicerun

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <filesystem>
+#include <functional>
 #include <istream>
 #include <map>
 #include <optional>
@@ -51,8 +52,8 @@ struct Simulator {
 };
 
 // writes the deck and .spiceinit into folder, runs ngspice there, and fails unless every output
-// appeared and the log is free of errors
-void run_ngspice(const Simulator& simulator, const std::filesystem::path& folder,
+// appeared and the log is free of errors; returns the run's cpu seconds
+double run_ngspice(const Simulator& simulator, const std::filesystem::path& folder,
                  const std::string& stem, const std::string& deck,
                  const std::vector<std::string>& outputs);
 
@@ -61,6 +62,13 @@ void check_log(const std::filesystem::path& log);
 
 // cpu time of every finished child process, for the benches' budget lines
 double child_cpu_seconds();
+
+// every task on at most `jobs` threads, each simulator run on one thread of its own; every task
+// runs, and the first failure in task order is thrown after all have ended
+void run_parallel(const std::vector<std::function<void()>>& tasks, int jobs);
+
+// simulator runs of one bench at once, so a bench stays near its share of the machine
+constexpr int parallel_runs = 3;
 
 // columns of an ngspice `wrdata` file written with wr_singlescale and wr_vecnames
 struct Table {

@@ -2,6 +2,7 @@
 #include <cmath>
 #include <cstdio>
 #include <fstream>
+#include <functional>
 #include <iterator>
 #include <sstream>
 
@@ -601,28 +602,39 @@ std::vector<SlotResult> measure_anchors(const spicerun::Environment& environment
     const auto alone = [&](std::size_t k, double max_step, const std::string& name, const SlotTiming& timing) {
         return run_slots(environment, {anchors[k]}, corner, max_step, stem + name + std::to_string(k), timing).front();
     };
+    // anchors of one group run side by side
+    std::vector<SlotResult> results(anchors.size());
+    const auto group = [&](std::size_t from, std::size_t to, const auto& anchor) {
+        std::vector<std::function<void()>> tasks;
+        for (std::size_t k = from; k < to; ++k) tasks.push_back([&, k] { results[k] = anchor(k); });
+        spicerun::run_parallel(tasks, spicerun::parallel_runs);
+    };
+
     // the lowest anchor of a slow sample runs near 170 MHz, so the low anchors count over 25 ns
     SlotTiming low_timing;
     low_timing.count = 25e-9;
-    std::vector<SlotResult> results;
-    for (std::size_t k = 0; k < half; ++k) results.push_back(alone(k, 20e-12, "_low_", low_timing));
+    group(0, half, [&](std::size_t k) { return alone(k, 20e-12, "_low_", low_timing); });
 
     // frequency grows a little slower than the tail current, so a power law through the last two
     // anchors estimates the upper ones closer than a straight line
-    const std::size_t last = results.size() - 1;
+    const std::size_t last = half - 1;
     const double power = std::log(results[last].mhz / results[last - 1].mhz) / std::log(tail[last] / tail[last - 1]);
     const auto estimate = [&](double current) { return results[last].mhz * std::pow(current / tail[last], power); };
     const double highest = 1.03 * estimate(tail.back());
     const double first = estimate(tail[half]);
-    for (std::size_t k = half; k < anchors.size(); ++k)
-        results.push_back(alone(k, step_for(highest), "_high_", timing_for(0.95 * first)));
+    group(half, anchors.size(), [&](std::size_t k) {
+        return alone(k, step_for(highest), "_high_", timing_for(0.95 * first));
+    });
 
     double fastest = 0.0;
     for (const SlotResult& result : results) fastest = std::max(fastest, result.mhz);
+    std::vector<std::function<void()>> again;
     for (std::size_t k = 0; k < results.size(); ++k) {
         const double step = k < half ? 20e-12 : step_for(highest);
-        if (results[k].mhz > 1e-6 / (50.0 * step)) results[k] = alone(k, step_for(fastest), "_fast_", SlotTiming{});
+        if (results[k].mhz > 1e-6 / (50.0 * step))
+            again.push_back([&, k] { results[k] = alone(k, step_for(fastest), "_fast_", SlotTiming{}); });
     }
+    spicerun::run_parallel(again, spicerun::parallel_runs);
     return results;
 }
 
