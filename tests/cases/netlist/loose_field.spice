@@ -1,0 +1,3 @@
+.subckt cell a b
+xm1 a b b b sg13_lv_nmos w=1u l=1u pre_layout
+.ends cell

@@ -1,0 +1,5 @@
+.subckt top a b
+.subckt cell a b
+xm1 a b b b sg13_lv_nmos w=1u l=1u
+.ends cell
+.ends top

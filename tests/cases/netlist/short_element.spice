@@ -1,0 +1,3 @@
+.subckt cell a b
+r1 a b
+.ends cell

@@ -1,0 +1,2 @@
+xm1 a b b b sg13_lv_nmos w=1u l=1u
+.ends cell
