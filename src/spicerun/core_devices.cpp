@@ -1,135 +1,31 @@
 #include "core_devices.hpp"
 
 #include <algorithm>
-#include <cctype>
 #include <fstream>
 #include <set>
-#include <sstream>
+
+#include "netlist.hpp"
 
 namespace velring::spicerun {
 
+namespace netlist = velring::netlist;
+
 namespace {
 
-struct Line {
-    std::string text;
-    int number;
-};
-
-struct Subcircuit {
-    std::vector<std::string> ports;
-    std::vector<Line> body;
-};
-
-struct Instance {
-    std::string name;
-    std::vector<std::string> nets;
-    std::string model;
-    std::string where;
-};
+using netlist::Instance;
 
 enum class Kind { mos, resistor, capacitor };
 
-std::vector<std::string> split(const std::string& text) {
-    std::istringstream stream(text);
-    std::vector<std::string> fields;
-    for (std::string field; stream >> field;) fields.push_back(field);
-    return fields;
-}
-
-// ngspice starts an inline comment at a $ or ; after white space
-std::string without_comment(const std::string& text) {
-    for (std::size_t k = 1; k < text.size(); ++k)
-        if ((text[k] == '$' || text[k] == ';') && std::isspace(static_cast<unsigned char>(text[k - 1])))
-            return text.substr(0, k);
-    return text;
-}
-
-std::vector<Line> logical_lines(std::istream& in, const std::string& source) {
-    std::vector<Line> lines;
-    std::string raw;
-    for (int number = 1; std::getline(in, raw); ++number) {
-        std::string text;
-        for (char c : raw) text += static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-        const std::size_t first = text.find_first_not_of(" \t\r");
-        if (first == std::string::npos || text[first] == '*') continue;
-        text = without_comment(text.substr(first));
-        if (text.front() == '+') {
-            if (lines.empty()) throw NetlistError(source + ":" + std::to_string(number) + ": continuation with no line before it");
-            lines.back().text += " " + text.substr(1);
-        } else {
-            lines.push_back({text, number});
-        }
-    }
-    return lines;
-}
-
-bool same_text(const Subcircuit& first, const Subcircuit& second) {
-    if (first.ports != second.ports || first.body.size() != second.body.size()) return false;
-    for (std::size_t k = 0; k < first.body.size(); ++k)
-        if (split(first.body[k].text) != split(second.body[k].text)) return false;
-    return true;
-}
-
-std::map<std::string, Subcircuit> subcircuits(const std::vector<Line>& lines, const std::string& source) {
-    std::map<std::string, Subcircuit> result;
-    std::string open;
-    Subcircuit cell;
-    int opened = 0;
-    for (const Line& line : lines) {
-        const auto fields = split(line.text);
-        const std::string where = source + ":" + std::to_string(line.number);
-        if (fields.front() == ".subckt") {
-            if (!open.empty()) throw NetlistError(where + ": .subckt inside " + open);
-            if (fields.size() < 2) throw NetlistError(where + ": .subckt with no name");
-            open = fields[1];
-            opened = line.number;
-            cell = Subcircuit{};
-            for (std::size_t k = 2; k < fields.size(); ++k) {
-                if (fields[k] == "params:" || fields[k].find('=') != std::string::npos) break;
-                cell.ports.push_back(fields[k]);
-            }
-        } else if (fields.front() == ".ends") {
-            if (open.empty()) throw NetlistError(where + ": .ends with no subcircuit open");
-            // signoff writes a schematic cell again ahead of each parent, so only a repeat that
-            // differs is an error
-            const auto [known, added] = result.emplace(open, cell);
-            if (!added && !same_text(known->second, cell))
-                throw NetlistError(source + ":" + std::to_string(opened) + ": subcircuit " + open +
-                                   " again, with other contents");
-            open.clear();
-        } else if (!open.empty()) {
-            cell.body.push_back(line);
-        }
-    }
-    if (!open.empty())
-        throw NetlistError(source + ":" + std::to_string(opened) + ": subcircuit " + open + " has no .ends");
-    return result;
-}
-
 // subcircuit instances of a body; the parasitic r and c elements of an extraction are passed over
-std::vector<Instance> instances(const Subcircuit& cell, const std::string& name, const std::string& source) {
-    std::vector<Instance> result;
-    for (const Line& line : cell.body) {
-        const auto fields = split(line.text);
-        const std::string where = source + ":" + std::to_string(line.number);
-        const char letter = fields.front().front();
-        if (letter == '.') continue;
-        if (letter == 'r' || letter == 'c') {
-            if (fields.size() < 4) throw NetlistError(where + ": cannot read " + line.text);
-            continue;
-        }
-        if (letter != 'x') throw NetlistError(where + ": element " + fields.front() + " in " + name + " is not a subcircuit instance");
-
-        std::size_t end = 1;
-        while (end < fields.size() && fields[end].find('=') == std::string::npos) ++end;
-        for (std::size_t k = end; k < fields.size(); ++k)
-            if (fields[k].find('=') == std::string::npos) throw NetlistError(where + ": cannot read " + line.text);
-        if (end > 1 && fields[end - 1] == "params:") --end;
-        if (end < 3) throw NetlistError(where + ": " + fields.front() + " has no nets or no model");
-        result.push_back({fields.front(), {fields.begin() + 1, fields.begin() + static_cast<long>(end) - 1},
-                          fields[end - 1], where});
+std::vector<Instance> instances(const netlist::Netlist& cells, const netlist::Subcircuit& cell) {
+    for (const netlist::Line& line : cell.body) {
+        const char letter = line.text.front();
+        if (letter != '.' && letter != 'r' && letter != 'c' && letter != 'x')
+            throw NetlistError(cells.source + ":" + std::to_string(line.number) + ": element " +
+                               netlist::split(line.text).front() + " in " + cell.name +
+                               " is not a subcircuit instance");
     }
-    return result;
+    return cell.instances;
 }
 
 bool ends_with(const std::string& text, const std::string& tail) {
@@ -155,21 +51,21 @@ Kind kind_of(const Instance& device) {
         throw NetlistError(device.where + ": " + device.name + " is a " + device.model +
                            ", which no rule of the extracted vco_core places");
     }
-    if (device.nets.size() != terminals)
-        throw NetlistError(device.where + ": " + device.name + " has " + std::to_string(device.nets.size()) +
+    if (device.nodes.size() != terminals)
+        throw NetlistError(device.where + ": " + device.name + " has " + std::to_string(device.nodes.size()) +
                            " terminals, a " + device.model + " has " + std::to_string(terminals));
     return kind;
 }
 
 // a dummy's drain, gate and source, or both ends, sit on one net; its bulk or body may not
 bool is_dummy(const Instance& device, Kind kind) {
-    const auto& nets = device.nets;
+    const auto& nets = device.nodes;
     if (kind == Kind::mos) return nets[0] == nets[1] && nets[1] == nets[2];
     return nets[0] == nets[1];
 }
 
 bool drain_or_source(const Instance& mos, const std::set<std::string>& nets) {
-    return nets.count(mos.nets[0]) != 0 || nets.count(mos.nets[2]) != 0;
+    return nets.count(mos.nodes[0]) != 0 || nets.count(mos.nodes[2]) != 0;
 }
 
 std::string stage_name(int stage) { return "x" + std::to_string(stage); }
@@ -193,7 +89,7 @@ int stage_of(const Instance& mos) {
 std::vector<Instance> tails(const std::vector<Instance>& stage, int index, const std::string& gate) {
     std::vector<Instance> result;
     for (const Instance& device : stage)
-        if (is_mos(device.model) && device.nets.size() == 4 && device.nets[1] == gate &&
+        if (is_mos(device.model) && device.nodes.size() == 4 && device.nodes[1] == gate &&
             drain_or_source(device, {tail_net(index)}))
             result.push_back(device);
     return result;
@@ -237,11 +133,11 @@ void place_flat(CoreDevices& core, const std::vector<Instance>& devices, const s
             }
         } else if (device.model == "rhigh") {
             block = "xrf";
-        } else if (device.model == "rppd" && std::set<std::string>{device.nets[0], device.nets[1]} ==
+        } else if (device.model == "rppd" && std::set<std::string>{device.nodes[0], device.nodes[1]} ==
                                                  std::set<std::string>{"vbp", "zero"}) {
             block = "xrz";
         } else if (kind == Kind::capacitor &&
-                   std::set<std::string>{device.nets[0], device.nets[1]} == std::set<std::string>{"zero", "vdd"}) {
+                   std::set<std::string>{device.nodes[0], device.nodes[1]} == std::set<std::string>{"zero", "vdd"}) {
             block = "xcc";
         }
         blocks[device.name] = block;
@@ -251,7 +147,7 @@ void place_flat(CoreDevices& core, const std::vector<Instance>& devices, const s
     for (const Instance& device : devices) {
         std::string& block = blocks[device.name];
         if (!block.empty() || !is_mos(device.model)) continue;
-        const std::string& gate = device.nets[1];
+        const std::string& gate = device.nodes[1];
         if (gate == "v_low" || ((gate == "vbn" || gate == "vbf") && !drain_or_source(device, bias_lines)))
             block = "xcell1";
     }
@@ -269,31 +165,32 @@ void place_flat(CoreDevices& core, const std::vector<Instance>& devices, const s
 
 // the ring stages of the schematic, each cell's nets named as the flat core names them
 void place_hierarchy(CoreDevices& core, const std::vector<Instance>& devices,
-                     const std::map<std::string, Subcircuit>& cells, const std::string& source) {
-    const auto cell = cells.find("vco_cell");
-    if (cell == cells.end()) throw NetlistError(source + ": vco_core uses vco_cell, which the netlist does not define");
-    const std::vector<Instance> inside = instances(cell->second, "vco_cell", source);
+                     const netlist::Netlist& cells) {
+    const netlist::Subcircuit* cell = cells.find("vco_cell");
+    if (cell == nullptr)
+        throw NetlistError(cells.source + ": vco_core uses vco_cell, which the netlist does not define");
+    const std::vector<Instance> inside = instances(cells, *cell);
 
     for (int index = 1; index <= 3; ++index) {
         const auto stage = std::find_if(devices.begin(), devices.end(), [&](const Instance& device) {
             return device.name == stage_name(index) && device.model == "vco_cell";
         });
-        if (stage == devices.end()) throw NetlistError(source + ": vco_core has no ring stage " + stage_name(index));
-        if (stage->nets.size() != cell->second.ports.size())
+        if (stage == devices.end()) throw NetlistError(cells.source + ": vco_core has no ring stage " + stage_name(index));
+        if (stage->nodes.size() != cell->ports.size())
             throw NetlistError(stage->where + ": " + stage->name + " does not match the ports of vco_cell");
 
         std::vector<Instance> flattened;
         for (Instance device : inside) {
             if (!is_mos(device.model)) continue;
-            for (std::string& net : device.nets) {
-                const auto& ports = cell->second.ports;
+            for (std::string& net : device.nodes) {
+                const auto& ports = cell->ports;
                 const auto port = std::find(ports.begin(), ports.end(), net);
-                net = port != ports.end() ? stage->nets[static_cast<std::size_t>(port - ports.begin())]
+                net = port != ports.end() ? stage->nodes[static_cast<std::size_t>(port - ports.begin())]
                                           : stage->name + "_" + net;
             }
             flattened.push_back(device);
         }
-        require_tails(flattened, index, source);
+        require_tails(flattened, index, cells.source);
         if (index == 1) {
             core.band_tails = probes(tails(flattened, 1, "vbn"), core.instance + "." + stage->name + ".");
             core.fine_tails = probes(tails(flattened, 1, "vbf"), core.instance + "." + stage->name + ".");
@@ -315,10 +212,15 @@ std::string CoreDevices::schematic_path(const std::string& path) const {
 }
 
 CoreDevices parse_core_devices(std::istream& in, const std::string& source, const std::string& instance) {
-    const auto cells = subcircuits(logical_lines(in, source), source);
-    const auto core_cell = cells.find("vco_core");
-    if (core_cell == cells.end()) throw NetlistError(source + ": no vco_core subcircuit");
-    const std::vector<Instance> devices = instances(core_cell->second, "vco_core", source);
+    netlist::Netlist cells;
+    try {
+        cells = netlist::parse_netlist(in, source);
+    } catch (const netlist::NetlistError& error) {
+        throw NetlistError(error.what());
+    }
+    const netlist::Subcircuit* core_cell = cells.find("vco_core");
+    if (core_cell == nullptr) throw NetlistError(source + ": no vco_core subcircuit");
+    const std::vector<Instance> devices = instances(cells, *core_cell);
 
     CoreDevices core;
     core.instance = instance;
@@ -327,7 +229,7 @@ CoreDevices parse_core_devices(std::istream& in, const std::string& source, cons
     if (core.flat)
         place_flat(core, devices, source);
     else
-        place_hierarchy(core, devices, cells, source);
+        place_hierarchy(core, devices, cells);
     return core;
 }
 

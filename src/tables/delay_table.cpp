@@ -17,6 +17,7 @@
 namespace fs = std::filesystem;
 namespace spicerun = velring::spicerun;
 namespace meas = velring::meas;
+namespace netlist = velring::netlist;
 using namespace velring::tables;
 
 namespace {
@@ -54,13 +55,13 @@ struct RingPoint {
     double high;
 };
 
-Subcircuit read_block(const std::string& path, const std::string& name,
-                      const std::vector<std::string>& ports) {
-    Subcircuit circuit = read_subcircuit(path, name);
+netlist::Subcircuit read_block(const std::string& path, const std::string& name,
+                               const std::vector<std::string>& ports) {
+    netlist::Subcircuit circuit = netlist::read_subcircuit(path, name);
     if (circuit.ports != ports) {
         std::string expected;
         for (const std::string& port : ports) expected += " " + port;
-        throw NetlistError(path + ": " + name + " ports are not" + expected);
+        throw netlist::NetlistError(path + ": " + name + " ports are not" + expected);
     }
     return circuit;
 }
@@ -73,16 +74,17 @@ std::vector<std::string> diode_lines(const Options& options, const std::string& 
                 mos_parameters(options.number("tail-w", 0.0), options.number("tail-l", 0.0))};
     }
 
-    const Subcircuit circuit = read_block(cell, "vco_cell", cell_ports);
+    const netlist::Subcircuit circuit = read_block(cell, "vco_cell", cell_ports);
 
     // copy every tail finger so the diode matches the tail however it is split
-    const std::vector<Instance> tails = devices_on_gate(circuit, "sg13_lv_nmos", "vbn");
-    if (tails.empty()) throw NetlistError(cell + ": no sg13_lv_nmos with its gate on vbn");
+    const std::vector<netlist::Instance> tails = netlist::devices_on_gate(circuit, "sg13_lv_nmos", "vbn");
+    if (tails.empty()) throw netlist::NetlistError(cell + ": no sg13_lv_nmos with its gate on vbn");
 
     std::vector<std::string> lines;
     for (std::size_t i = 0; i < tails.size(); ++i) {
         std::string line = "xdiode" + std::to_string(i + 1) + " vbn vbn 0 0 sg13_lv_nmos";
-        for (const std::string& parameter : tails[i].parameters) line += " " + parameter;
+        for (const netlist::Parameter& parameter : tails[i].parameters)
+            line += " " + parameter.name + "=" + parameter.value;
         lines.push_back(line);
     }
     return lines;
@@ -252,7 +254,7 @@ int main(int argc, char** argv) {
         if (cycles < 2 || cycles > 8) throw std::invalid_argument("--cycles must be 2 to 8");
 
         const fs::path cell = fs::absolute(options.text("cell", "spice/vco_cell.sp"));
-        if (!fs::exists(cell)) throw NetlistError(cell.string() + " does not exist");
+        if (!fs::exists(cell)) throw netlist::NetlistError(cell.string() + " does not exist");
         const std::vector<std::string> diode = diode_lines(options, cell.string());
         const fs::path buffer = fs::absolute(options.text("buffer", "spice/out_buffer.sp"));
         const fs::path dummy =

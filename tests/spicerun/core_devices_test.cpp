@@ -108,11 +108,11 @@ void missing_or_garbled() {
     fails_with("core_no_fine_tail.spice", "ring stage x2 of vco_core has no fine tail");
     fails_with("core_two_stages.spice", "joins ring stages x1 and x2");
     fails_with("core_no_cell.spice", "does not define");
-    fails_with("core_cell_differs.spice", "subcircuit vco_cell again, with other contents");
+    fails_with("core_cell_differs.spice", "subcircuit vco_cell defined twice");
     fails_with("core_no_ends.spice", "has no .ends");
     fails_with("core_leading_plus.spice", "continuation");
     fails_with("core_three_terminals.spice", "has 3 terminals");
-    fails_with("core_no_model.spice", "no nets or no model");
+    fails_with("core_no_model.spice", "no nodes or no model");
     fails_with("core_unknown_model.spice", "dantenna");
     fails_with("no_such_netlist.spice", "cannot read");
 }

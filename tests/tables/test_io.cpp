@@ -8,6 +8,7 @@
 #include "spicerun.hpp"
 
 using namespace velring::tables;
+using namespace velring::netlist;
 
 namespace {
 
@@ -45,8 +46,8 @@ void cell_tail(const std::string& cases) {
     CHECK(tails.size() == 2);
     CHECK(tails[0].name == "xm9a");
     CHECK(tails[1].name == "xm9b");
-    const std::vector<std::string> expected = {"w=12u",    "l=0.5u",    "ng=2",     "as=3.06p",
-                                               "ad=3.06p", "ps=19.02u", "pd=19.02u"};
+    const std::vector<Parameter> expected = {{"w", "12u"},    {"l", "0.5u"},    {"ng", "2"},     {"as", "3.06p"},
+                                             {"ad", "3.06p"}, {"ps", "19.02u"}, {"pd", "19.02u"}};
     CHECK(tails[0].parameters == expected);
     CHECK(tails[1].parameters == expected);
     CHECK(devices_on_gate(cell, "sg13_lv_pmos", "vbp").size() == 2);
