@@ -21,20 +21,21 @@ layout:
 	PYTHONPATH=build/python $(PYTHON) layout/vco_core.py build/gds/vco_core.gds
 
 # magic's extraction through the sign-off tool, with each device's fingers merged into one
-extract: layout
+MERGE_FINGERS := $(BUILD)/src/netlist/merge_fingers
+extract: layout tools
 	signoff extract signoff/vco_core.toml vco_core -D core_extraction=
-	$(PYTHON) scripts/merge_fingers.py build/extracted/vco_core.spice build/extracted/vco_core_merged.spice
+	$(MERGE_FINGERS) build/extracted/vco_core.spice build/extracted/vco_core_merged.spice
 
 # the delay cell's main pair drawn alone by the core's device routine, extracted and merged as the
 # core is, and its gate and drain capacitance at tt as Magic's fingers, merged and in the schematic,
 # outside CI. Every figure that the bench prints must be there.
 DEVICE_CAPS_FIGURES := $(foreach kind,cgg cdd,$(foreach netlist,fingers merged schematic,pair_$(kind)_$(netlist)_ff) \
   pair_$(kind)_merged_ratio pair_$(kind)_schematic_ratio)
-device-caps:
+device-caps: tools
 	mkdir -p build/gds
 	PYTHONPATH=build/python $(PYTHON) layout/device_caps.py build/gds/device_pair.gds
 	signoff extract benches/device_caps.toml device_pair -D pair_extraction=
-	$(PYTHON) scripts/merge_fingers.py build/extracted/device_pair.spice build/extracted/device_pair_merged.spice
+	$(MERGE_FINGERS) build/extracted/device_pair.spice build/extracted/device_pair_merged.spice
 	rm -rf build/device_caps
 	signoff sim benches/device_caps.toml caps --corner tt --samples 0 --out build/device_caps > build/device_caps.log 2>&1; \
 	  status=$$?; log=build/device_caps/spec/caps/tt/command.log; \

@@ -1877,13 +1877,16 @@ Fingers of the extracted devices
 Magic extracts each finger as a device of its own, with ``ng`` = 1 and ``pre_layout`` = 0. That
 netlist costs ten devices for every one of the schematic: the ``pump`` bench's four oscillator
 runs took 120 s of CPU at tt on it (run A4) against 14.5 s on a merged netlist (run A5).
-``scripts/merge_fingers.py`` therefore merges every group of fingers that share their gate, bulk,
-width, length and pair of source and drain nets into one instance of one finger with ``m`` set to
-the number of fingers. The junction areas and perimeters are summed on the merged device's drain
-and source and divided by ``m``, because they are given for one copy. ``pre_layout`` stays as Magic
-wrote it, and the wiring capacitance is Magic's, unchanged. The core's 1106 fingers become 83
-devices. Where one group holds fingers of two widths, as in the replica cells' pairs, it becomes
-two devices, which LVS merges again as parallel devices.
+The ``merge_fingers`` tool (``src/netlist``) therefore merges every group of fingers of one
+subcircuit that share their model, gate, bulk, width, length and pair of source and drain nets into
+one instance of one finger with ``m`` set to the number of fingers, in the order the first finger of
+each group is met, and writes every other line as it was. The junction areas and perimeters are
+summed on the merged device's drain and source and divided by ``m``, because they are given for one
+copy. A finger drawn source first has its drain and source junctions swapped before they are summed.
+``pre_layout`` stays as Magic wrote it, and the wiring capacitance is Magic's, unchanged. The core's
+1106 fingers become 83 devices. Where one group holds fingers of two widths, as in the replica
+cells' pairs, it becomes two devices, which LVS merges again as parallel devices. An input finger
+with ``ng`` or ``m`` other than 1, or a netlist without a subcircuit, is refused.
 
 The fingers are merged through ``m`` and not through ``ng``, because the kit's MOS model divides
 its outer fringe capacitance by ``ng``. A device of ``m`` copies is simulated exactly as its
@@ -1893,7 +1896,7 @@ separate fingers, whereas one device of ``ng`` fingers keeps the fringe of one f
 by chance, but its drain capacitance stays 8 % low. ``make device-caps`` measures this on the delay
 cell's main pair (160u/0.13u NMOS, 16 fingers), drawn alone by the core's own ``Mos`` routine with
 a substrate ring and metal2 combs on source and drain, extracted by ``signoff extract`` and merged
-by ``scripts/merge_fingers.py`` as the core is. An AC run at 1 MHz at tt, with gate and drain at
+by ``merge_fingers`` as the core is. An AC run at 1 MHz at tt, with gate and drain at
 0.6 V and source and bulk at ground, reads each capacitance from the current of the driven source
 with every other node held, and a 100 fF capacitor read the same way checks the arithmetic. The
 extracted rows include Magic's wiring of 6.5 fF on the gate and 26.0 fF on the drain, which the

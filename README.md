@@ -71,9 +71,9 @@ capacitor sit under the row. `doc/plots/vco_core_layout.png` is drawn from the b
 | LVS | 118 devices (parallel fingers merged) and 24 ports match | run Q |
 | wiring capacitance | 2996 fF in all, 84.3 to 84.7 fF on each ring output | extracted layout, run Q |
 
-Magic extracts every finger as a device of its own, with `pre_layout` = 0. `scripts/merge_fingers.py`
-merges the fingers of each device in Magic's netlist into one instance of one finger with `m` set
-to the number of fingers, and keeps Magic's `pre_layout` and all of its wiring capacitance. Every
+Magic extracts every finger as a device of its own, with `pre_layout` = 0. The `merge_fingers` tool
+(`src/netlist`, built by `make tools`) merges the fingers of each device in Magic's netlist into one
+instance of one finger with `m` set to the number of fingers, and keeps Magic's `pre_layout` and all of its wiring capacitance. Every
 bench simulates this netlist (`extracted` in both configurations). The kit's MOS model divides the
 outer fringe capacitance by `ng`, so one device of `ng` fingers would lose capacitance that the
 separate fingers carry, while `m` copies simulate exactly as the fingers. `make device-caps`
@@ -317,7 +317,7 @@ make bench BENCH=pump CORNER=tt  # one bench at one corner, without mismatch sam
 | `make tools` | configures and builds everything into `build/cmake` |
 | `make test` | the unit and known-answer tests (ctest), among them the logic's lint and reset test |
 | `make layout` | the core's GDS into `build/gds/vco_core.gds`, drawn by `layout/vco_core.py` |
-| `make extract` | the layout, then Magic's extraction through `signoff extract` and the same netlist with each device's fingers merged (`scripts/merge_fingers.py`) into `build/extracted/vco_core_merged.spice` |
+| `make extract` | the layout, then Magic's extraction through `signoff extract` and the same netlist with each device's fingers merged (`merge_fingers`, after `make tools`) into `build/extracted/vco_core_merged.spice` |
 | `make device-caps` | the delay cell's main pair drawn alone by the core's `Mos` routine, extracted and merged as the core is, and its gate and drain capacitance at tt as Magic's fingers, merged and in the schematic, outside CI, into `build/device_caps` |
 | `make layout-plot` | the layout's picture `doc/plots/vco_core_layout.png`, from the built GDS |
 | `make loop` | `signoff sim` of the `loop` bench at `CORNER` |
