@@ -12,6 +12,8 @@ namespace {
 
 using Key = std::tuple<std::string, std::string, std::string, std::string, std::string, std::string, std::string>;
 
+const std::set<std::string> summed_or_counted = {"ng", "m", "ad", "as", "pd", "ps"};
+
 bool is_kit_mos(const Instance& instance) {
     return instance.model == "sg13_lv_nmos" || instance.model == "sg13_lv_pmos";
 }
@@ -75,8 +77,7 @@ std::vector<MergedDevice> merge_fingers(const Subcircuit& circuit) {
             device.bulk = finger.nodes[3];
             device.model = finger.model;
             for (const Parameter& parameter : finger.parameters)
-                if (!std::set<std::string>{"ng", "m", "ad", "as", "pd", "ps"}.count(parameter.name))
-                    device.parameters.push_back(parameter);
+                if (!summed_or_counted.count(parameter.name)) device.parameters.push_back(parameter);
             devices.push_back(device);
         }
 

@@ -18,8 +18,9 @@ struct Parameter {
     bool operator==(const Parameter& other) const { return name == other.name && value == other.value; }
 };
 
-// one logical line: continuations joined, and in `text` the comment dropped, names folded to lower
-// case and "w = 1u" tightened to "w=1u"
+// a logical line with its continuations joined. The text has its comment dropped, its names folded
+// to lower case as ngspice folds them and "w = 1u" tightened to "w=1u". The written form is the
+// line as it stands in the file.
 struct Line {
     int number = 0;
     std::string text;
@@ -32,8 +33,8 @@ struct Instance {
     std::vector<std::string> nodes;
     std::string model;
     std::vector<Parameter> parameters;
-    std::size_t line = 0;
-    std::string where;
+    std::size_t line = 0;  // index into Netlist::lines
+    std::string where;     // file:line
 
     const std::string* parameter(const std::string& name) const;
 };
@@ -44,7 +45,7 @@ struct Subcircuit {
     std::vector<Parameter> parameters;
     std::vector<Line> body;
     std::vector<Instance> instances;
-    std::size_t first = 0;
+    std::size_t first = 0;  // .subckt and .ends in Netlist::lines
     std::size_t last = 0;
 };
 
@@ -52,15 +53,17 @@ struct Netlist {
     std::string source;
     std::vector<Line> lines;
 
-    // every definition in file order; a repeat is kept only when it matches the first exactly
+    // every definition in file order. The sign-off tool writes a schematic cell again ahead of each
+    // parent, so a repeat is allowed when it matches the first, and any other repeat fails.
     std::vector<Subcircuit> subcircuits;
-    std::vector<Instance> instances;
+    std::vector<Instance> instances;  // outside any subcircuit
 
     const Subcircuit* find(const std::string& name) const;
     const Subcircuit& subcircuit(const std::string& name) const;
     std::string where(std::size_t line) const;
 };
 
+// keep holds comment and blank lines as lines with an empty text, for a tool that writes the file again
 enum class Comments { drop, keep };
 
 std::vector<Line> logical_lines(std::istream& in, const std::string& source,
