@@ -8,8 +8,10 @@ all: tools
 $(BUILD)/CMakeCache.txt:
 	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release
 
+# JOBS=2 keeps a build to two cores beside other runs
+JOBS ?= $(shell nproc)
 tools: $(BUILD)/CMakeCache.txt
-	cmake --build $(BUILD) -j 4
+	cmake --build $(BUILD) -j $(JOBS)
 
 test: tools
 	ctest --test-dir $(BUILD) --output-on-failure

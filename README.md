@@ -314,7 +314,7 @@ make bench BENCH=pump CORNER=tt  # one bench at one corner, without mismatch sam
 
 | target | what it does |
 |---|---|
-| `make tools` | configures and builds everything into `build/cmake` |
+| `make tools` | configures and builds everything into `build/cmake`, on every core unless `JOBS` is given |
 | `make test` | the unit and known-answer tests (ctest), among them the logic's lint and reset test |
 | `make layout` | the core's GDS into `build/gds/vco_core.gds`, drawn by `layout/vco_core.py` |
 | `make extract` | the layout, then Magic's extraction through `signoff extract` and the same netlist with each device's fingers merged (`merge_fingers`, after `make tools`) into `build/extracted/vco_core_merged.spice` |
