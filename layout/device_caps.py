@@ -2,10 +2,10 @@ import sys
 
 import gdstk
 
-from vco_core import Box, Mos, label, ring
+from devices import Box, label, mos, ring
 
 # the delay cell's main pair, drawn alone by the core's own device routine
-WIDTH = 160
+FINGER = 10
 LENGTH = 0.13
 FINGERS = 16
 
@@ -16,18 +16,17 @@ MARGIN = 1.0
 
 def draw_pair(lib):
     cell = lib.new_cell("device_pair")
-    mos = Mos(cell, "n", WIDTH, LENGTH, FINGERS, 0.0, 0.0)
-    w = mos.finger_width
+    device = mos(cell, "n", FINGER, LENGTH, FINGERS, 0.0, 0.0)
 
     # sources to a metal2 spine on the left, drains to one on the right
-    sources = mos.comb(cell, mos.sources, "left", [w / 4], SPINE, REACH)
-    drains = mos.comb(cell, mos.drains, "right", [3 * w / 4], SPINE, REACH)
+    sources = device.comb(cell, device.sources, "left", [FINGER / 4], SPINE, REACH)
+    drains = device.comb(cell, device.drains, "right", [3 * FINGER / 4], SPINE, REACH)
     label(cell, 2, sources, "s")
     label(cell, 2, drains, "d")
-    label(cell, 1, mos.gate, "g")
+    label(cell, 1, device.gate, "g")
 
     # substrate ring
-    inner = Box(sources.x0 - MARGIN, mos.outline.y0 - MARGIN, drains.x1 + MARGIN, mos.gate.y1 + MARGIN)
+    inner = Box(sources.x0 - MARGIN, device.outline.y0 - MARGIN, drains.x1 + MARGIN, device.gate.y1 + MARGIN)
     outer = ring(cell, "p", inner)
     label(cell, 1, Box(outer.x0, outer.y0, outer.x1, inner.y0), "b")
     return cell
