@@ -1833,9 +1833,19 @@ Drawn VCO core
 --------------
 
 The core is drawn by ``layout/vco_core.py`` with gdstk, on the kit's layers and with the rule
-values of the kit's own device generators. Its devices are drawn by a few primitives (a multi-finger MOS with its
-gate bar, taps and guard rings, rppd and rhigh bodies with their heads, the MIM capacitor), and four
-blocks are placed as subcells: the delay cell, the band DAC, the op-amp and the bias mirror bank.
+values of the kit's own device generators. ``layout/devices.py`` holds the layers, one table of rule
+values and the primitives: the MOS routine, taps and guard rings, rppd and rhigh bodies with their
+heads, the MIM capacitor, vias and straps. As in the kit's own device cells, one routine draws every
+transistor of the core from its finger width, length and fingers. The fingers are given as a
+pattern with a letter for each finger's device (``DAABBBBAAD`` for the op-amp pair), so that
+interdigitated devices share one diffusion. A dummy (``D``) beside a device shares its end column and
+has its gate tied to its outer column, and a dummy past a break (``|``) stands on its own diffusion
+0.3 µm away. Every run of fingers of one device has its own gate bar above or below the diffusion,
+and a bar raised to the second level passes over the others and joins all fingers of its device.
+Each of the four blocks has its own file (``vco_cell.py``, ``band_dac.py``, ``opamp.py`` and
+``core_bias.py``), in which the rows are placed by a few coordinates, and ``vco_core.py`` places the
+blocks as subcells and routes the ring, bias and supply nets on named tracks and columns.
+
 The five delay cells stand in one row in one orientation, the replica cells at both ends, so that
 every ring stage sees the same neighbours. The ring is wired in a channel above the row: six metal4
 tracks of equal length between two supply shields, each stage pin rising on metal3 through the
@@ -1891,7 +1901,7 @@ separate fingers, whereas one device of ``ng`` fingers keeps the fringe of one f
 ``pre_layout`` = 0 the model also shortens the gate overlap and the charge length. Setting
 ``pre_layout`` = 1 on a device of ``ng`` fingers brings its gate capacitance back to within 1.3 %
 by chance, but its drain capacitance stays 8 % low. ``make device-caps`` measures this on the delay
-cell's main pair (160u/0.13u NMOS, 16 fingers), drawn alone by the core's own ``Mos`` routine with
+cell's main pair (160u/0.13u NMOS, 16 fingers), drawn alone by the core's own ``mos`` routine with
 a substrate ring and metal2 combs on source and drain, extracted by ``signoff extract`` and merged
 by ``scripts/merge_fingers.py`` as the core is. An AC run at 1 MHz at tt, with gate and drain at
 0.6 V and source and bulk at ground, reads each capacitance from the current of the driven source

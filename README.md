@@ -55,7 +55,8 @@ Behavioural stand-ins with the same ports are kept in `spice/behavioural/` for d
 ## Drawn VCO core
 
 The VCO core is the one drawn block. `layout/vco_core.py` draws it with gdstk on the kit's layers
-(`make layout`), and `make extract` extracts it with capacitance only. The five delay cells stand
+(`make layout`), from one file for each block and one MOS routine with the kit's rule values in
+`layout/devices.py`, and `make extract` extracts it with capacitance only. The five delay cells stand
 in one row in one orientation, the two replica cells at its ends. The ring is wired above the row
 on six metal4 tracks of equal length between two shields, each stage pin rising through the whole
 channel, so every ring output carries the same wire. The band DAC's units form a common-centroid
@@ -318,7 +319,7 @@ make bench BENCH=pump CORNER=tt  # one bench at one corner, without mismatch sam
 | `make test` | the unit and known-answer tests (ctest), among them the logic's lint and reset test |
 | `make layout` | the core's GDS into `build/gds/vco_core.gds`, drawn by `layout/vco_core.py` |
 | `make extract` | the layout, then Magic's extraction through `signoff extract` and the same netlist with each device's fingers merged (`scripts/merge_fingers.py`) into `build/extracted/vco_core_merged.spice` |
-| `make device-caps` | the delay cell's main pair drawn alone by the core's `Mos` routine, extracted and merged as the core is, and its gate and drain capacitance at tt as Magic's fingers, merged and in the schematic, outside CI, into `build/device_caps` |
+| `make device-caps` | the delay cell's main pair drawn alone by the core's `mos` routine (`layout/devices.py`), extracted and merged as the core is, and its gate and drain capacitance at tt as Magic's fingers, merged and in the schematic, outside CI, into `build/device_caps` |
 | `make layout-plot` | the layout's picture `doc/plots/vco_core_layout.png`, from the built GDS |
 | `make loop` | `signoff sim` of the `loop` bench at `CORNER` |
 | `make supply-step` | the `loop` bench with the logic joined in Icarus, at each corner of `SUPPLY_STEP_CORNERS` (tt, ss_hot and ff_cold by default) with each supply step of `SUPPLY_STEP_MV` (−60 and 60 by default) once lock has held, two runs at a time (`SUPPLY_STEP_JOBS`), printing the logic's states, the falls of `lock`, band changes, slipped cycles and the smallest margins of the strobe samples, outside CI, into `build/supply_step` |
