@@ -1896,7 +1896,9 @@ separate fingers, whereas one device of ``ng`` fingers keeps the fringe of one f
 by chance, but its drain capacitance stays 8 % low. ``make device-caps`` measures this on the delay
 cell's main pair (160u/0.13u NMOS, 16 fingers), drawn alone by the core's own ``Mos`` routine with
 a substrate ring and metal2 combs on source and drain, extracted by ``signoff extract`` and merged
-by ``merge_fingers`` as the core is. An AC run at 1 MHz at tt, with gate and drain at
+by ``merge_fingers`` as the core is. The ``caps`` bench (``device_caps_bench`` in ``src/vcobench``)
+reads Magic's netlist, the merged netlist and the schematic through the shared netlist reader and
+writes each netlist of the table below from them. An AC run at 1 MHz at tt, with gate and drain at
 0.6 V and source and bulk at ground, reads each capacitance from the current of the driven source
 with every other node held, and a 100 fF capacitor read the same way checks the arithmetic. The
 extracted rows include Magic's wiring of 6.5 fF on the gate and 26.0 fF on the drain, which the

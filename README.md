@@ -318,7 +318,7 @@ make bench BENCH=pump CORNER=tt  # one bench at one corner, without mismatch sam
 | `make test` | the unit and known-answer tests (ctest), among them the logic's lint and reset test |
 | `make layout` | the core's GDS into `build/gds/vco_core.gds`, drawn by `layout/vco_core.py` |
 | `make extract` | the layout, then Magic's extraction through `signoff extract` and the same netlist with each device's fingers merged (`merge_fingers`, after `make tools`) into `build/extracted/vco_core_merged.spice` |
-| `make device-caps` | the delay cell's main pair drawn alone by the core's `Mos` routine, extracted and merged as the core is, and its gate and drain capacitance at tt as Magic's fingers, merged and in the schematic, outside CI, into `build/device_caps` |
+| `make device-caps` | the delay cell's main pair drawn alone by the core's `Mos` routine, extracted and merged as the core is, and its gate and drain capacitance at tt as Magic's fingers, merged and in the schematic (`device_caps_bench`, after `make tools`), outside CI, into `build/device_caps` |
 | `make layout-plot` | the layout's picture `doc/plots/vco_core_layout.png`, from the built GDS |
 | `make loop` | `signoff sim` of the `loop` bench at `CORNER` |
 | `make supply-step` | the `loop` bench with the logic joined in Icarus, at each corner of `SUPPLY_STEP_CORNERS` (tt, ss_hot and ff_cold by default) with each supply step of `SUPPLY_STEP_MV` (−60 and 60 by default) once lock has held, two runs at a time (`SUPPLY_STEP_JOBS`), printing the logic's states, the falls of `lock`, band changes, slipped cycles and the smallest margins of the strobe samples, outside CI, into `build/supply_step` |
