@@ -26,10 +26,14 @@ const std::map<std::string, std::string> titles = {
 };
 
 std::string format(const char* pattern, ...) {
-    char text[256];
     va_list arguments;
+    va_list measure;
     va_start(arguments, pattern);
-    std::vsnprintf(text, sizeof text, pattern, arguments);
+    va_copy(measure, arguments);
+    const int size = std::vsnprintf(nullptr, 0, pattern, measure);
+    va_end(measure);
+    std::string text(size > 0 ? size : 0, '\0');
+    std::vsnprintf(text.data(), text.size() + 1, pattern, arguments);
     va_end(arguments);
     return text;
 }

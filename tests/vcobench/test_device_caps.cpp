@@ -116,6 +116,11 @@ void deck_known(const std::string&) {
     CHECK(first < gate && gate < drive && drive < second && second < drain && drain != std::string::npos);
     CHECK(holds(text, "echo cdd_load = $&cdd_load"));
     CHECK(text.compare(text.size() - 11, 11, ".endc\n.end\n") == 0);
+
+    // a long cell name is written whole
+    const std::string name(200, 'c');
+    const std::string long_deck = deck("corner.spice", "n.spice", {{name, false}}, 1.2);
+    CHECK(holds(long_deck, "let cgg_" + name + " = 1e15*imag(-i(vg_" + name + "))/6283185.30718"));
 }
 
 void log_known(const std::string& cases) {
