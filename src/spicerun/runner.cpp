@@ -122,8 +122,10 @@ void check_log(const fs::path& log) {
     }
 }
 
-void run_ngspice(const Simulator& simulator, const fs::path& folder, const std::string& stem,
+void run_ngspice(const Simulator& simulator, const fs::path& run_folder, const std::string& stem,
                  const std::string& deck, const std::vector<std::string>& outputs) {
+    // the log is redirected after the cd, so a relative folder would name a path inside itself
+    const fs::path folder = fs::absolute(run_folder);
     fs::create_directories(folder);
     write_file(folder / ".spiceinit", spiceinit_text(simulator.pdk_root));
     write_file(folder / (stem + ".sp"), deck);
