@@ -4,6 +4,7 @@
 #include <filesystem>
 #include <fstream>
 #include <iostream>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -21,14 +22,19 @@ using namespace velring::tables;
 
 namespace {
 
-const std::vector<std::string> cell_ports = {"inp",  "inn", "auxp", "auxn", "outp",
-                                             "outn", "vbn", "vbp",  "vdd",  "vss"};
+const std::vector<std::string> cell_ports = {"inp",  "inn", "auxp", "auxn", "outp", "outn",
+                                             "vbn",  "vbf", "vbp",  "vdd",  "vss"};
+const std::vector<std::string> fine_ports = {"vctrl", "vbf", "vdd", "vss"};
+const std::set<std::string> kit_devices = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rhigh",
+                                           "rsil", "cap_cmim"};
 const std::vector<std::string> buffer_ports = {"inp", "inn", "out", "vdd", "vss"};
 const std::vector<std::string> dummy_ports = {"inp", "inn", "vdd", "vss"};
 const std::vector<std::string> ring_outputs = {"o1p", "o1n", "o2p", "o2n", "o3p", "o3n"};
 const double output_wire_ff = 5.0;
 const double clock_wire_ff = 10.0;
 const double low_fraction = 0.625;
+// vctrl_hold parks the filter on v_mid, 13/24 of the supply from the swing reference's divider
+const double mid_fraction = 13.0 / 24.0;
 const double vbp_step = 0.005;
 const double steps_per_period = 60.0;
 const double periods_per_run = 12.5;
@@ -44,7 +50,9 @@ struct Bench {
     std::string buffer;
     std::string dummy;
     std::vector<std::string> diode;
+    std::string fine_bias;
     double vdd;
+    double vctrl;
     double current_ua;
 };
 
@@ -52,6 +60,17 @@ struct RingPoint {
     double frequency;
     double low;
     double high;
+};
+
+struct Replica {
+    double vbp;
+    double band_ua;
+    double fine_ua;
+};
+
+struct TailProbes {
+    std::vector<std::string> band;
+    std::vector<std::string> fine;
 };
 
 Subcircuit read_block(const std::string& path, const std::string& name,
@@ -88,30 +107,118 @@ std::vector<std::string> diode_lines(const Options& options, const std::string& 
     return lines;
 }
 
+bool is_kit_device(const Instance& instance) { return kit_devices.count(instance.model) != 0; }
+
+// the core's own fine path, every kit device joined to vbf through nets other than vctrl and the
+// supplies, so that vbf carries in the bench what it carries in the core
+std::string fine_bias_lines(const std::string& core) {
+    const Subcircuit circuit = read_subcircuit(core, "vco_core");
+    for (const std::string& port : fine_ports)
+        if (std::find(circuit.ports.begin(), circuit.ports.end(), port) == circuit.ports.end())
+            throw NetlistError(core + ": vco_core has no port " + port);
+
+    const std::set<std::string> stops = {"vctrl", "vdd", "vss"};
+    std::set<std::string> nets = {"vbf"};
+    std::vector<bool> taken(circuit.instances.size(), false);
+    for (bool grown = true; grown;) {
+        grown = false;
+        for (std::size_t i = 0; i < circuit.instances.size(); ++i) {
+            const Instance& instance = circuit.instances[i];
+            if (taken[i] || !is_kit_device(instance)) continue;
+            const bool joined =
+                std::any_of(instance.nodes.begin(), instance.nodes.end(),
+                            [&](const std::string& node) { return nets.count(node) != 0; });
+            if (!joined) continue;
+            taken[i] = grown = true;
+            for (const std::string& node : instance.nodes)
+                if (!stops.count(node)) nets.insert(node);
+        }
+    }
+    for (const std::string& net : nets)
+        if (net != "vbf" && std::find(circuit.ports.begin(), circuit.ports.end(), net) !=
+                                circuit.ports.end())
+            throw NetlistError(core + ": the fine path from vbf reaches the port " + net);
+
+    bool device = false;
+    bool diode = false;
+    std::string text = ".subckt fine_bias vctrl vbf vdd vss\n";
+    for (std::size_t i = 0; i < circuit.instances.size(); ++i) {
+        if (!taken[i]) continue;
+        const Instance& instance = circuit.instances[i];
+        const bool mos = instance.nodes.size() == 4;
+        device = device || (mos && instance.nodes[1] == "vctrl");
+        diode = diode || (instance.model == "sg13_lv_nmos" && mos && instance.nodes[0] == "vbf" &&
+                          instance.nodes[1] == "vbf");
+        text += instance.name;
+        for (const std::string& node : instance.nodes) text += " " + node;
+        text += " " + instance.model;
+        for (const std::string& parameter : instance.parameters) text += " " + parameter;
+        text += "\n";
+    }
+    if (!diode) throw NetlistError(core + ": no sg13_lv_nmos diode on vbf in vco_core");
+    if (!device) throw NetlistError(core + ": no device of the fine path has its gate on vctrl");
+    return text + ".ends fine_bias\n";
+}
+
+TailProbes tail_probes(const std::string& cell) {
+    const Subcircuit circuit = read_block(cell, "vco_cell", cell_ports);
+    TailProbes probes;
+    for (const Instance& tail : devices_on_gate(circuit, "sg13_lv_nmos", "vbn"))
+        probes.band.push_back("@n.x1." + tail.name + ".nsg13_lv_nmos[ids]");
+    for (const Instance& tail : devices_on_gate(circuit, "sg13_lv_nmos", "vbf"))
+        probes.fine.push_back("@n.x1." + tail.name + ".nsg13_lv_nmos[ids]");
+    if (probes.fine.empty()) throw NetlistError(cell + ": no sg13_lv_nmos with its gate on vbf");
+    return probes;
+}
+
 std::string bench_top(const std::string& title, const Bench& bench, double vbp) {
     std::string deck = title + "\n" + bench.header;
     deck += ".include " + bench.cell + "\n";
+    deck += bench.fine_bias;
     deck += "vsupply vdd 0 " + format_number(bench.vdd) + "\n";
     deck += "vvbp vbp 0 " + format_number(vbp) + "\n";
     deck += "itail vdd vbn " + format_number(bench.current_ua) + "u\n";
     for (const std::string& line : bench.diode) deck += line + "\n";
+    deck += "vvctrl vctrl 0 " + format_number(bench.vctrl) + "\n";
+    deck += "xfine vctrl vbf vdd 0 fine_bias\n";
     return deck;
+}
+
+double value_at(const std::vector<double>& x, const std::vector<double>& y, double at) {
+    for (std::size_t k = 1; k < x.size(); ++k)
+        if ((x[k - 1] <= at && at <= x[k]) || (x[k] <= at && at <= x[k - 1])) {
+            if (x[k] == x[k - 1]) return y[k];
+            return y[k - 1] + (y[k] - y[k - 1]) * (at - x[k - 1]) / (x[k] - x[k - 1]);
+        }
+    throw NumericError("no sweep point brackets " + format_number(at));
+}
+
+double summed_at(const spicerun::Table& table, const std::vector<std::string>& probes, double at) {
+    double sum = 0.0;
+    for (const std::string& probe : probes)
+        sum += value_at(table.column("v-sweep"), table.column(probe), at);
+    return sum;
 }
 
 const std::string control_start =
     ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n";
 
 // one stage biased as in the core's replica, with all four inputs at v_low and both outputs on
-// one node; vbp is where that node comes down to v_low
-double find_vbp(const spicerun::Simulator& simulator, const fs::path& folder, const Bench& bench,
-                double v_low) {
+// one node; vbp is where that node comes down to v_low, and the tail currents are taken there
+Replica find_vbp(const spicerun::Simulator& simulator, const fs::path& folder, const Bench& bench,
+                 const TailProbes& probes, double v_low) {
     const std::string stem = "vbp_i" + format_number(bench.current_ua) + "u";
+    std::string vectors = "v(replica)";
+    for (const std::string& probe : probes.band) vectors += " " + probe;
+    for (const std::string& probe : probes.fine) vectors += " " + probe;
+
     std::string deck = bench_top("vbp sweep " + stem, bench, 0.0);
     deck += "vv_low v_low 0 " + format_number(v_low) + "\n";
-    deck += "x1 v_low v_low v_low v_low replica replica vbn vbp vdd 0 vco_cell\n";
+    deck += "x1 v_low v_low v_low v_low replica replica vbn vbf vbp vdd 0 vco_cell\n";
     deck += control_start;
+    deck += "save " + vectors + "\n";
     deck += "dc vvbp 0 " + format_number(bench.vdd) + " " + format_number(vbp_step) + "\n";
-    deck += "wrdata " + stem + ".data v(replica)\n";
+    deck += "wrdata " + stem + ".data " + vectors + "\n";
     deck += ".endc\n.end\n";
 
     spicerun::run_ngspice(simulator, folder, stem, deck, {stem + ".data"});
@@ -130,15 +237,20 @@ double find_vbp(const spicerun::Simulator& simulator, const fs::path& folder, co
                            format_number(v_low) + " V (it spans " + format_number(*low) + " to " +
                            format_number(*high) + " V)");
     }
-    return found.front();
+    const double vbp = found.front();
+    const Replica point = {vbp, 1e6 * summed_at(table, probes.band, vbp),
+                           1e6 * summed_at(table, probes.fine, vbp)};
+    if (!(point.band_ua > 0.0) || !(point.fine_ua > 0.0))
+        throw RunError(stem + ": a tail current is not positive at vbp = " + format_number(vbp));
+    return point;
 }
 
 std::string ring_deck(const std::string& title, const Bench& bench, double vbp, double load_ff,
                       double v_low, double max_step, double stop, const std::string& data) {
     std::string deck = bench_top(title, bench, vbp);
-    deck += "x1 o3p o3n o2n o2p o1p o1n vbn vbp vdd 0 vco_cell\n";
-    deck += "x2 o1p o1n o3n o3p o2p o2n vbn vbp vdd 0 vco_cell\n";
-    deck += "x3 o2p o2n o1n o1p o3p o3n vbn vbp vdd 0 vco_cell\n";
+    deck += "x1 o3p o3n o2n o2p o1p o1n vbn vbf vbp vdd 0 vco_cell\n";
+    deck += "x2 o1p o1n o3n o3p o2p o2n vbn vbf vbp vdd 0 vco_cell\n";
+    deck += "x3 o2p o2n o1n o1p o3p o3n vbn vbf vbp vdd 0 vco_cell\n";
 
     // output loads as in clockgen_analog
     deck += ".include " + bench.buffer + "\n.include " + bench.dummy + "\n";
@@ -219,10 +331,11 @@ RingPoint run_ring(const spicerun::Simulator& simulator, const fs::path& folder,
 
 void usage() {
     std::cout << "usage: delay_table [--out DIR] [--work DIR] [--ngspice PROGRAM]\n"
-                 "                   [--cell spice/vco_cell.sp] [--tail-w UM --tail-l UM]\n"
+                 "                   [--cell spice/vco_cell.sp] [--core spice/vco_core.sp]\n"
+                 "                   [--tail-w UM --tail-l UM]\n"
                  "                   [--buffer spice/out_buffer.sp]\n"
                  "                   [--buffer-dummy spice/out_buffer_dummy.sp]\n"
-                 "                   [--currents 150,250,400,600,750] [--loads 0,10,20]\n"
+                 "                   [--currents BAND_UA,...] [--loads FF,...]\n"
                  "                   [--corners tt,ss_hot,ff_cold] [--cycles 6]\n";
 }
 
@@ -231,7 +344,7 @@ void usage() {
 int main(int argc, char** argv) {
     try {
         const Options options(argc, argv,
-                              {"out", "work", "ngspice", "cell", "buffer", "buffer-dummy",
+                              {"out", "work", "ngspice", "cell", "core", "buffer", "buffer-dummy",
                                "tail-w", "tail-l", "currents", "loads", "corners", "cycles"});
         if (options.help()) {
             usage();
@@ -240,8 +353,9 @@ int main(int argc, char** argv) {
 
         const fs::path out = options.text("out", "build/tables");
         const fs::path work = options.text("work", (out / "run").string());
-        const std::vector<double> currents = options.numbers("currents", "150,250,400,600,750");
-        const std::vector<double> loads = options.numbers("loads", "0,10,20");
+        const std::vector<double> currents =
+            options.numbers("currents", "100,250,500,750,1000,1250,1500,1750");
+        const std::vector<double> loads = options.numbers("loads", "0,40,85");
         const std::vector<std::string> corner_names = options.words("corners", "tt,ss_hot,ff_cold");
         const int cycles = static_cast<int>(options.number("cycles", 6));
         for (const std::string& name : corner_names) find_corner(name);
@@ -254,6 +368,10 @@ int main(int argc, char** argv) {
         const fs::path cell = fs::absolute(options.text("cell", "spice/vco_cell.sp"));
         if (!fs::exists(cell)) throw NetlistError(cell.string() + " does not exist");
         const std::vector<std::string> diode = diode_lines(options, cell.string());
+        const TailProbes probes = tail_probes(cell.string());
+        const fs::path core = fs::absolute(options.text("core", "spice/vco_core.sp"));
+        if (!fs::exists(core)) throw NetlistError(core.string() + " does not exist");
+        const std::string fine_bias = fine_bias_lines(core.string());
         const fs::path buffer = fs::absolute(options.text("buffer", "spice/out_buffer.sp"));
         const fs::path dummy =
             fs::absolute(options.text("buffer-dummy", "spice/out_buffer_dummy.sp"));
@@ -271,58 +389,74 @@ int main(int argc, char** argv) {
             const fs::path folder = work / ("delay_" + corner.name);
             const fs::path csv = out / ("delay_" + corner.name + ".csv");
             const double v_low = low_fraction * corner.vdd;
+            const double vctrl = mid_fraction * corner.vdd;
             double period_guess = 1e-9;
 
-            std::ofstream table(csv);
-            table << "i_tail_ua,extra_load_ff_per_output,vbp_v,freq_mhz,stage_delay_ps,v_low_v,"
-                     "v_high_v,swing_v\n";
+            // rows go to a partial file that replaces the table only once the corner is done
+            fs::remove(csv);
+            const fs::path partial = csv.string() + ".part";
+            std::ofstream table(partial);
+            table << "i_band_ua,i_fine_ua,i_tail_ua,vctrl_v,extra_load_ff_per_output,vbp_v,"
+                     "freq_mhz,stage_delay_ps,v_low_v,v_high_v,swing_v\n";
 
             for (double current : currents) {
-                const Bench bench = {model_header(corner, simulator.pdk_root), cell.string(),
-                                     buffer.string(), dummy.string(), diode, corner.vdd, current};
+                const Bench bench = {model_header(corner, simulator.pdk_root),
+                                     cell.string(),
+                                     buffer.string(),
+                                     dummy.string(),
+                                     diode,
+                                     fine_bias,
+                                     corner.vdd,
+                                     vctrl,
+                                     current};
                 // a point where no vbp reaches v_low or the ring stops is a result, so it is
                 // recorded as nan and the sweep carries on
-                double vbp = std::nan("");
+                Replica replica = {std::nan(""), std::nan(""), std::nan("")};
                 std::string problem;
                 try {
-                    vbp = find_vbp(simulator, folder, bench, v_low);
+                    replica = find_vbp(simulator, folder, bench, probes, v_low);
                 } catch (const NumericError& error) {
                     problem = error.what();
                 }
 
                 for (double load : loads) {
                     const auto start = std::chrono::steady_clock::now();
-                    table << format_number(current) << ',' << format_number(load) << ','
-                          << format_number(vbp) << ',';
+                    table << format_number(current) << ',' << format_number(replica.fine_ua) << ','
+                          << format_number(replica.band_ua + replica.fine_ua) << ','
+                          << format_number(vctrl) << ',' << format_number(load) << ','
+                          << format_number(replica.vbp) << ',';
                     const double last_period = period_guess;
 
                     try {
                         if (!problem.empty()) throw NumericError(problem);
-                        const RingPoint point = run_ring(simulator, folder, bench, vbp, load,
-                                                         v_low, cycles, period_guess);
+                        const RingPoint point = run_ring(simulator, folder, bench, replica.vbp,
+                                                         load, v_low, cycles, period_guess);
                         const double delay = 1.0 / (6.0 * point.frequency);
                         table << format_number(point.frequency * 1e-6) << ','
                               << format_number(delay * 1e12) << ',' << format_number(point.low)
                               << ',' << format_number(point.high) << ','
                               << format_number(point.high - point.low) << std::endl;
-                        std::cout << corner.name << " i=" << format_number(current)
-                                  << "u load=" << format_number(load) << "f: vbp "
-                                  << format_number(vbp) << " V, "
-                                  << format_number(point.frequency * 1e-6) << " MHz";
+                        std::cout << corner.name << " band " << format_number(current)
+                                  << "u fine " << format_number(replica.fine_ua) << "u load "
+                                  << format_number(load) << "f: vbp " << format_number(replica.vbp)
+                                  << " V, " << format_number(point.frequency * 1e-6) << " MHz";
                     } catch (const NumericError& error) {
                         table << "nan,nan,nan,nan,nan" << std::endl;
-                        std::cout << corner.name << " i=" << format_number(current)
-                                  << "u load=" << format_number(load) << "f: " << error.what();
+                        std::cout << corner.name << " band " << format_number(current)
+                                  << "u load " << format_number(load) << "f: " << error.what();
                         period_guess = last_period;
                         ++stopped;
                     }
-                    if (!table) throw RunError("cannot write " + csv.string());
+                    if (!table) throw RunError("cannot write " + partial.string());
 
                     const std::chrono::duration<double> elapsed =
                         std::chrono::steady_clock::now() - start;
                     std::cout << ", " << format_number(elapsed.count()) << " s" << std::endl;
                 }
             }
+            table.close();
+            if (!table) throw RunError("cannot write " + partial.string());
+            fs::rename(partial, csv);
             std::cout << csv.string() << std::endl;
         }
 

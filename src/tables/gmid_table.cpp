@@ -3,6 +3,7 @@
 #include <filesystem>
 #include <fstream>
 #include <iostream>
+#include <sstream>
 #include <string>
 #include <vector>
 
@@ -105,7 +106,7 @@ void write_table(const spicerun::Table& table, const std::string& model, const S
     const double vds = sweep.vdd / 2.0;
     const std::vector<double> drain = {vds - sweep.delta, vds, vds + sweep.delta};
 
-    std::ofstream out(path);
+    std::ostringstream out;
     out << "vgs_v,id_ua,id_w_ua_um,gm_us,gm_id_per_v,gds_us,gm_gds,cgg_ff,ft_ghz\n";
     for (std::size_t k = 0; k < vgs.size(); ++k) {
         const double gds = derivative(drain, {-sign * low[k], id[k], -sign * high[k]})[1];
@@ -121,13 +122,16 @@ void write_table(const spicerun::Table& table, const std::string& model, const S
             << format_number(gm[k] / gds) << ',' << format_number(cgg[k] * 1e15) << ','
             << format_number(ft * 1e-9) << '\n';
     }
-    if (!out) throw RunError("cannot write " + path.string());
+
+    std::ofstream file(path);
+    file << out.str();
+    if (!file) throw RunError("cannot write " + path.string());
 }
 
 void usage() {
     std::cout << "usage: gmid_table [--out DIR] [--work DIR] [--ngspice PROGRAM]\n"
                  "                  [--devices sg13_lv_nmos,sg13_lv_pmos]\n"
-                 "                  [--lengths 0.13,0.26,0.5,1]\n"
+                 "                  [--lengths 0.13,0.2,0.26,0.5,0.52,0.6,1,1.5,2]\n"
                  "                  [--corners tt,ss_hot,ff_cold] [--step 0.005]\n";
 }
 
@@ -146,7 +150,8 @@ int main(int argc, char** argv) {
         const fs::path work = options.text("work", (out / "run").string());
         const std::vector<std::string> models =
             options.words("devices", "sg13_lv_nmos,sg13_lv_pmos");
-        const std::vector<double> lengths = options.numbers("lengths", "0.13,0.26,0.5,1");
+        const std::vector<double> lengths =
+            options.numbers("lengths", "0.13,0.2,0.26,0.5,0.52,0.6,1,1.5,2");
         const std::vector<std::string> corner_names = options.words("corners", "tt,ss_hot,ff_cold");
         const double step = options.number("step", 0.005);
 
@@ -170,13 +175,14 @@ int main(int argc, char** argv) {
                     const std::string title =
                         "gmid " + model + " l=" + format_number(length) + "u " + corner.name;
                     const fs::path folder = work / ("gmid_" + corner.name);
+                    const fs::path csv = out / ("gmid_" + stem + "_" + corner.name + ".csv");
+                    fs::remove(csv);
 
                     spicerun::run_ngspice(simulator, folder, stem,
                                 deck_text(title, header, model, length, sweep, stem + ".data"),
                                 {stem + ".data"});
                     const spicerun::Table table =
                         spicerun::read_wrdata((folder / (stem + ".data")).string(), "v-sweep");
-                    const fs::path csv = out / ("gmid_" + stem + "_" + corner.name + ".csv");
                     write_table(table, model, sweep, csv);
 
                     const std::chrono::duration<double> elapsed =

@@ -1,9 +1,14 @@
-TABLES_BUILD ?= build/cmake
 TABLES_OUT ?= build/tables
 
-.PHONY: tables
-tables:
-	test -f $(TABLES_BUILD)/CMakeCache.txt || cmake -S . -B $(TABLES_BUILD)
-	cmake --build $(TABLES_BUILD) --target gmid_table delay_table
-	$(TABLES_BUILD)/src/tables/gmid_table --out $(TABLES_OUT)
-	$(TABLES_BUILD)/src/tables/delay_table --out $(TABLES_OUT)
+# each tool runs one ngspice at a time, so make -j2 tables keeps two going
+.PHONY: tables tables-gmid tables-delay tables-tools
+tables: tables-gmid tables-delay
+
+tables-tools: $(BUILD)/CMakeCache.txt
+	cmake --build $(BUILD) --target gmid_table delay_table -j 2
+
+tables-gmid: tables-tools
+	$(BUILD)/src/tables/gmid_table --out $(TABLES_OUT)
+
+tables-delay: tables-tools
+	$(BUILD)/src/tables/delay_table --out $(TABLES_OUT)

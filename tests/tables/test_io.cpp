@@ -102,25 +102,30 @@ void gmid_csv(const std::string& path) {
     CHECK(rows.back()[7] > 1.2 && rows.back()[7] < 3.0);
 }
 
-// expected vbp from an operating point of the same stage and diode, with an ideal amplifier of gain
-// 1e4 holding the tied outputs at v_low in place of the sweep
+// expected vbp and tail currents from an operating point of the same stage, diodes and fine path,
+// with an ideal amplifier of gain 1e4 holding the tied outputs at v_low in place of the sweep
 void delay_csv(const std::string& path) {
     const std::vector<std::vector<double>> rows =
         read_csv(path,
-                 "i_tail_ua,extra_load_ff_per_output,vbp_v,freq_mhz,stage_delay_ps,v_low_v,"
-                 "v_high_v,swing_v");
+                 "i_band_ua,i_fine_ua,i_tail_ua,vctrl_v,extra_load_ff_per_output,vbp_v,freq_mhz,"
+                 "stage_delay_ps,v_low_v,v_high_v,swing_v");
     CHECK(rows.size() == 2);
     for (const std::vector<double>& row : rows) {
-        CHECK(row.size() == 8);
-        check_close(row[1], 10.0, 0.0, "extra load");
-        check_close(row[4] * 1e-12 * 6.0 * row[3] * 1e6, 1.0, 1e-4, "six stage delays a period");
-        CHECK(row[7] > 0.5 && row[6] < 1.25);
+        CHECK(row.size() == 11);
+        check_close(row[3], 0.65, 1e-9, "vctrl at v_mid");
+        check_close(row[4], 10.0, 0.0, "extra load");
+        check_close(row[7] * 1e-12 * 6.0 * row[6] * 1e6, 1.0, 1e-4, "six stage delays a period");
+        CHECK(row[10] > 0.5 && row[9] < 1.25);
     }
-    check_close(rows[0][0], 150.0, 0.0, "first current");
-    check_close(rows[0][2], 0.55704, 0.002, "vbp at 150 ua");
-    check_close(rows[1][0], 600.0, 0.0, "second current");
-    check_close(rows[1][2], 0.30882, 0.002, "vbp at 600 ua");
-    CHECK(rows[0][3] > 100.0 && rows[1][3] > 2.0 * rows[0][3]);
+    check_close(rows[0][0], 150.0, 0.0, "first band current");
+    check_close(rows[0][1], 118.90, 1.2, "fine tail at 150 ua");
+    check_close(rows[0][2], 262.02, 2.6, "both tails at 150 ua");
+    check_close(rows[0][5], 0.46719, 0.002, "vbp at 150 ua");
+    check_close(rows[1][0], 600.0, 0.0, "second band current");
+    check_close(rows[1][1], 114.77, 1.2, "fine tail at 600 ua");
+    check_close(rows[1][2], 652.90, 6.5, "both tails at 600 ua");
+    check_close(rows[1][5], 0.25410, 0.002, "vbp at 600 ua");
+    CHECK(rows[0][6] > 100.0 && rows[1][6] > 2.0 * rows[0][6]);
 }
 
 }  // namespace
