@@ -5,7 +5,7 @@ TABLES_OUT ?= build/tables
 tables: tables-gmid tables-delay
 
 tables-tools: $(BUILD)/CMakeCache.txt
-	cmake --build $(BUILD) --target gmid_table delay_table -j 2
+	cmake --build $(BUILD) --target gmid_table delay_table
 
 tables-gmid: tables-tools
 	$(BUILD)/src/tables/gmid_table --out $(TABLES_OUT)
