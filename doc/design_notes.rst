@@ -2032,6 +2032,205 @@ unity crossing near 70 to 90 MHz and its margin are not moved by it. The sweep n
 a decade instead of 50, which resolves the peak (largest turn 38.7° at band 0, run A14), and the
 fit's limit of 60° a step is kept.
 
+Sizing tables
+-------------
+
+``make tables`` builds the gm/ID and delay tables into ``build/tables`` at tt, ss_hot and ff_cold.
+``gmid_table`` sweeps the gate of a 1 µm sg13_lv_nmos and sg13_lv_pmos at every length used in
+``spice/`` (0.13 to 2 µm) in 5 mV steps, with the drain at half the supply and source and bulk on
+ground. It writes the drain current per µm, gm/ID, gds, gm/gds, the gate capacitance with the
+overlap and fT. ``delay_table`` runs the three-stage ring of ``vco_cell`` with the output buffer
+and its two dummies as in the analog top, 5 fF of wire on every ring output and an extra load of
+0, 40 or 85 fF on each. The band tails sit on a diode copy of themselves that carries the set band
+current, and the fine tails on the core's own fine path, read from ``vco_core``, with ``vctrl`` at
+``v_mid`` (13/24 of the supply, so 0.65, 0.6175 and 0.6825 V). ``vbp`` is where one stage with its
+inputs and tied outputs at ``v_low`` comes down to ``v_low``, and each row gives the fine and total
+tail current of that stage, the frequency and the delay per stage. The 85 fF column stands for the
+84.3 to 84.7 fF of extracted wiring on each ring output of the drawn core (run Q).
+
+The figures below are from ``make -j2 tables`` at 9a6566f (2026-12-23, 22:50 to 22:52 UTC,
+128 s of CPU), which gave the same files as a first run at b8109bd. The tables and the operating
+point below are from the schematic. The bias currents are from a development operating point of
+the core's schematic with the bias and the swing reference at band 39 and ``vctrl`` = 0.638 V, tt
+(b8109bd), the band and control voltage for 800 MHz in the ``vco`` run at 345f611 named below. The
+pump units are taken at their
+design current of 7.5 µA. Each gm/ID is read from the table of the device's own length at its
+current per µm. The operating point's own gm/ID is given beside it, and differs by up to 6%
+because the table holds the source on ground and the drain at half the supply. No size below was
+set by a table alone. Each row gives where the chosen size and current place the device, and what
+set the size according to the netlist's comments and these notes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block and device
+     - W/L (µm)
+     - current (µA)
+     - µA/µm
+     - gm/ID, table (1/V)
+     - gm/ID, operating point (1/V)
+     - what set the size
+   * - delay cell, main pair ``xm1``, ``xm2``
+     - 160/0.13
+     - 566
+     - 3.54
+     - 16.9
+     - 17.6
+     - the ring's thermal noise, with the cells at four times the earlier width and current
+       ("Quieter oscillator")
+   * - delay cell, auxiliary pair ``xm3``, ``xm4``
+     - 32/0.13
+     - 76.5
+     - 2.39
+     - 18.8
+     - 19.3
+     - one fifth of the main pair, because a larger one stops the start-up ("Auxiliary pair
+       polarity")
+   * - delay cell, cross-coupled pair ``xm5``, ``xm6`` (PMOS)
+     - 16/0.26
+     - 13.2
+     - 0.83
+     - 18.9
+     - 18.4
+     - strong enough to regenerate an edge and small enough to let it go
+   * - delay cell, loads ``xm7``, ``xm8`` (PMOS)
+     - 128/0.52
+     - 629
+     - 4.91
+     - not read
+     - 7.3
+     - twice the short length at the same W/L, for flicker noise ("Quieter oscillator"). The
+       loads are in triode at the crossing, where the table does not apply.
+   * - delay cell, band tail ``xm9``
+     - 768/2
+     - 1125
+     - 1.47
+     - 12.7
+     - 12.9
+     - twice the band diode and the length for flicker noise, with its headroom checked by the
+       ``tail_headroom`` row
+   * - delay cell, fine tail ``xm10``
+     - 48/0.26
+     - 159
+     - 3.32
+     - 16.7
+     - 17.2
+     - twice the fine diode, short so that the fine line stays fast
+   * - fine device ``xmf``
+     - 32/0.5
+     - 79.4
+     - 2.48
+     - 16.1
+     - 16.3
+     - gm well above 1/R of its 3.4 kΩ source resistor, 1.28 mS from the table, 4.4 times 1/R
+   * - replica, ``xcell1``, ``xcell2``
+     - as the delay cell
+     - 566 (main pair)
+     - 3.54
+     - 16.9
+     - 17.6
+     - whole copies of the delay cell, for matching
+   * - replica amplifier, input pair
+     - 32/1
+     - 37.6
+     - 1.18
+     - 17.0
+     - 17.3
+     - flicker noise, which reaches every stage through ``vbp``
+   * - replica amplifier, tail
+     - 16/1
+     - 75.4
+     - 4.71
+     - 10.4
+     - 10.4
+     - eight units of the bias mirror, the current for a 45 MHz swing loop
+   * - band DAC, unit ``xbase0``
+     - 1/1
+     - 7.44
+     - 7.44
+     - 8.6
+     - 8.6
+     - the unit of the ``i_ref`` mirror, for matching
+   * - pump, DN unit
+     - 1.35/1
+     - 7.5
+     - 5.56
+     - 9.7
+     - not run
+     - 7.5 µA behind its source switch and group enable ("Pump unit current and matching")
+   * - pump, UP unit (PMOS)
+     - 6/0.5
+     - 7.5
+     - 1.25
+     - 13.9
+     - not run
+     - W/L of 12, whose low Vsg keeps a reversed unit off
+   * - bias, diode ``xm1``
+     - 8/1
+     - 37.4
+     - 4.68
+     - 10.4
+     - 10.4
+     - four of the mirrors' 2 µm unit
+   * - bias, PMOS ``xp1``
+     - 40/2
+     - 37.4
+     - 0.94
+     - 9.2
+     - 8.7
+     - about 0.55 V of Vsg at 40 µA (0.538 V in the table at this density), the length for supply
+       rejection
+   * - bias, ``xm2a`` to ``xm2d``
+     - 4 × 8/1
+     - 9.3 each
+     - 1.16
+     - 17.1
+     - 17.1
+     - k = 4 against ``xm1``
+
+No size of the detector or of the output buffer was taken from a table. The detector is logic of
+small gates with an rhigh and cap_cmim reset delay. The buffer's input pair (1.5/0.13 µm) switches
+between about 100 and 500 µA over the ring's swing, and its sizes follow from its load on the ring
+and from duty balance, which a small-signal figure does not describe.
+
+The delay table gives the total tail current per stage that the ring needs for 400 and 800 MHz,
+a delay per stage of 417 and 208 ps. The fine tail carries 156 to 171 µA of it at tt, 129 to
+143 µA at ss_hot and 211 to 226 µA at ff_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 400 MHz, no extra load (µA)
+     - 400 MHz, 85 fF (µA)
+     - 800 MHz, no extra load (µA)
+     - 800 MHz, 85 fF (µA)
+   * - tt
+     - 450
+     - 591
+     - 1060
+     - 1337
+   * - ss_hot
+     - 459
+     - 586
+     - 1045
+     - 1300
+   * - ff_cold
+     - 487
+     - 673
+     - 1132
+     - 1441
+
+The operating point above gives 1285 µA per stage at the band for 800 MHz at tt. The ``vco`` bench
+on the extracted core at tt reads 412.1 MHz at 559 µA and 797.2 MHz at 1265 µA (``signoff sim
+signoff/velring.toml vco --corner tt --samples 0`` at 345f611). At the same frequency the drawn
+ring therefore needs 5 to 9% less current than the 85 fF column, as if each output carried less
+than 85 fF to ground. How much of this comes from the coupling between the ring's own tracks and
+how much from the junctions of the layout was not separated by a run. At ff_cold with 100 µA in
+the band tails and 40 fF the ring ran at 191 MHz with a 0.77 V swing, against 295 MHz and 0.67 V
+without the load, which is out of line with the other points. Its waveform was not examined
+further.
+
 Runs of the earlier designs
 ---------------------------
 

@@ -330,7 +330,7 @@ make bench BENCH=pump CORNER=tt  # one bench at one corner, without mismatch sam
 | `make logic` | the `logic` bench |
 | `make signoff` | the extraction, then `signoff run` of both configurations |
 | `make behavioural` | the loop closed on the behavioural blocks, a development aid |
-| `make tables` | the gm/ID and delay tables into `build/tables` |
+| `make tables` | the gm/ID tables of both MOS types at every length used in `spice/` and the ring's delay table, at tt, ss_hot and ff_cold, into `build/tables`, outside CI (about 2 CPU minutes, `make -j2 tables` runs the two tools at once) |
 | `make plots` | the tuning curve, lock transient and model agreement of the last tt loop run into `doc/plots` (needs matplotlib, for example from PyPI in a virtual environment) |
 | `make clean` | removes `build` |
 
