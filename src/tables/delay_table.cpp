@@ -335,7 +335,8 @@ void usage() {
                  "                   [--tail-w UM --tail-l UM]\n"
                  "                   [--buffer spice/out_buffer.sp]\n"
                  "                   [--buffer-dummy spice/out_buffer_dummy.sp]\n"
-                 "                   [--currents BAND_UA,...] [--loads FF,...]\n"
+                 "                   [--currents 100,250,500,750,1000,1250,1500,1750]\n"
+                 "                   [--loads 0,40,85]\n"
                  "                   [--corners tt,ss_hot,ff_cold] [--cycles 6]\n";
 }
 
