@@ -4,7 +4,7 @@ Design notes
 Each entry records a design failure met while the loop was built and redesigned, with its cause
 and its fix. Figures are from schematic simulations with junction areas and estimated wire loads
 at the typical corner unless a corner is named, from the loop model where the entry says so, or
-from the extracted core where the entry says so (the drawn core and every entry after it). Each
+from the extracted core where the entry says so. Each
 entry names the bench or run that gave its figures, and the runs named by a letter are those of
 the README's results or of the table at the end of these notes. Development runs name their commit
 where it is known. Their decks are not kept in the repository, so those figures cannot be rerun
