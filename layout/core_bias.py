@@ -96,7 +96,7 @@ def draw_core_bias(lib):
     rect(cell, M1, h.x0, h.y0, h.x1, ring_top)
     h = heads[11][1]
     pad(cell, h.cx, h.y0 + 0.2, 1, 3)
-    vline(cell, M3, h.cx, h.y0, vdd.y1)
+    vline(cell, 3, h.cx, h.y0, vdd.y1)
     pad(cell, h.cx, vdd.cy, 2, 3)
 
     # degeneration and its copy
@@ -123,7 +123,7 @@ def draw_core_bias(lib):
     pins["isum"] = (3, Box(0, isum_y - 0.2, isum_spine.cx + 0.2, isum_y + 0.2))
     band_y = y1 + 7.14
     pad(cell, band_spine.cx, band_y, 2, 4)
-    hline(cell, M4, band_spine.cx, band_x, band_y)
+    hline(cell, 4, band_spine.cx, band_x, band_y)
     pad(cell, band_x, band_y, 3, 4)
 
     # fine and compensation mirrors, sources up to the vdd rail
@@ -157,16 +157,16 @@ def draw_core_bias(lib):
     fine_spine = mf.comb(cell, mf.sources, "right", [yc + 0.7, yc + 1.9])
     for name, spine in (("icp", icp_low), ("ifine", ifine_low)):
         pad(cell, spine.cx, yc + 3.1, 2, 3)
-        vline(cell, M3, spine.cx, yc + 3.1, tracks[name])
+        vline(cell, 3, spine.cx, yc + 3.1, tracks[name])
         pad(cell, spine.cx, tracks[name], 3, 4)
-        hline(cell, M4, upper_spines[name].cx, spine.cx, tracks[name])
+        hline(cell, 4, upper_spines[name].cx, spine.cx, tracks[name])
 
     # sources down to their resistors
     head = rs["comp"]
     end = pad(cell, head.x1 - 0.4, head.y0 + 0.2, 1, 4)
     rect(cell, M2, comp_spine.x0, end.y0, comp_spine.x1, comp_spine.y1)
     pad(cell, comp_spine.cx, end.cy, 2, 4)
-    hline(cell, M4, comp_spine.cx, end.cx, end.cy)
+    hline(cell, 4, comp_spine.cx, end.cx, end.cy)
     end = pad(cell, fine_spine.cx, rs["fine"].y0 + 0.2, 1, 2)
     rect(cell, M2, fine_spine.x0, end.y0, fine_spine.x1, fine_spine.y1)
 
@@ -199,7 +199,7 @@ def draw_core_bias(lib):
     rect(cell, M2, link.x0, link.y0, icn_rows[0].x1, link.y1)
     icn_x = icn_rows[0].cx
     pad(cell, icn_x, tracks["icn"], 2, 4)
-    hline(cell, M4, icn_spine.cx, icn_x, tracks["icn"])
+    hline(cell, 4, icn_spine.cx, icn_x, tracks["icn"])
     band_right = band_rows[0].cx
     band_top = band_rows[1].cy
     pad(cell, band_right, band_top, 2, 4)
@@ -223,21 +223,21 @@ def draw_core_bias(lib):
     rect(cell, M1, g.x1, g.y0, vbf.x0, g.y1)
     rect(cell, M3, vbf.x0, vbf.y0, vbf.x1, height)
     pad(cell, vbf.cx, tracks["vbf"], 3, 4)
-    hline(cell, M4, vbf_spine.cx, vbf.cx, tracks["vbf"])
+    hline(cell, 4, vbf_spine.cx, vbf.cx, tracks["vbf"])
     pins["vbf"] = (3, Box(vbf.x0, height - 0.5, vbf.x1, height))
 
     # band line from the diode up past the switch and across to the copy sink
-    vline(cell, M3, band_x, band_pad.y0, band_top + 0.2)
+    vline(cell, 3, band_x, band_pad.y0, band_top + 0.2)
     rect(cell, M3, band_x - 0.2, filter_in.y0, filter_in.x1, filter_in.y1)
     pad(cell, sw_band.cx, band_y, 2, 3)
     pad(cell, band_x, band_top, 3, 4)
-    hline(cell, M4, band_x, band_right, band_top)
+    hline(cell, 4, band_x, band_right, band_top)
 
     # filtered band line to the top edge
     vbn_x = vbn_spine.cx
     pad(cell, vbn_x, filter_out.cy, 3, 4)
     rect(cell, M4, vbn_x - 0.2, filter_out.y0, filter_out.x1, filter_out.y1)
-    vline(cell, M3, vbn_x, filter_out.y0, height)
+    vline(cell, 3, vbn_x, filter_out.y0, height)
     pad(cell, vbn_x, 35.6, 2, 3)
     pins["vbn"] = (3, Box(vbn_x - 0.2, height - 0.5, vbn_x + 0.2, height))
 

@@ -1,78 +1,52 @@
 import gdstk
 
 # layers
-ACTIV = (1, 0)
-POLY = (5, 0)
-CONT = (6, 0)
-NSD = (7, 0)
-M1 = (8, 0)
-M2 = (10, 0)
-PSD = (14, 0)
-VIA1 = (19, 0)
-SALBLOCK = (28, 0)
-VIA2 = (29, 0)
-M3 = (30, 0)
-NWELL = (31, 0)
-MIM = (36, 0)
-VIA3 = (49, 0)
-M4 = (50, 0)
-VIA4 = (66, 0)
-M5 = (67, 0)
-EXTBLOCK = (111, 0)
-TOPVIA1 = (125, 0)
-TOPMETAL1 = (126, 0)
-POLYRES = (128, 0)
-VMIM = (129, 0)
-
+ACTIV, POLY, CONT, NSD, PSD, NWELL = (1, 0), (5, 0), (6, 0), (7, 0), (14, 0), (31, 0)
+SALBLOCK, EXTBLOCK, POLYRES, MIM, VMIM = (28, 0), (111, 0), (128, 0), (36, 0), (129, 0)
+M1, M2, M3, M4, M5, TOPMETAL1 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)
+VIA1, VIA2, VIA3, VIA4, TOPVIA1 = (19, 0), (29, 0), (49, 0), (66, 0), (125, 0)
 METALS = [M1, M2, M3, M4, M5]
 VIAS = [VIA1, VIA2, VIA3, VIA4]
 
 # rules, in um
 RULES = dict(
     grid=0.005,
-    cont=0.16,                # contact size
-    cont_space=0.18,
+
+    # contacts and gates
+    cont=0.16, cont_space=0.18, cont_in_activ=0.07, cont_in_poly=0.07, cont_in_metal=0.05,
     cont_space_array=0.2,     # more than three by three contacts
-    cont_in_activ=0.07,
-    cont_in_poly=0.07,
-    cont_in_metal=0.05,
-    tap_cont_margin=0.08,
-    gate_to_cont=0.11,
+    tap_cont_margin=0.08, gate_to_cont=0.11,
     poly_extension=0.18,      # gate past activ
-    bar=0.36,                 # gate bar height
+    bar=0.36, bar_space=0.22, # gate bar height, and between stacked bars
     bar_gap=0.18,             # activ to the first bar
-    bar_space=0.22,           # between stacked bars
     bar_min=0.3,              # narrowest bar that encloses its contact
     strip=0.26,               # source and drain metal1
     dummy_gap=0.3,            # a dummy on its own activ
-    psd_over_x=0.18,
-    psd_over_y=0.12,
-    tap_psd=0.03,
-    tap_nwell=0.24,
+
+    # implants, taps and wells
+    psd_over_x=0.18, psd_over_y=0.12, tap_psd=0.03, tap_nwell=0.24,
+    well_space=0.31,          # nwell to a substrate tap
     ring_inset=0.12,          # contacts held back from a ring's corners
-    via=0.19,
-    via_space=0.22,
-    via_space_array=0.29,
-    via_margin=0.06,
+
+    # vias
+    via=0.19, via_space=0.22, via_space_array=0.29, via_margin=0.06, via_enclosure=0.01, via_endcap=0.05,
     via_landing=0.29,         # metal1 round a Via1 on a strip
+
+    # resistors
     res_head=0.43,            # poly past the body
-    res_implant=0.61,
-    res_implant_side=0.18,
-    res_block=0.2,
-    res_cont_low=0.36,
-    res_cont_high=0.2,
-    res_head_metal=0.02,
+    res_implant=0.61, res_implant_side=0.18, res_block=0.2,
+    res_cont_low=0.36, res_cont_high=0.2, res_head_metal=0.02,
+
+    # mim and top metal
     mim_plate=0.6,            # metal5 past the mim
-    mim_top_inset=0.27,
-    vmim=0.42,
-    vmim_pitch=1.26,
-    vmim_margin=0.36,
-    topvia=0.42,
-    topvia_pitch=0.84,
+    mim_top_inset=0.27, vmim=0.42, vmim_pitch=1.26, vmim_margin=0.36, topvia=0.42, topvia_pitch=0.84,
 )
 R = RULES
 GRID = R["grid"]
 LANDING = R["via_landing"] / 2
+PAD = R["via"] / 2 + R["via_margin"]        # half a via pad's side
+END = R["via"] / 2 + R["via_endcap"]        # half a line ending on a via
+NARROW = R["via"] / 2 + R["via_enclosure"]  # half a line across a via
 
 
 def snap(value):
@@ -84,19 +58,19 @@ class Box:
         self.x0, self.x1 = sorted((x0, x1))
         self.y0, self.y1 = sorted((y0, y1))
 
-    @property
-    def cx(self):
-        return (self.x0 + self.x1) / 2
-
-    @property
-    def cy(self):
-        return (self.y0 + self.y1) / 2
+    cx = property(lambda self: (self.x0 + self.x1) / 2)
+    cy = property(lambda self: (self.y0 + self.y1) / 2)
 
     def moved(self, dx, dy):
         return Box(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
 
     def corners(self):
         return (self.x0, self.y0, self.x1, self.y1)
+
+
+def centred(x, y, half_x, half_y=None):
+    return Box(x - half_x, y - (half_x if half_y is None else half_y), x + half_x,
+               y + (half_x if half_y is None else half_y))
 
 
 def rect(cell, layer, x0, y0, x1, y1):
@@ -106,23 +80,50 @@ def rect(cell, layer, x0, y0, x1, y1):
     return Box(x0, y0, x1, y1)
 
 
+def fill(cell, layer, box):
+    return rect(cell, layer, *box.corners())
+
+
+def metal(cell, level, x0, y0, x1, y1):
+    return rect(cell, METALS[level - 1], x0, y0, x1, y1)
+
+
+def hline(cell, level, x0, x1, y, half=0.2):
+    return metal(cell, level, x0, y - half, x1, y + half)
+
+
+def vline(cell, level, x, y0, y1, half=0.2):
+    return metal(cell, level, x - half, y0, x + half, y1)
+
+
+def label(cell, level, box, name):
+    layer = METALS[level - 1]
+    fill(cell, layer, box)
+    fill(cell, (layer[0], 2), box)
+    cell.add(gdstk.Label(name, (snap(box.cx), snap(box.cy)), layer=layer[0], texttype=2))
+
+
+# cuts and vias
+
 def count_fit(length, size, space, margin):
     return max(1, int((length - 2 * margin + space + 1e-6) // (size + space)))
 
 
-def cuts(cell, layer, box, size, space, margin):
-    nx = count_fit(box.x1 - box.x0, size, space, margin)
-    ny = count_fit(box.y1 - box.y0, size, space, margin)
-    if nx > 3 and ny > 3:
-        space = max(space, R["via_space_array"] if layer in VIAS else R["cont_space_array"])
-        nx = count_fit(box.x1 - box.x0, size, space, margin)
-        ny = count_fit(box.y1 - box.y0, size, space, margin)
-    x = snap(box.cx - (nx * size + (nx - 1) * space) / 2)
-    y = snap(box.cy - (ny * size + (ny - 1) * space) / 2)
+def array(cell, layer, x0, y0, size, pitch, nx, ny):
     for i in range(nx):
         for j in range(ny):
-            rect(cell, layer, x + i * (size + space), y + j * (size + space),
-                 x + i * (size + space) + size, y + j * (size + space) + size)
+            rect(cell, layer, x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + size, y0 + j * pitch + size)
+
+
+def cuts(cell, layer, box, size, space, margin):
+    width, height = box.x1 - box.x0, box.y1 - box.y0
+    nx, ny = count_fit(width, size, space, margin), count_fit(height, size, space, margin)
+    if nx > 3 and ny > 3:
+        space = max(space, R["via_space_array"] if layer in VIAS else R["cont_space_array"])
+        nx, ny = count_fit(width, size, space, margin), count_fit(height, size, space, margin)
+    x = snap(box.cx - (nx * size + (nx - 1) * space) / 2)
+    y = snap(box.cy - (ny * size + (ny - 1) * space) / 2)
+    array(cell, layer, x, y, size, size + space, nx, ny)
 
 
 def via_cuts(cell, layer, box, margin=0.0):
@@ -130,14 +131,13 @@ def via_cuts(cell, layer, box, margin=0.0):
 
 
 def cut(cell, layer, x, y):
-    half = R["via"] / 2
-    rect(cell, layer, x - half, y - half, x + half, y + half)
+    fill(cell, layer, centred(x, y, R["via"] / 2))
 
 
 def via(cell, lower, box):
-    """vias from metal `lower` to the one above over box, both metals drawn"""
-    rect(cell, METALS[lower - 1], *box.corners())
-    rect(cell, METALS[lower], *box.corners())
+    """metal `lower` and the one above over box, joined by vias"""
+    fill(cell, METALS[lower - 1], box)
+    fill(cell, METALS[lower], box)
     via_cuts(cell, VIAS[lower - 1], box, R["via_margin"])
 
 
@@ -147,99 +147,67 @@ def via_stack(cell, lower, upper, box):
 
 
 def pad(cell, x, y, lower, upper, width=0.4, height=0.4):
-    box = Box(x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+    box = centred(x, y, width / 2, height / 2)
     via_stack(cell, lower, upper, box)
     return box
-
-
-def hline(cell, metal, x0, x1, y, half=0.2):
-    return rect(cell, metal, x0, y - half, x1, y + half)
-
-
-def vline(cell, metal, x, y0, y1, half=0.2):
-    return rect(cell, metal, x - half, y0, x + half, y1)
-
-
-def label(cell, metal, box, name):
-    layer = METALS[metal - 1]
-    rect(cell, layer, *box.corners())
-    rect(cell, (layer[0], 2), *box.corners())
-    cell.add(gdstk.Label(name, (snap(box.cx), snap(box.cy)), layer=layer[0], texttype=2))
 
 
 # transistors
 
 def gate_bar(cell, x0, x1, y):
     """poly bar with a row of contacts; returns the metal1 over them"""
-    cont, enclosure = R["cont"], R["cont_in_metal"]
+    cont, space, enclosure = R["cont"], R["cont_space"], R["cont_in_metal"]
     rect(cell, POLY, x0, y, x1, y + R["bar"])
-    count = count_fit(x1 - x0, cont, R["cont_space"], R["cont_in_poly"])
-    span = count * cont + (count - 1) * R["cont_space"]
-    cx0 = snap((x0 + x1 - span) / 2)
-    cy0 = snap(y + (R["bar"] - cont) / 2)
-    for i in range(count):
-        xx = cx0 + i * (cont + R["cont_space"])
-        rect(cell, CONT, xx, cy0, xx + cont, cy0 + cont)
-    metal = rect(cell, M1, min(x0, cx0 - enclosure), cy0 - enclosure,
-                 max(x1, cx0 + span + enclosure), cy0 + cont + enclosure)
+    count = count_fit(x1 - x0, cont, space, R["cont_in_poly"])
+    span = count * cont + (count - 1) * space
+    cx0, cy0 = snap((x0 + x1 - span) / 2), snap(y + (R["bar"] - cont) / 2)
+    array(cell, CONT, cx0, cy0, cont, cont + space, count, 1)
 
     # a single short finger leaves the bar narrower than its contact needs
     if x1 - x0 < R["bar_min"]:
         half = R["bar_min"] / 2
         rect(cell, POLY, (x0 + x1) / 2 - half, y, (x0 + x1) / 2 + half, y + R["bar"])
-    return metal
+    return rect(cell, M1, min(x0, cx0 - enclosure), cy0 - enclosure,
+                max(x1, cx0 + span + enclosure), cy0 + cont + enclosure)
 
 
 class Device:
-    """fingers of one or more devices in a row, strips and gate pads for the routing
-
-    strips are the device's own columns from its first to its last finger, sources and drains
-    alternate from the left; columns holds every strip of the row, dummies included
-    """
+    """a row of fingers; strips run from the first device finger's left column to the last one's
+    right column, sources and drains alternating from the left, and columns hold dummies too"""
 
     def __init__(self, activ, outline, columns, first, last, sides, pads):
-        self.activ = activ
-        self.outline = outline
-        self.top = outline.y1
-        self.columns = columns
+        self.activ, self.outline, self.top = activ, outline, outline.y1
+        self.columns, self.sides = columns, sides
         self.strips = columns[first:last + 1]
         self.dummy_strips = columns[:first] + columns[last + 1:]
-        self.sides = sides
-        self.pads = [metal for letter, metal in pads if letter != "D"]
         self.lettered_pads = pads
+        self.pads = [bar for letter, bar in pads if letter != "D"]
         self.gate = self.pads[0]
-
-    @property
-    def sources(self):
-        return self.strips[0::2]
-
-    @property
-    def drains(self):
-        return self.strips[1::2]
+        self.sources, self.drains = self.strips[0::2], self.strips[1::2]
 
     def pads_of(self, letter):
-        return [metal for name, metal in self.lettered_pads if name == letter]
+        return [bar for name, bar in self.lettered_pads if name == letter]
 
     def drains_of(self, letter):
-        """drain strips with a finger of `letter` on both sides"""
+        """drains with a finger of `letter` on both sides"""
         return [s for s in self.drains if self.sides[self.columns.index(s)] == (letter, letter)]
 
     def comb(self, cell, strips, side, rails, width=0.3, reach=0.6):
         """metal2 straps over strips at the heights in rails, joined by a spine beside the activ"""
-        x_edge = self.activ.x0 - reach if side == "left" else self.activ.x1 + reach
-        spine_x0 = x_edge - width if side == "left" else x_edge
-        heights = []
+        left = side == "left"
+        spine_x0 = self.activ.x0 - reach - width if left else self.activ.x1 + reach
+        low, high = [], []
         for y in rails:
             y0, y1 = snap(y - width / 2), snap(y + width / 2)
-            heights.append((y0, y1))
-            if side == "left":
+            low.append(y0)
+            high.append(y1)
+            if left:
                 rect(cell, M2, spine_x0, y0, max(s.x1 for s in strips), y1)
             else:
                 rect(cell, M2, min(s.x0 for s in strips), y0, spine_x0 + width, y1)
             for s in strips:
-                cy = (y0 + y1) / 2
-                via_cuts(cell, VIA1, Box(s.x0, cy - LANDING, s.x1, cy + LANDING))
-        return rect(cell, M2, spine_x0, min(h[0] for h in heights), spine_x0 + width, max(h[1] for h in heights))
+                via_cuts(cell, VIA1, Box(s.x0, (y0 + y1) / 2 - LANDING, s.x1, (y0 + y1) / 2 + LANDING))
+        return rect(cell, M2, spine_x0, min(low), spine_x0 + width, max(high))
 
 
 def mos(cell, kind, w, l, fingers, x, y, gates="top", strip=R["strip"], source_gap=R["gate_to_cont"],
@@ -255,22 +223,20 @@ def mos(cell, kind, w, l, fingers, x, y, gates="top", strip=R["strip"], source_g
     """
     pattern = fingers if isinstance(fingers, str) else "A" * fingers
     w, l = snap(w), snap(l)
-    cont, g2c = R["cont"], R["gate_to_cont"]
+    cont, g2c, inset = R["cont"], R["gate_to_cont"], R["cont_in_activ"]
     sides = {"A": gates} if isinstance(gates, str) else dict(gates)
     sides = {letter: (side, 0) if isinstance(side, str) else side for letter, side in sides.items()}
-    default = sides[min(sides)]
     for letter in set(pattern) - set(sides) - {"|"}:
-        sides[letter] = default
+        sides[letter] = sides[min(sides)]
 
     # columns and gates from x = 0, a source gap beside every source
     columns, gate_x, letters, segments, diffusions, left_of = [], [], [], [], [], []
     cursor = 0.0
     for number, segment in enumerate(pattern.split("|")):
-        if number:
-            cursor += R["dummy_gap"]
+        cursor += R["dummy_gap"] if number else 0
         devices = [i for i, letter in enumerate(segment) if letter != "D"]
         start = len(columns)
-        columns.append(cursor + R["cont_in_activ"])
+        columns.append(cursor + inset)
         for i, letter in enumerate(segment):
             source = bool(devices) and (i - devices[0]) % 2 == 0
             gaps = (source_gap, g2c) if source else (g2c, source_gap if devices else g2c)
@@ -280,32 +246,28 @@ def mos(cell, kind, w, l, fingers, x, y, gates="top", strip=R["strip"], source_g
             letters.append(letter)
             segments.append(number)
         diffusions.append((start, len(columns) - 1))
-        cursor = columns[-1] + cont + R["cont_in_activ"]
+        cursor = columns[-1] + cont + inset
     used = [i for i, letter in enumerate(letters) if letter != "D"]
     first, last = left_of[used[0]], left_of[used[-1]] + 1
     sides_of = [[None, None] for _ in columns]
     for i, letter in enumerate(letters):
-        sides_of[left_of[i]][1] = letter
-        sides_of[left_of[i] + 1][0] = letter
-    left, right = columns[first] - R["cont_in_activ"], columns[last] + cont + R["cont_in_activ"]
+        sides_of[left_of[i]][1] = sides_of[left_of[i] + 1][0] = letter
+    left, right = columns[first] - inset, columns[last] + cont + inset
     shift = snap(x - (left + right) / 2) if centred else x - left
     columns = [snap(c + shift) for c in columns]
     gate_x = [snap(g + shift) for g in gate_x]
     activ = Box(snap(left + shift), y, snap(right + shift), y + w)
 
     # activ, contacts and strips
-    count = count_fit(w, cont, R["cont_space"], R["cont_in_activ"])
-    span = count * cont + (count - 1) * R["cont_space"]
-    c0 = snap(y + (w - span) / 2)
+    count = count_fit(w, cont, R["cont_space"], inset)
+    c0 = snap(y + (w - count * cont - (count - 1) * R["cont_space"]) / 2)
     for start, end in diffusions:
-        rect(cell, ACTIV, columns[start] - R["cont_in_activ"], y, columns[end] + cont + R["cont_in_activ"], y + w)
+        rect(cell, ACTIV, columns[start] - inset, y, columns[end] + cont + inset, y + w)
     strips = []
     for k, c in enumerate(columns):
         for j in range(count):
-            yy = c0 + j * (cont + R["cont_space"])
-            rect(cell, CONT, c, yy, c + cont, yy + cont)
-        width = strip if first <= k <= last else R["strip"]
-        half = (width - cont) / 2
+            rect(cell, CONT, c, c0 + j * (cont + R["cont_space"]), c + cont, c0 + j * (cont + R["cont_space"]) + cont)
+        half = ((strip if first <= k <= last else R["strip"]) - cont) / 2
         strips.append(rect(cell, M1, snap(c - half), y, snap(c + cont + half), y + w))
 
     # bars, one per run or one per stacked letter
@@ -319,17 +281,17 @@ def mos(cell, kind, w, l, fingers, x, y, gates="top", strip=R["strip"], source_g
         else:
             groups.append([letter, i])
     pads, bar_of, y_low, y_high = [], {}, y - R["poly_extension"], y + w + R["poly_extension"]
-    for letter, *members in sorted(groups, key=lambda g: g[1]):
+    for letter, *members in groups:
         side, level = sides[letter]
         step = level * (R["bar"] + R["bar_space"])
         bar_y = y + w + R["bar_gap"] + step if side == "top" else y - R["bar_gap"] - R["bar"] - step
-        metal = gate_bar(cell, gate_x[members[0]], gate_x[members[-1]] + l, bar_y)
-        pads.append((letter, metal))
+        bar = gate_bar(cell, gate_x[members[0]], gate_x[members[-1]] + l, bar_y)
+        pads.append((letter, bar))
         for i in members:
-            bar_of[i] = (side, bar_y, metal)
+            bar_of[i] = (side, bar_y, bar)
         y_low, y_high = min(y_low, bar_y), max(y_high, bar_y + R["bar"])
     for i, g in enumerate(gate_x):
-        side, bar_y, metal = bar_of[i]
+        side, bar_y, bar = bar_of[i]
         if side == "top":
             rect(cell, POLY, g, y - R["poly_extension"], g + l, bar_y + R["bar"])
         else:
@@ -337,21 +299,17 @@ def mos(cell, kind, w, l, fingers, x, y, gates="top", strip=R["strip"], source_g
 
     # dummies: source, drain and gate on the outer column
     for i, letter in enumerate(letters):
-        if letter != "D":
-            continue
-        near, far = strips[left_of[i]], strips[left_of[i] + 1]
-        outer = near if left_of[i] < first else far
-        metal = bar_of[i][2]
-        rect(cell, M1, near.x0, y, far.x1, y + w)
-        rect(cell, M1, outer.x0, min(outer.y0, metal.y0), outer.x1, max(outer.y1, metal.y1))
-        rect(cell, M1, min(outer.x0, metal.x0), metal.y0, max(outer.x1, metal.x1), metal.y1)
+        if letter == "D":
+            near, far = strips[left_of[i]], strips[left_of[i] + 1]
+            outer, bar = near if left_of[i] < first else far, bar_of[i][2]
+            rect(cell, M1, near.x0, y, far.x1, y + w)
+            rect(cell, M1, outer.x0, min(outer.y0, bar.y0), outer.x1, max(outer.y1, bar.y1))
+            rect(cell, M1, min(outer.x0, bar.x0), bar.y0, max(outer.x1, bar.x1), bar.y1)
 
-    x_low = columns[0] - R["cont_in_activ"]
-    x_high = columns[-1] + cont + R["cont_in_activ"]
-    outline = Box(x_low, y_low, x_high, y_high)
+    outline = Box(columns[0] - inset, y_low, columns[-1] + cont + inset, y_high)
     if kind == "p":
-        rect(cell, PSD, x_low - R["psd_over_x"], y_low - R["psd_over_y"],
-             x_high + R["psd_over_x"], y_high + R["psd_over_y"])
+        rect(cell, PSD, outline.x0 - R["psd_over_x"], y_low - R["psd_over_y"],
+             outline.x1 + R["psd_over_x"], y_high + R["psd_over_y"])
     return Device(activ, outline, strips, first, last, [tuple(pair) for pair in sides_of], pads)
 
 
@@ -362,25 +320,23 @@ def extend(cell, strips, y):
 
 def strap(cell, strips, y, width=0.6):
     """metal2 strap at height y with a Via1 on every strip"""
-    x0, x1 = min(s.cx for s in strips) - 0.15, max(s.cx for s in strips) + 0.15
     for s in strips:
-        landing = rect(cell, M1, s.cx - R["strip"] / 2, y - LANDING, s.cx + R["strip"] / 2, y + LANDING)
-        via_cuts(cell, VIA1, landing)
-    return rect(cell, M2, x0, y - width / 2, x1, y + width / 2)
+        via_cuts(cell, VIA1, rect(cell, M1, s.cx - R["strip"] / 2, y - LANDING, s.cx + R["strip"] / 2, y + LANDING))
+    return rect(cell, M2, min(s.cx for s in strips) - 0.15, y - width / 2, max(s.cx for s in strips) + 0.15,
+                y + width / 2)
 
 
 def gate_strap(cell, pads, y, width=0.3):
     """metal1 stubs from the gate pads up to a metal2 strap at height y"""
     for p in pads:
         rect(cell, M1, p.x0, p.y0, p.x1, y + LANDING)
-        via_cuts(cell, VIA1, Box(p.x0, y - LANDING, p.x1, y + LANDING), 0.01)
+        via_cuts(cell, VIA1, Box(p.x0, y - LANDING, p.x1, y + LANDING), R["via_enclosure"])
     return rect(cell, M2, min(p.x0 for p in pads), y - width / 2, max(p.x1 for p in pads), y + width / 2)
 
 
 def column_stack(cell, strip, top=3):
     """vias from a metal1 strip up to metal `top` along its length"""
-    half = R["via"] / 2 + R["via_margin"]
-    box = Box(strip.cx - half, strip.y0 + 0.1, strip.cx + half, strip.y1 - 0.1)
+    box = Box(strip.cx - PAD, strip.y0 + 0.1, strip.cx + PAD, strip.y1 - 0.1)
     via_stack(cell, 1, top, box)
     return box
 
@@ -389,25 +345,25 @@ def column_stack(cell, strip, top=3):
 
 def tap(cell, kind, box, cut_box=None):
     """substrate (p) or well (n) tie over box, with contacts and metal1"""
-    rect(cell, ACTIV, *box.corners())
+    fill(cell, ACTIV, box)
     cuts(cell, CONT, cut_box or box, R["cont"], R["cont_space"], R["tap_cont_margin"])
-    rect(cell, M1, *box.corners())
-    if kind == "p":
-        grow = R["tap_psd"]
-        rect(cell, PSD, box.x0 - grow, box.y0 - grow, box.x1 + grow, box.y1 + grow)
-    else:
-        grow = R["tap_nwell"]
-        rect(cell, NWELL, box.x0 - grow, box.y0 - grow, box.x1 + grow, box.y1 + grow)
+    fill(cell, M1, box)
+    grow = R["tap_psd"] if kind == "p" else R["tap_nwell"]
+    rect(cell, PSD if kind == "p" else NWELL, box.x0 - grow, box.y0 - grow, box.x1 + grow, box.y1 + grow)
+
+
+def side_tap(cell, kind, box):
+    """a tap between two others, its contacts held back from both ends"""
+    tap(cell, kind, box, Box(box.x0, box.y0 + R["ring_inset"], box.x1, box.y1 - R["ring_inset"]))
 
 
 def ring(cell, kind, inner, width=0.5):
     """guard ring of taps just outside inner"""
     o = Box(inner.x0 - width, inner.y0 - width, inner.x1 + width, inner.y1 + width)
-    inset = R["ring_inset"]
     tap(cell, kind, Box(o.x0, o.y0, o.x1, inner.y0))
     tap(cell, kind, Box(o.x0, inner.y1, o.x1, o.y1))
-    tap(cell, kind, Box(o.x0, inner.y0, inner.x0, inner.y1), Box(o.x0, inner.y0 + inset, inner.x0, inner.y1 - inset))
-    tap(cell, kind, Box(inner.x1, inner.y0, o.x1, inner.y1), Box(inner.x1, inner.y0 + inset, o.x1, inner.y1 - inset))
+    side_tap(cell, kind, Box(o.x0, inner.y0, inner.x0, inner.y1))
+    side_tap(cell, kind, Box(inner.x1, inner.y0, o.x1, inner.y1))
     return o
 
 
@@ -416,18 +372,17 @@ def ring(cell, kind, inner, width=0.5):
 def resistor(cell, kind, width, length, x, y):
     """straight poly body from y to y + length, heads below and above; returns the heads' metal"""
     w, l = snap(width), snap(length)
-    side, implant, block = R["res_implant_side"], R["res_implant"], R["res_block"]
+    side, implant, block, inset, cont = (R[k] for k in ("res_implant_side", "res_implant", "res_block",
+                                                        "cont_in_poly", "cont"))
     rect(cell, POLY, x, y - R["res_head"], x + w, y + l + R["res_head"])
-    rect(cell, PSD, x - side, y - implant, x + w + side, y + l + implant)
-    if kind == "rhigh":
-        rect(cell, NSD, x - side, y - implant, x + w + side, y + l + implant)
+    for layer in (PSD, NSD) if kind == "rhigh" else (PSD,):
+        rect(cell, layer, x - side, y - implant, x + w + side, y + l + implant)
     rect(cell, SALBLOCK, x - block, y, x + w + block, y + l)
     rect(cell, POLYRES, x, y, x + w, y + l)
     rect(cell, EXTBLOCK, x - side, y - implant, x + w + side, y)
     rect(cell, EXTBLOCK, x - block, y, x + w + block, y + l)
     rect(cell, EXTBLOCK, x - side, y + l, x + w + side, y + l + implant)
     heads = []
-    inset, cont = R["cont_in_poly"], R["cont"]
     for c0 in (y - R["res_cont_low"], y + l + R["res_cont_high"]):
         cuts(cell, CONT, Box(x + inset, c0, x + w - inset, c0 + cont), cont, R["cont_space"], 0.0)
         edge = R["res_head_metal"]
@@ -438,30 +393,24 @@ def resistor(cell, kind, width, length, x, y):
 def mim(cell, width, length, x, y):
     """cap_cmim with its bottom plate on metal5 and the top plate on topmetal1; returns (top, bottom)"""
     w, l = snap(width), snap(length)
-    size, pitch, margin = R["vmim"], R["vmim_pitch"], R["vmim_margin"]
+    size, pitch, margin, plate, inset = (R[k] for k in ("vmim", "vmim_pitch", "vmim_margin", "mim_plate",
+                                                        "mim_top_inset"))
     rect(cell, MIM, x, y, x + w, y + l)
-    plate, inset = R["mim_plate"], R["mim_top_inset"]
     bottom = rect(cell, M5, x - plate, y - plate, x + w + plate, y + l + plate)
     top = rect(cell, TOPMETAL1, x + inset, y + inset, x + w - inset, y + l - inset)
     nx = int((w - 2 * margin - size) // pitch) + 1
     ny = int((l - 2 * margin - size) // pitch) + 1
-    x0 = snap(x + (w - (nx - 1) * pitch - size) / 2)
-    y0 = snap(y + (l - (ny - 1) * pitch - size) / 2)
-    for i in range(nx):
-        for j in range(ny):
-            rect(cell, VMIM, x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + size, y0 + j * pitch + size)
+    array(cell, VMIM, snap(x + (w - (nx - 1) * pitch - size) / 2), snap(y + (l - (ny - 1) * pitch - size) / 2),
+          size, pitch, nx, ny)
     return top, bottom
 
 
 def topvia(cell, box):
     """topmetal1 down to metal5 over box"""
     size, pitch = R["topvia"], R["topvia_pitch"]
-    rect(cell, TOPMETAL1, *box.corners())
-    rect(cell, M5, *box.corners())
+    fill(cell, TOPMETAL1, box)
+    fill(cell, M5, box)
     nx = max(1, int((box.x1 - box.x0 - pitch + size) // pitch))
     ny = max(1, int((box.y1 - box.y0 - pitch + size) // pitch))
-    x0 = snap(box.cx - (nx * size + (nx - 1) * (pitch - size)) / 2)
-    y0 = snap(box.cy - (ny * size + (ny - 1) * (pitch - size)) / 2)
-    for i in range(nx):
-        for j in range(ny):
-            rect(cell, TOPVIA1, x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + size, y0 + j * pitch + size)
+    array(cell, TOPVIA1, snap(box.cx - (nx * size + (nx - 1) * (pitch - size)) / 2),
+          snap(box.cy - (ny * size + (ny - 1) * (pitch - size)) / 2), size, pitch, nx, ny)
