@@ -1,6 +1,40 @@
-from devices import (M1, M2, M3, M4, NWELL, Box, extend, hline, label, mos, pad, rect, resistor, tap,
-                     via, vline)
+from devices import M1, M2, M3, M4, NWELL, R, Box, extend, hline, label, mos, pad, rect, resistor, tap, via, vline
 
+# floorplan: a substrate region across the bottom, split by a wall between the band diode and the
+# resistors, the pmos well above it on the left and a second substrate region on the right
+WIDTH, HEIGHT = 66.43, 52.78
+RAIL, GUARD = 0.8, 0.5
+EDGE = R["tap_psd"]
+RING_TOP = 29.0              # lower region's top ring
+WALL = 41.0                  # lower region's dividing ring
+WELL_RIGHT = 36.42
+WELL_GAP = 0.62              # well to either substrate region
+N2_TOP = 50.7                # upper region's top ring
+
+# row origins: x of each device's left activ edge or resistor body
+X = dict(diode=1.0, filter=WALL + GUARD + 0.6, divider=50.75, comp=60.9, fine=63.26, band_mirror=2.22,
+         comp_mirror=11.02, fine_mirror=29.02, copy=46.94, fine_copy=56.48, sink=51.96, switch=38.36,
+         tail=38.2, hold=41.0, vbf=41.8)
+DIODE_Y, SWITCH_Y = 2.4, 35.0
+
+# implants and salicide blocks of neighbouring rhigh segments must merge or keep 0.42 um apart
+FILTER_PITCH = 1.36
+DIVIDER_PITCH = 0.8
+
+# metal2 straps above each mirror row's origin, by net
+BAND_MIRROR = {"isum": [1.14, 4.64], "band": [2.39, 3.64, 5.64, 7.14, 8.64], "isum_pin": 2.64, "band_out": 7.14}
+COPY_ROW = {"sources": [0.7, 1.9], "drains": 3.1}
+
+# upper mirrors: fingers, length and spine reach of each row, then each drain net's row, drains,
+# spine side and straps, and its metal4 track; a left spine is the row's diode
+UPPER_ROWS = {"comp_mirror": (16, 0.5, 1.3), "fine_mirror": (8, 0.26, 1.06)}
+UPPER_STRAPS = {
+    "icp": ("comp_mirror", [0, 3, 4, 7], "left", [1.26, 4.26]),
+    "icn": ("comp_mirror", [1, 2, 5, 6], "right", [2.26, 5.26]),
+    "ifine": ("fine_mirror", [0, 3], "left", [1.26, 3.26]),
+    "vbf": ("fine_mirror", [1, 2], "right", [4.26, 6.26]),
+}
+UPPER_TRACKS = {"icp": 1.26, "icn": 2.26, "ifine": 3.26, "vbf": 4.26}
 
 def pick(strips, indices):
     return [strips[i] for i in indices]
@@ -9,53 +43,45 @@ def pick(strips, indices):
 def draw_core_bias(lib):
     cell = lib.new_cell("core_bias")
     pins = {}
-
-    # floorplan
-    width = 66.43
-    rail = 0.8
-    guard = 0.5
-    inset = 0.12
-    ring_top = 29.0
-    divider = 41.0
-    well = Box(0, 30.12, 36.42, 52.78)
-    n2_left = 37.04
-    n2_top = 50.7
-    vdd_y0 = 51.74
-    height = well.y1
-    right_x0 = width - 0.03 - guard
+    lower, upper, right = EDGE + RAIL, RING_TOP + GUARD, WIDTH - EDGE - GUARD
+    well = Box(0, upper + WELL_GAP, WELL_RIGHT, HEIGHT)
+    left = WELL_RIGHT + WELL_GAP
+    vdd_y0 = HEIGHT - R["tap_nwell"] - RAIL
 
     # substrate rings, pieces abut with their contacts held back from the joints
-    lower, upper = 0.03 + rail, ring_top + guard
-    for box, cut in [
-        (Box(0.03, 0.03, width - 0.03, lower), None),
-        (Box(0.03, lower, 0.53, upper), Box(0.03, lower + inset, 0.53, upper)),
-        (Box(0.53, ring_top, right_x0, upper), Box(0.53 + inset, ring_top, right_x0 - inset, upper)),
-        (Box(divider, lower, divider + guard, ring_top), Box(divider, lower + inset, divider + guard, ring_top - inset)),
-        (Box(right_x0, lower, width - 0.03, n2_top + guard), Box(right_x0, lower + inset, width - 0.03, n2_top + guard)),
-        (Box(n2_left, upper, n2_left + guard, n2_top + guard), Box(n2_left, upper + inset, n2_left + guard, n2_top + guard)),
-        (Box(n2_left + guard, n2_top, right_x0, n2_top + guard), Box(n2_left + guard + inset, n2_top, right_x0 - inset, n2_top + guard)),
+    for box, held in [
+        (Box(EDGE, EDGE, WIDTH - EDGE, lower), ""),
+        (Box(EDGE, lower, EDGE + GUARD, upper), "b"),
+        (Box(EDGE + GUARD, RING_TOP, right, upper), "lr"),
+        (Box(WALL, lower, WALL + GUARD, RING_TOP), "bt"),
+        (Box(right, lower, WIDTH - EDGE, N2_TOP + GUARD), "b"),
+        (Box(left, upper, left + GUARD, N2_TOP + GUARD), "b"),
+        (Box(left + GUARD, N2_TOP, right, N2_TOP + GUARD), "lr"),
     ]:
-        tap(cell, "p", box, cut)
-    vss = Box(0, 0, width, lower)
+        tap(cell, "p", box, held)
+    vss = Box(0, 0, WIDTH, lower)
     via(cell, 1, vss)
 
     # pmos well with its ntap ring, the top piece is the vdd rail
-    rect(cell, NWELL, well.x0, well.y0, well.x1, well.y1)
-    ring_bottom = well.y0 + 0.24
-    p_floor = ring_bottom + guard
-    tap(cell, "n", Box(0.24, ring_bottom, 36.18, p_floor))
-    tap(cell, "n", Box(0.24, p_floor, 0.74, vdd_y0), Box(0.24, p_floor + inset, 0.74, vdd_y0 - inset))
-    tap(cell, "n", Box(35.68, p_floor, 36.18, vdd_y0), Box(35.68, p_floor + inset, 36.18, vdd_y0 - inset))
-    tap(cell, "n", Box(0.24, vdd_y0, 36.18, vdd_y0 + rail))
-    vdd = Box(0, vdd_y0, width, height)
+    rect(cell, NWELL, *well.corners())
+    ring_x0, ring_x1, ring_y0 = R["tap_nwell"], WELL_RIGHT - R["tap_nwell"], well.y0 + R["tap_nwell"]
+    p_floor = ring_y0 + GUARD
+    for box, held in [
+        (Box(ring_x0, ring_y0, ring_x1, p_floor), ""),
+        (Box(ring_x0, p_floor, ring_x0 + GUARD, vdd_y0), "bt"),
+        (Box(ring_x1 - GUARD, p_floor, ring_x1, vdd_y0), "bt"),
+        (Box(ring_x0, vdd_y0, ring_x1, vdd_y0 + RAIL), ""),
+    ]:
+        tap(cell, "n", box, held)
+    vdd = Box(0, vdd_y0, WIDTH, HEIGHT)
     via(cell, 1, vdd)
 
     # band diode, two rows of 16 fingers sharing one gate bar
-    low = mos(cell, "n", 12, 2, 16, 1.0, 2.4, "top")
-    high = mos(cell, "n", 12, 2, 16, 1.0, 2.4 + 12 + 0.72, "bottom")
+    low = mos(cell, "n", 12, 2, 16, X["diode"], DIODE_Y, "top")
+    high = mos(cell, "n", 12, 2, 16, X["diode"], DIODE_Y + 12 + 2 * R["bar_gap"] + R["bar"], "bottom")
     gate = low.gate
     extend(cell, low.sources, vss.y1)
-    extend(cell, high.sources, ring_top)
+    extend(cell, high.sources, RING_TOP)
     extend(cell, low.drains, gate.y0)
     extend(cell, high.drains, gate.y1)
     band_x = low.activ.x1 + 0.75
@@ -63,37 +89,32 @@ def draw_core_bias(lib):
     rect(cell, M1, gate.x1, gate.y0, band_pad.x0, gate.y1)
 
     # band line filter, six rhigh segments with both ends at the top
-    # implants and salicide blocks of neighbouring segments must merge or keep 0.42 um apart
-    filter_heads = [resistor(cell, "rhigh", 1, 25, 42.1 + 1.36 * i, 1.8) for i in range(6)]
+    segments = [resistor(cell, "rhigh", 1, 25, X["filter"] + FILTER_PITCH * i, 1.8) for i in range(6)]
     for i in range(5):
-        a, b = filter_heads[i][i % 2], filter_heads[i + 1][i % 2]
+        a, b = segments[i][i % 2], segments[i + 1][i % 2]
         rect(cell, M1, a.x0, a.y0, b.x1, a.y1)
-    head = filter_heads[0][1]
-    filter_in = pad(cell, head.cx, head.y0 + 0.2, 1, 3, 0.6)
-    head = filter_heads[5][1]
-    filter_out = pad(cell, head.cx, head.y0 + 0.2, 1, 4, 0.6)
+    filter_in, filter_out = (pad(cell, segments[i][1].cx, segments[i][1].y0 + 0.2, 1, top, 0.6)
+                             for i, top in ((0, 3), (5, 4)))
 
-    # vdd/2 divider, xrc1 on the odd segments and xrc2 on the even ones
-    # xrc1 crosses over in metal1 beyond the heads, xrc2 in metal2
-    heads = [resistor(cell, "rppd", 0.5, 20, 50.75 + 0.8 * i, 2.4) for i in range(12)]
-    for first in (1, 3, 5, 7, 9):
-        end = 0 if first in (1, 5, 9) else 1
-        a, b = heads[first][end], heads[first + 2][end]
-        y0, y1 = (a.y0 - 0.62, a.y0 - 0.32) if end == 0 else (a.y1 + 0.32, a.y1 + 0.62)
-        for h in (a, b):
-            rect(cell, M1, h.x0, min(h.y0, y0), h.x1, max(h.y1, y1))
-        rect(cell, M1, a.x0, y0, b.x1, y1)
-    for first in (0, 2, 4, 6, 8):
-        end = 0 if first in (0, 4, 8) else 1
-        ends = []
-        for h in (heads[first][end], heads[first + 2][end]):
-            ends.append(pad(cell, h.cx, h.y1 - 0.2 if end == 0 else h.y0 + 0.2, 1, 2))
-        rect(cell, M2, ends[0].x0, ends[0].y0, ends[1].x1, ends[0].y1)
+    # vdd/2 divider, xrc1 on the odd segments and xrc2 on the even ones; each pair of segments
+    # two apart is joined at alternate ends, xrc1 in metal1 beyond the heads and xrc2 in metal2
+    heads = [resistor(cell, "rppd", 0.5, 20, X["divider"] + DIVIDER_PITCH * i, 2.4) for i in range(12)]
+    for i in range(10):
+        end = (i // 2) % 2
+        a, b = heads[i][end], heads[i + 2][end]
+        if i % 2:
+            y0, y1 = (a.y0 - 0.62, a.y0 - 0.32) if end == 0 else (a.y1 + 0.32, a.y1 + 0.62)
+            for h in (a, b):
+                rect(cell, M1, h.x0, min(h.y0, y0), h.x1, max(h.y1, y1))
+            rect(cell, M1, a.x0, y0, b.x1, y1)
+        else:
+            ends = [pad(cell, h.cx, h.y1 - 0.2 if end == 0 else h.y0 + 0.2, 1, 2) for h in (a, b)]
+            rect(cell, M2, ends[0].x0, ends[0].y0, ends[1].x1, ends[0].y1)
     a, b = heads[0][1], heads[1][1]
     rect(cell, M1, a.x0, a.y0, b.x1, a.y1)
     vfix = pad(cell, (a.x0 + b.x1) / 2, a.y0 + 0.2, 1, 3)
     h = heads[10][1]
-    rect(cell, M1, h.x0, h.y0, h.x1, ring_top)
+    rect(cell, M1, h.x0, h.y0, h.x1, RING_TOP)
     h = heads[11][1]
     pad(cell, h.cx, h.y0 + 0.2, 1, 3)
     vline(cell, 3, h.cx, h.y0, vdd.y1)
@@ -101,130 +122,121 @@ def draw_core_bias(lib):
 
     # degeneration and its copy
     rs = {}
-    for name, x in (("comp", 60.9), ("fine", 63.26)):
-        bottom, rs[name] = resistor(cell, "rppd", 2, 26, x, 1.8)
+    for name in ("comp", "fine"):
+        bottom, rs[name] = resistor(cell, "rppd", 2, 26, X[name], 1.8)
         rect(cell, M1, bottom.x0, vss.y1, bottom.x1, bottom.y1)
 
+    def diode(m, spine, y):
+        """a mirror's gate joined to its drain spine by a metal2 link at height y"""
+        link = pad(cell, m.gate.x0 + 0.3, y, 1, 2)
+        rect(cell, M2, spine.x0, link.y0, link.x1, link.y1)
+        rect(cell, M2, spine.x0, min(spine.y0, link.y0), spine.x1, max(spine.y1, link.y1))
+
     # band mirror, xpd's drains spread through xpm's
-    y1 = p_floor + 0.5
-    pm = mos(cell, "p", 10, 0.5, "D" + "A" * 36 + "D", 2.22, y1, "top")
+    y = p_floor + 0.5
+    pm = mos(cell, "p", 10, 0.5, "D" + "A" * 36 + "D", X["band_mirror"], y, "top")
     extend(cell, pm.sources + pm.dummy_strips, p_floor)
     isum_columns = [2, 6, 11, 15]
-    isum_drains = pick(pm.drains, isum_columns)
     band_drains = [d for i, d in enumerate(pm.drains) if i not in isum_columns]
-    isum_spine = pm.comb(cell, isum_drains, "left", [y1 + 1.14, y1 + 4.64], reach=1.3)
-    band_spine = pm.comb(cell, band_drains, "right", [y1 + 2.39, y1 + 3.64, y1 + 5.64, y1 + 7.14, y1 + 8.64], reach=1.3)
-    g = pm.gate
-    link = pad(cell, g.x0 + 0.3, g.y0 + 0.2, 1, 2)
-    rect(cell, M2, isum_spine.x0, link.y0, link.x1, link.y1)
-    rect(cell, M2, isum_spine.x0, isum_spine.y0, isum_spine.x1, link.y1)
-    isum_y = y1 + 2.64
+    isum_spine = pm.comb(cell, pick(pm.drains, isum_columns), "left", [y + t for t in BAND_MIRROR["isum"]],
+                         reach=1.3)
+    band_spine = pm.comb(cell, band_drains, "right", [y + t for t in BAND_MIRROR["band"]], reach=1.3)
+    diode(pm, isum_spine, pm.gate.y0 + 0.2)
+    isum_y, band_y = y + BAND_MIRROR["isum_pin"], y + BAND_MIRROR["band_out"]
     pad(cell, isum_spine.cx, isum_y, 2, 3)
     pins["isum"] = (3, Box(0, isum_y - 0.2, isum_spine.cx + 0.2, isum_y + 0.2))
-    band_y = y1 + 7.14
     pad(cell, band_spine.cx, band_y, 2, 4)
     hline(cell, 4, band_spine.cx, band_x, band_y)
     pad(cell, band_x, band_y, 3, 4)
 
-    # fine and compensation mirrors, sources up to the vdd rail
-    y2 = vdd_y0 - 0.5 - 8
-    tracks = {"icp": y2 + 1.26, "icn": y2 + 2.26, "ifine": y2 + 3.26, "vbf": y2 + 4.26}
-    cm = mos(cell, "p", 8, 0.5, "D" + "A" * 16 + "D", 11.02, y2, "bottom")
-    extend(cell, cm.sources + cm.dummy_strips, vdd_y0)
-    icp_spine = cm.comb(cell, pick(cm.drains, [0, 3, 4, 7]), "left", [tracks["icp"], tracks["icp"] + 3], reach=1.3)
-    icn_spine = cm.comb(cell, pick(cm.drains, [1, 2, 5, 6]), "right", [tracks["icn"], tracks["icn"] + 3], reach=1.3)
-    fm = mos(cell, "p", 8, 0.26, "D" + "A" * 8 + "D", 29.02, y2, "bottom")
-    extend(cell, fm.sources + fm.dummy_strips, vdd_y0)
-    ifine_spine = fm.comb(cell, pick(fm.drains, [0, 3]), "left", [tracks["icp"], tracks["ifine"]], reach=1.06)
-    vbf_spine = fm.comb(cell, pick(fm.drains, [1, 2]), "right", [tracks["vbf"], tracks["vbf"] + 2], reach=1.06)
-    for m, spine in ((cm, icp_spine), (fm, ifine_spine)):
-        g = m.gate
-        link = pad(cell, g.x0 + 0.3, g.y1 - 0.2, 1, 2)
-        rect(cell, M2, spine.x0, link.y0, link.x1, link.y1)
-        rect(cell, M2, spine.x0, link.y0, spine.x1, spine.y1)
-    upper_spines = {"icp": icp_spine, "icn": icn_spine, "ifine": ifine_spine, "vbf": vbf_spine}
-    for name, spine in upper_spines.items():
-        pad(cell, spine.cx, tracks[name], 2, 4)
+    # compensation and fine mirrors under the vdd rail, drains on metal4 tracks
+    y = vdd_y0 - 0.5 - 8
+    tracks = {name: y + t for name, t in UPPER_TRACKS.items()}
+    rows, spines = {}, {}
+    for name, (fingers, l, _) in UPPER_ROWS.items():
+        rows[name] = mos(cell, "p", 8, l, "D" + "A" * fingers + "D", X[name], y, "bottom")
+        extend(cell, rows[name].sources + rows[name].dummy_strips, vdd_y0)
+    for net, (row, columns, side, heights) in UPPER_STRAPS.items():
+        m = rows[row]
+        spines[net] = m.comb(cell, pick(m.drains, columns), side, [y + t for t in heights],
+                             reach=UPPER_ROWS[row][2])
+        if side == "left":
+            diode(m, spines[net], m.gate.y1 - 0.2)
+        pad(cell, spines[net].cx, tracks[net], 2, 4)
 
     # fine device beside its copy, separate dummies since no column is vss
     yc = upper + 0.6
-    mc = mos(cell, "n", 4, 0.5, "D|" + "A" * 8, 46.94, yc)
-    mf = mos(cell, "n", 4, 0.5, "A" * 8 + "|D", 56.48, yc)
-    extend(cell, mc.dummy_strips + mf.dummy_strips, upper)
-    icp_low = mc.comb(cell, mc.drains, "left", [yc + 3.1])
-    comp_spine = mc.comb(cell, mc.sources, "right", [yc + 0.7, yc + 1.9])
-    ifine_low = mf.comb(cell, mf.drains, "left", [yc + 3.1])
-    fine_spine = mf.comb(cell, mf.sources, "right", [yc + 0.7, yc + 1.9])
-    for name, spine in (("icp", icp_low), ("ifine", ifine_low)):
-        pad(cell, spine.cx, yc + 3.1, 2, 3)
-        vline(cell, 3, spine.cx, yc + 3.1, tracks[name])
-        pad(cell, spine.cx, tracks[name], 3, 4)
-        hline(cell, 4, upper_spines[name].cx, spine.cx, tracks[name])
+    copies = {}
+    for net, pattern, x, drain_net in (("comp", "D|" + "A" * 8, X["copy"], "icp"),
+                                       ("fine", "A" * 8 + "|D", X["fine_copy"], "ifine")):
+        m = mos(cell, "n", 4, 0.5, pattern, x, yc)
+        extend(cell, m.dummy_strips, upper)
+        drains = m.comb(cell, m.drains, "left", [yc + COPY_ROW["drains"]])
+        copies[net] = (m, m.comb(cell, m.sources, "right", [yc + t for t in COPY_ROW["sources"]]))
+        pad(cell, drains.cx, yc + COPY_ROW["drains"], 2, 3)
+        vline(cell, 3, drains.cx, yc + COPY_ROW["drains"], tracks[drain_net])
+        pad(cell, drains.cx, tracks[drain_net], 3, 4)
+        hline(cell, 4, spines[drain_net].cx, drains.cx, tracks[drain_net])
 
     # sources down to their resistors
-    head = rs["comp"]
-    end = pad(cell, head.x1 - 0.4, head.y0 + 0.2, 1, 4)
-    rect(cell, M2, comp_spine.x0, end.y0, comp_spine.x1, comp_spine.y1)
-    pad(cell, comp_spine.cx, end.cy, 2, 4)
-    hline(cell, 4, comp_spine.cx, end.cx, end.cy)
-    end = pad(cell, fine_spine.cx, rs["fine"].y0 + 0.2, 1, 2)
-    rect(cell, M2, fine_spine.x0, end.y0, fine_spine.x1, fine_spine.y1)
-
-    # gates of the pair
-    g = mc.gate
-    top = pad(cell, vfix.cx, g.y0 + 0.2, 1, 3)
+    m, sources = copies["comp"]
+    end = pad(cell, rs["comp"].x1 - 0.4, rs["comp"].y0 + 0.2, 1, 4)
+    rect(cell, M2, sources.x0, end.y0, sources.x1, sources.y1)
+    pad(cell, sources.cx, end.cy, 2, 4)
+    hline(cell, 4, sources.cx, end.cx, end.cy)
+    top = pad(cell, vfix.cx, m.gate.y0 + 0.2, 1, 3)
     rect(cell, M3, vfix.x0, vfix.y0, vfix.x1, top.y1)
-    g = mf.gate
-    vctrl = pad(cell, g.x1 - 1.3, g.y0 + 0.2, 1, 3)
-    rect(cell, M3, vctrl.x0, vctrl.y0, width, vctrl.y1)
-    pins["vctrl"] = (3, Box(width - 0.5, vctrl.y0, width, vctrl.y1))
+    m, sources = copies["fine"]
+    end = pad(cell, sources.cx, rs["fine"].y0 + 0.2, 1, 2)
+    rect(cell, M2, sources.x0, end.y0, sources.x1, sources.y1)
+
+    # gate of the fine device is vctrl
+    vctrl = pad(cell, m.gate.x1 - 1.3, m.gate.y0 + 0.2, 1, 3)
+    rect(cell, M3, vctrl.x0, vctrl.y0, WIDTH, vctrl.y1)
+    pins["vctrl"] = (3, Box(WIDTH - 0.5, vctrl.y0, WIDTH, vctrl.y1))
 
     # copy sink, two rows on one gate bar with xnc on the outer drains
-    ya = n2_top - 0.5 - 4
-    yb = ya - 4.72
-    nb = mos(cell, "n", 4, 1, "D" + "A" * 8 + "D", 51.96, yb, "top")
-    na = mos(cell, "n", 4, 1, "D" + "A" * 8 + "D", 51.96, ya, "bottom")
-    extend(cell, na.sources + na.dummy_strips, n2_top)
+    ya = N2_TOP - 0.5 - 4
+    yb = ya - 4 - 2 * R["bar_gap"] - R["bar"]
+    nb = mos(cell, "n", 4, 1, "D" + "A" * 8 + "D", X["sink"], yb, "top")
+    na = mos(cell, "n", 4, 1, "D" + "A" * 8 + "D", X["sink"], ya, "bottom")
+    extend(cell, na.sources + na.dummy_strips, N2_TOP)
     vss_spine = nb.comb(cell, nb.sources, "left", [yb + 0.8], reach=1.8)
-    rect(cell, M2, vss_spine.x0, vss_spine.y0, vss_spine.x1, n2_top + 0.45)
-    pad(cell, vss_spine.cx, n2_top + 0.25, 1, 2)
-    icn_rows, band_rows = [], []
-    for m, icn_y in ((nb, yb + 3.2), (na, ya + 0.8)):
-        icn_rows.append(m.comb(cell, pick(m.drains, [0, 3]), "right", [icn_y], reach=1.8))
-        band_rows.append(m.comb(cell, pick(m.drains, [1, 2]), "right", [m.activ.y0 + 2.0], reach=2.5))
+    rect(cell, M2, vss_spine.x0, vss_spine.y0, vss_spine.x1, N2_TOP + 0.45)
+    pad(cell, vss_spine.cx, N2_TOP + 0.25, 1, 2)
+    icn_rows = [m.comb(cell, pick(m.drains, [0, 3]), "right", [y], reach=1.8) for m, y in ((nb, yb + 3.2),
+                                                                                             (na, ya + 0.8))]
+    band_rows = [m.comb(cell, pick(m.drains, [1, 2]), "right", [m.activ.y0 + 2.0], reach=2.5) for m in (nb, na)]
     for low_spine, high_spine in (icn_rows, band_rows):
         rect(cell, M2, low_spine.x0, low_spine.y0, low_spine.x1, high_spine.y1)
-    g = nb.gate
-    link = pad(cell, g.x1 - 0.3, g.cy, 1, 2, 0.4, 0.31)
+    link = pad(cell, nb.gate.x1 - 0.3, nb.gate.cy, 1, 2, 0.4, 0.31)
     rect(cell, M2, link.x0, link.y0, icn_rows[0].x1, link.y1)
-    icn_x = icn_rows[0].cx
-    pad(cell, icn_x, tracks["icn"], 2, 4)
-    hline(cell, 4, icn_spine.cx, icn_x, tracks["icn"])
-    band_right = band_rows[0].cx
-    band_top = band_rows[1].cy
+    pad(cell, icn_rows[0].cx, tracks["icn"], 2, 4)
+    hline(cell, 4, spines["icn"].cx, icn_rows[0].cx, tracks["icn"])
+    band_right, band_top = band_rows[0].cx, band_rows[1].cy
     pad(cell, band_right, band_top, 2, 4)
 
     # bypass switch
-    sw = mos(cell, "n", 4, 0.13, 2, 38.36, 35.0)
-    vbn_spine = sw.comb(cell, sw.sources, "left", [35.6], reach=0.3)
+    sw = mos(cell, "n", 4, 0.13, 2, X["switch"], SWITCH_Y)
+    vbn_spine = sw.comb(cell, sw.sources, "left", [SWITCH_Y + 0.6], reach=0.3)
     sw_band = sw.comb(cell, sw.drains, "right", [band_y], reach=0.3)
     g = sw.gate
-    hold = pad(cell, 41.0, g.y0 + 0.2, 1, 3)
+    hold = pad(cell, X["hold"], g.y0 + 0.2, 1, 3)
     rect(cell, M1, g.x1, g.y0, hold.x0, g.y1)
-    rect(cell, M3, hold.x0, hold.y0, hold.x1, height)
-    pins["hold"] = (3, Box(hold.x0, height - 0.5, hold.x1, height))
+    rect(cell, M3, hold.x0, hold.y0, hold.x1, HEIGHT)
+    pins["hold"] = (3, Box(hold.x0, HEIGHT - 0.5, hold.x1, HEIGHT))
 
     # fine tail diode
-    nf = mos(cell, "n", 6, 0.26, 4, 38.2, n2_top - 0.5 - 6, "bottom")
-    extend(cell, nf.sources, n2_top)
+    nf = mos(cell, "n", 6, 0.26, 4, X["tail"], N2_TOP - 0.5 - 6, "bottom")
+    extend(cell, nf.sources, N2_TOP)
     g = nf.gate
     extend(cell, nf.drains, g.y1)
-    vbf = pad(cell, 41.8, g.y1 - 0.2, 1, 3)
+    vbf = pad(cell, X["vbf"], g.y1 - 0.2, 1, 3)
     rect(cell, M1, g.x1, g.y0, vbf.x0, g.y1)
-    rect(cell, M3, vbf.x0, vbf.y0, vbf.x1, height)
+    rect(cell, M3, vbf.x0, vbf.y0, vbf.x1, HEIGHT)
     pad(cell, vbf.cx, tracks["vbf"], 3, 4)
-    hline(cell, 4, vbf_spine.cx, vbf.cx, tracks["vbf"])
-    pins["vbf"] = (3, Box(vbf.x0, height - 0.5, vbf.x1, height))
+    hline(cell, 4, spines["vbf"].cx, vbf.cx, tracks["vbf"])
+    pins["vbf"] = (3, Box(vbf.x0, HEIGHT - 0.5, vbf.x1, HEIGHT))
 
     # band line from the diode up past the switch and across to the copy sink
     vline(cell, 3, band_x, band_pad.y0, band_top + 0.2)
@@ -237,12 +249,12 @@ def draw_core_bias(lib):
     vbn_x = vbn_spine.cx
     pad(cell, vbn_x, filter_out.cy, 3, 4)
     rect(cell, M4, vbn_x - 0.2, filter_out.y0, filter_out.x1, filter_out.y1)
-    vline(cell, 3, vbn_x, filter_out.y0, height)
-    pad(cell, vbn_x, 35.6, 2, 3)
-    pins["vbn"] = (3, Box(vbn_x - 0.2, height - 0.5, vbn_x + 0.2, height))
+    vline(cell, 3, vbn_x, filter_out.y0, HEIGHT)
+    pad(cell, vbn_x, SWITCH_Y + 0.6, 2, 3)
+    pins["vbn"] = (3, Box(vbn_x - 0.2, HEIGHT - 0.5, vbn_x + 0.2, HEIGHT))
 
     pins["vdd"] = (2, vdd)
     pins["vss"] = (2, vss)
-    for name, (metal, box) in pins.items():
-        label(cell, metal, box, name)
+    for name, (level, box) in pins.items():
+        label(cell, level, box, name)
     return cell, pins

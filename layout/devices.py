@@ -343,18 +343,16 @@ def column_stack(cell, strip, top=3):
 
 # taps
 
-def tap(cell, kind, box, cut_box=None):
-    """substrate (p) or well (n) tie over box, with contacts and metal1"""
+def tap(cell, kind, box, held=""):
+    """substrate (p) or well (n) tie over box; contacts are held back from the sides named in held
+    (l, b, r, t) where the tap abuts another"""
+    inset = [R["ring_inset"] * (side in held) for side in "lbrt"]
     fill(cell, ACTIV, box)
-    cuts(cell, CONT, cut_box or box, R["cont"], R["cont_space"], R["tap_cont_margin"])
     fill(cell, M1, box)
+    cuts(cell, CONT, Box(box.x0 + inset[0], box.y0 + inset[1], box.x1 - inset[2], box.y1 - inset[3]),
+         R["cont"], R["cont_space"], R["tap_cont_margin"])
     grow = R["tap_psd"] if kind == "p" else R["tap_nwell"]
     rect(cell, PSD if kind == "p" else NWELL, box.x0 - grow, box.y0 - grow, box.x1 + grow, box.y1 + grow)
-
-
-def side_tap(cell, kind, box):
-    """a tap between two others, its contacts held back from both ends"""
-    tap(cell, kind, box, Box(box.x0, box.y0 + R["ring_inset"], box.x1, box.y1 - R["ring_inset"]))
 
 
 def ring(cell, kind, inner, width=0.5):
@@ -362,8 +360,8 @@ def ring(cell, kind, inner, width=0.5):
     o = Box(inner.x0 - width, inner.y0 - width, inner.x1 + width, inner.y1 + width)
     tap(cell, kind, Box(o.x0, o.y0, o.x1, inner.y0))
     tap(cell, kind, Box(o.x0, inner.y1, o.x1, o.y1))
-    side_tap(cell, kind, Box(o.x0, inner.y0, inner.x0, inner.y1))
-    side_tap(cell, kind, Box(inner.x1, inner.y0, o.x1, inner.y1))
+    tap(cell, kind, Box(o.x0, inner.y0, inner.x0, inner.y1), "bt")
+    tap(cell, kind, Box(inner.x1, inner.y0, o.x1, inner.y1), "bt")
     return o
 
 

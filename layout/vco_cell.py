@@ -1,5 +1,5 @@
 from devices import (LANDING, M1, M2, M3, NWELL, PAD, R, VIA1, Box, extend, gate_strap, label, mos, rect,
-                     side_tap, snap, strap, tap, via, via_cuts, via_stack)
+                     snap, strap, tap, via, via_cuts, via_stack)
 
 CONT = R["cont"]
 RAIL = 2.0
@@ -159,4 +159,4 @@ def ladder(cell, kind, width, x, taps):
         tap(cell, kind, Box(x, y0, width - x, y1))
     for (_, low), (high, _) in zip(taps, taps[1:]):
         for x0, x1 in ((x, x + 0.5), (width - x - 0.5, width - x)):
-            side_tap(cell, kind, Box(x0, low, x1, high))
+            tap(cell, kind, Box(x0, low, x1, high), "bt")
