@@ -1,4 +1,4 @@
-from devices import END, M1, M2, M3, NARROW, R, VIA1, VIA2, Box, cut, label, mos, rect, ring, snap, via, via_cuts
+from devices import END, M1, M2, M3, NARROW, R, VIA1, VIA2, Box, cut, cuts, label, mos, rect, ring, snap, via
 
 # unit array, top core row first; digits are bits, B base (isum), D fill dummy
 DAC_CORE = [
@@ -80,7 +80,7 @@ def draw_band_dac(lib):
 
     # vss shield on the top dummy rail, between the last vbn_ref line and the buses
     shield = rect(cell, M2, column_x[0], row_y[-1] - 0.42, column_x[-1] + UNIT_ACTIV, row_y[-1] + RAIL[1])
-    via_cuts(cell, VIA1, shield, R["via_enclosure"])
+    cuts(cell, VIA1, shield, R["via_enclosure"])
 
     # tracks over the top dummy row: drain buses, then the bit lines and the isum bar above the switches
     bus_y = {net: shield.y1 + 0.36 + BUS_PITCH * i for i, net in enumerate(DAC_BUSES)}

@@ -115,7 +115,7 @@ def array(cell, layer, x0, y0, size, pitch, nx, ny):
             rect(cell, layer, x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + size, y0 + j * pitch + size)
 
 
-def cuts(cell, layer, box, size, space, margin):
+def cuts(cell, layer, box, margin=0.0, size=R["via"], space=R["via_space"]):
     width, height = box.x1 - box.x0, box.y1 - box.y0
     nx, ny = count_fit(width, size, space, margin), count_fit(height, size, space, margin)
     if nx > 3 and ny > 3:
@@ -126,10 +126,6 @@ def cuts(cell, layer, box, size, space, margin):
     array(cell, layer, x, y, size, size + space, nx, ny)
 
 
-def via_cuts(cell, layer, box, margin=0.0):
-    cuts(cell, layer, box, R["via"], R["via_space"], margin)
-
-
 def cut(cell, layer, x, y):
     fill(cell, layer, centred(x, y, R["via"] / 2))
 
@@ -138,7 +134,7 @@ def via(cell, lower, box):
     """metal `lower` and the one above over box, joined by vias"""
     fill(cell, METALS[lower - 1], box)
     fill(cell, METALS[lower], box)
-    via_cuts(cell, VIAS[lower - 1], box, R["via_margin"])
+    cuts(cell, VIAS[lower - 1], box, R["via_margin"])
 
 
 def via_stack(cell, lower, upper, box):
@@ -172,18 +168,15 @@ def gate_bar(cell, x0, x1, y):
 
 
 class Device:
-    """a row of fingers; strips run from the first device finger's left column to the last one's
-    right column, sources and drains alternating from the left, and columns hold dummies too"""
-
+    # strips run from the first device finger's left column to the last one's right column
     def __init__(self, activ, outline, columns, first, last, sides, pads):
         self.activ, self.outline, self.top = activ, outline, outline.y1
-        self.columns, self.sides = columns, sides
+        self.columns, self.sides, self.lettered_pads = columns, sides, pads
         self.strips = columns[first:last + 1]
+        self.sources, self.drains = self.strips[0::2], self.strips[1::2]
         self.dummy_strips = columns[:first] + columns[last + 1:]
-        self.lettered_pads = pads
         self.pads = [bar for letter, bar in pads if letter != "D"]
         self.gate = self.pads[0]
-        self.sources, self.drains = self.strips[0::2], self.strips[1::2]
 
     def pads_of(self, letter):
         return [bar for name, bar in self.lettered_pads if name == letter]
@@ -194,19 +187,18 @@ class Device:
 
     def comb(self, cell, strips, side, rails, width=0.3, reach=0.6):
         """metal2 straps over strips at the heights in rails, joined by a spine beside the activ"""
-        left = side == "left"
-        spine_x0 = self.activ.x0 - reach - width if left else self.activ.x1 + reach
+        spine_x0 = self.activ.x0 - reach - width if side == "left" else self.activ.x1 + reach
         low, high = [], []
         for y in rails:
             y0, y1 = snap(y - width / 2), snap(y + width / 2)
             low.append(y0)
             high.append(y1)
-            if left:
+            if side == "left":
                 rect(cell, M2, spine_x0, y0, max(s.x1 for s in strips), y1)
             else:
                 rect(cell, M2, min(s.x0 for s in strips), y0, spine_x0 + width, y1)
             for s in strips:
-                via_cuts(cell, VIA1, Box(s.x0, (y0 + y1) / 2 - LANDING, s.x1, (y0 + y1) / 2 + LANDING))
+                cuts(cell, VIA1, Box(s.x0, (y0 + y1) / 2 - LANDING, s.x1, (y0 + y1) / 2 + LANDING))
         return rect(cell, M2, spine_x0, min(low), spine_x0 + width, max(high))
 
 
@@ -223,58 +215,54 @@ def mos(cell, kind, w, l, fingers, x, y, gates="top", strip=R["strip"], source_g
     """
     pattern = fingers if isinstance(fingers, str) else "A" * fingers
     w, l = snap(w), snap(l)
-    cont, g2c, inset = R["cont"], R["gate_to_cont"], R["cont_in_activ"]
+    cont, g2c, inset, space = R["cont"], R["gate_to_cont"], R["cont_in_activ"], R["cont_space"]
     sides = {"A": gates} if isinstance(gates, str) else dict(gates)
     sides = {letter: (side, 0) if isinstance(side, str) else side for letter, side in sides.items()}
-    for letter in set(pattern) - set(sides) - {"|"}:
-        sides[letter] = sides[min(sides)]
+    sides.update({letter: sides[min(sides)] for letter in set(pattern) - set(sides) - {"|"}})
 
-    # columns and gates from x = 0, a source gap beside every source
-    columns, gate_x, letters, segments, diffusions, left_of = [], [], [], [], [], []
-    cursor = 0.0
+    # columns and fingers (letter, gate x, left column, segment) from x = 0, a source gap beside
+    # every source
+    columns, fingers, diffusions, cursor = [], [], [], 0.0
     for number, segment in enumerate(pattern.split("|")):
         cursor += R["dummy_gap"] if number else 0
         devices = [i for i, letter in enumerate(segment) if letter != "D"]
-        start = len(columns)
+        diffusions.append([len(columns)])
         columns.append(cursor + inset)
         for i, letter in enumerate(segment):
             source = bool(devices) and (i - devices[0]) % 2 == 0
             gaps = (source_gap, g2c) if source else (g2c, source_gap if devices else g2c)
-            left_of.append(len(columns) - 1)
-            gate_x.append(columns[-1] + cont + gaps[0])
-            columns.append(gate_x[-1] + l + gaps[1])
-            letters.append(letter)
-            segments.append(number)
-        diffusions.append((start, len(columns) - 1))
+            fingers.append((letter, columns[-1] + cont + gaps[0], len(columns) - 1, number))
+            columns.append(fingers[-1][1] + l + gaps[1])
+        diffusions[-1].append(len(columns) - 1)
         cursor = columns[-1] + cont + inset
-    used = [i for i, letter in enumerate(letters) if letter != "D"]
-    first, last = left_of[used[0]], left_of[used[-1]] + 1
+    used = [f for f in fingers if f[0] != "D"]
+    first, last = used[0][2], used[-1][2] + 1
     sides_of = [[None, None] for _ in columns]
-    for i, letter in enumerate(letters):
-        sides_of[left_of[i]][1] = sides_of[left_of[i] + 1][0] = letter
+    for letter, _, k, _ in fingers:
+        sides_of[k][1] = sides_of[k + 1][0] = letter
     left, right = columns[first] - inset, columns[last] + cont + inset
     shift = snap(x - (left + right) / 2) if centred else x - left
     columns = [snap(c + shift) for c in columns]
-    gate_x = [snap(g + shift) for g in gate_x]
+    fingers = [(letter, snap(g + shift), k, number) for letter, g, k, number in fingers]
     activ = Box(snap(left + shift), y, snap(right + shift), y + w)
 
     # activ, contacts and strips
-    count = count_fit(w, cont, R["cont_space"], inset)
-    c0 = snap(y + (w - count * cont - (count - 1) * R["cont_space"]) / 2)
+    count = count_fit(w, cont, space, inset)
+    c0 = snap(y + (w - count * cont - (count - 1) * space) / 2)
     for start, end in diffusions:
         rect(cell, ACTIV, columns[start] - inset, y, columns[end] + cont + inset, y + w)
     strips = []
     for k, c in enumerate(columns):
         for j in range(count):
-            rect(cell, CONT, c, c0 + j * (cont + R["cont_space"]), c + cont, c0 + j * (cont + R["cont_space"]) + cont)
+            rect(cell, CONT, c, c0 + j * (cont + space), c + cont, c0 + j * (cont + space) + cont)
         half = ((strip if first <= k <= last else R["strip"]) - cont) / 2
         strips.append(rect(cell, M1, snap(c - half), y, snap(c + cont + half), y + w))
 
     # bars, one per run or one per stacked letter
     groups = []
-    for i, letter in enumerate(letters):
+    for i, (letter, _, _, number) in enumerate(fingers):
         stacked = letter != "D" and sides[letter][1] > 0
-        adjacent = i > 0 and segments[i - 1] == segments[i]
+        adjacent = i > 0 and fingers[i - 1][3] == number
         joined = [g for g in groups if g[0] == letter and (stacked or (adjacent and g[-1] == i - 1))]
         if joined:
             joined[-1].append(i)
@@ -285,23 +273,20 @@ def mos(cell, kind, w, l, fingers, x, y, gates="top", strip=R["strip"], source_g
         side, level = sides[letter]
         step = level * (R["bar"] + R["bar_space"])
         bar_y = y + w + R["bar_gap"] + step if side == "top" else y - R["bar_gap"] - R["bar"] - step
-        bar = gate_bar(cell, gate_x[members[0]], gate_x[members[-1]] + l, bar_y)
-        pads.append((letter, bar))
-        for i in members:
-            bar_of[i] = (side, bar_y, bar)
+        pads.append((letter, gate_bar(cell, fingers[members[0]][1], fingers[members[-1]][1] + l, bar_y)))
+        bar_of.update({i: (side, bar_y, pads[-1][1]) for i in members})
         y_low, y_high = min(y_low, bar_y), max(y_high, bar_y + R["bar"])
-    for i, g in enumerate(gate_x):
+    for i, (letter, g, k, _) in enumerate(fingers):
         side, bar_y, bar = bar_of[i]
         if side == "top":
             rect(cell, POLY, g, y - R["poly_extension"], g + l, bar_y + R["bar"])
         else:
             rect(cell, POLY, g, bar_y, g + l, y + w + R["poly_extension"])
 
-    # dummies: source, drain and gate on the outer column
-    for i, letter in enumerate(letters):
+        # a dummy has source, drain and gate on its outer column
         if letter == "D":
-            near, far = strips[left_of[i]], strips[left_of[i] + 1]
-            outer, bar = near if left_of[i] < first else far, bar_of[i][2]
+            near, far = strips[k], strips[k + 1]
+            outer = near if k < first else far
             rect(cell, M1, near.x0, y, far.x1, y + w)
             rect(cell, M1, outer.x0, min(outer.y0, bar.y0), outer.x1, max(outer.y1, bar.y1))
             rect(cell, M1, min(outer.x0, bar.x0), bar.y0, max(outer.x1, bar.x1), bar.y1)
@@ -321,7 +306,7 @@ def extend(cell, strips, y):
 def strap(cell, strips, y, width=0.6):
     """metal2 strap at height y with a Via1 on every strip"""
     for s in strips:
-        via_cuts(cell, VIA1, rect(cell, M1, s.cx - R["strip"] / 2, y - LANDING, s.cx + R["strip"] / 2, y + LANDING))
+        cuts(cell, VIA1, rect(cell, M1, s.cx - R["strip"] / 2, y - LANDING, s.cx + R["strip"] / 2, y + LANDING))
     return rect(cell, M2, min(s.cx for s in strips) - 0.15, y - width / 2, max(s.cx for s in strips) + 0.15,
                 y + width / 2)
 
@@ -330,7 +315,7 @@ def gate_strap(cell, pads, y, width=0.3):
     """metal1 stubs from the gate pads up to a metal2 strap at height y"""
     for p in pads:
         rect(cell, M1, p.x0, p.y0, p.x1, y + LANDING)
-        via_cuts(cell, VIA1, Box(p.x0, y - LANDING, p.x1, y + LANDING), R["via_enclosure"])
+        cuts(cell, VIA1, Box(p.x0, y - LANDING, p.x1, y + LANDING), R["via_enclosure"])
     return rect(cell, M2, min(p.x0 for p in pads), y - width / 2, max(p.x1 for p in pads), y + width / 2)
 
 
@@ -350,7 +335,7 @@ def tap(cell, kind, box, held=""):
     fill(cell, ACTIV, box)
     fill(cell, M1, box)
     cuts(cell, CONT, Box(box.x0 + inset[0], box.y0 + inset[1], box.x1 - inset[2], box.y1 - inset[3]),
-         R["cont"], R["cont_space"], R["tap_cont_margin"])
+         R["tap_cont_margin"], R["cont"], R["cont_space"])
     grow = R["tap_psd"] if kind == "p" else R["tap_nwell"]
     rect(cell, PSD if kind == "p" else NWELL, box.x0 - grow, box.y0 - grow, box.x1 + grow, box.y1 + grow)
 
@@ -382,7 +367,7 @@ def resistor(cell, kind, width, length, x, y):
     rect(cell, EXTBLOCK, x - side, y + l, x + w + side, y + l + implant)
     heads = []
     for c0 in (y - R["res_cont_low"], y + l + R["res_cont_high"]):
-        cuts(cell, CONT, Box(x + inset, c0, x + w - inset, c0 + cont), cont, R["cont_space"], 0.0)
+        cuts(cell, CONT, Box(x + inset, c0, x + w - inset, c0 + cont), 0.0, cont, R["cont_space"])
         edge = R["res_head_metal"]
         heads.append(rect(cell, M1, x + edge, c0 - inset, x + w - edge, c0 + cont + inset))
     return heads

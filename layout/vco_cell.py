@@ -1,5 +1,5 @@
-from devices import (LANDING, M1, M2, M3, NWELL, PAD, R, VIA1, Box, extend, gate_strap, label, mos, rect,
-                     snap, strap, tap, via, via_cuts, via_stack)
+from devices import (LANDING, M1, M2, M3, NWELL, PAD, R, VIA1, Box, cuts, extend, gate_strap, label, mos, rect,
+                     snap, strap, tap, via, via_stack)
 
 CONT = R["cont"]
 RAIL = 2.0
@@ -85,7 +85,7 @@ def draw_vco_cell(lib):
     for x, bus in ((2.5, aux_bus), (7.0, main_bus)):
         for x0, x1 in mirrored(c - x - 0.3, c - x + 0.3):
             rect(cell, M2, x0, low, x1, bus[1])
-            via_cuts(cell, VIA1, Box(x0, bus[0], x1, bus[1]), R["via_margin"])
+            cuts(cell, VIA1, Box(x0, bus[0], x1, bus[1]), R["via_margin"])
     for m, drain_strap in fine:
         rect(cell, M2, m.activ.cx - 0.3, low, m.activ.cx + 0.3, drain_strap.y1)
     for x0, x1 in mirrored(c - 12.3, c - 11.7):
