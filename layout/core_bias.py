@@ -25,16 +25,16 @@ DIVIDER_PITCH = 0.8
 BAND_MIRROR = {"isum": [1.14, 4.64], "band": [2.39, 3.64, 5.64, 7.14, 8.64], "isum_pin": 2.64, "band_out": 7.14}
 COPY_ROW = {"sources": [0.7, 1.9], "drains": 3.1}
 
-# upper mirrors: fingers, length and spine reach of each row, then each drain net's row, drains,
-# spine side and straps, and its metal4 track; a left spine is the row's diode
+# upper mirrors: fingers, length and spine reach of each row, then for each drain net its row,
+# drains, spine side, straps and metal4 track; a left spine is the row's diode
 UPPER_ROWS = {"comp_mirror": (16, 0.5, 1.3), "fine_mirror": (8, 0.26, 1.06)}
-UPPER_STRAPS = {
-    "icp": ("comp_mirror", [0, 3, 4, 7], "left", [1.26, 4.26]),
-    "icn": ("comp_mirror", [1, 2, 5, 6], "right", [2.26, 5.26]),
-    "ifine": ("fine_mirror", [0, 3], "left", [1.26, 3.26]),
-    "vbf": ("fine_mirror", [1, 2], "right", [4.26, 6.26]),
+UPPER_NETS = {
+    "icp": ("comp_mirror", [0, 3, 4, 7], "left", [1.26, 4.26], 1.26),
+    "icn": ("comp_mirror", [1, 2, 5, 6], "right", [2.26, 5.26], 2.26),
+    "ifine": ("fine_mirror", [0, 3], "left", [1.26, 3.26], 3.26),
+    "vbf": ("fine_mirror", [1, 2], "right", [4.26, 6.26], 4.26),
 }
-UPPER_TRACKS = {"icp": 1.26, "icn": 2.26, "ifine": 3.26, "vbf": 4.26}
+
 
 def pick(strips, indices):
     return [strips[i] for i in indices]
@@ -151,12 +151,12 @@ def draw_core_bias(lib):
 
     # compensation and fine mirrors under the vdd rail, drains on metal4 tracks
     y = vdd_y0 - 0.5 - 8
-    tracks = {name: y + t for name, t in UPPER_TRACKS.items()}
+    tracks = {net: y + entry[-1] for net, entry in UPPER_NETS.items()}
     rows, spines = {}, {}
     for name, (fingers, l, _) in UPPER_ROWS.items():
         rows[name] = mos(cell, "p", 8, l, "D" + "A" * fingers + "D", X[name], y, "bottom")
         extend(cell, rows[name].sources + rows[name].dummy_strips, vdd_y0)
-    for net, (row, columns, side, heights) in UPPER_STRAPS.items():
+    for net, (row, columns, side, heights, _) in UPPER_NETS.items():
         m = rows[row]
         spines[net] = m.comb(cell, pick(m.drains, columns), side, [y + t for t in heights],
                              reach=UPPER_ROWS[row][2])
