@@ -26,6 +26,10 @@ PAIRS = {
 }
 GATE_STRAPS = (0.45, 1.25)   # above a pair's top
 
+# columns from the centre line, one in each half: pins on metal3, tail nodes on metal2 and bias stacks
+COLUMNS = {"out": 1.4, "aux": 4.2, "in": 7.0, "aux_tail": 2.5, "main_tail": 7.0, "tail": 12.0, "vbp": 13.0,
+           "vbn": 14.5}
+
 
 def draw_vco_cell(lib):
     cell = lib.new_cell("vco_cell")
@@ -36,6 +40,9 @@ def draw_vco_cell(lib):
     def mirrored(x0, x1):
         return [(x0, x1), (W - x1, W - x0)]
 
+    def column(name, half):
+        return mirrored(c - COLUMNS[name] - half, c - COLUMNS[name] + half)
+
     def pair(name, y):
         kind, w, l, fingers, gap, offset, tied = PAIRS[name]
         m = mos(cell, kind, w, l, "D|" + "AABB" * (fingers // 2) + "|D", c, y, strip=CONT, source_gap=gap,
@@ -45,7 +52,7 @@ def draw_vco_cell(lib):
         if tied:
             m.gates = [gate_strap(cell, m.pads, m.top + GATE_STRAPS[0])]
         else:
-            m.gates = [gate_strap(cell, m.pads_of(letter), m.top + height) for letter, height in zip("AB", GATE_STRAPS)]
+            m.gates = [gate_strap(cell, m.pads_of(letter), m.top + y) for letter, y in zip("AB", GATE_STRAPS)]
         return m
 
     # tail rows with a substrate bus over each pair of them
@@ -82,13 +89,13 @@ def draw_vco_cell(lib):
 
     # tail node columns
     low = tail_straps[0].y0
-    for x, bus in ((2.5, aux_bus), (7.0, main_bus)):
-        for x0, x1 in mirrored(c - x - 0.3, c - x + 0.3):
+    for name, bus in (("aux_tail", aux_bus), ("main_tail", main_bus)):
+        for x0, x1 in column(name, 0.3):
             rect(cell, M2, x0, low, x1, bus[1])
             cuts(cell, VIA1, Box(x0, bus[0], x1, bus[1]), R["via_margin"])
     for m, drain_strap in fine:
         rect(cell, M2, m.activ.cx - 0.3, low, m.activ.cx + 0.3, drain_strap.y1)
-    for x0, x1 in mirrored(c - 12.3, c - 11.7):
+    for x0, x1 in column("tail", 0.3):
         rect(cell, M2, x0, low, x1, tail_straps[-1].y1)
 
     # substrate ladder: rail, buses and the ring's top, side taps between them
@@ -117,13 +124,13 @@ def draw_vco_cell(lib):
 
     # bias buses on metal4
     vbn_y, vbf_y, vbp_y = rows[0].gate.cy, fine[0][0].gate.cy, load.gates[0].cy
-    for x0, x1 in mirrored(c - 15.0, c - 14.0):
+    for x0, x1 in column("vbn", 0.5):
         via_stack(cell, 1, 4, Box(x0, vbn_y - PAD, x1, vbn_y + PAD))
         via_stack(cell, 1, 3, Box(x0, rows[2].gate.cy - PAD, x1, rows[2].gate.cy + PAD))
         rect(cell, M3, x0 + 0.2, vbn_y, x1 - 0.2, rows[2].gate.cy)
     for m, _ in fine:
         via_stack(cell, 1, 4, Box(m.activ.cx - 0.5, vbf_y - PAD, m.activ.cx + 0.5, vbf_y + PAD))
-    for x0, x1 in mirrored(c - 13.5, c - 12.5):
+    for x0, x1 in column("vbp", 0.5):
         via_stack(cell, 2, 4, Box(x0, vbp_y - PAD, x1, vbp_y + PAD))
     for name, y in (("vbn", vbn_y), ("vbf", vbf_y), ("vbp", vbp_y)):
         pins[name] = (4, Box(0, y - BUS / 2, W, y + BUS / 2))
@@ -131,13 +138,14 @@ def draw_vco_cell(lib):
     # signal pins on metal3 from the top edge down to their straps
     # both strips of a pair start at the same height, so each crosses the other's strap once.
     out_bottom = min(aux.out["A"].cy, aux.out["B"].cy) - 0.55
+    pairs = (aux, main, load, cross)
     for name, x, bottom, drains, gates in [
-        ("outp", c - 1.4, out_bottom, [m.out["A"] for m in (aux, main, load, cross)], [cross.gates[1]]),
-        ("outn", c + 1.4, out_bottom, [m.out["B"] for m in (aux, main, load, cross)], [cross.gates[0]]),
-        ("auxp", c - 4.2, aux.gates[0].cy - 0.3, [], [aux.gates[0]]),
-        ("auxn", c + 4.2, aux.gates[0].cy - 0.3, [], [aux.gates[1]]),
-        ("inp", c - 7.0, main.gates[0].cy - 0.3, [], [main.gates[0]]),
-        ("inn", c + 7.0, main.gates[0].cy - 0.3, [], [main.gates[1]]),
+        ("outp", c - COLUMNS["out"], out_bottom, [m.out["A"] for m in pairs], [cross.gates[1]]),
+        ("outn", c + COLUMNS["out"], out_bottom, [m.out["B"] for m in pairs], [cross.gates[0]]),
+        ("auxp", c - COLUMNS["aux"], aux.gates[0].cy - 0.3, [], [aux.gates[0]]),
+        ("auxn", c + COLUMNS["aux"], aux.gates[0].cy - 0.3, [], [aux.gates[1]]),
+        ("inp", c - COLUMNS["in"], main.gates[0].cy - 0.3, [], [main.gates[0]]),
+        ("inn", c + COLUMNS["in"], main.gates[0].cy - 0.3, [], [main.gates[1]]),
     ]:
         rect(cell, M3, x - PIN / 2, bottom, x + PIN / 2, H)
         for straps, reach in ((drains, 0.55), (gates, 0.3)):
