@@ -1,4 +1,4 @@
-from devices import M1, M2, M3, M4, NWELL, R, Box, extend, hline, label, mos, pad, rect, resistor, tap, via, vline
+from devices import M1, M2, M3, M4, NWELL, PAD, R, Box, extend, hline, label, mos, pad, rect, resistor, tap, via, vline
 
 # floorplan: a substrate region across the bottom, split by a wall between the band diode and the
 # resistors, the pmos well above it on the left and a second substrate region on the right
@@ -15,11 +15,12 @@ N2_TOP = 50.7                # upper region's top ring
 X = dict(diode=1.0, filter=WALL + GUARD + 0.6, divider=50.75, comp=60.9, fine=63.26, band_mirror=2.22,
          comp_mirror=11.02, fine_mirror=29.02, copy=46.94, fine_copy=56.48, sink=51.96, switch=38.36,
          tail=38.2, hold=41.0, vbf=41.8)
-DIODE_Y, SWITCH_Y = 2.4, 35.0
+DIODE_Y, RESISTOR_Y, DIVIDER_Y, SWITCH_Y = 2.4, 1.8, 2.4, 35.0
 
 # implants and salicide blocks of neighbouring rhigh segments must merge or keep 0.42 um apart
 FILTER_PITCH = 1.36
 DIVIDER_PITCH = 0.8
+CROSSOVER = (0.32, 0.62)     # metal1 crossovers beyond the divider's heads
 
 # metal2 straps above each mirror row's origin, by net
 BAND_MIRROR = {"isum": [1.14, 4.64], "band": [2.39, 3.64, 5.64, 7.14, 8.64], "isum_pin": 2.64, "band_out": 7.14}
@@ -89,21 +90,22 @@ def draw_core_bias(lib):
     rect(cell, M1, gate.x1, gate.y0, band_pad.x0, gate.y1)
 
     # band line filter, six rhigh segments with both ends at the top
-    segments = [resistor(cell, "rhigh", 1, 25, X["filter"] + FILTER_PITCH * i, 1.8) for i in range(6)]
+    segments = [resistor(cell, "rhigh", 1, 25, X["filter"] + FILTER_PITCH * i, RESISTOR_Y) for i in range(6)]
     for i in range(5):
         a, b = segments[i][i % 2], segments[i + 1][i % 2]
         rect(cell, M1, a.x0, a.y0, b.x1, a.y1)
-    filter_in, filter_out = (pad(cell, segments[i][1].cx, segments[i][1].y0 + 0.2, 1, top, 0.6)
-                             for i, top in ((0, 3), (5, 4)))
+    filter_in = pad(cell, segments[0][1].cx, segments[0][1].y0 + 0.2, 1, 3, 0.6)
+    filter_out = pad(cell, segments[5][1].cx, segments[5][1].y0 + 0.2, 1, 4, 0.6)
 
     # vdd/2 divider, xrc1 on the odd segments and xrc2 on the even ones; each pair of segments
     # two apart is joined at alternate ends, xrc1 in metal1 beyond the heads and xrc2 in metal2
-    heads = [resistor(cell, "rppd", 0.5, 20, X["divider"] + DIVIDER_PITCH * i, 2.4) for i in range(12)]
+    heads = [resistor(cell, "rppd", 0.5, 20, X["divider"] + DIVIDER_PITCH * i, DIVIDER_Y) for i in range(12)]
     for i in range(10):
         end = (i // 2) % 2
         a, b = heads[i][end], heads[i + 2][end]
         if i % 2:
-            y0, y1 = (a.y0 - 0.62, a.y0 - 0.32) if end == 0 else (a.y1 + 0.32, a.y1 + 0.62)
+            near, far = CROSSOVER
+            y0, y1 = (a.y0 - far, a.y0 - near) if end == 0 else (a.y1 + near, a.y1 + far)
             for h in (a, b):
                 rect(cell, M1, h.x0, min(h.y0, y0), h.x1, max(h.y1, y1))
             rect(cell, M1, a.x0, y0, b.x1, y1)
@@ -123,7 +125,7 @@ def draw_core_bias(lib):
     # degeneration and its copy
     rs = {}
     for name in ("comp", "fine"):
-        bottom, rs[name] = resistor(cell, "rppd", 2, 26, X[name], 1.8)
+        bottom, rs[name] = resistor(cell, "rppd", 2, 26, X[name], RESISTOR_Y)
         rect(cell, M1, bottom.x0, vss.y1, bottom.x1, bottom.y1)
 
     def diode(m, spine, y):
@@ -209,7 +211,7 @@ def draw_core_bias(lib):
     band_rows = [m.comb(cell, pick(m.drains, [1, 2]), "right", [m.activ.y0 + 2.0], reach=2.5) for m in (nb, na)]
     for low_spine, high_spine in (icn_rows, band_rows):
         rect(cell, M2, low_spine.x0, low_spine.y0, low_spine.x1, high_spine.y1)
-    link = pad(cell, nb.gate.x1 - 0.3, nb.gate.cy, 1, 2, 0.4, 0.31)
+    link = pad(cell, nb.gate.x1 - 0.3, nb.gate.cy, 1, 2, 0.4, 2 * PAD)
     rect(cell, M2, link.x0, link.y0, icn_rows[0].x1, link.y1)
     pad(cell, icn_rows[0].cx, tracks["icn"], 2, 4)
     hline(cell, 4, spines["icn"].cx, icn_rows[0].cx, tracks["icn"])
