@@ -69,8 +69,8 @@ class Box:
 
 
 def centred(x, y, half_x, half_y=None):
-    return Box(x - half_x, y - (half_x if half_y is None else half_y), x + half_x,
-               y + (half_x if half_y is None else half_y))
+    half_y = half_x if half_y is None else half_y
+    return Box(x - half_x, y - half_y, x + half_x, y + half_y)
 
 
 def rect(cell, layer, x0, y0, x1, y1):
@@ -355,8 +355,8 @@ def ring(cell, kind, inner, width=0.5):
 def resistor(cell, kind, width, length, x, y):
     """straight poly body from y to y + length, heads below and above; returns the heads' metal"""
     w, l = snap(width), snap(length)
-    side, implant, block, inset, cont = (R[k] for k in ("res_implant_side", "res_implant", "res_block",
-                                                        "cont_in_poly", "cont"))
+    side, implant, block = R["res_implant_side"], R["res_implant"], R["res_block"]
+    inset, cont = R["cont_in_poly"], R["cont"]
     rect(cell, POLY, x, y - R["res_head"], x + w, y + l + R["res_head"])
     for layer in (PSD, NSD) if kind == "rhigh" else (PSD,):
         rect(cell, layer, x - side, y - implant, x + w + side, y + l + implant)
@@ -376,8 +376,8 @@ def resistor(cell, kind, width, length, x, y):
 def mim(cell, width, length, x, y):
     """cap_cmim with its bottom plate on metal5 and the top plate on topmetal1; returns (top, bottom)"""
     w, l = snap(width), snap(length)
-    size, pitch, margin, plate, inset = (R[k] for k in ("vmim", "vmim_pitch", "vmim_margin", "mim_plate",
-                                                        "mim_top_inset"))
+    size, pitch, margin = R["vmim"], R["vmim_pitch"], R["vmim_margin"]
+    plate, inset = R["mim_plate"], R["mim_top_inset"]
     rect(cell, MIM, x, y, x + w, y + l)
     bottom = rect(cell, M5, x - plate, y - plate, x + w + plate, y + l + plate)
     top = rect(cell, TOPMETAL1, x + inset, y + inset, x + w - inset, y + l - inset)
