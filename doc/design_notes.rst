@@ -1845,10 +1845,10 @@ and a bar raised to the second level passes over the others and joins all finger
 Each of the four blocks has its own file (``vco_cell.py``, ``band_dac.py``, ``opamp.py`` and
 ``core_bias.py``), which opens with the block's floorplan: the origins and pitches of its rows and
 small tables of the tracks and columns that its nets run on, each named after its net and measured
-from the row or the centre line it belongs to. Repeated structures, such as the delay cell's four pairs, the DAC's units and
-switches and the drain nets of the bias mirrors, are drawn by loops over tables. No spacing,
-enclosure or width that the kit's rules set is written outside the rule table, and a tap that
-abuts another holds its contacts back from the joint. ``vco_core.py`` places the blocks as
+from the row or the centre line it belongs to. Repeated structures, such as the delay cell's four
+pairs, the DAC's units and switches and the drain nets of the bias mirrors, are drawn by loops over
+tables. No spacing, enclosure or width that the kit's rules set is written outside the rule table,
+and a tap that abuts another holds its contacts back from the joint. ``vco_core.py`` places the blocks as
 subcells and routes the ring, bias and supply nets on its own named tracks above and below the row
 and on columns at its right.
 
