@@ -14,7 +14,8 @@ TRACK, TRACK_PITCH = 0.8, 1.6
 COLUMN, COLUMN_PITCH = 0.8, 1.5
 BIAS_TOP = -7.0
 
-# metal4 tracks above the row from its top, ring tracks between two shields
+# metal4 tracks above the row from CHANNEL_GAP over its top, ring tracks between two shields
+CHANNEL_GAP = 1.2
 CHANNEL = ["shield_low", "o1p", "o1n", "o2p", "o2n", "o3p", "o3n", "shield_high", "v_low", "replica"]
 
 # metal4 tracks between the row and the bias blocks, two nets sharing a track at its two ends
@@ -73,7 +74,7 @@ def draw_vco_core(lib):
     # tracks and columns
     columns = {net: row_right + 2.0 + k * COLUMN_PITCH for k, net in enumerate(COLUMNS)}
     core_right = columns["vss"] + 2.0
-    tracks = {net: height + 1.2 + k * TRACK_PITCH for k, net in enumerate(CHANNEL)}
+    tracks = {net: height + CHANNEL_GAP + k * TRACK_PITCH for k, net in enumerate(CHANNEL)}
     core_top = tracks["replica"] + 2.0
 
     # ring channel, every stage pin rising through all of it
