@@ -82,7 +82,7 @@ def draw_band_dac(lib):
     shield = rect(cell, M2, column_x[0], row_y[-1] - 0.42, column_x[-1] + UNIT_ACTIV, row_y[-1] + RAIL[1])
     cuts(cell, VIA1, shield, R["via_enclosure"])
 
-    # tracks over the top dummy row: drain buses, then the bit lines and the isum bar above the switches
+    # buses over the top row, bit lines and isum bar above the switches
     bus_y = {net: shield.y1 + 0.36 + BUS_PITCH * i for i, net in enumerate(DAC_BUSES)}
     top = snap(bus_y["B"] + 0.15 + 2.05)
     line_y = [top + 0.6 + LINE_PITCH * bit for bit in range(6)]

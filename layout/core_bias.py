@@ -1,7 +1,7 @@
 from devices import M1, M2, M3, M4, NWELL, PAD, R, Box, extend, hline, label, mos, pad, rect, resistor, tap, via, vline
 
-# floorplan: a substrate region across the bottom, split by a wall between the band diode and the
-# resistors, the pmos well above it on the left and a second substrate region on the right
+# a substrate region across the bottom, split by a wall between the band diode and the resistors,
+# the pmos well above it on the left and a second substrate region on the right
 WIDTH, HEIGHT = 66.43, 52.78
 RAIL, GUARD = 0.8, 0.5
 EDGE = R["tap_psd"]
@@ -26,8 +26,8 @@ CROSSOVER = (0.32, 0.62)     # metal1 crossovers beyond the divider's heads
 BAND_MIRROR = {"isum": [1.14, 4.64], "band": [2.39, 3.64, 5.64, 7.14, 8.64], "isum_pin": 2.64, "band_out": 7.14}
 COPY_ROW = {"sources": [0.7, 1.9], "drains": 3.1}
 
-# upper mirrors: fingers, length and spine reach of each row, then for each drain net its row,
-# drains, spine side, straps and metal4 track; a left spine is the row's diode
+# upper mirror rows (fingers, length, spine reach) and their drain nets (row, drains, spine side,
+# straps, metal4 track). The spine on the left is tied to its row's gate.
 UPPER_ROWS = {"comp_mirror": (16, 0.5, 1.3), "fine_mirror": (8, 0.26, 1.06)}
 UPPER_NETS = {
     "icp": ("comp_mirror", [0, 3, 4, 7], "left", [1.26, 4.26], 1.26),
@@ -97,8 +97,8 @@ def draw_core_bias(lib):
     filter_in = pad(cell, segments[0][1].cx, segments[0][1].y0 + 0.2, 1, 3, 0.6)
     filter_out = pad(cell, segments[5][1].cx, segments[5][1].y0 + 0.2, 1, 4, 0.6)
 
-    # vdd/2 divider, xrc1 on the odd segments and xrc2 on the even ones; each pair of segments
-    # two apart is joined at alternate ends, xrc1 in metal1 beyond the heads and xrc2 in metal2
+    # vdd/2 divider, xrc1 on the odd segments and xrc2 on the even ones
+    # segments two apart are joined at alternate ends, xrc1 by metal1 beyond the heads, xrc2 by metal2
     heads = [resistor(cell, "rppd", 0.5, 20, X["divider"] + DIVIDER_PITCH * i, DIVIDER_Y) for i in range(12)]
     for i in range(10):
         end = (i // 2) % 2

@@ -329,8 +329,8 @@ def column_stack(cell, strip, top=3):
 # taps
 
 def tap(cell, kind, box, held=""):
-    """substrate (p) or well (n) tie over box; contacts are held back from the sides named in held
-    (l, b, r, t) where the tap abuts another"""
+    """substrate (p) or well (n) tie over box, its contacts held back from the sides in held (l, b,
+    r, t) where it abuts another tap"""
     inset = [R["ring_inset"] * (side in held) for side in "lbrt"]
     fill(cell, ACTIV, box)
     fill(cell, M1, box)

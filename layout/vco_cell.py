@@ -16,8 +16,8 @@ TAIL_PITCH = TAIL_W + 2 * R["bar_gap"] + R["bar"]
 # common source strips, whose coupling is most of the output wiring capacitance.
 SOURCE_GAP = 0.3
 
-# pairs AABB from the bottom: kind, width, length, fingers, source gap, drain strap offset of
-# device A (B mirrored), gates tied; the p/n strap order alternates to balance the outputs
+# pairs AABB from the bottom (kind, width, length, fingers, source gap, drain strap offset of device
+# A, gates tied). Device B's strap is mirrored, and the order alternates to balance the outputs.
 PAIRS = {
     "aux": ("n", 4, 0.13, 8, SOURCE_GAP, -1.0, False),
     "main": ("n", 10, 0.13, 16, SOURCE_GAP, 2.5, False),
@@ -26,7 +26,7 @@ PAIRS = {
 }
 GATE_STRAPS = (0.45, 1.25)   # above a pair's top
 
-# columns from the centre line, one in each half: pins on metal3, tail nodes on metal2 and bias stacks
+# metal3 pins, metal2 tail nodes and bias stacks, one in each half at this distance from the centre
 COLUMNS = {"out": 1.4, "aux": 4.2, "in": 7.0, "aux_tail": 2.5, "main_tail": 7.0, "tail": 12.0, "vbp": 13.0,
            "vbn": 14.5}
 
@@ -98,7 +98,7 @@ def draw_vco_cell(lib):
     for x0, x1 in column("tail", 0.3):
         rect(cell, M2, x0, low, x1, tail_straps[-1].y1)
 
-    # substrate ladder: rail, buses and the ring's top, side taps between them
+    # substrate taps and rails
     ring_top = (main.gates[1].y1 + 1.0, main.gates[1].y1 + 1.7)
     via(cell, 1, Box(0, 0, W, RAIL))
     for bus in buses + [ring_top]:
