@@ -3,10 +3,10 @@ Design notes
 
 Each entry records a design failure met while the loop was built and redesigned, with its cause
 and its fix. Figures are from schematic simulations with junction areas and estimated wire loads
-at the typical corner unless a corner is named, or from the loop model where the entry says so.
-None is from an extracted layout. Each entry names the bench or run that gave its figures, and
-the runs named by a letter are those of the README's results or of the table at the end of these
-notes. Development runs name their commit
+at the typical corner unless a corner is named, from the loop model where the entry says so, or
+from the extracted core where the entry says so. Each
+entry names the bench or run that gave its figures, and the runs named by a letter are those of
+the README's results or of the table at the end of these notes. Development runs name their commit
 where it is known. Their decks are not kept in the repository, so those figures cannot be rerun
 as they stand.
 
@@ -1833,9 +1833,25 @@ Drawn VCO core
 --------------
 
 The core is drawn by ``layout/vco_core.py`` with gdstk, on the kit's layers and with the rule
-values of the kit's own device generators. Its devices are drawn by a few primitives (a multi-finger MOS with its
-gate bar, taps and guard rings, rppd and rhigh bodies with their heads, the MIM capacitor), and four
-blocks are placed as subcells: the delay cell, the band DAC, the op-amp and the bias mirror bank.
+values of the kit's own device generators. ``layout/devices.py`` holds the layers, one table of rule
+values and the primitives: the MOS routine, taps and guard rings, rppd and rhigh bodies with their
+heads, the MIM capacitor, vias and straps. As in the kit's own device cells, one routine draws every
+transistor of the core from its finger width, length and fingers. The fingers are given as a
+pattern with a letter for each finger's device (``DAABBBBAAD`` for the op-amp pair), so that
+interdigitated devices share one diffusion. A dummy (``D``) beside a device shares its end column and
+has its gate tied to its outer column, and a dummy past a break (``|``) stands on its own diffusion
+0.3 µm away. Every run of fingers of one device has its own gate bar above or below the diffusion,
+and a bar raised to the second level passes over the others and joins all fingers of its device.
+Each of the four blocks has its own file (``vco_cell.py``, ``band_dac.py``, ``opamp.py`` and
+``core_bias.py``), which opens with the block's floorplan: the origins and pitches of its rows and
+small tables of the tracks and columns that its nets run on, each named after its net and measured
+from the row or the centre line it belongs to. Repeated structures, such as the delay cell's four
+pairs, the DAC's units and switches and the drain nets of the bias mirrors, are drawn by loops over
+tables. No spacing, enclosure or width that the kit's rules set is written outside the rule table,
+and a tap that abuts another holds its contacts back from the joint. ``vco_core.py`` places the blocks as
+subcells and routes the ring, bias and supply nets on its own named tracks above and below the row
+and on columns at its right.
+
 The five delay cells stand in one row in one orientation, the replica cells at both ends, so that
 every ring stage sees the same neighbours. The ring is wired in a channel above the row: six metal4
 tracks of equal length between two supply shields, each stage pin rising on metal3 through the
@@ -1894,9 +1910,11 @@ separate fingers, whereas one device of ``ng`` fingers keeps the fringe of one f
 ``pre_layout`` = 0 the model also shortens the gate overlap and the charge length. Setting
 ``pre_layout`` = 1 on a device of ``ng`` fingers brings its gate capacitance back to within 1.3 %
 by chance, but its drain capacitance stays 8 % low. ``make device-caps`` measures this on the delay
-cell's main pair (160u/0.13u NMOS, 16 fingers), drawn alone by the core's own ``Mos`` routine with
+cell's main pair (160u/0.13u NMOS, 16 fingers), drawn alone by the core's own ``mos`` routine with
 a substrate ring and metal2 combs on source and drain, extracted by ``signoff extract`` and merged
-by ``merge_fingers`` as the core is. An AC run at 1 MHz at tt, with gate and drain at
+by ``merge_fingers`` as the core is. The ``caps`` bench (``device_caps_bench`` in ``src/vcobench``)
+reads Magic's netlist, the merged netlist and the schematic through the shared netlist reader and
+writes each netlist of the table below from them. An AC run at 1 MHz at tt, with gate and drain at
 0.6 V and source and bulk at ground, reads each capacitance from the current of the driven source
 with every other node held, and a 100 fF capacitor read the same way checks the arithmetic. The
 extracted rows include Magic's wiring of 6.5 fF on the gate and 26.0 fF on the drain, which the
@@ -2034,6 +2052,205 @@ candidate, but no run isolated it. The loop gain stays far above unity through t
 unity crossing near 70 to 90 MHz and its margin are not moved by it. The sweep now takes 200 points
 a decade instead of 50, which resolves the peak (largest turn 38.7° at band 0, run A14), and the
 fit's limit of 60° a step is kept.
+
+Sizing tables
+-------------
+
+``make tables`` builds the gm/ID and delay tables into ``build/tables`` at tt, ss_hot and ff_cold.
+``gmid_table`` sweeps the gate of a 1 µm sg13_lv_nmos and sg13_lv_pmos at every length used in
+``spice/`` (0.13 to 2 µm) in 5 mV steps, with the drain at half the supply and source and bulk on
+ground. It writes the drain current per µm, gm/ID, gds, gm/gds, the gate capacitance with the
+overlap and fT. ``delay_table`` runs the three-stage ring of ``vco_cell`` with the output buffer
+and its two dummies as in the analog top, 5 fF of wire on every ring output and an extra load of
+0, 40 or 85 fF on each. The band tails sit on a diode copy of themselves that carries the set band
+current, and the fine tails on the core's own fine path, read from ``vco_core``, with ``vctrl`` at
+``v_mid`` (13/24 of the supply, so 0.65, 0.6175 and 0.6825 V). ``vbp`` is where one stage with its
+inputs and tied outputs at ``v_low`` comes down to ``v_low``, and each row gives the fine and total
+tail current of that stage, the frequency and the delay per stage. The 85 fF column stands for the
+84.3 to 84.7 fF of extracted wiring on each ring output of the drawn core (run Q).
+
+The figures below are from ``make -j2 tables`` at 9a6566f (2026-12-23, 22:50 to 22:52 UTC,
+128 s of CPU), which gave the same files as a first run at b8109bd. The tables and the operating
+point below are from the schematic. The bias currents are from a development operating point of
+the core's schematic with the bias and the swing reference at band 39 and ``vctrl`` = 0.638 V, tt
+(b8109bd), the band and control voltage for 800 MHz in the ``vco`` run at 345f611 named below. The
+pump units are taken at their
+design current of 7.5 µA. Each gm/ID is read from the table of the device's own length at its
+current per µm. The operating point's own gm/ID is given beside it, and differs by up to 6%
+because the table holds the source on ground and the drain at half the supply. No size below was
+set by a table alone. Each row gives where the chosen size and current place the device, and what
+set the size according to the netlist's comments and these notes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block and device
+     - W/L (µm)
+     - current (µA)
+     - µA/µm
+     - gm/ID, table (1/V)
+     - gm/ID, operating point (1/V)
+     - what set the size
+   * - delay cell, main pair ``xm1``, ``xm2``
+     - 160/0.13
+     - 566
+     - 3.54
+     - 16.9
+     - 17.6
+     - the ring's thermal noise, with the cells at four times the earlier width and current
+       ("Quieter oscillator")
+   * - delay cell, auxiliary pair ``xm3``, ``xm4``
+     - 32/0.13
+     - 76.5
+     - 2.39
+     - 18.8
+     - 19.3
+     - one fifth of the main pair, because a larger one stops the start-up ("Auxiliary pair
+       polarity")
+   * - delay cell, cross-coupled pair ``xm5``, ``xm6`` (PMOS)
+     - 16/0.26
+     - 13.2
+     - 0.83
+     - 18.9
+     - 18.4
+     - strong enough to regenerate an edge and small enough to let it go
+   * - delay cell, loads ``xm7``, ``xm8`` (PMOS)
+     - 128/0.52
+     - 629
+     - 4.91
+     - not read
+     - 7.3
+     - twice the short length at the same W/L, for flicker noise ("Quieter oscillator"). The
+       loads are in triode at the crossing, where the table does not apply.
+   * - delay cell, band tail ``xm9``
+     - 768/2
+     - 1125
+     - 1.47
+     - 12.7
+     - 12.9
+     - twice the band diode and the length for flicker noise, with its headroom checked by the
+       ``tail_headroom`` row
+   * - delay cell, fine tail ``xm10``
+     - 48/0.26
+     - 159
+     - 3.32
+     - 16.7
+     - 17.2
+     - twice the fine diode, short so that the fine line stays fast
+   * - fine device ``xmf``
+     - 32/0.5
+     - 79.4
+     - 2.48
+     - 16.1
+     - 16.3
+     - gm well above 1/R of its 3.4 kΩ source resistor, 1.28 mS from the table, 4.4 times 1/R
+   * - replica, ``xcell1``, ``xcell2``
+     - as the delay cell
+     - 566 (main pair)
+     - 3.54
+     - 16.9
+     - 17.6
+     - whole copies of the delay cell, for matching
+   * - replica amplifier, input pair
+     - 32/1
+     - 37.6
+     - 1.18
+     - 17.0
+     - 17.3
+     - flicker noise, which reaches every stage through ``vbp``
+   * - replica amplifier, tail
+     - 16/1
+     - 75.4
+     - 4.71
+     - 10.4
+     - 10.4
+     - eight units of the bias mirror, the current for a 45 MHz swing loop
+   * - band DAC, unit ``xbase0``
+     - 1/1
+     - 7.44
+     - 7.44
+     - 8.6
+     - 8.6
+     - the unit of the ``i_ref`` mirror, for matching
+   * - pump, DN unit
+     - 1.35/1
+     - 7.5
+     - 5.56
+     - 9.7
+     - not run
+     - 7.5 µA behind its source switch and group enable ("Pump unit current and matching")
+   * - pump, UP unit (PMOS)
+     - 6/0.5
+     - 7.5
+     - 1.25
+     - 13.9
+     - not run
+     - W/L of 12, whose low Vsg keeps a reversed unit off
+   * - bias, diode ``xm1``
+     - 8/1
+     - 37.4
+     - 4.68
+     - 10.4
+     - 10.4
+     - four of the mirrors' 2 µm unit
+   * - bias, PMOS ``xp1``
+     - 40/2
+     - 37.4
+     - 0.94
+     - 9.2
+     - 8.7
+     - about 0.55 V of Vsg at 40 µA (0.538 V in the table at this density), the length for supply
+       rejection
+   * - bias, ``xm2a`` to ``xm2d``
+     - 4 × 8/1
+     - 9.3 each
+     - 1.16
+     - 17.1
+     - 17.1
+     - k = 4 against ``xm1``
+
+No size of the detector or of the output buffer was taken from a table. The detector is logic of
+small gates with an rhigh and cap_cmim reset delay. The buffer's input pair (1.5/0.13 µm) switches
+between about 100 and 500 µA over the ring's swing, and its sizes follow from its load on the ring
+and from duty balance, which a small-signal figure does not describe.
+
+The delay table gives the total tail current per stage that the ring needs for 400 and 800 MHz,
+a delay per stage of 417 and 208 ps. The fine tail carries 156 to 171 µA of it at tt, 129 to
+143 µA at ss_hot and 211 to 226 µA at ff_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 400 MHz, no extra load (µA)
+     - 400 MHz, 85 fF (µA)
+     - 800 MHz, no extra load (µA)
+     - 800 MHz, 85 fF (µA)
+   * - tt
+     - 450
+     - 591
+     - 1060
+     - 1337
+   * - ss_hot
+     - 459
+     - 586
+     - 1045
+     - 1300
+   * - ff_cold
+     - 487
+     - 673
+     - 1132
+     - 1441
+
+The operating point above gives 1285 µA per stage at the band for 800 MHz at tt. The ``vco`` bench
+on the extracted core at tt reads 412.1 MHz at 559 µA and 797.2 MHz at 1265 µA (``signoff sim
+signoff/velring.toml vco --corner tt --samples 0`` at 345f611). At the same frequency the drawn
+ring therefore needs 5 to 9% less current than the 85 fF column, as if each output carried less
+than 85 fF to ground. How much of this comes from the coupling between the ring's own tracks and
+how much from the junctions of the layout was not separated by a run. At ff_cold with 100 µA in
+the band tails and 40 fF the ring ran at 191 MHz with a 0.77 V swing, against 295 MHz and 0.67 V
+without the load, which is out of line with the other points. Its waveform was not examined
+further.
 
 Runs of the earlier designs
 ---------------------------
