@@ -14,7 +14,7 @@ tools: $(BUILD)/CMakeCache.txt
 	cmake --build $(BUILD) -j $(JOBS)
 
 test: tools
-	ctest --test-dir $(BUILD) --output-on-failure
+	ctest --test-dir $(BUILD) --output-on-failure -j $(JOBS)
 
 # the drawn vco core; gdstk comes from scripts/setup.sh
 PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)

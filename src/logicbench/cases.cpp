@@ -7,6 +7,7 @@
 #include <cstdio>
 #include <memory>
 #include <sstream>
+#include <stdexcept>
 #include <string>
 #include <vector>
 
@@ -98,11 +99,16 @@ struct Bench {
 
 class Report {
 public:
-    Report(const std::string& filter, std::ostream& out) : filter_(filter), out_(out) {}
+    Report(const std::string& filter, const Shard& shard, std::ostream& out)
+        : filter_(filter), shard_(shard), out_(out) {}
 
-    bool wanted(const std::string& name) const
+    // every case asks once, in the same order in every shard
+    bool wanted(const std::string& name)
     {
-        return filter_.empty() || name.find(filter_) != std::string::npos;
+        if (!filter_.empty() && name.find(filter_) == std::string::npos) {
+            return false;
+        }
+        return matched_++ % shard_.count == shard_.index;
     }
 
     void result(const std::string& name, bool pass, const std::string& detail)
@@ -119,7 +125,9 @@ public:
 
 private:
     std::string filter_;
+    Shard shard_;
     std::ostream& out_;
+    int matched_ = 0;
     int failures_ = 0;
     int cases_ = 0;
 };
@@ -1108,9 +1116,12 @@ void reset_in_search(Report& report, const PlantFactory& factory)
 
 }  // namespace
 
-int run_cases(const PlantFactory& factory, const std::string& filter, std::ostream& out)
+int run_cases(const PlantFactory& factory, const std::string& filter, std::ostream& out, const Shard& shard)
 {
-    Report report(filter, out);
+    if (shard.count < 1 || shard.index < 0 || shard.index >= shard.count) {
+        throw std::invalid_argument("shard " + std::to_string(shard.index) + " of " + std::to_string(shard.count));
+    }
+    Report report(filter, shard, out);
     cold_starts(report, factory);
     gain_spread(report, factory);
     forced_band(report, factory);

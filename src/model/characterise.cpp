@@ -93,8 +93,9 @@ void measure_oscillator(const spicerun::Environment& environment, const vcobench
     const std::vector<vcobench::Slot> anchors = vcobench::spread_anchors(bias, anchor_count);
     const std::vector<double> tail = vcobench::anchor_tail(bias, anchors);
     std::vector<double> anchor_mhz;
+    // side by side here, though not in the vco bench, whose mismatch samples already fill the machine
     for (const vcobench::SlotResult& result :
-         vcobench::measure_anchors(environment, anchors, tail, "characterise_anchors")) {
+         vcobench::measure_anchors(environment, anchors, tail, "characterise_anchors", spicerun::parallel_runs)) {
         std::printf("anchor band %d at %.2f V: %.2f MHz\n", result.slot.band, result.slot.vctrl, result.mhz);
         anchor_mhz.push_back(result.mhz);
     }

@@ -67,7 +67,7 @@ double child_cpu_seconds();
 // runs, and the first failure in task order is thrown after all have ended
 void run_parallel(const std::vector<std::function<void()>>& tasks, int jobs);
 
-// simulator runs of one bench at once, so a bench stays near its share of the machine
+// simulator runs at once where a bench runs independent ones side by side
 constexpr int parallel_runs = 3;
 
 // columns of an ngspice `wrdata` file written with wr_singlescale and wr_vecnames

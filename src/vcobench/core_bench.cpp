@@ -23,17 +23,20 @@ constexpr double low_count = 40e-9;
 // the core's own schematic, leaves first
 const char* const schematic_cells[] = {"band_dac", "vco_cell", "opamp", "vco_core"};
 
-// highest band at the top of the window, lowest at the bottom, each in its own transient
-BandEnds band_ends(const spicerun::Environment& environment, const Condition& corner, const char* netlist) {
-    const SlotResult high =
-        run_slots(environment, {Slot{63, window_high}}, corner, step_for(fastest_mhz), "high").front();
+SlotResult high_end(const spicerun::Environment& environment, const Condition& corner) {
+    return run_slots(environment, {Slot{63, window_high}}, corner, step_for(fastest_mhz), "high").front();
+}
+
+SlotResult low_end(const spicerun::Environment& environment, const Condition& corner) {
     SlotTiming timing;
     timing.count = low_count;
-    const SlotResult low = run_slots(environment, {Slot{0, window_low}}, corner, 20e-12, "low", timing).front();
+    return run_slots(environment, {Slot{0, window_low}}, corner, 20e-12, "low", timing).front();
+}
+
+BandEnds band_ends(const char* netlist, const SlotResult& low, const SlotResult& high) {
     std::printf("%s, band 63 at %.2f V: %.2f MHz, trend %.3f%%\n", netlist, window_high, high.mhz,
                 high.trend_pct);
     std::printf("%s, band 0 at %.2f V: %.2f MHz, trend %.3f%%\n", netlist, window_low, low.mhz, low.trend_pct);
-    std::printf("%s, cpu seconds so far: %.1f\n", netlist, spicerun::child_cpu_seconds());
     return {low.mhz, high.mhz};
 }
 
@@ -67,13 +70,20 @@ int main() {
         std::printf("corner %s, %.3f V, %.1f C\n", environment.corner.c_str(), environment.vdd,
                     environment.temp);
 
-        // the netlist handed over, extracted unless signoff runs the schematic, and then the schematic
-        const BandEnds handed = band_ends(environment, corner, "extracted");
-        write_band_ends(environment.folder / "band_ends.txt", handed);
+        // the netlist handed over, extracted unless signoff runs the schematic, and the schematic,
+        // the highest and the lowest band each in a transient of its own, all four side by side
         spicerun::Environment schematic = environment;
         schematic.folder = environment.folder / "schematic";
         schematic.netlist = copy_schematic(environment, schematic.folder);
-        const BandEnds drawn = band_ends(schematic, corner, "schematic");
+        SlotResult ends[4];
+        spicerun::run_parallel({[&] { ends[0] = low_end(environment, corner); },
+                                [&] { ends[1] = high_end(environment, corner); },
+                                [&] { ends[2] = low_end(schematic, corner); },
+                                [&] { ends[3] = high_end(schematic, corner); }},
+                               4);
+        const BandEnds handed = band_ends("extracted", ends[0], ends[1]);
+        write_band_ends(environment.folder / "band_ends.txt", handed);
+        const BandEnds drawn = band_ends("schematic", ends[2], ends[3]);
         write_band_ends(schematic.folder / "band_ends.txt", drawn);
 
         const CoreRatio ratio = core_ratio(read_band_ends((environment.folder / "band_ends.txt").string()),

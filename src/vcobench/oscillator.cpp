@@ -592,7 +592,8 @@ std::vector<double> anchor_tail(const BiasTable& bias, const std::vector<Slot>& 
 
 std::vector<SlotResult> measure_anchors(const spicerun::Environment& environment,
                                         const std::vector<Slot>& anchors,
-                                        const std::vector<double>& tail, const std::string& stem) {
+                                        const std::vector<double>& tail, const std::string& stem,
+                                        int jobs) {
     if (anchors.size() < 4) throw MeasureError("fewer than four anchors");
     const Condition corner{environment.vdd, environment.temp};
     const std::size_t half = anchors.size() / 2;
@@ -607,7 +608,7 @@ std::vector<SlotResult> measure_anchors(const spicerun::Environment& environment
     const auto group = [&](std::size_t from, std::size_t to, const auto& anchor) {
         std::vector<std::function<void()>> tasks;
         for (std::size_t k = from; k < to; ++k) tasks.push_back([&, k] { results[k] = anchor(k); });
-        spicerun::run_parallel(tasks, spicerun::parallel_runs);
+        spicerun::run_parallel(tasks, jobs);
     };
 
     // the lowest anchor of a slow sample runs near 170 MHz, so the low anchors count over 25 ns
@@ -634,7 +635,7 @@ std::vector<SlotResult> measure_anchors(const spicerun::Environment& environment
         if (results[k].mhz > 1e-6 / (50.0 * step))
             again.push_back([&, k] { results[k] = alone(k, step_for(fastest), "_fast_", SlotTiming{}); });
     }
-    spicerun::run_parallel(again, spicerun::parallel_runs);
+    spicerun::run_parallel(again, jobs);
     return results;
 }
 

@@ -342,12 +342,13 @@ double step_for(double highest_mhz);
 // tail current of each anchor from the bias table
 std::vector<double> anchor_tail(const BiasTable& bias, const std::vector<Slot>& anchors);
 
-// transient anchors at the corner in two runs, stem_low and stem_high, the upper half with a step
-// for the frequency that the lower half points to; an anchor too fast for its step runs again
-// finer in stem_fast
+// transient anchors at the corner, each in a run of its own (stem_low_K and stem_high_K, up to
+// `jobs` at once), the upper half with a step for the frequency that the lower half points to; an
+// anchor too fast for its step runs again finer in stem_fast_K
 std::vector<SlotResult> measure_anchors(const spicerun::Environment& environment,
                                         const std::vector<Slot>& anchors,
-                                        const std::vector<double>& tail, const std::string& stem);
+                                        const std::vector<double>& tail, const std::string& stem,
+                                        int jobs = 1);
 
 // anchors spread in equal ratios of tail current from the lowest to the highest entry of the bias
 // table, always holding both ends; equal ratios keep the relative step from anchor to anchor, and

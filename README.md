@@ -316,7 +316,7 @@ make bench BENCH=pump CORNER=tt  # one bench at one corner, without mismatch sam
 | target | what it does |
 |---|---|
 | `make tools` | configures and builds everything into `build/cmake`, on every core unless `JOBS` is given |
-| `make test` | the unit and known-answer tests (ctest), among them the logic's lint and reset test |
+| `make test` | the unit and known-answer tests (ctest, on every core unless `JOBS` is given), among them the logic's lint and reset test |
 | `make layout` | the core's GDS into `build/gds/vco_core.gds`, drawn by `layout/vco_core.py` |
 | `make extract` | the layout, then Magic's extraction through `signoff extract` and the same netlist with each device's fingers merged (`merge_fingers`, after `make tools`) into `build/extracted/vco_core_merged.spice` |
 | `make device-caps` | the delay cell's main pair drawn alone by the core's `mos` routine (`layout/devices.py`), extracted and merged as the core is, and its gate and drain capacitance at tt as Magic's fingers, merged and in the schematic (`device_caps_bench`, after `make tools`), outside CI, into `build/device_caps` |
