@@ -2053,6 +2053,37 @@ unity crossing near 70 to 90 MHz and its margin are not moved by it. The sweep n
 a decade instead of 50, which resolves the peak (largest turn 38.7° at band 0, run A14), and the
 fit's limit of 60° a step is kept.
 
+Run time of the whole sign-off
+------------------------------
+
+Run Q2 took 34.1 minutes on 8 cores against the 30 aimed at. Its ``spec`` group took 1276 s, the
+length of one corner's ``loop`` bench (1120 s of CPU at ff_cold) started 140 s in, once the ``vco``
+bench's corners and mismatch samples had freed their slots. Its faults took 596 s, because the
+sign-off runs a fault's bench one corner at a time on one job, and the ``pump_dn_group_enable``
+fault's ``model`` bench took 278, 131 and 179 s at tt, ss_hot and ff_cold with every simulation
+after the last.
+
+The benches now run their independent simulations side by side, each with one ngspice thread
+and its own CPU time from ``wait4``. The ``model`` bench runs its five block decks and the tail bias
+sweep three at a time, then each group of anchors, then the noise estimate's eight core points.
+The ``loop`` bench runs its two band runs and the two halves of the preset band's curve in pairs,
+and the model's pump, detector and filter decks beside the transistor loop. The ``core`` bench runs
+its four transients at once. The figures do not change: the ``model`` bench at tt (run F4) printed
+run Q2's lines exactly, and the ``loop`` bench at tt (run F5) its settling, power, static error and
+agreement. The ideal logic cases run as four ctest shards, and ``make tools`` and ``make test`` use
+every core.
+
+Run F1, with the ``vco`` bench's anchors side by side as well, took 31.1 minutes, with the faults
+down to 370 s. The ``vco`` bench at ff_cold then spent 249.6 s of CPU, over its 240 s, because its
+anchors ran beside ten mismatch samples on a full machine. It runs its anchors one at a time
+again, since its slots are taken anyway. Run F2 took 31.0 minutes (112 s before the sign-off, the
+``spec`` group 1423 s, the faults 330 s). Its benches spent more CPU than those of run F1 on the same
+work: 1244 s for the ``loop`` bench at ff_cold and 277 s for the ``vco`` bench there, against 1120
+and 229 s in run Q2. The ``vco`` bench at ff_cold took 230.9 s alone on the machine straight after
+(run F6), so a bench's CPU time moves by about 10% with the machine's load. The ``loop`` bench has
+no margin for that. Its two transistor runs depend on each other, because the run from rest
+starts where the step run settled, so shortening it means a shorter run, which was not tried.
+
 Sizing tables
 -------------
 
@@ -2067,7 +2098,7 @@ current, and the fine tails on the core's own fine path, read from ``vco_core``,
 ``v_mid`` (13/24 of the supply, so 0.65, 0.6175 and 0.6825 V). ``vbp`` is where one stage with its
 inputs and tied outputs at ``v_low`` comes down to ``v_low``, and each row gives the fine and total
 tail current of that stage, the frequency and the delay per stage. The 85 fF column stands for the
-84.3 to 84.7 fF of extracted wiring on each ring output of the drawn core (run Q).
+84.3 to 84.7 fF of extracted wiring on each ring output of the drawn core (run Q, 84.4 to 84.9 fF in run F2).
 
 The figures below are from ``make -j2 tables`` at 9a6566f (2026-12-23, 22:50 to 22:52 UTC,
 128 s of CPU), which gave the same files as a first run at b8109bd. The tables and the operating

@@ -68,9 +68,9 @@ capacitor sit under the row. `doc/plots/vco_core_layout.png` is drawn from the b
 | figure | value | source |
 |---|---|---|
 | size | 222.4 × 179.1 µm, 39,837 µm² (reported only) | layout |
-| DRC | no violation in the kit's KLayout deck | `signoff run signoff/vco_core.toml`, run Q |
-| LVS | 118 devices (parallel fingers merged) and 24 ports match | run Q |
-| wiring capacitance | 2996 fF in all, 84.3 to 84.7 fF on each ring output | extracted layout, run Q |
+| DRC | no violation in the kit's KLayout deck | `signoff run signoff/vco_core.toml`, run F2 |
+| LVS | 118 devices (parallel fingers merged) and 24 ports match | run F2 |
+| wiring capacitance | 3002 fF in all, 84.4 to 84.9 fF on each ring output | extracted layout, run F2 |
 
 Magic extracts every finger as a device of its own, with `pre_layout` = 0. The `merge_fingers` tool
 (`src/netlist`, built by `make tools`) merges the fingers of each device in Magic's netlist into one
@@ -89,13 +89,13 @@ lowest band at 0.45 V and highest band at 0.85 V (`signoff sim signoff/vco_core.
 
 | corner | lowest band, extracted / schematic (MHz) | ratio | highest band, extracted / schematic (MHz) | ratio |
 |---|---|---|---|---|
-| tt | 205.99 / 257.08 | 0.801 | 1076.50 / 1283.80 | 0.839 |
-| ss_hot | 191.69 / 239.89 | 0.799 | 964.18 / 1182.04 | 0.816 |
-| ff_cold | 218.46 / 257.75 | 0.848 | 1193.72 / 1379.40 | 0.865 |
+| tt | 215.36 / 272.43 | 0.791 | 1102.66 / 1320.56 | 0.835 |
+| ss_hot | 202.78 / 258.04 | 0.786 | 989.78 / 1213.86 | 0.815 |
+| ff_cold | 222.02 / 265.45 | 0.836 | 1200.70 / 1389.81 | 0.864 |
 
 The schematic carries no wire loads inside the core, and its devices lack part of the drain
-capacitance of the drawn fingers, so the extracted core runs 13 to 20% slower than its own
-schematic.
+capacitance of the drawn fingers, so the extracted core runs 14 to 21% slower than its own
+schematic (run F2).
 
 ## Codes
 
@@ -368,8 +368,8 @@ configuration in `signoff/`, and prints `signoff/pending`.
 
 ### Sign-off run
 
-The recorded figures come from one whole `.ci/run` in a clean clone of commit 9631934 on
-2026-12-23 (run Q2), on a machine with 8 cores, with an empty HOME. It passed its 155 ctests, and
+The recorded figures come from one whole `.ci/run` in a clean clone of commit 5a6d312 on
+2026-12-23 (run F2), on a machine with 8 cores, with an empty HOME. It passed its 184 ctests, and
 `signoff run signoff/vco_core.toml` ended SIGNOFF PASS. `signoff run signoff/velring.toml` ended
 SIGNOFF OPEN: the fault checks passed (each of the five faults turned its row from met to missed),
 there was no locked copy beside the clone to compare, and every row below was met but
@@ -382,111 +382,112 @@ characterised from the same netlists at the same corner.
 
 | row | figure | tt | ss_hot | ff_cold | limit | source |
 |---|---|---|---|---|---|---|
-| `vco_low` | `vco.low_mhz` | 215.52 | 202.93 | 222.15 | at most 400 MHz | extracted core |
-| `vco_high` | `vco.high_mhz` | 1102.52 | 989.56 | 1200.75 | at least 800 MHz | extracted core |
+| `vco_low` | `vco.low_mhz` | 215.42 | 202.83 | 222.04 | at most 400 MHz | extracted core |
+| `vco_high` | `vco.high_mhz` | 1101.96 | 989.06 | 1200.13 | at least 800 MHz | extracted core |
 | `vco_overlap` | `vco.overlap_pct` | 81.74 | 80.03 | 82.14 | at least 10% | extracted core |
-| `vco_drift_margin` | `vco.drift_margin_pct` | 2.13 | 1.24 | 1.71 | at least 0% | extracted core |
-| `vco_supply_step` | `vco.supply_step_pct` | 0.889 | 0.765 | 0.57 | at most 1% | extracted core |
+| `vco_drift_margin` | `vco.drift_margin_pct` | 2.09 | 1.29 | 1.76 | at least 0% | extracted core |
+| `vco_supply_step` | `vco.supply_step_pct` | 0.889 | 0.765 | 0.563 | at most 1% | extracted core |
 | `replica_gain` | `vco.replica_gain_db` | 44.67 | 30.79 | 40.82 | at least 35 dB | extracted core |
-| `replica_unity` | `vco.replica_unity_mhz` | 79.66 | 59.33 | 62.91 | at least 45 MHz | extracted core |
-| `replica_margin` | `vco.replica_margin_deg` | 68.81 | 70.71 | 77.43 | at least 60° | extracted core |
-| `replica_lag` | `vco.lag_ns` | 1.982 | 2.945 | 2.017 | at most 3.5 ns | extracted core |
+| `replica_unity` | `vco.replica_unity_mhz` | 79.58 | 59.29 | 62.87 | at least 45 MHz | extracted core |
+| `replica_margin` | `vco.replica_margin_deg` | 68.61 | 70.53 | 77.27 | at least 60° | extracted core |
+| `replica_lag` | `vco.lag_ns` | 1.959 | 2.955 | 1.863 | at most 3.5 ns | extracted core |
 | `tail_headroom` | `vco.tail_margin_mv` | 143.8 | 66.0 | 199.0 | at least 50 mV | extracted core |
 | `divider_count` | `divider.miscounts` | 0 | 0 | 0 | 0 | extracted core |
-| `reference_spur` | `pump.spur_dbc` | −57.64 | −58.97 | −57.74 | at most −32 dBc | extracted core |
+| `reference_spur` | `pump.spur_dbc` | −57.65 | −58.77 | −57.86 | at most −32 dBc | extracted core |
 | `codes_joined` | `codes.code_errors` | 0 | 0 | 0 | 0 | schematic, logic in Icarus |
 | `lock_corners` | `loop.locked` | 1 | 1 | 1 | 1 | extracted core |
-| `power` | `loop.power_mw` | 10.5067 |  |  | at most 14 mW at tt | extracted core |
-| `static_phase_error` | `loop.phase_error_ps` | 16.7 | 1.26 | 1.88 | at most 150 ps | extracted core |
+| `power` | `loop.power_mw` | 10.5131 |  |  | at most 14 mW at tt | extracted core |
+| `static_phase_error` | `loop.phase_error_ps` | 16.64 | 2.02 | 1.87 | at most 150 ps | extracted core |
 | `agreement_settling` | `loop.settle_error_pct` | 0 | 2.22 | 0 | at most 20% | model and extracted core |
-| `agreement_peak` | `loop.peak_error_pct` | 4.41 | 3.91 | 2.88 | at most 20% | model and extracted core |
+| `agreement_peak` | `loop.peak_error_pct` | 4.39 | 3.84 | 2.88 | at most 20% | model and extracted core |
 | `model_lock_n8` | `model.lock_n8` | 1 | 1 | 1 | 1 | model |
 | `model_lock_n16` | `model.lock_n16` | 1 | 1 | 1 | 1 | model |
-| `phase_margin` | `model.phase_margin_deg` | 55.86 | 55.57 | 54.74 | at least 50° | model |
-| `jitter` | `model.jitter_ps` | 8.323 |  |  | at most 12 ps (stretch 10) | estimate, model |
-| `reference_loss_flag` | `model.lor_flag_periods` | 1.238 | 1.264 | 1.245 | at most 2 | model |
-| `reference_loss_hold` | `model.lor_drift_pct` | 2.415 | 1.623 | 2.926 | at most 5% | model |
+| `phase_margin` | `model.phase_margin_deg` | 55.87 | 55.58 | 54.74 | at least 50° | model |
+| `jitter` | `model.jitter_ps` | 8.316 |  |  | at most 12 ps (stretch 10) | estimate, model |
+| `reference_loss_flag` | `model.lor_flag_periods` | 1.27 | 1.232 | 1.253 | at most 2 | model |
+| `reference_loss_hold` | `model.lor_drift_pct` | 2.274 | 1.621 | 2.844 | at most 5% | model |
 | `logic_bench` | `logic.failures` | 0 |  |  | 0 | RTL around the model |
 | `logic_reset` | `logic.reset_unknowns` | 0 |  |  | 0 | RTL in Icarus |
-| `core_ratio` | `core.extracted_ratio` | 0.8354 | 0.8158 | 0.8644 | below 1 | extracted core and its schematic |
-| `vco_*_mismatch` | ten samples at tt | `low_mhz` 208.48 to 225.86, `high_mhz` 1066.08 to 1121.38, `overlap_pct` 72.75 to 82.43 | | | as above | extracted core, mismatch |
+| `core_ratio` | `core.extracted_ratio` | 0.8350 | 0.8154 | 0.8639 | below 1 | extracted core and its schematic |
+| `vco_*_mismatch` | ten samples at tt | `low_mhz` 208.38 to 225.75, `high_mhz` 1065.53 to 1120.81, `overlap_pct` 72.75 to 82.43 | | | as above | extracted core, mismatch |
 
-The `codes` deck holds no core. The power at ss_hot and ff_cold is 9.8043 and 11.7459 mW. The
-`loop` bench settled inside 200 ps at 0.799, 0.919 and 0.758 µs (tt, ss_hot, ff_cold).
+The `codes` deck holds no core. The power at ss_hot and ff_cold is 9.8105 and 11.7528 mW. The
+`loop` bench settled inside 200 ps at 0.799, 0.939 and 0.758 µs (tt, ss_hot, ff_cold).
 `phase_error_ps` is read from a run at rest whose band line starts where the step run left it, and
-its two halves are 22.92 and 10.48 ps at tt, 0.74 and −3.26 ps at ss_hot, 12.89 and −9.13 ps at
-ff_cold. The `core` bench's band ends, extracted against schematic, are 215.47 against 272.43 MHz
-(band 0 at 0.45 V) and 1103.23 against 1320.56 MHz (band 63 at 0.85 V) at tt, 202.88 against
-258.04 and 990.29 against 1213.86 MHz at ss_hot, 222.13 against 265.45 and 1201.34 against
-1389.81 MHz at ff_cold.
+its two halves are 22.90 and 10.38 ps at tt, −0.40 and −3.64 ps at ss_hot, 12.71 and −8.96 ps at
+ff_cold. The `core` bench's band ends are in "Drawn VCO core".
 
 | bench | tt | ss_hot | ff_cold | budget a corner |
 |---|---|---|---|---|
-| `loop` | 1093 s | 1055 s | 1120 s | 1200 s |
-| `vco` | 209 s | 175 s | 229 s | 240 s |
-| `model` | 220 s | 123 s | 148 s | 300 s |
-| `core` | 45 s | 45 s | 47 s | 180 s |
+| `loop` | 1221 s | 1179 s | 1244 s | 1200 s |
+| `vco` | 245 s | 195 s | 277 s | 240 s |
+| `model` | 256 s | 141 s | 159 s | 300 s |
+| `core` | 58 s | 55 s | 58 s | 180 s |
 
-The CPU figures are the benches' own counts of their simulations' CPU time in run Q2, with the
-8 cores shared by every bench at once, and every bench is inside its budget. The whole `.ci/run`
-took 2043 s (34.1 minutes) of wall time, over the 30 minutes aimed at. The same run on two cores (`taskset -c 0,1`, empty HOME, run Q3)
-ended its `spec` group OPEN with the same 28 of 32 items after 3680 s, and was stopped during
-the faults, so its whole wall time is not given. In run Q2 the `spec` group of
-`signoff/velring.toml` 1276 s and its five faults 596 s. The `core` bench now simulates the core's
-schematic as well as its extraction. The `pump`, `divider`, `codes` and `logic` benches and the
-faults print no CPU total of their own.
+The CPU figures are the benches' own counts of their simulations' CPU time in run F2, with the
+8 cores shared by every bench at once. The `loop` bench at tt and ff_cold and the `vco` bench at tt
+and ff_cold are over their budgets there. The same benches took 1093, 1120, 209 and 229 s in run
+Q2, with the same simulations in the `vco` bench, and the `vco` bench at ff_cold took 230.9 s alone
+on the machine after run F2 (run F6), so these figures move by about 10% with the load on the
+machine, and the `loop` bench has no margin left for that (`cpu_budget` in `signoff/pending`). The
+`core` bench runs its four transients side by side and the `model` bench its independent runs three
+at a time (design notes, "Run time of the whole sign-off"). The whole `.ci/run` took 1861 s (31.0
+minutes) of wall time, over the 30 minutes aimed at: 112 s to build, test and extract, the
+`spec` group of `signoff/velring.toml` 1423 s and its five faults 330 s. The same run on two cores
+was not made on this commit. The `pump`, `divider`, `codes` and `logic` benches and the faults
+print no CPU total of their own.
 
-### Oscillator at 800 MHz (`vco` and `model` benches, run Q2)
+### Oscillator at 800 MHz (`vco` and `model` benches, run F2)
 
 | figure | tt | ss_hot | ff_cold | aim |
 |---|---|---|---|---|
 | bands for 400 and 800 MHz | 9, 39 | 11, 46 | 7, 34 | |
-| local gain of the band for 800 MHz, transient (MHz/V) | 151.4 to 168.7 | 121.5 to 134.4 | 188.0 to 200.2 | within 0.55 to 1.8 times the filter's 175 |
-| supply step out and back, largest excursion within 60 ns (%) | −0.847, +0.889 | +0.765, −0.692 | −0.492, +0.570 | at most 1 |
-| the same, at the end of the 60 ns (%) | −0.492, +0.447 | +0.106, −0.077 | +0.107, −0.213 | |
-| replica loop at the bands for 400 and 800 MHz (dB, MHz, °) | 44.67, 79.66, 68.81; 45.18, 86.65, 70.65 | 42.14, 59.33, 70.71; 30.79, 62.90, 76.94 | 40.82, 62.91, 79.11; 43.65, 78.09, 77.43 | 35, 45, 60 |
+| local gain of the band for 800 MHz, transient (MHz/V) | 151.8 to 168.4 | 121.6 to 134.4 | 187.7 to 199.7 | within 0.55 to 1.8 times the filter's 175 |
+| supply step out and back, largest excursion within 60 ns (%) | −0.847, +0.889 | +0.765, −0.694 | −0.498, +0.563 | at most 1 |
+| the same, at the end of the 60 ns (%) | −0.492, +0.446 | +0.108, −0.077 | +0.100, −0.209 | |
+| replica loop at the bands for 400 and 800 MHz (dB, MHz, °) | 44.67, 79.58, 68.61; 45.18, 86.55, 70.43 | 42.14, 59.29, 70.53; 30.79, 62.84, 76.73 | 40.82, 62.87, 78.98; 43.65, 78.03, 77.27 | 35, 45, 60 |
 | replica loop at band 63, search only (dB) | 38.03 | 25.89 | 44.45 | |
-| replica lag (ns) | 1.982 | 2.945 | 2.017 | at most 3.5 |
+| replica lag (ns) | 1.959 | 2.955 | 1.863 | at most 3.5 |
 | tails above saturation at 0.85 V, band and fine (mV) | 143.8, 163.3 | 66.0, 107.5 | 199.0, 204.3 | at least 50 |
 
 At ss_hot the replica amplifier's output device leaves saturation on the band for 800 MHz, so
 `replica_gain` misses there (design notes, "Replica gain and tail headroom at ss_hot").
 
-### Random jitter at N = 16, 800 MHz (an estimate, run Q2)
+### Random jitter at N = 16, 800 MHz (an estimate, run F2)
 
 | source | ps rms | budget (ps) |
 |---|---|---|
-| ring devices, thermal | 3.521 | 6.3 |
-| ring devices, flicker | 2.414 | 5.0 |
-| band and fine paths | 3.377 | 3.1 |
-| band line filter resistor | 2.193 | with the line above |
-| `i_ref` | 3.965 | 1.0 |
-| swing reference divider | 0.899 | 1.9 |
-| replica cells | 3.757 | 6.0 |
-| replica amplifier | 1.555 | 2.5 |
+| ring devices, thermal | 3.465 | 6.3 |
+| ring devices, flicker | 2.392 | 5.0 |
+| band and fine paths | 3.418 | 3.1 |
+| band line filter resistor | 2.201 | with the line above |
+| `i_ref` | 3.971 | 1.0 |
+| swing reference divider | 0.900 | 1.9 |
+| replica cells | 3.761 | 6.0 |
+| replica amplifier | 1.556 | 2.5 |
 | pump | 1.193 | 1.3 with the filter |
-| total `jitter_ps` | 8.323 | 12 (stretch 10) |
+| total `jitter_ps` | 8.316 | 12 (stretch 10) |
 
-The sensitivities are central differences of 0.5 mV steps: −1339 MHz/V to `vbn` (−1288 up and
-−1390 down), −5504 MHz/V to `vbp` (−5483 and −5525) and −280 MHz/V to `vbf` (−261 and −298), each
+The sensitivities are central differences of 0.5 mV steps: −1317 MHz/V to `vbn` (−1257 up and
+−1377 down), −5506 MHz/V to `vbp` (−5478 and −5534) and −271 MHz/V to `vbf` (−280 and −263), each
 pair within the 150 MHz/V tolerance. The `i_ref` line rose from 0.45 ps (run Q) to 3.97 ps once the
 swing reference fed a copy of `i_ref` into `v_low` (design notes, "Band line kick from a supply
 step"), and stands over its budget line while the total holds. That this copy is the cause has
 not been checked by a run. The band and fine paths stay over their line as before.
 
-### Closed loop at N = 16, 800 MHz (`loop` bench, run Q2)
+### Closed loop at N = 16, 800 MHz (`loop` bench, run F2)
 
 | figure | tt | ss_hot | ff_cold | limit or aim |
 |---|---|---|---|---|
-| preset band, `vctrl` | 39, 0.6325 V | 45, 0.6395 V | 34, 0.6684 V | |
-| local gain of the preset band over 0.45 to 0.85 V (MHz/V) | 158.8 to 169.8 | 128.6 to 136.0 | 192.3 to 199.5 | |
+| preset band, `vctrl` | 39, 0.6349 V | 45, 0.6426 V | 34, 0.6705 V | |
+| local gain of the preset band over 0.45 to 0.85 V (MHz/V) | 158.7 to 169.8 | 128.5 to 135.9 | 192.3 to 199.4 | |
 | first detector error (ns) | 1.899 | 1.873 | 1.918 | 2 ± 1 |
-| settled inside 200 ps (µs) | 0.799 | 0.919 | 0.758 | |
-| mean detector error over the last 20 cycles of the step run (ps) | −99.89 | −110.24 | −95.56 | |
-| `phase_error_ps`, from rest (ps) | 16.70 | 1.26 | 1.88 | at most 150 (stretch) |
-| `settle_error_pct`, `peak_error_pct` | 0.00, 4.41 | 2.22, 3.91 | 0.00, 2.88 | at most 20 |
-| `power_mw` | 10.5067 | 9.8043 | 11.7459 | at most 14 at tt |
-| CPU time, oscillator runs and whole bench (s) | 43, 1093 | 45, 1055 | 52, 1120 | 1200 |
+| settled inside 200 ps (µs) | 0.799 | 0.939 | 0.758 | |
+| mean detector error over the last 20 cycles of the step run (ps) | −99.94 | −110.64 | −95.81 | |
+| `phase_error_ps`, from rest (ps) | 16.64 | 2.02 | 1.87 | at most 150 (stretch) |
+| `settle_error_pct`, `peak_error_pct` | 0.00, 4.39 | 2.22, 3.84 | 0.00, 2.88 | at most 20 |
+| `power_mw` | 10.5131 | 9.8105 | 11.7528 | at most 14 at tt |
+| CPU time, oscillator runs with the model's decks, and whole bench (s) | 73, 1221 | 80, 1179 | 94, 1244 | 1200 |
 
 The loop filter is sized for 175 MHz/V (R = 11.9 kΩ, C1 = 35.6 pF, C2 = 2.18 pF), the geometric
 middle of the gains used on this extraction. The model's answer to the same step uses the preset
@@ -494,13 +495,13 @@ band's five-point curve from the bench's own oscillator runs and the pump, detec
 from the model's characterisation decks at the same corner. Settling times are taken at reference
 edges, so they resolve one reference period (20 ns), and 0.00% means the same sample.
 
-### Pump and detector (`pump` bench, run Q2)
+### Pump and detector (`pump` bench, run F2)
 
 | figure | tt | ss_hot | ff_cold | limit or aim |
 |---|---|---|---|---|
 | `mismatch_pct` over 0.45 to 0.85 V, M = 8 and 4 | 3.020 | 3.321 | 3.049 | at most 5 |
 | `reset_ps`, `skew_ps` | 365.7, 8.5 | 429.7, 11.4 | 289.8, 6.4 | reset 250 to 500 |
-| `spur_dbc` | −57.64 | −58.97 | −57.74 | at most −32 |
+| `spur_dbc` | −57.65 | −58.77 | −57.86 | at most −32 |
 
 ### Supply step in lock (`make supply-step`, run S2)
 
@@ -509,7 +510,8 @@ brings it to `LOCKED` on the preset band, and steps the supply by 60 mV in 10 ns
 then runs 1.9 µs further (design notes, "Supply step in lock"). A positive error is a feedback that
 lags. The margins are the smallest times by which `up` stayed clear of `fb_early` and `dn` and `up`
 of `fb_strobe`, so a negative margin is a bad strobe. Run S2 ran on cores 2 to 7 while run Q3 ran
-on the other two, three runs at a time.
+on the other two, three runs at a time. It ran on the netlists of 9631934, before the layout
+script was reworked, which moved the core's band ends by 0.05%, and was not made again.
 
 | run | step error (ps) | vctrl excursion (mV) | slip | lock fell | lock at end | bad strobes | band changes | margins early_up / strobe_dn / strobe_up (ps) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -522,7 +524,7 @@ on the other two, three runs at a time.
 
 ### Development runs
 
-The tables above come from run Q2. The runs below were made while the quieter core was designed,
+The tables above come from run F2, except the supply step in lock (run S2). The runs below were made while the quieter core was designed,
 the core was drawn
 and the static error was moved to a run from rest, each named by command, commit or working copy
 and time (2026-12-22 and 23, UTC). Figures from them are given in the design notes, which also
@@ -569,6 +571,12 @@ keep the runs of the earlier designs.
 | Q2 | whole `.ci/run` in a clean clone, empty HOME, 8 cores | 9631934 | 20:10 to 20:44 | extracted core, model characterised from it, and the logic |
 | Q3 | whole `.ci/run` in a clean clone, empty HOME, `taskset -c 0,1`, stopped during the faults | 9631934 | 20:47 to 21:54 | as Q2 |
 | S2 | `make supply-step SUPPLY_STEP_JOBS=3` on cores 2 to 7 while run Q3 ran | the netlists of 9631934 | 20:47 to 21:50 | extracted core, and the logic |
+| F4 | `signoff sim signoff/velring.toml model --corner tt` with the independent runs side by side, equal to run Q2's line by line | 207caa1 | 22:44 to 22:47 | model characterised from the extracted core |
+| F5 | `signoff sim signoff/velring.toml loop --corner tt` with the oscillator runs side by side and the model's decks beside the transistor runs, the same figures as run Q2 | the content of 207caa1 and the `JOBS` line | 22:48 to 23:07 | extracted core, and model for the agreement |
+| F3 | `make -j2 tables` | 51a8165 | 23:17 to 23:18 | kit devices and the cells' schematics |
+| F1 | whole `.ci/run` in a clean clone, empty HOME, 8 cores, with the `vco` bench's anchors side by side | 51a8165 | 23:19 to 23:50 | extracted core, model characterised from it, and the logic |
+| F2 | whole `.ci/run` in a clean clone, empty HOME, 8 cores | 5a6d312 | 23:55 to 00:26 (2026-12-24) | extracted core, model characterised from it, and the logic |
+| F6 | `signoff sim signoff/velring.toml vco --corner ff_cold --samples 0`, alone on the machine | 5a6d312 | 00:31 to 00:35 | extracted core |
 
 ### Plots
 
@@ -588,9 +596,9 @@ keep the runs of the earlier designs.
 
 The rows and parts that are not met or not built stand in `signoff/pending`, each with its
 reason. `replica_gain` misses at ss_hot on the drawn core (30.79 dB against 35), and meeting it
-together with the tail headroom needs a redrawn replica amplifier. The logic's flow, the crossings
-and the datasheet are not built. The plots are from run Q, on the netlist that left device
-capacitance out, and were not made again on run Q2.
+together with the tail headroom needs a redrawn replica amplifier. The `loop` bench has no margin
+left on its CPU budget. The logic's flow, the crossings and the datasheet are not built. The plots
+are from run Q, on the netlist that left device capacitance out, and were not made again since.
 
 ## Documents
 
