@@ -152,9 +152,17 @@ signoff: tools extract
 	signoff run signoff/vco_core.toml
 	signoff run signoff/velring.toml
 
-# plots from the last tt loop run
-plots:
-	python3 scripts/plots.py build/signoff/velring.sim.loop/spec/loop/tt doc/plots
+# plots from the loop and model benches of a sign-off run, matplotlib from PyPI in build/venv
+PLOT_RUN ?= build/signoff/velring/spec
+PLOT_PYTHON := build/venv/bin/python
+$(PLOT_PYTHON):
+	python3 -m venv build/venv
+	build/venv/bin/pip install --quiet --disable-pip-version-check matplotlib==3.11.2
+
+plots: $(PLOT_PYTHON)
+	$(PLOT_PYTHON) scripts/plots.py $(PLOT_RUN)/loop/tt doc/plots
+	$(PLOT_PYTHON) scripts/noise_plot.py $(PLOT_RUN)/model/tt/phase_noise.csv doc/plots/phase_noise_tt.png
+	$(PLOT_PYTHON) scripts/band_plot.py doc/plots/bands.png $(foreach corner,tt ss_hot ff_cold,$(PLOT_RUN)/model/$(corner))
 
 clean:
 	rm -rf build
