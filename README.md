@@ -332,13 +332,12 @@ make bench BENCH=pump CORNER=tt  # one bench at one corner, without mismatch sam
 | `make signoff` | the extraction, then `signoff run` of both configurations |
 | `make behavioural` | the loop closed on the behavioural blocks, a development aid |
 | `make tables` | the gm/ID tables of both MOS types at every length used in `spice/` and the ring's delay table, at tt, ss_hot and ff_cold, into `build/tables`, outside CI (about 2 CPU minutes, `make -j2 tables` runs the two tools at once) |
-| `make plots` | the tuning curve, lock transient and model agreement of the last tt loop run into `doc/plots` (needs matplotlib, for example from PyPI in a virtual environment) |
+| `make plots` | the plots of the sign-off run in `PLOT_RUN` (default `build/signoff/velring/spec`) into `doc/plots`: every corner's band table from the `model` bench, the phase noise by source from the `model` bench at tt, and the preset band's tuning, the lock transient and the model agreement from the `loop` bench at tt. matplotlib 3.11.2 is installed from PyPI into a virtual environment in `build/venv` on first use |
 | `make clean` | removes `build` |
 
 The ten mismatch samples of the `vco` bench run with `signoff sim signoff/velring.toml vco
 --corner tt` (without `--samples 0`), all in parallel. Two `signoff sim` runs of the same bench
-must not run at once, because each empties the bench's run folder. The phase noise plot is drawn
-by `python3 scripts/noise_plot.py <run folder>/phase_noise.csv doc/plots/phase_noise_tt.png`.
+must not run at once, because each empties the bench's run folder.
 
 ## Sign-off
 
@@ -580,28 +579,36 @@ keep the runs of the earlier designs.
 
 ### Plots
 
+![bands](doc/plots/bands.png)
 ![lock](doc/plots/lock_tt.png) ![agreement](doc/plots/agreement_tt.png)
 ![phase noise](doc/plots/phase_noise_tt.png) ![tuning](doc/plots/tuning_tt.png)
 ![layout](doc/plots/vco_core_layout.png)
 
-| plot | content | run |
-|---|---|---|
-| `doc/plots/lock_tt.png` | lock transient at tt, extracted core | Q |
-| `doc/plots/agreement_tt.png` | detector error of the transistors and the model after the same step, tt | Q |
-| `doc/plots/phase_noise_tt.png` | phase noise by source, an estimate (extracted core's noise, model loop) | Q |
-| `doc/plots/tuning_tt.png` | tuning curve of the preset band from the `loop` bench's oscillator runs, extracted core | Q |
-| `doc/plots/vco_core_layout.png` | the drawn core, from the GDS that `make layout` builds at 1d18168 | layout |
+The plots are generated files. `make plots PLOT_RUN=<run F2's spec folder>` drew the first five
+from run F2, and `make layout-plot` drew the layout. Each PNG names its script in its `Software`
+text field.
+
+| plot | content | script | run |
+|---|---|---|---|
+| `doc/plots/bands.png` | the 64 bands over 0.45 to 0.85 V at tt, ss_hot and ff_cold, the band tables of the `model` bench (extracted core's tail currents through the transient anchors) | `scripts/band_plot.py` | F2 |
+| `doc/plots/tuning_tt.png` | tuning curve of the preset band from the `loop` bench's oscillator runs at tt, extracted core | `scripts/plots.py` | F2 |
+| `doc/plots/lock_tt.png` | lock transient at tt, extracted core | `scripts/plots.py` | F2 |
+| `doc/plots/agreement_tt.png` | detector error of the transistors and the model after the same step, tt | `scripts/plots.py` | F2 |
+| `doc/plots/phase_noise_tt.png` | phase noise by source at tt, an estimate (extracted core's noise, model loop) | `scripts/noise_plot.py` | F2 |
+| `doc/plots/vco_core_layout.png` | the drawn core, from the GDS that `make layout` builds from the layout scripts of 5a6d312 | `scripts/layout_plot.py` | layout |
 
 ### Open items
 
 The rows and parts that are not met or not built stand in `signoff/pending`, each with its
 reason. `replica_gain` misses at ss_hot on the drawn core (30.79 dB against 35), and meeting it
 together with the tail headroom needs a redrawn replica amplifier. The `loop` bench has no margin
-left on its CPU budget. The logic's flow, the crossings and the datasheet are not built. The plots
-are from run Q, on the netlist that left device capacitance out, and were not made again since.
+left on its CPU budget. The logic's flow and the crossings are not built, and the output duty cycle
+is measured by no bench.
 
 ## Documents
 
+- `doc/datasheet.rst`: the IP's ports, registers, start-up sequence, operating conditions and
+  electrical characteristics from run F2, with the plots.
 - `doc/design_review.rst`: the findings of the design review of the plan, their fixes and the
   tests and runs that cover them.
 - `doc/design_notes.rst`: design failures met on the way, with cause and fix, and the filter
