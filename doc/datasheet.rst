@@ -418,19 +418,19 @@ The figures come from run F2, a whole CI run (``.ci/run``) in a clean clone of c
 (2026-12-23 23:55 to 2026-12-24 00:26 UTC), except the supply step in lock, which comes from run
 S2 (``make supply-step`` on the netlists of 9631934, 2026-12-23 20:47 to 21:50 UTC). The min and
 max columns give the least and greatest figure of the three corners, and typ gives the figure at
-tt. They are simulated
-figures and not production limits. The limit column gives the limit of the sign-off row that
-holds the figure, which is the specification's or one of the project's own, or a design aim of the
-architecture where it says so.
+tt. They are simulated figures and not production limits. The limit column gives the limit of the
+sign-off row that holds the figure, which is the specification's or one of the project's own, or
+a design aim of the architecture where it says so.
 
 Each figure names its source.
 
-* Extracted: the analog top on transistors in ngspice, with the VCO core from its extracted
-  layout (fingers merged) and every other block from its schematic with junction areas and
-  estimated wire loads. The sign-off command labels these rows "on the schematic".
-* Schematic: the block alone from its schematic, with junction areas and estimated wire loads.
-* Model: the event-driven loop model around the Verilated logic, with parameters that the
-  ``model`` bench characterised from the same netlists at the same corner.
+* Extracted figures come from the analog top on transistors in ngspice, with the VCO core from
+  its extracted layout (fingers merged) and every other block from its schematic with junction
+  areas and estimated wire loads. The sign-off command labels these rows "on the schematic".
+* Schematic figures come from the block alone, simulated from its schematic with junction areas
+  and estimated wire loads.
+* Model figures come from the event-driven loop model around the Verilated logic, with parameters
+  that the ``model`` bench characterised from the same netlists at the same corner.
 
 .. list-table:: Frequency and tuning
    :header-rows: 1
