@@ -812,8 +812,8 @@ Plots
 
 .. figure:: plots/bands.png
 
-   Tuning of the 64 bands over the control window at tt, ss_hot and ff_cold. The grey area marks
-   400 to 800 MHz. The curves are the band tables that the ``model`` bench printed in run F2,
+   Tuning of the 64 bands over the control window at tt, ss_hot and ff_cold, with bands 0, 16, 32,
+   48 and 63 in colour. The green area marks 400 to 800 MHz. The curves are the band tables that the ``model`` bench printed in run F2,
    taken from the DC tail currents of the extracted core through a map that six transients of
    the extracted core fix (extracted layout).
 

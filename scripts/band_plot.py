@@ -37,20 +37,20 @@ def main():
 
     figure, axes = plt.subplots(1, len(runs), figsize=(3.0 * len(runs), 3.4), dpi=90,
                                 sharey=True, squeeze=False, layout="constrained")
-    colours = plt.get_cmap("viridis")
+    marked = (0, 16, 32, 48, 63)
     for axis, run, table in zip(axes[0], runs, tables):
         for band, mhz in table.items():
-            axis.plot(VCTRL, mhz, color=colours(band / (BANDS - 1)), linewidth=0.7)
-        axis.axhspan(400, 800, color="grey", alpha=0.12)
+            if band not in marked:
+                axis.plot(VCTRL, mhz, color="0.6", linewidth=0.5)
+        for band in marked:
+            axis.plot(VCTRL, table[band], linewidth=1.4, label=f"band {band}")
+        axis.axhspan(400, 800, color="tab:green", alpha=0.12)
         axis.set_title(run.name, fontsize=10)
         axis.set_xlabel("vctrl (V)")
         axis.grid(True, linewidth=0.3)
     axes[0][0].set_ylabel("clk_out (MHz)")
-
-    # a shared colour bar labels the band codes
-    mappable = plt.cm.ScalarMappable(cmap=colours, norm=plt.Normalize(0, BANDS - 1))
-    bar = figure.colorbar(mappable, ax=axes[0].tolist(), fraction=0.04)
-    bar.set_label("band")
+    handles, labels = axes[0][0].get_legend_handles_labels()
+    figure.legend(handles, labels, loc="outside right center", fontsize=7)
 
     figure.savefig(output, metadata={
         "Software": "scripts/band_plot.py",
