@@ -134,6 +134,32 @@ double mean_frequency(const std::vector<double>& edges, double from, double to) 
     return static_cast<double>(count - 1) / (last - first);
 }
 
+double duty_cycle(const std::vector<double>& time, const std::vector<double>& value, double level,
+                  double from, double to) {
+    if (!(to > from)) {
+        fail("duty_cycle: empty range");
+    }
+    const std::vector<double> rises = crossings(time, value, level, Edge::rising);
+    const std::vector<double> falls = crossings(time, value, level, Edge::falling);
+    double high = 0.0;
+    double whole = 0.0;
+    for (std::size_t k = 0; k + 1 < rises.size(); ++k) {
+        if (rises[k] < from || rises[k + 1] > to) {
+            continue;
+        }
+        const auto fall = std::upper_bound(falls.begin(), falls.end(), rises[k]);
+        if (fall == falls.end() || *fall >= rises[k + 1]) {
+            fail("duty_cycle: no falling edge inside a period");
+        }
+        high += *fall - rises[k];
+        whole += rises[k + 1] - rises[k];
+    }
+    if (!(whole > 0.0)) {
+        fail("duty_cycle: no whole period in the range");
+    }
+    return high / whole;
+}
+
 std::vector<DetectorSample> detector_errors(const std::vector<double>& reference_edges,
                                             const std::vector<double>& feedback_edges,
                                             double reference_period) {

@@ -19,6 +19,11 @@ std::vector<double> crossings(const std::vector<double>& time, const std::vector
 // mean frequency from the edges inside [from, to]; needs at least two edges
 double mean_frequency(const std::vector<double>& edges, double from, double to);
 
+// share of each whole period inside [from, to] that the signal spends above the level, from its
+// rising and falling crossings, averaged over the periods; needs one whole period
+double duty_cycle(const std::vector<double>& time, const std::vector<double>& value, double level,
+                  double from, double to);
+
 // one entry for each reference edge that has a feedback edge within half a reference period:
 // the feedback edge time minus the reference edge time, so positive when the reference leads
 struct DetectorSample {

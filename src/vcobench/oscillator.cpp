@@ -385,6 +385,9 @@ StepResponses measure_steps(const spicerun::Environment& environment, int band, 
         responses.lag_error = error.what();
     }
 
+    responses.duty = meas::duty_cycle(run.table.column("time"), run.table.column("v(clk_out)"), threshold,
+                                      run.windows[0].from, run.windows[0].to);
+
     // the settled frequency before each step is the last count window of the slot before it
     const auto edges = meas::crossings(run.table.column("time"), run.table.column("v(clk_out)"),
                                        threshold, meas::Edge::rising);

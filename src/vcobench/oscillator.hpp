@@ -152,6 +152,7 @@ struct StepResponses {
     std::string lag_error;   // why the lag fit failed, tau then zero
     std::vector<SupplyResponse> supply;
     FrequencyTrace trace;
+    double duty = 0.0;       // clk_out high over the first slot's count window
 };
 StepResponses measure_steps(const spicerun::Environment& environment, int band, double vctrl,
                             const std::vector<double>& supplies, double hold, double max_step,

@@ -181,6 +181,8 @@ int main() {
             measure_steps(environment, top, top_point.vctrl, {other_supply, corner.supply}, supply_hold,
                           1.0 / (50.0 * 1e6 * targets.back()), "steps", band_timing);
         write_trace(environment.folder / "supply_step.csv", steps.trace);
+        std::printf("clk_out duty cycle at band %d, %.3f V: %.2f%%\n", top, top_point.vctrl - 0.01, 100.0 * steps.duty);
+        std::printf("duty_pct = %.2f\n", 100.0 * steps.duty);
         if (steps.lag_error.empty()) {
             std::printf("lag after 10 mV up to %.3f V at band %d: %.2f to %.2f MHz\n", top_point.vctrl, top,
                         1e-6 * steps.lag.before_hz, 1e-6 * steps.lag.after_hz);
