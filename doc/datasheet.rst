@@ -509,13 +509,13 @@ Each figure names its source.
      -
      - extracted
    * - output duty cycle
-     - 
-     - not measured
-     - not measured
-     - not measured
+     - at the band for 800 MHz, 10 mV below its control voltage, ``clk_out`` into one buf_8 and 100 fF, tt only (run F8)
+     -
+     - 49.29
+     -
      - \%
      -
-     - no run
+     - extracted
 
 .. list-table:: Loop
    :header-rows: 1
@@ -844,7 +844,8 @@ Plots
 Limitations
 -----------
 
-* The output duty cycle is measured by no run.
+* The output duty cycle is measured at tt only so far (run F8, the ``vco`` bench of 8b6b0bb). The
+  ``vco`` bench prints it at every corner from that commit on.
 * Random jitter is an estimate at tt only, because ngspice has no periodic noise analysis and its
   devices are silent in transient. Divider, detector, reference and supply noise are not
   estimated.

@@ -576,6 +576,7 @@ keep the runs of the earlier designs.
 | F1 | whole `.ci/run` in a clean clone, empty HOME, 8 cores, with the `vco` bench's anchors side by side | 51a8165 | 23:19 to 23:50 | extracted core, model characterised from it, and the logic |
 | F2 | whole `.ci/run` in a clean clone, empty HOME, 8 cores | 5a6d312 | 23:55 to 00:26 (2026-12-24) | extracted core, model characterised from it, and the logic |
 | F6 | `signoff sim signoff/velring.toml vco --corner ff_cold --samples 0`, alone on the machine | 5a6d312 | 00:31 to 00:35 | extracted core |
+| F8 | `signoff sim signoff/velring.toml vco --corner tt --samples 0`, with the duty cycle, while three other worktrees ran | 8b6b0bb | 01:50 to 01:55 | extracted core |
 
 ### Plots
 
@@ -602,8 +603,8 @@ text field.
 The rows and parts that are not met or not built stand in `signoff/pending`, each with its
 reason. `replica_gain` misses at ss_hot on the drawn core (30.79 dB against 35), and meeting it
 together with the tail headroom needs a redrawn replica amplifier. The `loop` bench has no margin
-left on its CPU budget. The logic's flow and the crossings are not built, and the output duty cycle
-is measured by no bench.
+left on its CPU budget. The logic's flow and the crossings are not built. The `vco` bench prints the
+output duty cycle (`duty_pct`, 49.29% at tt in run F8), which is no row.
 
 ## Documents
 
