@@ -576,7 +576,7 @@ keep the runs of the earlier designs.
 | F1 | whole `.ci/run` in a clean clone, empty HOME, 8 cores, with the `vco` bench's anchors side by side | 51a8165 | 23:19 to 23:50 | extracted core, model characterised from it, and the logic |
 | F2 | whole `.ci/run` in a clean clone, empty HOME, 8 cores | 5a6d312 | 23:55 to 00:26 (2026-12-24) | extracted core, model characterised from it, and the logic |
 | F6 | `signoff sim signoff/velring.toml vco --corner ff_cold --samples 0`, alone on the machine | 5a6d312 | 00:31 to 00:35 | extracted core |
-| F8 | `signoff sim signoff/velring.toml vco --corner tt --samples 0`, with the duty cycle, while three other worktrees ran | 8b6b0bb | 01:50 to 01:55 | extracted core |
+| F8 | `signoff sim signoff/velring.toml vco --corner tt --samples 0`, with the duty cycle, while three other worktrees ran | 8b6b0bb | 01:29 to 01:33 | extracted core |
 
 ### Plots
 
