@@ -1,7 +1,7 @@
 BUILD := build/cmake
 CORNER ?= tt
 
-.PHONY: all tools test layout extract device-caps layout-plot loop supply-step band-kick bench ring-noise supply-path lint reset logic behavioural signoff plots clean
+.PHONY: all tools test layout extract device-caps layout-plot loop supply-step band-kick bench ring-noise supply-path lint reset logic flow behavioural signoff plots clean
 
 all: tools
 
@@ -138,6 +138,11 @@ reset:
 # reset test and the logic bench around the loop model
 logic: tools
 	signoff sim signoff/velring.toml logic --corner tt
+
+# the logic through the kit's stock OpenROAD flow, with its timing at the slow and fast corners
+flow:
+	rm -rf build/dev/flow
+	signoff sim signoff/velring.toml flow --out build/dev/flow
 
 # the first loop closed on the behavioural blocks, a development aid
 KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
