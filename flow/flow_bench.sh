@@ -51,5 +51,7 @@ sh "$root/flow/read_reports.sh" "$logs/5_2_route.log" "$reports/5_route_drc.rpt"
 
 awk '/^Design area / { print "placed and routed: " $0 }
   /^ *Fill cell / { fill = $3 } /^ *Total / && fill != "" { print "cells without fill: " $2 - fill }' "$logs/6_report.log"
-times | awk 'NR == 2 { split($1, user, /[ms]/); split($2, system, /[ms]/)
-  printf "cpu seconds of the flow and timing runs: %.1f\n", user[1] * 60 + user[2] + system[1] * 60 + system[2] }'
+# the shell's own count, since a pipe would read a fresh subshell's
+times > "$work/times.txt"
+awk 'NR == 2 { split($1, user, /[ms]/); split($2, kernel, /[ms]/)
+  printf "cpu seconds of the flow and timing runs: %.1f\n", user[1] * 60 + user[2] + kernel[1] * 60 + kernel[2] }' "$work/times.txt"
