@@ -21,14 +21,24 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 }
 
 # crossings
-# The reference is asynchronous to the feedback clocks. Every signal between them passes a
-# velring_sync two-flop synchroniser (u_sync_fb_count for the gray feedback count, u_sync_ref for
-# the strobe domain's flags, u_sync_strobe for the settings), except the 2-bit gray reference
-# count, which fb_strobe and fb_early sample directly because either neighbour is a valid read.
-# fb_clk, fb_strobe and fb_early come from one divider, so the paths among them stay timed.
+# The reference is asynchronous to the feedback clocks. The strobe domain's flags reach it through
+# the velring_sync u_sync_ref, and its settings go back through u_sync_strobe. fb_strobe and
+# fb_early sample the 2-bit gray reference count directly, because either neighbour is a valid
+# read. fb_clk, fb_strobe and fb_early come from one divider, so the paths among them stay timed.
 set_clock_groups -name velring_async -asynchronous \
   -group [get_clocks ref_clk] \
-  -group [get_clocks {fb_clk fb_strobe fb_early}]
+  -group [get_clocks {fb_strobe fb_early}]
+
+# The gray feedback count crosses to the reference through the velring_sync u_sync_fb_count. Its
+# bits must arrive within one feedback period at the 200 MHz that the search can reach, so the
+# data path is bounded instead of cut.
+set_max_delay 5.0 -ignore_clock_latency -from [get_clocks fb_clk] \
+  -to [get_pins {u_sync_fb_count.meta_q*/D}]
+set_false_path -hold -from [get_clocks fb_clk] -to [get_clocks ref_clk]
+set_false_path -from [get_clocks ref_clk] -to [get_clocks fb_clk]
+
+# the pump stop clears pump_en_o through a gate without waiting for a reference edge
+set_false_path -from [get_clocks fb_clk] -to [get_ports pump_en_o]
 
 # the reset is released in each domain through a velring_sync on a constant 1
 set_false_path -from [get_ports rst_ni]
