@@ -1109,6 +1109,101 @@ later, which with the feedback 1% off moves the phase by a tenth of a period. A 
 on a reference edge time was counted one period early by rounding, so stops are placed half a
 period off the edge grid.
 
+Logic through the stock flow
+----------------------------
+
+``flow/run.sh`` takes ``velring_ctrl`` through the installed OpenROAD flow scripts for the
+ihp-sg13g2 platform with ``flow/config.mk``, into a work folder that it empties first
+(``build/flow``, or the bench's run folder). Synthesis reads the SystemVerilog through the slang
+front end and flattens it. The ``flow`` bench (``flow/flow_bench.sh``) runs it, then loads
+``6_final.odb`` with ``6_final.spef`` once at each corner with that corner's Liberty alone, the
+SDC and its derate (``flow/timing.tcl``), and prints the worst of the two corners.
+``flow/read_reports.sh`` reads the router's last violation count, which must equal the number of
+markers in its DRC report, and the worst setup and hold slack of each corner's report. A missing
+report, an unknown line or a count that cannot be read fails the bench, and so does a failed flow
+step. Its cases are in ``tests/cases/flow`` (ctest ``flow.reports.*``).
+
+==============================  ===============================  ==========================================
+setting                         value                            reason
+==============================  ===============================  ==========================================
+``CORNERS``                     slow, fast                       the repair sees both extremes, 1.08 V at
+                                                                 125 °C and 1.32 V at −40 °C, from the kit's
+                                                                 own Liberty
+``CORE_UTILIZATION``            35%                              routes without congestion on Metal2 to
+                                                                 Metal5
+``PLACE_DENSITY``               0.60
+``MAKE_TRACKS``                 0.48 µm in x, 0.42 µm in y,      the platform's tracks miss the cells' grid
+                                Metal1 to Metal5
+``FASTROUTE_TCL``               layer adjustment 0.3
+``CTS_CLUSTER_SIZE``            8                                the Liberty fanout limit of 8 binds the
+                                                                 tree's leaves
+``CTS_BUF_DISTANCE``            100 µm                           the same limit at the root
+``SKIP_CTS_REPAIR_TIMING``      1, with ``flow/post_cts.tcl``    the SDC is read again with propagated
+                                                                 clocks before the repair after the tree
+``HOLD_SLACK_MARGIN``,          0.05 ns each                     a margin over the flow's own timing
+``SETUP_SLACK_MARGIN``
+``FILL_CELLS``                  ``sg13g2_fill_1``, ``_2``        no decap cells in the fill
+``ABC_CLOCK_PERIOD_IN_PS``      6667                             the platform would take the first
+                                                                 ``-period`` in the SDC, the reference's
+==============================  ===============================  ==========================================
+
+The SDC (``flow/velring_ctrl.sdc``) sets these clocks:
+
+==============  ===============  ===========  ==================
+clock           port             period (ns)  rising edge (ns)
+==============  ===============  ===========  ==================
+``ref_clk``     ``ref_clk_i``    20.0         0
+``fb_clk``      ``fb_clk_i``     6.667        0
+``fb_strobe``   ``fb_strobe_i``  6.667        0.833
+``fb_early``    ``fb_early_i``   6.667        5.834
+==============  ===============  ===========  ==================
+
+The feedback clocks run at the highest search frequency, the top band at ff_cold (``high_mhz``
+1200.13 MHz in run F2) over 8. The strobe and early edges are the ÷2 falling edges one output
+period (0.833 ns) after and before each ``fb_clk`` edge, so the ``fb_clk`` to ``fb_strobe`` path
+(the pump stop's sample of the counter's lowest bit) has 0.833 ns and the ``fb_early`` to
+``fb_strobe`` path 1.667 ns. These are ideal edges. The divider's own delay from its ÷2 edge to
+``fb_clk`` is not in them, and a later ``fb_clk`` shortens the 0.833 ns path by that much.
+
+The reference and the strobe domain are asynchronous clock groups, because their flags and
+settings cross through the ``velring_sync`` instances ``u_sync_ref`` and ``u_sync_strobe`` and the
+2-bit gray reference count is sampled directly. The gray feedback count is not cut. Its path to
+the first flops of ``u_sync_fb_count`` is held to 5 ns without clock latency, one feedback period
+at the 200 MHz that the search can reach, and only its hold check is dropped. ``rst_ni``, ``up_i``
+and ``dn_i`` are false paths, and so is ``fb_clk`` to ``pump_en_o``, the pump stop's gate. The
+register bus and the settings outputs have 4 ns (a fifth of the reference period) of input and
+output delay. Delays are derated by 5% (0.95 early, 1.05 late). On the layout of run G0, before
+the gray count was bounded, the derate moved the slow corner's setup slack from 0.401 to 0.352 ns
+and its hold slack from 0.283 to 0.242 ns.
+
+Run G1 (``signoff sim signoff/velring.toml flow``, commit b372ccc, 2026-12-24 01:38 to 01:43 UTC)
+gives, from the routed layout with its OpenRCX parasitics:
+
+================================  ===============================  ===============================
+figure                            slow                             fast
+================================  ===============================  ===============================
+worst setup slack (ns)            0.353                            0.635
+worst hold slack (ns)             0.243                            0.101
+================================  ===============================  ===============================
+
+The worst setup path is the 0.833 ns sample of the counter's lowest bit at ``fb_strobe``, and the
+worst hold path the second stage of ``u_sync_fb_count``. The gray count reaches its synchroniser
+in 0.34 ns at the slow corner. The detailed router ended with no violation after five iterations
+(561, 200, 214, 17, 0), and no antenna violation was found. Neither repair after the tree nor
+after global routing found a setup or hold violation to fix. Synthesis gave 1873 cells of
+26918 µm². The routed block holds 1837 cells without fill, 219 of them flip-flops, 58 clock buffers
+and 147 repair buffers, of 27426 µm² (reported only) in a core of 75377 µm² (36%) on a die of
+312.3 µm square. The bench spent 380 s of CPU and 4.0 minutes of wall time, the flow itself on
+two threads.
+
+The first runs of the flow wrote its work folder under ``$FLOW_HOME``, because ``make -C``
+changes folder before a relative ``WORK_HOME`` is read. ``flow/run.sh`` makes the path absolute.
+The first SDC cut every path between the reference and the feedback clocks with clock groups, and
+so left the gray count's arrival at its synchroniser untimed. Bounding it with a clock-to-clock
+``set_max_delay`` also bounded ``pump_en_o``, which then failed by 0.27 ns against the output
+delay of the reference, so the bound names the synchroniser's pins. The flow's ``lvs`` target was
+not run.
+
 Model leakage beyond the rails
 ------------------------------
 

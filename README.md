@@ -290,6 +290,7 @@ The CPU budgets are those of the architecture, Budgets, for one thread.
 | `model` | command | block characterisation, then the loop model around the Verilated logic, and the jitter estimate at tt | see Loop model | 5 min |
 | `loop` | command | short oscillator runs of the core for the preset band, then the whole analog top on transistors at N = 16 from a 2 ns phase step, again for 40 reference cycles from rest at the step run's settled `vctrl`, and the model's answer to the step | `locked`, `power_mw`, `phase_error_ps`, `settle_error_pct`, `peak_error_pct` | 20 min |
 | `logic` | command, no corners | Icarus reset test, then 128 self-checking cases of the logic closed around the loop model | `reset_unknowns`, `failures` | 2 min |
+| `flow` | command, no corners | the logic through the kit's stock OpenROAD flow (`flow/`), then the final layout's timing with its extracted parasitics at the slow and fast corners, one at a time | `route_violations`, `setup_slack_ns`, `hold_slack_ns` | 15 min |
 | `core` | command in `signoff/vco_core.toml` | the extracted core, with the output buffer, its dummies and the bias from their schematics as the bench's fixtures, one transient at band 63 with `vctrl` at 0.85 V and one at band 0 at 0.45 V | `high_mhz`, `low_mhz` | 3 min |
 
 The `codes` deck (`benches/codes.sp`) writes each `n_code` through the `CTRL` register with
@@ -329,6 +330,7 @@ make bench BENCH=pump CORNER=tt  # one bench at one corner, without mismatch sam
 | `make lint` | Verilator `-Wall` and a Yosys synthesis that fails on a latch |
 | `make reset` | the Icarus reset test alone |
 | `make logic` | the `logic` bench |
+| `make flow` | `signoff sim` of the `flow` bench into `build/dev/flow` (about 4 minutes, two threads) |
 | `make signoff` | the extraction, then `signoff run` of both configurations |
 | `make behavioural` | the loop closed on the behavioural blocks, a development aid |
 | `make tables` | the gm/ID tables of both MOS types at every length used in `spice/` and the ring's delay table, at tt, ss_hot and ff_cold, into `build/tables`, outside CI (about 2 CPU minutes, `make -j2 tables` runs the two tools at once) |
@@ -348,7 +350,11 @@ limits. `signoff/velring.toml` includes the locked limits of the whole clock gen
 (`logic_no_early_sample`, `logic_stop_until_reference`, `logic_no_slip_restart`,
 `pump_dn_group_enable`, `divider_load_bit`). `signoff/vco_core.toml` signs off the drawn core alone
 against `signoff/vco_core.limits.toml`, with DRC, LVS, the extraction and its `core` bench, and
-holds the layout fault `layout_aux_uncrossed`. The fault patches are in `tests/faults/`. Only a
+holds the layout fault `layout_aux_uncrossed`. The fault patches are in `tests/faults/`. The
+`flow` bench holds the specification's rows `logic_routing`, `logic_setup` and `logic_hold`. It
+runs the logic through the kit's stock OpenROAD flow from a clean folder and reads the route
+violations and the worst setup and hold slack of the slow and fast corners, with a 5% derate,
+from the flow's own reports. Only a
 run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on
 the items listed in `signoff/pending`, each with its reason.
 
@@ -577,6 +583,8 @@ keep the runs of the earlier designs.
 | F1 | whole `.ci/run` in a clean clone, empty HOME, 8 cores, with the `vco` bench's anchors side by side | 51a8165 | 23:19 to 23:50 | extracted core, model characterised from it, and the logic |
 | F2 | whole `.ci/run` in a clean clone, empty HOME, 8 cores | 5a6d312 | 23:55 to 00:26 (2026-12-24) | extracted core, model characterised from it, and the logic |
 | F6 | `signoff sim signoff/velring.toml vco --corner ff_cold --samples 0`, alone on the machine | 5a6d312 | 00:31 to 00:35 | extracted core |
+| G0 | `sh flow/run.sh build/flow`, then `flow/timing.tcl` at each corner, and at slow once without the derate | working copy before 71792fe, the SDC with clock groups only | 01:19 to 01:25 (2026-12-24) | routed logic with OpenRCX parasitics |
+| G1 | `signoff sim signoff/velring.toml flow --out build/dev/flow_g1` | b372ccc | 01:38 to 01:43 (2026-12-24) | routed logic with OpenRCX parasitics |
 
 ### Plots
 
@@ -597,7 +605,7 @@ keep the runs of the earlier designs.
 The rows and parts that are not met or not built stand in `signoff/pending`, each with its
 reason. `replica_gain` misses at ss_hot on the drawn core (30.79 dB against 35), and meeting it
 together with the tail headroom needs a redrawn replica amplifier. The `loop` bench has no margin
-left on its CPU budget. The logic's flow, the crossings and the datasheet are not built. The plots
+left on its CPU budget. The crossings and the datasheet are not built. The plots
 are from run Q, on the netlist that left device capacitance out, and were not made again since.
 
 ## Documents
