@@ -8,6 +8,8 @@ jobs=${FLOW_JOBS:-2}
 
 rm -rf "$work"
 mkdir -p "$work"
+
+# absolute, because make -C moves into the flow's own folder before WORK_HOME is read
 work=$(cd "$work" && pwd)
 log_dir=$work/logs/ihp-sg13g2/velring_ctrl/base
 
