@@ -1129,8 +1129,7 @@ setting                         value                            reason
 ``CORNERS``                     slow, fast                       the repair sees both extremes, 1.08 V at
                                                                  125 °C and 1.32 V at −40 °C, from the kit's
                                                                  own Liberty
-``CORE_UTILIZATION``            35%                              routes without congestion on Metal2 to
-                                                                 Metal5
+``CORE_UTILIZATION``            35%                              global routing without overflow (run G0)
 ``PLACE_DENSITY``               0.60
 ``MAKE_TRACKS``                 0.48 µm in x, 0.42 µm in y,      the platform's tracks miss the cells' grid
                                 Metal1 to Metal5
@@ -1140,8 +1139,10 @@ setting                         value                            reason
 ``CTS_BUF_DISTANCE``            100 µm                           the same limit at the root
 ``SKIP_CTS_REPAIR_TIMING``      1, with ``flow/post_cts.tcl``    the SDC is read again with propagated
                                                                  clocks before the repair after the tree
-``HOLD_SLACK_MARGIN``,          0.05 ns each                     a margin over the flow's own timing
-``SETUP_SLACK_MARGIN``
+``HOLD_SLACK_MARGIN``           0.05 ns                          the repair aims past zero, because the
+                                                                 flow times both corners in one session
+                                                                 and the bench one at a time
+``SETUP_SLACK_MARGIN``          0.05 ns
 ``FILL_CELLS``                  ``sg13g2_fill_1``, ``_2``        no decap cells in the fill
 ``ABC_CLOCK_PERIOD_IN_PS``      6667                             the platform would take the first
                                                                  ``-period`` in the SDC, the reference's
@@ -1158,8 +1159,8 @@ clock           port             period (ns)  rising edge (ns)
 ``fb_early``    ``fb_early_i``   6.667        5.834
 ==============  ===============  ===========  ==================
 
-The feedback clocks run at the highest search frequency, the top band at ff_cold (``high_mhz``
-1200.13 MHz in run F2) over 8. The strobe and early edges are the ÷2 falling edges one output
+The feedback clocks run at the highest search frequency, the top of the highest band at
+ff_cold (``high_mhz`` 1200.13 MHz in run F2) over 8. The strobe and early edges are the ÷2 falling edges one output
 period (0.833 ns) after and before each ``fb_clk`` edge, so the ``fb_clk`` to ``fb_strobe`` path
 (the pump stop's sample of the counter's lowest bit) has 0.833 ns and the ``fb_early`` to
 ``fb_strobe`` path 1.667 ns. These are ideal edges. The divider's own delay from its ÷2 edge to
@@ -1196,12 +1197,12 @@ and 147 repair buffers, of 27426 µm² (reported only) in a core of 75377 µm² 
 312.3 µm square. The bench spent 380 s of CPU and 4.0 minutes of wall time, the flow itself on
 two threads.
 
-The first runs of the flow wrote its work folder under ``$FLOW_HOME``, because ``make -C``
-changes folder before a relative ``WORK_HOME`` is read. ``flow/run.sh`` makes the path absolute.
-The first SDC cut every path between the reference and the feedback clocks with clock groups, and
-so left the gray count's arrival at its synchroniser untimed. Bounding it with a clock-to-clock
-``set_max_delay`` also bounded ``pump_en_o``, which then failed by 0.27 ns against the output
-delay of the reference, so the bound names the synchroniser's pins. The flow's ``lvs`` target was
+Run G0 wrote its work folder under ``$FLOW_HOME``, because ``make -C`` changes folder before a
+relative ``WORK_HOME`` is read. ``flow/run.sh`` makes the path absolute. The SDC of run G0 cut
+every path between the reference and the feedback clocks with clock groups, and so left the gray
+count's arrival at its synchroniser untimed. On that layout a clock-to-clock ``set_max_delay``
+also bounded ``pump_en_o``, which then failed by 0.27 ns against the output delay of the
+reference, so the bound names the synchroniser's pins. The flow's ``lvs`` target was
 not run.
 
 Model leakage beyond the rails
