@@ -1195,7 +1195,8 @@ after global routing found a setup or hold violation to fix. Synthesis gave 1873
 26918 µm². The routed block holds 1837 cells without fill, 219 of them flip-flops, 58 clock buffers
 and 147 repair buffers, of 27426 µm² (reported only) in a core of 75377 µm² (36%) on a die of
 312.3 µm square. The bench spent 380 s of CPU and 4.0 minutes of wall time, the flow itself on
-two threads.
+two threads. ``make flow`` at commit bca0d9f (run G2) printed the same figures, with 341 s of CPU
+in 3.7 minutes.
 
 Run G0 wrote its work folder under ``$FLOW_HOME``, because ``make -C`` changes folder before a
 relative ``WORK_HOME`` is read. ``flow/run.sh`` makes the path absolute. The SDC of run G0 cut

@@ -585,6 +585,7 @@ keep the runs of the earlier designs.
 | F6 | `signoff sim signoff/velring.toml vco --corner ff_cold --samples 0`, alone on the machine | 5a6d312 | 00:31 to 00:35 | extracted core |
 | G0 | `sh flow/run.sh build/flow`, then `flow/timing.tcl` at each corner, and at slow once without the derate | working copy before 71792fe, the SDC with clock groups only | 01:19 to 01:25 (2026-12-24) | routed logic with OpenRCX parasitics |
 | G1 | `signoff sim signoff/velring.toml flow --out build/dev/flow_g1` | b372ccc | 01:38 to 01:43 (2026-12-24) | routed logic with OpenRCX parasitics |
+| G2 | `make flow` | bca0d9f | 01:46 to 01:50 (2026-12-24) | routed logic with OpenRCX parasitics |
 
 ### Plots
 
