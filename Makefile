@@ -1,7 +1,7 @@
 BUILD := build/cmake
 CORNER ?= tt
 
-.PHONY: all tools test layout extract device-caps layout-plot loop supply-step band-kick bench ring-noise supply-path lint reset logic behavioural signoff plots clean
+.PHONY: all tools test layout extract device-caps layout-plot loop supply-step band-kick bench ring-noise supply-path crossings lint reset logic behavioural signoff plots clean
 
 all: tools
 
@@ -126,6 +126,28 @@ supply-path:
 	  echo "== $$corner"; \
 	  $(PYTHON) scripts/supply_path.py $(SUPPLY_PATH_FROM)/$$corner build/supply_path/$$corner || status=1; \
 	done; exit $$status
+
+# each block's shortest bench once at each crossing of the specification's ranges, outside CI.
+# The benches that run their own simulator runs side by side (core, model) go one at a time after
+# the others, which run CROSSINGS_JOBS at once, so at most three ngspice runs share the machine.
+# Every run must exit 0 and print each row's figure; a missed row is printed and does not fail.
+CROSSINGS ?= ss_cold ff_hot_low tt_passives_wcs tt_passives_bcs
+CROSSINGS_SINGLE ?= divider codes pump vco
+CROSSINGS_SIDE_BY_SIDE ?= core model
+CROSSINGS_JOBS ?= 3
+CROSSINGS_RUN := sh -c 'run=build/crossings/$$0_$$1; \
+  /usr/bin/time -f "%U %S %e" -o $$run.time signoff sim benches/crossings.toml $$0 --corner $$1 \
+    --samples 0 --out $$run > $$run.log 2>&1; echo $$? > $$run.status'
+crossings: tools extract
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	for bench in $(CROSSINGS_SINGLE); do for crossing in $(CROSSINGS); do echo $$bench $$crossing; done; done | \
+	  xargs -P $(CROSSINGS_JOBS) -L 1 $(CROSSINGS_RUN)
+	for bench in $(CROSSINGS_SIDE_BY_SIDE); do for crossing in $(CROSSINGS); do echo $$bench $$crossing; done; done | \
+	  xargs -P 1 -L 1 $(CROSSINGS_RUN)
+	$(PYTHON) scripts/crossings.py build/crossings --benches $(CROSSINGS_SIDE_BY_SIDE) $(CROSSINGS_SINGLE) \
+	  --crossings $(CROSSINGS) > build/crossings/summary.txt; \
+	  status=$$?; cat build/crossings/summary.txt; exit $$status
 
 # verilator -Wall and a yosys synthesis that fails on a latch
 lint:
