@@ -3,6 +3,7 @@
 
 import argparse
 import math
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -33,6 +34,24 @@ def printed_figures(log, bench, crossing):
                     figures[name.strip()] = None
             return figures
     return None
+
+
+def bench_figures(runs, bench, crossing):
+    # the summary line leaves figures out past its length, so rows are read from the bench's own log
+    folder = runs / f"{bench}_{crossing}" / "spec" / bench / crossing
+    figures = {}
+    for name in ["command.log", "run.log"]:
+        path = folder / name
+        if not path.exists():
+            continue
+        for line in path.read_text(errors="replace").splitlines():
+            match = re.match(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$", line)
+            if match:
+                try:
+                    figures.setdefault(match.group(1), []).append(float(match.group(2)))
+                except ValueError:
+                    pass
+    return figures
 
 
 def judge(row, value):
@@ -102,20 +121,26 @@ def main():
                 print("  no figures printed")
                 failed.append(f"{bench} at {crossing}: no figures printed")
                 continue
+            netlists = [line for line in log.splitlines() if line.startswith("Not a sign-off.")]
+            if netlists:
+                print("  " + netlists[-1])
             print("  printed: " + ", ".join(f"{name}={value:g}" if value is not None else f"{name}=?"
                                              for name, value in figures.items()))
 
+            logged = bench_figures(arguments.runs, bench, crossing)
             for row in bench_rows:
                 name = row["name"]
                 figure = row["figure"].split(".", 1)[1]
                 if row.get("corners"):
                     print(f"  row {name}: held at {', '.join(row['corners'])} only")
                     continue
-                value = figures.get(figure)
-                if value is None or math.isnan(value):
+                values = logged.get(figure, [])
+                if not values or any(math.isnan(value) for value in values):
                     print(f"  row {name}: no {figure}")
                     failed.append(f"{bench} at {crossing}: no {figure}")
                     continue
+                # every value printed under the name is judged, and the first one that misses is shown
+                value = next((value for value in values if not judge(row, value)), values[-1])
                 met = judge(row, value)
                 verdict = "met" if met else "MISSED"
                 stretch = ", stretch row" if row.get("stretch") else ""
