@@ -2084,6 +2084,251 @@ and 229 s in run Q2. The ``vco`` bench at ff_cold took 230.9 s alone on the mach
 no margin for that. Its two transistor runs depend on each other, because the run from rest
 starts where the step run settled, so shortening it means a shorter run, which was not tried.
 
+Crossings
+---------
+
+The sign-off corners pair slow devices with heat and fast devices with cold, each with the passives
+at the same end. The specification's ranges also allow four crossings, and ``make crossings`` runs
+each block's shortest bench once at each of them, outside CI, from ``benches/crossings.toml``:
+
+=====================  ==========  ======  =======  ================
+crossing               devices     supply  temp     res and cap
+=====================  ==========  ======  =======  ================
+``ss_cold``            ss          1.14 V  −40 °C   typical
+``ff_hot_low``         ff          1.14 V  125 °C   typical
+``tt_passives_wcs``    tt          1.2 V   27 °C    wcs
+``tt_passives_bcs``    tt          1.2 V   27 °C    bcs
+=====================  ==========  ======  =======  ================
+
+The ``divider``, ``codes``, ``pump`` and ``vco`` benches run three at a time, and the ``core`` and
+``model`` benches, which run their own simulations three side by side, one at a time after them.
+``scripts/crossings.py`` reads each row's figure from the bench's own log and judges it against the
+row of the sign-off's configuration. A run that fails or leaves a row's figure out fails the
+target, and a missed row is printed. The ``loop`` bench (about 20 CPU minutes a crossing) was not
+run.
+
+Run CR1 is ``make crossings`` on commit 1b07185 (the benches and netlists of f509f0d), from 01:20
+to 02:04 UTC on 2026-12-24, on three of the eight shared cores, with the rows judged by
+``scripts/crossings.py`` of adab9a8. The ``core`` bench runs the extracted core beside its
+schematic, and every other bench the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - row (limit)
+     - ``ss_cold``
+     - ``ff_hot_low``
+     - ``tt_passives_wcs``
+     - ``tt_passives_bcs``
+   * - ``core``
+     - ``core_high`` (at least 800 MHz)
+     - —
+     - 1167, met
+     - 1041.54, met
+     - 1170.64, met
+   * - ``core``
+     - ``core_ratio`` (at most 1)
+     - —
+     - 0.8537, met
+     - 0.8303, met
+     - 0.84, met
+   * - ``divider``
+     - ``divider_count`` (at most 0 edges)
+     - 0, met
+     - 0, met
+     - 0, met
+     - 0, met
+   * - ``codes``
+     - ``codes_joined`` (at most 0 codes)
+     - 0, met
+     - 0, met
+     - 0, met
+     - 0, met
+   * - ``pump``
+     - ``reference_spur`` (at most −32 dBc)
+     - —
+     - −56.26, met
+     - −58.69, met
+     - −56.45, met
+   * - ``vco``
+     - ``vco_low`` (at most 400 MHz)
+     - —
+     - 245.86, met
+     - 205.5, met
+     - 224.14, met
+   * - ``vco``
+     - ``vco_high`` (at least 800 MHz)
+     - —
+     - 1166.77, met
+     - 1040.75, met
+     - 1170.09, met
+   * - ``vco``
+     - ``vco_overlap`` (at least 10 %)
+     - —
+     - 83.58, met
+     - 82.23, met
+     - 81.11, met
+   * - ``vco``
+     - ``vco_drift_margin`` (at least 0 %)
+     - —
+     - 1.92, met
+     - 1.25, met
+     - 2.08, met
+   * - ``vco``
+     - ``vco_supply_step`` (at most 1 %)
+     - —
+     - 1.881, missed
+     - 0.983, met
+     - 0.818, met
+   * - ``vco``
+     - ``replica_gain`` (at least 35 dB)
+     - —
+     - 33.78, missed
+     - 44.51, met
+     - 41.98, met
+   * - ``vco``
+     - ``replica_unity`` (at least 45 MHz)
+     - —
+     - 38.5, missed
+     - 85.31, met
+     - 70.19, met
+   * - ``vco``
+     - ``replica_margin`` (at least 60 deg)
+     - —
+     - 82.32, met
+     - 63.21, met
+     - 73.51, met
+   * - ``vco``
+     - ``replica_lag`` (at most 3.5 ns)
+     - —
+     - 3.61, missed
+     - 1.937, met
+     - 2.065, met
+   * - ``vco``
+     - ``tail_headroom`` (at least 50 mV)
+     - —
+     - 173.3, met
+     - 169.8, met
+     - 110.7, met
+   * - ``model``
+     - ``model_lock_n8`` (at least 1)
+     - —
+     - 1, met
+     - 1, met
+     - 1, met
+   * - ``model``
+     - ``model_lock_n16`` (at least 1)
+     - —
+     - 1, met
+     - 1, met
+     - 1, met
+   * - ``model``
+     - ``phase_margin`` (at least 50 deg)
+     - —
+     - 53.32, met
+     - 56.45, met
+     - 54.54, met
+   * - ``model``
+     - ``jitter`` ()
+     - held at tt only
+     - held at tt only
+     - held at tt only
+     - held at tt only
+   * - ``model``
+     - ``jitter_stretch`` ()
+     - held at tt only
+     - held at tt only
+     - held at tt only
+     - held at tt only
+   * - ``model``
+     - ``reference_loss_flag`` (at most 2 periods)
+     - —
+     - 1.243, met
+     - 1.235, met
+     - 1.241, met
+   * - ``model``
+     - ``reference_loss_hold`` (at most 5 %)
+     - —
+     - 2.488, met
+     - 1.881, met
+     - 2.87, met
+
+A dash marks a figure that the bench did not print because its run failed. The CPU time in seconds
+is that of ``signoff sim`` with every simulator run of the bench, 4503 s for the whole set:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - ``ss_cold``
+     - ``ff_hot_low``
+     - ``tt_passives_wcs``
+     - ``tt_passives_bcs``
+   * - ``core``
+     - 64
+     - 57
+     - 63
+     - 61
+   * - ``divider``
+     - 76
+     - 56
+     - 66
+     - 57
+   * - ``codes``
+     - 103
+     - 85
+     - 82
+     - 86
+   * - ``pump``
+     - 16
+     - 53
+     - 62
+     - 71
+   * - ``vco``
+     - 1137
+     - 247
+     - 281
+     - 242
+   * - ``model``
+     - 1204
+     - 115
+     - 110
+     - 110
+
+The ring stops at its lowest band at ``ss_cold``. In the ``core`` bench band 0 at 0.45 V gave no
+edge from 35 to 75 ns, in the extracted core and in the schematic alike, while band 63 at 0.85 V
+ran (about 1044 MHz extracted and 1288 MHz in the schematic, read from the waveforms, since the
+bench printed no figure). The ``vco`` bench failed on the same anchor. A development run of its
+deck over 300 ns showed the ring oscillating with a falling amplitude for 17 ns and then resting at
+its balanced point, with ``o1p`` and ``o1n`` both at 0.952 V, to the end. At band 24 and 0.65 V,
+in the ``pump`` bench's gain search, the ring rests at that point from about 3.5 to 8.5 ns before it
+starts, and ``clk_out``, low from 0.8 ns, rises again only at 11.5 ns, so the bench's 12 ns window
+holds fewer than two edges. Over 80 ns it then runs at about 600 MHz (development run), so the
+``pump`` bench's failure there comes from the same weak start. The ``vco`` bench's DC band sweep
+at ``ss_cold`` needed source stepping at the start of every sweep and a transient operating point
+once, and took about 18 of the run's 19 CPU minutes.
+
+The ``model`` bench at ``ss_cold`` failed in its characterisation. The operating point of the
+filter deck (``model_filter.sp``) did not converge with ``vctrl`` forced to 0.65 V, because gmin
+stepping, source stepping and the transient operating point all failed, with ngspice naming the
+inner node of a kit tie cell (``xtie_high.net3``). The same characterisation's oscillator DC sweep
+ran for about 15 minutes, as slowly as in the ``vco`` bench. Whether the ring's stop at band 0 would also have
+failed this bench was not reached. At the other three crossings every ``model`` row was met. The
+jitter rows hold at tt only, and the bench does not estimate jitter elsewhere.
+
+At ``ff_hot_low`` the ``vco`` bench misses four rows. After the supply rises from 1.14 to 1.2 V the
+frequency is still 1.72% low at the end of the 60 ns record, and 1.88% high after the fall, so the
+departure is a shift that lasts through the record rather than a short transient. The replica loop
+gains 34.81 dB at band 7 and 33.78 dB at band 35, with a unity gain of 38.5 MHz at band 7, and the
+lag is 3.61 ns against 3.5. The log gives these figures but not their cause, which was not
+examined further.
+
+No circuit was mended for these runs. The stop at the lowest band at ``ss_cold``, the late start in
+the ``pump`` bench there and the four misses at ``ff_hot_low`` stand as they are, each listed with
+its figure in the pending list under a key of its own, and so is the ``model`` bench's failed
+operating point at ``ss_cold``.
+
 Sizing tables
 -------------
 

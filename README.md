@@ -324,7 +324,7 @@ make bench BENCH=pump CORNER=tt  # one bench at one corner, without mismatch sam
 | `make loop` | `signoff sim` of the `loop` bench at `CORNER` |
 | `make supply-step` | the `loop` bench with the logic joined in Icarus, at each corner of `SUPPLY_STEP_CORNERS` (tt, ss_hot and ff_cold by default) with each supply step of `SUPPLY_STEP_MV` (−60 and 60 by default) once lock has held, two runs at a time (`SUPPLY_STEP_JOBS`), printing the logic's states, the falls of `lock`, band changes, slipped cycles and the smallest margins of the strobe samples, outside CI, into `build/supply_step` |
 | `make band-kick` | the `vco` bench at `CORNER` (tt by default) with `VCO_BAND_KICK=1`, which follows the kick of eight band codes through the 160 ns wait and the 5.12 µs count and prints `kick_end_pct`, leaving out the later runs, outside CI, into `build/band_kick` |
-| `make crossings` | each block's shortest bench (`core`, `divider`, `codes`, `pump`, `vco`, `model`) once at each crossing of the specification's ranges (`benches/crossings.toml`: ss at 1.14 V and −40 °C, ff at 1.14 V and 125 °C, tt with res and cap at wcs, and at bcs), three runs at a time with `core` and `model` one at a time after them, each row's figure judged against its limit by `scripts/crossings.py`, outside CI, into `build/crossings` (about 35 CPU minutes). A failed run or a missing figure fails, a missed row is printed |
+| `make crossings` | each block's shortest bench (`core`, `divider`, `codes`, `pump`, `vco`, `model`) once at each crossing of the specification's ranges (`benches/crossings.toml`: ss at 1.14 V and −40 °C, ff at 1.14 V and 125 °C, tt with res and cap at wcs, and at bcs), three runs at a time with `core` and `model` one at a time after them, each row's figure judged against its limit by `scripts/crossings.py`, outside CI, into `build/crossings`. A failed run or a missing figure fails the target, and a missed row is printed. Run CR1 spent 75 CPU minutes, 39 of them in the failed `ss_cold` runs of the `vco` and `model` benches (design notes, Crossings) |
 | `make bench` | `signoff sim` of `BENCH` (default `vco`) at `CORNER` with `--samples 0` |
 | `make ring-noise` | the transient cross-check of the ring thermal line at `CORNER` from the last `model` run there, outside CI, into `build/ring_noise` |
 | `make lint` | Verilator `-Wall` and a Yosys synthesis that fails on a latch |
