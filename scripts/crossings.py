@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Judge the crossing runs of make crossings against the specification's rows."""
 
 import argparse
 import math
