@@ -613,8 +613,10 @@ text field.
 The rows and parts that are not met or not built stand in `signoff/pending`, each with its
 reason. `replica_gain` misses at ss_hot on the drawn core (30.79 dB against 35), and meeting it
 together with the tail headroom needs a redrawn replica amplifier. The `loop` bench has no margin
-left on its CPU budget. The crossings are not run yet. The `vco` bench prints the output duty
-cycle (`duty_pct`, 49.29% at tt in run F8), which is no row.
+left on its CPU budget. At the slow and cold crossing (ss, 1.14 V, −40 °C) the ring stops at its
+lowest band and four benches fail, and at the fast and hot crossing at low supply the `vco` bench
+misses four rows (run CR1, design notes, "Crossings"); none of these is mended. The `vco` bench
+prints the output duty cycle (`duty_pct`, 49.29% at tt in run F8), which is no row.
 
 ## Documents
 
