@@ -2206,8 +2206,9 @@ run.
 
 Run CR1 is ``make crossings`` on commit 1b07185 (the benches and netlists of f509f0d), from 01:20
 to 02:04 UTC on 2026-12-24, on three of the eight shared cores, with the rows judged by
-``scripts/crossings.py`` of adab9a8. The ``core`` bench runs the extracted core beside its
-schematic, and every other bench the schematic.
+``scripts/crossings.py`` of adab9a8. Every bench simulates the extracted core, as in the
+sign-off's configuration (whose printout labels the figures "schematic"), and the ``core`` bench
+runs the core's own schematic beside it.
 
 .. list-table::
    :header-rows: 1
