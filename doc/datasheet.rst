@@ -416,7 +416,9 @@ Electrical characteristics
 
 The figures come from run F2, a whole CI run (``.ci/run``) in a clean clone of commit 5a6d312
 (2026-12-23 23:55 to 2026-12-24 00:26 UTC), except the supply step in lock, which comes from run
-S2 (``make supply-step`` on the netlists of 9631934, 2026-12-23 20:47 to 21:50 UTC). The min and
+S2 (``make supply-step`` on the netlists of 9631934, 2026-12-23 20:47 to 21:50 UTC), and the
+output duty cycle, which comes from run F7 (the whole CI run of e6465d5, whose other figures equal
+run F2's). The min and
 max columns give the least and greatest figure of the three corners, and typ gives the figure at
 tt. They are simulated figures and not production limits. The limit column gives the limit of the
 sign-off row that holds the figure, which is the specification's or one of the project's own, or
@@ -509,10 +511,10 @@ Each figure names its source.
      -
      - extracted
    * - output duty cycle
-     - at the band for 800 MHz, 10 mV below its control voltage, ``clk_out`` into one buf_8 and 100 fF, tt only (run F8)
-     -
+     - at the band for 800 MHz, 10 mV below its control voltage, ``clk_out`` into one buf_8 and 100 fF (run F7)
+     - 48.12
      - 49.29
-     -
+     - 50.00
      - \%
      -
      - extracted
@@ -844,8 +846,7 @@ Plots
 Limitations
 -----------
 
-* The output duty cycle is measured at tt only so far (run F8, the ``vco`` bench of 8b6b0bb). The
-  ``vco`` bench prints it at every corner from that commit on.
+* The output duty cycle is printed by the ``vco`` bench but held to no row.
 * Random jitter is an estimate at tt only, because ngspice has no periodic noise analysis and its
   devices are silent in transient. Divider, detector, reference and supply noise are not
   estimated.

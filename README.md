@@ -374,6 +374,14 @@ configuration in `signoff/`, and prints `signoff/pending`.
 
 ### Sign-off run
 
+The last whole `.ci/run`, run F7 on e6465d5 (clean clone, empty HOME, 8 cores, 1834 s or 30.6
+minutes), passed its 200 ctests, ended `vco_core` SIGNOFF PASS and `velring` SIGNOFF OPEN with 31
+of 32 spec rows and 5 of 5 faults, the one missed row being `replica_gain` at ss_hot. Its `flow`
+bench gave 0 route violations, 0.3532 ns of setup slack and 0.1013 ns of hold slack (the worst of
+the slow and fast corners, routed logic), and every figure of the rows below equals run F2's. The
+CPU counts below are run F2's; in run F7 the `loop` bench took 1170, 1146 and 1235 s, the `vco`
+bench 214, 179 and 234 s and the `model` bench 227, 122 and 147 s (tt, ss_hot, ff_cold).
+
 The recorded figures come from one whole `.ci/run` in a clean clone of commit 5a6d312 on
 2026-12-23 (run F2), on a machine with 8 cores, with an empty HOME. It passed its 184 ctests, and
 `signoff run signoff/vco_core.toml` ended SIGNOFF PASS. `signoff run signoff/velring.toml` ended
@@ -584,6 +592,7 @@ keep the runs of the earlier designs.
 | F2 | whole `.ci/run` in a clean clone, empty HOME, 8 cores | 5a6d312 | 23:55 to 00:26 (2026-12-24) | extracted core, model characterised from it, and the logic |
 | F6 | `signoff sim signoff/velring.toml vco --corner ff_cold --samples 0`, alone on the machine | 5a6d312 | 00:31 to 00:35 | extracted core |
 | F8 | `signoff sim signoff/velring.toml vco --corner tt --samples 0`, with the duty cycle, while three other worktrees ran | 8b6b0bb | 01:29 to 01:33 | extracted core |
+| F7 | whole `.ci/run` in a clean clone, empty HOME, 8 cores, with the `flow` bench and the duty cycle | e6465d5 | 02:08 to 02:39 (2026-12-24) | extracted core, model characterised from it, the logic, and the routed logic |
 | G0 | `sh flow/run.sh build/flow`, then `flow/timing.tcl` at each corner, and at slow once without the derate | working copy before 71792fe, the SDC with clock groups only | 01:19 to 01:25 (2026-12-24) | routed logic with OpenRCX parasitics |
 | G1 | `signoff sim signoff/velring.toml flow --out build/dev/flow_g1` | b372ccc | 01:38 to 01:43 (2026-12-24) | routed logic with OpenRCX parasitics |
 | G2 | `make flow` | bca0d9f | 01:46 to 01:50 (2026-12-24) | routed logic with OpenRCX parasitics |
@@ -616,7 +625,8 @@ together with the tail headroom needs a redrawn replica amplifier. The `loop` be
 left on its CPU budget. At the slow and cold crossing (ss, 1.14 V, −40 °C) the ring stops at its
 lowest band and four benches fail, and at the fast and hot crossing at low supply the `vco` bench
 misses four rows (run CR1, design notes, "Crossings"); none of these is mended. The `vco` bench
-prints the output duty cycle (`duty_pct`, 49.29% at tt in run F8), which is no row.
+prints the output duty cycle (`duty_pct`, 49.29, 48.12 and 50.00% at tt, ss_hot and ff_cold in run
+F7), which is no row.
 
 ## Documents
 
