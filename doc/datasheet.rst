@@ -411,6 +411,9 @@ capacitor corners follow the MOS corner.
    * - control window
      - ``vctrl`` from 0.45 to 0.85 V
 
+At slow devices with 1.14 V and −40 °C the ring does not start at its low bands, and the
+oscillator's band rows fail there (run CR1, ``make crossings``).
+
 Electrical characteristics
 --------------------------
 
@@ -854,9 +857,12 @@ Limitations
   the model only, at N = 8 and 16.
 * The supply step in lock comes from run S2, on netlists from before the layout scripts were
   reworked, which moved the core's band ends by 0.05%.
-* The logic has not been through the kit's OpenROAD flow, so it has no routing or timing figures.
-* Each block's bench has not been run at the crossings of the supply, temperature and process
-  ranges.
+* The logic was routed by the kit's OpenROAD flow in run F7 with no route violation, 0.3532 ns of
+  setup slack and 0.1013 ns of hold slack, the worst of the slow and fast corners.
+* In run CR1 each block's shortest bench ran at the four crossings. At ss, 1.14 V, −40 °C the ring
+  does not start at its low bands, and the ``core``, ``vco``, ``pump`` and ``model`` benches fail.
+  At ff, 1.14 V, 125 °C the ``vco`` bench misses the supply-step row and three replica rows. The
+  ``loop`` bench was not run at the crossings.
 * Lock never fell in the supply steps of run S2, so a return from ``TRACK`` to ``LOCKED`` has not
   been exercised on transistors.
 * The DRC of the drawn core runs no antenna rules.

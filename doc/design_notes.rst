@@ -2394,7 +2394,7 @@ is that of ``signoff sim`` with every simulator run of the bench, 4503 s for the
      - 110
      - 110
 
-The ring stops at its lowest band at ``ss_cold``. In the ``core`` bench band 0 at 0.45 V gave no
+The ring stops at its low bands at ``ss_cold``. In the ``core`` bench band 0 at 0.45 V gave no
 edge from 35 to 75 ns, in the extracted core and in the schematic alike, while band 63 at 0.85 V
 ran (about 1044 MHz extracted and 1288 MHz in the schematic, read from the waveforms, since the
 bench printed no figure). The ``vco`` bench failed on the same anchor. A development run of its
@@ -2422,7 +2422,7 @@ gains 34.81 dB at band 7 and 33.78 dB at band 35, with a unity gain of 38.5 MHz 
 lag is 3.61 ns against 3.5. The log gives these figures but not their cause, which was not
 examined further.
 
-No circuit was mended for these runs. The stop at the lowest band at ``ss_cold``, the late start in
+No circuit was mended for these runs. The stop at the low bands at ``ss_cold``, the late start in
 the ``pump`` bench there and the four misses at ``ff_hot_low`` stand as they are, each listed with
 its figure in the pending list under a key of its own, and so is the ``model`` bench's failed
 operating point at ``ss_cold``.

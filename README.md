@@ -623,7 +623,7 @@ The rows and parts that are not met or not built stand in `signoff/pending`, eac
 reason. `replica_gain` misses at ss_hot on the drawn core (30.79 dB against 35), and meeting it
 together with the tail headroom needs a redrawn replica amplifier. The `loop` bench has no margin
 left on its CPU budget. At the slow and cold crossing (ss, 1.14 V, −40 °C) the ring stops at its
-lowest band and four benches fail, and at the fast and hot crossing at low supply the `vco` bench
+low bands and four benches fail, and at the fast and hot crossing at low supply the `vco` bench
 misses four rows (run CR1, design notes, "Crossings"); none of these is mended. The `vco` bench
 prints the output duty cycle (`duty_pct`, 49.29, 48.12 and 50.00% at tt, ss_hot and ff_cold in run
 F7), which is no row.
