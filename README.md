@@ -374,13 +374,15 @@ configuration in `signoff/`, and prints `signoff/pending`.
 
 ### Sign-off run
 
-The last whole `.ci/run`, run F7 on e6465d5 (clean clone, empty HOME, 8 cores, 1834 s or 30.6
-minutes), passed its 200 ctests, ended `vco_core` SIGNOFF PASS and `velring` SIGNOFF OPEN with 31
-of 32 spec rows and 5 of 5 faults, the one missed row being `replica_gain` at ss_hot. Its `flow`
-bench gave 0 route violations, 0.3532 ns of setup slack and 0.1013 ns of hold slack (the worst of
-the slow and fast corners, routed logic), and every figure of the rows below equals run F2's. The
-CPU counts below are run F2's; in run F7 the `loop` bench took 1170, 1146 and 1235 s, the `vco`
-bench 214, 179 and 234 s and the `model` bench 227, 122 and 147 s (tt, ss_hot, ff_cold).
+The last whole `.ci/run`, run N1 on 3901b5a (clean clone, empty HOME, 8 cores, about 32 minutes),
+passed its 200 ctests, ended `vco_core` SIGNOFF PASS and `velring` SIGNOFF OPEN with 31 of 32 spec
+rows and 5 of 5 faults, the one missed row being `replica_gain` at ss_hot. Its `flow` bench gave 0
+route violations, 0.3532 ns of setup slack and 0.1013 ns of hold slack (the worst of the slow and
+fast corners, routed logic), and every figure of the rows below equals run F2's. The CPU counts
+below are run F2's. In run N1 the `loop` bench took 1197, 1196 and 1261 s, the `vco` bench 274,
+235 and 320 s, the `model` bench 290, 155 and 192 s and the `core` bench 64, 65 and 65 s (tt,
+ss_hot, ff_cold), and the `flow` bench 384 s. Run F7 on e6465d5 had taken 1170, 1146 and 1235 s
+for the `loop` bench and 214, 179 and 234 s for the `vco` bench, with the same simulations.
 
 The recorded figures come from one whole `.ci/run` in a clean clone of commit 5a6d312 on
 2026-12-23 (run F2), on a machine with 8 cores, with an empty HOME. It passed its 184 ctests, and
@@ -593,6 +595,7 @@ keep the runs of the earlier designs.
 | F6 | `signoff sim signoff/velring.toml vco --corner ff_cold --samples 0`, alone on the machine | 5a6d312 | 00:31 to 00:35 | extracted core |
 | F8 | `signoff sim signoff/velring.toml vco --corner tt --samples 0`, with the duty cycle, while three other worktrees ran | 8b6b0bb | 01:29 to 01:33 | extracted core |
 | F7 | whole `.ci/run` in a clean clone, empty HOME, 8 cores, with the `flow` bench and the duty cycle | e6465d5 | 02:08 to 02:39 (2026-12-24) | extracted core, model characterised from it, the logic, and the routed logic |
+| N1 | whole `.ci/run` in a clean clone, empty HOME, 8 cores | 3901b5a | 15:35 to 16:07 (2026-12-24) | extracted core, model characterised from it, the logic, and the routed logic |
 | G0 | `sh flow/run.sh build/flow`, then `flow/timing.tcl` at each corner, and at slow once without the derate | working copy before 71792fe, the SDC with clock groups only | 01:19 to 01:25 (2026-12-24) | routed logic with OpenRCX parasitics |
 | G1 | `signoff sim signoff/velring.toml flow --out build/dev/flow_g1` | b372ccc | 01:38 to 01:43 (2026-12-24) | routed logic with OpenRCX parasitics |
 | G2 | `make flow` | bca0d9f | 01:46 to 01:50 (2026-12-24) | routed logic with OpenRCX parasitics |
