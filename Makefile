@@ -1,7 +1,7 @@
 BUILD := build/cmake
 CORNER ?= tt
 
-.PHONY: all tools test layout extract device-caps layout-plot loop supply-step band-kick bench ring-noise supply-path crossings lint reset logic flow behavioural signoff plots clean
+.PHONY: all tools test layout wide-space extract device-caps layout-plot loop supply-step band-kick bench ring-noise supply-path crossings lint reset logic flow behavioural signoff plots clean
 
 all: tools
 
@@ -21,6 +21,11 @@ PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 layout:
 	mkdir -p build/gds
 	PYTHONPATH=build/python $(PYTHON) layout/vco_core.py build/gds/vco_core.gds
+
+# the kit's wide-line space rules (M1.e, M1.f, Mn.e, Mn.f) on the drawn core with slots inside one
+# shape counted, which can pass the kit's deck
+wide-space: layout
+	$(PYTHON) scripts/wide_space.py build/gds/vco_core.gds
 
 # magic's extraction through the sign-off tool, with each device's fingers merged into one
 MERGE_FINGERS := $(BUILD)/src/netlist/merge_fingers

@@ -57,8 +57,11 @@ def draw_band_dac(lib):
             (source, drain), gate = m.strips, m.gate
             rect(cell, M1, source.x0, y + RAIL[0], source.x1, source.y1)
             if net == "D":
+                # the tie strap runs up into the next row's rail, also vss: a 0.2 um slot left
+                # between them would break the 0.22 um space beside a wide line (M1.e)
+                tie_top = row_y[r + 1] + RAIL[0] if r + 1 < len(grid) else gate.y1
                 rect(cell, M1, drain.x0, y + RAIL[0], drain.x1, drain.y1)
-                rect(cell, M1, source.x0, y + 0.9, drain.x1, gate.y1)
+                rect(cell, M1, source.x0, y + 0.9, drain.x1, tie_top)
                 continue
             cut(cell, VIA1, gate.cx, gate.cy)
 

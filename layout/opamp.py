@@ -50,6 +50,11 @@ def draw_opamp(lib):
     for end in (columns[0], columns[-1]):
         rect(cell, M1, end.x0, gap.y0, end.x1, end.y0)
 
+    # the end dummies' metal1 is the common node too, and runs down onto the bar: a 0.18 um slot
+    # between them would break the 0.22 um space beside a wide line (M1.e)
+    for outer, inner in ((columns[0], columns[1]), (columns[-1], columns[-2])):
+        rect(cell, M1, min(outer.x0, inner.x0), gap.y1, max(outer.x1, inner.x1), pair.activ.y0)
+
     # tail sources down to the rail
     for s in tail.strips[1::2]:
         box = column_stack(cell, s, 2)
