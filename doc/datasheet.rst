@@ -791,7 +791,10 @@ leaves saturation on the band for 800 MHz. Every other figure above meets its li
 Layout
 ------
 
-Only the VCO core with its replica bias is drawn. Its area is reported and carries no limit.
+Only the VCO core with its replica bias is drawn. Its area is reported and carries no limit. The
+figures below come from runs O1 and O2 (2026-12-25), on the layout of a06a1b6, in which the metal1
+slots beside wide parts are closed; the extracted core's frequencies at both band ends equal run
+F2's at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -801,16 +804,19 @@ Only the VCO core with its replica bias is drawn. Its area is reported and carri
      - source
    * - size of the drawn VCO core
      - 222.4 × 179.1 µm, 39,837 µm²
-     - layout, run F2
+     - layout, run O2
    * - DRC
      - no violation in the kit's KLayout deck
-     - run F2
+     - run O2
+   * - space beside wide metal lines (M1.e, M1.f, Mn.e, Mn.f), slots inside one shape included
+     - no slot below its rule
+     - ``make wide-space``, run O1
    * - LVS
      - 118 devices and 24 ports match
-     - run F2
+     - run O2
    * - wiring capacitance
      - 3002 fF in all
-     - extracted layout, run F2
+     - extracted layout, run O2
 
 Plots
 -----

@@ -1977,6 +1977,12 @@ DRC and LVS failures on the way:
   0.26 µm bar in the bias mirrors failed the poly enclosure of its contact (Cnt.d). Both got a
   0.3 µm poly patch under the contact.
 * Small Via1 pads in the DAC broke the metal2 minimum area (M2.d), and were enlarged.
+* A slot narrower than 0.22 µm beside a metal1 part wider than 0.3 µm over more than 1 µm breaks
+  M1.e even where both sides are one shape. The DAC's dummy tie straps stood 0.2 µm below the next
+  row's vss rail and the op-amp's end dummies 0.18 µm above the common-node bar, 25 slots that the
+  kit's deck, with its shielded check, did not report. The straps now run up into the rail and the
+  dummies' metal down onto the bar, both on their own net, and ``make wide-space`` counts such
+  slots.
 * The DAC's ``vdd`` port reaches no device, and an unshaped port is refused. It is a labelled
   metal1 square.
 * Neighbouring resistor segments must either merge their implant and salicide-block layers or keep

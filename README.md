@@ -67,10 +67,11 @@ capacitor sit under the row. `doc/plots/vco_core_layout.png` is drawn from the b
 
 | figure | value | source |
 |---|---|---|
-| size | 222.4 × 179.1 µm, 39,837 µm² (reported only) | layout |
-| DRC | no violation in the kit's KLayout deck | `signoff run signoff/vco_core.toml`, run F2 |
-| LVS | 118 devices (parallel fingers merged) and 24 ports match | run F2 |
-| wiring capacitance | 3002 fF in all, 84.4 to 84.9 fF on each ring output | extracted layout, run F2 |
+| size | 222.4 × 179.1 µm, 39,837 µm² (reported only) | layout, run O2 |
+| DRC | no violation in the kit's KLayout deck | `signoff run signoff/vco_core.toml`, run O2 |
+| wide-line space (M1.e, M1.f, Mn.e, Mn.f), slots inside one shape included | no slot below its rule | `make wide-space`, run O1 |
+| LVS | 118 devices (parallel fingers merged) and 24 ports match | run O2 |
+| wiring capacitance | 3002 fF in all, 84.4 to 84.9 fF on each ring output | extracted layout, run O2 |
 
 Magic extracts every finger as a device of its own, with `pre_layout` = 0. The `merge_fingers` tool
 (`src/netlist`, built by `make tools`) merges the fingers of each device in Magic's netlist into one
@@ -95,7 +96,8 @@ lowest band at 0.45 V and highest band at 0.85 V (`signoff sim signoff/vco_core.
 
 The schematic carries no wire loads inside the core, and its devices lack part of the drain
 capacitance of the drawn fingers, so the extracted core runs 14 to 21% slower than its own
-schematic (run F2).
+schematic (run F2; run O2 gave the same figures at every corner, after the metal1 slots beside wide
+parts were closed).
 
 ## Codes
 
@@ -319,6 +321,7 @@ make bench BENCH=pump CORNER=tt  # one bench at one corner, without mismatch sam
 | `make tools` | configures and builds everything into `build/cmake`, on every core unless `JOBS` is given |
 | `make test` | the unit and known-answer tests (ctest, on every core unless `JOBS` is given), among them the logic's lint and reset test |
 | `make layout` | the core's GDS into `build/gds/vco_core.gds`, drawn by `layout/vco_core.py` |
+| `make wide-space` | the kit's wide-line space rules M1.e, M1.f, Mn.e and Mn.f on the built GDS, with the slots between a wide part and the rest of the same shape, which can pass the kit's deck (`scripts/wide_space.py`, rule values from the kit's rule table); fails on any slot below its rule |
 | `make extract` | the layout, then Magic's extraction through `signoff extract` and the same netlist with each device's fingers merged (`merge_fingers`, after `make tools`) into `build/extracted/vco_core_merged.spice` |
 | `make device-caps` | the delay cell's main pair drawn alone by the core's `mos` routine (`layout/devices.py`), extracted and merged as the core is, and its gate and drain capacitance at tt as Magic's fingers, merged and in the schematic (`device_caps_bench`, after `make tools`), outside CI, into `build/device_caps` |
 | `make layout-plot` | the layout's picture `doc/plots/vco_core_layout.png`, from the built GDS |
@@ -367,8 +370,14 @@ the items listed in `signoff/pending`, each with its reason.
 | `tail_headroom` | `vco.tail_margin_mv` | at least 50 mV |
 | `codes_joined` | `codes.code_errors` | 0 |
 
-CI (`.ci/run`) builds everything from source, runs the unit tests, runs `signoff run` on each
-configuration in `signoff/`, and prints `signoff/pending`.
+The kit's KLayout deck, which `signoff run` runs for DRC, checks the space beside wide metal lines
+(M1.e, M1.f, Mn.e, Mn.f) with shielded edges, and a slot between a wide part and the rest of the
+same shape can pass it: on the drawn core of d59e25d it passed 25 metal1 slots of 0.18 and 0.2 µm. `make wide-space`
+(`scripts/wide_space.py`) checks these rules with no edge shielded, and stands in for that part of
+the sign-off's DRC; its known-answer cases are in `tests/cases/layout`.
+
+CI (`.ci/run`) builds everything from source, runs the unit tests, extracts the core, runs `make
+wide-space`, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
 
 ## Results
 
@@ -596,6 +605,8 @@ keep the runs of the earlier designs.
 | F8 | `signoff sim signoff/velring.toml vco --corner tt --samples 0`, with the duty cycle, while three other worktrees ran | 8b6b0bb | 01:29 to 01:33 | extracted core |
 | F7 | whole `.ci/run` in a clean clone, empty HOME, 8 cores, with the `flow` bench and the duty cycle | e6465d5 | 02:08 to 02:39 (2026-12-24) | extracted core, model characterised from it, the logic, and the routed logic |
 | N1 | whole `.ci/run` in a clean clone, empty HOME, 8 cores | 3901b5a | 15:35 to 16:07 (2026-12-24) | extracted core, model characterised from it, the logic, and the routed logic |
+| O1 | `make wide-space` | a06a1b6 | 17:59 (2026-12-25) | layout |
+| O2 | `make extract`, then `signoff run signoff/vco_core.toml` | a06a1b6 | 17:59 to 18:00 (2026-12-25) | layout, extracted core and its schematic |
 | G0 | `sh flow/run.sh build/flow`, then `flow/timing.tcl` at each corner, and at slow once without the derate | working copy before 71792fe, the SDC with clock groups only | 01:19 to 01:25 (2026-12-24) | routed logic with OpenRCX parasitics |
 | G1 | `signoff sim signoff/velring.toml flow --out build/dev/flow_g1` | b372ccc | 01:38 to 01:43 (2026-12-24) | routed logic with OpenRCX parasitics |
 | G2 | `make flow` | bca0d9f | 01:46 to 01:50 (2026-12-24) | routed logic with OpenRCX parasitics |
