@@ -417,11 +417,9 @@ oscillator's band rows fail there (run CR1, ``make crossings``).
 Electrical characteristics
 --------------------------
 
-The figures come from run F2, a whole CI run (``.ci/run``) in a clean clone of commit 5a6d312
-(2026-12-23 23:55 to 2026-12-24 00:26 UTC), except the supply step in lock, which comes from run
-S2 (``make supply-step`` on the netlists of 9631934, 2026-12-23 20:47 to 21:50 UTC), and the
-output duty cycle, which comes from run F7 (the whole CI run of e6465d5, whose other figures equal
-run F2's). The min and
+The figures come from run N3, a whole CI run (``.ci/run``) in a clean clone of commit b1abfa8
+(2026-12-25 18:06 to 18:40 UTC), except the supply step in lock, which comes from run S2 (``make
+supply-step`` on the netlists of 9631934, 2026-12-23 20:47 to 21:50 UTC). The min and
 max columns give the least and greatest figure of the three corners, and typ gives the figure at
 tt. They are simulated figures and not production limits. The limit column gives the limit of the
 sign-off row that holds the figure, which is the specification's or one of the project's own, or
@@ -507,14 +505,14 @@ Each figure names its source.
      - extracted
    * - oscillator gain at 800 MHz
      - bands 39, 45 and 34 at tt, ss_hot and ff_cold, over the control window
-     - 128.5
+     - 128.6
      - 158.7 to 169.8
      - 199.4
      - MHz/V
      -
      - extracted
    * - output duty cycle
-     - at the band for 800 MHz, 10 mV below its control voltage, ``clk_out`` into one buf_8 and 100 fF (run F7)
+     - at the band for 800 MHz, 10 mV below its control voltage, ``clk_out`` into one buf_8 and 100 fF
      - 48.12
      - 49.29
      - 50.00
@@ -572,9 +570,9 @@ Each figure names its source.
    * - static phase error
      - N = 16, magnitude of the mean detector error over 20 cycles of a run from rest, before any
        trim
-     - 1.87
-     - 16.64
-     - 16.64
+     - 2.02
+     - 16.65
+     - 16.65
      - ps
      - at most 150 (stretch)
      - extracted
@@ -598,7 +596,7 @@ Each figure names its source.
      - every analog block, locked at 800 MHz
      - 9.8105
      - 10.5131
-     - 11.7528
+     - 11.7529
      - mW
      - at most 14 at tt
      - extracted
@@ -643,7 +641,7 @@ Each figure names its source.
    * - free-running frequency excursion after a supply step
      - core alone, band and ``vctrl`` for 800 MHz, 60 mV in 10 ns out and back, largest within
        60 ns
-     - 0.563
+     - 0.574
      - 0.889
      - 0.889
      - \%
@@ -695,7 +693,7 @@ band change. The smallest margin by which ``up`` and ``dn`` stayed clear of a st
      - largest deviation from the first missing edge to 10 µs after the flag, with the pump leakage
        of the benches
      - 1.621
-     - 2.274
+     - 2.269
      - 2.844
      - \%
      - at most 5
@@ -824,33 +822,33 @@ Plots
 .. figure:: plots/bands.png
 
    Tuning of the 64 bands over the control window at tt, ss_hot and ff_cold, with bands 0, 16, 32,
-   48 and 63 in colour. The green area marks 400 to 800 MHz. The curves are the band tables that the ``model`` bench printed in run F2,
+   48 and 63 in colour. The green area marks 400 to 800 MHz. The curves are the band tables that the ``model`` bench printed in run N3,
    taken from the DC tail currents of the extracted core through a map that six transients of
    the extracted core fix (extracted layout).
 
 .. figure:: plots/tuning_tt.png
 
    Tuning of band 39, the band for 800 MHz at tt, at five control voltages from the ``loop``
-   bench's oscillator runs of the extracted core in run F2 (extracted layout).
+   bench's oscillator runs of the extracted core in run N3 (extracted layout).
 
 .. figure:: plots/lock_tt.png
 
    ``vctrl`` and detector error of the transistor loop at N = 16 and tt after a phase step of
-   1.9 ns, run F2 (extracted layout). The green band marks ±200 ps.
+   1.9 ns, run N3 (extracted layout). The green band marks ±200 ps.
 
 .. figure:: plots/agreement_tt.png
 
-   Detector error of the transistor loop and of the model after the same phase step at tt, run F2
+   Detector error of the transistor loop and of the model after the same phase step at tt, run N3
    (extracted layout and model).
 
 .. figure:: plots/phase_noise_tt.png
 
    Phase noise of the locked output at 800 MHz by source at tt, an estimate from the extracted
-   core's device noise and sensitivities shaped by the model loop, run F2 (model).
+   core's device noise and sensitivities shaped by the model loop, run N3 (model).
 
 .. figure:: plots/vco_core_layout.png
 
-   The drawn VCO core, from the GDS that the layout scripts of 5a6d312 build (layout).
+   The drawn VCO core, from the GDS that the layout scripts of a06a1b6 build (layout).
 
 Limitations
 -----------
@@ -863,7 +861,7 @@ Limitations
   the model only, at N = 8 and 16.
 * The supply step in lock comes from run S2, on netlists from before the layout scripts were
   reworked, which moved the core's band ends by 0.05%.
-* The logic was routed by the kit's OpenROAD flow in run F7 with no route violation, 0.3532 ns of
+* The logic was routed by the kit's OpenROAD flow in run N3 with no route violation, 0.3532 ns of
   setup slack and 0.1013 ns of hold slack, the worst of the slow and fast corners.
 * In run CR1 each block's shortest bench ran at the four crossings. At ss, 1.14 V, −40 °C the ring
   does not start at its low bands, and the ``core``, ``vco``, ``pump`` and ``model`` benches fail.

@@ -383,27 +383,23 @@ wide-space`, runs `signoff run` on each configuration in `signoff/`, and prints 
 
 ### Sign-off run
 
-The last whole `.ci/run`, run N1 on 3901b5a (clean clone, empty HOME, 8 cores, about 32 minutes),
-passed its 200 ctests, ended `vco_core` SIGNOFF PASS and `velring` SIGNOFF OPEN with 31 of 32 spec
-rows and 5 of 5 faults, the one missed row being `replica_gain` at ss_hot. Its `flow` bench gave 0
-route violations, 0.3532 ns of setup slack and 0.1013 ns of hold slack (the worst of the slow and
-fast corners, routed logic), and every figure of the rows below equals run F2's. The CPU counts
-below are run F2's. In run N1 the `loop` bench took 1197, 1196 and 1261 s, the `vco` bench 274,
-235 and 320 s, the `model` bench 290, 155 and 192 s and the `core` bench 64, 65 and 65 s (tt,
-ss_hot, ff_cold), and the `flow` bench 384 s. Run F7 on e6465d5 had taken 1170, 1146 and 1235 s
-for the `loop` bench and 214, 179 and 234 s for the `vco` bench, with the same simulations.
+The recorded figures come from the last whole `.ci/run`, run N3 in a clean clone of commit
+b1abfa8 on 2026-12-25 (8 cores, empty HOME, 18:06 to 18:40 UTC, 33.5 minutes), the first whole run
+on the layout in which the metal1 slots beside wide parts are closed. It passed its 220 ctests and
+`make wide-space`, and `signoff run signoff/vco_core.toml` ended SIGNOFF PASS.
+`signoff run signoff/velring.toml` ended SIGNOFF OPEN: the fault checks passed (each of the five
+faults turned its row from met to missed), there was no locked copy beside the clone to compare,
+and every row below was met but `replica_gain` at ss_hot, which is the one row with a colon in
+`signoff/pending`. Its `flow` bench gave 0 route violations, 0.3532 ns of setup slack and 0.1013 ns
+of hold slack (the worst of the slow and fast corners, routed logic). Every bench simulates the
+extracted core (fingers merged as `m` copies, see "Drawn VCO core") with every other block from
+its schematic, which the sign-off command labels "on the schematic". Transistor figures use kit
+devices with junction areas and estimated wire loads outside the core, and model figures use
+parameters that the `model` bench characterised from the same netlists at the same corner.
 
-The recorded figures come from one whole `.ci/run` in a clean clone of commit 5a6d312 on
-2026-12-23 (run F2), on a machine with 8 cores, with an empty HOME. It passed its 184 ctests, and
-`signoff run signoff/vco_core.toml` ended SIGNOFF PASS. `signoff run signoff/velring.toml` ended
-SIGNOFF OPEN: the fault checks passed (each of the five faults turned its row from met to missed),
-there was no locked copy beside the clone to compare, and every row below was met but
-`replica_gain` at ss_hot and the flow's three rows, which have no bench yet. These are exactly the
-four rows in `signoff/pending`. Every bench simulates the extracted core (fingers merged as `m`
-copies, see "Drawn VCO core") with every other block from its schematic, which the sign-off
-command labels "on the schematic". Transistor figures use kit devices with junction areas and
-estimated wire loads outside the core, and model figures use parameters that the `model` bench
-characterised from the same netlists at the same corner.
+Run F2 on 5a6d312, before the slots were closed, gave the same figures but for these: `vco_supply_step`
+0.563% and `replica_lag` 1.863 ns at ff_cold, `static_phase_error` 16.64 and 1.87 ps at tt and
+ff_cold, and `reference_loss_hold` 2.274% at tt.
 
 | row | figure | tt | ss_hot | ff_cold | limit | source |
 |---|---|---|---|---|---|---|
@@ -411,18 +407,18 @@ characterised from the same netlists at the same corner.
 | `vco_high` | `vco.high_mhz` | 1101.96 | 989.06 | 1200.13 | at least 800 MHz | extracted core |
 | `vco_overlap` | `vco.overlap_pct` | 81.74 | 80.03 | 82.14 | at least 10% | extracted core |
 | `vco_drift_margin` | `vco.drift_margin_pct` | 2.09 | 1.29 | 1.76 | at least 0% | extracted core |
-| `vco_supply_step` | `vco.supply_step_pct` | 0.889 | 0.765 | 0.563 | at most 1% | extracted core |
+| `vco_supply_step` | `vco.supply_step_pct` | 0.889 | 0.765 | 0.574 | at most 1% | extracted core |
 | `replica_gain` | `vco.replica_gain_db` | 44.67 | 30.79 | 40.82 | at least 35 dB | extracted core |
 | `replica_unity` | `vco.replica_unity_mhz` | 79.58 | 59.29 | 62.87 | at least 45 MHz | extracted core |
 | `replica_margin` | `vco.replica_margin_deg` | 68.61 | 70.53 | 77.27 | at least 60° | extracted core |
-| `replica_lag` | `vco.lag_ns` | 1.959 | 2.955 | 1.863 | at most 3.5 ns | extracted core |
+| `replica_lag` | `vco.lag_ns` | 1.959 | 2.955 | 2.044 | at most 3.5 ns | extracted core |
 | `tail_headroom` | `vco.tail_margin_mv` | 143.8 | 66.0 | 199.0 | at least 50 mV | extracted core |
 | `divider_count` | `divider.miscounts` | 0 | 0 | 0 | 0 | extracted core |
 | `reference_spur` | `pump.spur_dbc` | −57.65 | −58.77 | −57.86 | at most −32 dBc | extracted core |
 | `codes_joined` | `codes.code_errors` | 0 | 0 | 0 | 0 | schematic, logic in Icarus |
 | `lock_corners` | `loop.locked` | 1 | 1 | 1 | 1 | extracted core |
 | `power` | `loop.power_mw` | 10.5131 |  |  | at most 14 mW at tt | extracted core |
-| `static_phase_error` | `loop.phase_error_ps` | 16.64 | 2.02 | 1.87 | at most 150 ps | extracted core |
+| `static_phase_error` | `loop.phase_error_ps` | 16.65 | 2.02 | 2.02 | at most 150 ps | extracted core |
 | `agreement_settling` | `loop.settle_error_pct` | 0 | 2.22 | 0 | at most 20% | model and extracted core |
 | `agreement_peak` | `loop.peak_error_pct` | 4.39 | 3.84 | 2.88 | at most 20% | model and extracted core |
 | `model_lock_n8` | `model.lock_n8` | 1 | 1 | 1 | 1 | model |
@@ -430,55 +426,55 @@ characterised from the same netlists at the same corner.
 | `phase_margin` | `model.phase_margin_deg` | 55.87 | 55.58 | 54.74 | at least 50° | model |
 | `jitter` | `model.jitter_ps` | 8.316 |  |  | at most 12 ps (stretch 10) | estimate, model |
 | `reference_loss_flag` | `model.lor_flag_periods` | 1.27 | 1.232 | 1.253 | at most 2 | model |
-| `reference_loss_hold` | `model.lor_drift_pct` | 2.274 | 1.621 | 2.844 | at most 5% | model |
+| `reference_loss_hold` | `model.lor_drift_pct` | 2.269 | 1.621 | 2.844 | at most 5% | model |
 | `logic_bench` | `logic.failures` | 0 |  |  | 0 | RTL around the model |
 | `logic_reset` | `logic.reset_unknowns` | 0 |  |  | 0 | RTL in Icarus |
 | `core_ratio` | `core.extracted_ratio` | 0.8350 | 0.8154 | 0.8639 | below 1 | extracted core and its schematic |
 | `vco_*_mismatch` | ten samples at tt | `low_mhz` 208.38 to 225.75, `high_mhz` 1065.53 to 1120.81, `overlap_pct` 72.75 to 82.43 | | | as above | extracted core, mismatch |
 
-The `codes` deck holds no core. The power at ss_hot and ff_cold is 9.8105 and 11.7528 mW. The
+The `codes` deck holds no core. The power at ss_hot and ff_cold is 9.8105 and 11.7529 mW. The
 `loop` bench settled inside 200 ps at 0.799, 0.939 and 0.758 µs (tt, ss_hot, ff_cold).
 `phase_error_ps` is read from a run at rest whose band line starts where the step run left it, and
-its two halves are 22.90 and 10.38 ps at tt, −0.40 and −3.64 ps at ss_hot, 12.71 and −8.96 ps at
+its two halves are 22.91 and 10.39 ps at tt, −0.40 and −3.64 ps at ss_hot, 12.90 and −8.86 ps at
 ff_cold. The `core` bench's band ends are in "Drawn VCO core".
 
 | bench | tt | ss_hot | ff_cold | budget a corner |
 |---|---|---|---|---|
-| `loop` | 1221 s | 1179 s | 1244 s | 1200 s |
-| `vco` | 245 s | 195 s | 277 s | 240 s |
-| `model` | 256 s | 141 s | 159 s | 300 s |
-| `core` | 58 s | 55 s | 58 s | 180 s |
+| `loop` | 1297 s | 1232 s | 1318 s | 1200 s |
+| `vco` | 273 s | 214 s | 273 s | 240 s |
+| `model` | 276 s | 148 s | 169 s | 300 s |
+| `core` | 73 s | 66 s | 69 s | 180 s |
 
-The CPU figures are the benches' own counts of their simulations' CPU time in run F2, with the
-8 cores shared by every bench at once. The `loop` bench at tt and ff_cold and the `vco` bench at tt
-and ff_cold are over their budgets there. The same benches took 1093, 1120, 209 and 229 s in run
-Q2, with the same simulations in the `vco` bench, and the `vco` bench at ff_cold took 230.9 s alone
-on the machine after run F2 (run F6), so these figures move by about 10% with the load on the
-machine, and the `loop` bench has no margin left for that (`cpu_budget` in `signoff/pending`). The
-`core` bench runs its four transients side by side and the `model` bench its independent runs three
-at a time (design notes, "Run time of the whole sign-off"). The whole `.ci/run` took 1861 s (31.0
-minutes) of wall time, over the 30 minutes aimed at: 112 s to build, test and extract, the
-`spec` group of `signoff/velring.toml` 1423 s and its five faults 330 s. The same run on two cores
-was not made on this commit. The `pump`, `divider`, `codes` and `logic` benches and the faults
+The CPU figures are the benches' own counts of their simulations' CPU time in run N3, with the
+8 cores shared by every bench at once. The `loop` bench at every corner and the `vco` bench at tt
+and ff_cold are over their budgets there. The `loop` bench took 1221, 1179 and 1244 s and the
+`vco` bench 245, 195 and 277 s in run F2, and 1197, 1196 and 1261 s and 274, 235 and 320 s in run
+N1, and the `vco` bench at ff_cold took 230.9 s alone on the machine after run
+F2 (run F6), so these figures move by 10% and more with the load on the machine (`cpu_budget` in
+`signoff/pending`). The `core` bench runs its
+four transients side by side and the `model` bench its independent runs three at a time (design
+notes, "Run time of the whole sign-off"). The whole `.ci/run` took 2008 s (33.5 minutes) of wall
+time, over the 30 minutes aimed at, of which the `spec` group of `signoff/velring.toml` took 1516 s
+and its five faults 360 s. The same run on two cores was not made on this commit. The `pump`, `divider`, `codes` and `logic` benches and the faults
 print no CPU total of their own.
 
-### Oscillator at 800 MHz (`vco` and `model` benches, run F2)
+### Oscillator at 800 MHz (`vco` and `model` benches, run N3)
 
 | figure | tt | ss_hot | ff_cold | aim |
 |---|---|---|---|---|
 | bands for 400 and 800 MHz | 9, 39 | 11, 46 | 7, 34 | |
-| local gain of the band for 800 MHz, transient (MHz/V) | 151.8 to 168.4 | 121.6 to 134.4 | 187.7 to 199.7 | within 0.55 to 1.8 times the filter's 175 |
-| supply step out and back, largest excursion within 60 ns (%) | −0.847, +0.889 | +0.765, −0.694 | −0.498, +0.563 | at most 1 |
-| the same, at the end of the 60 ns (%) | −0.492, +0.446 | +0.108, −0.077 | +0.100, −0.209 | |
+| local gain of the band for 800 MHz, transient (MHz/V) | 151.8 to 168.3 | 121.6 to 134.4 | 187.6 to 199.9 | within 0.55 to 1.8 times the filter's 175 |
+| supply step out and back, largest excursion within 60 ns (%) | −0.847, +0.889 | +0.765, −0.694 | −0.493, +0.574 | at most 1 |
+| the same, at the end of the 60 ns (%) | −0.492, +0.446 | +0.108, −0.077 | +0.101, −0.210 | |
 | replica loop at the bands for 400 and 800 MHz (dB, MHz, °) | 44.67, 79.58, 68.61; 45.18, 86.55, 70.43 | 42.14, 59.29, 70.53; 30.79, 62.84, 76.73 | 40.82, 62.87, 78.98; 43.65, 78.03, 77.27 | 35, 45, 60 |
 | replica loop at band 63, search only (dB) | 38.03 | 25.89 | 44.45 | |
-| replica lag (ns) | 1.959 | 2.955 | 1.863 | at most 3.5 |
+| replica lag (ns) | 1.959 | 2.955 | 2.044 | at most 3.5 |
 | tails above saturation at 0.85 V, band and fine (mV) | 143.8, 163.3 | 66.0, 107.5 | 199.0, 204.3 | at least 50 |
 
 At ss_hot the replica amplifier's output device leaves saturation on the band for 800 MHz, so
 `replica_gain` misses there (design notes, "Replica gain and tail headroom at ss_hot").
 
-### Random jitter at N = 16, 800 MHz (an estimate, run F2)
+### Random jitter at N = 16, 800 MHz (an estimate, run N3)
 
 | source | ps rms | budget (ps) |
 |---|---|---|
@@ -500,19 +496,19 @@ swing reference fed a copy of `i_ref` into `v_low` (design notes, "Band line kic
 step"), and stands over its budget line while the total holds. That this copy is the cause has
 not been checked by a run. The band and fine paths stay over their line as before.
 
-### Closed loop at N = 16, 800 MHz (`loop` bench, run F2)
+### Closed loop at N = 16, 800 MHz (`loop` bench, run N3)
 
 | figure | tt | ss_hot | ff_cold | limit or aim |
 |---|---|---|---|---|
 | preset band, `vctrl` | 39, 0.6349 V | 45, 0.6426 V | 34, 0.6705 V | |
-| local gain of the preset band over 0.45 to 0.85 V (MHz/V) | 158.7 to 169.8 | 128.5 to 135.9 | 192.3 to 199.4 | |
-| first detector error (ns) | 1.899 | 1.873 | 1.918 | 2 ± 1 |
+| local gain of the preset band over 0.45 to 0.85 V (MHz/V) | 158.7 to 169.8 | 128.6 to 135.9 | 192.3 to 199.4 | |
+| first detector error (ns) | 1.899 | 1.873 | 1.917 | 2 ± 1 |
 | settled inside 200 ps (µs) | 0.799 | 0.939 | 0.758 | |
-| mean detector error over the last 20 cycles of the step run (ps) | −99.94 | −110.64 | −95.81 | |
-| `phase_error_ps`, from rest (ps) | 16.64 | 2.02 | 1.87 | at most 150 (stretch) |
+| mean detector error over the last 20 cycles of the step run (ps) | −99.84 | −110.64 | −95.55 | |
+| `phase_error_ps`, from rest (ps) | 16.65 | 2.02 | 2.02 | at most 150 (stretch) |
 | `settle_error_pct`, `peak_error_pct` | 0.00, 4.39 | 2.22, 3.84 | 0.00, 2.88 | at most 20 |
-| `power_mw` | 10.5131 | 9.8105 | 11.7528 | at most 14 at tt |
-| CPU time, oscillator runs with the model's decks, and whole bench (s) | 73, 1221 | 80, 1179 | 94, 1244 | 1200 |
+| `power_mw` | 10.5131 | 9.8105 | 11.7529 | at most 14 at tt |
+| CPU time, oscillator runs with the model's decks, and whole bench (s) | 81, 1297 | 82, 1232 | 90, 1318 | 1200 |
 
 The loop filter is sized for 175 MHz/V (R = 11.9 kΩ, C1 = 35.6 pF, C2 = 2.18 pF), the geometric
 middle of the gains used on this extraction. The model's answer to the same step uses the preset
@@ -520,7 +516,7 @@ band's five-point curve from the bench's own oscillator runs and the pump, detec
 from the model's characterisation decks at the same corner. Settling times are taken at reference
 edges, so they resolve one reference period (20 ns), and 0.00% means the same sample.
 
-### Pump and detector (`pump` bench, run F2)
+### Pump and detector (`pump` bench, run N3)
 
 | figure | tt | ss_hot | ff_cold | limit or aim |
 |---|---|---|---|---|
@@ -549,7 +545,7 @@ script was reworked, which moved the core's band ends by 0.05%, and was not made
 
 ### Development runs
 
-The tables above come from run F2, except the supply step in lock (run S2). The runs below were made while the quieter core was designed,
+The tables above come from run N3, except the supply step in lock (run S2). The runs below were made while the quieter core was designed,
 the core was drawn
 and the static error was moved to a run from rest, each named by command, commit or working copy
 and time (2026-12-22 and 23, UTC). Figures from them are given in the design notes, which also
@@ -605,6 +601,7 @@ keep the runs of the earlier designs.
 | F8 | `signoff sim signoff/velring.toml vco --corner tt --samples 0`, with the duty cycle, while three other worktrees ran | 8b6b0bb | 01:29 to 01:33 | extracted core |
 | F7 | whole `.ci/run` in a clean clone, empty HOME, 8 cores, with the `flow` bench and the duty cycle | e6465d5 | 02:08 to 02:39 (2026-12-24) | extracted core, model characterised from it, the logic, and the routed logic |
 | N1 | whole `.ci/run` in a clean clone, empty HOME, 8 cores | 3901b5a | 15:35 to 16:07 (2026-12-24) | extracted core, model characterised from it, the logic, and the routed logic |
+| N3 | whole `.ci/run` in a clean clone, empty HOME, 8 cores, with `make wide-space` | b1abfa8 | 18:06 to 18:40 (2026-12-25) | extracted core with the metal1 slots closed, model characterised from it, the logic, and the routed logic |
 | O1 | `make wide-space` | a06a1b6 | 17:59 (2026-12-25) | layout |
 | O2 | `make extract`, then `signoff run signoff/vco_core.toml` | a06a1b6 | 17:59 to 18:00 (2026-12-25) | layout, extracted core and its schematic |
 | G0 | `sh flow/run.sh build/flow`, then `flow/timing.tcl` at each corner, and at slow once without the derate | working copy before 71792fe, the SDC with clock groups only | 01:19 to 01:25 (2026-12-24) | routed logic with OpenRCX parasitics |
@@ -618,34 +615,34 @@ keep the runs of the earlier designs.
 ![phase noise](doc/plots/phase_noise_tt.png) ![tuning](doc/plots/tuning_tt.png)
 ![layout](doc/plots/vco_core_layout.png)
 
-The plots are generated files. `make plots PLOT_RUN=<run F2's spec folder>` drew the first five
-from run F2, and `make layout-plot` drew the layout. Each PNG names its script in its `Software`
+The plots are generated files. `make plots PLOT_RUN=<run N3's spec folder>` drew the first five
+from run N3, and `make layout-plot` drew the layout from the layout scripts of a06a1b6. Each PNG names its script in its `Software`
 text field.
 
 | plot | content | script | run |
 |---|---|---|---|
-| `doc/plots/bands.png` | the 64 bands over 0.45 to 0.85 V at tt, ss_hot and ff_cold, the band tables of the `model` bench (extracted core's tail currents through the transient anchors) | `scripts/band_plot.py` | F2 |
-| `doc/plots/tuning_tt.png` | tuning curve of the preset band from the `loop` bench's oscillator runs at tt, extracted core | `scripts/plots.py` | F2 |
-| `doc/plots/lock_tt.png` | lock transient at tt, extracted core | `scripts/plots.py` | F2 |
-| `doc/plots/agreement_tt.png` | detector error of the transistors and the model after the same step, tt | `scripts/plots.py` | F2 |
-| `doc/plots/phase_noise_tt.png` | phase noise by source at tt, an estimate (extracted core's noise, model loop) | `scripts/noise_plot.py` | F2 |
-| `doc/plots/vco_core_layout.png` | the drawn core, from the GDS that `make layout` builds from the layout scripts of 5a6d312 | `scripts/layout_plot.py` | layout |
+| `doc/plots/bands.png` | the 64 bands over 0.45 to 0.85 V at tt, ss_hot and ff_cold, the band tables of the `model` bench (extracted core's tail currents through the transient anchors) | `scripts/band_plot.py` | N3 |
+| `doc/plots/tuning_tt.png` | tuning curve of the preset band from the `loop` bench's oscillator runs at tt, extracted core | `scripts/plots.py` | N3 |
+| `doc/plots/lock_tt.png` | lock transient at tt, extracted core | `scripts/plots.py` | N3 |
+| `doc/plots/agreement_tt.png` | detector error of the transistors and the model after the same step, tt | `scripts/plots.py` | N3 |
+| `doc/plots/phase_noise_tt.png` | phase noise by source at tt, an estimate (extracted core's noise, model loop) | `scripts/noise_plot.py` | N3 |
+| `doc/plots/vco_core_layout.png` | the drawn core, from the GDS that `make layout` builds from the layout scripts of a06a1b6 | `scripts/layout_plot.py` | layout |
 
 ### Open items
 
 The rows and parts that are not met or not built stand in `signoff/pending`, each with its
 reason. `replica_gain` misses at ss_hot on the drawn core (30.79 dB against 35), and meeting it
-together with the tail headroom needs a redrawn replica amplifier. The `loop` bench has no margin
-left on its CPU budget. At the slow and cold crossing (ss, 1.14 V, −40 °C) the ring stops at its
+together with the tail headroom needs a redrawn replica amplifier. The `loop` bench ran over its
+CPU budget at every corner in run N3, and the `vco` bench at tt and ff_cold. At the slow and cold crossing (ss, 1.14 V, −40 °C) the ring stops at its
 low bands and four benches fail, and at the fast and hot crossing at low supply the `vco` bench
 misses four rows (run CR1, design notes, "Crossings"); none of these is mended. The `vco` bench
 prints the output duty cycle (`duty_pct`, 49.29, 48.12 and 50.00% at tt, ss_hot and ff_cold in run
-F7), which is no row.
+N3), which is no row.
 
 ## Documents
 
 - `doc/datasheet.rst`: the IP's ports, registers, start-up sequence, operating conditions and
-  electrical characteristics from run F2, with the plots.
+  electrical characteristics from run N3, with the plots.
 - `doc/design_review.rst`: the findings of the design review of the plan, their fixes and the
   tests and runs that cover them.
 - `doc/design_notes.rst`: design failures met on the way, with cause and fix, and the filter
