@@ -11,8 +11,8 @@ shielding another. The deck's check shields them, and on the drawn core it let t
 The values w, r and the space come from the kit's rule table under $PDK_ROOT.
 
 Prints one line per rule and layer, "RULE = COUNT", a slot between two wide parts counted once,
-and the centre and space of the first slots of each. Exits 1 on any space below its rule, and 2 when the file, its one
-top cell or the rule table can't be read.
+and the centre and space of the first slots of each. Exits 1 on any space below its rule, and 2
+when the file, its one top cell or the rule table can't be read, or the top cell holds no metal.
 """
 import json
 import os
@@ -62,10 +62,16 @@ def main():
     table = rules()
     to_db = lambda um: int(round(um / dbu))
 
-    hits = 0
+    # a layout with no metal at all is not a layout this check can judge
+    metals = []
     for name, (layer, datatype), family in METALS:
         index = layout.find_layer(layer, datatype)
-        metal = db.Region(top.begin_shapes_rec(index)) if index is not None else db.Region()
+        metals.append((name, family, db.Region(top.begin_shapes_rec(index)) if index is not None else db.Region()))
+    if all(metal.is_empty() for _, _, metal in metals):
+        fail(f"{path} has no shape on Metal1 to Metal5")
+
+    hits = 0
+    for name, family, metal in metals:
         metal.merge()
         for letter in ("e", "f"):
             space, width, run = table[f"{family}_{letter}"]
