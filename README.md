@@ -383,7 +383,7 @@ wide-space`, runs `signoff run` on each configuration in `signoff/`, and prints 
 
 ### Sign-off run
 
-The recorded figures come from the last whole `.ci/run`, run N3 in a clean clone of commit
+The recorded figures come from run N3, a whole `.ci/run` in a clean clone of commit
 b1abfa8 on 2026-12-25 (8 cores, empty HOME, 18:06 to 18:40 UTC, 33.5 minutes), the first whole run
 on the layout in which the metal1 slots beside wide parts are closed. It passed its 220 ctests and
 `make wide-space`, and `signoff run signoff/vco_core.toml` ended SIGNOFF PASS.
@@ -395,7 +395,10 @@ of hold slack (the worst of the slow and fast corners, routed logic). Every benc
 extracted core (fingers merged as `m` copies, see "Drawn VCO core") with every other block from
 its schematic, which the sign-off command labels "on the schematic". Transistor figures use kit
 devices with junction areas and estimated wire loads outside the core, and model figures use
-parameters that the `model` bench characterised from the same netlists at the same corner.
+parameters that the `model` bench characterised from the same netlists at the same corner. Runs N4
+(8 cores, 33.7 minutes) and N5 (two cores under `taskset -c 0,1`, 63.6 minutes), whole `.ci/run`s
+in clean clones of 861c624, where `make wide-space` also fails a layout with no metal, were green
+and gave the same `values.csv` as each other and the same figures as the rows below.
 
 Run F2 on 5a6d312, before the slots were closed, gave the same figures but for these: `vco_supply_step`
 0.563% and `replica_lag` 1.863 ns at ff_cold, `static_phase_error` 16.64 and 1.87 ps at tt and
@@ -455,7 +458,11 @@ F2 (run F6), so these figures move by 10% and more with the load on the machine 
 four transients side by side and the `model` bench its independent runs three at a time (design
 notes, "Run time of the whole sign-off"). The whole `.ci/run` took 2008 s (33.5 minutes) of wall
 time, over the 30 minutes aimed at, of which the `spec` group of `signoff/velring.toml` took 1516 s
-and its five faults 360 s. The same run on two cores was not made on this commit. The `pump`, `divider`, `codes` and `logic` benches and the faults
+and its five faults 360 s. In run N4 on 8 cores the `loop` bench took 1303, 1296 and 1360 s and the `vco` bench 303, 219 and 293
+s. On two cores (run N5) the whole `.ci/run` took 63.6 minutes, the `spec` group 3084 s and the
+faults 457 s, and every bench stayed inside its budget: the `loop` bench 1185, 1165 and 1136 s, the
+`vco` bench 220, 178 and 222 s, the `model` bench 227, 121 and 139 s and the `core` bench 53, 54
+and 50 s. The `pump`, `divider`, `codes` and `logic` benches and the faults
 print no CPU total of their own.
 
 ### Oscillator at 800 MHz (`vco` and `model` benches, run N3)
@@ -602,6 +609,8 @@ keep the runs of the earlier designs.
 | F7 | whole `.ci/run` in a clean clone, empty HOME, 8 cores, with the `flow` bench and the duty cycle | e6465d5 | 02:08 to 02:39 (2026-12-24) | extracted core, model characterised from it, the logic, and the routed logic |
 | N1 | whole `.ci/run` in a clean clone, empty HOME, 8 cores | 3901b5a | 15:35 to 16:07 (2026-12-24) | extracted core, model characterised from it, the logic, and the routed logic |
 | N3 | whole `.ci/run` in a clean clone, empty HOME, 8 cores, with `make wide-space` | b1abfa8 | 18:06 to 18:40 (2026-12-25) | extracted core with the metal1 slots closed, model characterised from it, the logic, and the routed logic |
+| N4 | whole `.ci/run` in a clean clone, empty HOME, 8 cores | 861c624 | 18:53 to 19:27 (2026-12-25) | as run N3 |
+| N5 | whole `.ci/run` in a clean clone, empty HOME, two cores (`taskset -c 0,1`) | 861c624 | 19:34 to 20:38 (2026-12-25) | as run N3 |
 | O1 | `make wide-space` | a06a1b6 | 17:59 (2026-12-25) | layout |
 | O2 | `make extract`, then `signoff run signoff/vco_core.toml` | a06a1b6 | 17:59 to 18:00 (2026-12-25) | layout, extracted core and its schematic |
 | G0 | `sh flow/run.sh build/flow`, then `flow/timing.tcl` at each corner, and at slow once without the derate | working copy before 71792fe, the SDC with clock groups only | 01:19 to 01:25 (2026-12-24) | routed logic with OpenRCX parasitics |
